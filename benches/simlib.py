@@ -1,0 +1,166 @@
+"""Runs the project's plain ngspice decks inside a signoff command bench.
+
+A bench script is started by `signoff` with SIGNOFF_HEADER (the corner's
+models, temperature and `vdd` parameter), SIGNOFF_NETLIST (the leaf blocks
+listed in the bench's `cell`) and SIGNOFF_DIR (the run's folder) set.  Each
+deck under benches/ is a plain ngspice deck that includes, by these fixed
+names, files that `Run` lays out in its own sub-folder of SIGNOFF_DIR:
+
+    .include header.spice      the corner (a link to SIGNOFF_HEADER)
+    .include cells.spice       the leaf blocks (a link to SIGNOFF_NETLIST)
+    .include params.spice      the run's .param lines, written by Run.sim
+    .include levels/dll_line.spice   the levels above the leaves
+    .include benches/behav/X.spice   bench-only behavioural models
+
+Figures are printed as `name = number` lines on standard output, which is
+what signoff reads.  Anything that goes wrong raises SimError, and the
+script exits non-zero: a check that cannot run never passes.
+"""
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set ngbehavior=hsa
+set norefvalue
+set numdgt=10
+"""
+
+# Lines of ngspice's output that void a run.
+_FATAL = re.compile(
+    r"(^|\s)(error|fatal)\b|timestep too small|singular matrix|"
+    r"could not find a valid modelname|unknown subckt|no such vector|"
+    r"measure .* failed|meas(ure)? .*: failed", re.I)
+_MEAS = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)")
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def corner():
+    """The corner's name, supply and temperature, from signoff's environment."""
+    try:
+        return (os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                float(os.environ["SIGNOFF_TEMP"]))
+    except KeyError as exc:
+        raise SimError("not started by signoff: %s is not set" % exc) from None
+
+
+def seed():
+    """The run's mismatch seed, or None for a nominal run."""
+    s = os.environ.get("SIGNOFF_SEED", "")
+    return int(s) if s.strip() else None
+
+
+class Run:
+    """One sub-folder of SIGNOFF_DIR in which decks are simulated."""
+
+    def __init__(self, name):
+        for var in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+            if not os.environ.get(var):
+                raise SimError("not started by signoff: %s is not set" % var)
+        self.dir = os.path.join(os.environ["SIGNOFF_DIR"], name)
+        os.makedirs(self.dir, exist_ok=True)
+        links = {
+            "header.spice": os.environ["SIGNOFF_HEADER"],
+            "cells.spice": os.environ["SIGNOFF_NETLIST"],
+            "levels": os.path.join(ROOT, "levels"),
+            "benches": os.path.join(ROOT, "benches"),
+            "rtl": os.path.join(ROOT, "rtl"),
+        }
+        for link, target in links.items():
+            path = os.path.join(self.dir, link)
+            if os.path.islink(path) or os.path.exists(path):
+                os.remove(path)
+            os.symlink(os.path.abspath(target), path)
+        with open(os.path.join(self.dir, ".spiceinit"), "w") as f:
+            f.write(SPICEINIT)
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+
+    def sim(self, deck, params=None, tag=None, timeout=3600, extra="",
+            may_fail=False):
+        """Simulates benches/DECK (a file name under benches/) with .param
+        lines from `params` (and raw lines `extra`, written after them).
+        Returns the `name = number` values it printed.  With may_fail, a
+        failed measure is left out of the values instead of voiding the run
+        (the caller must then check for it).  Data written by the
+        deck's wrdata lines stay in the run folder (see `table`)."""
+        tag = tag or os.path.splitext(os.path.basename(deck))[0]
+        with open(os.path.join(self.dir, "params.spice"), "w") as f:
+            f.write("* written by benches/simlib.py for run %s\n" % tag)
+            for k, v in (params or {}).items():
+                f.write(".param %s=%s\n" % (k, v))
+            f.write(extra)
+        src = os.path.join(ROOT, "benches", deck)
+        log = os.path.join(self.dir, tag + ".log")
+        try:
+            p = subprocess.run(["ngspice", "-b", src], cwd=self.dir,
+                               capture_output=True, text=True, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise SimError("%s: ngspice ran past %d s" % (tag, timeout)) from None
+        out = p.stdout + p.stderr
+        with open(log, "w") as f:
+            f.write(out)
+        bad = [l for l in out.splitlines() if _FATAL.search(l)
+               and "warning" not in l.lower()
+               and not (may_fail and re.search(r"meas|out of interval", l, re.I))]
+        if p.returncode != 0 or bad:
+            raise SimError("%s: ngspice failed (exit %d): %s; see %s" % (
+                tag, p.returncode, "; ".join(bad[:3]) or "no message", log))
+        vals = {}
+        for line in out.splitlines():
+            m = _MEAS.match(line)
+            if m:
+                try:
+                    vals[m.group(1).lower()] = float(m.group(2))
+                except ValueError:
+                    pass
+        return vals
+
+    def table(self, name):
+        """Columns of a wrdata file as arrays: time, then each vector.
+        wrdata writes x, y pairs, so every other column is time again."""
+        path = os.path.join(self.dir, name)
+        if not os.path.exists(path):
+            raise SimError("%s was not written" % path)
+        data = np.loadtxt(path, ndmin=2)
+        if data.size == 0:
+            raise SimError("%s is empty" % path)
+        cols = [data[:, 0]] + [data[:, i] for i in range(1, data.shape[1], 2)]
+        return cols
+
+
+def crossings(t, v, level, rising=True):
+    """Times where v crosses `level` in the given direction, interpolated."""
+    t = np.asarray(t)
+    v = np.asarray(v) - level
+    if rising:
+        idx = np.where((v[:-1] < 0) & (v[1:] >= 0))[0]
+    else:
+        idx = np.where((v[:-1] > 0) & (v[1:] <= 0))[0]
+    frac = v[idx] / (v[idx] - v[idx + 1])
+    return t[idx] + frac * (t[idx + 1] - t[idx])
+
+
+def emit(name, value, fmt="%.6g"):
+    """Prints one figure for signoff; a figure that is not a finite number is
+    an error, never a zero."""
+    if value is None or not np.isfinite(value):
+        raise SimError("figure %s has no value (%r)" % (name, value))
+    print(("%s = " + fmt) % (name, value), flush=True)
+
+
+def main(body):
+    """Runs a bench's body; any failure prints its reason and exits 1."""
+    try:
+        body()
+    except SimError as exc:
+        print("bench failed: %s" % exc, file=sys.stderr, flush=True)
+        sys.exit(1)
