@@ -1,0 +1,68 @@
+* dll_core: every analog block of withinfabric_dll, instances and wiring only.
+*
+* ref_in        reference, CMOS, 300 to 400 MHz
+* clk2x         fabric clock, 2 x fref, from the tails of cells 1 and 3
+* clk1x         port clock, fref, placed by the 64-code interpolator
+* clk_ctl       logic clock, fref / 4
+* hold pfd_rst  from the logic: vctrl to V_hold; PFD reset and arming
+* b0..b2        band; t0..t4 pump trim; sela*, selb*, w* interpolator
+* late          bang-bang decision (feedback after reference)
+* win_hi win_lo window samplers (vctrl above V_hi, below V_lo)
+* fl1..fl3      false-lock samplers: taps 1..3 at tap 0's rising edge
+* vctrl         control voltage (a port for observation only)
+*
+* Tap loads: every tap drives two converters' inputs (tap 0: A and C;
+* taps 1 to 3: F1 to F3 and a dummy; tap 4: B and a dummy) and the next
+* cell's gates (tap 4: the line's load cell). Taps 0 to 3 also drive the
+* interpolator's multiplexer; tap 4 does not (listed as open in the
+* project's pending list until the multiplexer's input load is replicated
+* on it).
+* The false-lock samplers compare the CMOS output of their converter with
+* vhi, a convenient level between the rails.
+
+.subckt dll_core ref_in clk2x clk1x clk_ctl hold pfd_rst b0 b1 b2
++ t0 t1 t2 t3 t4 sela0 sela1 sela2 sela3 selb0 selb1 selb2 selb3
++ w0 w1 w2 w3 w4 w5 w6 w7 late win_hi win_lo fl1 fl2 fl3 vctrl VDD VSS
+
+Xbias ib_rep ib_dcc ib_dbl ib_d2sa ib_d2sb ib_d2sc ib_d2sf1 ib_d2sf2
++ ib_d2sf3 ib_pump vhold vlo vhi VDD VSS dll_bias
+
+Xrx ref_in rxp rxn VDD VSS dll_refrx
+
+Xline rxp rxn vctrl b0 b1 b2 ib_rep ib_dcc tap0p tap0n tap1p tap1n
++ tap2p tap2n tap3p tap3n tap4p tap4n tail1 tail3 vbp vbn VDD VSS dll_line
+
+* converters: A (reference), B (feedback: tap 4 inverted), C (clocks)
+XdA tap0p tap0n refc ib_d2sa VDD VSS dll_d2s
+XdB tap4n tap4p fbc ib_d2sb VDD VSS dll_d2s
+XdC tap0p tap0n clkc ib_d2sc VDD VSS dll_d2s
+XdF1 tap1p tap1n f1c ib_d2sf1 VDD VSS dll_d2s
+XdF2 tap2p tap2n f2c ib_d2sf2 VDD VSS dll_d2s
+XdF3 tap3p tap3n f3c ib_d2sf3 VDD VSS dll_d2s
+* dummies: the input load of a converter, unbiased, on taps 1 to 4
+XdX1 tap1p tap1n nc_x1 VSS VDD VSS dll_d2s
+XdX2 tap2p tap2n nc_x2 VSS VDD VSS dll_d2s
+XdX3 tap3p tap3n nc_x3 VSS VDD VSS dll_d2s
+XdX4 tap4p tap4n nc_x4 VSS VDD VSS dll_d2s
+
+Xpfd refc fbc pfd_rst up upb dn dnb VDD VSS dll_pfd
+Xbb refc fbc late VDD VSS dll_bbpd
+Xpump up upb dn dnb t0 t1 t2 t3 t4 hold vhold ib_pump vctrl VDD VSS dll_pump
+Xfilt vctrl VDD dll_filter
+
+Xdiv clkc clk_ctl VDD VSS dll_div4
+XsHi clkc vctrl vhi win_hi VDD VSS dll_sampler
+XsLo clkc vlo vctrl win_lo VDD VSS dll_sampler
+XsF1 clkc f1c vhi fl1 VDD VSS dll_sampler
+XsF2 clkc f2c vhi fl2 VDD VSS dll_sampler
+XsF3 clkc f3c vhi fl3 VDD VSS dll_sampler
+
+Xdbl tail1 tail3 ib_dbl clk2x VDD VSS dll_doubler
+
+* phase k = tap k (k = 0..3), tap k-4 inverted (k = 4..7)
+Xmux tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n
++ tap0n tap0p tap1n tap1p tap2n tap2p tap3n tap3p
++ sela0 sela1 sela2 sela3 selb0 selb1 selb2 selb3 ap an bp bn VDD VSS dll_pimux
+Xpi ap an bp bn w0 w1 w2 w3 w4 w5 w6 w7 vbn vbp clk1x VDD VSS dll_pi
+
+.ends dll_core
