@@ -62,7 +62,9 @@ def seed():
 class Run:
     """One sub-folder of SIGNOFF_DIR in which decks are simulated."""
 
-    def __init__(self, name):
+    def __init__(self, name, netlist=None):
+        """netlist: a file to use as cells.spice in place of SIGNOFF_NETLIST
+        (the bring-up bench writes one with behavioural stand-ins)."""
         for var in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
             if not os.environ.get(var):
                 raise SimError("not started by signoff: %s is not set" % var)
@@ -70,10 +72,11 @@ class Run:
         os.makedirs(self.dir, exist_ok=True)
         links = {
             "header.spice": os.environ["SIGNOFF_HEADER"],
-            "cells.spice": os.environ["SIGNOFF_NETLIST"],
+            "cells.spice": netlist or os.environ["SIGNOFF_NETLIST"],
             "levels": os.path.join(ROOT, "levels"),
             "benches": os.path.join(ROOT, "benches"),
             "rtl": os.path.join(ROOT, "rtl"),
+            "cosim": os.path.join(ROOT, "build", "cosim"),
         }
         for link, target in links.items():
             path = os.path.join(self.dir, link)
@@ -124,6 +127,26 @@ class Run:
                     pass
         return vals
 
+    def kit_cells(self, names):
+        """Writes kitcells.spice in the run folder with the kit's standard
+        cells `names` (bench loads such as the output clock buffers), taken
+        from the kit's own netlist."""
+        src = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A",
+                           "libs.ref", "sky130_fd_sc_hd", "spice",
+                           "sky130_fd_sc_hd.spice")
+        with open(src) as f:
+            text = f.read()
+        out = []
+        for name in names:
+            m = re.search(r"^\.subckt %s .*?^\.ends" % re.escape(name), text,
+                          re.M | re.S | re.I)
+            if not m:
+                raise SimError("kit cell %s not found in %s" % (name, src))
+            out.append(m.group(0))
+        with open(os.path.join(self.dir, "kitcells.spice"), "w") as f:
+            f.write("* kit cells for the bench's loads, from %s\n" % src)
+            f.write("\n".join(out) + "\n")
+
     def table(self, name):
         """Columns of a wrdata file as arrays: time, then each vector.
         wrdata writes x, y pairs, so every other column is time again."""
@@ -164,3 +187,37 @@ def main(body):
     except SimError as exc:
         print("bench failed: %s" % exc, file=sys.stderr, flush=True)
         sys.exit(1)
+
+
+def replace_subckts(netlist_text, replacement_text, names):
+    """The netlist with the .subckt definitions of `names` taken out and the
+    same-named ones of replacement_text put in (bring-up only)."""
+    names = {n.lower() for n in names}
+
+    def split(text):
+        keep, blocks, cur = [], {}, None
+        for line in text.splitlines():
+            low = line.strip().lower()
+            if low.startswith(".subckt"):
+                cur = low.split()[1]
+                blocks[cur] = [line]
+            elif cur is not None:
+                blocks[cur].append(line)
+                if low.startswith(".ends"):
+                    cur = None
+            else:
+                keep.append(line)
+        return keep, blocks
+
+    keep, blocks = split(netlist_text)
+    rkeep, rblocks = split(replacement_text)
+    missing = names - set(rblocks)
+    if missing:
+        raise SimError("no behavioural stand-in for %s" % ", ".join(sorted(missing)))
+    out = keep + rkeep
+    for name, lines in blocks.items():
+        if name not in names:
+            out += lines
+    for name in names:
+        out += rblocks[name]
+    return "\n".join(out) + "\n"

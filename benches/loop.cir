@@ -1,0 +1,60 @@
+* loop bench: the whole DLL on transistors (levels/dll_core.spice) with the
+* logic co-simulated through d_cosim (benches/behav/cosim_ctrl.spice), at
+* the corner of header.spice. benches/loop.py sets the parameters and writes
+* the register writes (cfg_we, cfg_a*, cfg_d* PWL sources) into
+* params.spice:
+*   fref        reference frequency (Hz)
+*   vpre        vctrl at the start: the +100 ps phase step
+*   trel        the bench fixture releases vctrl here, after the logic has
+*               entered manual mode (hold 0) and released the PFD's reset
+*   tstop tmax  simulated time and largest step (T/100: 200 points a 2x
+*               period at 400 MHz)
+* Reference: CMOS, 45 % duty, 100 ps 10-90 % edges (125 ps 0-100 %).
+* Outputs clk2x and clk1x each drive one sky130_fd_sc_hd__clkbuf_8 and
+* 50 fF, on their own supply VDDL, so that dll_core's power is Vdd's alone.
+.include header.spice
+.include cells.spice
+.include kitcells.spice
+.include params.spice
+.include levels/dll_line.spice
+.include levels/dll_core.spice
+.include benches/behav/cosim_ctrl.spice
+.option method=trap
+
+Vdd VDD 0 {vdd}
+Vddl VDDL 0 {vdd}
+Vref ref_in 0 pulse(0 {vdd} 1n 125p 125p {0.45/fref - 125p} {1/fref})
+
+Xcore ref_in clk2x clk1x clk_ctl hold pfd_rst b0 b1 b2 t0 t1 t2 t3 t4
++ sela0 sela1 sela2 sela3 selb0 selb1 selb2 selb3 w0 w1 w2 w3 w4 w5 w6 w7
++ late win_hi win_lo fl1 fl2 fl3 vctrl VDD 0 dll_core
+
+* the logic; the host's register port runs at 100 MHz
+Vcfgc cfg_clk 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
+Vrstn rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
+Xctl clk_ctl rst_n late win_hi win_lo fl1 fl2 fl3 cfg_clk cfg_we
++ cfg_a0 cfg_a1 cfg_a2 cfg_d0 cfg_d1 cfg_d2 cfg_d3 cfg_d4 cfg_d5 cfg_d6 cfg_d7
++ hold pfd_rst b0 b1 b2 t0 t1 t2 t3 t4 sela0 sela1 sela2 sela3
++ selb0 selb1 selb2 selb3 w0 w1 w2 w3 w4 w5 w6 w7 lock fail lol
++ cfg_q0 cfg_q1 cfg_q2 cfg_q3 cfg_q4 cfg_q5 cfg_q6 cfg_q7
++ cosim_ctrl lib="cosim/dll_ctrl_cosim.so" vsup={vdd}
+
+* output loads
+Xl2 clk2x 0 0 VDDL VDDL l2 sky130_fd_sc_hd__clkbuf_8
+Cl2 l2 0 50f
+Xl1 clk1x 0 0 VDDL VDDL l1 sky130_fd_sc_hd__clkbuf_8
+Cl1 l1 0 50f
+
+* bench fixture: vctrl held at vpre until trel (stands in for the preset
+* control voltage the run starts from)
+Sfix vctrl vpre_n fixc 0 swfix
+Vpre vpre_n 0 {vpre}
+Vfix fixc 0 pwl(0 1 {trel} 1 {trel + 10p} 0)
+.model swfix sw(vt=0.5 vh=0.1 ron=10 roff=1e12)
+
+.tran {tmax/10} {tstop} 0 {tmax}
+.control
+run
+wrdata loop.dat v(xcore.tap0p,xcore.tap0n) v(xcore.tap4p,xcore.tap4n) v(vctrl) i(vdd) v(hold) v(pfd_rst)
+.endc
+.end
