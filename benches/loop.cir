@@ -52,9 +52,11 @@ Vpre vpre_n 0 {vpre}
 Vfix fixc 0 pwl(0 1 {trel} 1 {trel + 10p} 0)
 .model swfix sw(vt=0.5 vh=0.1 ron=10 roff=1e12)
 
-.tran {tmax/10} {tstop} 0 {tmax}
+.csparam tstop_c={tstop}
+.csparam tmax_c={tmax}
 .control
-run
+let tstep = tmax_c/10
+tran $&tstep $&tstop_c 0 $&tmax_c
 wrdata loop.dat v(xcore.tap0p,xcore.tap0n) v(xcore.tap4p,xcore.tap4n) v(vctrl) i(vdd) v(hold) v(pfd_rst)
 .endc
 .end

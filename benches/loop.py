@@ -45,7 +45,7 @@ T = 1.0 / FREF
 STEP_PS = 100.0          # the phase step the run starts with (feedback late)
 TRIM = 16                # pump trim code: matched up and down
 PI_CODE = 0
-T_RELEASE = 200e-9       # bench fixture lets vctrl go here (logic in manual)
+T_RELEASE = 250e-9       # bench fixture lets vctrl go here (logic in manual)
 T_RUN = 1.2e-6           # simulated time after release
 N_LAST = 32              # cycles judged at the end
 
@@ -60,7 +60,7 @@ def bias_levels(run):
 
 def cell_delay(run, band, vctrl):
     v = run.sim("line_delay.cir", {"band": band, "vctrl": "%.5f" % vctrl,
-                                    "fref": FREF},
+                                    "fref": FREF, "ncyc": 12},
                 tag="td_b%d_%.3f" % (band, vctrl))
     if "td_ps" not in v:
         raise SimError("line_delay.cir printed no td_ps")
@@ -112,7 +112,7 @@ def cfg_sources(band, vdd):
     manual mode with hold 0. Each write holds cfg_we, address and data from
     a falling edge of cfg_clk over the next rising one."""
     writes = [(4, TRIM), (3, band), (0, PI_CODE), (1, 0b010)]
-    t_first = 25e-9
+    t_first = 55e-9          # after the cfg domain's reset release (20 ns)
     names = ["cfg_we"] + ["cfg_a%d" % i for i in range(3)] + \
             ["cfg_d%d" % i for i in range(8)]
     pts = {n: [(0.0, 0)] for n in names}

@@ -36,7 +36,8 @@ set numdgt=10
 _FATAL = re.compile(
     r"(^|\s)(error|fatal)\b|timestep too small|singular matrix|"
     r"could not find a valid modelname|unknown subckt|no such vector|"
-    r"measure .* failed|meas(ure)? .*: failed", re.I)
+    r"measure .* failed|meas(ure)? .*: failed|"
+    r"cannot open shared library|failed to load", re.I)
 _MEAS = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)")
 
 

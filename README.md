@@ -1,0 +1,63 @@
+# withinfabric_dll
+
+withinfabric_dll is a multiphase delay-locked clock IP on SKY130 (1.8 V
+devices, one 1.8 V supply, -40 to 125 C) for the fabric of a
+network-on-chip switch die. It takes a 300 to 400 MHz CMOS reference and
+delivers two clocks: a fabric clock at twice the reference (600 to 800 MHz),
+made by combining the second-harmonic components of the tail nodes of delay
+cells 1 and 3, and a port clock at the reference rate, placed anywhere in
+the period by a 64-code phase interpolator. Four differential cells lock to
+half a reference period (45-degree taps); there is no feedback divider. The
+circuits are hand-written SPICE on the kit's devices, the logic is
+synthesisable SystemVerilog, co-simulated with the transistors in ngspice
+through d_cosim and Verilator.
+
+## Block diagram
+
+```
+ ref_in -> [refrx]-> p/n -> [cell0 + DCC]-tap0-> [cell1]-t1-> [cell2]-t2-> [cell3]-t3-> [cell4]-tap4-> [tap load]
+                                  |                  |tail1     |dummy      |tail3     |dummy
+                                  |                  +------> [doubler] <---+          |
+                                  |                               +--> clk2x (600-800 MHz)
+    tap0 -> [d2s A]--ref--> [PFD, reset/arm] <--fb-- [d2s B] <- tap4 inverted
+                  +-------> [bang-bang arbiter] <------+           (A and B equally loaded)
+                                  | up/dn (fb early -> vctrl up)
+    trim[4:0], hold -> [pump, clamp] -> vctrl ; [C 3 pF: vctrl to VDD] ; vctrl -> [replica] -> vbp, vbn -> every cell
+    taps 0..4 (8 phases) -> [pimux] -> A, B -> [PI] -> clk1x (300-400 MHz)
+    tap0 -> [d2s C] -> [div4 TSPC] -> clk_ctl (75-100 MHz) -> [logic]  <-> cfg_clk register port
+    [samplers, clock from d2s C]: false lock (taps 1..3 via matched converters), window (vctrl against V_lo, V_hi)
+    [bias: beta multiplier + start-up; load replica -> V_hold, V_lo, V_hi at fixed overdrive]
+```
+
+## Set-up and the two commands
+
+The project needs these tools on the machine: `signoff` (the sign-off
+command: it judges every row of the specification; its last line is the
+verdict, and only `SIGNOFF PASS` is signed off — `SIGNOFF OPEN` means every
+failing item is on `signoff/pending`), ngspice 45 with XSPICE and d_cosim,
+Verilator, Icarus Verilog, Python 3 with numpy, scipy and matplotlib
+(`requirements.txt`), and the SKY130 kit under `$PDK_ROOT`. `.ci/run`
+installs the Python packages and checks for the rest.
+
+    make loop CORNER=tt FREF=400e6     # the main job: the whole loop on transistors
+    make test                          # the tests: logic bench, signoff run, pending list
+
+`make loop` refuses a corner other than tt, ss or ff and a reference
+outside 300 to 400 MHz. `make blocks CORNER=ss` runs the block benches at
+one corner; `make cosim` builds the logic's d_cosim library.
+
+## Results
+
+RESULTS_TABLE
+
+## Repository
+
+| Folder | What it holds |
+|---|---|
+| blocks/ | one leaf block a file, hand-written SPICE on the kit's devices |
+| levels/ | dll_line and dll_core: instances and wiring only |
+| benches/ | ngspice decks and their Python scripts (`simlib.py` runs them under signoff); `behav/` holds bench-only behavioural stand-ins and the d_cosim wrapper |
+| rtl/, tb/ | the logic (SystemVerilog) and its bench |
+| signoff/ | `dll.toml` (benches), `dll.limits.toml` (the locked limits), `pending` |
+| docs/ | interfaces, review findings, failures, bring-up record, block notes |
+| tests/ | cases, fixtures and planted faults |
