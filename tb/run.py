@@ -9,8 +9,14 @@ Prints, as `name = number` lines:
     out_of_range_flagged  1 if the out-of-range reference ended flagged as
                           failed (printed by the bench's case for it)
     line_coverage_pct     lines of rtl/*.sv run by the bench, percent
-Exits 1 when a check failed or when anything could not run (a build error,
-a crash, a missing figure): a check that cannot run never passes.
+Failed checks are a measured figure: `failures` > 0 fails the row
+logic_failures (max 0), and `out_of_range_flagged` = 0 the row
+logic_out_of_range, when signoff judges them. So a bench that ran to its end
+prints every figure and exits 0 even when checks failed (a non-zero exit
+would void the run, and signoff would see no value instead of a failed row);
+the last line on standard error then names the count. Exits 1 when anything
+could not run (a build error, a crash or the bench's time-out, a missing
+figure or coverage): a check that cannot run never passes.
 Work files go to $SIGNOFF_DIR/logic/ when signoff starts it, else to
 build/tb/ (ignored by git); the folder is emptied first.
 """
@@ -80,18 +86,19 @@ def main():
         fail("the bench printed no failures figure (exit %d); see %s/tb.log"
              % (sim.returncode, WORK))
     failures += vals["failures"]
-    if vals["failures"] == 0 and sim.returncode != 0:
-        fail("the bench exited %d with no failed check; see %s/tb.log"
-             % (sim.returncode, WORK))
+    # the bench ends by $finish however many checks failed; a non-zero exit
+    # is its time-out ($fatal) or a crash: the run did not complete
+    if sim.returncode != 0:
+        fail("the bench exited %d (time-out or crash) with %d failed checks; see %s/tb.log"
+             % (sim.returncode, vals["failures"], WORK))
 
+    if "out_of_range_flagged" not in vals:
+        fail("the bench printed no out_of_range_flagged figure; see %s/tb.log" % WORK)
     print("checks = %d" % vals.get("checks", 0))
-    if "out_of_range_flagged" in vals:
-        print("out_of_range_flagged = %d" % vals["out_of_range_flagged"])
+    print("out_of_range_flagged = %d" % vals["out_of_range_flagged"])
 
-    # line coverage of rtl/ only (the bench writes it when it ends by $finish;
-    # a failed bench ends by $fatal and writes none)
+    # line coverage of rtl/ only (the bench writes it when it ends by $finish)
     if not os.path.exists(os.path.join(WORK, "coverage.dat")):
-        print("failures = %d" % failures)
         fail("the bench wrote no coverage (%d failed checks)" % failures)
     cov = run(["verilator_coverage", "--write-info", "coverage.info",
                "coverage.dat"], WORK, 300)
@@ -121,7 +128,9 @@ def main():
     print("line_coverage_pct = %.1f" % (100.0 * sum(hit.values()) / sum(total.values())))
     sys.stdout.flush()
     if failures:
-        sys.exit(1)
+        # measured, not voided: the figure fails row logic_failures
+        print("logic bench: %d failed checks (FAIL lines above; row logic_failures "
+              "is max 0)" % failures, file=sys.stderr, flush=True)
 
 
 if __name__ == "__main__":

@@ -2,8 +2,10 @@
 // dll_ctrl; a second instance, dll_ctrl_cosim, gets the same inputs and its
 // output vector is compared bit for bit every cycle (so the d_cosim map is
 // checked too), except while win_hm differs from win_hi (the map ties them).
-// Every check counts; the bench ends with `failures = N` and exits non-zero
-// when N > 0.
+// Every check counts; the bench ends by $finish with `failures = N` printed
+// (so its line coverage is written even when checks failed) and tb/run.py
+// reports N as the figure of row logic_failures (max 0). Only the time-out
+// ends by $fatal.
 //
 // A behavioural loop in the bench (not the analog core) answers the logic:
 // band b spans s_lo[b] (vctrl at V_lo) to s_hi[b] (at V_hi); vctrl, scaled
@@ -822,7 +824,7 @@ module tb_dll_ctrl;
     $display("out_of_range_flagged = %0d", out_of_range_ok);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
-    if (failures != 0) $fatal(1, "logic bench: %0d failed checks", failures);
+    if (failures != 0) $display("FAIL: logic bench: %0d failed checks", failures);
     $finish;
   end
 

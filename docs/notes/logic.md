@@ -35,7 +35,7 @@ described below; the results are of the final code.
 
     make -f rtl/cosim.mk cosim        # or `make cosim` once the Makefile includes rtl/cosim.mk
     ngspice -b benches/behav/cosim_demo.cir
-    python3 tb/run.py                 # failures = N, out_of_range_flagged, line_coverage_pct; exit 1 on a failure
+    python3 tb/run.py                 # failures = N, out_of_range_flagged, line_coverage_pct; exits 0 when the bench ran to its end (read `failures`), 1 when it could not run
 
 `tb/run.py` works in `$SIGNOFF_DIR/logic` when signoff starts it, so it can
 stand as the command of the logic bench (`command = "python3 tb/run.py"`,
