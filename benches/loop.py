@@ -46,8 +46,9 @@ STEP_PS = 100.0          # the phase step the run starts with (feedback late)
 TRIM = 16                # pump trim code: matched up and down
 PI_CODE = 0
 T_RELEASE = 250e-9       # bench fixture lets vctrl go here (logic in manual)
-T_RUN = 1.2e-6           # simulated time after release
+T_RUN = 0.6e-6           # simulated time after release (about 20 loop time constants)
 N_LAST = 32              # cycles judged at the end
+_trapezoid = getattr(np, "trapezoid", None) or np.trapz   # numpy 2 and 1
 
 
 def bias_levels(run):
@@ -59,11 +60,13 @@ def bias_levels(run):
 
 
 def cell_delay(run, band, vctrl):
+    """Mean cell delay at (band, vctrl); None where the line does not pass
+    edges at this reference (a slow band near V_hi): its measures fail."""
     v = run.sim("line_delay.cir", {"band": band, "vctrl": "%.5f" % vctrl,
                                     "fref": FREF, "ncyc": 12},
-                tag="td_b%d_%.3f" % (band, vctrl))
-    if "td_ps" not in v:
-        raise SimError("line_delay.cir printed no td_ps")
+                tag="td_b%d_%.3f" % (band, vctrl), may_fail=True)
+    if "td_ps" not in v or v["td_ps"] <= 0:
+        return None
     return v["td_ps"] * 1e-12
 
 
@@ -75,6 +78,9 @@ def solve_vctrl(run, band, target, lo, hi, tdlo, tdhi, iters=4):
     v = lo + (hi - lo) * (1 / tdlo - 1 / target) / (1 / tdlo - 1 / tdhi)
     for _ in range(iters):
         td = cell_delay(run, band, v)
+        if td is None:
+            raise SimError("band %d: the line passes no edges at vctrl %.3f V"
+                           % (band, v))
         pts.append((v, td))
         if abs(td - target) < 0.3e-12:
             return v
@@ -93,13 +99,30 @@ def choose_band(run, vlo, vhi):
     target = T / 8
     best = None
     for band in range(8):
-        tlo, thi = cell_delay(run, band, vlo), cell_delay(run, band, vhi)
-        print("band %d: %.1f ps at V_lo, %.1f ps at V_hi" % (
-            band, tlo * 1e12, thi * 1e12), flush=True)
+        tlo = cell_delay(run, band, vlo)
+        if tlo is None:
+            raise SimError("band %d passes no edges at V_lo" % band)
+        if tlo > target:
+            break                    # this band and every slower one: too slow
+        thi = cell_delay(run, band, vhi)
+        print("band %d: %.1f ps at V_lo, %s at V_hi" % (
+            band, tlo * 1e12, "%.1f ps" % (thi * 1e12) if thi else
+            "no edges passed"), flush=True)
+        if thi is None:
+            # T/8 lies inside; find where on the midpoint instead
+            vmid = 0.5 * (vlo + vhi)
+            tmid = cell_delay(run, band, vmid)
+            if tmid is None or tmid < target:
+                continue
+            thi, vhi_b = tmid, vmid
+        else:
+            vhi_b = vhi
         if tlo <= target <= thi:
             pos = (1 / tlo - 1 / target) / (1 / tlo - 1 / thi)
+            if vhi_b != vhi:
+                pos = 0.5 * pos
             if best is None or abs(pos - 0.5) < abs(best[1] - 0.5):
-                best = (band, pos, tlo, thi)
+                best = (band, pos, tlo, thi, vhi_b)
     if best is None:
         raise SimError("no band holds T/8 = %.1f ps inside the window"
                        % (target * 1e12))
@@ -164,7 +187,7 @@ def analyse(run, vlo, vhi):
     vmean = float(np.mean(vctrl[sel]))
     # power over whole reference cycles at the end (trapezoid on the grid)
     tt = t[sel]
-    p = -np.trapz(ivdd[sel], tt) / (tt[-1] - tt[0]) * run.vdd
+    p = -_trapezoid(ivdd[sel], tt) / (tt[-1] - tt[0]) * run.vdd
     out = np.where(np.abs(err) > T / 64)[0]
     settle = (ts[out[-1]] - T_RELEASE) if len(out) else 0.0
     locked = (np.all(np.abs(last) <= T / 64) and drift < 2e-12
@@ -192,9 +215,9 @@ def body():
     run = Run("loop", netlist=netlist)
     run.kit_cells(["sky130_fd_sc_hd__clkbuf_8"])
     vhold, vlo, vhi = bias_levels(run)
-    band, pos, tlo, thi = choose_band(run, vlo, vhi)
-    v_lock = solve_vctrl(run, band, T / 8, vlo, vhi, tlo, thi)
-    v_pre = solve_vctrl(run, band, (T / 2 + STEP_PS * 1e-12) / 4, vlo, vhi,
+    band, pos, tlo, thi, vtop = choose_band(run, vlo, vhi)
+    v_lock = solve_vctrl(run, band, T / 8, vlo, vtop, tlo, thi)
+    v_pre = solve_vctrl(run, band, (T / 2 + STEP_PS * 1e-12) / 4, vlo, vtop,
                         tlo, thi)
     t_prep = time.time() - t0
     if subprocess.run(["make", "-s", "cosim"], cwd=ROOT).returncode:

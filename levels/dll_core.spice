@@ -12,11 +12,9 @@
 * vctrl         control voltage (a port for observation only)
 *
 * Tap loads: every tap drives two converters' inputs (tap 0: A and C;
-* taps 1 to 3: F1 to F3 and a dummy; tap 4: B and a dummy) and the next
-* cell's gates (tap 4: the line's load cell). Taps 0 to 3 also drive the
-* interpolator's multiplexer; tap 4 does not (listed as open in the
-* project's pending list until the multiplexer's input load is replicated
-* on it).
+* taps 1 to 3: F1 to F3 and a dummy; tap 4: B and a dummy), the next
+* cell's gates (tap 4: the line's load cell) and two input stages of the
+* interpolator's multiplexer (tap 4: two stages never selected).
 * The false-lock samplers compare the CMOS output of their converter with
 * vhi, a convenient level between the rails.
 
@@ -61,8 +59,9 @@ Xdbl tail1 tail3 ib_dbl clk2x VDD VSS dll_doubler
 
 * phase k = tap k (k = 0..3), tap k-4 inverted (k = 4..7)
 Xmux tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n
-+ tap0n tap0p tap1n tap1p tap2n tap2p tap3n tap3p
-+ sela0 sela1 sela2 sela3 selb0 selb1 selb2 selb3 ap an bp bn VDD VSS dll_pimux
++ tap0n tap0p tap1n tap1p tap2n tap2p tap3n tap3p tap4p tap4n
++ sela0 sela1 sela2 sela3 selb0 selb1 selb2 selb3 ap an bp bn vbn vbp VDD VSS
++ dll_pimux
 Xpi ap an bp bn w0 w1 w2 w3 w4 w5 w6 w7 vbn vbp clk1x VDD VSS dll_pi
 
 .ends dll_core

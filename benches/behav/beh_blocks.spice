@@ -141,7 +141,7 @@ Rib ibias VSS 10k
 .ends dll_doubler
 
 .subckt dll_pimux p0p p0n p1p p1n p2p p2n p3p p3n p4p p4n p5p p5n p6p p6n p7p p7n
-+ sela0 sela1 sela2 sela3 selb0 selb1 selb2 selb3 ap an bp bn VDD VSS
++ t4p t4n sela0 sela1 sela2 sela3 selb0 selb1 selb2 selb3 ap an bp bn vbn vbp VDD VSS
 Ea ap VSS p0p VSS 1
 Eb an VSS p0n VSS 1
 Ec bp VSS p1p VSS 1
