@@ -5,7 +5,7 @@ replica and bias on transistors (levels/dll_line.spice, dll_bias).
    V_lo and V_hi (benches/line_bias.cir).
 2. Per band, the mean cell delay of cells 1 to 4 (span tap 0 to tap 4 over
    4, rising differential crossings; benches/line_delay.cir) with vctrl
-   forced at V_lo + SAMPLER_OFFSET and at V_hi - SAMPLER_OFFSET: the window
+   forced at V_lo + SAMPLER_OFFSET_LO and at V_hi - SAMPLER_OFFSET_HI: the window
    narrowed by the window samplers' offset (review R4). Bands are measured
    at 200 MHz, where each band's edges settle within a half period at every
    corner, as in a locked line (T/2 = 4 td); at 300 MHz band 7 at V_hi at
@@ -44,9 +44,12 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import simlib  # noqa: E402
 
-# Window samplers' input offset, V. A placeholder until the sampler bench
-# gives the measured figure (docs/notes/line.md lists it as open).
-SAMPLER_OFFSET = 0.010
+# Window samplers' input offset, V: three sigma of dll_sampler's offset from
+# its 20-sample mismatch runs at tt (docs/notes/conv.md: sigma 14.3 mV at a
+# 0.5 V input, 9.1 mV at 1.1 V), at the V_lo and the V_hi end. Not yet run
+# at ss or ff (signoff/pending lists it).
+SAMPLER_OFFSET_LO = 0.043
+SAMPLER_OFFSET_HI = 0.027
 F_BAND = 200e6         # band delays: every band's edges settle here at every corner
 F_LOW = 300e6          # lowest reference: band 7 at V_hi also reported here
 F_HIGH = 400e6         # highest reference: fastest figure, locked run
@@ -89,12 +92,12 @@ def body():
     for k in ("vlo", "vhi", "vhold", "ibias_ua"):
         if k not in b:
             raise simlib.SimError("line_bias.cir printed no %s" % k)
-    v_lo = b["vlo"] + SAMPLER_OFFSET
-    v_hi = b["vhi"] - SAMPLER_OFFSET
+    v_lo = b["vlo"] + SAMPLER_OFFSET_LO
+    v_hi = b["vhi"] - SAMPLER_OFFSET_HI
     info("corner %s: vlo %.4f V, vhi %.4f V, vhold %.4f V (dll_bias); one "
-         "ib output %.2f uA; sampler offset %.3f V" % (
+         "ib output %.2f uA; sampler offset %.3f V at V_lo, %.3f V at V_hi" % (
              corner, b["vlo"], b["vhi"], b["vhold"], b["ibias_ua"],
-             SAMPLER_OFFSET))
+             SAMPLER_OFFSET_LO, SAMPLER_OFFSET_HI))
     if not b["vhold"] < b["vlo"] < b["vhi"]:
         raise simlib.SimError("thresholds out of order: vhold %.3f vlo %.3f "
                               "vhi %.3f" % (b["vhold"], b["vlo"], b["vhi"]))
