@@ -23,15 +23,18 @@
 
 Vdd VDD 0 {vdd}
 Vddl VDDL 0 {vdd}
-Vref ref_in 0 pulse(0 {vdd} 1n 125p 125p {0.45/fref - 125p} {1/fref})
+Vclk clk 0 pulse(0 {vdd} 1n 125p 125p {0.45/fref - 125p} {1/fref})
+* ref_in sits at vdd/2 for the operating point, so the line and the
+* duty-cycle corrector start balanced (as after a long run), then follows clk
+Bref ref_in 0 V = time < 0.1n ? {vdd/2} : v(clk)
 
 Xcore ref_in clk2x clk1x clk_ctl hold pfd_rst b0 b1 b2 t0 t1 t2 t3 t4
 + sela0 sela1 sela2 sela3 selb0 selb1 selb2 selb3 w0 w1 w2 w3 w4 w5 w6 w7
 + late win_hi win_lo fl1 fl2 fl3 vctrl VDD 0 dll_core
 
-* the logic; the host's register port runs at 100 MHz
-Vcfgc cfg_clk 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
-Vrstn rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
+* the logic; the host's register port runs at 200 MHz
+Vcfgc cfg_clk 0 pulse(0 {vdd} 0 100p 100p 2.4n 5n)
+Vrstn rst_n 0 pwl(0 0 10n 0 10.1n {vdd})
 Xctl clk_ctl rst_n late win_hi win_lo fl1 fl2 fl3 cfg_clk cfg_we
 + cfg_a0 cfg_a1 cfg_a2 cfg_d0 cfg_d1 cfg_d2 cfg_d3 cfg_d4 cfg_d5 cfg_d6 cfg_d7
 + hold pfd_rst b0 b1 b2 t0 t1 t2 t3 t4 sela0 sela1 sela2 sela3
@@ -44,6 +47,16 @@ Xl2 clk2x 0 0 VDDL VDDL l2 sky130_fd_sc_hd__clkbuf_8
 Cl2 l2 0 50f
 Xl1 clk1x 0 0 VDDL VDDL l1 sky130_fd_sc_hd__clkbuf_8
 Cl1 l1 0 50f
+
+* bench fixture: for the operating point and the first 0.1 ns an ideal
+* switch ties the corrector's integrating node to its reference, so the
+* corrector starts balanced, as after a long run (its integrator is a
+* high-impedance node that the operating point would leave anywhere; its
+* own start from a rail is the lock-time model's business)
+Vsinit sinit 0 pwl(0 1 0.1n 1 0.11n 0)
+Sinit xcore.xline.xdcc.x xcore.xline.xdcc.xa sinit 0 swinit
+.model swinit sw vt=0.5 vh=0.1 ron=1k roff=1e16
+.ic v(xcore.rxp)={vdd/2} v(xcore.rxn)={vdd/2}
 
 * bench fixture: vctrl held at vpre until trel (stands in for the preset
 * control voltage the run starts from)

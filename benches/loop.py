@@ -45,7 +45,7 @@ T = 1.0 / FREF
 STEP_PS = 100.0          # the phase step the run starts with (feedback late)
 TRIM = 16                # pump trim code: matched up and down
 PI_CODE = 0
-T_RELEASE = 250e-9       # bench fixture lets vctrl go here (logic in manual)
+T_RELEASE = 160e-9       # bench fixture lets vctrl go here (logic in manual)
 T_RUN = 0.6e-6           # simulated time after release (about 20 loop time constants)
 N_LAST = 32              # cycles judged at the end
 _trapezoid = getattr(np, "trapezoid", None) or np.trapz   # numpy 2 and 1
@@ -130,23 +130,23 @@ def choose_band(run, vlo, vhi):
 
 
 def cfg_sources(band, vdd):
-    """PWL sources for the host's register writes (cfg_clk at 100 MHz in
-    the deck, rising at k x 10 ns): trim, band, PI code, then control =
+    """PWL sources for the host's register writes (cfg_clk at 200 MHz in
+    the deck, rising at k x 5 ns): trim, band, PI code, then control =
     manual mode with hold 0. Each write holds cfg_we, address and data from
     a falling edge of cfg_clk over the next rising one."""
     writes = [(4, TRIM), (3, band), (0, PI_CODE), (1, 0b010)]
-    t_first = 55e-9          # after the cfg domain's reset release (20 ns)
+    t_first = 22.5e-9        # after the cfg domain's reset release (10 ns)
     names = ["cfg_we"] + ["cfg_a%d" % i for i in range(3)] + \
             ["cfg_d%d" % i for i in range(8)]
     pts = {n: [(0.0, 0)] for n in names}
     for k, (addr, data) in enumerate(writes):
-        t = t_first + k * 20e-9
+        t = t_first + k * 10e-9
         level = {"cfg_we": 1}
         level.update({"cfg_a%d" % i: addr >> i & 1 for i in range(3)})
         level.update({"cfg_d%d" % i: data >> i & 1 for i in range(8)})
         for n in names:
             pts[n].append((t, level[n]))
-            pts[n].append((t + 10e-9, 0 if n == "cfg_we" else level[n]))
+            pts[n].append((t + 5e-9, 0 if n == "cfg_we" else level[n]))
     lines = ["* register writes, written by benches/loop.py"]
     for n in names:
         body, last = [], None
