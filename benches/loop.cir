@@ -19,7 +19,7 @@
 .include levels/dll_line.spice
 .include levels/dll_core.spice
 .include benches/behav/cosim_ctrl.spice
-.option method=trap
+.option method=trap klu
 
 Vdd VDD 0 {vdd}
 Vddl VDDL 0 {vdd}

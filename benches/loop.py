@@ -45,8 +45,8 @@ T = 1.0 / FREF
 STEP_PS = 100.0          # the phase step the run starts with (feedback late)
 TRIM = 16                # pump trim code: matched up and down
 PI_CODE = 0
-T_RELEASE = 160e-9       # bench fixture lets vctrl go here (logic in manual)
-T_RUN = 0.6e-6           # simulated time after release (about 20 loop time constants)
+T_RELEASE = 110e-9       # bench fixture lets vctrl go here (logic in manual)
+T_RUN = 0.4e-6           # after release: the loop settles in about 50 ns, the corrector (100 ns) in the rest
 N_LAST = 32              # cycles judged at the end
 _trapezoid = getattr(np, "trapezoid", None) or np.trapz   # numpy 2 and 1
 
@@ -140,13 +140,13 @@ def cfg_sources(band, vdd):
             ["cfg_d%d" % i for i in range(8)]
     pts = {n: [(0.0, 0)] for n in names}
     for k, (addr, data) in enumerate(writes):
-        t = t_first + k * 10e-9
+        t = t_first + k * 5e-9
         level = {"cfg_we": 1}
         level.update({"cfg_a%d" % i: addr >> i & 1 for i in range(3)})
         level.update({"cfg_d%d" % i: data >> i & 1 for i in range(8)})
         for n in names:
             pts[n].append((t, level[n]))
-            pts[n].append((t + 5e-9, 0 if n == "cfg_we" else level[n]))
+            pts[n].append((t + 5e-9 - 0.2e-9, 0 if n == "cfg_we" else level[n]))
     lines = ["* register writes, written by benches/loop.py"]
     for n in names:
         body, last = [], None

@@ -48,7 +48,45 @@ one corner; `make cosim` builds the logic's d_cosim library.
 
 ## Results
 
-RESULTS_TABLE
+<!-- results: begin -->
+<!-- written by docs/results.py; do not edit by hand -->
+Figures from test; a blank cell was not measured there (the row's bench is not built, or failed: see `signoff/pending`).
+
+| Row | Limit | tt | ss | ff | Met | Pending |
+|---|---|---|---|---|---|---|
+| line_fastest | <= 312 ps |  |  |  |  |  |
+| line_slowest | >= 417 ps |  |  |  |  |  |
+| band_overlap | >= 10 % |  |  |  |  |  |
+| tap_skew | <= 10 ps |  |  |  |  |  |
+| tap0_duty | <= 5 ps |  |  |  |  |  |
+| pfd_start | >= 1  |  |  |  |  |  |
+| bb_null | <= 8 ps |  |  |  |  |  |
+| locks_typical | >= 1  |  |  |  |  | yes |
+| locks | >= 1  |  |  |  |  | yes |
+| static_phase_error | <= 20 ps |  |  |  |  | yes |
+| static_phase_error_pretrim | printed (stretch) |  |  |  | - |  |
+| adjacent_period | <= 30 ps |  |  |  |  | yes |
+| supply_jitter | <= 10 ps |  |  |  |  | yes |
+| supply_jitter_stretch | <= 5 ps (stretch) |  |  |  |  |  |
+| random_jitter | <= 4 ps |  |  |  |  | yes |
+| random_jitter_stretch | <= 2.5 ps (stretch) |  |  |  |  |  |
+| pi_inl | <= 1 LSB |  |  |  |  | yes |
+| pi_dnl | <= 0.5 LSB (stretch) |  |  |  |  |  |
+| lock_time | <= 10 us |  |  |  |  | yes |
+| loop_bandwidth | <= 20 MHz |  |  |  |  | yes |
+| trim_headroom | >= 2  |  |  |  |  | yes |
+| lock_hold | <= 0  |  |  |  |  | yes |
+| model_agreement | <= 20 % |  |  |  |  | yes |
+| power | <= 15 mW |  |  |  |  | yes |
+| pump_trim_monotonic | >= 1  |  |  |  |  |  |
+| logic_failures | <= 0  |  |  |  |  |  |
+| logic_out_of_range | >= 1  |  |  |  |  |  |
+| logic_coverage | >= 90 % |  |  |  |  |  |
+| logic_setup | >= 0 ns |  |  |  |  | yes |
+| logic_hold | >= 0 ns |  |  |  |  | yes |
+| logic_drc | <= 0  |  |  |  |  | yes |
+| logic_power | <= 1 mW |  |  |  |  | yes |
+<!-- results: end -->
 
 ## Repository
 
