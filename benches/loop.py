@@ -4,9 +4,10 @@ co-simulated through d_cosim (Verilator), at one corner.
 1. Measures what the run needs of the blocks at this corner: dll_bias's
    V_lo and V_hi, and the line's cell delay against vctrl per band
    (benches/line_delay.cir).
-2. Picks the band whose span of delays over the window holds T/8 nearest
-   its middle, the vctrl of lock (td = T/8), and the vctrl that starts the
-   loop with a +100 ps phase error (span = T/2 + 100 ps: feedback late).
+2. Picks the band whose delay at the window's middle is nearest T/8 (a
+   bisection over the bands), the vctrl of lock (td = T/8), and the vctrl
+   that starts the loop with a +100 ps phase error (span = T/2 + 100 ps:
+   feedback late).
 3. Runs the whole transistor deck (benches/loop.cir: levels/dll_core.spice
    and the co-simulated logic in manual mode with that band, trim code 16
    and PI code 0) from vctrl held at that start until the logic releases
@@ -45,7 +46,7 @@ T = 1.0 / FREF
 STEP_PS = 100.0          # the phase step the run starts with (feedback late)
 TRIM = 16                # pump trim code: matched up and down
 PI_CODE = 0
-T_RELEASE = 110e-9       # bench fixture lets vctrl go here (logic in manual)
+T_RELEASE = 140e-9       # fixture releases vctrl here: the logic has dropped hold (about 103 ns) and pfd_rst (about 123 ns) at tt
 T_RUN = 0.4e-6           # after release: the loop settles in about 50 ns, the corrector (100 ns) in the rest
 N_LAST = 32              # cycles judged at the end
 _trapezoid = getattr(np, "trapezoid", None) or np.trapz   # numpy 2 and 1
@@ -70,63 +71,68 @@ def cell_delay(run, band, vctrl):
     return v["td_ps"] * 1e-12
 
 
-def solve_vctrl(run, band, target, lo, hi, tdlo, tdhi, iters=4):
-    """vctrl giving a cell delay of `target`, by secant steps on
-    1/(td - d0)-like behaviour: interpolate on 1/td, which is near linear
-    in vctrl for td = d0 + a/(Vx - vctrl)."""
-    pts = [(lo, tdlo), (hi, tdhi)]
-    v = lo + (hi - lo) * (1 / tdlo - 1 / target) / (1 / tdlo - 1 / tdhi)
+def solve_vctrl(run, band, target, v1, t1, v2, t2, iters=5):
+    """vctrl giving a cell delay of `target`, between (v1, t1) and (v2, t2)
+    that bracket it, by secant steps on 1/td, which is near linear in vctrl
+    for td = d0 + a/(Vx - vctrl)."""
+    pts = sorted([(v1, t1), (v2, t2)])
     for _ in range(iters):
+        (va, ta), (vb, tb) = pts[0], pts[-1]
+        below = [p for p in pts if p[1] <= target]
+        above = [p for p in pts if p[1] > target]
+        if not below or not above:
+            raise SimError("band %d: %.1f ps is not bracketed" % (band, target * 1e12))
+        (va, ta), (vb, tb) = below[-1], above[0]
+        v = va + (vb - va) * (1 / ta - 1 / target) / (1 / ta - 1 / tb)
         td = cell_delay(run, band, v)
         if td is None:
             raise SimError("band %d: the line passes no edges at vctrl %.3f V"
                            % (band, v))
-        pts.append((v, td))
         if abs(td - target) < 0.3e-12:
             return v
-        pts.sort(key=lambda p: p[0])
-        below = [p for p in pts if p[1] <= target]
-        above = [p for p in pts if p[1] > target]
-        if not below or not above:
-            raise SimError("band %d: no vctrl in %.3f..%.3f gives %.1f ps"
-                           % (band, lo, hi, target * 1e12))
-        (v1, t1), (v2, t2) = below[-1], above[0]
-        v = v1 + (v2 - v1) * (1 / t1 - 1 / target) / (1 / t1 - 1 / t2)
+        pts = sorted(pts + [(v, td)])
     return v
 
 
 def choose_band(run, vlo, vhi):
+    """The band whose delay at the window's middle vctrl is nearest T/8,
+    by bisection over the bands (delay rises with the band)."""
     target = T / 8
-    best = None
-    for band in range(8):
-        tlo = cell_delay(run, band, vlo)
-        if tlo is None:
-            raise SimError("band %d passes no edges at V_lo" % band)
-        if tlo > target:
-            break                    # this band and every slower one: too slow
-        thi = cell_delay(run, band, vhi)
-        print("band %d: %.1f ps at V_lo, %s at V_hi" % (
-            band, tlo * 1e12, "%.1f ps" % (thi * 1e12) if thi else
-            "no edges passed"), flush=True)
-        if thi is None:
-            # T/8 lies inside; find where on the midpoint instead
-            vmid = 0.5 * (vlo + vhi)
-            tmid = cell_delay(run, band, vmid)
-            if tmid is None or tmid < target:
-                continue
-            thi, vhi_b = tmid, vmid
-        else:
-            vhi_b = vhi
-        if tlo <= target <= thi:
-            pos = (1 / tlo - 1 / target) / (1 / tlo - 1 / thi)
-            if vhi_b != vhi:
-                pos = 0.5 * pos
-            if best is None or abs(pos - 0.5) < abs(best[1] - 0.5):
-                best = (band, pos, tlo, thi, vhi_b)
-    if best is None:
-        raise SimError("no band holds T/8 = %.1f ps inside the window"
-                       % (target * 1e12))
-    return best
+    vmid = 0.5 * (vlo + vhi)
+    cache = {}
+
+    def td_mid(b):
+        if b not in cache:
+            td = cell_delay(run, b, vmid)
+            cache[b] = td if td is not None else float("inf")
+            print("band %d at %.3f V: %s" % (b, vmid, "%.1f ps" % (td * 1e12)
+                                             if td else "no edges passed"), flush=True)
+        return cache[b]
+
+    if td_mid(0) >= target:
+        band = 0
+    elif td_mid(7) < target:
+        band = 7
+    else:
+        lo, hi = 0, 7                      # td(lo) < target <= td(hi)
+        while hi - lo > 1:
+            m = (lo + hi) // 2
+            if td_mid(m) < target:
+                lo = m
+            else:
+                hi = m
+        band = min((lo, hi), key=lambda b: abs(np.log(td_mid(b) / target)))
+    return band, vmid, td_mid(band)
+
+
+def bracket(run, band, target, vlo, vhi, vmid, tmid):
+    """A second point on the other side of `target` from (vmid, tmid)."""
+    for v in ((vhi, 0.5 * (vmid + vhi)) if tmid < target else (vlo,)):
+        td = cell_delay(run, band, v)
+        if td is not None and (td - target) * (tmid - target) < 0:
+            return v, td
+    raise SimError("band %d: no vctrl in the window gives %.1f ps"
+                   % (band, target * 1e12))
 
 
 def cfg_sources(band, vdd):
@@ -215,10 +221,12 @@ def body():
     run = Run("loop", netlist=netlist)
     run.kit_cells(["sky130_fd_sc_hd__clkbuf_8"])
     vhold, vlo, vhi = bias_levels(run)
-    band, pos, tlo, thi, vtop = choose_band(run, vlo, vhi)
-    v_lock = solve_vctrl(run, band, T / 8, vlo, vtop, tlo, thi)
-    v_pre = solve_vctrl(run, band, (T / 2 + STEP_PS * 1e-12) / 4, vlo, vtop,
-                        tlo, thi)
+    band, vmid, tmid = choose_band(run, vlo, vhi)
+    t_lock, t_pre = T / 8, (T / 2 + STEP_PS * 1e-12) / 4
+    v_lock = solve_vctrl(run, band, t_lock, vmid, tmid,
+                         *bracket(run, band, t_lock, vlo, vhi, vmid, tmid))
+    v_pre = solve_vctrl(run, band, t_pre, vmid, tmid,
+                        *bracket(run, band, t_pre, vlo, vhi, vmid, tmid))
     t_prep = time.time() - t0
     if subprocess.run(["make", "-s", "cosim"], cwd=ROOT).returncode:
         raise SimError("make cosim failed: the logic's library is not built")

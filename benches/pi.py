@@ -1,0 +1,343 @@
+"""Bench `pi`: the phase interpolator's linearity over its 64 codes, on the
+line held at T/2, at one corner and one reference frequency.
+
+signoff runs it once for each fref of the row pi_inl (SIGNOFF_FREF, Hz).
+
+1. dll_bias's window thresholds V_lo and V_hi at this corner
+   (benches/pi_bias.cir).
+2. The band the logic's search settles in: it starts at band 0 (fastest)
+   and moves up while vctrl would have to rise above V_hi, so it is the
+   lowest band whose cell delay at V_hi reaches T/8. The vctrl of lock in it
+   (td = T/8) by secant steps on 1/td (benches/line_delay.cir, the line
+   bench's delay deck).
+3. Lock run (benches/pi_lock.cir): ref_in through dll_refrx, the line in
+   that band with its behavioural loop from that vctrl, dll_pimux on the
+   taps at code 0 (benches/pi_taps.cir), for LOCK_NS (a whole number of
+   cycles): the line's duty-cycle corrector (time constant about 100 ns,
+   but starting at either end of its range) settles with vctrl held at
+   that value until EN_NS, then the loop trims the span. Its last point,
+   every node, is saved.
+4. Sweep run (benches/pi.cir): the same circuit with dll_pi driving one
+   clkbuf_8 and 50 fF, started from the lock run's last point (.ic on
+   every node; dll_pi from its operating point). After N_PRE cycles the code steps 0, 1, ..., 63 and 0
+   again, N_CYC cycles a code. Weights change at a slot's start; a side's
+   select changes one cycle later, when its weight is already zero (review
+   R8, the logic's order). The phase of a code is the time of the last
+   clk1x rising edge of its slot less the last rising differential
+   crossing of tap 0 before it; the spread of the edges in the last
+   N_CYC - N_SET cycles of the slot shows how far the code had settled.
+   The line must hold T/2 over the sweep: a mean span (tap 0 to tap 4,
+   rising crossings) more than T/64 from T/2, or vctrl outside V_lo..V_hi,
+   voids the run.
+
+Figures:
+  inl_lsb   largest |phase error| over the 64 codes, LSB = T/64; phase error =
+            phase - code x T/64, wrapped into +-T/2 and with its mean removed
+  dnl_lsb   largest |step - T/64| over the 64 steps (63 to 0 included), LSB
+and, printed for the record: band, vctrl_v (mean over the sweep),
+vctrl_pp_mv (its peak-to-peak over the sweep), span_err_ps (mean span less
+T/2 over the sweep), vbn_pp_mv and vbp_pp_mv (the bias lines' ripple),
+tap_phase0_ps .. tap_phase7_ps (the eight phases at the taps: rising
+differential crossings of taps 0..3 and their falling ones, less k T/8
+from tap 0's rising crossing, mean over the sweep, their mean removed) and
+tap_inl_lsb (the largest of them in LSB: the line's share of the INL),
+drift_lsb (code 0 at the end less code 0 at the start), spread_lsb (largest
+spread of a code's measured edges), delay0_ps (tap 0 to clk1x at code 0),
+i_pi_ma (mean
+supply current of dll_pimux and dll_pi), lsb_ps, lock_vctrl_v (vctrl at the
+end of the lock run), ic_nodes (nodes carried into the sweep), lock_s,
+sweep_s, run_s (seconds).
+The phase errors per code go to pi_codes.csv in the run folder.
+"""
+import os
+import time
+
+import numpy as np
+
+from simlib import Run, SimError, corner, crossings, emit, main
+
+LOCK_NS = 1200    # lock run, ns
+EN_NS = 700       # the loop is held off (vctrl at the start value) until here:
+                  # the duty-cycle corrector may start at either end of its
+                  # range (its integrator's operating point) and needs about
+                  # 500 ns or more to settle; held, vctrl stays near lock
+LOCK_STEPS = 32   # largest time step of the lock run: T / LOCK_STEPS (trap)
+N_PRE = 3         # sweep run: reference cycles before the first code
+N_CYC = 3         # reference cycles a code
+N_SET = 1.6       # cycles into a slot before its edges are measured: one or
+                  # two edges, the last taken, their spread printed
+STEPS = 128       # largest time step of the sweep: T / STEPS (trap)
+# nodes of the lock run not carried into the sweep: driven by sources whose
+# value differs (en) or restarted on purpose (the loop's delay lines)
+NO_IC = ("en", "xloop.")
+
+
+def fref():
+    try:
+        return float(os.environ["SIGNOFF_FREF"])
+    except (KeyError, ValueError):
+        raise SimError("SIGNOFF_FREF (the row's fref, Hz) is not set") from None
+
+
+def code_map(c):
+    """Select indices (side A, side B) and weight of code c
+    (docs/interfaces.md, "Phases and the interpolator code")."""
+    s, r = divmod(c, 8)
+    if s % 2 == 0:
+        pa, pb, w = s, s + 1, r
+    else:
+        pb, pa, w = s, (s + 1) % 8, 8 - r
+    return pa // 2, (pb - 1) // 2, w
+
+
+def pwl(points, vdd):
+    """A PWL source body from (time, level) pairs, 10 ps edges."""
+    body, last = [], None
+    for t, v in points:
+        if v != last:
+            if last is not None:
+                body.append("%.6gn %g" % (t * 1e9, last * vdd))
+                body.append("%.6gn %g" % (t * 1e9 + 0.01, v * vdd))
+            else:
+                body.append("0 %g" % (v * vdd))
+            last = v
+    return "pwl(%s)" % " ".join(body)
+
+
+def code_sources(codes, t0, T, vdd):
+    """PWL sources stepping the code: slot i starts at t0 + i N_CYC T; its
+    weight changes there, a select one cycle later."""
+    sel_a = {i: [] for i in range(4)}
+    sel_b = {i: [] for i in range(4)}
+    w = {i: [] for i in range(8)}
+    for i, c in enumerate(codes):
+        a, b, wt = code_map(c)
+        ts = 0.0 if i == 0 else t0 + i * N_CYC * T
+        tsel = 0.0 if i == 0 else ts + T
+        for k in range(4):
+            sel_a[k].append((tsel, int(a == k)))
+            sel_b[k].append((tsel, int(b == k)))
+        for k in range(8):
+            w[k].append((ts, int(k < wt)))
+    lines = ["* code sources, written by benches/pi.py"]
+    for k in range(4):
+        lines.append("Vsa%d sela%d 0 %s" % (k, k, pwl(sel_a[k], vdd)))
+        lines.append("Vsb%d selb%d 0 %s" % (k, k, pwl(sel_b[k], vdd)))
+    for k in range(8):
+        lines.append("Vw%d w%d 0 %s" % (k, k, pwl(w[k], vdd)))
+    return "\n".join(lines) + "\n"
+
+
+def bias(run):
+    v = run.sim("pi_bias.cir", tag="bias")
+    for k in ("vlo", "vhi"):
+        if k not in v:
+            raise SimError("pi_bias.cir printed no %s" % k)
+    return v["vlo"], v["vhi"]
+
+
+def cell_delay(run, f, band, vctrl):
+    v = run.sim("line_delay.cir", {"band": band, "vctrl": "%.5f" % vctrl,
+                                    "fref": f, "ncyc": 12},
+                tag="td_b%d_%.4f" % (band, vctrl))
+    if "td_ps" not in v:
+        raise SimError("line_delay.cir printed no td_ps")
+    return v["td_ps"] * 1e-12
+
+
+def choose_band(run, f, vlo, vhi):
+    """The logic's band: the lowest whose delay at V_hi reaches T/8."""
+    target = 1 / f / 8
+    for band in range(8):
+        thi = cell_delay(run, f, band, vhi)
+        print("band %d: %.1f ps at V_hi" % (band, thi * 1e12), flush=True)
+        if thi >= target:
+            tlo = cell_delay(run, f, band, vlo)
+            print("band %d: %.1f ps at V_lo" % (band, tlo * 1e12), flush=True)
+            if tlo > target:
+                raise SimError("band %d is already slower than T/8 = %.1f ps "
+                               "at V_lo (%.1f ps): a gap below it" % (
+                                   band, target * 1e12, tlo * 1e12))
+            return band, tlo, thi
+    raise SimError("no band reaches T/8 = %.1f ps at V_hi" % (target * 1e12))
+
+
+def solve_vctrl(run, f, band, lo, hi, tdlo, tdhi, iters=4):
+    """vctrl giving td = T/8, by secant steps on 1/td (near linear in vctrl
+    for td = d0 + a / (Vx - vctrl))."""
+    target = 1 / f / 8
+    pts = [(lo, tdlo), (hi, tdhi)]
+    v = lo + (hi - lo) * (1 / tdlo - 1 / target) / (1 / tdlo - 1 / tdhi)
+    for _ in range(iters):
+        td = cell_delay(run, f, band, v)
+        pts.append((v, td))
+        if abs(td - target) < 0.3e-12:
+            break
+        below = sorted(p for p in pts if p[1] <= target)
+        above = sorted(p for p in pts if p[1] > target)
+        (v1, t1), (v2, t2) = below[-1], above[0]
+        v = v1 + (v2 - v1) * (1 / t1 - 1 / target) / (1 / t1 - 1 / t2)
+    return v
+
+
+def restore(run, raw):
+    """.ic lines for every node voltage at the last point of an ASCII raw
+    file, into restore.spice in the run folder."""
+    path = os.path.join(run.dir, raw)
+    if not os.path.exists(path):
+        raise SimError("%s was not written" % path)
+    with open(path) as f:
+        lines = f.read().splitlines()
+    try:
+        nvar = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        npts = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+        iv = lines.index("Variables:")
+        ival = lines.index("Values:")
+    except (StopIteration, ValueError):
+        raise SimError("%s is not an ASCII raw file" % path) from None
+    names = []
+    for l in lines[iv + 1:iv + 1 + nvar]:
+        parts = l.split()
+        names.append((parts[1], parts[2]))
+    vals = [l.split()[-1] for l in lines[ival + 1:] if l.strip()]
+    if npts < 1 or len(vals) != npts * nvar:
+        raise SimError("%s: %d values for %d points of %d variables" % (
+            path, len(vals), npts, nvar))
+    last = [float(v) for v in vals[-nvar:]]
+    out = ["* written by benches/pi.py from %s (t = %g s)" % (raw, last[0])]
+    for (name, kind), v in zip(names, last):
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if (kind != "voltage" or "#" in node or node in ("time", "0")
+                or node.startswith(NO_IC) or node in NO_IC):
+            continue
+        out.append(".ic v(%s)=%.9g" % (node, v))
+    if len(out) < 10:
+        raise SimError("%s: only %d node voltages" % (path, len(out) - 1))
+    with open(os.path.join(run.dir, "restore.spice"), "w") as f:
+        f.write("\n".join(out) + "\n")
+    return len(out) - 1
+
+
+def analyse(run, codes, t0, T, vdd, vlo, vhi):
+    t, clk, tap0, vctrl, ipi, _, _, _, tap4, vbn, vbp, tap1, tap2, tap3 = \
+        run.table("pi_sweep.dat")
+    rc = crossings(t, clk, vdd / 2)
+    r0 = crossings(t, tap0, 0.0)
+    r4 = crossings(t, tap4, 0.0)
+    phases, spreads = [], []
+    for i, c in enumerate(codes):
+        ts = t0 + i * N_CYC * T
+        e = rc[(rc > ts + N_SET * T) & (rc <= ts + N_CYC * T)]
+        if len(e) == 0:
+            raise SimError("code %d (slot %d): no clk1x rising edge" % (c, i))
+        ph = []
+        for x in e:
+            ref = r0[r0 <= x]
+            if len(ref) == 0:
+                raise SimError("code %d: no tap 0 crossing before clk1x" % c)
+            ph.append(x - ref[-1])
+        phases.append(ph[-1])
+        spreads.append(np.ptp(ph))
+    phases = np.array(phases)
+    cc = np.array(codes, dtype=float)
+    lsb = T / 64
+    err = (phases - cc * lsb - phases[0] + T / 2) % T - T / 2
+    e64 = err[:64] - err[:64].mean()
+    steps = np.diff(np.r_[e64, e64[0]])
+    drift = (err[64] - err[0]) / lsb
+    sel = t >= t0
+    spans = []
+    for a in r0[r0 >= t0]:
+        nxt = r4[r4 > a]
+        if len(nxt):
+            spans.append(nxt[0] - a)
+    if len(spans) < len(codes):
+        raise SimError("only %d spans of tap 0 to tap 4 over the sweep" % len(spans))
+    span_err = float(np.mean(spans)) - T / 2
+    # the eight phases at the taps themselves: rising crossings of taps 0..3
+    # and their falling crossings (phases 4..7), against k T/8 from tap 0's
+    # rising crossing, mean over the sweep, mean of the eight removed
+    taps = (tap0, tap1, tap2, tap3)
+    tph = np.zeros(8)
+    starts = r0[(r0 >= t0) & (r0 < t[-1] - 1.2 * T)]
+    for k in range(8):
+        cr = crossings(t, taps[k % 4], 0.0, rising=k < 4)
+        d = [cr[cr > a][0] - a for a in starts if len(cr[cr > a])]
+        tph[k] = np.mean(d) - k * T / 8
+    tph -= tph.mean()
+    vmean = float(np.mean(vctrl[sel]))
+    if abs(span_err) > lsb or not (vlo <= vmean <= vhi):
+        raise SimError("the line is not held at T/2: span error %.1f ps, vctrl "
+                       "%.4f V (window %.4f..%.4f V)" % (span_err * 1e12, vmean,
+                                                         vlo, vhi))
+    return dict(err=e64 / lsb, inl=np.abs(e64).max() / lsb,
+                dnl=np.abs(steps).max() / lsb, drift=drift,
+                spread=max(spreads) / lsb, delay0=phases[0],
+                vctrl=vmean, vpp=float(np.ptp(vctrl[sel])), span_err=span_err,
+                vbn_pp=float(np.ptp(vbn[sel])), vbp_pp=float(np.ptp(vbp[sel])),
+                tap_phases=tph,
+                ipi=float(-np.mean(ipi[sel])))
+
+
+def body():
+    t_start = time.time()
+    name, vdd, temp = corner()
+    f = fref()
+    T = 1 / f
+    run = Run("pi_%d" % round(f / 1e6))
+    run.kit_cells(["sky130_fd_sc_hd__clkbuf_8"])
+    vlo, vhi = bias(run)
+    band, tlo, thi = choose_band(run, f, vlo, vhi)
+    vc0 = solve_vctrl(run, f, band, vlo, vhi, tlo, thi)
+    n_lock = int(np.ceil(LOCK_NS * 1e-9 / T))
+    t_lock = time.time()
+    v = run.sim("pi_lock.cir", {"fref": f, "band": band, "vc0": "%.5f" % vc0,
+                                "tstop": "%.6g" % (n_lock * T),
+                                "ten": "%.6g" % (EN_NS * 1e-9),
+                                "tmax": "%.4g" % (T / LOCK_STEPS)},
+                tag="lock")
+    if "vctrl_end" not in v:
+        raise SimError("pi_lock.cir printed no vctrl_end")
+    nodes = restore(run, "pi_lock.raw")
+    t_lock = time.time() - t_lock
+    codes = list(range(64)) + [0]
+    t0 = N_PRE * T
+    tstop = t0 + len(codes) * N_CYC * T
+    t_sim = time.time()
+    run.sim("pi.cir", {"fref": f, "band": band, "vc0": "%.5f" % v["vctrl_end"],
+                       "tsave": "%.6g" % (t0 - 2 * T), "tstop": "%.6g" % tstop,
+                       "tmax": "%.4g" % (T / STEPS)},
+            tag="sweep", extra=code_sources(codes, t0, T, vdd))
+    t_sim = time.time() - t_sim
+    r = analyse(run, codes, t0, T, vdd, vlo, vhi)
+    with open(os.path.join(run.dir, "pi_codes.csv"), "w") as fh:
+        fh.write("code,error_lsb\n")
+        for c, e in enumerate(r["err"]):
+            fh.write("%d,%.4f\n" % (c, e))
+    emit("inl_lsb", r["inl"], "%.3f")
+    emit("dnl_lsb", r["dnl"], "%.3f")
+    emit("band", band, "%d")
+    emit("vctrl_v", r["vctrl"], "%.4f")
+    emit("vctrl_pp_mv", r["vpp"] * 1e3, "%.2f")
+    emit("vlo_v", vlo, "%.4f")
+    emit("vhi_v", vhi, "%.4f")
+    emit("span_err_ps", r["span_err"] * 1e12, "%.2f")
+    emit("vbn_pp_mv", r["vbn_pp"] * 1e3, "%.2f")
+    emit("vbp_pp_mv", r["vbp_pp"] * 1e3, "%.2f")
+    for k in range(8):
+        emit("tap_phase%d_ps" % k, r["tap_phases"][k] * 1e12, "%.2f")
+    emit("tap_inl_lsb", np.abs(r["tap_phases"]).max() / (T / 64), "%.3f")
+    emit("drift_lsb", r["drift"], "%.3f")
+    emit("spread_lsb", r["spread"], "%.3f")
+    emit("delay0_ps", r["delay0"] * 1e12, "%.1f")
+    emit("i_pi_ma", r["ipi"] * 1e3, "%.3f")
+    emit("lsb_ps", T / 64 * 1e12, "%.2f")
+    emit("lock_vctrl_v", v["vctrl_end"], "%.4f")
+    emit("ic_nodes", nodes, "%d")
+    emit("lock_s", t_lock, "%.0f")
+    emit("sweep_s", t_sim, "%.0f")
+    emit("run_s", time.time() - t_start, "%.0f")
+
+
+if __name__ == "__main__":
+    main(body)

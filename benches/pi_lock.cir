@@ -1,0 +1,36 @@
+* pi bench, lock deck: the line held at T/2 until its loop and its
+* duty-cycle corrector have settled, with the multiplexer at code 0 (sela0,
+* selb0). dll_pi is left out: it loads only the multiplexer's outputs and,
+* through its local bias copies, one gate each on vbn and vbp (the sweep
+* shows vctrl steady from its start: vctrl_pp_mv). Every node's voltage at the end (tstop, a whole number of
+* cycles) goes to pi_lock.raw (ASCII), from which benches/pi.py writes the
+* .ic lines that start the sweep (pi.cir) where this run ends.
+* The loop is held off until ten (vctrl stays at vc0 meanwhile): the line's
+* duty-cycle corrector starts where the operating point leaves its
+* integrator, at either end of its range, and settles first.
+* Parameters (params.spice): fref, band, vc0, ten, tstop, tmax.
+.include header.spice
+.include cells.spice
+.include params.spice
+.include levels/dll_line.spice
+.include benches/behav/pi_loop.spice
+.include benches/pi_taps.cir
+Ven en 0 pwl(0 0 {ten} 0 {ten + 10p} 1)
+Vsa0 sela0 0 {vdd}
+Vsa1 sela1 0 0
+Vsa2 sela2 0 0
+Vsa3 sela3 0 0
+Vsb0 selb0 0 {vdd}
+Vsb1 selb1 0 0
+Vsb2 selb2 0 0
+Vsb3 selb3 0 0
+.ic v(vctrl)={vc0}
+.tran {tmax/10} {tstop} {tstop - 4*tmax} {tmax}
+.control
+run
+set filetype=ascii
+write pi_lock.raw
+let vce = v(vctrl)[length(v(vctrl))-1]
+echo "vctrl_end = $&vce"
+.endc
+.end

@@ -1,0 +1,63 @@
+# Design failures: what failed, its cause, its fix
+
+One line a failure. Runs are on this machine, 2026-12-21; "scratch" marks a
+run outside the signoff benches. Each block's notes (docs/notes/*.md) give
+the figures and the runs in full.
+
+## Kit and simulator
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Replica, pump and converter currents 2 to 10 x low (scratch) | in this kit's device subcircuits `mult=` only scales mismatch; it does not multiply the device | `mult=N m=N` on every multiple device (checked: an nfet with mult=4 alone passed 85 uA, with m=4 341 uA) |
+| MIM banks smaller than meant | `mf=` on cap_mim_m3_1 is ignored as a multiplier | separate instances (or `m=`) |
+| Behavioural loop's PFD answered 1 ns late (bring-up) | XSPICE d_dff's output delays default to 1 ns (rise_delay, fall_delay are not clk_delay) | every XSPICE model with 10 ps delays |
+| Loop deck simulated twice (found by the logic's helper) | a `.tran` line beside `run` in `.control` under `ngspice -b` | the analysis only in `.control` |
+| Loop run far over its 20-minute cost (a partly behavioural step timed out at 40 minutes) | about 1,150 BSIM4 devices at an intrinsic 11 ps mean step (steps are set by the edges, not by tmax or trtol: scratch runs with trtol 7 and 20 and with tmax 25 and 2.5 ps gave 1,350 points in 15 ns) | KLU (`.option klu`: 67 s against 88 to 115 s for 15 ns, scratch), a shorter start (register writes at 200 MHz) and run; still over: pending |
+| Missing d_cosim library ran on with the logic's outputs at 0 | ngspice prints "cannot open shared library" and goes on | the bench runner treats that message as a failed run; the loop bench checks that hold and pfd_rst fell |
+
+## Delay line (dll_cell, dll_replica, dll_dcc, dll_bias; docs/notes/line.md)
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Cell low level 0.25 to 0.55 V: pair and tail out of headroom | standard pfet_01v8 |Vt| about 0.95 V at L 0.3 | lvt PMOS loads |
+| vbp 0.54 V for vctrl 1.05 V | replica's load gate on vbp: positive loop through the buffer | replica load gate on vctrl |
+| Bias reference stuck at the PMOS rail | start-up device never released | lvt, wider start-up device, weaker pull |
+| Line stopped passing edges in the locked run | the corrector's integrator started at a rail from a lopsided operating point | balanced start in the decks (a bench fixture); corrector full scale +-3 uA |
+| Corrector pushed the wrong way | mirror with no drain headroom | lvt W 4 L 1.5 mirror |
+| tap 0 high time +26 ps at ff | corrector at the end of its range (offset network 60 kohm at ff) | stage 2 to +-3 uA |
+| Tap 4 11 ps fast, tap skew 10.5 ps at tt | tap 4's load cell with its tail off loads tap 4 less than a running cell | load cell's tail on (one cell's current) |
+| ss band 5 at V_hi lost its crossings | bands too slow at ss V_hi for the bench's frequency | unit 3.6 to 2.7 um; band delays at 200 MHz |
+
+## Converters, arbiter, samplers (docs/notes/conv.md)
+
+| What failed | Cause | Fix |
+|---|---|---|
+| A-B converter delay sigma 11 to 34 ps (scratch mismatch) | currents through short mirrors, which match badly in this kit | folded design whose timing currents come from long fixed-bias sources: 4.2 to 6.1 ps |
+| Long PMOS nearly off at a diode's voltage | l 0.3 to 0.5 pfet passes 0.03 to 0.14 uA at Vsg 0.8 V | short pfets where a PMOS conducts at a diode voltage |
+| Converter inputs loaded 4.3 fF against 3.2 fF | Miller effect of the fold node on one side only | the same source and cascode on both sides |
+| NMOS-input StrongARM did not evaluate at 0.45 V common mode | no headroom | PMOS lvt input pair |
+| Sampler offset 25 mV sigma at 0.5 V | minimum latch devices dominate at low gain | narrower clocked tail, wider latch: 14.3 mV |
+
+## PFD, pump (docs/notes/pfdpump.md)
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Reset pulse 300 ps ff, 560 ps ss | three gates and a delay in the reset loop | one a21oi in the loop: 184 ps ff, 374 ps ss |
+| Late feedback raised vctrl with arming on feedback rising edges | the arming edge pairs with the next reference edge | arming on the second feedback falling edge: nearest-pair comparison |
+| Clamp drew 5 to 13 uA from vctrl below its level | a single PMOS's current falls too slowly | comparator steering the up current away |
+| Up current fell 70 % for 100 ns after a trim step | gate charge of the switched groups dumped into the bias | groups always conduct; their drains are steered |
+| "Timestep too small" in the pfd bench | largest step equal to the gap between two source breakpoints | steps equal to no gap of the sources |
+
+## Logic (docs/notes/logic.md, section "Design failures met")
+
+Eight failures of the logic and its bench are listed there with causes and
+fixes (among them: the watchdog that aliased a live clock, second review
+case 1; d_cosim's output bits above 30, which ngspice's Verilator shim reads
+wrongly: the analog core uses bits 0 to 28 only). The logic bench first
+ended by `$fatal` and exited 1 on a failed check, so signoff saw a caught
+fault as a crash; it now ends by `$finish`, prints its figures and exits 0
+when it ran to its end.
+
+## Loop (this page's own runs; docs/bringup.md)
+
+LOOP_FAILURES

@@ -1,0 +1,243 @@
+# Reference receiver, divider, doubler and dummy (helper "doubler")
+
+Blocks: `blocks/dll_refrx.spice`, `blocks/dll_div4.spice`,
+`blocks/dll_doubler.spice`, `blocks/dll_dummy.spice`. Bench:
+`benches/doubler.py` with `benches/doubler.cir` and
+`benches/behav/dbl_loop.spice` (signoff bench `doubler`, row
+`adjacent_period`).
+
+Scratch runs were plain ngspice decks in /tmp/h_doubler with the corner
+headers `/tmp/dllhdr/{tt,ss,ff}.spice` (the kit files that signoff's header
+includes), one thread a run, trap integration. Mismatch in scratch: the kit's
+`MC_MM_SWITCH=1` and `.option seed=N` placed *before* the corner header
+(ngspice uses the first `.option seed` it reads; with the seed after the
+header every sample drew the same numbers). All runs are of 2026-12-21
+(machine clock). Corners: tt 1.80 V 25 C, ss 1.71 V 125 C, ff 1.89 V -40 C.
+
+## dll_refrx
+
+`ref_in -> INV0 -> a`, then `a -> INVX -> outp` (inverter path) and
+`a -> always-on transmission gate -> outn` (pass-gate path), with a weak
+cross-coupled inverter pair between outp and outn. Two CMOS stages on either
+path. The gate's width sets the mean skew of the two paths, INVX's p/n ratio
+the rise/fall part; both were set by a Nelder-Mead search of the largest
+crossing skew over tt, ss and ff (scratch), then rounded. INV0's p/n ratio
+(3.5) evens out the rise and fall delay from a slow (125 ps) input.
+
+Figures (scratch `rxv.py`: ref_in 100 ps 10-90 % edges, fixed amplitude
+0..vdd, 10 fF on each output plus the block's 4 fF wire; delay from ref_in at
+vdd/2 to the output at its vdd/2; sensitivity from runs at vdd +-30 mV with
+ref_in unchanged):
+
+| corner | skew outp rise - outn fall / outp fall - outn rise | delay rise / fall | current 400 / 300 MHz | delay sensitivity rise / fall |
+|---|---|---|---|---|
+| tt | +1.6 / -0.9 ps | 58.8 / 63.4 ps | 74 / 56 uA | 0.000 / 0.073 ps/mV |
+| ss | -1.4 / +2.5 ps | 70.5 / 71.6 ps | 72 / 54 uA | -0.001 / 0.080 ps/mV |
+| ff | +2.4 / -2.5 ps | 43.6 / 52.8 ps | 79 / 59 uA | -0.002 / 0.064 ps/mV |
+
+Skew does not change with duty (45 / 55 %) or frequency (300 / 400 MHz).
+The rising edge's delay hardly moves with VDD: ref_in's amplitude is fixed,
+INV0's NMOS switches it (its drive does not depend on VDD) and the larger
+swing it pulls down cancels the later stage's speed-up. On the falling edge
+INV0's PMOS (drive VDD - ref_in) adds to the speed-up: 0.08 ps/mV at ss,
+2 x 30 mV x 0.080 = 4.8 ps pk-pk on the 2x edges made from ref_in's falling
+edges, against the budget's 3 ps for refrx, cell 0 and corrector together.
+
+Design failures (refrx):
+
+| What failed | Cause | Fix |
+|---|---|---|
+| 3-stage splitter (INV0, inverter against pass gate, output inverters): falling edge 0.12 to 0.14 ps/mV at ss, delay 120 to 145 ps | every CMOS stage adds about 0.035 ps/mV; three stages | 2-stage splitter: the pass gate and INVX drive the outputs directly |
+| weak cross-coupled pair on the outputs in the 3-stage version: skew grew | it slowed the rising side and split rise and fall further | pair kept weak (1/5 of INVX); skew set by the gate's width and INVX's ratio |
+
+## dll_div4
+
+Input inverter, two nine-transistor TSPC toggles (each third stage's output
+fed back to its data input), two output inverters (the bridge and 50 um of
+wire kept off the dynamic node).
+
+Figures (scratch `dv.py`, `dvs.cir`: clk 50 ps edges, 5 fF on clk_ctl plus
+the block's 10 fF wire):
+- Start-up: from all 64 states of the six dynamic nodes (`.ic` with `uic`),
+  at 300 and 400 MHz, at tt, ss and ff: every run divides by exactly 4
+  (period 4 T within 0.1 %) from its second output period. No failure.
+- High time 4.94 ns of 10 ns (tt, 400 MHz), 6.61 of 13.33 ns (300 MHz).
+- Current at 400 MHz: 16.2 uA tt, 15.7 uA ss, 16.9 uA ff.
+- Delay clk falling to clk_ctl rising 0.34 ns tt, 0.43 ns ss, 0.28 ns ff;
+  sensitivity 0.32 ps/mV tt, 0.42 ps/mV ss, 0.23 ps/mV ff (logic clock only;
+  no row).
+
+## dll_doubler
+
+### What it has to do
+
+The tail nodes sit at 0.43 to 0.86 V over the corners with 0.25 to 0.35 V
+pk-pk of ripple (bench runs below: second harmonic 100 to 128 mV, fourth 26
+to 39 mV), not "tens of mV": the cells' inputs swing about 0.9 V. The
+differential signal d = tail1 - tail3 crosses zero at about 1 mV/ps. The
+clock's rising edges (one per half reference period) are the timing edges:
+periods are rising to rising.
+
+### Circuit
+
+- Input: a 7 x 7 um MIM (about 100 fF) from each tail to the gate of stage
+  A's pair, the gate held at vcm = VDD - about 0.6 V (an lvt PMOS diode on a
+  10 uA mirror) by an lvt PMOS pseudo-resistor (W/L 0.42/1). The pair then
+  has its headroom at every corner whatever the tails' DC level (0.43 to
+  0.86 V here, 0.3 to 0.8 V in the plan), and the pair still rejects what the
+  two tails carry in common (the line's common mode follows VDD ripple).
+  Time constant about 10 ns at ss (scratch: the gates' imbalance from the
+  operating point decays by e in about 10 ns with L = 1).
+- Stage A: NMOS pair (8/0.15), 200 uA tail (W/L 2/1 x 20), lvt PMOS diode
+  loads (8/0.35) with cross-coupled lvt PMOS (6/0.35): gain about 3 at
+  800 MHz, outputs near VDD - 0.6 V.
+- Stage B: lvt NMOS pair (12/0.35), 300 uA tail, lvt PMOS mirror (8/0.35):
+  single-ended ob. ob falls through the pair with the whole tail current
+  (about 15 mV/ps); it rises through the mirror, more slowly.
+- Output: one inverter (4 / 10 um) driving clkbuf_8 and 50 fF. clk2x rises
+  when ob falls: the timing edge passes one CMOS stage and no analog
+  threshold in the VDD frame.
+- Bias: 10 uA into the diode XB0 (W/L 2/1), mirrored 1:1 (vcm), 20:1 and
+  30:1 (tails).
+
+### Figures
+
+Scratch `blk.py` (the block on periodic tail waveforms: a scratch line's
+tail shape made T/2-periodic, 0.6 V DC, 0.25 V pk-pk; ibias 10 uA; clkbuf_8
+and 50 fF; dv = +-30 mV on VDD, tails unchanged; 2 ps steps):
+
+| corner | clk2x rise after tail1 falls through tail3 | clk2x fall | sensitivity rise / fall | supply current (with clkbuf_8 and its load) |
+|---|---|---|---|---|
+| tt | 413 ps | 974 ps | 0.033 / 0.125 ps/mV | 0.71 mA |
+| ss | 449 ps | 1025 ps | 0.031 / 0.148 ps/mV | 0.69 mA |
+| ff | 367 ps | 915 ps | 0.041 / 0.137 ps/mV | 0.72 mA |
+
+The doubler alone draws 0.48 mA ss, 0.59 mA tt, 0.76 mA ff in the bench runs
+below (its own supply source; clk2x's 60 fF included, clkbuf_8 not).
+Rising edge: 2 x 30 mV x 0.031 = 1.9 ps pk-pk at ss against the budget's
+4.5 ps. The falling edge (duty only) moves 0.15 ps/mV at ss. The same block
+at a third of the tail amplitude (75 mV pk-pk, scratch `sensF.py`): rising
+edge 0.036 ps/mV at ss, 0.024 tt, 0.027 ff; it still switches fully.
+
+Doubler's own share of the adjacent-period row (scratch `mc2.py`: the block
+alone at ss on one settled reference period of the bench's tail waveforms,
+replayed periodically, ibias 7.9 uA as dll_bias gives at ss, 30 seeds):
+- tails 2 and 4 (see "Line wiring"): nominal 2.07 ps, samples 0.29 to
+  5.07 ps (mean 2.23): the doubler's mismatch adds at most 3 ps;
+- ideal T/2-periodic tails: nominal 2.11 ps, samples 2.05 to 2.21 ps: with
+  symmetric inputs the doubler's offset moves every rising edge alike. About
+  2 ps is the floor of this replay at 6.25 ps steps (PWL breakpoints against
+  the step), not the circuit;
+- tails 1 and 3 as wired now: nominal 120.2 ps, samples 102 to 140 ps.
+
+### Design failures (doubler)
+
+| What failed | Cause | Fix |
+|---|---|---|
+| PMOS-input pair straight on the tails: 0.3 ps/mV on one clock edge at ss, analog supply alone | tails at 0.45 to 0.7 V put the pair's common source at 1.3 to 1.45 V: the PMOS tail left with 0.26 V at ss, in triode | AC coupling to an NMOS pair biased at VDD - 0.6 V |
+| Two-stage with NMOS diode loads: stage-A gain 0.5 | diode loads give gain > 1 only at a high common mode, which left stage B no headroom | cross-coupled half on the loads (3/4 of the diode) |
+| Stage B with diode and equal cross-coupled loads: slow, 0.12 ps/mV | equal halves: infinite gain, hysteresis, a latch | cross-coupled half below the diode half |
+| Inverter pair plus cross-coupled keepers as the converter: 0.13 to 0.2 ps/mV | stage B's outputs ride in the VDD frame, the inverters' thresholds at about VDD/2: 15 mV of relative shift on a 3 to 5 mV/ps edge; weak keepers did not average the two sides | mirror-loaded stage B: ob crosses where the two currents are equal |
+| Current-starved converter tuned to null the threshold shift: -0.01 / 0.03 ps/mV at ss but -0.31 at ff | a null between two opposite effects, corner-dependent | dropped |
+| Two or three output inverters: 0.13 to 0.2 ps/mV on the timing edge | every CMOS stage at ss adds 0.04 to 0.05 ps/mV; the edge through the PMOS mirror | one output inverter, clk2x rising from ob falling |
+| Pseudo-resistors of NMOS with gate on VDD: gates 0.2 V apart after 20 ns | Vgs about 0.5 V at ss: megohms, 100 ns to settle | lvt PMOS with gate on VSS: about 10 ns |
+
+## dll_dummy
+
+The same MIM, pseudo-resistor and route estimate as one doubler input, and
+an nfet of L 0.15 with source and drain on VSS and gate held at VDD. Width
+6.8 um (the pair is 8 um): equivalent capacitance seen from the tail (the
+current into the node against dv/dt, least squares, over 8 ns), doubler /
+dummy, route included: 18.2 / 18.4 fF ss, 18.4 / 18.6 fF tt, 19.0 / 18.9 fF
+ff (scratch `blk.py`; with W 8: 18.2 / 19.8 fF at ss). No current, no bias.
+
+## Bench `doubler`
+
+`benches/doubler.py` (deck `benches/doubler.cir`, ideal loop
+`benches/behav/dbl_loop.spice`):
+
+- dll_refrx, levels/dll_line.spice (cells 0 to 5, corrector, dummies,
+  replica), dll_bias (its ib_dbl feeds the doubler), dll_doubler on its own
+  supply source, clkbuf_8 and 50 fF. 400 MHz, 45 % duty, 125 ps 0-100 %
+  edges. The clock buffer's netlist is read from the kit into the run folder.
+- Ideal loop: a two-flop PFD (ngspice digital models, each with its own
+  10 ps delay), tap 0 rising against tap 4 falling as the transistor PFD
+  does, both flops held reset for the first 3 ns, then armed on the first
+  feedback edge; an ideal pump clamped to 0.4 V .. V_hi + 0.1 V, 1 pF and a
+  10 kohm / 0.2 pF ripple filter.
+- The operating point starts balanced as the line bench's does (ref_in at
+  vdd/2 for 0.1 ns, the corrector's integrator tied to its reference for
+  0.1 ns).
+- Band: the lowest band whose vctrl, after a 60 ns locked run, lies in the
+  lower three quarters of V_lo..V_hi (dll_bias's at the corner).
+- Figure: the largest |P(k+1) - P(k)| over 64 periods of clk2x (rising
+  crossings of vdd/2) after 400 ns; the same after 100 ns is printed as
+  information. The run fails if the ideal loop's residual exceeds 20 ps or
+  vctrl moves more than 50 mV during the measurement.
+- Steps: T2x/200 = 6.25 ps (trap).
+- Mismatch: signoff's sample header sets `MC_MM_SWITCH=1` and `.option
+  seed=N` (seen in a sample run's header); the bench checks that it does.
+
+**Why 400 ns and not the architecture's 100 ns.** Scratch 800 ns runs at ss
+(the bench deck, band 1; `trend.py`), largest adjacent-period difference over
+64 periods from each start, and tap 0's high time less T/2:
+
+| start | tails 1/3 (as wired) | tails 2/4 | tap 0 high - T/2 |
+|---|---|---|---|
+| 100 ns | 120.0 ps | 27.0 ps | -23.5 ps |
+| 200 ns | 120.7 ps | 8.8 ps | -8.0 ps |
+| 300 ns | 120.7 ps | 3.6 ps | -3.4 ps |
+| 500 ns | 120.6 ps | 2.5 ps | -2.5 ps |
+| 700 ns | 120.6 ps | 2.1 ps | -2.2 ps |
+
+At 100 ns the corrector is one time constant into its settling; the figure
+then measures start-up. The architecture's bench table should say "after the
+corrector settles (400 ns)" (for the lead).
+
+### Runs
+
+`cd /work/main && signoff sim signoff/dll.toml doubler --corner C --samples 0
+--out build/signoff/dbl_nom_C` (nominal), 2026-12-21, blocks as in this
+commit:
+
+| corner | adj_period_ps | after 100 ns | band, vctrl | tap 0 high - T/2 | tail1 1st / 2nd harmonic | tail3 1st / 2nd | doubler mA | run time |
+|---|---|---|---|---|---|---|---|---|
+| ss | 120.62 | 120.01 | 1, 0.921 V | -3.1 ps | 32.7 / 101.8 mV | 3.6 / 109.8 mV | 0.48 | 9.7 min |
+| tt | 122.19 | 120.76 | 3, 0.953 V | +0.9 ps | 37.3 / 116.1 mV | 4.2 / 126.2 mV | 0.59 | 11.3 min |
+| ff | 127.36 | 126.95 | 5, 1.072 V | +1.1 ps | 35.3 / 116.9 mV | 3.5 / 127.7 mV | 0.76 | 7.2 min |
+
+(run times with two runs sharing the machine with other helpers' runs.)
+
+ALTMC
+
+## Line wiring: the row fails on tails 1 and 3
+
+Cell 0's duty correction leaves tap 0's two sides with unequal low levels
+(docs/notes/line.md, "Offset inputs"), so tail1 carries a fundamental of
+27 to 37 mV (bench runs above) beside its 100 to 116 mV second harmonic.
+Its dips alternate in shape and the 2x period alternates: 120 to 127 ps of
+adjacent-period difference at every corner, settled or not, against 30 ps.
+No doubler can separate that from the signal: it is in tail1 itself.
+
+Tails 2 and 4 (inputs tap 1 and tap 3, symmetric levels, 90 degrees apart)
+carry 1 to 2 mV of fundamental: with the doubler on them and dll_dummy on
+tails 1 and 3 (scratch copy of levels/dll_line.spice, ports renamed only),
+the nominal figure at ss is 2.1 to 3.6 ps once the corrector settles (table
+above). The change is in levels/dll_line.spice (the line helper's file) and
+the architecture's wording ("cells 1 and 3"); dll_doubler's ports stay.
+
+## Open
+
+- levels/dll_line.spice: feed dll_doubler from the tails of cells 2 and 4 and
+  put dll_dummy on cells 1 and 3 (above). Until then the row fails at
+  120 ps.
+- The architecture's bench table: "64 periods after 100 ns" should read
+  after the corrector settles (the bench uses 400 ns).
+- Supply sensitivity of the falling edges: dll_refrx 0.064 to 0.080 ps/mV
+  (ref_in falling), dll_doubler's clk2x falling 0.13 to 0.15 ps/mV. The
+  2x timing edges (clk2x rising) from ref_in's rising edges are at
+  0.031 to 0.041 ps/mV (doubler) and 0.000 (refrx). If the supply bench
+  counts every 2x edge, the falling ones dominate.
+- The 30-sample run of the row at ss with signoff (`signoff sim
+  signoff/dll.toml doubler --corner ss -j 2`) is meaningful once the line's
+  wiring changes; with the present wiring it will read about 120 ps.

@@ -1,0 +1,156 @@
+# Phase interpolator: design notes, runs and failures
+
+Blocks `blocks/dll_pimux.spice` (tap-pair multiplexer) and
+`blocks/dll_pi.spice` (interpolator, converter, output buffer); bench
+`benches/pi.py` with its decks `benches/pi_bias.cir`, `benches/pi_lock.cir`,
+`benches/pi.cir`, `benches/pi_taps.cir` and the behavioural loop
+`benches/behav/pi_loop.spice`. Every figure below names the run that made it;
+all runs on this machine, 2026-12-21. Scratch decks lived in `/tmp/h_pi/`
+(not kept).
+
+## Chain
+
+    taps 0..4 (line, VDD down to about vctrl)
+      -> dll_pimux: 8 always-on NMOS pairs (phases 0..7) + 2 on tap 4 (load only)
+         drain currents steered by cascode switches to side A / side B or to VDD
+         symmetric loads on vbpl -> ap/an, bp/bn (0.2 to 0.3 V differential)
+      -> dll_pi: 8 units, each a tail on vbnl and its own pair on A and pair on B;
+         w_i steers unit i's tail to B (1) or A (0)
+         symmetric loads on vbpl + 28 fF across op/on -> op/on
+         symmetric OTA (rail to rail) -> 3 inverters -> clk1x
+      -> bench load: one sky130_fd_sc_hd__clkbuf_8, 50 fF on its output
+
+### Why this topology
+
+* **Equal tap load, selected or not.** A tail-switched multiplexer changes a
+  pair's gate capacitance between on and off (about 0.7 fF at W = 1), and at
+  any code two taps are in use and two are not: a code-dependent tap load.
+  Here every input pair always carries its tail current; the selection only
+  steers its drain current (cascode switches to the output or to VDD). The
+  pair's drains sit at VDD less a switch's Vgs either way. AC input
+  capacitance of one input stage (scratch, tt, vbn 0.749 V, output nodes at
+  1.55 V, 1 GHz): 0.869 / 0.935 fF (not selected / selected) with the input
+  at 1.78 V, 1.017 / 1.018 fF at 1.40 V, 0.711 / 0.711 fF at 1.05 V. Each tap
+  node drives two such inputs (phase k and k + 4), about 2 fF. Tap 4 gets
+  the same two inputs (`t4p t4n`, never selected), so all five taps carry
+  the same multiplexer load (dll_core's note on tap 4).
+* **Per-unit pairs.** A shared A pair and B pair run from 1/8 to the whole
+  current; at 1/8 the pair is hard-switched by the multiplexer's swing and
+  the sum is no longer linear in w (failure 2). With a pair per unit, every
+  conducting pair carries one unit's current at every code: one transfer
+  curve, summed w and 8 - w times.
+* **Time constants.** A weighted sum of two edges Delta = T/8 apart crosses
+  linearly in w only if the edges overlap: an ideal single-pole RC driven by
+  steps gives INL 1.2 LSB at tau = 0.5 Delta and 0.5 LSB at tau = Delta; two
+  poles of 0.7 Delta each give 0.31 LSB (numerical model, scratch
+  `inl_theory2.py`). The multiplexer (hard-switched by the taps) and the
+  interpolator's output give the two poles. Both loads are symmetric loads
+  of dll_cell's kind (lvt, L = 0.35) on vbp, so R follows
+  1/(k (VDD - vctrl - |Vtp|)) as the cells' does (review R8).
+* **Local bias copies.** The line's vbn and vbp each see one gate of each
+  block (XGn, XVp); mirrored copies vbnl, vbpl with 100 fF MIMs feed the
+  tails and loads (failure 6).
+
+### Sizes in short (reasons beside each device in the netlists)
+
+| Block | Item | Size | Current (tt, vctrl near V_hi) |
+|---|---|---|---|
+| pimux | input pair | nfet 1/0.15 | |
+| pimux | tail | nfet 1.6/0.3 (dll_cell's tail scaled) | about 10 uA a stage, 10 stages |
+| pimux | switches | nfet 1/0.15 | |
+| pimux | loads | lvt 0.8/0.35 diode + 0.8/0.35 on vbpl | |
+| pi | unit tail | nfet 1.6/0.3 | about 10 uA a unit |
+| pi | unit pairs | nfet 0.42/0.2 | |
+| pi | loads | lvt 3.5/0.35 diode + 3.5/0.35 | |
+| pi | output MIM | 2 x 14 fF across op/on | |
+| pi | converter | pair 2/0.15, tail 5/0.3, lvt diodes 1/0.35 mirrored x2 | |
+| pi | buffer | 1/0.5, 2/1, 6/3 (p/n um) | |
+
+## Bench `pi`
+
+`signoff sim signoff/dll.toml pi --corner C` runs `benches/pi.py` once for
+each fref of the row (SIGNOFF_FREF = 3e8, 4e8):
+
+1. `pi_bias.cir`: V_lo, V_hi from dll_bias (operating point).
+2. The band the logic's search settles in (lowest band whose delay at V_hi
+   reaches T/8) and the lock vctrl in it, from the line bench's
+   `line_delay.cir` (secant on 1/td).
+3. `pi_lock.cir`: refrx, line, its behavioural loop and the multiplexer for
+   1.2 us; the loop is held off for the first 0.7 us (failure 5). The last
+   point of every node is written to an ASCII raw file.
+4. `pi.cir`: the same with dll_pi and its load, started from that state by
+   `.ic` on every node (`restore.spice`); codes 0..63 and 0 again, 3 cycles
+   a code; weights change at a slot's start, a select one cycle later. The
+   phase of a code is its slot's last clk1x rising edge less the last tap 0
+   rising crossing before it. INL: phase - code x T/64, wrapped, mean
+   removed; DNL: steps including 63 -> 0. The run fails (exit 1) if the
+   span tap 0 to tap 4 is more than T/64 from T/2 or vctrl leaves the
+   window.
+
+Figures printed besides inl_lsb and dnl_lsb: band, vctrl, vctrl_pp over the
+sweep, span_err_ps, vbn/vbp ripple, drift (code 0 again at the end),
+spread, delay tap 0 to clk1x at code 0, current of dll_pimux + dll_pi,
+times. The per-code errors go to `pi_codes.csv` in the run folder.
+
+## Figures
+
+(filled in below from the final runs)
+
+## Failures met
+
+1. **Scratch bench: ideal replica amplifier oscillated.** First scratch
+   deck (ideal 8-phase taps, an E-source amplifier with gain 100 into
+   1 kohm / 2 pF setting vbn): INL 1.66 LSB that looked like noise, 500 s for
+   64 codes. Cause: the E-source loop oscillated near 5 GHz (visible on every
+   output). Fix: gain 10, 10 pF. Bench-only.
+2. **Shared A and B pairs were hard-switched.** First draft: one A pair and
+   one B pair (W 2 / L 0.15) under eight switched unit tails, multiplexer
+   output swing 0.14 V. Scratch, ideal taps, tt, 400 MHz, vctrl 0.8 V:
+   INL 0.52 LSB, the step-response pattern (mid-segment codes late). Cause:
+   the pair with one unit of current has a small overdrive and switches hard;
+   the fast multiplexer edges add nothing to smooth it. Fix: a pair per unit
+   (W 0.42 / L 0.2), slower multiplexer load (0.45 um then 0.8 um): same run
+   0.08 to 0.12 LSB.
+3. **First converter: slow edge, 57 % duty.** A five-transistor OTA with a
+   standard-Vt PMOS mirror (|Vt| about 1 V) gave a 0.35 to 1.8 V output with
+   a slow rising edge; clk1x high 57 % of the period (scratch, tt, 400 MHz).
+   Fix: symmetric OTA with lvt PMOS diodes mirrored 1:2 up and through an
+   NMOS mirror down: rail-to-rail, clk1x high 49.5 %.
+4. **One long transient was slow and not settled.** First bench: one
+   transient, 150 reference cycles before the first code, 4 cycles a code,
+   largest step T/128: 1057 s at tt, 400 MHz; vctrl still moving
+   (1.005 -> 0.9705 V over the sweep), code 0 repeated at the end 0.61 LSB
+   away from the start. Cause: the line's duty-cycle corrector (time
+   constant about 100 ns) and the loop had not settled. Fix: a lock run with
+   coarser steps (T/32), its last state carried into the sweep by `.ic` on
+   every node; 3 cycles a code.
+5. **The corrector started at the wrong end and the loop ran away.** With the
+   multiplexer (or dll_core's converters) on the taps, the operating point
+   put the corrector's integrator node at 0.06 V instead of 1.64 V (without
+   them): ofp/ofn at full scale, tap 0 high 58 % of the period, span
+   1150 ps against 1250; with the loop on from the start, vctrl ran to
+   1.26 V, out of the window (tt, 400 MHz, scratch copy of pi_lock.cir).
+   With vctrl held at its start value the corrector recovers from that end
+   in about 500 ns. Fix (bench): the loop is held off for the first 0.7 us
+   of the lock run. Reported to the lead: the corrector's start state
+   depends on the operating point and takes about 500 ns to recover.
+6. **Bias ripple and kickback.** (a) Scratch deck with dll_replica but
+   nothing else on vbn/vbp: the replica oscillated (vbn 180 to 310 mV
+   peak-to-peak, vbp up to 460 mV) and the interpolator showed
+   phase-dependent errors of 10 to 20 ps; with 400 fF on vbn and 200 fF on
+   vbp (the cells' load) it is steady. (b) The path delay is sensitive to its
+   bias: -2.7 ps per mV of vbn and +1.3 ps per mV of vbp (scratch, tt,
+   vctrl 1.09 V, code 0, ideal bias). (c) Adding dll_pi to the running line
+   moved the lock vctrl by 5 mV over 200 ns (tt, 300 MHz, pi bench): its
+   switching reached the line's bias. Fix: local bias copies in both blocks
+   (one gate on each of vbn and vbp; filtered mirrors).
+7. **First run on the real line: INL 0.80 / 0.71 LSB (tt, 400 / 300 MHz).**
+   Two parts. (a) Within a segment (chord between the pure-phase codes
+   removed) up to 0.3 LSB, over-smoothed (mid-segment early) at 400 MHz:
+   the output MIM was 40 fF across op/on, the output's R C so long that a
+   code took 4 cycles to settle. Fix: 28 fF (18 fF left 300 MHz at 0.34 LSB
+   within a segment). (b) The pure-phase codes themselves: phases 4 to 7
+   (taps 0 to 3 inverted, their falling crossings) late against phases 0
+   to 3 by 0.3 to 1.0 LSB, growing along the line: the line's taps are not
+   50 % duty except tap 0 (the corrector holds tap 0 only). Not in these
+   blocks; reported.
