@@ -48,6 +48,13 @@ one corner; `make cosim` builds the logic's d_cosim library.
 
 ## Results
 
+The table below is written by `docs/results.py` from the run it names: the
+rows of the locked limits (`signoff/dll.limits.toml`), each with its limit
+and the figure at each corner on the schematic netlists (no block is drawn
+yet). A row on `signoff/pending` is not met or not built yet; the reason is
+there. What the first closure of the loop on transistors showed, step by
+step, is in `docs/bringup.md`.
+
 <!-- results: begin -->
 <!-- written by docs/results.py; do not edit by hand -->
 Figures from test; a blank cell was not measured there (the row's bench is not built, or failed: see `signoff/pending`).
@@ -88,6 +95,22 @@ Figures from test; a blank cell was not measured there (the row's bench is not b
 | logic_power | <= 1 mW |  |  |  |  | yes |
 <!-- results: end -->
 
+## What is built and what is not
+
+Built: every analog leaf block as first-cut transistors on the kit's 1.8 V
+devices, with the reason for each size beside it; the levels dll_line and
+dll_core; the logic (register port, crossings, watchdog, band search, false
+lock, trim, lock and loss of lock, interpolator stepper) with its Verilator
+bench and four planted faults; the benches line, pfd, bbpd, pump, loop,
+doubler, pi and logic. The loop locks on transistors at tt with the
+co-simulated logic in manual mode (`docs/bringup.md`).
+
+Not built yet, and listed on `signoff/pending`: the model (which picks the
+calibrated trim for the static phase error, and gives lock time, bandwidth,
+trim headroom, lock hold and the model's agreement), the supply and budget
+benches, the logic's OpenROAD flow, the layout of dll_cell and dll_doubler,
+and the planned faults of the analog benches.
+
 ## Repository
 
 | Folder | What it holds |
@@ -97,5 +120,5 @@ Figures from test; a blank cell was not measured there (the row's bench is not b
 | benches/ | ngspice decks and their Python scripts (`simlib.py` runs them under signoff); `behav/` holds bench-only behavioural stand-ins and the d_cosim wrapper |
 | rtl/, tb/ | the logic (SystemVerilog) and its bench |
 | signoff/ | `dll.toml` (benches), `dll.limits.toml` (the locked limits), `pending` |
-| docs/ | interfaces, review findings, failures, bring-up record, block notes |
+| docs/ | `interfaces.md` (ports and senses), `review.md` (design review findings, their tests and status), `failures.md` (each design failure, cause, fix), `bringup.md` (the loop's first closure, run times), `notes/` (each block's design notes and runs), `results.py` (writes the table above) |
 | tests/ | cases, fixtures and planted faults |
