@@ -41,7 +41,7 @@ pending:
 	@echo "== signoff/pending (what is not met or not built yet)"
 	@cat signoff/pending
 
-test:
+test: cosim
 	@mkdir -p build
 	@set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff-run.log; \
 	  rc=$$?; $(MAKE) --no-print-directory pending; \

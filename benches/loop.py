@@ -228,7 +228,10 @@ def body():
     v_pre = solve_vctrl(run, band, t_pre, vmid, tmid,
                         *bracket(run, band, t_pre, vlo, vhi, vmid, tmid))
     t_prep = time.time() - t0
-    if subprocess.run(["make", "-s", "cosim"], cwd=ROOT).returncode:
+    # one build at a time: the corners' runs start together (flock waits)
+    os.makedirs(os.path.join(ROOT, "build"), exist_ok=True)
+    if subprocess.run(["flock", os.path.join(ROOT, "build", "cosim.lock"),
+                       "make", "-s", "cosim"], cwd=ROOT).returncode:
         raise SimError("make cosim failed: the logic's library is not built")
     run.sim("loop.cir", {
         "fref": FREF, "b0": vdd * (band & 1), "b1": vdd * (band >> 1 & 1),

@@ -51,4 +51,17 @@ machine with other simulations running beside it.
 
 ## Run times of the benches, per corner
 
-BENCH_TIMES
+Measured wall-clock times of one run of each bench at one corner, on this
+machine with other simulations beside it (load average 6 to 8), from the
+runs in the block notes named:
+
+| Bench | tt | ss | ff | Source |
+|---|---|---|---|---|
+| line | 270 s | 247 s | 281 s | docs/notes/line.md |
+| pfd | 273 s | 287 s | 295 s | docs/notes/pfdpump.md |
+| pump | 127 s | 98 s | 145 s | docs/notes/pfdpump.md |
+| bbpd | 367 s | 364 s | 525 s | docs/notes/conv.md |
+| doubler (one sample) | 11.3 min | 9.7 min | 7.2 min | docs/notes/doubler.md (nominal runs) |
+| pi | see docs/notes/pi.md | | | |
+| logic | 52 s (no corners) | | | `signoff sim signoff/dll.toml logic` |
+| loop | about 40 min | not yet run | not yet run | step 3 above; the issue asks 20 minutes: pending (loop_runtime) |

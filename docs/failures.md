@@ -60,4 +60,10 @@ when it ran to its end.
 
 ## Loop (this page's own runs; docs/bringup.md)
 
-LOOP_FAILURES
+| What failed | Cause | Fix |
+|---|---|---|
+| Behavioural loop ran vctrl past the rails | the stand-in cell stopped passing edges at low load overdrive; the PFD then paired the wrong edges | lock point moved inside the cell's range; on transistors the pump's clamp keeps vctrl where the cells pass edges |
+| Step 1 of the bring-up: SPE 168 ps | the corrector's integrator started at a rail (reference at 0 V for the operating point) | balanced start in the bench, as the line bench does |
+| The loop bench stopped with an error after a good run (steps 2b, 3) | its check that the PFD's reset had fallen came at 110 ns; the reset fell at 123 ns | release and check at 140 ns |
+| The loop started 258 ps early instead of 100 ps late until the logic's write landed | the band bits come from the logic, band 0 until the manual write crosses to clk_ctl | none needed: the step is taken from the PFD's release, when the band is set (start +111 ps) |
+| adjacent_period 120 to 127 ps against 30 (doubler bench, nominal, every corner) | cell 0's duty correction leaves tap 0's sides at unequal low levels, so tail1 carries a 27 to 37 mV fundamental; the 2x period alternates | open: the doubler on tails 2 and 4 (inputs 90 degrees apart, 1 to 2 mV of fundamental) gave 2.1 to 3.6 ps at ss in a scratch copy; or a corrector that keeps tap 0 symmetric (docs/notes/doubler.md) |
