@@ -1,48 +1,70 @@
-"""Writes the results table of README.md from a signoff run.
+"""Writes the results table of README.md from signoff runs.
 
-    python3 docs/results.py [RUN_FOLDER] [RUN_NAME]
+    python3 docs/results.py NAME=FOLDER [NAME=FOLDER ...]
 
-RUN_FOLDER is signoff's output of `signoff run signoff/dll.toml`
-(default build/signoff/dll), whose spec/values.csv holds each row's figure
-at each corner; RUN_NAME says which run that was, for the table's caption.
-The table lists every row of signoff/dll.limits.toml with its limit, the
-figure at tt, ss and ff (or the samples' worst), met or not, and whether the
-row is on signoff/pending. It replaces what stands between the markers
+Each FOLDER is the output of a signoff run (`signoff run` or `signoff sim`
+with --out): it holds spec/BENCH/WHERE/command.log, one per run of a bench
+at a corner (WHERE is the corner, with a sample or an `at` value after an
+underscore). NAME says which run that was. Each row of
+signoff/dll.limits.toml takes its figure (BENCH.FIGURE) from the first
+folder, in the order given, whose logs print it; the table gives the limit,
+the figure at tt, ss and ff (several values where the row runs samples or
+`at` values: the worst is judged), met or not, whether the row is on
+signoff/pending, and the run. It replaces what stands between the markers
 <!-- results: begin --> and <!-- results: end --> in README.md.
 """
-import csv
 import os
+import re
 import sys
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
+FIG = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+)\s*$")
+
+
+def figures(folder):
+    """{(bench, figure): {corner: [values]}} from a run folder's logs."""
+    out = {}
+    spec = os.path.join(folder, "spec")
+    if not os.path.isdir(spec):
+        return out
+    for bench in sorted(os.listdir(spec)):
+        bdir = os.path.join(spec, bench)
+        if not os.path.isdir(bdir):
+            continue
+        for where in sorted(os.listdir(bdir)):
+            log = os.path.join(bdir, where, "command.log")
+            if not os.path.exists(log):
+                continue
+            corner = where.split("_")[0]
+            with open(log, errors="replace") as f:
+                for line in f:
+                    m = FIG.match(line.strip())
+                    if m:
+                        out.setdefault((bench, m.group(1)), {}).setdefault(
+                            corner, []).append(float(m.group(2)))
+    return out
 
 
 def main():
-    folder = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "signoff", "dll")
-    run_name = sys.argv[2] if len(sys.argv) > 2 else "signoff run signoff/dll.toml"
+    runs = []
+    for arg in sys.argv[1:]:
+        name, _, folder = arg.partition("=")
+        if not folder:
+            sys.exit("usage: docs/results.py NAME=FOLDER [NAME=FOLDER ...]")
+        runs.append((name, figures(folder)))
     with open(os.path.join(ROOT, "signoff", "dll.limits.toml"), "rb") as f:
         limits = tomllib.load(f)
-    values = {}
-    path = os.path.join(folder, "spec", "values.csv")
-    if os.path.exists(path):
-        with open(path) as f:
-            for rec in csv.DictReader(f):
-                values.setdefault(rec["row"], []).append(rec)
     with open(os.path.join(ROOT, "signoff", "pending")) as f:
         pending = {l.split()[0] for l in f if l.strip() and not l.startswith("#")}
 
-    lines = ["Figures from %s; a blank cell was not measured there (the "
-             "row's bench is not built, or failed: see `signoff/pending`)."
-             % run_name, "",
-             "| Row | Limit | tt | ss | ff | Met | Pending |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| Row | Limit | tt | ss | ff | Met | Pending | Run |",
+             "|---|---|---|---|---|---|---|---|"]
     for spec in limits["spec"]:
         name, unit = spec["name"], spec.get("unit", "")
-        if "max" in spec and "min" in spec:
-            lim = "%g to %g %s" % (spec["min"], spec["max"], unit)
-        elif "max" in spec:
+        bench, fig = spec["figure"].split(".", 1)
+        if "max" in spec:
             lim = "<= %g %s" % (spec["max"], unit)
         elif "min" in spec:
             lim = ">= %g %s" % (spec["min"], unit)
@@ -50,25 +72,36 @@ def main():
             lim = "printed"
         if spec.get("stretch"):
             lim += " (stretch)"
-        cells, met = {}, []
-        for rec in values.get(name, []):
-            corner = rec["where"].split()[0].split("_")[0]
-            v = float(rec["value"])
-            ok = (("max" not in spec or v <= spec["max"]) and
-                  ("min" not in spec or v >= spec["min"]))
-            met.append(ok)
-            text = "%g" % v
-            prev = cells.get(corner)
-            cells[corner] = text if prev is None else prev + ", " + text
         corners = spec.get("corners", ["tt", "ss", "ff"])
-        row_met = ("yes" if met and all(met) and len(cells) >= len(corners)
-                   else ("no" if met else ""))
+        got, run_name = {}, ""
+        for rname, figs in runs:
+            vals = {c: v for c, v in figs.get((bench, fig), {}).items() if c in corners}
+            if vals:
+                got, run_name = vals, rname
+                break
+        oks = []
+        cells = {}
+        for c, vs in got.items():
+            for v in vs:
+                oks.append(("max" not in spec or v <= spec["max"]) and
+                           ("min" not in spec or v >= spec["min"]))
+            cells[c] = ", ".join("%g" % v for v in vs) if len(vs) <= 4 else \
+                "%d values, worst %g" % (len(vs), (max(vs) if "max" in spec else min(vs)))
         if "max" not in spec and "min" not in spec:
-            row_met = "-"
-        on_pending = "yes" if ("dll:spec:" + name) in pending else ""
-        lines.append("| %s | %s | %s | %s | %s | %s | %s |" % (
-            name, lim, cells.get("tt", ""), cells.get("ss", ""),
-            cells.get("ff", ""), row_met, on_pending))
+            met = "-"
+        elif not oks:
+            met = ""
+        elif all(oks) and all(c in cells for c in corners):
+            met = "yes"
+        elif not all(oks):
+            met = "no"
+        else:
+            met = "yes, where run"
+        lines.append("| %s | %s | %s | %s | %s | %s | %s | %s |" % (
+            name, lim, cells.get("tt", "-" if "tt" not in corners else ""),
+            cells.get("ss", "-" if "ss" not in corners else ""),
+            cells.get("ff", "-" if "ff" not in corners else ""), met,
+            "yes" if ("dll:spec:" + name) in pending else "", run_name))
     table = "\n".join(lines)
 
     readme = os.path.join(ROOT, "README.md")

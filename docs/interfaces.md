@@ -14,7 +14,9 @@ source; where a port list here differs from it, the reason is given.
 - Devices: `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` (and their
   `_lvt` variants, `l` >= 0.35 um for lvt), `sky130_fd_pr__cap_mim_m3_1`,
   kit standard cells `sky130_fd_sc_hd__*` (VGND VNB VPB VPWR pins tied to
-  VSS VSS VDD VDD). Sizes are in um (the kit's `scale=1u`).
+  VSS VSS VDD VDD). Sizes are in um (the kit's `scale=1u`). In this kit's
+  device subcircuits `mult=` only scales mismatch: a multiple device is
+  written `mult=N m=N`; `mf=` does not multiply a cap_mim_m3_1.
 - Every size has its reason in a short comment beside the device.
 - Each block ends with a marked wire-load section:
 
@@ -40,7 +42,10 @@ source; where a port list here differs from it, the reason is given.
   (feedback early, line too fast); `up` makes the pump raise vctrl, which
   slows the line. `dn` is high from a reference edge until its feedback edge
   and lowers vctrl. `rst` high holds both flops reset and disarms the PFD;
-  after `rst` falls, the first edge compared is a feedback edge.
+  after `rst` falls the PFD arms on the second falling feedback edge, so the
+  first pair it compares is the nearest pair of edges: out of hold the line
+  is at minimum delay and the feedback early, so there the first edge
+  compared is a feedback edge (review R1; docs/notes/pfdpump.md).
 - Bang-bang detector: `late` = 1 when the feedback edge (inverted tap 4,
   after converter B) comes after the reference edge (tap 0, after converter
   A): the span is too long.
@@ -67,7 +72,7 @@ source; where a port list here differs from it, the reason is given.
 | dll_bbpd | ref fb late VDD VSS |
 | dll_pump | up upb dn dnb t0 t1 t2 t3 t4 hold vhold ibias vctrl VDD VSS |
 | dll_filter | vctrl VDD |
-| dll_pimux | p0p p0n p1p p1n ... p7p p7n sela0 sela1 sela2 sela3 selb0 selb1 selb2 selb3 ap an bp bn VDD VSS |
+| dll_pimux | p0p p0n p1p p1n ... p7p p7n t4p t4n sela0 sela1 sela2 sela3 selb0 selb1 selb2 selb3 ap an bp bn vbn vbp VDD VSS (t4p t4n: tap 4's equal load, never selected; vbn vbp: the line's bias, so the stages track the cells) |
 | dll_pi | ap an bp bn w0 ... w7 vbn vbp clk1x VDD VSS |
 | dll_bias | ib_rep ib_dcc ib_dbl ib_d2sa ib_d2sb ib_d2sc ib_d2sf1 ib_d2sf2 ib_d2sf3 ib_pump vhold vlo vhi VDD VSS |
 | dll_div4 | clk clk_ctl VDD VSS |
