@@ -1,8 +1,8 @@
 * doubler bench deck: ref_in (CMOS, fref, duty `duty`, 100 ps 10-90 % edges,
 * 125 ps 0-100 %) -> dll_refrx -> the line (levels/dll_line.spice: cells 0 to
 * 5, duty-cycle corrector, dummies, replica), dll_bias's currents, band
-* `band`; vctrl from an ideal loop (benches/behav/dbl_loop.spice: ideal PFD,
-* tap 0 rising against tap 4 falling, ideal pump); dll_doubler on tail1 and
+* `band`; vctrl from an ideal loop (benches/behav/dbl_loop.spice: tap 4
+* sampled at tap 0's rising crossings, ideal integrator); dll_doubler on tail1 and
 * tail3, on its own supply source (Vdbl) for its current, driving one
 * sky130_fd_sc_hd__clkbuf_8 and 50 fF; the buffer drives another 50 fF.
 * Parameters: fref, duty, band, vc0 (vctrl at the start), vmax (the ideal

@@ -1,7 +1,8 @@
 """Doubler bench (signoff bench `doubler`): dll_refrx, the line (cells 0 to
 5, duty-cycle corrector, dummies, replica; levels/dll_line.spice), dll_bias
 and dll_doubler on transistors; an ideal loop (benches/behav/dbl_loop.spice:
-ideal two-flop PFD on tap 0 rising against tap 4 falling, ideal pump) holds
+tap 4 sampled at each rising crossing of tap 0 into an ideal integrator, so
+tap 4 falls where tap 0 rises, as the transistor PFD locks the line) holds
 the line at 400 MHz from ref_in at 45 % duty (CMOS, 100 ps 10-90 % edges).
 The doubler drives one sky130_fd_sc_hd__clkbuf_8 and 50 fF.
 
@@ -50,7 +51,7 @@ NPER = 64              # periods measured
 SEARCH_NS = 60.0       # short locked run of the band search
 WINDOW_FRAC = 0.75     # locked vctrl in the lower 3/4 of the window
 LOCK_TOL = 20e-12      # the ideal loop's residual must stay under this
-CLAMP_ABOVE_VHI = 0.1  # the ideal loop's clamp, V above V_hi (the first
+CLAMP_ABOVE_VHI = 0.03 # the ideal loop's clamp, V above V_hi (the first
                        # search run clamps at vdd - 0.55 V)
 KIT_CELL = "sky130_fd_sc_hd__clkbuf_8"
 # vctrl at the start of a run, by corner: near the lock point of band 0

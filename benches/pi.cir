@@ -6,13 +6,15 @@
 * one sky130_fd_sc_hd__clkbuf_8 and 50 fF (on their own supply, as the loop
 * bench has them).
 * The run starts from the state that pi_lock.cir ended in: restore.spice
-* holds an .ic line for each of its nodes (written by benches/pi.py); the
-* loop's delay lines start empty, so en holds the loop off for the first
-* cycle. dll_pi, not in the lock run, starts from its operating point; it
+* holds an .ic line for each of its nodes (written by benches/pi.py). The
+* behavioural loop is off (en = 0): vctrl is held by the source Vhold at
+* vhold, the lock run's vctrl corrected by the span error the loop left
+* (benches/pi.py), so no loop current ripples vctrl during the sweep.
+* dll_pi, not in the lock run, starts from its operating point; it
 * meets the line's bias only through one gate on vbn and one on vbp (its
 * local bias copies), and settles within the N_PRE cycles before the first
 * code.
-* benches/pi.py writes into params.spice: fref, band, vc0, tsave (start of
+* benches/pi.py writes into params.spice: fref, band, vc0, vhold, tsave (start of
 * the saved waveforms), tstop, tmax, and the PWL sources of sela0..3,
 * selb0..3 and w0..w7 (CMOS levels, 10 ps edges) that step the code.
 * Saved from tsave: clk1x, tap 0's differential voltage, vctrl, i(Vddp)
@@ -26,7 +28,8 @@
 .include benches/behav/pi_loop.spice
 .include benches/pi_taps.cir
 .include restore.spice
-Ven en 0 pwl(0 0 {1/fref} 0 {1/fref + 10p} 1)
+Ven en 0 0
+Vhold vctrl 0 {vhold}
 
 Xpi ap an bp bn w0 w1 w2 w3 w4 w5 w6 w7 vbn vbp clk1x VDDP 0 dll_pi
 

@@ -61,15 +61,15 @@ EN_NS = 700       # the loop is held off (vctrl at the start value) until here:
                   # the duty-cycle corrector may start at either end of its
                   # range (its integrator's operating point) and needs about
                   # 500 ns or more to settle; held, vctrl stays near lock
-LOCK_STEPS = 32   # largest time step of the lock run: T / LOCK_STEPS (trap)
+LOCK_STEPS = 64   # largest time step of the lock run: T / LOCK_STEPS (trap)
 N_PRE = 3         # sweep run: reference cycles before the first code
 N_CYC = 3         # reference cycles a code
 N_SET = 1.6       # cycles into a slot before its edges are measured: one or
                   # two edges, the last taken, their spread printed
 STEPS = 128       # largest time step of the sweep: T / STEPS (trap)
 # nodes of the lock run not carried into the sweep: driven by sources whose
-# value differs (en) or restarted on purpose (the loop's delay lines)
-NO_IC = ("en", "xloop.")
+# value differs (en, vctrl) or restarted on purpose (the loop's delay lines)
+NO_IC = ("en", "xloop.", "vctrl")
 
 
 def fref():
@@ -164,25 +164,29 @@ def choose_band(run, f, vlo, vhi):
 
 def solve_vctrl(run, f, band, lo, hi, tdlo, tdhi, iters=4):
     """vctrl giving td = T/8, by secant steps on 1/td (near linear in vctrl
-    for td = d0 + a / (Vx - vctrl))."""
+    for td = d0 + a / (Vx - vctrl)); also the slope d td / d vctrl there,
+    from the two points that bracket it."""
     target = 1 / f / 8
     pts = [(lo, tdlo), (hi, tdhi)]
     v = lo + (hi - lo) * (1 / tdlo - 1 / target) / (1 / tdlo - 1 / tdhi)
     for _ in range(iters):
         td = cell_delay(run, f, band, v)
         pts.append((v, td))
-        if abs(td - target) < 0.3e-12:
-            break
         below = sorted(p for p in pts if p[1] <= target)
         above = sorted(p for p in pts if p[1] > target)
         (v1, t1), (v2, t2) = below[-1], above[0]
+        slope = (t2 - t1) / (v2 - v1)
+        if abs(td - target) < 0.3e-12:
+            break
         v = v1 + (v2 - v1) * (1 / t1 - 1 / target) / (1 / t1 - 1 / t2)
-    return v
+    if not slope > 0:
+        raise SimError("band %d: cell delay does not rise with vctrl near "
+                       "%.4f V" % (band, v))
+    return v, slope
 
 
-def restore(run, raw):
-    """.ic lines for every node voltage at the last point of an ASCII raw
-    file, into restore.spice in the run folder."""
+def read_raw(run, raw):
+    """Every vector of an ASCII raw file, as arrays by name."""
     path = os.path.join(run.dir, raw)
     if not os.path.exists(path):
         raise SimError("%s was not written" % path)
@@ -200,22 +204,65 @@ def restore(run, raw):
         parts = l.split()
         names.append((parts[1], parts[2]))
     vals = [l.split()[-1] for l in lines[ival + 1:] if l.strip()]
-    if npts < 1 or len(vals) != npts * nvar:
+    if npts < 2 or len(vals) != npts * nvar:
         raise SimError("%s: %d values for %d points of %d variables" % (
             path, len(vals), npts, nvar))
-    last = [float(v) for v in vals[-nvar:]]
-    out = ["* written by benches/pi.py from %s (t = %g s)" % (raw, last[0])]
-    for (name, kind), v in zip(names, last):
+    data = np.array(vals, dtype=float).reshape(npts, nvar)
+    return {name: (kind, data[:, i]) for i, (name, kind) in enumerate(names)}
+
+
+def restore(run, vecs, raw):
+    """.ic lines for every node voltage at the last point, into
+    restore.spice in the run folder."""
+    out = ["* written by benches/pi.py from %s (t = %g s)"
+           % (raw, vecs["time"][1][-1])]
+    for name, (kind, v) in vecs.items():
         node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
         if (kind != "voltage" or "#" in node or node in ("time", "0")
                 or node.startswith(NO_IC) or node in NO_IC):
             continue
-        out.append(".ic v(%s)=%.9g" % (node, v))
+        out.append(".ic v(%s)=%.9g" % (node, v[-1]))
     if len(out) < 10:
-        raise SimError("%s: only %d node voltages" % (path, len(out) - 1))
+        raise SimError("%s: only %d node voltages" % (raw, len(out) - 1))
     with open(os.path.join(run.dir, "restore.spice"), "w") as f:
         f.write("\n".join(out) + "\n")
     return len(out) - 1
+
+
+def lock_span(vecs, T):
+    """From the lock run's last eight cycles (loop off, vctrl stepped by a
+    charge four cycles before the end): the span error (tap 0 to tap 4,
+    rising differential crossings, less T/2) and vctrl before and after the
+    step, each the mean over the three whole cycles that follow a settling
+    cycle."""
+    def vec(n):
+        for k in (n, "v(%s)" % n):
+            if k in vecs:
+                return vecs[k][1]
+        raise SimError("the lock run saved no %s" % n)
+    t = vec("time")
+    vc = vec("vctrl")
+    r0 = crossings(t, vec("tap0p") - vec("tap0n"), 0.0)
+    r4 = crossings(t, vec("tap4p") - vec("tap4n"), 0.0)
+    t_end = t[-1]
+    out = []
+    for a, b in ((t_end - 7 * T, t_end - 4 * T), (t_end - 3 * T, t_end)):
+        spans = [r4[r4 > x][0] - x for x in r0 if a <= x < b - T / 2
+                 and len(r4[r4 > x])]
+        if len(spans) < 2:
+            raise SimError("the lock run's last cycles hold %d spans"
+                           % len(spans))
+        sel = (t >= a) & (t < b)
+        out.append((float(np.mean(spans)) - T / 2, float(np.mean(vc[sel]))))
+    (e1, v1), (e2, v2) = out
+    if not v2 - v1 > 0.5e-3:
+        raise SimError("the lock run's vctrl step moved vctrl %.2f mV"
+                       % ((v2 - v1) * 1e3))
+    slope = (e2 - e1) / (v2 - v1)
+    if not slope > 0:
+        raise SimError("the span falls as vctrl rises (%.1f ps/mV)"
+                       % (slope * 1e9))
+    return e1, v1, e2, v2, slope
 
 
 def analyse(run, codes, t0, T, vdd, vlo, vhi):
@@ -262,8 +309,13 @@ def analyse(run, codes, t0, T, vdd, vlo, vhi):
     starts = r0[(r0 >= t0) & (r0 < t[-1] - 1.2 * T)]
     for k in range(8):
         cr = crossings(t, taps[k % 4], 0.0, rising=k < 4)
-        d = [cr[cr > a][0] - a for a in starts if len(cr[cr > a])]
-        tph[k] = np.mean(d) - k * T / 8
+        if len(cr) == 0:
+            raise SimError("tap %d: no crossings over the sweep" % (k % 4))
+        d = []
+        for a in starts:
+            x = cr[np.argmin(np.abs(cr - a - k * T / 8))]
+            d.append(x - a - k * T / 8)
+        tph[k] = np.mean(d)
     tph -= tph.mean()
     vmean = float(np.mean(vctrl[sel]))
     if abs(span_err) > lsb or not (vlo <= vmean <= vhi):
@@ -273,7 +325,7 @@ def analyse(run, codes, t0, T, vdd, vlo, vhi):
     return dict(err=e64 / lsb, inl=np.abs(e64).max() / lsb,
                 dnl=np.abs(steps).max() / lsb, drift=drift,
                 spread=max(spreads) / lsb, delay0=phases[0],
-                vctrl=vmean, vpp=float(np.ptp(vctrl[sel])), span_err=span_err,
+                vctrl=vmean, span_err=span_err,
                 vbn_pp=float(np.ptp(vbn[sel])), vbp_pp=float(np.ptp(vbp[sel])),
                 tap_phases=tph,
                 ipi=float(-np.mean(ipi[sel])))
@@ -288,7 +340,7 @@ def body():
     run.kit_cells(["sky130_fd_sc_hd__clkbuf_8"])
     vlo, vhi = bias(run)
     band, tlo, thi = choose_band(run, f, vlo, vhi)
-    vc0 = solve_vctrl(run, f, band, vlo, vhi, tlo, thi)
+    vc0, _ = solve_vctrl(run, f, band, vlo, vhi, tlo, thi)
     n_lock = int(np.ceil(LOCK_NS * 1e-9 / T))
     t_lock = time.time()
     v = run.sim("pi_lock.cir", {"fref": f, "band": band, "vc0": "%.5f" % vc0,
@@ -298,13 +350,19 @@ def body():
                 tag="lock")
     if "vctrl_end" not in v:
         raise SimError("pi_lock.cir printed no vctrl_end")
-    nodes = restore(run, "pi_lock.raw")
+    vecs = read_raw(run, "pi_lock.raw")
+    nodes = restore(run, vecs, "pi_lock.raw")
+    e1, v1, e2, v2, sslope = lock_span(vecs, T)
+    # the sweep holds vctrl where the span is T/2: from the lock run's last
+    # point, by the span's slope measured there
+    vhold = v2 - e2 / sslope
     t_lock = time.time() - t_lock
     codes = list(range(64)) + [0]
     t0 = N_PRE * T
     tstop = t0 + len(codes) * N_CYC * T
     t_sim = time.time()
     run.sim("pi.cir", {"fref": f, "band": band, "vc0": "%.5f" % v["vctrl_end"],
+                       "vhold": "%.6f" % vhold,
                        "tsave": "%.6g" % (t0 - 2 * T), "tstop": "%.6g" % tstop,
                        "tmax": "%.4g" % (T / STEPS)},
             tag="sweep", extra=code_sources(codes, t0, T, vdd))
@@ -317,8 +375,7 @@ def body():
     emit("inl_lsb", r["inl"], "%.3f")
     emit("dnl_lsb", r["dnl"], "%.3f")
     emit("band", band, "%d")
-    emit("vctrl_v", r["vctrl"], "%.4f")
-    emit("vctrl_pp_mv", r["vpp"] * 1e3, "%.2f")
+    emit("vctrl_v", r["vctrl"], "%.5f")
     emit("vlo_v", vlo, "%.4f")
     emit("vhi_v", vhi, "%.4f")
     emit("span_err_ps", r["span_err"] * 1e12, "%.2f")
@@ -332,7 +389,9 @@ def body():
     emit("delay0_ps", r["delay0"] * 1e12, "%.1f")
     emit("i_pi_ma", r["ipi"] * 1e3, "%.3f")
     emit("lsb_ps", T / 64 * 1e12, "%.2f")
-    emit("lock_vctrl_v", v["vctrl_end"], "%.4f")
+    emit("lock_vctrl_v", v1, "%.5f")
+    emit("lock_span_err_ps", e1 * 1e12, "%.2f")
+    emit("span_slope_ps_per_mv", sslope * 1e9, "%.3f")
     emit("ic_nodes", nodes, "%d")
     emit("lock_s", t_lock, "%.0f")
     emit("sweep_s", t_sim, "%.0f")

@@ -4,7 +4,10 @@
 * through its local bias copies, one gate each on vbn and vbp (the sweep
 * shows vctrl steady from its start: vctrl_pp_mv). Every node's voltage at the end (tstop, a whole number of
 * cycles) goes to pi_lock.raw (ASCII), from which benches/pi.py writes the
-* .ic lines that start the sweep (pi.cir) where this run ends.
+* .ic lines that start the sweep (pi.cir) where this run ends. The last
+* eight cycles are saved: the loop is off in them (en = 0, vctrl held by the
+* loop's capacitor) and vctrl steps by about 2 mV halfway, from which
+* benches/pi.py reads the span's error and its slope against vctrl.
 * The loop is held off until ten (vctrl stays at vc0 meanwhile): the line's
 * duty-cycle corrector starts where the operating point leaves its
 * integrator, at either end of its range, and settles first.
@@ -15,7 +18,10 @@
 .include levels/dll_line.spice
 .include benches/behav/pi_loop.spice
 .include benches/pi_taps.cir
-Ven en 0 pwl(0 0 {ten} 0 {ten + 10p} 1)
+Ven en 0 pwl(0 0 {ten} 0 {ten + 10p} 1 {tstop - 8/fref} 1 {tstop - 8/fref + 10p} 0)
+* the span's slope against vctrl, measured here: with the loop off, a charge
+* of 2 fC (2 mV on the loop's 1 pF) moves vctrl 4 cycles before the end
+Istep 0 vctrl pulse(0 2u {tstop - 4/fref} 10p 10p 1n 1)
 Vsa0 sela0 0 {vdd}
 Vsa1 sela1 0 0
 Vsa2 sela2 0 0
@@ -25,7 +31,7 @@ Vsb1 selb1 0 0
 Vsb2 selb2 0 0
 Vsb3 selb3 0 0
 .ic v(vctrl)={vc0}
-.tran {tmax/10} {tstop} {tstop - 4*tmax} {tmax}
+.tran {tmax/10} {tstop} {tstop - 8/fref} {tmax}
 .control
 run
 set filetype=ascii

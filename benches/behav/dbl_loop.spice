@@ -12,18 +12,19 @@
 * cannot lose its pairing of edges (a PFD model did, in one mismatch sample:
 * docs/notes/doubler.md); beyond its linear range (tap 4's transition) it
 * pulls with a constant sign, the right one for errors within +-T/2.
-* Integrator cf, clamped smoothly to vmin..vmax (the transistor pump's clamp
+* The detector is off for the first tarm (the line's start-up edges are not
+* compared). Integrator cf, clamped smoothly to vmin..vmax (the transistor pump's clamp
 * keeps vctrl where the cells pass edges), then a ripple filter rr, cr.
 * The caller sets vctrl's start with .ic on xloop.vi and vctrl.
 .subckt dbl_loop tap0p tap0n tap4p tap4n vctrl kpd=1m cf=1p rr=10k cr=0.2p
-+ vmin=0.4 vmax=1.3
++ vmin=0.4 vmax=1.3 tarm=5n
 Bd0 d0 0 V = v(tap0p) - v(tap0n)
-Bg g 0 V = exp(-(v(d0)/0.05)*(v(d0)/0.05)) * 0.5*(1 + tanh(ddt(v(d0))/2e8))
+Bg g 0 V = (time > tarm) * exp(-(v(d0)/0.05)*(v(d0)/0.05)) * 0.5*(1 + tanh(ddt(v(d0))/2e8))
 * detector current (as a voltage, A): tap 4 high at the gate lowers vctrl
 Braw raw 0 V = -kpd*v(g)*(v(tap4p) - v(tap4n))
 * into the integrator; rising current fades above vmax, falling below vmin
-Bpd 0 vi I = max(v(raw), 0)*0.5*(1 - tanh((v(vi) - vmax)/0.01))
-+ + min(v(raw), 0)*0.5*(1 + tanh((v(vi) - vmin)/0.01))
+Bpd 0 vi I = max(v(raw), 0)*0.5*(1 - tanh((v(vi) - vmax)/0.002))
++ + min(v(raw), 0)*0.5*(1 + tanh((v(vi) - vmin)/0.002))
 Cf vi 0 {cf}
 Rr vi vctrl {rr}
 Cr vctrl 0 {cr}

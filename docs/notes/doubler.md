@@ -142,6 +142,15 @@ replayed periodically, ibias 7.9 uA as dll_bias gives at ss, 30 seeds):
 | Two or three output inverters: 0.13 to 0.2 ps/mV on the timing edge | every CMOS stage at ss adds 0.04 to 0.05 ps/mV; the edge through the PMOS mirror | one output inverter, clk2x rising from ob falling |
 | Pseudo-resistors of NMOS with gate on VDD: gates 0.2 V apart after 20 ns | Vgs about 0.5 V at ss: megohms, 100 ns to settle | lvt PMOS with gate on VSS: about 10 ns |
 
+Bench failures:
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Locked run: vctrl ran to -6 V | the ideal PFD started on the line's start-up edges: a 2 ns up pulse lifted vctrl 0.2 V into the slow end, edges were lost and the pairing flipped | detector off for the first ns, pump clamped to 0.4 V .. V_hi + 0.03 V |
+| Mismatch sample 1: vctrl at the 0.38 V clamp, residual -598 ps | the two-flop PFD model lost its edge pairing after start-up | stateless detector: tap 4 sampled at each rising crossing of tap 0 |
+| The same sample with the stateless detector: vctrl at 1.22 V, clk2x at fref | start-up kick into the slow end, where the line locks at twice the span | detector off for the first 5 ns; clamp 0.03 V above V_hi, 2 mV wide |
+| 30 mismatch samples in scratch all alike | `.option seed` after the corner header: ngspice uses the first one | seed before the header in scratch; signoff's sample header carries its own seed |
+
 ## dll_dummy
 
 The same MIM, pseudo-resistor and route estimate as one doubler input, and
@@ -160,11 +169,12 @@ ff (scratch `blk.py`; with W 8: 18.2 / 19.8 fF at ss). No current, no bias.
   replica), dll_bias (its ib_dbl feeds the doubler), dll_doubler on its own
   supply source, clkbuf_8 and 50 fF. 400 MHz, 45 % duty, 125 ps 0-100 %
   edges. The clock buffer's netlist is read from the kit into the run folder.
-- Ideal loop: a two-flop PFD (ngspice digital models, each with its own
-  10 ps delay), tap 0 rising against tap 4 falling as the transistor PFD
-  does, both flops held reset for the first 3 ns, then armed on the first
-  feedback edge; an ideal pump clamped to 0.4 V .. V_hi + 0.1 V, 1 pF and a
-  10 kohm / 0.2 pF ripple filter.
+- Ideal loop: it holds tap 4 falling at tap 0 rising, where the transistor
+  PFD locks the line: at each rising crossing of tap 0 a 50 ps gate samples
+  tap 4's differential voltage into an ideal integrator (1 mA/V, 1 pF),
+  clamped to 0.4 V .. V_hi + 0.03 V, then a 10 kohm / 0.2 pF ripple filter;
+  off for the first 5 ns. It has no state, so it cannot lose the pairing of
+  edges (a two-flop PFD model did; "Bench failures").
 - The operating point starts balanced as the line bench's does (ref_in at
   vdd/2 for 0.1 ns, the corrector's integrator tied to its reference for
   0.1 ns).
@@ -179,8 +189,9 @@ ff (scratch `blk.py`; with W 8: 18.2 / 19.8 fF at ss). No current, no bias.
   seed=N` (seen in a sample run's header); the bench checks that it does.
 
 **Why 400 ns and not the architecture's 100 ns.** Scratch 800 ns runs at ss
-(the bench deck, band 1; `trend.py`), largest adjacent-period difference over
-64 periods from each start, and tap 0's high time less T/2:
+(the bench deck, band 1, with the earlier two-flop PFD model of the ideal
+loop, which locks at the same point; `trend.py`), largest adjacent-period
+difference over 64 periods from each start, and tap 0's high time less T/2:
 
 | start | tails 1/3 (as wired) | tails 2/4 | tap 0 high - T/2 |
 |---|---|---|---|
@@ -208,36 +219,72 @@ commit:
 
 (run times with two runs sharing the machine with other helpers' runs.)
 
-ALTMC
+### Mismatch with the doubler on tails 2 and 4 (scratch)
+
+The bench as committed, run outside signoff on a scratch copy of the line
+level with the doubler on tails 2 and 4 (dummies on 1 and 3), ss, with the
+sample header signoff writes (`MC_MM_SWITCH=1`, `.option seed=N`); script
+/tmp/h_doubler/altmc.sh, 2026-12-21, about 8 min a sample (nominal, 2 and
+4 ran before the loop's 5 ns start delay and tighter clamp were added; they
+locked at the same point, residual under 1.3 ps):
+
+| seed | adj_period_ps | tap 0 high - T/2 | tap 4 high - T/2 |
+|---|---|---|---|
+| nominal | 2.74 | -2.5 ps | +16.3 ps |
+| 2 | 36.49 | +42.9 ps | +110.5 ps |
+| 3 | 13.70 | -11.5 ps | |
+| 4 | 36.85 | -11.9 ps | +12.8 ps |
+| 6 | 59.04 | -36.7 ps | |
+| 1 | 54.70 | -64.6 ps | |
+
+The spread comes from the line, not the doubler: seed 4's settled tail
+waveforms replayed into the doubler (scratch `mc2.py`) give 28.4 ps with the
+doubler nominal and 26.3 ps with seed 4's doubler mismatch. The corrector
+leaves tap 0 12 to 65 ps off T/2 under mismatch (budget: 4 ps residual), and
+the taps after it carry their own duty errors (tap 4 +13 to +110 ps). The
+row needs the line's duty to hold under mismatch; what the doubler adds is
+about 3 ps (its own share above).
 
 ## Line wiring: the row fails on tails 1 and 3
 
 Cell 0's duty correction leaves tap 0's two sides with unequal low levels
 (docs/notes/line.md, "Offset inputs"), so tail1 carries a fundamental of
-27 to 37 mV (bench runs above) beside its 100 to 116 mV second harmonic.
+33 to 37 mV (bench runs above) beside its 100 to 116 mV second harmonic.
 Its dips alternate in shape and the 2x period alternates: 120 to 127 ps of
 adjacent-period difference at every corner, settled or not, against 30 ps.
 No doubler can separate that from the signal: it is in tail1 itself.
 
 Tails 2 and 4 (inputs tap 1 and tap 3, symmetric levels, 90 degrees apart)
-carry 1 to 2 mV of fundamental: with the doubler on them and dll_dummy on
+carry 2 to 4 mV of fundamental: with the doubler on them and dll_dummy on
 tails 1 and 3 (scratch copy of levels/dll_line.spice, ports renamed only),
-the nominal figure at ss is 2.1 to 3.6 ps once the corrector settles (table
-above). The change is in levels/dll_line.spice (the line helper's file) and
+the nominal figure at ss is 2.1 to 3.7 ps once the corrector settles (tables
+above). Under mismatch the line's duty errors still fail the row ("Mismatch
+with the doubler on tails 2 and 4"). The change is in levels/dll_line.spice (the line helper's file) and
 the architecture's wording ("cells 1 and 3"); dll_doubler's ports stay.
 
 ## Open
 
-- levels/dll_line.spice: feed dll_doubler from the tails of cells 2 and 4 and
-  put dll_dummy on cells 1 and 3 (above). Until then the row fails at
-  120 ps.
-- The architecture's bench table: "64 periods after 100 ns" should read
-  after the corrector settles (the bench uses 400 ns).
+- levels/dll_line.spice (line helper): feed dll_doubler from the tails of
+  cells 2 and 4 and put dll_dummy on cells 1 and 3 ("Line wiring"). Until
+  then the row fails at 120 to 127 ps at every corner.
+- The line's duty under mismatch (line helper): with tails 2 and 4, five of
+  five mismatch samples at ss fail the row (13.7 to 59.0 ps): the corrector
+  leaves tap 0 12 to 65 ps off T/2 and tap 4 up to 110 ps. A corrector that
+  senses what the doubler uses (taps 1 and 3, or the 2x clock's alternate
+  periods), or trims before cell 0 (a control input on dll_refrx: a port
+  change), would hold the duty the row depends on.
+- The architecture's bench table (lead): "64 periods after 100 ns" measures
+  the corrector's start-up; the bench takes them after 400 ns and prints the
+  100 ns figure as information.
 - Supply sensitivity of the falling edges: dll_refrx 0.064 to 0.080 ps/mV
-  (ref_in falling), dll_doubler's clk2x falling 0.13 to 0.15 ps/mV. The
-  2x timing edges (clk2x rising) from ref_in's rising edges are at
-  0.031 to 0.041 ps/mV (doubler) and 0.000 (refrx). If the supply bench
-  counts every 2x edge, the falling ones dominate.
-- The 30-sample run of the row at ss with signoff (`signoff sim
-  signoff/dll.toml doubler --corner ss -j 2`) is meaningful once the line's
-  wiring changes; with the present wiring it will read about 120 ps.
+  (ref_in falling), dll_doubler's clk2x falling 0.13 to 0.15 ps/mV. The 2x
+  timing edges (clk2x rising) are at 0.031 to 0.041 ps/mV in the doubler;
+  dll_refrx's rising edge 0.000, its falling edge (which makes half of the 2x
+  edges) 0.064 to 0.080. If the supply bench counts clk2x's falling edges too,
+  they dominate.
+- dll_refrx's input: INV0 is 8 / 28 um (about 50 fF on ref_in) for short,
+  supply-insensitive edges; whatever drives ref_in must give 100 ps edges
+  into it.
+- The 30-sample run of the row with signoff (`signoff sim signoff/dll.toml
+  doubler --corner ss -j 2`, about 7 to 10 min a sample) was not run: on the
+  present wiring it reads about 120 ps; the scratch samples above stand in.

@@ -87,14 +87,32 @@ each fref of the row (SIGNOFF_FREF = 3e8, 4e8):
    span tap 0 to tap 4 is more than T/64 from T/2 or vctrl leaves the
    window.
 
-Figures printed besides inl_lsb and dnl_lsb: band, vctrl, vctrl_pp over the
-sweep, span_err_ps, vbn/vbp ripple, drift (code 0 again at the end),
+Figures printed besides inl_lsb and dnl_lsb: band, vctrl (held in the
+sweep, failure 8), span_err_ps, the lock run's span error and the span's
+slope against vctrl, vbn/vbp ripple, drift (code 0 again at the end),
 spread, delay tap 0 to clk1x at code 0, current of dll_pimux + dll_pi,
 times. The per-code errors go to `pi_codes.csv` in the run folder.
 
 ## Figures
 
-(filled in below from the final runs)
+Runs of `signoff sim signoff/dll.toml pi --corner C` (C = tt, ss, ff, one
+run folder each under /tmp/runs/pi_C, not kept), 2026-12-21 from 23:07, on
+commit 42d3c67 with the bench as now committed (failure 8's fix), eight
+simulations sharing the machine:
+
+| corner | fref | band | inl_lsb | dnl_lsb | span_err_ps | drift_lsb | spread_lsb | i_pi_ma | run_s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 300 MHz | 2 | 0.375 | 0.141 | 1.60 | -0.019 | 0.030 | 0.263 | 546 |
+| tt | 400 MHz | 0 | 0.558 | 0.188 | -0.08 | -0.055 | 0.044 | 0.265 | 594 |
+| ss | 300 MHz | 1 | 0.362 | 0.188 | 1.74 | 0.035 | 0.028 | 0.239 | 766 |
+| ss | 400 MHz | 0 | 0.414 | 0.149 | -0.96 | -0.070 | 0.046 | 0.288 | 751 |
+| ff | 300 MHz | 5 | 0.577 | 0.417 | 0.65 | 0.007 | 0.107 | 0.344 | 764 |
+| ff | 400 MHz | 2 | 0.413 | 0.188 | 0.01 | -0.080 | 0.080 | 0.341 | 878 |
+
+pi_inl (at most 1 LSB) and the stretch row pi_dnl (at most 0.5 LSB) are met
+at every corner and both references on the schematic. The largest part of
+the INL is the line's own tap phases (tap_inl_lsb 0.24 to 0.36 in the same
+runs: phases 4 to 7, the falling crossings, sit 4 to 14 ps off; failure 7b).
 
 ## Failures met
 
@@ -154,3 +172,16 @@ times. The per-code errors go to `pi_codes.csv` in the run folder.
    to 3 by 0.3 to 1.0 LSB, growing along the line: the line's taps are not
    50 % duty except tap 0 (the corrector holds tap 0 only). Not in these
    blocks; reported.
+8. **The bench's ideal loop moved its rest point with the time step, and its
+   current rippled vctrl during the sweep.** The first behavioural loop
+   opened a window with sharp edges (tanh over 10 mV) 2 x 20 ps wide around
+   T/2 after tap 0; where the simulator's steps fell on those edges set the
+   charge a cycle, so the span the loop rested at depended on the step, and
+   its current kept moving vctrl over the 64 codes (seen in scratch runs;
+   their figures were not recorded). Fix (bench): a window with smooth
+   factors only (a Gaussian of tap 0's delayed copy, about 150 ps wide,
+   benches/behav/pi_loop.spice); in the sweep the loop is off and vctrl is
+   held by a source at the lock run's vctrl corrected by the span error it
+   left, from the span's slope against vctrl that the lock run measures in
+   its last eight cycles (a 2 mV step of vctrl with the loop off). The
+   sweep's span error is then within 1.8 ps at every corner (Figures).
