@@ -62,6 +62,50 @@ runs in the block notes named:
 | pump | 127 s | 98 s | 145 s | docs/notes/pfdpump.md |
 | bbpd | 367 s | 364 s | 525 s | docs/notes/conv.md |
 | doubler (one sample) | 11.3 min | 9.7 min | 7.2 min | docs/notes/doubler.md (nominal runs) |
-| pi | see docs/notes/pi.md | | | |
+| pi (300 / 400 MHz) | 546 / 594 s | 766 / 751 s | 764 / 878 s | docs/notes/pi.md (Figures), 2026-12-21 from 23:07 |
 | logic | 52 s (no corners) | | | `signoff sim signoff/dll.toml logic` |
-| loop | about 40 min | not yet run | not yet run | step 3 above; the issue asks 20 minutes: pending (loop_runtime) |
+| loop | about 40 min | 1749 s (29 min) | 2377 s (40 min) | tt: step 3 above; ss, ff: `signoff sim signoff/dll.toml loop --corner C`, 2026-12-21 from 23:07, eight simulations on the machine (Corners below); the issue asks 20 minutes: pending (loop_runtime) |
+
+## Corners
+
+The loop bench as committed, `signoff sim signoff/dll.toml loop --corner C`
+(C = ss, ff; one run folder each, not kept), 2026-12-21 from 23:07, on
+commit 42d3c67:
+
+| Corner | Locked | band | SPE ps (trim 16) | start ps | settle ns | drift ps | vctrl V (lock / end) | window V | power mW |
+|---|---|---|---|---|---|---|---|---|---|
+| ss | yes | 1 | 26.66 | +130.4 | 53.9 | 1.04 | 0.9184 / 0.8859 | 0.7025 .. 1.081 | 7.54 |
+| ff | yes | 7 | 19.60 | +83.9 | 8.9 | 0.02 | 1.0092 / 0.9907 | 0.8782 .. 1.1691 | 13.08 |
+
+"settle" is the last time the phase error left T/64; the error keeps a slow
+tail after it. The phase error every 8 cycles of the ss run (span less T/2,
+and tap 0's high time less T/2, from the run's `loop.dat`, scratch script):
+
+| t ns | 141 | 181 | 221 | 261 | 301 | 341 | 401 | 461 | 521 |
+|---|---|---|---|---|---|---|---|---|---|
+| error ps | 107.9 | 44.8 | 15.3 | -0.5 | -10.3 | -16.7 | -22.6 | -25.9 | -27.4 |
+| tap 0 high - T/2 ps | -2.0 | -15.6 | -14.6 | -11.5 | -8.8 | -7.0 | -5.1 | -3.9 | -3.1 |
+| vctrl V | 0.9438 | 0.9146 | 0.9022 | 0.8959 | 0.8921 | 0.8896 | 0.8874 | 0.8861 | 0.8856 |
+
+After the first 40 ns (time constant about 45 ns) the error settles with a
+tail of about 90 to 100 ns, with vctrl still moving by 10 mV and tap 0's
+duty by 8 ps from 260 to 520 ns: the duty-cycle corrector re-settles after
+the step moves the line's delay, and the lock point (tap 4's falling edge on
+tap 0's rising edge) follows tap 0's high time. Three attempts to shorten the
+run, each the loop bench in a scratch copy of the project with one change,
+`signoff sim signoff/dll.toml loop --corner C` (2026-12-21 and 22; the
+drift criterion is 2 ps over the last 32 cycles):
+
+| Attempt | Change | tt | ss | ff |
+|---|---|---|---|---|
+| 1 | 0.2 us after release | drift 4.25 ps, not locked; SPE 21.1 ps; 1461 s | | |
+| 2 | 1 and the corrector started at x - xa settled in the line bench's locked deck at the lock vctrl (-47 mV tt, -51 mV ss, -49 mV ff) | drift 2.85 ps, not locked; 1196 s | drift 5.65 ps, not locked; SPE 14.1 ps; 1036 s | locked, drift 0.04 ps, SPE 19.0 ps; 1410 s |
+| 3 | 2 and that offset held (10 ohm switch) until release, as vctrl is | drift 2.12 ps, not locked; 1073 s | drift 5.86 ps, not locked; 902 s | |
+
+In attempt 3 at ss tap 0's high time is +17 ps at release (vctrl at the
+step's preset) and -9 ps 80 ns later, then creeps to -6 ps by 320 ns while
+the error moves from -4.8 to -17.8 ps and vctrl by 5 mV: the tail is not
+the corrector's start alone; something with a time constant near 100 ns
+(the corrector, or another slow node the error depends on) goes on
+settling after the step. That is the model's to find (its agreement with
+this run is a row). The bench keeps 0.4 us; loop_runtime stays pending.

@@ -13,6 +13,7 @@ the figures and the runs in full.
 | Behavioural loop's PFD answered 1 ns late (bring-up) | XSPICE d_dff's output delays default to 1 ns (rise_delay, fall_delay are not clk_delay) | every XSPICE model with 10 ps delays |
 | Loop deck simulated twice (found by the logic's helper) | a `.tran` line beside `run` in `.control` under `ngspice -b` | the analysis only in `.control` |
 | Loop run far over its 20-minute cost (a partly behavioural step timed out at 40 minutes) | about 1,150 BSIM4 devices at an intrinsic 11 ps mean step (steps are set by the edges, not by tmax or trtol: scratch runs with trtol 7 and 20 and with tmax 25 and 2.5 ps gave 1,350 points in 15 ns) | KLU (`.option klu`: 67 s against 88 to 115 s for 15 ns, scratch), a shorter start (register writes at 200 MHz) and run; still over: pending |
+| Loop bench shortened to 0.2 us after release: not locked by the drift criterion (tt 2.1 to 4.3 ps, ss 5.7 to 5.9 ps against 2 ps; three attempts, docs/bringup.md, "Corners") | the phase error settles with a tail of about 90 to 100 ns after its first 40 ns; starting the corrector settled (and holding it there until release) did not remove it | the run stays at 0.4 us (ss 29 min, ff 40 min with other runs beside it); pending loop_runtime |
 | Missing d_cosim library ran on with the logic's outputs at 0 | ngspice prints "cannot open shared library" and goes on | the bench runner treats that message as a failed run; the loop bench checks that hold and pfd_rst fell |
 
 ## Delay line (dll_cell, dll_replica, dll_dcc, dll_bias; docs/notes/line.md)

@@ -17,7 +17,7 @@ means the test is not built or not yet passing; such a finding is also on
 | R5 | Filter capacitor to VSS put supply ripple on the loads' overdrive | dll_filter: one cap_mim_m3_1 from vctrl to VDD; thresholds referred to VDD; replica amplifier bandwidth >= 250 MHz | row supply_jitter (supply bench) | not built yet | open (the capacitor to VDD is in dll_filter) |
 | R6 | Tap 0's duty cycle set the lock point and the 2x periods | dll_dcc integrates tap 0's mean difference into cell 0's offset inputs; benches drive ref_in at 45 % duty through dll_refrx | row tap0_duty (line bench); adjacent_period, static_phase_error with the 45 % reference | tap0_duty 1.70 / 3.28 / 1.46 ps (tt, ss, ff; clean-clone run, 21:53); adjacent_period 120 to 127 ps at every corner in the doubler's nominal runs (docs/notes/doubler.md): the corrector leaves tap 0's sides at unequal low levels, so tail 1 carries the fundamental | tap0_duty passes; open: adjacent_period fails, static_phase_error needs the model |
 | R7 | A missing reference froze the logic; the register port crossed clocks unsynchronised | cfg_clk register port with a holding handshake and two-flop status synchronisers; watchdog in the cfg_clk domain (see R9) | logic bench cases: reference stopped after lock; writes at swept cfg_clk phases | logic bench, 2026-12-21: failures 0 | passes |
-| R8 | Smaller: PI side switched with its weight; fixed-bias PI time constant; MIM series switch off at the output's common mode; tap 4 unloaded; static 2x alternation in the supply figure; trim residual and pre-trim budget | logic switches a side one cycle after its weight reaches zero; PI biased from vbn/vbp; MIM bottom plate switched to VSS; every tap equally loaded (sixth cell on tap 4, dummy converters); supply figure as a difference from the run without ripple | pi bench (pi_inl, pi_dnl at 300 and 400 MHz); line bench (tap_skew); supply bench | see README results | open until the pi and supply benches pass |
+| R8 | Smaller: PI side switched with its weight; fixed-bias PI time constant; MIM series switch off at the output's common mode; tap 4 unloaded; static 2x alternation in the supply figure; trim residual and pre-trim budget | logic switches a side one cycle after its weight reaches zero; PI biased from vbn/vbp; MIM bottom plate switched to VSS; every tap equally loaded (sixth cell on tap 4, dummy converters); supply figure as a difference from the run without ripple | pi bench (pi_inl, pi_dnl at 300 and 400 MHz); line bench (tap_skew); supply bench | pi bench, `signoff sim signoff/dll.toml pi --corner C` for tt, ss, ff, 2026-12-21 from 23:07: pi_inl 0.36 to 0.58 LSB, pi_dnl 0.14 to 0.42 LSB at 300 and 400 MHz (docs/notes/pi.md, Figures); line bench: tap_skew met at every corner | interpolator part passes; open until the supply bench is built |
 | R9 | Second review, case 1: the watchdog sampling a toggle from clk_ctl with cfg_clk can alias a live clock to a constant when cfg_clk is a sub-multiple of clk_ctl, and force hold on a good reference | cfg_clk sends a request toggle that the clk_ctl domain returns; ref_lost only when the return is missing for the timeout | logic bench cases with cfg_clk at clk_ctl/2 and clk_ctl/4 (and x2.3, x4) | logic bench, 2026-12-21: failures 0; the old aliasing watchdog, planted as a fault, gives failures 136 | passes |
 | R10 | Second review, case 2: the supply-jitter column multiplied ps/mV by the 30 mV peak, but the limit is peak to peak: the allocations add to 20 ps, not 10 | budget with 60 mV peak to peak; shorter CMOS delay in the 2x path (about 75 ps at ss) and a less supply-sensitive receiver | row supply_jitter (supply bench); per-block ps/mV from the budget bench | not built yet | open |
 | R11 | Second review, case 3: after a reference outage the sequencer resumed in LOCKED with vctrl at V_hold and could end in FAIL on a good reference | ref_lost resets the sequencer asynchronously to its start-up HOLD, released synchronously in clk_ctl after forced hold ends | logic bench: outages with slow and fast cfg_clk | logic bench, 2026-12-21: failures 0 (a 60-cfg-cycle and a 40-clk_ctl-cycle outage relock) | passes |
