@@ -51,48 +51,52 @@ one corner; `make cosim` builds the logic's d_cosim library.
 The table below is written by `docs/results.py` from the run it names: the
 rows of the locked limits (`signoff/dll.limits.toml`), each with its limit
 and the figure at each corner on the schematic netlists (no block is drawn
-yet). A row on `signoff/pending` is not met or not built yet; the reason is
-there. What the first closure of the loop on transistors showed, step by
-step, is in `docs/bringup.md`.
+yet). "CI b4c681c" is `.ci/run` (so `make test` and `signoff run
+signoff/dll.toml`) on a clean clone of commit b4c681c, 2026-12-22 from
+00:23 to 01:42 on 8 cores; its verdict was SIGNOFF OPEN (every failing item
+on the pending list). A row on `signoff/pending` is not met or not built
+yet; the reason is there. adjacent_period: 29 of its 30 mismatch samples
+gave a figure; sample 21 ended with a bench error (its ideal loop found no
+band at 400 MHz below the bench's limit), which signoff counts as a fail.
+What the first closure of the loop on transistors showed, step by step, is
+in `docs/bringup.md`.
 
 <!-- results: begin -->
 <!-- written by docs/results.py; do not edit by hand -->
-Figures from test; a blank cell was not measured there (the row's bench is not built, or failed: see `signoff/pending`).
-
-| Row | Limit | tt | ss | ff | Met | Pending |
-|---|---|---|---|---|---|---|
-| line_fastest | <= 312 ps |  |  |  |  |  |
-| line_slowest | >= 417 ps |  |  |  |  |  |
-| band_overlap | >= 10 % |  |  |  |  |  |
-| tap_skew | <= 10 ps |  |  |  |  |  |
-| tap0_duty | <= 5 ps |  |  |  |  |  |
-| pfd_start | >= 1  |  |  |  |  |  |
-| bb_null | <= 8 ps |  |  |  |  |  |
-| locks_typical | >= 1  |  |  |  |  | yes |
-| locks | >= 1  |  |  |  |  | yes |
-| static_phase_error | <= 20 ps |  |  |  |  | yes |
-| static_phase_error_pretrim | printed (stretch) |  |  |  | - |  |
-| adjacent_period | <= 30 ps |  |  |  |  | yes |
-| supply_jitter | <= 10 ps |  |  |  |  | yes |
-| supply_jitter_stretch | <= 5 ps (stretch) |  |  |  |  |  |
-| random_jitter | <= 4 ps |  |  |  |  | yes |
-| random_jitter_stretch | <= 2.5 ps (stretch) |  |  |  |  |  |
-| pi_inl | <= 1 LSB |  |  |  |  | yes |
-| pi_dnl | <= 0.5 LSB (stretch) |  |  |  |  |  |
-| lock_time | <= 10 us |  |  |  |  | yes |
-| loop_bandwidth | <= 20 MHz |  |  |  |  | yes |
-| trim_headroom | >= 2  |  |  |  |  | yes |
-| lock_hold | <= 0  |  |  |  |  | yes |
-| model_agreement | <= 20 % |  |  |  |  | yes |
-| power | <= 15 mW |  |  |  |  | yes |
-| pump_trim_monotonic | >= 1  |  |  |  |  |  |
-| logic_failures | <= 0  |  |  |  |  |  |
-| logic_out_of_range | >= 1  |  |  |  |  |  |
-| logic_coverage | >= 90 % |  |  |  |  |  |
-| logic_setup | >= 0 ns |  |  |  |  | yes |
-| logic_hold | >= 0 ns |  |  |  |  | yes |
-| logic_drc | <= 0  |  |  |  |  | yes |
-| logic_power | <= 1 mW |  |  |  |  | yes |
+| Row | Limit | tt | ss | ff | Met | Pending | Run |
+|---|---|---|---|---|---|---|---|
+| line_fastest | <= 312 ps | 166.58 | 201.75 | 126.83 | yes |  | CI b4c681c |
+| line_slowest | >= 417 ps | 673.86 | 825.54 | 486.55 | yes |  | CI b4c681c |
+| band_overlap | >= 10 % | 80.67 | 81.07 | 80.41 | yes |  | CI b4c681c |
+| tap_skew | <= 10 ps | 4.388 | 2.69 | 8.315 | yes |  | CI b4c681c |
+| tap0_duty | <= 5 ps | 1.696 | 3.283 | 1.455 | yes |  | CI b4c681c |
+| pfd_start | >= 1  | 1 | 1 | 1 | yes |  | CI b4c681c |
+| bb_null | <= 8 ps | 0.625 | 0.875 | 0.625 | yes |  | CI b4c681c |
+| locks_typical | >= 1  | 1 | - | - | yes |  | CI b4c681c |
+| locks | >= 1  | 1 | 1 | 1 | yes |  | CI b4c681c |
+| static_phase_error | <= 20 ps |  |  |  |  | yes |  |
+| static_phase_error_pretrim | printed (stretch) | 28.8257 | 26.6563 | 19.5993 | - |  | CI b4c681c |
+| adjacent_period | <= 30 ps | - | 29 values, worst 165.28 | - | no | yes | CI b4c681c |
+| supply_jitter | <= 10 ps | - |  | - |  | yes |  |
+| supply_jitter_stretch | <= 5 ps (stretch) | - |  | - |  |  |  |
+| random_jitter | <= 4 ps | - |  | - |  | yes |  |
+| random_jitter_stretch | <= 2.5 ps (stretch) | - |  | - |  |  |  |
+| pi_inl | <= 1 LSB | 0.375, 0.558 | 0.362, 0.414 | 0.577, 0.413 | yes |  | CI b4c681c |
+| pi_dnl | <= 0.5 LSB (stretch) | 0.141, 0.188 | 0.188, 0.149 | 0.417, 0.188 | yes |  | CI b4c681c |
+| lock_time | <= 10 us |  |  |  |  | yes |  |
+| loop_bandwidth | <= 20 MHz |  |  |  |  | yes |  |
+| trim_headroom | >= 2  |  |  |  |  | yes |  |
+| lock_hold | <= 0  |  |  |  |  | yes |  |
+| model_agreement | <= 20 % |  |  |  |  | yes |  |
+| power | <= 15 mW | 9.6615 | - | - | yes |  | CI b4c681c |
+| pump_trim_monotonic | >= 1  | 1 | 1 | 1 | yes |  | CI b4c681c |
+| logic_failures | <= 0  | 0 | - | - | yes |  | CI b4c681c |
+| logic_out_of_range | >= 1  | 1 | - | - | yes |  | CI b4c681c |
+| logic_coverage | >= 90 % | 100 | - | - | yes |  | CI b4c681c |
+| logic_setup | >= 0 ns |  | - | - |  | yes |  |
+| logic_hold | >= 0 ns |  | - | - |  | yes |  |
+| logic_drc | <= 0  |  | - | - |  | yes |  |
+| logic_power | <= 1 mW |  | - | - |  | yes |  |
 <!-- results: end -->
 
 ## What is built and what is not
@@ -102,8 +106,9 @@ devices, with the reason for each size beside it; the levels dll_line and
 dll_core; the logic (register port, crossings, watchdog, band search, false
 lock, trim, lock and loss of lock, interpolator stepper) with its Verilator
 bench and four planted faults; the benches line, pfd, bbpd, pump, loop,
-doubler, pi and logic. The loop locks on transistors at tt with the
-co-simulated logic in manual mode (`docs/bringup.md`).
+doubler, pi and logic, and one planted fault of the line. The loop locks
+on transistors at tt, ss and ff with the co-simulated logic in manual mode
+(`docs/bringup.md`).
 
 Not built yet, and listed on `signoff/pending`: the model (which picks the
 calibrated trim for the static phase error, and gives lock time, bandwidth,

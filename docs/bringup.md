@@ -51,20 +51,28 @@ machine with other simulations running beside it.
 
 ## Run times of the benches, per corner
 
-Measured wall-clock times of one run of each bench at one corner, on this
-machine with other simulations beside it (load average 6 to 8), from the
-runs in the block notes named:
+Measured wall-clock times of one run of each bench at one corner, from the
+CI run "CI b4c681c" (`.ci/run` on a clean clone of commit b4c681c,
+2026-12-22 from 00:23 to 01:42, every bench of `signoff run
+signoff/dll.toml` sharing 8 cores; times from each run's `run_s` or its log
+files' times). The whole CI run took 80 minutes.
 
-| Bench | tt | ss | ff | Source |
-|---|---|---|---|---|
-| line | 270 s | 247 s | 281 s | docs/notes/line.md |
-| pfd | 273 s | 287 s | 295 s | docs/notes/pfdpump.md |
-| pump | 127 s | 98 s | 145 s | docs/notes/pfdpump.md |
-| bbpd | 367 s | 364 s | 525 s | docs/notes/conv.md |
-| doubler (one sample) | 11.3 min | 9.7 min | 7.2 min | docs/notes/doubler.md (nominal runs) |
-| pi (300 / 400 MHz) | 546 / 594 s | 766 / 751 s | 764 / 878 s | docs/notes/pi.md (Figures), 2026-12-21 from 23:07 |
-| logic | 52 s (no corners) | | | `signoff sim signoff/dll.toml logic` |
-| loop | about 40 min | 1749 s (29 min) | 2377 s (40 min) | tt: step 3 above; ss, ff: `signoff sim signoff/dll.toml loop --corner C`, 2026-12-21 from 23:07, eight simulations on the machine (Corners below); the issue asks 20 minutes: pending (loop_runtime) |
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| line | 388 s | 315 s | 358 s |
+| pfd | 302 s | 345 s | 283 s |
+| pump | 110 s | 104 s | 148 s |
+| bbpd | 402 s | 424 s | 384 s |
+| doubler (one mismatch sample; 30 at ss) | - | 375 to 586 s | - |
+| pi (300 / 400 MHz) | 731 / 675 s | 687 / 694 s | 751 / 714 s |
+| logic | 56 s (no corners) | | |
+| loop | 2210 s (37 min) | 1873 s (31 min) | 2745 s (46 min) |
+
+The loop is over the 20 minutes of one core that the issue asks: pending
+(loop_runtime); see Corners below. On 2 cores the same CI run would take
+about four times as long (the sum of the runs is about 500 core-minutes),
+over the 120 minutes that CI allows: a later machine with 2 cores needs a
+cheaper loop and doubler bench first.
 
 ## Corners
 

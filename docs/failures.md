@@ -13,7 +13,6 @@ the figures and the runs in full.
 | Behavioural loop's PFD answered 1 ns late (bring-up) | XSPICE d_dff's output delays default to 1 ns (rise_delay, fall_delay are not clk_delay) | every XSPICE model with 10 ps delays |
 | Loop deck simulated twice (found by the logic's helper) | a `.tran` line beside `run` in `.control` under `ngspice -b` | the analysis only in `.control` |
 | Loop run far over its 20-minute cost (a partly behavioural step timed out at 40 minutes) | about 1,150 BSIM4 devices at an intrinsic 11 ps mean step (steps are set by the edges, not by tmax or trtol: scratch runs with trtol 7 and 20 and with tmax 25 and 2.5 ps gave 1,350 points in 15 ns) | KLU (`.option klu`: 67 s against 88 to 115 s for 15 ns, scratch), a shorter start (register writes at 200 MHz) and run; still over: pending |
-| Loop bench shortened to 0.2 us after release: not locked by the drift criterion (tt 2.1 to 4.3 ps, ss 5.7 to 5.9 ps against 2 ps; three attempts, docs/bringup.md, "Corners") | the phase error settles with a tail of about 90 to 100 ns after its first 40 ns; starting the corrector settled (and holding it there until release) did not remove it | the run stays at 0.4 us (ss 29 min, ff 40 min with other runs beside it); pending loop_runtime |
 | Missing d_cosim library ran on with the logic's outputs at 0 | ngspice prints "cannot open shared library" and goes on | the bench runner treats that message as a failed run; the loop bench checks that hold and pfd_rst fell |
 
 ## Delay line (dll_cell, dll_replica, dll_dcc, dll_bias; docs/notes/line.md)
@@ -68,3 +67,6 @@ when it ran to its end.
 | The loop bench stopped with an error after a good run (steps 2b, 3) | its check that the PFD's reset had fallen came at 110 ns; the reset fell at 123 ns | release and check at 140 ns |
 | The loop started 258 ps early instead of 100 ps late until the logic's write landed | the band bits come from the logic, band 0 until the manual write crosses to clk_ctl | none needed: the step is taken from the PFD's release, when the band is set (start +111 ps) |
 | adjacent_period 120 to 127 ps against 30 (doubler bench, nominal, every corner) | cell 0's duty correction leaves tap 0's sides at unequal low levels, so tail1 carries a 27 to 37 mV fundamental; the 2x period alternates | open: the doubler on tails 2 and 4 (inputs 90 degrees apart, 1 to 2 mV of fundamental) gave 2.1 to 3.6 ps at ss in a scratch copy; or a corrector that keeps tap 0 symmetric (docs/notes/doubler.md) |
+| Loop bench shortened to 0.2 us after release: not locked by the drift criterion (tt 2.1 to 4.3 ps, ss 5.7 to 5.9 ps against 2 ps; three attempts, docs/bringup.md, "Corners") | the phase error settles with a tail of about 90 to 100 ns after its first 40 ns; starting the corrector settled (and holding it there until release) did not remove it | the run stays at 0.4 us (ss 29 min, ff 40 min with other runs beside it); pending loop_runtime |
+| Doubler bench, mismatch sample 21 at ss (CI b4c681c): bench error, no figure | the bench's ideal loop accepts a band only with vctrl below a fraction of the window (0.986 V); this sample's bands 0 to 3 settled above it, bands 5 to 7 at the clamp | open: the bench is to pick the band by the logic's rule (first band below V_hi) when the doubler is rewired; the row is pending |
+| Interpolator bench: the ideal loop's rest point moved with the time step (docs/notes/pi.md, failure 8) | a sharp-edged window around T/2: the charge a cycle depended on where the steps fell | smooth window; vctrl held in the sweep at the lock run's value less the span error over the span's slope (pi_inl met at every corner, CI b4c681c) |

@@ -288,3 +288,16 @@ the architecture's wording ("cells 1 and 3"); dll_doubler's ports stay.
 - The 30-sample run of the row with signoff (`signoff sim signoff/dll.toml
   doubler --corner ss -j 2`, about 7 to 10 min a sample) was not run: on the
   present wiring it reads about 120 ps; the scratch samples above stand in.
+
+## The row in CI
+
+`.ci/run` on a clean clone of commit b4c681c (2026-12-22, 00:23 to 01:42):
+adjacent_period over the 30 mismatch samples at ss, doubler on tails 1 and
+3 as wired: 29 figures from 86.9 to 165.3 ps (nominal 120.6 ps in
+`signoff sim signoff/dll.toml doubler --corner ss --samples 0`, 2026-12-21
+23:07). Sample 21 ended with the bench's error "no band locks 400 MHz
+inside its window": its ideal loop left vctrl at 1.106 V in band 0, 0.996 V
+in band 3 (the bench's limit 0.986 V, at WINDOW_FRAC of the window) and at
+the clamp in bands 5 to 7. The logic would have kept band 1 (1.057 V, below
+V_hi 1.079 V). The bench's band choice is to follow the logic's rule when
+the doubler is rewired.
