@@ -15,11 +15,14 @@ signoff runs it once for each fref of the row pi_inl (SIGNOFF_FREF, Hz).
    taps at code 0 (benches/pi_taps.cir), for LOCK_NS (a whole number of
    cycles): the line's duty-cycle corrector (time constant about 100 ns,
    but starting at either end of its range) settles with vctrl held at
-   that value until EN_NS, then the loop trims the span. Its last point,
-   every node, is saved.
+   that value until EN_NS, then the loop trims the span. In its last eight
+   cycles the loop is off and a 2 mV step of vctrl gives the span's error
+   and its slope against vctrl. Its last point, every node, is saved.
 4. Sweep run (benches/pi.cir): the same circuit with dll_pi driving one
    clkbuf_8 and 50 fF, started from the lock run's last point (.ic on
-   every node; dll_pi from its operating point). After N_PRE cycles the code steps 0, 1, ..., 63 and 0
+   every node; dll_pi from its operating point), with the loop off and
+   vctrl held by a source where the span is T/2 (the lock run's vctrl less
+   its span error over the slope). After N_PRE cycles the code steps 0, 1, ..., 63 and 0
    again, N_CYC cycles a code. Weights change at a slot's start; a side's
    select changes one cycle later, when its weight is already zero (review
    R8, the logic's order). The phase of a code is the time of the last
@@ -34,9 +37,8 @@ Figures:
   inl_lsb   largest |phase error| over the 64 codes, LSB = T/64; phase error =
             phase - code x T/64, wrapped into +-T/2 and with its mean removed
   dnl_lsb   largest |step - T/64| over the 64 steps (63 to 0 included), LSB
-and, printed for the record: band, vctrl_v (mean over the sweep),
-vctrl_pp_mv (its peak-to-peak over the sweep), span_err_ps (mean span less
-T/2 over the sweep), vbn_pp_mv and vbp_pp_mv (the bias lines' ripple),
+and, printed for the record: band, vctrl_v (mean over the sweep, where the
+source holds it), span_err_ps (mean span less T/2 over the sweep), vbn_pp_mv and vbp_pp_mv (the bias lines' ripple),
 tap_phase0_ps .. tap_phase7_ps (the eight phases at the taps: rising
 differential crossings of taps 0..3 and their falling ones, less k T/8
 from tap 0's rising crossing, mean over the sweep, their mean removed) and
@@ -44,8 +46,9 @@ tap_inl_lsb (the largest of them in LSB: the line's share of the INL),
 drift_lsb (code 0 at the end less code 0 at the start), spread_lsb (largest
 spread of a code's measured edges), delay0_ps (tap 0 to clk1x at code 0),
 i_pi_ma (mean
-supply current of dll_pimux and dll_pi), lsb_ps, lock_vctrl_v (vctrl at the
-end of the lock run), ic_nodes (nodes carried into the sweep), lock_s,
+supply current of dll_pimux and dll_pi), lsb_ps, lock_vctrl_v and
+lock_span_err_ps (the lock run's vctrl and span error before its vctrl
+step), span_slope_ps_per_mv (the span's slope against vctrl), ic_nodes (nodes carried into the sweep), lock_s,
 sweep_s, run_s (seconds).
 The phase errors per code go to pi_codes.csv in the run folder.
 """
@@ -164,8 +167,8 @@ def choose_band(run, f, vlo, vhi):
 
 def solve_vctrl(run, f, band, lo, hi, tdlo, tdhi, iters=4):
     """vctrl giving td = T/8, by secant steps on 1/td (near linear in vctrl
-    for td = d0 + a / (Vx - vctrl)); also the slope d td / d vctrl there,
-    from the two points that bracket it."""
+    for td = d0 + a / (Vx - vctrl)); fails if the delay does not rise with
+    vctrl between the two points that bracket it."""
     target = 1 / f / 8
     pts = [(lo, tdlo), (hi, tdhi)]
     v = lo + (hi - lo) * (1 / tdlo - 1 / target) / (1 / tdlo - 1 / tdhi)
@@ -182,7 +185,7 @@ def solve_vctrl(run, f, band, lo, hi, tdlo, tdhi, iters=4):
     if not slope > 0:
         raise SimError("band %d: cell delay does not rise with vctrl near "
                        "%.4f V" % (band, v))
-    return v, slope
+    return v
 
 
 def read_raw(run, raw):
@@ -340,7 +343,7 @@ def body():
     run.kit_cells(["sky130_fd_sc_hd__clkbuf_8"])
     vlo, vhi = bias(run)
     band, tlo, thi = choose_band(run, f, vlo, vhi)
-    vc0, _ = solve_vctrl(run, f, band, vlo, vhi, tlo, thi)
+    vc0 = solve_vctrl(run, f, band, vlo, vhi, tlo, thi)
     n_lock = int(np.ceil(LOCK_NS * 1e-9 / T))
     t_lock = time.time()
     v = run.sim("pi_lock.cir", {"fref": f, "band": band, "vc0": "%.5f" % vc0,

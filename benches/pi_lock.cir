@@ -1,8 +1,7 @@
 * pi bench, lock deck: the line held at T/2 until its loop and its
 * duty-cycle corrector have settled, with the multiplexer at code 0 (sela0,
 * selb0). dll_pi is left out: it loads only the multiplexer's outputs and,
-* through its local bias copies, one gate each on vbn and vbp (the sweep
-* shows vctrl steady from its start: vctrl_pp_mv). Every node's voltage at the end (tstop, a whole number of
+* through its local bias copies, one gate each on vbn and vbp. Every node's voltage at the end (tstop, a whole number of
 * cycles) goes to pi_lock.raw (ASCII), from which benches/pi.py writes the
 * .ic lines that start the sweep (pi.cir) where this run ends. The last
 * eight cycles are saved: the loop is off in them (en = 0, vctrl held by the
