@@ -1,24 +1,28 @@
-# withinfabric_dll: the project's targets. Every bench runs through the
-# project's sign-off command (`signoff`), which gives it the corner's models.
-#
-#   make loop CORNER=tt FREF=400e6   the whole loop on transistors (main job)
-#   make blocks CORNER=ss            block benches at one corner
-#   make test                        what CI runs: the logic bench and the
-#                                    whole sign-off (signoff run), then the
-#                                    pending list
 SHELL := /bin/bash
 CORNER ?= tt
 FREF   ?= 400e6
 CORNERS := tt ss ff
 BLOCK_BENCHES := line pfd bbpd pump doubler pi
 CONFIG := signoff/dll.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYREQ := build/requirements.stamp
 
 -include rtl/cosim.mk
 
-.PHONY: loop blocks test check-args signoff pending help
+.PHONY: loop blocks test check-args signoff pending requirements help
 
 help:
-	@sed -n '1,12p' Makefile
+	@echo "make loop CORNER=tt FREF=400e6   the whole loop on transistors"
+	@echo "make blocks CORNER=ss            block benches at one corner"
+	@echo "make test                        logic library, every sign-off configuration, pending list"
+
+# python packages, installed once
+requirements: $(PYREQ)
+
+$(PYREQ): requirements.txt
+	@mkdir -p build
+	python3 -m pip install --no-cache-dir -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 check-args:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
@@ -26,23 +30,32 @@ check-args:
 	@python3 -c "import sys; f=float('$(FREF)'); sys.exit(0 if 300e6 <= f <= 400e6 else 1)" 2>/dev/null || \
 	  { echo "make: FREF '$(FREF)' is outside the reference range, 300e6 to 400e6 (300 to 400 MHz)" >&2; exit 2; }
 
-loop: check-args
+loop: check-args requirements cosim
 	LOOP_FREF=$(FREF) signoff sim $(CONFIG) loop --corner $(CORNER)
 
-blocks: check-args
+blocks: check-args requirements
 	@set -e; for b in $(BLOCK_BENCHES); do \
 	  echo "== bench $$b at $(CORNER)"; \
 	  signoff sim $(CONFIG) $$b --corner $(CORNER); done
 
-signoff:
-	signoff run $(CONFIG)
+signoff: requirements cosim
+	@for c in $(CONFIGS); do signoff run $$c; done
 
 pending:
 	@echo "== signoff/pending (what is not met or not built yet)"
 	@cat signoff/pending
 
-test: cosim
+# every configuration is run; the verdicts are judged after the pending list
+test: requirements cosim
 	@mkdir -p build
-	@set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff-run.log; \
-	  rc=$$?; $(MAKE) --no-print-directory pending; \
-	  if tail -n 1 build/signoff-run.log | grep -q "SIGNOFF FAIL\|SIGNOFF ERROR"; then exit 1; fi; exit $$rc
+	@rc=0; for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); \
+	  signoff run $$c 2>&1 | tee build/signoff-$$n.log; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || rc=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); \
+	  last=$$(tail -n 1 build/signoff-$$n.log); echo "$$n: $$last"; \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) rc=1;; esac; \
+	done; exit $$rc

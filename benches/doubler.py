@@ -14,11 +14,11 @@ The doubler drives one sky130_fd_sc_hd__clkbuf_8 and 50 fF.
      adj_period_ps  largest |P(k+1) - P(k)| over the first 64 periods P of
                     clk2x after SETTLE_NS (rising crossings of VDD/2).
    The architecture's bench table says "after 100 ns". The duty-cycle
-   corrector on tap 0 (time constant about 100 ns at ss, docs/notes/line.md)
+   corrector on tap 0 (time constant about 100 ns at ss, doc/notes/line.md)
    is not settled then: in a scratch run at ss tap 0's high time was 23.5 ps
    short of T/2 at 100 ns, 3.4 ps at 300 ns, 2.2 ps at 700 ns, and with the
    doubler on tails 2 and 4 the figure fell from 27.0 ps (100 ns) to 3.6 ps
-   (300 ns) and 2.1 ps (700 ns) (docs/notes/doubler.md). The row is about
+   (300 ns) and 2.1 ps (700 ns) (doc/notes/doubler.md). The row is about
    the clock in operation, so the figure is taken after SETTLE_NS = 400 ns;
    the same figure after 100 ns is printed as information.
    Information lines (not figures): band, vctrl against the window, the

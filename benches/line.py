@@ -45,7 +45,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import simlib  # noqa: E402
 
 # Window samplers' input offset, V: three sigma of dll_sampler's offset from
-# its 20-sample mismatch runs at tt (docs/notes/conv.md: sigma 14.3 mV at a
+# its 20-sample mismatch runs at tt (doc/notes/conv.md: sigma 14.3 mV at a
 # 0.5 V input, 9.1 mV at 1.1 V), at the V_lo and the V_hi end. Not yet run
 # at ss or ff (signoff/pending lists it).
 SAMPLER_OFFSET_LO = 0.043

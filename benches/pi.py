@@ -84,7 +84,7 @@ def fref():
 
 def code_map(c):
     """Select indices (side A, side B) and weight of code c
-    (docs/interfaces.md, "Phases and the interpolator code")."""
+    (doc/interfaces.md, "Phases and the interpolator code")."""
     s, r = divmod(c, 8)
     if s % 2 == 0:
         pa, pb, w = s, s + 1, r

@@ -1,6 +1,6 @@
 * dll_bbpd: bang-bang phase detector (arbiter) on the outputs of d2s A and B.
 *
-* Ports: ref fb late VDD VSS (docs/interfaces.md). ref from d2s A (tap 0),
+* Ports: ref fb late VDD VSS (doc/interfaces.md). ref from d2s A (tap 0),
 * fb from d2s B (tap 4 inverted), both CMOS, rising edges compared.
 * late = 1 when the fb edge comes after the ref edge (the span is too long).
 *

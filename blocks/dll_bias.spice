@@ -14,7 +14,7 @@
 * once the reference runs XS3 holds sx low and XS1 off.
 *
 * ib_*: PMOS mirrors of XP1 (same W/L), each sourcing the reference current
-* into the receiving block's NMOS diode (docs/interfaces.md).
+* into the receiving block's NMOS diode (doc/interfaces.md).
 *
 * vhi, vlo, vhold: a load replica. Each is the drain of a diode-connected
 * lvt PMOS of the cells' load length (L = 0.35) from VDD, fed by an NMOS

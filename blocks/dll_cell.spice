@@ -46,7 +46,7 @@ XLNt outn ofn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 mult=2 m=2 $ as XLP
 * (kit mismatch figure for nfet_01v8). The lvt loads (10.9 mV um, 5.6 um2 a
 * side) add about 2.2 to 2.6 mV referred to the input (gm ratio 0.3 to 0.4,
 * estimate): sigma Vos about 3.1 to 3.4 mV against review R6's 3 mV, open
-* until a mismatch run (docs/notes/line.md). L = 0.3, twice the minimum,
+* until a mismatch run (doc/notes/line.md). L = 0.3, twice the minimum,
 * for flicker noise.
 XM1 outn inp tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 mult=4 m=4 $ 2.2 mV sigma dVth; its gate is also part of the previous stage's load
 XM2 outp inn tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 mult=4 m=4 $ as XM1

@@ -1,6 +1,6 @@
 * dll_d2s: differential-to-CMOS converter for the line's taps.
 *
-* Ports: inp inn out ibias VDD VSS (docs/interfaces.md). out rises when inp
+* Ports: inp inn out ibias VDD VSS (doc/interfaces.md). out rises when inp
 * rises through inn. ibias: 10 uA flowing in, to the diode XMB (w=4 l=4).
 *
 * Input: taps swing between about VDD and about vctrl (0.45 to 1.1 V), so the
@@ -12,7 +12,7 @@
 * source (long devices, gates at fixed bias) instead of a switching mirror;
 * with the kit's mismatch of short devices (20 mV sigma of Vt at w=1 l=0.15)
 * mirrors in the signal path gave 10 to 17 ps sigma of A-B delay difference
-* (docs/notes/conv.md, failures 2 and 3). The sources are long (l=4 NMOS,
+* (doc/notes/conv.md, failures 2 and 3). The sources are long (l=4 NMOS,
 * l=2 PMOS): a source's current matching goes as 1/l at a given current.
 *
 *   inp rises: XM1 takes the tail current It = 30 uA from node x, the
@@ -26,7 +26,7 @@
 *   The inn side (x2) carries the same source and cascode (to VSS) so that
 *   inp and inn load the tap equally (4.1 fF each at the crossing, tt).
 *
-* Figures (docs/notes/conv.md; scratch runs and bench bbpd, 2026-12-21):
+* Figures (doc/notes/conv.md; scratch runs and bench bbpd, 2026-12-21):
 * 0.16 mA at tt (0.15 at ss, 0.18 at ff); rising delay about 240 ps at tt,
 * 310 ps at ss, 175 ps at ff, moving by less than 10 ps over tap low levels
 * 0.45 to 1.1 V and edges 150 to 300 ps; sigma of the A-B delay difference

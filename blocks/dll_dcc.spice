@@ -29,7 +29,7 @@
 * waveforms into this block gave -6 ps tt, -8 ps ss, -4 ps ff. XM2 is 1 %
 * wider than XM1: x gets 1 % more of the diode side's current, which moves
 * the loop's rest point by about -6.5 ps (I1 D (1 + e) = I1 (1 - D), so
-* D = 1 / (2 + e): e T / 4). docs/notes/line.md.
+* D = 1 / (2 + e): e T / 4). doc/notes/line.md.
 * Loop: x integrates on XCX (0.4 pF to VDD). With 0.8 pF the locked line
 * bench's corrector settled with a time constant of about 200 ns at ss (tap
 * 0 high time -6.9 ps after 600 ns, -2.2 ps after 1.1 us): 0.4 pF halves it.

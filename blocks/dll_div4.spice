@@ -12,7 +12,7 @@
 * complement of the data sampled at the rising clock edge, so each rising
 * edge toggles it. Every state of the three nodes of a stage leads to
 * toggling within two clock edges (no stable non-dividing state), which the
-* scratch power-up runs (docs/notes/doubler.md) check from all eight
+* scratch power-up runs (doc/notes/doubler.md) check from all eight
 * starting states of each stage. The input inverter keeps converter C's load
 * to one small gate pair and gives the first stage sharp clock edges.
 .subckt dll_div4 clk clk_ctl VDD VSS

@@ -26,7 +26,7 @@
 * sensitive; it sets only the duty cycle.
 * Bias: 10 uA into the diode XB0 (W/L 2/1), mirrored 1:1 (vcm), 20:1
 * (stage A) and 30:1 (stage B).
-* Figures (docs/notes/doubler.md): clk2x rising edge 0.031 ps/mV of VDD at
+* Figures (doc/notes/doubler.md): clk2x rising edge 0.031 ps/mV of VDD at
 * ss (falling edge 0.15); 0.48 / 0.59 / 0.76 mA at ss / tt / ff with clk2x's
 * load.
 * Input load per tail: a 7 x 7 um MIM in series with one pair gate, about
@@ -34,10 +34,10 @@
 * other two span cells. The ports keep the names tail1/tail3, but with cell
 * 0's duty correction tail1 carries a fundamental that makes the 2x periods
 * alternate by about 120 ps; fed from the tails of cells 2 and 4 the
-* alternation is 2 to 4 ps (docs/notes/doubler.md, "Line wiring").
+* alternation is 2 to 4 ps (doc/notes/doubler.md, "Line wiring").
 .subckt dll_doubler tail1 tail3 ibias clk2x VDD VSS
 * bias
-XB0 ibias ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 mult=1 $ ibias diode, 10 uA (docs/interfaces.md)
+XB0 ibias ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 mult=1 $ ibias diode, 10 uA (doc/interfaces.md)
 XV1 vcm ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 mult=1 $ 10 uA through the vcm diode
 XV2 vcm vcm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 mult=1 $ vcm = VDD - about 0.6 V: pair gates high enough for a 0.35 V tail node
 * coupling: MIM bottom plate on the tail (low impedance), top plate on the gate

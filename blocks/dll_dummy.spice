@@ -12,10 +12,10 @@
 * equivalent capacitance seen from the tail matches the working doubler's:
 * 18.2 / 18.4 fF (ss), 18.4 / 18.6 fF (tt), 19.0 / 18.9 fF (ff), doubler /
 * dummy, route included (scratch run on the tail waveforms of a scratch
-* line, 2 ps steps; docs/notes/doubler.md).
+* line, 2 ps steps; doc/notes/doubler.md).
 * It draws no current: it needs no bias, hence the port list tail VDD VSS.
 * The match is checked in scratch by driving the doubler and the dummy with
-* the same tail waveform (docs/notes/doubler.md).
+* the same tail waveform (doc/notes/doubler.md).
 .subckt dll_dummy tail VDD VSS
 XC1 g tail sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mf=1 $ as dll_doubler XC1
 XA1 VSS g VSS VSS sky130_fd_pr__nfet_01v8 w=6.8 l=0.15 mult=1 $ a gate load: W 6.8 against the pair's 8 matches the working gate (scratch, every corner)

@@ -1,6 +1,6 @@
 * dll_filter: the loop filter, one MIM capacitor of 3 pF from vctrl to VDD.
 *
-* Ports (docs/interfaces.md): vctrl VDD
+* Ports (doc/interfaces.md): vctrl VDD
 * Top plate (c0, first pin) on vctrl, bottom plate on VDD (review R5): above
 * the loop bandwidth vctrl follows VDD, so the PMOS loads' overdrive
 * VDD - vctrl - |Vtp| holds through supply ripple.

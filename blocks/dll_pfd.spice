@@ -1,6 +1,6 @@
 * dll_pfd: phase-frequency detector of the DLL, with reset and arming.
 *
-* Ports (docs/interfaces.md): ref fb rst up upb dn dnb VDD VSS
+* Ports (doc/interfaces.md): ref fb rst up upb dn dnb VDD VSS
 * ref    reference, CMOS (converter A: tap 0), 300 to 400 MHz
 * fb     feedback, CMOS (converter B: tap 4 inverted)
 * rst    1 = hold: both flops reset and the detector disarmed (pfd_rst)
@@ -34,7 +34,7 @@
 * feedback that lags by less than T/2 less the arming delay is compared
 * reference edge first and lowers vctrl. Out of hold the line is at its
 * minimum delay, so the feedback leads and the first edge compared is a
-* feedback edge (docs/interfaces.md, Senses).
+* feedback edge (doc/interfaces.md, Senses).
 *
 * Input loads: ref and fb each drive three flop-clock-sized pins (n 0.42 um,
 * p 0.64 um): fb the up flop and the two arming flops, ref the dn flop and

@@ -25,7 +25,7 @@
 * sky130_fd_sc_hd__clkbuf_8 and 50 fF.
 *
 * Thermometer weight w0..w7 (CMOS, 1 = VDD): w = number of units on B
-* (docs/interfaces.md, "Phases and the interpolator code").
+* (doc/interfaces.md, "Phases and the interpolator code").
 * Current: about 0.16 mA in the units, 0.1 to 0.2 mA in the converter, and
 * the inverters' switching current (tt, Vov 0.5; units and converter scale
 * with the cells' current over vctrl).
@@ -49,7 +49,7 @@ XIn wb w VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=1 $ weight inverter,
 * stages' switching does not kick the line's bias and the bias lines' ripple
 * reaches the stages filtered: the vbn copy's -3 dB point is 32 to 59 MHz,
 * the vbp copy's 12 to 17 MHz (ss to ff, vctrl = VDD - 0.7 V); vbnl sits
-* about 4 mV below vbn, vbpl 11 to 15 mV below vbp (docs/notes/pi.md).
+* about 4 mV below vbn, vbpl 11 to 15 mV below vbp (doc/notes/pi.md).
 XGn gd vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.3 mult=1 $ one unit tail's copy: I_ref = a unit's current
 XGp gd gd VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 mult=1 $ PMOS diode; long for matching with XGm
 XCg gd VDD sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mf=1 $ 100 fF: pole with 1/gm of XGp (about 10 kohm) near 150 MHz
@@ -77,7 +77,7 @@ XLnd on on VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 mult=1 $ as XLpd
 XLnb on vbpl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 mult=1 $ as XLpb
 * output time constant: two MIMs between op and on, plates crossed so each
 * output sees one top and one bottom plate
-XCo1 op on sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mf=1 $ 14 fF; with XCo2 28 fF across: sets the output's R C (docs/notes/pi.md, failure 7)
+XCo1 op on sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mf=1 $ 14 fF; with XCo2 28 fF across: sets the output's R C (doc/notes/pi.md, failure 7)
 XCo2 on op sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mf=1 $ as XCo1, plates crossed
 * converter: symmetric OTA
 XC1 d1 op ct VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=1 $ pair: gm for a fast decision at op - on = 0

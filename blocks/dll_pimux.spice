@@ -14,7 +14,7 @@
 * VDD less one switch's Vgs in both states, so the pair, and with it the
 * load on its tap, is the same whether the input is selected or not (the
 * tap skew row: every tap must carry the same load). Measured: see
-* docs/notes/pi.md (input capacitance, selected and not).
+* doc/notes/pi.md (input capacitance, selected and not).
 *
 * The outputs are loaded by symmetric loads (diode and vbp device, lvt, as
 * dll_cell's), so the output's time constant R C follows vctrl as the cells'
@@ -24,7 +24,7 @@
 * (0.2 to 0.5 V): the switches on the output side stay saturated and the
 * pair's drains stay where they are.
 *
-* Port change (differs from docs/interfaces.md, which lists
+* Port change (differs from doc/interfaces.md, which lists
 * "... ap an bp bn VDD VSS"): three additions.
 *   t4p t4n  tap 4: two input stages that are never selected (their output
 *            switches are off, their currents go to VDD), wired like a phase
@@ -65,7 +65,7 @@ XLb o vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 mult=1 $ vbp half, eq
 * stages' switching does not kick the line's bias and the bias lines' ripple
 * reaches the stages filtered: the vbn copy's -3 dB point is 32 to 59 MHz,
 * the vbp copy's 12 to 17 MHz (ss to ff, vctrl = VDD - 0.7 V); vbnl sits
-* about 4 mV below vbn, vbpl 11 to 15 mV below vbp (docs/notes/pi.md).
+* about 4 mV below vbn, vbpl 11 to 15 mV below vbp (doc/notes/pi.md).
 XGn gd vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.3 mult=1 $ one tail's copy: I_ref = a stage's current
 XGp gd gd VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 mult=1 $ PMOS diode; long for matching with XGm
 XCg gd VDD sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mf=1 $ 100 fF: pole with 1/gm of XGp (about 10 kohm) near 150 MHz

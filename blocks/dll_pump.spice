@@ -1,7 +1,7 @@
 * dll_pump: current-steering charge pump with 5-bit up trim, hold switch
 * and top clamp.
 *
-* Ports (docs/interfaces.md): up upb dn dnb t0 t1 t2 t3 t4 hold vhold ibias
+* Ports (doc/interfaces.md): up upb dn dnb t0 t1 t2 t3 t4 hold vhold ibias
 * vctrl VDD VSS
 * up/upb  from dll_pfd: 1 steers the up current (from VDD) into vctrl
 * dn/dnb   from dll_pfd: 1 steers the down current out of vctrl to VSS

@@ -14,7 +14,7 @@
 * inversion; its size sets the mean skew, INVX's p/n ratio sets the rise/fall
 * part of it. The weak cross-coupled pair pulls the two crossings together.
 * The sizes below come from a scratch search (2026-12-21, see
-* docs/notes/doubler.md) of the largest crossing skew over tt, ss and ff:
+* doc/notes/doubler.md) of the largest crossing skew over tt, ss and ff:
 * skew within 2.5 ps at every corner, delay 44 to 72 ps, about 75 uA at
 * 400 MHz. Delay against VDD (ref_in's amplitude fixed): rising edge
 * 0.000 ps/mV, falling edge 0.064 to 0.080 ps/mV (INV0's PMOS drive).

@@ -15,7 +15,7 @@
 *        Unity-gain bandwidth of the loop >= 250 MHz (review R5) so vbn
 *        follows supply ripple: 340 to 590 MHz, phase margin about 64
 *        degrees, DC loop gain 38 to 40 dB (scratch AC runs over corners and
-*        the window, loop opened at XA1's gate; docs/notes/line.md).
+*        the window, loop opened at XA1's gate; doc/notes/line.md).
 *   XV*  vbp buffer, a quarter of dll_cell with both load devices diode-
 *        connected: at the replica's current its output is at the replica's
 *        output, vctrl, so vbp = vctrl (within 3 mV, scratch runs), driven

@@ -1,6 +1,6 @@
 * dll_sampler: StrongARM comparator (PMOS input) with an SR latch.
 *
-* Ports: clk inp inn q VDD VSS (docs/interfaces.md). clk is CMOS (from d2s C).
+* Ports: clk inp inn q VDD VSS (doc/interfaces.md). clk is CMOS (from d2s C).
 * On each rising edge of clk the comparator decides; q = 1 when inp > inn at
 * that edge, and q holds until the next decision (the latch keeps it through
 * the reset phase, clk low). Uses: window (vctrl against vhi, and vlo against
@@ -9,7 +9,7 @@
 *
 * Why PMOS input: an NMOS-input StrongARM (first version) did not evaluate at
 * all at a 0.45 V common mode, even with low-threshold devices (failure 4 in
-* docs/notes/conv.md). Low-threshold PMOS inputs resolve from 0 V up to a
+* doc/notes/conv.md). Low-threshold PMOS inputs resolve from 0 V up to a
 * common mode of about 1.2 V at ss (1.71 V), which covers the window; in the
 * false-lock use the inputs differ by 0.6 V or more, so one side is off and
 * the decision is immediate at any level.
@@ -18,7 +18,7 @@
 * tail is off, the latch holds. clk high: the tail XMT conducts; the side
 * with the LOWER input charges first: inp > inn makes on2 rise and on1 stay
 * low; the cross-coupled pairs regenerate. on2 high sets q.
-* Input-referred offset (mismatch run): docs/notes/conv.md.
+* Input-referred offset (mismatch run): doc/notes/conv.md.
 
 .subckt dll_sampler clk inp inn q VDD VSS
 XIc clk VSS VSS VDD VDD clkb sky130_fd_sc_hd__inv_2 $ local clock inverter: the tail and resets run on clkb

@@ -9,7 +9,7 @@
 * drives one cell's gates (review R8). Its tail is on (vbn), where the plan
 * had it off: with the tail off its pair's gates load tap 4 less than a
 * working cell's and cell 4 ran about 11 ps faster than the others (line
-* bench locked run at tt, scratch A/B; docs/notes/line.md). Its outputs and
+* bench locked run at tt, scratch A/B; doc/notes/line.md). Its outputs and
 * tail go nowhere. The replica sets vbn and drives vbp = vctrl.
 * Band bits b0..b2 go to every cell, the load cell's too, so its outputs
 * carry the same bank as the others (its gates load tap 4 alike).

@@ -11,7 +11,7 @@
 // mode, bit 2 hold in manual mode); 2 status (bit 0 lock, 1 fail, 2 lol,
 // 3 ref_lost, bits 6:4 band); 3 band; 4 trim.
 //
-// Senses (docs/interfaces.md): hold = 1 ties vctrl to V_hold; pfd_rst = 1
+// Senses (doc/interfaces.md): hold = 1 ties vctrl to V_hold; pfd_rst = 1
 // holds the PFD in reset; band 0 is the fastest; trim 16 matches up to
 // down; late = 1 when feedback comes after reference; win_hi = 1 above V_hi,
 // win_lo = 1 below V_lo; win_hm = 1 above V_hi less a drift margin (the

@@ -1,6 +1,6 @@
 // dll_pi_step: applies the interpolator code, one step a clk_ctl cycle.
 //
-// Map (docs/interfaces.md, "Phases and the interpolator code"): for code c,
+// Map (doc/interfaces.md, "Phases and the interpolator code"): for code c,
 // segment s = c div 8 lies between phase s and phase s+1 (mod 8), r = c mod 8.
 // Side A of the multiplexer takes the even phases (sela one-hot: phase 0, 2,
 // 4, 6), side B the odd ones (selb: 1, 3, 5, 7). w is a thermometer of the

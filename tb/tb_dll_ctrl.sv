@@ -82,7 +82,7 @@ module tb_dll_ctrl;
     end
   endfunction
 
-  // The interpolator map of docs/interfaces.md, written here from its text:
+  // The interpolator map of doc/interfaces.md, written here from its text:
   // {sela, selb, w} for code c.
   function automatic logic [15:0] pi_map(input int c);
     int s, r, pa, pb, n;

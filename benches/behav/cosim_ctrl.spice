@@ -23,7 +23,7 @@
 *   + cfg_q0 cfg_q1 cfg_q2 cfg_q3 cfg_q4 cfg_q5 cfg_q6 cfg_q7
 *   + cosim_ctrl lib="/abs/path/build/cosim/dll_ctrl_cosim.so" vsup={vdd}
 *
-* Notes, from runs on this machine (docs/notes/logic.md):
+* Notes, from runs on this machine (doc/notes/logic.md):
 * - d_cosim evaluates the logic only when an input changes: its outputs are
 *   0 until the first input edge (any clock or rst_n); from then on hold and
 *   pfd_rst are 1 while the logic is in reset.

@@ -66,7 +66,7 @@ Erd   rd   0 VOL = '(v(cfg_q0) + 2*v(cfg_q1) + 4*v(cfg_q2) + 8*v(cfg_q3)
 .control
 * the analysis is here, not on a .tran line: with `ngspice -b` a .tran line
 * runs again after this block, and a second run in one ngspice session finds
-* d_cosim's library in its old state (see docs/notes/logic.md)
+* d_cosim's library in its old state (see doc/notes/logic.md)
 tran 20p 2u
 * hold from the first input event (outputs are 0 before it), falling 16
 * cycles after the sequencer's reset leaves (the 18th clk_ctl edge after

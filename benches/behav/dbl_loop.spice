@@ -7,10 +7,10 @@
 * Gaussian of tap 0's differential voltage, 50 mV wide, taken only while it
 * rises) samples tap 4's differential voltage. Tap 4 still high there (its
 * falling crossing late: line too slow) drives current out of the integrator
-* and lowers vctrl (faster); tap 4 already low raises it (docs/interfaces.md:
+* and lowers vctrl (faster); tap 4 already low raises it (doc/interfaces.md:
 * vctrl low = minimum delay). It has no state, so unlike a two-flop PFD it
 * cannot lose its pairing of edges (a PFD model did, in one mismatch sample:
-* docs/notes/doubler.md); beyond its linear range (tap 4's transition) it
+* doc/notes/doubler.md); beyond its linear range (tap 4's transition) it
 * pulls with a constant sign, the right one for errors within +-T/2.
 * The detector is off for the first tarm (the line's start-up edges are not
 * compared). Integrator cf, clamped smoothly to vmin..vmax (the transistor pump's clamp

@@ -9,7 +9,7 @@
 * (the window is about +-a / (dc/dt) wide, about 150 ps for a = 0.3 V), so
 * the loop rests at the same point for any time step that follows the
 * taps' edges (a window with sharp edges moved the lock point with the
-* step: docs/notes/pi.md, failure 8).
+* step: doc/notes/pi.md, failure 8).
 * en (0 or 1, a bench source) gates the current: a run that starts from a
 * saved state (.ic) has an empty delay line for T/2, so its bench holds en
 * at 0 for the first cycle. rleak (1 Gohm to vc0) only gives vctrl a DC

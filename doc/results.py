@@ -1,6 +1,6 @@
 """Writes the results table of README.md from signoff runs.
 
-    python3 docs/results.py NAME=FOLDER [NAME=FOLDER ...]
+    python3 doc/results.py NAME=FOLDER [NAME=FOLDER ...]
 
 Each FOLDER is the output of a signoff run (`signoff run` or `signoff sim`
 with --out): it holds spec/BENCH/WHERE/command.log, one per run of a bench
@@ -52,7 +52,7 @@ def main():
     for arg in sys.argv[1:]:
         name, _, folder = arg.partition("=")
         if not folder:
-            sys.exit("usage: docs/results.py NAME=FOLDER [NAME=FOLDER ...]")
+            sys.exit("usage: doc/results.py NAME=FOLDER [NAME=FOLDER ...]")
         runs.append((name, figures(folder)))
     with open(os.path.join(ROOT, "signoff", "dll.limits.toml"), "rb") as f:
         limits = tomllib.load(f)
@@ -112,7 +112,7 @@ def main():
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
     with open(readme, "w") as f:
-        f.write(head + BEGIN + "\n<!-- written by docs/results.py; do not edit by hand -->\n"
+        f.write(head + BEGIN + "\n<!-- written by doc/results.py; do not edit by hand -->\n"
                 + table + "\n" + END + tail)
 
 

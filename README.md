@@ -48,7 +48,7 @@ one corner; `make cosim` builds the logic's d_cosim library.
 
 ## Results
 
-The table below is written by `docs/results.py` from the run it names: the
+The table below is written by `doc/results.py` from the run it names: the
 rows of the locked limits (`signoff/dll.limits.toml`), each with its limit
 and the figure at each corner on the schematic netlists (no block is drawn
 yet). "CI b4c681c" is `.ci/run` (so `make test` and `signoff run
@@ -59,10 +59,10 @@ yet; the reason is there. adjacent_period: 29 of its 30 mismatch samples
 gave a figure; sample 21 ended with a bench error (its ideal loop found no
 band at 400 MHz below the bench's limit), which signoff counts as a fail.
 What the first closure of the loop on transistors showed, step by step, is
-in `docs/bringup.md`.
+in `doc/bringup.md`.
 
 <!-- results: begin -->
-<!-- written by docs/results.py; do not edit by hand -->
+<!-- written by doc/results.py; do not edit by hand -->
 | Row | Limit | tt | ss | ff | Met | Pending | Run |
 |---|---|---|---|---|---|---|---|
 | line_fastest | <= 312 ps | 166.58 | 201.75 | 126.83 | yes |  | CI b4c681c |
@@ -108,7 +108,7 @@ lock, trim, lock and loss of lock, interpolator stepper) with its Verilator
 bench and four planted faults; the benches line, pfd, bbpd, pump, loop,
 doubler, pi and logic, and one planted fault of the line. The loop locks
 on transistors at tt, ss and ff with the co-simulated logic in manual mode
-(`docs/bringup.md`).
+(`doc/bringup.md`).
 
 Not built yet, and listed on `signoff/pending`: the model (which picks the
 calibrated trim for the static phase error, and gives lock time, bandwidth,
@@ -125,5 +125,5 @@ and the planned faults of the analog benches.
 | benches/ | ngspice decks and their Python scripts (`simlib.py` runs them under signoff); `behav/` holds bench-only behavioural stand-ins and the d_cosim wrapper |
 | rtl/, tb/ | the logic (SystemVerilog) and its bench |
 | signoff/ | `dll.toml` (benches), `dll.limits.toml` (the locked limits), `pending` |
-| docs/ | `interfaces.md` (ports and senses), `review.md` (design review findings, their tests and status), `failures.md` (each design failure, cause, fix), `bringup.md` (the loop's first closure, run times), `notes/` (each block's design notes and runs), `results.py` (writes the table above) |
+| doc/ | `interfaces.md` (ports and senses), `review.md` (design review findings, their tests and status), `failures.md` (each design failure, cause, fix), `bringup.md` (the loop's first closure, run times), `notes/` (each block's design notes and runs), `results.py` (writes the table above) |
 | tests/ | cases, fixtures and planted faults |

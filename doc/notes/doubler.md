@@ -248,7 +248,7 @@ about 3 ps (its own share above).
 ## Line wiring: the row fails on tails 1 and 3
 
 Cell 0's duty correction leaves tap 0's two sides with unequal low levels
-(docs/notes/line.md, "Offset inputs"), so tail1 carries a fundamental of
+(doc/notes/line.md, "Offset inputs"), so tail1 carries a fundamental of
 33 to 37 mV (bench runs above) beside its 100 to 116 mV second harmonic.
 Its dips alternate in shape and the 2x period alternates: 120 to 127 ps of
 adjacent-period difference at every corner, settled or not, against 30 ps.

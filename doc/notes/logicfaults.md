@@ -84,7 +84,7 @@ as no catch. Fix (tb/ only; no check removed or loosened):
   standard error naming the count.
 
 So `python3 tb/run.py` on its own no longer exits 1 on failed checks; read
-its `failures =` line (docs/notes/logic.md still says "exit 1 on a
+its `failures =` line (doc/notes/logic.md still says "exit 1 on a
 failure").
 
 ## Note on the faults check

@@ -64,7 +64,7 @@ skew at every corner: 4.388 -> 1.673 ps (tt), 2.690 -> 0.593 ps (ss),
 up by 0.8 to 1.7 ps, overlap by 0.2 % or less, tap 0 duty by 0.06 ps or less). The
 bench before the samplers' offsets gave the same picture: 4.388 -> 1.672,
 2.691 -> 0.591, 7.584 -> 5.219 ps (tt, ss, ff; clean figures from
-docs/notes/line.md, set 7). No patch is kept under
+doc/notes/line.md, set 7). No patch is kept under
 tests/faults, since it fails no row; the design and the row are left as they
 are. The patch that was run (scratch; its comment line shortened here):
 

@@ -1,7 +1,7 @@
 # Design failures: what failed, its cause, its fix
 
 One line a failure. Runs are on this machine, 2026-12-21; "scratch" marks a
-run outside the signoff benches. Each block's notes (docs/notes/*.md) give
+run outside the signoff benches. Each block's notes (doc/notes/*.md) give
 the figures and the runs in full.
 
 ## Kit and simulator
@@ -15,7 +15,7 @@ the figures and the runs in full.
 | Loop run far over its 20-minute cost (a partly behavioural step timed out at 40 minutes) | about 1,150 BSIM4 devices at an intrinsic 11 ps mean step (steps are set by the edges, not by tmax or trtol: scratch runs with trtol 7 and 20 and with tmax 25 and 2.5 ps gave 1,350 points in 15 ns) | KLU (`.option klu`: 67 s against 88 to 115 s for 15 ns, scratch), a shorter start (register writes at 200 MHz) and run; still over: pending |
 | Missing d_cosim library ran on with the logic's outputs at 0 | ngspice prints "cannot open shared library" and goes on | the bench runner treats that message as a failed run; the loop bench checks that hold and pfd_rst fell |
 
-## Delay line (dll_cell, dll_replica, dll_dcc, dll_bias; docs/notes/line.md)
+## Delay line (dll_cell, dll_replica, dll_dcc, dll_bias; doc/notes/line.md)
 
 | What failed | Cause | Fix |
 |---|---|---|
@@ -28,7 +28,7 @@ the figures and the runs in full.
 | Tap 4 11 ps fast, tap skew 10.5 ps at tt | tap 4's load cell with its tail off loads tap 4 less than a running cell | load cell's tail on (one cell's current) |
 | ss band 5 at V_hi lost its crossings | bands too slow at ss V_hi for the bench's frequency | unit 3.6 to 2.7 um; band delays at 200 MHz |
 
-## Converters, arbiter, samplers (docs/notes/conv.md)
+## Converters, arbiter, samplers (doc/notes/conv.md)
 
 | What failed | Cause | Fix |
 |---|---|---|
@@ -38,7 +38,7 @@ the figures and the runs in full.
 | NMOS-input StrongARM did not evaluate at 0.45 V common mode | no headroom | PMOS lvt input pair |
 | Sampler offset 25 mV sigma at 0.5 V | minimum latch devices dominate at low gain | narrower clocked tail, wider latch: 14.3 mV |
 
-## PFD, pump (docs/notes/pfdpump.md)
+## PFD, pump (doc/notes/pfdpump.md)
 
 | What failed | Cause | Fix |
 |---|---|---|
@@ -48,7 +48,7 @@ the figures and the runs in full.
 | Up current fell 70 % for 100 ns after a trim step | gate charge of the switched groups dumped into the bias | groups always conduct; their drains are steered |
 | "Timestep too small" in the pfd bench | largest step equal to the gap between two source breakpoints | steps equal to no gap of the sources |
 
-## Logic (docs/notes/logic.md, section "Design failures met")
+## Logic (doc/notes/logic.md, section "Design failures met")
 
 Eight failures of the logic and its bench are listed there with causes and
 fixes (among them: the watchdog that aliased a live clock, second review
@@ -58,7 +58,7 @@ ended by `$fatal` and exited 1 on a failed check, so signoff saw a caught
 fault as a crash; it now ends by `$finish`, prints its figures and exits 0
 when it ran to its end.
 
-## Loop (this page's own runs; docs/bringup.md)
+## Loop (this page's own runs; doc/bringup.md)
 
 | What failed | Cause | Fix |
 |---|---|---|
@@ -66,7 +66,7 @@ when it ran to its end.
 | Step 1 of the bring-up: SPE 168 ps | the corrector's integrator started at a rail (reference at 0 V for the operating point) | balanced start in the bench, as the line bench does |
 | The loop bench stopped with an error after a good run (steps 2b, 3) | its check that the PFD's reset had fallen came at 110 ns; the reset fell at 123 ns | release and check at 140 ns |
 | The loop started 258 ps early instead of 100 ps late until the logic's write landed | the band bits come from the logic, band 0 until the manual write crosses to clk_ctl | none needed: the step is taken from the PFD's release, when the band is set (start +111 ps) |
-| adjacent_period 120 to 127 ps against 30 (doubler bench, nominal, every corner) | cell 0's duty correction leaves tap 0's sides at unequal low levels, so tail1 carries a 27 to 37 mV fundamental; the 2x period alternates | open: the doubler on tails 2 and 4 (inputs 90 degrees apart, 1 to 2 mV of fundamental) gave 2.1 to 3.6 ps at ss in a scratch copy; or a corrector that keeps tap 0 symmetric (docs/notes/doubler.md) |
-| Loop bench shortened to 0.2 us after release: not locked by the drift criterion (tt 2.1 to 4.3 ps, ss 5.7 to 5.9 ps against 2 ps; three attempts, docs/bringup.md, "Corners") | the phase error settles with a tail of about 90 to 100 ns after its first 40 ns; starting the corrector settled (and holding it there until release) did not remove it | the run stays at 0.4 us (ss 29 min, ff 40 min with other runs beside it); pending loop_runtime |
+| adjacent_period 120 to 127 ps against 30 (doubler bench, nominal, every corner) | cell 0's duty correction leaves tap 0's sides at unequal low levels, so tail1 carries a 27 to 37 mV fundamental; the 2x period alternates | open: the doubler on tails 2 and 4 (inputs 90 degrees apart, 1 to 2 mV of fundamental) gave 2.1 to 3.6 ps at ss in a scratch copy; or a corrector that keeps tap 0 symmetric (doc/notes/doubler.md) |
+| Loop bench shortened to 0.2 us after release: not locked by the drift criterion (tt 2.1 to 4.3 ps, ss 5.7 to 5.9 ps against 2 ps; three attempts, doc/bringup.md, "Corners") | the phase error settles with a tail of about 90 to 100 ns after its first 40 ns; starting the corrector settled (and holding it there until release) did not remove it | the run stays at 0.4 us (ss 29 min, ff 40 min with other runs beside it); pending loop_runtime |
 | Doubler bench, mismatch sample 21 at ss (CI b4c681c): bench error, no figure | the bench's ideal loop accepts a band only with vctrl below a fraction of the window (0.986 V); this sample's bands 0 to 3 settled above it, bands 5 to 7 at the clamp | open: the bench is to pick the band by the logic's rule (first band below V_hi) when the doubler is rewired; the row is pending |
-| Interpolator bench: the ideal loop's rest point moved with the time step (docs/notes/pi.md, failure 8) | a sharp-edged window around T/2: the charge a cycle depended on where the steps fell | smooth window; vctrl held in the sweep at the lock run's value less the span error over the span's slope (pi_inl met at every corner, CI b4c681c) |
+| Interpolator bench: the ideal loop's rest point moved with the time step (doc/notes/pi.md, failure 8) | a sharp-edged window around T/2: the charge a cycle depended on where the steps fell | smooth window; vctrl held in the sweep at the lock run's value less the span error over the span's slope (pi_inl met at every corner, CI b4c681c) |

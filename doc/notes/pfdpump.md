@@ -3,7 +3,7 @@
 Files: `blocks/dll_pfd.spice`, `blocks/dll_pump.spice`,
 `blocks/dll_filter.spice`; benches `benches/pfd.py` with `benches/pfd.cir`,
 `benches/pump.py` with `benches/pump.cir`, `benches/pump_tr.cir`,
-`benches/pump_step.cir`. Ports as in `docs/interfaces.md`, unchanged.
+`benches/pump_step.cir`. Ports as in `doc/interfaces.md`, unchanged.
 All figures below are from the runs named with them (signoff sim, this
 machine, 2026-12-21); scratch runs are marked "scratch".
 
@@ -32,7 +32,7 @@ machine, 2026-12-21); scratch runs are marked "scratch".
   arming delay, fb falling edge to rb rising, is 448 ps ss, 334 ps tt,
   263 ps ff (scratch, 400 MHz), plus the flops' recovery time. Out of hold the line is at minimum delay and the
   feedback is early, so there the first edge compared is a feedback edge,
-  as `docs/interfaces.md` says.
+  as `doc/interfaces.md` says.
   Arming on fb *rising* edges (the brief's example: the ref flop held until
   an arming flop has seen a fb edge) cannot give "late lowers vctrl": the
   feedback edge that arms is paired with the next reference edge, a period

@@ -45,7 +45,7 @@ source; where a port list here differs from it, the reason is given.
   after `rst` falls the PFD arms on the second falling feedback edge, so the
   first pair it compares is the nearest pair of edges: out of hold the line
   is at minimum delay and the feedback early, so there the first edge
-  compared is a feedback edge (review R1; docs/notes/pfdpump.md).
+  compared is a feedback edge (review R1; doc/notes/pfdpump.md).
 - Bang-bang detector: `late` = 1 when the feedback edge (inverted tap 4,
   after converter B) comes after the reference edge (tap 0, after converter
   A): the span is too long.

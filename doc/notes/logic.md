@@ -160,7 +160,7 @@ sequencer leaves reset synchronously and searches again; lol stays set.
 
 ### Interpolator stepper (`dll_pi_step`)
 
-Map of docs/interfaces.md. The applied code moves toward register 0 by one
+Map of doc/interfaces.md. The applied code moves toward register 0 by one
 LSB a clk_ctl cycle, the shorter way round the 64 codes (63 to 0 is one LSB;
 a target exactly 32 codes away is reached going down). At a segment boundary
 (r = 0) all units sit on phase s and the other ("free") side carries none;
