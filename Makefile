@@ -9,7 +9,7 @@ PYREQ := build/requirements.stamp
 
 -include rtl/cosim.mk
 
-.PHONY: loop blocks test check-args signoff pending requirements help
+.PHONY: loop blocks test unit check-args signoff pending requirements help
 
 help:
 	@echo "make loop CORNER=tt FREF=400e6   the whole loop on transistors"
@@ -45,8 +45,12 @@ pending:
 	@echo "== signoff/pending (what is not met or not built yet)"
 	@cat signoff/pending
 
+# tests of the project's own measurements
+unit: requirements
+	python3 -m unittest discover -s tests -t . -q
+
 # every configuration is run; the verdicts are judged after the pending list
-test: requirements cosim
+test: requirements cosim unit
 	@mkdir -p build
 	@rc=0; for c in $(CONFIGS); do \
 	  n=$$(basename $$c .toml); \

@@ -222,3 +222,48 @@ def replace_subckts(netlist_text, replacement_text, names):
     for name in names:
         out += rblocks[name]
     return "\n".join(out) + "\n"
+
+
+def cell_delay(run, band, vctrl, fref, ncyc=12, tag=None):
+    """Mean cell delay of cells 1 to 4 (s) at band and vctrl from
+    benches/line_delay.cir, or None where the line passes no edges at this
+    reference (a slow band near V_hi: the deck's measures fail)."""
+    v = run.sim("line_delay.cir", {"band": band, "vctrl": "%.5f" % vctrl,
+                                    "fref": fref, "ncyc": ncyc},
+                tag=tag or "td_b%d_%.4f_%dM" % (band, vctrl, fref / 1e6),
+                may_fail=True)
+    if "td_ps" not in v or not v["td_ps"] > 0:
+        return None
+    return v["td_ps"] * 1e-12
+
+
+def solve_vctrl(delay, target, points, tol=0.3e-12, iters=5):
+    """vctrl at which delay(vctrl) = target, by secant steps on 1/td, which
+    is near linear in vctrl for td = d0 + a / (Vx - vctrl).
+
+    delay: a function of vctrl giving td in s, or None where no edge passes.
+    points: (vctrl, td) pairs already measured, at least one on each side of
+    the target. Returns (vctrl, td) of the last step. Fails when the points
+    do not bracket the target, when a step passes no edges, or when the
+    delay does not rise with vctrl between the bracketing points."""
+    pts = [p for p in points if p[1] is not None]
+    for _ in range(iters + 1):
+        below = sorted(p for p in pts if p[1] <= target)
+        above = sorted(p for p in pts if p[1] > target)
+        if not below or not above:
+            raise SimError("%.1f ps is not bracketed by %s" % (
+                target * 1e12, ", ".join("%.4f V: %.1f ps" % (v, t * 1e12)
+                                         for v, t in sorted(pts))))
+        (v1, t1), (v2, t2) = below[-1], above[0]
+        if not v2 > v1:
+            raise SimError("cell delay does not rise with vctrl between "
+                           "%.4f and %.4f V" % (v1, v2))
+        best = min(pts, key=lambda p: abs(p[1] - target))
+        if abs(best[1] - target) < tol or len(pts) > len(points) + iters - 1:
+            return best
+        v = v1 + (v2 - v1) * (1 / t1 - 1 / target) / (1 / t1 - 1 / t2)
+        td = delay(v)
+        if td is None:
+            raise SimError("the line passes no edges at vctrl %.4f V" % v)
+        pts.append((v, td))
+    return min(pts, key=lambda p: abs(p[1] - target))

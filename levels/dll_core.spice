@@ -1,22 +1,7 @@
-* dll_core: every analog block of withinfabric_dll, instances and wiring only.
-*
-* ref_in        reference, CMOS, 300 to 400 MHz
-* clk2x         fabric clock, 2 x fref, from the tails of cells 1 and 3
-* clk1x         port clock, fref, placed by the 64-code interpolator
-* clk_ctl       logic clock, fref / 4
-* hold pfd_rst  from the logic: vctrl to V_hold; PFD reset and arming
-* b0..b2        band; t0..t4 pump trim; sela*, selb*, w* interpolator
-* late          bang-bang decision (feedback after reference)
-* win_hi win_lo window samplers (vctrl above V_hi, below V_lo)
-* fl1..fl3      false-lock samplers: taps 1..3 at tap 0's rising edge
-* vctrl         control voltage (a port for observation only)
-*
-* Tap loads: every tap drives two converters' inputs (tap 0: A and C;
-* taps 1 to 3: F1 to F3 and a dummy; tap 4: B and a dummy), the next
-* cell's gates (tap 4: the line's load cell) and two input stages of the
-* interpolator's multiplexer (tap 4: two stages never selected).
-* The false-lock samplers compare the CMOS output of their converter with
-* vhi, a convenient level between the rails.
+* tap loads: every tap drives two converters' inputs (tap 0: A and C;
+* taps 1 to 3: F1 to F3 and a dummy; tap 4: B and a dummy), the next cell's
+* gates (tap 4: the line's load cell) and two input stages of the
+* interpolator's multiplexer (tap 4: two stages never selected)
 
 .subckt dll_core ref_in clk2x clk1x clk_ctl hold pfd_rst b0 b1 b2
 + t0 t1 t2 t3 t4 sela0 sela1 sela2 sela3 selb0 selb1 selb2 selb3
@@ -30,14 +15,15 @@ Xrx ref_in rxp rxn VDD VSS dll_refrx
 Xline rxp rxn vctrl b0 b1 b2 ib_rep ib_dcc tap0p tap0n tap1p tap1n
 + tap2p tap2n tap3p tap3n tap4p tap4n tail1 tail3 vbp vbn VDD VSS dll_line
 
-* converters: A (reference), B (feedback: tap 4 inverted), C (clocks)
-XdA tap0p tap0n refc ib_d2sa VDD VSS dll_d2s
-XdB tap4n tap4p fbc ib_d2sb VDD VSS dll_d2s
+* converters A and B compare tap 0 falling with tap 4 rising, so the loop
+* sets the rising span to tap 0's high time, which the corrector holds
+XdA tap0n tap0p refc ib_d2sa VDD VSS dll_d2s
+XdB tap4p tap4n fbc ib_d2sb VDD VSS dll_d2s
 XdC tap0p tap0n clkc ib_d2sc VDD VSS dll_d2s
 XdF1 tap1p tap1n f1c ib_d2sf1 VDD VSS dll_d2s
 XdF2 tap2p tap2n f2c ib_d2sf2 VDD VSS dll_d2s
 XdF3 tap3p tap3n f3c ib_d2sf3 VDD VSS dll_d2s
-* dummies: the input load of a converter, unbiased, on taps 1 to 4
+* dummy converter loads, unbiased
 XdX1 tap1p tap1n nc_x1 VSS VDD VSS dll_d2s
 XdX2 tap2p tap2n nc_x2 VSS VDD VSS dll_d2s
 XdX3 tap3p tap3n nc_x3 VSS VDD VSS dll_d2s
