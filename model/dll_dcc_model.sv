@@ -1,0 +1,43 @@
+`timescale 1ps/1fs
+// tap 0 from ref_in: both edges pass the receiver and cell 0 (DCC_DELAY_PS),
+// and the corrector moves the falling edge by its correction. The corrector
+// integrates tap 0's high time less half the period, once a period, with
+// the gain of its time constant, and holds while hold is set (review R17).
+module dll_dcc_model (
+  input  logic ref_in,
+  input  logic hold,
+  output logic tap0,
+  output real  duty_error_ps
+);
+  import dll_fit::*;
+  import dll_model_pkg::*;
+
+  real correction_ps;
+  real rise_ps, fall_ps, period_ps;
+  logic seen;
+
+  initial begin
+    tap0          = 1'b0;
+    correction_ps = 0.0;
+    duty_error_ps = 0.0;
+    seen          = 1'b0;
+  end
+
+  always @(posedge ref_in) tap0 <= #(DCC_DELAY_PS) 1'b1;
+  always @(negedge ref_in) tap0 <= #(DCC_DELAY_PS + correction_ps) 1'b0;
+
+  // one integration step a period, from tap 0's last high and low times
+  always @(posedge tap0) begin
+    if (seen) begin
+      period_ps     = $realtime - rise_ps;
+      duty_error_ps = (fall_ps - rise_ps) - period_ps / 2.0 - DCC_RESIDUAL_PS;
+      if (!hold)
+        correction_ps = clip(correction_ps - duty_error_ps * period_ps / (DCC_TAU_NS * 1.0e3),
+                             -DCC_RANGE_PS, DCC_RANGE_PS);
+    end
+    rise_ps = $realtime;
+    seen    = 1'b1;
+  end
+
+  always @(negedge tap0) fall_ps = $realtime;
+endmodule

@@ -1,0 +1,56 @@
+`timescale 1ps/1fs
+// two flops with D high, up clocked by fb and dn by ref, cleared together
+// PFD_RESET_PS after both are set (the reset pulse); while rst is set or
+// until the second falling fb edge after it (PFD_ARM_PS later), both are
+// held clear (review R1). offset_ps delays fb as the detector sees it
+// (ref where it is negative): a detector and pump offset that the trim must
+// take out, since the arbiter does not see it.
+module dll_pfd_model (
+  input  logic ref_in,
+  input  logic fb_in,
+  input  logic rst,
+  input  real  offset_ps,
+  output logic up,
+  output logic dn
+);
+  import dll_fit::*;
+
+  logic ref_seen, fb_seen;
+  logic arm1, arm2, arm2_late, armed, both;
+
+  initial begin
+    {ref_seen, fb_seen, arm1, arm2, arm2_late} = 5'b0;
+    {up, dn} = 2'b0;
+  end
+
+  // offset
+  always @(posedge ref_in) ref_seen <= #(offset_ps < 0.0 ? -offset_ps : 0.0) 1'b1;
+  always @(negedge ref_in) ref_seen <= #(offset_ps < 0.0 ? -offset_ps : 0.0) 1'b0;
+  always @(posedge fb_in)  fb_seen  <= #(offset_ps > 0.0 ?  offset_ps : 0.0) 1'b1;
+  always @(negedge fb_in)  fb_seen  <= #(offset_ps > 0.0 ?  offset_ps : 0.0) 1'b0;
+
+  // arming
+  always @(negedge fb_seen or posedge rst)
+    if (rst) {arm1, arm2} <= 2'b00;
+    else     {arm1, arm2} <= {1'b1, arm1};
+
+  always @(posedge arm2) arm2_late <= #(PFD_ARM_PS) 1'b1;
+  always @(negedge arm2) arm2_late <= 1'b0;
+  assign armed = arm2 & arm2_late & !rst;
+
+  // core flops and their reset
+  assign both = up & dn;
+
+  always @(posedge fb_seen)  if (armed) up <= 1'b1;
+  always @(posedge ref_seen) if (armed) dn <= 1'b1;
+
+  always @(posedge both) begin
+    up <= #(PFD_RESET_PS) 1'b0;
+    dn <= #(PFD_RESET_PS) 1'b0;
+  end
+
+  always @(negedge armed) begin
+    up <= 1'b0;
+    dn <= 1'b0;
+  end
+endmodule

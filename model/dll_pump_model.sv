@@ -1,0 +1,72 @@
+`timescale 1ps/1fs
+// pump currents while up or dn is set, as fitted:
+//   Iup = K (IUP_BASE + sum of the set trim bits' IUP_BIT) (1 + IUP_SLOPE (vctrl - V_REF))
+//   Idn = K IDN (1 + IDN_SLOPE (vctrl - V_REF))
+// K is the pulse current over the DC current (the steering gates break
+// before they make), and each pump cycle ends with the charge
+// Q_SHARE(vctrl) that the switch nodes and the buffer's offset leave on the
+// filter. Above V_CLAMP the clamp steers the up current away (the filter
+// applies it, since only it knows when vctrl gets there); hold ties vctrl
+// to V_HOLD through G_HOLD.
+module dll_pump_model (
+  input  logic       up,
+  input  logic       dn,
+  input  logic       hold,
+  input  logic [4:0] trim,
+  input  real        vctrl,
+  input  real        v_hold_in,
+  output real        i_up,
+  output real        i_dn,
+  output real        g_hold,
+  output real        v_hold,
+  output real        v_clamp,
+  output logic       change,
+  output real        q_share,
+  output logic       q_event
+);
+  import dll_fit::*;
+
+  function automatic real up_current(input logic [4:0] code, input real v);
+    real units;
+    units = PUMP_IUP_BASE + (code[0] ? PUMP_IUP_BIT0 : 0.0) + (code[1] ? PUMP_IUP_BIT1 : 0.0)
+          + (code[2] ? PUMP_IUP_BIT2 : 0.0) + (code[3] ? PUMP_IUP_BIT3 : 0.0)
+          + (code[4] ? PUMP_IUP_BIT4 : 0.0);
+    return PUMP_K * units * (1.0 + PUMP_IUP_SLOPE * (v - PUMP_V_REF));
+  endfunction
+
+  function automatic real down_current(input real v);
+    return PUMP_K * PUMP_IDN * (1.0 + PUMP_IDN_SLOPE * (v - PUMP_V_REF));
+  endfunction
+
+  function automatic real shared_charge(input real v);
+    real x;
+    x = v - PUMP_V_REF;
+    return PUMP_QS0 + PUMP_QS1 * x + PUMP_QS2 * x * x;
+  endfunction
+
+  initial begin
+    i_up    = 0.0;
+    i_dn    = 0.0;
+    g_hold  = 0.0;
+    change  = 1'b0;
+    q_share = 0.0;
+    q_event = 1'b0;
+  end
+
+  assign v_hold  = v_hold_in;
+  assign v_clamp = PUMP_V_CLAMP;
+
+  // the currents of a pulse are set at its start; change marks each step
+  always @(posedge up or negedge up or posedge dn or negedge dn or posedge hold or negedge hold)
+  begin
+    i_up   = up ? up_current(trim, vctrl) : 0.0;
+    i_dn   = dn ? down_current(vctrl) : 0.0;
+    g_hold = hold ? PUMP_G_HOLD : 0.0;
+    change = !change;
+  end
+
+  always @(negedge up) begin
+    q_share = shared_charge(vctrl);
+    q_event = !q_event;
+  end
+endmodule

@@ -1,0 +1,33 @@
+`timescale 1ps/1fs
+// ref_in as the receiver sees it. A phase step moves every edge from the
+// falling edge of the first pulse that starts after the step, so the step
+// lands inside a high phase, where the phase detector sees it.
+module dll_reference_model (
+  input  real  fref_hz,
+  input  logic on,
+  input  logic lost_level,
+  input  real  duty,
+  input  real  phase_ps,
+  output logic ref_in
+);
+  real period_ps, applied_ps, shift_ps;
+
+  initial begin
+    ref_in     = 1'b0;
+    applied_ps = 0.0;
+  end
+
+  always begin
+    if (!on) begin
+      ref_in <= lost_level;
+      wait (on);
+    end
+    period_ps  = 1.0e12 / fref_hz;
+    shift_ps   = phase_ps - applied_ps;
+    applied_ps = phase_ps;
+    ref_in <= 1'b1;
+    #(duty * period_ps + shift_ps);
+    ref_in <= 1'b0;
+    #((1.0 - duty) * period_ps);
+  end
+endmodule

@@ -1,0 +1,38 @@
+`timescale 1ps/1fs
+// sense-amplifier sampler: q = 1 when inp - inn exceeds the offset, with
+// a normal noise of sigma_v, decided at the clock's rising edge and
+// presented SAMPLER_CQ_PS later until the next decision
+module dll_sampler_model #(
+  parameter longint unsigned SALT = 64'h5a5a
+) (
+  input  logic clk,
+  input  real  inp,
+  input  real  inn,
+  input  real  offset_v,
+  input  real  sigma_v,
+  input  int   seed,
+  output logic q
+);
+  import dll_fit::*;
+  import dll_model_pkg::*;
+
+  localparam real GUARD_PS = 0.001;   // read inputs after the filter's update at this edge
+
+  longint unsigned state;
+  int seeded = -1;
+  logic decision;
+
+  initial q = 1'b0;
+
+  always @(posedge clk) begin
+    #(GUARD_PS);
+    if (seed != seeded) begin
+      state  = next_state(SALT ^ longint'(seed));
+      seeded = seed;
+    end
+    decision = inp - inn - offset_v + sigma_v * gauss(state) > 0.0;
+    state    = next_state(next_state(state));
+    if (decision) q <= #(SAMPLER_CQ_PS - GUARD_PS) 1'b1;
+    else          q <= #(SAMPLER_CQ_PS - GUARD_PS) 1'b0;
+  end
+endmodule
