@@ -101,10 +101,15 @@ module dll_afe (
       .offset_v(win_hm_offset_v), .sigma_v(sampler_sigma_v), .seed(seed), .q(win_hm));
 
   // false-lock samplers: the converters' CMOS outputs against V_hi
-  dll_sampler_model #(.SALT(64'h4631)) u_fl1 (.clk(clkc), .inp(f1c ? SUPPLY_V : 0.0),
-      .inn(v_hi), .offset_v(0.0), .sigma_v(0.0), .seed(seed), .q(fl[0]));
-  dll_sampler_model #(.SALT(64'h4632)) u_fl2 (.clk(clkc), .inp(f2c ? SUPPLY_V : 0.0),
-      .inn(v_hi), .offset_v(0.0), .sigma_v(0.0), .seed(seed), .q(fl[1]));
-  dll_sampler_model #(.SALT(64'h4633)) u_fl3 (.clk(clkc), .inp(f3c ? SUPPLY_V : 0.0),
-      .inn(v_hi), .offset_v(0.0), .sigma_v(0.0), .seed(seed), .q(fl[2]));
+  real f1v, f2v, f3v;
+  assign f1v = f1c ? SUPPLY_V : 0.0;
+  assign f2v = f2c ? SUPPLY_V : 0.0;
+  assign f3v = f3c ? SUPPLY_V : 0.0;
+
+  dll_sampler_model #(.SALT(64'h4631)) u_fl1 (.clk(clkc), .inp(f1v), .inn(v_hi), .offset_v(0.0),
+      .sigma_v(0.0), .seed(seed), .q(fl[0]));
+  dll_sampler_model #(.SALT(64'h4632)) u_fl2 (.clk(clkc), .inp(f2v), .inn(v_hi), .offset_v(0.0),
+      .sigma_v(0.0), .seed(seed), .q(fl[1]));
+  dll_sampler_model #(.SALT(64'h4633)) u_fl3 (.clk(clkc), .inp(f3v), .inn(v_hi), .offset_v(0.0),
+      .sigma_v(0.0), .seed(seed), .q(fl[2]));
 endmodule

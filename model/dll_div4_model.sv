@@ -1,18 +1,15 @@
 `timescale 1ps/1fs
 // two divide-by-2 stages: clk_ctl is the second stage, DIV4_DELAY_PS after
-// the clock edge that moves it
+// the clock edge that moves it; clk_ctl starts low with no edge at time 0
 module dll_div4_model (
   input  logic clk,
-  output logic clk_ctl
+  output logic clk_ctl = 1'b0
 );
   import dll_fit::*;
 
   logic [1:0] count;
 
-  initial begin
-    count   = 2'd0;
-    clk_ctl = 1'b0;
-  end
+  initial count = 2'd0;
 
   always @(posedge clk) begin
     count   = count + 2'd1;

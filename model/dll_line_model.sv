@@ -4,7 +4,9 @@
 // where d0, a and vx are each linear in the band (the bank's units) and are
 // fitted at 300 and 400 MHz; td is interpolated in the period that the line
 // sees between tap 0's rising edges (the edges settle less at 400 MHz), and
-// the nearer fit is used outside that range. At or above vx - VX_MARGIN the
+// the nearer fit is used outside that range. The period is averaged over
+// about PERIOD_AVERAGE periods, so a phase step does not read as a change of
+// frequency. At or above vx - VX_MARGIN the
 // line passes no edge.
 module dll_line_model (
   input  logic       tap0,
@@ -24,6 +26,7 @@ module dll_line_model (
   localparam real T400_PS   = 1.0e12 / 400.0e6;
   localparam real VX_MARGIN = 0.02;
   localparam real GUARD_PS  = 0.001;   // read vctrl after the filter's update at this edge
+  localparam real PERIOD_AVERAGE = 16.0;
 
   real period_ps, rise_ps, delay_ps;
 
@@ -52,7 +55,7 @@ module dll_line_model (
   // one delayed assignment for each edge: Verilator takes the value of a
   // delayed assignment when it is applied
   always @(posedge tap0) begin
-    if (rise_ps >= 0.0) period_ps = $realtime - rise_ps;
+    if (rise_ps >= 0.0) period_ps += ($realtime - rise_ps - period_ps) / PERIOD_AVERAGE;
     rise_ps = $realtime;
     #(GUARD_PS);
     delay_ps = cell_delay(band, vctrl, period_ps);

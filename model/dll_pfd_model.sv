@@ -4,7 +4,8 @@
 // until the second falling fb edge after it (PFD_ARM_PS later), both are
 // held clear (review R1). offset_ps delays fb as the detector sees it
 // (ref where it is negative): a detector and pump offset that the trim must
-// take out, since the arbiter does not see it.
+// take out, since the arbiter does not see it. PFD_SKEW_PS, the lag of dn
+// behind up at zero error, acts as a delay of ref.
 module dll_pfd_model (
   input  logic ref_in,
   input  logic fb_in,
@@ -15,6 +16,7 @@ module dll_pfd_model (
 );
   import dll_fit::*;
 
+  real  lead_ps;
   logic ref_seen, fb_seen;
   logic arm1, arm2, arm2_late, armed, both;
 
@@ -23,11 +25,12 @@ module dll_pfd_model (
     {up, dn} = 2'b0;
   end
 
-  // offset
-  always @(posedge ref_in) ref_seen <= #(offset_ps < 0.0 ? -offset_ps : 0.0) 1'b1;
-  always @(negedge ref_in) ref_seen <= #(offset_ps < 0.0 ? -offset_ps : 0.0) 1'b0;
-  always @(posedge fb_in)  fb_seen  <= #(offset_ps > 0.0 ?  offset_ps : 0.0) 1'b1;
-  always @(negedge fb_in)  fb_seen  <= #(offset_ps > 0.0 ?  offset_ps : 0.0) 1'b0;
+  // offset and skew
+  assign lead_ps = offset_ps - PFD_SKEW_PS;
+  always @(posedge ref_in) ref_seen <= #(lead_ps < 0.0 ? -lead_ps : 0.0) 1'b1;
+  always @(negedge ref_in) ref_seen <= #(lead_ps < 0.0 ? -lead_ps : 0.0) 1'b0;
+  always @(posedge fb_in)  fb_seen  <= #(lead_ps > 0.0 ?  lead_ps : 0.0) 1'b1;
+  always @(negedge fb_in)  fb_seen  <= #(lead_ps > 0.0 ?  lead_ps : 0.0) 1'b0;
 
   // arming
   always @(negedge fb_seen or posedge rst)

@@ -1,6 +1,6 @@
 `timescale 1ps/1fs
 // pump currents while up or dn is set, as fitted:
-//   Iup = K (IUP_BASE + sum of the set trim bits' IUP_BIT) (1 + IUP_SLOPE (vctrl - V_REF))
+//   Iup = K (IUP0 + trim IUP_LSB) (1 + IUP_SLOPE (vctrl - V_REF))
 //   Idn = K IDN (1 + IDN_SLOPE (vctrl - V_REF))
 // K is the pulse current over the DC current (the steering gates break
 // before they make), and each pump cycle ends with the charge
@@ -27,11 +27,7 @@ module dll_pump_model (
   import dll_fit::*;
 
   function automatic real up_current(input logic [4:0] code, input real v);
-    real units;
-    units = PUMP_IUP_BASE + (code[0] ? PUMP_IUP_BIT0 : 0.0) + (code[1] ? PUMP_IUP_BIT1 : 0.0)
-          + (code[2] ? PUMP_IUP_BIT2 : 0.0) + (code[3] ? PUMP_IUP_BIT3 : 0.0)
-          + (code[4] ? PUMP_IUP_BIT4 : 0.0);
-    return PUMP_K * units * (1.0 + PUMP_IUP_SLOPE * (v - PUMP_V_REF));
+    return PUMP_K * (PUMP_IUP0 + code * PUMP_IUP_LSB) * (1.0 + PUMP_IUP_SLOPE * (v - PUMP_V_REF));
   endfunction
 
   function automatic real down_current(input real v);

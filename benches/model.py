@@ -1,0 +1,173 @@
+import os
+import sys
+import time
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
+import simlib  # noqa: E402
+import fit  # noqa: E402
+import sim  # noqa: E402
+
+LOCK_FREF = 300e6
+HOLD_FREF = 400e6
+LOCK_TMAX_US = 20.0
+HOLD_US = 50.0
+BW_FREFS = np.linspace(300e6, 400e6, 11)
+STEP_PS = 100.0
+
+# noise and drift of the lock runs (doc/notes/model.md, "Run conditions of the bench")
+BBPD_SIGMA_PS = 1.0
+SAMPLER_SIGMA_V = 1.0e-3
+HOLD_TEMP_C = 20.0
+HOLD_OFFSET_PS = 10.0
+
+
+def info(text):
+    print("# " + text, flush=True)
+
+
+def start_conditions(p):
+    """Starts the logic allows from reset: the divider's four phases, the
+    detector's flops all clear or all set, the corrector at either end of
+    its range, vctrl at V_hold; vctrl at 0 V and at the clamp once each."""
+    out = []
+    for div in range(4):
+        for flops in (0b0000, 0b1111):
+            for dcc in (-p["DCC_RANGE_PS"], p["DCC_RANGE_PS"]):
+                out.append({"div": div, "pfd": flops, "dcc_ps": dcc, "vstart": p["BIAS_V_HOLD"]})
+    out.append({"div": 0, "pfd": 0b1000, "dcc_ps": 0.0, "vstart": 0.0})
+    out.append({"div": 2, "pfd": 0b0100, "dcc_ps": 0.0, "vstart": p["PUMP_V_CLAMP"]})
+    return out
+
+
+def margin(trim):
+    return min(trim, 31 - trim)
+
+
+def lock_time(model, p):
+    """Worst lock time at 300 MHz over the start conditions, and the trim
+    codes the calibrations end on."""
+    worst, trims = None, []
+    for k, start in enumerate(start_conditions(p)):
+        r = model.case(fref=LOCK_FREF, tmax_us=LOCK_TMAX_US, seed=k + 1, bb_sigma=BBPD_SIGMA_PS,
+                       win_sigma=SAMPLER_SIGMA_V, **start)
+        label = "div %d, detector flops %s, corrector %+.0f ps, vctrl %.3f V" % (
+            start["div"], format(start["pfd"], "04b"), start["dcc_ps"], start["vstart"])
+        if r["locked"] != 1:
+            info("300 MHz, %s: no lock in %.0f us (fail %d, band %d)" % (
+                label, LOCK_TMAX_US, r["fail"], r["band"]))
+            return LOCK_TMAX_US, label, trims
+        info("300 MHz, %s: lock %.3f us, band %d, trim %d, vctrl %.4f V" % (
+            label, r["lock_us"], r["band"], r["trim"], r["vctrl"]))
+        trims.append((r["trim"], "300 MHz, " + label))
+        if worst is None or r["lock_us"] > worst[0]:
+            worst = (r["lock_us"], label)
+    return worst[0], worst[1], trims
+
+
+def lock_hold(model, p):
+    """Losses of lock over HOLD_US locked at 400 MHz while the line drifts
+    toward V_hi by HOLD_TEMP_C and the detector's offset by HOLD_OFFSET_PS."""
+    toward_hi = -1.0 if p["LINE_TC_PER_C"] > 0 else 1.0
+    r = model.case(fref=HOLD_FREF, tmax_us=LOCK_TMAX_US + HOLD_US + 1, hold_us=HOLD_US, seed=101,
+                   bb_sigma=BBPD_SIGMA_PS, win_sigma=SAMPLER_SIGMA_V, stop_on_fail=1,
+                   temp_drift=toward_hi * HOLD_TEMP_C / HOLD_US,
+                   offset_drift=HOLD_OFFSET_PS / HOLD_US)
+    if r["lock_us"] < 0:
+        raise simlib.SimError("the model did not lock at 400 MHz: %s" % r)
+    if abs(r["held_us"] - HOLD_US) > 0.01:
+        raise simlib.SimError("the hold run ended after %.3f us" % r["held_us"])
+    for line in r["lol_lines"]:
+        info("400 MHz hold: " + line[len("model: "):])
+    return r
+
+
+def out_of_range(model, p):
+    """Too fast for band 0 at V_lo, too slow for band 7 at V_hi, and a
+    reference at which band 0's shortest span lies between T and 3T/2 (the
+    armed detector heads for a span of 3T/2). Each must end in FAIL."""
+    fastest = 4 * sim.cell_delay(p, 0, p["BIAS_V_LO"], sim.T400)
+    slowest = 4 * sim.cell_delay(p, 7, p["BIAS_V_HI"], sim.T300)
+    cases = [("too fast", 1.25 / (2 * fastest)), ("too slow", 0.8 / (2 * slowest)),
+             ("harmonic", 1.25 / fastest)]
+    flagged = 0
+    for name, fref in cases:
+        r = model.case(fref=fref, tmax_us=40.0, seed=7, bb_sigma=BBPD_SIGMA_PS, win_sigma=SAMPLER_SIGMA_V)
+        ok = r["fail"] == 1 and r["locked"] == 0
+        flagged += ok
+        info("out of range, %s (%.1f MHz): %s, band %d, vctrl %.4f V at %.3f us" % (
+            name, fref / 1e6, "FAIL flagged" if ok else "NOT flagged (locked %d)" % r["locked"],
+            r["band"], r["vctrl"], r["t_us"]))
+    return len(cases), flagged
+
+
+def body():
+    start = time.time()
+    corner, vdd, temp = simlib.corner()
+    run = simlib.Run("model")
+
+    p = fit.measure(run, log=info)
+    t_measure = time.time() - start
+    origin = "signoff sim signoff/dll.toml model --corner %s" % corner
+    fit.write_svh(p, os.path.join(run.dir, "fit.svh"), origin)
+    info("parameters (fit.svh in the run folder):")
+    for k in fit.ORDER:
+        info("  %s = %.6g" % (k, p[k]))
+
+    model = sim.Model(p, workdir=os.path.join(run.dir, "sv"), origin=origin)
+
+    for fref in (300e6, 400e6):
+        pts = sim.lock_points(p, fref)
+        info("lock points at %.0f MHz: %s" % (fref / 1e6, ", ".join(
+            "band %d %.4f V" % bv for bv in pts) or "none"))
+
+    lock_us, worst, trims = lock_time(model, p)
+
+    hold = lock_hold(model, p)
+    trims.append((hold["trim"] if hold["lock_events"] <= 1 else -1, "400 MHz hold run"))
+    info("400 MHz: lock %.3f us, band %d, trim %d at the end, vctrl %.4f V, lol %d" % (
+        hold["lock_us"], hold["band"], hold["trim"], hold["vctrl"], hold["lol_events"]))
+    cal400 = model.case(fref=HOLD_FREF, tmax_us=LOCK_TMAX_US, seed=11, bb_sigma=BBPD_SIGMA_PS,
+                        win_sigma=SAMPLER_SIGMA_V)
+    if cal400["locked"] != 1:
+        raise simlib.SimError("the model did not lock at 400 MHz")
+    trims[-1] = (cal400["trim"], "400 MHz calibration")
+    info("400 MHz calibration: band %d, trim %d, vctrl %.4f V" % (
+        cal400["band"], cal400["trim"], cal400["vctrl"]))
+
+    bw, bw_fref, bw_band, bw_v = sim.bandwidth_sweep(p, BW_FREFS)
+    g = sim.loop_gain(p, bw_band, bw_v, bw_fref)
+    info("bandwidth: largest at %.0f MHz, band %d, vctrl %.4f V: g %.4f a period, %.2f MHz" % (
+        bw_fref / 1e6, bw_band, bw_v, g, bw / 1e6))
+
+    # after a step that makes the span long, the down current takes the error out
+    t, err, _ = sim.phase_step(p, bw_band, 16, bw_fref, STEP_PS, 0.2e-6, model=model)
+    g_step = sim.decay_per_period(err)
+    g_dn = sim.loop_gain(p, bw_band, bw_v, bw_fref, current=fit.down_current(p, bw_v))
+    info("bandwidth check at that point, trim 16, %.0f ps step: the model's response decays %.4f "
+         "a period (%.2f MHz), the small-signal gain with the down current is %.4f (%.2f MHz), %+.1f %%" % (
+             STEP_PS, g_step, sim.bandwidth(g_step, bw_fref) / 1e6, g_dn, sim.bandwidth(g_dn, bw_fref) / 1e6,
+             (g_step / g_dn - 1) * 100))
+
+    cases, flagged = out_of_range(model, p)
+
+    worst_trim = min(trims, key=lambda x: margin(x[0]))
+    info("worst lock time: %s" % worst)
+    info("least trim margin: code %d (%s)" % worst_trim)
+    info("model bench at %s: measurements %.1f s, model %.1f s" % (
+        corner, t_measure, time.time() - start - t_measure))
+    simlib.emit("lock_time_us", lock_us, "%.4f")
+    simlib.emit("bw_max_mhz", bw / 1e6, "%.3f")
+    simlib.emit("bw_step_mhz", sim.bandwidth(g_step, bw_fref) / 1e6, "%.3f")
+    simlib.emit("trim_margin_codes", margin(worst_trim[0]), "%d")
+    simlib.emit("lol_events", hold["lol_events"], "%d")
+    simlib.emit("oor_cases", cases, "%d")
+    simlib.emit("oor_failed_flagged", flagged, "%d")
+    simlib.emit("run_s", time.time() - start, "%.1f")
+
+
+if __name__ == "__main__":
+    simlib.main(body)

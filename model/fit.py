@@ -1,0 +1,552 @@
+"""Block measurements at the run's corner and the fits that the model reads.
+
+measure(run, fref) simulates the blocks through simlib.Run decks and returns
+the fitted parameters; write_svh(params, path, origin) writes them as the
+package dll_fit that model/dll_fit.sv includes.
+"""
+import os
+import sys
+import time
+
+import numpy as np
+from scipy.optimize import least_squares
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
+import simlib  # noqa: E402
+
+LINE_FREFS = (300e6, 400e6)
+LINE_CYCLES = 9
+LINE_SPAN_MAX = 0.65
+PUMP_SWEEP = (0.45, 1.30, 0.05)
+PFD_FREF = 400e6
+PFD_ERR = 20e-12
+PFD_EDGE = 50e-12
+PFD_T0 = 0.3e-9
+PFD_RELEASE = 1.2e-9
+PFD_FIRST = 2
+FILTER_I = 1e-6
+TEMP_STEP = 20.0
+
+# parameters that no bench here measures: sampler and divider delays, the
+# corrector's loop (the line's own bench covers it), and the receiver's delay
+FIXED = {
+    "SAMPLER_CQ_PS": 150.0,
+    "DIV4_DELAY_PS": 150.0,
+    "DCC_DELAY_PS": 250.0,
+    "DCC_TAU_NS": 100.0,
+    "DCC_RANGE_PS": 250.0,
+    "DCC_RESIDUAL_PS": 0.0,
+}
+
+
+class FitError(simlib.SimError):
+    pass
+
+
+# line
+
+def line_delay(p, band, v, tag):
+    """td (s) of the fit `tag` (300 or 400) at band and vctrl."""
+    d0 = p["LINE_D0_%s" % tag] + p["LINE_D0B_%s" % tag] * band
+    a = p["LINE_A_%s" % tag] + p["LINE_AB_%s" % tag] * band
+    vx = p["LINE_VX_%s" % tag] + p["LINE_VXB_%s" % tag] * band
+    return (d0 + a / (vx - v)) * 1e-12
+
+
+def fit_line(points):
+    """Fits td = d0 + a / (vx - v), each of d0, a, vx linear in the band,
+    to (band, vctrl, td) points; td in s. Returns the six coefficients
+    (ps, ps V, V) and the residuals in ps."""
+    pts = np.array([(b, v, t * 1e12) for b, v, t in points], dtype=float)
+    if len(pts) < 8:
+        raise FitError("line fit needs 8 points or more, got %d" % len(pts))
+    if len(set(pts[:, 0])) < 2:
+        raise FitError("line fit needs two bands or more")
+    b, v, td = pts[:, 0], pts[:, 1], pts[:, 2]
+
+    def resid(x):
+        return (x[0] + x[1] * b) + (x[2] + x[3] * b) / (x[4] + x[5] * b - v) - td
+
+    guess = [-50.0, -5.0, 140.0, 25.0, v.max() + 0.35, 0.01]
+    lo = [-np.inf, -np.inf, 0.0, -np.inf, v.max() + 0.02, -0.2]
+    hi = [np.inf, np.inf, np.inf, np.inf, v.max() + 3.0, 0.2]
+    sol = least_squares(resid, guess, bounds=(lo, hi), x_scale="jac")
+    if not sol.success:
+        raise FitError("line fit did not converge: %s" % sol.message)
+    x = sol.x
+    if np.any(x[4] + x[5] * b - v <= 0):
+        raise FitError("line fit puts vx below a measured point")
+    return dict(zip(("D0", "D0B", "A", "AB", "VX", "VXB"), x)), sol.fun
+
+
+def line_points(window):
+    """(band, vctrl) points of the line fit over the window (V_lo, V_hi),
+    and a point that the fit does not use, to check it."""
+    lo, hi = window
+    mid = (lo + hi) / 2
+    third = (hi - lo) / 3
+    fit_points = [(0, lo), (0, mid), (0, hi), (7, lo), (7, mid), (7, hi),
+                  (3, lo + third), (3, lo + 2 * third)]
+    return fit_points, (5, lo + 0.25 * (hi - lo))
+
+
+def valid_delay(td, fref, below=None):
+    """A measured td is kept when the span 4 td is at most LINE_SPAN_MAX of
+    the period (the edges settle, as they do near lock) and it exceeds the
+    delay measured at a lower vctrl in the same band."""
+    return td is not None and 4 * td <= LINE_SPAN_MAX / fref and (below is None or td > below)
+
+
+def measure_line(run, window, frefs, log):
+    """Measures and fits the line at each reference of frefs, and checks the
+    last fit at a point it does not use. A point whose delay is not valid
+    (a slow band near V_hi) is moved halfway to the band's last valid point,
+    twice at most."""
+    out = {}
+    fit_points, check = line_points(window)
+    for fref in frefs:
+        pts = []
+        last = {}
+        for band, v in fit_points:
+            below = last.get(band, (window[0] - 0.1, None))
+            td = _cell_delay(run, band, v, fref)
+            for _ in range(2):
+                if valid_delay(td, fref, below[1]):
+                    break
+                v = (v + below[0]) / 2
+                td = _cell_delay(run, band, v, fref)
+            if not valid_delay(td, fref, below[1]):
+                raise FitError("band %d: no valid delay near %.3f V at %.0f MHz" % (band, v, fref / 1e6))
+            pts.append((band, v, td))
+            last[band] = (v, td)
+        coef, res = fit_line(pts)
+        out[fref] = (coef, pts, res)
+        log("line fit at %.0f MHz: rms %.2f ps, largest %.2f ps over %d points (%s)" % (
+            fref / 1e6, np.sqrt(np.mean(res ** 2)), np.max(np.abs(res)), len(pts),
+            ", ".join("%d %.3f V %.1f ps" % (b, v, t * 1e12) for b, v, t in pts)))
+    band, v = check
+    td = _cell_delay(run, band, v, frefs[-1])
+    if valid_delay(td, frefs[-1]):
+        tag = "300" if frefs[-1] < 350e6 else "400"
+        model = line_delay({"LINE_%s_%s" % (k, tag): x for k, x in coef.items()}, band, v, tag)
+        log("line check at %.0f MHz, band %d, %.4f V (not in the fit): %.1f ps, fit %.1f ps (%+.2f ps)" % (
+            frefs[-1] / 1e6, band, v, td * 1e12, model * 1e12, (model - td) * 1e12))
+    else:
+        log("line check at %.0f MHz, band %d, %.4f V: no valid delay" % (frefs[-1] / 1e6, band, v))
+    return out
+
+
+def _cell_delay(run, band, v, fref):
+    try:
+        return simlib.cell_delay(run, band, v, fref, ncyc=LINE_CYCLES)
+    except simlib.SimError:
+        # a deck whose measures all failed ends in an ngspice error line
+        return None
+
+
+# pump
+
+def fit_pump(v, i_dn, i_net0, i_net31, i_hold, over, v_hold, v_ref, vdd):
+    """Pump currents from the DC sweep. i_dn: current out of vctrl with dn
+    on; i_net0, i_net31: current out of vctrl with up and dn on at codes 0
+    and 31; i_hold: current out of vctrl with hold on; over: the clamp
+    comparator's output. The trim window is the sweep below the clamp."""
+    v = np.asarray(v, dtype=float)
+    arrays = [np.asarray(a, dtype=float) for a in (i_dn, i_net0, i_net31, i_hold, over)]
+    if any(len(a) != len(v) for a in arrays) or len(v) < 5:
+        raise FitError("pump sweep: columns of unequal length or too short")
+    i_dn, i_net0, i_net31, i_hold, over = arrays
+    on = over > vdd / 2
+    if not on.any() or on[0]:
+        raise FitError("pump sweep: the clamp does not switch inside the sweep")
+    k = int(np.argmax(on))
+    v_clamp = (v[k - 1] + v[k]) / 2
+    win = v < v[k - 1] + 1e-9
+    if win.sum() < 4:
+        raise FitError("pump sweep: fewer than 4 points below the clamp")
+    i_up0 = i_dn - i_net0
+    i_up31 = i_dn - i_net31
+    if not np.all(i_dn[win] > 0) or not np.all(i_up31[win] > i_up0[win]):
+        raise FitError("pump sweep: down or up currents of the wrong sign")
+    x = v[win] - v_ref
+    dn_fit = np.polyfit(x, i_dn[win], 1)
+    up0_fit = np.polyfit(x, i_up0[win], 1)
+    up31_fit = np.polyfit(x, i_up31[win], 1)
+    idn, iu0, iu31 = dn_fit[1], up0_fit[1], up31_fit[1]
+    slope_up = (up0_fit[0] + up31_fit[0]) / (iu0 + iu31)
+    hold_pts = np.abs(v - v_hold) > 0.05
+    g_hold = np.median(i_hold[hold_pts] / (v[hold_pts] - v_hold))
+    if not g_hold > 0:
+        raise FitError("pump sweep: hold switch conductance %g" % g_hold)
+    return {
+        "PUMP_V_REF": v_ref,
+        "PUMP_IDN": idn,
+        "PUMP_IDN_SLOPE": dn_fit[0] / idn,
+        "PUMP_IUP0": iu0,
+        "PUMP_IUP_LSB": (iu31 - iu0) / 31,
+        "PUMP_IUP_SLOPE": slope_up,
+        "PUMP_V_CLAMP": v_clamp,
+        "PUMP_G_HOLD": g_hold,
+    }
+
+
+def up_current(p, code, v):
+    return (p["PUMP_IUP0"] + code * p["PUMP_IUP_LSB"]) * (1 + p["PUMP_IUP_SLOPE"] * (v - p["PUMP_V_REF"]))
+
+
+def down_current(p, v):
+    return p["PUMP_IDN"] * (1 + p["PUMP_IDN_SLOPE"] * (v - p["PUMP_V_REF"]))
+
+
+def measure_pump(run):
+    lo, hi, step = PUMP_SWEEP
+    vals = run.sim("model_pump.cir", {}, tag="model_pump",
+                   extra=".csparam vstart=%g\n.csparam vstop=%g\n.csparam vstep=%g\n" % (
+                       lo, hi + step / 100, step))
+    for key in ("ib_pump", "vlo", "vhi", "vhold"):
+        if key not in vals:
+            raise FitError("model_pump.cir printed no %s" % key)
+    v, i_dn, i_hold, i_net0, i_net31, over = run.table("model_pump.dat")
+    bias = {"BIAS_V_LO": vals["vlo"], "BIAS_V_HI": vals["vhi"], "BIAS_V_HOLD": vals["vhold"]}
+    v_ref = (vals["vlo"] + vals["vhi"]) / 2
+    pump = fit_pump(v, i_dn, i_net0, i_net31, i_hold, over, vals["vhold"], v_ref, run.vdd)
+    return bias, pump, vals["ib_pump"]
+
+
+# phase detector and filter
+
+def _pwl(name, node, pts):
+    body = " ".join("%.6e %.5f" % p for p in pts)
+    return "%s %s 0 PWL(%s)\n" % (name, node, body)
+
+
+def _clock(rises, period, vdd, edge, start_high=False):
+    ramp = edge / 0.8
+    pts = [(0.0, vdd if start_high else 0.0)]
+    for t in rises:
+        pts += [(t - ramp / 2, 0.0), (t + ramp / 2, vdd),
+                (t + period / 2 - ramp / 2, vdd), (t + period / 2 + ramp / 2, 0.0)]
+    return pts
+
+
+def pfd_sources(vdd, n_compared):
+    """ref, fb and rst for the detector deck: rst released between edges,
+    the detector arms on the second falling fb edge, then n_compared
+    periods at zero error from period PFD_FIRST on."""
+    T = 1 / PFD_FREF
+    n = PFD_FIRST + n_compared + 1
+    ref = [PFD_T0 + k * T for k in range(n)]
+    ramp = PFD_EDGE / 0.8
+    rst = [(0.0, vdd), (PFD_RELEASE - ramp / 2, vdd), (PFD_RELEASE + ramp / 2, 0.0)]
+    text = _pwl("vref", "ref", _clock(ref, T, vdd, PFD_EDGE))
+    text += _pwl("vfb", "fb", _clock(ref, T, vdd, PFD_EDGE))
+    text += _pwl("vrst", "rst", rst)
+    return text, PFD_T0 + (n - 0.5) * T, ref
+
+
+def edges(t, v, level):
+    return simlib.crossings(t, v, level, True), simlib.crossings(t, v, level, False)
+
+
+def cycle_charges(t, i, starts, period):
+    """Charge of current i over each period that starts at starts[k]."""
+    t = np.asarray(t, dtype=float)
+    i = np.asarray(i, dtype=float)
+    out = []
+    for s in starts:
+        if s < t[0] or s + period > t[-1]:
+            raise FitError("charge window %.3g s outside the run" % s)
+        m = (t > s) & (t < s + period)
+        tt = np.concatenate(([s], t[m], [s + period]))
+        out.append(np.trapezoid(np.interp(tt, t, i), tt))
+    return np.array(out)
+
+
+def pulse_width(t, v, level, after):
+    """Width of the first pulse of v above level that starts after `after`."""
+    r, f = edges(t, v, level)
+    r = r[r > after]
+    if len(r) == 0:
+        raise FitError("no pulse after %.3g s" % after)
+    f = f[f > r[0]]
+    if len(f) == 0:
+        raise FitError("pulse after %.3g s does not end" % after)
+    return f[0] - r[0]
+
+
+def fit_pfd(q, err, i_up, i_dn, t_reset):
+    """Pulse gain K and shared charge from the charges per period q (C, into
+    vctrl) at errors err (s, > 0: fb early, up first), against the DC
+    currents i_up and i_dn at that vctrl:
+      Q(+e) - Q(0) = K Iup e,  Q(0) - Q(-e) = K Idn e,
+      Q(0) = K (Iup - Idn) t_reset + Qs.
+    Returns (K, Qs)."""
+    q = np.asarray(q, dtype=float)
+    err = np.asarray(err, dtype=float)
+    if len(q) != len(err):
+        raise FitError("one charge per error is needed")
+    zero = np.abs(err) < 1e-15
+    pos = err > 1e-15
+    neg = err < -1e-15
+    if not zero.any() or not pos.any() or not neg.any():
+        raise FitError("detector charges need errors of zero and both signs")
+    e = np.mean(err[pos])
+    if abs(np.mean(-err[neg]) - e) > 1e-15:
+        raise FitError("detector errors must be symmetric")
+    q0 = np.mean(q[zero])
+    k_up = (np.mean(q[pos]) - q0) / (i_up * e)
+    k_dn = (q0 - np.mean(q[neg])) / (i_dn * e)
+    if not (0.5 < k_up < 3 and 0.5 < k_dn < 3):
+        raise FitError("pulse gains %.3f (up), %.3f (down) out of range" % (k_up, k_dn))
+    k = (k_up + k_dn) / 2
+    return k, q0 - k * (i_up - i_dn) * t_reset
+
+
+def measure_pfd(run):
+    """Reset pulse, up-to-dn skew and arming delay of dll_pfd at zero error."""
+    vdd = run.vdd
+    T = 1 / PFD_FREF
+    src, tstop, ref = pfd_sources(vdd, 2)
+    run.sim("model_pfd.cir", {}, tag="model_pfd", extra=src + ".tran 1p %.6e 0 10p\n" % tstop)
+    t, vref, vfb, up, dn, rb = run.table("model_pfd.dat")
+    up_r, up_f = edges(t, up, vdd / 2)
+    dn_r, dn_f = edges(t, dn, vdd / 2)
+    first = ref[PFD_FIRST] - T / 4
+    ur, dr = up_r[up_r > first], dn_r[dn_r > first]
+    if len(ur) == 0 or len(dr) == 0 or abs(ur[0] - dr[0]) > T / 4:
+        raise FitError("detector: no up and dn pair in the first compared period")
+    t_reset = pulse_width(t, up, vdd / 2, first)
+    skew = dr[0] - ur[0]
+    if len(up_r[(up_r > PFD_RELEASE) & (up_r < first)]) or len(dn_r[(dn_r > PFD_RELEASE) & (dn_r < first)]):
+        raise FitError("detector: a pulse before the arming edge")
+    falls = [r + T / 2 for r in ref if r + T / 2 > PFD_RELEASE]
+    rb_up = simlib.crossings(t, rb, vdd / 2, True)
+    rb_up = rb_up[rb_up > falls[1]]
+    if len(rb_up) == 0:
+        raise FitError("the detector never arms")
+    lo, hi = simlib.crossings(t, up, 0.1 * vdd, True), simlib.crossings(t, up, 0.9 * vdd, True)
+    lo, hi = lo[lo > first], hi[hi > first]
+    if len(lo) == 0 or len(hi) == 0:
+        raise FitError("detector: up's rising edge not found")
+    return {"PFD_RESET_PS": t_reset * 1e12, "PFD_SKEW_PS": skew * 1e12,
+            "PFD_ARM_PS": (rb_up[0] - falls[1]) * 1e12, "PFD_EDGE_PS": (hi[0] - lo[0]) * 1e12}
+
+
+CHARGE_SEQ = (0.0, PFD_ERR, -PFD_ERR)
+CHARGE_T0 = 1.0e-9
+
+
+def charge_sources(vdd, t_reset, edge):
+    """up, upb, dn, dnb as the detector makes them, one period per error of
+    CHARGE_SEQ (err > 0: fb early, up first), each pulse pair cleared
+    t_reset after the later rise, with edges of edge (10 to 90 %)."""
+    T = 1 / PFD_FREF
+    ramp = edge / 0.8
+    up, dn = [(0.0, 0.0)], [(0.0, 0.0)]
+    starts = []
+    for k, e in enumerate(CHARGE_SEQ):
+        tk = CHARGE_T0 + k * T
+        t_up, t_dn = tk - e, tk
+        t_end = max(t_up, t_dn) + t_reset
+        for pts, tr in ((up, t_up), (dn, t_dn)):
+            pts += [(tr - ramp / 2, 0.0), (tr + ramp / 2, vdd),
+                    (t_end - ramp / 2, vdd), (t_end + ramp / 2, 0.0)]
+        starts.append(tk - T / 4)
+    text = _pwl("vup", "up", up) + _pwl("vdn", "dn", dn)
+    text += _pwl("vupb", "upb", [(t, vdd - v) for t, v in up])
+    text += _pwl("vdnb", "dnb", [(t, vdd - v) for t, v in dn])
+    return text, starts, CHARGE_T0 + (len(CHARGE_SEQ) - 0.25) * T
+
+
+def measure_charge(run, bias, pump, ib, t_reset, edge):
+    """Pulse gain and shared charge of dll_pump at V_lo, mid-window and
+    V_hi, and the filter's capacitance."""
+    levels = (bias["BIAS_V_LO"], (bias["BIAS_V_LO"] + bias["BIAS_V_HI"]) / 2, bias["BIAS_V_HI"])
+    src, starts, tstop = charge_sources(run.vdd, t_reset, edge)
+    params = {"vc1": "%.5f" % levels[0], "vc2": "%.5f" % levels[1], "vc3": "%.5f" % levels[2],
+              "ib": "%.6e" % ib, "ifilt": "%.3e" % FILTER_I}
+    run.sim("model_charge.cir", params, tag="model_charge", extra=src + ".tran 1p %.6e 0 10p\n" % tstop)
+    t, i1, i2, i3, vf = run.table("model_charge.dat")
+    T = 1 / PFD_FREF
+    ks, qs = [], []
+    for v, i in zip(levels, (i1, i2, i3)):
+        q = -cycle_charges(t, i, starts, T)
+        k, q_share = fit_pfd(q, CHARGE_SEQ, up_current(pump, 16, v), down_current(pump, v), t_reset)
+        ks.append(k)
+        qs.append(q_share)
+    x = np.array(levels) - pump["PUMP_V_REF"]
+    qfit = np.polyfit(x, qs, 2)
+
+    m = (t > 0.2 * tstop) & (t < 0.95 * tstop)
+    slope = np.polyfit(t[m], vf[m], 1)[0]
+    if not slope > 0:
+        raise FitError("filter voltage does not rise under a charging current")
+    return {"PUMP_K": float(np.mean(ks)), "PUMP_QS0": qfit[2], "PUMP_QS1": qfit[1],
+            "PUMP_QS2": qfit[0], "FILTER_C": FILTER_I / slope}
+
+
+BBPD_FREF = 400e6
+BBPD_WARM = 3
+BBPD_SKEWS = (-4e-12, -1e-12, 0.0, 1e-12, 4e-12)
+BBPD_EDGE = 250e-12
+
+
+def _tap(name_p, name_n, rises, period, vdd, low):
+    """A differential tap: each side between VDD and low, linear edges of
+    BBPD_EDGE, p high for half a period from each rise. Both sides start at
+    the crossing level, so the converters' operating point is the balanced
+    one, nearer their mean under switching."""
+    hi_p = [(0.0, (vdd + low) / 2), (0.2e-9, low)]
+    for t in rises:
+        hi_p += [(t - BBPD_EDGE / 2, low), (t + BBPD_EDGE / 2, vdd),
+                 (t + period / 2 - BBPD_EDGE / 2, vdd), (t + period / 2 + BBPD_EDGE / 2, low)]
+    lo_n = [(tt, vdd + low - vv) for tt, vv in hi_p]
+    return _pwl("v" + name_p, name_p, hi_p) + _pwl("v" + name_n, name_n, lo_n)
+
+
+def bbpd_sources(vdd, low):
+    """Tap 0 with a 50 % duty and tap 4 rising skew after tap 0 falls (skew
+    > 0: feedback late): BBPD_WARM periods at zero skew, then BBPD_SKEWS."""
+    T = 1 / BBPD_FREF
+    skews = [0.0] * BBPD_WARM + list(BBPD_SKEWS) + [0.0]
+    t0 = 0.5e-9
+    tap0 = [t0 + k * T for k in range(len(skews))]
+    tap4 = [t + T / 2 + s for t, s in zip(tap0, skews)]
+    text = _tap("tap0p", "tap0n", tap0, T, vdd, low)
+    text += _tap("tap4p", "tap4n", tap4, T, vdd, low)
+    return text, tap0, skews, t0 + (len(skews) - 0.5) * T
+
+
+def bbpd_null(skews, late):
+    """The arbiter's null from its decisions at ascending skews: the middle
+    of the step from 0 to 1, which must be single."""
+    skews = np.asarray(skews, dtype=float)
+    late = np.asarray(late, dtype=int)
+    if len(skews) != len(late) or len(skews) < 3 or np.any(np.diff(skews) <= 0):
+        raise FitError("arbiter skews must ascend, one decision each")
+    if late[0] != 0 or late[-1] != 1:
+        raise FitError("the arbiter's null is outside the skews swept")
+    k = int(np.argmax(late == 1))
+    if np.any(late[k:] != 1):
+        raise FitError("the arbiter's decisions change more than once")
+    return (skews[k - 1] + skews[k]) / 2
+
+
+def measure_bbpd(run, bias, ib):
+    vdd = run.vdd
+    low = (bias["BIAS_V_LO"] + bias["BIAS_V_HI"]) / 2
+    src, tap0, skews, tstop = bbpd_sources(vdd, low)
+    params = {"ib": "%.6e" % ib, "vmid": "%.5f" % low, "vhi": "%.5f" % bias["BIAS_V_HI"],
+              "vlo": "%.5f" % bias["BIAS_V_LO"]}
+    run.sim("model_bbpd.cir", params, tag="model_bbpd",
+            extra=src + ".tran 1p %.6e 0 20p\n" % tstop)
+    t, d0, d4, refc, fbc, clkc, late = run.table("model_bbpd.dat")
+    T = 1 / BBPD_FREF
+    x_fall = simlib.crossings(t, d0, 0.0, False)
+    x_rise = simlib.crossings(t, d0, 0.0, True)
+    r_ref = simlib.crossings(t, refc, vdd / 2, True)
+    r_clk = simlib.crossings(t, clkc, vdd / 2, True)
+    decisions, delay_a, delay_c = [], [], []
+    for k in range(BBPD_WARM, BBPD_WARM + len(BBPD_SKEWS)):
+        fall = x_fall[np.abs(x_fall - (tap0[k] + T / 2)) < T / 4]
+        rise = x_rise[np.abs(x_rise - tap0[k]) < T / 4]
+        if len(fall) != 1 or len(rise) != 1:
+            raise FitError("arbiter run: tap 0 crossings of period %d not found" % k)
+        a = r_ref[(r_ref > fall[0]) & (r_ref < fall[0] + T / 2)]
+        c = r_clk[(r_clk > rise[0]) & (r_clk < rise[0] + T / 2)]
+        if len(a) == 0 or len(c) == 0:
+            raise FitError("arbiter run: no converter edge in period %d" % k)
+        delay_a.append(a[0] - fall[0])
+        delay_c.append(c[0] - rise[0])
+        i = np.searchsorted(t, tap0[k] + 1.4 * T)
+        if i >= len(t) or 0.2 * vdd < late[i] < 0.8 * vdd:
+            raise FitError("arbiter run: late not at a logic level in period %d" % k)
+        decisions.append(1 if late[i] > vdd / 2 else 0)
+    null = bbpd_null(BBPD_SKEWS, decisions)
+    flip = BBPD_WARM + int(np.argmax(np.array(decisions) == 1))
+    later = max(tap0[flip] + T / 2, tap0[flip] + T / 2 + skews[flip]) + np.mean(delay_a)
+    x_late = simlib.crossings(t, late, vdd / 2, True)
+    x_late = x_late[x_late > later]
+    if len(x_late) == 0:
+        raise FitError("arbiter run: late never rises")
+    return {
+        "D2S_DELAY_PS": float(np.mean(delay_a)) * 1e12,
+        "D2S_C_DELAY_PS": float(np.mean(delay_c)) * 1e12,
+        "BBPD_NULL_PS": null * 1e12,
+        "BBPD_CAPTURE_PS": (x_late[0] - later) * 1e12,
+    }
+
+
+# whole measurement
+
+def measure(run, fref=None, log=print):
+    """Measures the blocks at the run's corner and returns the fitted
+    parameters (the keys of the package dll_fit). With fref, the line is
+    measured at that reference only and its fit serves every period."""
+    name, vdd, temp = simlib.corner()
+    p = {"SUPPLY_V": vdd}
+    t0 = time.time()
+    bias, pump, ib = measure_pump(run)
+    log("pump %.1f s" % (time.time() - t0))
+    p.update(bias)
+    p.update(pump)
+    p["BIAS_V_HM"] = bias["BIAS_V_HI"]
+    p.update(measure_pfd(run))
+    p.update(measure_charge(run, bias, pump, ib, p["PFD_RESET_PS"] * 1e-12, p["PFD_EDGE_PS"] * 1e-12))
+    p.update(measure_bbpd(run, bias, ib))
+
+    window = (bias["BIAS_V_LO"], bias["BIAS_V_HI"])
+    frefs = (fref,) if fref else LINE_FREFS
+    lines = measure_line(run, window, frefs, log)
+    for f, tag in zip(LINE_FREFS, ("300", "400")):
+        coef = lines[f][0] if f in lines else lines[frefs[0]][0]
+        for key, val in coef.items():
+            p["LINE_%s_%s" % (key, tag)] = val
+
+    p["LINE_TC_PER_C"] = measure_tempco(run, p, temp, frefs[-1])
+    p.update(FIXED)
+    return p
+
+
+def measure_tempco(run, p, temp, fref):
+    """Relative change of td per C at a fixed distance below V_hi (the
+    window's replica moves with temperature too), band 3, mid-window."""
+    hot = run.sim("model_bias.cir", {}, tag="model_bias_hot", extra=".temp %g\n" % (temp + TEMP_STEP))
+    if "vhi" not in hot:
+        raise FitError("model_bias.cir printed no vhi")
+    v = (p["BIAS_V_LO"] + p["BIAS_V_HI"]) / 2
+    cold_td = _cell_delay(run, 3, v, fref)
+    vals = run.sim("line_delay.cir", {"band": 3, "vctrl": "%.5f" % (v + hot["vhi"] - p["BIAS_V_HI"]),
+                                      "fref": fref, "ncyc": LINE_CYCLES},
+                   tag="td_hot", extra=".temp %g\n" % (temp + TEMP_STEP))
+    if cold_td is None or "td_ps" not in vals:
+        raise FitError("line delay for the temperature coefficient not measured")
+    return (vals["td_ps"] * 1e-12 / cold_td - 1) / TEMP_STEP
+
+
+# the package
+
+ORDER = ["SUPPLY_V", "BIAS_V_LO", "BIAS_V_HI", "BIAS_V_HM", "BIAS_V_HOLD",
+         "LINE_D0_300", "LINE_D0B_300", "LINE_A_300", "LINE_AB_300", "LINE_VX_300", "LINE_VXB_300",
+         "LINE_D0_400", "LINE_D0B_400", "LINE_A_400", "LINE_AB_400", "LINE_VX_400", "LINE_VXB_400",
+         "LINE_TC_PER_C",
+         "PUMP_V_REF", "PUMP_IDN", "PUMP_IDN_SLOPE", "PUMP_IUP0", "PUMP_IUP_LSB",
+         "PUMP_IUP_SLOPE", "PUMP_K", "PUMP_QS0", "PUMP_QS1", "PUMP_QS2", "PUMP_V_CLAMP",
+         "PUMP_G_HOLD", "FILTER_C", "PFD_RESET_PS", "PFD_SKEW_PS", "PFD_ARM_PS", "PFD_EDGE_PS",
+         "D2S_DELAY_PS", "D2S_C_DELAY_PS", "BBPD_NULL_PS", "BBPD_CAPTURE_PS"] + list(FIXED)
+
+
+def write_svh(p, path, origin):
+    missing = [k for k in ORDER if k not in p]
+    if missing:
+        raise FitError("parameters missing: %s" % ", ".join(missing))
+    bad = [k for k in ORDER if not np.isfinite(p[k])]
+    if bad:
+        raise FitError("parameters not finite: %s" % ", ".join(bad))
+    lines = ["// written by model/fit.py from %s" % origin, "package dll_fit;"]
+    for k in ORDER:
+        lines.append("  localparam real %s = %.6e;" % (k, p[k]))
+    lines.append("endpackage")
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
