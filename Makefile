@@ -9,11 +9,12 @@ PYREQ := build/requirements.stamp
 
 -include rtl/cosim.mk
 
-.PHONY: loop blocks test unit check-args signoff pending requirements help
+.PHONY: loop blocks model test unit check-args signoff pending requirements help
 
 help:
 	@echo "make loop CORNER=tt FREF=400e6   the whole loop on transistors"
 	@echo "make blocks CORNER=ss            block benches at one corner"
+	@echo "make model                       model bench at tt, ss, ff; writes model/fits/*.svh"
 	@echo "make test                        logic library, every sign-off configuration, pending list"
 
 # python packages, installed once
@@ -37,6 +38,14 @@ blocks: check-args requirements
 	@set -e; for b in $(BLOCK_BENCHES); do \
 	  echo "== bench $$b at $(CORNER)"; \
 	  signoff sim $(CONFIG) $$b --corner $(CORNER); done
+
+# the model bench at each corner; each run's fitted parameters become model/fits/CORNER.svh
+model: requirements
+	@set -e; for c in $(CORNERS); do \
+	  rm -rf build/sim/model-$$c; \
+	  signoff sim $(CONFIG) model --corner $$c --out build/sim/model-$$c; \
+	  cp build/sim/model-$$c/spec/model/$$c/model/fit.svh model/fits/$$c.svh; \
+	done
 
 signoff: requirements cosim
 	@for c in $(CONFIGS); do signoff run $$c; done

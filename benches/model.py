@@ -1,4 +1,5 @@
 import os
+import subprocess
 import sys
 import time
 
@@ -29,6 +30,15 @@ def info(text):
     print("# " + text, flush=True)
 
 
+def commit():
+    try:
+        r = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                           cwd=HERE, timeout=10)
+        return r.stdout.strip() if r.returncode == 0 else "no commit"
+    except (OSError, subprocess.TimeoutExpired):
+        return "no commit"
+
+
 def start_conditions(p):
     """Starts the logic allows from reset: the divider's four phases, the
     detector's flops all clear or all set, the corrector at either end of
@@ -47,10 +57,22 @@ def margin(trim):
     return min(trim, 31 - trim)
 
 
+def least_margin(trims):
+    """The (trim, label) with the fewest codes left at either end."""
+    return min(trims, key=lambda x: margin(x[0]))
+
+
+def slowest(locks):
+    """The (lock time, label) that took longest."""
+    if not locks:
+        raise ValueError("no lock times")
+    return max(locks, key=lambda x: x[0])
+
+
 def lock_time(model, p):
     """Worst lock time at 300 MHz over the start conditions, and the trim
     codes the calibrations end on."""
-    worst, trims = None, []
+    locks, trims = [], []
     for k, start in enumerate(start_conditions(p)):
         r = model.case(fref=LOCK_FREF, tmax_us=LOCK_TMAX_US, seed=k + 1, bb_sigma=BBPD_SIGMA_PS,
                        win_sigma=SAMPLER_SIGMA_V, **start)
@@ -63,8 +85,8 @@ def lock_time(model, p):
         info("300 MHz, %s: lock %.3f us, band %d, trim %d, vctrl %.4f V" % (
             label, r["lock_us"], r["band"], r["trim"], r["vctrl"]))
         trims.append((r["trim"], "300 MHz, " + label))
-        if worst is None or r["lock_us"] > worst[0]:
-            worst = (r["lock_us"], label)
+        locks.append((r["lock_us"], label))
+    worst = slowest(locks)
     return worst[0], worst[1], trims
 
 
@@ -77,9 +99,11 @@ def lock_hold(model, p):
                    temp_drift=toward_hi * HOLD_TEMP_C / HOLD_US,
                    offset_drift=HOLD_OFFSET_PS / HOLD_US)
     if r["lock_us"] < 0:
-        raise simlib.SimError("the model did not lock at 400 MHz: %s" % r)
-    if abs(r["held_us"] - HOLD_US) > 0.01:
-        raise simlib.SimError("the hold run ended after %.3f us" % r["held_us"])
+        info("400 MHz hold: no lock in %.0f us, counted as one loss of lock" % (LOCK_TMAX_US + HOLD_US))
+        r["lol_events"] = max(r["lol_events"], 1)
+    elif abs(r["held_us"] - HOLD_US) > 0.01:
+        info("400 MHz hold: the search failed after %.3f us of the hold" % r["held_us"])
+        r["lol_events"] = max(r["lol_events"], 1)
     for line in r["lol_lines"]:
         info("400 MHz hold: " + line[len("model: "):])
     return r
@@ -111,7 +135,7 @@ def body():
 
     p = fit.measure(run, log=info)
     t_measure = time.time() - start
-    origin = "signoff sim signoff/dll.toml model --corner %s" % corner
+    origin = "signoff sim signoff/dll.toml model --corner %s at commit %s" % (corner, commit())
     fit.write_svh(p, os.path.join(run.dir, "fit.svh"), origin)
     info("parameters (fit.svh in the run folder):")
     for k in fit.ORDER:
@@ -127,16 +151,17 @@ def body():
     lock_us, worst, trims = lock_time(model, p)
 
     hold = lock_hold(model, p)
-    trims.append((hold["trim"] if hold["lock_events"] <= 1 else -1, "400 MHz hold run"))
-    info("400 MHz: lock %.3f us, band %d, trim %d at the end, vctrl %.4f V, lol %d" % (
+    info("400 MHz hold: lock %.3f us, band %d, trim %d at the end, vctrl %.4f V, lol %d" % (
         hold["lock_us"], hold["band"], hold["trim"], hold["vctrl"], hold["lol_events"]))
     cal400 = model.case(fref=HOLD_FREF, tmax_us=LOCK_TMAX_US, seed=11, bb_sigma=BBPD_SIGMA_PS,
                         win_sigma=SAMPLER_SIGMA_V)
-    if cal400["locked"] != 1:
-        raise simlib.SimError("the model did not lock at 400 MHz")
-    trims[-1] = (cal400["trim"], "400 MHz calibration")
-    info("400 MHz calibration: band %d, trim %d, vctrl %.4f V" % (
-        cal400["band"], cal400["trim"], cal400["vctrl"]))
+    if cal400["locked"] == 1:
+        trims.append((cal400["trim"], "400 MHz calibration"))
+        info("400 MHz calibration: band %d, trim %d, vctrl %.4f V" % (
+            cal400["band"], cal400["trim"], cal400["vctrl"]))
+    else:
+        trims.append((0, "400 MHz calibration, which did not lock (counted as no margin)"))
+        info("400 MHz calibration: no lock in %.0f us" % LOCK_TMAX_US)
 
     bw, bw_fref, bw_band, bw_v = sim.bandwidth_sweep(p, BW_FREFS)
     g = sim.loop_gain(p, bw_band, bw_v, bw_fref)
@@ -144,24 +169,29 @@ def body():
         bw_fref / 1e6, bw_band, bw_v, g, bw / 1e6))
 
     # after a step that makes the span long, the down current takes the error out
-    t, err, _ = sim.phase_step(p, bw_band, 16, bw_fref, STEP_PS, 0.2e-6, model=model)
-    g_step = sim.decay_per_period(err)
     g_dn = sim.loop_gain(p, bw_band, bw_v, bw_fref, current=fit.down_current(p, bw_v))
-    info("bandwidth check at that point, trim 16, %.0f ps step: the model's response decays %.4f "
-         "a period (%.2f MHz), the small-signal gain with the down current is %.4f (%.2f MHz), %+.1f %%" % (
-             STEP_PS, g_step, sim.bandwidth(g_step, bw_fref) / 1e6, g_dn, sim.bandwidth(g_dn, bw_fref) / 1e6,
-             (g_step / g_dn - 1) * 100))
+    try:
+        t, err, _ = sim.phase_step(p, bw_band, 16, bw_fref, STEP_PS, 0.2e-6, model=model)
+        g_step = sim.decay_per_period(err)
+        info("bandwidth check at that point, trim 16, %.0f ps step: the model's response decays %.4f "
+             "a period (%.2f MHz), the small-signal gain with the down current is %.4f (%.2f MHz), %+.1f %%" % (
+                 STEP_PS, g_step, sim.bandwidth(g_step, bw_fref) / 1e6, g_dn,
+                 sim.bandwidth(g_dn, bw_fref) / 1e6, (g_step / g_dn - 1) * 100))
+    except sim.ModelError as exc:
+        g_step = None
+        info("bandwidth check at that point failed: %s" % exc)
 
     cases, flagged = out_of_range(model, p)
 
-    worst_trim = min(trims, key=lambda x: margin(x[0]))
+    worst_trim = least_margin(trims)
     info("worst lock time: %s" % worst)
     info("least trim margin: code %d (%s)" % worst_trim)
     info("model bench at %s: measurements %.1f s, model %.1f s" % (
         corner, t_measure, time.time() - start - t_measure))
     simlib.emit("lock_time_us", lock_us, "%.4f")
     simlib.emit("bw_max_mhz", bw / 1e6, "%.3f")
-    simlib.emit("bw_step_mhz", sim.bandwidth(g_step, bw_fref) / 1e6, "%.3f")
+    if g_step is not None:
+        simlib.emit("bw_step_mhz", sim.bandwidth(g_step, bw_fref) / 1e6, "%.3f")
     simlib.emit("trim_margin_codes", margin(worst_trim[0]), "%d")
     simlib.emit("lol_events", hold["lol_events"], "%d")
     simlib.emit("oor_cases", cases, "%d")

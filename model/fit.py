@@ -9,7 +9,7 @@ import sys
 import time
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import brentq, least_squares
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
@@ -18,6 +18,7 @@ import simlib  # noqa: E402
 LINE_FREFS = (300e6, 400e6)
 LINE_CYCLES = 9
 LINE_SPAN_MAX = 0.65
+LINE_SPAN_TOP = 0.6
 PUMP_SWEEP = (0.45, 1.30, 0.05)
 PFD_FREF = 400e6
 PFD_ERR = 20e-12
@@ -80,36 +81,42 @@ def fit_line(points):
     return dict(zip(("D0", "D0B", "A", "AB", "VX", "VXB"), x)), sol.fun
 
 
-def line_points(window):
-    """(band, vctrl) points of the line fit over the window (V_lo, V_hi),
-    and a point that the fit does not use, to check it."""
+def hyperbola_through(points):
+    """d0, a, vx of td = d0 + a / (vx - v) through three (v, td) points."""
+    (v1, t1), (v2, t2), (v3, t3) = sorted(points)
+
+    def gap(vx):
+        a = (t2 - t1) / (1 / (vx - v2) - 1 / (vx - v1))
+        return t1 + a * (1 / (vx - v3) - 1 / (vx - v1)) - t3
+
+    lo, hi = v3 + 1e-3, v3 + 10.0
+    if gap(lo) * gap(hi) > 0:
+        raise FitError("no hyperbola through the band-0 delays")
+    vx = brentq(gap, lo, hi)
+    a = (t2 - t1) / (1 / (vx - v2) - 1 / (vx - v1))
+    return t1 - a / (vx - v1), a, vx
+
+
+def band_top(shape, ratio, td_max, window):
+    """Highest vctrl of the window where ratio x shape(v) stays below td_max."""
     lo, hi = window
-    mid = (lo + hi) / 2
-    third = (hi - lo) / 3
-    fit_points = [(0, lo), (0, mid), (0, hi), (7, lo), (7, mid), (7, hi),
-                  (3, lo + third), (3, lo + 2 * third)]
-    return fit_points, (5, lo + 0.25 * (hi - lo))
-
-
-def valid_delay(td, fref, below=None):
-    """A measured td is kept when the span 4 td is at most LINE_SPAN_MAX of
-    the period (the edges settle, as they do near lock) and it exceeds the
-    delay measured at a lower vctrl in the same band."""
-    return td is not None and 4 * td <= LINE_SPAN_MAX / fref and (below is None or td > below)
+    d0, a, vx = shape
+    v = vx - a / (td_max / ratio - d0) if td_max / ratio > d0 else lo
+    return min(max(v, lo), hi)
 
 
 def measure_line(run, window, frefs, log):
-    """Measures and fits the line at each reference of frefs, and checks the
-    last fit at a point it does not use. A point whose delay is not valid
-    (a slow band near V_hi) is moved halfway to the band's last valid point,
-    twice at most."""
+    """Measures and fits the line at each reference of frefs. Band 0 is
+    measured at V_lo, mid-window and V_hi; bands 7 and 3 from V_lo up to
+    where their span reaches LINE_SPAN_TOP of the period, judged from
+    band 0's shape and band 7's delay at V_lo. A delay that is not valid is
+    measured again halfway to the band's last valid point, twice at most."""
+    lo, hi = window
     out = {}
-    fit_points, check = line_points(window)
     for fref in frefs:
         pts = []
-        last = {}
-        for band, v in fit_points:
-            below = last.get(band, (window[0] - 0.1, None))
+
+        def point(band, v, below):
             td = _cell_delay(run, band, v, fref)
             for _ in range(2):
                 if valid_delay(td, fref, below[1]):
@@ -119,22 +126,38 @@ def measure_line(run, window, frefs, log):
             if not valid_delay(td, fref, below[1]):
                 raise FitError("band %d: no valid delay near %.3f V at %.0f MHz" % (band, v, fref / 1e6))
             pts.append((band, v, td))
-            last[band] = (v, td)
+            return v, td
+
+        below = (lo - 0.1, None)
+        for v in (lo, (lo + hi) / 2, hi):
+            below = point(0, v, below)
+        shape = hyperbola_through([(v, t) for b, v, t in pts])
+        v7, td7 = point(7, lo, (lo - 0.1, None))
+        ratio7 = td7 / pts[0][2]
+        td_top = LINE_SPAN_TOP / fref / 4
+        top7 = band_top(shape, ratio7, td_top, window)
+        below = (v7, td7)
+        for v in (lo + (top7 - lo) / 2, top7):
+            below = point(7, max(v, below[0] + 0.01), below)
+        top3 = band_top(shape, 1 + 3 / 7 * (ratio7 - 1), td_top, window)
+        below = (lo - 0.1, None)
+        for v in (lo + (top3 - lo) / 3, lo + 2 * (top3 - lo) / 3):
+            below = point(3, v, below)
+
         coef, res = fit_line(pts)
         out[fref] = (coef, pts, res)
         log("line fit at %.0f MHz: rms %.2f ps, largest %.2f ps over %d points (%s)" % (
             fref / 1e6, np.sqrt(np.mean(res ** 2)), np.max(np.abs(res)), len(pts),
             ", ".join("%d %.3f V %.1f ps" % (b, v, t * 1e12) for b, v, t in pts)))
-    band, v = check
-    td = _cell_delay(run, band, v, frefs[-1])
-    if valid_delay(td, frefs[-1]):
-        tag = "300" if frefs[-1] < 350e6 else "400"
-        model = line_delay({"LINE_%s_%s" % (k, tag): x for k, x in coef.items()}, band, v, tag)
-        log("line check at %.0f MHz, band %d, %.4f V (not in the fit): %.1f ps, fit %.1f ps (%+.2f ps)" % (
-            frefs[-1] / 1e6, band, v, td * 1e12, model * 1e12, (model - td) * 1e12))
-    else:
-        log("line check at %.0f MHz, band %d, %.4f V: no valid delay" % (frefs[-1] / 1e6, band, v))
+
     return out
+
+
+def valid_delay(td, fref, below=None):
+    """A measured td is kept when the span 4 td is at most LINE_SPAN_MAX of
+    the period (the edges settle, as they do near lock) and it exceeds the
+    delay measured at a lower vctrl in the same band."""
+    return td is not None and 4 * td <= LINE_SPAN_MAX / fref and (below is None or td > below)
 
 
 def _cell_delay(run, band, v, fref):
@@ -504,25 +527,25 @@ def measure(run, fref=None, log=print):
         for key, val in coef.items():
             p["LINE_%s_%s" % (key, tag)] = val
 
-    p["LINE_TC_PER_C"] = measure_tempco(run, p, temp, frefs[-1])
+    p["LINE_TC_PER_C"] = measure_tempco(run, p, temp, lines[frefs[-1]][1][-1], frefs[-1])
     p.update(FIXED)
     return p
 
 
-def measure_tempco(run, p, temp, fref):
+def measure_tempco(run, p, temp, point, fref):
     """Relative change of td per C at a fixed distance below V_hi (the
-    window's replica moves with temperature too), band 3, mid-window."""
+    window's replica moves with temperature too), from a measured point
+    (band, vctrl, td) of the line fit and the same point TEMP_STEP hotter."""
+    band, v, td = point
     hot = run.sim("model_bias.cir", {}, tag="model_bias_hot", extra=".temp %g\n" % (temp + TEMP_STEP))
     if "vhi" not in hot:
         raise FitError("model_bias.cir printed no vhi")
-    v = (p["BIAS_V_LO"] + p["BIAS_V_HI"]) / 2
-    cold_td = _cell_delay(run, 3, v, fref)
-    vals = run.sim("line_delay.cir", {"band": 3, "vctrl": "%.5f" % (v + hot["vhi"] - p["BIAS_V_HI"]),
+    vals = run.sim("line_delay.cir", {"band": band, "vctrl": "%.5f" % (v + hot["vhi"] - p["BIAS_V_HI"]),
                                       "fref": fref, "ncyc": LINE_CYCLES},
-                   tag="td_hot", extra=".temp %g\n" % (temp + TEMP_STEP))
-    if cold_td is None or "td_ps" not in vals:
+                   tag="td_hot", extra=".temp %g\n" % (temp + TEMP_STEP), may_fail=True)
+    if "td_ps" not in vals or not valid_delay(vals["td_ps"] * 1e-12, fref):
         raise FitError("line delay for the temperature coefficient not measured")
-    return (vals["td_ps"] * 1e-12 / cold_td - 1) / TEMP_STEP
+    return (vals["td_ps"] * 1e-12 / td - 1) / TEMP_STEP
 
 
 # the package

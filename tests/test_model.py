@@ -1,0 +1,224 @@
+import os
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+os.environ.setdefault("SIGNOFF_CORNER", "tt")
+import fit  # noqa: E402
+import sim  # noqa: E402
+import model as bench  # noqa: E402
+
+LINE = {"D0": -40.0, "D0B": -5.0, "A": 130.0, "AB": 25.0, "VX": 1.46, "VXB": 0.012}
+
+
+def line_td(band, v, c=LINE):
+    return ((c["D0"] + c["D0B"] * band) + (c["A"] + c["AB"] * band) / (c["VX"] + c["VXB"] * band - v)) * 1e-12
+
+
+class LineFit(unittest.TestCase):
+    def points(self):
+        pts = [(0, 0.79), (0, 0.95), (0, 1.11), (7, 0.79), (7, 0.86), (7, 0.93), (3, 0.85), (3, 0.95)]
+        return [(b, v, line_td(b, v)) for b, v in pts]
+
+    def test_hyperbola_through(self):
+        d0, a, vx = fit.hyperbola_through([(v, line_td(0, v)) for v in (1.11, 0.79, 0.95)])
+        self.assertAlmostEqual(d0, LINE["D0"] * 1e-12, delta=1e-15)
+        self.assertAlmostEqual(a, LINE["A"] * 1e-12, delta=1e-15)
+        self.assertAlmostEqual(vx, LINE["VX"], delta=1e-5)
+
+    def test_band_top(self):
+        shape = (LINE["D0"] * 1e-12, LINE["A"] * 1e-12, LINE["VX"])
+        v = fit.band_top(shape, 2.0, 500e-12, (0.79, 1.11))
+        self.assertAlmostEqual(2 * (shape[0] + shape[1] / (shape[2] - v)), 500e-12, delta=1e-15)
+        self.assertEqual(fit.band_top(shape, 2.0, 5e-9, (0.79, 1.11)), 1.11)
+        self.assertEqual(fit.band_top(shape, 2.0, 100e-12, (0.79, 1.11)), 0.79)
+
+    def test_known_line(self):
+        coef, res = fit.fit_line(self.points())
+        self.assertLess(np.max(np.abs(res)), 0.01)
+        for b in (0, 5, 7):
+            for v in (0.8, 0.95, 1.1):
+                got = fit.line_delay({"LINE_%s_400" % k: x for k, x in coef.items()}, b, v, "400")
+                self.assertAlmostEqual(got / line_td(b, v), 1.0, delta=0.002)
+
+    def test_factor_two_shows_in_residuals(self):
+        pts = self.points()
+        pts[4] = (pts[4][0], pts[4][1], 2 * pts[4][2])
+        _, res = fit.fit_line(pts)
+        self.assertGreater(np.max(np.abs(res)), 20.0)
+
+    def test_too_few_points_or_one_band(self):
+        with self.assertRaises(fit.FitError):
+            fit.fit_line(self.points()[:5])
+        with self.assertRaises(fit.FitError):
+            fit.fit_line([(0, 0.8 + 0.03 * k, line_td(0, 0.8 + 0.03 * k)) for k in range(9)])
+
+    def test_valid_delay(self):
+        self.assertTrue(fit.valid_delay(400e-12, 300e6))
+        self.assertFalse(fit.valid_delay(None, 300e6))
+        self.assertFalse(fit.valid_delay(600e-12, 300e6))
+        self.assertFalse(fit.valid_delay(400e-12, 300e6, below=450e-12))
+
+
+class PumpFit(unittest.TestCase):
+    def sweep(self):
+        v = np.arange(0.45, 1.301, 0.05)
+        x = v - 0.95
+        i_dn = 100e-6 * (1 + 0.04 * x)
+        i_up0 = 68e-6 * (1 - 0.03 * x)
+        i_up31 = 130e-6 * (1 - 0.03 * x)
+        over = np.where(v > 1.17, 1.8, 0.0)
+        i_net0 = i_dn - i_up0
+        i_net31 = i_dn - i_up31
+        i_net0[over > 0] = i_dn[over > 0]
+        i_net31[over > 0] = i_dn[over > 0]
+        i_hold = 1.4e-3 * (v - 0.69)
+        return v, i_dn, i_net0, i_net31, i_hold, over
+
+    def test_known_pump(self):
+        v, i_dn, i0, i31, ih, over = self.sweep()
+        p = fit.fit_pump(v, i_dn, i0, i31, ih, over, 0.69, 0.95, 1.8)
+        self.assertAlmostEqual(p["PUMP_IDN"], 100e-6, delta=0.1e-6)
+        self.assertAlmostEqual(p["PUMP_IUP0"], 68e-6, delta=0.1e-6)
+        self.assertAlmostEqual(p["PUMP_IUP_LSB"], 2e-6, delta=0.01e-6)
+        self.assertAlmostEqual(p["PUMP_IDN_SLOPE"], 0.04, delta=0.002)
+        self.assertAlmostEqual(p["PUMP_IUP_SLOPE"], -0.03, delta=0.002)
+        self.assertAlmostEqual(p["PUMP_V_CLAMP"], 1.175, delta=0.026)
+        self.assertAlmostEqual(p["PUMP_G_HOLD"], 1.4e-3, delta=1e-6)
+        self.assertAlmostEqual(fit.up_current(p, 16, 0.95), 100e-6, delta=0.2e-6)
+
+    def test_swapped_sign_fails(self):
+        v, i_dn, i0, i31, ih, over = self.sweep()
+        with self.assertRaises(fit.FitError):
+            fit.fit_pump(v, -i_dn, i0, i31, ih, over, 0.69, 0.95, 1.8)
+        with self.assertRaises(fit.FitError):
+            fit.fit_pump(v, i_dn, i31, i0, ih, over, 0.69, 0.95, 1.8)
+
+    def test_clamp_missing_or_short_sweep(self):
+        v, i_dn, i0, i31, ih, over = self.sweep()
+        with self.assertRaises(fit.FitError):
+            fit.fit_pump(v, i_dn, i0, i31, ih, np.zeros_like(v), 0.69, 0.95, 1.8)
+        with self.assertRaises(fit.FitError):
+            fit.fit_pump(v[:-3], i_dn, i0, i31, ih, over, 0.69, 0.95, 1.8)
+
+
+class Detector(unittest.TestCase):
+    def test_cycle_charges(self):
+        t = np.linspace(0, 10e-9, 10001)
+        i = np.where((t > 1e-9) & (t < 1.3e-9), 100e-6, 0.0) - np.where((t > 3.5e-9) & (t < 3.6e-9), 50e-6, 0.0)
+        q = fit.cycle_charges(t, i, [0.5e-9, 3.0e-9, 5.5e-9], 2.5e-9)
+        np.testing.assert_allclose(q, [30e-15, -5e-15, 0.0], atol=0.2e-15)
+        with self.assertRaises(fit.FitError):
+            fit.cycle_charges(t, i, [9e-9], 2.5e-9)
+
+    def test_pulse_width(self):
+        t = np.linspace(0, 5e-9, 5001)
+        v = np.where((t > 1e-9) & (t < 1.26e-9), 1.8, 0.0)
+        self.assertAlmostEqual(fit.pulse_width(t, v, 0.9, 0.5e-9), 0.26e-9, delta=2e-12)
+        with self.assertRaises(fit.FitError):
+            fit.pulse_width(t, v, 0.9, 2e-9)
+
+    def test_fit_pfd(self):
+        k, qs, t_reset, e = 1.2, -1.5e-15, 260e-12, 20e-12
+        i_up, i_dn = 98e-6, 101e-6
+        q0 = k * (i_up - i_dn) * t_reset + qs
+        q = [q0, q0 + k * i_up * e, q0 - k * i_dn * e]
+        got_k, got_qs = fit.fit_pfd(q, [0.0, e, -e], i_up, i_dn, t_reset)
+        self.assertAlmostEqual(got_k, k, delta=1e-6)
+        self.assertAlmostEqual(got_qs, qs, delta=1e-20)
+        with self.assertRaises(fit.FitError):
+            fit.fit_pfd(q, [0.0, -e, e], i_up, i_dn, t_reset)
+        with self.assertRaises(fit.FitError):
+            fit.fit_pfd(q[:2], [0.0, e], i_up, i_dn, t_reset)
+
+    def test_charge_pulses_lead_with_up_when_fb_early(self):
+        text, starts, tstop = fit.charge_sources(1.8, 260e-12, 40e-12)
+        up = [float(x) for x in text.split("vup up 0 PWL(")[1].split(")")[0].split()]
+        dn = [float(x) for x in text.split("vdn dn 0 PWL(")[1].split(")")[0].split()]
+        up_rise = [up[i] for i in range(2, len(up), 2) if up[i + 1] > 0.9 and up[i - 1] < 0.9]
+        dn_rise = [dn[i] for i in range(2, len(dn), 2) if dn[i + 1] > 0.9 and dn[i - 1] < 0.9]
+        lead = np.array(dn_rise) - np.array(up_rise)
+        np.testing.assert_allclose(lead, [0.0, fit.PFD_ERR, -fit.PFD_ERR], atol=1e-15)
+
+    def test_bbpd_null(self):
+        s = [-4e-12, -1e-12, 0.0, 1e-12, 4e-12]
+        self.assertAlmostEqual(fit.bbpd_null(s, [0, 0, 0, 1, 1]), 0.5e-12, delta=1e-18)
+        self.assertAlmostEqual(fit.bbpd_null(s, [0, 1, 1, 1, 1]), -2.5e-12, delta=1e-18)
+        for late in ([1, 1, 1, 1, 1], [0, 0, 0, 0, 0], [0, 1, 0, 1, 1], [1, 1, 0, 0, 0]):
+            with self.assertRaises(fit.FitError):
+                fit.bbpd_null(s, late)
+        with self.assertRaises(fit.FitError):
+            fit.bbpd_null(s[::-1], [0, 0, 0, 1, 1])
+
+
+class Loop(unittest.TestCase):
+    def test_bandwidth(self):
+        self.assertAlmostEqual(sim.bandwidth(0.2, 400e6), 12.732e6, delta=1e3)
+
+    def test_decay_per_period(self):
+        n = np.arange(40)
+        err = np.concatenate(([0.0, 0.0], 15e-12 * 0.84 ** n - 1.2e-12))
+        self.assertAlmostEqual(sim.decay_per_period(err), 0.16, delta=1e-3)
+        self.assertAlmostEqual(sim.decay_per_period(-err), 0.16, delta=1e-3)
+        self.assertAlmostEqual(sim.decay_per_period(15e-12 * 0.6 ** n), 0.4, delta=1e-3)
+        with self.assertRaises(sim.ModelError):
+            sim.decay_per_period(np.zeros(40))
+        with self.assertRaises(sim.ModelError):
+            sim.decay_per_period(err[:10])
+
+    def test_parse(self):
+        v = sim.parse_values("t_us=3.4 locked=1 band=2 vctrl=1.09062")
+        self.assertEqual(v["locked"], 1)
+        self.assertAlmostEqual(v["vctrl"], 1.09062)
+        with self.assertRaises(sim.ModelError):
+            sim.parse_values("band=x")
+        t, e, d = sim.parse_step("step: base 1250.0 vctrl 1.0\nstep: 10 0 2480\nstep: 2510 15 2495\n"
+                                 "step: 5010 12 2492\nstep: 7510 10 2490\n")
+        self.assertAlmostEqual(e[1], 15e-12)
+        with self.assertRaises(sim.ModelError):
+            sim.parse_step("step: 10 0 2480\n")
+
+
+class Worst(unittest.TestCase):
+    def test_least_margin(self):
+        a = [(19, "a"), (26, "b"), (3, "c")]
+        self.assertEqual(bench.least_margin(a), (3, "c"))
+        self.assertEqual(bench.least_margin(a[::-1]), (3, "c"))
+        a = [(19, "a"), (29, "b"), (3, "c")]
+        self.assertEqual(bench.least_margin(a), (29, "b"))
+        self.assertEqual(bench.least_margin(a[::-1]), (29, "b"))
+        self.assertEqual(bench.margin(1), 1)
+        self.assertEqual(bench.margin(30), 1)
+
+    def test_slowest(self):
+        a = [(3.41, "a"), (3.46, "b"), (3.44, "c")]
+        self.assertEqual(bench.slowest(a), (3.46, "b"))
+        self.assertEqual(bench.slowest(a[::-1]), (3.46, "b"))
+        with self.assertRaises(ValueError):
+            bench.slowest([])
+
+
+class Package(unittest.TestCase):
+    def test_write_svh(self):
+        p = {k: 1.0 for k in fit.ORDER}
+        with tempfile.TemporaryDirectory() as d:
+            path = os.path.join(d, "fit.svh")
+            fit.write_svh(p, path, "a test")
+            text = open(path).read()
+            self.assertTrue(text.startswith("// written by model/fit.py from a test"))
+            self.assertIn("localparam real FILTER_C = 1.000000e+00;", text)
+            del p["FILTER_C"]
+            with self.assertRaises(fit.FitError):
+                fit.write_svh(p, path, "a test")
+            p["FILTER_C"] = float("nan")
+            with self.assertRaises(fit.FitError):
+                fit.write_svh(p, path, "a test")
+
+
+if __name__ == "__main__":
+    unittest.main()
