@@ -1,35 +1,13 @@
-// dll_regs: the register port, in the cfg_clk domain.
-//
-//   addr 0  PI code [5:0]                                  read/write
-//   addr 1  control: bit 0 restart (reads 1 until the request has reached
-//           clk_ctl), bit 1 manual mode, bit 2 hold in manual mode   r/w
-//   addr 2  status: bit 0 lock, 1 fail, 2 lol, 3 ref_lost, bits 6:4 band
-//                                                          read only
-//   addr 3  band [2:0] (manual mode; the band search starts from it)  r/w
-//   addr 4  trim [4:0]: written, the trim of manual mode; read, the written
-//           value in manual mode, else the trim in use (calibrated)
-//   other addresses read 0.
-//
-// Writes are taken at the rising edge of cfg_clk with cfg_we high. The
-// clk_ctl copy is sent as one word by dll_xfer (request toggle, data held
-// until acknowledged); a write made while a word is in flight is sent when
-// the acknowledge is back. Restart travels as a toggle inside the word, so
-// each restart arrives once however writes are merged.
-// Status comes back as one word (dll_xfer the other way, through two-flop
-// synchronisers of its toggles); ref_lost is this domain's own (watchdog).
-// While ref_lost is 1, lock reads 0 (the last word from clk_ctl is stale).
 module dll_regs (
   input  logic        clk,         // cfg_clk
-  input  logic        rst_n,       // cfg_clk domain reset
+  input  logic        rst_n,
   input  logic        we,
   input  logic [2:0]  addr,
   input  logic [7:0]  wdata,
   output logic [7:0]  rdata,
-  // to clk_ctl: the configuration word
   output logic [16:0] cfg_word,    // {restart toggle, trim, band, hold, manual, pi}
   output logic        cfg_load,
   input  logic        cfg_busy,
-  // from clk_ctl: the status word
   input  logic [10:0] st_word,     // {trim[4:0], band[2:0], lol, fail, lock}
   input  logic        ref_lost
 );
@@ -56,7 +34,7 @@ module dll_regs (
       rst_pend_q <= 1'b0;
       rst_fly_q  <= 1'b0;
     end else begin
-      if (dirty_q && !cfg_busy) begin        // dll_xfer takes the word now
+      if (dirty_q && !cfg_busy) begin        // taken by dll_xfer now
         dirty_q    <= 1'b0;
         rst_pend_q <= 1'b0;
         rst_fly_q  <= rst_pend_q;
@@ -80,7 +58,7 @@ module dll_regs (
       end
     end
 
-  // ---- read
+  // read
   logic       st_lock, st_fail, st_lol;
   logic [2:0] st_band;
   logic [4:0] st_trim;
@@ -98,5 +76,5 @@ module dll_regs (
     endcase
 
   logic unused;
-  assign unused = ^wdata[7:6];  // no register has bits 7:6
+  assign unused = ^wdata[7:6];
 endmodule

@@ -1,10 +1,7 @@
-// dll_rst_sync: reset synchroniser. The reset asserts asynchronously (arst_n
-// low clears both flops at once) and releases synchronously: rst_n rises on
-// the second rising edge of clk after arst_n has risen.
 module dll_rst_sync (
   input  logic clk,
-  input  logic arst_n,   // asynchronous reset in, active low
-  output logic rst_n     // reset for the clk domain, active low
+  input  logic arst_n,
+  output logic rst_n     // released on the second clk edge
 );
   logic meta_q;
 

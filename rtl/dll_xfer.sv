@@ -1,9 +1,3 @@
-// dll_xfer: moves a W-bit word from clock domain A to clock domain B by a
-// request toggle and its acknowledge. The word is held in A's register from
-// the toggle until B's acknowledge has come back through two flops, so B
-// always takes a stable word (no bit of it is synchronised on its own).
-// A new word is taken only while no transfer is in flight (a_busy low);
-// the caller keeps its data and asks again.
 module dll_xfer #(
   parameter int           W    = 8,
   parameter logic [W-1:0] INIT = '0   // B's word (and A's held word) in reset
@@ -12,18 +6,18 @@ module dll_xfer #(
   input  logic         a_rst_n,
   input  logic         a_load,      // send a_data (taken when !a_busy)
   input  logic [W-1:0] a_data,
-  output logic         a_busy,      // a transfer is in flight
+  output logic         a_busy,
   input  logic         b_clk,
   input  logic         b_rst_n,
-  output logic [W-1:0] b_data       // the last word received
+  output logic [W-1:0] b_data
 );
   logic [W-1:0] held_q;   // A: the word in flight, stable until acknowledged
   logic         req_q;    // A: request toggle
-  logic         ack_a;    // A: acknowledge, synchronised
-  logic         req_b;    // B: request, synchronised
+  logic         ack_a;
+  logic         req_b;
   logic         ack_q;    // B: acknowledge toggle
 
-  // ---- domain A
+  // domain A
   assign a_busy = req_q ^ ack_a;
 
   always_ff @(posedge a_clk or negedge a_rst_n)
@@ -37,7 +31,7 @@ module dll_xfer #(
 
   dll_sync2 u_ack (.clk(a_clk), .rst_n(a_rst_n), .d(ack_q), .q(ack_a));
 
-  // ---- domain B
+  // domain B
   dll_sync2 u_req (.clk(b_clk), .rst_n(b_rst_n), .d(req_q), .q(req_b));
 
   always_ff @(posedge b_clk or negedge b_rst_n)

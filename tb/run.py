@@ -1,39 +1,36 @@
 #!/usr/bin/env python3
-"""Runs the logic bench: lint of rtl/, then tb/tb_dll_ctrl.sv under Verilator
-with assertions and line coverage. From the project's root:
+"""Logic bench: lint of rtl/, the testbench closed around the loop model at
+each corner, and the reset test.
 
-    python3 tb/run.py
-
-Prints, as `name = number` lines:
-    failures              failed checks of the bench, plus 1 if lint fails
-    out_of_range_flagged  1 if the out-of-range reference ended flagged as
-                          failed (printed by the bench's case for it)
-    line_coverage_pct     lines of rtl/*.sv run by the bench, percent
-Failed checks are a measured figure: `failures` > 0 fails the row
-logic_failures (max 0), and `out_of_range_flagged` = 0 the row
-logic_out_of_range, when signoff judges them. So a bench that ran to its end
-prints every figure and exits 0 even when checks failed (a non-zero exit
-would void the run, and signoff would see no value instead of a failed row);
-the last line on standard error then names the count. Exits 1 when anything
-could not run (a build error, a crash or the bench's time-out, a missing
-figure or coverage): a check that cannot run never passes.
-Work files go to $SIGNOFF_DIR/logic/ when signoff starts it, else to
-build/tb/ (ignored by git); the folder is emptied first.
+Prints failures, out_of_range_flagged and line_coverage_pct as the rows
+logic_failures, logic_out_of_range and logic_coverage read them. Failed
+checks are a measured figure, so a bench that ran to its end exits 0 and
+prints them; anything that could not run (a missing tool or fit, a build
+error, a crash, a time-out, a missing figure) exits 1.
 """
 import collections
+import glob
 import os
 import re
 import shutil
 import subprocess
 import sys
+import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-# signoff's run folder when signoff starts the bench, else build/tb
 WORK = os.path.join(os.environ["SIGNOFF_DIR"], "logic") if os.environ.get("SIGNOFF_DIR") \
     else os.path.join(ROOT, "build", "tb")
-RTL = sorted(os.path.join(ROOT, "rtl", f) for f in os.listdir(os.path.join(ROOT, "rtl"))
-             if f.endswith(".sv"))
+RTL = sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv")))
+MODEL_DIR = os.path.join(ROOT, "model")
+MODEL = [os.path.join(MODEL_DIR, "dll_model_pkg.sv"), os.path.join(MODEL_DIR, "dll_fit.sv")] + \
+    sorted(glob.glob(os.path.join(MODEL_DIR, "dll_*_model.sv"))) + \
+    [os.path.join(MODEL_DIR, "dll_afe.sv")]
 TB = os.path.join(ROOT, "tb", "tb_dll_ctrl.sv")
+TB_RESET = os.path.join(ROOT, "tb", "tb_reset.sv")
+CORNERS = ["tt", "ss", "ff"]
+
+# assertion failures of the rtl, as each simulator reports them
+ASSERT_LINE = re.compile(r"(%Error: .*Assertion failed)|(^ERROR: .*\.sv:\d+:)")
 
 
 def fail(msg):
@@ -41,71 +38,70 @@ def fail(msg):
     sys.exit(1)
 
 
-def run(cmd, cwd, timeout):
+def start(cmd, log):
+    out = open(os.path.join(WORK, log), "w")
+    return subprocess.Popen(cmd, cwd=WORK, stdout=out, stderr=subprocess.STDOUT, text=True), out
+
+
+def finish(proc, timeout, what):
+    p, out = proc
     try:
-        return subprocess.run(cmd, cwd=cwd, capture_output=True, text=True,
-                              timeout=timeout)
+        p.wait(timeout=timeout)
     except subprocess.TimeoutExpired:
-        fail("%s ran past %d s" % (cmd[0], timeout))
+        p.kill()
+        fail("%s ran past %d s" % (what, timeout))
+    finally:
+        out.close()
+    return p.returncode
 
 
-def main():
-    shutil.rmtree(WORK, ignore_errors=True)
-    os.makedirs(WORK)
-    failures = 0
+def read_log(log):
+    with open(os.path.join(WORK, log)) as f:
+        return f.read()
 
-    # lint: every warning of -Wall on the synthesisable logic counts
-    lint = run(["verilator", "--lint-only", "-Wall", "--top-module",
-                "dll_ctrl_cosim"] + RTL, WORK, 300)
-    if lint.returncode != 0:
-        print(lint.stderr, file=sys.stderr)
-        print("FAIL: lint of rtl/ (verilator -Wall)")
-        failures += 1
 
-    build = run(["verilator", "--binary", "--timing", "--assert",
-                 "--coverage-line", "-Wno-fatal", "-Wno-lint", "-Wno-ZERODLY",
-                 "--top-module", "tb_dll_ctrl", "-Mdir", "obj", "-o", "tb",
-                 TB] + RTL, WORK, 1200)
-    with open(os.path.join(WORK, "build.log"), "w") as f:
-        f.write(build.stdout + build.stderr)
-    if build.returncode != 0:
-        fail("the bench did not build; see %s/build.log" % WORK)
-
-    sim = run([os.path.join(WORK, "obj", "tb")], WORK, 1200)
-    with open(os.path.join(WORK, "tb.log"), "w") as f:
-        f.write(sim.stdout + sim.stderr)
-    for line in sim.stdout.splitlines():
-        if line.startswith("FAIL"):
-            print(line)
+def figures(text):
     vals = {}
-    for line in sim.stdout.splitlines():
+    for line in text.splitlines():
         m = re.match(r"^([a-z_]+) = (-?[0-9]+)$", line.strip())
         if m:
             vals[m.group(1)] = int(m.group(2))
-    if "failures" not in vals:
-        fail("the bench printed no failures figure (exit %d); see %s/tb.log"
-             % (sim.returncode, WORK))
-    failures += vals["failures"]
-    # the bench ends by $finish however many checks failed; a non-zero exit
-    # is its time-out ($fatal) or a crash: the run did not complete
-    if sim.returncode != 0:
-        fail("the bench exited %d (time-out or crash) with %d failed checks; see %s/tb.log"
-             % (sim.returncode, vals["failures"], WORK))
+    return vals
 
-    if "out_of_range_flagged" not in vals:
-        fail("the bench printed no out_of_range_flagged figure; see %s/tb.log" % WORK)
-    print("checks = %d" % vals.get("checks", 0))
-    print("out_of_range_flagged = %d" % vals["out_of_range_flagged"])
 
-    # line coverage of rtl/ only (the bench writes it when it ends by $finish)
+def define(corner):
+    return 'DLL_FIT="fits/%s.svh"' % corner
+
+
+def simulation(name, log, rc, need_flag):
+    """Figures of one simulation's log; exits when the run did not complete."""
+    text = read_log(log)
+    for line in text.splitlines():
+        if line.startswith("FAIL") or line.startswith("info"):
+            print(line)
+    vals = figures(text)
+    if "failures" not in vals or (need_flag and "out_of_range_flagged" not in vals):
+        fail("%s printed no figures (exit %d); see %s/%s" % (name, rc, WORK, log))
+    if rc != 0:
+        fail("%s exited %d (time-out or crash) with %d failed checks; see %s/%s"
+             % (name, rc, vals["failures"], WORK, log))
+    asserts = sum(1 for line in text.splitlines() if ASSERT_LINE.search(line))
+    for line in text.splitlines():
+        if ASSERT_LINE.search(line):
+            print("FAIL %s: %s" % (name, line.strip()))
+            break
+    return vals, asserts
+
+
+def coverage():
     if not os.path.exists(os.path.join(WORK, "coverage.dat")):
-        fail("the bench wrote no coverage (%d failed checks)" % failures)
-    cov = run(["verilator_coverage", "--write-info", "coverage.info",
-               "coverage.dat"], WORK, 300)
+        fail("the bench wrote no coverage")
+    cov = subprocess.run(["verilator_coverage", "--write-info", "coverage.info", "coverage.dat"],
+                         cwd=WORK, capture_output=True, text=True, timeout=300)
     info = os.path.join(WORK, "coverage.info")
     if cov.returncode != 0 or not os.path.exists(info):
-        print("failures = %d" % failures)
         fail("no coverage: %s" % cov.stderr.strip())
+    rtl = set(map(os.path.realpath, RTL))
     total = collections.Counter()
     hit = collections.Counter()
     src = None
@@ -114,23 +110,97 @@ def main():
             line = line.strip()
             if line.startswith("SF:"):
                 src = os.path.realpath(line[3:])
-            elif line.startswith("DA:") and src in map(os.path.realpath, RTL):
-                count = int(line[3:].split(",")[1])
+            elif line.startswith("DA:") and src in rtl:
                 total[src] += 1
-                hit[src] += count > 0
+                hit[src] += int(line[3:].split(",")[1]) > 0
     if not total:
         fail("the coverage file names no rtl/ line")
     for src in sorted(total):
-        print("coverage %-28s %3d of %3d lines" % (
-            os.path.relpath(src, ROOT), hit[src], total[src]))
+        print("coverage %-28s %3d of %3d lines" % (os.path.relpath(src, ROOT), hit[src], total[src]))
+    return 100.0 * sum(hit.values()) / sum(total.values())
 
+
+def main():
+    t0 = time.time()
+    shutil.rmtree(WORK, ignore_errors=True)
+    os.makedirs(WORK)
+    for tool in ("verilator", "verilator_coverage", "iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            fail("%s is not installed" % tool)
+    for corner in CORNERS:
+        if not os.path.exists(os.path.join(MODEL_DIR, "fits", "%s.svh" % corner)):
+            fail("the model has no fitted parameters for %s (model/fits/%s.svh)" % (corner, corner))
+    failures = 0
+
+    # lint: every warning of -Wall on the synthesisable logic counts
+    lint = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "dll_ctrl_cosim"] + RTL,
+                          cwd=WORK, capture_output=True, text=True, timeout=300)
+    if lint.returncode != 0:
+        print(lint.stderr, file=sys.stderr)
+        print("FAIL: lint of rtl/ (verilator -Wall)")
+        failures += 1
+
+    # the whole bench at tt under Verilator, for its line coverage; the
+    # corners and the reset test under Icarus meanwhile
+    vl = start(["verilator", "--binary", "--timing", "--assert", "--coverage-line",
+                "--timescale", "1ps/1fs", "-Wno-fatal", "-Wno-lint", "-Wno-ZERODLY",
+                "-Wno-MULTIDRIVEN", "--build-jobs", "1", "-I" + MODEL_DIR, "-D" + define("tt"),
+                "--top-module", "tb_dll_ctrl", "-Mdir", "obj", "-o", "tb"] + MODEL + [TB] + RTL,
+               "build.log")
+    runs = []
+    for corner in CORNERS:
+        name = "tb_%s.vvp" % corner
+        rc = subprocess.run(["iverilog", "-g2012", "-I", MODEL_DIR, "-D", define(corner), "-s",
+                             "tb_dll_ctrl", "-o", name] + MODEL + [TB] + RTL,
+                            cwd=WORK, capture_output=True, text=True, timeout=300)
+        if rc.returncode != 0:
+            print(rc.stdout + rc.stderr, file=sys.stderr)
+            fail("the bench did not compile in Icarus at %s" % corner)
+        runs.append(("corner %s (Icarus)" % corner, "icarus_%s.log" % corner,
+                     ["vvp", "-n", name, "+group=corner", "+corner=%s" % corner], True))
+    rc = subprocess.run(["iverilog", "-g2012", "-I", MODEL_DIR, "-D", define("tt"), "-s", "tb_reset",
+                         "-o", "reset.vvp"] + MODEL + [TB_RESET] + RTL,
+                        cwd=WORK, capture_output=True, text=True, timeout=300)
+    if rc.returncode != 0:
+        print(rc.stdout + rc.stderr, file=sys.stderr)
+        fail("the reset test did not compile in Icarus")
+    runs.append(("reset test (Icarus)", "reset.log", ["vvp", "-n", "reset.vvp"], False))
+
+    flags = []
+    checks = 0
+    for name, log, cmd, need_flag in runs:
+        t = time.time()
+        rc = finish(start(cmd, log), 600, name)
+        vals, asserts = simulation(name, log, rc, need_flag)
+        failures += vals["failures"] + asserts
+        checks += vals.get("checks", 0)
+        if need_flag:
+            flags.append(vals["out_of_range_flagged"])
+        print("info: %s: %d checks, %d failed, %d assertions, %.0f s"
+              % (name, vals.get("checks", 0), vals["failures"], asserts, time.time() - t))
+
+    if finish(vl, 1200, "the Verilator build") != 0:
+        fail("the bench did not build under Verilator; see %s/build.log" % WORK)
+    t = time.time()
+    rc = finish(start([os.path.join(WORK, "obj", "tb"), "+group=all", "+corner=tt",
+                       "+verilator+error+limit+1000000"], "verilator_tt.log"), 1200, "the bench")
+    vals, asserts = simulation("whole bench tt (Verilator)", "verilator_tt.log", rc, True)
+    failures += vals["failures"] + asserts
+    checks += vals.get("checks", 0)
+    flags.append(vals["out_of_range_flagged"])
+    print("info: whole bench tt (Verilator): %d checks, %d failed, %d assertions, %.0f s"
+          % (vals.get("checks", 0), vals["failures"], asserts, time.time() - t))
+
+    pct = coverage()
+    print("checks = %d" % checks)
+    print("out_of_range_flagged = %d" % min(flags))
     print("failures = %d" % failures)
-    print("line_coverage_pct = %.1f" % (100.0 * sum(hit.values()) / sum(total.values())))
+    print("line_coverage_pct = %.1f" % pct)
+    print("run_s = %.0f" % (time.time() - t0))
     sys.stdout.flush()
     if failures:
-        # measured, not voided: the figure fails row logic_failures
-        print("logic bench: %d failed checks (FAIL lines above; row logic_failures "
-              "is max 0)" % failures, file=sys.stderr, flush=True)
+        print("logic bench: %d failed checks (FAIL lines above; row logic_failures is max 0)"
+              % failures, file=sys.stderr, flush=True)
 
 
 if __name__ == "__main__":

@@ -1,330 +1,277 @@
-# Logic: design notes, runs and failures
+# Logic
 
-The logic of withinfabric_dll (`rtl/`, SystemVerilog), its co-simulation in
-ngspice (`rtl/cosim.mk`, `benches/behav/cosim_*.{spice,cir}`) and its
-Verilator bench (`tb/`). Figures below name the run that made them; all
-runs on this machine, 2026-12-21.
+The logic of withinfabric_dll is synthesisable SystemVerilog in `rtl/`. It
+holds the line at minimum delay after reset, searches the bands, rejects a
+lock on a harmonic, calibrates the pump trim from the bang-bang arbiter,
+tracks drift while locked, detects a lost reference, and places the port
+clock through the interpolator code. It runs on two clocks: clk_ctl, the
+reference divided by 4 (75 to 100 MHz), and cfg_clk, the host's clock of
+the register port.
 
-## State
-
-Phase 1 (first cut with manual mode, co-simulation, bench) was built, run
-and written up first; phase 2 (the whole sequencer, the watchdog cases and
-their bench cases) followed and replaced `dll_seq`'s first cut. Both are
-described below; the results are of the final code.
-
-### Files
-
-| File | Module or content |
+| File | Module |
 |---|---|
-| rtl/dll_ctrl.sv | top: resets, register port, crossings, watchdog, sequencer, PI |
-| rtl/dll_ctrl_cosim.sv | one input vector, one output vector, for d_cosim |
+| rtl/dll_ctrl.sv | top: resets, register port, crossings, watchdog, sequencer, interpolator |
 | rtl/dll_regs.sv | register file and read port, cfg_clk domain |
-| rtl/dll_xfer.sv | word crossing by request toggle and acknowledge, data held |
+| rtl/dll_xfer.sv | word crossing by request toggle and acknowledge, the word held meanwhile |
 | rtl/dll_sync2.sv | two-flop synchroniser |
-| rtl/dll_rst_sync.sv | reset: asynchronous assert, synchronous release |
-| rtl/dll_watchdog.sv | reference-loss detector (request toggle returned by clk_ctl) |
+| rtl/dll_rst_sync.sv | reset synchroniser: asynchronous assertion, release on the second clock edge |
+| rtl/dll_watchdog.sv | reference-loss detector |
 | rtl/dll_seq.sv | sequencer, clk_ctl domain |
 | rtl/dll_pi_step.sv | interpolator code stepper and map |
+| rtl/dll_ctrl_cosim.sv | one input and one output vector for d_cosim |
 | rtl/cosim.mk | `make cosim`: build/cosim/dll_ctrl_cosim.so by `ngspice vlnggen` |
-| benches/behav/cosim_ctrl.spice | subcircuit: bridges + d_cosim, analog ports |
-| benches/behav/cosim_demo.cir | the demo transient |
-| tb/tb_dll_ctrl.sv | Verilator bench |
-| tb/run.py | lint, bench, coverage; prints the figures |
 
-### Commands (from the project's root)
+## Ports
 
-    make -f rtl/cosim.mk cosim        # or `make cosim` once the Makefile includes rtl/cosim.mk
-    ngspice -b benches/behav/cosim_demo.cir
-    python3 tb/run.py                 # failures = N, out_of_range_flagged, line_coverage_pct; exits 0 when the bench ran to its end (read `failures`), 1 when it could not run
+| Port | Dir | Meaning |
+|---|---|---|
+| rst_n | in | reset, active low, asynchronous assertion |
+| clk_ctl | in | reference / 4 from the analog core |
+| late | in | arbiter: feedback edge after reference edge |
+| win_hi, win_lo | in | window samplers: vctrl above V_hi, below V_lo |
+| win_hm | in | drift-margin sampler: vctrl above V_hm (V_hi less the margin) |
+| fl[2:0] | in | false-lock samplers of taps 3, 2, 1 at tap 0's rising edge |
+| cfg_clk, cfg_we, cfg_addr[2:0], cfg_wdata[7:0] | in | register port, written at the rising edge of cfg_clk |
+| cfg_rdata[7:0] | out | register read, combinational from cfg_addr |
+| hold | out | 1 ties vctrl to V_hold and freezes the duty-cycle corrector |
+| pfd_rst | out | 1 holds the PFD reset and disarmed |
+| band[2:0], trim[4:0] | out | delay band (0 fastest), pump up-current trim (16 matched) |
+| sela[3:0], selb[3:0], w[7:0] | out | interpolator selects (one-hot) and weight (thermometer) |
+| lock, fail, lol | out | locked; search ended failed; loss of lock (sticky) |
 
-`tb/run.py` works in `$SIGNOFF_DIR/logic` when signoff starts it, so it can
-stand as the command of the logic bench (`command = "python3 tb/run.py"`,
-with `no_corners`); it prints the three figures of the rows logic_failures,
-logic_out_of_range and logic_coverage.
+Every output to the analog core is a flop, except that hold and pfd_rst are
+also forced by the sequencer's reset and by ref_lost through an OR, so they
+read 1 from the moment either asserts.
 
-## Design
+## Registers
 
-### Clocks, resets, crossings
+| Addr | Content | Reset |
+|---|---|---|
+| 0 | interpolator code [5:0] | 0 |
+| 1 | control: bit 0 restart (reads 1 until clk_ctl has acknowledged it), bit 1 manual mode, bit 2 hold in manual mode | 0 |
+| 2 | status, read only: bit 0 lock, 1 fail, 2 lol, 3 ref_lost, bits 6:4 band | 0 |
+| 3 | band [2:0]: the band of manual mode and the band where the automatic search starts | 0 |
+| 4 | trim [4:0]: written, the trim of manual mode; read, the written value in manual mode, else the trim in use | 16 |
+| 5 to 7 | none: writes ignored, reads 0 | |
 
-- clk_ctl (fref / 4) runs the sequencer, the PI stepper and the clk_ctl copy
-  of the registers; cfg_clk runs the register file and the watchdog.
-- One `rst_n`. Each domain has a `dll_rst_sync` (asynchronous assert, release
-  on the second clock edge). The sequencer has its own synchroniser fed by
-  `rst_n & ~ref_lost`, so a lost reference resets it at once to its start-up
-  HOLD and it leaves reset synchronously in clk_ctl once ref_lost has fallen
-  (second review, case 3). The PI stepper, the clk_ctl register copy and the
-  watchdog's return path are reset by `rst_n` alone.
-- Writes: the register file (cfg_clk) marks a write "dirty"; when no word is
-  in flight, `dll_xfer` takes the whole configuration word (17 bits: restart
-  toggle, trim, band, hold, manual, PI code), toggles its request, and holds
-  the word until the acknowledge has come back through two flops. clk_ctl
-  takes the word after its two-flop synchroniser sees the request. Writes made
-  while a word is in flight are sent next; restart is a toggle inside the
-  word, so a restart is delivered once however writes merge.
-- Status: the clk_ctl status word (lock, fail, lol, band, trim) crosses back
-  the same way (`dll_xfer`), so a read never sees a torn band or trim. The
-  host reads it about 4 clk_ctl + 3 cfg_clk cycles after a change.
-- The samplers' decisions are taken by one flop each at clk_ctl (the
-  architecture's "related clock": sampler latch and one flop).
-- Outputs to the analog core are flops; `hold` and `pfd_rst` are ORed with
-  the sequencer's reset and with ref_lost (R7), so they are 1 in reset and in
-  an outage. (The OR is also covered by the asynchronous reset of the
-  sequencer's flops; removing it changes nothing the bench can see.)
+The status word (lock, fail, lol, band, trim) crosses from clk_ctl as one
+word, so a read never sees a torn band or trim; it arrives about 4 clk_ctl
+and 3 cfg_clk cycles after a change. lock reads 0 and lol reads 1 while
+ref_lost is 1. lol is cleared by a restart. Writes in the first 2 cfg_clk
+cycles after rst_n rises are lost, since the cfg_clk domain is still in
+reset.
 
-### Registers (cfg_clk, write at the rising edge with cfg_we = 1)
+## Clocks, resets and crossings
 
-| Addr | Content |
-|---|---|
-| 0 | PI code [5:0] |
-| 1 | control: bit 0 restart (reads 1 until the request reached clk_ctl and was acknowledged), bit 1 manual mode, bit 2 hold in manual mode |
-| 2 | status, read only: bit 0 lock, 1 fail, 2 lol, 3 ref_lost, bits 6:4 band |
-| 3 | band [2:0]: the band of manual mode, and where the automatic search starts (reset 0) |
-| 4 | trim [4:0]: written, the trim of manual mode; read, the written value in manual mode, else the trim in use |
-| 5-7 | none: writes ignored, reads 0 |
+Each domain has its own reset synchroniser fed by rst_n. The sequencer has a
+third, fed by `rst_n & ~ref_lost`, so a lost reference puts it back in its
+start-up HOLD at once, and it leaves reset synchronously in clk_ctl once
+ref_lost has fallen (review R11). The interpolator stepper, the clk_ctl copy
+of the registers and the watchdog's return path are reset by rst_n alone,
+so the return path still answers while the sequencer is held.
 
-Reset values: PI 0, control 0 (automatic), band 0, trim 16. Reads are
-combinational from cfg_addr. Writes in the first 2 cfg_clk cycles after
-rst_n rises are lost (the domain is still in reset). lol is sticky until a
-restart; ref_lost reads 1 while the reference is missing; lock reads 0 while
-ref_lost is 1; lol reads 1 while ref_lost is 1.
+A write marks the register file dirty. When no word is in flight, dll_xfer
+takes the whole configuration word (restart toggle, trim, band, hold,
+manual, interpolator code: 17 bits), toggles its request, and holds the
+word until the acknowledge has come back through two flops; clk_ctl takes
+the word once its own two flops have seen the request. Writes made while a
+word is in flight are sent next. Restart travels as a toggle inside the
+word, so a restart is delivered exactly once however writes merge. The
+status word returns the same way. The samplers' decisions are taken by one
+flop each at clk_ctl, a related clock.
 
-### Sequencer (`dll_seq`, phase 2)
+## Sequencer
+
+One decision a clk_ctl cycle from each sampler.
 
 | State | Outputs | Leaves |
 |---|---|---|
-| HOLD | hold 1, pfd_rst 1, trim 16 | after 16 cycles (start: reset, restart, leaving manual; band = register 3) or 8 (between bands): ACQUIRE |
-| ACQUIRE | hold 0 | cycles 0-3 grace; from cycle 4, step-up sampler 4 in a row: band + 1, HOLD; at cycle 24: below V_lo 4 in a row: band - 1, HOLD; else FALSE-LOCK |
-| FALSE-LOCK | hold 0 | 8 cycles settling, 8 decisions: >= 6 of the T/2 pattern: TRIM; else HOLD and retry the band once; a second failure: band + 1 |
-| TRIM | hold 0 | 5 trials MSB first from 16: 16 cycles wait, 16 arbiter decisions; > 8 late clears the bit; result in 2..29: LOCKED, else loss of lock |
-| LOCKED | lock 1 | 32 equal decisions: trim -1 (late) or +1 (early), held in 2..29; loss of lock on the window crossed 4 in a row (V_hi or V_lo) or the pattern broken in >= 8 of a block of 16 |
+| HOLD | hold 1, pfd_rst 1, trim 16 | after 16 cycles (reset, restart, leaving manual mode; band from register 3) or 8 (between bands): ACQUIRE |
+| ACQUIRE | hold 0 | cycles 0 to 3 grace; from cycle 4, win_hm 4 in a row: band + 1, HOLD; at cycle 24, win_lo 4 in a row: band - 1, HOLD; else FALSE-LOCK |
+| FALSE-LOCK | hold 0 | 8 cycles settling, then 8 decisions: 6 or more reading the T/2 pattern: TRIM; else HOLD and retry the band once; a second failure: band + 1 |
+| TRIM | hold 0 | 5 trials MSB first from 16, each 16 cycles of settling and 16 arbiter decisions; more than 8 late clears the bit; a result in 2 to 29: LOCKED, else FAIL |
+| LOCKED | lock 1 | 32 equal decisions in a row move the trim by one code (late: down), held inside 2 to 29; loss of lock on the window crossed 4 decisions in a row (win_hi or win_lo) or the pattern broken in 8 of a block of 16 |
 | FAIL | hold 1, fail 1 | restart or manual mode only |
 
-- FAIL comes instead of a move up from band 7, a move down from band 0, or a
-  move opposite to the search's last move (a band left both ways: a gap). The
-  band never wraps. A search starts (direction cleared) at the start HOLD and
-  at every loss of lock.
-- FALSE-LOCK and TRIM return to ACQUIRE (same band, same search) when the
-  window is crossed 4 decisions in a row.
-- Loss of lock: lock 0, lol (sticky), ACQUIRE in the same band with a new
-  two-way search, no HOLD.
-- Equal arbiter decisions never drop lock (R3): the trim steps are held
-  inside 2..29. "The trim leaving codes 2 to 29" (architecture) is read as
-  the calibrated code landing outside 2..29, which is a loss of lock; a
-  tracking step beyond that range is not taken. Otherwise R3's own test (a
-  constant decision for 10,000 cycles) would walk the trim out of the range
-  in about 450 cycles and drop lock on equal decisions alone.
-- Step-up threshold (second review, case 4): before LOCKED the step up uses
-  `win_hm`, a sampler at V_hi less a drift margin, so a lock found in the
-  search has the margin before V_hi; LOCKED uses `win_hi`. dll_ctrl has the
-  input `win_hm`; the cosim map has no bit for it, and dll_ctrl_cosim ties it
-  to win_hi (the search then steps up at V_hi). A third window sampler in the
-  analog core and a bit in the map are needed (not added here).
-- False-lock pattern: parameter FL_PATTERN = 3'b000 (fl[2:0] = taps 3..1). In
-  dll_core each false-lock sampler reads 1 when its converter output is
-  above vhi (tap high); sampled at tap 0's rising edge, at T/2 lock taps 1..3
-  rise T/8, 2T/8, 3T/8 later, so all read 0. At the 3T/2 harmonic the pattern
-  is 010. This follows from dll_core's wiring as read; the sampler's sense
-  must be confirmed on transistors.
-- Manual mode and pfd_rst: as in phase 1 (below).
-- Lock time counted from the states: start HOLD 16, then per band left 8 to
-  25 cycles of ACQUIRE (a step up needs the grace and 4 decisions; a step
-  down waits for cycle 24) + 8 of HOLD, then ACQUIRE 25 + FALSE-LOCK 16 +
-  TRIM 160 in the last band. Seven band moves at the longest: 16 + 7 x 33 +
-  201 = 448 cycles, 5.97 us at 75 MHz (300 MHz reference), against 10 us; a
-  false-lock retry adds 49 cycles. In the bench at 300 MHz (band 5): 294
-  cycles, 3.92 us from rst_n.
+FAIL replaces a move up from band 7, a move down from band 0, and a move
+against the search's last move (a band left both ways, which a gap between
+bands would cause). The band never wraps. FALSE-LOCK and TRIM return to
+ACQUIRE, same band and same search, when the window is crossed 4 decisions
+in a row. A loss of lock sets lol, clears lock and returns to ACQUIRE in the
+same band with a new two-way search, without HOLD.
 
-### Sequencer, first cut (phase 1, replaced)
+Equal arbiter decisions never drop lock (review R3). The trim's tracking
+steps stop at codes 2 and 29 instead. A tracking step out of that range
+would otherwise be the only way for the trim to leave it, and a constant
+decision would walk it out in about 450 cycles.
 
-Manual mode: band and trim from registers 3 and 4; hold from control bit 2;
-pfd_rst = 1 while hold = 1 and for 2 clk_ctl cycles after hold falls, after
-manual mode is entered (with hold 0), or after a restart in manual mode. The
-automatic mode of the first cut was HOLD (trim 16, band from register 3) for
-16 cycles after reset, restart or leaving manual mode, then hold = 0 with
-lock = 0 for good. Manual mode is unchanged in phase 2. From reset: hold = 1,
-pfd_rst = 1; hold falls on the 18th clk_ctl edge after rst_n rises (2 edges
-of reset release, 16 of HOLD).
+A calibration whose result lies outside codes 2 to 29 means an offset
+beyond the trim's reach. The search ends there in FAIL, with the result
+left on trim (0, 1, 30 or 31) for the status read, rather than
+re-acquiring, which would only repeat the same calibration.
 
-### Watchdog (`dll_watchdog`; R7, second review cases 1 and 3)
+The search steps up on win_hm, a sampler at V_hi less a drift margin, so a
+band accepted by the search keeps that margin before V_hi when the chip
+drifts after lock; LOCKED uses win_hi (review R12).
 
-The cfg_clk domain sends a request toggle; clk_ctl returns it through two
-flops; cfg_clk takes the return through two flops and sends the next. No
-clk_ctl toggle is sampled free-running by cfg_clk, so a cfg_clk at a
-sub-multiple of clk_ctl cannot alias it. ref_lost rises when the return is
-missing for TIMEOUT = 32 cfg_clk cycles (a round trip is 2-3 clk_ctl + 3
-cfg_clk cycles, so 32 serves a cfg_clk up to 9 x clk_ctl; the architecture's
-16 was for sampling a free toggle and would limit cfg_clk to 4 x clk_ctl).
-ref_lost: hold and pfd_rst forced (OR), lock 0, lol set, the sequencer
-reset to its start HOLD; when the return comes back ref_lost falls, the
-sequencer leaves reset synchronously and searches again; lol stays set.
+The false-lock pattern is FL_PATTERN = 3'b000. Each false-lock sampler reads
+1 when its tap is high; sampled at tap 0's rising edge with the span at T/2,
+taps 1 to 3 rise T/8, 2T/8 and 3T/8 later and read 0. At 3T/2 the pattern is
+010.
 
-### Interpolator stepper (`dll_pi_step`)
+Manual mode takes band and trim from registers 3 and 4 and hold from
+control bit 2, and parks the search at its start HOLD. pfd_rst is 1 while
+hold is 1 and for 2 cycles after hold falls, after manual mode is entered,
+or after a restart in manual mode; the PFD then arms itself on a feedback
+edge (review R1).
 
-Map of doc/interfaces.md. The applied code moves toward register 0 by one
-LSB a clk_ctl cycle, the shorter way round the 64 codes (63 to 0 is one LSB;
-a target exactly 32 codes away is reached going down). At a segment boundary
-(r = 0) all units sit on phase s and the other ("free") side carries none;
-its select is set to phase s + 1 (the map) or, while moving down, to phase
-s - 1. Each edge does one thing only: switch the free side's select (only at
-r = 0, where its weight has been zero since an earlier edge) or step w by one
-unit. So a select switches one cycle after its side's weight reached zero,
-and a side gains weight one cycle after its select was set (R8). Crossing a
-boundary costs one extra cycle.
+Lock time from the states: start HOLD 16 cycles, each band left 8 to 25
+cycles of ACQUIRE and 8 of HOLD, then ACQUIRE 25, FALSE-LOCK 16 and TRIM
+160 in the last band. Seven band moves at the longest give 448 cycles,
+5.97 us at 75 MHz; a false-lock retry adds 49 cycles.
+
+## Watchdog
+
+The cfg_clk domain sends a request toggle, clk_ctl returns it through two
+flops, and cfg_clk takes the return through two flops before it sends the
+next (review R9). No clk_ctl signal is sampled free-running by cfg_clk, so
+a cfg_clk at a sub-multiple of clk_ctl cannot alias it. ref_lost rises when
+a return is missing for TIMEOUT = 32 cfg_clk cycles. A round trip takes 2 to
+3 clk_ctl and 3 cfg_clk cycles, so TIMEOUT must exceed 3 + 3 f(cfg_clk) /
+f(clk_ctl): 32 serves a cfg_clk up to 9 times clk_ctl.
+
+ref_lost forces hold and pfd_rst, clears lock, sets lol and resets the
+sequencer to its start HOLD. hold freezes the duty-cycle corrector (review
+R17), so the corrector keeps its value through the outage and through the
+first edges of the returning reference, which would otherwise read as one
+very long period. When the return comes back, ref_lost falls, the sequencer
+leaves reset and searches again; lol stays set.
+
+An outage shorter than the watchdog's detection time (TIMEOUT cfg_clk
+cycles, 1.28 us at a 40 ns cfg_clk) is not seen by the logic, and the
+corrector is then not frozen by hold. The corrector's limited range, and any
+freeze of its own on a missing reference, must cover such outages.
+
+## Interpolator stepper
+
+For code c, segment s = c div 8 lies between phase s and phase s+1 (mod 8),
+r = c mod 8. Side A takes the even phases, side B the odd ones; w is a
+thermometer of the units on side B (r when s is even, 8 - r when s is
+odd). The applied code moves toward register 0 by one LSB a clk_ctl cycle,
+the shorter way round the 64 codes (63 to 0 is one LSB; a target exactly 32
+codes away is reached going down). At a segment boundary all units sit on
+phase s and the free side carries none. Each edge does one thing only:
+switch the free side's select (only at r = 0, where its weight has been zero
+since an earlier edge) or step w by one unit. So a select switches one cycle
+after its side's weight reached zero, and a side gains weight one cycle
+after its select was set (review R8). Crossing a boundary costs one extra
+cycle.
+
+## Assertions
+
+Immediate assertions in the RTL, outside synthesis (`ifndef SYNTHESIS`),
+sampled at the falling clock edge so that they need no reset gating: lock
+excludes hold and fail, fail implies hold, hold implies pfd_rst, a lock has
+its trim inside 2 to 29, the state is legal (dll_seq); the selects are
+one-hot and w a thermometer (dll_pi_step); ref_lost forces hold and pfd_rst,
+clears lock and sets lol (dll_ctrl). An assertion is skipped while its
+signals are unknown, before the first reset; unknown outputs are the reset
+test's to find. Both simulators report a failed assertion as an error line
+and go on; the bench counts those lines as failures.
+
+## Bench
+
+`python3 tb/run.py` (the command of bench `logic`) runs, from the project's
+root:
+
+1. Verilator lint of rtl/ with -Wall (a warning is a failure).
+2. tb/tb_dll_ctrl.sv, all cases, under Verilator with `--assert` and line
+   coverage, on the model's tt parameters.
+3. The corner cases of tb/tb_dll_ctrl.sv under Icarus (`iverilog -g2012`) on
+   the model's tt, ss and ff parameters (`+group=corner`).
+4. tb/tb_reset.sv, the reset test, under Icarus on the tt parameters.
+
+It prints failures (failed checks and assertion errors of every run, and 1
+for a lint failure), out_of_range_flagged (1 when every out-of-range case of
+every run ended flagged), line_coverage_pct (lines of rtl/*.sv that step 2
+ran), checks and run_s. It exits 1 when anything could not run: a missing
+tool or fit file, a build error, a time-out or crash, a missing figure.
+Failed checks exit 0, since they are the measured figure of row
+logic_failures. The Icarus runs go on while Verilator builds.
+
+The bench closes the loop around `dll_afe`, the analog core's model
+(doc/notes/model.md), selected by `-DDLL_FIT="fits/CORNER.svh"`. Its run
+conditions (reference frequency, reference on or lost, offset, arbiter
+noise of 1 ps, win_hm sampler offset) are set hierarchically. The
+frequencies of the cases come from the model's own line equation
+(`afe.u_line.cell_delay`) and thresholds, so the cases follow the fit of
+each corner: a band's frequency for a given vctrl is found by iterating
+T/2 = 4 td(band, vctrl, T).
+
+| Case | What is checked |
+|---|---|
+| reset | hold and pfd_rst in reset; hold falls on the 18th clk_ctl edge after rst_n (2 + 16), pfd_rst 2 later; trim 16, band 0 |
+| restart, manual | HOLD of 16 cycles on restart and on leaving manual mode; manual band, trim, hold; pfd_rst exactly 2 cycles after hold falls, on entering manual mode and on a restart in it; readback; addresses 5 to 7; the restart bit clears |
+| interpolator | 0 to 5 one LSB a cycle; from every code, steps of 1, 8, 31 and 32 codes both ways; 100 targets changed while moving; every cycle: selects one-hot, w a thermometer, the code exists and moves at most one LSB, a select switches only on a side with no weight and never with w (R8) |
+| crossings | writes at cfg_clk periods 40, 20, 5, 13.7, 7.3 and 31.1 ns (clk_ctl 10 ns), 4 phases each, back to back |
+| lock | from reset at 400 and 300 MHz: lock within 10 us, vctrl inside the window, status, and a calibration that nulls the arbiter (the trim stays within 2 codes over 512 cycles and the last 256 decisions hold both values) |
+| two-way search | started one band above a reference below that band's V_lo: down one band and lock (R4) |
+| calibration | offsets of -30 and +30 ps lock with the arbiter nulled; twice the trim's reach estimated from those two codes, either sign, ends in FAIL from TRIM with the trim at an end, status fail |
+| out of range | too slow (T/2 above band 7 at V_hi), too fast (T/2 below band 0 at V_lo): FAIL in band 7 and band 0; a locked loop whose reference moves to three times its frequency holds a span of 3T/2, is rejected by the false-lock samplers and ends in FAIL; no lock on the way; status; restart after FAIL locks |
+| false lock | one false-lock reading (fl forced to 010 for one FALSE-LOCK pass): retry, lock in the same band; two readings: lock one band up |
+| constant decisions | locked mid-window, an offset beyond the trim's reach for 10,000 cycles each way: lock kept, trim held at 2 or 29; offset back: lock kept (R3) |
+| loss of lock | the reference moved above the band's V_hi: lock lost, relock a band up, lol sticky, status; restart clears lol; below V_lo: relock a band down |
+| window crossed midway | in FALSE-LOCK and in TRIM: back to ACQUIRE, then lock |
+| drift margin | the lock point between V_hm and V_hi: the search steps up a band; locked, vctrl moved there keeps lock (R12). While the model's V_hm equals V_hi, its win_hm sampler offset of -30 mV stands in for the margin, and an info line says so |
+| reference lost | cfg_clk at 2, 4, 1/2.3 and 1/4 clk_ctl periods: no ref_lost over 3000 running cycles; the reference held high for 200 cfg_clk cycles: ref_lost, lock 0, lol, hold, pfd_rst, status; relock with lol kept; a 40-cycle outage held low: relock (R7, R9, R11) |
+| corrector frozen | at every tap 0 edge with hold set, the model's corrector has not moved (R17), through every case |
+| cosim map | dll_ctrl_cosim against dll_ctrl bit for bit every cycle, paused from a difference of win_hm and win_hi to the next reset |
+
+The corner group (`+group=corner`, every corner) runs lock at 400 and 300
+MHz, calibration with the offsets beyond the trim, and the out-of-range
+cases.
+
+The reset test drives rst_n unknown, then asserts it 1 ns in with the
+model's reference running, and checks at every edge of either clock, 1 ps
+after it, that no output is unknown or floating, and reads every address.
+It checks the reset values in reset, then asserts rst_n again in the middle
+of a run three times: 2.7 ns after a write, while the interpolator moves
+and a word crosses (released 3 ns later, less than a clk_ctl cycle); while
+locked, for 200 ns; and with the reference lost and clk_ctl stopped, where
+the clk_ctl domain must reset without a clock and ref_lost and hold must
+return after release. Each phase must end locked.
+
+## Results
+
+| Figure | Value | Run |
+|---|---|---|
+| see the report of the commit that adds this page | | |
 
 ## Co-simulation
 
-- `make -f rtl/cosim.mk cosim` runs `ngspice vlnggen` in build/cosim/work
-  with `--top-module dll_ctrl_cosim --x-initial-edge -Wall`; Verilator's own
-  -Os and vlnggen's -fpic, no -march=native. 20 to 22 s on this machine
-  (2026-12-21). Rebuilt when an rtl/*.sv or cosim.mk changes.
-- `benches/behav/cosim_ctrl.spice` is the subcircuit to copy into a deck
-  (instance line in its header). Parameters `lib` (library path) and `vsup`.
-  Every bridge and the d_cosim instance have 10 ps delays. The path can come
-  from a global string parameter: `.param cosim_lib="/abs/path/build/cosim/
-  dll_ctrl_cosim.so"` and `lib={cosim_lib}` on the instance (run here).
-- d_cosim lists vectors MSB first: the subcircuit wires din[20] and dout[36]
-  first, so its ports are in signal order.
-- One analysis per ngspice process (failure 3 below); outputs are 0 until the
-  first input event (failure 4); cfg_rdata[7:2] are wrong through ngspice's
-  shim (failure 2); a missing library is not an error to ngspice (it prints
-  "Cannot open shared library" and runs on), so a deck must check that hold
-  moves, as the demo's measures do.
-
-Demo (`ngspice -b benches/behav/cosim_demo.cir`: sources and bridges at
-1.8 V, no kit models; 2026-12-21, with the phase-2 logic), measures it prints:
-
-| Measure | Value | Expected |
-|---|---|---|
-| hold, pfd_rst at 50 ns (in reset) | 1.8 V, 1.8 V | 1 |
-| hold falls (start HOLD after reset) | 272.58 ns | 18th clk_ctl edge after rst_n (102.55 + 170 ns) + bridges |
-| pfd_rst falls | 292.58 ns | 2 cycles after hold |
-| hold rises (control = 6 written at the 420 ns edge) | 472.58 ns | |
-| band, trim at 800 ns | 3, 16 | 3, 16 |
-| hold falls (control = 2) / pfd_rst falls | 912.58 / 932.58 ns | 2 cycles apart |
-| w reaches 1 / 5 units (PI code 5) | 1112.6 / 1152.6 ns | one unit a cycle |
-| sela0, selb0 at 1.3 us | 1.8 V, 1.8 V | phase 0 on A, phase 1 on B |
-| reads of registers 0, 3, 4 | 101, 99, 100 | 5, 3, 16: wrong, failure 2 |
-| lock, max | 0 | 0 |
-
-Run time of the demo, 2 us simulated at a 20 ps step (the step of a 400 MHz
-loop deck, 50 points a cycle), 103657 points: 7.2 to 7.3 s wall, 5.4 s of
-analysis. The same deck without the logic (outputs tied to resistors): 3.5 s.
-At a 1 ns step: 0.7 s. (2026-12-21, one run each, other helpers' runs
-sharing the 8 cores.) So the logic and its 58 bridges cost about 1.9 s per
-simulated microsecond at a 20 ps step, before any transistor.
-
-## Bench (`python3 tb/run.py`)
-
-`tb/tb_dll_ctrl.sv`: the checked instance is dll_ctrl; dll_ctrl_cosim gets
-the same inputs and its output vector is compared bit for bit every cycle
-(except while win_hm differs from win_hi). A behavioural loop in the bench
-answers the logic (bands 150 ps wide, 80 ps apart; vctrl moving 30 % of the
-way to its lock point a cycle; arbiter with a 3 ps trim step and a seeded
-+-2 ps noise; false-lock pattern 000 inside the window, 010 outside or when
-a case forces a harmonic).
-
-Monitors every clk_ctl cycle: sela, selb one-hot; w a thermometer; the code
-named by (sela, selb, w) exists and moves at most one LSB; a select changes
-only on a side with zero weight before and after, never with w (R8); pfd_rst
-= 1 whenever hold = 1; lock excludes hold and fail; fail implies hold; in the
-automatic search the band moves by one and never wraps; the cosim wrapper
-equals dll_ctrl.
-
-Cases (phase 1): reset; restart; manual mode (band, trim, hold, pfd_rst
-exactly 2 cycles after hold falls or on entering manual mode or restarting
-in it, readback, unused addresses, restart bit); PI from 0 to 5 one LSB a
-cycle, every ordered pair of the 64 codes, 200 targets changed while
-moving; writes crossing at cfg_clk periods 40, 20, 5, 13.7, 7.3, 31.1 ns
-(clk_ctl 10 ns) at 4 phases each.
-Cases (phase 2): lock at 400 MHz (band 0) and at 300 MHz with clk_ctl at
-75 MHz (band 5, under 10 us); start in band 3 with the reference in band 2
-only: below V_lo, down to band 2 (R4); trim calibration at offsets -40,
--21, 0, 13, 30, 38 ps within 1 code of ideal; offset 60 ps: no lock, lol;
-out of range: 250 MHz (FAIL in band 7), 500 MHz (FAIL in band 0), a harmonic
-in every band (false lock twice per band up to band 7, FAIL there, no wrap:
-second review case 5), a gap between bands 2 and 3 (FAIL), each read as the
-status fail bit; restart after FAIL; one false-lock reading (retry, lock in
-the same band); LOCKED: 12 ps of drift tracked (trim -4), 10,000 cycles of
-late only then 10,000 of early only (trim held at 2, then 29, lock kept, no
-lol: R3); loss of lock above V_hi (relock a band up, lol sticky, status),
-restart clears lol, below V_lo (relock a band down), false-lock pattern 7 of
-16 broken (kept) and all broken (lost, relock); the window crossed in
-FALSE-LOCK and in TRIM (back to ACQUIRE, relock); reference lost with
-cfg_clk at 2 and 4 times the clk_ctl period and at clk_ctl x 2.3 and x 4:
-no ref_lost in 3000 running cycles, a 60-cfg-cycle outage sets ref_lost,
-lol, hold, pfd_rst and clears lock (outputs and status), relock after it with
-ref_lost clear and lol kept, and a 40-clk_ctl-cycle outage relocks too
-(second review cases 1 and 3); the drift margin: a reference that settles
-at 0.95 of the window in band 2 steps up to band 3, and a drift to 0.95 in
-LOCKED keeps lock (case 4).
-
-Result (2026-12-21, final code): checks = 1806839, failures = 0,
-out_of_range_flagged = 1, line_coverage_pct = 100.0 (all 350 lines of
-rtl/*.sv that Verilator counts), lint clean (verilator -Wall). The simulation takes 1.2 s; the
-whole command 30 to 60 s (mostly the C++ build; other helpers' runs shared
-the cores).
-
-Synthesis check (Yosys with read_slang, `synth -flatten`, `check -assert`,
-2026-12-21): 0 problems, no latches, 194 flip-flops, 970 generic cells. The
-flow on the kit's cells (setup and hold at 100 MHz, power) is not run here.
-
-Faults put by hand into a copy of rtl/ (tb without coverage), each caught
-(failed checks): false-lock detector disabled (8, out_of_range_flagged = 0),
-out-of-range flag never raised (12, flag 0), loss of lock on 32 equal
-decisions (8), PFD arming removed (4), band wrapping from 7 to 0 (35, flag
-0), no gap detection (3, flag 0), trim search sign reversed (82), watchdog
-never firing (20), watchdog return reset by ref_lost (16: never relocks),
-step-up at V_hi in the search (1), no false-lock retry (1); phase 1: select
-and weight on one edge (8544), pfd_rst 1 cycle on entering manual (2), HOLD
-15 cycles (3), PI never moving down (2278). One change was not seen: the OR
-of ref_lost into hold, since the sequencer's asynchronous reset already
-forces hold's flop to 1 (an equivalent change).
+`make cosim` (rtl/cosim.mk) runs `ngspice vlnggen` with `--top-module
+dll_ctrl_cosim --x-initial-edge -Wall`, Verilator's own -Os and vlnggen's
+-fpic, no -march=native. `benches/behav/cosim_ctrl.spice` is the subcircuit
+to copy into a deck; its bridges and the d_cosim instance have 10 ps
+delays. d_cosim lists vectors MSB first, so the subcircuit wires din[20] and
+dout[36] first. A deck must run one analysis a ngspice process with
+d_cosim, and must check that hold moves, since a missing library is not an
+error to ngspice. Outputs are 0 until the first input event. Output bits 31
+to 36 (cfg_rdata[7:2]) are wrong through ngspice 45's Verilator shim, which
+tests output bit i with `1 << i` on an int; the analog core uses bits 28
+and lower.
 
 ## Design failures met
 
-1. vlnggen wrote a library named `.so`. Cause: it names its output after the
-   first `*.v` argument and the sources are `*.sv`; with none, its default
-   name comes out empty. Fix: cosim.mk passes the top as a link
-   `dll_ctrl_cosim.v` to rtl/dll_ctrl_cosim.sv (Verilator reads it as
-   SystemVerilog), and checks that the library was made, since vlnggen exits
-   0 after a failed step.
-2. Output bits 31 to 36 of d_cosim were wrong (open; not fixable in these
-   files). Cause: ngspice 45's `verilator_shim.cpp` (the copy installed in
-   /usr/local/share/ngspice/scripts/src, the same in the imr/ngspice source)
-   tests output bit i with `1 << i` on an int: bit i > 31 reads bit i - 32,
-   bit 31 reads the OR of bits 31 and up. Shown by a probe module (dout =
-   {din[20:16], 11'b0, din}): dout[36:32] came out as dout[4:0]. In the
-   given map that is cfg_rdata[7:2]; every output the analog core uses is bit
-   28 or lower, and those checked in the demo are right. The map is kept as
-   given.
-3. The demo's measures differed between two blocks of one output (trim 16,
-   then 0). Cause: with `ngspice -b`, a `.control` block is run before the
-   netlist's `.tran`; with `run` in it the deck simulates twice, and the
-   second run starts with the shim's static copy of the last outputs of the
-   first, so outputs that do not change are never sent. Fix: the analysis and
-   its measures are in the `.control` block only, with no `.tran` line. A deck
-   must run one analysis a ngspice process with d_cosim.
-4. `hold_rise` measured 15 ps. Cause: d_cosim's outputs are 0 until the first
-   input event, when the logic first evaluates and hold goes to 1. Fix: the
-   demo measures the second rise; the subcircuit's header says so.
-5. Lint: `seq_rst_n` was used as data (to set lol) and as an asynchronous
-   reset (SYNCASYNCNET). Fix: lol is set from a two-flop copy of ref_lost in
-   clk_ctl instead.
-6. The bench read the restart bit as 1 after pfd_rst had already pulsed.
-   Cause: the bit reads 1 until the acknowledge is back in cfg_clk, later
-   than the clk_ctl action. The design is as intended; the bench reads it
-   right after the write (1) and polls until it clears.
-7. The trim search ended at code 31 whatever the arbiter said. Cause: the
-   decided code was computed from the next-state late count, which the same
-   branch had already cleared for the next trial. Fix: the count including
-   this cycle's decision is its own signal (`late_sum`), read before the
-   clear.
-8. Bench faults found while writing phase 2's cases, each fixed in the
-   bench: writes made in the 2 cfg_clk cycles after rst_n were lost (the
-   cfg domain is still in reset: the bench now waits 3 cycles); status was
-   read before the status word had crossed; a restart was waited for by a
-   condition already true before it arrived; a status wait counted clk_ctl
-   edges while clk_ctl was stopped (the bench hung until its 200 ms guard);
-   expectations of lock bands that ignored the bands' overlap; an offset of
-   44 ps asks for trim 1.3, outside 2..29, which the design rightly refuses.
-   Every wait in the bench is now bounded by a count.
+| What failed | Cause | Fix |
+|---|---|---|
+| vlnggen wrote a library named `.so` | it names its output after the first `*.v` argument | cosim.mk passes the top as a link dll_ctrl_cosim.v, and checks that the library was made, since vlnggen exits 0 after a failed step |
+| d_cosim outputs 31 to 36 wrong (open) | ngspice 45's verilator_shim.cpp tests bit i with `1 << i` on an int | the map keeps the analog core's outputs at bit 28 and lower |
+| A deck's measures differed between two blocks of one output | `ngspice -b` runs a `.control` block before the netlist's `.tran`; the second run starts from the shim's last outputs | one analysis, in `.control` only |
+| hold_rise measured 15 ps | d_cosim's outputs are 0 until the first input event | measure the second rise |
+| Lint SYNCASYNCNET on seq_rst_n | used as data and as an asynchronous reset | lol set from a two-flop copy of ref_lost |
+| The trim search ended at code 31 | the decided code read the late count after the same branch had cleared it | `late_sum`, the count with this cycle's decision, read before the clear |
+| A calibration beyond the trim's reach never ended | a result outside 2 to 29 was a loss of lock, so the sequencer re-acquired and repeated the same calibration, with lol set and fail never | such a calibration ends in FAIL |
+| Lint SYNCASYNCNET on the resets once assertions were added | the assertions were gated by the domains' resets, a synchronous use of asynchronous resets | assertions sampled at the falling edge, ungated; the invariants hold in reset too |
+| Assertions fired at time 0 in Icarus | a reset held from a declaration makes no edge, so state is unknown until the first clock | an assertion is skipped while its signals are unknown; the reset test asserts rst_n from unknown |
+| The logic bench exited 1 on failed checks, so signoff saw a caught fault as a crash | the bench ended by `$fatal` and the script exited 1 | the bench ends by `$finish` with its figures; the script exits 0 when the bench ran |
