@@ -39,13 +39,15 @@ blocks: check-args requirements
 	  echo "== bench $$b at $(CORNER)"; \
 	  signoff sim $(CONFIG) $$b --corner $(CORNER); done
 
-# the model bench at each corner; each run's fitted parameters become model/fits/CORNER.svh
+# the model bench at each corner; each run's fitted parameters become model/fits/CORNER.svh,
+# also when a row is missed there (the exit status says so)
 model: requirements
-	@set -e; for c in $(CORNERS); do \
+	@rc=0; for c in $(CORNERS); do \
 	  rm -rf build/sim/model-$$c; \
-	  signoff sim $(CONFIG) model --corner $$c --out build/sim/model-$$c; \
-	  cp build/sim/model-$$c/spec/model/$$c/model/fit.svh model/fits/$$c.svh; \
-	done
+	  signoff sim $(CONFIG) model --corner $$c --out build/sim/model-$$c || rc=1; \
+	  f=build/sim/model-$$c/spec/model/$$c/model/fit.svh; \
+	  if [ -f $$f ]; then cp $$f model/fits/$$c.svh; else echo "make: the model bench wrote no fit at $$c" >&2; rc=1; fi; \
+	done; exit $$rc
 
 signoff: requirements cosim
 	@for c in $(CONFIGS); do signoff run $$c; done

@@ -1,26 +1,25 @@
 * model bench: dll_pump at trim 16 into ideal integrators at three vctrl, driven by pulses, and dll_filter
 .include header.spice
 .include cells.spice
+* params.spice holds the instances of dll_pump, written from its port list
 .include params.spice
 
 vdd VDD 0 {vdd}
 vlo_t lo 0 0
 vhi_t hi 0 {vdd}
 vhh vhh 0 0.7
+vcl vclamp 0 {vclamp}
 
-* each vctrl source holds its pump at one level; its current is the pump's charge
+* each vctrl source holds its pump (XQ1 to XQ3) at one level; its current is the pump's charge
 vc1 vc1 0 {vc1}
 vm1 vc1 vx1 0
 ib1 VDD ib1 {ib}
-XQ1 up upb dn dnb lo lo lo lo hi lo vhh ib1 vx1 VDD 0 dll_pump
 vc2 vc2 0 {vc2}
 vm2 vc2 vx2 0
 ib2 VDD ib2 {ib}
-XQ2 up upb dn dnb lo lo lo lo hi lo vhh ib2 vx2 VDD 0 dll_pump
 vc3 vc3 0 {vc3}
 vm3 vc3 vx3 0
 ib3 VDD ib3 {ib}
-XQ3 up upb dn dnb lo lo lo lo hi lo vhh ib3 vx3 VDD 0 dll_pump
 
 * the filter charged by a current step; 1 Gohm gives its node a DC level
 if 0 vf pulse(0 {ifilt} 0.2n 10p)

@@ -5,6 +5,7 @@ the fitted parameters; write_svh(params, path, origin) writes them as the
 package dll_fit that model/dll_fit.sv includes.
 """
 import os
+import re
 import sys
 import time
 
@@ -163,9 +164,60 @@ def valid_delay(td, fref, below=None):
 def _cell_delay(run, band, v, fref):
     try:
         return simlib.cell_delay(run, band, v, fref, ncyc=LINE_CYCLES)
-    except simlib.SimError:
-        # a deck whose measures all failed ends in an ngspice error line
-        return None
+    except simlib.SimError as exc:
+        # where no edge passes, the deck's sum of failed measures is an error
+        if "RHS" in str(exc):
+            return None
+        raise
+
+
+# instances written from the blocks' port lists, so that a port added at
+# the end of a block (as dll_bias's and dll_pump's may gain) joins a node of
+# its own name
+
+def subckt_ports(run, cell):
+    text = open(os.path.join(run.dir, "cells.spice")).read()
+    m = re.search(r"^\.subckt\s+%s\s+(.*?)\n(?!\+)" % re.escape(cell), text, re.M | re.S | re.I)
+    if not m:
+        raise FitError("%s not found in the netlist" % cell)
+    return m.group(1).replace("\n+", " ").split()
+
+
+def instance(run, name, cell, nodes):
+    """An instance line of cell; each port joins nodes[port] or a node of
+    its own name, VSS joins 0. Fails when a node names no port."""
+    ports = subckt_ports(run, cell)
+    unknown = set(nodes) - set(ports)
+    if unknown:
+        raise FitError("%s has no port %s" % (cell, ", ".join(sorted(unknown))))
+    return "%s %s %s\n" % (name, " ".join(nodes.get(q, "0" if q == "VSS" else q) for q in ports), cell)
+
+
+def complement(node):
+    return {"lo": "hi", "hi": "lo"}.get(node, node + "b")
+
+
+def pump_instance(run, name, up, dn, code, hold, vhold, ibias, vctrl):
+    """dll_pump with up and dn on nodes (or "lo", "hi") and their
+    complements, the trim at code and hold on or off."""
+    nodes = {"up": up, "upb": complement(up), "dn": dn, "dnb": complement(dn),
+             "hold": "hi" if hold else "lo", "vhold": vhold, "ibias": ibias, "vctrl": vctrl}
+    nodes.update({"t%d" % k: "hi" if (code >> k) & 1 else "lo" for k in range(5)})
+    return instance(run, name, "dll_pump", nodes)
+
+
+def bias_instance(run):
+    """dll_bias with its outputs on nodes of their own names; a window
+    output that the block lacks (V_hm, the clamp level) is tied so that the
+    deck can still read it: V_hm to V_hi, as the logic's wrapper ties its
+    sampler, and the clamp level to 0."""
+    text = instance(run, "Xb", "dll_bias", {})
+    ports = subckt_ports(run, "dll_bias")
+    if "vhm" not in ports:
+        text += "vtie_hm vhm vhi 0\n"
+    if "vclamp" not in ports:
+        text += "vtie_cl vclamp 0 0\n"
+    return text, "vhm" in ports, "vclamp" in ports
 
 
 # pump
@@ -224,17 +276,24 @@ def down_current(p, v):
 
 def measure_pump(run):
     lo, hi, step = PUMP_SWEEP
-    vals = run.sim("model_pump.cir", {}, tag="model_pump",
-                   extra=".csparam vstart=%g\n.csparam vstop=%g\n.csparam vstep=%g\n" % (
-                       lo, hi + step / 100, step))
-    for key in ("ib_pump", "vlo", "vhi", "vhold"):
+    bias, has_vhm, has_vclamp = bias_instance(run)
+    text = bias
+    text += pump_instance(run, "X0", "lo", "lo", 0, False, "vhold", "ibq", "vc0")
+    text += pump_instance(run, "XD", "lo", "hi", 0, False, "vhh", "ibD", "vcD")
+    text += pump_instance(run, "XH", "lo", "lo", 0, True, "vhh", "ibH", "vcH")
+    text += pump_instance(run, "XU0", "hi", "hi", 0, False, "vhh", "ibU0", "vcU0")
+    text += pump_instance(run, "XU31", "hi", "hi", 31, False, "vhh", "ibU31", "vcU31")
+    text += ".csparam vstart=%g\n.csparam vstop=%g\n.csparam vstep=%g\n" % (lo, hi + step / 100, step)
+    vals = run.sim("model_pump.cir", {}, tag="model_pump", extra=text)
+    for key in ("ib_pump", "vlo", "vhi", "vhold", "vhm", "vclamp"):
         if key not in vals:
             raise FitError("model_pump.cir printed no %s" % key)
     v, i_dn, i_hold, i_net0, i_net31, over = run.table("model_pump.dat")
-    bias = {"BIAS_V_LO": vals["vlo"], "BIAS_V_HI": vals["vhi"], "BIAS_V_HOLD": vals["vhold"]}
+    bias = {"BIAS_V_LO": vals["vlo"], "BIAS_V_HI": vals["vhi"], "BIAS_V_HOLD": vals["vhold"],
+            "BIAS_V_HM": vals["vhm"]}
     v_ref = (vals["vlo"] + vals["vhi"]) / 2
     pump = fit_pump(v, i_dn, i_net0, i_net31, i_hold, over, vals["vhold"], v_ref, run.vdd)
-    return bias, pump, vals["ib_pump"]
+    return bias, pump, vals["ib_pump"], {"vhm": has_vhm, "vclamp": vals["vclamp"] if has_vclamp else None}
 
 
 # phase detector and filter
@@ -382,14 +441,18 @@ def charge_sources(vdd, t_reset, edge):
     return text, starts, CHARGE_T0 + (len(CHARGE_SEQ) - 0.25) * T
 
 
-def measure_charge(run, bias, pump, ib, t_reset, edge):
+def measure_charge(run, bias, pump, ib, t_reset, edge, vclamp):
     """Pulse gain and shared charge of dll_pump at V_lo, mid-window and
     V_hi, and the filter's capacitance."""
     levels = (bias["BIAS_V_LO"], (bias["BIAS_V_LO"] + bias["BIAS_V_HI"]) / 2, bias["BIAS_V_HI"])
     src, starts, tstop = charge_sources(run.vdd, t_reset, edge)
     params = {"vc1": "%.5f" % levels[0], "vc2": "%.5f" % levels[1], "vc3": "%.5f" % levels[2],
-              "ib": "%.6e" % ib, "ifilt": "%.3e" % FILTER_I}
-    run.sim("model_charge.cir", params, tag="model_charge", extra=src + ".tran 1p %.6e 0 10p\n" % tstop)
+              "ib": "%.6e" % ib, "ifilt": "%.3e" % FILTER_I,
+              "vclamp": "%.5f" % (vclamp if vclamp is not None else run.vdd)}
+    pumps = "".join(pump_instance(run, "XQ%d" % k, "up", "dn", 16, False, "vhh", "ib%d" % k, "vx%d" % k)
+                    for k in (1, 2, 3))
+    run.sim("model_charge.cir", params, tag="model_charge",
+            extra=pumps + src + ".tran 1p %.6e 0 10p\n" % tstop)
     t, i1, i2, i3, vf = run.table("model_charge.dat")
     T = 1 / PFD_FREF
     ks, qs = [], []
@@ -510,13 +573,15 @@ def measure(run, fref=None, log=print):
     name, vdd, temp = simlib.corner()
     p = {"SUPPLY_V": vdd}
     t0 = time.time()
-    bias, pump, ib = measure_pump(run)
+    bias, pump, ib, ports = measure_pump(run)
     log("pump %.1f s" % (time.time() - t0))
+    if not ports["vhm"]:
+        log("dll_bias has no V_hm output: V_hm is V_hi, as the logic's wrapper ties win_hm to win_hi")
     p.update(bias)
     p.update(pump)
-    p["BIAS_V_HM"] = bias["BIAS_V_HI"]
     p.update(measure_pfd(run))
-    p.update(measure_charge(run, bias, pump, ib, p["PFD_RESET_PS"] * 1e-12, p["PFD_EDGE_PS"] * 1e-12))
+    p.update(measure_charge(run, bias, pump, ib, p["PFD_RESET_PS"] * 1e-12, p["PFD_EDGE_PS"] * 1e-12,
+                            ports["vclamp"]))
     p.update(measure_bbpd(run, bias, ib))
 
     window = (bias["BIAS_V_LO"], bias["BIAS_V_HI"])
@@ -537,7 +602,8 @@ def measure_tempco(run, p, temp, point, fref):
     window's replica moves with temperature too), from a measured point
     (band, vctrl, td) of the line fit and the same point TEMP_STEP hotter."""
     band, v, td = point
-    hot = run.sim("model_bias.cir", {}, tag="model_bias_hot", extra=".temp %g\n" % (temp + TEMP_STEP))
+    hot = run.sim("model_bias.cir", {}, tag="model_bias_hot",
+                  extra=bias_instance(run)[0] + ".temp %g\n" % (temp + TEMP_STEP))
     if "vhi" not in hot:
         raise FitError("model_bias.cir printed no vhi")
     vals = run.sim("line_delay.cir", {"band": band, "vctrl": "%.5f" % (v + hot["vhi"] - p["BIAS_V_HI"]),

@@ -1,23 +1,23 @@
-// written by model/fit.py from signoff sim signoff/dll.toml model --corner tt
+// written by model/fit.py from signoff sim signoff/dll.toml model --corner tt at commit 8e1e430
 package dll_fit;
   localparam real SUPPLY_V = 1.800000e+00;
   localparam real BIAS_V_LO = 7.877910e-01;
   localparam real BIAS_V_HI = 1.106420e+00;
   localparam real BIAS_V_HM = 1.106420e+00;
   localparam real BIAS_V_HOLD = 6.910720e-01;
-  localparam real LINE_D0_300 = -4.858832e+01;
-  localparam real LINE_D0B_300 = -5.851938e+00;
-  localparam real LINE_A_300 = 1.357654e+02;
-  localparam real LINE_AB_300 = 2.542205e+01;
-  localparam real LINE_VX_300 = 1.460963e+00;
-  localparam real LINE_VXB_300 = 1.042311e-02;
-  localparam real LINE_D0_400 = -2.359245e+01;
-  localparam real LINE_D0B_400 = -3.919390e+00;
-  localparam real LINE_A_400 = 1.163698e+02;
-  localparam real LINE_AB_400 = 2.444196e+01;
-  localparam real LINE_VX_400 = 1.442697e+00;
-  localparam real LINE_VXB_400 = 1.834903e-02;
-  localparam real LINE_TC_PER_C = 3.506765e-04;
+  localparam real LINE_D0_300 = -3.230765e+01;
+  localparam real LINE_D0B_300 = -5.560830e+00;
+  localparam real LINE_A_300 = 1.204825e+02;
+  localparam real LINE_AB_300 = 2.361909e+01;
+  localparam real LINE_VX_300 = 1.434750e+00;
+  localparam real LINE_VXB_300 = 9.225533e-03;
+  localparam real LINE_D0_400 = -2.623374e+01;
+  localparam real LINE_D0B_400 = -3.975485e+00;
+  localparam real LINE_A_400 = 1.190313e+02;
+  localparam real LINE_AB_400 = 2.354302e+01;
+  localparam real LINE_VX_400 = 1.447924e+00;
+  localparam real LINE_VXB_400 = 1.531919e-02;
+  localparam real LINE_TC_PER_C = 3.383877e-04;
   localparam real PUMP_V_REF = 9.471055e-01;
   localparam real PUMP_IDN = 1.013370e-04;
   localparam real PUMP_IDN_SLOPE = 4.279478e-02;

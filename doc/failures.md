@@ -70,3 +70,16 @@ when it ran to its end.
 | Loop bench shortened to 0.2 us after release: not locked by the drift criterion (tt 2.1 to 4.3 ps, ss 5.7 to 5.9 ps against 2 ps; three attempts, doc/bringup.md, "Corners") | the phase error settles with a tail of about 90 to 100 ns after its first 40 ns; starting the corrector settled (and holding it there until release) did not remove it | the run stays at 0.4 us (ss 29 min, ff 40 min with other runs beside it); pending loop_runtime |
 | Doubler bench, mismatch sample 21 at ss (CI b4c681c): bench error, no figure | the bench's ideal loop accepts a band only with vctrl below a fraction of the window (0.986 V); this sample's bands 0 to 3 settled above it, bands 5 to 7 at the clamp | open: the bench is to pick the band by the logic's rule (first band below V_hi) when the doubler is rewired; the row is pending |
 | Interpolator bench: the ideal loop's rest point moved with the time step (doc/notes/pi.md, failure 8) | a sharp-edged window around T/2: the charge a cycle depended on where the steps fell | smooth window; vctrl held in the sweep at the lock run's value less the span error over the span's slope (pi_inl met at every corner, CI b4c681c) |
+
+## Model (doc/notes/model.md)
+
+| What failed | Cause | Fix |
+|---|---|---|
+| In Verilator the filter missed the end of every pump pulse and vctrl ran away; Icarus locked | level-sensitive `always @(up or trim)` and `always @(i_up or ...)` blocks on values written after a delay in another process were not re-run by Verilator | every process that keeps state is edge-triggered; the pump marks each step of its outputs with a toggling `change` |
+| In Verilator tap 4 lost its rising edge whenever it fell within a picosecond of tap 0's falling edge | Verilator takes the value of `q <= #d x` when the assignment matures, not when it is made, so `tap4 <= #(4 td) tap0` took tap 0's new level | one delayed assignment for each level (`tap4 <= #(4 td) 1'b1` on tap 0's rising edge, `1'b0` on its falling edge), in every block |
+| The false-lock samplers read 000 in every state, so a 3T/2 lock passed the false-lock check | the samplers' real inputs were port expressions (`f1c ? VDD : 0.0`), which Icarus evaluated once | the expressions are continuous assignments to real variables in dll_afe |
+| A phase step of 100 ps moved the span by a further 5 ps for one period | the line's delay was interpolated in the last period alone, and the step lengthens one period | the period is averaged over about 16 periods |
+| The arbiter's null came out beyond the swept skews (every decision late) | from an operating point with the taps at their levels, converters A and B took more than ten periods to agree within 1 ps, and the decisions followed their drift | the taps start at their crossing level, so the converters start near their mean under switching (within 0.7 ps at once) |
+| The line fit put vx below a measured point at 400 MHz (tt) | band 7 at V_hi passes no clean edge at 400 MHz; line_delay.cir printed 146 ps there | each band is measured only up to where its span reaches 0.6 of the period, judged from band 0's shape, and a delay whose span exceeds 0.65 of the period or that does not rise with vctrl is measured again lower |
+| The pump's charge per period came out with the down gain negative | the pulse sources put the up edge first for late feedback as well | up at t - err, dn at t for every error |
+| The detector-and-pump deck cost 39 s a corner | three copies of the detector and pump, each about 240 devices of the kit's models, over seven periods | the detector is measured alone (its reset, skew, arming and edge) and the pumps are driven by pulses of its shape (9 s together) |
