@@ -1,4 +1,5 @@
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -196,7 +197,9 @@ def body():
     simlib.emit("lol_events", hold["lol_events"], "%d")
     simlib.emit("oor_cases", cases, "%d")
     simlib.emit("oor_failed_flagged", flagged, "%d")
+    used = [resource.getrusage(w) for w in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     simlib.emit("run_s", time.time() - start, "%.1f")
+    simlib.emit("cpu_s", sum(u.ru_utime + u.ru_stime for u in used), "%.1f")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,8 @@
 // dll_afe alone, started near lock at a fixed band and trim, settled, then
 // a step of the reference's phase; prints "step:" lines, one a period:
 // time after the step, the span tap 0 to tap 4 less its value before the
-// step, and the detector's error (fb less ref at its inputs)
+// step, and the detector's error at its inputs (fb less the nearer ref
+// edge, positive when the feedback is late)
 module dll_step;
   import dll_fit::*;
 
@@ -19,12 +20,11 @@ module dll_step;
   real fref = 400.0e6, vstart = 1.0, settle_us = 2.0, duration_us = 1.0, step = 100.0;
   int  band_arg = 0, trim_arg = 16, base_cycles = 64;
 
-  real tap0_ps, span_ps, ref_ps, base_sum, base_ps, step_ps;
+  real tap0_ps, span_ps, fb_ps = -1.0e9, ref_ps, base_sum, base_ps, step_ps;
   int  base_count;
-  logic recording = 1'b0, averaging = 1'b0;
+  logic recording = 1'b0, averaging = 1'b0, waiting = 1'b0;
 
   always @(posedge u_afe.tap0) tap0_ps = $realtime;
-  always @(posedge u_afe.refc) ref_ps = $realtime;
 
   always @(posedge u_afe.tap4) begin
     span_ps = $realtime - tap0_ps;
@@ -34,8 +34,22 @@ module dll_step;
     end
   end
 
-  always @(posedge u_afe.fbc) if (recording)
-    $display("step: %0.3f %0.4f %0.4f", $realtime - step_ps, span_ps - base_ps, $realtime - ref_ps);
+  // the detector pairs each reference edge with the nearer feedback edge
+  always @(posedge u_afe.refc) begin
+    ref_ps = $realtime;
+    if (recording && $realtime - fb_ps < 0.5e12 / fref)
+      $display("step: %0.3f %0.4f %0.4f", $realtime - step_ps, span_ps - base_ps, fb_ps - ref_ps);
+    else
+      waiting = recording;
+  end
+
+  always @(posedge u_afe.fbc) begin
+    fb_ps = $realtime;
+    if (waiting) begin
+      $display("step: %0.3f %0.4f %0.4f", $realtime - step_ps, span_ps - base_ps, fb_ps - ref_ps);
+      waiting = 1'b0;
+    end
+  end
 
   initial begin
     void'($value$plusargs("fref=%f", fref));

@@ -639,3 +639,20 @@ def write_svh(p, path, origin):
     lines.append("endpackage")
     with open(path, "w") as f:
         f.write("\n".join(lines) + "\n")
+
+
+# the interface for other benches: measure (above), calibrate and phase_step
+# (model/sim.py runs them in Icarus)
+
+def calibrate(params, fref):
+    """Band, trim code and locked vctrl of the model from reset at fref."""
+    import sim
+    return sim.calibrate(params, fref)
+
+
+def phase_step(params, band, trim, fref, step_ps, duration_s):
+    """The model's span error (span less its lock value) after a step of the
+    reference's phase, started in lock: arrays of time (s), span error (s)
+    and the detector's input error (s), one a period."""
+    import sim
+    return sim.phase_step(params, band, trim, fref, step_ps, duration_s)

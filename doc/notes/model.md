@@ -1,11 +1,36 @@
 # Loop model
 
 The model is real-number SystemVerilog in `model/`, one block a file, each
-block written as the equation that its bench fits. `dll_afe` contains the
-analog core's instances and wiring, with exactly the ports that
-`rtl/dll_ctrl.sv` has towards the core, so the real logic closes around it in
-Icarus Verilog (and in Verilator 5 with `--timing`). Times are in ps
-(`timescale 1ps/1fs`), voltages in V, currents in A, charges in C.
+block written as the equation that its measurement fits. `dll_afe` contains
+the analog core's instances and wiring, with exactly the ports that
+`rtl/dll_ctrl.sv` has towards the core, so the real logic closes around it
+in Icarus Verilog, and it builds in Verilator 5 with `--timing`. Times are
+in ps (`timescale 1ps/1fs`), voltages in V, currents in A and charges in C.
+The model bench (`benches/model.py`, signoff bench `model`) measures the
+blocks at its corner, fits the parameters, closes the logic around the
+model and prints the rows lock_time, loop_bandwidth, trim_headroom and
+lock_hold.
+
+## Blocks
+
+| File | Block | Equation or behaviour |
+|---|---|---|
+| dll_reference_model.sv | ref_in | period 1/fref, high for ref_duty of it; phase steps move the edges from the next falling edge on |
+| dll_dcc_model.sv | receiver, cell 0, duty corrector | tap 0 follows ref_in by DCC_DELAY_PS; the falling edge moves by the correction c, and once a period c -= (T / DCC_TAU) (H0 - T/2 - DCC_RESIDUAL), clipped to +-DCC_RANGE, held while hold is set |
+| dll_line_model.sv | cells 1 to 4 | tap k = tap 0 delayed by k td, td = (d0 + a / (vx - vctrl)) (1 + tc dT), d0, a, vx each linear in the band, fitted at 300 and 400 MHz and interpolated in the period the line sees |
+| dll_d2s_model.sv | converters A, B, C, F1 to F3 | a delay on both edges; A on tap 0 falling, B on tap 4 rising, C on tap 0 rising |
+| dll_pfd_model.sv | phase detector | two flops set by fb and ref, cleared PFD_RESET_PS after both are set; held clear until the second falling fb edge after rst, PFD_ARM_PS later; dn lags up by PFD_SKEW_PS |
+| dll_bbpd_model.sv | arbiter | late = (t_fb - t_ref - BBPD_NULL + sigma N(0,1) > 0), captured when both inputs are high |
+| dll_pump_model.sv | pump | Iup = K (IUP0 + trim IUP_LSB)(1 + IUP_SLOPE (v - V_REF)), Idn = K IDN (1 + IDN_SLOPE (v - V_REF)) while up or dn is set; Q_SHARE(v), a quadratic, at the end of each pump cycle; up current steered away above V_CLAMP; hold through G_HOLD to V_hold |
+| dll_filter_model.sv | filter | C dv/dt = i_up - i_dn - g_hold (v - v_hold), solved exactly between events |
+| dll_sampler_model.sv | window and false-lock samplers | q = (inp - inn - offset + sigma N(0,1) > 0) at the clock's rising edge, presented SAMPLER_CQ_PS later |
+| dll_div4_model.sv | divider | clk_ctl toggles on every second rising edge of converter C |
+| dll_bias_model.sv | thresholds | V_lo, V_hi, V_hm and V_hold as measured |
+| dll_ramp_model.sv | drifts | a run condition that changes at a set rate |
+
+Every delayed output is written by one delayed assignment a level, since
+Verilator applies a delayed assignment's value when it matures, and every
+process that keeps state is edge-triggered.
 
 ## Ports of dll_afe
 
@@ -16,7 +41,7 @@ Icarus Verilog (and in Verilator 5 with `--timing`). Times are in ps
 | band[2:0] | in | delay band, 0 the fastest |
 | trim[4:0] | in | pump up-current trim, 16 matched |
 | clk_ctl | out | the reference divided by 4 (converter C and the divider) |
-| late | out | bang-bang arbiter: 1 when the feedback edge comes after the reference edge |
+| late | out | arbiter: 1 when the feedback edge comes after the reference edge |
 | win_hi, win_lo, win_hm | out | window samplers: vctrl above V_hi, below V_lo, above V_hm |
 | fl[2:0] | out | false-lock samplers of taps 3, 2, 1 at tap 0's rising edge |
 
@@ -45,6 +70,9 @@ and the two drift rates within 10 ns.
 `phase_step(step_ps)` moves every reference edge later by step_ps from the
 falling edge of the first pulse that starts after the call, so the step
 lands inside a high phase and the phase detector sees it for one period.
+The line's span itself does not move with the reference's phase; the
+detector sees the step once, as tap 0's falling edge moves against tap 4's
+rising edge of the same pulse.
 
 `power_up(vctrl_v, dcc_ps, div_count, pfd_flops)` sets the state before
 reset: vctrl, the corrector's correction of tap 0's falling edge, the
@@ -54,8 +82,123 @@ divider's count and the detector's flops {up, dn, arm1, arm2}.
 
 The parameters are in a package `dll_fit`, one file a corner,
 `model/fits/CORNER.svh`, written by `model/fit.py` from the model bench's
-runs at that corner (`make model`). `model/dll_fit.sv` includes the file
-named by the macro `DLL_FIT` (default `"fits/tt.svh"`), so a compile selects
-the corner with `-I model -DDLL_FIT='"fits/ss.svh"'`. The model's files are
-compiled in this order: `dll_model_pkg.sv`, `dll_fit.sv`, the block files
-`dll_*_model.sv`, `dll_afe.sv`.
+run at that corner; `make model` runs the bench at tt, ss and ff and copies
+each run's file. The first line of each file names the command and commit
+that wrote it. `model/dll_fit.sv` includes the file named by the macro
+`DLL_FIT` (default `"fits/tt.svh"`), so a compile selects the corner with
+`-I model -DDLL_FIT='"fits/ss.svh"'`. The files are compiled in this order:
+`dll_model_pkg.sv`, `dll_fit.sv`, the block files `dll_*_model.sv`,
+`dll_afe.sv`, then a top.
+
+## Measurements
+
+Each model bench run measures the blocks at its own corner with its own
+decks (`benches/model_*.cir`) and `benches/line_delay.cir`; it shares no
+result with another bench.
+
+| Deck | Circuit | Parameters |
+|---|---|---|
+| model_pump.cir | dll_bias with a pump on its pump output (operating point), then four pumps fed with that current, swept over vctrl 0.45 to 1.30 V: down on; up and down on at codes 0 and 31; hold on | V_LO, V_HI, V_HOLD, IDN, IUP0, IUP_LSB, both slopes, V_CLAMP (the comparator's switching point, 50 mV steps), G_HOLD |
+| model_pfd.cir | dll_pfd loaded by the pump's switch drivers, 400 MHz, rst released between edges, zero error | PFD_RESET_PS (up's width), PFD_SKEW_PS, PFD_ARM_PS (second falling fb edge to the reset's release), the up edge |
+| model_charge.cir | three pumps at trim 16 held at V_lo, mid-window and V_hi, driven by pulses shaped as the detector's (its reset width and edge), errors 0 and +-20 ps; dll_filter charged by 1 uA | K, Q_SHARE at the three levels (quadratic), FILTER_C |
+| model_bbpd.cir | converters A, B, C and dll_bbpd, taps as piecewise-linear sources (tap 4 rising a skew after tap 0 falling), three periods at zero skew, then -4, -1, 0, 1, 4 ps | BBPD_NULL_PS (middle of the step), D2S_DELAY_PS (A), D2S_C_DELAY_PS (C into 45 fF), BBPD_CAPTURE_PS |
+| line_delay.cir | the line at band and vctrl, 9 periods | the line fit at 300 and 400 MHz, eight points each |
+| model_bias.cir, line_delay.cir at the corner's temperature + 20 C | dll_bias's V_hi hot, and the last band-3 point of the fit moved by the change of V_hi | LINE_TC_PER_C, the change of td at a fixed distance below V_hi |
+
+The line's points are band 0 at V_lo, mid-window and V_hi; band 7 at V_lo
+and two points up to where its span reaches 0.6 of the period, judged from
+band 0's shape scaled by band 7's delay at V_lo; band 3 at a third and two
+thirds of its own such range. A delay is kept only when the span is at most
+0.65 of the period (the edges settle, as they do near lock) and it rises with
+vctrl; otherwise it is measured again halfway to the band's last good point,
+twice at most. Beyond that the line is not measured, because in the real
+loop it only runs there while vctrl passes through.
+
+The arbiter's taps start at their crossing level for the operating point,
+so the converters' bias starts near its mean under switching; from a start
+with the taps at their levels, A and B took more than ten periods to agree
+within 1 ps.
+
+Not measured by this bench, and given in `model/fit.py` (`FIXED`): the
+sampler's and divider's delays (150 ps each), the receiver and cell 0's
+delay (250 ps), and the corrector's loop (time constant 100 ns, range +-250
+ps, no residual). The line bench judges the corrector (tap0_duty); its
+time constant is the one the line notes give at ss. These values set when
+decisions are taken within a period and how the lock point moves after a
+step, not the rows' figures.
+
+## Rows and figures
+
+| Figure | Definition |
+|---|---|
+| lock_time_us | the longest time from the release of rst_n to lock, at 300 MHz, over the start conditions below; a start that does not lock in 20 us gives 20 |
+| bw_max_mhz | largest g fref / 2 pi over every band's lock points inside the window at 300, 310 .. 400 MHz, with g = K I S / C, S = 4 dtd/dvctrl at the lock point and I the larger of the down current and the up current at trim 29 (the highest code the logic keeps) |
+| bw_step_mhz | information: the same from the model's own step response at that point (trim 16, a 100 ps step): g from a fit of A (1 - g)^n + B over 16 periods, B taking the corrector's slow move |
+| trim_margin_codes | fewest codes left at either end, min(trim, 31 - trim), over the calibrations of the lock-time runs and a calibration at 400 MHz; a calibration that does not lock counts as 0 |
+| lol_events | losses of lock (lock falling) over 50 us locked at 400 MHz; no lock at all counts as one |
+| oor_cases, oor_failed_flagged | information: the out-of-range cases run and those that end in FAIL with lock 0 |
+| run_s | the bench's own run time |
+
+Start conditions of lock_time (the logic starts every search from its
+reset HOLD, with trim 16 and band 0): the divider's four counts, the
+detector's flops all clear or all set, the corrector at either end of its
+range, vctrl at V_hold; once vctrl at 0 V with only up set, and once at
+the clamp with only dn set.
+
+Run conditions of the bench: arbiter jitter 1 ps rms and sampler noise
+1 mV rms in every run, each run with its own seed. In the 50 us hold the
+line drifts by 20 C in the direction that raises the lock point towards
+V_hi (cooling, since td rises with temperature at a fixed distance below
+V_hi), and the offset between detector and arbiter drifts by 10 ps, so the
+trim must track. Both rates are far above a chip's: they show the margin,
+not a use case.
+
+Out-of-range cases, each to 40 us: too fast (1.25 times the reference at
+which band 0's span at V_lo is T/2), too slow (0.8 times the one at which
+band 7's span at V_hi is T/2), and a harmonic, at which band 0's shortest
+span lies between T and 3T/2, so that the armed detector heads for a span
+of 3T/2 (review R13). These references lie outside what the circuits pass
+(1 to 2.7 GHz for the harmonic), so they test the logic's flags on the
+model, not the blocks.
+
+## Results
+The tables below are from `make model` (the model bench at tt, ss and ff,
+`signoff sim signoff/dll.toml model --corner C`) at the commit named in the
+first line of each `model/fits/C.svh`, on the schematic netlists, with
+other helpers' runs on the same 8 cores.
+
+RESULTS_TABLE
+
+The lock transient at tt, 300 MHz, from `python3 model/plot_lock.py tt`
+(the parameters of `model/fits/tt.svh`, seed 1):
+
+![lock transient at tt](model_lock_tt.png)
+
+## Python interface
+
+`model/fit.py` is what another bench imports (with `model/` on its path):
+
+| Function | Returns |
+|---|---|
+| `measure(run, fref=None)` | the parameters, measured through the simlib.Run `run` at its corner; with fref the line is measured at that reference only (8 line runs instead of 16) and its fit serves every period |
+| `calibrate(params, fref)` | `{"band", "trim", "vctrl", "lock_us"}` of the logic and the model from reset at fref |
+| `phase_step(params, band, trim, fref, step_ps, duration_s)` | arrays, one value a reference period from the step: time (s), the span tap 0 to tap 4 less its mean over the 64 periods before the step (s), and the detector's error at its inputs (s; the feedback edge less the nearer reference edge, positive when the feedback is late) |
+
+phase_step starts dll_afe at the band and trim given and at the vctrl
+where the span is T/2, releases the detector and lets it settle for 2 us,
+then calls `phase_step(step_ps)`. The detector's error reads -step_ps in the
+period of the step; the span moves in the next one, by g x step_ps, and
+then decays by g a period, while the corrector moves the lock point by
+about (T / DCC_TAU) step_ps / 2 with its own time constant. `model/sim.py`
+holds these runs and the small-signal figures (`lock_vctrl`,
+`lock_points`, `loop_gain`, `bandwidth_sweep`, `decay_per_period`).
+
+## Bench cost
+
+The bench runs each deck once a corner: 16 line runs (8 at each of 300 and
+400 MHz, 9 periods each), 2 for the temperature coefficient, and one each of
+the bias and pump sweep, the detector, the pump's charge and the arbiter;
+then 22 runs of the logic and the model in Icarus (18 lock runs, the 50 us
+hold, a calibration at 400 MHz, three out-of-range cases) and one step run.
+The line runs are about two thirds of the time. The planted fault "filter
+capacitor at a quarter of its area" reruns the bench at every corner.
