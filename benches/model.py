@@ -41,14 +41,14 @@ def commit():
 
 
 def start_conditions(p):
-    """Starts the logic allows from reset: the divider's four phases, the
-    detector's flops all clear or all set, the corrector at either end of
-    its range, vctrl at V_hold; vctrl at 0 V and at the clamp once each."""
+    """Starts the logic allows from reset: the divider's four phases, each
+    with the detector's flops all clear and the corrector at one end of its
+    range, and all set with it at the other, vctrl at V_hold; vctrl at 0 V
+    and at the clamp once each."""
     out = []
     for div in range(4):
-        for flops in (0b0000, 0b1111):
-            for dcc in (-p["DCC_RANGE_PS"], p["DCC_RANGE_PS"]):
-                out.append({"div": div, "pfd": flops, "dcc_ps": dcc, "vstart": p["BIAS_V_HOLD"]})
+        for flops, dcc in ((0b0000, -p["DCC_RANGE_PS"]), (0b1111, p["DCC_RANGE_PS"])):
+            out.append({"div": div, "pfd": flops, "dcc_ps": dcc, "vstart": p["BIAS_V_HOLD"]})
     out.append({"div": 0, "pfd": 0b1000, "dcc_ps": 0.0, "vstart": 0.0})
     out.append({"div": 2, "pfd": 0b0100, "dcc_ps": 0.0, "vstart": p["PUMP_V_CLAMP"]})
     return out

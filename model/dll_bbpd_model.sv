@@ -1,8 +1,4 @@
 `timescale 1ps/1fs
-// bang-bang arbiter: when ref and fb are both high, late = 1 if fb rose
-// after ref by more than the null, with a normal jitter of sigma_ps on the
-// skew; the capture flop presents it BBPD_CAPTURE_PS later, until the next
-// capture
 module dll_bbpd_model #(
   parameter longint unsigned SALT = 64'h0b0b
 ) (
@@ -31,6 +27,7 @@ module dll_bbpd_model #(
   always @(posedge ref_in) ref_ps = $realtime;
   always @(posedge fb_in)  fb_ps  = $realtime;
 
+  // late = (t_fb - t_ref - null + sigma n > 0), captured when both are high
   always @(posedge both) begin
     #(BBPD_CAPTURE_PS);
     if (seed != seeded) begin

@@ -1,6 +1,4 @@
 `timescale 1ps/1fs
-// the logic (rtl/dll_ctrl) closed around the analog model; the case comes
-// from plusargs and the results are printed as "model: key=value" lines
 module dll_bench;
   import dll_fit::*;
 

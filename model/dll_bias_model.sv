@@ -1,5 +1,4 @@
 `timescale 1ps/1fs
-// thresholds of the load replica (dll_bias), as measured at the corner
 module dll_bias_model (
   output real v_lo,
   output real v_hi,

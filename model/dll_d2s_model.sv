@@ -1,5 +1,4 @@
 `timescale 1ps/1fs
-// differential to CMOS converter: a delay on both edges
 module dll_d2s_model #(
   parameter real DELAY_PS = 250.0
 ) (

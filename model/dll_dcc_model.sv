@@ -1,8 +1,4 @@
 `timescale 1ps/1fs
-// tap 0 from ref_in: both edges pass the receiver and cell 0 (DCC_DELAY_PS),
-// and the corrector moves the falling edge by its correction. The corrector
-// integrates tap 0's high time less half the period, once a period, with
-// the gain of its time constant, and holds while hold is set (review R17).
 module dll_dcc_model (
   input  logic ref_in,
   input  logic hold,
@@ -26,7 +22,7 @@ module dll_dcc_model (
   always @(posedge ref_in) tap0 <= #(DCC_DELAY_PS) 1'b1;
   always @(negedge ref_in) tap0 <= #(DCC_DELAY_PS + correction_ps) 1'b0;
 
-  // one integration step a period, from tap 0's last high and low times
+  // c -= (T / tau) (high - T/2 - residual) once a period, held by hold (review R17)
   always @(posedge tap0) begin
     if (seen) begin
       period_ps     = $realtime - rise_ps;

@@ -1,9 +1,7 @@
 `timescale 1ps/1fs
-// two divide-by-2 stages: clk_ctl is the second stage, DIV4_DELAY_PS after
-// the clock edge that moves it; clk_ctl starts low with no edge at time 0
 module dll_div4_model (
   input  logic clk,
-  output logic clk_ctl = 1'b0
+  output logic clk_ctl = 1'b0   // no edge at time 0
 );
   import dll_fit::*;
 

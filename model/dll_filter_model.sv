@@ -1,9 +1,4 @@
 `timescale 1ps/1fs
-// one capacitor from vctrl to VDD: C dv/dt = i_up - i_dn - g_hold (v - v_hold),
-// solved exactly between events, since every input is constant between
-// them. The up current stops at v_clamp. change marks a step of the
-// pump's outputs; tick_a and tick_b bring v up to date at the edges where
-// the line and the samplers read it.
 module dll_filter_model (
   input  real  i_up,
   input  real  i_dn,
@@ -33,6 +28,8 @@ module dll_filter_model (
     vctrl   = v;
   end
 
+  // C dv/dt = i_up - i_dn - g_hold (v - v_hold), exact between events;
+  // the clamp stops the up current at v_clamp, ground the down current
   task automatic advance;
     real dt, rise, v_end, i_net, v_inf;
     dt      = ($realtime - last_ps) * 1.0e-12;
@@ -47,6 +44,7 @@ module dll_filter_model (
       v_end = v + rise;
       v     = (v < vcl && v_end > vcl && up_a > dn_a) ? vcl : v_end;
     end
+    if (v < 0.0) v = 0.0;   // the down source has no headroom below ground
   endtask
 
   always @(posedge change or negedge change or posedge tick_a or negedge tick_a

@@ -1,13 +1,4 @@
 `timescale 1ps/1fs
-// cells 1 to 4: tap k follows tap 0 by k td, both edges, with
-//   td = (d0 + a / (vx - vctrl)) (1 + tc dT)
-// where d0, a and vx are each linear in the band (the bank's units) and are
-// fitted at 300 and 400 MHz; td is interpolated in the period that the line
-// sees between tap 0's rising edges (the edges settle less at 400 MHz), and
-// the nearer fit is used outside that range. The period is averaged over
-// about PERIOD_AVERAGE periods, so a phase step does not read as a change of
-// frequency. At or above vx - VX_MARGIN the
-// line passes no edge.
 module dll_line_model (
   input  logic       tap0,
   input  real        vctrl,
@@ -26,7 +17,7 @@ module dll_line_model (
   localparam real T400_PS   = 1.0e12 / 400.0e6;
   localparam real VX_MARGIN = 0.02;
   localparam real GUARD_PS  = 0.001;   // read vctrl after the filter's update at this edge
-  localparam real PERIOD_AVERAGE = 16.0;
+  localparam real PERIOD_AVERAGE = 16.0;   // a phase step must not read as a new frequency
 
   real period_ps, rise_ps, delay_ps;
 
@@ -34,6 +25,8 @@ module dll_line_model (
     return d0 + a / (vx - v);
   endfunction
 
+  // td = (d0 + a / (vx - vctrl)) (1 + tc dT), d0, a, vx linear in the band,
+  // interpolated in the period between the 300 and 400 MHz fits
   function automatic real cell_delay(input int b, input real v, input real period);
     real vx300, vx400, t300, t400, w;
     vx300 = LINE_VX_300 + LINE_VXB_300 * b;

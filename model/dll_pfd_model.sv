@@ -1,11 +1,4 @@
 `timescale 1ps/1fs
-// two flops with D high, up clocked by fb and dn by ref, cleared together
-// PFD_RESET_PS after both are set (the reset pulse); while rst is set or
-// until the second falling fb edge after it (PFD_ARM_PS later), both are
-// held clear (review R1). offset_ps delays fb as the detector sees it
-// (ref where it is negative): a detector and pump offset that the trim must
-// take out, since the arbiter does not see it. PFD_SKEW_PS, the lag of dn
-// behind up at zero error, acts as a delay of ref.
 module dll_pfd_model (
   input  logic ref_in,
   input  logic fb_in,
@@ -25,14 +18,15 @@ module dll_pfd_model (
     {up, dn} = 2'b0;
   end
 
-  // offset and skew
+  // offset_ps is a detector and pump offset that only the trim sees;
+  // PFD_SKEW_PS, dn's lag at zero error, acts as a delay of ref
   assign lead_ps = offset_ps - PFD_SKEW_PS;
   always @(posedge ref_in) ref_seen <= #(lead_ps < 0.0 ? -lead_ps : 0.0) 1'b1;
   always @(negedge ref_in) ref_seen <= #(lead_ps < 0.0 ? -lead_ps : 0.0) 1'b0;
   always @(posedge fb_in)  fb_seen  <= #(lead_ps > 0.0 ?  lead_ps : 0.0) 1'b1;
   always @(negedge fb_in)  fb_seen  <= #(lead_ps > 0.0 ?  lead_ps : 0.0) 1'b0;
 
-  // arming
+  // arming: the second falling fb edge after rst (review R1)
   always @(negedge fb_seen or posedge rst)
     if (rst) {arm1, arm2} <= 2'b00;
     else     {arm1, arm2} <= {1'b1, arm1};

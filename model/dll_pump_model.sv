@@ -1,13 +1,4 @@
 `timescale 1ps/1fs
-// pump currents while up or dn is set, as fitted:
-//   Iup = K (IUP0 + trim IUP_LSB) (1 + IUP_SLOPE (vctrl - V_REF))
-//   Idn = K IDN (1 + IDN_SLOPE (vctrl - V_REF))
-// K is the pulse current over the DC current (the steering gates break
-// before they make), and each pump cycle ends with the charge
-// Q_SHARE(vctrl) that the switch nodes and the buffer's offset leave on the
-// filter. Above V_CLAMP the clamp steers the up current away (the filter
-// applies it, since only it knows when vctrl gets there); hold ties vctrl
-// to V_HOLD through G_HOLD.
 module dll_pump_model (
   input  logic       up,
   input  logic       dn,
@@ -26,6 +17,8 @@ module dll_pump_model (
 );
   import dll_fit::*;
 
+  // K is the pulse current over the DC current: the steering gates break
+  // before they make
   function automatic real up_current(input logic [4:0] code, input real v);
     return PUMP_K * (PUMP_IUP0 + code * PUMP_IUP_LSB) * (1.0 + PUMP_IUP_SLOPE * (v - PUMP_V_REF));
   endfunction
@@ -61,6 +54,7 @@ module dll_pump_model (
     change = !change;
   end
 
+  // charge left by the switch nodes and the buffer's offset, once a pump cycle
   always @(negedge up) begin
     q_share = shared_charge(vctrl);
     q_event = !q_event;

@@ -1,7 +1,4 @@
 `timescale 1ps/1fs
-// a run condition that drifts: value = start + rate (t - t0), t0 the last
-// change of start or rate, updated every STEP_PS (a change is seen within
-// a step)
 module dll_ramp_model #(
   parameter real STEP_PS = 10000.0
 ) (
@@ -18,6 +15,7 @@ module dll_ramp_model #(
     value      = 0.0;
   end
 
+  // value = start + rate (t - t0), t0 the last change of start or rate
   always #(STEP_PS) begin
     if (start != last_start || rate_per_us != last_rate) begin
       t0_ps      = $realtime;

@@ -1,7 +1,4 @@
 `timescale 1ps/1fs
-// ref_in as the receiver sees it. A phase step moves every edge from the
-// falling edge of the first pulse that starts after the step, so the step
-// lands inside a high phase, where the phase detector sees it.
 module dll_reference_model (
   input  real  fref_hz,
   input  logic on,
@@ -17,6 +14,8 @@ module dll_reference_model (
     applied_ps = 0.0;
   end
 
+  // a phase step moves the edges from the falling edge of the next pulse,
+  // inside a high phase, where the detector sees it
   always begin
     if (!on) begin
       ref_in <= lost_level;

@@ -1,7 +1,4 @@
 `timescale 1ps/1fs
-// sense-amplifier sampler: q = 1 when inp - inn exceeds the offset, with
-// a normal noise of sigma_v, decided at the clock's rising edge and
-// presented SAMPLER_CQ_PS later until the next decision
 module dll_sampler_model #(
   parameter longint unsigned SALT = 64'h5a5a
 ) (
@@ -24,6 +21,7 @@ module dll_sampler_model #(
 
   initial q = 1'b0;
 
+  // q = (inp - inn - offset + sigma n > 0)
   always @(posedge clk) begin
     #(GUARD_PS);
     if (seed != seeded) begin

@@ -1,9 +1,4 @@
 `timescale 1ps/1fs
-// dll_afe alone, started near lock at a fixed band and trim, settled, then
-// a step of the reference's phase; prints "step:" lines, one a period:
-// time after the step, the span tap 0 to tap 4 less its value before the
-// step, and the detector's error at its inputs (fb less the nearer ref
-// edge, positive when the feedback is late)
 module dll_step;
   import dll_fit::*;
 

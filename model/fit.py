@@ -1,9 +1,3 @@
-"""Block measurements at the run's corner and the fits that the model reads.
-
-measure(run, fref) simulates the blocks through simlib.Run decks and returns
-the fitted parameters; write_svh(params, path, origin) writes them as the
-package dll_fit that model/dll_fit.sv includes.
-"""
 import os
 import re
 import sys

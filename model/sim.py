@@ -1,8 +1,3 @@
-"""Runs of the model in Icarus Verilog: the logic closed around dll_afe
-(model/dll_bench.sv) and dll_afe alone after a phase step
-(model/dll_step.sv), with the parameters of model/fit.py, and the loop's
-small-signal figures from the same parameters.
-"""
 import glob
 import hashlib
 import math

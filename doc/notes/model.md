@@ -140,10 +140,11 @@ step, not the rows' figures.
 | run_s | the bench's own run time |
 
 Start conditions of lock_time (the logic starts every search from its
-reset HOLD, with trim 16 and band 0): the divider's four counts, the
-detector's flops all clear or all set, the corrector at either end of its
-range, vctrl at V_hold; once vctrl at 0 V with only up set, and once at
-the clamp with only dn set.
+reset HOLD, with trim 16 and band 0): the divider's four counts, each
+once with the detector's flops all clear and the corrector at -250 ps and
+once with the flops all set and the corrector at +250 ps, vctrl at V_hold;
+once vctrl at 0 V with only up set, and once at the clamp with only dn
+set (ten starts).
 
 Run conditions of the bench: arbiter jitter 1 ps rms and sampler noise
 1 mV rms in every run, each run with its own seed. In the 50 us hold the
@@ -198,7 +199,7 @@ holds these runs and the small-signal figures (`lock_vctrl`,
 The bench runs each deck once a corner: 16 line runs (8 at each of 300 and
 400 MHz, 9 periods each), 2 for the temperature coefficient, and one each of
 the bias and pump sweep, the detector, the pump's charge and the arbiter;
-then 22 runs of the logic and the model in Icarus (18 lock runs, the 50 us
+then 16 runs of the logic and the model in Icarus (10 lock runs, the 50 us
 hold, a calibration at 400 MHz, three out-of-range cases) and one step run.
 The line runs are about two thirds of the time. The planted fault "filter
 capacitor at a quarter of its area" reruns the bench at every corner.
