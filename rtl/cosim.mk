@@ -1,27 +1,15 @@
-# rtl/cosim.mk: the logic as a d_cosim shared library for ngspice, built by
-# ngspice's own script (ngspice vlnggen: Verilator, then g++ --shared).
-# Included by the project's Makefile; also runs alone from the project's
-# root:  make -f rtl/cosim.mk cosim
-#
-# Output: build/cosim/dll_ctrl_cosim.so (the build folder is ignored by git).
-# It is rebuilt when any rtl/*.sv or this file changes. vlnggen names its
-# output after its first *.v argument (with none it writes a file named
-# ".so"), so the top is given as a link dll_ctrl_cosim.v to
-# rtl/dll_ctrl_cosim.sv (Verilator reads *.v as SystemVerilog by default).
-# vlnggen ends with status 0 even when a step fails, so the rule checks that
-# the library was made.
-# Compiler flags are Verilator's own (-Os) and vlnggen's -fpic: no
-# -march=native.
-#
-# --x-initial-edge: the first evaluation sees rst_n going from X to 0, so the
-# asynchronous resets act at time 0 in the cosimulation as on silicon.
+# vlnggen names its output after its first *.v argument, so the top goes in
+# as a link dll_ctrl_cosim.v, and it exits 0 after a failed step, so the rule
+# checks that the library was made. --x-initial-edge lets the asynchronous
+# resets act at time 0. -DSYNTHESIS leaves the RTL's assertions out: with
+# them the demo deck ran past 5 minutes instead of 7 s.
 
 COSIM_ROOT   := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 COSIM_DIR    := $(COSIM_ROOT)/build/cosim
 COSIM_LIB    := $(COSIM_DIR)/dll_ctrl_cosim.so
 COSIM_SRC    := $(sort $(wildcard $(COSIM_ROOT)/rtl/*.sv))
 COSIM_REST   := $(filter-out %/dll_ctrl_cosim.sv,$(COSIM_SRC))
-COSIM_VFLAGS := --top-module dll_ctrl_cosim --x-initial-edge -Wall
+COSIM_VFLAGS := --top-module dll_ctrl_cosim --x-initial-edge -Wall -DSYNTHESIS
 
 .PHONY: cosim cosim-clean
 
