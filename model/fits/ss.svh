@@ -1,4 +1,4 @@
-// written by model/fit.py from signoff sim signoff/dll.toml model --corner ss at commit f0eed0a
+// written by model/fit.py from signoff sim signoff/dll.toml model --corner ss at commit 4136006
 package dll_fit;
   localparam real SUPPLY_V = 1.710000e+00;
   localparam real BIAS_V_LO = 7.024580e-01;

@@ -1,4 +1,4 @@
-// written by model/fit.py from signoff sim signoff/dll.toml model --corner tt at commit f0eed0a
+// written by model/fit.py from signoff sim signoff/dll.toml model --corner tt at commit 4136006
 package dll_fit;
   localparam real SUPPLY_V = 1.800000e+00;
   localparam real BIAS_V_LO = 7.877910e-01;

@@ -168,7 +168,49 @@ The tables below are from `make model` (the model bench at tt, ss and ff,
 first line of each `model/fits/C.svh`, on the schematic netlists, with
 other helpers' runs on the same 8 cores.
 
-RESULTS_TABLE
+| Row or figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| lock_time_us | <= 10 | 3.464 | 6.491 | 4.077 |
+| bw_max_mhz | <= 20 | 12.076 | 7.124 | 18.529 |
+| trim_margin_codes | >= 2 | 12 | 13 | 9 |
+| lol_events | 0 | 0 | 0 | 1 (missed, pending) |
+| bw_step_mhz (information) | | 9.983 | 6.115 | 15.363 |
+| oor_failed_flagged of oor_cases (information) | | 3 of 3 | 3 of 3 | 3 of 3 |
+| run_s / cpu_s (information) | | 138.4 / 139.1 | 92.8 / 93.7 | 124.5 / 124.7 |
+
+| Information | tt | ss | ff |
+|---|---|---|---|
+| V_lo, V_hi, V_hold (V) | 0.788, 1.106, 0.691 | 0.702, 1.081, 0.597 | 0.878, 1.169, 0.783 |
+| line fit at 300 / 400 MHz, rms (largest) residual, ps | 0.65 (1.26) / 0.46 (0.84) | 0.70 (1.34) / 0.29 (0.52) | 1.08 (1.68) / 0.55 (1.04) |
+| bands with a lock point in the window, 300 MHz | 2 to 7 | 1 to 7 | 5 to 7 |
+| bands with a lock point in the window, 400 MHz | 0 to 6 | 0 to 4 | 2 to 7 |
+| 300 MHz lock: band, vctrl | 2, 1.091 V | 1, 1.031 V | 5, 1.157 V |
+| 400 MHz calibration: band, trim, vctrl | 0, 19, 1.096 V | 0, 18, 0.996 V | 2, 22, 1.168 V |
+| largest bandwidth at | 390 MHz, band 0, 1.104 V | 310 MHz, band 0, 1.077 V | 320 MHz, band 4, 1.166 V |
+| step check: decay a period, model / small signal (down current) | 0.1608 / 0.1596 (+0.8 %) | 0.1239 / 0.1177 (+5.3 %) | 0.3016 / 0.3002 (+0.5 %) |
+| measurements / model runs (s) | 128.5 / 9.9 | 83.7 / 9.1 | 111.9 / 12.6 |
+
+lock_hold at ff: the search accepted band 2 at 400 MHz with vctrl 1.1678 V,
+1 mV below V_hi, since the core has no drift-margin sampler and V_hm is
+V_hi; 5.9 us into the hold the drift took vctrl above V_hi and the logic
+lost lock once, then relocked in band 3 (doc/attempts/lock_hold.md). At
+tt the 400 MHz lock in band 0 is 8 mV below V_hi and held through the
+drift, and the line moves little against V_hi with temperature (its delay
+at a fixed distance below V_hi rises by 0.034 % a degree at tt).
+
+The worst lock time at ss (6.49 us, against 3.26 to 4.17 us for the other
+starts) is a start whose band 0 has its lock point 1 mV above V_hi at
+300 MHz once the corrector has settled: vctrl sits within the samplers'
+noise of the threshold, so four decisions in a row above it are rare, and
+the search leaves band 0 only after 3.3 us (through false-lock and trim,
+which end on the window). A lock point within the samplers' noise of V_hm
+costs the same wherever V_hm is placed.
+
+With the planted fault (filter capacitor at a quarter of its area, a copy
+of this branch, `signoff sim signoff/dll.toml model --corner C`),
+bw_max_mhz is 28.14 at ss (the bench at commit 8e1e430) and 73.90 at ff
+(at 7d58e07), and FILTER_C reads 0.67 pF at
+ff; the other rows are as without it except lol_events at ff.
 
 The lock transient at tt, 300 MHz, from `python3 model/plot_lock.py tt`
 (the parameters of `model/fits/tt.svh`, seed 1):
