@@ -9,7 +9,7 @@ and ss and missed at ff on this branch. Each attempt below names its run.
 
 dll_bias has no drift-margin output, so the model, like the logic's cosim
 wrapper, takes V_hm = V_hi. `make model` at ff (model/fits/ff.svh): the
-search accepted band 2 at 400 MHz with vctrl 1.1673 V, 2 mV below V_hi
+search accepted band 2 at 400 MHz with vctrl 1.1678 V, 1.3 mV below V_hi
 (1.1691 V); 5.9 us into the hold the drift took vctrl above V_hi and the
 logic lost lock once, then relocked in band 3. lol_events = 1. Whether the
 search stops in band 2 or 3 there depends on the samplers' noise, since

@@ -210,7 +210,7 @@ With the planted fault (filter capacitor at a quarter of its area, a copy
 of this branch, `signoff sim signoff/dll.toml model --corner C`),
 bw_max_mhz is 28.14 at ss (the bench at commit 8e1e430) and 73.90 at ff
 (at 7d58e07), and FILTER_C reads 0.67 pF at
-ff; the other rows are as without it except lol_events at ff.
+ff; the other rows read as without the fault.
 
 The lock transient at tt, 300 MHz, from `python3 model/plot_lock.py tt`
 (the parameters of `model/fits/tt.svh`, seed 1):
