@@ -50,13 +50,18 @@ the figures and the runs in full.
 
 ## Logic (doc/notes/logic.md, section "Design failures met")
 
-Eight failures of the logic and its bench are listed there with causes and
-fixes (among them: the watchdog that aliased a live clock, second review
+| What failed | Cause | Fix |
+|---|---|---|
+| A calibration beyond the trim's reach never ended (logic bench on the model, offsets of twice the reach) | a result outside codes 2 to 29 was a loss of lock, so the sequencer re-acquired and repeated the same calibration | such a calibration ends in FAIL |
+| The loop model's false-lock samplers never read 1 under Icarus (found by the logic's helper; the model's file has since changed) | Icarus 13 does not update a real input port driven by a conditional expression that names a wildcard-imported package parameter (`.inp(c ? SUPPLY_V : 0.0)`); `dll_fit::SUPPLY_V`, or an `assign` to a real variable, works | the model assigns the samplers' inputs to real variables first |
+| The d_cosim demo deck ran past 5 minutes instead of 7 s | the RTL's assertions compiled into the d_cosim library (not isolated further: a negedge flop alone, an `$isunknown` alone and an assertion alone each ran in 6 to 10 s) | `make cosim` defines SYNTHESIS, which leaves the assertions out; the Verilator and Icarus benches check them |
+| The reset test counted every check as an unknown output | Icarus 13 returns 1 from `$isunknown` of a function call whose value is known | the outputs are copied to a variable first |
+| A harmonic reference made by a span at V_hold above T (2.5 GHz) ended as "too fast" | 24 cycles of ACQUIRE at a 600 MHz clk_ctl are 40 ns, too short for the loop to reach 3T/2 | the harmonic case starts locked and moves the reference to three times its frequency |
+
+Earlier failures (the watchdog that aliased a live clock, second review
 case 1; d_cosim's output bits above 30, which ngspice's Verilator shim reads
-wrongly: the analog core uses bits 0 to 28 only). The logic bench first
-ended by `$fatal` and exited 1 on a failed check, so signoff saw a caught
-fault as a crash; it now ends by `$finish`, prints its figures and exits 0
-when it ran to its end.
+wrongly; the bench that ended by `$fatal` so that signoff saw a caught fault
+as a crash) are on the logic's page.
 
 ## Loop (this page's own runs; doc/bringup.md)
 

@@ -197,7 +197,9 @@ every run ended flagged), line_coverage_pct (lines of rtl/*.sv that step 2
 ran), checks and run_s. It exits 1 when anything could not run: a missing
 tool or fit file, a build error, a time-out or crash, a missing figure.
 Failed checks exit 0, since they are the measured figure of row
-logic_failures. The Icarus runs go on while Verilator builds.
+logic_failures. The Icarus runs go on while Verilator builds. The script's
+reading of logs and coverage is tested by tests/test_logic.py (`make
+unit`).
 
 The bench closes the loop around `dll_afe`, the analog core's model
 (doc/notes/model.md), selected by `-DDLL_FIT="fits/CORNER.svh"`. Its run
@@ -228,8 +230,7 @@ T/2 = 4 td(band, vctrl, T).
 | cosim map | dll_ctrl_cosim against dll_ctrl bit for bit every cycle, paused from a difference of win_hm and win_hi to the next reset |
 
 The corner group (`+group=corner`, every corner) runs lock at 400 and 300
-MHz, calibration with the offsets beyond the trim, and the out-of-range
-cases.
+MHz, the calibration case and the out-of-range cases.
 
 The reset test drives rst_n unknown, then asserts it 1 ns in with the
 model's reference running, and checks at every edge of either clock, 1 ps
@@ -243,15 +244,60 @@ return after release. Each phase must end locked.
 
 ## Results
 
-| Figure | Value | Run |
+`signoff sim signoff/dll.toml logic --corner tt` at commit 4136006, on the
+model's tt, ss and ff parameters of commit f2700b9:
+
+| Figure | Value | Row |
 |---|---|---|
-| see the report of the commit that adds this page | | |
+| failures | 0 (422,698 checks) | logic_failures, met |
+| out_of_range_flagged | 1 | logic_out_of_range, met |
+| line_coverage_pct | 98.9 (348 of 352 lines) | logic_coverage, met |
+| run_s | 98 | |
+
+The four lines not run are the second false-lock failure in band 7 (FAIL
+there; its move up from a lower band is run) and the two `$error` lines of
+the assertions in dll_ctrl and dll_pi_step, which never fire.
+
+| Run | Checks | Time |
+|---|---|---|
+| Verilator build (two jobs, while the Icarus runs go on) | | about 60 s |
+| whole bench, tt, Verilator | 342,183 | 29 s |
+| corner group, tt / ss / ff, Icarus | 24,902 / 24,570 / 26,378 | 7 / 8 / 9 s |
+| reset test, tt, Icarus | 4,664 | 3 s |
+
+The corner group's figures (Icarus, same run):
+
+| Case | tt | ss | ff |
+|---|---|---|---|
+| lock from reset at 400 MHz: time, band, trim | 2.19 us, 0, 19 | 2.19 us, 0, 18 | 2.56 us, 2, 22 |
+| lock from reset at 300 MHz | 3.44 us, 2, 19 | 4.17 us, 1, 18 | 4.07 us, 5, 22 |
+| trim at -30 / +30 ps (the trim's reach from them) | 13 / 24 (87 ps) | 14 / 22 (120 ps) | 11 / 27 (60 ps) |
+| offset of twice the reach, either sign | FAIL, trim 31 / 0 | FAIL, trim 31 / 0 | FAIL, trim 31 / 0 |
+| too slow | 162 MHz: FAIL in band 7 | 142 MHz: band 7 | 213 MHz: band 7 |
+| too fast | 1138 MHz: FAIL in band 0 | 918 MHz: band 0 | 1520 MHz: band 0 |
+| three times a locked reference | 1095 MHz: one rejection, FAIL in band 0 | 1109 MHz: the same | 1246 MHz: the same |
+
+In the reference-loss case at tt, the corrector held its 125 ps through
+every outage that the watchdog saw. A 400 ns outage with cfg_clk at 2 and 4
+clk_ctl periods was not seen (the watchdog needs 32 cfg_clk cycles), hold
+was not set, and the corrector stood at 243.8 ps after it; the loop
+relocked.
+
+The planted faults and the runs that catch them are on the page of the
+logic's faults.
+
+Synthesis check (Yosys with read_slang, `synth -flatten -top dll_ctrl`,
+`check -assert`, at commit 4136006): 0 problems, no latches, 194
+flip-flops, 948 generic cells. The flow on the kit's cells is not run here.
 
 ## Co-simulation
 
 `make cosim` (rtl/cosim.mk) runs `ngspice vlnggen` with `--top-module
-dll_ctrl_cosim --x-initial-edge -Wall`, Verilator's own -Os and vlnggen's
--fpic, no -march=native. `benches/behav/cosim_ctrl.spice` is the subcircuit
+dll_ctrl_cosim --x-initial-edge -Wall -DSYNTHESIS`, Verilator's own -Os and
+vlnggen's -fpic, no -march=native. SYNTHESIS leaves the assertions out of
+the library. `ngspice -b benches/behav/cosim_demo.cir` at commit 4136006
+gives the same measures as before the assertions (hold falls at 272.6 ns,
+pfd_rst 20 ns later, w reaches 5 units at 1152.6 ns) in 6.4 s. `benches/behav/cosim_ctrl.spice` is the subcircuit
 to copy into a deck; its bridges and the d_cosim instance have 10 ps
 delays. d_cosim lists vectors MSB first, so the subcircuit wires din[20] and
 dout[36] first. A deck must run one analysis a ngspice process with
@@ -273,5 +319,7 @@ and lower.
 | The trim search ended at code 31 | the decided code read the late count after the same branch had cleared it | `late_sum`, the count with this cycle's decision, read before the clear |
 | A calibration beyond the trim's reach never ended | a result outside 2 to 29 was a loss of lock, so the sequencer re-acquired and repeated the same calibration, with lol set and fail never | such a calibration ends in FAIL |
 | Lint SYNCASYNCNET on the resets once assertions were added | the assertions were gated by the domains' resets, a synchronous use of asynchronous resets | assertions sampled at the falling edge, ungated; the invariants hold in reset too |
+| The d_cosim demo deck ran past 5 minutes instead of 7 s | the assertions compiled into the library (a negedge flop alone, an `$isunknown` alone and an assertion alone each ran in 6 to 10 s; not isolated further) | the library is built with SYNTHESIS defined |
+| The reset test counted every check as an unknown output | Icarus 13 returns 1 from `$isunknown` of a function call whose value is known | the outputs are copied to a variable first |
 | Assertions fired at time 0 in Icarus | a reset held from a declaration makes no edge, so state is unknown until the first clock | an assertion is skipped while its signals are unknown; the reset test asserts rst_n from unknown |
 | The logic bench exited 1 on failed checks, so signoff saw a caught fault as a crash | the bench ended by `$fatal` and the script exited 1 | the bench ends by `$finish` with its figures; the script exits 0 when the bench ran |
