@@ -800,6 +800,10 @@ module tb_dll_ctrl;
       check(d[3] && d[2] && !d[0], $sformatf("cfg/ctl %.2f: status in outage %b", ratios[i], d));
       repeat (140) @(posedge cfg_clk);
       afe.ref_on = 1'b1;
+      for (int k = 0; k < 3000 && hold; k++) @(negedge clk_ctl);
+      check(!hold && afe.u_dcc.correction_ps == dcc0,
+            $sformatf("cfg/ctl %.2f: R17: corrector %0.2f ps when hold fell after the outage, %0.2f ps before",
+                      ratios[i], afe.u_dcc.correction_ps, dcc0));
       wait_lock(3000, waited);
       check(waited >= 0, $sformatf("cfg/ctl %.2f: relock after outage", ratios[i]));
       check(!dut.ref_lost && lol, $sformatf("cfg/ctl %.2f: after outage ref_lost %b lol %b",

@@ -225,7 +225,7 @@ T/2 = 4 td(band, vctrl, T).
 | loss of lock | the reference moved above the band's V_hi: lock lost, relock a band up, lol sticky, status; restart clears lol; below V_lo: relock a band down |
 | window crossed midway | in FALSE-LOCK and in TRIM: back to ACQUIRE, then lock |
 | drift margin | the lock point between V_hm and V_hi: the search steps up a band; locked, vctrl moved there keeps lock (R12). While the model's V_hm equals V_hi, its win_hm sampler offset of -30 mV stands in for the margin, and an info line says so |
-| reference lost | cfg_clk at 2, 4, 1/2.3 and 1/4 clk_ctl periods: no ref_lost over 3000 running cycles; the reference held high for 200 cfg_clk cycles: ref_lost, lock 0, lol, hold, pfd_rst, status; relock with lol kept; a 40-cycle outage held low: relock (R7, R9, R11) |
+| reference lost | cfg_clk at 2, 4, 1/2.3 and 1/4 clk_ctl periods: no ref_lost over 3000 running cycles; the reference held high for 200 cfg_clk cycles: ref_lost, lock 0, lol, hold, pfd_rst, status; the corrector's value unchanged when hold falls after the return (R17); relock with lol kept; a 40-cycle outage held low: relock (R7, R9, R11) |
 | corrector frozen | at every tap 0 edge with hold set, the model's corrector has not moved (R17), through every case |
 | cosim map | dll_ctrl_cosim against dll_ctrl bit for bit every cycle, paused from a difference of win_hm and win_hi to the next reset |
 
