@@ -244,15 +244,15 @@ return after release. Each phase must end locked.
 
 ## Results
 
-`signoff sim signoff/dll.toml logic --corner tt` at commit 4136006, on the
-model's tt, ss and ff parameters of commit f2700b9:
+`signoff sim signoff/dll.toml logic --corner tt` at commit 1d8ba75, on the
+model's tt, ss and ff parameters of commit 0817310:
 
 | Figure | Value | Row |
 |---|---|---|
-| failures | 0 (422,698 checks) | logic_failures, met |
+| failures | 0 (422,702 checks) | logic_failures, met |
 | out_of_range_flagged | 1 | logic_out_of_range, met |
 | line_coverage_pct | 98.9 (348 of 352 lines) | logic_coverage, met |
-| run_s | 98 | |
+| run_s | 97 | |
 
 The four lines not run are the second false-lock failure in band 7 (FAIL
 there; its move up from a lower band is run) and the two `$error` lines of
@@ -261,9 +261,9 @@ the assertions in dll_ctrl and dll_pi_step, which never fire.
 | Run | Checks | Time |
 |---|---|---|
 | Verilator build (two jobs, while the Icarus runs go on) | | about 60 s |
-| whole bench, tt, Verilator | 342,183 | 29 s |
-| corner group, tt / ss / ff, Icarus | 24,902 / 24,570 / 26,378 | 7 / 8 / 9 s |
-| reset test, tt, Icarus | 4,664 | 3 s |
+| whole bench, tt, Verilator | 342,187 | 30 s |
+| corner group, tt / ss / ff, Icarus | 24,902 / 24,570 / 26,378 | 8 / 7 / 7 s |
+| reset test, tt, Icarus | 4,664 | 2 s |
 
 The corner group's figures (Icarus, same run):
 
