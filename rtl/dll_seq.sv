@@ -59,11 +59,13 @@ module dll_seq #(
   logic [1:0] arm_q;               // pfd_rst cycles still to come after hold
   logic       enter;               // manual mode entered, or restarted in it
 
-  // window runs, saturating at RUN_N; the search steps up at win_hm
+  // window runs, saturating at RUN_N
+  // the search steps up at win_hm; band 7 has no band above, so it keeps
+  // win_hi there, as lock does
   logic       hi_in;
   logic [2:0] hi_step, lo_step;
   logic       hi_trip, lo_trip;
-  assign hi_in   = (state_q == S_LOCK) ? win_hi : win_hm;
+  assign hi_in   = (state_q == S_LOCK || band == 3'd7) ? win_hi : win_hm;
   assign hi_step = !hi_in ? 3'd0 : (hi_q == RUN_N) ? RUN_N : hi_q + 3'd1;
   assign lo_step = !win_lo ? 3'd0 : (lo_q == RUN_N) ? RUN_N : lo_q + 3'd1;
   assign hi_trip = (hi_step == RUN_N);

@@ -768,6 +768,13 @@ module tb_dll_ctrl;
     for (int i = 0; i < 600; i++) begin @(negedge clk_ctl); if (!lock || lol) out++; end
     check(out == 0 && afe.vctrl > v_step,
           $sformatf("margin: vctrl %0.4f V in LOCKED, %0d cycles out of lock", afe.vctrl, out));
+
+    // band 7 has no band above: a lock point between the margin and V_hi locks there
+    set_ref(f_of(half_at(7, vmid)));
+    auto_start(3'd7);
+    wait_lock(3000, waited);
+    check(waited >= 0 && band == 3'd7 && !fail,
+          $sformatf("margin: band 7 at %0.4f V: lock %b fail %b band %0d", vmid, lock, fail, band));
     afe.win_hm_offset_v = 0.0;
   endtask
 

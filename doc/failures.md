@@ -56,6 +56,7 @@ the figures and the runs in full.
 | The loop model's false-lock samplers never read 1 under Icarus (found by the logic's helper; the model's file has since changed) | Icarus 13 does not update a real input port driven by a conditional expression that names a wildcard-imported package parameter (`.inp(c ? SUPPLY_V : 0.0)`); `dll_fit::SUPPLY_V`, or an `assign` to a real variable, works | the model assigns the samplers' inputs to real variables first |
 | The d_cosim demo deck ran past 5 minutes instead of 7 s | the RTL's assertions compiled into the d_cosim library (not isolated further: a negedge flop alone, an `$isunknown` alone and an assertion alone each ran in 6 to 10 s) | `make cosim` defines SYNTHESIS, which leaves the assertions out; the Verilator and Icarus benches check them |
 | The reset test counted every check as an unknown output | Icarus 13 returns 1 from `$isunknown` of a function call whose value is known | the outputs are copied to a variable first |
+| The model from reset at ff and 300 MHz ended in FAIL in band 7 with the drift-margin threshold 85 mV inside V_hi (found by the model's helper) | the search stepped up at win_hm in every band, so band 7, which has no band above, failed at V_hm although its lock point (1.109 V) lay below V_hi | band 7 keeps win_hi in the search as LOCKED does (review R12); logic bench case "band 7 between the margin and V_hi" |
 | A harmonic reference made by a span at V_hold above T (2.5 GHz) ended as "too fast" | 24 cycles of ACQUIRE at a 600 MHz clk_ctl are 40 ns, too short for the loop to reach 3T/2 | the harmonic case starts locked and moves the reference to three times its frequency |
 
 Earlier failures (the watchdog that aliased a live clock, second review
