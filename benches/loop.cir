@@ -30,13 +30,13 @@ Bref ref_in 0 V = time < 0.1n ? {vdd/2} : v(clk)
 
 Xcore ref_in clk2x clk1x clk_ctl hold pfd_rst b0 b1 b2 t0 t1 t2 t3 t4
 + sela0 sela1 sela2 sela3 selb0 selb1 selb2 selb3 w0 w1 w2 w3 w4 w5 w6 w7
-+ late win_hi win_lo fl1 fl2 fl3 vctrl VDD 0 dll_core
++ late win_hi win_lo win_hm fl1 fl2 fl3 vctrl VDD 0 dll_core
 
 * the logic; the host's register port runs at 200 MHz
 Vcfgc cfg_clk 0 pulse(0 {vdd} 0 100p 100p 2.4n 5n)
 Vrstn rst_n 0 pwl(0 0 10n 0 10.1n {vdd})
 Xctl clk_ctl rst_n late win_hi win_lo fl1 fl2 fl3 cfg_clk cfg_we
-+ cfg_a0 cfg_a1 cfg_a2 cfg_d0 cfg_d1 cfg_d2 cfg_d3 cfg_d4 cfg_d5 cfg_d6 cfg_d7
++ cfg_a0 cfg_a1 cfg_a2 cfg_d0 cfg_d1 cfg_d2 cfg_d3 cfg_d4 cfg_d5 cfg_d6 cfg_d7 win_hm
 + hold pfd_rst b0 b1 b2 t0 t1 t2 t3 t4 sela0 sela1 sela2 sela3
 + selb0 selb1 selb2 selb3 w0 w1 w2 w3 w4 w5 w6 w7 lock fail lol
 + cfg_q0 cfg_q1 cfg_q2 cfg_q3 cfg_q4 cfg_q5 cfg_q6 cfg_q7

@@ -1,53 +1,75 @@
-* pump bench, DC part: three copies of dll_pump at one trim code, swept over
-* vctrl together.
-*
-* Run by benches/pump.py, which writes params.spice: the trim bits c0..c4
-* (0 or 1) and the sweep. Each copy has its own ideal 10 uA ibias (a
-* single-block bench) and its own ideal vctrl source, all at vc:
-*   XA  idle (up = dn = 0): current into vctrl is the leakage; vbuf is read
-*   XB  up = dn = 1 (as in the reset overlap): Iup - Idn goes into vctrl
-*   XC  dn = 1, up = 0: Idn comes out of vctrl
-* The script takes Idn = I(XC) - I(XA) and Iup = Idn + (I(XB) - I(XA)) out.
-* The states are ones the buffer can hold: vbuf's load is zero idle and at
-* most 32 uA with both on. Up alone held on (as a DC state, not a pulse)
-* would ask the buffer for 100 uA and pull vbuf down; at ss the off switch
-* from nu to vbuf then leaks about 1 uA (scratch run), so that state is not
-* used. Down alone lets vbuf rise to near VDD, where the off switches from nd
-* are cut off (gate-source below 0).
-* hold = 0, vhold = 0.5 V (an ideal source, as dll_bias would give).
-* The supply current of the three copies is written too (the script takes a
-* third of it as one pump's).
+* pump bench, dc: dll_pump on dll_bias, swept over vctrl in each state and code
 .include header.spice
 .include cells.spice
 .include params.spice
-
+.csparam vdd_c={vdd}
+.csparam vstart_c={vstart}
+.csparam vstop_c={vstop}
+.csparam vstep_c={vstep}
+.csparam cstart_c={cstart}
+.csparam cstop_c={cstop}
 vdd VDD 0 {vdd}
-vvc vc 0 0.8
-vh vhold 0 0.5
+vdp VDP 0 {vdd}
+Xb o1 o2 o3 o4 o5 o6 o7 o8 o9 ib vhold vlo vhi VDD 0 vclamp vhm dll_bias
+XD1 o1 o1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+XD2 o2 o2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+XD3 o3 o3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+XD4 o4 o4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+XD5 o5 o5 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+XD6 o6 o6 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+XD7 o7 o7 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+XD8 o8 o8 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+XD9 o9 o9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+vvc vc 0 {vstart}
+vm vc vctrl 0
 vhl hold 0 0
-vhi hi 0 {vdd}
-vlo lo 0 0
-vt0 t0 0 {c0*vdd}
-vt1 t1 0 {c1*vdd}
-vt2 t2 0 {c2*vdd}
-vt3 t3 0 {c3*vdd}
-vt4 t4 0 {c4*vdd}
-
-* idle copy
-iA VDD ibA 10u
-vmA vc vcA 0
-XA lo hi lo hi t0 t1 t2 t3 t4 hold vhold ibA vcA VDD 0 dll_pump
-* both copy
-iB VDD ibB 10u
-vmB vc vcB 0
-XB hi lo hi lo t0 t1 t2 t3 t4 hold vhold ibB vcB VDD 0 dll_pump
-* down copy
-iC VDD ibC 10u
-vmC vc vcC 0
-XC lo hi hi lo t0 t1 t2 t3 t4 hold vhold ibC vcC VDD 0 dll_pump
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+vt4 t4 0 {vdd}
+XP up upb dn dnb t0 t1 t2 t3 t4 hold vhold ib vctrl VDP 0 vclamp dll_pump
 
 .control
-run
-wrdata pump_dc.dat i(vmA) i(vmB) i(vmC) v(xa.vbuf) v(xa.over) i(vdd)
+* code 16: idle, then dn on, then both on (the reset overlap)
+dc vvc $&vstart_c $&vstop_c $&vstep_c
+wrdata pump_idle.dat i(vm) v(xp.vbuf) i(vdp)
+alter vdn $&vdd_c
+alter vdnb 0
+dc vvc $&vstart_c $&vstop_c $&vstep_c
+wrdata pump_dn.dat i(vm)
+alter vup $&vdd_c
+alter vupb 0
+
+* both on at every code: only the up current moves with the code
+set appendwrite
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let b0 = vdd_c*($code - 2*floor($code/2))
+  let b1 = vdd_c*(floor($code/2) - 2*floor($code/4))
+  let b2 = vdd_c*(floor($code/4) - 2*floor($code/8))
+  let b3 = vdd_c*(floor($code/8) - 2*floor($code/16))
+  let b4 = vdd_c*floor($code/16)
+  alter vt0 $&b0
+  alter vt1 $&b1
+  alter vt2 $&b2
+  alter vt3 $&b3
+  alter vt4 $&b4
+  dc vvc $&vstart_c $&vstop_c $&vstep_c
+  wrdata pump_both.dat i(vm)
+end
+unset appendwrite
+
+* clamp level: both on at code 16, fine steps
+alter vt0 0
+alter vt1 0
+alter vt2 0
+alter vt3 0
+alter vt4 $&vdd_c
+dc vvc $&cstart_c $&cstop_c 1m
+wrdata pump_clamp.dat i(vm) v(xp.over)
 .endc
 .end

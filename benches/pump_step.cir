@@ -1,17 +1,18 @@
-* pump bench, trim step: dll_pump with up and dn held on (both to vctrl, as
-* in the reset overlap) into an ideal vctrl source while the trim code steps.
-*
-* Run by benches/pump.py, which writes params.spice: the bits before (a0..a4)
-* and after (b0..b4) the step, the step time ts, vc and the .tran line. The
-* bits switch with 50 ps edges at ts. The script reads how long the current
-* into vctrl, Iup - Idn, takes to settle to its new value.
+* pump bench, trim step: dll_pump on dll_bias with up and dn on into a fixed vctrl
 .include header.spice
 .include cells.spice
 .include params.spice
-
 vdd VDD 0 {vdd}
-ib VDD ibias 10u
-vvh vhold 0 0.5
+Xb o1 o2 o3 o4 o5 o6 o7 o8 o9 ib vhold vlo vhi VDD 0 vclamp vhm dll_bias
+XD1 o1 o1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+XD2 o2 o2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+XD3 o3 o3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+XD4 o4 o4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+XD5 o5 o5 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+XD6 o6 o6 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+XD7 o7 o7 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+XD8 o8 o8 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+XD9 o9 o9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 vhl hold 0 0
 vup up 0 {vdd}
 vupb upb 0 0
@@ -24,11 +25,10 @@ vt3 t3 0 pwl(0 {a3*vdd} {ts} {a3*vdd} {ts+50p} {b3*vdd})
 vt4 t4 0 pwl(0 {a4*vdd} {ts} {a4*vdd} {ts+50p} {b4*vdd})
 vvc vc 0 {vc}
 vm vc vctrl 0
-XQ up upb dn dnb t0 t1 t2 t3 t4 hold vhold ibias vctrl VDD 0 dll_pump
-
+XP up upb dn dnb t0 t1 t2 t3 t4 hold vhold ib vctrl VDD 0 vclamp dll_pump
 .option method=trap
 .control
 run
-wrdata pump_step.dat i(vm) v(xq.pb)
+wrdata pump_step.dat i(vm)
 .endc
 .end

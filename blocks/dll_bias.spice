@@ -1,38 +1,7 @@
-* dll_bias: bias currents and the window thresholds.
-*
-* Reference: a beta multiplier in weak inversion: XN1 (diode) and XN2
-* (eight times XN1, at the same current) differ in Vgs by n UT ln 8, about
-* 70 mV, across XNR, a triode NMOS with its gate on VDD standing in for a
-* resistor (the kit's 1.8 V device list here has no resistor). PMOS mirror
-* XP1 (diode) / XP2 holds both branches equal. I = n UT ln 8 / R_XNR: UT
-* rises with temperature as the triode's mobility falls, so the current
-* moves less than a strong-inversion multiplier's (scratch runs of this
-* block: 7.9 uA ss, 10.0 uA tt, 13.2 uA ff; a strong-inversion version gave
-* 4.1 to 13.4 uA).
-* Start-up: XS2 (weak, always on) against XS3 (lvt, on once ng is up). While
-* ng is low (no current) sx is high and XS1 pulls the PMOS gate pg down;
-* once the reference runs XS3 holds sx low and XS1 off.
-*
-* ib_*: PMOS mirrors of XP1 (same W/L), each sourcing the reference current
-* into the receiving block's NMOS diode (doc/interfaces.md).
-*
-* vhi, vlo, vhold: a load replica. Each is the drain of a diode-connected
-* lvt PMOS of the cells' load length (L = 0.35) from VDD, fed by an NMOS
-* mirror of XN1: V = VDD - |Vtp| - Vov at a fixed current density, so each
-* threshold is referred to VDD and follows supply ripple (review R5), and
-* |Vtp| is the load devices'. Overdrives (Vov = VDD - V - vth of a W = 2,
-* L = 0.35 load finger at that bias, from the kit model), scratch runs:
-*            ss      tt      ff
-*   vhi    0.430   0.398   0.404   (review R4: >= 0.35 V)
-*   vlo    0.807   0.715   0.693   (band 0 here is the line's fastest)
-*   vhold  0.912   0.812   0.788   (below vlo: minimum delay)
-* MIM decoupling from each threshold to VDD holds it through the samplers'
-* kickback and keeps it referred to VDD at high frequency.
-* Current: 0.17 mA at tt (line_bias.cir: 168 uA with ten outputs into NMOS
-* diodes; 10 outputs 100 uA, thresholds 45 uA,
-* reference 20 uA, start-up under 1 uA).
-.subckt dll_bias ib_rep ib_dcc ib_dbl ib_d2sa ib_d2sb ib_d2sc ib_d2sf1 ib_d2sf2 ib_d2sf3 ib_pump vhold vlo vhi VDD VSS
-* reference
+* dll_bias
+.subckt dll_bias ib_rep ib_dcc ib_dbl ib_d2sa ib_d2sb ib_d2sc ib_d2sf1 ib_d2sf2
++ ib_d2sf3 ib_pump vhold vlo vhi VDD VSS vclamp vhm
+* reference: beta multiplier in weak inversion
 XP1 pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=1 $ long: output resistance of every mirror output; Vsg about 1.35 V at 10 uA
 XP2 ng pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=1 $ mirror into XN1
 XN1 ng ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=4 m=4 $ W/L 80: weak inversion at 10 uA
@@ -53,18 +22,24 @@ XO7 ib_d2sf1 pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=1 $ converter F1
 XO8 ib_d2sf2 pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=1 $ converter F2
 XO9 ib_d2sf3 pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=1 $ converter F3
 XO10 ib_pump pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=1 $ pump
-* load replica: thresholds
+* load replica: window thresholds, clamp and drift margin
 XTH vhi vhi VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 mult=1 $ half a load finger (W 2): its width effect follows the load's
 XTL vlo vlo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 mult=1 $ narrow, to save current
 XTD vhold vhold VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 mult=1 $ as XTL
 XMH vhi ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=4 m=4 $ 1 x the reference: vhi at Vov about 0.40
 XML vlo ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=6 m=6 $ 1.5 x the reference: vlo at Vov about 0.70
 XMD vhold ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=8 m=8 $ 2 x the reference: vhold at Vov about 0.80
+XTC vclamp vclamp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 mult=4 m=4 $ four fingers as XTH at 0.62 of its current density: Vov about 0.8 x V_hi's
+XTM vhm vhm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 mult=2 m=2 $ two fingers as XTH at 1.5 x its current density: Vov about 1.2 x V_hi's
+XMC vclamp ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=10 m=10 $ 2.5 x the reference
+XMM vhm ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=12 m=12 $ 3 x the reference
 XCH vhi VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mf=1 $ 0.2 pF decoupling to VDD
 XCL vlo VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mf=1 $ as XCH
 XCD vhold VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mf=1 $ as XCH
+XCC vclamp VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mf=1 $ as XCH
+XCM vhm VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mf=1 $ as XCH
 
-* --- estimated wire loads (removed once the block is drawn) ---
+* estimated wire loads, removed once the block is drawn
 Cw_ib1 ib_rep VSS 10f    $ about 50 um of route to the replica
 Cw_ib2 ib_dcc VSS 10f    $ about 50 um of route to the corrector
 Cw_ib3 ib_dbl VSS 20f    $ about 100 um of route to the doubler

@@ -5,10 +5,10 @@
 
 .subckt dll_core ref_in clk2x clk1x clk_ctl hold pfd_rst b0 b1 b2
 + t0 t1 t2 t3 t4 sela0 sela1 sela2 sela3 selb0 selb1 selb2 selb3
-+ w0 w1 w2 w3 w4 w5 w6 w7 late win_hi win_lo fl1 fl2 fl3 vctrl VDD VSS
++ w0 w1 w2 w3 w4 w5 w6 w7 late win_hi win_lo win_hm fl1 fl2 fl3 vctrl VDD VSS
 
 Xbias ib_rep ib_dcc ib_dbl ib_d2sa ib_d2sb ib_d2sc ib_d2sf1 ib_d2sf2
-+ ib_d2sf3 ib_pump vhold vlo vhi VDD VSS dll_bias
++ ib_d2sf3 ib_pump vhold vlo vhi VDD VSS vclamp vhm dll_bias
 
 Xrx ref_in rxp rxn VDD VSS dll_refrx
 
@@ -31,12 +31,13 @@ XdX4 tap4p tap4n nc_x4 VSS VDD VSS dll_d2s
 
 Xpfd refc fbc pfd_rst up upb dn dnb VDD VSS dll_pfd
 Xbb refc fbc late VDD VSS dll_bbpd
-Xpump up upb dn dnb t0 t1 t2 t3 t4 hold vhold ib_pump vctrl VDD VSS dll_pump
+Xpump up upb dn dnb t0 t1 t2 t3 t4 hold vhold ib_pump vctrl VDD VSS vclamp dll_pump
 Xfilt vctrl VDD dll_filter
 
 Xdiv clkc clk_ctl VDD VSS dll_div4
 XsHi clkc vctrl vhi win_hi VDD VSS dll_sampler
 XsLo clkc vlo vctrl win_lo VDD VSS dll_sampler
+XsHm clkc vctrl vhm win_hm VDD VSS dll_sampler
 XsF1 clkc f1c vhi fl1 VDD VSS dll_sampler
 XsF2 clkc f2c vhi fl2 VDD VSS dll_sampler
 XsF3 clkc f3c vhi fl3 VDD VSS dll_sampler

@@ -1,0 +1,29 @@
+"""The corner's window, clamp and pump bias from dll_bias, shared by the pump
+and pfd benches, so that every vctrl point they use lies in the window."""
+import simlib
+
+# three sigma of the window samplers' input offset, V (sampler offset runs,
+# doc/notes/conv.md), by which the samplers can pass vctrl beyond V_lo and V_hi
+SAMPLER_OFFSET_LO = 0.043
+SAMPLER_OFFSET_HI = 0.027
+
+NAMES = ("vlo", "vhi", "vhold", "vclamp", "vhm", "ib_ua")
+
+
+def window(run):
+    """dll_bias's outputs at the corner: V_lo, V_hi, V_hold, the clamp level,
+    V_hm (V) and the pump's bias current (uA)."""
+    vals = run.sim("pump_bias.cir", tag="pump_bias")
+    missing = [n for n in NAMES if n not in vals]
+    if missing:
+        raise simlib.SimError("pump_bias.cir printed no %s" % ", ".join(missing))
+    w = {n: vals[n] for n in NAMES}
+    if not w["vhold"] < w["vlo"] < w["vhm"] < w["vhi"] < w["vclamp"]:
+        raise simlib.SimError("thresholds out of order: %s" % ", ".join(
+            "%s %.4f" % (n, w[n]) for n in NAMES[:5]))
+    return w
+
+
+def points(w):
+    """V_lo, mid-window and V_hi."""
+    return (w["vlo"], 0.5 * (w["vlo"] + w["vhi"]), w["vhi"])
