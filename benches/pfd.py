@@ -23,7 +23,7 @@ SEQ_WARM = 3            # periods after release before the sequence
 PAIR_TOL = 40e-12
 # largest time steps; neither may equal a gap between two source breakpoints
 # (|err| and the ramps), where ngspice cut its step to 6e-24 s and stopped
-MAXSTEP_START = "39.7p"
+MAXSTEP_START = "49.7p"
 MAXSTEP_SEQ = "14.7p"
 
 

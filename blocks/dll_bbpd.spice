@@ -1,31 +1,4 @@
-* dll_bbpd: bang-bang phase detector (arbiter) on the outputs of d2s A and B.
-*
-* Ports: ref fb late VDD VSS (doc/interfaces.md). ref from d2s A (tap 0),
-* fb from d2s B (tap 4 inverted), both CMOS, rising edges compared.
-* late = 1 when the fb edge comes after the ref edge (the span is too long).
-*
-* Structure, symmetric by construction (review R2: null within 8 ps):
-*  - Mutual-exclusion element: two cross-coupled NAND gates, n1 = NAND(ref, n2),
-*    n2 = NAND(fb, n1), drawn as one gate twice (the request on the lower
-*    NMOS, the cross-coupled input on the upper one). Both inputs low: n1 =
-*    n2 = 1. The first input to rise pulls its side low and locks the other
-*    out; at equal times the pair is metastable and resolves either way.
-*  - Metastability filter: gr = 1 only when n2 - n1 exceeds a PMOS threshold
-*    (ref won), gf = 1 only when n1 - n2 does (fb won); while the pair is
-*    metastable both stay 0.
-*  - Capture: kit flip-flops take gr (late) and gf (twin, equal load) on the
-*    rising edge of cap = AND(ref, fb) delayed: cap rises 226 ps after the
-*    later input at tt (302 ps ss, 174 ps ff; scratch run, 5 ps skew), after
-*    the mutex's resolution (n1 fell 42 ps after it), well before the inputs
-*    fall (about T/2 later), when a mutex passes the grant to the input still
-*    high.
-*    AND(ref, fb) is two half-size NAND gates in parallel with their inputs
-*    swapped, so ref and fb see the same load.
-*  - late holds for a whole reference cycle, until the next capture; the logic
-*    reads it once per clk_ctl cycle (fref / 4).
-* Edges with no overlap of ref and fb (skew near T/2) make no capture edge:
-* late keeps the previous decision. The detector is used near lock only.
-
+* dll_bbpd
 .subckt dll_bbpd ref fb late VDD VSS
 * mutex, ref half: n1 = NAND(ref, n2)
 XP1a n1 ref VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=1 m=1 $ request pull-up; small for a short regeneration time
@@ -58,7 +31,7 @@ XD2 d1 VSS VSS VDD VDD cap sky130_fd_sc_hd__clkinv_1 $ inverts: cap rises when b
 XFL cap gr VSS VSS VDD VDD late sky130_fd_sc_hd__dfxtp_1 $ late = 1: ref won, fb came later
 XFE cap gf VSS VSS VDD VDD early sky130_fd_sc_hd__dfxtp_1 $ twin of XFL (its output is not used)
 
-* --- estimated wire loads (removed once the block is drawn) ---
+* estimated wire loads, removed once the block is drawn
 Cw_n1 n1 VSS 2f $ about 10 um inside the mutex
 Cw_n2 n2 VSS 2f $ the same on the other side
 Cw_late late VSS 4f $ about 20 um of route to the logic

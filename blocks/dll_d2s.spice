@@ -1,39 +1,4 @@
-* dll_d2s: differential-to-CMOS converter for the line's taps.
-*
-* Ports: inp inn out ibias VDD VSS (doc/interfaces.md). out rises when inp
-* rises through inn. ibias: 10 uA flowing in, to the diode XMB (w=4 l=4).
-*
-* Input: taps swing between about VDD and about vctrl (0.45 to 1.1 V), so the
-* common mode is 1.0 to 1.5 V and the high level is VDD. An NMOS pair is the
-* only input that works over that range, and its sources then sit near
-* VDD - Vgs (about 1.05 V) when one input is at VDD: no node that an NMOS
-* pair drives can reach ground. The pair's current is therefore folded down
-* by PMOS cascodes, and every current that sets the timing comes from a DC
-* source (long devices, gates at fixed bias) instead of a switching mirror;
-* with the kit's mismatch of short devices (20 mV sigma of Vt at w=1 l=0.15)
-* mirrors in the signal path gave 10 to 17 ps sigma of A-B delay difference
-* (doc/notes/conv.md, failures 2 and 3). The sources are long (l=4 NMOS,
-* l=2 PMOS): a source's current matching goes as 1/l at a given current.
-*
-*   inp rises: XM1 takes the tail current It = 30 uA from node x, the
-*   cascode XMC passes IF - I(XM1) to z, the sink XMS takes IS = 25 uA, so
-*   the net current into z goes from +15 uA to -15 uA, crossing zero when
-*   the pair is balanced (IF = 40 uA, IS = IF - It/2). z is the input of a
-*   transimpedance stage (inverter XTn/XTp with feedback XFn/XFp), which holds
-*   z near its own threshold and turns the current step into a fast swing at
-*   t; its threshold mismatch does not move the zero crossing. t rises, two
-*   inverters buffer it to out.
-*   The inn side (x2) carries the same source and cascode (to VSS) so that
-*   inp and inn load the tap equally (4.1 fF each at the crossing, tt).
-*
-* Figures (doc/notes/conv.md; scratch runs and bench bbpd, 2026-12-21):
-* 0.16 mA at tt (0.15 at ss, 0.18 at ff); rising delay about 240 ps at tt,
-* 310 ps at ss, 175 ps at ff, moving by less than 10 ps over tap low levels
-* 0.45 to 1.1 V and edges 150 to 300 ps; sigma of the A-B delay difference
-* under kit mismatch 4.6 ps at tt, 6.1 ps at ss (30 samples each).
-* With ibias tied to VSS (the level's input-load dummies) every branch,
-* the TIA too (footer XTF), is off and the block draws only leakage.
-
+* dll_d2s
 .subckt dll_d2s inp inn out ibias VDD VSS
 * bias
 XMB ibias ibias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 mult=1 m=1 $ 10 uA diode; l=4: current matching of a source goes as 1/l
@@ -64,7 +29,7 @@ XI1n o1 t VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 mult=1 m=1 $
 XI2p out o1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 mult=1 m=1 $ drives a flip-flop clock, the arbiter and 20 um (about 10 fF)
 XI2n out o1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=1 m=1 $
 
-* --- estimated wire loads (removed once the block is drawn) ---
+* estimated wire loads, removed once the block is drawn
 Cw_x x VSS 2f $ about 10 um inside the fold
 Cw_z z VSS 2f $ about 10 um inside the TIA
 Cw_out out VSS 4f $ about 20 um of route to the next block

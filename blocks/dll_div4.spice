@@ -1,20 +1,4 @@
-* dll_div4: divide-by-4 for the logic clock, two TSPC divide-by-2 stages.
-*
-* clk (CMOS, 300 to 400 MHz, from converter C) -> clk_ctl (75 to 100 MHz,
-* CMOS) for the logic (through a bridge and a little wire).
-*
-*   clk -> INVI -> ck -> [TSPC toggle 1] -> q1 -> [TSPC toggle 2] -> q2
-*       -> INVO1 -> INVO2 -> clk_ctl
-*
-* Each stage is the nine-transistor true-single-phase-clock flip-flop
-* (precharged p stage, precharged n stage, clocked output stage) with its
-* output fed back to its data input: the output of the third stage is the
-* complement of the data sampled at the rising clock edge, so each rising
-* edge toggles it. Every state of the three nodes of a stage leads to
-* toggling within two clock edges (no stable non-dividing state), which the
-* scratch power-up runs (doc/notes/doubler.md) check from all eight
-* starting states of each stage. The input inverter keeps converter C's load
-* to one small gate pair and gives the first stage sharp clock edges.
+* dll_div4
 .subckt dll_div4 clk clk_ctl VDD VSS
 * input inverter
 XMNI ck clk VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 mult=1 $ light load on converter C; edges about 40 ps into stage 1
@@ -45,7 +29,7 @@ XMPO1 qb q2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 mult=1 $ p 2x n
 XMNO2 clk_ctl qb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=1 $ drives bridge and about 50 um of wire
 XMPO2 clk_ctl qb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 mult=1 $ p 2x n
 
-* --- estimated wire loads (removed once the block is drawn) ---
+* estimated wire loads, removed once the block is drawn
 Cw_ck ck VSS 2f          $ about 10 um inside the block
 Cw_q1 q1 VSS 2f          $ about 10 um inside the block
 Cw_q2 q2 VSS 2f          $ about 10 um inside the block
