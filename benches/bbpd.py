@@ -1,4 +1,4 @@
-"""bbpd bench: the bang-bang detector's null with converters A and B and their loads (doc/notes/conv.md)."""
+"""bbpd bench: the bang-bang detector's null with converters A and B and their loads."""
 import os
 import re
 import sys

@@ -1,4 +1,4 @@
-"""pfd bench: dll_pfd and dll_pump on an ideal integrator (doc/notes/pfdpump.md)."""
+"""pfd bench: dll_pfd and dll_pump on an ideal integrator, starts from reset and charge sequences."""
 import os
 import sys
 import time

@@ -1,4 +1,4 @@
-"""pump bench: dll_pump on dll_bias over the corner's window (doc/notes/pfdpump.md)."""
+"""pump bench: dll_pump on dll_bias over the corner's window."""
 import os
 import sys
 import time

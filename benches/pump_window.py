@@ -2,8 +2,9 @@
 and pfd benches, so that every vctrl point they use lies in the window."""
 import simlib
 
-# three sigma of the window samplers' input offset, V (sampler offset runs,
-# doc/notes/conv.md), by which the samplers can pass vctrl beyond V_lo and V_hi
+# three sigma of the window samplers' offset, V, the worst over the corners
+# and crossings (sampler bench, 20 samples): the samplers can let vctrl pass
+# V_lo and V_hi by this much
 SAMPLER_OFFSET_LO = 0.043
 SAMPLER_OFFSET_HI = 0.027
 

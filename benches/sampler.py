@@ -1,4 +1,4 @@
-"""sampler bench: the window samplers' thresholds and offsets on dll_bias (doc/notes/conv.md)."""
+"""sampler bench: the window samplers' switching points on dll_bias's thresholds."""
 import os
 import sys
 import time
@@ -52,6 +52,28 @@ def trips(steps, q, rising):
     return out[0], out[1]
 
 
+def read_decisions(t, q, vdd, n):
+    """q's level 0.9 T after each of n clock edges, or 0.995 T after it where
+    the latch is still resolving at 0.9 T; returns the decisions and how
+    many needed the later read. A level that is still no logic level fails."""
+    t = np.asarray(t)
+    q = np.asarray(q)
+    out = []
+    late = 0
+    for k in range(n):
+        for frac in (0.9, 0.995):
+            i = np.searchsorted(t, TCK + (k + frac) * T)
+            if i >= len(t):
+                raise simlib.SimError("run ended before decision %d was read" % k)
+            if not 0.2 * vdd < q[i] < 0.8 * vdd:
+                break
+        else:
+            raise simlib.SimError("decision %d is not at a logic level at the next edge" % k)
+        late += frac > 0.9
+        out.append(1 if q[i] > vdd / 2 else 0)
+    return np.array(out), late
+
+
 def body():
     name, vdd, temp = simlib.corner()
     run = simlib.Run("sampler")
@@ -69,17 +91,15 @@ def body():
     run.sim("sampler.cir", {"fclk": FCLK, "tck": TCK, "tedge": "80p"}, tag="sampler", extra=extra)
     t, clk, inhi, qhi, qhm, qlo, vhi, vhm, vlo = run.table("sampler_out.dat")
 
-    # one decision a cycle, read 0.9 T after each clock edge
-    reads = TCK + (np.arange(len(values)) + 0.9) * T
-    idx = np.searchsorted(t, reads)
-    if idx[-1] >= len(t):
-        raise simlib.SimError("run ended before the last decision was read")
+    # one decision a cycle, read 0.9 T after each clock edge; a latch still
+    # resolving then is read again just before the next edge
     dec = {}
-    for label, w in (("hi", qhi), ("hm", qhm), ("lo", qlo)):
-        lv = w[idx]
-        if np.any((lv > 0.2 * vdd) & (lv < 0.8 * vdd)):
-            raise simlib.SimError("win_%s is not at a logic level at a read" % label)
-        dec[label] = (lv > vdd / 2).astype(int)
+    late = 0
+    for label, q in (("hi", qhi), ("hm", qhm), ("lo", qlo)):
+        d, n = read_decisions(t, q, vdd, len(values))
+        dec[label] = d
+        late += n
+    simlib.emit("late_reads", late, "%d")
     steps = np.interp(TCK + np.arange(len(values)) * T, t, inhi) - th["hi"]
     if np.max(np.abs(steps - values)) > 1e-4:
         raise simlib.SimError("staircase not at its values at the decisions")

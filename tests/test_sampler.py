@@ -59,6 +59,43 @@ class Trips(unittest.TestCase):
             sampler.trips(self.values, np.zeros(3, int), True)
 
 
+class ReadDecisions(unittest.TestCase):
+    def wave(self, levels, resolve_late=()):
+        T, TCK = sampler.T, sampler.TCK
+        t = np.linspace(0, TCK + (len(levels) + 1) * T, 20001)
+        q = np.zeros_like(t)
+        for k, lv in enumerate(levels):
+            a = TCK + (k + 0.3) * T
+            b = TCK + (k + 1.3) * T
+            q[(t >= a) & (t < b)] = lv * 1.8
+            if k in resolve_late:
+                q[(t >= a) & (t < TCK + (k + 0.95) * T)] = 0.9
+        return t, q
+
+    def test_levels(self):
+        t, q = self.wave([0, 1, 1, 0])
+        d, late = sampler.read_decisions(t, q, 1.8, 4)
+        self.assertEqual(list(d), [0, 1, 1, 0])
+        self.assertEqual(late, 0)
+
+    def test_late_resolution(self):
+        t, q = self.wave([0, 1, 0, 1], resolve_late=(1,))
+        d, late = sampler.read_decisions(t, q, 1.8, 4)
+        self.assertEqual(list(d), [0, 1, 0, 1])
+        self.assertEqual(late, 1)
+
+    def test_unresolved_fails(self):
+        t, q = self.wave([0, 1, 0, 1])
+        q[:] = 0.9
+        with self.assertRaises(simlib.SimError):
+            sampler.read_decisions(t, q, 1.8, 4)
+
+    def test_short_run_fails(self):
+        t, q = self.wave([0, 1])
+        with self.assertRaises(simlib.SimError):
+            sampler.read_decisions(t, q, 1.8, 5)
+
+
 class Staircase(unittest.TestCase):
     def test_values_held_at_the_decisions(self):
         values = sampler.staircase()
