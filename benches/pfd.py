@@ -19,7 +19,7 @@ ERR = 100e-12
 PHASES = [k / 8.0 for k in range(8)]
 N_AFTER = 5             # periods simulated after release
 SEQ = [0, 0, 2, -2, 5, -5, 10, -10, 20, -20, 50, -50]   # ps
-SEQ_WARM = 3            # periods after release before the sequence
+SEQ_WARM = 2            # periods after release before the sequence
 PAIR_TOL = 40e-12
 # largest time steps; neither may equal a gap between two source breakpoints
 # (|err| and the ramps), where ngspice cut its step to 6e-24 s and stopped
@@ -100,9 +100,10 @@ def cycle_charge(t, q, ref_rises):
 
 
 def start_job(phase, err, vc):
-    """Release at a phase of the reference period with the feedback err early."""
+    """Release at a phase of the reference period, counted from a quarter
+    period after its first edge, with the feedback err early."""
     n = int(np.ceil(N_AFTER + 2))
-    trel = T0 + (0.5 + phase) * T
+    trel = T0 + (0.25 + phase) * T
     tag = "start_%+04.0f_%03d" % (err * 1e12, phase * 1000)
     j = job(tag, vc, [T0 + k * T for k in range(n + 1)],
             [T0 + k * T - err for k in range(n + 1)], trel, trel + N_AFTER * T, MAXSTEP_START)
@@ -163,8 +164,8 @@ def sequence_job(label, vc):
     n = SEQ_WARM + len(errs) + 1
     fb_err = np.concatenate([np.full(SEQ_WARM + 1, 0.0), errs, [0.0, 0.0]])
     j = job("seq_" + label, vc, [T0 + k * T for k in range(n + 2)],
-            [T0 + k * T - fb_err[k] for k in range(n + 2)], T0 + 0.6 * T,
-            T0 + (n + 0.6) * T, MAXSTEP_SEQ)
+            [T0 + k * T - fb_err[k] for k in range(n + 2)], T0 + 0.1 * T,
+            T0 + (n - 0.4) * T, MAXSTEP_SEQ)
     j.update(errs=errs, judged=list(range(SEQ_WARM + 1, SEQ_WARM + 1 + len(errs))))
     return j
 
@@ -224,7 +225,7 @@ def body():
     # the eight phases, and a release between the feedback edge and its
     # reference edge, where a detector without arming compares the wrong pair
     starts = [start_job(ph, err, vmid) for err in (ERR, -ERR)
-              for ph in PHASES + [0.5 - err / (2 * T)]]
+              for ph in PHASES + [0.75 - err / (2 * T)]]
     seqs = [sequence_job(label, vc) for label, vc in (("lo", vlo), ("mid", vmid), ("hi", vhi))]
     results = simulate(run, w, starts + seqs, vdd)
 

@@ -5,8 +5,8 @@ import simlib
 # three sigma of the window samplers' offset, V, the worst over the corners
 # and crossings (sampler bench, 20 samples): the samplers can let vctrl pass
 # V_lo and V_hi by this much
-SAMPLER_OFFSET_LO = 0.043
-SAMPLER_OFFSET_HI = 0.027
+SAMPLER_OFFSET_LO = 0.045
+SAMPLER_OFFSET_HI = 0.032
 
 NAMES = ("vlo", "vhi", "vhold", "vclamp", "vhm", "ib_ua")
 
