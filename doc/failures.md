@@ -37,6 +37,8 @@ the figures and the runs in full.
 | Converter inputs loaded 4.3 fF against 3.2 fF | Miller effect of the fold node on one side only | the same source and cascode on both sides |
 | NMOS-input StrongARM did not evaluate at 0.45 V common mode | no headroom | PMOS lvt input pair |
 | Sampler offset 25 mV sigma at 0.5 V | minimum latch devices dominate at low gain | narrower clocked tail, wider latch: 14.3 mV |
+| bbpd bench voided its run: the finest sweep found late = 1 below the fine sweep's bracket | the converters' delays settle over about eight cycles from the operating point and depend on the previous cycle's skew (6 ps after a 30 ps jump), so separate sweeps that jump in skew disagree by a ps or more | ten settling cycles, then one sweep a tap condition rising in 1 ps steps |
+| bbpd bench took 6 to 9 minutes a corner | ten breakpoints an edge on four sources (520 time points a cycle) and converter C with its clock load in the deck | four points an edge, converter C out of the bench: 45 to 57 s |
 
 ## PFD, pump (doc/notes/pfdpump.md)
 
@@ -47,6 +49,13 @@ the figures and the runs in full.
 | Clamp drew 5 to 13 uA from vctrl below its level | a single PMOS's current falls too slowly | comparator steering the up current away |
 | Up current fell 70 % for 100 ns after a trim step | gate charge of the switched groups dumped into the bias | groups always conduct; their drains are steered |
 | "Timestep too small" in the pfd bench | largest step equal to the gap between two source breakpoints | steps equal to no gap of the sources |
+| Up current stopped 40 mV above V_hi at ss, 1.71 V, -40 C, inside the window samplers' offset; the pump bench's clamp run ended with an error | the clamp sensed VDD - vctrl with its own PMOS (another length and density) against 20 uA and an inverter's threshold, so its level moved unlike V_hi's with temperature | the clamp compares vctrl with vclamp from V_hi's load replica at 0.8 x its overdrive: 66 to 90 mV above V_hi at every corner and crossing |
+| PFD and pump offset 45.7 ps at 0.80 V at ss, 1.71 V, -40 C | near V_hi both halves of the up gate are weak at 1.71 V and -40 C, and the short reset pulse leaves the up charge short | the up source one unit above the DC match: -27 to +28 ps over the corners, crossings and window points |
+| pfd bench's dead-zone check failed at its fixed 1.10 V at ss, -40 C | the bench's vctrl points were fixed, and 1.10 V lies above that crossing's clamp | the sequences run at V_lo, mid-window and V_hi from dll_bias at the corner |
+| With dll_bias's vhold in place of an ideal source, hold took over 150 ns to bring vctrl within 50 mV of V_hold (tt) | the 3 pF filter pulled the vhold node up, and it sinks only 20 uA | during hold the buffer follows vhold and drives vctrl |
+| The new clamp comparator never tripped (scratch) | its mirror node was named like the dn driver's output, sd | renamed |
+| pfd bench at 4.5 to 5 minutes a corner | one ngspice process a start, with its netlist and kit models parsed 21 times, and 9.7 ps steps | one session for every transient, the sources altered between them, 39.7 ps largest steps for the starts and 14.7 ps for the sequences |
+| The three sequences merged into one transient, vctrl stepped between them: Q(0) off by up to 2.4 fC after three settling cycles (tt) | the buffer and the switch nodes settle over more than 7.5 ns after a step of vctrl | kept as three transients of one session |
 
 ## Logic (doc/notes/logic.md, section "Design failures met")
 

@@ -1,335 +1,219 @@
-# Converters, bang-bang detector and samplers (helper "conv")
+# Converters, bang-bang detector and samplers (dll_d2s, dll_bbpd, dll_sampler)
 
-Blocks: `blocks/dll_d2s.spice`, `blocks/dll_bbpd.spice`,
-`blocks/dll_sampler.spice`. Bench: `benches/bbpd.py` with `benches/bbpd.cir`
-(signoff bench `bbpd`, row `bb_null`). Scratch runs were plain ngspice decks
-in a scratch folder with the corner headers `/tmp/dllhdr/{tt,ss,ff}.spice`
-(the same kit files that signoff's header includes), one thread a run; the
-mismatch runs set `MC_MM_SWITCH=1` in that header and `.option seed=N`,
-N = 1..samples. Every figure below names its run; dates are 2026-12-21.
+## dll_d2s
 
-## dll_d2s: differential to CMOS converter
+The converter turns a tap (each side between VDD and about vctrl, common
+mode 1.0 to 1.5 V) into a CMOS edge. Six biased instances are used: A on
+tap 0 inverted (tap0n, tap0p) and B on tap 4 (tap4p, tap4n) feed the PFD and
+the bang-bang detector, so both compare tap 0 falling with tap 4 rising and
+the loop sets the rising span to tap 0's high time; C on tap 0 clocks the
+divider and the six samplers; F1 to F3 feed the false-lock samplers. Four
+unbiased instances load taps 1 to 4 as dummies.
 
-Ports `inp inn out ibias VDD VSS`; out rises when inp rises through inn.
+An NMOS pair is the only input stage that works over the whole common-mode
+range, and with one input at VDD its common source sits near VDD - Vgs, so
+its current is folded down by PMOS cascodes. Every current that sets the
+timing comes from a long fixed-bias source, because short mirrors in the
+signal path match badly in this kit (sigma Vt about 20 mV for an nfet w=1
+l=0.15):
 
-### What it has to do
+- NMOS pair XM1/XM2 (w=4 l=0.15) on a 30 uA tail.
+- On each drain a PMOS source of 40 uA (pfet l=2) and a low-threshold PMOS
+  cascode with its gate near 0.65 V. The fold node moves only about 0.25 V.
+- The inp side's cascode feeds node z, which an NMOS sink of 25 uA
+  (IF - It/2) loads, so the net current into z crosses zero when the pair is
+  balanced. The inn side's cascode goes to VSS and only equalises the two
+  inputs' loads (4.05 and 4.13 fF at the crossing).
+- z is the input of a transimpedance stage (inverter with a transmission
+  gate in feedback), whose own threshold does not move the zero crossing. A
+  footer caps its current at ff and turns it off when ibias is tied to VSS.
+- Two inverters drive the output.
 
-Taps swing between VDD and vctrl (0.45 to 1.1 V): common mode 1.0 to 1.5 V,
-high level VDD. A and B must match in delay (SPE budget: 5 ps for A/B
-mismatch), and the delay should not move with the tap common mode.
+NMOS sources are l=4 and PMOS sources l=2: at a given current a source's
+matching improves as 1/l.
 
-Two facts of the kit decide the circuit:
-
-- An NMOS pair is the only input that works over the whole common-mode range,
-  and with one input at VDD its common source sits at VDD - Vgs (about
-  1.05 V): no node that the pair drives can reach ground, so its current has
-  to be carried down by PMOS devices (a mirror or a folded cascode).
-- Short devices match badly in this kit. From the kit's mismatch parameters
-  (`sw_mm_vth0_*` and the geometry factors of `delvto` in `models_fet.spice`):
-  sigma Vt is about 20 mV for an nfet w=1 l=0.15, 20 mV for a pfet w=2
-  l=0.15, 56 mV for a minimum nfet (w=0.42 l=0.15), 2 to 3 mV for w=2..8
-  l=2 devices. A current that charges a node rail to rail through a short
-  mirror is therefore uncertain by 10 to 25 %, and so is the time the node
-  takes.
-
-### Circuit (final)
-
-Folded, with every timing current from a DC source (long devices whose gates
-sit at fixed bias):
-
-- NMOS pair XM1/XM2 (w=4 l=0.15), tail It = 30 uA.
-- Each drain (x, x2) has a PMOS source IF = 40 uA (pfet l=2) and a
-  low-threshold PMOS cascode (gate vc about 0.65 V): x stays near 1.4 V and
-  moves only about 0.25 V, since IF > It keeps the cascode on.
-- x's cascode feeds z; an NMOS sink IS = 25 uA = IF - It/2 takes the rest, so
-  the net current into z goes from +15 to -15 uA and crosses zero when the
-  pair is balanced. x2's cascode goes to VSS: it is there so that inp and
-  inn load the tap equally.
-- z is the input of a transimpedance stage (inverter with a transmission-gate
-  feedback): z stays near the inverter's threshold, and the current step
-  becomes a swing at t. The inverter's own threshold does not move the zero
-  crossing. A footer (XTF, from ibias) caps the stage's current at ff and turns
-  it off when ibias is tied to VSS.
-- Two inverters (the first sized as the TIA's inverter, the second w=2/4)
-  drive out.
-
-Sources are long: NMOS l=4, PMOS l=2. At a given current a source's
-current matching goes as 1/l (sigma I / I = (gm/I) sigma Vt, with Vov growing
-as the square root of l/w and sigma Vt falling as 1/sqrt(w l)); going from
-l=2 to l=4 on the NMOS sources took the A-B sigma from 5.4 to 4.6 ps at tt
-and from 7.5 to 6.1 ps at ss (30 samples each), for 14 ps more delay.
-
-Current 0.16 mA at tt, 0.15 mA at ss, 0.18 mA at ff (scratch runs below): a
-little over the 0.15 mA of the architecture's table (the inn side's source,
-added for equal tap load, costs 0.04 mA).
-
-The bias nodes are slow (about 1.6 pF of gate on ibias and 0.8 pF on pb,
-estimated from the gate areas, each driven by a 10 uA diode): from a start
-with both inputs low the delay takes about 15 cycles (37 ns) to settle
-(scratch, ss, low level 0.45 V: 234 ps in the first cycle, 323 ps from the
-fifteenth). In the loop the converters run continuously; the
-bench starts its inputs in a consistent state and reads A and B together.
+The bias nodes are slow (about 1.6 pF of gate on ibias): from the
+operating point a converter's delay settles over about eight cycles of
+400 MHz, which every bench that uses converters must wait out.
 
 ### Figures
 
-Scratch runs of one converter driving a kit dfrtp clock pin plus 5 fF
-(2026-12-21, final block): inputs are ideal raised-cosine taps at 400 MHz
-(rising 10-90 % time `edge`, falling 0.7 x edge), rising delay from the input
-crossing to out at VDD/2, six cycles from a start with both inputs low (so
-the delays still include part of the bias settling described above), current
-averaged over the last five.
+bbpd bench, commit b56cae5, `signoff sim signoff/dll.toml bbpd --corner C`
+(crossings with `--at`): rising delay from the input crossing to the output
+at VDD/2, mean over a sweep, with the tap low level at V_lo (fast, 150 ps
+edges) and at V_hi (slow, 300 ps edges) of the corner.
 
-| corner | low 0.45 V, 150 ps | low 0.80 V, 200 ps | low 1.10 V, 300 ps | current |
-|---|---|---|---|---|
-| tt | 240.6 ps | 238.7 ps | 241.2 ps | 0.158 to 0.165 mA |
-| ss | 307.8 ps | 309.3 ps | 318.7 ps | 0.153 to 0.160 mA |
-| ff | 182.3 ps | 176.5 ps | 173.2 ps | 0.179 to 0.186 mA |
+| | tt | ss | ff | ss, -40 C | ff, 1.71 V, 125 C |
+|---|---|---|---|---|---|
+| A fast / slow (ps) | 243.3 / 241.5 | 331.1 / 330.0 | 171.1 / 168.6 | 390.5 / 387.7 | 248.3 / 246.8 |
+| A - B fast / slow (ps) | 0.46 / 0.77 | 0.72 / 1.29 | 0.36 / 0.46 | 0.13 / 0.17 | 1.87 / 2.55 |
 
-Over the whole range of tap levels (common mode 1.125 to 1.45 V at tt) and
-edges the delay moves by 2.5 ps at tt, 11 ps at ss, 9 ps at ff. A and B see
-the same tap shapes at lock, so only their difference matters for the null.
-The falling delay (not used by the PFD or the detector) is 320 to 430 ps, so
-out is high for about 90 ps more than half a cycle.
+Under kit mismatch (scratch runs of this circuit, A and B from the same
+ideal taps, 8 fF load each, 30 fixed-seed samples, commit ea1ad80, not
+repeated since): sigma of the A - B delay difference 4.2 to 5.6 ps at tt
+over tap low levels 0.45 to 1.10 V, 6.1 ps at ss, 5.5 ps at ff. By group
+(8 samples each): input pair 1.3 ps, NMOS sources 1.8 ps, PMOS sources
+0.6 ps, transimpedance stage 1.3 ps, output inverters 1.7 ps. No single part
+dominates. This is the budget's 5 ps at one sigma, and stays open
+(d2s_ab_mismatch on the pending list).
 
-Input load (scratch AC run at 100 MHz, tt, final block): 4.00 fF on inp and
-4.09 fF on inn at the crossing (both inputs at 1.3 V), 2.21 and 2.24 fF with
-that input high; with ibias tied to VSS (the level's dummies): 2.75 fF on inp,
-4.31 fF on inn at the crossing. An unbiased converter is therefore not the same load as a biased
-one; see "Outside my files".
+Current: 0.16 mA at tt, 0.15 mA at ss, 0.18 mA at ff per biased converter
+(scratch runs, commit ea1ad80).
 
-Converter C's load in the core: the divider's input inverter (w=0.84/1.68,
-about 3.5 fF), five sampler clock inputs (a kit inv_2 each; 3.2 to 3.8 fF
-small-signal, scratch AC run at tt with clk at either rail) and about 100 um
-of wire (20 fF): about 45 fF. The output stage (w=2/4) drives it with 51 ps
-more delay than A at tt (bench `bbpd`: C 300.5 ps, A 249.7 ps), 58 ps at ss,
-44 ps at ff. No buffer is needed for function: the false-lock samplers take
-F's outputs 44 to 58 ps later in the tap's phase than a matched clock would,
-inside the T/8 (312 ps at 400 MHz) between tap 0's edge and tap 1's.
+## dll_bbpd
 
-Mismatch (scratch, final block, A and B from the same ideal taps, 8 fF
-load each, kit mismatch on, 30 samples each): sigma of the A-B delay
-difference
+A symmetric arbiter on the outputs of converters A and B; late = 1 when the
+feedback edge comes after the reference edge.
 
-| corner | tap low level, edge | sigma | largest |
+- A mutual-exclusion element of two cross-coupled NAND gates, drawn as one
+  gate twice (request on the lower NMOS, cross-coupled input on the upper).
+- A metastability filter: gr = 1 only when the reference has won by more
+  than a PMOS threshold, gf likewise for the feedback; both stay 0 while the
+  pair is metastable.
+- A kit flip-flop takes gr on cap = AND(ref, fb) delayed by a kit delay
+  buffer and an inverter, after the element has resolved and before either
+  input falls. An element passes its grant to the input still high when the
+  winner falls first, so a latch on gr and gf would flip at every falling
+  edge near the null. A twin flip-flop on gf equalises the loads, and the
+  AND is two half-size NAND gates with their inputs swapped, so ref and fb
+  see the same load.
+- late holds for a whole cycle; the logic reads it once a clk_ctl cycle.
+
+Edges with no overlap (skew near T/2) make no capture edge, and late keeps
+the previous decision: the detector is used near lock only.
+
+### Bench `bbpd`
+
+`signoff sim signoff/dll.toml bbpd --corner C` runs converters A and B, the
+detector and a kit flip-flop clock pin on each converter output (the PFD's
+load), biased with the corner's dll_bias output current. The taps are ideal
+piecewise-linear sources shaped like the line's taps: each side between VDD
+and a low level, rising in `edge` and falling in 0.7 x `edge`, with
+raised-cosine edges of four points. A takes tap 0 inverted, B tap 4; tap 4
+is shifted by a skew that changes cycle by cycle, measured from the inputs
+(B's crossing less A's), so zero skew is a static phase error of zero.
+
+Each tap condition is one transient: ten cycles at -12 ps while the
+converters settle, then the skew rises from -12 to +12 ps in 1 ps steps.
+The skew rises in small steps because a converter's delay depends on the
+previous cycle's skew (by up to 6 ps after a 30 ps jump at tt), which a loop
+near lock holds nearly constant. late is read 0.1 ns before the next
+compared edge. The null is the 50 % point found by counting the zeros
+(s_0 - h/2 + h x zeros), which is the middle of the bracket for a clean
+step; where late does not change within +-12 ps, a second sweep from -100
+to +100 ps in 4 ps steps gives it.
+
+| Figure | Meaning |
+|---|---|
+| null_ps | largest magnitude of the null over the two tap conditions (row bb_null) |
+| null_fast_ps, null_slow_ps | signed null: positive means late = 1 needs the feedback after the reference |
+| mixed_fast_ps, mixed_slow_ps | width over which decisions are mixed (0 for a clean step) |
+| d2s_a_*_ps, d2s_b_*_ps, d2s_ab_*_ps | rising delays of A and B and their difference |
+| run_s | the bench's run time |
+
+Figures, commit b56cae5 (the crossings with `--corner ss --at temp=-40` and
+`--corner ff --at vdd=1.71 --at temp=125`; run_s on one core of this machine,
+shared with other runs):
+
+| | tt | ss | ff | ss, -40 C | ff, 1.71 V, 125 C |
+|---|---|---|---|---|---|
+| null_ps (row: 8 ps at most) | 1.5 | 2.5 | 0.5 | 1.5 | 2.5 |
+| null fast / slow (ps) | 0.5 / 1.5 | 1.5 / 2.5 | 0.5 / 0.5 | 1.5 / 1.5 | 2.5 / 2.5 |
+| mixed fast / slow (ps) | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| run_s | 39 | 38 | 40 | 37 | 36 |
+
+With ss devices and low R and C, and ff devices and high R and C (run
+outside signoff, PFD, charge pump, filter and bias: Crossings), null_ps is
+2.5 and 0.5 ps.
+
+The arbiter alone has a nominal offset of 0.6 to 0.9 ps that stays on its fb
+port when ref and fb are exchanged, and a sigma of 1.9 ps under kit mismatch
+(scratch runs, commit ea1ad80, 20 samples).
+
+Converter C and its clock load are not in this bench, since bb_null does not
+depend on them; the fault "arbiter fed from converter C" would have to add C
+and its load to the deck.
+
+## dll_sampler
+
+A StrongARM comparator with PMOS low-threshold inputs and an SR latch of kit
+NAND gates: q = 1 when inp > inn at clk's rising edge, held until the next
+edge. An NMOS-input version did not evaluate at a 0.45 V common mode; the
+PMOS inputs resolve from 0 V up to about 1.2 V at ss. Each of on1 and on2
+drives one kit inverter before the latch, because the latch's own inputs are
+a load that depends on its state and biased a decision towards the stored
+value.
+
+Uses in the core, all clocked by converter C:
+
+| Instance | inp | inn | q = 1 when |
 |---|---|---|---|
-| tt | 0.45 V, 150 ps | 4.21 ps | 9.2 ps |
-| tt | 0.80 V, 200 ps | 4.58 ps | 9.8 ps |
-| tt | 1.10 V, 300 ps | 5.56 ps | 10.9 ps |
-| ss | 0.80 V, 200 ps | 6.14 ps | 14.3 ps |
-| ff | 0.80 V, 200 ps | 5.52 ps | 11.8 ps |
+| XsHi | vctrl | vhi | vctrl above V_hi (win_hi) |
+| XsHm | vctrl | vhm | vctrl above V_hm, the drift-margin threshold (win_hm) |
+| XsLo | vlo | vctrl | vctrl below V_lo (win_lo) |
+| XsF1..3 | converter F1..F3 output | vhi | the tap is high at tap 0's edge (fl1..fl3) |
 
-This is about the budget's 5 ps at one sigma, not at three: it is open (see
-the end). By groups (scratch, an earlier version of the same circuit, 8
-samples a group, the other devices' mismatch off): input pair 1.3 ps, NMOS
-sources 1.8 ps, PMOS sources 0.6 ps, transimpedance stage 1.3 ps, output
-inverters 1.7 ps. No single part dominates; a large cut needs more current
-(faster nodes) or an exchange of A and B in operation.
+Decision time (clock edge to the winning output at VDD/2, +-2 mV input,
+scratch, commit ea1ad80): 440 to 710 ps at tt, 500 to 850 ps at ss and 360
+to 490 ps at ff over common modes 0.45 to 1.2 V; converter C's output is
+high for about 1.3 ns, so every window decision resolves.
 
-## dll_bbpd: bang-bang detector
+### Window samplers' offset
 
-Ports `ref fb late VDD VSS`; late = 1 when fb's edge comes after ref's.
+`signoff sim signoff/dll.toml sampler --corner C [--samples 20]` runs dll_bias
+and the three window samplers as the core connects them, clocked at 400 MHz
+by a kit inverter, each q loading a kit flip-flop's data pin. Each sampler's
+vctrl input is its threshold's unclocked value plus a staircase from -60 to
++60 mV and back in 2 mV steps that moves while the clock is low, so the
+samplers' kickback on the thresholds counts in the offset. The offset is the
+mean of the switching points on the way up and on the way down, as a
+departure of vctrl from the threshold's unclocked value (for XsLo, the
+vctrl at which win_lo falls). hm_margin_mv is the distance between the
+switching points of XsHi and XsHm.
 
-- A mutual-exclusion element: two cross-coupled NAND gates drawn as one
-  gate twice (request on the lower NMOS, cross input on the upper).
-- A metastability filter (PMOS with its source on the other output): gr = 1
-  only when ref has won by more than a PMOS threshold, gf likewise; both 0
-  while the pair is metastable.
-- A capture flip-flop (kit dfxtp) takes gr on cap = AND(ref, fb) delayed by
-  a kit delay buffer and an inverter: cap rises 226 ps after the later input
-  at tt, 302 ps at ss, 174 ps at ff (scratch run, ideal 80 ps edges, 5 ps
-  skew; the mutex's n1 fell 42 ps after the later input at tt): after the
-  mutex's resolution, before the inputs fall. A mutex passes its
-  grant to the input still high when the winner falls first, so an SR latch
-  on gr/gf would flip at every falling edge near the null; sampling while
-  both inputs are high avoids it. A twin flip-flop on gf gives gr and gf the
-  same load. AND(ref, fb) is two half-size NAND gates in parallel with their
-  inputs swapped, so ref and fb see the same load.
-- late holds for a whole cycle (until the next capture).
+The nominal run shows that win_hm and win_hi switch at their thresholds
+(sampler bench at tt, commit b56cae5; the two passives cases run outside
+signoff at commit b56cae5):
 
-Arbiter alone (scratch, ideal CMOS edges of 80 ps 10-90 %, 400 MHz, tt):
-nominal null 0.85 ps; under kit mismatch (20 samples) mean 0.49 ps, sigma
-1.88 ps, largest 3.95 ps. The nominal offset of 0.6 to 0.9 ps is in the block
-or the simulation, not in the converters: with ref and fb exchanged at the
-block's ports it stays on the fb port (a scratch run: the step moves from
-+0.9 to -0.7 ps in source terms), and the bench finds the same 0.6 to 0.9 ps
-with A and B in front.
+| | tt | ss, low R and C | ff, high R and C |
+|---|---|---|---|
+| V_hi, V_hm, V_lo (V) | 1.1064, 1.0218, 0.7878 | 1.0810, 0.9919, 0.7025 | 1.1691, 1.0840, 0.8782 |
+| hi / hm / lo offset (mV) | +1 / +1 / -4 | +1 / +1 / -6 | 0 / +1 / -3 |
+| hm_margin_mv | 84.6 | 89.0 | 84.0 |
+| run_s | 25 | 26 | 43 |
 
-## dll_sampler: StrongARM with SR latch
+Mismatch, 20 fixed-seed samples a corner (`--samples 20`), at commit
+2b485ae and, for ss at -40 C and the last samples of ff at 1.71 V and
+125 C, at commit 48c2863, which only adds the late read described below:
+sigma of the offset, the largest magnitude in brackets, all in mV.
 
-Ports `clk inp inn q VDD VSS`; q = 1 when inp > inn at clk's rising edge, held
-until the next edge.
+| | tt | ss | ff | ss, -40 C | ff, 1.71 V, 125 C |
+|---|---|---|---|---|---|
+| XsHi | 9.1 (21) | 9.0 (21) | 9.0 (21) | 10.5 (23) | 9.1 (24) |
+| XsHm | 11.7 (21) | 11.8 (21) | 11.4 (20) | 12.3 (23) | 12.2 (27) |
+| XsLo | 12.2 (33) | 13.2 (35) | 11.8 (29) | 14.7 (43) | 12.7 (31) |
+| hm_margin_mv, least of 20 | 28.0 | 33.2 | 31.5 | 0.5 | 55.8 |
+| hm_margin_mv, sigma | 23.4 | 23.1 | 21.8 | 26.9 | 19.8 |
 
-PMOS (low threshold) input StrongARM: clk low resets the internal nodes to
-VSS; clk high evaluates. A local kit inverter makes clkb. The outputs on1/on2
-drive one kit inverter each (a state-free load), then an SR latch of kit NAND
-gates.
+Three sigma of the offset, the worst over the corners and crossings, is
+44 mV at V_lo (ss, -40 C) and 32 mV at V_hi (ss, -40 C). These are the
+window's narrowing at each end for the line bench, and the widening by which
+the pump bench judges its trim and clamp (45 and 32 mV).
 
-Decision time (clock edge to the winning output at VDD/2), scratch, +-2 mV
-input, 400 MHz clock:
+At ss, -40 C a decision with about 1 mV of input can leave the StrongARM
+undecided through its whole evaluation phase, and the SR latch then
+resolves late in the reset phase: in one sample of the first run the V_hi
+sampler's latch was still at 0.97 V 0.9 T after the edge and resolved just
+before the next one. The bench reads such a decision again 0.995 T after its
+edge and counts it (late_reads: 0 or 1 a sample at ss, -40 C); the logic
+takes the samplers' outputs through its own input register.
 
-| corner | 0.45 V | 0.80 V | 1.15 V | 1.20 V |
-|---|---|---|---|---|
-| tt | 454 ps | 438 ps | 614 ps | 708 ps |
-| ss | 508 ps | 498 ps | 736 ps | 854 ps |
-| ff | 384 ps | 360 ps | 440 ps | 486 ps |
+The drift margin between win_hm and win_hi is 84 mV nominal at tt and 71
+mV at ss, -40 C, so under mismatch it is 2.6 sigma at that crossing (one of
+20 samples came within 0.5 mV) and over 3.5 sigma at the corners. A sample
+with no margin steps up at V_hi, as the search did before V_hm existed.
 
-Every decision was right (two cycles each sign). The clock from C is high for
-more than half a cycle (1.25 ns at 400 MHz), so the window's range (0.45 to
-1.15 V) resolves at every corner; above 1.2 V at ss the decision slows
-further.
+The thresholds themselves move under mismatch: sigma of V_hi 19 mV, V_hm
+15 mV, V_lo 16 mV at tt (the replica devices and their mirrors). These move
+the window as a whole, not the samplers' decision about it.
 
-False-lock use (CMOS level against vhi): 0 V and VDD against 1.0 and 1.15 V
-are right at every corner, within 176 to 474 ps.
-
-Input-referred offset (scratch, final block, tt, kit mismatch on, 20 samples;
-for each sample a differential ramp of +-60 mV over 60 clock cycles at 400
-MHz, up and down; offset = mean of the two thresholds, resolution 2 mV):
-
-| common mode | mean | sigma | largest | hysteresis |
-|---|---|---|---|---|
-| 0.5 V (the vlo sampler) | -3.8 mV | 14.3 mV | 28 mV | 2 mV at most (one ramp step) |
-| 1.1 V (the vhi sampler) | -5.1 mV | 9.1 mV | 26 mV | 2 mV at most |
-
-For the line bench: narrow the window by 3 sigma, 43 mV at V_lo and 27 mV at
-V_hi (tt figures; the mismatch run was not repeated at ss and ff).
-
-## Bench `bbpd`
-
-`cd /work/main && signoff sim signoff/dll.toml bbpd --corner CORNER`
-
-What it runs: d2s A, B and C, dll_bbpd on A and B, a kit dfrtp clock pin on
-A and on B (the PFD's load), C with the divider, five samplers and 20 fF of
-wire. The taps are ideal piecewise-linear sources shaped like the line's
-taps (not the line): raised-cosine edges, rising 10-90 % time `edge`, falling
-0.7 x edge, each side between VDD and a low level; B's input has the shape of
-A's (tap 4 inverted of an ideal line), shifted by a skew that changes cycle by
-cycle. Two tap conditions a corner: "fast" (low level 0.45 V, 150 ps edges)
-and "slow" (1.10 V, 300 ps edges), 400 MHz. Skew is measured from the inputs
-(B's differential crossing less A's); zero skew is SPE = 0. late is read once
-a cycle. Three runs a condition: coarse (0, +-5, +-10, +-20, +-60 ps; late
-must be monotonic in skew, and a null beyond +-60 ps voids the run), fine (1
-ps steps from 1 ps below to 1 ps above the coarse bracket, up then down),
-finest (0.25 ps steps over +-1 ps about the fine result). The transient is
-noiseless, so late is a step in skew up to the simulation's scatter (a few
-tenths of a ps from run to run); at the fine and finest levels the 50 % point
-is interpolated by counting the zeros (the middle of the bracket for a clean
-step). Steps: trap, 1 ps step, 20 ps largest step (125 points a cycle at
-least).
-
-Figures (final blocks, 2026-12-21, `signoff sim signoff/dll.toml bbpd
---corner CORNER`; delays in ps; run times with a load average of 7 to 8 on
-the 8 cores, from other helpers' runs):
-
-| corner | null_ps | null fast / slow | hyst fast / slow | A fast / slow | B fast / slow | A-B fast / slow | C fast / slow | run time |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.625 | 0.625 / 0.625 | 0 / 0 | 249.67 / 241.94 | 249.65 / 241.90 | 0.021 / 0.040 | 300.45 / 293.02 | 367 s |
-| ss | 0.875 | 0.875 / 0.875 | 0 / 1 | 321.32 / 319.49 | 321.37 / 319.44 | -0.051 / 0.057 | 379.14 / 377.51 | 364 s |
-| ff | 0.625 | 0.625 / 0.625 | 0 / 0 | 188.06 / 171.86 | 188.05 / 171.88 | 0.009 / -0.019 | 232.41 / 216.43 | 525 s |
-
-Row bb_null (<= 8 ps) is met on the schematic at every corner. The null is
-positive: late = 1 needs fb 0.6 to 0.9 ps after ref (the arbiter's own
-offset, above). The 1 ps "hysteresis" at ss is the run-to-run scatter of the
-simulation at the 1 ps step. At ff the finest sweeps were a clean step
-(0 up to 0.50 ps, 1 from 0.75 ps, both conditions; the run's summary.txt); at
-tt and ss the next run emptied the folder before the summary was copied, and
-the figures are those of a clean step at the 0.25 ps grid. Per-cycle A-B
-differences stayed within -1.01 to 0.94 ps at ff (its summary), after the
-coarse sweep's 40 ps jumps of B's skew too.
-
-The fault "arbiter fed from d2s C instead of A" is one line of the deck
-(`Xbb refc fbc late` -> `Xbb clkc fbc late`); C's delay is 44 to 58 ps
-longer than B's, so the null moves by about that much.
-
-## Design failures
-
-1. `mult=` does not multiply. The kit's fet subcircuits take `mult` only in
-   their mismatch formula; the device inside gets no `m`. A first converter
-   with `mult=4` tails drew a quarter of its current (scratch .op: 10 uA in a
-   `mult=4` mirror of 10 uA). Fix: `mult=N m=N` on every multiplied device
-   (my blocks use widths instead, with mult=1 m=1).
-2. Symmetric OTA converter (NMOS pair, PMOS diode loads, PMOS and NMOS
-   mirrors to a push-pull node, two inverters): 190 ps at tt, 0.11 mA, but
-   17 ps sigma of the A-B delay difference (scratch mismatch run, 20
-   samples). Cause: the output node swings rail to rail on short-mirror
-   currents (10 to 25 % uncertain); by group, the NMOS mirror gave 14 ps, the
-   PMOS mirrors 8 ps, the inverters 6 ps. Mirrors twice as long were slower
-   and no better (19 ps). Fix: fold with DC sources (failure 3 on the way).
-3. Other mirror-based converters (two-stage with a 5-transistor second stage,
-   cross-coupled loads, one mirror into a DC sink with a transimpedance stage,
-   a self-biased complementary amplifier): 11 to 34 ps sigma (scratch, 10
-   samples each). Cross-coupled loads added hysteresis. The folded design
-   came to 5.7 ps, then: its PMOS sources were low-threshold devices (kit
-   mismatch coefficient 10.9 mV um against 5.9 for pfet_01v8): regular pfet
-   l=2, 4.2 ps. A source smaller than the tail (40 < 41 uA) let x collapse
-   to the tail node when the pair switched fully (scratch .op: x at 0.24 V),
-   so the falling edge took 400 ps: the tail went to 30 uA.
-4. The long regular pfet is nearly off at the gate voltages a diode gives:
-   at Vsg = 0.8 V, w=1 passes 4.7 uA at l=0.15, 0.14 uA at l=0.3, 0.03 uA at
-   l=0.5 (tt, scratch .op). PMOS diodes at l=0.3 put the pair's drains below
-   its sources. Fix: short pfets where a PMOS must conduct at a diode's
-   voltage, long pfets only as sources with a high Vsg.
-5. Converter inputs loaded unequally: with the inn side's drain on VDD, inp
-   loaded the tap with 4.3 fF and inn with 3.2 fF at the crossing (Miller
-   effect of x). Taps 0 and 4 would have had unequal p/n loads. Fix: the same
-   source and cascode on x2 (4.05 and 4.13 fF), 0.04 mA more.
-6. NMOS-input StrongARM sampler (first version, low-threshold input pair):
-   it did not evaluate at all at a 0.45 V common mode (the internal nodes
-   stayed at VDD for three cycles, tt, ss and ff). Fix: PMOS (low threshold)
-   input: resolves from 0 V to 1.2 V common mode at ss.
-7. Sampler offset 25 mV sigma at a 0.5 V common mode (scratch, tt, 30
-   samples; 9.1 mV at 1.1 V). Cause: at a low common mode the PMOS pair has a
-   large overdrive and little gain, and the minimum latch devices (sigma Vt
-   35 to 45 mV) dominate. Fix: a narrower clocked tail (w=6 to 1.5) and
-   latch devices twice as wide: 12.7 mV at 0.5 V, 8.0 mV at 1.1 V (20
-   samples, up ramp only). On the slow ramp one sample of the first run and
-   two of the second changed their decision back after the first change; a load on on1/on2 that depends on the
-   stored state (the latch's NOR inputs) was the suspected cause. Fix: an
-   inverter on each of on1/on2 before the latch (final block): in the final
-   run no sample changed back and up and down thresholds differed by one
-   ramp step at most. The mean offset of -4 to -5 mV stayed (1.2 and 2.5
-   standard errors from zero over 20 samples; not explained).
-   A scratch offset run once went without the single-thread start-up file
-   (a new folder) and gave one sample with a 32 mV up/down difference; the
-   same seeds single-threaded gave none (the final table).
-8. Bench run time: the first bbpd bench (10 ps coarse steps over +-100 ps,
-   0.1 ps finest, 4 ps largest step) took 761 s at tt. Fewer cycles (coarse
-   points at 0, 5, 10, 20, 60 ps) and a 20 ps largest step: 177 s at tt with
-   one other run of mine beside it; the null moved by 0.1 to 0.25 ps.
-9. The bench voided its run at ss: the finest sweep (0.2 ps steps inside the
-   fine bracket 1 to 2 ps) found late = 1 at every skew, though the fine run
-   had late = 0 at 1.0 ps. Cause: near the step the decision scatters by a
-   few tenths of a ps from run to run (different time steps). Fix: the fine
-   sweep starts 1 ps below the coarse bracket, the finest sweep covers +-1 ps
-   about the fine result, and the 50 % point is interpolated by counting the
-   zeros (it needs only 0 at the lowest and 1 at the highest skew).
-10. The final runs took 364 to 525 s a corner, against the brief's "a couple
-   of minutes": the machine's other runs held a load average of 7 to 8. Not
-   fixed: the remaining cycles are 43 a tap condition (3 warm-up, 9 coarse,
-   16 fine up and down, 9 finest, plus 3 warm-up for each of the last two
-   runs); dropping the down sweep would save about a fifth.
-
-## Outside my files
-
-- tool-notes / all helpers: `mult=N` alone does not multiply a kit fet
-  (failure 1); write `mult=N m=N`.
-- levels/dll_core.spice: the dummies `XdX1..XdX4` (dll_d2s with ibias on
-  VSS) load a tap with 2.7 fF (p) and 4.3 fF (n) at the crossing, against
-  4.05 and 4.13 fF for a biased converter; tap 0 carries two biased
-  converters (A, C), taps 1 to 4 one biased and one unbiased. If the tap
-  loads must be equal to better than about 1.5 fF, the dummies need bias (10
-  uA each from dll_bias, 0.16 mA each) or another load element.
-- SPE budget (architecture, "converter A/B mismatch 5 ps"): the converters'
-  random A-B delay difference has a sigma of 4.2 to 5.6 ps at tt, 6.1 ps at
-  ss, 5.5 ps at ff (30 samples each), plus the arbiter's own 1.9 ps sigma.
-  The nominal rows (bb_null, spe) do not see it. Open; options, not mine to
-  choose: swap A and B (and the arbiter's inputs) every other decision
-  period in the logic and average, which cancels both; or give the
-  converters about twice the current.
-- Faults: the deck has converter C with its real load, so the fault
-  "arbiter fed from d2s C instead of A" is the one-line patch `Xbb refc fbc
-  late` -> `Xbb clkc fbc late` in benches/bbpd.cir; C is 44 to 58 ps slower
-  than B, so the null moves by about that much (not run).
-- Power: 0.16 mA a converter at tt (six biased: 0.95 mA, 1.7 mW), against
-  0.15 mA in the architecture's table.
-- The sampler's inputs: vlo and vhi (dll_bias) see the StrongARM's kickback
-  at each clock edge; their source impedance is the bias helper's to check.

@@ -1,231 +1,333 @@
-# PFD, charge pump and loop filter (dll_pfd, dll_pump, dll_filter)
-
-Files: `blocks/dll_pfd.spice`, `blocks/dll_pump.spice`,
-`blocks/dll_filter.spice`; benches `benches/pfd.py` with `benches/pfd.cir`,
-`benches/pump.py` with `benches/pump.cir`, `benches/pump_tr.cir`,
-`benches/pump_step.cir`. Ports as in `doc/interfaces.md`, unchanged.
-All figures below are from the runs named with them (signoff sim, this
-machine, 2026-12-21); scratch runs are marked "scratch".
+# PFD, charge pump, filter and bias (dll_pfd, dll_pump, dll_filter, dll_bias)
 
 ## dll_pfd
 
-- Two kit flip-flops with D tied high (conb_1): `XFU` (dfrbp_1) clocked by
-  fb gives up, `XFD` (dfrbp_1) clocked by ref gives dn. Both are reset by
-  `rb = NOT((qu AND qd) OR armb)`, one a21oi_1. The reset path (a21oi and
-  the flop's own reset-to-Q) is the delay: no delay cell is added. The
-  overlap of up and dn at zero phase error, measured at the PFD's outputs
-  with the pump's drivers as load: 184 ps ff, 258 ps tt, 373 ps ss (pfd
-  bench, reset_pulse_ps; the row asks 150 ps or more at ff). A first cut
-  with NAND2 + buf_1 + AND2 in the loop gave 300 ps at ff and 560 ps at ss
-  (scratch), which doubles the trim step; see failures.
-- Outputs: Q and Q_N of each dfrbp through clkinv_1 and clkinv_2 (two
-  stages on every path). They drive the pump's NOR2/NAND2 drivers and 6 fF
-  of estimated wire each.
-- Arming (review R1). `rst` resets two negative-edge flops (dfrtn_1) clocked
-  by fb; their output holds the core flops reset until the second fb
-  falling edge after rst falls (the second flop keeps a late arm out when
-  rst falls in the first flop's recovery window). After the arming edge the
-  next fb rising edge is half a period away, so the first pair compared is
-  the nearest pair of edges: feedback early by 0 to T/2 is compared
-  feedback edge first and raises vctrl; feedback late by less than T/2 less
-  the arming delay is compared reference edge first and lowers vctrl. The
-  arming delay, fb falling edge to rb rising, is 448 ps ss, 334 ps tt,
-  263 ps ff (scratch, 400 MHz), plus the flops' recovery time. Out of hold the line is at minimum delay and the
-  feedback is early, so there the first edge compared is a feedback edge,
-  as `doc/interfaces.md` says.
-  Arming on fb *rising* edges (the brief's example: the ref flop held until
-  an arming flop has seen a fb edge) cannot give "late lowers vctrl": the
-  feedback edge that arms is paired with the next reference edge, a period
-  less 100 ps later. A scratch variant (arming flops on fb rising, up flop
-  free after rst, tt, 0.80 V) failed all four starts it was given: with late
-  feedback the first pulse was up and vctrl rose 58 mV.
-- Input loads: fb drives the up flop's and two arming flops' clock pins;
-  ref drives the dn flop's clock pin and two buf_2 inputs of the same size
-  (n 0.42 um, p 0.64 um), so converters A and B see equal loads: three
-  flop-clock pins each.
+Two kit flip-flops with D tied high: XFU, clocked by fb, gives up and XFD,
+clocked by ref, gives dn. Both are reset by rb = NOT((qu AND qd) OR armb), a
+single a21oi gate. The reset path (the gate and the flop's own reset to Q)
+is the delay that lets both outputs reach the rails before they clear, so
+no delay cell is added: the overlap of up and dn at zero phase error (the
+reset pulse t_reset) is 184 ps at ff, 258 ps at tt and 335 to 373 ps at ss.
+The trim's step is 2 % of t_reset, so the pulse is kept as short as the kit
+flops allow while it stays above 150 ps at ff.
+
+Outputs: Q and Q_N of each flop through a clkinv_1 and a clkinv_2, two
+stages on every path, into the pump's drivers.
+
+Arming (review R1). rst resets two negative-edge flops clocked by fb, whose
+output holds the core reset until the second falling feedback edge after rst
+falls; the second flop keeps a late arm out of the first flop's recovery
+window. After the arming edge the next rising feedback edge is half a period
+away, so the first pair compared is the nearest pair: feedback early by 0 to
+T/2 is compared feedback edge first and raises vctrl, feedback late by less
+than T/2 less the arming delay (fb falling to rb rising, 263 to 448 ps) is
+compared reference edge first and lowers vctrl. Out of hold the line is at
+its minimum delay and the feedback leads, so the first edge compared there
+is a feedback edge. Arming on rising feedback edges pairs the arming edge
+with the next reference edge and cannot lower vctrl for late feedback.
+
+Input loads: ref and fb each drive three flop-clock-sized pins (ref: the dn
+flop and two buf_2 dummies; fb: the up flop and the two arming flops), so
+converters A and B see equal loads.
 
 ## dll_pump
 
-- Current steering: a 100 uA NMOS down source (10 x w16/l4 on the 10 uA
-  diode) and an up source of 65 PMOS units of 2 uA (w2/l1, gate on pb).
-  Each source's drain node (nu, nd) is switched between vctrl and vbuf by
-  LVT transmission gates (n w4, p w8, l 0.35). Between vctrl 0.45 and
-  1.15 V one half of each gate conducts well; with regular devices at
-  l 0.15 both halves are weak near 0.9 V at ss (scratch sweep of a gate
-  with n w2 p w4 over 0.3 to 1.3 V: LVT 0.6 to 2.8 kohm, regular up to
-  4.9 kohm at 0.9 V, ss).
-- Switch drivers inside the pump, one gate each and the same for up and dn:
-  su = NOR2(upb, over), sub = NAND2(up, nover), sd = NOR2(dnb, 0),
-  sdb = NAND2(dn, 1) (x4 cells).
-- Trim: 34 units always on nu; groups of 1, 2, 4, 8, 16 units, each with
-  its gate on pb and always conducting, steered by t0..t4 to nu (t = 1) or
-  to vbuf (t = 0) through transmission gates scaled with the group's
-  current. Iup = (34 + code) units = Idn x (0.68 + 0.02 code).
-- Buffer: two 5-transistor OTAs (NMOS-input and PMOS-input, LVT pairs, 50 uA
-  tails) with their output currents summed on vbuf, 1 pF MIM from vbuf to
-  VDD. vbuf's idle load is zero at every code: the 65 up units (130 uA)
-  flow in, Idn and a 30 uA sink (XMNV) flow out.
-- Clamp: an LVT PMOS (w5/l0.5, gate on vctrl, source on VDD) against 20 uA;
-  above the level `over` = 1 steers the up current to vbuf whatever up says.
-  Level, with up held on at code 31 on the real filter (the fastest rise,
-  comparator delay included): VDD - 0.574 V tt, VDD - 0.534 V ss,
-  VDD - 0.572 V ff (pump bench, clamp_vdd_minus_v). Its static threshold,
-  reached when vctrl rises slowly, is VDD - 0.639 V tt, VDD - 0.595 V ss,
-  VDD - 0.635 V ff (scratch DC sweep of this netlist): vctrl stops between
-  the two, about 0.2 V above V_hi. It follows the LVT |Vtp| as the line's
-  LVT loads do. It takes no current from vctrl below the level. The
-  comparator's reference is 2 x ibias: with dll_bias's currents (7.9 uA ss,
-  13.2 uA ff, line notes) the fast-rise level moves to VDD - 0.500 V at ss
-  and VDD - 0.603 V at ff (scratch, this netlist, up held on at code 31).
-  At ss the static threshold (VDD - 0.595 V = 1.115 V) is also the top of
-  the pump's working range: the brief's 1.15 V is VDD - 0.56 V there.
-- Hold: LVT transmission gate (n w4, p w8) from vctrl to vhold: 1.0 V to
-  within 5 mV of 0.5 V on the 3 pF filter in 8.0 ns tt, 14.3 ns ss, 4.6 ns
-  ff (hold_ns).
-- Supply current, one pump, code 16, 0.80 V: 256 uA tt, 253 uA ss, 257 uA
-  ff (supply_ua): the 65 up units (130 uA, all always conduct), the
-  buffer's tails (up to 100 uA), the PMOS bias diode (20 uA), the
-  comparator (20 uA) and the bench's 10 uA ibias.
+Current steering: a 100 uA NMOS down source (ten w16/l4 on the 10 uA diode)
+and an up source of 36 + code PMOS units of 2 uA (w2/l1 on pb). Each
+source's drain (nu, nd) is switched between vctrl and vbuf by low-threshold
+transmission gates (n w4, p w8, l 0.35); vbuf is a copy of vctrl held by a
+unity-gain buffer, so a source's drain stays at about the same voltage in
+both states.
+
+Drivers: one gate each, the same for up and dn (NOR2 and NAND2 x4), so up
+and down pulses reach their switches through identical paths. The up NOR
+and NAND also take the clamp's `over`.
+
+Trim: 36 units always on nu and binary groups of 1, 2, 4, 8 and 16 units,
+each always conducting, steered by t0..t4 to nu or to vbuf through
+transmission gates scaled with the group's current. Steering the drains and
+not the gates leaves pb undisturbed when the code changes (switching the
+groups' gates put 0.3 pC into pb and the up current fell by 70 % for 20 ns).
+Code 16 runs about 2 % above Idn at mid-window: one unit more than a DC match
+needs, which centres the PFD and pump offset over the corners and crossings
+(below).
+
+Buffer: two five-transistor OTAs, one NMOS-input and one PMOS-input (LVT
+pairs, 50 uA tails), with their output currents summed on vbuf and a 1 pF MIM
+from vbuf to VDD as the dominant pole. vbuf's idle load is about zero at
+every code: 134 uA of up units in, Idn and a 30 uA sink out.
+
+Clamp: a differential pair (LVT NMOS, w4/l1, 20 uA tail, LVT PMOS mirror)
+compares vctrl with vclamp from dll_bias; above vclamp `over` steers the up
+current to vbuf whatever up says, while the down current still acts. It
+draws no current from vctrl. vclamp comes from the same load replica as
+V_hi (dll_bias, below), so the margin between them holds at every corner
+and crossing.
+
+Hold: while hold is set the buffer's input is switched from vctrl to vhold
+and vbuf drives vctrl through the hold gate (n w4, p w8). vhold alone sinks
+only 20 uA and the 3 pF filter would pull it up: with vctrl tied to vhold
+directly, vctrl took over 150 ns to come within 50 mV of V_hold at tt.
 
 ## dll_filter
 
-One cap_mim_m3_1, w = l = 38.58 um, top plate on vctrl, bottom plate on
-VDD. The kit's model is area only: C = ca (w + dw)(l + dw), ca = 2.0 fF/um2,
-dw = 0.15 um (nominal); 1500 um2, 3.00 pF; 3.36 pF with the high corner's
-parameters (ss headers), 2.66 pF with the low (ff), computed from
-`parameters_cap_high/low.spice`. The model has no `mf` parameter; `mf=1` is
-accepted and ignored.
+One cap_mim_m3_1, w = l = 38.58 um, top plate on vctrl, bottom plate on VDD,
+so vctrl follows supply ripple above the loop bandwidth (review R5). The
+kit's model is area only, C = ca (w + dw)(l + dw) with ca = 2.0 fF/um2 and
+dw = 0.15 um: 1500 um2, 3.00 pF nominal, 3.35 pF with the high capacitor
+corner and 2.67 pF with the low one. The model takes no `mf` multiplier.
+
+## dll_bias
+
+A beta multiplier in weak inversion sets the reference: XN1 and XN2 (eight
+times XN1 at the same current) differ in Vgs by n UT ln 8 across a triode
+NMOS (gate on VDD) standing in for a resistor, under a PMOS mirror, with a
+start-up. The current moves less than a strong-inversion multiplier's: 7.9 uA
+at ss, 10.0 uA at tt, 13.2 uA at ff. PMOS mirrors of the reference source
+10 uA into each block's ibias.
+
+Thresholds come from a load replica: each is the drain of a diode-connected
+LVT PMOS of the load's length (l 0.35), fed by an NMOS mirror of the
+reference, so V = VDD - |Vtp| - Vov at a fixed current density, referred to
+VDD (review R5), with a 0.2 pF MIM to VDD.
+
+| Output | Replica | Current | Vov against V_hi's |
+|---|---|---|---|
+| vhold | w 0.42 | 2 x ref | about 2 x |
+| vlo | w 0.42 | 1.5 x ref | about 1.8 x |
+| vhm | 2 x w 1 | 3 x ref | about 1.2 x |
+| vhi | w 1 | 1 x ref | 1 |
+| vclamp | 4 x w 1 | 2.5 x ref | about 0.8 x |
+
+V_hm and vclamp use fingers of V_hi's width, so the width effect is the same
+and their distance from V_hi follows V_hi's own overdrive.
+
+### Clamp margin
+
+The clamp must let the up current flow up to V_hi plus the window
+samplers' offset, so that the loop never parks where win_hi reads inside the
+window while the pump can no longer raise vctrl, and it must keep vctrl
+where the cells still pass edges. At 0.8 x V_hi's overdrive it sits 66 to
+90 mV above V_hi (pump bench, clamp_margin_mv, below), against three sigma
+of the V_hi sampler's offset, 32 mV at worst (ss, -40 C). Under mismatch the
+replica devices (XTH 18 mV sigma, XTC 9 mV, from the kit's mismatch
+coefficients) and the comparator's pair and mirror (about 4 mV, estimated
+the same way, not simulated) add to the sampler's 9 to 10.5 mV: about 23 mV
+sigma in all, so the margin is 2.8 sigma at ss, -40 C and 3.6 at tt.
+
+### Drift margin (review R12)
+
+In ACQUIRE the search steps up when vctrl is above V_hm, not V_hi, so a band
+is accepted only with its lock point at least the drift margin inside V_hi,
+and a chip that warms after lock keeps lock. V_hm at 1.2 x V_hi's overdrive
+sits 71 to 96 mV below V_hi (the sampler bench's nominal switching points:
+84.6 mV at tt). With the cell delay about inversely proportional to the
+load's overdrive, that is a drift of about 17 % of the delay at V_hi, or
+about 38 % of a band's span from V_lo to V_hi at tt (the span is 0.44 of the
+delay at V_hi for Vov from 0.40 to 0.72 V). Adjacent bands overlap by far
+more than that: band b at V_hi is slower than band b + 1 at V_lo by 85 to
+92 % of a band's span at tt (Delay line: design notes, the line bench's
+band delays at 200 MHz), so a lock point that the step-up moves to band
+b + 1 lies well inside that band's window. The margin must also exceed the
+two samplers' offsets together: three sigma of their difference is 44 mV
+at tt. Under mismatch the distance between the two switching points has a
+sigma of 20 to 27 mV (the thresholds' replica devices and the samplers), so
+the margin is 2.6 sigma at ss, -40 C, where one of 20 samples came within
+0.5 mV, and over 3.5 sigma at the corners (Converters, bang-bang detector
+and samplers: window samplers' offset).
+
+### Overdrive at the crossings
+
+Overdrive of V_hi against a load finger's model vth (scratch operating point
+of dll_bias, commit 2b485ae):
+
+| | tt | ss | ff | ss, -40 C | ff, 1.71 V, 125 C |
+|---|---|---|---|---|---|
+| V_hi (V) | 1.106 | 1.081 | 1.169 | 0.862 | 1.229 |
+| Vov of V_hi (V) | 0.398 | 0.430 | 0.404 | 0.298 | 0.516 |
+| Vov of vclamp (V) | 0.315 | 0.344 | 0.320 | 0.230 | 0.421 |
+| Vov of V_hm (V) | 0.482 | 0.519 | 0.489 | 0.368 | 0.612 |
+
+At ss, 1.71 V, -40 C V_hi's overdrive is 0.30 V, under the 0.35 V that
+review R4 asks: the weak-inversion reference is proportional to UT times
+the triode device's conductance, and the load's mobility rises faster in
+the cold than that current does. It stays open on the pending list.
 
 ## Benches
 
-`signoff sim signoff/dll.toml pfd --corner C` and `... pump --corner C`.
-The docstrings of `benches/pfd.py` and `benches/pump.py` define every
-figure. In short:
+### pfd
 
-- pfd: PFD and pump (trim 16) on an ideal current integrator (vctrl held by
-  a source, its current integrated and divided by 3 pF), 400 MHz, ideal
-  CMOS inputs with 50 ps edges. 18 starts: rst released at 8 phases and
-  once halfway between a feedback edge and its reference edge, fb 100 ps
-  early and 100 ps late, 0.80 V. A start passes when the first pulse
-  is up from a feedback edge (early) or dn from a reference edge (late),
-  its partner follows |err| later, every later cycle keeps the pairing, and
-  every cycle's charge and the total have the sign of err. The starts
-  between the pair are the ones a detector without arming gets wrong: a
-  scratch variant of dll_pfd whose core reset is released with rst failed
-  both (first pulse of the wrong kind, vctrl -62 mV for early and +59 mV
-  for late feedback, tt) and passed 15 of the 16 others. Then one run per
-  vctrl (0.50, 0.80, 1.10 V) stepping the error cycle by cycle through 0,
-  +-2, +-5, +-10, +-20, +-50 ps.
-- pump: three copies of the pump (idle; up and dn on; dn on) swept over
-  vctrl 0.45 .. 1.10 V at every code; the clamp and hold transients on the
-  real filter; a trim step 15 <-> 16 with up and dn held on.
+`signoff sim signoff/dll.toml pfd --corner C` runs dll_pfd and dll_pump (trim
+16) into an ideal integrator: vctrl is held by a source, and the charge into
+it over 3 pF is the change of vctrl. The pump's bias current, vhold and
+vclamp are dll_bias's values at the corner (pump_bias.cir in the same run).
+Inputs are CMOS clocks at 400 MHz with 50 ps edges; the feedback is the
+reference shifted by err (err > 0: feedback early). All transients of a run
+are one ngspice session, their sources altered between them.
 
-## Figures (2026-12-21)
+Starts: rst released at eight phases of the reference period and once
+between a feedback edge and its reference edge, with the feedback 100 ps
+early and 100 ps late, at mid-window, five periods after release. A start
+passes when the first pulse is up from a feedback edge (early) or dn from a
+reference edge (late), its partner follows |err| later, every later pair
+keeps that pairing, and every cycle's charge and the total have the sign of
+err. A detector without arming fails the starts released between the
+pair (the planted fault "PFD arming removed": three of 18 failed at tt).
 
-pump bench (`signoff sim signoff/dll.toml pump --corner C`):
+Sequences: once armed, the error steps cycle by cycle through 0, 0, +-2,
++-5, +-10, +-20, +-50 ps at V_lo, mid-window and V_hi of the corner.
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| trim_monotonic (row, >= 1) | 1 | 1 | 1 |
-| idn_ua at 0.80 V | 100.25 | 100.17 | 100.35 |
-| idn_min_ua .. idn_max_ua (0.45-1.10 V) | 98.55 .. 101.43 | 98.53 .. 101.17 | 98.39 .. 101.79 |
-| iup16_ua at 0.80 V | 99.37 | 99.52 | 99.50 |
-| match_pct (0.50-1.10 V) | 3.13 | 2.91 | 3.22 |
-| match_wide_pct (0.45-1.10 V) | 3.13 | 2.91 | 3.22 |
-| span_lo_pct / span_hi_pct | -32.53 / +28.75 | -32.33 / +28.97 | -32.54 / +28.84 |
-| lsb_pct (min .. max step) | 1.977 (1.924 .. 2.026) | 1.977 (1.918 .. 2.030) | 1.980 (1.927 .. 2.030) |
-| buf_offset_mv (code 16) / buf_offset_end_mv (codes 0, 31) | 14.0 / 14.6 | 16.2 / 17.3 | 12.8 / 13.0 |
-| clamp_vdd_minus_v | 0.574 | 0.534 | 0.572 |
-| clamp_hold_mv | 0.12 | 0.20 | 0.09 |
-| hold_ns | 7.99 | 14.33 | 4.61 |
-| trim_settle_ns | 1.6 | 0.9 | 7.5 |
-| supply_ua | 255.8 | 253.4 | 256.9 |
-| run time | 127 s | 98 s | 145 s |
+| Figure | Meaning |
+|---|---|
+| start_ok | 1 when all 18 starts pass (row pfd_start) |
+| starts_failed, starts_fb_edge_first, starts_ref_edge_first | the starts, and which input's edge came first after release (both flop states) |
+| reset_pulse_ps | up and dn width at err = 0, mid-window |
+| pd_gain_small_ua, pd_gain_ua | (Q(+5) - Q(-5)) / 10 ps and (Q(+50) - Q(-50)) / 100 ps, mid-window |
+| deadzone_ok | 1 when Q rises through every step at all three points and the small-error gain is within 50 % of the large-error gain |
+| offset_lo_ps, offset_ps, offset_hi_ps | -Q(0) / gain at V_lo, mid-window and V_hi: the feedback lead the PFD and pump settle to at trim 16 (positive: feedback early) |
+| offset_max_ps | the largest magnitude of the three |
+| run_s | the bench's run time |
 
-Iup16/Idn falls from 1.018 at 0.45 V to 0.969 at 1.10 V (tt; ss and ff
-within 0.003 of it): the down source's output resistance (L 4) and the up
-units' (L 1). span_hi is +28.8 % rather than +30 % because code 16 is 0.9 %
-low at 0.80 V.
+### pump
 
-pfd bench (`signoff sim signoff/dll.toml pfd --corner C`):
+`signoff sim signoff/dll.toml pump --corner C` runs dll_pump on dll_bias.
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| start_ok (row, >= 1) | 1 | 1 | 1 |
-| starts_failed (of 18) | 0 | 0 | 0 |
-| starts_fb_edge_first / starts_ref_edge_first | 10 / 8 | 10 / 8 | 10 / 8 |
-| reset_pulse_ps (row asks >= 150 at ff) | 257.8 | 373.5 | 184.1 |
-| pd_gain_small_ua / pd_gain_ua | 132.8 / 127.4 | 130.7 / 124.9 | 136.4 / 126.7 |
-| deadzone_ok | 1 | 1 | 1 |
-| offset_ps (0.80 V) | +11.0 | +14.6 | +1.9 |
-| offset_lo_ps (0.50 V) | -25.7 | -29.9 | -30.7 |
-| offset_hi_ps (1.10 V) | +7.2 | +7.5 | +8.5 |
-| run time (starts) | 273 s (181 s) | 287 s (161 s) | 295 s (192 s) |
+DC: at code 16 the pump idle, with dn on and with both on, then with both on
+at every code, over vctrl from V_lo - 43 mV to V_hi + 27 mV (the window
+widened by three sigma of the window samplers' offset) in 16 points, in one
+ngspice session. Iup = I(dn) - I(both) and Idn = I(dn) - I(idle), the idle
+current being leakage; with both on only the up current moves with the
+code. The clamp's static level comes from a 1 mV sweep at code 16 about
+vclamp.
 
-Per start (tt): vctrl moved +10.1 to +15.4 mV for early feedback and
--12.7 to -16.8 mV for late over the five periods after release; the first
-pulse came 1.6 to 2.5 periods after release (command.log of the run).
+Transients: up held on at code 31 on the real filter from vclamp - 0.15 V
+(clamp peak and hold); hold set at 1 ns with vctrl at the clamp (hold time);
+the code stepped 15 to 16 and back with up and dn held on at mid-window.
 
-Q(err) at 0.80 V, tt (fC, per cycle; err in ps, + = feedback early):
--50: -7.53, -20: -3.99, -10: -2.71, -5: -2.03, -2: -1.65, 0: -1.40, +2: -1.09,
-+5: -0.71, +10: -0.01, +20: +1.37, +50: +5.21. No dead zone: every 2 ps
-step moves the charge by 0.3 fC or more.
+| Figure | Meaning |
+|---|---|
+| trim_monotonic | 1 when Iup rises with every code at every point (rows pump_trim_monotonic and the crossing rows) |
+| idn_ua, iup16_ua | Idn and Iup at code 16, mid-window |
+| match_pct | largest |Iup(16) / Idn - 1| over the points |
+| span_lo_pct, span_hi_pct | Iup(0) / Idn - 1 and Iup(31) / Idn - 1, mid-window |
+| lsb_pct, lsb_min_pct, lsb_max_pct | mean step, and the smallest and largest single step over every code and point, % of Idn |
+| buf_offset_mv | largest |vbuf - vctrl|, idle, code 16 |
+| clamp_v, clamp_margin_mv | vctrl where Iup(16) falls through half, and its distance above V_hi |
+| clamp_ok | 1 when clamp_margin_mv exceeds three sigma of the V_hi sampler's offset (rows pump_clamp and the crossing rows) |
+| clamp_peak_mv, clamp_hold_mv | overshoot above clamp_v with up held on at code 31, and the movement over the last 5 ns |
+| hold_ns, hold_error_mv | time for vctrl to settle within 5 mV after hold is set, and where it settles against V_hold |
+| trim_step_ok, trim_settle_ns | 1 when both 15/16 steps settle to the dc value within half an LSB, and then the longer time for Iup - Idn to come within a quarter LSB |
+| supply_ua | the pump's supply current at code 16, mid-window, idle |
 
-Run times: the machine's load average was about 7 during these runs (other
-benches of the project on the same cores); the pump runs overlapped pfd
-runs of my own. An earlier pfd run at tt (before the pump's trim change,
-4.3 ps steps in the middle sequence, since 9.7 ps) took 192 s, 99 s of it
-the starts.
+## Figures
 
-## What the figures mean for the loop
+Runs at commit b56cae5, `signoff sim signoff/dll.toml BENCH --corner C`, the
+crossings with `--corner ss --at temp=-40` and `--corner ff --at vdd=1.71
+--at temp=125`. run_s is the bench's own time on one core of this machine
+(8 cores shared with other runs, load average 4 to 6).
 
-- PD gain near lock is 1.25 to 1.4 x Icp (pd_gain_small_ua 130 to 140 uA,
-  pd_gain_ua about 125 uA), not Icp. The up and dn gates break before they
-  make at mid-range vctrl (TG2's PMOS turns off early in su's rise, TG1's
-  NMOS on late), nu or nd rises during the gap and drains into vctrl
-  through TG1 with a time constant of about 0.25 ns (scratch, up pulse of
-  1 ns at 0.80 V: 115 uA into vctrl 0.2 ns into the pulse, 96 uA after
-  0.7 ns). No charge is lost, but the incremental current of a pulse 200
-  to 400 ps long is above Icp. The model should use
-  the measured Q(err); with 1.27 x Icp the architecture's worst bandwidth
-  (13 MHz) becomes about 16.5 MHz, inside 20 MHz.
-- Offset at trim 16 (offset_ps: the feedback lead the PFD and pump settle
-  to): from -31 ps (0.50 V, ff) to +15 ps (0.80 V, ss); see the table.
-  About half of it is the buffer: vbuf - vctrl runs from +13 mV (0.50 V) to -14 mV
-  (1.10 V) (dc sweep, tt), and nu and nd (about 180 fF together) share
-  that difference at every switching. A scratch run with an ideal buffer
-  (vbuf = vctrl) left +1.6 fC at 0.50 V and 1.10 V and -1.2 fC at 0.80 V
-  (about -12 to +12 ps). The trim reaches +-30 % x t_reset, +-55 ps at
-  ff, so the offset leaves room, but it takes part of the pre-trim budget
-  (30 ps).
-- Trim step = 2 % x t_reset: 3.7 ps ff, 5.2 ps tt, 7.5 ps ss. The
-  architecture's SPE budget assumed 3 ps.
+pfd bench:
 
-## Design failures met
+| | tt | ss | ff | ss, -40 C | ff, 1.71 V, 125 C |
+|---|---|---|---|---|---|
+| start_ok (row pfd_start) | 1 | 1 | 1 | 1 | 1 |
+| starts failed / fb first / ref first | 0 / 10 / 8 | 0 / 10 / 8 | 0 / 10 / 8 | 0 / 10 / 8 | 0 / 10 / 8 |
+| reset_pulse_ps | 258.0 | 373.8 | 184.6 | 334.9 | 241.2 |
+| pd_gain_small_ua / pd_gain_ua | 143.4 / 129.9 | 105.6 / 103.0 | 144.7 / 162.1 | 137.3 / 139.4 | 115.6 / 107.4 |
+| deadzone_ok | 1 | 1 | 1 | 1 | 1 |
+| offset at V_lo / mid / V_hi (ps) | -4.4 / -3.0 / -11.4 | -22.0 / -12.3 / -21.9 | 1.5 / 0.1 / -7.4 | -21.2 / 21.1 / 28.0 | -17.9 / -24.8 / -26.9 |
+| run_s | 106 | 123 | 126 | 102 | 88 |
 
-| What failed | Cause | Fix |
+The PD gain is 1.0 to 1.25 x the pump current rather than 1.0: the gates
+break before they make, the source's drain moves in the gap and drains into
+vctrl after it, so a pulse of 200 to 400 ps carries a little more than
+Icp x width. No charge is lost. The model takes the measured Q(err).
+
+pump bench:
+
+| | tt | ss | ff | ss, -40 C | ff, 1.71 V, 125 C |
+|---|---|---|---|---|---|
+| trim_monotonic | 1 | 1 | 1 | 1 | 1 |
+| V_lo, V_hi (V) | 0.788, 1.106 | 0.703, 1.081 | 0.878, 1.169 | 0.567, 0.862 | 0.891, 1.229 |
+| V_hm, V_hold (V) | 1.022, 0.691 | 0.992, 0.597 | 1.084, 0.783 | 0.791, 0.480 | 1.133, 0.785 |
+| idn_ua / iup16_ua | 101.4 / 103.3 | 79.6 / 81.8 | 133.3 / 134.9 | 96.9 / 98.8 | 93.4 / 94.8 |
+| match_pct | 3.5 | 4.6 | 2.7 | 3.7 | 3.3 |
+| span_lo_pct / span_hi_pct | -29.4 / +31.1 | -28.8 / +32.2 | -29.9 / +30.2 | -29.3 / +31.2 | -29.7 / +30.6 |
+| lsb_pct (min .. max) | 1.95 (1.92 .. 1.99) | 1.97 (1.93 .. 2.01) | 1.94 (1.91 .. 1.97) | 1.95 (1.92 .. 1.99) | 1.94 (1.90 .. 1.98) |
+| buf_offset_mv | 8.6 | 14.3 | 9.0 | 17.2 | 12.8 |
+| clamp_v (V) | 1.188 | 1.165 | 1.252 | 0.928 | 1.319 |
+| clamp_margin_mv (clamp_ok) | 81.5 (1) | 84.3 (1) | 83.2 (1) | 66.0 (1) | 90.0 (1) |
+| clamp_peak_mv / clamp_hold_mv | 86.7 / 0.61 | 79.1 / 0.53 | 93.9 / 0.24 | 73.9 / 0.47 | 86.9 / 0.92 |
+| hold_ns / hold_error_mv | 55.4 / 10.3 | 95.8 / 16.1 | 33.3 / 7.0 | 84.5 / 18.7 | 57.2 / 9.3 |
+| trim_settle_ns | 1.3 | 1.1 | 0.5 | 2.4 | 20.6 |
+| supply_ua | 262 | 209 | 341 | 236 | 245 |
+| run_s | 40 | 40 | 32 | 38 | 27 |
+
+The pump's current follows dll_bias's reference (7.9 to 13.2 uA), which the
+loop bandwidth's bound allows for. lsb_max_pct is 2.01 % at ss against the
+2 % that the architecture asks, and the span reaches -28.8 % at ss: with a
+2 % step and code 16 near Idn, code 31 is only 15 steps above it, so a
++-30 % span holds only when the step is exactly 2 %. Neither is a row; the
+model takes the trim's reach from its own measurement.
+
+hold_ns is the time from the clamp to V_hold. The logic holds for 8 clk_ctl
+cycles between bands (80 ns at 400 MHz): at ss vctrl is then within about
+30 mV of V_hold and 70 mV below V_lo. After a code step at ff, 1.71 V,
+125 C, the up current settles in 20.6 ns against 0.5 to 2.4 ns elsewhere;
+the trim changes once every 32 clk_ctl cycles at most.
+
+## Crossings
+
+Each block's shortest bench was run once at the crossings that the
+specification's ranges allow, with `signoff sim signoff/dll.toml BENCH
+--corner ss --at temp=-40` (slow and cold at 1.71 V) and `--corner ff --at
+vdd=1.71 --at temp=125` (fast and hot at low supply).
+
+Passives against transistors (ss devices with low R and C, ff devices with
+high R and C) cannot be set: `--at` sets vdd, temp or a parameter, and res
+and cap belong to the corner. Those two cases were run outside signoff
+(commit b56cae5): the bench scripts were started with SIGNOFF_HEADER set to
+signoff's own ss header (or ff header) with the resistor and capacitor
+parameter files and the rescap files of the other extreme, SIGNOFF_NETLIST
+set to the cells that signoff wrote for the pfd bench, and SIGNOFF_VDD and
+SIGNOFF_TEMP those of the corner. They stay on the pending list with that
+reason. Only the MIM capacitors (filter, vbuf, thresholds' decoupling) and
+no resistor take part, so the figures move little:
+
+| | ss, low R and C | ff, high R and C |
 |---|---|---|
-| Pump currents 10 x low (10 uA down, 20 uA up), scratch | the kit's `mult` only scales mismatch, it does not multiply the device | `mult=N m=N` on every multiple device |
-| Reset pulse 300 ps ff, 560 ps ss (NAND2, buf_1 delay, AND2 in the loop; 253/480 ps with no buf_1), scratch | three gates in the reset loop and the flop's slow reset-to-Q; trim step 2 % of it | one a21oi gate in the loop, no delay cell: 164 ps ff in scratch, 184 ps with the pump's drivers as load (bench) |
-| up/upb skew 35 to 48 ps (two stages to up, three to upb), scratch | unequal stage count | dfrbp Q and Q_N, two stages each |
-| Late feedback raised vctrl with arming on fb rising edges (scratch variant, tt, 58 mV) | the arming feedback edge pairs with the next reference edge, a period less the error later | arming on fb falling edges (nearest-edge pairing) |
-| Clamp of one PMOS with a replica gate (scratch): 128 uA at 1.2 V but still 5.4 uA at 1.0 V (tt) and 12.8 uA (ss) drawn from vctrl | one device's current falls only 1.4 decades in 0.2 V here; V_hi sits about 0.25 V below the clamp | comparator (PMOS sensing VDD - vctrl against a current) steering the up current to vbuf: no current from vctrl below the level |
-| Up pulse of 230 ps at vctrl 1.1 V delivered 0.5 fC instead of 23 fC (scratch) | switch drivers were kit and2/or2; or2's falling output (series PMOS NOR, then an inverter) too slow for the PMOS half that carries the current at high vctrl | single-stage NOR2/NAND2 x4 drivers, equal for up and dn |
-| Clamp overshoot 80 mV past its static level (scratch) | the comparator node slewed at 10 uA through about 28 fF (the l 4 reference device; 0.35 V/ns seen) | 20 uA reference on an l 2 device, sense device sized for the level with the overshoot included (overshoot now 60 to 65 mV) |
-| "Timestep too small" at node sf (pfd bench, tt) | positive feedback branch added to the comparator: a node between an off switch and a current source, with no capacitance in the model | branch removed (the comparator needs no hysteresis: a chattering `over` only steers the up current) |
-| "Timestep too small" at 42.76 ns (pfd bench sequence, tt, 5 ps steps; the same with trtol, reltol, abstol, gmin or xmu changed) | largest step exactly equal to the gap between two source breakpoints (err = 5 ps) | steps of 4.3, 9.7 and 19.7 ps, equal to no gap of the sources |
-| After a trim step 15 -> 16 the up current fell 70 % and took 50 to 100 ns to return (scratch, tt) | trim by switching the groups' gates: 0.3 pC of gate charge dumped into pb | groups always conduct; their drains are steered to nu or vbuf (settles in 0.9 to 7.5 ns) |
-| A gate "off" level at VDD - 0.85 V to cut that charge: code 0 gave -23 % instead of -32 % at ss (scratch) | units 0.2 V below threshold at 125 C leak | dropped for drain steering |
-| DC up current with up held on differed by 1 uA from the transient at ss (scratch) | up held on asks the buffer for 100 uA: vbuf collapses and the off switch from nu leaks | the bench measures idle, both-on and dn-on states, which the buffer holds |
+| pump: trim_monotonic, clamp_margin_mv, clamp_peak_mv, hold_ns | 1, 84.3, 94.3, 78.7 | 1, 83.2, 78.5, 41.0 |
+| pfd: start_ok, deadzone_ok, offset_max_ps | 1, 1, 21.9 | 1, 1, 7.4 |
+| bbpd: null_ps | 2.5 | 0.5 |
+| sampler, nominal: hi / hm / lo offset (mV), hm_margin_mv | +1 / +1 / -6, 89.0 | 0 / +1 / -3, 84.0 |
 
-## Open
+Found at commit 655f6ca and mended:
 
-- Buffer accuracy: vbuf - vctrl +-14 mV over the window, about half of the
-  PFD and pump offset (above). A buffer with matched mirror drains (folded
-  cascode) would take it down; not done.
-- PD gain above Icp from break-before-make of the steering gates (above).
-  Delaying the vbuf-side gates against the vctrl-side ones would make them
-  overlap; not done.
-- The pfd bench took 4.5 to 5 minutes a corner on the loaded machine (18
-  starts, about 3 minutes, and three sequences); the brief asked for a
-  couple of minutes. Fewer release phases would shorten it.
+| Case | Failure | Mend |
+|---|---|---|
+| pump, ss, -40 C | up current stopped at vctrl 0.90 V with V_hi at 0.86 V, inside the samplers' offset; the clamp run ended with an error | clamp from the load replica of V_hi (vclamp): margin 66 mV there; rows pump_trim_monotonic_cold and pump_clamp_cold keep the case |
+| pfd, ss, -40 C | PFD and pump offset 45.7 ps at 0.80 V | up source one unit above the DC match and the bench's points from the window: 28.0 ps at V_hi |
+| pfd, ss, -40 C | dead-zone check failed at its fixed 1.10 V, above that crossing's clamp | the sequences run at V_lo, mid-window and V_hi of the corner |
+| pump, ff, 1.71 V, 125 C | clamp at VDD - 0.36 V, 120 mV above V_hi | clamp from the replica: 90 mV above V_hi; rows pump_trim_monotonic_hot_low and pump_clamp_hot_low |
+
+PFD and pump offset at trim 16 (pfd bench, commit b56cae5; the passives
+cases with the bench run outside signoff as described above):
+
+| | tt | ss | ff | ss, -40 C | ff, 1.71 V, 125 C | ss, low R and C | ff, high R and C |
+|---|---|---|---|---|---|---|---|
+| offset at V_lo / mid / V_hi (ps) | -4.4 / -3.0 / -11.4 | -22.0 / -12.3 / -21.9 | 1.5 / 0.1 / -7.4 | -21.2 / 21.1 / 28.0 | -17.9 / -24.8 / -26.9 | -21.9 / -12.0 / -21.4 | 1.3 / -0.1 / -7.4 |
+
+Every point is inside the pre-trim budget of 30 ps, with about 2 ps to
+spare at ss, -40 C (V_hi) and at ff, 1.71 V, 125 C (V_hi). The spread
+comes from the switches: at ss, -40 C both halves of the up gate are weak
+near V_hi (nu sits 0.15 to 0.19 V above vctrl) and the reset pulse
+(335 ps) is not much longer than the drivers' edges, so the up charge of a
+short pulse comes short; an ideal buffer moved the offset there by under
+4 ps. Attempts to narrow the spread (scratch runs of the pfd bench's
+sequences at those two crossings, on the pump with 35 base units, one less
+than now), none kept: drivers of twice the
+strength (V_lo -27 ps, V_hi +35 ps at ss, -40 C), larger PMOS halves in the
+up gates (+36 to +46 ps), a smaller vctrl-side PMOS half (+65 ps), and a
+cascode on the down source (-53 to -61 ps at ff, 1.71 V, 125 C); cascodes on
+both sources need a bias that holds the up source's headroom at 1.71 V,
+which was not finished.
