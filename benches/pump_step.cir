@@ -3,16 +3,7 @@
 .include cells.spice
 .include params.spice
 vdd VDD 0 {vdd}
-Xb o1 o2 o3 o4 o5 o6 o7 o8 o9 ib vhold vlo vhi VDD 0 vclamp vhm dll_bias
-XD1 o1 o1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-XD2 o2 o2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-XD3 o3 o3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-XD4 o4 o4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-XD5 o5 o5 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-XD6 o6 o6 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-XD7 o7 o7 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-XD8 o8 o8 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-XD9 o9 o9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+.include benches/pump_biasnet.spice
 vhl hold 0 0
 vup up 0 {vdd}
 vupb upb 0 0
