@@ -1,0 +1,262 @@
+Design review
+=============
+
+The plan was reviewed three times before and during the design: the first
+review of the plan (R1 to R8), a second review of the plan (R9 to R13,
+cases worked through the plan and the specification, nothing simulated),
+and a review of the first closed loop on transistors (R14 to R19, with
+recorded runs). Each finding below has its failing case, its severity, the
+fix in the design, the test or run that covers it, and its status. A
+finding whose test is not built or not yet passing is also on
+``signoff/pending``.
+
+Severity is one of three grades. High means the IP would fail to lock, lock
+wrongly or miss a row at some corner. Medium means a row is at risk at a
+corner or crossing, or a figure would be measured wrongly. Low means cost,
+run time or a figure printed but not judged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 23 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - A two-flop PFD keeps the edge pairing it starts in. From minimum
+       delay it can pair each reference edge with the next feedback edge
+       and rail vctrl.
+     - High
+     - dll_pfd's reset is held by the logic's pfd_rst. After release, the
+       reference flop stays reset until an arming flop has seen a feedback
+       edge. Early feedback raises vctrl.
+     - Row pfd_start (pfd bench, 18 starts of both signs, every corner and
+       both crossings). Fault "PFD arming removed" (caught by pfd_start).
+     - Met
+   * - R2
+     - The bang-bang sampler's null sat a converter delay away from lock.
+     - High
+     - dll_bbpd is a symmetric arbiter on the outputs of converters A and
+       B, the PFD's own inputs, equally loaded. Converter C drives the
+       divider and the samplers.
+     - Row bb_null (bbpd bench, every corner). The fault "arbiter fed from
+       converter C" is not built: the bbpd bench builds its own converters
+       and does not carry converter C, so the patch must add them.
+     - Row met. Fault not built (pending)
+   * - R3
+     - Loss of lock on 64 equal bang-bang decisions fired on a good lock.
+     - High
+     - The trim moves on equal decisions only in LOCKED. Loss of lock comes
+       only from the window, the false-lock pattern, or the trim leaving
+       codes 2 to 29.
+     - Row lock_hold (model bench, 50 us locked with drift). Logic bench
+       case with 10,000 equal decisions each way. Fault "loss of lock on
+       equal decisions".
+     - Met
+   * - R4
+     - Band figures were taken at the vctrl ends, where the logic never
+       decides, and the bandwidth was too high at V_hi.
+     - Medium
+     - Line figures at dll_bias's V_lo and V_hi less three sigma of the
+       samplers' offset. V_hi at an overdrive of at least 0.35 V. Filter
+       capacitor 3 pF. Two-way band search.
+     - Rows line_fastest, line_slowest, band_overlap (line bench),
+       loop_bandwidth (model bench). Logic case of the two-way search.
+     - Met at tt, ss and ff. V_hi's overdrive is 0.30 V at ss, 1.71 V,
+       -40 C (pending bias_vhi_overdrive_cold)
+   * - R5
+     - The filter capacitor to VSS put supply ripple on the loads'
+       overdrive.
+     - High
+     - One MIM capacitor from vctrl to VDD. Thresholds referred to VDD.
+       Replica amplifier bandwidth at least 250 MHz.
+     - Row supply_jitter (supply bench).
+     - Fix in dll_filter. Supply bench not built (pending)
+   * - R6
+     - Tap 0's duty cycle set the lock point and the 2x periods.
+     - High
+     - dll_dcc holds tap 0's crossing duty at 50 %. The benches drive
+       ref_in at 45 % duty through dll_refrx.
+     - Rows tap0_duty (line bench), adjacent_period (doubler bench),
+       static_phase_error (loop bench), each with the 45 % reference.
+     - See R14 to R16
+   * - R7
+     - A missing reference froze the logic, and the register port crossed
+       clocks unsynchronised.
+     - High
+     - cfg_clk register port with a holding handshake and two-flop status
+       synchronisers. Watchdog in the cfg_clk domain (R9).
+     - Logic bench cases: reference stopped after lock, writes at swept
+       cfg_clk phases.
+     - Met
+   * - R8
+     - Smaller findings: the interpolator's side switched with its weight,
+       its fixed-bias time constant, the MIM series switch off at the
+       output's common mode, tap 4 unloaded, the 2x clock's static
+       alternation counted in the supply figure, the trim residual and the
+       pre-trim budget.
+     - Medium
+     - A side switches one cycle after its weight reaches zero. The
+       interpolator is biased from vbn and vbp. The MIM bottom plate is
+       switched to VSS. Every tap drives one cell's gates (a sixth cell on
+       tap 4, dummy converters). The supply figure is taken as a difference
+       from the run without ripple.
+     - Rows pi_inl, pi_dnl (pi bench), tap_skew (line bench),
+       supply_jitter (supply bench).
+     - Interpolator and tap parts met. Supply part open (pending
+       review_R8)
+   * - R9
+     - The watchdog sampled a toggle from clk_ctl with cfg_clk, which can
+       alias a live clock to a constant when cfg_clk is a sub-multiple of
+       clk_ctl and force hold on a good reference.
+     - High
+     - cfg_clk sends a request toggle that the clk_ctl domain returns.
+       ref_lost is raised only when the return is missing for the timeout.
+     - Logic bench cases with cfg_clk at clk_ctl/2, /4, x2.3 and x4. Fault
+       "watchdog sampling a toggle from clk_ctl with cfg_clk".
+     - Met
+   * - R10
+     - The supply-jitter column multiplied ps/mV by the 30 mV peak, but
+       the limit is peak to peak, so the allocations added to 20 ps, not
+       10.
+     - High
+     - Budget with 60 mV peak to peak. A shorter CMOS delay in the 2x path
+       and a less supply-sensitive receiver.
+     - Row supply_jitter (supply bench), each block's share printed from
+       its delay sensitivity.
+     - Open: supply and budget benches not built (pending review_R10)
+   * - R11
+     - After a reference outage the sequencer resumed in LOCKED with vctrl
+       at V_hold and could end in FAIL on a good reference.
+     - High
+     - ref_lost resets the sequencer asynchronously to its start-up HOLD,
+       released in clk_ctl after the forced hold ends.
+     - Logic bench: outages with slow and fast cfg_clk relock.
+     - Met
+   * - R12
+     - The search could accept a band right at V_hi, which a small
+       temperature drift then crosses, dropping lock.
+     - High
+     - In ACQUIRE the search steps up at a threshold inside V_hi by a drift
+       margin that the band overlap covers (dll_bias's vhm, a fourth
+       window sampler, din[21] of the cosim map). V_hi stays for loss of
+       lock and band 7.
+     - Row lock_hold (model bench, 50 us at 400 MHz with drift, offset
+       drift and sampler noise). Logic bench case of the step-up
+       threshold.
+     - Met at tt, ss and ff (doc/attempts/lock_hold.md)
+   * - R13
+     - A reference too fast for band 0 makes the armed PFD head for a span
+       of 3T/2, and the search walks up through the bands without end.
+     - High
+     - FAIL on a second false-lock failure in band 7. The band never wraps
+       from 7 to 0.
+     - Row logic_out_of_range (logic bench, too fast and too slow). The
+       model bench's out-of-range cases with the armed PFD's model at ss.
+       Fault "out-of-range flag never raised".
+     - Met. Model bench: 3 of 3 out-of-range cases flagged at tt, ss and ff
+   * - R14
+     - The duty corrector weakened one side of cell 0's load, so tap 0's
+       sides settled at low levels about 95 mV apart. Tail 1 carried a 31
+       to 35 mV fundamental and the 2x periods alternated by about 120 ps
+       at every corner with no mismatch.
+     - High
+     - Correction ahead of cell 0's differential output, so every tap keeps
+       equal levels (doc/notes/line.md). The doubler stays on tails 1 and
+       3.
+     - Rows adjacent_period (30 samples at ss), tap0_duty. The line bench
+       prints the taps' high times.
+     - STATUS_R14
+   * - R15
+     - The PFD and arbiter compared tap 0 rising with tap 4 falling, so the
+       static phase error held tap 4's duty error (12 to 17 ps), which the
+       trim cannot see.
+     - High
+     - Converter A on tap0n/tap0p and B on tap4p/tap4n: the PFD and
+       arbiter compare tap 0 falling with tap 4 rising, and the rising span
+       equals tap 0's high time. The benches' own loops use the same edges.
+     - Row static_phase_error at every corner, with its parts printed (tap
+       0 duty, converter skew, PFD and pump offset, arbiter null).
+     - STATUS_R15
+   * - R16
+     - Under mismatch at ss the corrector left tap 0 12 to 65 ps off T/2.
+       The detector's mirror (lvt, W/L 4/1.5 at about 2 uA a side)
+       mismatched by several percent, about 6 ps of duty a percent.
+     - High
+     - A detector whose mismatch adds under 5 ps rms at ss, sized from the
+       kit's mismatch figures.
+     - Mismatch run of the corrector. Row adjacent_period over 30 samples
+       at ss.
+     - STATUS_R16
+   * - R17
+     - With the reference held high for 50 ns or more the corrector ran to
+       full scale, and at the ss lock point the line passed no edge to tap
+       4. When the reference returned, lock read 1 while the span was wrong
+       for 0.1 to 0.2 us.
+     - High
+     - The corrector is frozen while hold is set or the reference is lost,
+       and its range is limited so the line passes edges at either end at
+       every corner and band.
+     - Logic bench reference-loss cases on the model with the freeze. Line
+       bench at both ends of the corrector's range.
+     - STATUS_R17
+   * - R18
+     - At ss, 1.71 V, -40 C the line bench ended with an error, the pump's
+       up current stopped 40 mV above V_hi (inside the samplers' offset)
+       and the PFD and pump offset was 45.7 ps. At ff, 1.71 V, 125 C
+       tap0_duty was 14.2 ps.
+     - High
+     - The clamp is set from the same replica as V_hi with a margin above
+       the samplers' offset. The corrector's range and gain hold at the
+       fast, hot, low-supply crossing. Benches take their vctrl points from
+       the corner's window.
+     - Each block's shortest bench at the crossings (doc/crossings.md).
+       Rows of the project's configuration: pump_trim_monotonic_cold and
+       _hot_low, pump_clamp, pump_clamp_cold and _hot_low.
+     - STATUS_R18
+   * - R19
+     - The whole sign-off cost about 500 core-minutes, about 4 hours on a
+       2-core machine against the 120 minutes CI allows.
+     - Medium
+     - Sign-off within 180 core-minutes (150 for this stage) and no run
+       over 15 minutes. The transistor run from reset moves to ``make
+       loop``.
+     - Each bench's time and the sum from the final CI run (README,
+       Results).
+     - STATUS_R19
+
+Planned faults
+--------------
+
+The architecture's planned faults that are not built yet stay on
+``signoff/pending``. Each is listed here with the reason it is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - Fault
+     - Row meant to catch it
+     - Reason not built
+   * - Pump's up and down swapped
+     - pfd_start
+     - The pfd bench runs 88 to 126 s a corner. A fault run adds one more
+       corner's worth to CI, which is held for the loop and the doubler's
+       mismatch samples in this stage.
+   * - Dummy load removed from cell 2
+     - tap_skew
+     - Not caught as the line bench stands: without the dummy, tap_skew
+       falls (4.4 to 1.7 ps at tt), because the bench leaves tails 1 and 3
+       without the doubler's load. The bench must load them as dll_core
+       does first.
+   * - Arbiter fed from converter C
+     - bb_null
+     - The bbpd bench builds its own converters and does not carry
+       converter C and its clock load, so the patch must add them first.
+   * - One unit of an interpolator weight missing
+     - pi_inl
+     - The pi bench's run time is being brought to about 4 minutes a
+       corner first.

@@ -125,5 +125,5 @@ and the planned faults of the analog benches.
 | benches/ | ngspice decks and their Python scripts (`simlib.py` runs them under signoff); `behav/` holds bench-only behavioural stand-ins and the d_cosim wrapper |
 | rtl/, tb/ | the logic (SystemVerilog) and its bench |
 | signoff/ | `dll.toml` (benches), `dll.limits.toml` (the locked limits), `pending` |
-| doc/ | `interfaces.md` (ports and senses), `review.md` (design review findings, their tests and status), `failures.md` (each design failure, cause, fix), `bringup.md` (the loop's first closure, run times), `notes/` (each block's design notes and runs), `results.py` (writes the table above) |
+| doc/ | `interfaces.md` (ports and senses), `design_review.rst` (every review finding with its severity, fix, test or run and status), `crossings.md` (each block's shortest bench at the crossings of the ranges), `failures.md` (each design failure, cause, fix), `bringup.md` (the loop's first closure, run times), `notes/` (each block's design notes and runs), `results.py` (writes the table above) |
 | tests/ | cases, fixtures and planted faults |
