@@ -98,3 +98,4 @@ as a crash) are on the logic's page.
 | The line fit put vx below a measured point at 400 MHz (tt) | band 7 at V_hi passes no clean edge at 400 MHz; line_delay.cir printed 146 ps there | each band is measured only up to where its span reaches 0.6 of the period, judged from band 0's shape, and a delay whose span exceeds 0.65 of the period or that does not rise with vctrl is measured again lower |
 | The pump's charge per period came out with the down gain negative | the pulse sources put the up edge first for late feedback as well | up at t - err, dn at t for every error |
 | The detector-and-pump deck cost 39 s a corner | three copies of the detector and pump, each about 240 devices of the kit's models, over seven periods | the detector is measured alone (its reset, skew, arming and edge) and the pumps are driven by pulses of its shape (9 s together) |
+| The model bench ended with an error at ff, 1.71 V, 125 C ("the clamp does not switch inside the sweep") | the pump's DC sweep stopped at a fixed 1.30 V and the clamp sits at 1.32 V there | the sweep runs to 1.55 V (model/fit.py, PUMP_SWEEP) |
