@@ -33,7 +33,7 @@ XTC vclamp vclamp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 mult=4 m=4 $ fo
 XTM vhm vhm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 mult=2 m=2 $ two fingers as XTH at 1.5 x its current density: Vov about 1.2 x V_hi's
 XMC vclamp nh VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=10 m=10 $ 2.5 x nh
 XMM vhm nh VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=12 m=12 $ 3 x nh
-* cold boost: nh carries the reference plus six times what it lacks of XB's current
+* cold boost of V_hi, V_hm and the clamp
 XB ny VSS VDD VDD sky130_fd_pr__pfet_01v8 w=2.3 l=4 mult=1 $ full gate drive: 1.24 to 1.34 x the reference at the corners, 0.82 x at ss, 1.71 V, -40 C
 XYN ny ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=4 m=4 $ 1 x the reference out of ny
 XYD ny ny VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=1 $ takes the reference less XB's current, off while XB covers it

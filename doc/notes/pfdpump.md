@@ -95,33 +95,68 @@ VDD (review R5), with a 0.2 pF MIM to VDD.
 |---|---|---|---|
 | vhold | w 0.42 | 2 x ref | about 2 x |
 | vlo | w 0.42 | 1.5 x ref | about 1.8 x |
-| vhm | 2 x w 1 | 3 x ref | about 1.2 x |
-| vhi | w 1 | 1 x ref | 1 |
-| vclamp | 4 x w 1 | 2.5 x ref | about 0.8 x |
+| vhm | 2 x w 1 | 3 x nh | about 1.2 x |
+| vhi | w 1 | 1 x nh | 1 |
+| vclamp | 4 x w 1 | 2.5 x nh | about 0.8 x |
 
 V_hm and vclamp use fingers of V_hi's width, so the width effect is the same
 and their distance from V_hi follows V_hi's own overdrive.
+
+### Cold boost
+
+The loop's bandwidth, Icp / (4 pi C Vov), is largest at V_hi, and with a
+fixed current density V_hi's overdrive goes as the square root of the
+reference over the load's mobility. In the cold the mobility rises faster
+than the weak-inversion reference does, and at ss, 1.71 V, -40 C V_hi sat at
+an overdrive of 0.30 V, where the model bench gave 23.0 MHz against the 20 MHz
+limit. So V_hi, V_hm and vclamp take their current from nh, which carries
+the reference plus a boost that only the slow, cold, low-supply corner turns
+on. XB, a long standard PMOS with its gate on VSS, runs against one
+reference current (XYN) at ny. At the corners XB could carry 1.24 to 1.34
+times the reference, so ny rises, XYD is off and nh equals ng to within
+0.1 mV. At ss, 1.71 V, -40 C the standard PMOS's threshold is high and the
+gate drive short, XB covers only 0.82 of the reference, and XYD takes the
+rest (1.3 uA). XYM returns six times that to nh, and V_hi's current rises
+from 9.7 to 17.6 uA. V_lo and V_hold stay on the reference.
+
+The boost's gain was picked against the window (scratch operating points of
+dll_bias at the five conditions, and the model bench's fit at ss, 1.71 V,
+-40 C). With more gain V_hi and the bandwidth fall further (seven times:
+V_hi 0.740 V, about 16.7 MHz; eight times: 0.726 V, about 16.2 MHz), and
+V_hm falls with V_hi. The search accepts a band only with its lock point
+between V_lo and V_hm, and at that crossing the lock points of neighbouring
+bands lie up to 50 mV apart (400 MHz). With six times the window V_lo to
+V_hm is 97 mV, which leaves 47 mV for the two samplers' offsets, and with
+eight times only 12 mV.
+
+The boost costs about 20 uA at the corners (XYN and XOH) and 94 uA at ss,
+1.71 V, -40 C. The point where it turns on lies between the corners and the
+cold crossing, so conditions between them (such as tt at -40 C, or ss at
+-40 C at 1.89 V) see part of it. Those conditions were not run.
 
 ### Clamp margin
 
 The clamp must let the up current flow up to V_hi plus the window
 samplers' offset, so that the loop never parks where win_hi reads inside the
 window while the pump can no longer raise vctrl, and it must keep vctrl
-where the cells still pass edges. At 0.8 x V_hi's overdrive it sits 66 to
+where the cells still pass edges. At 0.8 x V_hi's overdrive it sits 81 to
 90 mV above V_hi (pump bench, clamp_margin_mv, below), against three sigma
 of the V_hi sampler's offset, 32 mV at worst (ss, -40 C). Under mismatch the
 replica devices (XTH 18 mV sigma, XTC 9 mV, from the kit's mismatch
 coefficients) and the comparator's pair and mirror (about 4 mV, estimated
 the same way, not simulated) add to the sampler's 9 to 10.5 mV: about 23 mV
-sigma in all, so the margin is 2.8 sigma at ss, -40 C and 3.6 at tt.
+sigma in all, so the margin is 3.7 sigma at ss, -40 C and 3.5 at tt. The
+boost's own mismatch (XB, XYD and XYM) moves all three cold thresholds
+together and is left out of that figure.
 
 ### Drift margin (review R12)
 
 In ACQUIRE the search steps up when vctrl is above V_hm, not V_hi, so a band
 is accepted only with its lock point at least the drift margin inside V_hi,
 and a chip that warms after lock keeps lock. V_hm at 1.2 x V_hi's overdrive
-sits 71 to 96 mV below V_hi (the sampler bench's nominal switching points:
-84.6 mV at tt). With the cell delay about inversely proportional to the
+sits 85 to 96 mV below V_hi (the sampler bench's nominal switching points,
+hm_margin_mv at commit 3f429ac: 84.6 mV at tt, 89.0 at ss, 85.0 at ff, 91.4
+at ss, -40 C and 95.5 at ff, 1.71 V, 125 C). With the cell delay about inversely proportional to the
 load's overdrive, that is a drift of about 17 % of the delay at V_hi, or
 about 38 % of a band's span from V_lo to V_hi at tt (the span is 0.44 of the
 delay at V_hi for Vov from 0.40 to 0.72 V). Adjacent bands overlap by far
@@ -132,26 +167,33 @@ b + 1 lies well inside that band's window. The margin must also exceed the
 two samplers' offsets together: three sigma of their difference is 44 mV
 at tt. Under mismatch the distance between the two switching points has a
 sigma of 20 to 27 mV (the thresholds' replica devices and the samplers), so
-the margin is 2.6 sigma at ss, -40 C, where one of 20 samples came within
-0.5 mV, and over 3.5 sigma at the corners (Converters, bang-bang detector
+the margin was 2.6 sigma at ss, -40 C before the cold boost (71 mV, one of
+20 samples within 0.5 mV; not run again with the boost), and over 3.5 sigma
+at the corners (Converters, bang-bang detector
 and samplers: window samplers' offset).
 
-### Overdrive at the crossings
+### Thresholds at the corners and crossings
 
-Overdrive of V_hi against a load finger's model vth (scratch operating point
-of dll_bias, commit 2b485ae):
+Thresholds, and overdrive against a load finger's model vth at the
+threshold (scratch operating points of dll_bias, each ib output into an NMOS
+diode as in the line bench's bias deck), before the boost (commit dbe2899)
+and with it (commit 3f429ac). The corners are tt (1.8 V, 25 C), ss (1.71 V,
+125 C) and ff (1.89 V, -40 C).
 
-| | tt | ss | ff | ss, -40 C | ff, 1.71 V, 125 C |
+| | tt | ss | ff | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C |
 |---|---|---|---|---|---|
-| V_hi (V) | 1.106 | 1.081 | 1.169 | 0.862 | 1.229 |
-| Vov of V_hi (V) | 0.398 | 0.430 | 0.404 | 0.298 | 0.516 |
-| Vov of vclamp (V) | 0.315 | 0.344 | 0.320 | 0.230 | 0.421 |
-| Vov of V_hm (V) | 0.482 | 0.519 | 0.489 | 0.368 | 0.612 |
+| V_hold (V), both | 0.691 | 0.597 | 0.783 | 0.480 | 0.785 |
+| V_lo (V), both | 0.788 | 0.702 | 0.878 | 0.567 | 0.890 |
+| V_hm (V), before / with the boost | 1.022 / 1.022 | 0.992 / 0.992 | 1.084 / 1.084 | 0.791 / 0.664 | 1.133 / 1.131 |
+| V_hi (V), before / with the boost | 1.106 / 1.106 | 1.081 / 1.081 | 1.169 / 1.169 | 0.862 / 0.755 | 1.229 / 1.227 |
+| vclamp (V), before / with the boost | 1.189 / 1.189 | 1.168 / 1.168 | 1.253 / 1.253 | 0.930 / 0.843 | 1.323 / 1.322 |
+| Vov of V_hi (V), before / with the boost | 0.398 / 0.398 | 0.430 / 0.430 | 0.404 / 0.404 | 0.298 / 0.404 | 0.516 / 0.517 |
+| Vov of vclamp (V), with the boost | 0.315 | 0.344 | 0.320 | 0.316 | 0.422 |
+| Vov of V_hm (V), with the boost | 0.482 | 0.519 | 0.489 | 0.495 | 0.614 |
+| supply current (uA), before / with the boost | 252 / 273 | 197 / 214 | 332 / 360 | 238 / 332 | 232 / 252 |
 
-At ss, 1.71 V, -40 C V_hi's overdrive is 0.30 V, under the 0.35 V that
-review R4 asks: the weak-inversion reference is proportional to UT times
-the triode device's conductance, and the load's mobility rises faster in
-the cold than that current does. It stays open on the pending list.
+V_hi's overdrive is now at least 0.40 V at every corner and crossing,
+against the 0.35 V of review R4.
 
 ## Benches
 
@@ -221,7 +263,7 @@ the code stepped 15 to 16 and back with up and dn held on at mid-window.
 
 ## Figures
 
-Runs at commit b56cae5, `signoff sim signoff/dll.toml BENCH --corner C`, the
+pfd runs at commit b56cae5, `signoff sim signoff/dll.toml BENCH --corner C`, the
 crossings with `--corner ss --at temp=-40` and `--corner ff --at vdd=1.71
 --at temp=125`. run_s is the bench's own time on one core of this machine
 (8 cores shared with other runs, load average 4 to 6).
@@ -243,25 +285,25 @@ break before they make, the source's drain moves in the gap and drains into
 vctrl after it, so a pulse of 200 to 400 ps carries a little more than
 Icp x width. No charge is lost. The model takes the measured Q(err).
 
-pump bench:
+pump bench, commit 3f429ac (dll_bias with the cold boost):
 
 | | tt | ss | ff | ss, -40 C | ff, 1.71 V, 125 C |
 |---|---|---|---|---|---|
 | trim_monotonic | 1 | 1 | 1 | 1 | 1 |
-| V_lo, V_hi (V) | 0.788, 1.106 | 0.703, 1.081 | 0.878, 1.169 | 0.567, 0.862 | 0.891, 1.229 |
-| V_hm, V_hold (V) | 1.022, 0.691 | 0.992, 0.597 | 1.084, 0.783 | 0.791, 0.480 | 1.133, 0.785 |
-| idn_ua / iup16_ua | 101.4 / 103.3 | 79.6 / 81.8 | 133.3 / 134.9 | 96.9 / 98.8 | 93.4 / 94.8 |
+| V_lo, V_hi (V) | 0.788, 1.106 | 0.703, 1.081 | 0.878, 1.169 | 0.567, 0.755 | 0.891, 1.227 |
+| V_hm, V_hold (V) | 1.022, 0.691 | 0.992, 0.597 | 1.084, 0.783 | 0.664, 0.480 | 1.131, 0.785 |
+| idn_ua / iup16_ua | 101.4 / 103.3 | 79.6 / 81.8 | 133.3 / 134.9 | 96.7 / 99.1 | 93.4 / 94.8 |
 | match_pct | 3.5 | 4.6 | 2.7 | 3.7 | 3.3 |
-| span_lo_pct / span_hi_pct | -29.4 / +31.1 | -28.8 / +32.2 | -29.9 / +30.2 | -29.3 / +31.2 | -29.7 / +30.6 |
-| lsb_pct (min .. max) | 1.95 (1.92 .. 1.99) | 1.97 (1.93 .. 2.01) | 1.94 (1.91 .. 1.97) | 1.95 (1.92 .. 1.99) | 1.94 (1.90 .. 1.98) |
-| buf_offset_mv | 8.6 | 14.3 | 9.0 | 17.2 | 12.8 |
-| clamp_v (V) | 1.188 | 1.165 | 1.252 | 0.928 | 1.319 |
-| clamp_margin_mv (clamp_ok) | 81.5 (1) | 84.3 (1) | 83.2 (1) | 66.0 (1) | 90.0 (1) |
-| clamp_peak_mv / clamp_hold_mv | 86.7 / 0.61 | 79.1 / 0.53 | 93.9 / 0.24 | 73.9 / 0.47 | 86.9 / 0.92 |
-| hold_ns / hold_error_mv | 55.4 / 10.3 | 95.8 / 16.1 | 33.3 / 7.0 | 84.5 / 18.7 | 57.2 / 9.3 |
-| trim_settle_ns | 1.3 | 1.1 | 0.5 | 2.4 | 20.6 |
-| supply_ua | 262 | 209 | 341 | 236 | 245 |
-| run_s | 40 | 40 | 32 | 38 | 27 |
+| span_lo_pct / span_hi_pct | -29.4 / +31.1 | -28.8 / +32.2 | -29.9 / +30.2 | -29.0 / +31.9 | -29.7 / +30.6 |
+| lsb_pct (min .. max) | 1.95 (1.92 .. 1.99) | 1.97 (1.93 .. 2.01) | 1.94 (1.91 .. 1.97) | 1.96 (1.93 .. 1.99) | 1.94 (1.90 .. 1.98) |
+| buf_offset_mv | 8.6 | 14.3 | 9.0 | 17.2 | 12.7 |
+| clamp_v (V) | 1.188 | 1.165 | 1.252 | 0.841 | 1.318 |
+| clamp_margin_mv (clamp_ok) | 81.5 (1) | 84.4 (1) | 83.2 (1) | 85.2 (1) | 90.3 (1) |
+| clamp_peak_mv / clamp_hold_mv | 86.7 / 0.61 | 79.1 / 0.53 | 93.8 / 0.24 | 71.6 / 0.46 | 87.1 / 0.92 |
+| hold_ns / hold_error_mv | 55.3 / 10.3 | 95.8 / 16.1 | 33.2 / 7.0 | 79.2 / 19.0 | 57.1 / 9.3 |
+| trim_settle_ns | 1.2 | 1.1 | 0.5 | 1.9 | 20.5 |
+| supply_ua | 262 | 209 | 341 | 228 | 245 |
+| run_s | 37 | 41 | 34 | 43 | 22 |
 
 The pump's current follows dll_bias's reference (7.9 to 13.2 uA), which the
 loop bandwidth's bound allows for. lsb_max_pct is 2.01 % at ss against the
