@@ -129,6 +129,22 @@ bands lie up to 50 mV apart (400 MHz). With six times the window V_lo to
 V_hm is 97 mV, which leaves 47 mV for the two samplers' offsets, and with
 eight times only 12 mV.
 
+Model bench (`signoff sim signoff/dll.toml model`, rows lock_time,
+loop_bandwidth, trim_headroom and lock_hold), before the boost at commit
+dbe2899 and with it at commit 3f429ac:
+
+| | tt | ss | ff | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C |
+|---|---|---|---|---|---|
+| bw_max_mhz, before / with the boost | 12.5 / 12.5 | 7.5 / 7.5 | 18.9 / 18.9 | 23.0 / 17.8 | not run / 7.8 |
+| lock_time_us, with the boost | 3.89 | 3.52 | 4.45 | 4.02 (3.41 before) | 4.66 |
+| trim_margin_codes, with the boost | 15 | 14 | 15 | 11 (15 before) | 14 |
+| lol_events, with the boost | 0 | 0 | 0 | 0 | 0 |
+| run_s, with the boost | 61 | 59 | 61 | 51 | 52 |
+
+At ss, 1.71 V, -40 C the largest bandwidth now falls at 310 MHz in band 2
+at 0.750 V. The ff corner (1.89 V, -40 C) keeps 18.9 MHz, since the boost is
+off there.
+
 The boost costs about 20 uA at the corners (XYN and XOH) and 94 uA at ss,
 1.71 V, -40 C. The point where it turns on lies between the corners and the
 cold crossing, so conditions between them (such as tt at -40 C, or ss at
@@ -279,6 +295,12 @@ pfd bench:
 | deadzone_ok | 1 | 1 | 1 | 1 | 1 |
 | offset at V_lo / mid / V_hi (ps) | -4.4 / -3.0 / -11.4 | -22.0 / -12.3 / -21.9 | 1.5 / 0.1 / -7.4 | -21.2 / 21.1 / 28.0 | -17.9 / -24.8 / -26.9 |
 | run_s | 106 | 123 | 126 | 102 | 88 |
+
+With the cold boost the window at ss, -40 C moved down (V_hi 0.755 V), and
+the pfd bench there at commit 195f388 (45 s) gave start_ok 1, deadzone_ok 1,
+reset_pulse_ps 334.9, pd_gain_small_ua and pd_gain_ua 138.2, and offsets of
+-21.2 / 8.0 / 27.2 ps at V_lo / mid-window / V_hi. At tt the same commit
+gave the figures of the table (44 s).
 
 The PD gain is 1.0 to 1.25 x the pump current rather than 1.0: the gates
 break before they make, the source's drain moves in the gap and drains into
