@@ -109,7 +109,7 @@ fixed current density V_hi's overdrive goes as the square root of the
 reference over the load's mobility. In the cold the mobility rises faster
 than the weak-inversion reference does, and at ss, 1.71 V, -40 C V_hi sat at
 an overdrive of 0.30 V, where the model bench gave 23.0 MHz against the 20 MHz
-limit. So V_hi, V_hm and vclamp take their current from nh, which carries
+limit (commit dbe2899). So V_hi, V_hm and vclamp take their current from nh, which carries
 the reference plus a boost that only the slow, cold, low-supply corner turns
 on. XB, a long standard PMOS with its gate on VSS, runs against one
 reference current (XYN) at ny. At the corners XB could carry 1.24 to 1.34
@@ -147,8 +147,9 @@ off there.
 
 The boost costs about 20 uA at the corners (XYN and XOH) and 94 uA at ss,
 1.71 V, -40 C. The point where it turns on lies between the corners and the
-cold crossing, so conditions between them (such as tt at -40 C, or ss at
--40 C at 1.89 V) see part of it. Those conditions were not run.
+cold crossing, so conditions between them see part of it. At tt, 1.8 V,
+-40 C (the pump bench's cold rows run at tt, commit 3f429ac) V_hi is
+0.986 V and the clamp margin 79.7 mV. No bench was run at ss, 1.89 V, -40 C.
 
 ### Clamp margin
 
