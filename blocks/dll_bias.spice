@@ -27,15 +27,14 @@ XTH vhi vhi VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 mult=1 $ half a load 
 XTL vlo vlo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 mult=1 $ narrow, to save current
 XTD vhold vhold VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 mult=1 $ as XTL
 XMH vhi nh VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=4 m=4 $ 1 x nh: vhi at Vov about 0.40
-XML vlo ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=5 m=5 $ with XMLB 1.5 x the reference: vlo at Vov about 0.70
-XMLB vlo nh VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=1 m=1 $ one unit on nh: vlo 42 mV lower at ss, 1.71 V, -40 C, so the search keeps its window
-XMD vhold ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=7 m=7 $ with XMDB 2 x the reference: vhold at Vov about 0.80
-XMDB vhold nh VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=1 m=1 $ one unit on nh: vhold stays 81 mV under vlo there
+XML vlo ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=6 m=6 $ 1.5 x the reference: vlo at Vov about 0.70
+XMD vhold ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=8 m=8 $ 2 x the reference: vhold at Vov about 0.80
 XTC vclamp vclamp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 mult=4 m=4 $ four fingers as XTH at 0.62 of its current density: Vov about 0.8 x V_hi's
 XTM vhm vhm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 mult=2 m=2 $ two fingers as XTH at 1.5 x its current density: Vov about 1.2 x V_hi's
 XMC vclamp nh VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=10 m=10 $ 2.5 x nh
-XMM vhm nh VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=12 m=12 $ 3 x nh
-* cold boost of the thresholds
+XMM vhm ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=3 m=3 $ with XMMB 3 x the reference
+XMMB vhm nh VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=9 m=9 $ three quarters of V_hm's current on nh: 62 mV under V_hi at ss, 1.71 V, -40 C, where a locked chip can only warm
+* cold boost of the upper thresholds
 XB ny VSS VDD VDD sky130_fd_pr__pfet_01v8 w=2.3 l=4 mult=1 $ full gate drive: 1.24 to 1.34 x the reference at the corners, 0.82 x at ss, 1.71 V, -40 C
 XYN ny ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=4 m=4 $ 1 x the reference out of ny
 XYD ny ny VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=1 $ takes the reference less XB's current, off while XB covers it
