@@ -88,8 +88,9 @@ at ss, 10.0 uA at tt, 13.2 uA at ff. PMOS mirrors of the reference source
 
 Thresholds come from a load replica: each is the drain of a diode-connected
 LVT PMOS of the load's length (l 0.35), fed by an NMOS mirror of the
-reference, so V = VDD - |Vtp| - Vov at a fixed current density, referred to
-VDD (review R5), with a 0.2 pF MIM to VDD.
+reference or of nh (the reference plus the cold boost, below), so V = VDD -
+|Vtp| - Vov at a fixed current density, referred to VDD (review R5), with a
+0.2 pF MIM to VDD.
 
 | Output | Replica | Current | Vov against V_hi's |
 |---|---|---|---|
