@@ -26,21 +26,22 @@ XO10 ib_pump pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=1 $ pump
 XTH vhi vhi VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 mult=1 $ half a load finger (W 2): its width effect follows the load's
 XTL vlo vlo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 mult=1 $ narrow, to save current
 XTD vhold vhold VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 mult=1 $ as XTL
-XMH vhi nh VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=4 m=4 $ 1 x nh: vhi at Vov about 0.40
+XMH vhi ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=4 m=4 $ 1 x the reference: vhi at Vov about 0.40
 XML vlo ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=6 m=6 $ 1.5 x the reference: vlo at Vov about 0.70
 XMD vhold ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=8 m=8 $ 2 x the reference: vhold at Vov about 0.80
 XTC vclamp vclamp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 mult=4 m=4 $ four fingers as XTH at 0.62 of its current density: Vov about 0.8 x V_hi's
 XTM vhm vhm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 mult=2 m=2 $ two fingers as XTH at 1.5 x its current density: Vov about 1.2 x V_hi's
-XMC vclamp nh VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=10 m=10 $ 2.5 x nh
-XMM vhm ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=3 m=3 $ with XMMB 3 x the reference
-XMMB vhm nh VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=9 m=9 $ three quarters of V_hm's current on nh: 62 mV under V_hi at ss, 1.71 V, -40 C, where a locked chip can only warm
+XMC vclamp ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=10 m=10 $ 2.5 x the reference
+XMM vhm ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=12 m=12 $ 3 x the reference
 * cold boost of the upper thresholds
-XB ny VSS VDD VDD sky130_fd_pr__pfet_01v8 w=2.3 l=4 mult=1 $ full gate drive: 1.24 to 1.34 x the reference at the corners, 0.82 x at ss, 1.71 V, -40 C
-XYN ny ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=4 m=4 $ 1 x the reference out of ny
-XYD ny ny VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=1 $ takes the reference less XB's current, off while XB covers it
-XYM nh ny VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=7 m=7 $ 7 x XYD: V_hi at Vov 0.42 at ss, 1.71 V, -40 C
-XOH nh pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=1 $ the reference into nh
-XNH nh nh VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=4 m=4 $ as XN1, so nh = ng while the boost is off
+XB nb VSS VDD VDD sky130_fd_pr__pfet_01v8 w=2.3 l=4 mult=1 $ full gate drive: 1.24 to 1.34 x the reference at the corners, 0.82 x at ss, 1.71 V, -40 C
+XBD nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 mult=1 $ long, in strong inversion: XB's current matches the reference's to about 1 %
+XBZ nz nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 mult=1 $ XB's current out of nz
+XOZ nz pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=1 $ the reference into nz
+XZD nz nz VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=1 $ takes the reference less XB's current, off while XB covers it
+XZH vhi nz VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=6 m=6 $ 6 x XZD: V_hi at Vov 0.43 at ss, 1.71 V, -40 C
+XZC vclamp nz VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=14 m=14 $ 2.3 x XZH: the clamp keeps 0.8 x V_hi's overdrive
+XZM vhm nz VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=12 m=12 $ 2 x XZH, not 3: V_hm 50 mV under V_hi at ss, 1.71 V, -40 C, where a locked chip can only warm
 XCH vhi VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mf=1 $ 0.2 pF decoupling to VDD
 XCL vlo VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mf=1 $ as XCH
 XCD vhold VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mf=1 $ as XCH
