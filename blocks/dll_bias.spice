@@ -34,14 +34,14 @@ XTM vhm vhm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 mult=2 m=2 $ two fing
 XMC vclamp ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=10 m=10 $ 2.5 x the reference
 XMM vhm ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=12 m=12 $ 3 x the reference
 * cold boost of the upper thresholds
-XB nb VSS VDD VDD sky130_fd_pr__pfet_01v8 w=2.3 l=4 mult=1 $ full gate drive: 1.24 to 1.34 x the reference at the corners, 0.82 x at ss, 1.71 V, -40 C
-XBD nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 mult=1 $ long, in strong inversion: XB's current matches the reference's to about 1 %
-XBZ nz nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 mult=1 $ XB's current out of nz
-XOZ nz pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=1 $ the reference into nz
-XZD nz nz VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=1 $ takes the reference less XB's current, off while XB covers it
-XZH vhi nz VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=6 m=6 $ 6 x XZD: V_hi at Vov 0.43 at ss, 1.71 V, -40 C
-XZC vclamp nz VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=14 m=14 $ 2.3 x XZH: the clamp keeps 0.8 x V_hi's overdrive
-XZM vhm nz VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=12 m=12 $ 2 x XZH, not 3: V_hm 50 mV under V_hi at ss, 1.71 V, -40 C, where a locked chip can only warm
+XB nb VSS VDD VDD sky130_fd_pr__pfet_01v8 w=2.3 l=4 mult=4 m=4 $ full gate drive: each unit 1.24 to 1.34 x the reference at the corners, 0.82 x at ss, 1.71 V, -40 C
+XBD nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 mult=4 m=4 $ long, in strong inversion, and four references' worth of area: the boost is a small difference of two currents
+XBZ nz nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 mult=4 m=4 $ XB's current out of nz
+XOZ nz pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=4 m=4 $ four references into nz
+XZD nz nz VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 mult=1 $ takes four references less XB's current, off while XB covers them
+XZH vhi nz VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=8 m=8 $ 2 x XZD: V_hi at Vov 0.43 at ss, 1.71 V, -40 C
+XZC vclamp nz VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=19 m=19 $ 2.4 x XZH: the clamp keeps 0.8 x V_hi's overdrive
+XZM vhm nz VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=16 m=16 $ 2 x XZH, not 3: V_hm 50 mV under V_hi at ss, 1.71 V, -40 C, where a locked chip can only warm
 XCH vhi VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mf=1 $ 0.2 pF decoupling to VDD
 XCL vlo VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mf=1 $ as XCH
 XCD vhold VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mf=1 $ as XCH

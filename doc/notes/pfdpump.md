@@ -88,17 +88,17 @@ at ss, 10.0 uA at tt, 13.2 uA at ff. PMOS mirrors of the reference source
 
 Thresholds come from a load replica: each is the drain of a diode-connected
 LVT PMOS of the load's length (l 0.35), fed by an NMOS mirror of the
-reference or of nh (the reference plus the cold boost, below), so V = VDD -
-|Vtp| - Vov at a fixed current density, referred to VDD (review R5), with a
-0.2 pF MIM to VDD.
+reference, so V = VDD - |Vtp| - Vov at a fixed current density, referred to
+VDD (review R5), with a 0.2 pF MIM to VDD. V_hi, V_hm and vclamp also take
+the cold boost (below).
 
 | Output | Replica | Current | Vov against V_hi's |
 |---|---|---|---|
 | vhold | w 0.42 | 2 x ref | about 2 x |
 | vlo | w 0.42 | 1.5 x ref | about 1.8 x |
-| vhm | 2 x w 1 | 3 x ref, three quarters of it on nh | about 1.2 x (1.15 x at ss, 1.71 V, -40 C) |
-| vhi | w 1 | 1 x nh | 1 |
-| vclamp | 4 x w 1 | 2.5 x nh | about 0.8 x |
+| vhm | 2 x w 1 | 3 x ref + 12 x boost | about 1.2 x (1.12 x at ss, 1.71 V, -40 C) |
+| vhi | w 1 | 1 x ref + 6 x boost | 1 |
+| vclamp | 4 x w 1 | 2.5 x ref + 14 x boost | about 0.8 x |
 
 V_hm and vclamp use fingers of V_hi's width, so the width effect is the same
 and their distance from V_hi follows V_hi's own overdrive.
@@ -110,35 +110,42 @@ fixed current density V_hi's overdrive goes as the square root of the
 reference over the load's mobility. In the cold the mobility rises faster
 than the weak-inversion reference does, and at ss, 1.71 V, -40 C V_hi sat at
 an overdrive of 0.30 V, where the model bench gave 23.0 MHz against the 20 MHz
-limit (commit dbe2899). So V_hi and vclamp take their current from nh, which
-carries the reference plus a boost that only the slow, cold, low-supply
-corner turns on. XB, a long standard PMOS with its gate on VSS, runs against
-one reference current (XYN) at ny. At the corners XB could carry 1.24 to
-1.34 times the reference, so ny rises, XYD is off and nh equals ng to within
-0.1 mV. At ss, 1.71 V, -40 C the standard PMOS's threshold is high and the
-gate drive short, XB covers only 0.82 of the reference, and XYD takes the
-rest (1.3 uA). XYM returns seven times that to nh, and V_hi's current rises
-from 9.7 to about 19 uA.
+limit (commit dbe2899). So V_hi, V_hm and vclamp sink a boost current as well
+as the reference, and only the slow, cold, low-supply corner turns it on.
+XB, a long standard PMOS with its gate on VSS, carries 1.24 to 1.34 times
+the reference at the corners and 0.82 times at ss, 1.71 V, -40 C, where the
+standard PMOS's threshold is high and its gate drive short. Its current
+leaves nz through the mirror XBD and XBZ, and XOZ brings the reference in.
+XZD takes what is left, about 1.7 uA at that crossing and nothing at the
+corners, where nz falls and XZD is off. XZH, XZC and XZM return 6, 14 and
+12 times XZD's current to the thresholds, and V_hi's current rises from 9.7
+to about 20 uA.
+
+The comparison sits in strong-inversion mirrors because the boost is a
+small difference of two currents. A first version subtracted a mirror of
+the weak-inversion reference device instead, and over 20 mismatch samples at
+ss, 1.71 V, -40 C V_hi spread from 0.658 to 0.814 V (sigma 47 mV; sampler
+bench, commit 006d6fa).
 
 The window must still hold a lock point at every reference. The search
 accepts a band only with its lock point between V_lo and V_hm, and at ss,
 1.71 V, -40 C the lock points of neighbouring bands lie up to 52 mV apart
 (400 MHz), so V_lo to V_hm must exceed that by the two samplers' offsets.
-V_lo stays on the reference: one unit of its mirror on nh lowered it to
-0.525 V, where the pfd bench gave a PFD and pump offset of -33.5 ps (commit
-44d9bf0), over the 30 ps that the trim's reach allows for. V_hm takes three
-quarters of its current from nh, so at that crossing it sits 62 mV under
-V_hi (1.15 x V_hi's overdrive, against 1.2 x at the corners), and the
-window V_lo to V_hm is 111 mV. The drift margin can be smaller there because
-a chip locked at -40 C can only warm, and a slower line moves the lock point
-down, away from V_hi. With V_hm on nh alone it would be 79 mV, and 97 mV with
-six times the boost.
+V_lo stays on the reference: one unit of its mirror on the boost lowered it
+to 0.525 V, where the pfd bench gave a PFD and pump offset of -33.5 ps
+(commit 44d9bf0), over the 30 ps that the trim's reach allows for. V_hm takes
+a smaller share of the boost than its 3 x the reference would give, so at
+that crossing it sits 50 mV under V_hi (1.12 x V_hi's overdrive, against
+1.2 x at the corners), and the window V_lo to V_hm is 107 mV. With the full
+share it was 79 mV at V_hi 0.740 V. The drift margin can be smaller there
+because a chip locked at -40 C can only warm, and a slower line moves the
+lock point down, away from V_hi.
 
-Other gains, from the model bench at ss, 1.71 V, -40 C: six times gave
-V_hi 0.755 V and 17.8 MHz (commit 3f429ac), seven times 0.740 V and
-16.9 MHz. Beyond that the largest bandwidth no longer falls at V_hi but at
-band 3's lock point at 300 MHz (eight times, with V_lo on nh as above:
-V_hi 0.726 V and 17.1 MHz), while the window keeps shrinking.
+Other gains, from the model bench at ss, 1.71 V, -40 C: V_hi 0.755 V gave
+17.8 MHz (commit 3f429ac) and 0.740 V gave 16.9 MHz (commit 006d6fa). At
+V_hi 0.724 V the largest bandwidth no longer falls near V_hi but at band 3's
+lock point at 300 MHz (0.718 V), so a lower V_hi gains little while the
+window keeps shrinking.
 
 Model bench (`signoff sim signoff/dll.toml model`, rows lock_time,
 loop_bandwidth, trim_headroom and lock_hold), before the boost at commit
