@@ -49,8 +49,9 @@ the figures and the runs in full.
 | Clamp drew 5 to 13 uA from vctrl below its level | a single PMOS's current falls too slowly | comparator steering the up current away |
 | Up current fell 70 % for 100 ns after a trim step | gate charge of the switched groups dumped into the bias | groups always conduct; their drains are steered |
 | "Timestep too small" in the pfd bench | largest step equal to the gap between two source breakpoints | steps equal to no gap of the sources |
-| Loop bandwidth 23.0 MHz at ss, 1.71 V, -40 C against 20 (model bench, commit dbe2899) | V_hi's replica at a fixed current density: its overdrive fell to 0.30 V there, because the load's mobility rises in the cold faster than the weak-inversion reference | cold boost: a standard PMOS at full gate drive that falls short of one reference current only at that crossing adds seven times the shortfall to V_hi's and the clamp's current, and to three quarters of V_hm's: V_hi at 0.42 V of overdrive, 16.9 MHz (commit 006d6fa) |
-| The boosted V_hm left a search window V_lo to V_hm of 79 mV at ss, 1.71 V, -40 C, against lock points of neighbouring bands up to 52 mV apart | V_hm at 1.2 x V_hi's overdrive follows V_hi down while V_lo stays | V_hm takes three quarters of the boost: 111 mV |
+| Loop bandwidth 23.0 MHz at ss, 1.71 V, -40 C against 20 (model bench, commit dbe2899) | V_hi's replica at a fixed current density: its overdrive fell to 0.30 V there, because the load's mobility rises in the cold faster than the weak-inversion reference | cold boost: where four long standard PMOS units at full gate drive fall short of four references, the shortfall is added to the sinks of V_hi, V_hm and the clamp: V_hi at 0.44 V of overdrive, 16.7 MHz (commit e6f94ee) |
+| The boosted V_hm left a search window V_lo to V_hm of 79 mV at ss, 1.71 V, -40 C, against lock points of neighbouring bands up to 52 mV apart | V_hm at 1.2 x V_hi's overdrive follows V_hi down while V_lo stays | V_hm takes a smaller share of the boost: 105 mV |
+| V_hi's spread under mismatch at ss, 1.71 V, -40 C: sigma 47 mV (sampler bench, 20 samples, commit 006d6fa) | the boost subtracted a mirror of the weak-inversion reference device, and a small difference of two currents amplifies their mismatch | comparison in long strong-inversion devices at four references: 34 mV (commit e6f94ee), still open |
 | V_lo moved down with the boost to widen that window: PFD and pump offset -33.5 ps at V_lo 0.525 V (pfd bench, ss, -40 C, commit 44d9bf0) against 30 ps | the pump's offset grows at low vctrl in the cold | V_lo and V_hold stay on the reference |
 | Up current stopped 40 mV above V_hi at ss, 1.71 V, -40 C, inside the window samplers' offset; the pump bench's clamp run ended with an error | the clamp sensed VDD - vctrl with its own PMOS (another length and density) against 20 uA and an inverter's threshold, so its level moved unlike V_hi's with temperature | the clamp compares vctrl with vclamp from V_hi's load replica at 0.8 x its overdrive: 66 to 90 mV above V_hi at every corner and crossing |
 | PFD and pump offset 45.7 ps at 0.80 V at ss, 1.71 V, -40 C | near V_hi both halves of the up gate are weak at 1.71 V and -40 C, and the short reset pulse leaves the up charge short | the up source one unit above the DC match: -27 to +28 ps over the corners, crossings and window points |

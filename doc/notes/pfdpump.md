@@ -96,9 +96,9 @@ the cold boost (below).
 |---|---|---|---|
 | vhold | w 0.42 | 2 x ref | about 2 x |
 | vlo | w 0.42 | 1.5 x ref | about 1.8 x |
-| vhm | 2 x w 1 | 3 x ref + 12 x boost | about 1.2 x (1.12 x at ss, 1.71 V, -40 C) |
-| vhi | w 1 | 1 x ref + 6 x boost | 1 |
-| vclamp | 4 x w 1 | 2.5 x ref + 14 x boost | about 0.8 x |
+| vhm | 2 x w 1 | 3 x ref + XZM | about 1.2 x (1.11 x at ss, 1.71 V, -40 C) |
+| vhi | w 1 | 1 x ref + XZH | 1 |
+| vclamp | 4 x w 1 | 2.5 x ref + XZC | about 0.8 x |
 
 V_hm and vclamp use fingers of V_hi's width, so the width effect is the same
 and their distance from V_hi follows V_hi's own overdrive.
@@ -112,20 +112,21 @@ than the weak-inversion reference does, and at ss, 1.71 V, -40 C V_hi sat at
 an overdrive of 0.30 V, where the model bench gave 23.0 MHz against the 20 MHz
 limit (commit dbe2899). So V_hi, V_hm and vclamp sink a boost current as well
 as the reference, and only the slow, cold, low-supply corner turns it on.
-XB, a long standard PMOS with its gate on VSS, carries 1.24 to 1.34 times
-the reference at the corners and 0.82 times at ss, 1.71 V, -40 C, where the
-standard PMOS's threshold is high and its gate drive short. Its current
-leaves nz through the mirror XBD and XBZ, and XOZ brings the reference in.
-XZD takes what is left, about 1.7 uA at that crossing and nothing at the
-corners, where nz falls and XZD is off. XZH, XZC and XZM return 6, 14 and
-12 times XZD's current to the thresholds, and V_hi's current rises from 9.7
-to about 20 uA.
+XB, four long standard PMOS units with their gates on VSS, carries 1.24 to
+1.34 times four references at the corners and 0.82 times at ss, 1.71 V,
+-40 C, where the standard PMOS's threshold is high and its gate drive short.
+Its current leaves nz through the mirror XBD and XBZ, and XOZ brings four
+references in. XZD takes what is left: 7.2 uA at that crossing, and nothing
+at the corners, where nz falls and XZD is off. XZH, XZC and XZM (w 2 units
+against XZD's w 8) return it to the thresholds.
 
-The comparison sits in strong-inversion mirrors because the boost is a
-small difference of two currents. A first version subtracted a mirror of
-the weak-inversion reference device instead, and over 20 mismatch samples at
-ss, 1.71 V, -40 C V_hi spread from 0.658 to 0.814 V (sigma 47 mV; sampler
-bench, commit 006d6fa).
+The boost is a small difference of two currents, so its comparison runs in
+long strong-inversion devices at four references. Under mismatch V_hi still
+moves more at that crossing than at the corners (sigma 34 mV over 20
+samples, below). A first version subtracted one reference through a mirror
+of the weak-inversion reference device, with a sigma of 47 mV (sampler
+bench, commit 006d6fa); one reference in strong-inversion mirrors gave 35 mV
+(commit a4c609d).
 
 The window must still hold a lock point at every reference. The search
 accepts a band only with its lock point between V_lo and V_hm, and at ss,
@@ -135,41 +136,38 @@ V_lo stays on the reference: one unit of its mirror on the boost lowered it
 to 0.525 V, where the pfd bench gave a PFD and pump offset of -33.5 ps
 (commit 44d9bf0), over the 30 ps that the trim's reach allows for. V_hm takes
 a smaller share of the boost than its 3 x the reference would give, so at
-that crossing it sits 50 mV under V_hi (1.12 x V_hi's overdrive, against
-1.2 x at the corners), and the window V_lo to V_hm is 107 mV. With the full
+that crossing it sits 50 mV under V_hi (1.11 x V_hi's overdrive, against
+1.2 x at the corners), and the window V_lo to V_hm is 105 mV. With the full
 share it was 79 mV at V_hi 0.740 V. The drift margin can be smaller there
 because a chip locked at -40 C can only warm, and a slower line moves the
 lock point down, away from V_hi.
 
 Other gains, from the model bench at ss, 1.71 V, -40 C: V_hi 0.755 V gave
 17.8 MHz (commit 3f429ac) and 0.740 V gave 16.9 MHz (commit 006d6fa). At
-V_hi 0.724 V the largest bandwidth no longer falls near V_hi but at band 3's
+V_hi 0.722 V the largest bandwidth no longer falls near V_hi but at band 3's
 lock point at 300 MHz (0.718 V), so a lower V_hi gains little while the
 window keeps shrinking.
 
 Model bench (`signoff sim signoff/dll.toml model`, rows lock_time,
 loop_bandwidth, trim_headroom and lock_hold), before the boost at commit
-dbe2899 and with it at commit 006d6fa:
+dbe2899 and with it at commit e6f94ee:
 
 | | tt | ss | ff | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C |
 |---|---|---|---|---|---|
-| bw_max_mhz, before / with the boost | 12.5 / 12.5 | 7.5 / 7.5 | 18.9 / 18.9 | 23.0 / 16.9 | not run / 7.8 |
-| lock_time_us, with the boost | 3.89 | 3.52 | 4.45 | 5.05 (3.41 before) | 4.66 |
+| bw_max_mhz, before / with the boost | 12.5 / 12.5 | 7.5 / 7.5 | 18.9 / 18.9 | 23.0 / 16.7 | not run / 7.8 |
+| lock_time_us, with the boost | 3.89 | 3.52 | 4.45 | 4.05 (3.41 before) | 4.67 |
 | trim_margin_codes, with the boost | 15 | 14 | 15 | 11 (15 before) | 14 |
 | lol_events, with the boost | 0 | 0 | 0 | 0 | 0 |
-| run_s, with the boost | 51 | 52 | 58 | 59 | 54 |
+| run_s, with the boost | 53 | 52 | 62 | 143 | 59 |
 
-At ss, 1.71 V, -40 C the largest bandwidth now falls at 330 MHz in band 2
-at 0.733 V. The ff corner (1.89 V, -40 C) keeps 18.9 MHz, since the boost is
-off there. The worst lock time there grew from 3.41 to 5.05 us, the case
-with the slowest start (divider phase 1, detector flops 0000, corrector at
--250 ps).
+At ss, 1.71 V, -40 C the largest bandwidth now falls at 300 MHz in band 3
+at 0.718 V (the run took 143 s on a loaded machine, 78 s of CPU). The ff
+corner (1.89 V, -40 C) keeps 18.9 MHz, since the boost is off there.
 
-The boost costs about 20 uA at the corners (XYN and XOH) and 100 uA at ss,
-1.71 V, -40 C. The point where it turns on lies between the corners and the
-cold crossing, so conditions between them see part of it. At tt, 1.8 V,
--40 C (the pump bench's cold rows run at tt, commit 006d6fa) V_hi is
-0.981 V and the clamp margin 80.6 mV. No bench was run at ss, 1.89 V, -40 C.
+The point where the boost turns on lies between the corners and the cold
+crossing, so conditions between them see part of it. At tt, 1.8 V, -40 C
+(the pump bench's cold rows run at tt, commit e6f94ee) V_hi is 0.977 V and
+the clamp margin 83.0 mV. No bench was run at ss, 1.89 V, -40 C.
 
 ### Clamp margin
 
@@ -177,46 +175,47 @@ The clamp must let the up current flow up to V_hi plus the window
 samplers' offset, so that the loop never parks where win_hi reads inside the
 window while the pump can no longer raise vctrl, and it must keep vctrl
 where the cells still pass edges. At 0.8 x V_hi's overdrive it sits 81 to
-90 mV above V_hi (pump bench, clamp_margin_mv, below), against three sigma
+97 mV above V_hi (pump bench, clamp_margin_mv, below), against three sigma
 of the V_hi sampler's offset, 32 mV at worst (ss, -40 C). Under mismatch the
 replica devices (XTH 18 mV sigma, XTC 9 mV, from the kit's mismatch
 coefficients) and the comparator's pair and mirror (about 4 mV, estimated
 the same way, not simulated) add to the sampler's 9 to 10.5 mV: about 23 mV
-sigma in all, so the margin is 3.8 sigma at ss, -40 C and 3.5 at tt. The
-boost's own mismatch (XB, XYD and XYM) moves all three cold thresholds
-together and is left out of that figure.
+sigma in all, so the margin is 4.2 sigma at ss, -40 C and 3.5 at tt. The
+boost's own mismatch moves V_hi and vclamp together and is left out of that
+figure.
 
 ### Drift margin (review R12)
 
 In ACQUIRE the search steps up when vctrl is above V_hm, not V_hi, so a band
 is accepted only with its lock point at least the drift margin inside V_hi,
 and a chip that warms after lock keeps lock. V_hm at 1.2 x V_hi's overdrive
-sits 85 to 96 mV below V_hi at the corners and the hot crossing, and 62.6 mV
+sits 85 to 96 mV below V_hi at the corners and the hot crossing, and 49.9 mV
 below at ss, 1.71 V, -40 C, where it takes only part of the cold boost
 (above). The figures are the sampler bench's nominal switching points,
-hm_margin_mv at commit 006d6fa: 84.6 mV at tt, 89.0 at ss, 85.0 at ff, 62.6
-at ss, -40 C and 96.0 at ff, 1.71 V, 125 C. With the cell delay about inversely proportional to the
-load's overdrive, that is a drift of about 17 % of the delay at V_hi, or
-about 38 % of a band's span from V_lo to V_hi at tt (the span is 0.44 of the
-delay at V_hi for Vov from 0.40 to 0.72 V). Adjacent bands overlap by far
-more than that: band b at V_hi is slower than band b + 1 at V_lo by 85 to
-92 % of a band's span at tt (Delay line: design notes, the line bench's
-band delays at 200 MHz), so a lock point that the step-up moves to band
-b + 1 lies well inside that band's window. The margin must also exceed the
-two samplers' offsets together: three sigma of their difference is 44 mV
-at tt. Under mismatch the distance between the two switching points has a
-sigma of 20 to 27 mV (the thresholds' replica devices and the samplers), so
-the margin was 2.6 sigma at ss, -40 C before the cold boost (71 mV, one of
-20 samples within 0.5 mV), is about 2.3 to 3.1 sigma there with it (62.6 mV,
-mismatch not run again), and over 3.5 sigma at the corners (Converters, bang-bang detector
-and samplers: window samplers' offset).
+hm_margin_mv at commit e6f94ee: 84.6 mV at tt, 90.0 at ss, 85.0 at ff, 49.9
+at ss, -40 C and 96.1 at ff, 1.71 V, 125 C. With the cell delay about
+inversely proportional to the load's overdrive, that is a drift of about 17
+% of the delay at V_hi, or about 38 % of a band's span from V_lo to V_hi at
+tt (the span is 0.44 of the delay at V_hi for Vov from 0.40 to 0.72 V).
+Adjacent bands overlap by far more than that: band b at V_hi is slower than
+band b + 1 at V_lo by 85 to 92 % of a band's span at tt (Delay line: design
+notes, the line bench's band delays at 200 MHz), so a lock point that the
+step-up moves to band b + 1 lies well inside that band's window. The margin
+must also exceed the two samplers' offsets together: three sigma of their
+difference is 44 mV at tt. Under mismatch the distance between the two
+switching points has a sigma of 20 to 27 mV (the thresholds' replica devices
+and the samplers), so the margin was 2.6 sigma at ss, -40 C before the cold
+boost (71 mV, one of 20 samples within 0.5 mV). With the boost the 20
+samples there give 18.6 to 119.5 mV (sigma 27.9 mV, commit e6f94ee), and it
+is over 3.5 sigma at the corners (Converters, bang-bang detector and
+samplers: window samplers' offset).
 
 ### Thresholds at the corners and crossings
 
 Thresholds, and overdrive against a load finger's model vth at the
 threshold (scratch operating points of dll_bias, each ib output into an NMOS
 diode as in the line bench's bias deck), before the boost (commit dbe2899)
-and with it (commit 006d6fa). The corners are tt (1.8 V, 25 C), ss (1.71 V,
+and with it (commit e6f94ee). The corners are tt (1.8 V, 25 C), ss (1.71 V,
 125 C) and ff (1.89 V, -40 C). The pump, sampler and pfd benches read the
 same values at their corners.
 
@@ -224,16 +223,24 @@ same values at their corners.
 |---|---|---|---|---|---|
 | V_hold (V), both | 0.691 | 0.597 | 0.783 | 0.480 | 0.785 |
 | V_lo (V), both | 0.788 | 0.702 | 0.878 | 0.567 | 0.890 |
-| V_hm (V), before / with the boost | 1.022 / 1.022 | 0.992 / 0.992 | 1.084 / 1.084 | 0.791 / 0.678 | 1.133 / 1.131 |
-| V_hi (V), before / with the boost | 1.106 / 1.106 | 1.081 / 1.081 | 1.169 / 1.169 | 0.862 / 0.740 | 1.229 / 1.227 |
-| vclamp (V), before / with the boost | 1.189 / 1.189 | 1.168 / 1.168 | 1.253 / 1.253 | 0.930 / 0.831 | 1.323 / 1.322 |
-| Vov of V_hi (V), before / with the boost | 0.398 / 0.398 | 0.430 / 0.430 | 0.404 / 0.404 | 0.298 / 0.418 | 0.516 / 0.517 |
-| Vov of vclamp (V), with the boost | 0.315 | 0.344 | 0.320 | 0.328 | 0.423 |
-| Vov of V_hm (V), with the boost | 0.482 | 0.519 | 0.489 | 0.481 | 0.614 |
-| supply current (uA), before / with the boost | 252 / 273 | 197 / 214 | 332 / 360 | 238 / 338 | 232 / 252 |
+| V_hm (V), before / with the boost | 1.022 / 1.022 | 0.992 / 0.992 | 1.084 / 1.084 | 0.791 / 0.672 | 1.133 / 1.132 |
+| V_hi (V), before / with the boost | 1.106 / 1.106 | 1.081 / 1.081 | 1.169 / 1.169 | 0.862 / 0.722 | 1.229 / 1.228 |
+| vclamp (V), before / with the boost | 1.189 / 1.189 | 1.168 / 1.168 | 1.253 / 1.253 | 0.930 / 0.822 | 1.323 / 1.323 |
+| Vov of V_hi (V), before / with the boost | 0.398 / 0.398 | 0.430 / 0.430 | 0.404 / 0.404 | 0.298 / 0.437 | 0.516 / 0.516 |
+| Vov of vclamp (V), with the boost | 0.315 | 0.344 | 0.320 | 0.337 | 0.422 |
+| Vov of V_hm (V), with the boost | 0.482 | 0.519 | 0.489 | 0.486 | 0.613 |
+| supply current (uA), before / with the boost | 252 / 338 | 197 / 268 | 332 / 444 | 238 / 389 | 232 / 312 |
 
 V_hi's overdrive is now at least 0.40 V at every corner and crossing,
-against the 0.35 V of review R4.
+against the 0.35 V of review R4. The boost's comparison draws 71 to 112 uA
+at the corners (XOZ and XB), so the block's current rises by about a third
+there.
+
+Under mismatch (sampler bench, `--samples 20`, ss, 1.71 V, -40 C, commit
+e6f94ee) V_hi spreads over 0.664 to 0.779 V (sigma 34 mV), V_hm over 0.608
+to 0.739 V (sigma 32 mV) and V_lo over 0.537 to 0.593 V (sigma 18 mV). In the
+worst samples the window V_lo to V_hm comes near the 52 mV between
+neighbouring bands' lock points, which stays open on the pending list.
 
 ## Benches
 
@@ -320,36 +327,36 @@ pfd bench:
 | offset at V_lo / mid / V_hi (ps) | -4.4 / -3.0 / -11.4 | -22.0 / -12.3 / -21.9 | 1.5 / 0.1 / -7.4 | -21.2 / 21.1 / 28.0 | -17.9 / -24.8 / -26.9 |
 | run_s | 106 | 123 | 126 | 102 | 88 |
 
-With the cold boost the window at ss, -40 C moved down (V_hi 0.740 V), and
-the pfd bench there at commit 006d6fa (53 s) gave start_ok 1, deadzone_ok 1,
-reset_pulse_ps 334.9, pd_gain_small_ua 137.9 and pd_gain_ua 137.7, and
-offsets of -21.2 / 5.9 / 25.4 ps at V_lo / mid-window / V_hi. At tt the same
-commit gave the figures of the table (51 s).
+With the cold boost the window at ss, -40 C moved down (V_hi 0.722 V), and
+the pfd bench there at commit e6f94ee (56 s) gave start_ok 1, deadzone_ok 1,
+reset_pulse_ps 334.9, pd_gain_small_ua 137.3 and pd_gain_ua 137.0, and
+offsets of -21.3 / 3.2 / 22.6 ps at V_lo / mid-window / V_hi. At tt the same
+commit gave the figures of the table (50 s).
 
 The PD gain is 1.0 to 1.25 x the pump current rather than 1.0: the gates
 break before they make, the source's drain moves in the gap and drains into
 vctrl after it, so a pulse of 200 to 400 ps carries a little more than
 Icp x width. No charge is lost. The model takes the measured Q(err).
 
-pump bench, commit 006d6fa (dll_bias with the cold boost):
+pump bench, commit e6f94ee (dll_bias with the cold boost):
 
 | | tt | ss | ff | ss, -40 C | ff, 1.71 V, 125 C |
 |---|---|---|---|---|---|
 | trim_monotonic | 1 | 1 | 1 | 1 | 1 |
-| V_lo, V_hi (V) | 0.788, 1.106 | 0.703, 1.081 | 0.878, 1.169 | 0.567, 0.740 | 0.891, 1.227 |
-| V_hm, V_hold (V) | 1.022, 0.691 | 0.992, 0.597 | 1.084, 0.783 | 0.678, 0.480 | 1.131, 0.785 |
+| V_lo, V_hi (V) | 0.788, 1.106 | 0.703, 1.081 | 0.878, 1.169 | 0.567, 0.722 | 0.891, 1.228 |
+| V_hm, V_hold (V) | 1.022, 0.691 | 0.992, 0.597 | 1.084, 0.783 | 0.672, 0.480 | 1.132, 0.785 |
 | idn_ua / iup16_ua | 101.4 / 103.3 | 79.6 / 81.8 | 133.3 / 134.9 | 96.6 / 99.1 | 93.4 / 94.8 |
 | match_pct | 3.5 | 4.6 | 2.7 | 3.7 | 3.3 |
-| span_lo_pct / span_hi_pct | -29.4 / +31.1 | -28.8 / +32.2 | -29.9 / +30.2 | -28.9 / +32.0 | -29.7 / +30.6 |
+| span_lo_pct / span_hi_pct | -29.4 / +31.1 | -28.8 / +32.2 | -29.9 / +30.2 | -28.9 / +32.1 | -29.7 / +30.6 |
 | lsb_pct (min .. max) | 1.95 (1.92 .. 1.99) | 1.97 (1.93 .. 2.01) | 1.94 (1.91 .. 1.97) | 1.97 (1.94 .. 1.99) | 1.94 (1.90 .. 1.98) |
-| buf_offset_mv | 8.6 | 14.3 | 9.0 | 17.2 | 12.6 |
-| clamp_v (V) | 1.188 | 1.165 | 1.252 | 0.828 | 1.317 |
-| clamp_margin_mv (clamp_ok) | 81.5 (1) | 84.4 (1) | 83.2 (1) | 88.0 (1) | 90.3 (1) |
-| clamp_peak_mv / clamp_hold_mv | 86.7 / 0.61 | 79.0 / 0.53 | 93.8 / 0.24 | 71.4 / 0.46 | 87.1 / 0.92 |
-| hold_ns / hold_error_mv | 55.3 / 10.3 | 95.8 / 16.1 | 33.2 / 7.0 | 78.4 / 19.0 | 57.1 / 9.4 |
-| trim_settle_ns | 1.3 | 1.1 | 0.5 | 1.8 | 20.5 |
-| supply_ua | 262 | 209 | 341 | 227 | 245 |
-| run_s | 24 | 30 | 31 | 28 | 21 |
+| buf_offset_mv | 8.6 | 14.3 | 9.0 | 17.2 | 12.7 |
+| clamp_v (V) | 1.188 | 1.165 | 1.252 | 0.819 | 1.318 |
+| clamp_margin_mv (clamp_ok) | 81.5 (1) | 84.4 (1) | 83.2 (1) | 96.7 (1) | 90.2 (1) |
+| clamp_peak_mv / clamp_hold_mv | 86.7 / 0.61 | 79.0 / 0.53 | 93.9 / 0.24 | 71.4 / 0.46 | 86.9 / 0.92 |
+| hold_ns / hold_error_mv | 55.4 / 10.3 | 95.8 / 16.1 | 33.3 / 7.0 | 77.8 / 19.1 | 57.2 / 9.3 |
+| trim_settle_ns | 1.3 | 1.1 | 0.5 | 1.7 | 20.6 |
+| supply_ua | 262 | 209 | 341 | 225 | 245 |
+| run_s | 29 | 29 | 31 | 28 | 21 |
 
 The pump's current follows dll_bias's reference (7.9 to 13.2 uA), which the
 loop bandwidth's bound allows for. lsb_max_pct is 2.01 % at ss against the
