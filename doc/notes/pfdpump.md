@@ -120,13 +120,16 @@ references in. XZD takes what is left: 7.2 uA at that crossing, and nothing
 at the corners, where nz falls and XZD is off. XZH, XZC and XZM (w 2 units
 against XZD's w 8) return it to the thresholds.
 
-The boost is a small difference of two currents, so its comparison runs in
-long strong-inversion devices at four references. Under mismatch V_hi still
-moves more at that crossing than at the corners (sigma 34 mV over 20
-samples, below). A first version subtracted one reference through a mirror
-of the weak-inversion reference device, with a sigma of 47 mV (sampler
-bench, commit 006d6fa); one reference in strong-inversion mirrors gave 35 mV
-(commit a4c609d).
+The boost is a small difference of two currents, so its mismatch is
+amplified. A first version subtracted one reference through a mirror of the
+weak-inversion reference device, and V_hi's sigma at ss, 1.71 V, -40 C was
+47 mV (sampler bench, 20 samples, commit 006d6fa). One reference compared in
+long strong-inversion mirrors gave 35 mV (commit a4c609d), and four
+references' worth of current and area 34 mV (commit e6f94ee, the present
+design), so the comparison's own devices are not the main part. The spread
+of the reference that XOZ copies and XB does not follow is a likely one; it
+was not separated. Without the boost the same run gives 21 mV (commit
+dbe2899).
 
 The window must still hold a lock point at every reference. The search
 accepts a band only with its lock point between V_lo and V_hm, and at ss,
@@ -238,9 +241,11 @@ there.
 
 Under mismatch (sampler bench, `--samples 20`, ss, 1.71 V, -40 C, commit
 e6f94ee) V_hi spreads over 0.664 to 0.779 V (sigma 34 mV), V_hm over 0.608
-to 0.739 V (sigma 32 mV) and V_lo over 0.537 to 0.593 V (sigma 18 mV). In the
-worst samples the window V_lo to V_hm comes near the 52 mV between
-neighbouring bands' lock points, which stays open on the pending list.
+to 0.739 V (sigma 32 mV) and V_lo over 0.537 to 0.593 V (sigma 18 mV). The
+window V_lo to V_hm runs from 52 to 155 mV over the samples, so in the worst
+one it only equals the 52 mV between neighbouring bands' lock points, which
+stays open on the pending list. Without the boost (commit dbe2899) V_hi
+spreads over 0.826 to 0.902 V (sigma 21 mV) and V_hm has a sigma of 16 mV.
 
 ## Benches
 
