@@ -142,8 +142,9 @@ a smaller share of the boost than its 3 x the reference would give, so at
 that crossing it sits 50 mV under V_hi (1.11 x V_hi's overdrive, against
 1.2 x at the corners), and the window V_lo to V_hm is 105 mV. With the full
 share it was 79 mV at V_hi 0.740 V. The drift margin can be smaller there
-because a chip locked at -40 C can only warm, and a slower line moves the
-lock point down, away from V_hi.
+because a chip locked at -40 C can only warm, and the line then slows
+(its delay rises about 0.11 % per degree in the model's fit), which moves
+the lock point down, away from V_hi.
 
 Other gains, from the model bench at ss, 1.71 V, -40 C: V_hi 0.755 V gave
 17.8 MHz (commit 3f429ac) and 0.740 V gave 16.9 MHz (commit 006d6fa). At
@@ -191,14 +192,15 @@ figure.
 
 In ACQUIRE the search steps up when vctrl is above V_hm, not V_hi, so a band
 is accepted only with its lock point at least the drift margin inside V_hi,
-and a chip that warms after lock keeps lock. V_hm at 1.2 x V_hi's overdrive
+and a chip that cools after lock keeps lock (a faster line raises vctrl).
+V_hm at 1.2 x V_hi's overdrive
 sits 85 to 96 mV below V_hi at the corners and the hot crossing, and 49.9 mV
 below at ss, 1.71 V, -40 C, where it takes only part of the cold boost
 (above). The figures are the sampler bench's nominal switching points,
 hm_margin_mv at commit e6f94ee: 84.6 mV at tt, 90.0 at ss, 85.0 at ff, 49.9
 at ss, -40 C and 96.1 at ff, 1.71 V, 125 C. With the cell delay about
-inversely proportional to the load's overdrive, that is a drift of about 17
-% of the delay at V_hi, or about 38 % of a band's span from V_lo to V_hi at
+inversely proportional to the load's overdrive, that is a drift of about
+17 % of the delay at V_hi, or about 38 % of a band's span from V_lo to V_hi at
 tt (the span is 0.44 of the delay at V_hi for Vov from 0.40 to 0.72 V).
 Adjacent bands overlap by far more than that: band b at V_hi is slower than
 band b + 1 at V_lo by 85 to 92 % of a band's span at tt (Delay line: design
