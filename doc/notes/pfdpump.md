@@ -193,27 +193,26 @@ figure.
 In ACQUIRE the search steps up when vctrl is above V_hm, not V_hi, so a band
 is accepted only with its lock point at least the drift margin inside V_hi,
 and a chip that cools after lock keeps lock (a faster line raises vctrl).
-V_hm at 1.2 x V_hi's overdrive
-sits 85 to 96 mV below V_hi at the corners and the hot crossing, and 49.9 mV
-below at ss, 1.71 V, -40 C, where it takes only part of the cold boost
-(above). The figures are the sampler bench's nominal switching points,
-hm_margin_mv at commit e6f94ee: 84.6 mV at tt, 90.0 at ss, 85.0 at ff, 49.9
-at ss, -40 C and 96.1 at ff, 1.71 V, 125 C. With the cell delay about
-inversely proportional to the load's overdrive, that is a drift of about
-17 % of the delay at V_hi, or about 38 % of a band's span from V_lo to V_hi at
-tt (the span is 0.44 of the delay at V_hi for Vov from 0.40 to 0.72 V).
-Adjacent bands overlap by far more than that: band b at V_hi is slower than
-band b + 1 at V_lo by 85 to 92 % of a band's span at tt (Delay line: design
-notes, the line bench's band delays at 200 MHz), so a lock point that the
-step-up moves to band b + 1 lies well inside that band's window. The margin
-must also exceed the two samplers' offsets together: three sigma of their
-difference is 44 mV at tt. Under mismatch the distance between the two
-switching points has a sigma of 20 to 27 mV (the thresholds' replica devices
-and the samplers), so the margin was 2.6 sigma at ss, -40 C before the cold
-boost (71 mV, one of 20 samples within 0.5 mV). With the boost the 20
-samples there give 18.6 to 119.5 mV (sigma 27.9 mV, commit e6f94ee), and it
-is over 3.5 sigma at the corners (Converters, bang-bang detector and
-samplers: window samplers' offset).
+V_hm at 1.2 x V_hi's overdrive sits 85 to 96 mV below V_hi at the corners
+and the hot crossing, and 49.9 mV below at ss, 1.71 V, -40 C, where it takes
+only part of the cold boost (above). The figures are the sampler bench's
+nominal switching points, hm_margin_mv at commit e6f94ee: 84.6 mV at tt,
+90.0 at ss, 85.0 at ff, 49.9 at ss, -40 C and 96.1 at ff, 1.71 V, 125 C.
+With the cell delay about inversely proportional to the load's overdrive,
+that is a drift of about 17 % of the delay at V_hi, or about 38 % of a
+band's span from V_lo to V_hi at tt (the span is 0.44 of the delay at V_hi
+for Vov from 0.40 to 0.72 V). Adjacent bands overlap by far more than that:
+band b at V_hi is slower than band b + 1 at V_lo by 85 to 92 % of a band's
+span at tt (Delay line: design notes, the line bench's band delays at 200
+MHz), so a lock point that the step-up moves to band b + 1 lies well inside
+that band's window. The margin must also exceed the two samplers' offsets
+together: three sigma of their difference is 44 mV at tt. Under mismatch the
+distance between the two switching points has a sigma of 20 to 27 mV (the
+thresholds' replica devices and the samplers), so the margin was 2.6 sigma
+at ss, -40 C before the cold boost (71 mV, one of 20 samples within 0.5 mV).
+With the boost the 20 samples there give 18.6 to 119.5 mV (sigma 27.9 mV,
+commit e6f94ee), and it is over 3.5 sigma at the corners (Converters,
+bang-bang detector and samplers: window samplers' offset).
 
 ### Thresholds at the corners and crossings
 
