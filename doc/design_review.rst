@@ -65,8 +65,11 @@ run time or a figure printed but not judged.
        capacitor 3 pF. Two-way band search.
      - Rows line_fastest, line_slowest, band_overlap (line bench),
        loop_bandwidth (model bench). Logic case of the two-way search.
-     - Met at tt, ss and ff. V_hi's overdrive is 0.30 V at ss, 1.71 V,
-       -40 C (pending bias_vhi_overdrive_cold)
+     - Met at tt, ss, ff and both crossings. V_hi's overdrive is at least
+       0.40 V everywhere (0.437 V at ss, 1.71 V, -40 C with dll_bias's cold
+       boost, commit e6f94ee). Open: the boost widens V_hi's and V_hm's
+       spread under mismatch at that crossing (pending
+       bias_cold_boost_mismatch)
    * - R5
      - The filter capacitor to VSS put supply ripple on the loads'
        overdrive.
