@@ -35,7 +35,7 @@ Xrx ref_in rxp rxn VDD 0 dll_refrx
 Vsinit sinit 0 pwl(0 1 0.1n 1 0.11n 0)
 Sinit xline.xdcc.x xline.xdcc.xa sinit 0 dbl_swinit
 .model dbl_swinit sw vt=0.5 vh=0.1 ron=1k roff=1e16
-Xline rxp rxn vctrl b0 b1 b2 ib_rep ib_dcc tap0p tap0n tap1p tap1n tap2p tap2n
+Xline rxp rxn vctrl b0 b1 b2 0 ib_rep ib_dcc tap0p tap0n tap1p tap1n tap2p tap2n
 + tap3p tap3n tap4p tap4n tail1 tail3 vbp vbn VDD 0 dll_line
 Xloop tap0p tap0n tap4p tap4n vctrl dbl_loop vmax={vmax}
 Xdbl tail1 tail3 ib_dbl clk2x VDDD 0 dll_doubler

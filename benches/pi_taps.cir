@@ -28,7 +28,7 @@ Irep VDD ib_rep 10u
 Idcc VDD ib_dcc 10u
 
 Xrx ref_in rxp rxn VDD 0 dll_refrx
-Xline rxp rxn vctrl b0 b1 b2 ib_rep ib_dcc tap0p tap0n tap1p tap1n tap2p tap2n
+Xline rxp rxn vctrl b0 b1 b2 0 ib_rep ib_dcc tap0p tap0n tap1p tap1n tap2p tap2n
 + tap3p tap3n tap4p tap4n tail1 tail3 vbp vbn VDD 0 dll_line
 Xloop tap0p tap0n tap4p tap4n vctrl en pi_loop thalf={0.5/fref} vc0={vc0}
 

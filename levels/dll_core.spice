@@ -12,7 +12,7 @@ Xbias ib_rep ib_dcc ib_dbl ib_d2sa ib_d2sb ib_d2sc ib_d2sf1 ib_d2sf2
 
 Xrx ref_in rxp rxn VDD VSS dll_refrx
 
-Xline rxp rxn vctrl b0 b1 b2 ib_rep ib_dcc tap0p tap0n tap1p tap1n
+Xline rxp rxn vctrl b0 b1 b2 hold ib_rep ib_dcc tap0p tap0n tap1p tap1n
 + tap2p tap2n tap3p tap3n tap4p tap4n tail1 tail3 vbp vbn VDD VSS dll_line
 
 * converters A and B compare tap 0 falling with tap 4 rising, so the loop

@@ -13,9 +13,11 @@
 * tail go nowhere. The replica sets vbn and drives vbp = vctrl.
 * Band bits b0..b2 go to every cell, the load cell's too, so its outputs
 * carry the same bank as the others (its gates load tap 4 alike).
-.subckt dll_line inp inn vctrl b0 b1 b2 ib_rep ib_dcc tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n tail1 tail3 vbp vbn VDD VSS
-Xc0 inp inn tap0p tap0n tail0 vbp vbn b0 b1 b2 ofp0 ofn0 VDD VSS dll_cell
-Xdcc tap0p tap0n ofp0 ofn0 ib_dcc VDD VSS dll_dcc
+.subckt dll_line inp inn vctrl b0 b1 b2 hold ib_rep ib_dcc tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n tail1 tail3 vbp vbn VDD VSS
+Xc0 inp inn c0p c0n tail0 vbp vbn b0 b1 b2 ofp0 ofn0 VDD VSS dll_cell
+Xr0 c0p c0n r0p r0n tailr0 vbp vbn b0 b1 b2 vbp vbp VDD VSS dll_cell
+Xr1 r0p r0n tap0p tap0n tailr1 vbp vbn b0 b1 b2 vbp vbp VDD VSS dll_cell
+Xdcc tap0p tap0n ofp0 ofn0 hold ib_dcc VDD VSS dll_dcc
 Xc1 tap0p tap0n tap1p tap1n tail1 vbp vbn b0 b1 b2 vbp vbp VDD VSS dll_cell
 Xc2 tap1p tap1n tap2p tap2n tail2 vbp vbn b0 b1 b2 vbp vbp VDD VSS dll_cell
 Xd2 tail2 VDD VSS dll_dummy
