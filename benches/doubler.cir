@@ -1,51 +1,45 @@
-* doubler bench deck: ref_in (CMOS, fref, duty `duty`, 100 ps 10-90 % edges,
-* 125 ps 0-100 %) -> dll_refrx -> the line (levels/dll_line.spice: cells 0 to
-* 5, duty-cycle corrector, dummies, replica), dll_bias's currents, band
-* `band`; vctrl from an ideal loop (benches/behav/dbl_loop.spice: tap 4
-* sampled at tap 0's rising crossings, ideal integrator); dll_doubler on tail1 and
-* tail3, on its own supply source (Vdbl) for its current, driving one
-* sky130_fd_sc_hd__clkbuf_8 and 50 fF; the buffer drives another 50 fF.
-* Parameters: fref, duty, band, vc0 (vctrl at the start), vmax (the ideal
-* loop's clamp), tstop, tkeep
-* (waveforms kept at the end), stp (largest step).
+* doubler bench deck
 .include header.spice
 .include cells.spice
 .include params.spice
 .include kitcells.spice
 .include levels/dll_line.spice
-.include benches/behav/dbl_loop.spice
 .option method=trap
 .csparam tstop_c={tstop}
 .csparam tkeep_c={tkeep}
 .csparam stp_c={stp}
 Vdd VDD 0 {vdd}
 Vdbl VDDD 0 {vdd}
+Vc vctrl 0 {vctrl}
 Xb ib_rep ib_dcc ib_dbl o4 o5 o6 o7 o8 o9 o10 vhold vlo vhi VDD 0 vclamp vhm dll_bias
 Vb0 b0 0 {vdd*(band - 2*floor(band/2))}
 Vb1 b1 0 {vdd*(floor(band/2) - 2*floor(band/4))}
 Vb2 b2 0 {vdd*floor(band/4)}
+
+* reference through a 50 ohm source, at vdd/2 for the operating point
 Vclk clk 0 pulse(0 {vdd} 0.2n 125p 125p {duty/fref-125p} {1/fref})
-* bench fixture: ref_in sits at vdd/2 for the operating point, so the line
-* and the corrector start balanced, then follows clk
-Bref ref_in 0 V = time < 0.1n ? {vdd/2} : v(clk)
+Bref refs 0 V = time < 0.1n ? {vdd/2} : v(clk)
+Rref refs ref_in 50
 Xrx ref_in rxp rxn VDD 0 dll_refrx
+
 * bench fixture: for the operating point and the first 0.1 ns an ideal
-* switch ties the corrector's integrating node to its reference (the
-* integrator is a high-impedance node the operating point leaves anywhere)
+* switch sets the corrector's integrator dx0 from its reference, the
+* settled value at the corner, so the run starts near the corrector's rest
+Bx0 xinit 0 V = v(xline.xdcc.xr) + {dx0}
 Vsinit sinit 0 pwl(0 1 0.1n 1 0.11n 0)
-Sinit xline.xdcc.x xline.xdcc.xa sinit 0 dbl_swinit
+Sinit xline.xdcc.x xinit sinit 0 dbl_swinit
 .model dbl_swinit sw vt=0.5 vh=0.1 ron=1k roff=1e16
+
 Xline rxp rxn vctrl b0 b1 b2 0 ib_rep ib_dcc tap0p tap0n tap1p tap1n tap2p tap2n
 + tap3p tap3n tap4p tap4n tail1 tail3 vbp vbn VDD 0 dll_line
-Xloop tap0p tap0n tap4p tap4n vctrl dbl_loop vmax={vmax}
 Xdbl tail1 tail3 ib_dbl clk2x VDDD 0 dll_doubler
 Xbuf clk2x 0 0 VDD VDD bufo sky130_fd_sc_hd__clkbuf_8
 Cl clk2x 0 50f
 Cbo bufo 0 50f
-.ic v(xloop.vi)={vc0} v(vctrl)={vc0} v(rxp)={vdd/2} v(rxn)={vdd/2}
+.ic v(rxp)={vdd/2} v(rxn)={vdd/2}
 .control
 let tw = tstop_c - tkeep_c
 tran $&stp_c $&tstop_c $&tw $&stp_c
-wrdata doubler.txt v(clk2x) v(tap0p)-v(tap0n) v(tap4p)-v(tap4n) v(tail1) v(tail3) v(vctrl) i(Vdbl) v(vlo) v(vhi)
+wrdata doubler.txt v(clk2x) v(tap0p)-v(tap0n) v(tap4p)-v(tap4n) v(tail1) v(tail3) v(xline.xdcc.x)-v(xline.xdcc.xr) i(Vdbl)
 .endc
 .end

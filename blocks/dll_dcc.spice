@@ -4,9 +4,9 @@
 XB0 ibias ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=10 m=10 $ ibias diode, 1 uA a finger
 XAT sa ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=2 m=2 $ detector tail, 2 uA: sets the loop gain with XCX
 XRS xr ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=1 $ 1 uA: xr sits where xa sits at balance
-XB2 s2 ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=6 m=6 $ stage 2 tail, 6 uA
-XBP ofp ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=3 m=3 $ 3 uA out of ofp
-XBN ofn ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=3 m=3 $ 3 uA out of ofn
+XB2 s2 ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=12 m=12 $ stage 2 tail, 12 uA
+XBP ofp ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=6 m=6 $ 6 uA out of ofp
+XBN ofn ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=6 m=6 $ 6 uA out of ofn
 
 * hold
 XHn holdb hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=1
@@ -33,10 +33,10 @@ XCX x VDD sky130_fd_pr__cap_mim_m3_1 w=27 l=27 mf=1 $ 1.5 pF: loop crossover bel
 * stage 2: x against xr to currents into ofp and ofn
 XE1 da x s2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 mult=1 $ weak inversion
 XE2 db xr s2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 mult=1 $ as XE1
-XPA da da VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 mult=1
-XPB db db VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 mult=1
-XOA ofp da VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 mult=1 $ x high: current into ofp
-XOB ofn db VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 mult=1 $ x low: current into ofn
+XPA da da VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=1
+XPB db db VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=1
+XOA ofp da VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=1 $ x high: current into ofp
+XOB ofn db VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=1 $ x low: current into ofn
 XCP ofp VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mf=1 $ 50 fF ripple filter with the cell's offset network
 XCN ofn VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mf=1 $ as XCP
 
