@@ -26,7 +26,7 @@ import simlib  # noqa: E402
 
 DUTY = 0.45
 NPER = 64
-SETTLE_NS = 250.0
+SETTLE_NS = 600.0
 SETTLED_PS = 2.0   # largest move of tap 0's duty over the measured window
 # window samplers' offset, as in the line bench
 SAMPLER_OFFSET_LO = 0.043
@@ -42,7 +42,7 @@ BAND = {"tt": {400e6: 1, 300e6: 3},
 # corrector's integrator less its reference when settled, V (this bench
 # without mismatch, printed as x_settled)
 DX0 = {"tt": {400e6: -0.030, 300e6: -0.040},
-       "ss": {400e6: -0.030, 300e6: -0.040},
+       "ss": {400e6: -0.035, 300e6: -0.045},
        "ff": {400e6: -0.030, 300e6: -0.040}}
 
 

@@ -45,7 +45,7 @@ Xloop tap0p tap0n tap4p tap4n vctrl line_loop thalf={0.5/fref} vc0={vc0}
 let stp = per_c/100
 let tw = tstop_c - tkeep
 tran $&stp $&tstop_c $&tw $&stp
-wrdata line_lock.txt v(tap0p) v(tap0n) v(tap1p) v(tap1n) v(tap2p) v(tap2n) v(tap3p) v(tap3n) v(tap4p) v(tap4n) v(tail1) v(tail3) v(vctrl) v(xline.ofp0) v(xline.ofn0) i(Vdd) v(xline.xdcc.x) v(xline.xdcc.xa) v(vbp) v(xline.tail2) v(xline.tail4)
+wrdata line_lock.txt v(tap0p) v(tap0n) v(tap1p) v(tap1n) v(tap2p) v(tap2n) v(tap3p) v(tap3n) v(tap4p) v(tap4n) v(tail1) v(tail3) v(vctrl) v(xline.ofp0) v(xline.ofn0) i(Vdd) v(xline.xdcc.x) v(xline.xdcc.xr) v(vbp) v(xline.tail2) v(xline.tail4)
 let vce = v(vctrl)[length(v(vctrl))-1]
 echo "vctrl_end = $&vce"
 .endc

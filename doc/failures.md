@@ -27,6 +27,11 @@ the figures and the runs in full.
 | tap 0 high time +26 ps at ff | corrector at the end of its range (offset network 60 kohm at ff) | stage 2 to +-3 uA |
 | Tap 4 11 ps fast, tap skew 10.5 ps at tt | tap 4's load cell with its tail off loads tap 4 less than a running cell | load cell's tail on (one cell's current) |
 | ss band 5 at V_hi lost its crossings | bands too slow at ss V_hi for the bench's frequency | unit 3.6 to 2.7 um; band delays at 200 MHz |
+| Tap 0's two sides at low levels 95 mV apart, tail1 fundamental 31 to 35 mV (review R14) | the corrector weakens one side's load of cell 0, whose outputs were tap 0 | two plain restoring cells between the corrected cell and tap 0: levels within 5 to 8 mV, tail1 fundamental about 1 mV |
+| Averaged-level detector settled at tap 0 high time + 7 to + 10 ps with one restoring cell | one cell restores tap 0's levels only to about 17 mV apart, and the mean-level detector reads the level difference as duty | second restoring cell (+ 0.4 to + 1.3 ps) |
+| Corrector loop rang, + 66 ps overshoot from a balanced start | the averaging filters' resistors on the detector pair's 0.28 pF of gate gave 30 ns, not the 10 ns meant | 37 kohm filters and no separate filter capacitor; detector tail 4 to 2 uA |
+| Tap 0 high time + 5.8 ps at ff, 1.71 V, 125 C | stage 2 near its range (x 80 mV off its reference), so the detector amplifier's drain mismatch shifted its balance | stage 2 at twice the current range (12 uA, 6 uA sinks): + 0.06 ps |
+| Corrector still moving 14 ps over the doubler bench's window, and ringing under mismatch (sample 1: - 44, + 23, - 5 ps at 400, 600, 800 ns) | the detector mirror's 100 um2 lvt gates at 1 uA make a 120 ns pole-zero doublet, and the doubled stage 2 raised the loop gain | detector tail to 1 uA; the slow tail stays open (signoff/pending adjacent_period) |
 
 ## Converters, arbiter, samplers (doc/notes/conv.md)
 
