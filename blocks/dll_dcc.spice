@@ -17,11 +17,11 @@ XRF1 tap0p fp VSS sky130_fd_pr__res_xhigh_po_0p35 l=5 mult=1 $ about 37 kohm: 10
 XRF2 tap0n fn VSS sky130_fd_pr__res_xhigh_po_0p35 l=5 mult=1 $ as XRF1
 
 * detector amplifier
-XA1 xa fp sa VSS sky130_fd_pr__nfet_01v8 w=4 l=4 mult=2 m=2 $ 32 um2: 0.84 mV sigma of the pair's offset
-XA2 o fn sa VSS sky130_fd_pr__nfet_01v8 w=4 l=4 mult=2 m=2 $ as XA1
-XM1 xa xa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=10 mult=2 m=2 $ 100 um2: about 1 % mirror error, 0.9 mV at the input
-XM2 o xa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=10 mult=2 m=2 $ as XM1
-XRD xr xr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=10 mult=2 m=2 $ replica of XM1 for stage 2's reference
+XA1 xa fp sa VSS sky130_fd_pr__nfet_01v8 w=8 l=2 mult=2 m=2 $ 32 um2: 0.84 mV sigma of the pair's offset
+XA2 o fn sa VSS sky130_fd_pr__nfet_01v8 w=8 l=2 mult=2 m=2 $ as XA1
+XM1 xa xa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 mult=2 m=2 $ 16 um2: a 25 ns pole at 1 uA; about 4 % mirror error, 2 mV at the input
+XM2 o xa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 mult=2 m=2 $ as XM1
+XRD xr xr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 mult=2 m=2 $ replica of XM1 for stage 2's reference
 
 * integrator, frozen while hold is asserted
 XSn o holdb x VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=1

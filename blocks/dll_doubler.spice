@@ -1,40 +1,4 @@
-* dll_doubler: frequency doubler on the tail nodes of cells 1 and 3.
-*
-* tail1 and tail3 (the common-source nodes of cells 1 and 3, DC about 0.3 to
-* 0.8 V) carry the line's second harmonic 180 degrees apart (specification,
-* section Architecture; "Design of a PLL using a VCO and PFD of new
-* structure", section III). clk2x (600 to 800 MHz, CMOS) has one rising edge
-* per half reference period, about 0.4 ns after tail1 falls through tail3.
-* It drives one sky130_fd_sc_hd__clkbuf_8 and 50 fF.
-*
-*   tail1 -||- g1 -+                       +- a1n -+
-*                  XA1/XA3 NMOS pair -----|        XB1/XB3 NMOS pair -- ob -> XO -> clk2x
-*   tail3 -||- g3 -+  (loads: lvt PMOS    +- a1p -+  (lvt PMOS mirror load)
-*       pseudo-R to vcm  diode + cross)
-*
-* Coupling capacitors (XC1, XC3) with pseudo-resistors (XR1, XR3) to vcm: the
-* pair's gates sit at vcm (about VDD - 0.6 V) whatever the tails' DC level at
-* each corner, so the NMOS pair keeps its headroom; the pair rejects what the
-* two tails carry in common (the line's common mode follows VDD ripple).
-* Stage A (XA*): gain about 3 at 800 MHz, its loads' cross-coupled half
-* (XXA*) kept below the diode half so the stage has no hysteresis. Stage B
-* (XB*): mirror-loaded, so its output ob crosses where the two currents are
-* equal; ob falls through the NMOS pair with the whole 300 uA tail.
-* Output: ONE inverter (XO), so the timing edge, clk2x rising, comes from ob
-* falling (the fast, current-driven edge) through a single CMOS stage. clk2x
-* falling (ob rising through the PMOS mirror) is slower and more supply-
-* sensitive; it sets only the duty cycle.
-* Bias: 10 uA into the diode XB0 (W/L 2/1), mirrored 1:1 (vcm), 20:1
-* (stage A) and 30:1 (stage B).
-* Figures (doc/notes/doubler.md): clk2x rising edge 0.031 ps/mV of VDD at
-* ss (falling edge 0.15); 0.48 / 0.59 / 0.76 mA at ss / tt / ff with clk2x's
-* load.
-* Input load per tail: a 7 x 7 um MIM in series with one pair gate, about
-* 12 fF (18 fF with the route estimate); dll_dummy replicates it on the
-* other two span cells. The ports keep the names tail1/tail3, but with cell
-* 0's duty correction tail1 carries a fundamental that makes the 2x periods
-* alternate by about 120 ps; fed from the tails of cells 2 and 4 the
-* alternation is 2 to 4 ps (doc/notes/doubler.md, "Line wiring").
+* dll_doubler
 .subckt dll_doubler tail1 tail3 ibias clk2x VDD VSS
 * bias
 XB0 ibias ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 mult=1 $ ibias diode, 10 uA (doc/interfaces.md)

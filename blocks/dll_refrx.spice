@@ -1,23 +1,4 @@
-* dll_refrx: reference receiver and complementary splitter.
-*
-* ref_in (CMOS, 300 to 400 MHz, 45 to 55 % duty, 100 ps edges) -> outp (in
-* phase with ref_in) and outn (its complement), CMOS, for the two gates of
-* cell 0's differential pair (about 10 fF a side plus wire).
-*
-*   ref_in -> INV0 -> a -+-> INVX (inverter path)  -> outp
-*                        +-> TG   (pass-gate path) -> outn
-*                        weak cross-coupled pair outp <-> outn
-*
-* Two CMOS stages on either path, so the delay, and with it the supply
-* sensitivity, stays short (row supply_jitter; review R5). The always-on
-* transmission gate gives the outn path the delay of INVX without an
-* inversion; its size sets the mean skew, INVX's p/n ratio sets the rise/fall
-* part of it. The weak cross-coupled pair pulls the two crossings together.
-* The sizes below come from a scratch search (2026-12-21, see
-* doc/notes/doubler.md) of the largest crossing skew over tt, ss and ff:
-* skew within 2.5 ps at every corner, delay 44 to 72 ps, about 75 uA at
-* 400 MHz. Delay against VDD (ref_in's amplitude fixed): rising edge
-* 0.000 ps/mV, falling edge 0.064 to 0.080 ps/mV (INV0's PMOS drive).
+* dll_refrx
 .subckt dll_refrx ref_in outp outn VDD VSS
 * input buffer: drives INVX, the TG and outn's load through the TG
 XMN0 a ref_in VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 mult=1 $ strong: a's edges about 35 ps at ss

@@ -2,9 +2,8 @@
 
 Blocks: `blocks/dll_refrx.spice`, `blocks/dll_div4.spice`,
 `blocks/dll_doubler.spice`, `blocks/dll_dummy.spice`. Bench:
-`benches/doubler.py` with `benches/doubler.cir` and
-`benches/behav/dbl_loop.spice` (signoff bench `doubler`, row
-`adjacent_period`).
+`benches/doubler.py` with `benches/doubler.cir` (signoff bench `doubler`,
+row `adjacent_period`).
 
 Scratch runs were plain ngspice decks in /tmp/h_doubler with the corner
 headers `/tmp/dllhdr/{tt,ss,ff}.spice` (the kit files that signoff's header
@@ -162,62 +161,32 @@ ff (scratch `blk.py`; with W 8: 18.2 / 19.8 fF at ss). No current, no bias.
 
 ## Bench `doubler`
 
-`benches/doubler.py` (deck `benches/doubler.cir`, ideal loop
-`benches/behav/dbl_loop.spice`):
+`benches/doubler.py` with the deck `benches/doubler.cir`:
 
-- dll_refrx, levels/dll_line.spice (cells 0 to 5, corrector, dummies,
-  replica), dll_bias (its ib_dbl feeds the doubler), dll_doubler on its own
-  supply source, clkbuf_8 and 50 fF. 400 MHz, 45 % duty, 125 ps 0-100 %
-  edges. The clock buffer's netlist is read from the kit into the run folder.
-- Ideal loop: it holds tap 4 falling at tap 0 rising, where the transistor
-  PFD locks the line: at each rising crossing of tap 0 a 50 ps gate samples
-  tap 4's differential voltage into an ideal integrator (1 mA/V, 1 pF),
-  clamped to 0.4 V .. V_hi + 0.03 V, then a 10 kohm / 0.2 pF ripple filter;
-  off for the first 5 ns. It has no state, so it cannot lose the pairing of
-  edges (a two-flop PFD model did; "Bench failures").
-- The operating point starts balanced as the line bench's does (ref_in at
-  vdd/2 for 0.1 ns, the corrector's integrator tied to its reference for
-  0.1 ns).
-- Band: the lowest band whose vctrl, after a 60 ns locked run, lies in the
-  lower three quarters of V_lo..V_hi (dll_bias's at the corner).
-- Figure: the largest |P(k+1) - P(k)| over 64 periods of clk2x (rising
-  crossings of vdd/2) after 400 ns; the same after 100 ns is printed as
-  information. The run fails if the ideal loop's residual exceeds 20 ps or
-  vctrl moves more than 50 mV during the measurement.
-- Steps: T2x/200 = 6.25 ps (trap).
+- dll_refrx (ref_in through 50 ohm, 45 % duty, 125 ps 0-100 % edges),
+  levels/dll_line.spice with hold low, dll_bias, dll_doubler on its own
+  supply source, clkbuf_8 and 50 fF. The clock buffer's netlist is read from
+  the kit into the run folder.
+- No loop. For each of 400 and 300 MHz, vctrl is solved with the line delay
+  deck (`simlib.solve_vctrl` on `simlib.cell_delay`) so that the mean delay
+  of cells 1 to 4 is T/8, in the band that the band search ends in at the
+  corner (table BAND, from the line bench's band delays), and held by a
+  source during the run.
+- The corrector's integrator starts at its settled offset from its
+  reference at the corner (table DX0, from this bench without mismatch,
+  printed as x_settled) and runs free for SETTLE_NS.
+- Figure: the largest |P(k+1) - P(k)| over 64 periods of clk2x after
+  SETTLE_NS, the worse of the two frequencies. The run fails when tap 0's
+  high time moves more than 2 ps between the first and last 16 cycles of
+  the window (the corrector not settled).
+- Steps: T2x/100 (trap).
 - Mismatch: signoff's sample header sets `MC_MM_SWITCH=1` and `.option
-  seed=N` (seen in a sample run's header); the bench checks that it does.
+  seed=N`; the bench checks that it does.
 
-**Why 400 ns and not the architecture's 100 ns.** Scratch 800 ns runs at ss
-(the bench deck, band 1, with the earlier two-flop PFD model of the ideal
-loop, which locks at the same point; `trend.py`), largest adjacent-period
-difference over 64 periods from each start, and tap 0's high time less T/2:
-
-| start | tails 1/3 (as wired) | tails 2/4 | tap 0 high - T/2 |
-|---|---|---|---|
-| 100 ns | 120.0 ps | 27.0 ps | -23.5 ps |
-| 200 ns | 120.7 ps | 8.8 ps | -8.0 ps |
-| 300 ns | 120.7 ps | 3.6 ps | -3.4 ps |
-| 500 ns | 120.6 ps | 2.5 ps | -2.5 ps |
-| 700 ns | 120.6 ps | 2.1 ps | -2.2 ps |
-
-At 100 ns the corrector is one time constant into its settling; the figure
-then measures start-up. The architecture's bench table should say "after the
-corrector settles (400 ns)" (for the lead).
-
-### Runs
-
-`cd /work/main && signoff sim signoff/dll.toml doubler --corner C --samples 0
---out build/signoff/dbl_nom_C` (nominal), 2026-12-21, blocks as in this
-commit:
-
-| corner | adj_period_ps | after 100 ns | band, vctrl | tap 0 high - T/2 | tail1 1st / 2nd harmonic | tail3 1st / 2nd | doubler mA | run time |
-|---|---|---|---|---|---|---|---|---|
-| ss | 120.62 | 120.01 | 1, 0.921 V | -3.1 ps | 32.7 / 101.8 mV | 3.6 / 109.8 mV | 0.48 | 9.7 min |
-| tt | 122.19 | 120.76 | 3, 0.953 V | +0.9 ps | 37.3 / 116.1 mV | 4.2 / 126.2 mV | 0.59 | 11.3 min |
-| ff | 127.36 | 126.95 | 5, 1.072 V | +1.1 ps | 35.3 / 116.9 mV | 3.5 / 127.7 mV | 0.76 | 7.2 min |
-
-(run times with two runs sharing the machine with other helpers' runs.)
+The corrector is not settled within the architecture's 100 ns. With the
+integrator preset to the nominal value, a sample's own offset still takes
+several hundred ns to settle (the stage-2 gain is about 14 ps of duty a mV
+of x), so SETTLE_NS is 600.
 
 ### Mismatch with the doubler on tails 2 and 4 (scratch)
 
@@ -245,49 +214,30 @@ the taps after it carry their own duty errors (tap 4 +13 to +110 ps). The
 row needs the line's duty to hold under mismatch; what the doubler adds is
 about 3 ps (its own share above).
 
-## Line wiring: the row fails on tails 1 and 3
+## Line wiring
 
-Cell 0's duty correction leaves tap 0's two sides with unequal low levels
-(doc/notes/line.md, "Offset inputs"), so tail1 carries a fundamental of
-33 to 37 mV (bench runs above) beside its 100 to 116 mV second harmonic.
-Its dips alternate in shape and the 2x period alternates: 120 to 127 ps of
-adjacent-period difference at every corner, settled or not, against 30 ps.
-No doubler can separate that from the signal: it is in tail1 itself.
-
-Tails 2 and 4 (inputs tap 1 and tap 3, symmetric levels, 90 degrees apart)
-carry 2 to 4 mV of fundamental: with the doubler on them and dll_dummy on
-tails 1 and 3 (scratch copy of levels/dll_line.spice, ports renamed only),
-the nominal figure at ss is 2.1 to 3.7 ps once the corrector settles (tables
-above). Under mismatch the line's duty errors still fail the row ("Mismatch
-with the doubler on tails 2 and 4"). The change is in levels/dll_line.spice (the line helper's file) and
-the architecture's wording ("cells 1 and 3"); dll_doubler's ports stay.
+The doubler stays on the tails of cells 1 and 3, whose inputs are 90
+degrees apart, with dll_dummy on cells 2 and 4. It failed there (120 to
+127 ps at every corner, 2026-12-21) while cell 0's corrector left tap 0's
+two sides at unequal low levels, so tail1 carried a 33 to 37 mV
+fundamental. The line now restores tap 0's levels after the corrected cell
+(doc/notes/line.md, "Duty correction"): tail1 carries 1 to 2 mV at fref
+in the line bench's locked runs, as tail3 does.
 
 ## Open
 
-- levels/dll_line.spice (line helper): feed dll_doubler from the tails of
-  cells 2 and 4 and put dll_dummy on cells 1 and 3 ("Line wiring"). Until
-  then the row fails at 120 to 127 ps at every corner.
-- The line's duty under mismatch (line helper): with tails 2 and 4, five of
-  five mismatch samples at ss fail the row (13.7 to 59.0 ps): the corrector
-  leaves tap 0 12 to 65 ps off T/2 and tap 4 up to 110 ps. A corrector that
-  senses what the doubler uses (taps 1 and 3, or the 2x clock's alternate
-  periods), or trims before cell 0 (a control input on dll_refrx: a port
-  change), would hold the duty the row depends on.
-- The architecture's bench table (lead): "64 periods after 100 ns" measures
-  the corrector's start-up; the bench takes them after 400 ns and prints the
-  100 ns figure as information.
+- adjacent_period over 30 mismatch samples at ss has not been run on the
+  new line. The line's duty under mismatch sets it: tap 0's rest point
+  moves with the last restoring cell's level mismatch and the detector's
+  offset (doc/notes/line.md), and taps 1 to 4 carry their cells' own duty
+  errors.
 - Supply sensitivity of the falling edges: dll_refrx 0.064 to 0.080 ps/mV
   (ref_in falling), dll_doubler's clk2x falling 0.13 to 0.15 ps/mV. The 2x
-  timing edges (clk2x rising) are at 0.031 to 0.041 ps/mV in the doubler;
-  dll_refrx's rising edge 0.000, its falling edge (which makes half of the 2x
-  edges) 0.064 to 0.080. If the supply bench counts clk2x's falling edges too,
-  they dominate.
+  timing edges (clk2x rising) are at 0.031 to 0.041 ps/mV in the doubler.
+  The two restoring cells are differential and add little to this.
 - dll_refrx's input: INV0 is 8 / 28 um (about 50 fF on ref_in) for short,
   supply-insensitive edges; whatever drives ref_in must give 100 ps edges
   into it.
-- The 30-sample run of the row with signoff (`signoff sim signoff/dll.toml
-  doubler --corner ss -j 2`, about 7 to 10 min a sample) was not run: on the
-  present wiring it reads about 120 ps; the scratch samples above stand in.
 
 ## The row in CI
 

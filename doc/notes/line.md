@@ -7,9 +7,10 @@ Blocks: `blocks/dll_cell.spice`, `blocks/dll_replica.spice`,
 and the bench-only loop `benches/behav/line_loop.spice`. Each device's
 size has its reason beside it in the netlists; this note gives the why of
 the topology and the numbers, the failures met, and the runs. Scratch
-figures name their deck; bench figures name the signoff run. Every run here
-was made on 2026-12-21 (machine clock); scratch runs used the corner
-headers of this machine and are not kept.
+figures name their deck; bench figures name the signoff run. Runs of the
+cell, replica and bias sections were made on 2026-12-21, those of the duty
+correction, the bench and the final set on 2026-12-22 (machine clock);
+scratch runs used the corner headers of this machine and are not kept.
 
 ## Topology and numbers
 
@@ -49,53 +50,62 @@ gives 5.07 mA, W 4 mult 1 gives 1.27 mA, W 16 gives 5.17 mA. `mf` on
 cap_mim_m3_1 is ignored too (W 10 L 10 mf 2 gives 206 fF, m 2 gives 412 fF),
 so the bank's units are separate instances.
 
-### Offset inputs (duty-cycle correction)
+### Duty correction
 
-Half of each output's vbp device has its gate on ofp (outp's side) or ofn
-(outn's side); each node returns to vbp through a transmission gate (about
-120 kohm at tt, 60 to 210 kohm over corners and vctrl). Cells 1 to 5 tie
-ofp and ofn to vbp. Current into ofp weakens outp's load: outp's low level
-drops and its rise slows, so tap 0's high time shortens (+-0.1 V on ofp/ofn
-gave 70 ps at tt, 400 MHz, scratch), with no current added and the high
-levels left at VDD. Other ways, scratch, tt, 400 MHz, 45 % input:
-- a static current sink on one output: 35 ps for 120 uA, so a full
-  correction needs about 450 uA (more than the cell's own current);
-- switched sinks (extra pull-down only while that output is low): 16 ps
-  for 120 uA.
+The reference's duty (45 to 55 %) is corrected in cell 0 and restored to
+equal levels before tap 0. Cell 0 (`Xc0`) takes the corrector's offset
+currents. Two plain cells (`Xr0`, `Xr1`) follow it, and their output is
+tap 0, which feeds cell 1, converters A and C, and the corrector's
+detector. The corrector measures tap 0 and closes around all three cells.
 
-**Any correction at cell 0's output leaves tap 0's two sides unequal** (here
-their low levels), and cell 1's tail, tail1, carries a fundamental from it:
-the locked runs below give tail1 31 to 35 mV at fref against 4 to 5 mV on
-tail3 (second harmonic 97 to 112 mV and 106 to 124 mV); the tails of cells 2
-and 4, whose inputs have symmetric levels, carry 2 to 4 mV at fref. A static sink does
-the same (65 mV in a scratch run). The taps after cell 1 have symmetric
-levels but a duty error: taps 1 to 4 high time T/2 + 10 to 17 ps while tap 0
-is within 3.3 ps. See "Open".
+| Node or device | Role |
+|---|---|
+| ofp, ofn (dll_cell) | half of each output's vbp load device has its gate here; each node returns to vbp through a transmission gate (about 120 kohm at tt, 60 to 210 kohm over corners and vctrl); cells other than cell 0 tie both to vbp |
+| XRF1, XRF2, XA1, XA2 gates | averaging filters: 37 kohm of xhigh_po into the detector pair's 0.28 pF, about 10 ns |
+| XA1, XA2, XM1, XM2 | detector amplifier, 2 uA tail: the filtered tap0p against the filtered tap0n |
+| XCX | integrator, 1.5 pF on x |
+| XRS, XRD | reference xr, where the mirror's diode node sits at balance |
+| XE1, XE2, XPA..XOB, XBP, XBN | stage 2: x against xr to -6 to +6 uA into ofp and ofn |
+| XSn, XSp, XKn, XKp | freeze: hold opens the integrator's switch and parks the amplifier's output at xr |
 
-### Duty-cycle corrector
+Current into ofp weakens outp's load of cell 0, so its low level falls and
+its rise slows. The restoring cells turn that level difference into a
+shorter high time with equal levels. A high time longer than T/2 raises
+the mean of tap0p over tap0n, x rises, and stage 2 pushes current into
+ofp.
 
-- Pre-amplifier on tap0p/tap0n (20 uA, lvt diode loads, 5 uA bleeders):
-  moves the levels down for the cascodes and gives the detector symmetric
-  inputs.
-- Detector and integrator: an NMOS pair switched by the pre-amplifier steers
-  4 uA into a PMOS mirror's diode (xa) or out of the integrating node x: the
-  mean current into x is I1 (2D - 1), D the crossing duty itself. A linear
-  mean of tap0p - tap0n would not give 50 % crossings on settled,
-  exponential edges (high time error about 2 tau (2D - 1)).
-- NMOS cascodes on the switched pair and a high-swing PMOS cascode on the
-  mirror: without them, x - xa of 40 to 60 mV (what stage 2 needs to give the
-  correction) made 0.4 to 1.4 % of I1 of error, 5 to 17 ps of duty (scratch op
-  of the stage alone, x forced 55 mV below xa, tt/ss/ff).
-- Stage 2: an NMOS pair on x against xa steers 6 uA into PMOS mirrors that
-  source into ofp/ofn, with 3 uA sinks on each: -3 to +3 uA net.
-- The detector still reads the duty of tap 0's unequal edges short by 4 to
-  8 ps (the locked bench settled at +5.6 ps tt and +6.7 ps ff with equal
-  mirror devices; scratch replays of locked tap 0 waveforms into the block
-  gave -6, -8, -4 ps at tt, ss, ff). XM2 is 1 % wider than XM1, which moves
-  the rest point by about -6.5 ps (e T / 4).
-- Integrator 0.4 pF: time constant about 100 ns at ss (0.8 pF gave about
-  200 ns at ss: tap 0 high time -6.9 ps after 600 ns, -2.2 ps after 1.1 us).
-- About 0.07 mA.
+The detector compares the mean levels of tap0p and tap0n. When the two
+sides carry the same waveform half a period apart, which is exactly a 50 %
+crossing duty with equal levels, their means are equal whatever the edge
+shape and whatever the resistors' nonlinearity and value. A difference of
+the sides' low levels reads as duty: with one restoring cell the levels
+stayed about 17 mV apart and tap 0 settled 7 to 10 ps long; the second cell
+brings them within 5 to 8 mV. Under mismatch this is the detector's largest
+error. Each low level follows its own load devices (lvt, 5.6 um2 a side,
+sigma of the difference about 8 mV from the kit's 13.9 mV um), so the last
+restoring cell's load mismatch moves the rest point by about 8 ps rms at
+400 MHz (estimate: half the level difference, at 0.5 mV per ps). The
+amplifier adds its pair (0.84 mV rms) and its mirror (about 2 mV rms at the
+input), about 4.5 ps rms at 400 MHz. The detector's operating point is set
+by its own tail current; its input common mode follows the taps' levels
+(1.3 to 1.5 V), which the NMOS pair tolerates at every corner.
+
+Loop. The integrator on x, stage 2, the offset network (with XCP, XCN) and
+the averaging filters make the loop. An earlier version with a 100 um2
+mirror rang under mismatch: its gates at 1 uA put a pole near 120 ns in half
+the amplifier's signal path. With the 16 um2 mirror (pole near 25 ns) a
+mismatch sample settles without overshoot within about 1 us from a balanced
+start (scratch locked deck at ss, sample 1: tap 0 high time + 7.95, + 4.93,
++ 3.58, + 3.20, + 3.12 ps at 400, 600, 800, 1000, 1150 ns).
+
+Range and freeze (review R17). Stage 2's tail (12 uA) and sinks (6 uA)
+bound the correction to -6 to +6 uA. The locked runs below settle with x
+20 to 35 mV below xr, at about a third of the range. While hold is
+asserted the integrator's switch opens and x keeps its charge, and the
+amplifier's output is parked at xr so that release moves x little. An
+outage shorter than the watchdog's response is not frozen. The detector
+then sees tap 0 stuck, and x slews at the amplifier's 2 uA into 1.5 pF
+(1.3 mV/ns) until stage 2 reaches its end of range.
 
 ### Replica
 
@@ -130,8 +140,10 @@ finger's model vth (scratch op of the block): V_hi 0.43 / 0.40 / 0.40 V
 
 ### Level
 
-Cells 0 to 5, corrector on cell 0, dll_dummy on tails 2 and 4, replica.
-**Cell 5 (tap 4's load) has its tail on**, not off as planned: with its tail
+Cell 0 with the corrector, restoring cells r0 and r1, cells 1 to 5,
+dll_dummy on tails 2 and 4, replica. Every cell carries the band bits, so
+the restoring cells run at the band's delay (they lie outside the locked
+span). The line's hold input goes to the corrector alone. **Cell 5 (tap 4's load) has its tail on**, not off as planned: with its tail
 off its pair's gates load tap 4 less than a working cell's, and cell 4 ran
 about 11 ps faster than the others (scratch A/B of the locked deck, tt,
 band 0, corrector settled: tail off, tap errors -2.7, +0.9, +10.5, 0 ps after
@@ -150,7 +162,7 @@ cell's current, 0.16 to 0.57 mA at tt from V_hi to V_lo.
    settle and the line lost its crossings by tap 4, and where it does run
    the unsettled delay reads shorter (tt band 7 at V_hi: 708 ps at 200 MHz,
    626 ps at 300 MHz, scratch).
-3. The locked run at 400 MHz, 45 % duty through dll_refrx, 800 ns, figures
+3. The locked run at 400 MHz, 45 % duty through dll_refrx, 1200 ns, figures
    over the last 32 cycles, in the lowest band whose window holds T/8 in its
    lower three quarters.
 
@@ -160,11 +172,12 @@ Fixture details:
   corrector's integrating node to its reference for the first 0.1 ns. The
   integrator is a high-impedance node that the operating point leaves
   anywhere, and from a rail it takes microseconds to come back.
-- The loop (behav/line_loop.spice) holds tap 4's rising crossing T/2 after
-  tap 0's with two ideal delay lines (T/2 -+ 20 ps) that open a 40 ps
-  window. At the run's T/100 step its integral leaves a span error of 1 to
-  5 ps (e4, printed); line.py takes k e4 / 4 out of tap k's error, as if the
-  span were held exactly.
+- The loop (behav/line_loop.spice) holds tap 4's rising crossing on tap 0's
+  falling crossing, the edges that the PFD compares, with two ideal delay
+  lines (T -+ 20 ps) that open a 40 ps window. The span then equals tap 0's
+  high time, and its error from T/2 (e4, printed) holds tap 0's duty error
+  and the integral's residual. line.py takes k e4 / 4 out of tap k's error,
+  as if the span were held at T/2.
 
 ## Design failures met
 
