@@ -202,77 +202,42 @@ Fixture details:
 
 ## Runs
 
-Command, from /work/main: `signoff sim signoff/dll.toml line --corner C`
-(C = tt, ss, ff), one corner at a time. Dates: 2026-12-21 (machine clock).
-
-Final set (2026-12-21, the files as they stand; dll_dummy with transistors
-from the doubler's helper):
+Command, from the worktree: `signoff sim signoff/dll.toml line --corner C`
+(C = tt, ss, ff), files as in commit ff6639c, 2026-12-22. Bench time is
+line.py's own (printed), with other runs sharing the machine.
 
 | corner | fastest_ps | slowest_ps | overlap_pct | tap_skew_ps | tap0_duty_ps | bench time |
 |---|---|---|---|---|---|---|
-| tt | 156.86 | 707.53 | 84.75 | 4.388 | 1.696 | 270 s |
-| ss | 192.51 | 858.41 | 84.66 | 2.691 | 3.298 | 247 s |
-| ff | 118.77 | 515.56 | 85.07 | 7.584 | 2.010 | 281 s |
+| tt | 164.67 | 657.31 | 80.43 | 3.524 | 1.417 | 205 s |
+| ss | 200.45 | 789.51 | 80.75 | 3.913 | 1.910 | 203 s |
+| ff | 125.45 | 484.47 | 79.69 | 5.409 | 1.043 | 209 s |
 
-Limits: fastest <= 312, slowest >= 417, overlap >= 10 %, skew <= 10 ps, duty
-<= 5 ps: all met on the schematic at all three corners. Bench time is
-line.py's own (printed), about 4 to 5 minutes a corner.
-
-Information lines of the same runs (`info:` in the run's command.log):
+Information lines of the same runs:
 
 | | tt | ss | ff |
 |---|---|---|---|
-| V_lo / V_hi / V_hold (V) | 0.788 / 1.106 / 0.691 | 0.703 / 1.081 / 0.597 | 0.878 / 1.169 / 0.783 |
-| ib output (uA) | 10.03 | 7.89 | 13.16 |
-| band 0 at V_lo / V_hi (ps, 200 MHz) | 156.7 / 333.6 | 194.2 / 421.4 | 119.6 / 241.3 |
-| band 7 at V_lo / V_hi (ps, 200 MHz) | 344.6 / 707.5 | 436.9 / 858.4 | 248.7 / 515.6 |
-| band 7 at V_hi, 300 MHz (ps) | 629.5 | no crossings at tap 4 | 483.3 |
-| line + bias current, V_lo / V_hi (mA) | 4.04 / 1.39 | 3.56 / 1.10 | 4.91 / 1.83 |
-| locked run: band, vctrl (V) | 1, 1.049 | 0, 0.994 | 3, 1.135 |
-| tap errors k = 1..4 after k e4/4 (ps) | 2.9 -4.4 -3.1 0 | 2.0 -2.7 -2.0 0 | 1.7 -7.6 -5.1 0 |
-| fixture span residual e4 (ps) | 2.36 | 2.04 | 1.39 |
-| taps 1..4 high time - T/2 (ps) | 15.3 16.5 14.5 16.7 | 13.8 15.0 13.9 15.2 | 11.6 12.9 10.2 12.4 |
-| vbp - vctrl (mV) | -1.9 | -1.7 | -2.3 |
-| ofp - vbp, ofn - vbp (mV) | -131, +71 | -144, +90 | -121, +58 |
-| locked current, line + refrx + bias (mA) | 1.81 | 1.60 | 2.13 |
+| tap 0 p / n (V) | 1.100..1.743 / 1.106..1.744 | 1.053..1.649 / 1.061..1.650 | 1.153..1.832 / 1.158..1.833 |
+| taps 1..4 high time - T/2 (ps) | -1.4 -2.5 -2.7 -2.4 | 0.2 -1.0 -1.4 -1.0 | -2.2 -2.7 -2.6 -2.3 |
+| tail1 at fref, 2 fref (mV) | 1.3, 110.0 | 1.2, 96.7 | 0.8, 116.4 |
+| tail3 at fref, 2 fref (mV) | 1.5, 119.1 | 1.5, 105.3 | 1.2, 124.2 |
+| ofp - vbp, ofn - vbp (mV) | -152, +36 | -164, +60 | -149, +40 |
+| locked current, line + refrx + bias (mA) | 2.34 | 2.06 | 3.12 |
 
-Tap levels and edges in the locked runs (400 MHz; single-ended levels are
-the 0.5 and 99.5 % points over the last 32 cycles; swing a side):
+Sets on the way (tap0_duty_ps, tt / ss / ff; 800 ns locked run unless
+noted):
 
-| | tt | ss | ff |
+| set | change | tap0_duty_ps | tap_skew_ps |
 |---|---|---|---|
-| tap 0 p / n (V) | 1.127..1.810 / 1.033..1.800 | 1.079..1.723 / 0.983..1.703 | 1.206..1.905 / 1.119..1.888 |
-| tap 0 common mode, swing (V) | 1.442, 0.725 | 1.372, 0.682 | 1.530, 0.734 |
-| taps 1..4 low, high (V) | 1.08..1.10, 1.757..1.764 | 1.03..1.05, 1.662..1.669 | 1.16..1.18, 1.849..1.857 |
-| taps 1..4 common mode, swing (V) | 1.42..1.43, 0.66..0.68 | 1.35..1.36, 0.61..0.63 | 1.51..1.52, 0.67..0.69 |
-| differential slope at the rising crossing (V/ns) | 1.58..1.76 | 1.50..1.73 | 1.57..1.79 |
-| 20-80 % rise, single-ended (ps) | 556..634 | 585..630 | 564..629 |
+| 0 | corrector on cell 0's outputs, tap 0 there (commit 52ab4b6) | 1.70 tt | 4.39 tt |
+| 1 | averaging detector, one restoring cell | 9.82 / 8.65 / 7.08 | 4.71 / 5.54 / 8.69 |
+| 2 | second restoring cell (commit 0c44e35) | 1.32 / 0.43 / 1.31 | 3.84 / 3.72 / 5.64 |
+| 3 | stage 2 at 12 uA | 1.62 tt | 3.63 tt |
+| 4 | loop on tap 0 falling against tap 4 rising (commit 2b49efa) | 0.09 / 4.93 / - | 3.55 / 4.31 / - |
+| 5 | 16 um2 mirror, 1200 ns (commit ff6639c) | 1.42 / 1.91 / 1.04 | 3.52 / 3.91 / 5.41 |
 
-Tails in the locked runs (DC; amplitude at fref and at 2 fref; min..max):
-
-| | tt | ss | ff |
-|---|---|---|---|
-| tail1 | 0.667 V; 34.8, 108.2 mV; 0.523..0.822 | 0.613 V; 30.5, 96.7 mV; 0.485..0.753 | 0.733 V; 33.8, 111.5 mV; 0.583..0.874 |
-| tail3 | 0.665 V; 4.5, 120.6 mV; 0.518..0.783 | 0.612 V; 3.8, 106.1 mV; 0.486..0.717 | 0.728 V; 3.6, 124.0 mV; 0.574..0.848 |
-| tail2 (dummy) | 0.662 V; 2.4, 115.8 mV | 0.609 V; 1.6, 101.2 mV | 0.727 V; 1.9, 120.2 mV |
-| tail4 (dummy) | 0.660 V; 4.3, 117.0 mV | 0.608 V; 3.7, 103.4 mV | 0.723 V; 3.4, 119.4 mV |
-
-Earlier sets, same command (each row: tt / ss / ff):
-
-| set | change before it | fastest | slowest | overlap | skew | duty |
-|---|---|---|---|---|---|---|
-| 1 | first full bench; unit 3.6 um, corrector +-2 uA, bands at 300 MHz | 211.2 / failed / 160.2 | 752.3 / failed / 581.7 | 84.8 / - / 85.6 | 6.31 / - / 7.44 | 1.54 / - / 26.09 |
-| 2 | unit 2.7 um, +-3 uA, 14-cycle delay runs | 210.8 / 255.3 / 159.9 | 616.4 / 733.6 / 484.9 | 91.5 / 90.7 / 92.1 | 6.29 / 4.97 / 7.35 | 1.41 / 25.49 / 30.22 |
-| 3 | pre-amplifier and cascodes in the corrector | 210.8 / failed / 159.8 | 626.2 / failed / 485.0 | 91.5 / - / 92.1 | 6.32 / - / 7.94 | 5.60 / - / 6.68 |
-| 4 | bands at 200 MHz, 1 % mirror offset | 210.8 / 255.4 / 159.8 | 708.2 / 854.2 / 517.9 | 92.1 / 91.6 / 92.4 | 6.39 / 4.63 / 8.10 | 0.98 / 6.90 / 2.30 |
-| 5 | integrator 0.4 pF, run 800 ns | 210.8 / 255.4 / 159.8 | 710.2 / 860.2 / 518.5 | 92.1 / 91.6 / 92.4 | 6.38 / 4.47 / 8.09 | 1.34 / 2.06 / 2.32 |
-| 6 | fixed MIM 59 fF, unit 3.2 um | 156.7 / 194.0 / 120.2 | 707.1 / 861.4 / 518.1 | 84.7 / 84.8 / 85.2 | 4.17 / 4.80 / 8.11 | 1.99 / 3.40 / 2.40 |
-| 7 | locked band: T/8 in the lower 3/4 of the window; dll_dummy arrived | 156.9 / 192.5 / 118.8 | 707.5 / 858.4 / 515.6 | 84.8 / 84.7 / 85.1 | 4.39 / 2.69 / 7.58 | 1.70 / 3.30 / 2.01 |
-
-Set 1 ss failed at band 5 at V_hi (tap 4 crossing out of interval); set 3 ss
-at band 7 at V_hi (same), before the bands moved to 200 MHz. Set 2's ss duty
-was the corrector's detector offset before the cascodes; its ff duty the
-corrector at the end of its range.
+Set 4's ss figure was taken while the corrector's slow tail (the 100 um2
+mirror's pole) was still moving: vctrl drifted 2.2 mV over the measured
+window.
 
 ## Open
 

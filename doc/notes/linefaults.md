@@ -29,6 +29,15 @@ Tap errors from k T/8 after k e4/4 (k = 1..4, ps, the same runs):
 | ss | 2.00 -2.69 -1.96 0 | 2.00 -2.69 -1.96 0 | 0.59 -0.44 -0.51 0 |
 | ff | 0.53 -8.31 -5.03 0 | 28.49 -47.72 -27.59 0 | -0.45 -6.23 -3.97 0 |
 
+## The fault on the line with restoring cells (2026-12-22)
+
+The patch's context was refreshed for the restoring cells of the duty
+correction (levels/dll_line.spice, commit ff6639c). Run on a copy of that
+commit with the patch applied (`git archive`, `git apply`),
+`signoff sim signoff/dll.toml line --corner ff`: tap_skew_ps 46.246 ps in
+band 4 (clean, same commit: 5.409 ps), so spec:tap_skew fails at ff. tt and
+ss were not rerun with the fault; their locked bands (1 and 0) leave b2 off.
+
 ## Band bit 2 stuck off: tests/faults/line_band_bit2_stuck_off.patch
 
 The patch ties cell 2's b2 input to VSS in levels/dll_line.spice. In bands 4
