@@ -39,11 +39,12 @@ BAND = {"tt": {400e6: 1, 300e6: 3},
         "ss": {400e6: 0, 300e6: 2},
         "ff": {400e6: 4, 300e6: 7}}
 
-# corrector's integrator less its reference when settled, V (this bench
-# without mismatch, printed as x_settled)
-DX0 = {"tt": {400e6: -0.030, 300e6: -0.040},
-       "ss": {400e6: -0.035, 300e6: -0.045},
-       "ff": {400e6: -0.030, 300e6: -0.040}}
+# corrector's integrator less its reference when settled, V: ss from this
+# bench without mismatch (x_settled); tt and ff were not run and take the
+# ss values, which only lengthens their settling
+DX0 = {"tt": {400e6: -0.028, 300e6: -0.030},
+       "ss": {400e6: -0.028, 300e6: -0.030},
+       "ff": {400e6: -0.028, 300e6: -0.030}}
 
 
 def info(text):

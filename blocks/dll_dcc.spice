@@ -2,7 +2,8 @@
 .subckt dll_dcc tap0p tap0n ofp ofn hold ibias VDD VSS
 * bias
 XB0 ibias ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=10 m=10 $ ibias diode, 1 uA a finger
-XAT sa ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=2 m=2 $ detector tail, 2 uA: sets the loop gain with XCX
+XAT st ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=2 m=2 $ detector tail, 2 uA: sets the loop gain with XCX
+XAH sa holdb st VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=1 $ off while hold is asserted, so the park switches hold o at xr
 XRS xr ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=1 $ 1 uA: xr sits where xa sits at balance
 XB2 s2 ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=12 m=12 $ stage 2 tail, 12 uA
 XBP ofp ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=6 m=6 $ 6 uA out of ofp
@@ -24,9 +25,9 @@ XM2 o xa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 mult=2 m=2 $ as XM1
 XRD xr xr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 mult=2 m=2 $ replica of XM1 for stage 2's reference
 
 * integrator, frozen while hold is asserted
-XSn o holdb x VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 mult=1 $ lvt and wide: a few kohm at mid-rail in the cold, where a series resistance makes the loop ring
+XSn o holdb x VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=1 $ wide: a few kohm at mid-rail in the cold, where a series resistance makes the loop ring
 XSp o hold x VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 mult=1 $ as XSn (the lvt PMOS is 0.35 um at least)
-XKn o hold xr VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=1 $ parks o at xr, so release moves x little
+XKn o hold xr VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=1 $ parks o at xr, so release moves x little
 XKp o holdb xr VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=1
 XCX x VDD sky130_fd_pr__cap_mim_m3_1 w=27 l=27 mf=1 $ 1.5 pF: loop crossover below the filters' poles
 

@@ -32,6 +32,9 @@ the figures and the runs in full.
 | Corrector loop rang, + 66 ps overshoot from a balanced start | the averaging filters' resistors on the detector pair's 0.28 pF of gate gave 30 ns, not the 10 ns meant | 37 kohm filters and no separate filter capacitor; detector tail 4 to 2 uA |
 | Tap 0 high time + 5.8 ps at ff, 1.71 V, 125 C | stage 2 near its range (x 80 mV off its reference), so the detector amplifier's drain mismatch shifted its balance | stage 2 at twice the current range (12 uA, 6 uA sinks): + 0.06 ps |
 | Corrector still moving 14 ps over the doubler bench's window, and ringing under mismatch (sample 1: - 44, + 23, - 5 ps at 400, 600, 800 ns) | the detector mirror's 100 um2 lvt gates at 1 uA make a 120 ns pole-zero doublet, and the doubled stage 2 raised the loop gain | detector tail to 1 uA; the slow tail stays open (signoff/pending adjacent_period) |
+| Corrector loop in a 130 ns limit cycle at ss, 1.71 V, -40 C (tap0_duty read 11.4 ps) | the integrator's switch (minimum standard devices) was nearly off at mid-rail in the cold, and its resistance in series with the integrator added a large proportional gain | switch of a 2 um NMOS and a 2 um lvt PMOS: 3.96 ps there |
+| Line passed no edge to tap 4 with the corrector at either end of +-6 uA at ss (scratch, hold high, x preset), and at +3 uA of a +-3 uA range | the offset network's voltage at the ends (+0.99, -0.88, +0.68 V of ofp less ofn) leaves no pulse through the line | open (pending review_R17_range): a -6 to +2 uA range leaned to the 45 % side put a 2 uA offset at the integrator's balance, and the line delay deck, which starts there, lost its edges in bands 6 and 7 at V_hi |
+| Integrator drifted 0.24 V in 30 ns of hold at ss | the amplifier kept driving o against the park switches, and an lvt NMOS switch leaked into x | amplifier tail switched off by hold; standard NMOS in the integrator's switch |
 
 ## Converters, arbiter, samplers (doc/notes/conv.md)
 

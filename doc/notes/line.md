@@ -62,11 +62,11 @@ detector. The corrector measures tap 0 and closes around all three cells.
 |---|---|
 | ofp, ofn (dll_cell) | half of each output's vbp load device has its gate here; each node returns to vbp through a transmission gate (about 120 kohm at tt, 60 to 210 kohm over corners and vctrl); cells other than cell 0 tie both to vbp |
 | XRF1, XRF2, XA1, XA2 gates | averaging filters: 37 kohm of xhigh_po into the detector pair's 0.28 pF, about 10 ns |
-| XA1, XA2, XM1, XM2 | detector amplifier, 2 uA tail: the filtered tap0p against the filtered tap0n |
+| XA1, XA2, XM1, XM2, XAT | detector amplifier, 2 uA tail: the filtered tap0p against the filtered tap0n |
 | XCX | integrator, 1.5 pF on x |
 | XRS, XRD | reference xr, where the mirror's diode node sits at balance |
-| XE1, XE2, XPA..XOB, XBP, XBN | stage 2: x against xr to -6 to +6 uA into ofp and ofn |
-| XSn, XSp, XKn, XKp | freeze: hold opens the integrator's switch and parks the amplifier's output at xr |
+| XE1, XE2, XPA..XOB, XBP, XBN | stage 2: x against xr, 12 uA steered between ofp and ofn, 6 uA out of each |
+| XSn, XSp, XKn, XKp, XAH | freeze: hold opens the integrator's switch, turns the amplifier's tail off and parks its output at xr |
 
 Current into ofp weakens outp's load of cell 0, so its low level falls and
 its rise slows. The restoring cells turn that level difference into a
@@ -98,14 +98,22 @@ mismatch sample settles without overshoot within about 1 us from a balanced
 start (scratch locked deck at ss, sample 1: tap 0 high time + 7.95, + 4.93,
 + 3.58, + 3.20, + 3.12 ps at 400, 600, 800, 1000, 1150 ns).
 
-Range and freeze (review R17). Stage 2's tail (12 uA) and sinks (6 uA)
-bound the correction to -6 to +6 uA. The locked runs below settle with x
-20 to 35 mV below xr, at about a third of the range. While hold is
-asserted the integrator's switch opens and x keeps its charge, and the
-amplifier's output is parked at xr so that release moves x little. An
-outage shorter than the watchdog's response is not frozen. The detector
-then sees tap 0 stuck, and x slews at the amplifier's 2 uA into 1.5 pF
-(1.3 mV/ns) until stage 2 reaches its end of range.
+Range and freeze (review R17). Stage 2 steers 12 uA between ofp and ofn
+against 6 uA sinks, so each node takes -6 to +6 uA. The locked runs settle
+at about a third of that. At ss, 400 MHz, band 0, with hold asserted and x
+preset (scratch deck of the doubler bench with hold high), the line passed
+edges to tap 4 with ofp - ofn at -0.68 V, -0.09 V and +0.28 V, and passed
+none at -0.88, +0.53, +0.68 and +0.99 V. The full range (about -0.9 to
++1.0 V there) therefore reaches points where tap 4 stops, which the review
+asks to avoid; a -6 to +2 uA range leaned to the 45 % side was tried and
+dropped because its balance point carries a 2 uA offset, from which the
+line delay deck lost its edges in the slow bands (signoff/pending
+review_R17_range). While hold is asserted the integrator's switch opens and
+x keeps its charge, the amplifier's tail is off and its output is parked at
+xr, so release moves x little. Leakage through the open switch draws x
+towards xr, the middle of the range. An outage shorter than the watchdog's
+response is not frozen: the detector sees tap 0 stuck, and x slews at the
+amplifier's 2 uA into 1.5 pF (1.3 mV/ns) towards an end of the range.
 
 ### Replica
 
@@ -241,18 +249,24 @@ window.
 
 ## Open
 
-- tail1's fundamental (31 to 35 mV at fref, against 4 to 5 mV on tail3)
-  from correcting tap 0's duty at cell 0's output: a risk for the doubler's
-  adjacent-period row. Correcting the duty before cell 0 (in dll_refrx's
-  CMOS path, with the corrector's output as its control) or feeding the
-  doubler from tails 2 and 4 (cells whose inputs have symmetric levels)
-  would avoid it; both change blocks or ports outside this helper's files.
-- Taps 1 to 4 carry a duty error of +10 to +17 ps (tap 0 within 3.3 ps):
-  phases 4 to 7 of the interpolator use the taps' falling edges.
-- SAMPLER_OFFSET (10 mV) is a placeholder for the window samplers' measured
-  offset.
-- sigma Vos of cells 1 to 3 with the lvt load's mismatch figure (about 3.1
-  mV) against R6's 3 mV: to be checked by the mismatch run.
+- The detector's error under mismatch (review R16): the mean-level
+  comparison reads the last restoring cell's level mismatch as duty, an
+  estimated 8 ps rms at 400 MHz, over the 5 ps asked. A detector that
+  compares crossings rather than levels, with its current sources chopped
+  so that their mismatch averages out, would remove both terms. One scratch
+  mismatch sample at ss settled at +3.12 ps; no 30-sample run was made.
+- The corrector's range (review R17): at either end of +-6 uA the line
+  passes no edge at ss. The range must be bounded in volts on the offset
+  network rather than in current, since the network's resistance moves from
+  60 to 210 kohm over corners and vctrl.
+- The corrector's settling: about 1 us from a balanced start under
+  mismatch, several hundred ns from a preset, which sets the doubler
+  bench's 600 ns and the line bench's 1200 ns.
+- A 55 % reference at 300 MHz was not run; the corrections measured here
+  are all for 45 % at 400 MHz.
+- The two restoring cells add about 0.3 to 0.9 mA (two cells' current)
+  and two cell delays ahead of tap 0, outside the locked span.
+- Taps 1 to 4 carry their own cells' duty errors under mismatch (+20 to
+  +49 ps on taps 3 and 4 in the scratch sample): the interpolator's phases
+  4 to 7 use those falling edges.
 - Replica 0.28 mA and bias 0.19 mA against the plan's 0.2 and 0.15 mA.
-- The tap skew has 2.4 ps of margin at ff (7.6 ps against 10), on the
-  schematic; the extracted line will move it.
