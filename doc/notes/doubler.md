@@ -188,6 +188,21 @@ integrator preset to the nominal value, a sample's own offset still takes
 several hundred ns to settle (the stage-2 gain is about 14 ps of duty a mV
 of x), so SETTLE_NS is 600.
 
+### Runs
+
+`signoff sim signoff/dll.toml doubler --corner ss --samples 0` (nominal),
+2026-12-22:
+
+| commit | adj_period_ps | 400 MHz | 300 MHz | tap 0 high - T/2 (400, 300 MHz) | x_settled (400, 300 MHz) | run time |
+|---|---|---|---|---|---|---|
+| ff6639c | 5.439 | 5.439 | 4.205 | +2.36, +2.41 ps | -27.7, -29.5 mV | 218 s |
+| 5577041 | 5.761 | 5.761 | 4.606 | +2.33, +2.43 ps | -27.7, -29.5 mV | 248 s |
+
+Band 0 at 400 MHz (vctrl 0.989 V) and band 2 at 300 MHz (0.975 V). tail1
+and tail3 sit at 0.598 and 0.616 V (400 MHz). The doubler draws 0.50 mA at
+400 MHz. The same bench on the line of 2026-12-21 (corrector on cell 0's
+outputs, ideal loop) read 120.6 ps.
+
 ### Mismatch with the doubler on tails 2 and 4 (scratch)
 
 The bench as committed, run outside signoff on a scratch copy of the line

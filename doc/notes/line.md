@@ -211,25 +211,47 @@ Fixture details:
 ## Runs
 
 Command, from the worktree: `signoff sim signoff/dll.toml line --corner C`
-(C = tt, ss, ff), files as in commit ff6639c, 2026-12-22. Bench time is
-line.py's own (printed), with other runs sharing the machine.
+(C = tt, ss, ff), files as in commit 5577041, 2026-12-22. Bench time is
+line.py's own (printed). The three ran together with about eight other
+simulations on the machine's 8 cores (load 11); the same bench on commit
+ff6639c, with a lighter load, took 203 to 209 s.
 
 | corner | fastest_ps | slowest_ps | overlap_pct | tap_skew_ps | tap0_duty_ps | bench time |
 |---|---|---|---|---|---|---|
-| tt | 164.67 | 657.31 | 80.43 | 3.524 | 1.417 | 205 s |
-| ss | 200.45 | 789.51 | 80.75 | 3.913 | 1.910 | 203 s |
-| ff | 125.45 | 484.47 | 79.69 | 5.409 | 1.043 | 209 s |
+| tt | 164.67 | 657.32 | 80.44 | 3.563 | 0.858 | 365 s |
+| ss | 200.45 | 789.64 | 80.74 | 3.914 | 1.871 | 341 s |
+| ff | 125.45 | 484.46 | 79.70 | 5.403 | 1.091 | 377 s |
 
 Information lines of the same runs:
 
 | | tt | ss | ff |
 |---|---|---|---|
 | tap 0 p / n (V) | 1.100..1.743 / 1.106..1.744 | 1.053..1.649 / 1.061..1.650 | 1.153..1.832 / 1.158..1.833 |
-| taps 1..4 high time - T/2 (ps) | -1.4 -2.5 -2.7 -2.4 | 0.2 -1.0 -1.4 -1.0 | -2.2 -2.7 -2.6 -2.3 |
-| tail1 at fref, 2 fref (mV) | 1.3, 110.0 | 1.2, 96.7 | 0.8, 116.4 |
-| tail3 at fref, 2 fref (mV) | 1.5, 119.1 | 1.5, 105.3 | 1.2, 124.2 |
-| ofp - vbp, ofn - vbp (mV) | -152, +36 | -164, +60 | -149, +40 |
+| taps 1..4 high time - T/2 (ps) | -1.9 -3.1 -3.4 -3.1 | 0.2 -1.1 -1.4 -1.0 | -2.2 -2.6 -2.5 -2.2 |
+| tail1 at fref, 2 fref (mV) | 1.2, 110.0 | 1.2, 96.7 | 0.9, 116.4 |
+| tail3 at fref, 2 fref (mV) | 1.5, 119.2 | 1.5, 105.3 | 1.2, 124.2 |
+| ofp - vbp, ofn - vbp (mV) | -152, +36 | -164, +60 | -150, +41 |
 | locked current, line + refrx + bias (mA) | 2.34 | 2.06 | 3.12 |
+
+Crossings of the ranges (`signoff sim signoff/dll.toml line --corner ss
+--at vdd=1.71 --at temp=-40`, and `--corner ff --at vdd=1.71 --at
+temp=125`), commit 5577041:
+
+| crossing | fastest_ps | slowest_ps | overlap_pct | tap_skew_ps | tap0_duty_ps | bench time |
+|---|---|---|---|---|---|---|
+| ss, 1.71 V, -40 C | 197.71 | 891.31 | 81.52 | 5.622 | **6.123** | 190 s |
+| ff, 1.71 V, 125 C | 153.37 | 510.99 | 78.52 | 2.775 | 1.559 | 188 s |
+
+The ff crossing is kept as row tap0_duty_hot_low of signoff/dll.toml (14.2
+ps in the review, with the corrector on cell 0's outputs). At the ss
+crossing the corrector's loop rings with a 120 ns period and has not
+settled by the end of the run (vctrl drifts 1.4 mV over the window; in a
+scratch locked run of 1.2 us tap 0's duty swings from +-80 ps down to
++-20 ps): its gain is highest in the cold, where stage 2's weak-inversion
+transconductance and the detector's swing are largest. The line bench ran
+through at that crossing (it ended with an error in the review); its slow
+bands do not settle at the bench's 200 MHz there (band 6 at V_hi 755.0 ps
+and band 7 735.3 ps on commit ff6639c).
 
 Sets on the way (tap0_duty_ps, tt / ss / ff; 800 ns locked run unless
 noted):
@@ -242,6 +264,7 @@ noted):
 | 3 | stage 2 at 12 uA | 1.62 tt | 3.63 tt |
 | 4 | loop on tap 0 falling against tap 4 rising (commit 2b49efa) | 0.09 / 4.93 / - | 3.55 / 4.31 / - |
 | 5 | 16 um2 mirror, 1200 ns (commit ff6639c) | 1.42 / 1.91 / 1.04 | 3.52 / 3.91 / 5.41 |
+| 6 | wide integrator switch, amplifier off in hold (commit 5577041) | 0.86 / 1.87 / 1.09 | 3.56 / 3.91 / 5.40 |
 
 Set 4's ss figure was taken while the corrector's slow tail (the 100 um2
 mirror's pole) was still moving: vctrl drifted 2.2 mV over the measured
