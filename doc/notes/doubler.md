@@ -203,6 +203,19 @@ and tail3 sit at 0.598 and 0.616 V (400 MHz). The doubler draws 0.50 mA at
 400 MHz. The same bench on the line of 2026-12-21 (corrector on cell 0's
 outputs, ideal loop) read 120.6 ps.
 
+Three mismatch samples, `signoff sim signoff/dll.toml doubler --corner ss
+--samples 3 -j 3` (commit 5ae724b, blocks as in 5577041):
+
+| seed | adj_period_ps | 400 MHz | 300 MHz | tap 0 high - T/2 (400, 300 MHz) | run time |
+|---|---|---|---|---|---|
+| 1 | 63.681 | 49.011 | 63.681 | +1.45, +0.93 ps | 246 s |
+| 2 | 11.068 | 11.068 | 10.224 | +9.75, +11.96 ps | 240 s |
+| 3 | 87.948 | 65.545 | 87.948 | -2.71, -4.52 ps | 244 s |
+
+Tap 0's duty does not follow the figure: seed 2 has the largest tap 0
+error and the smallest figure. The alternation comes from the span cells'
+own mismatch, which gives tails 1 and 3 unequal dips.
+
 ### Mismatch with the doubler on tails 2 and 4 (scratch)
 
 The bench as committed, run outside signoff on a scratch copy of the line
@@ -241,11 +254,13 @@ in the line bench's locked runs, as tail3 does.
 
 ## Open
 
-- adjacent_period over 30 mismatch samples at ss has not been run on the
-  new line. The line's duty under mismatch sets it: tap 0's rest point
-  moves with the last restoring cell's level mismatch and the detector's
-  offset (doc/notes/line.md), and taps 1 to 4 carry their cells' own duty
-  errors.
+- adjacent_period fails under mismatch (11 to 88 ps over three samples at
+  ss) and has not been run over the 30. The span cells' own mismatch sets
+  it: tails 1 and 3 follow the pair offsets of cells 1 and 3 and the duty
+  errors of taps 1 and 2, which no corrector on tap 0 sees.
+- At about 4 minutes a sample the 30 samples take about 2 hours of one
+  core, against the 35 minutes aimed at. The corrector's settling (600 ns
+  from its preset) and the fine step (T2x/100) set it.
 - Supply sensitivity of the falling edges: dll_refrx 0.064 to 0.080 ps/mV
   (ref_in falling), dll_doubler's clk2x falling 0.13 to 0.15 ps/mV. The 2x
   timing edges (clk2x rising) are at 0.031 to 0.041 ps/mV in the doubler.
