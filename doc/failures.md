@@ -35,6 +35,7 @@ the figures and the runs in full.
 | Corrector loop in a 130 ns limit cycle at ss, 1.71 V, -40 C (tap0_duty read 11.4 ps) | the integrator's switch (minimum standard devices) was nearly off at mid-rail in the cold, and its resistance in series with the integrator added a large proportional gain | switch of a 2 um NMOS and a 2 um lvt PMOS: 3.96 ps there |
 | Line passed no edge to tap 4 with the corrector at either end of +-6 uA at ss (scratch, hold high, x preset), and at +3 uA of a +-3 uA range | the offset network's voltage at the ends (+0.99, -0.88, +0.68 V of ofp less ofn) leaves no pulse through the line | open (pending review_R17_range): a -6 to +2 uA range leaned to the 45 % side put a 2 uA offset at the integrator's balance, and the line delay deck, which starts there, lost its edges in bands 6 and 7 at V_hi |
 | Integrator drifted 0.24 V in 30 ns of hold at ss | the amplifier kept driving o against the park switches, and an lvt NMOS switch leaked into x | amplifier tail switched off by hold; standard NMOS in the integrator's switch |
+| tap0_duty 6.12 ps at ss, 1.71 V, -40 C: the corrector's loop rang with a 120 ns period | loop gain highest in the cold (stage 2 in weak inversion, the detector's swing 0.85 V) against a 1.5 pF integrator | integrator 3 pF |
 
 ## Converters, arbiter, samplers (doc/notes/conv.md)
 

@@ -63,7 +63,7 @@ detector. The corrector measures tap 0 and closes around all three cells.
 | ofp, ofn (dll_cell) | half of each output's vbp load device has its gate here; each node returns to vbp through a transmission gate (about 120 kohm at tt, 60 to 210 kohm over corners and vctrl); cells other than cell 0 tie both to vbp |
 | XRF1, XRF2, XA1, XA2 gates | averaging filters: 37 kohm of xhigh_po into the detector pair's 0.28 pF, about 10 ns |
 | XA1, XA2, XM1, XM2, XAT | detector amplifier, 2 uA tail: the filtered tap0p against the filtered tap0n |
-| XCX | integrator, 1.5 pF on x |
+| XCX | integrator, 3 pF on x |
 | XRS, XRD | reference xr, where the mirror's diode node sits at balance |
 | XE1, XE2, XPA..XOB, XBP, XBN | stage 2: x against xr, 12 uA steered between ofp and ofn, 6 uA out of each |
 | XSn, XSp, XKn, XKp, XAH | freeze: hold opens the integrator's switch, turns the amplifier's tail off and parks its output at xr |
@@ -93,10 +93,14 @@ by its own tail current; its input common mode follows the taps' levels
 Loop. The integrator on x, stage 2, the offset network (with XCP, XCN) and
 the averaging filters make the loop. An earlier version with a 100 um2
 mirror rang under mismatch: its gates at 1 uA put a pole near 120 ns in half
-the amplifier's signal path. With the 16 um2 mirror (pole near 25 ns) a
-mismatch sample settles without overshoot within about 1 us from a balanced
-start (scratch locked deck at ss, sample 1: tap 0 high time + 7.95, + 4.93,
-+ 3.58, + 3.20, + 3.12 ps at 400, 600, 800, 1000, 1150 ns).
+the amplifier's signal path. With the 16 um2 mirror (pole near 25 ns) and
+a 1.5 pF integrator a mismatch sample settled without overshoot within
+about 1 us from a balanced start (scratch locked deck at ss, sample 1: tap
+0 high time + 7.95, + 4.93, + 3.58, + 3.20, + 3.12 ps at 400, 600, 800,
+1000, 1150 ns), but the loop rang at ss, 1.71 V, -40 C, where stage 2's
+weak-inversion gain and the detector's swing are largest (120 ns period,
++-80 ps decaying to +-20 ps over 1.2 us). With 3 pF the same scratch run
+settles within 1 ps by 500 ns in the cold, and by 240 ns at tt.
 
 Range and freeze (review R17). Stage 2 steers 12 uA between ofp and ofn
 against 6 uA sinks, so each node takes -6 to +6 uA. The locked runs settle
@@ -113,7 +117,7 @@ x keeps its charge, the amplifier's tail is off and its output is parked at
 xr, so release moves x little. Leakage through the open switch draws x
 towards xr, the middle of the range. An outage shorter than the watchdog's
 response is not frozen: the detector sees tap 0 stuck, and x slews at the
-amplifier's 2 uA into 1.5 pF (1.3 mV/ns) towards an end of the range.
+amplifier's 2 uA into 3 pF (0.67 mV/ns) towards an end of the range.
 
 ### Replica
 
@@ -211,47 +215,48 @@ Fixture details:
 ## Runs
 
 Command, from the worktree: `signoff sim signoff/dll.toml line --corner C`
-(C = tt, ss, ff), files as in commit 5577041, 2026-12-22. Bench time is
-line.py's own (printed). The three ran together with about eight other
-simulations on the machine's 8 cores (load 11); the same bench on commit
-ff6639c, with a lighter load, took 203 to 209 s.
+(C = tt, ss, ff), files as in commit a0be3e4, 2026-12-22. Bench time is
+line.py's own (printed), with about eight other simulations sharing the
+machine's 8 cores; on commit 5577041 under a heavier load the same bench
+took 341 to 377 s.
 
 | corner | fastest_ps | slowest_ps | overlap_pct | tap_skew_ps | tap0_duty_ps | bench time |
 |---|---|---|---|---|---|---|
-| tt | 164.67 | 657.32 | 80.44 | 3.563 | 0.858 | 365 s |
-| ss | 200.45 | 789.64 | 80.74 | 3.914 | 1.871 | 341 s |
-| ff | 125.45 | 484.46 | 79.70 | 5.403 | 1.091 | 377 s |
+| tt | 164.68 | 662.33 | 80.40 | 3.540 | 1.388 | 224 s |
+| ss | 200.47 | 805.37 | 80.75 | 3.905 | 1.876 | 214 s |
+| ff | 125.43 | 485.11 | 79.71 | 5.394 | 1.090 | 207 s |
 
 Information lines of the same runs:
 
 | | tt | ss | ff |
 |---|---|---|---|
 | tap 0 p / n (V) | 1.100..1.743 / 1.106..1.744 | 1.053..1.649 / 1.061..1.650 | 1.153..1.832 / 1.158..1.833 |
-| taps 1..4 high time - T/2 (ps) | -1.9 -3.1 -3.4 -3.1 | 0.2 -1.1 -1.4 -1.0 | -2.2 -2.6 -2.5 -2.2 |
-| tail1 at fref, 2 fref (mV) | 1.2, 110.0 | 1.2, 96.7 | 0.9, 116.4 |
-| tail3 at fref, 2 fref (mV) | 1.5, 119.2 | 1.5, 105.3 | 1.2, 124.2 |
-| ofp - vbp, ofn - vbp (mV) | -152, +36 | -164, +60 | -150, +41 |
+| taps 1..4 high time - T/2 (ps) | -1.4 -2.5 -2.7 -2.4 | 0.2 -1.1 -1.4 -1.0 | -2.2 -2.7 -2.5 -2.2 |
+| tail1 at fref, 2 fref (mV) | 1.3, 110.0 | 1.2, 96.7 | 0.9, 116.5 |
+| tail3 at fref, 2 fref (mV) | 1.5, 119.2 | 1.5, 105.3 | 1.2, 124.3 |
+| ofp - vbp, ofn - vbp (mV) | -152, +36 | -164, +60 | -151, +42 |
 | locked current, line + refrx + bias (mA) | 2.34 | 2.06 | 3.12 |
 
 Crossings of the ranges (`signoff sim signoff/dll.toml line --corner ss
 --at vdd=1.71 --at temp=-40`, and `--corner ff --at vdd=1.71 --at
-temp=125`), commit 5577041:
+temp=125`):
 
-| crossing | fastest_ps | slowest_ps | overlap_pct | tap_skew_ps | tap0_duty_ps | bench time |
-|---|---|---|---|---|---|---|
-| ss, 1.71 V, -40 C | 197.71 | 891.31 | 81.52 | 5.622 | **6.123** | 190 s |
-| ff, 1.71 V, 125 C | 153.37 | 510.99 | 78.52 | 2.775 | 1.559 | 188 s |
+| crossing | commit | fastest_ps | slowest_ps | overlap_pct | tap_skew_ps | tap0_duty_ps | bench time |
+|---|---|---|---|---|---|---|---|
+| ss, 1.71 V, -40 C | 5577041 | 197.71 | 891.31 | 81.52 | 5.622 | **6.123** | 190 s |
+| ss, 1.71 V, -40 C | a0be3e4 | 197.75 | 887.49 | 81.56 | 5.302 | 0.108 | 223 s |
+| ff, 1.71 V, 125 C | a0be3e4 | 153.37 | 510.79 | 78.52 | 2.783 | 1.610 | 180 s |
+| tt, 1.71 V, 125 C | a0be3e4 | 175.70 | 649.32 | 79.39 | 3.267 | 1.965 | 216 s |
 
-The ff crossing is kept as row tap0_duty_hot_low of signoff/dll.toml (14.2
-ps in the review, with the corrector on cell 0's outputs). At the ss
-crossing the corrector's loop rings with a 120 ns period and has not
-settled by the end of the run (vctrl drifts 1.4 mV over the window; in a
-scratch locked run of 1.2 us tap 0's duty swings from +-80 ps down to
-+-20 ps): its gain is highest in the cold, where stage 2's weak-inversion
-transconductance and the detector's swing are largest. The line bench ran
-through at that crossing (it ended with an error in the review); its slow
-bands do not settle at the bench's 200 MHz there (band 6 at V_hi 755.0 ps
-and band 7 735.3 ps on commit ff6639c).
+Both crossings are kept as rows of signoff/dll.toml (tap0_duty_cold and
+tap0_duty_hot_low); the review had 14.2 ps at the ff crossing with the
+corrector on cell 0's outputs. The tt row at 1.71 V and 125 C came with the
+tt run, since signoff applies the hot row's `at` to the corner asked for.
+With a 1.5 pF integrator (commit 5577041) the corrector's loop rang at the
+ss crossing with a 120 ns period and had not settled by the end of the run.
+The line bench runs through at the ss crossing (it ended with an error in
+the review); its slow bands do not settle at the bench's 200 MHz there
+(band 6 at V_hi 755.0 ps and band 7 735.3 ps on commit ff6639c).
 
 Sets on the way (tap0_duty_ps, tt / ss / ff; 800 ns locked run unless
 noted):
@@ -265,6 +270,7 @@ noted):
 | 4 | loop on tap 0 falling against tap 4 rising (commit 2b49efa) | 0.09 / 4.93 / - | 3.55 / 4.31 / - |
 | 5 | 16 um2 mirror, 1200 ns (commit ff6639c) | 1.42 / 1.91 / 1.04 | 3.52 / 3.91 / 5.41 |
 | 6 | wide integrator switch, amplifier off in hold (commit 5577041) | 0.86 / 1.87 / 1.09 | 3.56 / 3.91 / 5.40 |
+| 7 | integrator 3 pF (commit a0be3e4) | 1.39 / 1.88 / 1.09 | 3.54 / 3.91 / 5.39 |
 
 Set 4's ss figure was taken while the corrector's slow tail (the 100 um2
 mirror's pole) was still moving: vctrl drifted 2.2 mV over the measured
