@@ -17,19 +17,19 @@ replica and bias on transistors (levels/dll_line.spice, dll_bias).
      slowest_ps   band 7 at V_hi, 200 MHz
      overlap_pct  least over b of (band b at V_hi - band b+1 at V_lo) over
                   the narrower of the two bands' spans (V_hi less V_lo), %
-3. The line held at T/2 at 400 MHz (benches/line_lock.cir): ref_in at 45 %
+3. The line held at 400 MHz (benches/line_lock.cir): ref_in at 45 %
    duty (CMOS, 100 ps 10-90 % edges) through dll_refrx; vctrl from an ideal
    integrator (benches/behav/line_loop.spice) that holds tap 4's rising
-   crossing T/2 after tap 0's; band: the lowest whose window holds T/8 in
+   crossing on tap 0's falling crossing, as the PFD does, so the span is
+   tap 0's high time; band: the lowest whose window holds T/8 in
    its lower three quarters (the band search ends in the lowest band where
    vctrl stays below V_hi). After LOCK_NS, over the last
    MEASURE_CYCLES cycles:
      tap_skew_ps  largest |t(tap k) - t(tap 0) - k T/8|, k = 1..4, rising
                   differential crossings, each the mean over the cycles.
-                  The fixture's own residual span error e4 (tap 4's, a
-                  few ps from integrating its 40 ps window at the run's
-                  step) is taken out as k e4 / 4, i.e. as if the span were
-                  held exactly; e4 is printed.
+                  The span's error e4 (tap 0's duty error and the
+                  fixture's residual) is taken out as k e4 / 4, i.e. as if
+                  the span were held at T/2; e4 is printed.
      tap0_duty_ps |tap 0 high time - T/2|, differential crossings, mean.
    Tap levels, edge rates and the tails' levels and harmonics are printed as
    information lines (not figures) for the blocks that take them.

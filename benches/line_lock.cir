@@ -2,11 +2,11 @@
 * edges, 125 ps 0-100 %) -> dll_refrx -> the line (levels/dll_line.spice:
 * cells 0 to 5, duty-cycle corrector, dummies, replica), dll_bias's currents,
 * in band `band`; vctrl from the behavioural loop (benches/behav/
-* line_loop.spice), which holds tap 4's rising crossing T/2 after tap 0's.
+* line_loop.spice), which holds tap 4's rising crossing on tap 0's falling one.
 * vctrl starts at vc0. Parameters: fref, duty, band, vc0, tstop, tkeep.
 * Steps: at most T/100 (trap). Waveforms of the last tkeep of the run go to
 * line_lock.txt for benches/line.py (taps, tails 1 and 3, vctrl, the
-* corrector's ofp/ofn, the supply current, the corrector's x and xa, vbp,
+* corrector's ofp/ofn, the supply current, the corrector's x and xr, vbp,
 * and the inner tails of cells 2 and 4).
 .include header.spice
 .include cells.spice
