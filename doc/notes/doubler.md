@@ -205,13 +205,14 @@ and tail3 sit at 0.598 and 0.616 V (400 MHz). The doubler draws 0.50 mA at
 outputs, ideal loop) read 120.6 ps.
 
 Three mismatch samples, `signoff sim signoff/dll.toml doubler --corner ss
---samples 3 -j 3` (commit 5ae724b, blocks as in 5577041):
+--samples 3 -j 3`, commit f06b428 (the same seeds on commit 5ae724b, with
+the 1.5 pF integrator, gave 63.681, 11.068 and 87.948 ps):
 
-| seed | adj_period_ps | 400 MHz | 300 MHz | tap 0 high - T/2 (400, 300 MHz) | run time |
-|---|---|---|---|---|---|
-| 1 | 63.681 | 49.011 | 63.681 | +1.45, +0.93 ps | 246 s |
-| 2 | 11.068 | 11.068 | 10.224 | +9.75, +11.96 ps | 240 s |
-| 3 | 87.948 | 65.545 | 87.948 | -2.71, -4.52 ps | 244 s |
+| seed | adj_period_ps | 400 MHz | 300 MHz | tap 0 high - T/2 (400, 300 MHz) |
+|---|---|---|---|---|
+| 1 | 63.264 | 48.591 | 63.264 | +1.52, +0.94 ps |
+| 2 | 11.082 | 11.082 | 10.211 | +9.74, +11.97 ps |
+| 3 | 87.694 | 65.515 | 87.694 | -2.91, -4.70 ps |
 
 Tap 0's duty does not follow the figure: seed 2 has the largest tap 0
 error and the smallest figure. The alternation comes from the span cells'
