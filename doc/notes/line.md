@@ -282,15 +282,16 @@ window.
   comparison reads the last restoring cell's level mismatch as duty, an
   estimated 8 ps rms at 400 MHz, over the 5 ps asked. A detector that
   compares crossings rather than levels, with its current sources chopped
-  so that their mismatch averages out, would remove both terms. One scratch
-  mismatch sample at ss settled at +3.12 ps; no 30-sample run was made.
+  so that their mismatch averages out, would remove both terms. Tap 0's
+  duty over three mismatch samples at ss (doubler bench, commit f06b428)
+  was +1.52, +9.74 and -2.91 ps at 400 MHz; no 30-sample run was made.
 - The corrector's range (review R17): at either end of +-6 uA the line
   passes no edge at ss. The range must be bounded in volts on the offset
   network rather than in current, since the network's resistance moves from
   60 to 210 kohm over corners and vctrl.
-- The corrector's settling: about 1 us from a balanced start under
-  mismatch, several hundred ns from a preset, which sets the doubler
-  bench's 600 ns and the line bench's 1200 ns.
+- The corrector's settling: up to about 500 ns from a balanced start with
+  the 3 pF integrator, which sets the doubler bench's 600 ns and the line
+  bench's 1200 ns.
 - A 55 % reference at 300 MHz was not run; the corrections measured here
   are all for 45 % at 400 MHz.
 - The two restoring cells add about 0.3 to 0.9 mA (two cells' current)
