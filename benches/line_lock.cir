@@ -2,11 +2,11 @@
 * edges, 125 ps 0-100 %) -> dll_refrx -> the line (levels/dll_line.spice:
 * cells 0 to 5, duty-cycle corrector, dummies, replica), dll_bias's currents,
 * in band `band`; vctrl from the behavioural loop (benches/behav/
-* line_loop.spice), which holds tap 4's rising crossing T/2 after tap 0's.
+* line_loop.spice), which holds tap 4's rising crossing on tap 0's falling one.
 * vctrl starts at vc0. Parameters: fref, duty, band, vc0, tstop, tkeep.
 * Steps: at most T/100 (trap). Waveforms of the last tkeep of the run go to
 * line_lock.txt for benches/line.py (taps, tails 1 and 3, vctrl, the
-* corrector's ofp/ofn, the supply current, the corrector's x and xa, vbp,
+* corrector's ofp/ofn, the supply current, the corrector's x and xr, vbp,
 * and the inner tails of cells 2 and 4).
 .include header.spice
 .include cells.spice
@@ -34,7 +34,7 @@ Xrx ref_in rxp rxn VDD 0 dll_refrx
 Vsinit sinit 0 pwl(0 1 0.1n 1 0.11n 0)
 Sinit xline.xdcc.x xline.xdcc.xa sinit 0 swinit
 .model swinit sw vt=0.5 vh=0.1 ron=1k roff=1e16
-Xline rxp rxn vctrl b0 b1 b2 ib_rep ib_dcc tap0p tap0n tap1p tap1n tap2p tap2n
+Xline rxp rxn vctrl b0 b1 b2 0 ib_rep ib_dcc tap0p tap0n tap1p tap1n tap2p tap2n
 + tap3p tap3n tap4p tap4n tail1 tail3 vbp vbn VDD 0 dll_line
 Xloop tap0p tap0n tap4p tap4n vctrl line_loop thalf={0.5/fref} vc0={vc0}
 * operating point: vctrl at vc0; dll_refrx's outputs held equal at vdd/2,
@@ -45,7 +45,7 @@ Xloop tap0p tap0n tap4p tap4n vctrl line_loop thalf={0.5/fref} vc0={vc0}
 let stp = per_c/100
 let tw = tstop_c - tkeep
 tran $&stp $&tstop_c $&tw $&stp
-wrdata line_lock.txt v(tap0p) v(tap0n) v(tap1p) v(tap1n) v(tap2p) v(tap2n) v(tap3p) v(tap3n) v(tap4p) v(tap4n) v(tail1) v(tail3) v(vctrl) v(xline.ofp0) v(xline.ofn0) i(Vdd) v(xline.xdcc.x) v(xline.xdcc.xa) v(vbp) v(xline.tail2) v(xline.tail4)
+wrdata line_lock.txt v(tap0p) v(tap0n) v(tap1p) v(tap1n) v(tap2p) v(tap2n) v(tap3p) v(tap3n) v(tap4p) v(tap4n) v(tail1) v(tail3) v(vctrl) v(xline.ofp0) v(xline.ofn0) i(Vdd) v(xline.xdcc.x) v(xline.xdcc.xr) v(vbp) v(xline.tail2) v(xline.tail4)
 let vce = v(vctrl)[length(v(vctrl))-1]
 echo "vctrl_end = $&vce"
 .endc

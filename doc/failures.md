@@ -27,6 +27,15 @@ the figures and the runs in full.
 | tap 0 high time +26 ps at ff | corrector at the end of its range (offset network 60 kohm at ff) | stage 2 to +-3 uA |
 | Tap 4 11 ps fast, tap skew 10.5 ps at tt | tap 4's load cell with its tail off loads tap 4 less than a running cell | load cell's tail on (one cell's current) |
 | ss band 5 at V_hi lost its crossings | bands too slow at ss V_hi for the bench's frequency | unit 3.6 to 2.7 um; band delays at 200 MHz |
+| Tap 0's two sides at low levels 95 mV apart, tail1 fundamental 31 to 35 mV (review R14) | the corrector weakens one side's load of cell 0, whose outputs were tap 0 | two plain restoring cells between the corrected cell and tap 0: levels within 5 to 8 mV, tail1 fundamental about 1 mV |
+| Averaged-level detector settled at tap 0 high time + 7 to + 10 ps with one restoring cell | one cell restores tap 0's levels only to about 17 mV apart, and the mean-level detector reads the level difference as duty | second restoring cell (+ 0.4 to + 1.3 ps) |
+| Corrector loop rang, + 66 ps overshoot from a balanced start | the averaging filters' resistors on the detector pair's 0.28 pF of gate gave 30 ns, not the 10 ns meant | 37 kohm filters and no separate filter capacitor; detector tail 4 to 2 uA |
+| Tap 0 high time + 5.8 ps at ff, 1.71 V, 125 C | stage 2 near its range (x 80 mV off its reference), so the detector amplifier's drain mismatch shifted its balance | stage 2 at twice the current range (12 uA, 6 uA sinks): + 0.06 ps |
+| Corrector still moving 14 ps over the doubler bench's window, and ringing under mismatch (sample 1: - 44, + 23, - 5 ps at 400, 600, 800 ns) | the detector mirror's 100 um2 lvt gates at 1 uA make a 120 ns pole-zero doublet, and the doubled stage 2 raised the loop gain | detector tail to 1 uA; the slow tail stays open (signoff/pending adjacent_period) |
+| Corrector loop in a 130 ns limit cycle at ss, 1.71 V, -40 C (tap0_duty read 11.4 ps) | the integrator's switch (minimum standard devices) was nearly off at mid-rail in the cold, and its resistance in series with the integrator added a large proportional gain | switch of a 2 um NMOS and a 2 um lvt PMOS: 3.96 ps there |
+| Line passed no edge to tap 4 with the corrector at either end of +-6 uA at ss (scratch, hold high, x preset), and at +3 uA of a +-3 uA range | the offset network's voltage at the ends (+0.99, -0.88, +0.68 V of ofp less ofn) leaves no pulse through the line | open (pending review_R17_range): a -6 to +2 uA range leaned to the 45 % side put a 2 uA offset at the integrator's balance, and the line delay deck, which starts there, lost its edges in bands 6 and 7 at V_hi |
+| Integrator drifted 0.24 V in 30 ns of hold at ss | the amplifier kept driving o against the park switches, and an lvt NMOS switch leaked into x | amplifier tail switched off by hold; standard NMOS in the integrator's switch |
+| tap0_duty 6.12 ps at ss, 1.71 V, -40 C: the corrector's loop rang with a 120 ns period | loop gain highest in the cold (stage 2 in weak inversion, the detector's swing 0.85 V) against a 1.5 pF integrator | integrator 3 pF |
 
 ## Converters, arbiter, samplers (doc/notes/conv.md)
 

@@ -7,9 +7,10 @@ Blocks: `blocks/dll_cell.spice`, `blocks/dll_replica.spice`,
 and the bench-only loop `benches/behav/line_loop.spice`. Each device's
 size has its reason beside it in the netlists; this note gives the why of
 the topology and the numbers, the failures met, and the runs. Scratch
-figures name their deck; bench figures name the signoff run. Every run here
-was made on 2026-12-21 (machine clock); scratch runs used the corner
-headers of this machine and are not kept.
+figures name their deck; bench figures name the signoff run. Runs of the
+cell, replica and bias sections were made on 2026-12-21, those of the duty
+correction, the bench and the final set on 2026-12-22 (machine clock);
+scratch runs used the corner headers of this machine and are not kept.
 
 ## Topology and numbers
 
@@ -49,53 +50,74 @@ gives 5.07 mA, W 4 mult 1 gives 1.27 mA, W 16 gives 5.17 mA. `mf` on
 cap_mim_m3_1 is ignored too (W 10 L 10 mf 2 gives 206 fF, m 2 gives 412 fF),
 so the bank's units are separate instances.
 
-### Offset inputs (duty-cycle correction)
+### Duty correction
 
-Half of each output's vbp device has its gate on ofp (outp's side) or ofn
-(outn's side); each node returns to vbp through a transmission gate (about
-120 kohm at tt, 60 to 210 kohm over corners and vctrl). Cells 1 to 5 tie
-ofp and ofn to vbp. Current into ofp weakens outp's load: outp's low level
-drops and its rise slows, so tap 0's high time shortens (+-0.1 V on ofp/ofn
-gave 70 ps at tt, 400 MHz, scratch), with no current added and the high
-levels left at VDD. Other ways, scratch, tt, 400 MHz, 45 % input:
-- a static current sink on one output: 35 ps for 120 uA, so a full
-  correction needs about 450 uA (more than the cell's own current);
-- switched sinks (extra pull-down only while that output is low): 16 ps
-  for 120 uA.
+The reference's duty (45 to 55 %) is corrected in cell 0 and restored to
+equal levels before tap 0. Cell 0 (`Xc0`) takes the corrector's offset
+currents. Two plain cells (`Xr0`, `Xr1`) follow it, and their output is
+tap 0, which feeds cell 1, converters A and C, and the corrector's
+detector. The corrector measures tap 0 and closes around all three cells.
 
-**Any correction at cell 0's output leaves tap 0's two sides unequal** (here
-their low levels), and cell 1's tail, tail1, carries a fundamental from it:
-the locked runs below give tail1 31 to 35 mV at fref against 4 to 5 mV on
-tail3 (second harmonic 97 to 112 mV and 106 to 124 mV); the tails of cells 2
-and 4, whose inputs have symmetric levels, carry 2 to 4 mV at fref. A static sink does
-the same (65 mV in a scratch run). The taps after cell 1 have symmetric
-levels but a duty error: taps 1 to 4 high time T/2 + 10 to 17 ps while tap 0
-is within 3.3 ps. See "Open".
+| Node or device | Role |
+|---|---|
+| ofp, ofn (dll_cell) | half of each output's vbp load device has its gate here; each node returns to vbp through a transmission gate (about 120 kohm at tt, 60 to 210 kohm over corners and vctrl); cells other than cell 0 tie both to vbp |
+| XRF1, XRF2, XA1, XA2 gates | averaging filters: 37 kohm of xhigh_po into the detector pair's 0.28 pF, about 10 ns |
+| XA1, XA2, XM1, XM2, XAT | detector amplifier, 2 uA tail: the filtered tap0p against the filtered tap0n |
+| XCX | integrator, 3 pF on x |
+| XRS, XRD | reference xr, where the mirror's diode node sits at balance |
+| XE1, XE2, XPA..XOB, XBP, XBN | stage 2: x against xr, 12 uA steered between ofp and ofn, 6 uA out of each |
+| XSn, XSp, XKn, XKp, XAH | freeze: hold opens the integrator's switch, turns the amplifier's tail off and parks its output at xr |
 
-### Duty-cycle corrector
+Current into ofp weakens outp's load of cell 0, so its low level falls and
+its rise slows. The restoring cells turn that level difference into a
+shorter high time with equal levels. A high time longer than T/2 raises
+the mean of tap0p over tap0n, x rises, and stage 2 pushes current into
+ofp.
 
-- Pre-amplifier on tap0p/tap0n (20 uA, lvt diode loads, 5 uA bleeders):
-  moves the levels down for the cascodes and gives the detector symmetric
-  inputs.
-- Detector and integrator: an NMOS pair switched by the pre-amplifier steers
-  4 uA into a PMOS mirror's diode (xa) or out of the integrating node x: the
-  mean current into x is I1 (2D - 1), D the crossing duty itself. A linear
-  mean of tap0p - tap0n would not give 50 % crossings on settled,
-  exponential edges (high time error about 2 tau (2D - 1)).
-- NMOS cascodes on the switched pair and a high-swing PMOS cascode on the
-  mirror: without them, x - xa of 40 to 60 mV (what stage 2 needs to give the
-  correction) made 0.4 to 1.4 % of I1 of error, 5 to 17 ps of duty (scratch op
-  of the stage alone, x forced 55 mV below xa, tt/ss/ff).
-- Stage 2: an NMOS pair on x against xa steers 6 uA into PMOS mirrors that
-  source into ofp/ofn, with 3 uA sinks on each: -3 to +3 uA net.
-- The detector still reads the duty of tap 0's unequal edges short by 4 to
-  8 ps (the locked bench settled at +5.6 ps tt and +6.7 ps ff with equal
-  mirror devices; scratch replays of locked tap 0 waveforms into the block
-  gave -6, -8, -4 ps at tt, ss, ff). XM2 is 1 % wider than XM1, which moves
-  the rest point by about -6.5 ps (e T / 4).
-- Integrator 0.4 pF: time constant about 100 ns at ss (0.8 pF gave about
-  200 ns at ss: tap 0 high time -6.9 ps after 600 ns, -2.2 ps after 1.1 us).
-- About 0.07 mA.
+The detector compares the mean levels of tap0p and tap0n. When the two
+sides carry the same waveform half a period apart, which is exactly a 50 %
+crossing duty with equal levels, their means are equal whatever the edge
+shape and whatever the resistors' nonlinearity and value. A difference of
+the sides' low levels reads as duty: with one restoring cell the levels
+stayed about 17 mV apart and tap 0 settled 7 to 10 ps long; the second cell
+brings them within 5 to 8 mV. Under mismatch this is the detector's largest
+error. Each low level follows its own load devices (lvt, 5.6 um2 a side,
+sigma of the difference about 8 mV from the kit's 13.9 mV um), so the last
+restoring cell's load mismatch moves the rest point by about 8 ps rms at
+400 MHz (estimate: half the level difference, at 0.5 mV per ps). The
+amplifier adds its pair (0.84 mV rms) and its mirror (about 2 mV rms at the
+input), about 4.5 ps rms at 400 MHz. The detector's operating point is set
+by its own tail current; its input common mode follows the taps' levels
+(1.3 to 1.5 V), which the NMOS pair tolerates at every corner.
+
+Loop. The integrator on x, stage 2, the offset network (with XCP, XCN) and
+the averaging filters make the loop. An earlier version with a 100 um2
+mirror rang under mismatch: its gates at 1 uA put a pole near 120 ns in half
+the amplifier's signal path. With the 16 um2 mirror (pole near 25 ns) and
+a 1.5 pF integrator a mismatch sample settled without overshoot within
+about 1 us from a balanced start (scratch locked deck at ss, sample 1: tap
+0 high time + 7.95, + 4.93, + 3.58, + 3.20, + 3.12 ps at 400, 600, 800,
+1000, 1150 ns), but the loop rang at ss, 1.71 V, -40 C, where stage 2's
+weak-inversion gain and the detector's swing are largest (120 ns period,
++-80 ps decaying to +-20 ps over 1.2 us). With 3 pF the same scratch run
+settles within 1 ps by 500 ns in the cold, and by 240 ns at tt.
+
+Range and freeze (review R17). Stage 2 steers 12 uA between ofp and ofn
+against 6 uA sinks, so each node takes -6 to +6 uA. The locked runs settle
+at about a third of that. At ss, 400 MHz, band 0, with hold asserted and x
+preset (scratch deck of the doubler bench with hold high), the line passed
+edges to tap 4 with ofp - ofn at -0.68 V, -0.09 V and +0.28 V, and passed
+none at -0.88, +0.53, +0.68 and +0.99 V. The full range (about -0.9 to
++1.0 V there) therefore reaches points where tap 4 stops, which the review
+asks to avoid; a -6 to +2 uA range leaned to the 45 % side was tried and
+dropped because its balance point carries a 2 uA offset, from which the
+line delay deck lost its edges in the slow bands (signoff/pending
+review_R17_range). While hold is asserted the integrator's switch opens and
+x keeps its charge, the amplifier's tail is off and its output is parked at
+xr, so release moves x little. Leakage through the open switch draws x
+towards xr, the middle of the range. An outage shorter than the watchdog's
+response is not frozen: the detector sees tap 0 stuck, and x slews at the
+amplifier's 2 uA into 3 pF (0.67 mV/ns) towards an end of the range.
 
 ### Replica
 
@@ -130,8 +152,10 @@ finger's model vth (scratch op of the block): V_hi 0.43 / 0.40 / 0.40 V
 
 ### Level
 
-Cells 0 to 5, corrector on cell 0, dll_dummy on tails 2 and 4, replica.
-**Cell 5 (tap 4's load) has its tail on**, not off as planned: with its tail
+Cell 0 with the corrector, restoring cells r0 and r1, cells 1 to 5,
+dll_dummy on tails 2 and 4, replica. Every cell carries the band bits, so
+the restoring cells run at the band's delay (they lie outside the locked
+span). The line's hold input goes to the corrector alone. **Cell 5 (tap 4's load) has its tail on**, not off as planned: with its tail
 off its pair's gates load tap 4 less than a working cell's, and cell 4 ran
 about 11 ps faster than the others (scratch A/B of the locked deck, tt,
 band 0, corrector settled: tail off, tap errors -2.7, +0.9, +10.5, 0 ps after
@@ -150,7 +174,7 @@ cell's current, 0.16 to 0.57 mA at tt from V_hi to V_lo.
    settle and the line lost its crossings by tap 4, and where it does run
    the unsettled delay reads shorter (tt band 7 at V_hi: 708 ps at 200 MHz,
    626 ps at 300 MHz, scratch).
-3. The locked run at 400 MHz, 45 % duty through dll_refrx, 800 ns, figures
+3. The locked run at 400 MHz, 45 % duty through dll_refrx, 1200 ns, figures
    over the last 32 cycles, in the lowest band whose window holds T/8 in its
    lower three quarters.
 
@@ -160,11 +184,12 @@ Fixture details:
   corrector's integrating node to its reference for the first 0.1 ns. The
   integrator is a high-impedance node that the operating point leaves
   anywhere, and from a rail it takes microseconds to come back.
-- The loop (behav/line_loop.spice) holds tap 4's rising crossing T/2 after
-  tap 0's with two ideal delay lines (T/2 -+ 20 ps) that open a 40 ps
-  window. At the run's T/100 step its integral leaves a span error of 1 to
-  5 ps (e4, printed); line.py takes k e4 / 4 out of tap k's error, as if the
-  span were held exactly.
+- The loop (behav/line_loop.spice) holds tap 4's rising crossing on tap 0's
+  falling crossing, the edges that the PFD compares, with two ideal delay
+  lines (T -+ 20 ps) that open a 40 ps window. The span then equals tap 0's
+  high time, and its error from T/2 (e4, printed) holds tap 0's duty error
+  and the integral's residual. line.py takes k e4 / 4 out of tap k's error,
+  as if the span were held at T/2.
 
 ## Design failures met
 
@@ -189,92 +214,89 @@ Fixture details:
 
 ## Runs
 
-Command, from /work/main: `signoff sim signoff/dll.toml line --corner C`
-(C = tt, ss, ff), one corner at a time. Dates: 2026-12-21 (machine clock).
-
-Final set (2026-12-21, the files as they stand; dll_dummy with transistors
-from the doubler's helper):
+Command, from the worktree: `signoff sim signoff/dll.toml line --corner C`
+(C = tt, ss, ff), files as in commit a0be3e4, 2026-12-22. Bench time is
+line.py's own (printed), with about eight other simulations sharing the
+machine's 8 cores; on commit 5577041 under a heavier load the same bench
+took 341 to 377 s.
 
 | corner | fastest_ps | slowest_ps | overlap_pct | tap_skew_ps | tap0_duty_ps | bench time |
 |---|---|---|---|---|---|---|
-| tt | 156.86 | 707.53 | 84.75 | 4.388 | 1.696 | 270 s |
-| ss | 192.51 | 858.41 | 84.66 | 2.691 | 3.298 | 247 s |
-| ff | 118.77 | 515.56 | 85.07 | 7.584 | 2.010 | 281 s |
+| tt | 164.68 | 662.33 | 80.40 | 3.540 | 1.388 | 224 s |
+| ss | 200.47 | 805.37 | 80.75 | 3.905 | 1.876 | 214 s |
+| ff | 125.43 | 485.11 | 79.71 | 5.394 | 1.090 | 207 s |
 
-Limits: fastest <= 312, slowest >= 417, overlap >= 10 %, skew <= 10 ps, duty
-<= 5 ps: all met on the schematic at all three corners. Bench time is
-line.py's own (printed), about 4 to 5 minutes a corner.
-
-Information lines of the same runs (`info:` in the run's command.log):
+Information lines of the same runs:
 
 | | tt | ss | ff |
 |---|---|---|---|
-| V_lo / V_hi / V_hold (V) | 0.788 / 1.106 / 0.691 | 0.703 / 1.081 / 0.597 | 0.878 / 1.169 / 0.783 |
-| ib output (uA) | 10.03 | 7.89 | 13.16 |
-| band 0 at V_lo / V_hi (ps, 200 MHz) | 156.7 / 333.6 | 194.2 / 421.4 | 119.6 / 241.3 |
-| band 7 at V_lo / V_hi (ps, 200 MHz) | 344.6 / 707.5 | 436.9 / 858.4 | 248.7 / 515.6 |
-| band 7 at V_hi, 300 MHz (ps) | 629.5 | no crossings at tap 4 | 483.3 |
-| line + bias current, V_lo / V_hi (mA) | 4.04 / 1.39 | 3.56 / 1.10 | 4.91 / 1.83 |
-| locked run: band, vctrl (V) | 1, 1.049 | 0, 0.994 | 3, 1.135 |
-| tap errors k = 1..4 after k e4/4 (ps) | 2.9 -4.4 -3.1 0 | 2.0 -2.7 -2.0 0 | 1.7 -7.6 -5.1 0 |
-| fixture span residual e4 (ps) | 2.36 | 2.04 | 1.39 |
-| taps 1..4 high time - T/2 (ps) | 15.3 16.5 14.5 16.7 | 13.8 15.0 13.9 15.2 | 11.6 12.9 10.2 12.4 |
-| vbp - vctrl (mV) | -1.9 | -1.7 | -2.3 |
-| ofp - vbp, ofn - vbp (mV) | -131, +71 | -144, +90 | -121, +58 |
-| locked current, line + refrx + bias (mA) | 1.81 | 1.60 | 2.13 |
+| tap 0 p / n (V) | 1.100..1.743 / 1.106..1.744 | 1.053..1.649 / 1.061..1.650 | 1.153..1.832 / 1.158..1.833 |
+| taps 1..4 high time - T/2 (ps) | -1.4 -2.5 -2.7 -2.4 | 0.2 -1.1 -1.4 -1.0 | -2.2 -2.7 -2.5 -2.2 |
+| tail1 at fref, 2 fref (mV) | 1.3, 110.0 | 1.2, 96.7 | 0.9, 116.5 |
+| tail3 at fref, 2 fref (mV) | 1.5, 119.2 | 1.5, 105.3 | 1.2, 124.3 |
+| ofp - vbp, ofn - vbp (mV) | -152, +36 | -164, +60 | -151, +42 |
+| locked current, line + refrx + bias (mA) | 2.34 | 2.06 | 3.12 |
 
-Tap levels and edges in the locked runs (400 MHz; single-ended levels are
-the 0.5 and 99.5 % points over the last 32 cycles; swing a side):
+Crossings of the ranges (`signoff sim signoff/dll.toml line --corner ss
+--at vdd=1.71 --at temp=-40`, and `--corner ff --at vdd=1.71 --at
+temp=125`):
 
-| | tt | ss | ff |
+| crossing | commit | fastest_ps | slowest_ps | overlap_pct | tap_skew_ps | tap0_duty_ps | bench time |
+|---|---|---|---|---|---|---|---|
+| ss, 1.71 V, -40 C | 5577041 | 197.71 | 891.31 | 81.52 | 5.622 | **6.123** | 190 s |
+| ss, 1.71 V, -40 C | a0be3e4 | 197.75 | 887.49 | 81.56 | 5.302 | 0.108 | 223 s |
+| ff, 1.71 V, 125 C | a0be3e4 | 153.37 | 510.79 | 78.52 | 2.783 | 1.610 | 180 s |
+| tt, 1.71 V, 125 C | a0be3e4 | 175.70 | 649.32 | 79.39 | 3.267 | 1.965 | 216 s |
+
+Both crossings are kept as rows of signoff/dll.toml (tap0_duty_cold and
+tap0_duty_hot_low); the review had 14.2 ps at the ff crossing with the
+corrector on cell 0's outputs. The tt row at 1.71 V and 125 C came with the
+tt run, since signoff applies the hot row's `at` to the corner asked for.
+With a 1.5 pF integrator (commit 5577041) the corrector's loop rang at the
+ss crossing with a 120 ns period and had not settled by the end of the run.
+The line bench runs through at the ss crossing (it ended with an error in
+the review); its slow bands do not settle at the bench's 200 MHz there
+(band 6 at V_hi 755.0 ps and band 7 735.3 ps on commit ff6639c).
+
+Sets on the way (tap0_duty_ps, tt / ss / ff; 800 ns locked run unless
+noted):
+
+| set | change | tap0_duty_ps | tap_skew_ps |
 |---|---|---|---|
-| tap 0 p / n (V) | 1.127..1.810 / 1.033..1.800 | 1.079..1.723 / 0.983..1.703 | 1.206..1.905 / 1.119..1.888 |
-| tap 0 common mode, swing (V) | 1.442, 0.725 | 1.372, 0.682 | 1.530, 0.734 |
-| taps 1..4 low, high (V) | 1.08..1.10, 1.757..1.764 | 1.03..1.05, 1.662..1.669 | 1.16..1.18, 1.849..1.857 |
-| taps 1..4 common mode, swing (V) | 1.42..1.43, 0.66..0.68 | 1.35..1.36, 0.61..0.63 | 1.51..1.52, 0.67..0.69 |
-| differential slope at the rising crossing (V/ns) | 1.58..1.76 | 1.50..1.73 | 1.57..1.79 |
-| 20-80 % rise, single-ended (ps) | 556..634 | 585..630 | 564..629 |
+| 0 | corrector on cell 0's outputs, tap 0 there (commit 52ab4b6) | 1.70 tt | 4.39 tt |
+| 1 | averaging detector, one restoring cell | 9.82 / 8.65 / 7.08 | 4.71 / 5.54 / 8.69 |
+| 2 | second restoring cell (commit 0c44e35) | 1.32 / 0.43 / 1.31 | 3.84 / 3.72 / 5.64 |
+| 3 | stage 2 at 12 uA | 1.62 tt | 3.63 tt |
+| 4 | loop on tap 0 falling against tap 4 rising (commit 2b49efa) | 0.09 / 4.93 / - | 3.55 / 4.31 / - |
+| 5 | 16 um2 mirror, 1200 ns (commit ff6639c) | 1.42 / 1.91 / 1.04 | 3.52 / 3.91 / 5.41 |
+| 6 | wide integrator switch, amplifier off in hold (commit 5577041) | 0.86 / 1.87 / 1.09 | 3.56 / 3.91 / 5.40 |
+| 7 | integrator 3 pF (commit a0be3e4) | 1.39 / 1.88 / 1.09 | 3.54 / 3.91 / 5.39 |
 
-Tails in the locked runs (DC; amplitude at fref and at 2 fref; min..max):
-
-| | tt | ss | ff |
-|---|---|---|---|
-| tail1 | 0.667 V; 34.8, 108.2 mV; 0.523..0.822 | 0.613 V; 30.5, 96.7 mV; 0.485..0.753 | 0.733 V; 33.8, 111.5 mV; 0.583..0.874 |
-| tail3 | 0.665 V; 4.5, 120.6 mV; 0.518..0.783 | 0.612 V; 3.8, 106.1 mV; 0.486..0.717 | 0.728 V; 3.6, 124.0 mV; 0.574..0.848 |
-| tail2 (dummy) | 0.662 V; 2.4, 115.8 mV | 0.609 V; 1.6, 101.2 mV | 0.727 V; 1.9, 120.2 mV |
-| tail4 (dummy) | 0.660 V; 4.3, 117.0 mV | 0.608 V; 3.7, 103.4 mV | 0.723 V; 3.4, 119.4 mV |
-
-Earlier sets, same command (each row: tt / ss / ff):
-
-| set | change before it | fastest | slowest | overlap | skew | duty |
-|---|---|---|---|---|---|---|
-| 1 | first full bench; unit 3.6 um, corrector +-2 uA, bands at 300 MHz | 211.2 / failed / 160.2 | 752.3 / failed / 581.7 | 84.8 / - / 85.6 | 6.31 / - / 7.44 | 1.54 / - / 26.09 |
-| 2 | unit 2.7 um, +-3 uA, 14-cycle delay runs | 210.8 / 255.3 / 159.9 | 616.4 / 733.6 / 484.9 | 91.5 / 90.7 / 92.1 | 6.29 / 4.97 / 7.35 | 1.41 / 25.49 / 30.22 |
-| 3 | pre-amplifier and cascodes in the corrector | 210.8 / failed / 159.8 | 626.2 / failed / 485.0 | 91.5 / - / 92.1 | 6.32 / - / 7.94 | 5.60 / - / 6.68 |
-| 4 | bands at 200 MHz, 1 % mirror offset | 210.8 / 255.4 / 159.8 | 708.2 / 854.2 / 517.9 | 92.1 / 91.6 / 92.4 | 6.39 / 4.63 / 8.10 | 0.98 / 6.90 / 2.30 |
-| 5 | integrator 0.4 pF, run 800 ns | 210.8 / 255.4 / 159.8 | 710.2 / 860.2 / 518.5 | 92.1 / 91.6 / 92.4 | 6.38 / 4.47 / 8.09 | 1.34 / 2.06 / 2.32 |
-| 6 | fixed MIM 59 fF, unit 3.2 um | 156.7 / 194.0 / 120.2 | 707.1 / 861.4 / 518.1 | 84.7 / 84.8 / 85.2 | 4.17 / 4.80 / 8.11 | 1.99 / 3.40 / 2.40 |
-| 7 | locked band: T/8 in the lower 3/4 of the window; dll_dummy arrived | 156.9 / 192.5 / 118.8 | 707.5 / 858.4 / 515.6 | 84.8 / 84.7 / 85.1 | 4.39 / 2.69 / 7.58 | 1.70 / 3.30 / 2.01 |
-
-Set 1 ss failed at band 5 at V_hi (tap 4 crossing out of interval); set 3 ss
-at band 7 at V_hi (same), before the bands moved to 200 MHz. Set 2's ss duty
-was the corrector's detector offset before the cascodes; its ff duty the
-corrector at the end of its range.
+Set 4's ss figure was taken while the corrector's slow tail (the 100 um2
+mirror's pole) was still moving: vctrl drifted 2.2 mV over the measured
+window.
 
 ## Open
 
-- tail1's fundamental (31 to 35 mV at fref, against 4 to 5 mV on tail3)
-  from correcting tap 0's duty at cell 0's output: a risk for the doubler's
-  adjacent-period row. Correcting the duty before cell 0 (in dll_refrx's
-  CMOS path, with the corrector's output as its control) or feeding the
-  doubler from tails 2 and 4 (cells whose inputs have symmetric levels)
-  would avoid it; both change blocks or ports outside this helper's files.
-- Taps 1 to 4 carry a duty error of +10 to +17 ps (tap 0 within 3.3 ps):
-  phases 4 to 7 of the interpolator use the taps' falling edges.
-- SAMPLER_OFFSET (10 mV) is a placeholder for the window samplers' measured
-  offset.
-- sigma Vos of cells 1 to 3 with the lvt load's mismatch figure (about 3.1
-  mV) against R6's 3 mV: to be checked by the mismatch run.
+- The detector's error under mismatch (review R16): the mean-level
+  comparison reads the last restoring cell's level mismatch as duty, an
+  estimated 8 ps rms at 400 MHz, over the 5 ps asked. A detector that
+  compares crossings rather than levels, with its current sources chopped
+  so that their mismatch averages out, would remove both terms. Tap 0's
+  duty over three mismatch samples at ss (doubler bench, commit f06b428)
+  was +1.52, +9.74 and -2.91 ps at 400 MHz; no 30-sample run was made.
+- The corrector's range (review R17): at either end of +-6 uA the line
+  passes no edge at ss. The range must be bounded in volts on the offset
+  network rather than in current, since the network's resistance moves from
+  60 to 210 kohm over corners and vctrl.
+- The corrector's settling: up to about 500 ns from a balanced start with
+  the 3 pF integrator, which sets the doubler bench's 600 ns and the line
+  bench's 1200 ns.
+- A 55 % reference at 300 MHz was not run; the corrections measured here
+  are all for 45 % at 400 MHz.
+- The two restoring cells add about 0.3 to 0.9 mA (two cells' current)
+  and two cell delays ahead of tap 0, outside the locked span.
+- Taps 1 to 4 carry their own cells' duty errors under mismatch (+20 to
+  +49 ps on taps 3 and 4 in the scratch sample): the interpolator's phases
+  4 to 7 use those falling edges.
 - Replica 0.28 mA and bias 0.19 mA against the plan's 0.2 and 0.15 mA.
-- The tap skew has 2.4 ps of margin at ff (7.6 ps against 10), on the
-  schematic; the extracted line will move it.
