@@ -65,18 +65,20 @@ source; where a port list here differs from it, the reason is given.
 | dll_cell | inp inn outp outn tail vbp vbn b0 b1 b2 ofp ofn VDD VSS |
 | dll_dummy | tail VDD VSS |
 | dll_replica | vctrl vbp vbn ibias VDD VSS |
-| dll_dcc | tap0p tap0n ofp ofn ibias VDD VSS |
+| dll_dcc | tap0p tap0n ofp ofn hold ibias VDD VSS (hold = 1 freezes the integrator and turns the detector's amplifier off, review R17) |
 | dll_doubler | tail1 tail3 ibias clk2x VDD VSS |
 | dll_d2s | inp inn out ibias VDD VSS |
 | dll_pfd | ref fb rst up upb dn dnb VDD VSS |
 | dll_bbpd | ref fb late VDD VSS |
-| dll_pump | up upb dn dnb t0 t1 t2 t3 t4 hold vhold ibias vctrl VDD VSS |
+| dll_pump | up upb dn dnb t0 t1 t2 t3 t4 hold vhold ibias vctrl VDD VSS vclamp |
 | dll_filter | vctrl VDD |
 | dll_pimux | p0p p0n p1p p1n ... p7p p7n t4p t4n sela0 sela1 sela2 sela3 selb0 selb1 selb2 selb3 ap an bp bn vbn vbp VDD VSS (t4p t4n: tap 4's equal load, never selected; vbn vbp: the line's bias, so the stages track the cells) |
 | dll_pi | ap an bp bn w0 ... w7 vbn vbp clk1x VDD VSS |
-| dll_bias | ib_rep ib_dcc ib_dbl ib_d2sa ib_d2sb ib_d2sc ib_d2sf1 ib_d2sf2 ib_d2sf3 ib_pump vhold vlo vhi VDD VSS |
+| dll_bias | ib_rep ib_dcc ib_dbl ib_d2sa ib_d2sb ib_d2sc ib_d2sf1 ib_d2sf2 ib_d2sf3 ib_pump vhold vlo vhi VDD VSS vclamp vhm (vclamp: the pump's clamp; vhm: the drift-margin threshold, review R12) |
 | dll_div4 | clk clk_ctl VDD VSS |
 | dll_sampler | clk inp inn q VDD VSS |
+
+The level dll_line has the ports inp inn vctrl b0 b1 b2 hold ib_rep ib_dcc tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n tail1 tail3 vbp vbn VDD VSS. Its hold is the logic's hold, which freezes the duty corrector. Between cell 0 (the corrected cell) and cell 1 it has two restoring cells, so tap 0 is the output of the second restoring cell (doc/notes/line.md).
 
 `dll_bias` names each of its current outputs by the block it feeds (the
 architecture lists them as "ibias outputs").
