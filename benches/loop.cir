@@ -1,15 +1,13 @@
 * loop bench: the whole DLL on transistors (levels/dll_core.spice) with the
-* logic co-simulated through d_cosim (benches/behav/cosim_ctrl.spice), at
-* the corner of header.spice. benches/loop.py sets the parameters and writes
-* the register writes (cfg_we, cfg_a*, cfg_d* PWL sources) into
-* params.spice:
-*   fref        reference frequency (Hz)
-*   vpre        vctrl at the start: the +100 ps phase step
-*   trel        the bench fixture releases vctrl here, after the logic has
-*               entered manual mode (hold 0) and released the PFD's reset
-*   tstop tmax  simulated time and largest step (T/100: 200 points a 2x
-*               period at 400 MHz)
-* Reference: CMOS, 45 % duty, 100 ps 10-90 % edges (125 ps 0-100 %).
+* logic co-simulated through d_cosim (benches/behav/cosim_ctrl.spice).
+* benches/loop.py writes params.spice: the parameters below, the reference
+* (Vclk, a PWL: 45 % duty, 100 ps 10-90 % edges, with the phase step) and
+* the host's register writes (cfg_we, cfg_a*, cfg_d*).
+*   fref      reference frequency (Hz)
+*   vpre      vctrl held by the fixture until the logic releases pfd_rst
+*   dx        the corrector's integrating node, held at its rest point
+*             (xa + dx) over the same time
+*   tstop     simulated time; tmax largest step
 * Outputs clk2x and clk1x each drive one sky130_fd_sc_hd__clkbuf_8 and
 * 50 fF, on their own supply VDDL, so that dll_core's power is Vdd's alone.
 .include header.spice
@@ -23,9 +21,9 @@
 
 Vdd VDD 0 {vdd}
 Vddl VDDL 0 {vdd}
-Vclk clk 0 pulse(0 {vdd} 1n 125p 125p {0.45/fref - 125p} {1/fref})
+
 * ref_in sits at vdd/2 for the operating point, so the line and the
-* duty-cycle corrector start balanced (as after a long run), then follows clk
+* corrector start balanced, then follows the reference
 Bref ref_in 0 V = time < 0.1n ? {vdd/2} : v(clk)
 
 Xcore ref_in clk2x clk1x clk_ctl hold pfd_rst b0 b1 b2 t0 t1 t2 t3 t4
@@ -34,7 +32,7 @@ Xcore ref_in clk2x clk1x clk_ctl hold pfd_rst b0 b1 b2 t0 t1 t2 t3 t4
 
 * the logic; the host's register port runs at 200 MHz
 Vcfgc cfg_clk 0 pulse(0 {vdd} 0 100p 100p 2.4n 5n)
-Vrstn rst_n 0 pwl(0 0 10n 0 10.1n {vdd})
+Vrstn rst_n 0 pwl(0 0 2n 0 2.1n {vdd})
 Xctl clk_ctl rst_n late win_hi win_lo fl1 fl2 fl3 cfg_clk cfg_we
 + cfg_a0 cfg_a1 cfg_a2 cfg_d0 cfg_d1 cfg_d2 cfg_d3 cfg_d4 cfg_d5 cfg_d6 cfg_d7 win_hm
 + hold pfd_rst b0 b1 b2 t0 t1 t2 t3 t4 sela0 sela1 sela2 sela3
@@ -48,28 +46,23 @@ Cl2 l2 0 50f
 Xl1 clk1x 0 0 VDDL VDDL l1 sky130_fd_sc_hd__clkbuf_8
 Cl1 l1 0 50f
 
-* bench fixture: for the operating point and the first 0.1 ns an ideal
-* switch ties the corrector's integrating node to its reference, so the
-* corrector starts balanced, as after a long run (its integrator is a
-* high-impedance node that the operating point would leave anywhere; its
-* own start from a rail is the lock-time model's business)
-Vsinit sinit 0 pwl(0 1 0.1n 1 0.11n 0)
-Sinit xcore.xline.xdcc.x xcore.xline.xdcc.xa sinit 0 swinit
-.model swinit sw vt=0.5 vh=0.1 ron=1k roff=1e16
-.ic v(xcore.rxp)={vdd/2} v(xcore.rxn)={vdd/2}
-
-* bench fixture: vctrl held at vpre until trel (stands in for the preset
-* control voltage the run starts from)
+* bench fixture: until the logic releases the detector's reset, vctrl is
+* held at vpre and the corrector's integrating node at its rest point, so
+* the loop starts in lock with the corrector settled. The logic's outputs
+* are 0 until its first input edge, so the first nanosecond is held too.
+Bfix fixc 0 V = time < 1n ? {vdd} : v(pfd_rst)
 Sfix vctrl vpre_n fixc 0 swfix
 Vpre vpre_n 0 {vpre}
-Vfix fixc 0 pwl(0 1 {trel} 1 {trel + 10p} 0)
-.model swfix sw(vt=0.5 vh=0.1 ron=10 roff=1e12)
+Bxh xh 0 V = v(xcore.xline.xdcc.xa) + {dx}
+Sxh xcore.xline.xdcc.x xh fixc 0 swfix
+.model swfix sw(vt={vdd/2} vh=0.1 ron=10 roff=1e12)
+.ic v(xcore.rxp)={vdd/2} v(xcore.rxn)={vdd/2}
 
 .csparam tstop_c={tstop}
 .csparam tmax_c={tmax}
 .control
 let tstep = tmax_c/10
 tran $&tstep $&tstop_c 0 $&tmax_c
-wrdata loop.dat v(xcore.tap0p,xcore.tap0n) v(xcore.tap4p,xcore.tap4n) v(vctrl) i(vdd) v(hold) v(pfd_rst)
+wrdata loop.dat v(xcore.tap0p,xcore.tap0n) v(xcore.tap4p,xcore.tap4n) v(xcore.refc) v(xcore.fbc) v(vctrl) i(vdd) v(hold) v(pfd_rst) v(late) v(t0) v(t1) v(t2) v(t3) v(t4)
 .endc
 .end

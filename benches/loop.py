@@ -1,55 +1,74 @@
 """Bench `loop`: the whole DLL on transistors, closed, with the logic
-co-simulated through d_cosim (Verilator), at one corner.
+co-simulated through d_cosim (Verilator) in manual mode, at one corner.
 
-1. Measures what the run needs of the blocks at this corner: dll_bias's
-   V_lo and V_hi, and the line's cell delay against vctrl per band
-   (benches/line_delay.cir).
-2. Picks the band whose delay at the window's middle is nearest T/8 (a
-   bisection over the bands), the vctrl of lock (td = T/8), and the vctrl
-   that starts the loop with a +100 ps phase error (span = T/2 + 100 ps:
-   feedback late).
-3. Runs the whole transistor deck (benches/loop.cir: levels/dll_core.spice
-   and the co-simulated logic in manual mode with that band, trim code 16
-   and PI code 0) from vctrl held at that start until the logic releases
-   hold, and measures the line's span, rising tap 4 less rising tap 0, each
-   reference cycle.
+The model (model/fits/CORNER.svh, the model bench's parameters at this
+corner) calibrates from reset at the bench's reference and gives the band
+and the trim code its calibration ends on. The transistor deck
+(benches/loop.cir) then starts in lock in that band: vctrl at the solved
+vctrl of td = T/8 and the duty-cycle corrector at its rest point there,
+both held until the logic releases the detector's reset. It runs at trim
+16, the host writes the calibrated trim through the register port, and
+once the trimmed lock has settled the reference's phase steps by STEP_PS
+(every edge from the falling edge of one pulse on).
 
-Figures (architecture, "Benches and figures", bench loop):
-  locked          1 when the last 32 cycles keep the span within T/64 of
-                  T/2, drift (mean of the last 16 less the first 16) under
-                  2 ps, and vctrl inside the window V_lo..V_hi
-  spe_pretrim_ps  static phase error at trim code 16: mean of span - T/2
-                  over the last 32 cycles, magnitude
-  power_mw        mean supply power of dll_core over the last 32 cycles
-                  (the output loads are on their own supply)
-and, printed for the record: band, vctrl_lock_v, settle_ns (last time the
-phase error left T/64), vlo_v, vhi_v.
+Figures:
+  locked           1 when the 32 cycles before the step keep the span within
+                   T/64 of T/2 with drift (mean of the last 16 less the
+                   first 16) under 2 ps and vctrl inside V_lo..V_hi, and the
+                   last 8 cycles of the run are back within T/64
+  spe_ps           static phase error at the calibrated trim: magnitude of
+                   the mean of span - T/2 over the 32 cycles before the step
+  spe_pretrim_ps   the same at trim 16, over the cycles before the trim lands
+  power_mw         mean supply power of dll_core over the 32 cycles
+  model_error_pct  the largest difference between the transistor run's span
+                   errors and the model's on the same step, cycle by cycle
+                   over RESP_CYCLES pulses from the stepped one, each less its
+                   own mean before the step, over the step size, in percent
+The parts of spe_ps, which add up to it (span - T/2 = tap 0's high time
+- T/2 + fb - ref at the detector + converter A's delay - B's): tap0_duty_ps,
+pfd_offset_ps (fbc - refc), d2s_skew_ps (A - B), with late_fraction (the
+arbiter's decisions, 0.5 at its null), each also at trim 16.
 
-The model, which picks the calibrated trim for spe_ps and gives
-model_error_pct, is not built yet: those figures are not printed.
-
-Environment: LOOP_FREF (Hz, default 400e6; `make loop FREF=...`),
-LOOP_BEHAV (bring-up only: comma-separated leaf blocks to replace by their
-behavioural stand-ins in benches/behav/beh_blocks.spice).
+LOOP_MODE=preset (`make loop`) keeps the run from a preset band, trim 16 and
+a vctrl with a +100 ps phase error instead: locked, spe_pretrim_ps, power_mw
+and settle_ns over PRESET_RUN after release. LOOP_FREF sets the reference
+(Hz, default 400e6). LOOP_BEHAV (bring-up only) names leaf blocks to replace
+by their stand-ins in benches/behav/beh_blocks.spice.
 """
 import os
 import subprocess
+import sys
 import time
 
 import numpy as np
 
-from simlib import (ROOT, Run, SimError, corner, crossings, emit, main,
-                    replace_subckts)
+from simlib import (ROOT, Run, SimError, cell_delay, corner, crossings,
+                    dcc_rest, emit, main, replace_subckts, solve_vctrl)
+
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import fit  # noqa: E402
+import sim  # noqa: E402
 
 FREF = float(os.environ.get("LOOP_FREF", "400e6"))
 T = 1.0 / FREF
-STEP_PS = 100.0          # the phase step the run starts with (feedback late)
-TRIM = 16                # pump trim code: matched up and down
-PI_CODE = 0
-T_RELEASE = 140e-9       # fixture releases vctrl here: the logic has dropped hold (about 103 ns) and pfd_rst (about 123 ns) at tt
-T_RUN = 0.4e-6           # after release: the loop settles in about 50 ns, the corrector (100 ns) in the rest
-N_LAST = 32              # cycles judged at the end
-_trapezoid = getattr(np, "trapezoid", None) or np.trapz   # numpy 2 and 1
+MODE = os.environ.get("LOOP_MODE", "step")
+STEP_PS = 100.0
+TRIM_MID = 16
+N_LAST = 32
+
+# cycles of the step run, counted from the release of the detector's reset
+SETTLE_CYCLES = 12       # before the pre-trim window
+TRIM_CYCLES = 16         # from the trim's arrival to the window before the step
+RESP_CYCLES = 40         # spans compared with the model from the stepped pulse
+
+# the logic's timing at 100 MHz clk_ctl (scratch cosim deck, four phases of
+# clk_ctl): pfd_rst falls 113 to 121 ns, a trim write lands 36 to 43 ns after
+# its cfg_clk edge; scaled with the reference period
+T_RELEASE_MAX = 17.5e-9 + 42.0 * T
+T_WRITE = 18.0 * T
+T_FIRST_WRITE = 12.5e-9
+PRESET_RUN = 0.4e-6
+_trapezoid = getattr(np, "trapezoid", None) or np.trapz
 
 
 def bias_levels(run):
@@ -60,93 +79,35 @@ def bias_levels(run):
     return v["vhold"], v["vlo"], v["vhi"]
 
 
-def cell_delay(run, band, vctrl):
-    """Mean cell delay at (band, vctrl); None where the line does not pass
-    edges at this reference (a slow band near V_hi): its measures fail."""
-    v = run.sim("line_delay.cir", {"band": band, "vctrl": "%.5f" % vctrl,
-                                    "fref": FREF, "ncyc": 12},
-                tag="td_b%d_%.3f" % (band, vctrl), may_fail=True)
-    if "td_ps" not in v or v["td_ps"] <= 0:
-        return None
-    return v["td_ps"] * 1e-12
+def solve_at(run, band, target, guess, vlo, vhi):
+    """vctrl of cell delay `target` in band, from a guess and points a
+    little either side of it."""
+    def delay(v):
+        return cell_delay(run, band, v, FREF)
+
+    pts = []
+    for v in (guess, guess - 0.03, guess + 0.03, vlo, vhi):
+        v = min(max(v, vlo - 0.05), vhi + 0.05)
+        pts.append((v, delay(v)))
+        good = [p for p in pts if p[1] is not None]
+        if any(p[1] <= target for p in good) and any(p[1] > target for p in good):
+            break
+    return solve_vctrl(delay, target, pts)[0]
 
 
-def solve_vctrl(run, band, target, v1, t1, v2, t2, iters=5):
-    """vctrl giving a cell delay of `target`, between (v1, t1) and (v2, t2)
-    that bracket it, by secant steps on 1/td, which is near linear in vctrl
-    for td = d0 + a/(Vx - vctrl)."""
-    pts = sorted([(v1, t1), (v2, t2)])
-    for _ in range(iters):
-        (va, ta), (vb, tb) = pts[0], pts[-1]
-        below = [p for p in pts if p[1] <= target]
-        above = [p for p in pts if p[1] > target]
-        if not below or not above:
-            raise SimError("band %d: %.1f ps is not bracketed" % (band, target * 1e12))
-        (va, ta), (vb, tb) = below[-1], above[0]
-        v = va + (vb - va) * (1 / ta - 1 / target) / (1 / ta - 1 / tb)
-        td = cell_delay(run, band, v)
-        if td is None:
-            raise SimError("band %d: the line passes no edges at vctrl %.3f V"
-                           % (band, v))
-        if abs(td - target) < 0.3e-12:
-            return v
-        pts = sorted(pts + [(v, td)])
-    return v
+def on_grid(t):
+    """The next falling edge of cfg_clk (2.5 ns + k 5 ns) at or after t."""
+    return 2.5e-9 + 5e-9 * np.ceil((t - 2.5e-9) / 5e-9 - 1e-9)
 
 
-def choose_band(run, vlo, vhi):
-    """The band whose delay at the window's middle vctrl is nearest T/8,
-    by bisection over the bands (delay rises with the band)."""
-    target = T / 8
-    vmid = 0.5 * (vlo + vhi)
-    cache = {}
-
-    def td_mid(b):
-        if b not in cache:
-            td = cell_delay(run, b, vmid)
-            cache[b] = td if td is not None else float("inf")
-            print("band %d at %.3f V: %s" % (b, vmid, "%.1f ps" % (td * 1e12)
-                                             if td else "no edges passed"), flush=True)
-        return cache[b]
-
-    if td_mid(0) >= target:
-        band = 0
-    elif td_mid(7) < target:
-        band = 7
-    else:
-        lo, hi = 0, 7                      # td(lo) < target <= td(hi)
-        while hi - lo > 1:
-            m = (lo + hi) // 2
-            if td_mid(m) < target:
-                lo = m
-            else:
-                hi = m
-        band = min((lo, hi), key=lambda b: abs(np.log(td_mid(b) / target)))
-    return band, vmid, td_mid(band)
-
-
-def bracket(run, band, target, vlo, vhi, vmid, tmid):
-    """A second point on the other side of `target` from (vmid, tmid)."""
-    for v in ((vhi, 0.5 * (vmid + vhi)) if tmid < target else (vlo,)):
-        td = cell_delay(run, band, v)
-        if td is not None and (td - target) * (tmid - target) < 0:
-            return v, td
-    raise SimError("band %d: no vctrl in the window gives %.1f ps"
-                   % (band, target * 1e12))
-
-
-def cfg_sources(band, vdd):
-    """PWL sources for the host's register writes (cfg_clk at 200 MHz in
-    the deck, rising at k x 5 ns): trim, band, PI code, then control =
-    manual mode with hold 0. Each write holds cfg_we, address and data from
-    a falling edge of cfg_clk over the next rising one."""
-    writes = [(4, TRIM), (3, band), (0, PI_CODE), (1, 0b010)]
-    t_first = 22.5e-9        # after the cfg domain's reset release (10 ns)
+def cfg_sources(writes, vdd):
+    """PWL sources for the host's register writes (time, address, data):
+    each holds cfg_we, address and data from a falling edge of cfg_clk over
+    the next rising one."""
     names = ["cfg_we"] + ["cfg_a%d" % i for i in range(3)] + \
             ["cfg_d%d" % i for i in range(8)]
     pts = {n: [(0.0, 0)] for n in names}
-    for k, (addr, data) in enumerate(writes):
-        t = t_first + k * 5e-9
+    for t, addr, data in writes:
         level = {"cfg_we": 1}
         level.update({"cfg_a%d" % i: addr >> i & 1 for i in range(3)})
         level.update({"cfg_d%d" % i: data >> i & 1 for i in range(8)})
@@ -159,100 +120,301 @@ def cfg_sources(band, vdd):
         for t, v in pts[n]:
             if v != last:
                 if last is not None:
-                    body.append("%.4gn %g" % (t * 1e9, last * vdd))
-                body.append("%.4gn %g" % (t * 1e9 + 0.1 if t else 0.0, v * vdd))
+                    body.append("%.6gn %g" % (t * 1e9, last * vdd))
+                body.append("%.6gn %g" % (t * 1e9 + 0.1 if t else 0.0, v * vdd))
                 last = v
         lines.append("V%s %s 0 pwl(%s)" % (n, n, " ".join(body)))
     return "\n".join(lines) + "\n"
 
 
-def analyse(run, vlo, vhi):
-    t, tap0, tap4, vctrl, ivdd, hold, pfd_rst = run.table("loop.dat")
-    at = np.searchsorted(t, T_RELEASE)
-    if hold[at] > run.vdd / 2 or pfd_rst[at] > run.vdd / 2:
-        raise SimError("the logic had not released hold and the PFD's reset "
-                       "by %.0f ns (hold %.2f V, pfd_rst %.2f V): manual "
-                       "mode not reached" % (T_RELEASE * 1e9, hold[at],
-                                             pfd_rst[at]))
+def reference(vdd, tstop, step_pulse=None, step=0.0):
+    """Vclk: pulses rising at 1 ns + n T, high for 45 % of T (50 % points),
+    125 ps ramps; from the falling edge of pulse step_pulse on, every edge
+    is step later. Returns the source and the 50 % rise of that pulse."""
+    ramp = 125e-12
+    pts = [(0.0, 0.0)]
+    n = 0
+    while True:
+        shift = step if step_pulse is not None and n > step_pulse else 0.0
+        fall_shift = step if step_pulse is not None and n >= step_pulse else 0.0
+        r = 1e-9 + n * T + shift
+        f = r - shift + 0.45 * T + fall_shift
+        if r > tstop:
+            break
+        pts += [(r, 0.0), (r + ramp, vdd), (f, vdd), (f + ramp, 0.0)]
+        n += 1
+    body = ["%.6gn %g" % (t * 1e9, v) for t, v in pts]
+    lines = ["Vclk clk 0 pwl(" + " ".join(body[:8])]
+    for k in range(8, len(body), 8):
+        lines.append("+ " + " ".join(body[k:k + 8]))
+    lines[-1] += ")"
+    rise = None if step_pulse is None else 1e-9 + step_pulse * T + ramp / 2
+    return "\n".join(lines) + "\n", rise
+
+
+def code_at(t, bits, vdd):
+    """The trim code the logic drives at each time point."""
+    return sum((b > vdd / 2).astype(int) << k for k, b in enumerate(bits))
+
+
+def spans(t, tap0, tap4):
+    """Rising crossings of tap 0 and, for each, the time to tap 4's next
+    rising crossing."""
     r0 = crossings(t, tap0, 0.0)
     r4 = crossings(t, tap4, 0.0)
-    r0 = r0[r0 > T_RELEASE]
-    spans = []
-    for a in r0:
-        nxt = r4[r4 > a]
-        if len(nxt):
-            spans.append((a, nxt[0] - a))
-    if len(spans) < N_LAST + 8:
-        raise SimError("only %d reference cycles with both taps" % len(spans))
-    ts = np.array([s[0] for s in spans])
-    err = np.array([s[1] for s in spans]) - T / 2
+    out = [(a, r4[r4 > a][0] - a) for a in r0 if len(r4[r4 > a])]
+    if not out:
+        raise SimError("no span of tap 0 to tap 4 in the run")
+    a = np.array(out)
+    return a[:, 0], a[:, 1]
+
+
+def parts(t, w, starts, vdd):
+    """Means over the reference cycles that start at tap 0's rising
+    crossings `starts`: tap 0's high time less T/2, fbc - refc at the
+    detector, converter A's delay less B's, and the arbiter's decisions."""
+    f0 = crossings(t, w["tap0"], 0.0, rising=False)
+    r4 = crossings(t, w["tap4"], 0.0)
+    ra = crossings(t, w["refc"], vdd / 2)
+    rb = crossings(t, w["fbc"], vdd / 2)
+    duty, skew, offset, late = [], [], [], []
+    for a in starts:
+        fall = f0[f0 > a]
+        rise4 = r4[r4 > a]
+        if not len(fall) or not len(rise4):
+            raise SimError("cycle at %.2f ns: no tap 0 fall or tap 4 rise" % (a * 1e9))
+        ea = ra[(ra > fall[0]) & (ra < fall[0] + T / 2)]
+        eb = rb[(rb > rise4[0]) & (rb < rise4[0] + T / 2)]
+        if not len(ea) or not len(eb):
+            raise SimError("cycle at %.2f ns: no converter edge" % (a * 1e9))
+        duty.append(fall[0] - a - T / 2)
+        skew.append((ea[0] - fall[0]) - (eb[0] - rise4[0]))
+        offset.append(eb[0] - ea[0])
+        late.append(np.interp(a, t, w["late"]) > vdd / 2)
+    return dict(duty=np.mean(duty), skew=np.mean(skew), offset=np.mean(offset),
+                late=np.mean(late))
+
+
+def power(t, ivdd, vdd, t0, t1):
+    sel = (t >= t0) & (t <= t1)
+    return -_trapezoid(ivdd[sel], t[sel]) / (t[sel][-1] - t[sel][0]) * vdd
+
+
+def read_waves(run):
+    cols = run.table("loop.dat")
+    names = ["t", "tap0", "tap4", "refc", "fbc", "vctrl", "ivdd", "hold",
+             "pfd_rst", "late", "t0", "t1", "t2", "t3", "t4"]
+    if len(cols) != len(names):
+        raise SimError("loop.dat holds %d columns, %d expected" % (len(cols), len(names)))
+    return dict(zip(names, cols))
+
+
+def release_time(w, vdd):
+    falls = crossings(w["t"], w["pfd_rst"], vdd / 2, rising=False)
+    falls = falls[falls > 2e-9]
+    if not len(falls):
+        raise SimError("the logic never released the detector's reset: "
+                       "manual mode not reached")
+    i = np.searchsorted(w["t"], falls[0])
+    if w["hold"][i] > vdd / 2:
+        raise SimError("pfd_rst fell at %.1f ns with hold still set" % (falls[0] * 1e9))
+    return falls[0]
+
+
+def analyse_step(w, vdd, vlo, vhi, trim, step_rise):
+    t = w["t"]
+    t_rel = release_time(w, vdd)
+    code = code_at(t, [w["t%d" % k] for k in range(5)], vdd)
+    after = np.where((t > t_rel) & (code == trim))[0]
+    if trim != TRIM_MID and not len(after):
+        raise SimError("the trim never reached code %d" % trim)
+    t_trim = t[after[0]] if trim != TRIM_MID else t_rel
+    if np.any(code[(t > t_rel) & (t < t_trim)] != TRIM_MID):
+        raise SimError("the trim left code 16 before the calibrated code arrived")
+
+    r0, span = spans(t, w["tap0"], w["tap4"])
+    err = span - T / 2
+    pre = (r0 >= t_rel + SETTLE_CYCLES * T) & (r0 + T / 2 < t_trim)
+    if trim != TRIM_MID and pre.sum() < 6:
+        raise SimError("only %d cycles at trim 16 before the trim arrived" % pre.sum())
+    k0 = int(np.argmax(r0 > step_rise))
+    if not r0[k0] > step_rise or k0 < N_LAST:
+        raise SimError("the stepped pulse's span was not found")
+    win = np.arange(k0 - N_LAST, k0)
+    if r0[win[0]] < t_trim + TRIM_CYCLES * T - T / 2:
+        raise SimError("the trim arrived at %.1f ns, too late to settle before the step"
+                       % (t_trim * 1e9))
+    resp = err[k0:k0 + RESP_CYCLES]
+    if len(resp) < RESP_CYCLES:
+        raise SimError("only %d spans after the step" % len(resp))
+    last = err[win]
+    drift = abs(last[N_LAST // 2:].mean() - last[:N_LAST // 2].mean())
+    t_a, t_b = r0[win[0]], r0[k0]
+    sel = (t >= t_a) & (t < t_b)
+    vmean = float(np.mean(w["vctrl"][sel]))
+    back = np.all(np.abs(err[-8:]) <= T / 64)
+    locked = (np.all(np.abs(last) <= T / 64) and drift < 2e-12
+              and vlo <= vmean <= vhi and back)
+    if trim == TRIM_MID:
+        pre = np.zeros_like(pre)
+        pre[win] = True
+    return dict(t_rel=t_rel, t_trim=t_trim, locked=int(locked), drift=drift,
+                spe=last.mean(), pretrim=err[pre].mean(), n_pre=int(pre.sum()),
+                vctrl=vmean, power=power(t, w["ivdd"], vdd, t_a, t_b),
+                resp=resp - last.mean(), base=last.mean(),
+                parts=parts(t, w, r0[win], vdd), parts_pre=parts(t, w, r0[pre], vdd))
+
+
+def analyse_preset(w, vdd, vlo, vhi):
+    t = w["t"]
+    t_rel = release_time(w, vdd)
+    r0, span = spans(t, w["tap0"], w["tap4"])
+    keep = r0 > t_rel
+    r0, err = r0[keep], span[keep] - T / 2
+    if len(err) < N_LAST + 8:
+        raise SimError("only %d reference cycles after release" % len(err))
     last = err[-N_LAST:]
     drift = abs(last[N_LAST // 2:].mean() - last[:N_LAST // 2].mean())
-    t_end0 = ts[-N_LAST]
-    sel = t >= t_end0
-    vmean = float(np.mean(vctrl[sel]))
-    # power over whole reference cycles at the end (trapezoid on the grid)
-    tt = t[sel]
-    p = -_trapezoid(ivdd[sel], tt) / (tt[-1] - tt[0]) * run.vdd
+    sel = t >= r0[-N_LAST]
+    vmean = float(np.mean(w["vctrl"][sel]))
     out = np.where(np.abs(err) > T / 64)[0]
-    settle = (ts[out[-1]] - T_RELEASE) if len(out) else 0.0
-    locked = (np.all(np.abs(last) <= T / 64) and drift < 2e-12
-              and vlo <= vmean <= vhi)
-    return dict(locked=int(locked), spe=abs(last.mean()), drift=drift,
-                vctrl=vmean, power=p, settle=settle,
-                first_err=err[0], n=len(err))
+    settle = (r0[out[-1]] - t_rel) if len(out) else 0.0
+    locked = (np.all(np.abs(last) <= T / 64) and drift < 2e-12 and vlo <= vmean <= vhi)
+    return dict(locked=int(locked), spe=last.mean(), drift=drift, vctrl=vmean,
+                power=power(t, w["ivdd"], vdd, r0[-N_LAST], t[-1]), settle=settle,
+                first=err[0], parts=parts(t, w, r0[-N_LAST:], vdd))
 
 
-def body():
-    t0 = time.time()
-    name, vdd, temp = corner()
+def model_agreement(resp, model_resp):
+    """Largest difference of the two span-error trajectories over the step,
+    in percent, and the largest over the transistor run's own peak."""
+    diff = np.abs(np.asarray(resp) - np.asarray(model_resp))
+    return diff.max() / (STEP_PS * 1e-12) * 100, diff.max() / np.abs(resp).max() * 100
+
+
+def decay(err):
+    try:
+        return sim.decay_per_period(err)
+    except sim.ModelError:
+        return float("nan")
+
+
+def netlist_for_bringup():
     behav = [b for b in os.environ.get("LOOP_BEHAV", "").split(",") if b]
-    netlist = None
-    if behav:
-        sub = os.path.join(os.environ["SIGNOFF_DIR"], "cells_bringup.spice")
-        with open(os.environ["SIGNOFF_NETLIST"]) as f:
-            text = f.read()
-        with open(os.path.join(ROOT, "benches", "behav", "beh_blocks.spice")) as f:
-            beh = f.read()
-        with open(sub, "w") as f:
-            f.write(replace_subckts(text, beh, behav))
-        netlist = sub
-        print("bring-up: behavioural %s" % ", ".join(behav), flush=True)
-    run = Run("loop", netlist=netlist)
-    run.kit_cells(["sky130_fd_sc_hd__clkbuf_8"])
-    vhold, vlo, vhi = bias_levels(run)
-    band, vmid, tmid = choose_band(run, vlo, vhi)
-    t_lock, t_pre = T / 8, (T / 2 + STEP_PS * 1e-12) / 4
-    v_lock = solve_vctrl(run, band, t_lock, vmid, tmid,
-                         *bracket(run, band, t_lock, vlo, vhi, vmid, tmid))
-    v_pre = solve_vctrl(run, band, t_pre, vmid, tmid,
-                        *bracket(run, band, t_pre, vlo, vhi, vmid, tmid))
-    t_prep = time.time() - t0
-    # one build at a time: the corners' runs start together (flock waits)
+    if not behav:
+        return None
+    sub = os.path.join(os.environ["SIGNOFF_DIR"], "cells_bringup.spice")
+    with open(os.environ["SIGNOFF_NETLIST"]) as f:
+        text = f.read()
+    with open(os.path.join(ROOT, "benches", "behav", "beh_blocks.spice")) as f:
+        beh = f.read()
+    with open(sub, "w") as f:
+        f.write(replace_subckts(text, beh, behav))
+    print("bring-up: behavioural %s" % ", ".join(behav), flush=True)
+    return sub
+
+
+def build_cosim():
     os.makedirs(os.path.join(ROOT, "build"), exist_ok=True)
     if subprocess.run(["flock", os.path.join(ROOT, "build", "cosim.lock"),
                        "make", "-s", "cosim"], cwd=ROOT).returncode:
         raise SimError("make cosim failed: the logic's library is not built")
-    run.sim("loop.cir", {
-        "fref": FREF, "b0": vdd * (band & 1), "b1": vdd * (band >> 1 & 1),
-        "b2": vdd * (band >> 2 & 1), "vpre": "%.5f" % v_pre,
-        "trel": T_RELEASE, "tstop": T_RELEASE + T_RUN,
-        "tmax": "%.4g" % (T / 100)}, tag="loop",
-        extra=cfg_sources(band, vdd))
-    r = analyse(run, vlo, vhi)
-    emit("locked", r["locked"], "%d")
-    emit("spe_pretrim_ps", r["spe"] * 1e12)
-    emit("power_mw", r["power"] * 1e3)
+
+
+def body():
+    t_start = time.time()
+    name, vdd, temp = corner()
+    run = Run("loop", netlist=netlist_for_bringup())
+    run.kit_cells(["sky130_fd_sc_hd__clkbuf_8"])
+
+    # the model's calibration at this reference
+    params, origin = fit.read_svh(os.path.join(ROOT, "model", "fits", "%s.svh" % name))
+    print("# model parameters %s" % origin.lstrip("/ "), flush=True)
+    model = sim.Model(params, workdir=os.path.join(run.dir, "sv"), origin=origin)
+    cal = sim.calibrate(params, FREF, model=model, tmax_us=20.0, seed=11, bb_sigma=1.0,
+                        win_sigma=1e-3)
+    band = cal["band"]
+    trim = cal["trim"] if MODE == "step" else TRIM_MID
+    print("# model calibration at %.0f MHz: band %d, trim %d, vctrl %.4f V, lock %.3f us"
+          % (FREF / 1e6, band, cal["trim"], cal["vctrl"], cal["lock_us"]), flush=True)
+
+    # the transistor start: vctrl of td = T/8, the corrector's rest there
+    vhold, vlo, vhi = bias_levels(run)
+    v_lock = solve_at(run, band, T / 8, cal["vctrl"], vlo, vhi)
+    v_start = v_lock
+    if MODE == "preset":
+        v_start = solve_at(run, band, (T / 2 + STEP_PS * 1e-12) / 4, v_lock + 0.02, vlo, vhi)
+    dx, duty0, ix = dcc_rest(run, band, v_lock, FREF)
+    print("# corrector at rest: x - xa %.4f V (%.2f nA), tap 0 high %+.2f ps"
+          % (dx, ix * 1e9, duty0 * 1e12), flush=True)
+    t_prep = time.time() - t_start
+
+    writes = [(T_FIRST_WRITE, 3, band), (T_FIRST_WRITE + 5e-9, 1, 0b010)]
+    step_pulse = None
+    if MODE == "step":
+        t_write = on_grid(T_RELEASE_MAX + SETTLE_CYCLES * T + 10 * T - T_WRITE)
+        if trim != TRIM_MID:
+            writes.append((t_write, 4, trim))
+        t_step = t_write + T_WRITE + 2 * T + (TRIM_CYCLES + N_LAST) * T
+        step_pulse = int(np.ceil((t_step - 1e-9) / T))
+        tstop = 1e-9 + (step_pulse + RESP_CYCLES + 1) * T
+    else:
+        tstop = T_RELEASE_MAX + PRESET_RUN
+    ref, step_rise = reference(vdd, tstop, step_pulse, STEP_PS * 1e-12)
+
+    build_cosim()
+    run.sim("loop.cir", {"fref": FREF, "vpre": "%.5f" % v_start, "dx": "%.5f" % dx,
+                         "tstop": "%.6g" % tstop, "tmax": "%.4g" % (T / 100)},
+            tag="loop", extra=ref + cfg_sources(writes, vdd))
+    t_sim = time.time() - t_start - t_prep
+    w = read_waves(run)
+
+    if MODE == "preset":
+        r = analyse_preset(w, vdd, vlo, vhi)
+        emit("locked", r["locked"], "%d")
+        emit("spe_pretrim_ps", abs(r["spe"]) * 1e12)
+        emit("power_mw", r["power"] * 1e3)
+        emit("step_start_ps", r["first"] * 1e12, "%.1f")
+        emit("settle_ns", r["settle"] * 1e9, "%.1f")
+    else:
+        r = analyse_step(w, vdd, vlo, vhi, trim, step_rise)
+        model_resp = sim.step_spans(params, band, trim, FREF, STEP_PS, RESP_CYCLES, model=model)
+        err_pct, err_peak_pct = model_agreement(r["resp"], model_resp)
+        print("# span error after the step, ps (transistors / model):", flush=True)
+        for k in range(0, RESP_CYCLES, 4):
+            print("#   %2d  %s" % (k, "  ".join("%6.2f / %6.2f" % (r["resp"][j] * 1e12, model_resp[j] * 1e12)
+                                              for j in range(k, min(k + 4, RESP_CYCLES)))), flush=True)
+        emit("locked", r["locked"], "%d")
+        emit("spe_ps", abs(r["spe"]) * 1e12)
+        emit("spe_pretrim_ps", abs(r["pretrim"]) * 1e12)
+        emit("power_mw", r["power"] * 1e3)
+        emit("model_error_pct", err_pct, "%.2f")
+        emit("model_error_peak_pct", err_peak_pct, "%.2f")
+        emit("trim", trim, "%d")
+        emit("spe_signed_ps", r["spe"] * 1e12, "%.2f")
+        emit("spe_pretrim_signed_ps", r["pretrim"] * 1e12, "%.2f")
+        emit("pretrim_cycles", r["n_pre"], "%d")
+        for tag, pr in (("", r["parts"]), ("_pretrim", r["parts_pre"])):
+            emit("tap0_duty%s_ps" % tag, pr["duty"] * 1e12, "%.2f")
+            emit("pfd_offset%s_ps" % tag, pr["offset"] * 1e12, "%.2f")
+            emit("d2s_skew%s_ps" % tag, pr["skew"] * 1e12, "%.2f")
+            emit("late_fraction%s" % tag, pr["late"], "%.3f")
+        emit("step_peak_ps", np.abs(r["resp"]).max() * 1e12, "%.2f")
+        emit("model_step_peak_ps", np.abs(model_resp).max() * 1e12, "%.2f")
+        emit("decay_per_period", decay(r["resp"]), "%.4f")
+        emit("model_decay_per_period", decay(model_resp), "%.4f")
+        emit("release_ns", r["t_rel"] * 1e9, "%.1f")
+        emit("trim_arrival_ns", r["t_trim"] * 1e9, "%.1f")
     emit("band", band, "%d")
     emit("vctrl_lock_v", v_lock, "%.4f")
     emit("vctrl_end_v", r["vctrl"], "%.4f")
     emit("vlo_v", vlo, "%.4f")
     emit("vhi_v", vhi, "%.4f")
-    emit("step_start_ps", r["first_err"] * 1e12, "%.1f")
-    emit("settle_ns", r["settle"] * 1e9, "%.1f")
+    emit("dcc_rest_v", dx, "%.4f")
     emit("drift_ps", r["drift"] * 1e12, "%.2f")
     emit("prep_s", t_prep, "%.0f")
-    emit("run_s", time.time() - t0, "%.0f")
+    emit("sim_s", t_sim, "%.0f")
+    emit("run_s", time.time() - t_start, "%.0f")
 
 
 if __name__ == "__main__":

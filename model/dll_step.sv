@@ -15,9 +15,9 @@ module dll_step;
   real fref = 400.0e6, vstart = 1.0, settle_us = 2.0, duration_us = 1.0, step = 100.0;
   int  band_arg = 0, trim_arg = 16, base_cycles = 64;
 
-  real tap0_ps, span_ps, fb_ps = -1.0e9, ref_ps, base_sum, base_ps, step_ps;
-  int  base_count;
-  logic recording = 1'b0, averaging = 1'b0, waiting = 1'b0;
+  real tap0_ps, span_ps, fb_ps = -1.0e9, ref_ps, base_sum, base_ps, step_ps, step_rise_ps;
+  int  base_count, span_index = 0;
+  logic recording = 1'b0, averaging = 1'b0, waiting = 1'b0, spanning = 1'b0;
 
   always @(posedge u_afe.tap0) tap0_ps = $realtime;
 
@@ -26,6 +26,11 @@ module dll_step;
     if (averaging) begin
       base_sum += span_ps;
       base_count++;
+    end
+    // spans counted from the stepped pulse's own, as a transistor run counts them
+    if (spanning && tap0_ps > step_rise_ps) begin
+      $display("span: %0d %0.4f", span_index, span_ps - base_ps);
+      span_index++;
     end
   end
 
@@ -72,6 +77,9 @@ module dll_step;
     step_ps   = $realtime;
     recording = 1'b1;
     u_afe.phase_step(step);
+    @(posedge u_afe.ref_in);
+    step_rise_ps = $realtime;
+    spanning     = 1'b1;
     #(duration_us * 1.0e6);
     $finish;
   end

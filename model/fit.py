@@ -635,6 +635,20 @@ def write_svh(p, path, origin):
         f.write("\n".join(lines) + "\n")
 
 
+def read_svh(path):
+    """The parameters of a package written by write_svh, and its first
+    line (the run that wrote it)."""
+    if not os.path.exists(path):
+        raise FitError("no fitted parameters: %s" % path)
+    with open(path) as f:
+        text = f.read()
+    p = {k: float(v) for k, v in re.findall(r"localparam real (\w+) = ([-+0-9.eE]+);", text)}
+    missing = [k for k in ORDER if k not in p]
+    if missing:
+        raise FitError("%s lacks %s" % (path, ", ".join(missing)))
+    return p, text.splitlines()[0]
+
+
 # the interface for other benches: measure (above), calibrate and phase_step
 # (model/sim.py runs them in Icarus)
 

@@ -176,6 +176,18 @@ def parse_step(text):
     return rows[:, 0], rows[:, 1], rows[:, 2]
 
 
+def parse_spans(text):
+    """Span errors (s) from the "span:" lines, indexed from the span that
+    starts on the stepped reference pulse."""
+    rows = [line.split()[1:3] for line in text.splitlines() if line.startswith("span:")]
+    if len(rows) < 4:
+        raise ModelError("step run printed too few spans")
+    index = [int(r[0]) for r in rows]
+    if index != list(range(len(rows))):
+        raise ModelError("step run's spans are not consecutive")
+    return np.array([float(r[1]) for r in rows]) * 1e-12
+
+
 def calibrate(params, fref, model=None, **case):
     """The model from reset at fref: the band and trim code its calibration
     ends on and the locked vctrl."""
@@ -199,6 +211,23 @@ def phase_step(params, band, trim, fref, step_ps, duration_s, model=None, settle
                                        "step": step_ps, "duration_us": duration_s * 1e6,
                                        "settle_us": settle_s * 1e6})
     return parse_step(text)
+
+
+def step_spans(params, band, trim, fref, step_ps, periods, model=None, settle_s=2e-6):
+    """The model's span errors (span less its mean before the step, s), one
+    a reference pulse from the stepped pulse on, started in lock at band
+    and trim."""
+    model = model or Model(params)
+    v = lock_vctrl(params, band, fref)
+    if v is None:
+        raise ModelError("band %d has no lock point at %.0f MHz" % (band, fref / 1e6))
+    text = model.simulate("dll_step", {"fref": fref, "band": band, "trim": trim, "vstart": "%.5f" % v,
+                                       "step": step_ps, "duration_us": (periods + 2) / fref * 1e6,
+                                       "settle_us": settle_s * 1e6})
+    spans = parse_spans(text)
+    if len(spans) < periods:
+        raise ModelError("step run printed %d spans, %d asked" % (len(spans), periods))
+    return spans[:periods]
 
 
 def decay_per_period(err, periods=16):
