@@ -43,7 +43,7 @@ import time
 import numpy as np
 
 from simlib import (ROOT, Run, SimError, cell_delay, corner, crossings,
-                    dcc_rest, emit, main, replace_subckts, solve_vctrl)
+                    emit, main, replace_subckts, solve_vctrl)
 
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import fit  # noqa: E402
@@ -344,9 +344,7 @@ def body():
     v_start = v_lock
     if MODE == "preset":
         v_start = solve_at(run, band, (T / 2 + STEP_PS * 1e-12) / 4, v_lock + 0.02, vlo, vhi)
-    dx, duty0, ix = dcc_rest(run, band, v_lock, FREF)
-    print("# corrector at rest: x - xa %.4f V (%.2f nA), tap 0 high %+.2f ps"
-          % (dx, ix * 1e9, duty0 * 1e12), flush=True)
+    dcc, dx = fit.measure_dcc(run, band, v_lock, FREF, log=lambda text: print("# " + text, flush=True))
     t_prep = time.time() - t_start
 
     writes = [(T_FIRST_WRITE, 3, band), (T_FIRST_WRITE + 5e-9, 1, 0b010)]
@@ -378,8 +376,14 @@ def body():
         emit("settle_ns", r["settle"] * 1e9, "%.1f")
     else:
         r = analyse_step(w, vdd, vlo, vhi, trim, step_rise)
-        model_resp = sim.step_spans(params, band, trim, FREF, STEP_PS, RESP_CYCLES, model=model)
+        # the model on the step with the corrector's loop measured in this run
+        step_params = dict(params, **dcc)
+        model_resp = sim.step_spans(step_params, band, trim, FREF, STEP_PS, RESP_CYCLES,
+                                    model=sim.Model(step_params, workdir=os.path.join(run.dir, "sv_step"),
+                                                    origin=origin + ", corrector from the loop run"))
+        file_resp = sim.step_spans(params, band, trim, FREF, STEP_PS, RESP_CYCLES, model=model)
         err_pct, err_peak_pct = model_agreement(r["resp"], model_resp)
+        err_file_pct = model_agreement(r["resp"], file_resp)[0]
         print("# span error after the step, ps (transistors / model):", flush=True)
         for k in range(0, RESP_CYCLES, 4):
             print("#   %2d  %s" % (k, "  ".join("%6.2f / %6.2f" % (r["resp"][j] * 1e12, model_resp[j] * 1e12)
@@ -390,6 +394,9 @@ def body():
         emit("power_mw", r["power"] * 1e3)
         emit("model_error_pct", err_pct, "%.2f")
         emit("model_error_peak_pct", err_peak_pct, "%.2f")
+        emit("model_error_file_pct", err_file_pct, "%.2f")
+        emit("dcc_tau_ns", dcc["DCC_TAU_NS"], "%.1f")
+        emit("dcc_residual_ps", dcc["DCC_RESIDUAL_PS"], "%.2f")
         emit("trim", trim, "%d")
         emit("spe_signed_ps", r["spe"] * 1e12, "%.2f")
         emit("spe_pretrim_signed_ps", r["pretrim"] * 1e12, "%.2f")

@@ -57,13 +57,12 @@ import time
 
 import numpy as np
 
-from simlib import Run, SimError, corner, crossings, emit, main
+from simlib import (Run, SimError, cell_delay, corner, crossings, dcc_rest,
+                    emit, main, solve_vctrl)
 
-LOCK_NS = 1200    # lock run, ns
-EN_NS = 700       # the loop is held off (vctrl at the start value) until here:
-                  # the duty-cycle corrector may start at either end of its
-                  # range (its integrator's operating point) and needs about
-                  # 500 ns or more to settle; held, vctrl stays near lock
+LOCK_NS = 200     # lock run, ns
+EN_NS = 40        # the loop is off and the corrector held at its rest point
+                  # until here, while the corrector's output filter settles
 LOCK_STEPS = 64   # largest time step of the lock run: T / LOCK_STEPS (trap)
 N_PRE = 3         # sweep run: reference cycles before the first code
 N_CYC = 3         # reference cycles a code
@@ -72,7 +71,7 @@ N_SET = 1.6       # cycles into a slot before its edges are measured: one or
 STEPS = 128       # largest time step of the sweep: T / STEPS (trap)
 # nodes of the lock run not carried into the sweep: driven by sources whose
 # value differs (en, vctrl) or restarted on purpose (the loop's delay lines)
-NO_IC = ("en", "xloop.", "vctrl")
+NO_IC = ("en", "xloop.", "vctrl", "xh", "enb")
 
 
 def fref():
@@ -139,23 +138,18 @@ def bias(run):
     return v["vlo"], v["vhi"]
 
 
-def cell_delay(run, f, band, vctrl):
-    v = run.sim("line_delay.cir", {"band": band, "vctrl": "%.5f" % vctrl,
-                                    "fref": f, "ncyc": 12},
-                tag="td_b%d_%.4f" % (band, vctrl))
-    if "td_ps" not in v:
-        raise SimError("line_delay.cir printed no td_ps")
-    return v["td_ps"] * 1e-12
-
-
 def choose_band(run, f, vlo, vhi):
-    """The logic's band: the lowest whose delay at V_hi reaches T/8."""
+    """The logic's band: the lowest whose delay at V_hi reaches T/8 (or that
+    passes no edges there, being slower still)."""
     target = 1 / f / 8
     for band in range(8):
-        thi = cell_delay(run, f, band, vhi)
-        print("band %d: %.1f ps at V_hi" % (band, thi * 1e12), flush=True)
-        if thi >= target:
-            tlo = cell_delay(run, f, band, vlo)
+        thi = cell_delay(run, band, vhi, f)
+        print("band %d: %s at V_hi" % (band, "%.1f ps" % (thi * 1e12) if thi else "no edges"),
+              flush=True)
+        if thi is None or thi >= target:
+            tlo = cell_delay(run, band, vlo, f)
+            if tlo is None:
+                raise SimError("band %d passes no edges at V_lo" % band)
             print("band %d: %.1f ps at V_lo" % (band, tlo * 1e12), flush=True)
             if tlo > target:
                 raise SimError("band %d is already slower than T/8 = %.1f ps "
@@ -165,27 +159,17 @@ def choose_band(run, f, vlo, vhi):
     raise SimError("no band reaches T/8 = %.1f ps at V_hi" % (target * 1e12))
 
 
-def solve_vctrl(run, f, band, lo, hi, tdlo, tdhi, iters=4):
-    """vctrl giving td = T/8, by secant steps on 1/td (near linear in vctrl
-    for td = d0 + a / (Vx - vctrl)); fails if the delay does not rise with
-    vctrl between the two points that bracket it."""
+def lock_vctrl(run, f, band, vlo, vhi, tlo, thi):
+    """vctrl of td = T/8 in band, from V_lo and V_hi (or the middle of the
+    window where V_hi passes no edges)."""
     target = 1 / f / 8
-    pts = [(lo, tdlo), (hi, tdhi)]
-    v = lo + (hi - lo) * (1 / tdlo - 1 / target) / (1 / tdlo - 1 / tdhi)
-    for _ in range(iters):
-        td = cell_delay(run, f, band, v)
-        pts.append((v, td))
-        below = sorted(p for p in pts if p[1] <= target)
-        above = sorted(p for p in pts if p[1] > target)
-        (v1, t1), (v2, t2) = below[-1], above[0]
-        slope = (t2 - t1) / (v2 - v1)
-        if abs(td - target) < 0.3e-12:
-            break
-        v = v1 + (v2 - v1) * (1 / t1 - 1 / target) / (1 / t1 - 1 / t2)
-    if not slope > 0:
-        raise SimError("band %d: cell delay does not rise with vctrl near "
-                       "%.4f V" % (band, v))
-    return v
+    pts = [(vlo, tlo)]
+    if thi is None:
+        vmid = (vlo + vhi) / 2
+        pts.append((vmid, cell_delay(run, band, vmid, f)))
+    else:
+        pts.append((vhi, thi))
+    return solve_vctrl(lambda v: cell_delay(run, band, v, f), target, pts)[0]
 
 
 def read_raw(run, raw):
@@ -343,11 +327,14 @@ def body():
     run.kit_cells(["sky130_fd_sc_hd__clkbuf_8"])
     vlo, vhi = bias(run)
     band, tlo, thi = choose_band(run, f, vlo, vhi)
-    vc0 = solve_vctrl(run, f, band, vlo, vhi, tlo, thi)
+    vc0 = lock_vctrl(run, f, band, vlo, vhi, tlo, thi)
+    dx, duty0, ix = dcc_rest(run, band, vc0, f)
+    print("corrector at rest: x - xa %.4f V (%.2f nA), tap 0 high %+.2f ps"
+          % (dx, ix * 1e9, duty0 * 1e12), flush=True)
     n_lock = int(np.ceil(LOCK_NS * 1e-9 / T))
     t_lock = time.time()
     v = run.sim("pi_lock.cir", {"fref": f, "band": band, "vc0": "%.5f" % vc0,
-                                "tstop": "%.6g" % (n_lock * T),
+                                "dx": "%.5f" % dx, "tstop": "%.6g" % (n_lock * T),
                                 "ten": "%.6g" % (EN_NS * 1e-9),
                                 "tmax": "%.4g" % (T / LOCK_STEPS)},
                 tag="lock")
@@ -356,9 +343,8 @@ def body():
     vecs = read_raw(run, "pi_lock.raw")
     nodes = restore(run, vecs, "pi_lock.raw")
     e1, v1, e2, v2, sslope = lock_span(vecs, T)
-    # the sweep holds vctrl where the span is T/2: from the lock run's last
-    # point, by the span's slope measured there
-    vhold = v2 - e2 / sslope
+    # the sweep holds vctrl where the loop left it, before the lock run's step
+    vhold = v1
     t_lock = time.time() - t_lock
     codes = list(range(64)) + [0]
     t0 = N_PRE * T

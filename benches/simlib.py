@@ -278,7 +278,7 @@ def dcc_rest(run, band, vctrl, fref, guesses=(-0.04, -0.06), tol=2e-9, iters=4,
     def current(dx):
         v = run.sim("loop_dcc.cir", {"band": band, "vctrl": "%.5f" % vctrl,
                                      "fref": fref, "dx": "%.5f" % dx,
-                                     "ncyc": ncyc},
+                                     "ncyc": ncyc, "nrel": ncyc},
                     tag="dcc_b%d_%.4f" % (band, dx))
         for key in ("ix_na", "tap0_high_ps"):
             if key not in v:
@@ -286,6 +286,9 @@ def dcc_rest(run, band, vctrl, fref, guesses=(-0.04, -0.06), tol=2e-9, iters=4,
         return v["ix_na"] * 1e-9, v["tap0_high_ps"] * 1e-12
 
     pts = [(dx,) + current(dx) for dx in guesses]   # (dx, current, tap 0 high)
+    if abs(pts[1][1] - pts[0][1]) < tol:
+        raise SimError("the corrector's current does not change with its state "
+                       "(%.2f and %.2f nA)" % (pts[0][1] * 1e9, pts[1][1] * 1e9))
     for _ in range(iters):
         (x1, i1, _), (x2, i2, _) = pts[-2], pts[-1]
         best = min(pts, key=lambda p: abs(p[1]))

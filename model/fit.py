@@ -25,15 +25,17 @@ FILTER_I = 1e-6
 TEMP_STEP = 20.0
 
 # parameters that no bench here measures: sampler and divider delays, the
-# corrector's loop (the line's own bench covers it), and the receiver's delay
+# corrector's range, and the receiver's delay
 FIXED = {
     "SAMPLER_CQ_PS": 150.0,
     "DIV4_DELAY_PS": 150.0,
     "DCC_DELAY_PS": 250.0,
-    "DCC_TAU_NS": 100.0,
     "DCC_RANGE_PS": 250.0,
-    "DCC_RESIDUAL_PS": 0.0,
 }
+DCC_FREF = 400e6
+DCC_KICK_V = 0.01
+DCC_HELD = 32
+DCC_FREE = 40
 
 
 class FitError(simlib.SimError):
@@ -587,6 +589,14 @@ def measure(run, fref=None, log=print):
             p["LINE_%s_%s" % (key, tag)] = val
 
     p["LINE_TC_PER_C"] = measure_tempco(run, p, temp, lines[frefs[-1]][1][-1], frefs[-1])
+
+    # the corrector where the logic's search ends at 400 MHz (the lowest band
+    # with its lock point inside the window)
+    import sim
+    f_dcc = fref or DCC_FREF
+    points = sim.lock_points(p, f_dcc)
+    band, v = points[0] if points else (0, (bias["BIAS_V_LO"] + bias["BIAS_V_HI"]) / 2)
+    p.update(measure_dcc(run, band, v, f_dcc, log)[0])
     p.update(FIXED)
     return p
 
@@ -608,6 +618,56 @@ def measure_tempco(run, p, temp, point, fref):
     return (vals["td_ps"] * 1e-12 / td - 1) / TEMP_STEP
 
 
+# duty-cycle corrector
+
+def high_times(t, d0, period, after):
+    """Tap 0's high time less T/2 for each rising crossing after `after`."""
+    r = simlib.crossings(t, d0, 0.0, True)
+    f = simlib.crossings(t, d0, 0.0, False)
+    out = []
+    for a in r[r > after]:
+        nxt = f[f > a]
+        if len(nxt):
+            out.append(nxt[0] - a - period / 2)
+    return np.array(out)
+
+
+def fit_relaxation(h, periods_skip=1):
+    """Per-period gain g and rest value of h = h_rest + A (1 - g)^n, from
+    the corrector's free run after a kick."""
+    h = np.asarray(h, dtype=float)[periods_skip:] * 1e12
+    if len(h) < 8:
+        raise FitError("the corrector's free run holds %d periods" % len(h))
+    n = np.arange(len(h), dtype=float)
+
+    def resid(x):
+        return x[0] + x[1] * (1 - x[2]) ** n - h
+
+    sol = least_squares(resid, [h[-1], h[0] - h[-1], 0.05],
+                        bounds=([-np.inf, -np.inf, 1e-4], [np.inf, np.inf, 0.9]))
+    if not sol.success:
+        raise FitError("the corrector's relaxation fit did not converge")
+    return float(sol.x[2]), float(sol.x[0]) * 1e-12
+
+
+def measure_dcc(run, band, vctrl, fref, log=print):
+    """The corrector's loop at (band, vctrl): its rest point, the residual
+    it leaves on tap 0's high time there, and its time constant from a free
+    run after its integrating node is held DCC_KICK_V off its rest."""
+    dx, residual, _ = simlib.dcc_rest(run, band, vctrl, fref)
+    run.sim("loop_dcc.cir", {"band": band, "vctrl": "%.5f" % vctrl, "fref": fref,
+                             "dx": "%.5f" % (dx + DCC_KICK_V), "ncyc": DCC_HELD + DCC_FREE,
+                             "nrel": DCC_HELD, "nkeep": 2}, tag="dcc_relax")
+    t, d0 = run.table("dcc_relax.txt")
+    period = 1 / fref
+    h = high_times(t, d0, period, DCC_HELD * period)
+    g, rest = fit_relaxation(h)
+    log("corrector at band %d, %.4f V: rest x - xa %.4f V, tap 0 high %+.2f ps; free run from "
+        "%+.1f ps: %.4f a period, rest %+.2f ps" % (band, vctrl, dx, residual * 1e12, h[0] * 1e12,
+                                                   g, rest * 1e12))
+    return {"DCC_TAU_NS": period / g * 1e9, "DCC_RESIDUAL_PS": residual * 1e12}, dx
+
+
 # the package
 
 ORDER = ["SUPPLY_V", "BIAS_V_LO", "BIAS_V_HI", "BIAS_V_HM", "BIAS_V_HOLD",
@@ -617,7 +677,8 @@ ORDER = ["SUPPLY_V", "BIAS_V_LO", "BIAS_V_HI", "BIAS_V_HM", "BIAS_V_HOLD",
          "PUMP_V_REF", "PUMP_IDN", "PUMP_IDN_SLOPE", "PUMP_IUP0", "PUMP_IUP_LSB",
          "PUMP_IUP_SLOPE", "PUMP_K", "PUMP_QS0", "PUMP_QS1", "PUMP_QS2", "PUMP_V_CLAMP",
          "PUMP_G_HOLD", "FILTER_C", "PFD_RESET_PS", "PFD_SKEW_PS", "PFD_ARM_PS", "PFD_EDGE_PS",
-         "D2S_DELAY_PS", "D2S_C_DELAY_PS", "BBPD_NULL_PS", "BBPD_CAPTURE_PS"] + list(FIXED)
+         "D2S_DELAY_PS", "D2S_C_DELAY_PS", "BBPD_NULL_PS", "BBPD_CAPTURE_PS",
+         "DCC_TAU_NS", "DCC_RESIDUAL_PS"] + list(FIXED)
 
 
 def write_svh(p, path, origin):

@@ -184,6 +184,41 @@ class Loop(unittest.TestCase):
             sim.parse_step("step: 10 0 2480\n")
 
 
+    def test_parse_spans(self):
+        e = sim.parse_spans("step: base 1250.0 vctrl 1.0\nspan: 0 0.0\nspan: 1 16.1\nspan: 2 13.3\n"
+                            "span: 3 11.0\n")
+        self.assertAlmostEqual(e[1], 16.1e-12)
+        self.assertEqual(len(e), 4)
+        with self.assertRaises(sim.ModelError):
+            sim.parse_spans("span: 0 0.0\nspan: 2 16.1\nspan: 3 13.3\nspan: 4 11.0\n")
+        with self.assertRaises(sim.ModelError):
+            sim.parse_spans("span: 0 0.0\n")
+
+
+class Corrector(unittest.TestCase):
+    def test_relaxation(self):
+        n = np.arange(40)
+        h = 4e-12 - 30e-12 * 0.94 ** n
+        g, rest = fit.fit_relaxation(np.concatenate(([99e-12], h)))
+        self.assertAlmostEqual(g, 0.06, delta=1e-4)
+        self.assertAlmostEqual(rest, 4e-12, delta=1e-14)
+        g, rest = fit.fit_relaxation(np.concatenate(([0.0], -h)))
+        self.assertAlmostEqual(g, 0.06, delta=1e-4)
+        self.assertAlmostEqual(rest, -4e-12, delta=1e-14)
+        g, _ = fit.fit_relaxation(np.concatenate(([0.0], 30e-12 * 0.88 ** n)))
+        self.assertAlmostEqual(g, 0.12, delta=1e-4)
+        with self.assertRaises(fit.FitError):
+            fit.fit_relaxation(h[:6])
+
+    def test_high_times(self):
+        period = 2.5e-9
+        t = np.linspace(0, 10 * period, 20001)
+        d0 = np.where((t % period) < 0.52 * period, 0.3, -0.3)
+        h = fit.high_times(t, d0, period, 0.5 * period)
+        self.assertEqual(len(h), 9)
+        self.assertTrue(np.allclose(h, 0.02 * period, atol=2e-12))
+
+
 class Worst(unittest.TestCase):
     def test_least_margin(self):
         a = [(19, "a"), (26, "b"), (3, "c")]
@@ -218,6 +253,23 @@ class Package(unittest.TestCase):
             p["FILTER_C"] = float("nan")
             with self.assertRaises(fit.FitError):
                 fit.write_svh(p, path, "a test")
+
+    def test_read_svh(self):
+        p = {k: float(i) + 0.5 for i, k in enumerate(fit.ORDER)}
+        p["PUMP_IDN"] = -1.25e-4
+        with tempfile.TemporaryDirectory() as d:
+            path = os.path.join(d, "fit.svh")
+            fit.write_svh(p, path, "a test")
+            q, origin = fit.read_svh(path)
+            self.assertEqual(set(q), set(p))
+            self.assertAlmostEqual(q["PUMP_IDN"], -1.25e-4)
+            self.assertIn("a test", origin)
+            with open(path, "w") as f:
+                f.write("package dll_fit;\n  localparam real SUPPLY_V = 1.8;\nendpackage\n")
+            with self.assertRaises(fit.FitError):
+                fit.read_svh(path)
+            with self.assertRaises(fit.FitError):
+                fit.read_svh(os.path.join(d, "none.svh"))
 
 
 if __name__ == "__main__":
