@@ -5,6 +5,7 @@
 * the host's register writes (cfg_we, cfg_a*, cfg_d*).
 *   fref      reference frequency (Hz)
 *   vpre      vctrl held by the fixture until the logic releases pfd_rst
+*   ten       the fixture's loop acts from here until the release
 *   dx        the corrector's integrating node, held at its rest point
 *             (xa + dx) over the same time
 *   tstop     simulated time; tmax largest step
@@ -47,16 +48,27 @@ Xl1 clk1x 0 0 VDDL VDDL l1 sky130_fd_sc_hd__clkbuf_8
 Cl1 l1 0 50f
 
 * bench fixture: until the logic releases the detector's reset, vctrl is
-* held at vpre and the corrector's integrating node at its rest point, so
-* the loop starts in lock with the corrector settled. The logic's outputs
+* tied to vfix and the corrector's integrating node held at its rest point,
+* so the loop starts in lock with the corrector settled. The logic's outputs
 * are 0 until its first input edge, so the first nanosecond is held too.
+* vfix follows vint, which starts at vpre; from ten (the band has arrived)
+* a behavioural loop on the phase detector's edges (tap 4 rising on tap 0
+* falling) moves it, since the line here and in the bench's line deck
+* differ by a few ps a cell at the same vctrl.
 Bfix fixc 0 V = time < 1n ? {vdd} : v(pfd_rst)
-Sfix vctrl vpre_n fixc 0 swfix
+Sfix vctrl vfix fixc 0 swfix
+Efix vfix 0 vint 0 1
+Cint vint 0 1p
+Rint vint vpre_n 1e9
 Vpre vpre_n 0 {vpre}
+Ven fen 0 pwl(0 0 {ten} 0 {ten + 10p} 1)
+Ec fc 0 xcore.tap0n xcore.tap0p 2
+Bsl fsl 0 V = ddt(v(fc))*1e-9
+Bpd 0 vint I = v(fen)*v(fixc)/{vdd}*2.5e-4*(v(xcore.tap4p)-v(xcore.tap4n))*exp(-(v(fc)/0.3)*(v(fc)/0.3))*0.5*(1+tanh(v(fsl)))
 Bxh xh 0 V = v(xcore.xline.xdcc.xa) + {dx}
 Sxh xcore.xline.xdcc.x xh fixc 0 swfix
 .model swfix sw(vt={vdd/2} vh=0.1 ron=10 roff=1e12)
-.ic v(xcore.rxp)={vdd/2} v(xcore.rxn)={vdd/2}
+.ic v(xcore.rxp)={vdd/2} v(xcore.rxn)={vdd/2} v(vint)={vpre}
 
 .csparam tstop_c={tstop}
 .csparam tmax_c={tmax}

@@ -42,8 +42,8 @@ import time
 
 import numpy as np
 
-from simlib import (ROOT, Run, SimError, cell_delay, corner, crossings,
-                    emit, main, replace_subckts, solve_vctrl)
+from simlib import (ROOT, Run, SimError, corner, crossings, dcc_rest, emit,
+                    main, replace_subckts)
 
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import fit  # noqa: E402
@@ -67,6 +67,7 @@ RESP_CYCLES = 40         # spans compared with the model from the stepped pulse
 T_RELEASE_MAX = 17.5e-9 + 42.0 * T
 T_WRITE = 18.0 * T
 T_FIRST_WRITE = 12.5e-9
+T_BAND = T_FIRST_WRITE + 21.0 * T    # the band write has arrived (53 to 61 ns at 400 MHz)
 PRESET_RUN = 0.4e-6
 _trapezoid = getattr(np, "trapezoid", None) or np.trapz
 
@@ -79,20 +80,41 @@ def bias_levels(run):
     return v["vhold"], v["vlo"], v["vhi"]
 
 
-def solve_at(run, band, target, guess, vlo, vhi):
-    """vctrl of cell delay `target` in band, from a guess and points a
-    little either side of it."""
-    def delay(v):
-        return cell_delay(run, band, v, FREF)
+def lock_error(run, band, v, dx):
+    """Tap 4's rising crossing less tap 0's falling one (benches/loop_dcc.cir,
+    the line with the core's tap loads) at vctrl v, the corrector held at dx."""
+    vals = run.sim("loop_dcc.cir", {"band": band, "vctrl": "%.5f" % v, "fref": FREF,
+                                    "dx": "%.5f" % dx, "ncyc": 32, "nrel": 32},
+                   tag="lock_b%d_%.4f" % (band, v))
+    if "lock_err_ps" not in vals:
+        raise SimError("loop_dcc.cir printed no lock_err_ps")
+    return vals["lock_err_ps"] * 1e-12
 
-    pts = []
-    for v in (guess, guess - 0.03, guess + 0.03, vlo, vhi):
-        v = min(max(v, vlo - 0.05), vhi + 0.05)
-        pts.append((v, delay(v)))
-        good = [p for p in pts if p[1] is not None]
-        if any(p[1] <= target for p in good) and any(p[1] > target for p in good):
+
+def start_point(run, band, v0, vlo, vhi):
+    """vctrl where tap 4 rises as tap 0 falls, with the line loaded as in
+    the core, and the corrector's rest there, by secant steps from the
+    model's lock point v0."""
+    dx = dcc_rest(run, band, v0, FREF)[0]
+    pts = [(v0, lock_error(run, band, v0, dx))]
+    v = v0 + (0.015 if pts[0][1] < 0 else -0.015)
+    for _ in range(4):
+        if not vlo - 0.1 < v < vhi + 0.1:
+            raise SimError("the lock point left the window: %.4f V" % v)
+        pts.append((v, lock_error(run, band, v, dx)))
+        (va, ea), (vb, eb) = pts[-2], pts[-1]
+        if abs(eb) < 1e-12:
             break
-    return solve_vctrl(delay, target, pts)[0]
+        if ea == eb:
+            raise SimError("the line's lock error does not change with vctrl")
+        v = vb - eb * (vb - va) / (eb - ea)
+    v_lock, err = min(pts, key=lambda p: abs(p[1]))
+    if abs(err) > 3e-12:
+        raise SimError("no start in lock: %s" % ", ".join(
+            "%.4f V: %+.1f ps" % (a, b * 1e12) for a, b in pts))
+    dx, residual, _ = dcc_rest(run, band, v_lock, FREF, guesses=(dx, dx - 0.005))
+    (va, ea), (vb, eb) = sorted(pts)[0], sorted(pts)[-1]
+    return v_lock, err, dx, residual, (eb - ea) / (vb - va)
 
 
 def on_grid(t):
@@ -338,13 +360,20 @@ def body():
     print("# model calibration at %.0f MHz: band %d, trim %d, vctrl %.4f V, lock %.3f us"
           % (FREF / 1e6, band, cal["trim"], cal["vctrl"], cal["lock_us"]), flush=True)
 
-    # the transistor start: vctrl of td = T/8, the corrector's rest there
+    # the transistor start: the line's lock point with the core's tap loads,
+    # the corrector's rest there
     vhold, vlo, vhi = bias_levels(run)
-    v_lock = solve_at(run, band, T / 8, cal["vctrl"], vlo, vhi)
+    v_model = sim.lock_vctrl(params, band, FREF)
+    if v_model is None:
+        raise SimError("the model's line has no lock point in band %d" % band)
+    v_lock, lock_err, dx, residual, slope = start_point(run, band, v_model, vlo, vhi)
+    print("# start: vctrl %.4f V (the model's line %.4f V), tap 4 rise less tap 0 fall %+.2f ps"
+          % (v_lock, v_model, lock_err * 1e12), flush=True)
     v_start = v_lock
     if MODE == "preset":
-        v_start = solve_at(run, band, (T / 2 + STEP_PS * 1e-12) / 4, v_lock + 0.02, vlo, vhi)
-    dcc, dx = fit.measure_dcc(run, band, v_lock, FREF, log=lambda text: print("# " + text, flush=True))
+        v_start = v_lock + STEP_PS * 1e-12 / slope
+    dcc, dx = fit.measure_dcc(run, band, v_lock, FREF, log=lambda text: print("# " + text, flush=True),
+                              rest=(dx, residual))
     t_prep = time.time() - t_start
 
     writes = [(T_FIRST_WRITE, 3, band), (T_FIRST_WRITE + 5e-9, 1, 0b010)]
@@ -362,6 +391,7 @@ def body():
 
     build_cosim()
     run.sim("loop.cir", {"fref": FREF, "vpre": "%.5f" % v_start, "dx": "%.5f" % dx,
+                         "ten": "%.6g" % (T_BAND if MODE == "step" else 1.0),
                          "tstop": "%.6g" % tstop, "tmax": "%.4g" % (T / 100)},
             tag="loop", extra=ref + cfg_sources(writes, vdd))
     t_sim = time.time() - t_start - t_prep
@@ -408,8 +438,10 @@ def body():
             emit("late_fraction%s" % tag, pr["late"], "%.3f")
         emit("step_peak_ps", np.abs(r["resp"]).max() * 1e12, "%.2f")
         emit("model_step_peak_ps", np.abs(model_resp).max() * 1e12, "%.2f")
-        emit("decay_per_period", decay(r["resp"]), "%.4f")
-        emit("model_decay_per_period", decay(model_resp), "%.4f")
+        for key, err in (("decay_per_period", r["resp"]), ("model_decay_per_period", model_resp)):
+            g = decay(err)
+            if np.isfinite(g):
+                emit(key, g, "%.4f")
         emit("release_ns", r["t_rel"] * 1e9, "%.1f")
         emit("trim_arrival_ns", r["t_trim"] * 1e9, "%.1f")
     emit("band", band, "%d")
