@@ -52,11 +52,16 @@ module dll_bench;
     end
   end
 
+  // one overlap at a time: a flop set alone after the reset and cleared
+  // later (pfd_rst) is not an overlap
   always @(posedge u_afe.up or posedge u_afe.dn) if (u_afe.up && u_afe.dn) both_ps = $realtime;
   always @(negedge u_afe.up or negedge u_afe.dn)
-    if ($realtime - both_ps > PFD_RESET_PS + 1.0 && both_ps > 0.0 && !u_afe.up && !u_afe.dn) begin
-      assert_failures++;
-      $display("model: assertion up and dn overlap %0.1f ps", $realtime - both_ps);
+    if (both_ps > 0.0) begin
+      if ($realtime - both_ps > PFD_RESET_PS + 1.0) begin
+        assert_failures++;
+        $display("model: assertion up and dn overlap %0.1f ps", $realtime - both_ps);
+      end
+      both_ps = 0.0;
     end
 
   // events

@@ -650,11 +650,12 @@ def fit_relaxation(h, periods_skip=1):
     return float(sol.x[2]), float(sol.x[0]) * 1e-12
 
 
-def measure_dcc(run, band, vctrl, fref, log=print):
+def measure_dcc(run, band, vctrl, fref, log=print, rest=None):
     """The corrector's loop at (band, vctrl): its rest point, the residual
     it leaves on tap 0's high time there, and its time constant from a free
-    run after its integrating node is held DCC_KICK_V off its rest."""
-    dx, residual, _ = simlib.dcc_rest(run, band, vctrl, fref)
+    run after its integrating node is held DCC_KICK_V off its rest. rest:
+    (dx, residual) already found at this point."""
+    dx, residual = rest if rest else simlib.dcc_rest(run, band, vctrl, fref)[:2]
     run.sim("loop_dcc.cir", {"band": band, "vctrl": "%.5f" % vctrl, "fref": fref,
                              "dx": "%.5f" % (dx + DCC_KICK_V), "ncyc": DCC_HELD + DCC_FREE,
                              "nrel": DCC_HELD, "nkeep": 2}, tag="dcc_relax")

@@ -1,4 +1,4 @@
-// written by model/fit.py from signoff sim signoff/dll.toml model --corner ff at commit 7202d8c
+// written by model/fit.py from signoff sim signoff/dll.toml model --corner ff at commit 5cdc440
 package dll_fit;
   localparam real SUPPLY_V = 1.890000e+00;
   localparam real BIAS_V_LO = 8.781920e-01;
@@ -39,8 +39,8 @@ package dll_fit;
   localparam real D2S_C_DELAY_PS = 2.154018e+02;
   localparam real BBPD_NULL_PS = 5.000000e-01;
   localparam real BBPD_CAPTURE_PS = 3.360877e+02;
-  localparam real DCC_TAU_NS = 1.943341e+01;
-  localparam real DCC_RESIDUAL_PS = 3.500000e-01;
+  localparam real DCC_TAU_NS = 1.925522e+01;
+  localparam real DCC_RESIDUAL_PS = 2.400000e-01;
   localparam real SAMPLER_CQ_PS = 1.500000e+02;
   localparam real DIV4_DELAY_PS = 1.500000e+02;
   localparam real DCC_DELAY_PS = 2.500000e+02;
