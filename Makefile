@@ -32,7 +32,7 @@ check-args:
 	  { echo "make: FREF '$(FREF)' is outside the reference range, 300e6 to 400e6 (300 to 400 MHz)" >&2; exit 2; }
 
 loop: check-args requirements cosim
-	LOOP_FREF=$(FREF) signoff sim $(CONFIG) loop --corner $(CORNER)
+	LOOP_MODE=preset LOOP_FREF=$(FREF) signoff sim $(CONFIG) loop --corner $(CORNER)
 
 blocks: check-args requirements
 	@set -e; for b in $(BLOCK_BENCHES); do \
