@@ -1,4 +1,4 @@
-// written by model/fit.py from signoff sim signoff/dll.toml model --corner ff at commit 5cdc440
+// written by model/fit.py from signoff sim signoff/dll.toml model --corner ff at commit 3764c9d
 package dll_fit;
   localparam real SUPPLY_V = 1.890000e+00;
   localparam real BIAS_V_LO = 8.781920e-01;
