@@ -6,6 +6,7 @@
 *   fref      reference frequency (Hz)
 *   vpre      vctrl held by the fixture until the logic releases pfd_rst
 *   ten       the fixture's loop acts from here until the release
+*   tspan     the span that the fixture's loop sets
 *   dx        the corrector's integrating node, held at its rest point
 *             (xa + dx) over the same time
 *   tstop     simulated time; tmax largest step
@@ -52,9 +53,10 @@ Cl1 l1 0 50f
 * so the loop starts in lock with the corrector settled. The logic's outputs
 * are 0 until its first input edge, so the first nanosecond is held too.
 * vfix follows vint, which starts at vpre; from ten (the band has arrived)
-* a behavioural loop on the phase detector's edges (tap 4 rising on tap 0
-* falling) moves it, since the line here and in the bench's line deck
-* differ by a few ps a cell at the same vctrl.
+* a behavioural loop moves it until tap 4 rises tspan after tap 0, since the
+* line here and in the bench's line deck differ by a few ps a cell at the
+* same vctrl. tspan is T/2 plus the corrector's residual, the span at lock
+* less the detector's offset. fc is tap 0 delayed by tspan (an ideal line).
 Bfix fixc 0 V = time < 1n ? {vdd} : v(pfd_rst)
 Sfix vctrl vfix fixc 0 swfix
 Efix vfix 0 vint 0 1
@@ -62,7 +64,10 @@ Cint vint 0 1p
 Rint vint vpre_n 1e9
 Vpre vpre_n 0 {vpre}
 Ven fen 0 pwl(0 0 {ten} 0 {ten + 10p} 1)
-Ec fc 0 xcore.tap0n xcore.tap0p 2
+Efe fe 0 xcore.tap0p xcore.tap0n 2
+Rfe fe fb 50
+Tfix fb 0 fc 0 Z0=50 TD={tspan}
+Rfc fc 0 50
 Bsl fsl 0 V = ddt(v(fc))*1e-9
 Bpd 0 vint I = v(fen)*v(fixc)/{vdd}*2.5e-4*(v(xcore.tap4p)-v(xcore.tap4n))*exp(-(v(fc)/0.3)*(v(fc)/0.3))*0.5*(1+tanh(v(fsl)))
 Bxh xh 0 V = v(xcore.xline.xdcc.xa) + {dx}

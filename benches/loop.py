@@ -392,6 +392,7 @@ def body():
     build_cosim()
     run.sim("loop.cir", {"fref": FREF, "vpre": "%.5f" % v_start, "dx": "%.5f" % dx,
                          "ten": "%.6g" % (T_BAND if MODE == "step" else 1.0),
+                         "tspan": "%.6g" % (T / 2 + residual),
                          "tstop": "%.6g" % tstop, "tmax": "%.4g" % (T / 100)},
             tag="loop", extra=ref + cfg_sources(writes, vdd))
     t_sim = time.time() - t_start - t_prep
