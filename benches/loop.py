@@ -1,9 +1,10 @@
 """Bench `loop`: the whole DLL on transistors, closed, with the logic
 co-simulated through d_cosim (Verilator) in manual mode, at one corner.
 
-The model (model/fits/CORNER.svh, the model bench's parameters at this
-corner) calibrates from reset at the bench's reference and gives the band
-and the trim code its calibration ends on. The transistor deck
+The model, with its parameters fitted in this run as the model bench fits
+them (model/fit.py, the line at the bench's reference only), calibrates
+from reset at that reference and gives the band and the trim code its
+calibration ends on. The transistor deck
 (benches/loop.cir) then starts in lock in that band: vctrl at the solved
 vctrl of td = T/8 and the duty-cycle corrector at its rest point there,
 both held until the logic releases the detector's reset. It runs at trim
@@ -24,6 +25,10 @@ Figures:
                    errors and the model's on the same step, cycle by cycle
                    over RESP_CYCLES pulses from the stepped one, each less its
                    own mean before the step, over the step size, in percent
+model_error_pct takes the corrector's time constant and residual measured
+at the transistor start (fit.measure_dcc); model_error_fit_pct takes them
+from the model's own fit, at its lock point; model_error_peak_pct divides
+the same largest difference by the transistor run's own peak.
 The parts of spe_ps, which add up to it (span - T/2 = tap 0's high time
 - T/2 + fb - ref at the detector + converter A's delay - B's): tap0_duty_ps,
 pfd_offset_ps (fbc - refc), d2s_skew_ps (A - B), with late_fraction (the
@@ -349,9 +354,10 @@ def body():
     run = Run("loop", netlist=netlist_for_bringup())
     run.kit_cells(["sky130_fd_sc_hd__clkbuf_8"])
 
-    # the model's calibration at this reference
-    params, origin = fit.read_svh(os.path.join(ROOT, "model", "fits", "%s.svh" % name))
-    print("# model parameters %s" % origin.lstrip("/ "), flush=True)
+    # the model's calibration at this reference, from its parameters fitted
+    # in this run (the line at this reference only)
+    params = fit.measure(run, fref=FREF, log=lambda text: print("# " + text, flush=True))
+    origin = "the loop bench at %s, %.0f MHz" % (name, FREF / 1e6)
     model = sim.Model(params, workdir=os.path.join(run.dir, "sv"), origin=origin)
     cal = sim.calibrate(params, FREF, model=model, tmax_us=20.0, seed=11, bb_sigma=1.0,
                         win_sigma=1e-3)
@@ -412,9 +418,9 @@ def body():
         model_resp = sim.step_spans(step_params, band, trim, FREF, STEP_PS, RESP_CYCLES,
                                     model=sim.Model(step_params, workdir=os.path.join(run.dir, "sv_step"),
                                                     origin=origin + ", corrector from the loop run"))
-        file_resp = sim.step_spans(params, band, trim, FREF, STEP_PS, RESP_CYCLES, model=model)
+        fit_resp = sim.step_spans(params, band, trim, FREF, STEP_PS, RESP_CYCLES, model=model)
         err_pct, err_peak_pct = model_agreement(r["resp"], model_resp)
-        err_file_pct = model_agreement(r["resp"], file_resp)[0]
+        err_fit_pct = model_agreement(r["resp"], fit_resp)[0]
         print("# span error after the step, ps (transistors / model):", flush=True)
         for k in range(0, RESP_CYCLES, 4):
             print("#   %2d  %s" % (k, "  ".join("%6.2f / %6.2f" % (r["resp"][j] * 1e12, model_resp[j] * 1e12)
@@ -425,7 +431,7 @@ def body():
         emit("power_mw", r["power"] * 1e3)
         emit("model_error_pct", err_pct, "%.2f")
         emit("model_error_peak_pct", err_peak_pct, "%.2f")
-        emit("model_error_file_pct", err_file_pct, "%.2f")
+        emit("model_error_fit_pct", err_fit_pct, "%.2f")
         emit("dcc_tau_ns", dcc["DCC_TAU_NS"], "%.1f")
         emit("dcc_residual_ps", dcc["DCC_RESIDUAL_PS"], "%.2f")
         emit("trim", trim, "%d")
