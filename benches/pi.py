@@ -57,12 +57,14 @@ import time
 
 import numpy as np
 
-from simlib import (Run, SimError, cell_delay, corner, crossings, dcc_rest,
-                    emit, main, solve_vctrl)
+from simlib import (Run, SimError, cell_delay, corner, crossings, emit, main,
+                    solve_vctrl)
 
-LOCK_NS = 200     # lock run, ns
-EN_NS = 40        # the loop is off and the corrector held at its rest point
-                  # until here, while the corrector's output filter settles
+LOCK_NS = 1200    # lock run, ns
+EN_NS = 700       # the loop is held off (vctrl at the start value) until here:
+                  # the duty-cycle corrector may start at either end of its
+                  # range (its integrator's operating point) and needs about
+                  # 500 ns or more to settle; held, vctrl stays near lock
 LOCK_STEPS = 64   # largest time step of the lock run: T / LOCK_STEPS (trap)
 N_PRE = 3         # sweep run: reference cycles before the first code
 N_CYC = 3         # reference cycles a code
@@ -71,7 +73,7 @@ N_SET = 1.6       # cycles into a slot before its edges are measured: one or
 STEPS = 128       # largest time step of the sweep: T / STEPS (trap)
 # nodes of the lock run not carried into the sweep: driven by sources whose
 # value differs (en, vctrl) or restarted on purpose (the loop's delay lines)
-NO_IC = ("en", "xloop.", "vctrl", "xh", "enb")
+NO_IC = ("en", "xloop.", "vctrl")
 
 
 def fref():
@@ -328,13 +330,10 @@ def body():
     vlo, vhi = bias(run)
     band, tlo, thi = choose_band(run, f, vlo, vhi)
     vc0 = lock_vctrl(run, f, band, vlo, vhi, tlo, thi)
-    dx, duty0, ix = dcc_rest(run, band, vc0, f)
-    print("corrector at rest: x - xa %.4f V (%.2f nA), tap 0 high %+.2f ps"
-          % (dx, ix * 1e9, duty0 * 1e12), flush=True)
     n_lock = int(np.ceil(LOCK_NS * 1e-9 / T))
     t_lock = time.time()
     v = run.sim("pi_lock.cir", {"fref": f, "band": band, "vc0": "%.5f" % vc0,
-                                "dx": "%.5f" % dx, "tstop": "%.6g" % (n_lock * T),
+                                "tstop": "%.6g" % (n_lock * T),
                                 "ten": "%.6g" % (EN_NS * 1e-9),
                                 "tmax": "%.4g" % (T / LOCK_STEPS)},
                 tag="lock")
@@ -343,8 +342,9 @@ def body():
     vecs = read_raw(run, "pi_lock.raw")
     nodes = restore(run, vecs, "pi_lock.raw")
     e1, v1, e2, v2, sslope = lock_span(vecs, T)
-    # the sweep holds vctrl where the loop left it, before the lock run's step
-    vhold = v1
+    # the sweep holds vctrl where the span is T/2: from the lock run's last
+    # point, by the span's slope measured there
+    vhold = v2 - e2 / sslope
     t_lock = time.time() - t_lock
     codes = list(range(64)) + [0]
     t0 = N_PRE * T

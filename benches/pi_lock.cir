@@ -7,21 +7,16 @@
 * eight cycles are saved: the loop is off in them (en = 0, vctrl held by the
 * loop's capacitor) and vctrl steps by about 2 mV halfway, from which
 * benches/pi.py reads the span's error and its slope against vctrl.
-* Until ten the loop is off (vctrl stays at vc0) and the corrector's
-* integrating node is held at its rest point at vc0 (xa + dx, found by
-* benches/loop_dcc.cir), so the corrector starts settled and its output
-* filter settles meanwhile.
-* Parameters (params.spice): fref, band, vc0, dx, ten, tstop, tmax.
+* The loop is held off until ten (vctrl stays at vc0 meanwhile): the line's
+* duty-cycle corrector starts where the operating point leaves its
+* integrator, at either end of its range, and settles first.
+* Parameters (params.spice): fref, band, vc0, ten, tstop, tmax.
 .include header.spice
 .include cells.spice
 .include params.spice
 .include levels/dll_line.spice
 .include benches/behav/pi_loop.spice
 .include benches/pi_taps.cir
-Bxh xh 0 V = v(xline.xdcc.xa) + {dx}
-Sxh xline.xdcc.x xh enb 0 swhold
-Venb enb 0 pwl(0 1 {ten} 1 {ten + 10p} 0)
-.model swhold sw(vt=0.5 vh=0.1 ron=10 roff=1e12)
 Ven en 0 pwl(0 0 {ten} 0 {ten + 10p} 1 {tstop - 8/fref} 1 {tstop - 8/fref + 10p} 0)
 * the span's slope against vctrl, measured here: with the loop off, a charge
 * of 2 fC (2 mV on the loop's 1 pF) moves vctrl 4 cycles before the end

@@ -24,20 +24,13 @@ Vref ref_in 0 pulse(0 {vdd} 0.2n 125p 125p {0.45/fref - 125p} {1/fref})
 Vb0 b0 0 {vdd*(band - 2*floor(band/2))}
 Vb1 b1 0 {vdd*(floor(band/2) - 2*floor(band/4))}
 Vb2 b2 0 {vdd*floor(band/4)}
-Xb ib_rep ib_dcc o3 o4 o5 o6 o7 o8 o9 o10 vhold vlo vhi VDD 0 vclamp vhm dll_bias
-Xl3 o3 o3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-Xl4 o4 o4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-Xl5 o5 o5 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-Xl6 o6 o6 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-Xl7 o7 o7 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-Xl8 o8 o8 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-Xl9 o9 o9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-Xl10 o10 o10 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+Irep VDD ib_rep 10u
+Idcc VDD ib_dcc 10u
 
 Xrx ref_in rxp rxn VDD 0 dll_refrx
 Xline rxp rxn vctrl b0 b1 b2 ib_rep ib_dcc tap0p tap0n tap1p tap1n tap2p tap2n
 + tap3p tap3n tap4p tap4n tail1 tail3 vbp vbn VDD 0 dll_line
-Xloop tap0p tap0n tap4p tap4n vctrl en pi_loop vc0={vc0}
+Xloop tap0p tap0n tap4p tap4n vctrl en pi_loop thalf={0.5/fref} vc0={vc0}
 
 * the multiplexer: phase k = tap k (k = 0..3), tap k-4 inverted (k = 4..7);
 * tap 4 on its load inputs

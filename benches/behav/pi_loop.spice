@@ -1,8 +1,7 @@
 * pi_loop: behavioural loop of the pi bench (bench-only, not a block).
-* Puts tap 4's rising crossing on tap 0's falling one, the edges that the
-* core's phase detector compares (review R15), so the span tap 0 to tap 4
-* (rising crossings) settles at tap 0's high time. c is tap 0's
-* differential voltage inverted (x2). Near each rising crossing of c, a
+* Holds the span tap 0 to tap 4 at T/2, rising differential crossings to
+* rising. c is a copy of tap 0's differential voltage (x2) delayed by T/2
+* (an ideal matched transmission line). Near each rising crossing of c, a
 * current kpd x (tap4p - tap4n) x exp(-(c/a)^2) flows out of the
 * integrator cint on vctrl; the factor (1 + tanh(dc/dt / s0))/2 keeps the
 * rising crossings and drops the falling ones. Tap 4 late (still below zero
@@ -11,10 +10,15 @@
 * the loop rests at the same point for any time step that follows the
 * taps' edges (a window with sharp edges moved the lock point with the
 * step: doc/notes/pi.md, failure 8).
-* en (0 or 1, a bench source) gates the current. rleak (1 Gohm to vc0)
-* only gives vctrl a DC path; its time constant (1 ms) is far beyond the run.
-.subckt pi_loop d0p d0n d4p d4n vctrl en vc0=0.9 kpd=2e-4 cint=1p a=0.3 s0=1
-Ec c 0 d0n d0p 2
+* en (0 or 1, a bench source) gates the current: a run that starts from a
+* saved state (.ic) has an empty delay line for T/2, so its bench holds en
+* at 0 for the first cycle. rleak (1 Gohm to vc0) only gives vctrl a DC
+* path; its time constant (1 ms) is far beyond the run.
+.subckt pi_loop d0p d0n d4p d4n vctrl en thalf=1.25n vc0=0.9 kpd=2e-4 cint=1p a=0.3 s0=1
+Ein e 0 d0p d0n 2
+Rin e b 50
+T1 b 0 c 0 Z0=50 TD={thalf}
+Rout c 0 50
 Bsl sl 0 V = ddt(v(c))*1e-9
 Bpd 0 vctrl I = v(en)*kpd*(v(d4p)-v(d4n))*exp(-(v(c)/a)*(v(c)/a))*0.5*(1+tanh(v(sl)/s0))
 Cint vctrl 0 {cint}
