@@ -117,3 +117,68 @@ the corrector's start alone; something with a time constant near 100 ns
 (the corrector, or another slow node the error depends on) goes on
 settling after the step. That is the model's to find (its agreement with
 this run is a row). The bench keeps 0.4 us; loop_runtime stays pending.
+
+## Calibrated step run
+
+The loop bench (`signoff sim signoff/dll.toml loop --corner C`) now runs the
+model's calibration and a step of the reference's phase. The model, fitted
+in the bench's own run, calibrates from reset at 400 MHz and gives the band
+and trim. The transistor deck starts in that band at trim 16, vctrl held by
+a fixture at the lock point solved on `loop_dcc.cir` (the line with the
+core's tap loads) and the corrector's integrating node held at its rest
+point, both until the logic releases the detector's reset (113 ns). Until
+then a behavioural fixture loop trims vctrl so that tap 4 rises T/2 plus
+the corrector's residual after tap 0. After 12 cycles the pre-trim window
+runs to the arrival of the calibrated trim, written through the register
+port (173 ns); 16 cycles later come the 32 cycles of spe_ps and the lock
+criterion, then a 100 ps step and 40 pulses compared with the model.
+`make loop` keeps the run from a preset vctrl with a +100 ps phase error
+(LOOP_MODE=preset).
+
+Runs at 400 MHz, one a corner, on the schematic netlists, with other
+helpers' runs on the same 8 cores. Run B: the working tree between commits
+5cdc440 and 5176c98 (start on the loaded line deck, no fixture loop). Run C:
+commit f527706 (the fixture loop), model parameters from the model bench at
+7202d8c (tt, ss) and 08cfea8 (ff).
+
+| Figure | tt, B | tt, C | ss, B | ss, C | ff, B | ff, C |
+|---|---|---|---|---|---|---|
+| band, trim | 2, 15 | 2, 15 | 1, 14 | 1, 14 | 5, 15 | 5, 15 |
+| locked | 0 | 0 | 0 | 0 | 1 | 1 |
+| drift over the 32 cycles, ps | 3.85 | 3.18 | 4.81 | 9.55 | 0.30 | 0.60 |
+| spe_ps | 6.26 | 5.13 | 23.24 | 25.74 | 0.33 | 0.45 |
+| spe_pretrim_ps | 12.44 | 25.90 | 8.85 | 34.18 | 20.22 | 23.71 |
+| tap0_duty_ps | 1.00 | 0.41 | 2.98 | -0.37 | 1.39 | 1.52 |
+| pfd_offset_ps | 6.17 | 5.61 | 17.30 | 23.05 | 1.48 | 1.23 |
+| d2s_skew_ps | -0.91 | -0.89 | 2.96 | 3.06 | -3.20 | -3.20 |
+| late_fraction | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+| power_mw | 8.74 | 8.75 | 7.32 | 7.31 | 11.64 | 11.64 |
+| model_error_pct | 8.70 | 7.69 | 14.27 | 17.89 | 5.84 | 5.78 |
+| model_error_peak_pct | 160.9 | 121.2 | 99.1 | 99.3 | 44.2 | 43.4 |
+| corrector: time constant ns, residual ps | 36.0, 2.33 | 36.0, 2.33 | 29.0, 8.97 | 29.0, 8.97 | 25.7, 0.00 | 25.7, 0.00 |
+| prep_s / sim_s / run_s | 269 / 595 / 865 | 315 / 907 / 1223 | 218 / 507 / 725 | 258 / 678 / 937 | 208 / 766 / 974 | 269 / 1027 / 1296 |
+
+spe_ps is the sum of its parts (tap 0's high time less T/2, the detector's
+fb - ref, converter A's delay less B's). At ff the trim takes the detector
+and pump offset to about 1 ps and the run is locked with SPE under 1 ps. At
+tt and ss the run is not settled: the corrector and the loop are still
+moving when the 32 cycles are taken (the error creeps by 0.1 to 0.3 ps a
+cycle at ss), and late_fraction 1.000 says the arbiter reads the feedback
+late in every cycle, so the model's trim code is short of the offset the
+transistors have there (pfd_offset 5.6 ps at tt, 17 to 23 ps at ss). The
+slow mode is the corrector's with the loop: with the corrector held, tap 0's
+high time follows vctrl by 0.53 to 0.62 ps/mV (cell 0 runs on vctrl), so
+every move of vctrl after release moves the lock point, and the corrector
+pulls it back with its 26 to 36 ns (longer in the core at ss). The fixture
+loop of run C aims at T/2 plus the residual that `loop_dcc.cir` gives with
+the corrector held (8.97 ps at ss), while the corrector run free settles at
++0.3 ps there; it brought vctrl 22 mV above the start and tap 0 to T/2 +
+27 ps at release, which made ss worse. The redesign of the duty correction
+ahead of cell 0 (another branch, review R14) removes the dependence on
+vctrl; the step run is to be repeated on it.
+
+Run times exceed the 15 minutes asked at every corner in run C (1223, 937
+and 1296 s, with four to six other simulations on the machine); run B,
+with the same simulated time and a shorter start, took 725 to 974 s. The
+simulated time is 406 ns, of which 113 ns is the logic's start (two
+register writes, each about 40 ns through the clock-domain handshake).

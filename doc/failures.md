@@ -98,3 +98,16 @@ as a crash) are on the logic's page.
 | The line fit put vx below a measured point at 400 MHz (tt) | band 7 at V_hi passes no clean edge at 400 MHz; line_delay.cir printed 146 ps there | each band is measured only up to where its span reaches 0.6 of the period, judged from band 0's shape, and a delay whose span exceeds 0.65 of the period or that does not rise with vctrl is measured again lower |
 | The pump's charge per period came out with the down gain negative | the pulse sources put the up edge first for late feedback as well | up at t - err, dn at t for every error |
 | The detector-and-pump deck cost 39 s a corner | three copies of the detector and pump, each about 240 devices of the kit's models, over seven periods | the detector is measured alone (its reset, skew, arming and edge) and the pumps are driven by pulses of its shape (9 s together) |
+
+## Calibrated loop run and model (benches/loop.py, model/; doc/attempts/model_agreement.md)
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Loop run started at the top of the window (band 0 at tt, 10 mV below V_hi): detector and pump offset 23 to 37 ps, SPE after trim 22.7 ps (tt), 36.7 ps (ss), 22.9 ps (ff), loop bench at 73268aa | calibrated with model/fits of commit 4136006, fitted before dll_bias had the drift-margin threshold, so the model's search kept the band nearest V_hi | the loop bench fits the model in its own run |
+| Loop deck voided after a complete simulation | its title line held the word "error", which the bench runner reads as ngspice's error message | title reworded |
+| Transistor start 50 to 65 ps off lock at the vctrl solved on line_delay.cir (loop bench at 73268aa) | that deck has none of the core's tap loads | start solved on loop_dcc.cir with the converters, dummies and multiplexer on the taps; still 16 to 35 ps off (doubler and interpolator loads), so a start-up fixture loop trims it in the core deck |
+| Start-up fixture loop on tap 0's falling edge moved vctrl 33 mV and left tap 0 high for T/2 + 30 ps at ss (loop bench, working tree after 5176c98) | with the corrector held, tap 0's fall follows vctrl (0.53 ps/mV), so that loop chased its own reference | the fixture sets the rising span to T/2 plus the corrector's residual |
+| Model bench at ff ended with "up and dn overlap 370 ps" in the harmonic out-of-range case once the corrector's measured time constant (19 ns) was used | the bench's overlap check measured from an old both-set time when pfd_rst cleared a flop that was set alone | the overlap is judged once for each both-set event |
+| Logic bench ran past its 6 minutes with the corrector's high-time limit | with the reference held high the limit gave tap 0 a negative delay | limit applied within a period only, delay at least zero |
+| Logic bench: 10 failed checks at tt with model/fits from the model bench at 7202d8c | its relock, margin and R17 cases name the bands and corrector values of the 4136006 parameters | model/fits kept at 4136006; pending (logic_bench_fits) |
+| Pi bench with its loop on tap 0's falling edge and a 200 ns lock run: span -168 ps (300 MHz) and -112 ps (400 MHz) off T/2 at ss | the loop's reference, tap 0's high time, follows vctrl (about 0.55 ps/mV) faster than the corrector restores it | the bench keeps its loop on the rising span at T/2 and its 1.2 us lock run (pending pi_runtime) |

@@ -16,7 +16,7 @@ lock_hold.
 | File | Block | Equation or behaviour |
 |---|---|---|
 | dll_reference_model.sv | ref_in | period 1/fref, high for ref_duty of it; phase steps move the edges from the next falling edge on |
-| dll_dcc_model.sv | receiver, cell 0, duty corrector | tap 0 follows ref_in by DCC_DELAY_PS; the falling edge moves by the correction c, and once a period c -= (T / DCC_TAU) (H0 - T/2 - DCC_RESIDUAL), clipped to +-DCC_RANGE, held while hold is set |
+| dll_dcc_model.sv | receiver, cell 0, duty corrector | tap 0 follows ref_in by DCC_DELAY_PS; the falling edge moves by the correction c (within a period, tap 0's high time kept between T/8 and 7T/8), and once a period c -= (T / DCC_TAU) (H0 - T/2 - DCC_RESIDUAL), clipped to +-DCC_RANGE, held while hold is set |
 | dll_line_model.sv | cells 1 to 4 | tap k = tap 0 delayed by k td, td = (d0 + a / (vx - vctrl)) (1 + tc dT), d0, a, vx each linear in the band, fitted at 300 and 400 MHz and interpolated in the period the line sees |
 | dll_d2s_model.sv | converters A, B, C, F1 to F3 | a delay on both edges; A on tap 0 falling, B on tap 4 rising, C on tap 0 rising |
 | dll_pfd_model.sv | phase detector | two flops set by fb and ref, cleared PFD_RESET_PS after both are set; held clear until the second falling fb edge after rst, PFD_ARM_PS later; dn lags up by PFD_SKEW_PS |
@@ -104,6 +104,7 @@ result with another bench.
 | model_bbpd.cir | converters A, B, C and dll_bbpd, taps as piecewise-linear sources (tap 4 rising a skew after tap 0 falling), three periods at zero skew, then -4, -1, 0, 1, 4 ps | BBPD_NULL_PS (middle of the step), D2S_DELAY_PS (A), D2S_C_DELAY_PS (C into 45 fF), BBPD_CAPTURE_PS |
 | line_delay.cir | the line at band and vctrl, 9 periods | the line fit at 300 and 400 MHz, eight points each |
 | model_bias.cir, line_delay.cir at the corner's temperature + 20 C | dll_bias's V_hi hot, and the last band-3 point of the fit moved by the change of V_hi | LINE_TC_PER_C, the change of td at a fixed distance below V_hi |
+| loop_dcc.cir | receiver, line with the core's tap loads and dll_bias at the 400 MHz lock point of the lowest band whose lock point is in the window; the corrector's integrating node held at xa + dx | the rest point dx (mean current into the node zero, secant steps), then a free run after a 10 mV kick: DCC_TAU_NS (T over the decay a period of tap 0's high time), DCC_RESIDUAL_PS (the high time less T/2 it settles at) |
 
 The line's points are band 0 at V_lo, mid-window and V_hi; band 7 at V_lo
 and two points up to where its span reaches 0.6 of the period, judged from
@@ -121,11 +122,8 @@ within 1 ps.
 
 Not measured by this bench, and given in `model/fit.py` (`FIXED`): the
 sampler's and divider's delays (150 ps each), the receiver and cell 0's
-delay (250 ps), and the corrector's loop (time constant 100 ns, range +-250
-ps, no residual). The line bench judges the corrector (tap0_duty); its
-time constant is the one the line notes give at ss. These values set when
-decisions are taken within a period and how the lock point moves after a
-step, not the rows' figures.
+delay (250 ps) and the corrector's range (+-250 ps). These set when
+decisions are taken within a period, not the rows' figures.
 
 ## Rows and figures
 
@@ -217,6 +215,29 @@ The lock transient at tt, 300 MHz, from `python3 model/plot_lock.py tt`
 
 ![lock transient at tt](model_lock_tt.png)
 
+### Runs with the corrector measured
+
+The model bench with `measure_dcc`, `signoff sim signoff/dll.toml model
+--corner C`, at commit 7202d8c (tt, ss) and 08cfea8 (ff, after the
+overlap check's repair), on the current circuits (dll_bias with V_hm and
+the clamp level):
+
+| Row or figure | tt | ss | ff |
+|---|---|---|---|
+| lock_time_us | 3.877 | 3.477 | 4.451 |
+| bw_max_mhz | 12.515 | 7.530 | 18.896 |
+| trim_margin_codes | 15 | 14 | 15 |
+| lol_events | 0 | 0 | 0 |
+| DCC_TAU_NS, DCC_RESIDUAL_PS | 27.1, 4.42 | 34.0, 9.21 | 19.4, 0.35 |
+| 400 MHz calibration: band, trim, vctrl | 2, 15, 1.001 V | 1, 14, 0.927 V | 5, 15, 1.070 V |
+| run_s | 99 | 89 | 213 |
+
+These parameters are not in `model/fits`: the logic bench's cases name the
+bands that the parameters of commit 4136006 give (its relock, margin and
+R17 cases failed ten checks at tt with the new files, seven with the
+corrector's old values restored; doc/failures.md). `make model` rewrites
+the files, so it breaks the logic bench until its cases follow.
+
 ## Python interface
 
 `model/fit.py` is what another bench imports (with `model/` on its path):
@@ -224,8 +245,15 @@ The lock transient at tt, 300 MHz, from `python3 model/plot_lock.py tt`
 | Function | Returns |
 |---|---|
 | `measure(run, fref=None)` | the parameters, measured through the simlib.Run `run` at its corner; with fref the line is measured at that reference only (8 line runs instead of 16) and its fit serves every period |
+| `read_svh(path)` | the parameters of a `model/fits` file and its first line |
+| `measure_dcc(run, band, vctrl, fref)` | the corrector's DCC_TAU_NS and DCC_RESIDUAL_PS at that point, and its rest dx |
 | `calibrate(params, fref)` | `{"band", "trim", "vctrl", "lock_us"}` of the logic and the model from reset at fref |
 | `phase_step(params, band, trim, fref, step_ps, duration_s)` | arrays, one value a reference period from the step: time (s), the span tap 0 to tap 4 less its mean over the 64 periods before the step (s), and the detector's error at its inputs (s; the feedback edge less the nearer reference edge, positive when the feedback is late) |
+
+`sim.step_spans(params, band, trim, fref, step_ps, periods)` runs the same
+step and returns the span error of each pulse from the stepped one on (the
+"span:" lines of dll_step), the trajectory the loop bench compares with
+its transistor run.
 
 phase_step starts dll_afe at the band and trim given and at the vctrl
 where the span is T/2, releases the detector and lets it settle for 2 us,

@@ -185,3 +185,20 @@ runs: phases 4 to 7, the falling crossings, sit 4 to 14 ps off; failure 7b).
    left, from the span's slope against vctrl that the lock run measures in
    its last eight cycles (a 2 mV step of vctrl with the loop off). The
    sweep's span error is then within 1.8 ps at every corner (Figures).
+
+## The bench's loop on the detector's edges and a short lock run (not kept)
+
+The bench takes its cell delays and the solved vctrl from
+`simlib.cell_delay` and `simlib.solve_vctrl`, which the loop bench uses too.
+A shorter run was tried, `signoff sim signoff/dll.toml pi --corner C` from
+the working tree of commit 7202d8c: the behavioural loop put tap 4's rising
+crossing on tap 0's falling one (the edges of review R15, no delay line),
+dll_bias biased the line, and the lock run lasted 200 ns, with the
+corrector's integrating node held at its rest point (`simlib.dcc_rest`) for
+the first 40 ns. At tt it met the rows in 216 s (300 MHz: inl 0.404 LSB,
+dnl 0.139 LSB) and 224 s (400 MHz: inl 0.632 LSB, dnl 0.209 LSB, span
+error 9.42 ps). At ss both runs ended with the line off T/2 (span error
+-167.9 ps at 300 MHz, -112.4 ps at 400 MHz): with the loop on tap 0's
+falling edge, tap 0's high time, which follows vctrl by about 0.55 ps/mV
+while the corrector catches up, is the loop's own reference. The bench
+keeps its 1.2 us lock run on the rising span at T/2 (pending pi_runtime).

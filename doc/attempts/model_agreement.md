@@ -1,0 +1,82 @@
+# model_agreement: attempts
+
+The row compares the loop bench's transistor run with the model on the same
+step of the reference's phase (100 ps, every edge from the falling edge of
+one pulse on, at 400 MHz, at the trim code of the model's calibration). The
+figure model_error_pct is the largest difference of the two span-error
+trajectories over the 40 pulses from the stepped one, each less its own mean
+before the step, over the step size, in percent; its limit is 20 %. The
+bench also prints the same difference over the transistor run's own peak
+(model_error_peak_pct), because a DLL's response to a phase step is only the
+loop gain times the step: a model that is wrong by a factor of two in loop
+gain still meets the row.
+
+## The runs
+
+Run A is the loop bench at commit 73268aa (`signoff sim signoff/dll.toml
+loop --corner C`), calibrated with the model parameters of that time
+(model/fits at commit 4136006, before the pump merge), so the model picked
+a band whose lock point lay at the top of the window. Run B is the bench
+from the working tree between commits 5cdc440 and 5176c98 (the start solved
+on the line with the core's tap loads, no start-up fixture loop), with
+model parameters from the model bench at 7202d8c (tt, ss) and 08cfea8 (ff).
+
+| Run | Corner | band, trim | model_error_pct | model_error_peak_pct | transistor peak, ps | model peak, ps | decay a period, transistors / model |
+|---|---|---|---|---|---|---|---|
+| A | tt | 0, 19 | 6.49 | 63.0 | 10.3 | 16.1 | 0.009 / 0.162 |
+| A | ss | 0, 18 | 11.02 | 165.6 | 6.7 | 7.5 | fit failed / 0.101 |
+| A | ff | 2, 22 | 8.41 | 48.6 | 17.3 | 25.7 | 0.066 / 0.250 |
+| B | tt | 2, 15 | 8.70 | 160.9 | 5.4 | 11.9 | 0.029 / 0.142 |
+| B | ss | 1, 14 | 14.27 | 99.1 | 14.4 | 6.4 | tail / 0.101 |
+| B | ff | 5, 15 | 5.84 | 44.2 | 13.2 | 18.2 | 0.048 / 0.225 |
+
+## 1. The corrector as fixed values
+
+The model's corrector had a time constant of 100 ns and no residual, fixed
+in model/fit.py. With these, on run B's transistor trajectories (a scratch
+copy of the model, the same band and trim): 8.66 % (tt), 14.29 % (ss),
+5.84 % (ff).
+
+## 2. The corrector's time constant and residual measured
+
+model/fit.py now measures the corrector at the corner (`measure_dcc`, deck
+benches/loop_dcc.cir): its rest point, the residual it leaves on tap 0's
+high time there, and its time constant from a free run after a 10 mV kick
+of its integrating node. The model bench measured 27.1 ns (tt), 34.0 ns (ss)
+and 19.4 ns (ff); the loop bench at its own lock point 36.0, 29.0 and 25.7 ns.
+On run B: 8.68 % (tt), 14.27 % (ss), 5.87 % (ff). The corrector's loop does
+not set the disagreement.
+
+## 3. Tap 0's falling edge against vctrl
+
+Cell 0 runs on vctrl, so tap 0's falling edge moves with vctrl before the
+corrector answers: with the corrector held, tap 0's high time rises by
+0.58 ps/mV (tt), 0.53 ps/mV (ss) and 0.62 ps/mV (ff) (run B's start runs of
+loop_dcc.cir). A scratch copy of the model with that term in
+dll_dcc_model (the falling edge moved by k (vctrl - V_REF)): 8.68 % (tt),
+14.17 % (ss), 5.87 % (ff). The term takes about a quarter off the loop's
+gain at the detector and slows the model's decay slightly, far less than
+the difference.
+
+## What differs
+
+- The stepped pulse's own span is 2 to 7 ps short on transistors, zero in
+  the model: at lock tap 0 falls as tap 4 rises, and the delayed fall lets
+  tap 4 rise earlier (a coupling of the two edges through the line's bias).
+- The transistors' correction spreads over two pulses (the replica's
+  response to vctrl) and decays by 0.08 to 0.10 a period, against 0.14 to
+  0.24 in the model. The span's slope against vctrl agrees within 10 %
+  (the line with the core's loads: 2.6 ps/mV at tt against the model's
+  2.57), so the difference lies in the charge per pulse (the pump's pulse
+  gain at a 100 ps error, fitted at 20 ps) or in the detector's edges, not
+  in the line; it was not found in these runs.
+- At ss the transistor run had not settled before the step (drift 4.8 ps
+  over the 32 cycles before it), so its trajectory carries a tail of about
+  -0.3 ps a pulse that is not the step's.
+
+Run C (commit f527706, a start-up fixture loop in the core deck; doc/bringup.md,
+Calibrated step run) gave 7.69 % (tt), 17.89 % (ss) and 5.78 % (ff), and over
+the transistor run's own peak 121.2, 99.3 and 43.4 %. model_error_pct meets
+20 % at every corner in runs A, B and C, and the model still overstates the
+loop's gain at the step by about two: that stands on the pending list
+(model_loop_gain).
