@@ -4,10 +4,12 @@ co-simulated through d_cosim (Verilator) in manual mode, at one corner.
 The model, with its parameters fitted in this run as the model bench fits
 them (model/fit.py, the line at the bench's reference only), calibrates
 from reset at that reference and gives the band and the trim code its
-calibration ends on. The transistor deck
-(benches/loop.cir) then starts in lock in that band: vctrl at the solved
-vctrl of td = T/8 and the duty-cycle corrector at its rest point there,
-both held until the logic releases the detector's reset. It runs at trim
+calibration ends on. The transistor deck (benches/loop.cir) then starts
+in lock in that band: vctrl at the lock point solved on the line with the
+core's tap loads (benches/loop_dcc.cir) and the duty-cycle corrector at its
+rest point there, both held until the logic releases the detector's reset,
+while a fixture loop trims vctrl so that tap 4 rises T/2 plus the
+corrector's residual after tap 0. It runs at trim
 16, the host writes the calibrated trim through the register port, and
 once the trimmed lock has settled the reference's phase steps by STEP_PS
 (every edge from the falling edge of one pulse on).
