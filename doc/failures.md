@@ -108,6 +108,6 @@ as a crash) are on the logic's page.
 | Transistor start 50 to 65 ps off lock at the vctrl solved on line_delay.cir (loop bench at 73268aa) | that deck has none of the core's tap loads | start solved on loop_dcc.cir with the converters, dummies and multiplexer on the taps; still 16 to 35 ps off (doubler and interpolator loads), so a start-up fixture loop trims it in the core deck |
 | Start-up fixture loop on tap 0's falling edge moved vctrl 33 mV and left tap 0 high for T/2 + 30 ps at ss (loop bench, working tree after 5176c98) | with the corrector held, tap 0's fall follows vctrl (0.53 ps/mV), so that loop chased its own reference | the fixture sets the rising span to T/2 plus the corrector's residual |
 | Model bench at ff ended with "up and dn overlap 370 ps" in the harmonic out-of-range case once the corrector's measured time constant (19 ns) was used | the bench's overlap check measured from an old both-set time when pfd_rst cleared a flop that was set alone | the overlap is judged once for each both-set event |
-| Logic bench ran past its 6 minutes with the corrector's high-time limit | with the reference held high the limit gave tap 0 a negative delay | limit applied within a period only, delay at least zero |
+| Logic bench ran past its 6 minutes, then failed its reset test, with a limit on tap 0's high time in dll_dcc_model (added against the ff overlap above) | with the reference held high the limit gave a negative delay; once repaired, it read the outage as a period after a reference loss, so tap 0 stayed high and the relock failed | limit removed: the overlap check's repair alone clears the ff case (scratch run of that case, 0 assertions) |
 | Logic bench: 10 failed checks at tt with model/fits from the model bench at 7202d8c | its relock, margin and R17 cases name the bands and corrector values of the 4136006 parameters | model/fits kept at 4136006; pending (logic_bench_fits) |
 | Pi bench with its loop on tap 0's falling edge and a 200 ns lock run: span -168 ps (300 MHz) and -112 ps (400 MHz) off T/2 at ss | the loop's reference, tap 0's high time, follows vctrl (about 0.55 ps/mV) faster than the corrector restores it | the bench keeps its loop on the rising span at T/2 and its 1.2 us lock run (pending pi_runtime) |

@@ -16,7 +16,7 @@ lock_hold.
 | File | Block | Equation or behaviour |
 |---|---|---|
 | dll_reference_model.sv | ref_in | period 1/fref, high for ref_duty of it; phase steps move the edges from the next falling edge on |
-| dll_dcc_model.sv | receiver, cell 0, duty corrector | tap 0 follows ref_in by DCC_DELAY_PS; the falling edge moves by the correction c (within a period, tap 0's high time kept between T/8 and 7T/8), and once a period c -= (T / DCC_TAU) (H0 - T/2 - DCC_RESIDUAL), clipped to +-DCC_RANGE, held while hold is set |
+| dll_dcc_model.sv | receiver, cell 0, duty corrector | tap 0 follows ref_in by DCC_DELAY_PS; the falling edge moves by the correction c, and once a period c -= (T / DCC_TAU) (H0 - T/2 - DCC_RESIDUAL), clipped to +-DCC_RANGE, held while hold is set |
 | dll_line_model.sv | cells 1 to 4 | tap k = tap 0 delayed by k td, td = (d0 + a / (vx - vctrl)) (1 + tc dT), d0, a, vx each linear in the band, fitted at 300 and 400 MHz and interpolated in the period the line sees |
 | dll_d2s_model.sv | converters A, B, C, F1 to F3 | a delay on both edges; A on tap 0 falling, B on tap 4 rising, C on tap 0 rising |
 | dll_pfd_model.sv | phase detector | two flops set by fb and ref, cleared PFD_RESET_PS after both are set; held clear until the second falling fb edge after rst, PFD_ARM_PS later; dn lags up by PFD_SKEW_PS |

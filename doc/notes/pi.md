@@ -202,3 +202,8 @@ error 9.42 ps). At ss both runs ended with the line off T/2 (span error
 falling edge, tap 0's high time, which follows vctrl by about 0.55 ps/mV
 while the corrector catches up, is the loop's own reference. The bench
 keeps its 1.2 us lock run on the rising span at T/2 (pending pi_runtime).
+
+The bench as kept, at commit 1f6ad23, `signoff sim signoff/dll.toml pi
+--corner ss`: inl_lsb 0.362 (300 MHz) and 0.414 (400 MHz), dnl_lsb 0.188
+and 0.149, run_s 235 and 245 (lock run 98 and 114 s, sweep 121 s each),
+with three other simulations on the machine. tt and ff were not run on it.
