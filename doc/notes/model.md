@@ -232,6 +232,13 @@ the clamp level):
 | 400 MHz calibration: band, trim, vctrl | 2, 15, 1.001 V | 1, 14, 0.927 V | 5, 15, 1.070 V |
 | run_s | 99 | 89 | 213 |
 
+At commit 9f46380 (the corrector's model as on main, the overlap check
+repaired) the bench at tt gave lock_time_us 3.877, bw_max_mhz 12.515,
+trim_margin_codes 15, lol_events 0, three out-of-range cases flagged, in
+215 s with other simulations on the machine; the logic bench
+(`signoff sim signoff/dll.toml logic`) at the same commit: failures 0,
+out_of_range_flagged 1, line_coverage_pct 98.9, 50 s.
+
 These parameters are not in `model/fits`: the logic bench's cases name the
 bands that the parameters of commit 4136006 give (its relock, margin and
 R17 cases failed ten checks at tt with the new files, seven with the
