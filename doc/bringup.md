@@ -182,3 +182,11 @@ and 1296 s, with four to six other simulations on the machine); run B,
 with the same simulated time and a shorter start, took 725 to 974 s. The
 simulated time is 406 ns, of which 113 ns is the logic's start (two
 register writes, each about 40 ns through the clock-domain handshake).
+
+The bench as committed, which fits the model in its own run (commit
+7280a28; the model's corrector as on main from 9f46380, which the step
+comparison of this run already compiled), at tt: band 2, trim 15, locked 0
+(drift 3.18 ps), spe_ps 5.13, spe_pretrim_ps 25.90, power_mw 8.75,
+model_error_pct 7.27, model_error_peak_pct 114.5, prep_s 498, sim_s 843,
+run_s 1342. The transistor figures equal run C's, since the in-run fit
+chose the same band and trim. ss and ff were not run on it.
