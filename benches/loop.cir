@@ -8,7 +8,7 @@
 *   ten       the fixture's loop acts from here until the release
 *   tspan     the span that the fixture's loop sets
 *   dx        the corrector's integrating node, held at its rest point
-*             (xa + dx) over the same time
+*             (xr + dx) over the same time
 *   tstop     simulated time; tmax largest step
 * Outputs clk2x and clk1x each drive one sky130_fd_sc_hd__clkbuf_8 and
 * 50 fF, on their own supply VDDL, so that dll_core's power is Vdd's alone.
@@ -70,7 +70,7 @@ Tfix fb 0 fc 0 Z0=50 TD={tspan}
 Rfc fc 0 50
 Bsl fsl 0 V = ddt(v(fc))*1e-9
 Bpd 0 vint I = v(fen)*v(fixc)/{vdd}*2.5e-4*(v(xcore.tap4p)-v(xcore.tap4n))*exp(-(v(fc)/0.3)*(v(fc)/0.3))*0.5*(1+tanh(v(fsl)))
-Bxh xh 0 V = v(xcore.xline.xdcc.xa) + {dx}
+Bxh xh 0 V = v(xcore.xline.xdcc.xr) + {dx}
 Sxh xcore.xline.xdcc.x xh fixc 0 swfix
 .model swfix sw(vt={vdd/2} vh=0.1 ron=10 roff=1e12)
 .ic v(xcore.rxp)={vdd/2} v(xcore.rxn)={vdd/2} v(vint)={vpre}

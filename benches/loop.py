@@ -26,11 +26,14 @@ Figures:
   model_error_pct  the largest difference between the transistor run's span
                    errors and the model's on the same step, cycle by cycle
                    over RESP_CYCLES pulses from the stepped one, each less its
-                   own mean before the step, over the step size, in percent
-model_error_pct takes the corrector's time constant and residual measured
-at the transistor start (fit.measure_dcc); model_error_fit_pct takes them
-from the model's own fit, at its lock point; model_error_peak_pct divides
-the same largest difference by the transistor run's own peak.
+                   own mean before the step, over the transistor run's own
+                   peak span error, in percent
+The span's response to a reference phase step is only the loop's gain times
+the step, so a difference taken over the step size would pass a model whose
+gain is wrong by a factor of two; model_error_step_pct prints it for the
+record. model_error_pct takes the corrector's time constant and residual
+measured at the transistor start (fit.measure_dcc); model_error_fit_pct
+takes them from the model's own fit, at its lock point, over the step.
 The parts of spe_ps, which add up to it (span - T/2 = tap 0's high time
 - T/2 + fb - ref at the detector + converter A's delay - B's): tap0_duty_ps,
 pfd_offset_ps (fbc - refc), d2s_skew_ps (A - B), with late_fraction (the
@@ -431,8 +434,8 @@ def body():
         emit("spe_ps", abs(r["spe"]) * 1e12)
         emit("spe_pretrim_ps", abs(r["pretrim"]) * 1e12)
         emit("power_mw", r["power"] * 1e3)
-        emit("model_error_pct", err_pct, "%.2f")
-        emit("model_error_peak_pct", err_peak_pct, "%.2f")
+        emit("model_error_pct", err_peak_pct, "%.2f")
+        emit("model_error_step_pct", err_pct, "%.2f")
         emit("model_error_fit_pct", err_fit_pct, "%.2f")
         emit("dcc_tau_ns", dcc["DCC_TAU_NS"], "%.1f")
         emit("dcc_residual_ps", dcc["DCC_RESIDUAL_PS"], "%.2f")

@@ -3,7 +3,7 @@
 * (levels/dll_line.spice) in band `band` at a fixed vctrl, every tap loaded
 * as in dll_core (converters, dummy converters, the interpolator's
 * multiplexer at code 0).
-* The corrector's integrating node is driven at xa + dx by a source until
+* The corrector's integrating node is driven at xr + dx by a source until
 * trel, and the mean current the corrector sends into it over the last four
 * cycles before trel is printed (ix_na, > 0: the integrator would rise).
 * Its zero is the corrector's settled state at this vctrl. After trel the
@@ -35,7 +35,7 @@ Vb2 b2 0 {vdd*floor(band/4)}
 Vclk clk 0 pulse(0 {vdd} 0.2n 125p 125p {0.45/fref - 125p} {1/fref})
 Bref ref_in 0 V = time < 0.1n ? {vdd/2} : v(clk)
 Xrx ref_in rxp rxn VDD 0 dll_refrx
-Xline rxp rxn vctrl b0 b1 b2 ib_rep ib_dcc tap0p tap0n tap1p tap1n tap2p tap2n
+Xline rxp rxn vctrl b0 b1 b2 0 ib_rep ib_dcc tap0p tap0n tap1p tap1n tap2p tap2n
 + tap3p tap3n tap4p tap4n tail1 tail3 vbp vbn VDD 0 dll_line
 XdA tap0n tap0p refc ib_d2sa VDD 0 dll_d2s
 XdB tap4p tap4n fbc ib_d2sb VDD 0 dll_d2s
@@ -59,9 +59,9 @@ Xmux tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n
 + tap0n tap0p tap1n tap1p tap2n tap2p tap3n tap3p tap4p tap4n
 + sela0 0 0 0 selb0 0 0 0 ap an bp bn vbn vbp VDD 0 dll_pimux
 
-* bench fixture: the integrating node held at xa + dx until trel, its
+* bench fixture: the integrating node held at xr + dx until trel, its
 * current measured
-Bx xh 0 V = v(xline.xdcc.xa) + {dx}
+Bx xh 0 V = v(xline.xdcc.xr) + {dx}
 Vx xline.xdcc.x xs 0
 Sx xs xh hold 0 swhold
 Vhold hold 0 pwl(0 1 {nrel/fref} 1 {nrel/fref + 10p} 0)

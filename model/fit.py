@@ -663,7 +663,7 @@ def measure_dcc(run, band, vctrl, fref, log=print, rest=None):
     period = 1 / fref
     h = high_times(t, d0, period, DCC_HELD * period)
     g, rest = fit_relaxation(h)
-    log("corrector at band %d, %.4f V: rest x - xa %.4f V, tap 0 high %+.2f ps; free run from "
+    log("corrector at band %d, %.4f V: rest x - xr %.4f V, tap 0 high %+.2f ps; free run from "
         "%+.1f ps: %.4f a period, rest %+.2f ps" % (band, vctrl, dx, residual * 1e12, h[0] * 1e12,
                                                    g, rest * 1e12))
     return {"DCC_TAU_NS": period / g * 1e9, "DCC_RESIDUAL_PS": residual * 1e12}, dx

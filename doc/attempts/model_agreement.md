@@ -80,3 +80,14 @@ the transistor run's own peak 121.2, 99.3 and 43.4 %. model_error_pct meets
 20 % at every corner in runs A, B and C, and the model still overstates the
 loop's gain at the step by about two: that stands on the pending list
 (model_loop_gain).
+
+## The figure
+
+From commit after 7280a28 on main, model_error_pct is the largest
+difference over the transistor run's own peak span error (what run A to C
+print as model_error_peak_pct), and the difference over the step size is
+printed as model_error_step_pct. Over the step size, a model whose loop
+gain is wrong by a factor of two meets 20 %, so that measure does not say
+whether the model agrees on the settling. With the figure over the peak the
+row is missed at every corner in runs A to C and stands on the pending
+list.
