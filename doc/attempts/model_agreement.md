@@ -83,7 +83,7 @@ loop's gain at the step by about two: that stands on the pending list
 
 ## The figure
 
-From commit after 7280a28 on main, model_error_pct is the largest
+Since commit 9dd8df9, model_error_pct is the largest
 difference over the transistor run's own peak span error (what run A to C
 print as model_error_peak_pct), and the difference over the step size is
 printed as model_error_step_pct. Over the step size, a model whose loop
