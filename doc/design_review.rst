@@ -172,7 +172,10 @@ run time or a figure printed but not judged.
        3.
      - Rows adjacent_period (30 samples at ss), tap0_duty. The line bench
        prints the taps' high times.
-     - STATUS_R14
+     - Fixed for the nominal design: tail 1's fundamental about 1 mV (from
+       31 to 35 mV), adjacent_period 5.66 ps at ss with no mismatch (doubler
+       bench, commit a0be3e4). Open under mismatch: 11 to 88 ps over three
+       samples at ss (pending adjacent_period)
    * - R15
      - The PFD and arbiter compared tap 0 rising with tap 4 falling, so the
        static phase error held tap 4's duty error (12 to 17 ps), which the
@@ -183,7 +186,12 @@ run time or a figure printed but not judged.
        equals tap 0's high time. The benches' own loops use the same edges.
      - Row static_phase_error at every corner, with its parts printed (tap
        0 duty, converter skew, PFD and pump offset, arbiter null).
-     - STATUS_R15
+     - Fix in dll_core and the line, pi and loop benches' own loops. Open:
+       static_phase_error 5.13 ps (tt) and 0.45 ps (ff) but 25.74 ps at ss,
+       where the calibrated step run had not settled (loop bench at commit
+       f527706, before the line's new corrector; pending
+       static_phase_error). The pi bench's loop is not yet on these edges
+       (pending pi_runtime)
    * - R16
      - Under mismatch at ss the corrector left tap 0 12 to 65 ps off T/2.
        The detector's mirror (lvt, W/L 4/1.5 at about 2 uA a side)
@@ -193,7 +201,10 @@ run time or a figure printed but not judged.
        kit's mismatch figures.
      - Mismatch run of the corrector. Row adjacent_period over 30 samples
        at ss.
-     - STATUS_R16
+     - Open: detector sized from the kit's figures (32 um2 pair, 16 um2
+       mirror), estimated 8 ps rms at 400 MHz from the restoring cell's
+       level mismatch, which the averaging detector reads as duty (pending
+       review_R16)
    * - R17
      - With the reference held high for 50 ns or more the corrector ran to
        full scale, and at the ss lock point the line passed no edge to tap
@@ -205,7 +216,11 @@ run time or a figure printed but not judged.
        every corner and band.
      - Logic bench reference-loss cases on the model with the freeze. Line
        bench at both ends of the corrector's range.
-     - STATUS_R17
+     - Freeze built (hold opens the integrator's switch and turns the
+       detector off, wired from the logic's hold through dll_line). Open:
+       the range is not yet bounded so that the line passes edges at either
+       end, and an outage shorter than the watchdog's response still moves
+       the corrector (pending review_R17_range, review_R17_short_outage)
    * - R18
      - At ss, 1.71 V, -40 C the line bench ended with an error, the pump's
        up current stopped 40 mV above V_hi (inside the samplers' offset)
@@ -219,7 +234,10 @@ run time or a figure printed but not judged.
      - Each block's shortest bench at the crossings (doc/crossings.md).
        Rows of the project's configuration: pump_trim_monotonic_cold and
        _hot_low, pump_clamp, pump_clamp_cold and _hot_low.
-     - STATUS_R18
+     - Mended and recorded (doc/crossings.md), the cases kept as rows.
+       Open: the slow bands at the cold crossing (pending
+       line_replica_headroom_cold), passives against transistors through
+       signoff (pending passives_crossing)
    * - R19
      - The whole sign-off cost about 500 core-minutes, about 4 hours on a
        2-core machine against the 120 minutes CI allows.
@@ -229,7 +247,9 @@ run time or a figure printed but not judged.
        loop``.
      - Each bench's time and the sum from the final CI run (README,
        Results).
-     - STATUS_R19
+     - Open: the doubler's samples and the loop's step run are the
+       largest costs (pending ci_two_cores, loop_runtime, pi_runtime); the
+       figures of the final CI run are in the README
 
 Planned faults
 --------------

@@ -1,0 +1,51 @@
+# Crossings of the ranges
+
+The specification's ranges allow two crossings that no corner covers: slow
+devices at the low supply and -40 C, and fast devices at the low supply and
+125 C. Each block's shortest bench was run once at both, with `signoff sim
+signoff/dll.toml BENCH --corner ss --at vdd=1.71 --at temp=-40` and
+`--corner ff --at vdd=1.71 --at temp=125`. A case that failed and was
+mended is kept as a row of signoff/dll.toml where its bench can carry it.
+The block pages hold the full tables.
+
+## Results
+
+| Bench | Figure | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C | Run | Rows kept |
+|---|---|---|---|---|---|
+| line | tap0_duty_ps (limit 5) | 0.108 | 1.610 | commit a0be3e4 | tap0_duty_cold, tap0_duty_hot_low |
+| line | tap_skew_ps (limit 10) | 5.302 | 2.783 | commit a0be3e4 | |
+| line | line_fastest_ps, line_slowest_ps, band_overlap_pct | 197.75, 887.49, 81.56 | 153.37, 510.79, 78.52 | commit a0be3e4 | |
+| pump | trim_monotonic, clamp_margin_mv | 1, 96.7 | 1, 90.2 | commit e6f94ee | pump_trim_monotonic_cold, _hot_low, pump_clamp_cold, _hot_low |
+| pfd | start_ok, deadzone_ok | 1, 1 | 1, 1 | commits e6f94ee (cold), b56cae5 (hot) | |
+| pfd | offset at V_lo / mid / V_hi, ps (budget 30) | -21.3 / 3.2 / 22.6 | -17.9 / -24.8 / -26.9 | commits e6f94ee (cold), b56cae5 (hot) | |
+| bbpd | null_ps (limit 8) | 1.5 | 2.5 | commit b56cae5 | |
+| sampler | hm_margin_mv (drift margin, nominal) | 49.9 | 96.1 | commit e6f94ee | |
+| model | lock_time_us, bw_max_mhz, trim_margin_codes, lol_events | 4.05, 16.7, 11, 0 | 4.67, 7.8, 14, 0 | commit e6f94ee | |
+
+The line figures at the cold crossing predate dll_bias's cold boost
+(commit e6f94ee), which lowers V_hi there from 0.862 to 0.722 V. With the
+boost the line bench at that crossing gave fastest 199.6 ps, slowest 596.5
+ps, band overlap 22.2 %, tap_skew 7.8 ps and tap0_duty 8.45 ps with the
+corrector of that commit (before the line's 3 pF integrator of commit
+a0be3e4); the line and bias changes have not been run together at that
+crossing.
+
+## Failures found and mended
+
+| Crossing | Failure | Mend |
+|---|---|---|
+| ss, -40 C | the line bench ended with an error (band 6 at V_hi 4055 ps a cell, band 7 no edges at 200 MHz) | the bench completes; the slow bands still do not settle at 200 MHz there (pending line_replica_headroom_cold) |
+| ss, -40 C | the pump's up current stopped 40 mV above V_hi, inside the samplers' offset | clamp from the load replica of V_hi (dll_bias vclamp) |
+| ss, -40 C | PFD and pump offset 45.7 ps at 0.80 V; the dead-zone check at a fixed 1.10 V above the clamp | up source one unit above the DC match; the pfd bench's points from the corner's window |
+| ss, -40 C | loop_bandwidth 23.0 MHz against 20 (model bench, commit dbe2899): V_hi's overdrive 0.30 V | dll_bias's cold boost: V_hi's overdrive 0.437 V, 16.7 MHz |
+| ss, -40 C | tap0_duty 6.12 ps, the corrector's loop ringing with a 1.5 pF integrator | 3 pF integrator: 0.108 ps |
+| ff, 1.71 V, 125 C | tap0_duty 14.2 ps (corrector on cell 0's outputs) | corrector ahead of two restoring cells: 1.610 ps |
+| ff, 1.71 V, 125 C | the model bench ended with an error: its pump sweep stopped below the clamp | sweep to 1.55 V |
+
+## Not run
+
+Passives against transistors (ss devices with low R and C, ff devices with
+high R and C) cannot be set through signoff (pending passives_crossing);
+the pump, pfd, bbpd and sampler benches were run outside it (PFD, charge
+pump, filter and bias: Crossings). The loop bench is not run at the
+crossings (over 15 minutes a corner). The logic bench has no corners.
