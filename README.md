@@ -101,20 +101,24 @@ in `doc/bringup.md`.
 
 ## What is built and what is not
 
-Built: every analog leaf block as first-cut transistors on the kit's 1.8 V
-devices, with the reason for each size beside it; the levels dll_line and
-dll_core; the logic (register port, crossings, watchdog, band search, false
-lock, trim, lock and loss of lock, interpolator stepper) with its Verilator
-bench and four planted faults; the benches line, pfd, bbpd, pump, loop,
-doubler, pi and logic, and one planted fault of the line. The loop locks
-on transistors at tt, ss and ff with the co-simulated logic in manual mode
-(`doc/bringup.md`).
+Built: every analog leaf block as transistors on the kit's 1.8 V devices,
+with the reason for each size beside it; the levels dll_line and dll_core;
+the logic (register port, crossings, watchdog, band search with the
+drift-margin threshold, false lock, trim, lock and loss of lock,
+interpolator stepper) with its Icarus bench closed around the model and a
+reset test; the real-number model (`model/`, `make model`), fitted at each
+corner by the model bench; the benches line, pfd, bbpd, pump, sampler,
+doubler, pi, model, loop and logic; eight planted faults. The loop bench
+takes the band and trim from the model's calibration, starts the
+transistor deck in lock, writes the trim through the register port and
+compares a phase step with the model.
 
-Not built yet, and listed on `signoff/pending`: the model (which picks the
-calibrated trim for the static phase error, and gives lock time, bandwidth,
-trim headroom, lock hold and the model's agreement), the supply and budget
+Not built yet, and listed on `signoff/pending`: the supply and budget
 benches, the logic's OpenROAD flow, the layout of dll_cell and dll_doubler,
-and the planned faults of the analog benches.
+and four planted faults of the analog benches. Rows built but not met
+(adjacent_period under mismatch, static_phase_error at ss, locks at tt and
+ss in the step run, model_agreement) are on the same list with their
+figures and runs.
 
 ## Repository
 
