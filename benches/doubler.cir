@@ -4,7 +4,7 @@
 .include params.spice
 .include kitcells.spice
 .include levels/dll_line.spice
-.option method=trap
+.option method=trap klu
 .csparam tstop_c={tstop}
 .csparam tkeep_c={tkeep}
 .csparam stp_c={stp}
@@ -22,13 +22,14 @@ Bref refs 0 V = time < 0.1n ? {vdd/2} : v(clk)
 Rref refs ref_in 50
 Xrx ref_in rxp rxn VDD 0 dll_refrx
 
-* bench fixture: for the operating point and the first 0.1 ns an ideal
-* switch sets the corrector's integrator dx0 from its reference, the
-* settled value at the corner, so the run starts near the corrector's rest
+* bench fixture: until thold an ideal switch holds the corrector's
+* integrator dx0 from its reference, the settled value at the corner, so
+* the line's start-up does not kick it (16 mV free) and the filters and
+* detector mirror settle first; then the loop finds the sample's own rest
 Bx0 xinit 0 V = v(xline.xdcc.xr) + {dx0}
-Vsinit sinit 0 pwl(0 1 0.1n 1 0.11n 0)
+Vsinit sinit 0 pwl(0 1 {thold} 1 {thold+0.01n} 0)
 Sinit xline.xdcc.x xinit sinit 0 dbl_swinit
-.model dbl_swinit sw vt=0.5 vh=0.1 ron=1k roff=1e16
+.model dbl_swinit sw vt=0.5 vh=0.1 ron=100 roff=1e16
 
 Xline rxp rxn vctrl b0 b1 b2 0 ib_rep ib_dcc tap0p tap0n tap1p tap1n tap2p tap2n
 + tap3p tap3n tap4p tap4n tail1 tail3 vbp vbn VDD 0 dll_line

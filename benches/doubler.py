@@ -26,7 +26,8 @@ import simlib  # noqa: E402
 
 DUTY = 0.45
 NPER = 64
-SETTLE_NS = 600.0
+HOLD_NS = 50.0
+SETTLE_NS = 200.0
 SETTLED_PS = 2.0   # largest move of tap 0's duty over the measured window
 # window samplers' offset, as in the line bench
 SAMPLER_OFFSET_LO = 0.043
@@ -45,6 +46,12 @@ BAND = {"tt": {400e6: 1, 300e6: 3},
 DX0 = {"tt": {400e6: -0.028, 300e6: -0.030},
        "ss": {400e6: -0.028, 300e6: -0.030},
        "ff": {400e6: -0.028, 300e6: -0.030}}
+
+
+# nominal solution and slope d(1/td)/dvctrl, 1/(s V), at the corner (line
+# delay deck without mismatch); the solve starts there
+VC0 = {"ss": {400e6: 0.9890, 300e6: 0.9747}}
+SLOPE = {"ss": {400e6: -6.91e9, 300e6: -5.06e9}}
 
 
 def info(text):
@@ -70,6 +77,9 @@ def solve(run, corner, fref, v_lo, v_hi):
     band = BAND[corner][fref]
     target = 0.125 / fref
     delay = lambda v: simlib.cell_delay(run, band, v, fref)  # noqa: E731
+    if corner in VC0:
+        return (band,) + newton(delay, target, VC0[corner][fref],
+                                SLOPE[corner][fref], v_lo, v_hi)
     points = [(v_lo, delay(v_lo))]
     v = v_hi
     for _ in range(4):
@@ -82,11 +92,34 @@ def solve(run, corner, fref, v_lo, v_hi):
     return band, vctrl, td
 
 
+def newton(delay, target, v, slope, v_lo, v_hi, tol=0.3e-12, steps=4):
+    """vctrl from the corner's nominal solution, stepping on 1/td with the
+    corner's slope, then by secant."""
+    points = []
+    for _ in range(steps):
+        if not v_lo < v < v_hi:
+            raise simlib.SimError("vctrl step to %.4f V leaves %.4f to %.4f V"
+                                  % (v, v_lo, v_hi))
+        td = delay(v)
+        if td is None:
+            raise simlib.SimError("the line passes no edges at vctrl %.4f V" % v)
+        points.append((v, td))
+        if abs(td - target) < tol:
+            return v, td
+        if len(points) > 1:
+            (v1, t1), (v2, t2) = points[-2:]
+            if abs(v2 - v1) > 1e-6 and t1 != t2:
+                slope = (1 / t2 - 1 / t1) / (v2 - v1)
+        v = v + (1 / target - 1 / td) / slope
+    raise simlib.SimError("cell delay %.2f ps after %d steps, target %.2f ps"
+                          % (td * 1e12, steps, target * 1e12))
+
+
 def adjacent(run, corner, fref, vdd, band, vctrl):
     t2 = 0.5 / fref
     tstop = SETTLE_NS + (NPER + 3) * t2 * 1e9
     run.sim("doubler.cir", dict(fref=fref, duty=DUTY, band=band,
-                                vctrl="%.5f" % vctrl, dx0=DX0[corner][fref],
+                                vctrl="%.5f" % vctrl, dx0=DX0[corner][fref], thold="%gn" % HOLD_NS,
                                 tstop="%gn" % tstop, tkeep="%gn" % (tstop - SETTLE_NS + 2),
                                 stp="%gp" % (t2 / 100 * 1e12)),
             tag="dbl_%dM" % (fref / 1e6))
@@ -149,10 +182,14 @@ def body():
     v_hi = b["vhi"] - SAMPLER_OFFSET_HI
     worst = []
     for fref in (400e6, 300e6):
+        t_solve = time.time()
         band, vctrl, td = solve(run, corner, fref, v_lo, v_hi)
-        info("%.0f MHz: cell delay %.2f ps at vctrl %.4f V in band %d (T/8 %.2f ps)"
-             % (fref / 1e6, td * 1e12, vctrl, band, 0.125e12 / fref))
+        info("%.0f MHz: cell delay %.2f ps at vctrl %.4f V in band %d (T/8 %.2f ps), "
+             "solved in %.0f s" % (fref / 1e6, td * 1e12, vctrl, band,
+                                   0.125e12 / fref, time.time() - t_solve))
+        t_run = time.time()
         worst.append(adjacent(run, corner, fref, vdd, band, vctrl))
+        info("%.0f MHz: doubler run %.0f s" % (fref / 1e6, time.time() - t_run))
     info("corner %s, seed %s, run time %.0f s" % (corner, seed, time.time() - t_start))
     simlib.emit("adj_period_ps", max(worst) * 1e12, "%.3f")
 
