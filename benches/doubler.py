@@ -4,9 +4,10 @@ dll_refrx, the line (levels/dll_line.spice) and dll_doubler on transistors,
 dll_bias's currents, ref_in at 45 % duty. There is no loop: vctrl is solved
 with the line delay deck so that the mean cell delay of cells 1 to 4 is
 T/8, in the band that the band search takes at the corner, and held there
-by a source. The corrector starts from its settled value at the corner
-(DX0) and runs free. The doubler drives one sky130_fd_sc_hd__clkbuf_8 and
-50 fF.
+by a source. The solve starts from the corner's nominal solution (VC0).
+The corrector's integrator is held at its settled value at the corner
+(DX0) for HOLD_NS while the line starts, then runs free to the sample's
+own rest. The doubler drives one sky130_fd_sc_hd__clkbuf_8 and 50 fF.
 
     adj_period_ps  largest |P(k+1) - P(k)| over 64 periods P of clk2x after
                    SETTLE_NS, the worse of 300 and 400 MHz
@@ -27,7 +28,7 @@ import simlib  # noqa: E402
 DUTY = 0.45
 NPER = 64
 HOLD_NS = 50.0
-SETTLE_NS = 200.0
+SETTLE_NS = 400.0
 SETTLED_PS = 2.0   # largest move of tap 0's duty over the measured window
 # window samplers' offset, as in the line bench
 SAMPLER_OFFSET_LO = 0.043

@@ -168,18 +168,23 @@ ff (scratch `blk.py`; with W 8: 18.2 / 19.8 fF at ss). No current, no bias.
   supply source, clkbuf_8 and 50 fF. The clock buffer's netlist is read from
   the kit into the run folder.
 - No loop. For each of 400 and 300 MHz, vctrl is solved with the line delay
-  deck (`simlib.solve_vctrl` on `simlib.cell_delay`) so that the mean delay
-  of cells 1 to 4 is T/8, in the band that the band search ends in at the
-  corner (table BAND, from the line bench's band delays), and held by a
-  source during the run.
-- The corrector's integrator starts at its settled offset from its
-  reference at the corner (table DX0, from this bench without mismatch,
-  printed as x_settled) and runs free for SETTLE_NS.
+  deck (`simlib.cell_delay`) so that the mean delay of cells 1 to 4 is T/8
+  within 0.3 ps, in the band that the band search ends in at the corner
+  (table BAND, from the line bench's band delays), and held by a source
+  during the run. At ss the solve starts from the nominal solution (table
+  VC0) and steps on 1/td with the corner's slope (table SLOPE), then by
+  secant: two or three delay runs a frequency. Other corners bracket the
+  target from V_lo and V_hi as before.
+- An ideal switch (100 ohm) holds the corrector's integrator at its settled
+  offset from its reference at the corner (table DX0, from this bench
+  without mismatch, printed as x_settled) for the first HOLD_NS (50 ns),
+  while the line starts and the detector's filters and mirror settle. The
+  integrator then runs free to the sample's own rest until SETTLE_NS.
 - Figure: the largest |P(k+1) - P(k)| over 64 periods of clk2x after
   SETTLE_NS, the worse of the two frequencies. The run fails when tap 0's
   high time moves more than 2 ps between the first and last 16 cycles of
   the window (the corrector not settled).
-- Steps: T2x/100 (trap).
+- Steps: T2x/100 (trap, KLU solver).
 - Mismatch: signoff's sample header sets `MC_MM_SWITCH=1` and `.option
   seed=N`; the bench checks that it does.
 
