@@ -188,10 +188,17 @@ ff (scratch `blk.py`; with W 8: 18.2 / 19.8 fF at ss). No current, no bias.
 - Mismatch: signoff's sample header sets `MC_MM_SWITCH=1` and `.option
   seed=N`; the bench checks that it does.
 
-The corrector is not settled within the architecture's 100 ns. With the
-integrator preset to the nominal value, a sample's own offset still takes
-several hundred ns to settle (the stage-2 gain is about 14 ps of duty a mV
-of x), so SETTLE_NS is 600.
+The corrector is not settled within the architecture's 100 ns. A free
+integrator is kicked from -28 to -14 mV by the line's start-up (sample 1,
+400 MHz, scratch) and takes 600 ns to return, hence the hold. After the
+hold a sample still has its own offset to cover (x_settled -18.6 to -36.6
+mV over samples 1 to 3) and the release stirs the detector mirror's slow
+doublet, so SETTLE_NS is 400. The 2x period's alternation follows tap 0's
+duty at about 1.2 ps a ps while the corrector settles, so the settled check
+(2 ps) alone does not bound the figure's error: with 200 ns of free
+settling sample 3 read 10.577 ps against 8.707 ps while tap 0 moved under
+2 ps. A coarse step for the settling (125 ps) shifts the integrator's rest
+by 0.9 mV (scratch), about 13 ps of duty, so the whole run keeps T2x/100.
 
 ### Runs
 
@@ -208,6 +215,40 @@ Band 0 at 400 MHz (vctrl 0.989 V) and band 2 at 300 MHz (0.975 V). tail1
 and tail3 sit at 0.598 and 0.616 V (400 MHz). The doubler draws 0.50 mA at
 400 MHz. The same bench on the line of 2026-12-21 (corrector on cell 0's
 outputs, ideal loop) read 120.6 ps.
+
+With the hold and the 400 ns settling, commit 2a2c821 (nominal:
+`--samples 0`; samples: `--samples 3 -j 3`), against the bench of 600 ns
+free settling on the same blocks (commit 2c57334), 2026-12-22. dll_bias
+at 2c57334 carries the cold boost's devices, which f06b428 lacks; they
+change the order of the kit's mismatch draws, so seeds 1 to 3 at 2c57334
+are not the samples of f06b428 below.
+
+| run | 2c57334 adj_period_ps (400, 300 MHz) | 2a2c821 adj_period_ps (400, 300 MHz) | 2a2c821 tap 0 high - T/2 (400, 300 MHz) |
+|---|---|---|---|
+| nominal | 5.659 (5.659, 4.521) | 6.136 (6.136, 4.846) | +2.24, +2.38 ps |
+| seed 1 | 31.852 (26.987, 31.852) | 31.619 (26.607, 31.619) | -6.45, -8.41 ps |
+| seed 2 | 10.047 (10.047, 9.397) | 10.712 (10.712, 9.780) | +2.47, +2.83 ps |
+| seed 3 | 8.707 (8.707, 8.266) | 9.250 (9.250, 8.684) | +1.92, +2.07 ps |
+
+Run time, the same runs, with three samples at once and other jobs on the
+machine's 8 cores (seed 1; the other two within 6 s):
+
+| step | 2c57334 | 2a2c821 |
+|---|---|---|
+| bias deck | 1 s | 1 s |
+| vctrl at 400 MHz | 16 s (4 delay runs) | 12 s (3 delay runs) |
+| doubler run at 400 MHz | 132 s (684 ns) | 85 s (484 ns) |
+| vctrl at 300 MHz | 16 s (4 delay runs) | 10 s (3 delay runs) |
+| doubler run at 300 MHz | 104 s (712 ns) | 69 s (512 ns) |
+| total | 269 s | 176 s |
+
+The nominal runs took 309 s (2c57334) and 172 s (2a2c821, one delay run a
+frequency), also with other jobs on the machine.
+
+The KLU solver alone gave the same waveforms as the default one (figures
+equal to 1e-9) in 29 s against 37 s over 150 ns (scratch, nominal,
+400 MHz). About 60 s a sample is not reached: the doubler runs are about
+0.15 s a ns at the fine step and the window alone is 84 and 112 ns.
 
 Three mismatch samples, `signoff sim signoff/dll.toml doubler --corner ss
 --samples 3 -j 3`, commit f06b428 (the same seeds on commit 5ae724b, with
@@ -261,13 +302,18 @@ in the line bench's locked runs, as tail3 does.
 
 ## Open
 
-- adjacent_period fails under mismatch (11 to 88 ps over three samples at
-  ss) and has not been run over the 30. The span cells' own mismatch sets
-  it: tails 1 and 3 follow the pair offsets of cells 1 and 3 and the duty
+- adjacent_period fails under mismatch (9.3 to 31.6 ps over three samples
+  at ss, commit 2a2c821) and has not been run over the 30. The span cells'
+  own mismatch sets it: tails 1 and 3 follow the pair offsets of cells 1 and 3 and the duty
   errors of taps 1 and 2, which no corrector on tap 0 sees.
-- At about 4 minutes a sample the 30 samples take about 2 hours of one
-  core, against the 35 minutes aimed at. The corrector's settling (600 ns
-  from its preset) and the fine step (T2x/100) set it.
+- At about 3 minutes a sample (176 s with three at once, commit 2a2c821)
+  the 30 samples take about 90 minutes of one core, against the 35
+  minutes aimed at. The corrector's settling (400 ns after the line's
+  start-up) and the fine step (T2x/100) set it. Presetting the detector's
+  mirror and filter nodes as well as the integrator, from the sample's own
+  400 MHz run, is the next step tried: with the integrator alone preset at
+  the sample's rest the release still moved it 0.7 mV (sample 3, 300 MHz,
+  scratch).
 - Supply sensitivity of the falling edges: dll_refrx 0.064 to 0.080 ps/mV
   (ref_in falling), dll_doubler's clk2x falling 0.13 to 0.15 ps/mV. The 2x
   timing edges (clk2x rising) are at 0.031 to 0.041 ps/mV in the doubler.
