@@ -5,9 +5,10 @@ dll_bias's currents, ref_in at 45 % duty. There is no loop: vctrl is solved
 with the line delay deck so that the mean cell delay of cells 1 to 4 is
 T/8, in the band that the band search takes at the corner, and held there
 by a source. The solve starts from the corner's nominal solution (VC0).
-The corrector's integrator is held at its settled value at the corner
-(DX0) for HOLD_NS while the line starts, then runs free to the sample's
-own rest. The doubler drives one sky130_fd_sc_hd__clkbuf_8 and 50 fF.
+The corrector's integrator is held for HOLD_NS while the line starts,
+then runs free to the sample's own rest: at 400 MHz from its settled value
+at the corner (DX0), at 300 MHz from the sample's own rest at 400 MHz. The
+doubler drives one sky130_fd_sc_hd__clkbuf_8 and 50 fF.
 
     adj_period_ps  largest |P(k+1) - P(k)| over 64 periods P of clk2x after
                    SETTLE_NS, the worse of 300 and 400 MHz
@@ -27,8 +28,11 @@ import simlib  # noqa: E402
 
 DUTY = 0.45
 NPER = 64
-HOLD_NS = 50.0
-SETTLE_NS = 400.0
+# hold and settling, ns: at the first frequency the integrator starts from
+# DX0, at the second from the sample's own rest at the first, moved by
+# DX0's difference
+HOLD_NS = {400e6: 50.0, 300e6: 150.0}
+SETTLE_NS = {400e6: 400.0, 300e6: 250.0}
 SETTLED_PS = 2.0   # largest move of tap 0's duty over the measured window
 # window samplers' offset, as in the line bench
 SAMPLER_OFFSET_LO = 0.043
@@ -116,12 +120,14 @@ def newton(delay, target, v, slope, v_lo, v_hi, tol=0.3e-12, steps=4):
                           % (td * 1e12, steps, target * 1e12))
 
 
-def adjacent(run, corner, fref, vdd, band, vctrl):
+def adjacent(run, fref, vdd, band, vctrl, dx0):
     t2 = 0.5 / fref
-    tstop = SETTLE_NS + (NPER + 3) * t2 * 1e9
+    settle = SETTLE_NS[fref]
+    tstop = settle + (NPER + 3) * t2 * 1e9
     run.sim("doubler.cir", dict(fref=fref, duty=DUTY, band=band,
-                                vctrl="%.5f" % vctrl, dx0=DX0[corner][fref], thold="%gn" % HOLD_NS,
-                                tstop="%gn" % tstop, tkeep="%gn" % (tstop - SETTLE_NS + 2),
+                                vctrl="%.5f" % vctrl, dx0="%.6f" % dx0,
+                                thold="%gn" % HOLD_NS[fref], tstop="%gn" % tstop,
+                                tkeep="%gn" % (tstop - settle + 2),
                                 stp="%gp" % (t2 / 100 * 1e12)),
             tag="dbl_%dM" % (fref / 1e6))
     cols = run.table("doubler.txt")
@@ -129,10 +135,10 @@ def adjacent(run, corner, fref, vdd, band, vctrl):
         raise simlib.SimError("doubler.txt has %d columns, not 8" % len(cols))
     t, clk, d0, d4, tail1, tail3, xoff, idbl = cols
     r = simlib.crossings(t, clk, vdd / 2, rising=True)
-    r = r[r > SETTLE_NS * 1e-9]
+    r = r[r > settle * 1e-9]
     if len(r) < NPER + 1:
         raise simlib.SimError("clk2x: %d rising edges after %.0f ns at %.0f MHz, "
-                              "need %d" % (len(r), SETTLE_NS, fref / 1e6, NPER + 1))
+                              "need %d" % (len(r), settle, fref / 1e6, NPER + 1))
     per = np.diff(r[:NPER + 1])
     if np.any(abs(per - t2) > 0.25 * t2):
         raise simlib.SimError("clk2x periods %.1f to %.1f ps at %.0f MHz: not a "
@@ -141,13 +147,13 @@ def adjacent(run, corner, fref, vdd, band, vctrl):
     adj = np.max(abs(np.diff(per)))
     r0 = simlib.crossings(t, d0, 0.0, rising=True)
     f0 = simlib.crossings(t, d0, 0.0, rising=False)
-    r0 = r0[r0 > SETTLE_NS * 1e-9]
+    r0 = r0[r0 > settle * 1e-9]
     high = np.array([f0[f0 > x][0] - x - 0.5 / fref for x in r0 if np.any(f0 > x)])
     if len(high) < 2 * 16:
         raise simlib.SimError("tap 0 has %d cycles in the measured window"
                               % len(high))
     move = (high[-16:].mean() - high[:16].mean()) * 1e12
-    m = t > SETTLE_NS * 1e-9
+    m = t > settle * 1e-9
     info("%.0f MHz: band %d, vctrl %.4f V, clk2x periods %.2f to %.2f ps, "
          "adjacent difference %.3f ps; tap 0 high time - T/2 %.2f ps (moved "
          "%.2f ps over the window); x_settled %.4f V; tail1 %.3f V, tail3 "
@@ -158,7 +164,7 @@ def adjacent(run, corner, fref, vdd, band, vctrl):
     if abs(move) > SETTLED_PS:
         raise simlib.SimError("the corrector had not settled at %.0f MHz: tap 0's "
                               "duty moved %.2f ps over the window" % (fref / 1e6, move))
-    return adj
+    return adj, xoff[m].mean()
 
 
 def body():
@@ -182,6 +188,7 @@ def body():
     v_lo = b["vlo"] + SAMPLER_OFFSET_LO
     v_hi = b["vhi"] - SAMPLER_OFFSET_HI
     worst = []
+    dx0 = DX0[corner][400e6]
     for fref in (400e6, 300e6):
         t_solve = time.time()
         band, vctrl, td = solve(run, corner, fref, v_lo, v_hi)
@@ -189,7 +196,9 @@ def body():
              "solved in %.0f s" % (fref / 1e6, td * 1e12, vctrl, band,
                                    0.125e12 / fref, time.time() - t_solve))
         t_run = time.time()
-        worst.append(adjacent(run, corner, fref, vdd, band, vctrl))
+        adj, x_settled = adjacent(run, fref, vdd, band, vctrl, dx0)
+        worst.append(adj)
+        dx0 = x_settled + DX0[corner][300e6] - DX0[corner][400e6]
         info("%.0f MHz: doubler run %.0f s" % (fref / 1e6, time.time() - t_run))
     info("corner %s, seed %s, run time %.0f s" % (corner, seed, time.time() - t_start))
     simlib.emit("adj_period_ps", max(worst) * 1e12, "%.3f")
