@@ -23,9 +23,9 @@ Rref refs ref_in 50
 Xrx ref_in rxp rxn VDD 0 dll_refrx
 
 * bench fixture: until thold an ideal switch holds the corrector's
-* integrator dx0 from its reference, the settled value at the corner, so
-* the line's start-up does not kick it (16 mV free) and the filters and
-* detector mirror settle first; then the loop finds the sample's own rest
+* integrator dx0 from its reference (the bench's estimate of its rest), so
+* the line's start-up does not kick it (16 mV when free) and the detector's
+* filters and mirror settle first; then the loop finds the sample's own rest
 Bx0 xinit 0 V = v(xline.xdcc.xr) + {dx0}
 Vsinit sinit 0 pwl(0 1 {thold} 1 {thold+0.01n} 0)
 Sinit xline.xdcc.x xinit sinit 0 dbl_swinit

@@ -97,7 +97,7 @@ as a crash) are on the logic's page.
 | adjacent_period 120 to 127 ps against 30 (doubler bench, nominal, every corner) | cell 0's duty correction leaves tap 0's sides at unequal low levels, so tail1 carries a 27 to 37 mV fundamental; the 2x period alternates | open: the doubler on tails 2 and 4 (inputs 90 degrees apart, 1 to 2 mV of fundamental) gave 2.1 to 3.6 ps at ss in a scratch copy; or a corrector that keeps tap 0 symmetric (doc/notes/doubler.md) |
 | Loop bench shortened to 0.2 us after release: not locked by the drift criterion (tt 2.1 to 4.3 ps, ss 5.7 to 5.9 ps against 2 ps; three attempts, doc/bringup.md, "Corners") | the phase error settles with a tail of about 90 to 100 ns after its first 40 ns; starting the corrector settled (and holding it there until release) did not remove it | the run stays at 0.4 us (ss 29 min, ff 40 min with other runs beside it); pending loop_runtime |
 | Doubler bench, mismatch sample 21 at ss (CI b4c681c): bench error, no figure | the bench's ideal loop accepts a band only with vctrl below a fraction of the window (0.986 V); this sample's bands 0 to 3 settled above it, bands 5 to 7 at the clamp | open: the bench is to pick the band by the logic's rule (first band below V_hi) when the doubler is rewired; the row is pending |
-| Doubler bench at about 245 s a mismatch sample at ss, 2 hours for the 30 | the line's start-up kicked the free integrator from -28 to -14 mV within 30 ns (sample 1, 400 MHz, scratch) and its loop took 600 ns to come back; four or five delay runs a frequency for vctrl | integrator held at DX0 for the first 50 ns, vctrl from the corner's nominal solution and slope, KLU solver: about 120 s a sample (still open, signoff/pending) |
+| Doubler bench at about 245 s a mismatch sample at ss, 2 hours for the 30 | the line's start-up kicked the free integrator from -28 to -14 mV within 30 ns (sample 1, 400 MHz, scratch) and its loop took 600 ns to come back; four or five delay runs a frequency for vctrl | integrator held through the start-up (at DX0 at 400 MHz, at the sample's own rest at 300 MHz), vctrl from the corner's nominal solution and slope, KLU solver: 149 s a sample with three at once (still open, signoff/pending) |
 | Settling at a coarse step (125 ps) to save time: the integrator's rest 0.9 mV off (sample 1, 400 MHz: -30.2 against -29.3 mV at T2x/100, scratch), about 13 ps of duty | the detector averages tap 0, whose simulated duty moves with the step | settling at the bench's own step |
 | Doubler bench with 200 ns of free settling after the hold: sample 3 read 10.577 ps against 8.707 ps from 600 ns, with tap 0 moving under 2 ps over the window | this sample rests 6.6 mV from DX0, and the loop's slow tail (the detector mirror's doublet) left tap 0 about 1 ps high, which the 2x period's alternation follows at about 1.2 ps a ps | SETTLE_NS 400 |
 | Interpolator bench: the ideal loop's rest point moved with the time step (doc/notes/pi.md, failure 8) | a sharp-edged window around T/2: the charge a cycle depended on where the steps fell | smooth window; vctrl held in the sweep at the lock run's value less the span error over the span's slope (pi_inl met at every corner, CI b4c681c) |

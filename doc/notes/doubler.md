@@ -175,11 +175,15 @@ ff (scratch `blk.py`; with W 8: 18.2 / 19.8 fF at ss). No current, no bias.
   VC0) and steps on 1/td with the corner's slope (table SLOPE), then by
   secant: two or three delay runs a frequency. Other corners bracket the
   target from V_lo and V_hi as before.
-- An ideal switch (100 ohm) holds the corrector's integrator at its settled
-  offset from its reference at the corner (table DX0, from this bench
-  without mismatch, printed as x_settled) for the first HOLD_NS (50 ns),
-  while the line starts and the detector's filters and mirror settle. The
-  integrator then runs free to the sample's own rest until SETTLE_NS.
+- An ideal switch (100 ohm) holds the corrector's integrator for the first
+  HOLD_NS, while the line starts and the detector's filters and mirror
+  settle. The integrator then runs free to the sample's own rest until
+  SETTLE_NS. At 400 MHz it is held for 50 ns at its settled offset from its
+  reference at the corner (table DX0, from this bench without mismatch,
+  printed as x_settled) and settles until 400 ns. At 300 MHz it is held for
+  150 ns at the sample's own x_settled at 400 MHz, moved by DX0's
+  difference between the frequencies (-1.9 mV, which samples 1 to 3 show
+  within 0.2 mV), and settles until 250 ns.
 - Figure: the largest |P(k+1) - P(k)| over 64 periods of clk2x after
   SETTLE_NS, the worse of the two frequencies. The run fails when tap 0's
   high time moves more than 2 ps between the first and last 16 cycles of
@@ -191,13 +195,13 @@ ff (scratch `blk.py`; with W 8: 18.2 / 19.8 fF at ss). No current, no bias.
 The corrector is not settled within the architecture's 100 ns. A free
 integrator is kicked from -28 to -14 mV by the line's start-up (sample 1,
 400 MHz, scratch) and takes 600 ns to return, hence the hold. After the
-hold a sample still has its own offset to cover (x_settled -18.6 to -36.6
+hold a sample still has its own offset to cover (x_settled -18.8 to -36.6
 mV over samples 1 to 3) and the release stirs the detector mirror's slow
-doublet, so SETTLE_NS is 400. The 2x period's alternation follows tap 0's
-duty at about 1.2 ps a ps while the corrector settles, so the settled check
-(2 ps) alone does not bound the figure's error: with 200 ns of free
-settling sample 3 read 10.577 ps against 8.707 ps while tap 0 moved under
-2 ps. A coarse step for the settling (125 ps) shifts the integrator's rest
+doublet, so SETTLE_NS is 400 at 400 MHz. The 2x period's alternation
+follows tap 0's duty at about 1.2 ps a ps while the corrector settles, so
+the settled check (2 ps) alone does not bound the figure's error: with
+200 ns of free settling sample 3 read 10.577 ps against 8.707 ps while
+tap 0 moved under 2 ps. A coarse step for the settling (125 ps) shifts the integrator's rest
 by 0.9 mV (scratch), about 13 ps of duty, so the whole run keeps T2x/100.
 
 ### Runs
@@ -216,39 +220,46 @@ and tail3 sit at 0.598 and 0.616 V (400 MHz). The doubler draws 0.50 mA at
 400 MHz. The same bench on the line of 2026-12-21 (corrector on cell 0's
 outputs, ideal loop) read 120.6 ps.
 
-With the hold and the 400 ns settling, commit 2a2c821 (nominal:
-`--samples 0`; samples: `--samples 3 -j 3`), against the bench of 600 ns
-free settling on the same blocks (commit 2c57334), 2026-12-22. dll_bias
-at 2c57334 carries the cold boost's devices, which f06b428 lacks; they
-change the order of the kit's mismatch draws, so seeds 1 to 3 at 2c57334
-are not the samples of f06b428 below.
+With the hold, commit 760d7d5 (nominal: `--samples 0`; samples:
+`--samples 3 -j 3`), against the bench of 600 ns free settling on the same
+blocks (commit 2c57334), 2026-12-22. dll_bias at 2c57334 carries the cold
+boost's devices, which f06b428 lacks. They change the order of the kit's
+mismatch draws, so seeds 1 to 3 at 2c57334 are not the samples of f06b428
+below.
 
-| run | 2c57334 adj_period_ps (400, 300 MHz) | 2a2c821 adj_period_ps (400, 300 MHz) | 2a2c821 tap 0 high - T/2 (400, 300 MHz) |
+| run | 2c57334 adj_period_ps (400, 300 MHz) | 760d7d5 adj_period_ps (400, 300 MHz) | 760d7d5 tap 0 high - T/2 (400, 300 MHz) |
 |---|---|---|---|
-| nominal | 5.659 (5.659, 4.521) | 6.136 (6.136, 4.846) | +2.24, +2.38 ps |
-| seed 1 | 31.852 (26.987, 31.852) | 31.619 (26.607, 31.619) | -6.45, -8.41 ps |
-| seed 2 | 10.047 (10.047, 9.397) | 10.712 (10.712, 9.780) | +2.47, +2.83 ps |
-| seed 3 | 8.707 (8.707, 8.266) | 9.250 (9.250, 8.684) | +1.92, +2.07 ps |
+| nominal | 5.659 (5.659, 4.521) | 6.136 (6.136, 4.830) | +2.24, +1.97 ps |
+| seed 1 | 31.852 (26.987, 31.852) | 31.682 (26.607, 31.682) | -6.45, -8.77 ps |
+| seed 2 | 10.047 (10.047, 9.397) | 10.712 (10.712, 9.822) | +2.47, +2.32 ps |
+| seed 3 | 8.707 (8.707, 8.266) | 9.250 (9.250, 8.616) | +1.92, +1.60 ps |
+
+Commit 2a2c821, with the 300 MHz run also held 50 ns at DX0 and settled
+until 400 ns, read the same at 400 MHz and 4.846, 31.619, 9.780 and
+8.684 ps at 300 MHz (nominal, seeds 1 to 3).
 
 Run time, the same runs, with three samples at once and other jobs on the
-machine's 8 cores (seed 1; the other two within 6 s):
+machine's 8 cores (seed 1):
 
-| step | 2c57334 | 2a2c821 |
-|---|---|---|
-| bias deck | 1 s | 1 s |
-| vctrl at 400 MHz | 16 s (4 delay runs) | 12 s (3 delay runs) |
-| doubler run at 400 MHz | 132 s (684 ns) | 85 s (484 ns) |
-| vctrl at 300 MHz | 16 s (4 delay runs) | 10 s (3 delay runs) |
-| doubler run at 300 MHz | 104 s (712 ns) | 69 s (512 ns) |
-| total | 269 s | 176 s |
+| step | 2c57334 | 2a2c821 | 760d7d5 |
+|---|---|---|---|
+| bias deck | 1 s | 1 s | 1 s |
+| vctrl at 400 MHz | 16 s (4 delay runs) | 12 s (3 delay runs) | 9 s (3 delay runs) |
+| doubler run at 400 MHz | 132 s (684 ns) | 85 s (484 ns) | 84 s (484 ns) |
+| vctrl at 300 MHz | 16 s (4 delay runs) | 10 s (3 delay runs) | 12 s (3 delay runs) |
+| doubler run at 300 MHz | 104 s (712 ns) | 69 s (512 ns) | 44 s (362 ns) |
+| total | 269 s | 176 s | 149 s |
 
-The nominal runs took 309 s (2c57334) and 172 s (2a2c821, one delay run a
-frequency), also with other jobs on the machine.
+Seeds 2 and 3 took 272 and 272 s (2c57334), 182 and 172 s (2a2c821),
+143 and 149 s (760d7d5). The nominal runs took 309 s
+(2c57334), 172 s (2a2c821) and 131 s (760d7d5), one delay run a frequency
+in the latter two, also with other jobs on the machine.
 
 The KLU solver alone gave the same waveforms as the default one (figures
 equal to 1e-9) in 29 s against 37 s over 150 ns (scratch, nominal,
 400 MHz). About 60 s a sample is not reached: the doubler runs are about
-0.15 s a ns at the fine step and the window alone is 84 and 112 ns.
+0.15 to 0.18 s a ns at the fine step, the 400 MHz run still settles for
+400 ns, and the windows alone are 84 and 112 ns.
 
 Three mismatch samples, `signoff sim signoff/dll.toml doubler --corner ss
 --samples 3 -j 3`, commit f06b428 (the same seeds on commit 5ae724b, with
@@ -302,16 +313,16 @@ in the line bench's locked runs, as tail3 does.
 
 ## Open
 
-- adjacent_period fails under mismatch (9.3 to 31.6 ps over three samples
-  at ss, commit 2a2c821) and has not been run over the 30. The span cells'
+- adjacent_period fails under mismatch (9.3 to 31.7 ps over three samples
+  at ss, commit 760d7d5) and has not been run over the 30. The span cells'
   own mismatch sets it: tails 1 and 3 follow the pair offsets of cells 1 and 3 and the duty
   errors of taps 1 and 2, which no corrector on tap 0 sees.
-- At about 3 minutes a sample (176 s with three at once, commit 2a2c821)
-  the 30 samples take about 90 minutes of one core, against the 35
-  minutes aimed at. The corrector's settling (400 ns after the line's
-  start-up) and the fine step (T2x/100) set it. Presetting the detector's
+- At about 2.5 minutes a sample (149 s with three at once, commit 760d7d5)
+  the 30 samples take about 75 minutes of one core, against the 35
+  minutes aimed at. The corrector's settling at 400 MHz (400 ns after the
+  line's start-up) and the fine step (T2x/100) set it. Presetting the detector's
   mirror and filter nodes as well as the integrator, from the sample's own
-  400 MHz run, is the next step tried: with the integrator alone preset at
+  400 MHz run, is the next step to try: with the integrator alone preset at
   the sample's rest the release still moved it 0.7 mV (sample 3, 300 MHz,
   scratch).
 - Supply sensitivity of the falling edges: dll_refrx 0.064 to 0.080 ps/mV
