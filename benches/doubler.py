@@ -4,9 +4,11 @@ dll_refrx, the line (levels/dll_line.spice) and dll_doubler on transistors,
 dll_bias's currents, ref_in at 45 % duty. There is no loop: vctrl is solved
 with the line delay deck so that the mean cell delay of cells 1 to 4 is
 T/8, in the band that the band search takes at the corner, and held there
-by a source. The corrector starts from its settled value at the corner
-(DX0) and runs free. The doubler drives one sky130_fd_sc_hd__clkbuf_8 and
-50 fF.
+by a source. The solve starts from the corner's nominal solution (VC0).
+The corrector's integrator is held for HOLD_NS while the line starts,
+then runs free to the sample's own rest: at 400 MHz from its settled value
+at the corner (DX0), at 300 MHz from the sample's own rest at 400 MHz. The
+doubler drives one sky130_fd_sc_hd__clkbuf_8 and 50 fF.
 
     adj_period_ps  largest |P(k+1) - P(k)| over 64 periods P of clk2x after
                    SETTLE_NS, the worse of 300 and 400 MHz
@@ -26,7 +28,11 @@ import simlib  # noqa: E402
 
 DUTY = 0.45
 NPER = 64
-SETTLE_NS = 600.0
+# hold and settling, ns: at the first frequency the integrator starts from
+# DX0, at the second from the sample's own rest at the first, moved by
+# DX0's difference
+HOLD_NS = {400e6: 50.0, 300e6: 150.0}
+SETTLE_NS = {400e6: 400.0, 300e6: 250.0}
 SETTLED_PS = 2.0   # largest move of tap 0's duty over the measured window
 # window samplers' offset, as in the line bench
 SAMPLER_OFFSET_LO = 0.043
@@ -45,6 +51,12 @@ BAND = {"tt": {400e6: 1, 300e6: 3},
 DX0 = {"tt": {400e6: -0.028, 300e6: -0.030},
        "ss": {400e6: -0.028, 300e6: -0.030},
        "ff": {400e6: -0.028, 300e6: -0.030}}
+
+
+# nominal solution and slope d(1/td)/dvctrl, 1/(s V), at the corner (line
+# delay deck without mismatch); the solve starts there
+VC0 = {"ss": {400e6: 0.9890, 300e6: 0.9747}}
+SLOPE = {"ss": {400e6: -6.91e9, 300e6: -5.06e9}}
 
 
 def info(text):
@@ -70,6 +82,9 @@ def solve(run, corner, fref, v_lo, v_hi):
     band = BAND[corner][fref]
     target = 0.125 / fref
     delay = lambda v: simlib.cell_delay(run, band, v, fref)  # noqa: E731
+    if corner in VC0:
+        return (band,) + newton(delay, target, VC0[corner][fref],
+                                SLOPE[corner][fref], v_lo, v_hi)
     points = [(v_lo, delay(v_lo))]
     v = v_hi
     for _ in range(4):
@@ -82,12 +97,37 @@ def solve(run, corner, fref, v_lo, v_hi):
     return band, vctrl, td
 
 
-def adjacent(run, corner, fref, vdd, band, vctrl):
+def newton(delay, target, v, slope, v_lo, v_hi, tol=0.3e-12, steps=4):
+    """vctrl from the corner's nominal solution, stepping on 1/td with the
+    corner's slope, then by secant."""
+    points = []
+    for _ in range(steps):
+        if not v_lo < v < v_hi:
+            raise simlib.SimError("vctrl step to %.4f V leaves %.4f to %.4f V"
+                                  % (v, v_lo, v_hi))
+        td = delay(v)
+        if td is None:
+            raise simlib.SimError("the line passes no edges at vctrl %.4f V" % v)
+        points.append((v, td))
+        if abs(td - target) < tol:
+            return v, td
+        if len(points) > 1:
+            (v1, t1), (v2, t2) = points[-2:]
+            if abs(v2 - v1) > 1e-6 and t1 != t2:
+                slope = (1 / t2 - 1 / t1) / (v2 - v1)
+        v = v + (1 / target - 1 / td) / slope
+    raise simlib.SimError("cell delay %.2f ps after %d steps, target %.2f ps"
+                          % (td * 1e12, steps, target * 1e12))
+
+
+def adjacent(run, fref, vdd, band, vctrl, dx0):
     t2 = 0.5 / fref
-    tstop = SETTLE_NS + (NPER + 3) * t2 * 1e9
+    settle = SETTLE_NS[fref]
+    tstop = settle + (NPER + 3) * t2 * 1e9
     run.sim("doubler.cir", dict(fref=fref, duty=DUTY, band=band,
-                                vctrl="%.5f" % vctrl, dx0=DX0[corner][fref],
-                                tstop="%gn" % tstop, tkeep="%gn" % (tstop - SETTLE_NS + 2),
+                                vctrl="%.5f" % vctrl, dx0="%.6f" % dx0,
+                                thold="%gn" % HOLD_NS[fref], tstop="%gn" % tstop,
+                                tkeep="%gn" % (tstop - settle + 2),
                                 stp="%gp" % (t2 / 100 * 1e12)),
             tag="dbl_%dM" % (fref / 1e6))
     cols = run.table("doubler.txt")
@@ -95,10 +135,10 @@ def adjacent(run, corner, fref, vdd, band, vctrl):
         raise simlib.SimError("doubler.txt has %d columns, not 8" % len(cols))
     t, clk, d0, d4, tail1, tail3, xoff, idbl = cols
     r = simlib.crossings(t, clk, vdd / 2, rising=True)
-    r = r[r > SETTLE_NS * 1e-9]
+    r = r[r > settle * 1e-9]
     if len(r) < NPER + 1:
         raise simlib.SimError("clk2x: %d rising edges after %.0f ns at %.0f MHz, "
-                              "need %d" % (len(r), SETTLE_NS, fref / 1e6, NPER + 1))
+                              "need %d" % (len(r), settle, fref / 1e6, NPER + 1))
     per = np.diff(r[:NPER + 1])
     if np.any(abs(per - t2) > 0.25 * t2):
         raise simlib.SimError("clk2x periods %.1f to %.1f ps at %.0f MHz: not a "
@@ -107,13 +147,13 @@ def adjacent(run, corner, fref, vdd, band, vctrl):
     adj = np.max(abs(np.diff(per)))
     r0 = simlib.crossings(t, d0, 0.0, rising=True)
     f0 = simlib.crossings(t, d0, 0.0, rising=False)
-    r0 = r0[r0 > SETTLE_NS * 1e-9]
+    r0 = r0[r0 > settle * 1e-9]
     high = np.array([f0[f0 > x][0] - x - 0.5 / fref for x in r0 if np.any(f0 > x)])
     if len(high) < 2 * 16:
         raise simlib.SimError("tap 0 has %d cycles in the measured window"
                               % len(high))
     move = (high[-16:].mean() - high[:16].mean()) * 1e12
-    m = t > SETTLE_NS * 1e-9
+    m = t > settle * 1e-9
     info("%.0f MHz: band %d, vctrl %.4f V, clk2x periods %.2f to %.2f ps, "
          "adjacent difference %.3f ps; tap 0 high time - T/2 %.2f ps (moved "
          "%.2f ps over the window); x_settled %.4f V; tail1 %.3f V, tail3 "
@@ -124,7 +164,7 @@ def adjacent(run, corner, fref, vdd, band, vctrl):
     if abs(move) > SETTLED_PS:
         raise simlib.SimError("the corrector had not settled at %.0f MHz: tap 0's "
                               "duty moved %.2f ps over the window" % (fref / 1e6, move))
-    return adj
+    return adj, xoff[m].mean()
 
 
 def body():
@@ -148,11 +188,18 @@ def body():
     v_lo = b["vlo"] + SAMPLER_OFFSET_LO
     v_hi = b["vhi"] - SAMPLER_OFFSET_HI
     worst = []
+    dx0 = DX0[corner][400e6]
     for fref in (400e6, 300e6):
+        t_solve = time.time()
         band, vctrl, td = solve(run, corner, fref, v_lo, v_hi)
-        info("%.0f MHz: cell delay %.2f ps at vctrl %.4f V in band %d (T/8 %.2f ps)"
-             % (fref / 1e6, td * 1e12, vctrl, band, 0.125e12 / fref))
-        worst.append(adjacent(run, corner, fref, vdd, band, vctrl))
+        info("%.0f MHz: cell delay %.2f ps at vctrl %.4f V in band %d (T/8 %.2f ps), "
+             "solved in %.0f s" % (fref / 1e6, td * 1e12, vctrl, band,
+                                   0.125e12 / fref, time.time() - t_solve))
+        t_run = time.time()
+        adj, x_settled = adjacent(run, fref, vdd, band, vctrl, dx0)
+        worst.append(adj)
+        dx0 = x_settled + DX0[corner][300e6] - DX0[corner][400e6]
+        info("%.0f MHz: doubler run %.0f s" % (fref / 1e6, time.time() - t_run))
     info("corner %s, seed %s, run time %.0f s" % (corner, seed, time.time() - t_start))
     simlib.emit("adj_period_ps", max(worst) * 1e12, "%.3f")
 
