@@ -48,4 +48,6 @@ Passives against transistors (ss devices with low R and C, ff devices with
 high R and C) cannot be set through signoff (pending passives_crossing);
 the pump, pfd, bbpd and sampler benches were run outside it (PFD, charge
 pump, filter and bias: Crossings). The loop bench is not run at the
-crossings (over 15 minutes a corner). The logic bench has no corners.
+crossings (over 15 minutes a corner), nor are the doubler bench (about two
+minutes a run) and the pi bench (about nine minutes a corner): both are
+still to be run there. The logic bench has no corners.
