@@ -128,3 +128,5 @@ as a crash) are on the logic's page.
 | Logic bench ran past its 6 minutes, then failed its reset test, with a limit on tap 0's high time in dll_dcc_model (added against the ff overlap above) | with the reference held high the limit gave a negative delay; once repaired, it read the outage as a period after a reference loss, so tap 0 stayed high and the relock failed | limit removed: the overlap check's repair alone clears the ff case (scratch run of that case, 0 assertions) |
 | Logic bench: 10 failed checks at tt with model/fits from the model bench at 7202d8c | its relock, margin and R17 cases name the bands and corrector values of the 4136006 parameters | model/fits kept at 4136006; pending (logic_bench_fits) |
 | Pi bench with its loop on tap 0's falling edge and a 200 ns lock run: span -168 ps (300 MHz) and -112 ps (400 MHz) off T/2 at ss | the loop's reference, tap 0's high time, follows vctrl (about 0.55 ps/mV) faster than the corrector restores it | the bench keeps its loop on the rising span at T/2 and its 1.2 us lock run (pending pi_runtime) |
+| The pi bench ended with an error at ss on the line's new corrector (CI of commit 4f80a5f: "the lock run's last cycles hold 0 spans", vctrl ran to 2.1 V) | the corrector started from the operating point at an end of its range, where the slow corner's line passes no edge to tap 4 (review R17's range, still open) | a bench fixture holds the integrator 28 mV below its reference for the first 50 ns (pi bench at ss: INL 0.259 and 0.451 LSB) |
+| The planted filter fault was not caught in CI of commit 4f80a5f: the model bench in the fault's copy had not finished | the model bench now measures the corrector on transistors (about 4.5 minutes a corner alone) and ran beside 20 other fault runs, past its 5-minute time-out | the model bench's time-out is 10 minutes |
