@@ -1,18 +1,10 @@
-"""Writes the results table of README.md from signoff runs.
+"""Usage: python3 doc/results.py NAME=FOLDER [NAME=FOLDER ...]
 
-    python3 doc/results.py NAME=FOLDER [NAME=FOLDER ...]
-
-Each FOLDER is the output of a signoff run (`signoff run` or `signoff sim`
-with --out): it holds spec/BENCH/WHERE/command.log, one per run of a bench
-at a corner (WHERE is the corner, with a sample or an `at` value after an
-underscore). NAME says which run that was. Each row of
-signoff/dll.limits.toml takes its figure (BENCH.FIGURE) from the first
-folder, in the order given, whose logs print it; the table gives the limit,
-the figure at tt, ss and ff (several values where the row runs samples or
-`at` values: the worst is judged), met or not, whether the row is on
-signoff/pending, and the run. It replaces what stands between the markers
-<!-- results: begin --> and <!-- results: end --> in README.md.
+FOLDER is the output folder of a signoff run; each row takes its figure from
+the first folder whose logs print it, and the run-time table comes from the
+first folder.
 """
+import glob
 import os
 import re
 import sys
@@ -20,6 +12,7 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
+TBEGIN, TEND = "<!-- run times: begin -->", "<!-- run times: end -->"
 FIG = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+)\s*$")
 
 
@@ -47,13 +40,43 @@ def figures(folder):
     return out
 
 
+def run_minutes(folder):
+    """{bench or fault: (runs, minutes)}: each run's wall time, from its
+    command script's time to the newest file in its folder."""
+    out = {}
+    pattern = [os.path.join(folder, "spec", "*", "*", "command.log.cmd"),
+               os.path.join(folder, "faults", "*", "run", "spec", "*", "*", "command.log.cmd")]
+    for cmd in sorted(p for pat in pattern for p in glob.glob(pat)):
+        run = os.path.dirname(cmd)
+        newest = os.path.getmtime(cmd)
+        for root, _, files in os.walk(run):
+            for f in files:
+                path = os.path.join(root, f)
+                if not os.path.islink(path) and os.path.exists(path):
+                    newest = max(newest, os.path.getmtime(path))
+        rel = os.path.relpath(run, folder).split(os.sep)
+        key = ("fault: " + rel[1].replace("_", " ")) if rel[0] == "faults" else rel[1]
+        n, m = out.get(key, (0, 0.0))
+        out[key] = (n + 1, m + (newest - os.path.getmtime(cmd)) / 60)
+    return out
+
+
+def replace(text, begin, end, body):
+    if begin not in text or end not in text:
+        sys.exit("README.md has no %s markers" % begin)
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    return head + begin + "\n<!-- written by doc/results.py; do not edit by hand -->\n" + body + "\n" + end + tail
+
+
 def main():
-    runs = []
+    runs, folders = [], []
     for arg in sys.argv[1:]:
         name, _, folder = arg.partition("=")
         if not folder:
             sys.exit("usage: doc/results.py NAME=FOLDER [NAME=FOLDER ...]")
         runs.append((name, figures(folder)))
+        folders.append((name, folder))
     with open(os.path.join(ROOT, "signoff", "dll.limits.toml"), "rb") as f:
         limits = tomllib.load(f)
     with open(os.path.join(ROOT, "signoff", "pending")) as f:
@@ -104,17 +127,22 @@ def main():
             "yes" if ("dll:spec:" + name) in pending else "", run_name))
     table = "\n".join(lines)
 
+    name, folder = folders[0]
+    times = run_minutes(folder)
+    tlines = ["| Bench or fault | Runs | Minutes |", "|---|---|---|"]
+    for key in sorted(times, key=lambda k: (k.startswith("fault"), k)):
+        n, m = times[key]
+        tlines.append("| %s | %d | %.1f |" % (key, n, m))
+    tlines.append("| all (%s) | %d | %.1f |" % (name, sum(n for n, _ in times.values()),
+                                              sum(m for _, m in times.values())))
+
     readme = os.path.join(ROOT, "README.md")
     with open(readme) as f:
         text = f.read()
-    if BEGIN not in text or END not in text:
-        sys.exit("README.md has no results markers")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
+    text = replace(text, BEGIN, END, table)
+    text = replace(text, TBEGIN, TEND, "\n".join(tlines))
     with open(readme, "w") as f:
-        f.write(head + BEGIN + "\n<!-- written by doc/results.py; do not edit by hand -->\n"
-                + table + "\n" + END + tail)
-
+        f.write(text)
 
 if __name__ == "__main__":
     main()

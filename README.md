@@ -51,53 +51,77 @@ one corner; `make cosim` builds the logic's d_cosim library.
 The table below is written by `doc/results.py` from the run it names: the
 rows of the locked limits (`signoff/dll.limits.toml`), each with its limit
 and the figure at each corner on the schematic netlists (no block is drawn
-yet). "CI b4c681c" is `.ci/run` (so `make test` and `signoff run
-signoff/dll.toml`) on a clean clone of commit b4c681c, 2026-12-22 from
-00:23 to 01:42 on 8 cores; its verdict was SIGNOFF OPEN (every failing item
-on the pending list). A row on `signoff/pending` is not met or not built
-yet; the reason is there. adjacent_period: 29 of its 30 mismatch samples
-gave a figure; sample 21 ended with a bench error (its ideal loop found no
-band at 400 MHz below the bench's limit), which signoff counts as a fail.
-What the first closure of the loop on transistors showed, step by step, is
-in `doc/bringup.md`.
+yet); a second value at ss or ff is the crossing row's (1.71 V and -40 C or
+125 C). "CI 41fbf10" is `.ci/run` (so `make test` and `signoff run` of
+every configuration) on a clean clone of commit 41fbf10, 2026-12-22 from
+17:59 on 8 cores. A row on `signoff/pending` is not met or not built yet;
+the reason is there. The crossings are recorded in `doc/crossings.md`.
 
 <!-- results: begin -->
 <!-- written by doc/results.py; do not edit by hand -->
 | Row | Limit | tt | ss | ff | Met | Pending | Run |
 |---|---|---|---|---|---|---|---|
-| line_fastest | <= 312 ps | 166.58 | 201.75 | 126.83 | yes |  | CI b4c681c |
-| line_slowest | >= 417 ps | 673.86 | 825.54 | 486.55 | yes |  | CI b4c681c |
-| band_overlap | >= 10 % | 80.67 | 81.07 | 80.41 | yes |  | CI b4c681c |
-| tap_skew | <= 10 ps | 4.388 | 2.69 | 8.315 | yes |  | CI b4c681c |
-| tap0_duty | <= 5 ps | 1.696 | 3.283 | 1.455 | yes |  | CI b4c681c |
-| pfd_start | >= 1  | 1 | 1 | 1 | yes |  | CI b4c681c |
-| bb_null | <= 8 ps | 0.625 | 0.875 | 0.625 | yes |  | CI b4c681c |
-| locks_typical | >= 1  | 1 | - | - | yes |  | CI b4c681c |
-| locks | >= 1  | 1 | 1 | 1 | yes |  | CI b4c681c |
-| static_phase_error | <= 20 ps |  |  |  |  | yes |  |
-| static_phase_error_pretrim | printed (stretch) | 28.8257 | 26.6563 | 19.5993 | - |  | CI b4c681c |
-| adjacent_period | <= 30 ps | - | 29 values, worst 165.28 | - | no | yes | CI b4c681c |
+| line_fastest | <= 312 ps | 164.68 | 200.47, 197.75 | 125.43, 153.37 | yes |  | CI 41fbf10 |
+| line_slowest | >= 417 ps | 662.33 | 805.06, 587.52 | 485.11, 510.04 | yes |  | CI 41fbf10 |
+| band_overlap | >= 10 % | 80.4 | 80.73, 20.43 | 79.71, 78.44 | yes |  | CI 41fbf10 |
+| tap_skew | <= 10 ps | 3.533 | 3.888, 5.058 | 5.393, 2.782 | yes |  | CI 41fbf10 |
+| tap0_duty | <= 5 ps | 1.918 | 1.901, 0.398 | 1.115, 1.61 | yes |  | CI 41fbf10 |
+| pfd_start | >= 1  | 1 | 1 | 1 | yes |  | CI 41fbf10 |
+| bb_null | <= 8 ps | 1.5 | 2.5 | 0.5 | yes |  | CI 41fbf10 |
+| locks_typical | >= 1  | 0 | - | - | no | yes | CI 41fbf10 |
+| locks | >= 1  | 0 | 0 | 0 | no | yes | CI 41fbf10 |
+| static_phase_error | <= 20 ps | 3.75183 | 45.5979 | 2.12705 | no | yes | CI 41fbf10 |
+| static_phase_error_pretrim | printed (stretch) | 42.4011 | 41.3314 | 42.98 | - |  | CI 41fbf10 |
+| adjacent_period | <= 30 ps | - | 30 values, worst 45.145 | - | no | yes | CI 41fbf10 |
 | supply_jitter | <= 10 ps | - |  | - |  | yes |  |
 | supply_jitter_stretch | <= 5 ps (stretch) | - |  | - |  |  |  |
 | random_jitter | <= 4 ps | - |  | - |  | yes |  |
 | random_jitter_stretch | <= 2.5 ps (stretch) | - |  | - |  |  |  |
-| pi_inl | <= 1 LSB | 0.375, 0.558 | 0.362, 0.414 | 0.577, 0.413 | yes |  | CI b4c681c |
-| pi_dnl | <= 0.5 LSB (stretch) | 0.141, 0.188 | 0.188, 0.149 | 0.417, 0.188 | yes |  | CI b4c681c |
-| lock_time | <= 10 us |  |  |  |  | yes |  |
-| loop_bandwidth | <= 20 MHz |  |  |  |  | yes |  |
-| trim_headroom | >= 2  |  |  |  |  | yes |  |
-| lock_hold | <= 0  |  |  |  |  | yes |  |
-| model_agreement | <= 20 % |  |  |  |  | yes |  |
-| power | <= 15 mW | 9.6615 | - | - | yes |  | CI b4c681c |
-| pump_trim_monotonic | >= 1  | 1 | 1 | 1 | yes |  | CI b4c681c |
-| logic_failures | <= 0  | 0 | - | - | yes |  | CI b4c681c |
-| logic_out_of_range | >= 1  | 1 | - | - | yes |  | CI b4c681c |
-| logic_coverage | >= 90 % | 100 | - | - | yes |  | CI b4c681c |
+| pi_inl | <= 1 LSB | 0.351, 0.303 | 0.259, 0.451 | 0.513, 0.426 | yes |  | CI 41fbf10 |
+| pi_dnl | <= 0.5 LSB (stretch) | 0.168, 0.161 | 0.141, 0.356 | 0.265, 0.19 | yes |  | CI 41fbf10 |
+| lock_time | <= 10 us | 3.8907 | 3.7841 | 4.4506 | yes |  | CI 41fbf10 |
+| loop_bandwidth | <= 20 MHz | 12.927 | 7.87 | 19.069 | yes |  | CI 41fbf10 |
+| trim_headroom | >= 2  | 15 | 14 | 15 | yes |  | CI 41fbf10 |
+| lock_hold | <= 0  | 0 | 0 | 0 | yes |  | CI 41fbf10 |
+| model_agreement | <= 20 % | 140.99 | 100.97 | 51.12 | no | yes | CI 41fbf10 |
+| power | <= 15 mW | 10.1121 | - | - | yes |  | CI 41fbf10 |
+| pump_trim_monotonic | >= 1  | 1 | 1, 1 | 1, 1 | yes |  | CI 41fbf10 |
+| logic_failures | <= 0  | 0 | - | - | yes |  | CI 41fbf10 |
+| logic_out_of_range | >= 1  | 1 | - | - | yes |  | CI 41fbf10 |
+| logic_coverage | >= 90 % | 98.9 | - | - | yes |  | CI 41fbf10 |
 | logic_setup | >= 0 ns |  | - | - |  | yes |  |
 | logic_hold | >= 0 ns |  | - | - |  | yes |  |
 | logic_drc | <= 0  |  | - | - |  | yes |  |
 | logic_power | <= 1 mW |  | - | - |  | yes |  |
 <!-- results: end -->
+
+Run times of the same run: each bench's and each planted fault's runs,
+summed as wall time from the run's command script to its last file (so on
+a loaded machine they overstate one idle core's time).
+
+<!-- run times: begin -->
+<!-- written by doc/results.py; do not edit by hand -->
+| Bench or fault | Runs | Minutes |
+|---|---|---|
+| bbpd | 3 | 1.5 |
+| doubler | 30 | 77.9 |
+| line | 5 | 18.5 |
+| logic | 1 | 0.8 |
+| loop | 3 | 91.5 |
+| model | 3 | 13.3 |
+| pfd | 3 | 3.1 |
+| pi | 6 | 26.6 |
+| pump | 5 | 1.8 |
+| fault: PFD arming removed | 3 | 5.9 |
+| fault: band bit 2 stuck off in cell 2 | 3 | 18.3 |
+| fault: false-lock detector disabled | 1 | 1.2 |
+| fault: filter capacitor at a quarter of its area | 3 | 24.9 |
+| fault: loss of lock on equal decisions | 1 | 1.2 |
+| fault: out-of-range flag never raised | 1 | 1.6 |
+| fault: trim bits reversed | 3 | 2.7 |
+| fault: watchdog sampling a toggle from clk ctl with cfg clk | 1 | 1.2 |
+| all (CI 41fbf10) | 75 | 292.1 |
+<!-- run times: end -->
 
 ## What is built and what is not
 
