@@ -272,7 +272,7 @@ def solve_vctrl(delay, target, points, tol=0.3e-12, iters=5):
 def dcc_rest(run, band, vctrl, fref, guesses=(-0.04, -0.06), tol=2e-9, iters=4,
              ncyc=32):
     """The duty-cycle corrector's settled state at (band, vctrl): the offset
-    dx of its integrating node from its mirror's diode node at which the
+    dx of its integrating node from its reference xr at which the
     mean current into that node is zero (benches/loop_dcc.cir), by secant
     steps. Returns (dx, tap 0's high time less T/2 there, current in A)."""
     def current(dx):
