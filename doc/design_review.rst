@@ -45,7 +45,7 @@ run time or a figure printed but not judged.
      - Row bb_null (bbpd bench, every corner). The fault "arbiter fed from
        converter C" is not built: the bbpd bench builds its own converters
        and does not carry converter C, so the patch must add them.
-     - Row met. Fault not built (pending)
+     - Row met. The fault is left out (Planned faults, below)
    * - R3
      - Loss of lock on 64 equal bang-bang decisions fired on a good lock.
      - High
@@ -254,8 +254,9 @@ run time or a figure printed but not judged.
 Planned faults
 --------------
 
-The architecture's planned faults that are not built yet stay on
-``signoff/pending``. Each is listed here with the reason it is not built.
+Four of the architecture's planned faults are left out of CI. Each is
+listed here with its reason; the eight built faults are in the project's
+sign-off configuration, each with the row that catches it.
 
 .. list-table::
    :header-rows: 1
@@ -263,7 +264,7 @@ The architecture's planned faults that are not built yet stay on
 
    * - Fault
      - Row meant to catch it
-     - Reason not built
+     - Reason left out
    * - Pump's up and down swapped
      - pfd_start
      - The pfd bench runs 88 to 126 s a corner. A fault run adds one more
