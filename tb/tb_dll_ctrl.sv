@@ -66,6 +66,10 @@ module tb_dll_ctrl;
     end
   endfunction
 
+  function automatic real distance(input real a, input real b);
+    return (a > b) ? a - b : b - a;
+  endfunction
+
   // interpolator map: {sela, selb, w} for code c
   function automatic logic [15:0] pi_map(input int c);
     int s, r, pa, pb, n;
@@ -161,8 +165,13 @@ module tb_dll_ctrl;
     if (hold) check(afe.u_dcc.correction_ps == dcc_p,
                     $sformatf("R17: corrector moved %0.2f ps while hold was set",
                               afe.u_dcc.correction_ps - dcc_p));
+    check(distance(afe.u_dcc.correction_ps, 0.0) <= dll_fit::DCC_RANGE_PS,
+          $sformatf("corrector at %0.2f ps, beyond its range", afe.u_dcc.correction_ps));
     dcc_p = afe.u_dcc.correction_ps;
   end
+
+  real dcc_at_hold = 0.0;
+  always @(posedge hold) dcc_at_hold = afe.u_dcc.correction_ps;
 
   // the model's line: span tap 0 to tap 4 in band b at vctrl v, and the
   // half period that the loop would lock to there
@@ -170,15 +179,81 @@ module tb_dll_ctrl;
     return 4.0 * afe.u_line.cell_delay(b, v, period);
   endfunction
 
+  // the loop sets the span to tap 0's high time, which the corrector holds
+  // at T/2 + DCC_RESIDUAL_PS
   function automatic real half_at(input int b, input real v);
     real t;
     t = 2500.0;
-    repeat (8) t = 2.0 * span_ps(b, v, t);
+    repeat (8) t = 2.0 * (span_ps(b, v, t) - dll_fit::DCC_RESIDUAL_PS);
     return t / 2.0;
   endfunction
 
   function automatic real f_of(input real half_ps);
     return 0.5e12 / half_ps;
+  endfunction
+
+  // vctrl at which band b's span is target_ps for the period t; 0 below
+  // the band, 9.9 V above it
+  function automatic real span_v(input int b, input real t, input real target_ps);
+    real lo, hi, mid, d;
+    lo = 0.0;
+    hi = 3.0;
+    if (span_ps(b, lo, t) > target_ps) return 0.0;
+    while (hi - lo > 1.0e-7) begin
+      mid = 0.5 * (lo + hi);
+      d   = span_ps(b, mid, t);
+      if (d > 0.0 && d < target_ps) lo = mid;
+      else hi = mid;
+    end
+    if (span_ps(b, hi, t) < 0.0) return 9.9;
+    return 0.5 * (lo + hi);
+  endfunction
+
+  // vctrl of band b's lock point at f
+  function automatic real lock_v(input int b, input real f);
+    return span_v(b, 1.0e12 / f, 0.5e12 / f + dll_fit::DCC_RESIDUAL_PS);
+  endfunction
+
+  // the band where the search from band b0 ends at f, by the sequencer's
+  // rule on the model's lock points, or -1 for FAIL; search_margin_v is the
+  // closest that a lock point came to a threshold it was judged by
+  real search_margin_v;
+
+  function automatic int search_end(input int b0, input real f);
+    int b, dir;
+    real v, hi, lo;
+    b   = b0;
+    dir = 0;
+    search_margin_v = 1.0;
+    lo  = afe.v_lo - afe.win_lo_offset_v;
+    while (1) begin
+      v  = lock_v(b, f);
+      hi = (b == 7) ? afe.v_hi + afe.win_hi_offset_v : afe.v_hm + afe.win_hm_offset_v;
+      if (distance(v, hi) < search_margin_v) search_margin_v = distance(v, hi);
+      if (distance(v, lo) < search_margin_v) search_margin_v = distance(v, lo);
+      if (v > hi) begin
+        if (b == 7 || dir < 0) return -1;
+        b++;
+        dir = 1;
+      end else if (v < lo) begin
+        if (b == 0 || dir > 0) return -1;
+        b--;
+        dir = -1;
+      end else return b;
+    end
+  endfunction
+
+  // the first reference from f0 towards f1 whose search ends in a band,
+  // every lock point on the way at least min_v from its threshold
+  int clear_steps = 20;
+
+  function automatic real clear_ref(input int b0, input real f0, input real f1, input real min_v);
+    real f;
+    for (int k = 0; k <= clear_steps; k++) begin
+      f = f0 + (f1 - f0) * k / real'(clear_steps);
+      if (search_end(b0, f) >= 0 && search_margin_v >= min_v) return f;
+    end
+    return f0;
   endfunction
 
   // band b whose frequency for vctrl v lies nearest 350 MHz
@@ -324,7 +399,7 @@ module tb_dll_ctrl;
   endtask
 
   task automatic case_manual();
-    int e_h, e_p;
+    int e_h, e_p, b, waited;
     logic [7:0] d;
     cfg_write(3'd3, 8'd3);
     cfg_write(3'd4, 8'd21);
@@ -353,14 +428,20 @@ module tb_dll_ctrl;
     ctl_cycles(12); #100.0;
     check(band == 3'd6 && trim == 5'd16 && !hold, "manual band and trim follow writes, hold stays 0");
 
-    // back to automatic: HOLD 16 cycles
-    cfg_write(3'd3, 8'd0);
+    // back to automatic: HOLD 16 cycles, then lock in the band where the
+    // search ends, so that no band move holds the line when manual mode is
+    // entered below
+    b = search_end(0, afe.fref_hz);
+    check(b >= 0, $sformatf("manual: the search at %0.1f MHz ends in FAIL", afe.fref_hz * 1.0e-6));
+    cfg_write(3'd3, 8'((b < 0) ? 0 : b));
     cfg_write(3'd1, 8'b000);
     for (int i = 0; i < 200 && !hold; i++) @(posedge clk_ctl) #100.0;
     check(trim == 5'd16, "leaving manual: trim 16 in HOLD");
     e_h = 0;
     while (hold && e_h < 200) begin @(posedge clk_ctl); #100.0; e_h++; end
     check(e_h == 15 || e_h == 16, $sformatf("leaving manual: HOLD %0d more cycles", e_h));
+    wait_lock(3000, waited);
+    check(waited >= 0 && !hold, $sformatf("leaving manual: lock in band %0d", band));
 
     // entering manual mode with hold 0, and a restart in it, arm the PFD
     cfg_write(3'd1, 8'b010);
@@ -597,7 +678,7 @@ module tb_dll_ctrl;
   endtask
 
   task automatic case_out_of_range();
-    real hold0, lo0, hi7, t;
+    real hold0, lo0, hi7, t, v3;
     int waited, rejects;
 
     // too slow: T/2 beyond band 7 at V_hi
@@ -614,12 +695,19 @@ module tb_dll_ctrl;
     auto_start(3'd0);
     fail_case($sformatf("too fast (%0.0f MHz)", afe.fref_hz * 1.0e-6), 0);
 
-    // a harmonic: locked, the reference moves to three times its frequency,
-    // so the span stays at 3T/2; the false-lock samplers must reject it
+    // a harmonic: locked mid-window, the reference moves to three times its
+    // frequency, so the span stays near 3T/2; the false-lock samplers must
+    // reject it. Until the corrector has followed, tap 0's high time and
+    // with it the span move by the reference's duty error over the new
+    // period, so the band is checked to hold that span inside the window.
     set_ref(f_mid);
-    auto_start(3'd0);
+    auto_start(3'(b_mid));
     wait_lock(3000, waited);
     check(waited >= 0, "harmonic: lock before the change");
+    t = 1.0e12 / (3.0 * f_mid);
+    v3 = span_v(band, t, (afe.ref_duty + 1.0) * t + afe.u_dcc.correction_ps);
+    check(v3 > afe.v_lo && v3 < afe.v_hm,
+          $sformatf("harmonic: band %0d holds the span at %0.4f V, outside V_lo to V_hm", band, v3));
     rejects = fl_rejects;
     set_ref(3.0 * f_mid);
     fail_case($sformatf("harmonic (%0.0f MHz)", afe.fref_hz * 1.0e-6), -1);
@@ -681,42 +769,56 @@ module tb_dll_ctrl;
              off_beyond, trim, afe.vctrl);
   endtask
 
-  // loss of lock in LOCKED: the window crossed up and down, a harmonic
+  // loss of lock in LOCKED: the window crossed up and down. The references
+  // are placed so that every lock point on the search's way lies 10 mV or
+  // more from its threshold, and the bands it must end in come from the
+  // model's lock points.
   task automatic case_lol();
-    int waited, b;
+    int waited, b, up, down;
+    real vmid, f_up, f_down;
     logic [7:0] d;
-    b = band_near(0.5 * (afe.v_lo + afe.v_hm), 5);
-    set_ref(f_of(half_at(b, 0.5 * (afe.v_lo + afe.v_hm))));
+    vmid = 0.5 * (afe.v_lo + afe.v_hm);
+    b = band_near(vmid, 5);
+    set_ref(f_of(half_at(b, vmid)));
     auto_start(3'(b));
     wait_lock(3000, waited);
     check(waited >= 0 && band == 3'(b), $sformatf("lol: lock in band %0d, want %0d", band, b));
 
-    // above V_hi: search up, relock in b + 1
-    set_ref(f_of(1.03 * half_at(b, afe.v_hi)));
+    // above V_hi: lock lost, the search steps up
+    f_up = clear_ref(b, f_of(1.02 * half_at(b, afe.v_hi)), f_of(1.3 * half_at(b, afe.v_hi)), 0.01);
+    up   = search_end(b, f_up);
+    check(up > b, $sformatf("lol: no reference found whose search from band %0d steps up", b));
+    $display("info %s: lol: %0.1f MHz moves the lock from band %0d to %0d (%0.1f mV clear)", corner,
+             f_up * 1.0e-6, b, up, search_margin_v * 1.0e3);
+    set_ref(f_up);
     for (int i = 0; i < 300 && lock; i++) @(negedge clk_ctl);
     ctl_cycles(2);
     check(!lock && lol, "window above V_hi: lock lost, lol set");
     wait_lock(3000, waited);
-    check(waited >= 0 && band == 3'(b + 1), $sformatf("relock above: band %0d, want %0d", band, b + 1));
+    check(waited >= 0 && band == 3'(up), $sformatf("relock above: band %0d, want %0d", band, up));
     check(lol, "lol sticky after relock");
     status(d);
-    check(d == {1'b0, 3'(b + 1), 4'b0101}, $sformatf("status after relock: %b", d));
+    check(d == {1'b0, 3'(up), 4'b0101}, $sformatf("status after relock: %b", d));
 
     // restart clears lol
-    cfg_write(3'd3, 8'(b + 1));
+    cfg_write(3'd3, 8'(up));
     restart_auto();
     wait_lock(3000, waited);
-    check(waited >= 0 && !lol && band == 3'(b + 1), "restart clears lol; lock");
+    check(waited >= 0 && !lol && band == 3'(up), "restart clears lol; lock");
 
-    // below V_lo: search down, relock in b
-    set_ref(f_of(0.97 * half_at(b + 1, afe.v_lo)));
+    // below V_lo: lock lost, the search steps down
+    f_down = clear_ref(up, f_of(0.98 * half_at(up, afe.v_lo)), f_of(0.8 * half_at(up, afe.v_lo)), 0.01);
+    down   = search_end(up, f_down);
+    check(down >= 0 && down < up,
+          $sformatf("lol: no reference found whose search from band %0d steps down", up));
+    set_ref(f_down);
     for (int i = 0; i < 300 && lock; i++) @(negedge clk_ctl);
     ctl_cycles(2);
     check(!lock && lol, "window below V_lo: lock lost");
     wait_lock(3000, waited);
-    check(waited >= 0 && band == 3'(b), $sformatf("relock below: band %0d, want %0d", band, b));
+    check(waited >= 0 && band == 3'(down), $sformatf("relock below: band %0d, want %0d", band, down));
 
-    set_ref(f_of(half_at(b, 0.5 * (afe.v_lo + afe.v_hm))));
+    set_ref(f_of(half_at(b, vmid)));
     cfg_write(3'd3, 8'd0);
   endtask
 
@@ -749,8 +851,8 @@ module tb_dll_ctrl;
   // LOCKED keeps lock up to V_hi. A model whose V_hm equals V_hi gets its
   // win_hm sampler offset 30 mV down to stand in for the margin.
   task automatic case_margin();
-    int waited, b, out;
-    real v_step, vmid;
+    int waited, b, want, out;
+    real v_step, vmid, f;
     v_step = afe.v_hm;
     if (afe.v_hi - afe.v_hm < 1.0e-3) begin
       afe.win_hm_offset_v = -0.03;
@@ -759,11 +861,18 @@ module tb_dll_ctrl;
     end
     vmid = 0.5 * (v_step + afe.v_hi);
     b = band_near(vmid, 6);
-    set_ref(f_of(half_at(b, vmid)));
+    f = clear_ref(b, f_of(half_at(b, vmid)), f_of(half_at(b, v_step + 0.2 * (afe.v_hi - v_step))),
+                  0.008);
+    want = search_end(b, f);
+    check(want > b, $sformatf("margin: no reference found whose search from band %0d steps up", b));
+    $display("info %s: drift margin: band %0d at %0.4f V, search ends in band %0d at %0.4f V", corner,
+             b, lock_v(b, f), want, lock_v(want, f));
+    set_ref(f);
     auto_start(3'(b));
     wait_lock(3000, waited);
-    check(waited >= 0 && band == 3'(b + 1), $sformatf("margin: locked in band %0d, want %0d", band, b + 1));
-    set_ref(f_of(half_at(b + 1, vmid)));
+    check(waited >= 0 && band == 3'(want),
+          $sformatf("margin: locked in band %0d, want %0d", band, want));
+    set_ref(f_of(half_at(want, vmid)));
     out = 0;
     for (int i = 0; i < 600; i++) begin @(negedge clk_ctl); if (!lock || lol) out++; end
     check(out == 0 && afe.vctrl > v_step,
@@ -808,9 +917,9 @@ module tb_dll_ctrl;
       repeat (140) @(posedge cfg_clk);
       afe.ref_on = 1'b1;
       for (int k = 0; k < 3000 && hold; k++) @(negedge clk_ctl);
-      check(!hold && afe.u_dcc.correction_ps == dcc0,
-            $sformatf("cfg/ctl %.2f: R17: corrector %0.2f ps when hold fell after the outage, %0.2f ps before",
-                      ratios[i], afe.u_dcc.correction_ps, dcc0));
+      check(!hold && afe.u_dcc.correction_ps == dcc_at_hold && distance(dcc_at_hold, dcc0) < 1.0,
+            $sformatf("cfg/ctl %.2f: R17: corrector %0.3f ps before the outage, %0.3f ps when hold rose, %0.3f ps when it fell",
+                      ratios[i], dcc0, dcc_at_hold, afe.u_dcc.correction_ps));
       wait_lock(3000, waited);
       check(waited >= 0, $sformatf("cfg/ctl %.2f: relock after outage", ratios[i]));
       check(!dut.ref_lost && lol, $sformatf("cfg/ctl %.2f: after outage ref_lost %b lol %b",
@@ -830,6 +939,92 @@ module tb_dll_ctrl;
                corner, ratios[i], dcc0, afe.u_dcc.correction_ps);
     end
     t_cfg = 40000.0;
+    afe.ref_lost_level = 1'b1;
+  endtask
+
+  // review R17: the reference held high and held low, for less than the
+  // watchdog's response (16 cfg_clk cycles) and for more (100), from lock
+  // with the corrector at its rest. A short outage is not seen, so the
+  // corrector runs free; a long one holds it. Each must end locked with the
+  // corrector inside its range and on its way back to rest.
+  task automatic outage(input logic level, input int n);
+    int waited, seen_lost, wrong, dropped, cycles, window;
+    real c0, c_back, c_free, t_ret, t_lock;
+    bit settle;
+    string what;
+    what = $sformatf("outage held %s for %0d cfg_clk cycles", level ? "high" : "low", n);
+    ctl_cycles(200);
+    check(lock, {what, ": locked before"});
+    afe.u_dcc.correction_ps = (0.5 - afe.ref_duty) * 1.0e12 / afe.fref_hz + dll_fit::DCC_RESIDUAL_PS;
+    ctl_cycles(50);
+    c0 = afe.u_dcc.correction_ps;
+    afe.ref_lost_level = level;
+    afe.ref_on = 1'b0;
+    seen_lost = 0;
+    repeat (n) begin @(posedge cfg_clk); #1.0; if (dut.ref_lost) seen_lost = 1; end
+    afe.ref_on = 1'b1;
+    t_ret = $realtime;
+
+    // relock, and lock read while the corrector is off its rest
+    wrong  = 0;
+    c_back = c0;
+    c_free = 1.0e9;
+    t_lock = -1.0;
+    for (int k = 0; k < 3000 && t_lock < 0.0; k++) begin
+      @(negedge clk_ctl);
+      if (dut.ref_lost) seen_lost = 1;
+      if (!hold && c_free > 1.0e8) c_free = afe.u_dcc.correction_ps;
+      if (distance(afe.u_dcc.correction_ps, c0) > distance(c_back, c0)) c_back = afe.u_dcc.correction_ps;
+      if (lock && distance(afe.u_dcc.correction_ps, c0) > 10.0) wrong++;
+      if (lock) t_lock = $realtime;
+    end
+    check(t_lock >= 0.0, {what, ": no relock"});
+    check(seen_lost == (n >= 32), $sformatf("%s: ref_lost %0d", what, seen_lost));
+    if (n >= 32)
+      check(distance(dcc_at_hold, c0) < 1.0 && distance(c_free, dcc_at_hold) < 0.01,
+            $sformatf("%s: corrector %0.3f ps before, %0.3f ps when hold rose, %0.3f ps when it fell",
+                      what, c0, dcc_at_hold, c_free));
+
+    // locked until the corrector is back at rest, or 2000 cycles; at rest
+    // is required when that is 8 of its time constants
+    window = 2000;
+    settle = 8.0 * dll_fit::DCC_TAU_NS * 1.0e3 < window * t_ctl;
+    cycles  = -1;
+    dropped = 0;
+    for (int k = 0; k < window && cycles < 0; k++) begin
+      @(negedge clk_ctl);
+      if (distance(afe.u_dcc.correction_ps, c0) > distance(c_back, c0)) c_back = afe.u_dcc.correction_ps;
+      if (lock && distance(afe.u_dcc.correction_ps, c0) > 10.0) wrong++;
+      if (!lock || hold) dropped++;
+      if (distance(afe.u_dcc.correction_ps, c0) < 2.0) cycles = k;
+    end
+    if (!lock) wait_lock(3000, waited);
+    check(lock && !hold, $sformatf("%s: not locked at the end, %0d cycles out of lock after the relock",
+                                   what, dropped));
+    check(distance(afe.u_dcc.correction_ps, c0) < 2.0 ||
+          (!settle && distance(afe.u_dcc.correction_ps, c0) < distance(c_back, c0)),
+          $sformatf("%s: corrector %0.2f ps, %0.2f ps at most, rest %0.2f ps", what,
+                    afe.u_dcc.correction_ps, c_back, c0));
+    if (cycles >= 0)
+      $display("info %s: %s: ref_lost %0d, relock %0.2f us after the return, corrector %0.2f ps at rest, %0.2f ps at most, back at rest %0.2f us after the return; lock read 1 for %0.0f ns with the corrector over 10 ps off, %0d cycles out of lock after the relock",
+               corner, what, seen_lost, (t_lock - t_ret) * 1.0e-6, c0, c_back,
+               ($realtime - t_ret) * 1.0e-6, wrong * t_ctl * 1.0e-3, dropped);
+    else
+      $display("info %s: %s: ref_lost %0d, relock %0.2f us after the return, corrector %0.2f ps at rest, %0.2f ps at most, %0.2f ps %0.2f us after the return (time constant %0.0f ns); lock read 1 for %0.0f ns with the corrector over 10 ps off, %0d cycles out of lock after the relock",
+               corner, what, seen_lost, (t_lock - t_ret) * 1.0e-6, c0, c_back, afe.u_dcc.correction_ps,
+               ($realtime - t_ret) * 1.0e-6, dll_fit::DCC_TAU_NS, wrong * t_ctl * 1.0e-3, dropped);
+  endtask
+
+  task automatic case_outage();
+    int waited;
+    set_ref(400.0e6);
+    auto_start(3'd0);
+    wait_lock(3000, waited);
+    check(waited >= 0, "outage: lock");
+    outage(1'b1, 16);
+    outage(1'b1, 100);
+    outage(1'b0, 16);
+    outage(1'b0, 100);
     afe.ref_lost_level = 1'b1;
   endtask
 
@@ -860,12 +1055,14 @@ module tb_dll_ctrl;
       case_window_midway();
       case_margin();
       case_watchdog();
+      case_outage();
     end else begin
       do_reset();
       mon_on = 1'b1;
       case_lock();
       case_calibration();
       case_out_of_range();
+      case_outage();
     end
     $display("out_of_range_flagged = %0d", out_of_range_ok);
     $display("checks = %0d", checks);
