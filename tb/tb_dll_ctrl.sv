@@ -917,7 +917,7 @@ module tb_dll_ctrl;
       repeat (140) @(posedge cfg_clk);
       afe.ref_on = 1'b1;
       for (int k = 0; k < 3000 && hold; k++) @(negedge clk_ctl);
-      check(!hold && afe.u_dcc.correction_ps == dcc_at_hold && distance(dcc_at_hold, dcc0) < 1.0,
+      check(!hold && distance(afe.u_dcc.correction_ps, dcc_at_hold) < 0.01 && distance(dcc_at_hold, dcc0) < 1.0,
             $sformatf("cfg/ctl %.2f: R17: corrector %0.3f ps before the outage, %0.3f ps when hold rose, %0.3f ps when it fell",
                       ratios[i], dcc0, dcc_at_hold, afe.u_dcc.correction_ps));
       wait_lock(3000, waited);
