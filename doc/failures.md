@@ -80,6 +80,9 @@ the figures and the runs in full.
 | The reset test counted every check as an unknown output | Icarus 13 returns 1 from `$isunknown` of a function call whose value is known | the outputs are copied to a variable first |
 | The model from reset at ff and 300 MHz ended in FAIL in band 7 with the drift-margin threshold 85 mV inside V_hi (found by the model's helper) | the search stepped up at win_hm in every band, so band 7, which has no band above, failed at V_hm although its lock point (1.109 V) lay below V_hi | band 7 keeps win_hi in the search as LOCKED does (review R12); logic bench case "band 7 between the margin and V_hi" |
 | A harmonic reference made by a span at V_hold above T (2.5 GHz) ended as "too fast" | 24 cycles of ACQUIRE at a 600 MHz clk_ctl are 40 ns, too short for the loop to reach 3T/2 | the harmonic case starts locked and moves the reference to three times its frequency |
+| Logic bench on fresh fits at ss: the harmonic ended in FAIL with no false-lock rejection | the loop had locked near V_hm from band 0, and at three times the frequency tap 0's high time (45 % reference duty, corrector not yet followed) moved the span's lock point above V_hm, so the search left the band on the window | the harmonic case locks mid-window and checks that the band holds the moved span inside the window |
+| Logic bench on fresh fits: the manual case saw hold high on entering manual mode | the search at 400 MHz was still stepping bands (HOLD between bands) when manual mode was entered | the case first locks in the band where the search ends |
+| Verilator wrote a 772 MB C++ file for the logic bench and its build ran past the 6 minutes | the bench's lock-point functions had loops of constant count, which Verilator unrolled and inlined inside each other | loops bounded by a tolerance or a variable (5.1 MB) |
 
 Earlier failures (the watchdog that aliased a live clock, second review
 case 1; d_cosim's output bits above 30, which ngspice's Verilator shim reads
@@ -126,7 +129,7 @@ as a crash) are on the logic's page.
 | Start-up fixture loop on tap 0's falling edge moved vctrl 33 mV and left tap 0 high for T/2 + 30 ps at ss (loop bench, working tree after 5176c98) | with the corrector held, tap 0's fall follows vctrl (0.53 ps/mV), so that loop chased its own reference | the fixture sets the rising span to T/2 plus the corrector's residual |
 | Model bench at ff ended with "up and dn overlap 370 ps" in the harmonic out-of-range case once the corrector's measured time constant (19 ns) was used | the bench's overlap check measured from an old both-set time when pfd_rst cleared a flop that was set alone | the overlap is judged once for each both-set event |
 | Logic bench ran past its 6 minutes, then failed its reset test, with a limit on tap 0's high time in dll_dcc_model (added against the ff overlap above) | with the reference held high the limit gave a negative delay; once repaired, it read the outage as a period after a reference loss, so tap 0 stayed high and the relock failed | limit removed: the overlap check's repair alone clears the ff case (scratch run of that case, 0 assertions) |
-| Logic bench: 10 failed checks at tt with model/fits from the model bench at 7202d8c | its relock, margin and R17 cases name the bands and corrector values of the 4136006 parameters | model/fits kept at 4136006; pending (logic_bench_fits) |
+| Logic bench: 10 failed checks at tt with model/fits from the model bench at 7202d8c | its relock, margin and R17 cases name the bands and corrector values of the 4136006 parameters | the cases take bands, lock points and the corrector's rest from the fits they are compiled with (logic's page, Bench) |
 | Pi bench with its loop on tap 0's falling edge and a 200 ns lock run: span -168 ps (300 MHz) and -112 ps (400 MHz) off T/2 at ss | the loop's reference, tap 0's high time, follows vctrl (about 0.55 ps/mV) faster than the corrector restores it | the bench keeps its loop on the rising span at T/2 and its 1.2 us lock run (pending pi_runtime) |
 | The pi bench ended with an error at ss on the line's new corrector (CI of commit 4f80a5f: "the lock run's last cycles hold 0 spans", vctrl ran to 2.1 V) | the corrector started from the operating point at an end of its range, where the slow corner's line passes no edge to tap 4 (review R17's range, still open) | a bench fixture holds the integrator 28 mV below its reference for the first 50 ns (pi bench at ss: INL 0.259 and 0.451 LSB) |
 | The planted filter fault was not caught in CI of commit 4f80a5f: the model bench in the fault's copy had not finished | the model bench now measures the corrector on transistors (about 4.5 minutes a corner alone) and ran beside 20 other fault runs, past its 5-minute time-out | the model bench's time-out is 10 minutes |

@@ -149,8 +149,13 @@ leaves reset and searches again; lol stays set.
 
 An outage shorter than the watchdog's detection time (TIMEOUT cfg_clk
 cycles, 1.28 us at a 40 ns cfg_clk) is not seen by the logic, and the
-corrector is then not frozen by hold. The corrector's limited range, and any
-freeze of its own on a missing reference, must cover such outages.
+corrector is then not frozen by hold. clk_ctl stops with the reference, so
+no logic in its domain can see the outage sooner. On the model the
+corrector reads the outage as one long period and runs to an end of its
+range, and the loop follows tap 0's wrong high time with lock at 1 until the
+corrector has returned (the outage case under Bench). The corrector's
+limited range, and a freeze of its own on a missing reference, must cover
+such outages.
 
 ## Interpolator stepper
 
@@ -204,33 +209,49 @@ unit`).
 The bench closes the loop around `dll_afe`, the analog core's model
 (doc/notes/model.md), selected by `-DDLL_FIT="fits/CORNER.svh"`. Its run
 conditions (reference frequency, reference on or lost, offset, arbiter
-noise of 1 ps, win_hm sampler offset) are set hierarchically. The
-frequencies of the cases come from the model's own line equation
-(`afe.u_line.cell_delay`) and thresholds, so the cases follow the fit of
-each corner: a band's frequency for a given vctrl is found by iterating
-T/2 = 4 td(band, vctrl, T).
+noise of 1 ps, win_hm sampler offset) are set hierarchically. No case names
+a band, a vctrl or a corrector value of a particular fit. Each takes them
+from the fit it is compiled with: the model's line equation
+(`afe.u_line.cell_delay`), its thresholds (V_lo, V_hm, V_hi, V_hold) and the
+corrector's parameters of `dll_fit`. The loop locks the span tap 0 to tap 4
+to tap 0's high time, which the corrector holds at T/2 + DCC_RESIDUAL_PS,
+so:
+
+- a band's reference for a given vctrl is found by iterating
+  T/2 = 4 td(band, vctrl, T) - DCC_RESIDUAL_PS;
+- a band's lock point for a given reference is found by bisection on vctrl;
+- the band where a search ends is found by applying the sequencer's rule
+  to those lock points (up above V_hm, or V_hi in band 7; down below V_lo;
+  FAIL at either end or against the search's last move).
+
+Where a case moves the reference to make the search step, it takes the
+first reference, from a given start, at which every lock point on the
+search's way lies 10 mV (8 mV in the drift-margin case) or more from the
+threshold that judges it, so that the samplers' noise cannot change the
+band. `make model` can then rewrite model/fits and the bench follows.
 
 | Case | What is checked |
 |---|---|
 | reset | hold and pfd_rst in reset; hold falls on the 18th clk_ctl edge after rst_n (2 + 16), pfd_rst 2 later; trim 16, band 0 |
-| restart, manual | HOLD of 16 cycles on restart and on leaving manual mode; manual band, trim, hold; pfd_rst exactly 2 cycles after hold falls, on entering manual mode and on a restart in it; readback; addresses 5 to 7; the restart bit clears |
+| restart, manual | HOLD of 16 cycles on restart and on leaving manual mode; manual band, trim, hold; pfd_rst exactly 2 cycles after hold falls, on entering manual mode (from lock in the band where the search at 400 MHz ends, so that no band move holds the line) and on a restart in it; readback; addresses 5 to 7; the restart bit clears |
 | interpolator | 0 to 5 one LSB a cycle; from every code, steps of 1, 8, 31 and 32 codes both ways; 100 targets changed while moving; every cycle: selects one-hot, w a thermometer, the code exists and moves at most one LSB, a select switches only on a side with no weight and never with w (R8) |
 | crossings | writes at cfg_clk periods 40, 20, 5, 13.7, 7.3 and 31.1 ns (clk_ctl 10 ns), 4 phases each, back to back |
 | lock | from reset at 400 and 300 MHz: lock within 10 us, vctrl inside the window, status, and a calibration that nulls the arbiter (the trim stays within 2 codes over 512 cycles and the last 256 decisions hold both values) |
 | two-way search | started one band above a reference below that band's V_lo: down one band and lock (R4) |
 | calibration | offsets of -30 and +30 ps lock with the arbiter nulled; twice the trim's reach estimated from those two codes, either sign, ends in FAIL from TRIM with the trim at an end, status fail |
-| out of range | too slow (T/2 above band 7 at V_hi), too fast (T/2 below band 0 at V_lo): FAIL in band 7 and band 0; a locked loop whose reference moves to three times its frequency holds a span of 3T/2, is rejected by the false-lock samplers and ends in FAIL; no lock on the way; status; restart after FAIL locks |
+| out of range | too slow (T/2 above band 7 at V_hi), too fast (T/2 below band 0 at V_lo): FAIL in band 7 and band 0; a loop locked mid-window whose reference moves to three times its frequency holds a span near 3T/2, is rejected by the false-lock samplers and ends in FAIL; the band must hold that span between V_lo and V_hm with tap 0's high time as the corrector leaves it at the change; no lock on the way; status; restart after FAIL locks |
 | false lock | one false-lock reading (fl forced to 010 for one FALSE-LOCK pass): retry, lock in the same band; two readings: lock one band up |
 | constant decisions | locked mid-window, an offset beyond the trim's reach for 10,000 cycles each way: lock kept, trim held at 2 or 29; offset back: lock kept (R3) |
-| loss of lock | the reference moved above the band's V_hi: lock lost, relock a band up, lol sticky, status; restart clears lol; below V_lo: relock a band down |
+| loss of lock | the reference moved so that the band's lock point lies above V_hi: lock lost, relock in the band where the search ends, lol sticky, status; restart clears lol; moved below V_lo: relock in a lower band, where the search ends |
 | window crossed midway | in FALSE-LOCK and in TRIM: back to ACQUIRE, then lock |
-| drift margin | the lock point between V_hm and V_hi: the search steps up a band; locked, vctrl moved there keeps lock (R12). While the model's V_hm equals V_hi, its win_hm sampler offset of -30 mV stands in for the margin, and an info line says so |
-| reference lost | cfg_clk at 2, 4, 1/2.3 and 1/4 clk_ctl periods: no ref_lost over 3000 running cycles; the reference held high for 200 cfg_clk cycles: ref_lost, lock 0, lol, hold, pfd_rst, status; the corrector's value unchanged when hold falls after the return (R17); relock with lol kept; a 40-cycle outage held low: relock (R7, R9, R11) |
-| corrector frozen | at every tap 0 edge with hold set, the model's corrector has not moved (R17), through every case |
+| drift margin | the lock point between V_hm and V_hi: the search steps up to the band where it ends; locked, the reference moved so that vctrl lies between V_hm and V_hi keeps lock (R12). While the model's V_hm equals V_hi, its win_hm sampler offset of -30 mV stands in for the margin, and an info line says so |
+| reference lost | cfg_clk at 2, 4, 1/2.3 and 1/4 clk_ctl periods: no ref_lost over 3000 running cycles; the reference held high for 200 cfg_clk cycles: ref_lost, lock 0, lol, hold, pfd_rst, status; the corrector within 1 ps of its value before the outage when hold rises and within 0.01 ps of that when hold falls (R17); relock with lol kept; a 40-cycle outage held low: relock (R7, R9, R11) |
+| outage | from lock at 400 MHz with the corrector set to its rest ((0.5 - duty) T + DCC_RESIDUAL_PS), the reference held high, then low, for 16 cfg_clk cycles (shorter than the watchdog's response) and for 100: ref_lost only for the long ones; relock within 3000 cycles of the return; for the long ones the corrector held (as in the case above); then up to 2000 cycles: locked at the end, and the corrector back within 2 ps of its rest, or, where 8 time constants (DCC_TAU_NS) exceed those 2000 cycles, closer to its rest than its largest excursion. Info lines give the excursion, the times and how long lock read 1 with the corrector over 10 ps off its rest (R17) |
+| corrector frozen and in range | at every tap 0 edge with hold set, the model's corrector has not moved (R17); at every tap 0 edge, it lies within DCC_RANGE_PS, through every case |
 | cosim map | dll_ctrl_cosim against dll_ctrl bit for bit every cycle, paused from a difference of win_hm and win_hi to the next reset |
 
 The corner group (`+group=corner`, every corner) runs lock at 400 and 300
-MHz, the calibration case and the out-of-range cases.
+MHz, the calibration case, the out-of-range cases and the outage case.
 
 The reset test drives rst_n unknown, then asserts it 1 ns in with the
 model's reference running, and checks at every edge of either clock, 1 ps
@@ -244,44 +265,72 @@ return after release. Each phase must end locked.
 
 ## Results
 
-`signoff sim signoff/dll.toml logic --corner tt` at commit 1d8ba75, on the
-model's tt, ss and ff parameters of commit 0817310:
+`signoff sim signoff/dll.toml logic` with the bench of commit 44b5eea, run
+twice: on the committed parameters of model/fits (commit 4136006), and in a
+scratch copy whose model/fits were replaced by the files that the model
+bench wrote at commit b6b24fb (`signoff sim signoff/dll.toml model --corner
+C` for tt, ss and ff, each run's spec/model/C/model/fit.svh copied to
+model/fits/C.svh). Those differ from the committed ones in the line's and
+the pump's fits, in V_hm (85 to 89 mV below V_hi instead of equal to it),
+the hold switch's conductance and the corrector (DCC_TAU_NS 71.9, 25,000
+and 23.4 ns at tt, ss and ff against 100; DCC_RESIDUAL_PS -0.88, -2.89 and
+0.54 against 0). The ss time constant is the bound of the model bench's
+relaxation fit (a decay of 1e-4 a period), since its free run there did not
+decay.
 
-| Figure | Value | Row |
+| Figure | Committed fits | Fits of b6b24fb | Row |
+|---|---|---|---|
+| failures | 0 (874,741 checks) | 0 (807,416 checks) | logic_failures, met |
+| out_of_range_flagged | 1 | 1 | logic_out_of_range, met |
+| line_coverage_pct | 99.4 (350 of 352 lines) | 99.4 | logic_coverage, met |
+| run_s | 71 | 68 | |
+
+The two lines not run are the `$error` lines of the assertions in dll_ctrl
+and dll_pi_step, which never fire.
+
+| Run (committed fits) | Checks | Time |
 |---|---|---|
-| failures | 0 (422,702 checks) | logic_failures, met |
-| out_of_range_flagged | 1 | logic_out_of_range, met |
-| line_coverage_pct | 98.9 (348 of 352 lines) | logic_coverage, met |
-| run_s | 97 | |
+| Verilator build (two jobs, while the Icarus runs go on) | | about 55 s |
+| whole bench, tt, Verilator | 680,204 | 14 s |
+| corner group, tt / ss / ff, Icarus | 63,899 / 60,807 / 65,166 | 5 / 5 / 5 s |
+| reset test, tt, Icarus | 4,664 | 1 s |
 
-The four lines not run are the second false-lock failure in band 7 (FAIL
-there; its move up from a lower band is run) and the two `$error` lines of
-the assertions in dll_ctrl and dll_pi_step, which never fire.
-
-| Run | Checks | Time |
-|---|---|---|
-| Verilator build (two jobs, while the Icarus runs go on) | | about 60 s |
-| whole bench, tt, Verilator | 342,187 | 30 s |
-| corner group, tt / ss / ff, Icarus | 24,902 / 24,570 / 26,378 | 8 / 7 / 7 s |
-| reset test, tt, Icarus | 4,664 | 2 s |
-
-The corner group's figures (Icarus, same run):
+The corner group's figures (Icarus, same runs), committed fits first, then
+the fits of b6b24fb:
 
 | Case | tt | ss | ff |
 |---|---|---|---|
-| lock from reset at 400 MHz: time, band, trim | 2.19 us, 0, 19 | 2.19 us, 0, 18 | 2.56 us, 2, 22 |
-| lock from reset at 300 MHz | 3.44 us, 2, 19 | 4.17 us, 1, 18 | 4.07 us, 5, 22 |
-| trim at -30 / +30 ps (the trim's reach from them) | 13 / 24 (87 ps) | 14 / 22 (120 ps) | 11 / 27 (60 ps) |
+| lock from reset at 400 MHz: time, band, trim | 2.19 us, 0, 19 / 2.60 us, 2, 15 | 2.19 us, 0, 18 / 2.19 us, 0, 14 | 2.56 us, 2, 22 / 3.07 us, 5, 15 |
+| lock from reset at 300 MHz | 3.44 us, 2, 19 / 3.88 us, 4, 15 | 4.17 us, 1, 18 / 3.56 us, 2, 14 | 4.07 us, 5, 22 / 4.45 us, 7, 16 |
+| trim at -30 / +30 ps (the trim's reach from them) | 13 / 24, 10 / 21 (87 ps) | 14 / 22, 10 / 18 (120 ps) | 11 / 27, 7 / 23 (60 ps) |
 | offset of twice the reach, either sign | FAIL, trim 31 / 0 | FAIL, trim 31 / 0 | FAIL, trim 31 / 0 |
-| too slow | 162 MHz: FAIL in band 7 | 142 MHz: band 7 | 213 MHz: band 7 |
-| too fast | 1138 MHz: FAIL in band 0 | 918 MHz: band 0 | 1520 MHz: band 0 |
-| three times a locked reference | 1095 MHz: one rejection, FAIL in band 0 | 1109 MHz: the same | 1246 MHz: the same |
+| too slow: FAIL in band 7 | 162 / 162 MHz | 142 / 140 MHz | 213 / 216 MHz |
+| too fast: FAIL in band 0 | 1138 / 1150 MHz | 918 / 921 MHz | 1520 / 1536 MHz |
+| three times a locked reference: false-lock rejections, then FAIL | 1095 MHz, 8 / 1004 MHz, 4 | 1109 MHz, 1 / 1065 MHz, 1 | 1246 MHz, 4 / 1371 MHz, 4 |
 
-In the reference-loss case at tt, the corrector held its 125 ps through
-every outage that the watchdog saw. A 400 ns outage with cfg_clk at 2 and 4
-clk_ctl periods was not seen (the watchdog needs 32 cfg_clk cycles), hold
-was not set, and the corrector stood at 243.8 ps after it; the loop
-relocked.
+The outage case, same runs. Every outage ended locked with the corrector
+inside its range. The watchdog saw every 100-cycle outage and none of the
+16-cycle ones, and through each one that it saw the corrector held its
+rest exactly; the loop relocked 2.31 to 3.19 us after the return, by a new
+search.
+
+| 16-cycle outage (not seen) | tt | ss | ff |
+|---|---|---|---|
+| committed fits, held high: corrector's end, back at rest, lock read 1 while over 10 ps off | -250 ps, 0.52 us, 360 ns | the same | the same |
+| committed fits, held low | +246.9 ps, 2.07 us, 60 ns (lock lost for 36 cycles on the way) | +246.9 ps, 0.41 us, 250 ns | +246.9 ps, 2.06 us, 50 ns (37 cycles) |
+| fits of b6b24fb, held high | -250 ps, 0.37 us, 260 ns | -250 ps, at -45.6 ps after 20 us, 16.9 us (lock lost for 314 cycles) | -250 ps, 0.12 us, 90 ns |
+| fits of b6b24fb, held low | +245.6 ps, 0.29 us, 180 ns | +250 ps, at +179.6 ps after 20 us, 20.0 us | +236.7 ps, 0.09 us, 60 ns |
+
+A short outage is not seen by the logic, so lock stays at 1 while the
+model's corrector returns from an end of its range and the span follows tap
+0's wrong high time. With the corrector's fitted time constant at ss that
+lasts about 20 us. This is the part of review R17 that only a freeze of the
+corrector's own can remove (pending review_R17_short_outage).
+
+The reference-loss case at tt (committed fits): the corrector held its
+125 ps through every outage that the watchdog saw. A 400 ns outage with
+cfg_clk at 2 and 4 clk_ctl periods was not seen, hold was not set, and the
+corrector stood at 243.8 ps when the loop read lock again.
 
 The planted faults and the runs that catch them are on the page of the
 logic's faults.

@@ -19,18 +19,25 @@ it rather than lint.
 
 ## Runs
 
-Each patch applied to a copy of commit 4136006 (`git archive`), then
-`signoff sim signoff/dll.toml logic --corner tt` in that copy:
+Each patch applied with `patch -p1` to a copy of the working tree of commit
+44b5eea, then `signoff sim signoff/dll.toml logic` in that copy, once with
+the committed model/fits (commit 4136006) and once with the fits that the
+model bench wrote at commit b6b24fb (the logic's page, Results):
 
-| Patch | failures | out_of_range_flagged | line_coverage_pct | run_s | Rows |
-|---|---|---|---|---|---|
-| none (the project at 4136006) | 0 | 1 | 98.9 | 98 | all three met |
-| logic_false_lock_disabled | 22 | 0 | 93.8 | 80 | logic_failures and logic_out_of_range missed |
-| logic_oor_flag_never | 60 | 0 | 98.9 | 134 | logic_failures and logic_out_of_range missed |
-| logic_lol_equal_decisions | 34 | 1 | 98.6 | 95 | logic_failures missed |
-| logic_wd_free_toggle | 78 | 1 | 98.6 | 116 | logic_failures missed |
+| Patch | Fits | failures | out_of_range_flagged | line_coverage_pct | run_s | Rows |
+|---|---|---|---|---|---|---|
+| none | committed | 0 | 1 | 99.4 | 71 | all three met |
+| none | b6b24fb | 0 | 1 | 99.4 | 68 | all three met |
+| logic_false_lock_disabled | committed | 21 | 0 | 93.8 | 77 | logic_failures and logic_out_of_range missed |
+| logic_false_lock_disabled | b6b24fb | 21 | 0 | 93.8 | 101 | logic_failures and logic_out_of_range missed |
+| logic_oor_flag_never | committed | 60 | 0 | 99.4 | 70 | logic_failures and logic_out_of_range missed |
+| logic_oor_flag_never | b6b24fb | 60 | 0 | 99.4 | 103 | logic_failures and logic_out_of_range missed |
+| logic_lol_equal_decisions | committed | 48 | 1 | 99.2 | 79 | logic_failures missed |
+| logic_lol_equal_decisions | b6b24fb | 43 | 1 | 99.2 | 82 | logic_failures missed |
+| logic_wd_free_toggle | committed | 154 | 1 | 99.2 | 111 | logic_failures missed |
+| logic_wd_free_toggle | b6b24fb | 155 | 1 | 99.2 | 91 | logic_failures missed |
 
-The cases that caught each fault:
+The cases that caught each fault, on both sets of fits:
 
 - False-lock detector disabled: the harmonic case at every corner (a locked
   loop whose reference moves to three times its frequency stays locked on
@@ -41,11 +48,12 @@ The cases that caught each fault:
   fail output, no status fail bit.
 - Loss of lock on equal decisions: every lock case's calibration check
   (lock lost within 512 cycles, the trim walking 5 to 8 codes), the
-  constant-decision case (R3), and the drift-margin case.
+  constant-decision case (R3), the drift-margin case, and the outage case
+  (no lock before an outage).
 - Watchdog sampling a toggle: the bench's cfg_clk of 40 ns against a 10 ns
   clk_ctl at 400 MHz aliases the toggle from the start, so ref_lost forces
-  hold in the manual, crossing and lock cases, at every corner.
+  hold in the manual, crossing, lock and outage cases, at every corner.
 
-A fault's copy runs more checks than the clean project (up to 1.17 million
-against 0.42 million): the monitors check every cycle, and a case that waits
+A fault's copy runs more checks than the clean project (up to 2.78 million
+against 0.87 million): the monitors check every cycle, and a case that waits
 for an event that never comes runs to its limit.
