@@ -285,6 +285,11 @@ decay.
 | line_coverage_pct | 99.4 (350 of 352 lines) | 99.4 | logic_coverage, met |
 | run_s | 71 | 68 | |
 
+The same bench on the fits of commit 7202d8c (model/fits of commit
+5cdc440), which failed 10 checks at tt before the cases took their values
+from the fits: failures 0 (804,820 checks), out_of_range_flagged 1,
+line_coverage_pct 99.4, 74 s.
+
 The two lines not run are the `$error` lines of the assertions in dll_ctrl
 and dll_pi_step, which never fire.
 
