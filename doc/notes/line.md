@@ -60,10 +60,10 @@ detector. The corrector measures tap 0 and closes around all three cells.
 
 | Node or device | Role |
 |---|---|
-| ofp, ofn (dll_cell) | half of each output's vbp load device has its gate here; each node returns to vbp through a transmission gate (about 120 kohm at tt, 60 to 210 kohm over corners and vctrl); cells other than cell 0 tie both to vbp |
+| ofp, ofn (dll_cell) | half of each output's vbp load device has its gate here; each node returns to vbp through 36 kohm of xhigh_po (ss; 31 kohm tt, 27 kohm ff), which bounds the corrector's range in volts; cells other than cell 0 tie both to vbp |
 | XRF1, XRF2, XA1, XA2 gates | averaging filters: 37 kohm of xhigh_po into the detector pair's 0.28 pF, about 10 ns |
 | XA1, XA2, XM1, XM2, XAT | detector amplifier, 2 uA tail: the filtered tap0p against the filtered tap0n |
-| XCX | integrator, 3 pF on x |
+| XCX | integrator, 0.75 pF on x |
 | XRS, XRD | reference xr, where the mirror's diode node sits at balance |
 | XE1, XE2, XPA..XOB, XBP, XBN | stage 2: x against xr, 12 uA steered between ofp and ofn, 6 uA out of each |
 | XSn, XSp, XKn, XKp, XAH | freeze: hold opens the integrator's switch, turns the amplifier's tail off and parks its output at xr |
@@ -80,13 +80,15 @@ crossing duty with equal levels, their means are equal whatever the edge
 shape and whatever the resistors' nonlinearity and value. A difference of
 the sides' low levels reads as duty: with one restoring cell the levels
 stayed about 17 mV apart and tap 0 settled 7 to 10 ps long; the second cell
-brings them within 5 to 8 mV. Under mismatch this is the detector's largest
-error. Each low level follows its own load devices (lvt, 5.6 um2 a side,
-sigma of the difference about 8 mV from the kit's 13.9 mV um), so the last
-restoring cell's load mismatch moves the rest point by about 8 ps rms at
-400 MHz (estimate: half the level difference, at 0.5 mV per ps). The
-amplifier adds its pair (0.84 mV rms) and its mirror (about 2 mV rms at the
-input), about 4.5 ps rms at 400 MHz. The detector's operating point is set
+brings them within 5 to 8 mV. Under mismatch the rest point moves with the last restoring cell's load
+mismatch, which sets the levels, and with the amplifier's pair and mirror.
+The level term costs less than its size suggests: a low-level difference
+also moves tap 0's differential crossings, in the same direction, so what
+remains scales with the flat part of the half period (T/2 less the edge,
+about 480 of 1250 ps at ss) rather than with T/2. The amplifier alone reads
+2.5 ps rms (24 seeds at ss, scratch deck of dll_dcc on ideal 50 % taps of
+equal levels). Over 24 seeds of the line at ss the sum is given under
+Mismatch of the detector below. The detector's operating point is set
 by its own tail current; its input common mode follows the taps' levels
 (1.3 to 1.5 V), which the NMOS pair tolerates at every corner.
 
@@ -100,24 +102,51 @@ about 1 us from a balanced start (scratch locked deck at ss, sample 1: tap
 1000, 1150 ns), but the loop rang at ss, 1.71 V, -40 C, where stage 2's
 weak-inversion gain and the detector's swing are largest (120 ns period,
 +-80 ps decaying to +-20 ps over 1.2 us). With 3 pF the same scratch run
-settles within 1 ps by 500 ns in the cold, and by 240 ns at tt.
+settled within 1 ps by 500 ns in the cold, and by 240 ns at tt. The offset
+network has since moved from transmission gates (about 120 kohm at tt) to
+36 kohm of poly, and the integrator from 3 pF to 0.75 pF, which keeps the
+loop gain at tt and lowers it where the gates were 210 kohm. Locked at ss,
+1.71 V, -40 C (band 2, vctrl 0.6726 V, scratch), tap 0's high time over
+successive 100 ns windows from 100 ns on reads +2.88, -0.42, -0.25, -0.22,
+-0.30 ps and stays within 0.2 ps to 1200 ns, with no ringing.
 
 Range and freeze (review R17). Stage 2 steers 12 uA between ofp and ofn
-against 6 uA sinks, so each node takes -6 to +6 uA. The locked runs settle
-at about a third of that. At ss, 400 MHz, band 0, with hold asserted and x
-preset (scratch deck of the doubler bench with hold high), the line passed
-edges to tap 4 with ofp - ofn at -0.68 V, -0.09 V and +0.28 V, and passed
-none at -0.88, +0.53, +0.68 and +0.99 V. The full range (about -0.9 to
-+1.0 V there) therefore reaches points where tap 4 stops, which the review
-asks to avoid; a -6 to +2 uA range leaned to the 45 % side was tried and
-dropped because its balance point carries a 2 uA offset, from which the
-line delay deck lost its edges in the slow bands (signoff/pending
-review_R17_range). While hold is asserted the integrator's switch opens and
+against 6 uA sinks, so each node takes -6 to +6 uA, and the poly
+resistors turn that into volts: ofp - ofn spans +-I R, about +-0.31 V at
+ss, since the bias current (7.9 to 13.2 uA for one output) and the
+resistor's corner (36 to 27 kohm) move in opposite directions. The range is
+bounded in volts because the line's tolerance is: with ofp - ofn forced,
+at ss, 400 MHz, band 0 and the lock point's vctrl (0.992 V), tap 4 kept
+its edges from -0.75 to +0.40 V (tap 4's differential peaking at +0.05 V
+there), while a 45 % reference needs about -0.22 V. A 55 % reference needs
+the mirror image, so a symmetric range of about +-0.3 V covers both
+references and the mismatch spread of the rest point (about +-0.05 V) and
+keeps both ends inside the line's tolerance. The ends measured with hold
+asserted and x held at 0.3 V and at VDD - 10 mV (scratch, 45 % reference,
+vctrl fixed):
+
+| corner, band, fref, vctrl | ofp - ofn at the ends (V) | tap 0 high time - T/2 at the ends (ps) | tap 4 |
+|---|---|---|---|
+| ss, 0, 400 MHz, 0.992 V (lock point) | -0.312, +0.315 | +66.9, -392.2 | edges at both ends |
+| ss 1.71 V -40 C, 2, 400 MHz, 0.6726 V (lock point) | -0.302, +0.397 | +61.1, -396.8 | edges at both ends |
+| ss, 7, 300 MHz, 0.746 V (V_lo + 43 mV) | -0.325, +0.328 | -8.2, -475.1 | edges at both ends |
+| ff, 4, 400 MHz, 1.1015 V (lock point) | -0.382, +0.398 | +150.0, -467.7 | edges at both ends, peak +0.09 V at the upper end |
+| ff, 7, 300 MHz, 1.079 V (T/8 in band 7) | -0.383, +0.400 | +121.2, -533.0 | edges at both ends |
+| ff, 0, 400 MHz, 0.921 V | -0.391, +0.408 | -52.9, -184.1 | edges at both ends |
+
+The upper end at ff, band 4 is the closest: tap 4's differential peaks at
++0.09 V there. Band 7 at ss is not a lock band at 300 MHz (458 ps a cell
+at V_lo), and band 0 at ff is not one at 400 MHz; both were run at the end
+of the window nearest lock. With the first resistor, 29 kohm (+-0.28 V at
+ss), the ss lock point sat at 80 % of the range with stage 2 saturating
+(x - xr -218 mV) and tap 0 still moving 1.5 ps over the last 300 ns. At
+x = 0.3 V and VDD - 10 mV stage 2 is fully switched, so no x gives more. While hold is asserted the integrator's switch opens and
 x keeps its charge, the amplifier's tail is off and its output is parked at
 xr, so release moves x little. Leakage through the open switch draws x
 towards xr, the middle of the range. An outage shorter than the watchdog's
 response is not frozen: the detector sees tap 0 stuck, and x slews at the
-amplifier's 2 uA into 3 pF (0.67 mV/ns) towards an end of the range.
+amplifier's 2 uA into 0.75 pF (2.7 mV/ns) towards an end of the range,
+where the line still passes edges.
 
 ### Replica
 
