@@ -148,6 +148,42 @@ response is not frozen: the detector sees tap 0 stuck, and x slews at the
 amplifier's 2 uA into 0.75 pF (2.7 mV/ns) towards an end of the range,
 where the line still passes edges.
 
+Detector under mismatch (review R16). Tap 0's high time less T/2 was
+measured over fixed seeds at ss (a scratch deck of dll_refrx and dll_line
+at the ss lock point's vctrl, 0.992 V from the line bench's ss run on
+commit b6b24fb, 45 % reference at 400 MHz, 900 ns, the mean over the last
+100 ns; each seed written as signoff's sample header writes it, with
+`.option seed=N` ahead of the ss header and MC_MM_SWITCH=1):
+
+| design | seeds | nominal (ps) | mean (ps) | sigma (ps) | rms (ps) | worst (ps) | last 100 ns drift, largest (ps) |
+|---|---|---|---|---|---|---|---|
+| transmission-gate network, 3 pF (commit b6b24fb) | 1 to 30 | +1.80 | -0.26 | 3.84 | 3.85 | -9.93 | 0.04 |
+| 36 kohm poly network, 0.75 pF (commit c13baa7) | 1 to 24 | -0.92 (1200 ns) | -1.88 | 5.30 | 5.63 | -13.73 | 0.61 |
+
+The range now bounded in volts costs the detector accuracy. A 45 %
+reference takes about 70 % of the +-0.31 V range at ss, so stage 2 works
+120 to 210 mV of x below xr, where its weak-inversion pair has little gain
+left. The amplifier's output o then sits that far from its diode node xa,
+and the balance of the amplifier follows o's level differently in every
+sample (the same seeds moved by up to 5 ps between the two designs), while
+the low gain leaves a slow tail (up to 0.6 ps per 100 ns at 900 ns). Stage
+2 needs gain near its ends, or the amplifier an output whose level does not
+matter (a cascode or a Miller integrator), before the +-5 ps rms can be
+held with the range limited.
+
+A crossing detector was tried first and dropped: two comparators with
+swapped inputs (NMOS pair, lvt PMOS mirrors, an NMOS mirror to a
+rail-to-rail output, two inverters), whose averaged outputs are compared.
+On ideal taps of exactly 50 % (24 seeds at ss, scratch), it read 32 ps rms
+at 15 uA a comparator, 18 ps rms at 30 uA, and 39 to 180 ps rms with larger
+or smaller mirrors. Each comparator's output slews over about 500 ps, and a
+few percent of current mismatch in its mirrors becomes tens of ps between
+its rise and fall delays. Chopping both comparators (swapping their inputs
+and outputs at a low rate) would cancel that, at the cost of a divided tap 0
+clock, input switches on tap 0, and a blanking of the swap's transient. It
+was not built. On the same ideal taps the present amplifier alone reads
+2.5 ps rms.
+
 ### Replica
 
 Quarter-size replica half cell built from the cell's own fingers, an
@@ -307,20 +343,19 @@ window.
 
 ## Open
 
-- The detector's error under mismatch (review R16): the mean-level
-  comparison reads the last restoring cell's level mismatch as duty, an
-  estimated 8 ps rms at 400 MHz, over the 5 ps asked. A detector that
-  compares crossings rather than levels, with its current sources chopped
-  so that their mismatch averages out, would remove both terms. Tap 0's
-  duty over three mismatch samples at ss (doubler bench, commit f06b428)
-  was +1.52, +9.74 and -2.91 ps at 400 MHz; no 30-sample run was made.
-- The corrector's range (review R17): at either end of +-6 uA the line
-  passes no edge at ss. The range must be bounded in volts on the offset
-  network rather than in current, since the network's resistance moves from
-  60 to 210 kohm over corners and vctrl.
-- The corrector's settling: up to about 500 ns from a balanced start with
-  the 3 pF integrator, which sets the doubler bench's 600 ns and the line
-  bench's 1200 ns.
+- The detector's error under mismatch (review R16): 5.30 ps sigma of tap
+  0's high time over 24 seeds at ss with the range limited (3.84 ps with
+  the former +-6 uA range on transmission gates), with a slow tail; see
+  Detector under mismatch. The 30-sample adjacent_period run (doubler
+  bench) was not made on this design.
+- The corrector's range (review R17): the ends pass edges at the points
+  in the range table, which are run at fixed vctrl with ideal bias of the
+  reference; the loop, doubler and interpolator benches were not run on it,
+  and their corrector presets (x against xr) were set for the former rest
+  point (x - xr about -30 mV, now -120 to -210 mV at ss).
+- The corrector's settling: up to about 500 ns from a balanced start at
+  nominal, and longer under mismatch with the range limited (above), which
+  sets the doubler bench's 600 ns and the line bench's 1200 ns.
 - A 55 % reference at 300 MHz was not run; the corrections measured here
   are all for 45 % at 400 MHz.
 - The two restoring cells add about 0.3 to 0.9 mA (two cells' current)
