@@ -87,8 +87,8 @@ also moves tap 0's differential crossings, in the same direction, so what
 remains scales with the flat part of the half period (T/2 less the edge,
 about 480 of 1250 ps at ss) rather than with T/2. The amplifier alone reads
 2.5 ps rms (24 seeds at ss, scratch deck of dll_dcc on ideal 50 % taps of
-equal levels). Over 24 seeds of the line at ss the sum is given under
-Mismatch of the detector below. The detector's operating point is set
+equal levels). The sum over fixed seeds of the line at ss is given under Detector under
+mismatch below. The detector's operating point is set
 by its own tail current; its input common mode follows the taps' levels
 (1.3 to 1.5 V), which the NMOS pair tolerates at every corner.
 
@@ -349,8 +349,7 @@ window.
   Detector under mismatch. The 30-sample adjacent_period run (doubler
   bench) was not made on this design.
 - The corrector's range (review R17): the ends pass edges at the points
-  in the range table, which are run at fixed vctrl with ideal bias of the
-  reference; the loop, doubler and interpolator benches were not run on it,
+  in the range table, which are run at fixed vctrl; the loop, doubler and interpolator benches were not run on it,
   and their corrector presets (x against xr) were set for the former rest
   point (x - xr about -30 mV, now -120 to -210 mV at ss).
 - The corrector's settling: up to about 500 ns from a balanced start at
