@@ -5,7 +5,7 @@ XB0 ibias ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=10 m=10 $ ibias dio
 XAT st ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=2 m=2 $ detector tail, 2 uA: sets the loop gain with XCX
 XAH sa holdb st VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=1 $ off while hold is asserted, so the park switches hold o at xr
 XRS xr ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=1 $ 1 uA: xr sits where xa sits at balance
-XB2 s2 ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=12 m=12 $ stage 2 tail, 12 uA: with the cell's 36 kohm, ofp - ofn spans +-0.31 V at ss
+XB2 s2 ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=12 m=12 $ stage 2 tail, 12 uA
 XBP ofp ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=6 m=6 $ 6 uA out of ofp
 XBN ofn ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=6 m=6 $ 6 uA out of ofn
 
