@@ -12,8 +12,10 @@ XM1 outn inp tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 mult=4 m=4 $ 2.2 mV sigm
 XM2 outp inn tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 mult=4 m=4 $ as XM1
 XMT tail vbn VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.3 mult=4 m=4 $ tail: 0.95 mA (ff, V_lo) at Vdsat under 0.3 V, tail node >= 0.4 V at the crossing
 * offset network, shorted where ofp and ofn are tied to vbp
-XRP ofp vbp VSS sky130_fd_pr__res_xhigh_po_0p69 l=10 mult=1 $ 36 kohm at ss: with the corrector's 12 uA (9.5 uA at ss) ofp - ofn stays within +-0.35 V, where the line still passes edges
-XRN ofn vbp VSS sky130_fd_pr__res_xhigh_po_0p69 l=10 mult=1 $ as XRP
+XRPn ofp VDD vbp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 mult=1 $ long: about 120 kohm with XRPp at tt, sets the DCC's gain
+XRPp ofp VSS vbp VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 mult=1 $ lvt PMOS half: conducts where the NMOS weakens (vbp high)
+XRNn ofn VDD vbp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 mult=1 $ as XRPn
+XRNp ofn VSS vbp VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 mult=1 $ as XRPp
 * fixed load
 XCPf outp VSS sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 mf=1 $ 59 fF (2 fF/um2, 5.45 um edges with the kit's 0.15 um bias)
 XCNf outn VSS sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 mf=1 $ as XCPf

@@ -29,7 +29,7 @@ XSn o holdb x VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=1 $ wide: a few kohm a
 XSp o hold x VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 mult=1 $ as XSn (the lvt PMOS is 0.35 um at least)
 XKn o hold xr VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=1 $ parks o at xr, so release moves x little
 XKp o holdb xr VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=1 $ as XKn, the PMOS half of the park switch
-XCX x VDD sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5 mf=1 $ 0.75 pF: the same loop gain as 3 pF had on the 120 kohm offset network
+XCX x VDD sky130_fd_pr__cap_mim_m3_1 w=39 l=39 mf=1 $ 3 pF: the loop rang in the cold with 1.5 pF
 
 * stage 2: x against xr to currents into ofp and ofn
 XE1 da x s2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 mult=1 $ weak inversion
