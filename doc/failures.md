@@ -33,11 +33,12 @@ the figures and the runs in full.
 | Tap 0 high time + 5.8 ps at ff, 1.71 V, 125 C | stage 2 near its range (x 80 mV off its reference), so the detector amplifier's drain mismatch shifted its balance | stage 2 at twice the current range (12 uA, 6 uA sinks): + 0.06 ps |
 | Corrector still moving 14 ps over the doubler bench's window, and ringing under mismatch (sample 1: - 44, + 23, - 5 ps at 400, 600, 800 ns) | the detector mirror's 100 um2 lvt gates at 1 uA make a 120 ns pole-zero doublet, and the doubled stage 2 raised the loop gain | detector tail to 1 uA; the slow tail stays open (signoff/pending adjacent_period) |
 | Corrector loop in a 130 ns limit cycle at ss, 1.71 V, -40 C (tap0_duty read 11.4 ps) | the integrator's switch (minimum standard devices) was nearly off at mid-rail in the cold, and its resistance in series with the integrator added a large proportional gain | switch of a 2 um NMOS and a 2 um lvt PMOS: 3.96 ps there |
-| Line passed no edge to tap 4 with the corrector at either end of +-6 uA at ss (scratch, hold high, x preset), and at +3 uA of a +-3 uA range | the offset network's voltage at the ends (+0.99, -0.88, +0.68 V of ofp less ofn) leaves no pulse through the line | cell 0's offset network on 36 kohm poly resistors in place of its transmission gates (60 to 210 kohm), so the 12 uA range is -0.30 to +0.31 V at ss and -0.39 to +0.41 V at ff; the line passes edges at both ends at ss, ff and the cold crossing (scratch, x held at 0.3 V and VDD - 10 mV). A -6 to +2 uA range leaned to the 45 % side had put a 2 uA offset at the integrator's balance |
+| Line passed no edge to tap 4 with the corrector at either end of +-6 uA at ss (scratch, hold high, x preset), and at +3 uA of a +-3 uA range | the offset network's voltage at the ends (+0.99, -0.88, +0.68 V of ofp less ofn) leaves no pulse through the line | open (pending review_R17_range): a -6 to +2 uA range leaned to the 45 % side put a 2 uA offset at the integrator's balance, and the line delay deck, which starts there, lost its edges in bands 6 and 7 at V_hi; a range bounded in volts failed as in the next rows |
 | Integrator drifted 0.24 V in 30 ns of hold at ss | the amplifier kept driving o against the park switches, and an lvt NMOS switch leaked into x | amplifier tail switched off by hold; standard NMOS in the integrator's switch |
 | tap0_duty 6.12 ps at ss, 1.71 V, -40 C: the corrector's loop rang with a 120 ns period | loop gain highest in the cold (stage 2 in weak inversion, the detector's swing 0.85 V) against a 1.5 pF integrator | integrator 3 pF |
-| Crossing detector (two comparators to rail-to-rail with swapped inputs, outputs averaged) read 18 to 180 ps rms of tap 0 duty under mismatch at ss (24 seeds, scratch, ideal 50 % taps) | each comparator's lvt PMOS mirrors slew its output over about 500 ps at 12 to 24 uA, so their few-percent current mismatch becomes tens of ps of rise against fall delay; larger mirrors were slower and worse, smaller ones matched worse | averaged-level detector kept: 4.1 ps rms over 21 seeds on the line (scratch) |
-| With the offset network at 29 kohm the ss lock point left stage 2 at 80 % of its range (x - xr -218 mV) and tap 0 still moving 1.5 ps over the last 300 ns of 1200 ns | the correction of a 45 % reference takes about -0.22 V of ofp less ofn at ss, against a +-0.28 V range | 36 kohm: +-0.31 V at ss, -0.92 ps at 1200 ns |
+| Crossing detector (two comparators to rail-to-rail with swapped inputs, outputs averaged) read 18 to 180 ps rms of tap 0 duty under mismatch at ss (24 seeds, scratch, ideal 50 % taps) | each comparator's lvt PMOS mirrors slew its output over about 500 ps at 12 to 24 uA, so their few-percent current mismatch becomes tens of ps of rise against fall delay; larger mirrors were slower and worse, smaller ones matched worse | averaged-level detector kept: 3.85 ps rms over 30 seeds on the line (scratch) |
+| With the offset network at 29 kohm the ss lock point left stage 2 at 80 % of its range (x - xr -218 mV) and tap 0 still moving 1.5 ps over the last 300 ns of 1200 ns | the correction of a 45 % reference takes about -0.22 V of ofp less ofn at ss, against a +-0.28 V range | 36 kohm: +-0.31 V at ss, -0.92 ps at 1200 ns, and then the next row |
+| Range bounded in volts (36 kohm poly network, 0.75 pF, commit c13baa7): tap 0 22.32 ps short at ff, 1.71 V, 125 C (line bench), and tap 0's sigma over 24 seeds at ss 5.30 ps against 3.84 | the bias current falls to 9.2 uA at the hot crossing while the line needs more correction there, and at ss stage 2 works near its ends, where its gain is low and the amplifier's output sits 120 to 210 mV below its diode node | withdrawn (commit fee65f4); open under review_R17_range |
 
 ## Converters, arbiter, samplers (doc/notes/conv.md)
 

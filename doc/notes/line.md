@@ -60,10 +60,10 @@ detector. The corrector measures tap 0 and closes around all three cells.
 
 | Node or device | Role |
 |---|---|
-| ofp, ofn (dll_cell) | half of each output's vbp load device has its gate here; each node returns to vbp through 36 kohm of xhigh_po (ss; 31 kohm tt, 27 kohm ff), which bounds the corrector's range in volts; cells other than cell 0 tie both to vbp |
+| ofp, ofn (dll_cell) | half of each output's vbp load device has its gate here; each node returns to vbp through a transmission gate (about 120 kohm at tt, 60 to 210 kohm over corners and vctrl); cells other than cell 0 tie both to vbp |
 | XRF1, XRF2, XA1, XA2 gates | averaging filters: 37 kohm of xhigh_po into the detector pair's 0.28 pF, about 10 ns |
 | XA1, XA2, XM1, XM2, XAT | detector amplifier, 2 uA tail: the filtered tap0p against the filtered tap0n |
-| XCX | integrator, 0.75 pF on x |
+| XCX | integrator, 3 pF on x |
 | XRS, XRD | reference xr, where the mirror's diode node sits at balance |
 | XE1, XE2, XPA..XOB, XBP, XBN | stage 2: x against xr, 12 uA steered between ofp and ofn, 6 uA out of each |
 | XSn, XSp, XKn, XKp, XAH | freeze: hold opens the integrator's switch, turns the amplifier's tail off and parks its output at xr |
@@ -102,28 +102,36 @@ about 1 us from a balanced start (scratch locked deck at ss, sample 1: tap
 1000, 1150 ns), but the loop rang at ss, 1.71 V, -40 C, where stage 2's
 weak-inversion gain and the detector's swing are largest (120 ns period,
 +-80 ps decaying to +-20 ps over 1.2 us). With 3 pF the same scratch run
-settled within 1 ps by 500 ns in the cold, and by 240 ns at tt. The offset
-network has since moved from transmission gates (about 120 kohm at tt) to
-36 kohm of poly, and the integrator from 3 pF to 0.75 pF, which keeps the
-loop gain at tt and lowers it where the gates were 210 kohm. Locked at ss,
-1.71 V, -40 C (band 2, vctrl 0.6726 V, scratch), tap 0's high time over
-successive 100 ns windows from 100 ns on reads +2.88, -0.42, -0.25, -0.22,
--0.30 ps and stays within 0.2 ps to 1200 ns, with no ringing.
+settles within 1 ps by 500 ns in the cold, and by 240 ns at tt.
 
 Range and freeze (review R17). Stage 2 steers 12 uA between ofp and ofn
-against 6 uA sinks, so each node takes -6 to +6 uA, and the poly
-resistors turn that into volts: ofp - ofn spans +-I R, about +-0.31 V at
-ss, since the bias current (7.9 to 13.2 uA for one output) and the
-resistor's corner (36 to 27 kohm) move in opposite directions. The range is
-bounded in volts because the line's tolerance is: with ofp - ofn forced,
-at ss, 400 MHz, band 0 and the lock point's vctrl (0.992 V), tap 4 kept
-its edges from -0.75 to +0.40 V (tap 4's differential peaking at +0.05 V
-there), while a 45 % reference needs about -0.22 V. A 55 % reference needs
-the mirror image, so a symmetric range of about +-0.3 V covers both
-references and the mismatch spread of the rest point (about +-0.05 V) and
-keeps both ends inside the line's tolerance. The ends measured with hold
-asserted and x held at 0.3 V and at VDD - 10 mV (scratch, 45 % reference,
-vctrl fixed):
+against 6 uA sinks, so each node takes -6 to +6 uA. The locked runs settle
+at about a third of that. At ss, 400 MHz, band 0, with hold asserted and x
+preset (scratch deck of the doubler bench with hold high), the line passed
+edges to tap 4 with ofp - ofn at -0.68 V, -0.09 V and +0.28 V, and passed
+none at -0.88, +0.53, +0.68 and +0.99 V. The full range (about -0.9 to
++1.0 V there) therefore reaches points where tap 4 stops, which the review
+asks to avoid; a -6 to +2 uA range leaned to the 45 % side was tried and
+dropped because its balance point carries a 2 uA offset, from which the
+line delay deck lost its edges in the slow bands (signoff/pending
+review_R17_range). While hold is asserted the integrator's switch opens and
+x keeps its charge, the amplifier's tail is off and its output is parked at
+xr, so release moves x little. Leakage through the open switch draws x
+towards xr, the middle of the range. An outage shorter than the watchdog's
+response is not frozen: the detector sees tap 0 stuck, and x slews at the
+amplifier's 2 uA into 3 pF (0.67 mV/ns) towards an end of the range.
+
+A range bounded in volts was built and withdrawn (commit c13baa7, reverted
+in fee65f4). Cell 0's transmission gates were replaced by 36 kohm of
+xhigh_po (31 kohm tt, 27 kohm ff) and the integrator by 0.75 pF, which
+kept the loop gain at tt; stage 2's 12 uA then spanned about +-0.31 V of
+ofp - ofn at ss and +-0.40 V at ff, since the bias current and the
+resistor's corner move in opposite directions. With ofp - ofn forced at the
+ss lock point (band 0, 400 MHz, vctrl 0.992 V) tap 4 kept its edges from
+-0.75 to +0.40 V, while a 45 % reference needs about -0.22 V, and a 55 %
+one the mirror image. With hold asserted and x held at 0.3 V and at VDD -
+10 mV (stage 2 fully switched), the line passed edges at both ends at
+every point run (scratch, 45 % reference, fixed vctrl):
 
 | corner, band, fref, vctrl | ofp - ofn at the ends (V) | tap 0 high time - T/2 at the ends (ps) | tap 4 |
 |---|---|---|---|
@@ -134,19 +142,19 @@ vctrl fixed):
 | ff, 7, 300 MHz, 1.079 V (T/8 in band 7) | -0.383, +0.400 | +121.2, -533.0 | edges at both ends |
 | ff, 0, 400 MHz, 0.921 V | -0.391, +0.408 | -52.9, -184.1 | edges at both ends |
 
-The upper end at ff, band 4 is the closest: tap 4's differential peaks at
-+0.09 V there. Band 7 at ss is not a lock band at 300 MHz (458 ps a cell
-at V_lo), and band 0 at ff is not one at 400 MHz; both were run at the end
-of the window nearest lock. With the first resistor, 29 kohm (+-0.28 V at
-ss), the ss lock point sat at 80 % of the range with stage 2 saturating
-(x - xr -218 mV) and tap 0 still moving 1.5 ps over the last 300 ns. At
-x = 0.3 V and VDD - 10 mV stage 2 is fully switched, so no x gives more. While hold is asserted the integrator's switch opens and
-x keeps its charge, the amplifier's tail is off and its output is parked at
-xr, so release moves x little. Leakage through the open switch draws x
-towards xr, the middle of the range. An outage shorter than the watchdog's
-response is not frozen: the detector sees tap 0 stuck, and x slews at the
-amplifier's 2 uA into 0.75 pF (2.7 mV/ns) towards an end of the range,
-where the line still passes edges.
+
+Three things failed. At ff, 1.71 V, 125 C the bias current falls to
+9.2 uA, and the line bench's locked run (commit c13baa7) ended with tap 0
+22.32 ps short at ofp - ofn = -0.246 V, the end of the range there, where
+the former design reads 1.61 ps. At ss, 45 % of the reference takes about
+70 % of the range, so stage 2 works 120 to 210 mV of x below xr, where its
+weak-inversion pair has little gain left: the loop kept a slow tail, and
+the amplifier's balance followed its output level differently in every
+sample (tap 0's sigma over fixed seeds 5.30 ps against 3.84 ps, below).
+With 29 kohm (+-0.28 V at ss) the ss lock point sat at 80 % of the range.
+A range that holds edges at both ends must therefore scale with what the
+line needs, which grows at the hot, low-supply corner while the bias
+current falls, and stage 2 needs gain close to its ends.
 
 Detector under mismatch (review R16). Tap 0's high time less T/2 was
 measured over fixed seeds at ss (a scratch deck of dll_refrx and dll_line
@@ -157,19 +165,12 @@ commit b6b24fb, 45 % reference at 400 MHz, 900 ns, the mean over the last
 
 | design | seeds | nominal (ps) | mean (ps) | sigma (ps) | rms (ps) | worst (ps) | last 100 ns drift, largest (ps) |
 |---|---|---|---|---|---|---|---|
-| transmission-gate network, 3 pF (commit b6b24fb) | 1 to 30 | +1.80 | -0.26 | 3.84 | 3.85 | -9.93 | 0.04 |
-| 36 kohm poly network, 0.75 pF (commit c13baa7) | 1 to 24 | -0.92 (1200 ns) | -1.88 | 5.30 | 5.63 | -13.73 | 0.61 |
+| transmission gates, 3 pF (present; commit b6b24fb) | 1 to 30 | +1.80 | -0.26 | 3.84 | 3.85 | -9.93 | 0.04 |
+| 36 kohm poly, 0.75 pF (withdrawn; commit c13baa7) | 1 to 24 | -0.92 (1200 ns) | -1.88 | 5.30 | 5.63 | -13.73 | 0.61 |
 
-The range now bounded in volts costs the detector accuracy. A 45 %
-reference takes about 70 % of the +-0.31 V range at ss, so stage 2 works
-120 to 210 mV of x below xr, where its weak-inversion pair has little gain
-left. The amplifier's output o then sits that far from its diode node xa,
-and the balance of the amplifier follows o's level differently in every
-sample (the same seeds moved by up to 5 ps between the two designs), while
-the low gain leaves a slow tail (up to 0.6 ps per 100 ns at 900 ns). Stage
-2 needs gain near its ends, or the amplifier an output whose level does not
-matter (a cascode or a Miller integrator), before the +-5 ps rms can be
-held with the range limited.
+The present detector meets 5 ps rms at ss over 30 seeds; its worst
+sample reads -9.93 ps. The range bounded in volts cost it accuracy, for the
+reason given under Range and freeze.
 
 A crossing detector was tried first and dropped: two comparators with
 swapped inputs (NMOS pair, lvt PMOS mirrors, an NMOS mirror to a
@@ -343,18 +344,19 @@ window.
 
 ## Open
 
-- The detector's error under mismatch (review R16): 5.30 ps sigma of tap
-  0's high time over 24 seeds at ss with the range limited (3.84 ps with
-  the former +-6 uA range on transmission gates), with a slow tail; see
-  Detector under mismatch. The 30-sample adjacent_period run (doubler
-  bench) was not made on this design.
-- The corrector's range (review R17): the ends pass edges at the points
-  in the range table, which are run at fixed vctrl; the loop, doubler and interpolator benches were not run on it,
-  and their corrector presets (x against xr) were set for the former rest
-  point (x - xr about -30 mV, now -120 to -210 mV at ss).
-- The corrector's settling: up to about 500 ns from a balanced start at
-  nominal, and longer under mismatch with the range limited (above), which
-  sets the doubler bench's 600 ns and the line bench's 1200 ns.
+- The detector's error under mismatch (review R16): 3.84 ps sigma and
+  3.85 ps rms of tap 0's high time over 30 seeds at ss, worst -9.93 ps
+  (Detector under mismatch); the 30-sample adjacent_period run (doubler
+  bench) carries what is left.
+- The corrector's range (review R17): at either end of +-6 uA the line
+  passes no edge at ss. A range bounded in volts by a poly network passed
+  edges at both ends but could not correct the ff, 1.71 V, 125 C crossing
+  and doubled the mismatch tail (Range and freeze). The range must follow
+  what the line needs over corners and temperature, with stage 2's gain
+  kept near its ends.
+- The corrector's settling: up to about 500 ns from a balanced start with
+  the 3 pF integrator, which sets the doubler bench's 600 ns and the line
+  bench's 1200 ns.
 - A 55 % reference at 300 MHz was not run; the corrections measured here
   are all for 45 % at 400 MHz.
 - The two restoring cells add about 0.3 to 0.9 mA (two cells' current)
