@@ -145,8 +145,8 @@ every point run (scratch, 45 % reference, fixed vctrl):
 
 Three things failed. At ff, 1.71 V, 125 C the bias current falls to
 9.2 uA, and the line bench's locked run (commit c13baa7) ended with tap 0
-22.32 ps short at ofp - ofn = -0.246 V, the end of the range there, where
-the former design reads 1.61 ps. At ss, 45 % of the reference takes about
+22.32 ps short with ofp - ofn at -0.246 V, where the
+former design reads 1.61 ps (commit a0be3e4). At ss, 45 % of the reference takes about
 70 % of the range, so stage 2 works 120 to 210 mV of x below xr, where its
 weak-inversion pair has little gain left: the loop kept a slow tail, and
 the amplifier's balance followed its output level differently in every
@@ -176,8 +176,8 @@ A crossing detector was tried first and dropped: two comparators with
 swapped inputs (NMOS pair, lvt PMOS mirrors, an NMOS mirror to a
 rail-to-rail output, two inverters), whose averaged outputs are compared.
 On ideal taps of exactly 50 % (24 seeds at ss, scratch), it read 32 ps rms
-at 15 uA a comparator, 18 ps rms at 30 uA, and 39 to 180 ps rms with larger
-or smaller mirrors. Each comparator's output slews over about 500 ps, and a
+at 15 uA a comparator, 18 ps rms at 30 uA, and 39 to 180 ps rms with a larger
+pair or with larger or smaller mirrors. Each comparator's output slews over about 500 ps, and a
 few percent of current mismatch in its mirrors becomes tens of ps between
 its rise and fall delays. Chopping both comparators (swapping their inputs
 and outputs at a low rate) would cancel that, at the cost of a divided tap 0
