@@ -314,6 +314,23 @@ temp=125`):
 | ff, 1.71 V, 125 C | a0be3e4 | 153.37 | 510.79 | 78.52 | 2.783 | 1.610 | 180 s |
 | tt, 1.71 V, 125 C | a0be3e4 | 175.70 | 649.32 | 79.39 | 3.267 | 1.965 | 216 s |
 
+Runs of the present blocks (those of commit b6b24fb, unchanged at fee65f4),
+2026-12-22, same commands with `-j 1`; tt and ss on b6b24fb's worktree, tt
+and the hot crossing on fee65f4:
+
+| corner | commit | fastest_ps | slowest_ps | overlap_pct | tap_skew_ps | tap0_duty_ps |
+|---|---|---|---|---|---|---|
+| tt | fee65f4 | 164.68 | 662.33 | 80.40 | 3.533 | 1.918 |
+| ss | b6b24fb | 200.47 | 805.06 | 80.73 | 3.888 | 1.901 |
+| ff | b6b24fb | 125.43 | 485.11 | 79.71 | 5.393 | 1.115 |
+| ss, 1.71 V, -40 C | b6b24fb | 197.75 | 587.52 | 20.43 | 5.058 | 0.398 |
+| ff, 1.71 V, 125 C | fee65f4 | 153.37 | 510.04 | 78.44 | 2.782 | 1.610 |
+| tt, 1.71 V, 125 C | fee65f4 | 175.70 | 648.84 | 79.35 | 3.297 | 1.989 |
+| tt, 1.89 V, -40 C | fee65f4 | 156.67 | 583.55 | 72.16 | 5.608 | 0.822 |
+
+The withdrawn range (commit c13baa7) gave tap0_duty_ps 0.873 at ss, 0.264
+at ss, 1.71 V, -40 C, 0.325 at ff and 22.321 at ff, 1.71 V, 125 C.
+
 Both crossings are kept as rows of signoff/dll.toml (tap0_duty_cold and
 tap0_duty_hot_low); the review had 14.2 ps at the ff crossing with the
 corrector on cell 0's outputs. The tt row at 1.71 V and 125 C came with the
