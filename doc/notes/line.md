@@ -80,13 +80,15 @@ crossing duty with equal levels, their means are equal whatever the edge
 shape and whatever the resistors' nonlinearity and value. A difference of
 the sides' low levels reads as duty: with one restoring cell the levels
 stayed about 17 mV apart and tap 0 settled 7 to 10 ps long; the second cell
-brings them within 5 to 8 mV. Under mismatch this is the detector's largest
-error. Each low level follows its own load devices (lvt, 5.6 um2 a side,
-sigma of the difference about 8 mV from the kit's 13.9 mV um), so the last
-restoring cell's load mismatch moves the rest point by about 8 ps rms at
-400 MHz (estimate: half the level difference, at 0.5 mV per ps). The
-amplifier adds its pair (0.84 mV rms) and its mirror (about 2 mV rms at the
-input), about 4.5 ps rms at 400 MHz. The detector's operating point is set
+brings them within 5 to 8 mV. Under mismatch the rest point moves with the last restoring cell's load
+mismatch, which sets the levels, and with the amplifier's pair and mirror.
+The level term costs less than its size suggests: a low-level difference
+also moves tap 0's differential crossings, in the same direction, so what
+remains scales with the flat part of the half period (T/2 less the edge,
+about 480 of 1250 ps at ss) rather than with T/2. The amplifier alone reads
+2.5 ps rms (24 seeds at ss, scratch deck of dll_dcc on ideal 50 % taps of
+equal levels). The sum over fixed seeds of the line at ss is given under Detector under
+mismatch below. The detector's operating point is set
 by its own tail current; its input common mode follows the taps' levels
 (1.3 to 1.5 V), which the NMOS pair tolerates at every corner.
 
@@ -118,6 +120,70 @@ xr, so release moves x little. Leakage through the open switch draws x
 towards xr, the middle of the range. An outage shorter than the watchdog's
 response is not frozen: the detector sees tap 0 stuck, and x slews at the
 amplifier's 2 uA into 3 pF (0.67 mV/ns) towards an end of the range.
+
+A range bounded in volts was built and withdrawn (commit c13baa7, reverted
+in fee65f4). Cell 0's transmission gates were replaced by 36 kohm of
+xhigh_po (31 kohm tt, 27 kohm ff) and the integrator by 0.75 pF, which
+kept the loop gain at tt; stage 2's 12 uA then spanned about +-0.31 V of
+ofp - ofn at ss and +-0.40 V at ff, since the bias current and the
+resistor's corner move in opposite directions. With ofp - ofn forced at the
+ss lock point (band 0, 400 MHz, vctrl 0.992 V) tap 4 kept its edges from
+-0.75 to +0.40 V, while a 45 % reference needs about -0.22 V, and a 55 %
+one the mirror image. With hold asserted and x held at 0.3 V and at VDD -
+10 mV (stage 2 fully switched), the line passed edges at both ends at
+every point run (scratch, 45 % reference, fixed vctrl):
+
+| corner, band, fref, vctrl | ofp - ofn at the ends (V) | tap 0 high time - T/2 at the ends (ps) | tap 4 |
+|---|---|---|---|
+| ss, 0, 400 MHz, 0.992 V (lock point) | -0.312, +0.315 | +66.9, -392.2 | edges at both ends |
+| ss 1.71 V -40 C, 2, 400 MHz, 0.6726 V (lock point) | -0.302, +0.397 | +61.1, -396.8 | edges at both ends |
+| ss, 7, 300 MHz, 0.746 V (V_lo + 43 mV) | -0.325, +0.328 | -8.2, -475.1 | edges at both ends |
+| ff, 4, 400 MHz, 1.1015 V (lock point) | -0.382, +0.398 | +150.0, -467.7 | edges at both ends, peak +0.09 V at the upper end |
+| ff, 7, 300 MHz, 1.079 V (T/8 in band 7) | -0.383, +0.400 | +121.2, -533.0 | edges at both ends |
+| ff, 0, 400 MHz, 0.921 V | -0.391, +0.408 | -52.9, -184.1 | edges at both ends |
+
+
+Three things failed. At ff, 1.71 V, 125 C the bias current falls to
+9.2 uA, and the line bench's locked run (commit c13baa7) ended with tap 0
+22.32 ps short with ofp - ofn at -0.246 V, where the
+former design reads 1.61 ps (commit a0be3e4). At ss, 45 % of the reference takes about
+70 % of the range, so stage 2 works 120 to 210 mV of x below xr, where its
+weak-inversion pair has little gain left: the loop kept a slow tail, and
+the amplifier's balance followed its output level differently in every
+sample (tap 0's sigma over fixed seeds 5.30 ps against 3.84 ps, below).
+With 29 kohm (+-0.28 V at ss) the ss lock point sat at 80 % of the range.
+A range that holds edges at both ends must therefore scale with what the
+line needs, which grows at the hot, low-supply corner while the bias
+current falls, and stage 2 needs gain close to its ends.
+
+Detector under mismatch (review R16). Tap 0's high time less T/2 was
+measured over fixed seeds at ss (a scratch deck of dll_refrx and dll_line
+at the ss lock point's vctrl, 0.992 V from the line bench's ss run on
+commit b6b24fb, 45 % reference at 400 MHz, 900 ns, the mean over the last
+100 ns; each seed written as signoff's sample header writes it, with
+`.option seed=N` ahead of the ss header and MC_MM_SWITCH=1):
+
+| design | seeds | nominal (ps) | mean (ps) | sigma (ps) | rms (ps) | worst (ps) | last 100 ns drift, largest (ps) |
+|---|---|---|---|---|---|---|---|
+| transmission gates, 3 pF (present; commit b6b24fb) | 1 to 30 | +1.80 | -0.26 | 3.84 | 3.85 | -9.93 | 0.04 |
+| 36 kohm poly, 0.75 pF (withdrawn; commit c13baa7) | 1 to 24 | -0.92 (1200 ns) | -1.88 | 5.30 | 5.63 | -13.73 | 0.61 |
+
+The present detector meets 5 ps rms at ss over 30 seeds; its worst
+sample reads -9.93 ps. The range bounded in volts cost it accuracy, for the
+reason given under Range and freeze.
+
+A crossing detector was tried first and dropped: two comparators with
+swapped inputs (NMOS pair, lvt PMOS mirrors, an NMOS mirror to a
+rail-to-rail output, two inverters), whose averaged outputs are compared.
+On ideal taps of exactly 50 % (24 seeds at ss, scratch), it read 32 ps rms
+at 15 uA a comparator, 18 ps rms at 30 uA, and 39 to 180 ps rms with a larger
+pair or with larger or smaller mirrors. Each comparator's output slews over about 500 ps, and a
+few percent of current mismatch in its mirrors becomes tens of ps between
+its rise and fall delays. Chopping both comparators (swapping their inputs
+and outputs at a low rate) would cancel that, at the cost of a divided tap 0
+clock, input switches on tap 0, and a blanking of the swap's transient. It
+was not built. On the same ideal taps the present amplifier alone reads
+2.5 ps rms.
 
 ### Replica
 
@@ -248,6 +314,23 @@ temp=125`):
 | ff, 1.71 V, 125 C | a0be3e4 | 153.37 | 510.79 | 78.52 | 2.783 | 1.610 | 180 s |
 | tt, 1.71 V, 125 C | a0be3e4 | 175.70 | 649.32 | 79.39 | 3.267 | 1.965 | 216 s |
 
+Runs of the present blocks (those of commit b6b24fb, unchanged at fee65f4),
+2026-12-22, same commands with `-j 1`; tt and ss on b6b24fb's worktree, tt
+and the hot crossing on fee65f4:
+
+| corner | commit | fastest_ps | slowest_ps | overlap_pct | tap_skew_ps | tap0_duty_ps |
+|---|---|---|---|---|---|---|
+| tt | fee65f4 | 164.68 | 662.33 | 80.40 | 3.533 | 1.918 |
+| ss | b6b24fb | 200.47 | 805.06 | 80.73 | 3.888 | 1.901 |
+| ff | b6b24fb | 125.43 | 485.11 | 79.71 | 5.393 | 1.115 |
+| ss, 1.71 V, -40 C | b6b24fb | 197.75 | 587.52 | 20.43 | 5.058 | 0.398 |
+| ff, 1.71 V, 125 C | fee65f4 | 153.37 | 510.04 | 78.44 | 2.782 | 1.610 |
+| tt, 1.71 V, 125 C | fee65f4 | 175.70 | 648.84 | 79.35 | 3.297 | 1.989 |
+| tt, 1.8 V, -40 C | fee65f4 | 156.67 | 583.55 | 72.16 | 5.608 | 0.822 |
+
+The withdrawn range (commit c13baa7) gave tap0_duty_ps 0.873 at ss, 0.264
+at ss, 1.71 V, -40 C, 0.325 at ff and 22.321 at ff, 1.71 V, 125 C.
+
 Both crossings are kept as rows of signoff/dll.toml (tap0_duty_cold and
 tap0_duty_hot_low); the review had 14.2 ps at the ff crossing with the
 corrector on cell 0's outputs. The tt row at 1.71 V and 125 C came with the
@@ -278,17 +361,16 @@ window.
 
 ## Open
 
-- The detector's error under mismatch (review R16): the mean-level
-  comparison reads the last restoring cell's level mismatch as duty, an
-  estimated 8 ps rms at 400 MHz, over the 5 ps asked. A detector that
-  compares crossings rather than levels, with its current sources chopped
-  so that their mismatch averages out, would remove both terms. Tap 0's
-  duty over three mismatch samples at ss (doubler bench, commit f06b428)
-  was +1.52, +9.74 and -2.91 ps at 400 MHz; no 30-sample run was made.
+- The detector's error under mismatch (review R16): 3.84 ps sigma and
+  3.85 ps rms of tap 0's high time over 30 seeds at ss, worst -9.93 ps
+  (Detector under mismatch); the 30-sample adjacent_period run (doubler
+  bench) carries what is left.
 - The corrector's range (review R17): at either end of +-6 uA the line
-  passes no edge at ss. The range must be bounded in volts on the offset
-  network rather than in current, since the network's resistance moves from
-  60 to 210 kohm over corners and vctrl.
+  passes no edge at ss. A range bounded in volts by a poly network passed
+  edges at both ends but could not correct the ff, 1.71 V, 125 C crossing
+  and doubled the mismatch tail (Range and freeze). The range must follow
+  what the line needs over corners and temperature, with stage 2's gain
+  kept near its ends.
 - The corrector's settling: up to about 500 ns from a balanced start with
   the 3 pF integrator, which sets the doubler bench's 600 ns and the line
   bench's 1200 ns.
