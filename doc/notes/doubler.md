@@ -301,6 +301,90 @@ the taps after it carry their own duty errors (tap 4 +13 to +110 ps). The
 row needs the line's duty to hold under mismatch; what the doubler adds is
 about 3 ps (its own share above).
 
+## Mismatch budget of the 2x clock
+
+The kit's continuous models give each device one threshold shift under
+mismatch (`delvto`), with a standard deviation of 3.356 mV um /
+sqrt(W L mult) for nfet_01v8, 5.456 mV um for nfet_01v8_lvt and 10.89 mV um
+for pfet_01v8_lvt, and a MIM area error of 0.47 % um / sqrt(W L)
+(models_global.spice of the kit's combined models, where the oxide's
+mismatch term is commented out). `mult` enters the square root, so a device
+written `mult=N m=N` matches as one device of N times the area. An lvt load
+finger (W 2, L 0.35) has 13.0 mV, a pair finger (W 4, L 0.3) 3.1 mV.
+
+Each group's share was found by a threshold offset of its own: a source in
+series with the gate of one device (5 mV on an nfet, 10 mV on an lvt pfet)
+in a scratch copy of the doubler bench's deck at ss, the line at the
+bench's nominal vctrl (0.989 V in band 0 at 400 MHz, 0.9747 V in band 2 at
+300 MHz), the corrector's integrator held at DX0 for the whole run so that
+tap 0 does not move, 60 ns to settle, then the mean of the even 2x periods
+less the mean of the odd ones over 24 periods. A device's share in ps rms
+is its sensitivity times its sigma; the device on the other side of a
+symmetric pair is taken with the same sensitivity and the opposite sign,
+and shares add as squares. Sensitivities were measured on the cell of
+commit b6b24fb and checked on the resized cell (cell 2's biased loads and
+cell 3's pair: within 1.5 %).
+
+| Group | Devices | ps/mV a device, 400 / 300 MHz | sigma a device, b6b24fb / 7815d44 | ps rms at b6b24fb, 400 / 300 MHz | ps rms at 7815d44, 400 / 300 MHz |
+|---|---|---|---|---|---|
+| cell 1 pair | XM1, XM2 | 1.16 / 0.76 | 1.53 / 1.25 mV | 2.5 / 1.6 | 2.0 / 1.3 |
+| cell 2 pair | XM1, XM2 | 0.82 / 1.33 | 1.53 / 1.25 mV | 1.8 / 2.9 | 1.5 / 2.4 |
+| cell 3 pair | XM1, XM2 | 2.49 / 3.10 | 1.53 / 1.25 mV | 5.4 / 6.7 | 4.4 / 5.5 |
+| cell 1 diode loads | XLPd, XLNd | 0.36 / 0.58 | 6.51 / 5.32 mV | 3.3 / 5.4 | 2.7 / 4.4 |
+| cell 1 biased loads | XLPb, XLPt, XLNb, XLNt | 0.38 / 0.59 | 9.20 / 7.51 mV | 7.0 / 10.9 | 5.7 / 8.9 |
+| cell 2 diode loads | XLPd, XLNd | 1.02 / 1.21 | 6.51 / 5.32 mV | 9.4 / 11.1 | 7.7 / 9.1 |
+| cell 2 biased loads | XLPb, XLPt, XLNb, XLNt | 1.18 / 1.41 | 9.20 / 7.51 mV | 21.8 / 26.0 | 17.8 / 21.2 |
+| cells 3 and 4 loads, cell 4 pair | | under 0.04 | | under 0.4 | under 0.3 |
+| tails of cells 1 to 4 | XMT | under 0.07 | 1.12 / 0.91 mV | under 0.1 | under 0.1 |
+| band switches | XSP1, XSN1 (on in band 2) | under 0.001 (300 MHz) | | under 0.01 | under 0.01 |
+| doubler stage A | XA1, XA3, XLA1, XLA2, XXA1, XXA2 | 0.07, 0.02, 0.01 / 0.11, 0.02, 0.03 | 3.06, 6.51, 7.51 mV | 0.4 / 0.6 | 0.4 / 0.6 |
+| doubler stage B | XB1, XB3, XLB1, XLB2 | under 0.01 (300 MHz) | 2.66, 6.51 mV | under 0.1 | under 0.1 |
+| sum of squares | | | | 25.7 / 31.7 | 21.0 / 25.9 |
+
+Not in the table:
+- The corrector's residual: restoring cell r1's loads and pair reach the
+  detector as a difference of tap 0's levels, which it reads as duty, and
+  dll_dcc's own devices add to it. With the corrector held, a 5 mV offset
+  on r1's pair moved tap 0's high time by 7.1 ps and the figure by 6.9 ps
+  (400 MHz), so the figure follows tap 0's duty at about 1 ps a ps. Tap 0's
+  duty under mismatch is in the runs above and in doc/attempts/adjacent_period.md.
+- The dummies: their only device is a gate load with source and drain on
+  VSS, whose threshold moves a few aF. Not simulated.
+- The MIM capacitors: a capacitance difference between a cell's two sides
+  delays both of its crossings alike and makes no duty error at first
+  order; 0.09 % on the fixed capacitor. Not simulated.
+
+Cell 2's biased load devices carry two thirds of the variance, and the
+loads of cells 1 and 2 together nine tenths. A load's threshold shift
+changes its side's charging current through the whole edge (the biased
+device is a current source), so that side rises early and falls late, or
+the reverse: a duty error of tap 2, which tail 3's dips follow, or of tap
+1, which cell 2 passes on at about half. Cell 3's and cell 4's loads act
+after tail 3 and do not count. The lvt load at L 0.35 matches at
+13 mV a finger against the pair's 3.1 mV, so the loads dominate although
+the sensitivity per millivolt is alike.
+
+The linear sum was checked on four samples at b6b24fb: the kit's draws
+were read from a listing of a scratch copy of the deck with the sample
+header's switch and seed, and each group's draw times its sensitivity
+gives -16.7, +2.4, -5.9 and -26.2 ps at 400 MHz and -16.1, +5.2, -7.7 and
+-36.1 ps at 300 MHz for seeds 1, 2, 3 and 12, against 31.7, 10.7, 9.3
+(commit 760d7d5) and 45.1 ps (CI 41fbf10, sample 12) in the bench, which
+adds the nominal 6.1 ps and the corrector's residual. It ranks the
+samples as the bench does; it under-reads seed 1 by about 8 ps.
+
+What the sizes can buy: every load share falls as the square root of the
+load's area. At L 0.35 more area is more fingers, and since dll_replica
+is built from the cell's own fingers and sets the current a finger, the
+cell's current and power grow with it, so the shares fall as the square
+root of the line's power. Longer loads give area at the same current, but
+an lvt pfet's threshold rises from 0.20 V at L 0.35 to 0.28 V at L 0.5 and
+0.33 V at L 0.7 (ss, scratch operating point at 0.72 V source to gate),
+so dll_replica, its vbp buffer and dll_bias's thresholds (diodes of the
+load's length) would have to change with the cell; a cell with W 4,
+L 0.7 loads and the replica unchanged settled its low level 81 mV under
+vctrl and ran 30 % slower (scratch, ss, 400 MHz).
+
 ## Line wiring
 
 The doubler stays on the tails of cells 1 and 3, whose inputs are 90
