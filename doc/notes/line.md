@@ -300,3 +300,45 @@ window.
   +49 ps on taps 3 and 4 in the scratch sample): the interpolator's phases
   4 to 7 use those falling edges.
 - Replica 0.28 mA and bias 0.19 mA against the plan's 0.2 and 0.15 mA.
+
+## Mismatch
+
+The loads of cells 1 and 2 set the 2x clock's adjacent-period difference
+under mismatch (the doubler notes, "Mismatch budget of the 2x clock"): an
+lvt load finger (W 2, L 0.35) has 13.0 mV of threshold sigma in the kit
+against 3.1 mV for a pair finger, and a load's threshold shift changes its
+side's charging current through the whole edge, so it shows as a duty
+error of the cell's output. Cell 2's biased load devices alone carry two
+thirds of the variance.
+
+The cell therefore has six fingers a device in place of four (diode
+half six, biased half three and three, pair six, tail six) and every
+capacitor 1.5 times larger (fixed 88 fF a side, bank unit 33.6 fF, switch
+width 4.5 um a unit), so the delay, the band plan and the replica's ratio
+a finger stay as they were, and every device's sigma falls by 1.22. The
+load length stays at 0.35 um: an lvt pfet's threshold rises by 80 mV at
+L 0.5 and 130 mV at L 0.7 at ss, and dll_replica and dll_bias are built
+from the cell's own fingers at that length.
+
+| Device | Before (commit b6b24fb) | After (commit 7815d44) | Threshold sigma, before / after |
+|---|---|---|---|
+| XLPd, XLNd | W 2, L 0.35, 4 fingers | W 2, L 0.35, 6 fingers | 6.51 / 5.32 mV |
+| XLPb, XLNb, XLPt, XLNt | W 2, L 0.35, 2 fingers | W 2, L 0.35, 3 fingers | 9.20 / 7.51 mV |
+| XM1, XM2 | W 4, L 0.3, 4 fingers | W 4, L 0.3, 6 fingers | 1.53 / 1.25 mV |
+| XMT | W 7.5, L 0.3, 4 fingers | W 7.5, L 0.3, 6 fingers | 1.12 / 0.91 mV |
+| XCPf, XCNf | 5.3 x 5.3 um, 59 fF | 6.5 x 6.5 um, 88 fF | |
+| bank unit | 3.2 x 3.2 um, 22.4 fF | 3.95 x 3.95 um, 33.6 fF | |
+| bank switch, a unit | W 3, L 0.15 | W 4.5, L 0.15 | |
+
+The line bench on commit 7815d44 (`signoff sim signoff/dll.toml line
+--corner C`, 2026-12-22):
+
+| corner | fastest_ps | slowest_ps | overlap_pct | tap_skew_ps | tap0_duty_ps | locked current, line + refrx + bias |
+|---|---|---|---|---|---|---|
+| tt | 162.90 | 659.98 | 80.22 | 3.328 | 1.549 | 3.34 mA |
+| ss | 197.97 | 799.86 | 80.61 | 2.560 | 1.968 | 2.91 mA |
+
+The locked current at tt rose from 2.34 mA (commit a0be3e4) to 3.34 mA,
+1.8 mW at 1.8 V, so the loop's 10.1 mW at tt becomes about 11.9 mW. That
+is an estimate from the line bench: the loop bench was not run on this
+cell. The ff corner and the crossings were not run on this cell.
