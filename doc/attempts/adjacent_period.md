@@ -1,0 +1,70 @@
+# adjacent_period: attempts
+
+The row asks that the largest difference of adjacent 2x periods
+(doubler.adj_period_ps, the worse of 400 and 300 MHz) stay at or under
+30 ps on every one of 30 fixed-seed mismatch samples at ss. Every run
+below is `signoff sim signoff/dll.toml doubler --corner ss --samples 30
+-j 2` on the commit named, on this machine with other runs beside it.
+A sample's draws follow the order of the devices in the deck, so a sample
+of one attempt and the same seed of another draw alike only where the
+devices ahead of them are unchanged.
+
+What sets the figure is in the doubler notes, "Mismatch budget of the 2x
+clock": the lvt loads of cells 1 and 2 and cell 3's pair, through the duty
+errors of taps 1 and 2 and tail 3's dips, with the corrector's residual
+on tap 0 next.
+
+## Attempt 1: the corrector redesigned (commit 41fbf10)
+
+Cell 0's corrector was moved ahead of two restoring cells, so that tap 0's
+sides keep equal levels and tail 1 carries no fundamental of its own
+(review R14; doc/notes/line.md, "Duty correction"). The nominal figure at
+ss fell from 120.6 ps to 6.14 ps.
+
+| run | samples | figure | over 30 ps | median | worst |
+|---|---|---|---|---|---|
+| CI 41fbf10 | 30 | 3.36 to 45.15 ps | 7 | 18.7 ps | sample 12, 45.15 ps |
+
+Samples 1 to 3 of the same circuits (commit 760d7d5) read 31.68, 10.71
+and 9.25 ps with tap 0 at -6.45, +2.47 and +1.92 ps from T/2 (400 MHz):
+tap 0's duty does not follow the figure, the span cells' mismatch does.
+
+## Attempt 2: cells with six fingers a device (commit 7815d44)
+
+Every device of dll_cell went from four fingers to six and every capacitor
+to 1.5 times its size (doc/notes/line.md, "Mismatch"), so each device's
+threshold sigma fell by 1.22 at the same delay. The line's rows held at
+tt and ss; the locked current at tt rose by 1.0 mA.
+
+The run was stopped after 14 samples (2026-12-22, 20:57 to 21:18, 142 to
+211 s a sample with two at once), once sample 12 had failed. The cells'
+devices are ahead of everything they changed, so seeds 1 to 14 draw as in
+attempt 1, scaled by 1/1.22 on the cells.
+
+| seed | adj_period_ps | 400 MHz | 300 MHz | tap 0 high - T/2 (400, 300 MHz) |
+|---|---|---|---|---|
+| 1 | 24.257 | 20.443 | 24.257 | -5.25, -6.90 ps |
+| 2 | 10.278 | 10.278 | 9.752 | +2.58, +2.62 ps |
+| 3 | 8.717 | 8.717 | 8.695 | +1.50, +1.29 ps |
+| 4 | 23.957 | 17.994 | 23.957 | -2.23, -3.64 ps |
+| 5 | 8.400 | 8.400 | 6.107 | -3.20, -4.47 ps |
+| 6 | 23.983 | 21.914 | 23.983 | +3.38, +3.79 ps |
+| 7 | 8.406 | 8.406 | 6.902 | -1.43, -1.95 ps |
+| 8 | 28.468 | 23.547 | 28.468 | +5.27, +5.87 ps |
+| 9 | 17.006 | 15.175 | 17.006 | +0.18, -0.05 ps |
+| 10 | 14.025 | 7.402 | 14.025 | -2.19, -3.10 ps |
+| 11 | 11.869 | 5.028 | 11.869 | +0.21, -0.10 ps |
+| 12 | 33.412 | 23.319 | 33.412 | +2.42, +2.63 ps |
+| 13 | 19.180 | 19.180 | 16.325 | -1.67, -2.64 ps |
+| 14 | 14.970 | 9.346 | 14.970 | +4.89, +5.51 ps |
+
+Figures 8.40 to 33.41 ps, one over 30 (sample 12), median 16.0 ps over
+the 14. Against attempt 1 sample 1 fell from 31.68 to 24.26 ps and sample
+12 from 45.15 to 33.41 ps, by 1.3 to 1.35, a little more than the 1.22 of
+the sigma, since the nominal part and the corrector's residual do not
+scale. The budget at these sizes is 21.0 ps rms at 400 MHz and 25.9 ps at
+300 MHz, and the median of the 14 figures lies near the 17.5 ps that a
+normal spread of 25.9 ps rms gives. A further step of this kind costs
+power: the loads' share falls as the square root of the line's current
+at L 0.35, and eight fingers would take the loop to about 13.7 mW at tt
+(estimate from the line bench's current) against the 12.5 mW aimed at.
