@@ -9,9 +9,6 @@ XC1 g1 tail1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mf=1 $ about 100 fF: 7x the gate
 XC3 g3 tail3 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mf=1 $ as XC1
 XR1 g1 VSS vcm VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 mult=1 $ pseudo-resistor: with XC1 a time constant of about 10 ns at ss (DC settles in the first 100 ns)
 XR3 g3 VSS vcm VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 mult=1 $ as XR1
-XH1 g1 vcm VSS sky130_fd_pr__res_high_po_0p69 l=1.04 mult=1 $ about 1.2 kohm at ss: with XC1 a high-pass near 1.2 GHz, passing 2 fref at about half and fref at a quarter to a third; shrinks what the taps' duty errors (fref in the tails) do to the 2x edges
-XH3 g3 vcm VSS sky130_fd_pr__res_high_po_0p69 l=1.04 mult=1 $ as XH1
-XCv vcm VDD sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mf=1 $ about 100 fF: vcm an AC ground for XH1 and XH3 at 4 fref, as VDD is for the dummy's
 * stage A
 XTA sa ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 mult=20 m=20 $ 200 uA; long L: current holds as vcm follows VDD
 XA1 a1n g1 sa VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 mult=1 $ gm about 1.5 mS; about 10 fF of gate, small beside XC1

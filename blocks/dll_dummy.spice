@@ -3,7 +3,6 @@
 XC1 g tail sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mf=1 $ as dll_doubler XC1
 XA1 VSS g VSS VSS sky130_fd_pr__nfet_01v8 w=6.8 l=0.15 mult=1 $ a gate load: W 6.8 against the pair's 8 matches the working gate (scratch, every corner)
 XR1 g VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 mult=1 $ as dll_doubler XR1; holds g at VDD
-XH1 g VDD VSS sky130_fd_pr__res_high_po_0p69 l=1.04 mult=1 $ as dll_doubler XH1
 
 * --- estimated wire loads (removed once the block is drawn) ---
 Cw_g g VSS 2f          $ as dll_doubler Cw_g1
