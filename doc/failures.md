@@ -38,6 +38,7 @@ the figures and the runs in full.
 | tap0_duty 6.12 ps at ss, 1.71 V, -40 C: the corrector's loop rang with a 120 ns period | loop gain highest in the cold (stage 2 in weak inversion, the detector's swing 0.85 V) against a 1.5 pF integrator | integrator 3 pF |
 | adjacent_period 3.36 to 45.15 ps over the 30 samples at ss, 7 over 30 (CI 41fbf10) | the lvt loads of cells 1 and 2 (13 mV a finger) make duty errors of taps 1 and 2 that tail 3 follows; cell 2's biased loads carry two thirds of the variance (doc/notes/doubler.md, "Mismatch budget of the 2x clock") | six fingers a device and 1.5x capacitors (commit 7815d44): 8.40 to 33.41 ps over 14 samples, sample 12 still over; doc/attempts/adjacent_period.md |
 | Cell with W 4, L 0.7 loads (four times the area at the same current): low level 81 mV under vctrl, 30 % slower (scratch, ss, 400 MHz) | an lvt pfet's threshold rises from 0.20 V at L 0.35 to 0.33 V at L 0.7, and dll_replica is built from L 0.35 fingers | loads kept at L 0.35; longer loads need dll_replica and dll_bias to follow |
+| High-pass at the doubler's inputs (1.2 kohm from each coupled gate to vcm, commit 1302e5b): 2.99 to 33.76 ps over 12 samples at ss, two over 30 | it weakened cell 2's share 1.5 to 1.7 times but raised cell 1's and the nominal part (scratch sensitivities) | removed (commit 2c683a0); doc/attempts/adjacent_period.md, attempt 3 |
 
 ## Converters, arbiter, samplers (doc/notes/conv.md)
 

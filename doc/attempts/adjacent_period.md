@@ -68,3 +68,56 @@ normal spread of 25.9 ps rms gives. A further step of this kind costs
 power: the loads' share falls as the square root of the line's current
 at L 0.35, and eight fingers would take the loop to about 13.7 mW at tt
 (estimate from the line bench's current) against the 12.5 mW aimed at.
+
+## Attempt 3: a high-pass at the doubler's inputs (commit 1302e5b)
+
+A duty error reaches the 2x edges as a component at fref in the tails,
+beside the 2 fref that makes the edges, so a high-pass ahead of stage A
+should weaken it. A 1.2 kohm poly resistor (res_high_po, W 0.69, L 1.04)
+from each coupled gate to vcm made, with the 100 fF coupling capacitor, a
+high-pass near 1.2 GHz; vcm got 100 fF to VDD, and the dummy the same
+resistor to VDD so that tails 2 and 4 stay loaded as tails 1 and 3. In a
+scratch copy of the bench's deck (sensitivities as in the budget, ss,
+resistor 1 kohm) cell 2's biased loads moved the figure 1.5 times less at
+400 MHz and 1.7 times less at 300 MHz, cell 3's pair 1.1 and 1.3 times
+less, but cell 1's biased loads 1.24 times more at 400 MHz, and the
+nominal figure at 300 MHz moved by +7 to +8 ps with the corrector held.
+
+The resistors add draws to the dummy ahead of cells 3 and 4, so from cell 3
+on the samples do not draw as in attempt 2. Stopped after 12 samples
+(2026-12-22, 21:21 to 21:38, 134 to 152 s a sample with two at once), once
+two had failed:
+
+| seed | adj_period_ps | 400 MHz | 300 MHz | tap 0 high - T/2 (400, 300 MHz) |
+|---|---|---|---|---|
+| 1 | 18.847 | 16.783 | 18.847 | -5.65, -7.85 ps |
+| 2 | 2.995 | 2.995 | 1.594 | +2.90, +3.05 ps |
+| 3 | 19.418 | 19.418 | 17.314 | +1.21, +0.72 ps |
+| 4 | 21.789 | 17.883 | 21.789 | -2.10, -2.79 ps |
+| 5 | 20.572 | 19.091 | 20.572 | -3.68, -4.98 ps |
+| 6 | 21.414 | 19.778 | 21.414 | +3.83, +4.77 ps |
+| 7 | 5.101 | 1.535 | 5.101 | -1.13, -1.86 ps |
+| 8 | 33.761 | 30.738 | 33.761 | +5.04, +6.05 ps |
+| 9 | 27.508 | 24.257 | 27.508 | +0.80, +0.52 ps |
+| 10 | 15.880 | 9.595 | 15.880 | -2.46, -3.65 ps |
+| 11 | 22.642 | 17.963 | 22.642 | -0.13, -0.20 ps |
+| 12 | 31.528 | 25.468 | 31.528 | +2.26, +2.77 ps |
+
+Figures 2.99 to 33.76 ps, two over 30 (samples 8 and 12), median 21.0 ps
+over the 12, against 16.0 ps over the first 14 of attempt 2. The
+resistors were removed again (commit 2c683a0): what a high-pass takes
+from cell 2's share it gives back on cell 1's and on the nominal part.
+
+## Where it stands
+
+The row stays open on signoff/pending with attempt 2's figures: the cell
+of commit 7815d44, 8.40 to 33.41 ps over 14 samples. What is left needs
+more load area at the same current, which at L 0.35 only power buys (the
+share falls as the square root of the line's current), and which longer
+loads give only together with dll_replica, its vbp buffer and dll_bias's
+thresholds, all built from the cell's L 0.35 fingers. The worst sample
+has come out at 1.3 to 1.4 times the budget's sum at 300 MHz (45.15
+against 31.7 ps at commit 41fbf10, 33.41 against 25.9 ps at 7815d44), so
+the row needs that sum under about 21 ps: about 2.6 times the load area
+of commit b6b24fb at its current, where attempt 2 has 1.5 times the area
+at 1.5 times the current.
