@@ -385,6 +385,12 @@ load's length) would have to change with the cell; a cell with W 4,
 L 0.7 loads and the replica unchanged settled its low level 81 mV under
 vctrl and ran 30 % slower (scratch, ss, 400 MHz).
 
+The six-finger cell (commit 7815d44) reads 6.439 ps without mismatch
+(`signoff sim signoff/dll.toml doubler --corner ss --samples 0`,
+2026-12-22): 6.439 ps at 400 MHz (band 0, vctrl 0.9940 V) and 5.773 ps
+at 300 MHz (band 2, vctrl 0.9797 V), tap 0 high for T/2 + 2.18 and
++ 2.21 ps, against 6.136 ps on the four-finger cell (commit 760d7d5).
+
 ## Line wiring
 
 The doubler stays on the tails of cells 1 and 3, whose inputs are 90
@@ -397,10 +403,10 @@ in the line bench's locked runs, as tail3 does.
 
 ## Open
 
-- adjacent_period fails under mismatch (9.3 to 31.7 ps over three samples
-  at ss, commit 760d7d5) and has not been run over the 30. The span cells'
-  own mismatch sets it: tails 1 and 3 follow the pair offsets of cells 1 and 3 and the duty
-  errors of taps 1 and 2, which no corrector on tap 0 sees.
+- adjacent_period fails under mismatch: 8.40 to 33.41 ps over the first
+  14 samples at ss with the six-finger cell (commit 7815d44), sample 12
+  over 30. The lvt loads of cells 1 and 2 set it ("Mismatch budget of the
+  2x clock" above; doc/attempts/adjacent_period.md).
 - At about 2.5 minutes a sample (149 s with three at once, commit 760d7d5)
   the 30 samples take about 75 minutes of one core, against the 35
   minutes aimed at. The corrector's settling at 400 MHz (400 ns after the
