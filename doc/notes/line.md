@@ -337,8 +337,18 @@ The line bench on commit 7815d44 (`signoff sim signoff/dll.toml line
 |---|---|---|---|---|---|---|
 | tt | 162.90 | 659.98 | 80.22 | 3.328 | 1.549 | 3.34 mA |
 | ss | 197.97 | 799.86 | 80.61 | 2.560 | 1.968 | 2.91 mA |
+| ff | 124.61 | 485.30 | 79.41 | 4.781 | 1.506 | 4.51 mA |
+| ff, 1.71 V, 125 C | 152.05 | 509.88 | 78.03 | 1.858 | 1.607 | 2.97 mA |
 
 The locked current at tt rose from 2.34 mA (commit a0be3e4) to 3.34 mA,
 1.8 mW at 1.8 V, so the loop's 10.1 mW at tt becomes about 11.9 mW. That
 is an estimate from the line bench: the loop bench was not run on this
-cell. The ff corner and the crossings were not run on this cell.
+cell, nor the line bench at the crossings other than the one above. The
+locked runs take band 1 at tt, band 0 at ss, band 4 at ff and band 3 at
+the ff crossing, as on the four-finger cell.
+
+The planted fault (band bit 2 stuck off in cell 2) still applies and is
+caught: on a patched copy of commit e7607b8 the line bench at ff
+(`signoff sim signoff/dll.toml line --corner ff --at vdd=1.89 --at
+temp=-40`) read tap_skew_ps 46.905 against 10, with the locked run in
+band 5 and tap errors +30.1, -46.9, -25.7 ps.
