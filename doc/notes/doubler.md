@@ -355,7 +355,11 @@ Not in the table:
   order; 0.09 % on the fixed capacitor. Not simulated.
 
 Cell 2's biased load devices carry two thirds of the variance, and the
-loads of cells 1 and 2 together nine tenths. A load's threshold shift
+loads of cells 1 and 2 together nine tenths. The architecture's budget
+allots 8 ps to cells 1 and 2 and 10 ps to the tails of cells 1 and 3;
+cells 1 and 2 alone are at 20 to 25 ps rms with six fingers, while cell
+3's pair (4.4 to 5.5 ps rms) and the doubler (under 1 ps rms) are within
+theirs. A load's threshold shift
 changes its side's charging current through the whole edge (the biased
 device is a current source), so that side rises early and falls late, or
 the reverse: a duty error of tap 2, which tail 3's dips follow, or of tap
