@@ -9,8 +9,8 @@ A sample's draws follow the order of the devices in the deck, so a sample
 of one attempt and the same seed of another draw alike only where the
 devices ahead of them are unchanged.
 
-What sets the figure is in the doubler notes, "Mismatch budget of the 2x
-clock": the lvt loads of cells 1 and 2 and cell 3's pair, through the duty
+What sets the figure is in the doubler's design notes, "Mismatch budget
+of the 2x clock": the lvt loads of cells 1 and 2 and cell 3's pair, through the duty
 errors of taps 1 and 2 and tail 3's dips, with the corrector's residual
 on tap 0 next.
 
@@ -18,7 +18,7 @@ on tap 0 next.
 
 Cell 0's corrector was moved ahead of two restoring cells, so that tap 0's
 sides keep equal levels and tail 1 carries no fundamental of its own
-(review R14; doc/notes/line.md, "Duty correction"). The nominal figure at
+(review R14; Delay line: design notes, "Duty correction"). The nominal figure at
 ss fell from 120.6 ps to 6.14 ps.
 
 | run | samples | figure | over 30 ps | median | worst |
@@ -32,7 +32,7 @@ tap 0's duty does not follow the figure, the span cells' mismatch does.
 ## Attempt 2: cells with six fingers a device (commit 7815d44)
 
 Every device of dll_cell went from four fingers to six and every capacitor
-to 1.5 times its size (doc/notes/line.md, "Mismatch"), so each device's
+to 1.5 times its size (Delay line: design notes, "Mismatch"), so each device's
 threshold sigma fell by 1.22 at the same delay. The line's rows held at
 tt and ss; the locked current at tt rose by 1.0 mA.
 

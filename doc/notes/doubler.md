@@ -347,7 +347,8 @@ Not in the table:
   dll_dcc's own devices add to it. With the corrector held, a 5 mV offset
   on r1's pair moved tap 0's high time by 7.1 ps and the figure by 6.9 ps
   (400 MHz), so the figure follows tap 0's duty at about 1 ps a ps. Tap 0's
-  duty under mismatch is in the runs above and in doc/attempts/adjacent_period.md.
+  duty under mismatch is in the runs above and in "adjacent_period:
+  attempts".
 - The dummies: their only device is a gate load with source and drain on
   VSS, whose threshold moves a few aF. Not simulated.
 - The MIM capacitors: a capacitance difference between a cell's two sides
@@ -410,7 +411,7 @@ in the line bench's locked runs, as tail3 does.
 - adjacent_period fails under mismatch: 8.40 to 33.41 ps over the first
   14 samples at ss with the six-finger cell (commit 7815d44), sample 12
   over 30. The lvt loads of cells 1 and 2 set it ("Mismatch budget of the
-  2x clock" above; doc/attempts/adjacent_period.md).
+  2x clock" above; "adjacent_period: attempts").
 - At about 2.5 minutes a sample (149 s with three at once, commit 760d7d5)
   the 30 samples take about 75 minutes of one core, against the 35
   minutes aimed at. The corrector's settling at 400 MHz (400 ns after the

@@ -304,7 +304,8 @@ window.
 ## Mismatch
 
 The loads of cells 1 and 2 set the 2x clock's adjacent-period difference
-under mismatch (the doubler notes, "Mismatch budget of the 2x clock"): an
+under mismatch (the doubler's design notes, "Mismatch budget of the 2x
+clock"): an
 lvt load finger (W 2, L 0.35) has 13.0 mV of threshold sigma in the kit
 against 3.1 mV for a pair finger, and a load's threshold shift changes its
 side's charging current through the whole edge, so it shows as a duty
