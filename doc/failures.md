@@ -97,7 +97,7 @@ as a crash) are on the logic's page.
 | Step 1 of the bring-up: SPE 168 ps | the corrector's integrator started at a rail (reference at 0 V for the operating point) | balanced start in the bench, as the line bench does |
 | The loop bench stopped with an error after a good run (steps 2b, 3) | its check that the PFD's reset had fallen came at 110 ns; the reset fell at 123 ns | release and check at 140 ns |
 | The loop started 258 ps early instead of 100 ps late until the logic's write landed | the band bits come from the logic, band 0 until the manual write crosses to clk_ctl | none needed: the step is taken from the PFD's release, when the band is set (start +111 ps) |
-| adjacent_period 120 to 127 ps against 30 (doubler bench, nominal, every corner) | cell 0's duty correction leaves tap 0's sides at unequal low levels, so tail1 carries a 27 to 37 mV fundamental; the 2x period alternates | open: the doubler on tails 2 and 4 (inputs 90 degrees apart, 1 to 2 mV of fundamental) gave 2.1 to 3.6 ps at ss in a scratch copy; or a corrector that keeps tap 0 symmetric (doc/notes/doubler.md) |
+| adjacent_period 120 to 127 ps against 30 (doubler bench, nominal, every corner) | cell 0's duty correction leaves tap 0's sides at unequal low levels, so tail1 carries a 27 to 37 mV fundamental; the 2x period alternates | two restoring cells after the corrected cell keep tap 0's levels equal: 6.14 ps at ss without mismatch (commit 760d7d5); under mismatch see the rows of the delay line above |
 | Loop bench shortened to 0.2 us after release: not locked by the drift criterion (tt 2.1 to 4.3 ps, ss 5.7 to 5.9 ps against 2 ps; three attempts, doc/bringup.md, "Corners") | the phase error settles with a tail of about 90 to 100 ns after its first 40 ns; starting the corrector settled (and holding it there until release) did not remove it | the run stays at 0.4 us (ss 29 min, ff 40 min with other runs beside it); pending loop_runtime |
 | Doubler bench, mismatch sample 21 at ss (CI b4c681c): bench error, no figure | the bench's ideal loop accepts a band only with vctrl below a fraction of the window (0.986 V); this sample's bands 0 to 3 settled above it, bands 5 to 7 at the clamp | open: the bench is to pick the band by the logic's rule (first band below V_hi) when the doubler is rewired; the row is pending |
 | Doubler bench at about 245 s a mismatch sample at ss, 2 hours for the 30 | the line's start-up kicked the free integrator from -28 to -14 mV within 30 ns (sample 1, 400 MHz, scratch) and its loop took 600 ns to come back; four or five delay runs a frequency for vctrl | integrator held through the start-up (at DX0 at 400 MHz, at the sample's own rest at 300 MHz), vctrl from the corner's nominal solution and slope, KLU solver: 149 s a sample with three at once (still open, signoff/pending) |
