@@ -316,9 +316,10 @@ Each group's share was found by a threshold offset of its own: a source in
 series with the gate of one device (5 mV on an nfet, 10 mV on an lvt pfet)
 in a scratch copy of the doubler bench's deck at ss, the line at the
 bench's nominal vctrl (0.989 V in band 0 at 400 MHz, 0.9747 V in band 2 at
-300 MHz), the corrector's integrator held at DX0 for the whole run so that
-tap 0 does not move, 60 ns to settle, then the mean of the even 2x periods
-less the mean of the odd ones over 24 periods. A device's share in ps rms
+300 MHz), the corrector's integrator held 28 mV under its reference for
+the whole run so that tap 0 does not move, 62 ns to settle, then the mean
+of the even 2x periods less the mean of the odd ones over the next 22 (400
+MHz) or 16 (300 MHz) periods. A device's share in ps rms
 is its sensitivity times its sigma; the device on the other side of a
 symmetric pair is taken with the same sensitivity and the opposite sign,
 and shares add as squares. Sensitivities were measured on the cell of
