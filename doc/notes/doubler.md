@@ -319,7 +319,7 @@ bench's nominal vctrl (0.989 V in band 0 at 400 MHz, 0.9747 V in band 2 at
 300 MHz), the corrector's integrator held 28 mV under its reference for
 the whole run so that tap 0 does not move, 62 ns to settle, then the mean
 of the even 2x periods less the mean of the odd ones over the next 20
-MHz) or 16 (300 MHz) periods. A device's share in ps rms
+periods. A device's share in ps rms
 is its sensitivity times its sigma; the device on the other side of a
 symmetric pair is taken with the same sensitivity and the opposite sign,
 and shares add as squares. Sensitivities were measured on the cell of
