@@ -36,7 +36,7 @@ the figures and the runs in full.
 | Line passed no edge to tap 4 with the corrector at either end of +-6 uA at ss (scratch, hold high, x preset), and at +3 uA of a +-3 uA range | the offset network's voltage at the ends (+0.99, -0.88, +0.68 V of ofp less ofn) leaves no pulse through the line | open (pending review_R17_range): a -6 to +2 uA range leaned to the 45 % side put a 2 uA offset at the integrator's balance, and the line delay deck, which starts there, lost its edges in bands 6 and 7 at V_hi |
 | Integrator drifted 0.24 V in 30 ns of hold at ss | the amplifier kept driving o against the park switches, and an lvt NMOS switch leaked into x | amplifier tail switched off by hold; standard NMOS in the integrator's switch |
 | tap0_duty 6.12 ps at ss, 1.71 V, -40 C: the corrector's loop rang with a 120 ns period | loop gain highest in the cold (stage 2 in weak inversion, the detector's swing 0.85 V) against a 1.5 pF integrator | integrator 3 pF |
-| adjacent_period 3.36 to 45.15 ps over the 30 samples at ss, 7 over 30 (CI 41fbf10) | the lvt loads of cells 1 and 2 (13 mV a finger) make duty errors of taps 1 and 2 that tail 3 follows; cell 2's biased loads carry two thirds of the variance (the doubler's design notes, "Mismatch budget of the 2x clock") | six fingers a device and 1.5x capacitors (commit 7815d44): 8.40 to 33.41 ps over 14 samples, sample 12 still over ("adjacent_period: attempts") |
+| adjacent_period 3.36 to 45.15 ps over the 30 samples at ss, 7 over 30 (CI 41fbf10) | the lvt loads of cells 1 and 2 (13 mV a finger) make duty errors of taps 1 and 2 that tail 3 follows; cell 2's biased loads carry two thirds of the variance (the doubler's design notes, "Mismatch budget of the 2x clock") | six fingers a device and 1.5x capacitors (commit 7815d44): 4.205 to 34.592 ps over the 30, samples 12 and 20 still over ("adjacent_period: attempts") |
 | Cell with W 4, L 0.7 loads (four times the area at the same current): low level 81 mV under vctrl, 30 % slower (scratch, ss, 400 MHz) | an lvt pfet's threshold rises from 0.20 V at L 0.35 to 0.33 V at L 0.7, and dll_replica is built from L 0.35 fingers | loads kept at L 0.35; longer loads need dll_replica and dll_bias to follow |
 | High-pass at the doubler's inputs (1.2 kohm from each coupled gate to vcm, commit 1302e5b): 2.99 to 33.76 ps over 12 samples at ss, two over 30 | it weakened cell 2's share 1.5 to 1.7 times but raised cell 1's and the nominal part (scratch sensitivities) | removed (commit 2c683a0; "adjacent_period: attempts", attempt 3) |
 

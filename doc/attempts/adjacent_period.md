@@ -36,10 +36,13 @@ to 1.5 times its size (Delay line: design notes, "Mismatch"), so each device's
 threshold sigma fell by 1.22 at the same delay. The line's rows held at
 tt and ss; the locked current at tt rose by 1.0 mA.
 
-The run was stopped after 14 samples (2026-12-22, 20:57 to 21:18, 142 to
-211 s a sample with two at once), once sample 12 had failed. The cells'
-devices are ahead of everything they changed, so seeds 1 to 14 draw as in
-attempt 1, scaled by 1/1.22 on the cells.
+The first run (commit 7815d44, 2026-12-22, 20:57 to 21:18) was stopped
+after 14 samples, once sample 12 had failed. The whole run was made on
+commit 4a5e052, whose blocks are those of 7815d44 (21:45 to 22:19, 122 to
+157 s a sample with two at once); its samples 1 to 14 read as the first
+run's to the last digit. The cells' devices are ahead of everything they
+changed, so every seed draws as in attempt 1, scaled by 1/1.22 on the
+cells.
 
 | seed | adj_period_ps | 400 MHz | 300 MHz | tap 0 high - T/2 (400, 300 MHz) |
 |---|---|---|---|---|
@@ -57,13 +60,33 @@ attempt 1, scaled by 1/1.22 on the cells.
 | 12 | 33.412 | 23.319 | 33.412 | +2.42, +2.63 ps |
 | 13 | 19.180 | 19.180 | 16.325 | -1.67, -2.64 ps |
 | 14 | 14.970 | 9.346 | 14.970 | +4.89, +5.51 ps |
+| 15 | 8.891 | 6.086 | 8.891 | +1.07, +1.16 ps |
+| 16 | 9.189 | 9.189 | 6.552 | +0.41, -0.15 ps |
+| 17 | 22.645 | 19.108 | 22.645 | -7.85, -10.37 ps |
+| 18 | 25.841 | 23.261 | 25.841 | +2.18, +2.18 ps |
+| 19 | 19.641 | 14.664 | 19.641 | +3.78, +3.83 ps |
+| 20 | 34.592 | 24.103 | 34.592 | -4.61, -6.42 ps |
+| 21 | 18.142 | 15.769 | 18.142 | -0.50, -1.24 ps |
+| 22 | 4.205 | 4.205 | 0.203 | +4.65, +5.35 ps |
+| 23 | 23.817 | 23.329 | 23.817 | +3.14, +3.32 ps |
+| 24 | 29.008 | 28.004 | 29.008 | +1.70, +1.66 ps |
+| 25 | 15.659 | 12.153 | 15.659 | +0.18, -0.48 ps |
+| 26 | 5.846 | 0.843 | 5.846 | -2.71, -3.98 ps |
+| 27 | 4.254 | 1.432 | 4.254 | +2.47, +2.71 ps |
+| 28 | 5.944 | 5.944 | 5.423 | +1.78, +2.23 ps |
+| 29 | 9.639 | 5.602 | 9.639 | +4.13, +4.45 ps |
+| 30 | 15.330 | 9.883 | 15.330 | -1.92, -2.76 ps |
 
-Figures 8.40 to 33.41 ps, one over 30 (sample 12), median 16.0 ps over
-the 14. Against attempt 1 sample 1 fell from 31.68 to 24.26 ps and sample
-12 from 45.15 to 33.41 ps, by 1.3 to 1.35, a little more than the 1.22 of
-the sigma, since the nominal part and the corrector's residual do not
-scale. The budget at these sizes is 21.0 ps rms at 400 MHz and 25.9 ps at
-300 MHz, and the median of the 14 figures lies near the 17.5 ps that a
+Figures 4.205 to 34.592 ps, two over 30 (samples 12 and 20), median
+15.5 ps, standard deviation 8.77 ps (signoff's summary); without mismatch
+6.439 ps. Against attempt 1 the samples over 30 fell from 7 to 2 and the
+worst from 45.15 to 34.59 ps; sample 1 fell from 31.68 to 24.26 ps and
+sample 12 from 45.15 to 33.41 ps, by 1.3 to 1.35, a little more than the
+1.22 of the sigma, since the nominal part and the corrector's residual do
+not scale. Tap 0's duty spreads over -7.85 to +5.27 ps at 400 MHz.
+
+The budget at these sizes is 21.0 ps rms at 400 MHz and 25.9 ps at
+300 MHz, and the median of the 30 figures lies near the 17.5 ps that a
 normal spread of 25.9 ps rms gives. A further step of this kind costs
 power: the loads' share falls as the square root of the line's current
 at L 0.35, and eight fingers would take the loop to about 13.7 mW at tt
@@ -104,20 +127,20 @@ two had failed:
 | 12 | 31.528 | 25.468 | 31.528 | +2.26, +2.77 ps |
 
 Figures 2.99 to 33.76 ps, two over 30 (samples 8 and 12), median 21.0 ps
-over the 12, against 16.0 ps over the first 14 of attempt 2. The
+over the 12, against 15.5 ps over the same 12 seeds of attempt 2. The
 resistors were removed again (commit 2c683a0): what a high-pass takes
 from cell 2's share it gives back on cell 1's and on the nominal part.
 
 ## Where it stands
 
 The row stays open on signoff/pending with attempt 2's figures: the cell
-of commit 7815d44, 8.40 to 33.41 ps over 14 samples. What is left needs
+of commit 7815d44, 4.205 to 34.592 ps over the 30 samples, two over. What is left needs
 more load area at the same current, which at L 0.35 only power buys (the
 share falls as the square root of the line's current), and which longer
 loads give only together with dll_replica, its vbp buffer and dll_bias's
 thresholds, all built from the cell's L 0.35 fingers. The worst sample
 has come out at 1.3 to 1.4 times the budget's sum at 300 MHz (45.15
-against 31.7 ps at commit 41fbf10, 33.41 against 25.9 ps at 7815d44), so
+against 31.7 ps at commit 41fbf10, 34.59 against 25.9 ps at 7815d44), so
 the row needs that sum under about 21 ps: about 2.6 times the load area
 of commit b6b24fb at its current, where attempt 2 has 1.5 times the area
 at 1.5 times the current.

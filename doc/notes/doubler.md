@@ -409,9 +409,9 @@ in the line bench's locked runs, as tail3 does.
 
 ## Open
 
-- adjacent_period fails under mismatch: 8.40 to 33.41 ps over the first
-  14 samples at ss with the six-finger cell (commit 7815d44), sample 12
-  over 30. The lvt loads of cells 1 and 2 set it ("Mismatch budget of the
+- adjacent_period fails under mismatch: 4.205 to 34.592 ps over the 30
+  samples at ss with the six-finger cell (commit 7815d44, run on 4a5e052),
+  samples 12 and 20 over 30. The lvt loads of cells 1 and 2 set it ("Mismatch budget of the
   2x clock" above; "adjacent_period: attempts").
 - At about 2.5 minutes a sample (149 s with three at once, commit 760d7d5)
   the 30 samples take about 75 minutes of one core, against the 35
