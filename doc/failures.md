@@ -39,6 +39,9 @@ the figures and the runs in full.
 | Crossing detector (two comparators to rail-to-rail with swapped inputs, outputs averaged) read 18 to 180 ps rms of tap 0 duty under mismatch at ss (24 seeds, scratch, ideal 50 % taps) | each comparator's lvt PMOS mirrors slew its output over about 500 ps at 12 to 24 uA, so their few-percent current mismatch becomes tens of ps of rise against fall delay; larger mirrors were slower and worse, smaller ones matched worse | averaged-level detector kept: 3.85 ps rms over 30 seeds on the line (scratch) |
 | With the offset network at 29 kohm the ss lock point left stage 2 at 80 % of its range (x - xr -218 mV) and tap 0 still moving 1.5 ps over the last 300 ns of 1200 ns | the correction of a 45 % reference takes about -0.22 V of ofp less ofn at ss, against a +-0.28 V range | 36 kohm: +-0.31 V at ss, -0.92 ps at 1200 ns, and then the next row |
 | Range bounded in volts (36 kohm poly network, 0.75 pF, commit c13baa7): tap 0 22.32 ps short at ff, 1.71 V, 125 C (line bench), and tap 0's sigma over 24 seeds at ss 5.30 ps against 3.84 | the bias current falls to 9.2 uA at the hot crossing while the line needs more correction there, and at ss stage 2 works near its ends, where its gain is low and the amplifier's output sits 120 to 210 mV below its diode node | withdrawn (commit fee65f4); open under review_R17_range |
+| adjacent_period 3.36 to 45.15 ps over the 30 samples at ss, 7 over 30 (CI 41fbf10) | the lvt loads of cells 1 and 2 (13 mV a finger) make duty errors of taps 1 and 2 that tail 3 follows; cell 2's biased loads carry two thirds of the variance (the doubler's design notes, "Mismatch budget of the 2x clock") | six fingers a device and 1.5x capacitors (commit 7815d44): 4.205 to 34.592 ps over the 30, samples 12 and 20 still over ("adjacent_period: attempts") |
+| Cell with W 4, L 0.7 loads (four times the area at the same current): low level 81 mV under vctrl, 30 % slower (scratch, ss, 400 MHz) | an lvt pfet's threshold rises from 0.20 V at L 0.35 to 0.33 V at L 0.7, and dll_replica is built from L 0.35 fingers | loads kept at L 0.35; longer loads need dll_replica and dll_bias to follow |
+| High-pass at the doubler's inputs (1.2 kohm from each coupled gate to vcm, commit 1302e5b): 2.99 to 33.76 ps over 12 samples at ss, two over 30 | it weakened cell 2's share 1.5 to 1.7 times but raised cell 1's and the nominal part (scratch sensitivities) | removed (commit 2c683a0; "adjacent_period: attempts", attempt 3) |
 
 ## Converters, arbiter, samplers (doc/notes/conv.md)
 
@@ -100,7 +103,7 @@ as a crash) are on the logic's page.
 | Step 1 of the bring-up: SPE 168 ps | the corrector's integrator started at a rail (reference at 0 V for the operating point) | balanced start in the bench, as the line bench does |
 | The loop bench stopped with an error after a good run (steps 2b, 3) | its check that the PFD's reset had fallen came at 110 ns; the reset fell at 123 ns | release and check at 140 ns |
 | The loop started 258 ps early instead of 100 ps late until the logic's write landed | the band bits come from the logic, band 0 until the manual write crosses to clk_ctl | none needed: the step is taken from the PFD's release, when the band is set (start +111 ps) |
-| adjacent_period 120 to 127 ps against 30 (doubler bench, nominal, every corner) | cell 0's duty correction leaves tap 0's sides at unequal low levels, so tail1 carries a 27 to 37 mV fundamental; the 2x period alternates | open: the doubler on tails 2 and 4 (inputs 90 degrees apart, 1 to 2 mV of fundamental) gave 2.1 to 3.6 ps at ss in a scratch copy; or a corrector that keeps tap 0 symmetric (doc/notes/doubler.md) |
+| adjacent_period 120 to 127 ps against 30 (doubler bench, nominal, every corner) | cell 0's duty correction leaves tap 0's sides at unequal low levels, so tail1 carries a 27 to 37 mV fundamental; the 2x period alternates | two restoring cells after the corrected cell keep tap 0's levels equal: 6.14 ps at ss without mismatch (commit 760d7d5); under mismatch see the rows of the delay line above |
 | Loop bench shortened to 0.2 us after release: not locked by the drift criterion (tt 2.1 to 4.3 ps, ss 5.7 to 5.9 ps against 2 ps; three attempts, doc/bringup.md, "Corners") | the phase error settles with a tail of about 90 to 100 ns after its first 40 ns; starting the corrector settled (and holding it there until release) did not remove it | the run stays at 0.4 us (ss 29 min, ff 40 min with other runs beside it); pending loop_runtime |
 | Doubler bench, mismatch sample 21 at ss (CI b4c681c): bench error, no figure | the bench's ideal loop accepts a band only with vctrl below a fraction of the window (0.986 V); this sample's bands 0 to 3 settled above it, bands 5 to 7 at the clamp | open: the bench is to pick the band by the logic's rule (first band below V_hi) when the doubler is rewired; the row is pending |
 | Doubler bench at about 245 s a mismatch sample at ss, 2 hours for the 30 | the line's start-up kicked the free integrator from -28 to -14 mV within 30 ns (sample 1, 400 MHz, scratch) and its loop took 600 ns to come back; four or five delay runs a frequency for vctrl | integrator held through the start-up (at DX0 at 400 MHz, at the sample's own rest at 300 MHz), vctrl from the corner's nominal solution and slope, KLU solver: 149 s a sample with three at once (still open, signoff/pending) |
