@@ -2,7 +2,7 @@
 * output pulled down by the whole tail current sits at vctrl, and drives vbp
 * at vctrl from a low impedance.
 *
-*   XR*  replica half cell, a quarter of dll_cell built from the cell's own
+*   XR*  replica half cell, a sixth of dll_cell built from the cell's own
 *        fingers: load (diode + biased device), the pair's conducting device
 *        (gate at VDD), tail on vbn. Its output rep is compared with vctrl.
 *        The biased load device takes its gate from vctrl: on vbp it would
@@ -16,7 +16,7 @@
 *        follows supply ripple: 340 to 590 MHz, phase margin about 64
 *        degrees, DC loop gain 38 to 40 dB (scratch AC runs over corners and
 *        the window, loop opened at XA1's gate; doc/notes/line.md).
-*   XV*  vbp buffer, a quarter of dll_cell with both load devices diode-
+*   XV*  vbp buffer, a sixth of dll_cell with both load devices diode-
 *        connected: at the replica's current its output is at the replica's
 *        output, vctrl, so vbp = vctrl (within 3 mV, scratch runs), driven
 *        from about 2 kohm instead of the filter node. vctrl then carries no current from the cells' gates
@@ -34,15 +34,15 @@
 *        amplifier 80 uA, bias 20 uA): above the plan's 0.2 mA, for the
 *        bandwidth on vbn's 0.5 pF and an exact copy in the buffer.
 .subckt dll_replica vctrl vbp vbn ibias VDD VSS
-* replica half cell, quarter size of dll_cell
-XRd rep rep VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 mult=1 $ dll_cell XLPd / 4
-XRb rep vctrl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 mult=1 $ dll_cell (XLPb + XLPt) / 4, gate on vctrl itself (a gate on vbp would close a positive loop through the buffer)
-XRn rep VDD rt VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 mult=1 $ dll_cell XM1 / 4, fully on as the pair's conducting side
-XRt rt vbn VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.3 mult=1 $ dll_cell XMT / 4
+* replica half cell, a sixth of dll_cell
+XRd rep rep VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 mult=1 $ dll_cell XLPd / 6
+XRb rep vctrl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 mult=1 $ dll_cell (XLPb + XLPt) / 6, gate on vctrl itself (a gate on vbp would close a positive loop through the buffer)
+XRn rep VDD rt VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 mult=1 $ dll_cell XM1 / 6, fully on as the pair's conducting side
+XRt rt vbn VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.3 mult=1 $ dll_cell XMT / 6
 * vbp buffer, eighth size, both load devices diode-connected
-XVd vbp vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 mult=2 m=2 $ dll_cell (XLPd + XLPb + XLPt) / 4, all diode
-XVn vbp VDD vt VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 mult=1 $ dll_cell XM1 / 4
-XVt vt vbn VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.3 mult=1 $ dll_cell XMT / 4
+XVd vbp vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 mult=2 m=2 $ dll_cell (XLPd + XLPb + XLPt) / 6, all diode
+XVn vbp VDD vt VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 mult=1 $ dll_cell XM1 / 6
+XVt vt vbn VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.3 mult=1 $ dll_cell XMT / 6
 * amplifier bias from ibias
 XBn ibias ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 mult=1 $ ibias diode, 10 uA
 XBm pb ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 mult=1 $ 10 uA into the PMOS diode
