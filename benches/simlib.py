@@ -41,6 +41,13 @@ _FATAL = re.compile(
 _MEAS = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)")
 
 
+# the corrector's integrating node less its reference xr when settled, V,
+# by reference frequency: doubler bench at ss without mismatch (x_settled,
+# commit 760d7d5). It only starts the corrector in the doubler and pi decks,
+# so a stale value costs settling time, not a figure.
+DCC_REST = {400e6: -0.028, 300e6: -0.030}
+
+
 class SimError(RuntimeError):
     pass
 
@@ -237,16 +244,41 @@ def cell_delay(run, band, vctrl, fref, ncyc=12, tag=None):
     return v["td_ps"] * 1e-12
 
 
-def solve_vctrl(delay, target, points, tol=0.3e-12, iters=5):
-    """vctrl at which delay(vctrl) = target, by secant steps on 1/td, which
-    is near linear in vctrl for td = d0 + a / (Vx - vctrl).
+def solve_vctrl(delay, target, points=(), tol=0.3e-12, iters=5, start=None,
+                window=None, bracket=None):
+    """vctrl at which delay(vctrl) = target, by steps on 1/td, which is near
+    linear in vctrl for td = d0 + a / (Vx - vctrl). Returns (vctrl, td).
 
     delay: a function of vctrl giving td in s, or None where no edge passes.
-    points: (vctrl, td) pairs already measured, at least one on each side of
-    the target. Returns (vctrl, td) of the last step. Fails when the points
-    do not bracket the target, when a step passes no edges, or when the
-    delay does not rise with vctrl between the bracketing points."""
+    With start = (vctrl, slope of 1/td in 1/(s V)) the solve steps from that
+    one point, then by secant, inside window = (lo, hi) when given. Without
+    a start, or where those steps do not reach tol, it needs points that
+    bracket the target: `points` ((vctrl, td) pairs already measured), with
+    those of bracket() added when it is given. Fails when the points do not
+    bracket the target, when a step passes no edges, or when the delay does
+    not rise with vctrl between the bracketing points."""
     pts = [p for p in points if p[1] is not None]
+    if start is not None:
+        v, slope = start
+        tried = []
+        for _ in range(iters):
+            if window is not None and not window[0] < v < window[1]:
+                break
+            td = delay(v)
+            if td is None:
+                break
+            tried.append((v, td))
+            if abs(td - target) < tol:
+                return v, td
+            if len(tried) > 1:
+                (v1, t1), (v2, t2) = tried[-2:]
+                if abs(v2 - v1) > 1e-6 and t1 != t2 and (1 / t2 - 1 / t1) / (v2 - v1) < 0:
+                    slope = (1 / t2 - 1 / t1) / (v2 - v1)
+            v = v + (1 / target - 1 / td) / slope
+        pts += tried
+    if bracket is not None:
+        pts += [p for p in bracket() if p[1] is not None]
+    n0 = len(pts)
     for _ in range(iters + 1):
         below = sorted(p for p in pts if p[1] <= target)
         above = sorted(p for p in pts if p[1] > target)
@@ -259,7 +291,7 @@ def solve_vctrl(delay, target, points, tol=0.3e-12, iters=5):
             raise SimError("cell delay does not rise with vctrl between "
                            "%.4f and %.4f V" % (v1, v2))
         best = min(pts, key=lambda p: abs(p[1] - target))
-        if abs(best[1] - target) < tol or len(pts) > len(points) + iters - 1:
+        if abs(best[1] - target) < tol or len(pts) > n0 + iters - 1:
             return best
         v = v1 + (v2 - v1) * (1 / t1 - 1 / target) / (1 / t1 - 1 / t2)
         td = delay(v)
@@ -267,6 +299,19 @@ def solve_vctrl(delay, target, points, tol=0.3e-12, iters=5):
             raise SimError("the line passes no edges at vctrl %.4f V" % v)
         pts.append((v, td))
     return min(pts, key=lambda p: abs(p[1] - target))
+
+
+def high_times(t, d0, period, after=0.0):
+    """Tap 0's high time less T/2 for each rising differential crossing of
+    d0 (tap0p - tap0n) after `after`, to the next falling crossing."""
+    r = crossings(t, d0, 0.0, rising=True)
+    f = crossings(t, d0, 0.0, rising=False)
+    out = []
+    for a in r[r > after]:
+        nxt = f[f > a]
+        if len(nxt):
+            out.append(nxt[0] - a - period / 2)
+    return np.array(out)
 
 
 def dcc_rest(run, band, vctrl, fref, guesses=(-0.04, -0.06), tol=2e-9, iters=4,
@@ -306,3 +351,51 @@ def dcc_rest(run, band, vctrl, fref, guesses=(-0.04, -0.06), tol=2e-9, iters=4,
         raise SimError("the corrector's rest point was not found: %s" % ", ".join(
             "%.4f V: %.1f nA" % (p[0], p[1] * 1e9) for p in pts))
     return best[0], best[2], best[1]
+
+
+def subckt_nodes(path, name):
+    """Internal nodes of subcircuit `name` in the netlist at `path` (ports
+    and ground left out), lower case."""
+    with open(path) as f:
+        text = re.sub(r"\n\+", " ", f.read())
+    m = re.search(r"^\.subckt\s+%s\s+(.*?)$(.*?)^\.ends" % re.escape(name), text,
+                  re.M | re.S | re.I)
+    if not m:
+        raise SimError("subcircuit %s not found in %s" % (name, path))
+    ports = {p.lower() for p in m.group(1).split() if "=" not in p}
+    nodes = set()
+    two = {"r": 2, "c": 2, "l": 2, "d": 2, "v": 2, "i": 2, "b": 2, "m": 4,
+           "e": 4, "g": 4, "s": 4, "q": 3}
+    for line in m.group(2).splitlines():
+        tok = line.split("$")[0].split()
+        if not tok or tok[0][0] in "*.":
+            continue
+        kind = tok[0][0].lower()
+        if kind == "x":
+            args = [t for t in tok[1:] if "=" not in t][:-1]
+        elif kind in two:
+            args = tok[1:1 + two[kind]]
+        else:
+            raise SimError("%s: device %s of an unknown kind" % (name, tok[0]))
+        nodes.update(a.lower() for a in args)
+    return sorted(nodes - ports - {"0", "gnd"})
+
+
+def state_lines(instance, nodes):
+    """Control lines for a deck's params: the deck echoes `state NODE VALUE`
+    for each node of `instance` (a hierarchical name) at its last point."""
+    return ".control\nset keep = ( %s )\n.endc\n" % " ".join(
+        "%s.%s" % (instance, n) for n in nodes)
+
+
+def read_state(run, tag):
+    """Node voltages a deck echoed as `state NODE VALUE` into its log."""
+    out = {}
+    with open(os.path.join(run.dir, tag + ".log")) as f:
+        for line in f:
+            m = re.match(r"^state\s+(\S+)\s+([-+0-9.eE]+)\s*$", line)
+            if m:
+                out[m.group(1)] = float(m.group(2))
+    if not out:
+        raise SimError("%s echoed no node state" % tag)
+    return out
