@@ -25,7 +25,9 @@ Xrx ref_in rxp rxn VDD 0 dll_refrx
 * bench fixture: until thold an ideal switch holds the corrector's
 * integrator dx0 from its reference (the bench's estimate of its rest), so
 * the line's start-up does not kick it (16 mV when free) and the detector's
-* filters and mirror settle first; then the loop finds the sample's own rest
+* filters and mirror settle first; then the loop finds the sample's own rest.
+* params.spice may start the corrector's nodes by .ic and names in `keep`
+* the nodes whose last values the deck echoes as `state NODE VALUE`
 Bx0 xinit 0 V = v(xline.xdcc.xr) + {dx0}
 Vsinit sinit 0 pwl(0 1 {thold} 1 {thold+0.01n} 0)
 Sinit xline.xdcc.x xinit sinit 0 dbl_swinit
@@ -42,5 +44,10 @@ Cbo bufo 0 50f
 let tw = tstop_c - tkeep_c
 tran $&stp_c $&tstop_c $&tw $&stp_c
 wrdata doubler.txt v(clk2x) v(tap0p)-v(tap0n) v(tap4p)-v(tap4n) v(tail1) v(tail3) v(xline.xdcc.x)-v(xline.xdcc.xr) i(Vdbl)
+let last = length(time) - 1
+foreach node $keep
+  let val = v($node)[last]
+  echo "state $node $&val"
+end
 .endc
 .end

@@ -4,11 +4,14 @@ dll_refrx, the line (levels/dll_line.spice) and dll_doubler on transistors,
 dll_bias's currents, ref_in at 45 % duty. There is no loop: vctrl is solved
 with the line delay deck so that the mean cell delay of cells 1 to 4 is
 T/8, in the band that the band search takes at the corner, and held there
-by a source. The solve starts from the corner's nominal solution (VC0).
+by a source. The solve steps from the corner's nominal solution (VC0), at
+300 MHz moved by the sample's offset found at 400 MHz.
 The corrector's integrator is held for HOLD_NS while the line starts,
-then runs free to the sample's own rest: at 400 MHz from its settled value
-at the corner (DX0), at 300 MHz from the sample's own rest at 400 MHz. The
-doubler drives one sky130_fd_sc_hd__clkbuf_8 and 50 fF.
+then runs free to the sample's own rest: at 400 MHz from its rest at the
+corner (simlib.DCC_REST), at 300 MHz with every node of the corrector where
+the sample's 400 MHz run left it. A run whose tap 0 still moves over the
+window is run once more from its own last state. The doubler drives one
+sky130_fd_sc_hd__clkbuf_8 and 50 fF.
 
     adj_period_ps  largest |P(k+1) - P(k)| over 64 periods P of clk2x after
                    SETTLE_NS, the worse of 300 and 400 MHz
@@ -28,11 +31,15 @@ import simlib  # noqa: E402
 
 DUTY = 0.45
 NPER = 64
-# hold and settling, ns: at the first frequency the integrator starts from
-# DX0, at the second from the sample's own rest at the first, moved by
-# DX0's difference
-HOLD_NS = {400e6: 50.0, 300e6: 150.0}
-SETTLE_NS = {400e6: 400.0, 300e6: 250.0}
+# largest time step, ps: T2x/100 at 400 MHz costs 1.7 times as much for the
+# same figures within 0.25 ps; 33 ps (T2x/50 at 300 MHz) moved one by 0.6 ps
+STEP_PS = 25.0
+# hold and settling, ns: at 400 MHz the integrator is held at its rest at
+# the corner (simlib.DCC_REST); at 300 MHz every node of the corrector starts
+# where the sample's 400 MHz run ended, the integrator moved by DCC_REST's
+# difference
+HOLD_NS = {400e6: 50.0, 300e6: 100.0}
+SETTLE_NS = {400e6: 400.0, 300e6: 200.0}
 SETTLED_PS = 2.0   # largest move of tap 0's duty over the measured window
 # window samplers' offset, as in the line bench
 SAMPLER_OFFSET_LO = 0.043
@@ -45,16 +52,10 @@ BAND = {"tt": {400e6: 1, 300e6: 3},
         "ss": {400e6: 0, 300e6: 2},
         "ff": {400e6: 4, 300e6: 7}}
 
-# corrector's integrator less its reference when settled, V: ss from this
-# bench without mismatch (x_settled); tt and ff were not run and take the
-# ss values, which only lengthens their settling
-DX0 = {"tt": {400e6: -0.028, 300e6: -0.030},
-       "ss": {400e6: -0.028, 300e6: -0.030},
-       "ff": {400e6: -0.028, 300e6: -0.030}}
-
-
 # nominal solution and slope d(1/td)/dvctrl, 1/(s V), at the corner (line
-# delay deck without mismatch); the solve starts there
+# delay deck without mismatch, doubler bench at ss, commit 760d7d5); they
+# only start the solve, which brackets the target from the window's ends
+# when these steps do not reach it
 VC0 = {"ss": {400e6: 0.9890, 300e6: 0.9747}}
 SLOPE = {"ss": {400e6: -6.91e9, 300e6: -5.06e9}}
 
@@ -77,59 +78,49 @@ def kit_cells(run):
         f.write("* %s, from %s\n%s\n" % (KIT_CELL, lib, m.group(0)))
 
 
-def solve(run, corner, fref, v_lo, v_hi):
-    """Band and vctrl at which the mean cell delay is T/8."""
+def solve(run, corner, fref, v_lo, v_hi, shift=0.0):
+    """Band and vctrl at which the mean cell delay is T/8. shift moves the
+    start from the corner's nominal solution (a sample's offset found at
+    the other frequency)."""
     band = BAND[corner][fref]
     target = 0.125 / fref
     delay = lambda v: simlib.cell_delay(run, band, v, fref)  # noqa: E731
+
+    def bracket():
+        points = [(v_lo, delay(v_lo))]
+        v = v_hi
+        for _ in range(4):
+            td = delay(v)
+            points.append((v, td))
+            if td is not None and td > target:
+                break
+            v = v + 0.03 if td is not None else v - 0.5 * (v - v_lo)
+        return points
+
+    start = None
     if corner in VC0:
-        return (band,) + newton(delay, target, VC0[corner][fref],
-                                SLOPE[corner][fref], v_lo, v_hi)
-    points = [(v_lo, delay(v_lo))]
-    v = v_hi
-    for _ in range(4):
-        td = delay(v)
-        points.append((v, td))
-        if td is not None and td > target:
-            break
-        v = v + 0.03 if td is not None else v - 0.5 * (v - v_lo)
-    vctrl, td = simlib.solve_vctrl(delay, target, points)
+        start = (VC0[corner][fref] + shift, SLOPE[corner][fref])
+    vctrl, td = simlib.solve_vctrl(delay, target, start=start, window=(v_lo, v_hi),
+                                   bracket=bracket, iters=4)
     return band, vctrl, td
 
 
-def newton(delay, target, v, slope, v_lo, v_hi, tol=0.3e-12, steps=4):
-    """vctrl from the corner's nominal solution, stepping on 1/td with the
-    corner's slope, then by secant."""
-    points = []
-    for _ in range(steps):
-        if not v_lo < v < v_hi:
-            raise simlib.SimError("vctrl step to %.4f V leaves %.4f to %.4f V"
-                                  % (v, v_lo, v_hi))
-        td = delay(v)
-        if td is None:
-            raise simlib.SimError("the line passes no edges at vctrl %.4f V" % v)
-        points.append((v, td))
-        if abs(td - target) < tol:
-            return v, td
-        if len(points) > 1:
-            (v1, t1), (v2, t2) = points[-2:]
-            if abs(v2 - v1) > 1e-6 and t1 != t2:
-                slope = (1 / t2 - 1 / t1) / (v2 - v1)
-        v = v + (1 / target - 1 / td) / slope
-    raise simlib.SimError("cell delay %.2f ps after %d steps, target %.2f ps"
-                          % (td * 1e12, steps, target * 1e12))
-
-
-def adjacent(run, fref, vdd, band, vctrl, dx0):
+def adjacent(run, fref, vdd, band, vctrl, dx0, preset, nodes):
+    """One doubler run; returns the figure, the integrator's mean offset over
+    the window, tap 0's move over the window and the corrector's last state."""
     t2 = 0.5 / fref
     settle = SETTLE_NS[fref]
     tstop = settle + (NPER + 3) * t2 * 1e9
+    tag = "dbl_%dM" % (fref / 1e6)
+    extra = simlib.state_lines("xline.xdcc", nodes)
+    extra += "".join(".ic v(%s)=%.9g\n" % (n, v) for n, v in sorted(preset.items()))
     run.sim("doubler.cir", dict(fref=fref, duty=DUTY, band=band,
                                 vctrl="%.5f" % vctrl, dx0="%.6f" % dx0,
                                 thold="%gn" % HOLD_NS[fref], tstop="%gn" % tstop,
                                 tkeep="%gn" % (tstop - settle + 2),
-                                stp="%gp" % (t2 / 100 * 1e12)),
-            tag="dbl_%dM" % (fref / 1e6))
+                                stp="%gp" % STEP_PS),
+            tag=tag, extra=extra)
+    state = simlib.read_state(run, tag)
     cols = run.table("doubler.txt")
     if len(cols) != 8:
         raise simlib.SimError("doubler.txt has %d columns, not 8" % len(cols))
@@ -145,10 +136,7 @@ def adjacent(run, fref, vdd, band, vctrl, dx0):
                               "2x clock" % (per.min() * 1e12, per.max() * 1e12,
                                             fref / 1e6))
     adj = np.max(abs(np.diff(per)))
-    r0 = simlib.crossings(t, d0, 0.0, rising=True)
-    f0 = simlib.crossings(t, d0, 0.0, rising=False)
-    r0 = r0[r0 > settle * 1e-9]
-    high = np.array([f0[f0 > x][0] - x - 0.5 / fref for x in r0 if np.any(f0 > x)])
+    high = simlib.high_times(t, d0, 1 / fref, settle * 1e-9)
     if len(high) < 2 * 16:
         raise simlib.SimError("tap 0 has %d cycles in the measured window"
                               % len(high))
@@ -161,10 +149,23 @@ def adjacent(run, fref, vdd, band, vctrl, dx0):
              fref / 1e6, band, vctrl, per.min() * 1e12, per.max() * 1e12,
              adj * 1e12, high.mean() * 1e12, move, xoff[m].mean(),
              tail1[m].mean(), tail3[m].mean(), -idbl[m].mean() * 1e3))
-    if abs(move) > SETTLED_PS:
-        raise simlib.SimError("the corrector had not settled at %.0f MHz: tap 0's "
-                              "duty moved %.2f ps over the window" % (fref / 1e6, move))
-    return adj, xoff[m].mean()
+    return adj, xoff[m].mean(), move, state
+
+
+def settled(run, fref, vdd, band, vctrl, dx0, preset, nodes):
+    """adjacent() until tap 0 has settled: a run that has not starts once
+    more from its own last state, so a poor start costs a run, not a figure."""
+    for attempt in range(2):
+        adj, x_settled, move, state = adjacent(run, fref, vdd, band, vctrl, dx0,
+                                               preset, nodes)
+        if abs(move) <= SETTLED_PS:
+            return adj, state
+        info("%.0f MHz: tap 0's duty moved %.2f ps over the window; run again "
+             "from the corrector's last state" % (fref / 1e6, move))
+        preset = state
+        dx0 = state["xline.xdcc.x"] - state["xline.xdcc.xr"]
+    raise simlib.SimError("the corrector had not settled at %.0f MHz: tap 0's "
+                          "duty moved %.2f ps over the window" % (fref / 1e6, move))
 
 
 def body():
@@ -180,6 +181,10 @@ def body():
                 and re.search(r"^\.option\s+seed\s*=\s*%d\b" % seed, head, re.M)):
             raise simlib.SimError("sample %d: the corner header does not switch "
                                   "mismatch on with that seed" % seed)
+    nodes = simlib.subckt_nodes(os.environ["SIGNOFF_NETLIST"], "dll_dcc")
+    for n in ("x", "xr"):
+        if n not in nodes:
+            raise simlib.SimError("dll_dcc has no node %s" % n)
     t_start = time.time()
     b = run.sim("line_bias.cir", tag="bias")
     for k in ("vlo", "vhi"):
@@ -188,17 +193,24 @@ def body():
     v_lo = b["vlo"] + SAMPLER_OFFSET_LO
     v_hi = b["vhi"] - SAMPLER_OFFSET_HI
     worst = []
-    dx0 = DX0[corner][400e6]
+    shift = 0.0
+    dx0 = simlib.DCC_REST[400e6]
+    preset = {}
     for fref in (400e6, 300e6):
         t_solve = time.time()
-        band, vctrl, td = solve(run, corner, fref, v_lo, v_hi)
+        band, vctrl, td = solve(run, corner, fref, v_lo, v_hi, shift)
         info("%.0f MHz: cell delay %.2f ps at vctrl %.4f V in band %d (T/8 %.2f ps), "
              "solved in %.0f s" % (fref / 1e6, td * 1e12, vctrl, band,
                                    0.125e12 / fref, time.time() - t_solve))
         t_run = time.time()
-        adj, x_settled = adjacent(run, fref, vdd, band, vctrl, dx0)
+        adj, state = settled(run, fref, vdd, band, vctrl, dx0, preset, nodes)
         worst.append(adj)
-        dx0 = x_settled + DX0[corner][300e6] - DX0[corner][400e6]
+        if corner in VC0:
+            shift = vctrl - VC0[corner][fref]
+        move = simlib.DCC_REST[300e6] - simlib.DCC_REST[400e6]
+        preset = dict(state)
+        preset["xline.xdcc.x"] += move
+        dx0 = preset["xline.xdcc.x"] - preset["xline.xdcc.xr"]
         info("%.0f MHz: doubler run %.0f s" % (fref / 1e6, time.time() - t_run))
     info("corner %s, seed %s, run time %.0f s" % (corner, seed, time.time() - t_start))
     simlib.emit("adj_period_ps", max(worst) * 1e12, "%.3f")
