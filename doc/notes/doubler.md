@@ -171,24 +171,27 @@ ff (scratch `blk.py`; with W 8: 18.2 / 19.8 fF at ss). No current, no bias.
   deck (`simlib.cell_delay`) so that the mean delay of cells 1 to 4 is T/8
   within 0.3 ps, in the band that the band search ends in at the corner
   (table BAND, from the line bench's band delays), and held by a source
-  during the run. At ss the solve starts from the nominal solution (table
-  VC0) and steps on 1/td with the corner's slope (table SLOPE), then by
-  secant: two or three delay runs a frequency. Other corners bracket the
-  target from V_lo and V_hi as before.
+  during the run. At ss the solve steps on 1/td from the nominal solution
+  (table VC0) with the corner's slope (table SLOPE), then by secant, with
+  `simlib.solve_vctrl`; at 300 MHz the start is moved by the sample's own
+  offset from VC0 at 400 MHz, which samples 1 to 3 carry over within
+  0.4 mV. Where those steps leave the window or do not reach 0.3 ps, and at
+  the other corners, the target is bracketed from V_lo and V_hi.
 - An ideal switch (100 ohm) holds the corrector's integrator for the first
   HOLD_NS, while the line starts and the detector's filters and mirror
   settle. The integrator then runs free to the sample's own rest until
-  SETTLE_NS. At 400 MHz it is held for 50 ns at its settled offset from its
-  reference at the corner (table DX0, from this bench without mismatch,
-  printed as x_settled) and settles until 400 ns. At 300 MHz it is held for
-  150 ns at the sample's own x_settled at 400 MHz, moved by DX0's
-  difference between the frequencies (-1.9 mV, which samples 1 to 3 show
-  within 0.2 mV), and settles until 250 ns.
+  SETTLE_NS. At 400 MHz it is held for 50 ns at the corner's rest
+  (`simlib.DCC_REST`, which the pi bench's lock deck also starts from) and
+  settles until 400 ns. At 300 MHz every node of dll_dcc starts where the
+  sample's 400 MHz run left it (the deck echoes them at its last point), the
+  integrator moved by DCC_REST's difference between the frequencies
+  (-2 mV); it is held for 100 ns and settles until 200 ns.
 - Figure: the largest |P(k+1) - P(k)| over 64 periods of clk2x after
-  SETTLE_NS, the worse of the two frequencies. The run fails when tap 0's
-  high time moves more than 2 ps between the first and last 16 cycles of
-  the window (the corrector not settled).
-- Steps: T2x/100 (trap, KLU solver).
+  SETTLE_NS, the worse of the two frequencies. A run in which tap 0's high
+  time moves more than 2 ps between the first and last 16 cycles of the
+  window is run once more from the corrector's last state; a second such
+  run ends the bench with an error.
+- Steps: at most 25 ps (trap, KLU solver).
 - Mismatch: signoff's sample header sets `MC_MM_SWITCH=1` and `.option
   seed=N`; the bench checks that it does.
 
@@ -201,8 +204,50 @@ doublet, so SETTLE_NS is 400 at 400 MHz. The 2x period's alternation
 follows tap 0's duty at about 1.2 ps a ps while the corrector settles, so
 the settled check (2 ps) alone does not bound the figure's error: with
 200 ns of free settling sample 3 read 10.577 ps against 8.707 ps while
-tap 0 moved under 2 ps. A coarse step for the settling (125 ps) shifts the integrator's rest
-by 0.9 mV (scratch), about 13 ps of duty, so the whole run keeps T2x/100.
+tap 0 moved under 2 ps. A coarse step for the settling (125 ps) shifts the
+integrator's rest by 0.9 mV (scratch), about 13 ps of duty.
+
+### Run time
+
+Where a sample's time goes, and what was tried (runs of 2026-12-22 on
+commit b6b24fb's design, two simulations of this task at once beside other
+work on the machine's 8 cores):
+
+- Held at -28 mV from the start, the integrator's current settles over
+  about 150 ns (2.6 uA at 10 ns, 128 nA at 50 ns, 29 nA at 100 ns, 18 nA at
+  190 ns; nominal, 400 MHz, scratch). After a step of the held value the
+  duty settles with about 20 ns a time constant (sample 2). A solve of the
+  sample's rest from held points would need that long for each point.
+- Released at 50 ns, the figure of samples 1 and 2 at 400 MHz still moves
+  0.1 to 0.4 ps between windows that start at 400 and 500 ns, while tap 0's
+  duty moves under 0.05 ps: the window's place, not only the corrector's
+  rest, sets the figure at that precision, so the 400 MHz schedule stays.
+- The largest time step sets most of the cost: 200 ns at 400 MHz took
+  36.3 s at T2x/100 (12.5 ps) and 22.3 s at T2x/50, run side by side. At 25
+  ps the 400 MHz figures of samples 1 and 2 moved -0.12 and +0.22 ps; at
+  33 ps (T2x/50 at 300 MHz) sample 2's 300 MHz figure moved +0.6 ps. The
+  bench takes 25 ps at both frequencies. Below 25 ps the edges set the step
+  (T2x/25 saved 16 % more and moved the nominal figure 2.8 ps).
+- Without the doubler and its load the same deck took 20 % less time.
+- Every node of dll_dcc preset from the sample's 400 MHz run, against the
+  integrator alone, gave the same 300 MHz figure within 0.01 ps from 200 ns
+  on (sample 2, scratch). The preset is kept (it costs nothing); the shorter
+  300 MHz hold and settling come from the runs, which read the same from
+  200 to 350 ns.
+
+| run | before: adj_period_ps (400, 300 MHz) | time | after: adj_period_ps (400, 300 MHz) | time |
+|---|---|---|---|---|
+| nominal | 6.136 (6.136, 4.830) | 117 s | 6.243 (6.243, 5.014) | 92 s |
+| seed 1 | 31.682 (26.607, 31.682) | 132 s | 31.583 (26.490, 31.583) | 93 s |
+| seed 2 | 10.712 (10.712, 9.822) | 133 s | 10.934 (10.934, 9.992) | 88 s |
+| seed 3 | 9.250 (9.250, 8.616) | 130 s | 9.278 (9.278, 8.864) | 92 s |
+
+Before: the bench of commit b6b24fb; after: commit dfaa9a2. Both with
+`signoff sim signoff/dll.toml doubler --corner ss --samples 0` and
+`--samples 3 -j 2`. A sample now takes the 400 MHz solve (three delay
+runs, 7 to 10 s), the 400 MHz run (484 ns, 44 to 55 s), the 300 MHz solve
+(one or two delay runs, 3 to 6 s) and the 300 MHz run (312 ns, 29 to
+33 s). About 60 s a sample is not reached.
 
 ### Runs
 
@@ -317,14 +362,9 @@ in the line bench's locked runs, as tail3 does.
   at ss, commit 760d7d5) and has not been run over the 30. The span cells'
   own mismatch sets it: tails 1 and 3 follow the pair offsets of cells 1 and 3 and the duty
   errors of taps 1 and 2, which no corrector on tap 0 sees.
-- At about 2.5 minutes a sample (149 s with three at once, commit 760d7d5)
-  the 30 samples take about 75 minutes of one core, against the 35
-  minutes aimed at. The corrector's settling at 400 MHz (400 ns after the
-  line's start-up) and the fine step (T2x/100) set it. Presetting the detector's
-  mirror and filter nodes as well as the integrator, from the sample's own
-  400 MHz run, is the next step to try: with the integrator alone preset at
-  the sample's rest the release still moved it 0.7 mV (sample 3, 300 MHz,
-  scratch).
+- At about 90 s a sample (two at once, commit dfaa9a2) the 30 samples take
+  about 45 minutes of one core, against the 30 aimed at. The 400 MHz run
+  (484 ns from the line's start-up) is half of it (Run time).
 - Supply sensitivity of the falling edges: dll_refrx 0.064 to 0.080 ps/mV
   (ref_in falling), dll_doubler's clk2x falling 0.13 to 0.15 ps/mV. The 2x
   timing edges (clk2x rising) are at 0.031 to 0.041 ps/mV in the doubler.
