@@ -13,11 +13,11 @@ signoff runs it once for each fref of the row pi_inl (SIGNOFF_FREF, Hz).
 3. Lock run (benches/pi_lock.cir): ref_in through dll_refrx, the line in
    that band with its behavioural loop from that vctrl, dll_pimux on the
    taps at code 0 (benches/pi_taps.cir), for LOCK_NS (a whole number of
-   cycles): the line's duty-cycle corrector (time constant about 100 ns,
-   but starting at either end of its range) settles with vctrl held at
-   that value until EN_NS, then the loop trims the span. In its last eight
-   cycles the loop is off and a 2 mV step of vctrl gives the span's error
-   and its slope against vctrl. Its last point, every node, is saved.
+   cycles). The corrector's integrator is held at its rest (simlib.DCC_REST)
+   for HOLD_NS and settles with vctrl held until EN_NS; then the loop trims
+   the span. In its last eight cycles the loop is off and a 2 mV step of
+   vctrl gives the span's error, its slope against vctrl and tap 0's high
+   time. Its last point, every node, is saved.
 4. Sweep run (benches/pi.cir): the same circuit with dll_pi driving one
    clkbuf_8 and 50 fF, started from the lock run's last point (.ic on
    every node; dll_pi from its operating point), with the loop off and
@@ -47,8 +47,9 @@ drift_lsb (code 0 at the end less code 0 at the start), spread_lsb (largest
 spread of a code's measured edges), delay0_ps (tap 0 to clk1x at code 0),
 i_pi_ma (mean
 supply current of dll_pimux and dll_pi), lsb_ps, lock_vctrl_v and
-lock_span_err_ps (the lock run's vctrl and span error before its vctrl
-step), span_slope_ps_per_mv (the span's slope against vctrl), ic_nodes (nodes carried into the sweep), lock_s,
+lock_span_err_ps and lock_tap0_duty_ps (the lock run's vctrl, span error
+and tap 0's high time less T/2 before its vctrl step),
+span_slope_ps_per_mv (the span's slope against vctrl), ic_nodes (nodes carried into the sweep), lock_s,
 sweep_s, run_s (seconds).
 The phase errors per code go to pi_codes.csv in the run folder.
 """
@@ -57,14 +58,13 @@ import time
 
 import numpy as np
 
-from simlib import (Run, SimError, cell_delay, corner, crossings, emit, main,
-                    solve_vctrl)
+from simlib import (DCC_REST, Run, SimError, cell_delay, corner, crossings,
+                    emit, high_times, main, solve_vctrl)
 
 LOCK_NS = 1200    # lock run, ns
-EN_NS = 700       # the loop is held off (vctrl at the start value) until here:
-                  # the duty-cycle corrector may start at either end of its
-                  # range (its integrator's operating point) and needs about
-                  # 500 ns or more to settle; held, vctrl stays near lock
+HOLD_NS = 50      # the corrector's integrator held at simlib.DCC_REST until here
+EN_NS = 700       # the loop is held off (vctrl at the start value) until here,
+                  # while the corrector settles; held, vctrl stays near lock
 LOCK_STEPS = 64   # largest time step of the lock run: T / LOCK_STEPS (trap)
 N_PRE = 3         # sweep run: reference cycles before the first code
 N_CYC = 3         # reference cycles a code
@@ -221,9 +221,9 @@ def restore(run, vecs, raw):
 def lock_span(vecs, T):
     """From the lock run's last eight cycles (loop off, vctrl stepped by a
     charge four cycles before the end): the span error (tap 0 to tap 4,
-    rising differential crossings, less T/2) and vctrl before and after the
-    step, each the mean over the three whole cycles that follow a settling
-    cycle."""
+    rising differential crossings, less T/2), tap 0's high time less T/2
+    and vctrl before and after the step, each the mean over the three whole
+    cycles that follow a settling cycle."""
     def vec(n):
         for k in (n, "v(%s)" % n):
             if k in vecs:
@@ -231,7 +231,8 @@ def lock_span(vecs, T):
         raise SimError("the lock run saved no %s" % n)
     t = vec("time")
     vc = vec("vctrl")
-    r0 = crossings(t, vec("tap0p") - vec("tap0n"), 0.0)
+    d0 = vec("tap0p") - vec("tap0n")
+    r0 = crossings(t, d0, 0.0)
     r4 = crossings(t, vec("tap4p") - vec("tap4n"), 0.0)
     t_end = t[-1]
     out = []
@@ -241,9 +242,12 @@ def lock_span(vecs, T):
         if len(spans) < 2:
             raise SimError("the lock run's last cycles hold %d spans"
                            % len(spans))
+        high = high_times(t, d0, T, a)
+        high = high[:len(spans)]
         sel = (t >= a) & (t < b)
-        out.append((float(np.mean(spans)) - T / 2, float(np.mean(vc[sel]))))
-    (e1, v1), (e2, v2) = out
+        out.append((float(np.mean(spans)) - T / 2, float(np.mean(high)),
+                    float(np.mean(vc[sel]))))
+    (e1, h1, v1), (e2, h2, v2) = out
     if not v2 - v1 > 0.5e-3:
         raise SimError("the lock run's vctrl step moved vctrl %.2f mV"
                        % ((v2 - v1) * 1e3))
@@ -251,7 +255,7 @@ def lock_span(vecs, T):
     if not slope > 0:
         raise SimError("the span falls as vctrl rises (%.1f ps/mV)"
                        % (slope * 1e9))
-    return e1, v1, e2, v2, slope
+    return e1, h1, v1, e2, v2, slope
 
 
 def analyse(run, codes, t0, T, vdd, vlo, vhi):
@@ -333,6 +337,8 @@ def body():
     n_lock = int(np.ceil(LOCK_NS * 1e-9 / T))
     t_lock = time.time()
     v = run.sim("pi_lock.cir", {"fref": f, "band": band, "vc0": "%.5f" % vc0,
+                                "dx0": "%.6f" % DCC_REST[f],
+                                "thold": "%.6g" % (HOLD_NS * 1e-9),
                                 "tstop": "%.6g" % (n_lock * T),
                                 "ten": "%.6g" % (EN_NS * 1e-9),
                                 "tmax": "%.4g" % (T / LOCK_STEPS)},
@@ -341,7 +347,7 @@ def body():
         raise SimError("pi_lock.cir printed no vctrl_end")
     vecs = read_raw(run, "pi_lock.raw")
     nodes = restore(run, vecs, "pi_lock.raw")
-    e1, v1, e2, v2, sslope = lock_span(vecs, T)
+    e1, h1, v1, e2, v2, sslope = lock_span(vecs, T)
     # the sweep holds vctrl where the span is T/2: from the lock run's last
     # point, by the span's slope measured there
     vhold = v2 - e2 / sslope
@@ -380,6 +386,7 @@ def body():
     emit("lsb_ps", T / 64 * 1e12, "%.2f")
     emit("lock_vctrl_v", v1, "%.5f")
     emit("lock_span_err_ps", e1 * 1e12, "%.2f")
+    emit("lock_tap0_duty_ps", h1 * 1e12, "%.2f")
     emit("span_slope_ps_per_mv", sslope * 1e9, "%.3f")
     emit("ic_nodes", nodes, "%d")
     emit("lock_s", t_lock, "%.0f")

@@ -9,19 +9,19 @@
 * benches/pi.py reads the span's error and its slope against vctrl.
 * The loop is held off until ten (vctrl stays at vc0 meanwhile) while the
 * line's duty-cycle corrector settles.
-* Parameters (params.spice): fref, band, vc0, ten, tstop, tmax.
+* Parameters (params.spice): fref, band, vc0, dx0, thold, ten, tstop, tmax.
 .include header.spice
 .include cells.spice
 .include params.spice
 .include levels/dll_line.spice
 .include benches/behav/pi_loop.spice
 .include benches/pi_taps.cir
-* bench fixture: until 50 ns an ideal switch holds the corrector's
-* integrator 28 mV below its reference (its rest at ss in the doubler bench),
-* so it does not start at an end of its range, where the slow corners' line
-* passes no edge to tap 4
-Bx0 xinit 0 V = v(xline.xdcc.xr) - 0.028
-Vsinit sinit 0 pwl(0 1 50n 1 50.01n 0)
+* bench fixture: until thold an ideal switch holds the corrector's
+* integrator dx0 from its reference (its rest, simlib.DCC_REST), so it does
+* not start at an end of its range, where the slow corners' line passes no
+* edge to tap 4
+Bx0 xinit 0 V = v(xline.xdcc.xr) + {dx0}
+Vsinit sinit 0 pwl(0 1 {thold} 1 {thold + 10p} 0)
 Sinit xline.xdcc.x xinit sinit 0 pi_swinit
 .model pi_swinit sw vt=0.5 vh=0.1 ron=100 roff=1e16
 Ven en 0 pwl(0 0 {ten} 0 {ten + 10p} 1 {tstop - 8/fref} 1 {tstop - 8/fref + 10p} 0)

@@ -130,3 +130,16 @@ as a crash) are on the logic's page.
 | Pi bench with its loop on tap 0's falling edge and a 200 ns lock run: span -168 ps (300 MHz) and -112 ps (400 MHz) off T/2 at ss | the loop's reference, tap 0's high time, follows vctrl (about 0.55 ps/mV) faster than the corrector restores it | the bench keeps its loop on the rising span at T/2 and its 1.2 us lock run (pending pi_runtime) |
 | The pi bench ended with an error at ss on the line's new corrector (CI of commit 4f80a5f: "the lock run's last cycles hold 0 spans", vctrl ran to 2.1 V) | the corrector started from the operating point at an end of its range, where the slow corner's line passes no edge to tap 4 (review R17's range, still open) | a bench fixture holds the integrator 28 mV below its reference for the first 50 ns (pi bench at ss: INL 0.259 and 0.451 LSB) |
 | The planted filter fault was not caught in CI of commit 4f80a5f: the model bench in the fault's copy had not finished | the model bench now measures the corrector on transistors (about 4.5 minutes a corner alone) and ran beside 20 other fault runs, past its 5-minute time-out | the model bench's time-out is 10 minutes |
+
+## Benches' run time (benches/doubler.py, pi.py, line.py; doc/notes/doubler.md, doc/notes/pi.md)
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Line bench's tap0_duty read at the end of a limit cycle: tap 0's high time less T/2 swung from 0.2 to 3.1 ps with a period of about 250 ns to the end of the 1.2 us lock run (1.918 ps at its end; tt, scratch copy of the lock deck with every point kept, commit b6b24fb) | ngspice's default sparse solver: with KLU the same deck settles from 450 ns at 1.24 to 1.61 ps (1.432 ps at 1.2 us, 113 s against 186 s) | KLU on the lock deck, whose run stays 1.2 us: at tt, 125 C, 1.71 V the lock needs about 1 us with KLU too (its start is 63 mV from lock), and a 600 ns run read 4.175 ps there against 1.989 |
+| Line bench's delay deck with KLU ended with "Error: 7.82677e+203, 2 out of range for ^" (band 0 at V_lo, tt, -40 C) | KLU on that deck | the delay deck keeps the default solver (KLU gave the same delays there, 0.001 ps, at the same time) |
+| Doubler bench at a 33 ps step (T2x/50 at 300 MHz): sample 2's 300 MHz figure 0.6 ps above the T2x/100 run | the clk2x edges are not followed at that step | 25 ps at both frequencies (within 0.25 ps of T2x/100 on the nominal run and samples 1 to 3) |
+| Pi bench with its loop on tap 0's falling edge and a 400 ns lock run (corrector held 50 ns at its rest, loop from 300 ns): pi_inl 0.311 and 0.592 LSB, pi_dnl 0.513 LSB at 400 MHz, drift -0.40 LSB at ss, against 0.259 and 0.451 LSB | the corrector had not settled when the loop started, and moved on through the sweep; the loop's error was still 34 ps at the lock run's end | the lock run keeps 1.2 us on the rising span (pending pi_runtime) |
+| The same loop with the 1.2 us lock run: the sweep's span 46 and 30 ps short of T/2 at ss, pi_inl 0.656 and 0.886 LSB, pi_dnl 0.614 LSB | the loop's error (tap 4 rising less tap 0 falling) moved only 0.84 to 1.27 ps/mV over the four cycles of the slope step, since tap 0's fall follows vctrl, so the sweep's vctrl from that slope was 17 mV off | as above |
+| Pi sweep held where tap 4 rises as tap 0 falls, from the rising-span lock run: pi_inl 0.365 and 0.602 LSB at ss against 0.259 and 0.451 | tap 0's high time at the lock run's end was 7.5 and 6.6 ps short of T/2 in the pi bench's loading, so the line was held 14 to 16 ps short of T/2 | as above; the bench prints lock_tap0_duty_ps |
+| Pi sweep at T/64: spread_lsb 0.230 against 0.035 (ss, 400 MHz, the lock state of commit b6b24fb, scratch) | the edges are not followed at that step | T/128 kept; KLU took the sweep from 147 to 93 s with every figure equal |
+

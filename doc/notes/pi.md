@@ -207,3 +207,52 @@ The bench as kept, at commit 1f6ad23, `signoff sim signoff/dll.toml pi
 --corner ss`: inl_lsb 0.362 (300 MHz) and 0.414 (400 MHz), dnl_lsb 0.188
 and 0.149, run_s 235 and 245 (lock run 98 and 114 s, sweep 121 s each),
 with three other simulations on the machine. tt and ff were not run on it.
+
+## Run time and the loop's edges (issue 6, part 2)
+
+Runs of `signoff sim signoff/dll.toml pi --corner C -j 2` on this machine,
+2026-12-22, two simulations of this work at once beside other work on its
+8 cores. Before: commit b6b24fb.
+
+| corner | fref | inl_lsb | dnl_lsb | drift_lsb | spread_lsb | lock_s | sweep_s | run_s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 300 MHz | 0.351 | 0.168 | -0.071 | 0.046 | 95 | 138 | 259 |
+| tt | 400 MHz | 0.303 | 0.161 | -0.099 | 0.057 | 128 | 133 | 277 |
+| ss | 300 MHz | 0.259 | 0.141 | -0.071 | 0.023 | 104 | 148 | 275 |
+| ss | 400 MHz | 0.451 | 0.356 | -0.240 | 0.035 | 124 | 147 | 286 |
+
+The lock run (1.2 us at T/64) and the sweep (198 cycles at T/128) are the
+time; the bias deck and the band's delay runs take 15 to 28 s. What was
+tried, each against these figures:
+
+- The loop on tap 0's falling edge against tap 4's rising one (review
+  R15), with the corrector held 50 ns at `simlib.DCC_REST`, the loop from
+  300 ns and a 400 ns lock run: at ss inl 0.311 and 0.592 LSB, dnl 0.513
+  LSB at 400 MHz, drift -0.40 LSB; the loop's error was still 34 ps at the
+  lock run's end and the corrector moved on through the sweep.
+- The same loop with the 1.2 us lock run: the error's slope against vctrl
+  over the four cycles of the step is 0.84 to 1.27 ps/mV (tap 0's fall
+  follows vctrl until the corrector catches up, against 2.1 to 3.1 ps/mV
+  for the span), so the sweep's vctrl was 17 mV off: span 46 and 30 ps
+  short of T/2, inl 0.656 and 0.886 LSB, dnl 0.614 LSB at ss.
+- The rising-span loop as before, with the sweep held where tap 4 rises as
+  tap 0 falls (vctrl moved by the span error less tap 0's high-time error
+  over the span's slope): inl 0.365 and 0.602 LSB at ss. Tap 0's high time
+  at the lock run's end is 7.5 and 6.6 ps short of T/2 in this bench's
+  loading (printed now as lock_tap0_duty_ps), so the line sat 14 to 16 ps
+  short of T/2 and its tap phases moved.
+- The sweep at T/64: spread_lsb 0.230 against 0.035 (ss, 400 MHz, from the
+  lock state of the run above, scratch). At T/96: inl 0.464, spread 0.049,
+  drift -0.263, with no clear gain in time on the loaded machine.
+- Two cycles a code: no clk1x edge fell in a slot's measured part (the
+  codes would be read a cycle earlier than now).
+- KLU (`.option klu` in pi_taps.cir): the sweep from the same lock state
+  read every figure equal (inl 0.451, dnl 0.356, drift -0.240, spread
+  0.035) in 93 s against 147 s (scratch), and the bench at tt read the
+  same figures at 400 MHz in 245 s against 277 s (lock 109 s, sweep 123 s).
+
+The bench keeps its rising-span loop and its 1.2 us lock run, and takes
+KLU; the corrector's start comes from `simlib.DCC_REST` (28 mV below its
+reference at 400 MHz as before, 30 mV at 300 MHz), which the doubler bench
+shares. A run is about 4 minutes, not 2 (pending pi_runtime).
+
