@@ -156,7 +156,7 @@ def body():
     per = 1.0 / F_HIGH
     t_from = t[-1] - (MEASURE_CYCLES + 1) * per
     d = [p - n for p, n in taps]
-    r0, f0 = cycles_of(t, d[0], t_from)
+    r0, _ = cycles_of(t, d[0], t_from)
     r0 = r0[:MEASURE_CYCLES]
     if len(r0) < MEASURE_CYCLES - 1:
         raise simlib.SimError("tap 0 has %d rising crossings in the measured "
@@ -179,12 +179,7 @@ def body():
          "e4 %.2f ps; with k e4/4 taken out: %s" % (
              " ".join("%.2f" % x for x in err), e4,
              " ".join("%.2f" % x for x in skew)))
-    highs = []
-    for x in r0:
-        nf = f0[f0 > x]
-        if len(nf):
-            highs.append(nf[0] - x)
-    duty_err = (np.mean(highs) - per / 2) * 1e12
+    duty_err = np.mean(simlib.high_times(t, d[0], per, t_from)[:len(r0)]) * 1e12
     info("tap 0 high time less T/2: %.2f ps; tap 1..4 high time less T/2: %s"
          % (duty_err, " ".join(
              "%.1f" % ((np.mean([ff[ff > x][0] - x for x in rr[:-1]])
