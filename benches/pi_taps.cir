@@ -16,7 +16,7 @@
 * dll_pimux (and dll_pi in pi.cir) run from their own source Vddp (same
 * voltage), so that their current is measured alone.
 * Parameters: fref, band, vc0.
-.option method=trap klu
+.option method=trap
 
 Vdd VDD 0 {vdd}
 Vddp VDDP 0 {vdd}
