@@ -13,7 +13,7 @@
 .include params.spice
 .include levels/dll_line.spice
 .include benches/behav/line_loop.spice
-.option method=trap klu
+.option method=trap
 .csparam per_c={1/fref}
 .csparam tstop_c={tstop}
 .csparam tkeep={tkeep}
