@@ -22,6 +22,7 @@ The block pages hold the full tables.
 | sampler | hm_margin_mv (drift margin, nominal) | 49.9 | 96.1 | commit e6f94ee | |
 | model | lock_time_us, bw_max_mhz, trim_margin_codes, lol_events | 4.05, 16.7, 11, 0 | 4.67, 7.8, 14, 0 | commit e6f94ee | |
 | doubler | adj_period_ps, no mismatch (limit 30 over the samples at ss) | 8.065 (400 MHz 8.065, 300 MHz 7.914) | 2.964 (400 MHz 2.411, 300 MHz 2.964) | commit 3db2842 | |
+| pi | pi_inl (limit 1 LSB), pi_dnl (0.5 LSB) at 300 and 400 MHz | 300 MHz: ended with an error; 400 MHz: 0.256, 0.074 | 0.322, 0.168 (300 MHz); 0.550, 0.310 (400 MHz) | commit 0984f4b | |
 
 At the cold crossing the doubler bench's first 300 MHz run ended with tap
 0 still moving 2.50 ps over its window (8.991 ps); the bench ran it again
@@ -33,6 +34,16 @@ from) and the 400 MHz run's tap 0 moved 1.35 ps over its window. Both
 runs bracketed vctrl from the window's ends (six delay runs a frequency,
 17 to 25 s), since the solve's start table holds ss at 1.8 V only; the
 runs took 171 s (cold) and 110 s (hot).
+
+At the cold crossing the pi bench's 300 MHz run ended with an error: its
+sweep stopped with "Timestep too small" at 62.6 ns (trouble with the
+branch of the output load's supply source, vddl), after a lock run that
+completed (pending pi_cold_300). The bench of commit b6b24fb stopped in the
+same way at 57.6 ns, and with KLU at 120.9 ns. At 400 MHz there the line sat 1.41 ps short of T/2
+over the sweep, with drift -0.018 LSB. At the hot crossing the sweep's
+span was 23.0 and 20.1 ps short of T/2 (tap 0's high time 12.7 and 12.6 ps
+short at the lock run's end), drift -0.144 and -0.210 LSB, spread 0.039
+and 0.050 LSB; the runs took 226 to 260 s.
 
 The line figures at the cold crossing predate dll_bias's cold boost
 (commit e6f94ee), which lowers V_hi there from 0.862 to 0.722 V. With the
