@@ -135,12 +135,12 @@ as a crash) are on the logic's page.
 
 | What failed | Cause | Fix |
 |---|---|---|
-| Line bench's tap0_duty read at the end of a limit cycle: tap 0's high time less T/2 swung from 0.2 to 3.1 ps with a period of about 250 ns to the end of the 1.2 us lock run (1.918 ps at its end; tt, scratch copy of the lock deck with every point kept, commit b6b24fb) | ngspice's default sparse solver: with KLU the same deck settles from 450 ns at 1.24 to 1.61 ps, and the bench read 1.432, 1.962 and 0.825 ps at tt and its two crossing runs against 1.918, 1.989 and 0.822 (commit 86d0519) | not mended: KLU did not shorten the run (181 to 194 s against 169 to 188 s) and stopped two other decks at the cold crossings (below), so the lock deck keeps the default solver (pending line_lock_limit_cycle) |
+| Line bench's tap0_duty read at the end of a limit cycle: tap 0's high time less T/2 swung from 0.2 to 3.1 ps with a period of about 250 ns to the end of the 1.2 us lock run (1.918 ps at its end; tt, scratch copy of the lock deck with every point kept, commit b6b24fb) | ngspice's default sparse solver: with KLU the same deck settles from 450 ns at 1.24 to 1.61 ps, and the bench read 1.432, 1.962 and 0.825 ps at tt and its two crossing runs against 1.918, 1.989 and 0.822 (commit 86d0519) | not mended: KLU did not shorten the run (181 to 194 s against 169 to 188 s) and stopped the delay deck at tt, -40 C (below), so the lock deck keeps the default solver (pending line_lock_limit_cycle) |
 | Line bench's delay deck with KLU ended with "Error: 7.82677e+203, 2 out of range for ^" (band 0 at V_lo, tt, -40 C) | KLU on that deck | the delay deck keeps the default solver (KLU gave the same delays there, 0.001 ps, at the same time) |
 | Doubler bench at a 33 ps step (T2x/50 at 300 MHz): sample 2's 300 MHz figure 0.6 ps above the T2x/100 run | the clk2x edges are not followed at that step | 25 ps at both frequencies (within 0.25 ps of T2x/100 on the nominal run and samples 1 to 3) |
 | Pi bench with its loop on tap 0's falling edge and a 400 ns lock run (corrector held 50 ns at its rest, loop from 300 ns): pi_inl 0.311 and 0.592 LSB, pi_dnl 0.513 LSB at 400 MHz, drift -0.40 LSB at ss, against 0.259 and 0.451 LSB | the corrector had not settled when the loop started, and moved on through the sweep; the loop's error was still 34 ps at the lock run's end | the lock run keeps 1.2 us on the rising span (pending pi_runtime) |
 | The same loop with the 1.2 us lock run: the sweep's span 46 and 30 ps short of T/2 at ss, pi_inl 0.656 and 0.886 LSB, pi_dnl 0.614 LSB | the loop's error (tap 4 rising less tap 0 falling) moved only 0.84 to 1.27 ps/mV over the four cycles of the slope step, since tap 0's fall follows vctrl, so the sweep's vctrl from that slope was 17 mV off | as above |
 | Pi sweep held where tap 4 rises as tap 0 falls, from the rising-span lock run: pi_inl 0.365 and 0.602 LSB at ss against 0.259 and 0.451 | tap 0's high time at the lock run's end was 7.5 and 6.6 ps short of T/2 in the pi bench's loading, so the line was held 14 to 16 ps short of T/2 | as above; the bench prints lock_tap0_duty_ps |
 | Pi sweep at T/64: spread_lsb 0.230 against 0.035 (ss, 400 MHz, the lock state of commit b6b24fb, scratch) | the edges are not followed at that step | T/128 kept |
-| Pi sweep with KLU ended with "Timestep too small" on the output load's supply node (ss, 1.71 V, -40 C, 300 MHz, commit 5f1d590) | KLU on the pi decks | the default solver kept (KLU had read every figure equal at tt, about 10 % faster) |
+| Pi bench at ss, 1.71 V, -40 C, 300 MHz: the sweep stopped with "Timestep too small" on the output load's supply branch (vddl) at 120.9 ns with KLU (commit 5f1d590), at 62.6 ns with the default solver (commit 0984f4b) and at 57.6 ns on the bench of commit b6b24fb | not found; the lock run completes | not mended (pending pi_cold_300); the bench keeps the default solver, since KLU (every figure equal at tt, about 10 % faster) was not run at ss and ff |
 

@@ -251,10 +251,11 @@ tried, each against these figures:
   0.035, scratch), and the bench at tt read the same figures (inl 0.351
   and 0.303 LSB) in 237 and 245 s (lock 97 and 109 s, sweep 110 and 123
   s, commit 5f1d590). At ss, 1.71 V, -40 C its 300 MHz sweep ended with
-  "Timestep too small" on the output load's supply node.
+  "Timestep too small" on the output load's supply node, as it does with
+  the default solver (Crossings).
 
 The bench keeps its rising-span loop, its 1.2 us lock run and the default
-solver. The corrector's start comes from `simlib.DCC_REST` (28 mV below its
+solver (KLU was not run at ss and ff). The corrector's start comes from `simlib.DCC_REST` (28 mV below its
 reference at 400 MHz as before, 30 mV at 300 MHz), which the doubler bench
 shares; at tt the 300 MHz figures moved by 0.007 LSB at most with it. A
 run is about 4 minutes, not 2 (pending pi_runtime).
