@@ -255,7 +255,10 @@ tried, each against these figures:
   the default solver (Crossings).
 
 The bench keeps its rising-span loop, its 1.2 us lock run and the default
-solver (KLU was not run at ss and ff). The corrector's start comes from `simlib.DCC_REST` (28 mV below its
+solver (KLU was not run at ss and ff). As kept, at commit 0984f4b and at
+ss: inl 0.258 and 0.451 LSB, dnl 0.141 and 0.356 LSB, drift -0.071 and
+-0.240 LSB, lock_tap0_duty_ps -7.47 and -6.60, run_s 262 and 261 (300 and
+400 MHz). The corrector's start comes from `simlib.DCC_REST` (28 mV below its
 reference at 400 MHz as before, 30 mV at 300 MHz), which the doubler bench
 shares; at tt the 300 MHz figures moved by 0.007 LSB at most with it. A
 run is about 4 minutes, not 2 (pending pi_runtime).
