@@ -249,6 +249,11 @@ runs, 7 to 10 s), the 400 MHz run (484 ns, 44 to 55 s), the 300 MHz solve
 (one or two delay runs, 3 to 6 s) and the 300 MHz run (312 ns, 29 to
 33 s). About 60 s a sample is not reached.
 
+The 30 samples, `signoff sim signoff/dll.toml doubler --corner ss
+--samples 30 -j 2` at commit a15409e: 77 to 95 s a sample (87 s mean,
+43.7 core-minutes summed), none run a second time; adj_period_ps 3.312 to
+45.062 ps, 7 samples over 30 ps, sample 12 the worst.
+
 ### Runs
 
 `signoff sim signoff/dll.toml doubler --corner ss --samples 0` (nominal),
