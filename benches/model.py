@@ -133,11 +133,14 @@ def body():
     start = time.time()
     corner, vdd, temp = simlib.corner()
     run = simlib.Run("model")
+    digest = fit.netlist_digest()
 
     p = fit.measure(run, log=info)
     t_measure = time.time() - start
+    if fit.netlist_digest() != digest:
+        raise simlib.SimError("blocks/ or levels/ changed while the blocks were measured")
     origin = "signoff sim signoff/dll.toml model --corner %s at commit %s" % (corner, commit())
-    fit.write_svh(p, os.path.join(run.dir, "fit.svh"), origin)
+    fit.write_svh(p, os.path.join(run.dir, "fit.svh"), origin, digest=digest)
     info("parameters (fit.svh in the run folder):")
     for k in fit.ORDER:
         info("  %s = %.6g" % (k, p[k]))

@@ -1,3 +1,5 @@
+import glob
+import hashlib
 import os
 import re
 import sys
@@ -7,6 +9,7 @@ import numpy as np
 from scipy.optimize import brentq, least_squares
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
 import simlib  # noqa: E402
 
@@ -35,7 +38,9 @@ FIXED = {
 DCC_FREF = 400e6
 DCC_KICK_V = 0.01
 DCC_HELD = 32
-DCC_FREE = 40
+DCC_FREE = 128
+DCC_SPAN_TAUS = 2.0
+NETLISTS = ("blocks/*.spice", "levels/*.spice")
 
 
 class FitError(simlib.SimError):
@@ -634,7 +639,8 @@ def high_times(t, d0, period, after):
 
 def fit_relaxation(h, periods_skip=1):
     """Per-period gain g and rest value of h = h_rest + A (1 - g)^n, from
-    the corrector's free run after a kick."""
+    the corrector's free run after a kick. Fails when g ends at a bound of
+    the fit or the run covers fewer than DCC_SPAN_TAUS time constants."""
     h = np.asarray(h, dtype=float)[periods_skip:] * 1e12
     if len(h) < 8:
         raise FitError("the corrector's free run holds %d periods" % len(h))
@@ -643,11 +649,20 @@ def fit_relaxation(h, periods_skip=1):
     def resid(x):
         return x[0] + x[1] * (1 - x[2]) ** n - h
 
+    lo, hi = 1e-4, 0.9
     sol = least_squares(resid, [h[-1], h[0] - h[-1], 0.05],
-                        bounds=([-np.inf, -np.inf, 1e-4], [np.inf, np.inf, 0.9]))
+                        bounds=([-np.inf, -np.inf, lo], [np.inf, np.inf, hi]))
     if not sol.success:
         raise FitError("the corrector's relaxation fit did not converge")
-    return float(sol.x[2]), float(sol.x[0]) * 1e-12
+    g = float(sol.x[2])
+    if sol.active_mask[2] != 0 or not lo * 1.01 < g < hi * 0.99:
+        raise FitError("the corrector's relaxation fit ended at its bound: %.4g a period, "
+                       "rest %+.1f ps, from %+.1f to %+.1f ps over %d periods"
+                       % (g, sol.x[0], h[0], h[-1], len(h)))
+    if len(h) * g < DCC_SPAN_TAUS:
+        raise FitError("the corrector's free run covers %.2f time constants (%.4f a period over "
+                       "%d periods), %.1f needed" % (len(h) * g, g, len(h), DCC_SPAN_TAUS))
+    return g, float(sol.x[0]) * 1e-12
 
 
 def measure_dcc(run, band, vctrl, fref, log=print, rest=None):
@@ -682,14 +697,32 @@ ORDER = ["SUPPLY_V", "BIAS_V_LO", "BIAS_V_HI", "BIAS_V_HM", "BIAS_V_HOLD",
          "DCC_TAU_NS", "DCC_RESIDUAL_PS"] + list(FIXED)
 
 
-def write_svh(p, path, origin):
+def netlist_digest(root=ROOT):
+    """sha256 over the names and contents of the netlists a fit is made
+    on (NETLISTS under root)."""
+    files = sorted(f for pattern in NETLISTS for f in glob.glob(os.path.join(root, pattern)))
+    if not files:
+        raise FitError("no netlists under %s" % root)
+    h = hashlib.sha256()
+    for path in files:
+        h.update(os.path.relpath(path, root).encode() + b"\0")
+        with open(path, "rb") as f:
+            h.update(f.read())
+        h.update(b"\0")
+    return h.hexdigest()
+
+
+def write_svh(p, path, origin, digest=None):
     missing = [k for k in ORDER if k not in p]
     if missing:
         raise FitError("parameters missing: %s" % ", ".join(missing))
     bad = [k for k in ORDER if not np.isfinite(p[k])]
     if bad:
         raise FitError("parameters not finite: %s" % ", ".join(bad))
-    lines = ["// written by model/fit.py from %s" % origin, "package dll_fit;"]
+    lines = ["// written by model/fit.py from %s" % origin]
+    if digest:
+        lines.append("// netlists %s: sha256 %s" % (" ".join(NETLISTS), digest))
+    lines.append("package dll_fit;")
     for k in ORDER:
         lines.append("  localparam real %s = %.6e;" % (k, p[k]))
     lines.append("endpackage")
@@ -709,6 +742,27 @@ def read_svh(path):
     if missing:
         raise FitError("%s lacks %s" % (path, ", ".join(missing)))
     return p, text.splitlines()[0]
+
+
+def svh_digest(path):
+    """The netlists' digest that a package records, or None."""
+    with open(path) as f:
+        m = re.search(r"^// netlists .*: sha256 ([0-9a-f]{64})$", f.read(), re.M)
+    return m.group(1) if m else None
+
+
+def read_current_svh(path, root=ROOT):
+    """The parameters of a package whose recorded digest matches the
+    netlists under root now, and its first line. A package without a
+    digest, or made on other netlists, is an error."""
+    p, origin = read_svh(path)
+    recorded = svh_digest(path)
+    if recorded is None:
+        raise FitError("%s records no netlist digest: regenerate it with `make model`" % path)
+    if recorded != netlist_digest(root):
+        raise FitError("%s was fitted on other netlists than %s now (%s): regenerate it with "
+                       "`make model`" % (path, " and ".join(NETLISTS), origin.lstrip("/ ")))
+    return p, origin
 
 
 # the interface for other benches: measure (above), calibrate and phase_step
