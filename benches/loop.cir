@@ -9,6 +9,8 @@
 *   tspan     the span that the fixture's loop sets
 *   dx        the corrector's integrating node, held at its rest point
 *             (xr + dx) over the same time
+*   fp0, fn0, xa0  the corrector's filter outputs and mirror gate at that
+*             rest point, held with it; its output o is held at x
 *   tstop     simulated time; tmax largest step
 * Outputs clk2x and clk1x each drive one sky130_fd_sc_hd__clkbuf_8 and
 * 50 fF, on their own supply VDDL, so that dll_core's power is Vdd's alone.
@@ -72,6 +74,17 @@ Bsl fsl 0 V = ddt(v(fc))*1e-9
 Bpd 0 vint I = v(fen)*v(fixc)/{vdd}*2.5e-4*(v(xcore.tap4p)-v(xcore.tap4n))*exp(-(v(fc)/0.3)*(v(fc)/0.3))*0.5*(1+tanh(v(fsl)))
 Bxh xh 0 V = v(xcore.xline.xdcc.xr) + {dx}
 Sxh xcore.xline.xdcc.x xh fixc 0 swfix
+
+* the detector's filters, mirror and output held at the same rest, since
+* the logic turns the amplifier on shortly before release, within its
+* mirror's pole, and its settling would kick the integrator
+Vfph fph 0 {fp0}
+Sfph xcore.xline.xdcc.fp fph fixc 0 swfix
+Vfnh fnh 0 {fn0}
+Sfnh xcore.xline.xdcc.fn fnh fixc 0 swfix
+Vxah xah 0 {xa0}
+Sxah xcore.xline.xdcc.xa xah fixc 0 swfix
+Soh xcore.xline.xdcc.o xh fixc 0 swfix
 .model swfix sw(vt={vdd/2} vh=0.1 ron=10 roff=1e12)
 .ic v(xcore.rxp)={vdd/2} v(xcore.rxn)={vdd/2} v(vint)={vpre}
 
@@ -80,6 +93,6 @@ Sxh xcore.xline.xdcc.x xh fixc 0 swfix
 .control
 let tstep = tmax_c/10
 tran $&tstep $&tstop_c 0 $&tmax_c
-wrdata loop.dat v(xcore.tap0p,xcore.tap0n) v(xcore.tap4p,xcore.tap4n) v(xcore.refc) v(xcore.fbc) v(vctrl) i(vdd) v(hold) v(pfd_rst) v(late) v(t0) v(t1) v(t2) v(t3) v(t4)
+wrdata loop.dat v(xcore.tap0p,xcore.tap0n) v(xcore.tap4p,xcore.tap4n) v(xcore.refc) v(xcore.fbc) v(vctrl) i(vdd) v(hold) v(pfd_rst) v(late) v(t0) v(t1) v(t2) v(t3) v(t4) v(xcore.xline.xdcc.x,xcore.xline.xdcc.xr)
 .endc
 .end

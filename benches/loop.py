@@ -1,15 +1,16 @@
 """Bench `loop`: the whole DLL on transistors, closed, with the logic
 co-simulated through d_cosim (Verilator) in manual mode, at one corner.
 
-The model, with its parameters fitted in this run as the model bench fits
-them (model/fit.py, the line at the bench's reference only), calibrates
-from reset at that reference and gives the band and the trim code its
-calibration ends on. The transistor deck (benches/loop.cir) then starts
-in lock in that band: vctrl at the lock point solved on the line with the
-core's tap loads (benches/loop_dcc.cir) and the duty-cycle corrector at its
-rest point there, both held until the logic releases the detector's reset,
-while a fixture loop trims vctrl so that tap 4 rises T/2 plus the
-corrector's residual after tap 0. It runs at trim
+The model, with the corner's parameters from model/fits/CORNER.svh (written
+by `make model` from the model bench, refused when the netlists it was
+fitted on have changed), calibrates from reset at the bench's reference
+and gives the band and the trim code its calibration ends on. The
+transistor deck (benches/loop.cir) then starts in lock in that band: vctrl
+at the lock point solved on the line with the core's tap loads
+(benches/loop_dcc.cir) and the duty-cycle corrector at its rest there (its
+integrator, output, filters and mirror), both held until the logic
+releases the detector's reset, while a fixture loop trims vctrl so that
+tap 4 rises T/2 plus the corrector's residual after tap 0. It runs at trim
 16, the host writes the calibrated trim through the register port, and
 once the trimmed lock has settled the reference's phase steps by STEP_PS
 (every edge from the falling edge of one pulse on).
@@ -31,9 +32,7 @@ Figures:
 The span's response to a reference phase step is only the loop's gain times
 the step, so a difference taken over the step size would pass a model whose
 gain is wrong by a factor of two; model_error_step_pct prints it for the
-record. model_error_pct takes the corrector's time constant and residual
-measured at the transistor start (fit.measure_dcc); model_error_fit_pct
-takes them from the model's own fit, at its lock point, over the step.
+record.
 The parts of spe_ps, which add up to it (span - T/2 = tap 0's high time
 - T/2 + fb - ref at the detector + converter A's delay - B's): tap0_duty_ps,
 pfd_offset_ps (fbc - refc), d2s_skew_ps (A - B), with late_fraction (the
@@ -104,7 +103,8 @@ def lock_error(run, band, v, dx):
 def start_point(run, band, v0, vlo, vhi):
     """vctrl where tap 4 rises as tap 0 falls, with the line loaded as in
     the core, and the corrector's rest there, by secant steps from the
-    model's lock point v0."""
+    model's lock point v0. Returns vctrl, the lock error and the corrector's
+    state there (rest_state), and the lock error's slope against vctrl."""
     dx = dcc_rest(run, band, v0, FREF)[0]
     pts = [(v0, lock_error(run, band, v0, dx))]
     v = v0 + (0.015 if pts[0][1] < 0 else -0.015)
@@ -122,9 +122,26 @@ def start_point(run, band, v0, vlo, vhi):
     if abs(err) > 3e-12:
         raise SimError("no start in lock: %s" % ", ".join(
             "%.4f V: %+.1f ps" % (a, b * 1e12) for a, b in pts))
-    dx, residual, _ = dcc_rest(run, band, v_lock, FREF, guesses=(dx, dx - 0.005))
+    dx = dcc_rest(run, band, v_lock, FREF, guesses=(dx, dx - 0.005))[0]
+    state = rest_state(run, band, v_lock, dx)
     (va, ea), (vb, eb) = sorted(pts)[0], sorted(pts)[-1]
-    return v_lock, err, dx, residual, (eb - ea) / (vb - va)
+    return v_lock, state, (eb - ea) / (vb - va)
+
+
+def rest_state(run, band, v, dx):
+    """The corrector held at dx on the loaded line at vctrl v: its current
+    (A), tap 0's high time less T/2 (s), the lock error (s) and the
+    detector's nodes (V) that the core deck holds until release."""
+    vals = run.sim("loop_dcc.cir", {"band": band, "vctrl": "%.5f" % v, "fref": FREF,
+                                    "dx": "%.5f" % dx, "ncyc": 32, "nrel": 32},
+                   tag="rest_b%d_%.4f" % (band, v))
+    keys = ("ix_na", "tap0_high_ps", "lock_err_ps", "fp_v", "fn_v", "xa_v")
+    missing = [k for k in keys if k not in vals]
+    if missing:
+        raise SimError("loop_dcc.cir printed no %s" % ", ".join(missing))
+    return dict(dx=dx, current=vals["ix_na"] * 1e-9, residual=vals["tap0_high_ps"] * 1e-12,
+                lock_err=vals["lock_err_ps"] * 1e-12, fp=vals["fp_v"], fn=vals["fn_v"],
+                xa=vals["xa_v"])
 
 
 def on_grid(t):
@@ -235,10 +252,27 @@ def power(t, ivdd, vdd, t0, t1):
 def read_waves(run):
     cols = run.table("loop.dat")
     names = ["t", "tap0", "tap4", "refc", "fbc", "vctrl", "ivdd", "hold",
-             "pfd_rst", "late", "t0", "t1", "t2", "t3", "t4"]
+             "pfd_rst", "late", "t0", "t1", "t2", "t3", "t4", "dcc_x"]
     if len(cols) != len(names):
         raise SimError("loop.dat holds %d columns, %d expected" % (len(cols), len(names)))
     return dict(zip(names, cols))
+
+
+def trajectory(w, t_rel, every=8):
+    """Lines of the run's course from release: span - T/2, tap 0's high time
+    less T/2, the corrector's x - xr and vctrl, every `every` cycles."""
+    t = w["t"]
+    r0, span = spans(t, w["tap0"], w["tap4"])
+    f0 = crossings(t, w["tap0"], 0.0, rising=False)
+    lines = []
+    for k in np.where(r0 > t_rel)[0][::every]:
+        fall = f0[f0 > r0[k]]
+        if not len(fall):
+            break
+        lines.append("%7.1f ns  span %+7.2f ps  tap 0 high %+7.2f ps  x - xr %+.4f V  vctrl %.4f V" % (
+            r0[k] * 1e9, (span[k] - T / 2) * 1e12, (fall[0] - r0[k] - T / 2) * 1e12,
+            np.interp(r0[k], t, w["dcc_x"]), np.interp(r0[k], t, w["vctrl"])))
+    return lines
 
 
 def release_time(w, vdd):
@@ -353,17 +387,27 @@ def build_cosim():
         raise SimError("make cosim failed: the logic's library is not built")
 
 
+def fitted_model(name, run):
+    """The corner's fitted parameters (model/fits/CORNER.svh), refused when
+    they were fitted on other netlists than the run's."""
+    path = os.path.join(ROOT, "model", "fits", "%s.svh" % name)
+    try:
+        params, origin = fit.read_current_svh(path)
+    except fit.FitError as exc:
+        raise SimError(str(exc)) from None
+    origin = origin.replace("// written by model/fit.py from ", "")
+    print("# model parameters: %s, from %s" % (os.path.relpath(path, ROOT), origin), flush=True)
+    return params, origin, sim.Model(params, workdir=os.path.join(run.dir, "sv"), origin=origin)
+
+
 def body():
     t_start = time.time()
     name, vdd, temp = corner()
     run = Run("loop", netlist=netlist_for_bringup())
     run.kit_cells(["sky130_fd_sc_hd__clkbuf_8"])
 
-    # the model's calibration at this reference, from its parameters fitted
-    # in this run (the line at this reference only)
-    params = fit.measure(run, fref=FREF, log=lambda text: print("# " + text, flush=True))
-    origin = "the loop bench at %s, %.0f MHz" % (name, FREF / 1e6)
-    model = sim.Model(params, workdir=os.path.join(run.dir, "sv"), origin=origin)
+    # the model's calibration at this reference
+    params, origin, model = fitted_model(name, run)
     cal = sim.calibrate(params, FREF, model=model, tmax_us=20.0, seed=11, bb_sigma=1.0,
                         win_sigma=1e-3)
     band = cal["band"]
@@ -377,14 +421,15 @@ def body():
     v_model = sim.lock_vctrl(params, band, FREF)
     if v_model is None:
         raise SimError("the model's line has no lock point in band %d" % band)
-    v_lock, lock_err, dx, residual, slope = start_point(run, band, v_model, vlo, vhi)
-    print("# start: vctrl %.4f V (the model's line %.4f V), tap 4 rise less tap 0 fall %+.2f ps"
-          % (v_lock, v_model, lock_err * 1e12), flush=True)
+    v_lock, rest, slope = start_point(run, band, v_model, vlo, vhi)
+    dx, residual = rest["dx"], rest["residual"]
+    print("# start: vctrl %.4f V (the model's line %.4f V), tap 4 rise less tap 0 fall %+.2f ps; "
+          "corrector x - xr %.4f V, %+.2f nA, tap 0 high %+.2f ps, fp %.4f V, fn %.4f V, xa %.4f V"
+          % (v_lock, v_model, rest["lock_err"] * 1e12, dx, rest["current"] * 1e9,
+             residual * 1e12, rest["fp"], rest["fn"], rest["xa"]), flush=True)
     v_start = v_lock
     if MODE == "preset":
         v_start = v_lock + STEP_PS * 1e-12 / slope
-    dcc, dx = fit.measure_dcc(run, band, v_lock, FREF, log=lambda text: print("# " + text, flush=True),
-                              rest=(dx, residual))
     t_prep = time.time() - t_start
 
     writes = [(T_FIRST_WRITE, 3, band), (T_FIRST_WRITE + 5e-9, 1, 0b010)]
@@ -402,12 +447,16 @@ def body():
 
     build_cosim()
     run.sim("loop.cir", {"fref": FREF, "vpre": "%.5f" % v_start, "dx": "%.5f" % dx,
+                         "fp0": "%.5f" % rest["fp"], "fn0": "%.5f" % rest["fn"],
+                         "xa0": "%.5f" % rest["xa"],
                          "ten": "%.6g" % (T_BAND if MODE == "step" else 1.0),
                          "tspan": "%.6g" % (T / 2 + residual),
                          "tstop": "%.6g" % tstop, "tmax": "%.4g" % (T / 100)},
             tag="loop", extra=ref + cfg_sources(writes, vdd))
     t_sim = time.time() - t_start - t_prep
     w = read_waves(run)
+    for line in trajectory(w, release_time(w, vdd)):
+        print("# " + line, flush=True)
 
     if MODE == "preset":
         r = analyse_preset(w, vdd, vlo, vhi)
@@ -418,14 +467,8 @@ def body():
         emit("settle_ns", r["settle"] * 1e9, "%.1f")
     else:
         r = analyse_step(w, vdd, vlo, vhi, trim, step_rise)
-        # the model on the step with the corrector's loop measured in this run
-        step_params = dict(params, **dcc)
-        model_resp = sim.step_spans(step_params, band, trim, FREF, STEP_PS, RESP_CYCLES,
-                                    model=sim.Model(step_params, workdir=os.path.join(run.dir, "sv_step"),
-                                                    origin=origin + ", corrector from the loop run"))
-        fit_resp = sim.step_spans(params, band, trim, FREF, STEP_PS, RESP_CYCLES, model=model)
+        model_resp = sim.step_spans(params, band, trim, FREF, STEP_PS, RESP_CYCLES, model=model)
         err_pct, err_peak_pct = model_agreement(r["resp"], model_resp)
-        err_fit_pct = model_agreement(r["resp"], fit_resp)[0]
         print("# span error after the step, ps (transistors / model):", flush=True)
         for k in range(0, RESP_CYCLES, 4):
             print("#   %2d  %s" % (k, "  ".join("%6.2f / %6.2f" % (r["resp"][j] * 1e12, model_resp[j] * 1e12)
@@ -436,9 +479,8 @@ def body():
         emit("power_mw", r["power"] * 1e3)
         emit("model_error_pct", err_peak_pct, "%.2f")
         emit("model_error_step_pct", err_pct, "%.2f")
-        emit("model_error_fit_pct", err_fit_pct, "%.2f")
-        emit("dcc_tau_ns", dcc["DCC_TAU_NS"], "%.1f")
-        emit("dcc_residual_ps", dcc["DCC_RESIDUAL_PS"], "%.2f")
+        emit("model_dcc_tau_ns", params["DCC_TAU_NS"], "%.1f")
+        emit("model_dcc_residual_ps", params["DCC_RESIDUAL_PS"], "%.2f")
         emit("trim", trim, "%d")
         emit("spe_signed_ps", r["spe"] * 1e12, "%.2f")
         emit("spe_pretrim_signed_ps", r["pretrim"] * 1e12, "%.2f")

@@ -10,7 +10,9 @@
 * corrector runs free; tap 0 goes to dcc_relax.txt from nkeep cycles before
 * trel on. lock_err_ps is tap 4's rising crossing less tap 0's falling one
 * in the last cycle before trel: the phase detector's error (converters
-* aside), zero where the loop locks.
+* aside), zero where the loop locks. fp_v, fn_v, xa_v and o_v are the
+* detector's nodes over the same four cycles (the filters' outputs, the
+* mirror's gate and the amplifier's output), its rest where ix_na is zero.
 * Parameters (params.spice): band, vctrl, fref, dx, ncyc (cycles run),
 * nrel (cycles to trel), nkeep (default 0).
 .include header.spice
@@ -82,6 +84,14 @@ let hi = (f1 - r1 - per_c/2)*1e12
 let d4 = v(tap4p)-v(tap4n)
 meas tran r4 when d4=0 rise=1 from=$&r1
 let lk = (r4 - f1)*1e12
+meas tran fpm avg v(xline.xdcc.fp) from=$&tfrom to=$&trel
+meas tran fnm avg v(xline.xdcc.fn) from=$&tfrom to=$&trel
+meas tran xam avg v(xline.xdcc.xa) from=$&tfrom to=$&trel
+meas tran om avg v(xline.xdcc.o) from=$&tfrom to=$&trel
+echo "fp_v = $&fpm"
+echo "fn_v = $&fnm"
+echo "xa_v = $&xam"
+echo "o_v = $&om"
 echo "ix_na = $&ixn"
 echo "tap0_high_ps = $&hi"
 echo "lock_err_ps = $&lk"
