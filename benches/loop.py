@@ -408,8 +408,7 @@ def body():
 
     # the model's calibration at this reference
     params, origin, model = fitted_model(name, run)
-    cal = sim.calibrate(params, FREF, model=model, tmax_us=20.0, seed=11, bb_sigma=1.0,
-                        win_sigma=1e-3)
+    cal = sim.calibrate(params, FREF, model=model, **sim.CALIBRATION)
     band = cal["band"]
     trim = cal["trim"] if MODE == "step" else TRIM_MID
     print("# model calibration at %.0f MHz: band %d, trim %d, vctrl %.4f V, lock %.3f us"

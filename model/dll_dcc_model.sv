@@ -8,13 +8,14 @@ module dll_dcc_model (
   import dll_fit::*;
   import dll_model_pkg::*;
 
-  real correction_ps;
+  real correction_ps, detected_ps;
   real rise_ps, fall_ps, period_ps;
   logic seen;
 
   initial begin
     tap0          = 1'b0;
     correction_ps = 0.0;
+    detected_ps   = 0.0;
     duty_error_ps = 0.0;
     seen          = 1'b0;
   end
@@ -22,13 +23,15 @@ module dll_dcc_model (
   always @(posedge ref_in) tap0 <= #(DCC_DELAY_PS) 1'b1;
   always @(negedge ref_in) tap0 <= #(DCC_DELAY_PS + correction_ps) 1'b0;
 
-  // c -= (T / tau) (high - T/2 - residual) once a period, held by hold (review R17)
+  // once a period: d += (T / lag) (high - T/2 - residual - d), c -= (T / tau) d;
+  // c held by hold (review R17)
   always @(posedge tap0) begin
     if (seen) begin
       period_ps     = $realtime - rise_ps;
       duty_error_ps = (fall_ps - rise_ps) - period_ps / 2.0 - DCC_RESIDUAL_PS;
+      detected_ps   = detected_ps + (duty_error_ps - detected_ps) * period_ps / (DCC_LAG_NS * 1.0e3);
       if (!hold)
-        correction_ps = clip(correction_ps - duty_error_ps * period_ps / (DCC_TAU_NS * 1.0e3),
+        correction_ps = clip(correction_ps - detected_ps * period_ps / (DCC_TAU_NS * 1.0e3),
                              -DCC_RANGE_PS, DCC_RANGE_PS);
     end
     rise_ps = $realtime;

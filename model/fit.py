@@ -36,6 +36,7 @@ FIXED = {
     "DCC_RANGE_PS": 250.0,
 }
 DCC_FREF = 400e6
+PROVISIONAL_DCC = {"DCC_TAU_NS": 50.0, "DCC_LAG_NS": 25.0, "DCC_RESIDUAL_PS": 0.0}
 DCC_KICK_V = 0.01
 DCC_HELD = 32
 DCC_FREE = 128
@@ -595,13 +596,19 @@ def measure(run, fref=None, log=print):
 
     p["LINE_TC_PER_C"] = measure_tempco(run, p, temp, lines[frefs[-1]][1][-1], frefs[-1])
 
-    # the corrector where the logic's search ends at 400 MHz (the lowest band
-    # with its lock point inside the window)
+    # the corrector where the model's calibration at 400 MHz ends; the search
+    # runs on provisional corrector values, which it does not depend on
     import sim
     f_dcc = fref or DCC_FREF
-    points = sim.lock_points(p, f_dcc)
-    band, v = points[0] if points else (0, (bias["BIAS_V_LO"] + bias["BIAS_V_HI"]) / 2)
-    p.update(measure_dcc(run, band, v, f_dcc, log)[0])
+    provisional = dict(p, **PROVISIONAL_DCC)
+    provisional.update(FIXED)
+    cal = sim.calibrate(provisional, f_dcc, model=sim.Model(provisional, workdir=os.path.join(run.dir, "sv_dcc"),
+                                                             origin="the corrector's operating point"),
+                        **sim.CALIBRATION)
+    v = sim.lock_vctrl(p, cal["band"], f_dcc)
+    if v is None:
+        raise FitError("band %d has no lock point at %.0f MHz" % (cal["band"], f_dcc / 1e6))
+    p.update(measure_dcc(run, cal["band"], v, f_dcc, log)[0])
     p.update(FIXED)
     return p
 
@@ -637,39 +644,58 @@ def high_times(t, d0, period, after):
     return np.array(out)
 
 
+def relaxation(rest, start, lag, gain, periods):
+    """Tap 0's high time less T/2 over `periods` periods of the corrector's
+    free run from `start`, its detector settled there: the detector's output
+    d follows the error with `lag` a period and the integrator takes `gain`
+    of d out each period,
+      d(n+1) = d(n) + lag (e(n) - d(n)),  e(n+1) = e(n) - gain d(n+1),
+    with e the high time less its rest."""
+    e = start - rest
+    d = e
+    out = np.empty(periods)
+    for n in range(periods):
+        out[n] = rest + e
+        d += lag * (e - d)
+        e -= gain * d
+    return out
+
+
 def fit_relaxation(h, periods_skip=1):
-    """Per-period gain g and rest value of h = h_rest + A (1 - g)^n, from
-    the corrector's free run after a kick. Fails when g ends at a bound of
-    the fit or the run covers fewer than DCC_SPAN_TAUS time constants."""
+    """Detector lag and integrator gain a period (relaxation) and the rest
+    value, fitted to the corrector's free run h after a kick. Fails when
+    either ends at a bound of the fit or the run covers fewer than
+    DCC_SPAN_TAUS of the slower time constant."""
     h = np.asarray(h, dtype=float)[periods_skip:] * 1e12
     if len(h) < 8:
         raise FitError("the corrector's free run holds %d periods" % len(h))
-    n = np.arange(len(h), dtype=float)
 
     def resid(x):
-        return x[0] + x[1] * (1 - x[2]) ** n - h
+        return relaxation(x[0], x[1], x[2], x[3], len(h)) - h
 
-    lo, hi = 1e-4, 0.9
-    sol = least_squares(resid, [h[-1], h[0] - h[-1], 0.05],
-                        bounds=([-np.inf, -np.inf, lo], [np.inf, np.inf, hi]))
+    lo, hi = [-np.inf, -np.inf, 1e-3, 1e-4], [np.inf, np.inf, 1.0, 0.9]
+    sol = least_squares(resid, [h[-1], h[0], 0.2, 0.05], bounds=(lo, hi))
     if not sol.success:
         raise FitError("the corrector's relaxation fit did not converge")
-    g = float(sol.x[2])
-    if sol.active_mask[2] != 0 or not lo * 1.01 < g < hi * 0.99:
-        raise FitError("the corrector's relaxation fit ended at its bound: %.4g a period, "
-                       "rest %+.1f ps, from %+.1f to %+.1f ps over %d periods"
-                       % (g, sol.x[0], h[0], h[-1], len(h)))
-    if len(h) * g < DCC_SPAN_TAUS:
-        raise FitError("the corrector's free run covers %.2f time constants (%.4f a period over "
-                       "%d periods), %.1f needed" % (len(h) * g, g, len(h), DCC_SPAN_TAUS))
-    return g, float(sol.x[0]) * 1e-12
+    rest, _, lag, gain = sol.x
+    for k, name in ((2, "lag"), (3, "gain")):
+        if sol.active_mask[k] != 0 or not lo[k] * 1.01 < sol.x[k] < hi[k] * 0.99:
+            raise FitError("the corrector's relaxation fit ended at a bound: %s %.4g a period "
+                           "(lag %.4g, gain %.4g, rest %+.1f ps), from %+.1f to %+.1f ps over %d periods"
+                           % (name, sol.x[k], lag, gain, rest, h[0], h[-1], len(h)))
+    if len(h) * min(lag, gain) < DCC_SPAN_TAUS:
+        raise FitError("the corrector's free run covers %.2f time constants (lag %.4f, gain %.4f a "
+                       "period over %d periods), %.1f needed"
+                       % (len(h) * min(lag, gain), lag, gain, len(h), DCC_SPAN_TAUS))
+    return float(lag), float(gain), float(rest) * 1e-12, float(np.sqrt(np.mean(sol.fun ** 2))) * 1e-12
 
 
 def measure_dcc(run, band, vctrl, fref, log=print, rest=None):
     """The corrector's loop at (band, vctrl): its rest point, the residual
-    it leaves on tap 0's high time there, and its time constant from a free
-    run after its integrating node is held DCC_KICK_V off its rest. rest:
-    (dx, residual) already found at this point."""
+    it leaves on tap 0's high time there, and its detector's lag and
+    integrator's time constant from a free run after its integrating node
+    is held DCC_KICK_V off its rest. rest: (dx, residual) already found at
+    this point."""
     dx, residual = rest if rest else simlib.dcc_rest(run, band, vctrl, fref)[:2]
     run.sim("loop_dcc.cir", {"band": band, "vctrl": "%.5f" % vctrl, "fref": fref,
                              "dx": "%.5f" % (dx + DCC_KICK_V), "ncyc": DCC_HELD + DCC_FREE,
@@ -677,11 +703,12 @@ def measure_dcc(run, band, vctrl, fref, log=print, rest=None):
     t, d0 = run.table("dcc_relax.txt")
     period = 1 / fref
     h = high_times(t, d0, period, DCC_HELD * period)
-    g, rest = fit_relaxation(h)
+    lag, gain, rest, rms = fit_relaxation(h)
     log("corrector at band %d, %.4f V: rest x - xr %.4f V, tap 0 high %+.2f ps; free run from "
-        "%+.1f ps: %.4f a period, rest %+.2f ps" % (band, vctrl, dx, residual * 1e12, h[0] * 1e12,
-                                                   g, rest * 1e12))
-    return {"DCC_TAU_NS": period / g * 1e9, "DCC_RESIDUAL_PS": residual * 1e12}, dx
+        "%+.1f ps: detector lag %.4f and integrator %.4f a period, rest %+.2f ps, rms %.2f ps"
+        % (band, vctrl, dx, residual * 1e12, h[0] * 1e12, lag, gain, rest * 1e12, rms * 1e12))
+    return {"DCC_TAU_NS": period / gain * 1e9, "DCC_LAG_NS": period / lag * 1e9,
+            "DCC_RESIDUAL_PS": residual * 1e12}, dx
 
 
 # the package
@@ -694,7 +721,7 @@ ORDER = ["SUPPLY_V", "BIAS_V_LO", "BIAS_V_HI", "BIAS_V_HM", "BIAS_V_HOLD",
          "PUMP_IUP_SLOPE", "PUMP_K", "PUMP_QS0", "PUMP_QS1", "PUMP_QS2", "PUMP_V_CLAMP",
          "PUMP_G_HOLD", "FILTER_C", "PFD_RESET_PS", "PFD_SKEW_PS", "PFD_ARM_PS", "PFD_EDGE_PS",
          "D2S_DELAY_PS", "D2S_C_DELAY_PS", "BBPD_NULL_PS", "BBPD_CAPTURE_PS",
-         "DCC_TAU_NS", "DCC_RESIDUAL_PS"] + list(FIXED)
+         "DCC_TAU_NS", "DCC_LAG_NS", "DCC_RESIDUAL_PS"] + list(FIXED)
 
 
 def netlist_digest(root=ROOT):

@@ -19,6 +19,9 @@ MODEL_FILES = (["dll_model_pkg.sv", "dll_fit.sv"]
 T300 = 1 / 300e6
 T400 = 1 / 400e6
 TRIM_KEPT = (2, 29)
+# the calibration that picks the loop bench's band and trim and the
+# corrector's operating point
+CALIBRATION = dict(tmax_us=20.0, seed=11, bb_sigma=1.0, win_sigma=1e-3)
 
 
 class ModelError(RuntimeError):

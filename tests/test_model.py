@@ -197,18 +197,36 @@ class Loop(unittest.TestCase):
 
 class Corrector(unittest.TestCase):
     def test_relaxation(self):
-        n = np.arange(40)
-        h = 4e-12 - 30e-12 * 0.94 ** n
-        g, rest = fit.fit_relaxation(np.concatenate(([99e-12], h)))
-        self.assertAlmostEqual(g, 0.06, delta=1e-4)
+        h = fit.relaxation(4e-12, -30e-12, 0.08, 0.06, 120)
+        lag, gain, rest, rms = fit.fit_relaxation(np.concatenate(([99e-12], h)))
+        self.assertAlmostEqual(lag, 0.08, delta=1e-4)
+        self.assertAlmostEqual(gain, 0.06, delta=1e-4)
         self.assertAlmostEqual(rest, 4e-12, delta=1e-14)
-        g, rest = fit.fit_relaxation(np.concatenate(([0.0], -h)))
-        self.assertAlmostEqual(g, 0.06, delta=1e-4)
+        self.assertLess(rms, 1e-15)
+        lag, gain, rest, _ = fit.fit_relaxation(np.concatenate(([0.0], -h)))
+        self.assertAlmostEqual(gain, 0.06, delta=1e-4)
         self.assertAlmostEqual(rest, -4e-12, delta=1e-14)
-        g, _ = fit.fit_relaxation(np.concatenate(([0.0], 30e-12 * 0.88 ** n)))
-        self.assertAlmostEqual(g, 0.12, delta=1e-4)
+        h = fit.relaxation(0.0, 30e-12, 0.5, 0.12, 60)
+        lag, gain, _, _ = fit.fit_relaxation(np.concatenate(([0.0], h)))
+        self.assertAlmostEqual(lag, 0.5, delta=1e-3)
+        self.assertAlmostEqual(gain, 0.12, delta=1e-4)
         with self.assertRaises(fit.FitError):
             fit.fit_relaxation(h[:6])
+
+    def test_relaxation_rings(self):
+        h = fit.relaxation(0.0, -80.0, 0.08, 0.06, 100)
+        self.assertGreater(h.max(), 5.0)
+        self.assertAlmostEqual(h[0], -80.0)
+
+    def test_relaxation_at_a_bound_fails(self):
+        # a ramp with no curvature: the gain runs to its lower bound
+        with self.assertRaises(fit.FitError):
+            fit.fit_relaxation(np.linspace(-60e-12, -50e-12, 41))
+
+    def test_relaxation_window_too_short(self):
+        h = fit.relaxation(0.0, -30e-12, 0.3, 0.01, 60)
+        with self.assertRaises(fit.FitError):
+            fit.fit_relaxation(np.concatenate(([0.0], h)))
 
     def test_high_times(self):
         period = 2.5e-9
@@ -253,6 +271,31 @@ class Package(unittest.TestCase):
             p["FILTER_C"] = float("nan")
             with self.assertRaises(fit.FitError):
                 fit.write_svh(p, path, "a test")
+
+    def test_digest(self):
+        with tempfile.TemporaryDirectory() as d:
+            for folder in ("blocks", "levels"):
+                os.makedirs(os.path.join(d, folder))
+            with open(os.path.join(d, "blocks", "dll_a.spice"), "w") as f:
+                f.write(".subckt dll_a a b\n.ends\n")
+            with open(os.path.join(d, "levels", "dll_b.spice"), "w") as f:
+                f.write(".subckt dll_b a b\n.ends\n")
+            first = fit.netlist_digest(d)
+            p = {k: 1.0 for k in fit.ORDER}
+            path = os.path.join(d, "fit.svh")
+            fit.write_svh(p, path, "a test", digest=first)
+            self.assertEqual(fit.svh_digest(path), first)
+            self.assertEqual(set(fit.read_current_svh(path, d)[0]), set(p))
+            with open(os.path.join(d, "levels", "dll_b.spice"), "a") as f:
+                f.write("* one more line\n")
+            self.assertNotEqual(fit.netlist_digest(d), first)
+            with self.assertRaises(fit.FitError):
+                fit.read_current_svh(path, d)
+            fit.write_svh(p, path, "a test")
+            with self.assertRaises(fit.FitError):
+                fit.read_current_svh(path, d)
+            with self.assertRaises(fit.FitError):
+                fit.netlist_digest(os.path.join(d, "blocks"))
 
     def test_read_svh(self):
         p = {k: float(i) + 0.5 for i, k in enumerate(fit.ORDER)}
