@@ -51,8 +51,8 @@ import time
 
 import numpy as np
 
-from simlib import (ROOT, Run, SimError, corner, crossings, dcc_rest, emit,
-                    main, replace_subckts)
+from simlib import (ROOT, Run, SimError, corner, crossings, emit, main,
+                    replace_subckts)
 
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import fit  # noqa: E402
@@ -89,43 +89,39 @@ def bias_levels(run):
     return v["vhold"], v["vlo"], v["vhi"]
 
 
-def lock_error(run, band, v, dx):
-    """Tap 4's rising crossing less tap 0's falling one (benches/loop_dcc.cir,
-    the line with the core's tap loads) at vctrl v, the corrector held at dx."""
-    vals = run.sim("loop_dcc.cir", {"band": band, "vctrl": "%.5f" % v, "fref": FREF,
-                                    "dx": "%.5f" % dx, "ncyc": 32, "nrel": 32},
-                   tag="lock_b%d_%.4f" % (band, v))
-    if "lock_err_ps" not in vals:
-        raise SimError("loop_dcc.cir printed no lock_err_ps")
-    return vals["lock_err_ps"] * 1e-12
-
-
-def start_point(run, band, v0, vlo, vhi):
-    """vctrl where tap 4 rises as tap 0 falls, with the line loaded as in
-    the core, and the corrector's rest there, by secant steps from the
-    model's lock point v0. Returns vctrl, the lock error and the corrector's
-    state there (rest_state), and the lock error's slope against vctrl."""
-    dx = dcc_rest(run, band, v0, FREF)[0]
-    pts = [(v0, lock_error(run, band, v0, dx))]
-    v = v0 + (0.015 if pts[0][1] < 0 else -0.015)
-    for _ in range(4):
-        if not vlo - 0.1 < v < vhi + 0.1:
-            raise SimError("the lock point left the window: %.4f V" % v)
-        pts.append((v, lock_error(run, band, v, dx)))
-        (va, ea), (vb, eb) = pts[-2], pts[-1]
-        if abs(eb) < 1e-12:
-            break
-        if ea == eb:
-            raise SimError("the line's lock error does not change with vctrl")
-        v = vb - eb * (vb - va) / (eb - ea)
-    v_lock, err = min(pts, key=lambda p: abs(p[1]))
-    if abs(err) > 3e-12:
-        raise SimError("no start in lock: %s" % ", ".join(
-            "%.4f V: %+.1f ps" % (a, b * 1e12) for a, b in pts))
-    dx = dcc_rest(run, band, v_lock, FREF, guesses=(dx, dx - 0.005))[0]
-    state = rest_state(run, band, v_lock, dx)
-    (va, ea), (vb, eb) = sorted(pts)[0], sorted(pts)[-1]
-    return v_lock, state, (eb - ea) / (vb - va)
+def start_point(run, band, v0, lock_slope, vlo, vhi, guesses=(-0.04, -0.06), tol_err=1.5e-12,
+                tol_current=2e-9, iters=6):
+    """vctrl where tap 4 rises as tap 0 falls, with the line loaded as in the
+    core, and the corrector's rest there: both found together by Broyden
+    steps on (the lock error, the corrector's current) against (vctrl,
+    x - xr), from the model's lock point v0 and the slope of its span
+    against vctrl. Returns vctrl and the corrector's state there
+    (rest_state)."""
+    pts = [(v0, dx, rest_state(run, band, v0, dx)) for dx in guesses]
+    (_, xa, sa), (_, xb, sb) = pts
+    if abs(sb["current"] - sa["current"]) < tol_current:
+        raise SimError("the corrector's current does not change with its state "
+                       "(%.2f and %.2f nA)" % (sa["current"] * 1e9, sb["current"] * 1e9))
+    jac = np.array([[lock_slope, (sb["lock_err"] - sa["lock_err"]) / (xb - xa)],
+                    [0.0, (sb["current"] - sa["current"]) / (xb - xa)]])
+    for _ in range(iters):
+        v, dx, st = min(pts, key=lambda p: abs(p[2]["current"]) / tol_current
+                        + abs(p[2]["lock_err"]) / tol_err)
+        if abs(st["lock_err"]) < tol_err and abs(st["current"]) < tol_current:
+            return v, st
+        f = np.array([st["lock_err"], st["current"]])
+        step = np.clip(-np.linalg.solve(jac, f), -0.05, 0.05)
+        v_new, dx_new = v + step[0], dx + step[1]
+        if not vlo - 0.1 < v_new < vhi + 0.1:
+            raise SimError("the lock point left the window: %.4f V" % v_new)
+        new = rest_state(run, band, v_new, dx_new)
+        pts.append((v_new, dx_new, new))
+        df = np.array([new["lock_err"], new["current"]]) - f
+        dp = np.array([v_new - v, dx_new - dx])
+        jac = jac + np.outer(df - jac @ dp, dp) / (dp @ dp)
+    raise SimError("no start in lock with the corrector at rest: %s" % ", ".join(
+        "%.4f V, x - xr %.4f V: %+.2f ps, %+.2f nA" % (v, dx, st["lock_err"] * 1e12, st["current"] * 1e9)
+        for v, dx, st in pts))
 
 
 def rest_state(run, band, v, dx):
@@ -134,7 +130,7 @@ def rest_state(run, band, v, dx):
     detector's nodes (V) that the core deck holds until release."""
     vals = run.sim("loop_dcc.cir", {"band": band, "vctrl": "%.5f" % v, "fref": FREF,
                                     "dx": "%.5f" % dx, "ncyc": 32, "nrel": 32},
-                   tag="rest_b%d_%.4f" % (band, v))
+                   tag="rest_b%d_%.4f_%.4f" % (band, v, dx))
     keys = ("ix_na", "tap0_high_ps", "lock_err_ps", "fp_v", "fn_v", "xa_v")
     missing = [k for k in keys if k not in vals]
     if missing:
@@ -420,7 +416,9 @@ def body():
     v_model = sim.lock_vctrl(params, band, FREF)
     if v_model is None:
         raise SimError("the model's line has no lock point in band %d" % band)
-    v_lock, rest, slope = start_point(run, band, v_model, vlo, vhi)
+    dv = 1e-4
+    slope = 4 * (sim.cell_delay(params, band, v_model + dv, T) - sim.cell_delay(params, band, v_model - dv, T)) / (2 * dv)
+    v_lock, rest = start_point(run, band, v_model, slope, vlo, vhi)
     dx, residual = rest["dx"], rest["residual"]
     print("# start: vctrl %.4f V (the model's line %.4f V), tap 4 rise less tap 0 fall %+.2f ps; "
           "corrector x - xr %.4f V, %+.2f nA, tap 0 high %+.2f ps, fp %.4f V, fn %.4f V, xa %.4f V"

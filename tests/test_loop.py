@@ -113,5 +113,42 @@ class Trim(unittest.TestCase):
         self.assertAlmostEqual(loop.on_grid(132.5e-9), 132.5e-9, delta=1e-15)
 
 
+class StartPoint(unittest.TestCase):
+    def line(self, v_rest, dx_rest, coupling=0.3e-9):
+        """A loaded line and corrector, linear near their rest: the lock error
+        rises 2.6 ps/mV with vctrl, the corrector's current 0.4 nA/mV with
+        its state, and each couples into the other."""
+        calls = []
+
+        def state(run, band, v, dx):
+            calls.append((v, dx))
+            return dict(dx=dx, current=0.4e-6 * (dx - dx_rest) + 0.05e-6 * (v - v_rest),
+                        lock_err=2.6e-9 * (v - v_rest) + coupling * (dx - dx_rest),
+                        residual=0.0, fp=1.0, fn=1.0, xa=1.0)
+        return state, calls
+
+    def test_finds_both(self):
+        for v_rest, dx_rest in ((0.95, -0.025), (1.02, -0.045)):
+            state, calls = self.line(v_rest, dx_rest)
+            saved = loop.rest_state
+            loop.rest_state = state
+            try:
+                v, st = loop.start_point(None, 2, 0.97, 2.3e-9, 0.8, 1.1)
+            finally:
+                loop.rest_state = saved
+            self.assertAlmostEqual(v, v_rest, delta=0.6e-3)
+            self.assertAlmostEqual(st["dx"], dx_rest, delta=5e-3)
+            self.assertLessEqual(len(calls), 6)
+
+    def test_corrector_without_gain_fails(self):
+        saved = loop.rest_state
+        loop.rest_state = lambda run, band, v, dx: dict(dx=dx, current=1e-9, lock_err=0.0)
+        try:
+            with self.assertRaises(SimError):
+                loop.start_point(None, 2, 0.97, 2.3e-9, 0.8, 1.1)
+        finally:
+            loop.rest_state = saved
+
+
 if __name__ == "__main__":
     unittest.main()
