@@ -41,6 +41,7 @@ DCC_KICK_V = 0.01
 DCC_HELD = 32
 DCC_FREE = 128
 DCC_SPAN_TAUS = 2.0
+DCC_STATES = (-0.02, -0.04)
 NETLISTS = ("blocks/*.spice", "levels/*.spice")
 
 
@@ -690,13 +691,42 @@ def fit_relaxation(h, periods_skip=1):
     return float(lag), float(gain), float(rest) * 1e-12, float(np.sqrt(np.mean(sol.fun ** 2))) * 1e-12
 
 
+def held_rest(run, band, vctrl, fref, states=DCC_STATES, near=0.005, steps=3):
+    """The corrector's rest x - xr and tap 0's high time less T/2 there, by
+    secant steps to zero current between held states, ended once a step
+    lands within `near` of the last state. The free run that follows is
+    kicked from this estimate, so it needs no closer solution."""
+    def held(dx):
+        v = run.sim("loop_dcc.cir", {"band": band, "vctrl": "%.5f" % vctrl, "fref": fref,
+                                     "dx": "%.5f" % dx, "ncyc": DCC_HELD, "nrel": DCC_HELD},
+                    tag="dcc_held_%.4f" % dx)
+        for key in ("ix_na", "tap0_high_ps"):
+            if key not in v:
+                raise FitError("loop_dcc.cir printed no %s" % key)
+        return dx, v["ix_na"] * 1e-9, v["tap0_high_ps"] * 1e-12
+
+    pts = [held(dx) for dx in states]
+    for _ in range(steps):
+        (x1, i1, h1), (x2, i2, h2) = pts[-2:]
+        if abs(i2 - i1) < 2e-9:
+            raise FitError("the corrector's current does not change with its state "
+                           "(%.2f and %.2f nA)" % (i1 * 1e9, i2 * 1e9))
+        w = -i1 / (i2 - i1)
+        x, h = x1 + w * (x2 - x1), h1 + w * (h2 - h1)
+        if abs(x - x2) < near:
+            return x, h
+        pts.append(held(x))
+    raise FitError("the corrector's rest was not found: %s" % ", ".join(
+        "%.4f V: %+.2f nA" % (p[0], p[1] * 1e9) for p in pts))
+
+
 def measure_dcc(run, band, vctrl, fref, log=print, rest=None):
     """The corrector's loop at (band, vctrl): its rest point, the residual
     it leaves on tap 0's high time there, and its detector's lag and
     integrator's time constant from a free run after its integrating node
     is held DCC_KICK_V off its rest. rest: (dx, residual) already found at
     this point."""
-    dx, residual = rest if rest else simlib.dcc_rest(run, band, vctrl, fref)[:2]
+    dx, residual = rest if rest else held_rest(run, band, vctrl, fref)
     run.sim("loop_dcc.cir", {"band": band, "vctrl": "%.5f" % vctrl, "fref": fref,
                              "dx": "%.5f" % (dx + DCC_KICK_V), "ncyc": DCC_HELD + DCC_FREE,
                              "nrel": DCC_HELD, "nkeep": 2}, tag="dcc_relax")

@@ -228,6 +228,27 @@ class Corrector(unittest.TestCase):
         with self.assertRaises(fit.FitError):
             fit.fit_relaxation(np.concatenate(([0.0], h)))
 
+    def test_held_rest(self):
+        class Held:
+            def __init__(self, rest, calls):
+                self.rest, self.calls = rest, calls
+
+            def sim(self, deck, params, tag=None):
+                dx = float(params["dx"])
+                self.calls.append(dx)
+                return {"ix_na": 400.0 * (dx - self.rest), "tap0_high_ps": 1.5 + 8000.0 * (dx - self.rest)}
+
+        for rest in (-0.021, -0.037, -0.062):
+            calls = []
+            x, h = fit.held_rest(Held(rest, calls), 2, 0.97, 400e6)
+            self.assertAlmostEqual(x, rest, delta=1e-5)
+            self.assertAlmostEqual(h, 1.5e-12, delta=0.01e-12)
+            self.assertLessEqual(len(calls), 3)
+        run = Held(-0.03, [])
+        run.sim = lambda deck, params, tag=None: {"ix_na": 1.0, "tap0_high_ps": 0.0}
+        with self.assertRaises(fit.FitError):
+            fit.held_rest(run, 2, 0.97, 400e6)
+
     def test_high_times(self):
         period = 2.5e-9
         t = np.linspace(0, 10 * period, 20001)

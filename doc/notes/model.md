@@ -16,7 +16,7 @@ lock_hold.
 | File | Block | Equation or behaviour |
 |---|---|---|
 | dll_reference_model.sv | ref_in | period 1/fref, high for ref_duty of it; phase steps move the edges from the next falling edge on |
-| dll_dcc_model.sv | receiver, cell 0, duty corrector | tap 0 follows ref_in by DCC_DELAY_PS; the falling edge moves by the correction c, and once a period c -= (T / DCC_TAU) (H0 - T/2 - DCC_RESIDUAL), clipped to +-DCC_RANGE, held while hold is set |
+| dll_dcc_model.sv | receiver, cell 0, duty corrector | tap 0 follows ref_in by DCC_DELAY_PS; the falling edge moves by the correction c; once a period the detector's output d follows the error, d += (T / DCC_LAG) (H0 - T/2 - DCC_RESIDUAL - d), and the integrator takes c -= (T / DCC_TAU) d, clipped to +-DCC_RANGE, held while hold is set |
 | dll_line_model.sv | cells 1 to 4 | tap k = tap 0 delayed by k td, td = (d0 + a / (vx - vctrl)) (1 + tc dT), d0, a, vx each linear in the band, fitted at 300 and 400 MHz and interpolated in the period the line sees |
 | dll_d2s_model.sv | converters A, B, C, F1 to F3 | a delay on both edges; A on tap 0 falling, B on tap 4 rising, C on tap 0 rising |
 | dll_pfd_model.sv | phase detector | two flops set by fb and ref, cleared PFD_RESET_PS after both are set; held clear until the second falling fb edge after rst, PFD_ARM_PS later; dn lags up by PFD_SKEW_PS |
@@ -84,7 +84,11 @@ The parameters are in a package `dll_fit`, one file a corner,
 `model/fits/CORNER.svh`, written by `model/fit.py` from the model bench's
 run at that corner; `make model` runs the bench at tt, ss and ff and copies
 each run's file. The first line of each file names the command and commit
-that wrote it. `model/dll_fit.sv` includes the file named by the macro
+that wrote it, the second the sha256 of the netlists it was fitted on
+(blocks/*.spice and levels/*.spice, names and contents, as the run read
+them). The loop bench refuses a file whose digest differs from the files
+it simulates, so a circuit change needs `make model` before the loop bench
+runs. `model/dll_fit.sv` includes the file named by the macro
 `DLL_FIT` (default `"fits/tt.svh"`), so a compile selects the corner with
 `-I model -DDLL_FIT='"fits/ss.svh"'`. The files are compiled in this order:
 `dll_model_pkg.sv`, `dll_fit.sv`, the block files `dll_*_model.sv`,
@@ -104,7 +108,7 @@ result with another bench.
 | model_bbpd.cir | converters A, B, C and dll_bbpd, taps as piecewise-linear sources (tap 4 rising a skew after tap 0 falling), three periods at zero skew, then -4, -1, 0, 1, 4 ps | BBPD_NULL_PS (middle of the step), D2S_DELAY_PS (A), D2S_C_DELAY_PS (C into 45 fF), BBPD_CAPTURE_PS |
 | line_delay.cir | the line at band and vctrl, 9 periods | the line fit at 300 and 400 MHz, eight points each |
 | model_bias.cir, line_delay.cir at the corner's temperature + 20 C | dll_bias's V_hi hot, and the last band-3 point of the fit moved by the change of V_hi | LINE_TC_PER_C, the change of td at a fixed distance below V_hi |
-| loop_dcc.cir | receiver, line with the core's tap loads and dll_bias at the 400 MHz lock point of the lowest band whose lock point is in the window; the corrector's integrating node held at xa + dx | the rest point dx (mean current into the node zero, secant steps), then a free run after a 10 mV kick: DCC_TAU_NS (T over the decay a period of tap 0's high time), DCC_RESIDUAL_PS (the high time less T/2 it settles at) |
+| loop_dcc.cir | receiver, line with the core's tap loads and dll_bias at the lock point of the band where the model's calibration at 400 MHz ends (run on the measured blocks with provisional corrector values, which the band search does not depend on); the corrector's integrating node held at xr + dx | the rest point dx (mean current into the node zero, secant steps) and DCC_RESIDUAL_PS (tap 0's high time less T/2 there), then 128 periods of free run after a 10 mV kick: DCC_LAG_NS and DCC_TAU_NS, T over the lag and the gain a period of the fit below |
 
 The line's points are band 0 at V_lo, mid-window and V_hi; band 7 at V_lo
 and two points up to where its span reaches 0.6 of the period, judged from
@@ -119,6 +123,15 @@ The arbiter's taps start at their crossing level for the operating point,
 so the converters' bias starts near its mean under switching; from a start
 with the taps at their levels, A and B took more than ten periods to agree
 within 1 ps.
+
+The corrector's free run is fitted with the model's own equation, the
+detector's output d and the error e (tap 0's high time less its rest)
+starting equal, d += lag (e - d), then e -= gain d, each period. Its loop
+is second order: at tt the free run from -80 ps overshoots to +24 ps about
+36 periods later, which a single time constant cannot follow (rms residual
+11 ps against 4 ps with the lag; model bench at 4d37e8a). The fit fails
+when the lag or the gain ends at a bound of the fit, or when the free run
+covers fewer than two of the slower time constants.
 
 Not measured by this bench, and given in `model/fit.py` (`FIXED`): the
 sampler's and divider's delays (150 ps each), the receiver and cell 0's
@@ -253,7 +266,9 @@ the files, so it breaks the logic bench until its cases follow.
 |---|---|
 | `measure(run, fref=None)` | the parameters, measured through the simlib.Run `run` at its corner; with fref the line is measured at that reference only (8 line runs instead of 16) and its fit serves every period |
 | `read_svh(path)` | the parameters of a `model/fits` file and its first line |
-| `measure_dcc(run, band, vctrl, fref)` | the corrector's DCC_TAU_NS and DCC_RESIDUAL_PS at that point, and its rest dx |
+| `read_current_svh(path)` | the same, refused unless the file's netlist digest equals `netlist_digest()` of the files now |
+| `netlist_digest()` | sha256 over the names and contents of blocks/*.spice and levels/*.spice |
+| `measure_dcc(run, band, vctrl, fref)` | the corrector's DCC_LAG_NS, DCC_TAU_NS and DCC_RESIDUAL_PS at that point, and its rest dx |
 | `calibrate(params, fref)` | `{"band", "trim", "vctrl", "lock_us"}` of the logic and the model from reset at fref |
 | `phase_step(params, band, trim, fref, step_ps, duration_s)` | arrays, one value a reference period from the step: time (s), the span tap 0 to tap 4 less its mean over the 64 periods before the step (s), and the detector's error at its inputs (s; the feedback edge less the nearer reference edge, positive when the feedback is late) |
 
