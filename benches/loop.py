@@ -78,6 +78,14 @@ T_WRITE = 18.0 * T
 T_FIRST_WRITE = 12.5e-9
 T_BAND = T_FIRST_WRITE + 21.0 * T    # the band write has arrived (53 to 61 ns at 400 MHz)
 PRESET_RUN = 0.4e-6
+
+# dll_core's loads that benches/loop_dcc.cir leaves out, for the start's line
+CORE_LOADS = """.param core_loads=1
+Xdbl tail1 tail3 ib_dbl clk2x VDD 0 dll_doubler
+Cl2 clk2x 0 60f
+Xpi ap an bp bn 0 0 0 0 0 0 0 0 vbn vbp clk1x VDD 0 dll_pi
+Cl1 clk1x 0 60f
+"""
 _trapezoid = getattr(np, "trapezoid", None) or np.trapz
 
 
@@ -130,7 +138,7 @@ def rest_state(run, band, v, dx):
     detector's nodes (V) that the core deck holds until release."""
     vals = run.sim("loop_dcc.cir", {"band": band, "vctrl": "%.5f" % v, "fref": FREF,
                                     "dx": "%.5f" % dx, "ncyc": 32, "nrel": 32},
-                   tag="rest_b%d_%.4f_%.4f" % (band, v, dx))
+                   tag="rest_b%d_%.4f_%.4f" % (band, v, dx), extra=CORE_LOADS)
     keys = ("ix_na", "tap0_high_ps", "lock_err_ps", "fp_v", "fn_v", "xa_v")
     missing = [k for k in keys if k not in vals]
     if missing:

@@ -2,8 +2,11 @@
 * fref, 45 % duty, 100 ps 10-90 % edges) -> dll_refrx -> the line
 * (levels/dll_line.spice) in band `band` at a fixed vctrl, every tap loaded
 * as in dll_core (converters, dummy converters, the interpolator's
-* multiplexer and interpolator at code 0), tails 1 and 3 loaded by the
-* doubler.
+* multiplexer at code 0). A caller that needs the core's line exactly adds
+* the doubler on tails 1 and 3 and the interpolator on ap, an, bp, bn
+* (benches/loop.py, CORE_LOADS) to params.spice with core_loads=1, which
+* hands ib_dbl from its stand-in load to the doubler; they double the run's
+* cost.
 * The corrector's integrating node is driven at xr + dx by a source until
 * trel, and the mean current the corrector sends into it over the last four
 * cycles before trel is printed (ix_na, > 0: the integrator would rise).
@@ -19,6 +22,7 @@
 .include header.spice
 .include cells.spice
 .param nkeep=0
+.param core_loads=0
 .include params.spice
 .include levels/dll_line.spice
 .option method=trap
@@ -30,8 +34,9 @@ Vdd VDD 0 {vdd}
 Vc vctrl 0 {vctrl}
 Xb ib_rep ib_dcc ib_dbl ib_d2sa ib_d2sb ib_d2sc ib_d2sf1 ib_d2sf2 ib_d2sf3 ib_pump
 + vhold vlo vhi VDD 0 vclamp vhm dll_bias
-Xdbl tail1 tail3 ib_dbl clk2x VDD 0 dll_doubler
-Cl2 clk2x 0 60f
+XlB lb lb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+Vlb lbs 0 {1 - core_loads}
+Slb ib_dbl lb lbs 0 swhold
 XlP ib_pump ib_pump 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 Vb0 b0 0 {vdd*(band - 2*floor(band/2))}
 Vb1 b1 0 {vdd*(floor(band/2) - 2*floor(band/4))}
@@ -62,8 +67,6 @@ Vsb0 selb0 0 {vdd}
 Xmux tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n
 + tap0n tap0p tap1n tap1p tap2n tap2p tap3n tap3p tap4p tap4n
 + sela0 0 0 0 selb0 0 0 0 ap an bp bn vbn vbp VDD 0 dll_pimux
-Xpi ap an bp bn 0 0 0 0 0 0 0 0 vbn vbp clk1x VDD 0 dll_pi
-Cl1 clk1x 0 60f
 
 * bench fixture: the integrating node held at xr + dx until trel, its
 * current measured
