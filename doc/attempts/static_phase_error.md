@@ -1,0 +1,44 @@
+# static_phase_error: attempts
+
+The row holds the loop bench's spe_ps to 20 ps at every corner: the mean
+of the span tap 0 to tap 4 less T/2 over the 32 cycles before the phase
+step, at 400 MHz, at the trim code that the model's calibration ends on
+(written through the register port mid-run). spe_pretrim_ps is the same
+at trim 16, over the cycles before the trim arrives. The bench prints the
+parts that add up to it: tap 0's high time less T/2 (tap0_duty_ps), the
+detector's fb - ref (pfd_offset_ps) and converter A's delay less B's
+(d2s_skew_ps). A figure from a run whose span still drifts before the step
+(locked 0) is not a static error, so each attempt gives the drift too.
+
+Every run below is `signoff sim signoff/dll.toml loop --corner C` on the
+schematic netlists, with other helpers' simulations on the same 8 cores.
+
+## 1. The corrector's detector held at its rest with its integrator
+
+Loop bench at commit 48a756a, model parameters from the model bench at
+4d37e8a (model/fits written by that run, not committed). The core deck
+holds the corrector's integrator, output, averaging filters and mirror
+gate at the rest found on loop_dcc.cir until the logic releases the
+detector's reset, 20 ns after it turns the detector's amplifier on.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, trim | 2, 15 | 1, 14 | 5, 15 |
+| locked, drift ps | 0, 7.73 | 0, 18.45 | 0, 27.83 |
+| spe_ps (signed) | -6.98 | +90.92 | -6.95 |
+| spe_pretrim_ps | 46.26 | 39.29 | 77.81 |
+| tap0_duty_ps, pfd_offset_ps, d2s_skew_ps | -14.47, +7.75, -0.27 | +24.55, +64.27, +2.10 | +1.75, -8.54, -0.15 |
+| tap 0 high less T/2 at release, ps | +31.0 | +34.0 | +21.6 |
+| vctrl: start solved / at release, V | 0.9625 / 0.9886 | 0.8714 / 0.9085 | 1.0424 / 1.0625 |
+| prep_s / sim_s / run_s | 502 / 1122 / 1625 | 453 / 923 / 1376 | 481 / 1226 / 1708 |
+
+The run is not settled at any corner, so these are not static errors. At
+release tap 0's high time was 22 to 34 ps from its rest although the
+corrector's nodes were held there: the core deck's fixture loop had moved
+vctrl 20 to 37 mV from the start solved on loop_dcc.cir, and tap 0's high
+time follows vctrl by about 1 ps/mV. The corrector then rang through the
+whole run (at ss its high time went +34, +97, -29 ps at 114, 194 and 354
+ns). The start deck lacked the doubler on tails 1 and 3 and the
+interpolator, and the start took the corrector's rest at a second vctrl
+after the lock point's search, which left a lock error of -26 to -35 ps at
+the rest it used (doc/failures.md).
