@@ -228,29 +228,29 @@ The lock transient at tt, 300 MHz, from `python3 model/plot_lock.py tt`
 
 ![lock transient at tt](model_lock_tt.png)
 
-### Runs with the corrector measured
+### Runs with the corrector's second-order fit
 
-The model bench with `measure_dcc`, `signoff sim signoff/dll.toml model
---corner C`, at commit 7202d8c (tt, ss) and 08cfea8 (ff, after the
-overlap check's repair), on the current circuits (dll_bias with V_hm and
-the clamp level):
+The model bench at commit edfbecd (`signoff sim signoff/dll.toml model
+--corner C`, run from an exported copy of that commit, so each fit's first
+line says "no commit"), on the current circuits, with 8 to 14 other
+simulations on the machine:
 
 | Row or figure | tt | ss | ff |
 |---|---|---|---|
-| lock_time_us | 3.877 | 3.477 | 4.451 |
-| bw_max_mhz | 12.515 | 7.530 | 18.896 |
+| lock_time_us | 3.877 | 3.491 | 4.451 |
+| bw_max_mhz | 12.927 | 7.870 | 19.069 |
+| bw_step_mhz (information) | 9.691 | 6.085 | 14.438 |
 | trim_margin_codes | 15 | 14 | 15 |
 | lol_events | 0 | 0 | 0 |
-| DCC_TAU_NS, DCC_RESIDUAL_PS | 27.1, 4.42 | 34.0, 9.21 | 19.4, 0.35 |
-| 400 MHz calibration: band, trim, vctrl | 2, 15, 1.001 V | 1, 14, 0.927 V | 5, 15, 1.070 V |
-| run_s | 99 | 89 | 213 |
+| 400 MHz calibration: band, trim, vctrl | 2, 15, 0.999 V | 1, 14, 0.920 V | 5, 15, 1.071 V |
+| corrector's free run: detector lag, integrator gain a period (rms residual) | 0.0830, 0.0580 (3.21 ps) | 0.0404, 0.0257 (1.08 ps) | 0.1107, 0.0958 (2.09 ps) |
+| DCC_LAG_NS, DCC_TAU_NS, DCC_RESIDUAL_PS | 30.1, 43.1, 0.45 | 61.9, 97.2, -2.27 | 22.6, 26.1, 0.33 |
+| FILTER_C, pF | 3.000 | 3.361 | 2.657 |
+| run_s (corrector measurement of it) | 336 (about 260) | 328 (about 250) | 338 (about 250) |
 
-At commit 9f46380 (the corrector's model as on main, the overlap check
-repaired) the bench at tt gave lock_time_us 3.877, bw_max_mhz 12.515,
-trim_margin_codes 15, lol_events 0, three out-of-range cases flagged, in
-215 s with other simulations on the machine; the logic bench
-(`signoff sim signoff/dll.toml logic`) at the same commit: failures 0,
-out_of_range_flagged 1, line_coverage_pct 98.9, 50 s.
+bw_step_mhz now falls 25 % below bw_max_mhz, because the step's one-period
+duty error reaches the corrector, whose correction works against the
+loop's for about a lag's time.
 
 These parameters are not in `model/fits`: the logic bench's cases name the
 bands that the parameters of commit 4136006 give (its relock, margin and
@@ -281,8 +281,9 @@ phase_step starts dll_afe at the band and trim given and at the vctrl
 where the span is T/2, releases the detector and lets it settle for 2 us,
 then calls `phase_step(step_ps)`. The detector's error reads -step_ps in the
 period of the step; the span moves in the next one, by g x step_ps, and
-then decays by g a period, while the corrector moves the lock point by
-about (T / DCC_TAU) step_ps / 2 with its own time constant. `model/sim.py`
+then decays by g a period, while the corrector, which sees one period of
+tap 0 high for step_ps longer, moves the lock point through its lag and
+integrator. `model/sim.py`
 holds these runs and the small-signal figures (`lock_vctrl`,
 `lock_points`, `loop_gain`, `bandwidth_sweep`, `decay_per_period`).
 
