@@ -98,13 +98,18 @@ def bias_levels(run):
 
 
 def start_point(run, band, v0, lock_slope, vlo, vhi, guesses=(-0.04, -0.06), tol_err=1.5e-12,
-                tol_current=2e-9, iters=6):
+                tol_current=10e-9, iters=6):
     """vctrl where tap 4 rises as tap 0 falls, with the line loaded as in the
     core, and the corrector's rest there: both found together by Broyden
     steps on (the lock error, the corrector's current) against (vctrl,
     x - xr), from the model's lock point v0 and the slope of its span
-    against vctrl. Returns vctrl and the corrector's state there
+    against vctrl. The held current carries a few nA of the detector's
+    ripple, so after the last step the best point within twice the
+    tolerances is taken. Returns vctrl and the corrector's state there
     (rest_state)."""
+    def done(st, loose=1.0):
+        return abs(st["lock_err"]) < loose * tol_err and abs(st["current"]) < loose * tol_current
+
     pts = [(v0, dx, rest_state(run, band, v0, dx)) for dx in guesses]
     (_, xa, sa), (_, xb, sb) = pts
     if abs(sb["current"] - sa["current"]) < tol_current:
@@ -112,10 +117,9 @@ def start_point(run, band, v0, lock_slope, vlo, vhi, guesses=(-0.04, -0.06), tol
                        "(%.2f and %.2f nA)" % (sa["current"] * 1e9, sb["current"] * 1e9))
     jac = np.array([[lock_slope, (sb["lock_err"] - sa["lock_err"]) / (xb - xa)],
                     [0.0, (sb["current"] - sa["current"]) / (xb - xa)]])
+    v, dx, st = min(pts, key=lambda p: abs(p[2]["current"]))
     for _ in range(iters):
-        v, dx, st = min(pts, key=lambda p: abs(p[2]["current"]) / tol_current
-                        + abs(p[2]["lock_err"]) / tol_err)
-        if abs(st["lock_err"]) < tol_err and abs(st["current"]) < tol_current:
+        if done(st):
             return v, st
         f = np.array([st["lock_err"], st["current"]])
         step = np.clip(-np.linalg.solve(jac, f), -0.05, 0.05)
@@ -125,8 +129,11 @@ def start_point(run, band, v0, lock_slope, vlo, vhi, guesses=(-0.04, -0.06), tol
         new = rest_state(run, band, v_new, dx_new)
         pts.append((v_new, dx_new, new))
         df = np.array([new["lock_err"], new["current"]]) - f
-        dp = np.array([v_new - v, dx_new - dx])
-        jac = jac + np.outer(df - jac @ dp, dp) / (dp @ dp)
+        jac = jac + np.outer(df - jac @ step, step) / (step @ step)
+        v, dx, st = v_new, dx_new, new
+    v, dx, st = min(pts, key=lambda p: max(abs(p[2]["lock_err"]) / tol_err, abs(p[2]["current"]) / tol_current))
+    if done(st, loose=2.0):
+        return v, st
     raise SimError("no start in lock with the corrector at rest: %s" % ", ".join(
         "%.4f V, x - xr %.4f V: %+.2f ps, %+.2f nA" % (v, dx, st["lock_err"] * 1e12, st["current"] * 1e9)
         for v, dx, st in pts))
