@@ -116,13 +116,13 @@ class Trim(unittest.TestCase):
 class StartPoint(unittest.TestCase):
     def line(self, v_rest, dx_rest, coupling=0.3e-9):
         """A loaded line and corrector, linear near their rest: the lock error
-        rises 2.6 ps/mV with vctrl, the corrector's current 0.4 nA/mV with
+        rises 2.6 ps/mV with vctrl, the corrector's current 50 nA/mV with
         its state, and each couples into the other."""
         calls = []
 
         def state(run, band, v, dx):
             calls.append((v, dx))
-            return dict(dx=dx, current=0.4e-6 * (dx - dx_rest) + 0.05e-6 * (v - v_rest),
+            return dict(dx=dx, current=50e-6 * (dx - dx_rest) + 5e-6 * (v - v_rest),
                         lock_err=2.6e-9 * (v - v_rest) + coupling * (dx - dx_rest),
                         residual=0.0, fp=1.0, fn=1.0, xa=1.0)
         return state, calls
