@@ -5,8 +5,6 @@
 * the host's register writes (cfg_we, cfg_a*, cfg_d*).
 *   fref      reference frequency (Hz)
 *   vpre      vctrl held by the fixture until the logic releases pfd_rst
-*   ten       the fixture's loop acts from here until the release
-*   tspan     the span that the fixture's loop sets
 *   dx        the corrector's integrating node, held at its rest point
 *             (xr + dx) over the same time
 *   fp0, fn0, xa0  the corrector's filter outputs and mirror gate at that
@@ -51,27 +49,12 @@ Xl1 clk1x 0 0 VDDL VDDL l1 sky130_fd_sc_hd__clkbuf_8
 Cl1 l1 0 50f
 
 * bench fixture: until the logic releases the detector's reset, vctrl is
-* tied to vfix and the corrector's integrating node held at its rest point,
+* tied to vpre and the corrector's integrating node held at its rest point,
 * so the loop starts in lock with the corrector settled. The logic's outputs
 * are 0 until its first input edge, so the first nanosecond is held too.
-* vfix follows vint, which starts at vpre; from ten (the band has arrived)
-* a behavioural loop moves it until tap 4 rises tspan after tap 0, since the
-* line here and in the bench's line deck differ by a few ps a cell at the
-* same vctrl. tspan is T/2 plus the corrector's residual, the span at lock
-* less the detector's offset. fc is tap 0 delayed by tspan (an ideal line).
 Bfix fixc 0 V = time < 1n ? {vdd} : v(pfd_rst)
 Sfix vctrl vfix fixc 0 swfix
-Efix vfix 0 vint 0 1
-Cint vint 0 1p
-Rint vint vpre_n 1e9
-Vpre vpre_n 0 {vpre}
-Ven fen 0 pwl(0 0 {ten} 0 {ten + 10p} 1)
-Efe fe 0 xcore.tap0p xcore.tap0n 2
-Rfe fe fb 50
-Tfix fb 0 fc 0 Z0=50 TD={tspan}
-Rfc fc 0 50
-Bsl fsl 0 V = ddt(v(fc))*1e-9
-Bpd 0 vint I = v(fen)*v(fixc)/{vdd}*2.5e-4*(v(xcore.tap4p)-v(xcore.tap4n))*exp(-(v(fc)/0.3)*(v(fc)/0.3))*0.5*(1+tanh(v(fsl)))
+Vfix vfix 0 {vpre}
 Bxh xh 0 V = v(xcore.xline.xdcc.xr) + {dx}
 Sxh xcore.xline.xdcc.x xh fixc 0 swfix
 
@@ -86,7 +69,7 @@ Vxah xah 0 {xa0}
 Sxah xcore.xline.xdcc.xa xah fixc 0 swfix
 Soh xcore.xline.xdcc.o xh fixc 0 swfix
 .model swfix sw(vt={vdd/2} vh=0.1 ron=10 roff=1e12)
-.ic v(xcore.rxp)={vdd/2} v(xcore.rxn)={vdd/2} v(vint)={vpre}
+.ic v(xcore.rxp)={vdd/2} v(xcore.rxn)={vdd/2}
 
 .csparam tstop_c={tstop}
 .csparam tmax_c={tmax}

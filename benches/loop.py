@@ -9,8 +9,7 @@ transistor deck (benches/loop.cir) then starts in lock in that band: vctrl
 at the lock point solved on the line with the core's tap loads
 (benches/loop_dcc.cir) and the duty-cycle corrector at its rest there (its
 integrator, output, filters and mirror), both held until the logic
-releases the detector's reset, while a fixture loop trims vctrl so that
-tap 4 rises T/2 plus the corrector's residual after tap 0. It runs at trim
+releases the detector's reset. It runs at trim
 16, the host writes the calibrated trim through the register port, and
 once the trimmed lock has settled the reference's phase steps by STEP_PS
 (every edge from the falling edge of one pulse on).
@@ -76,7 +75,6 @@ RESP_CYCLES = 40         # spans compared with the model from the stepped pulse
 T_RELEASE_MAX = 17.5e-9 + 42.0 * T
 T_WRITE = 18.0 * T
 T_FIRST_WRITE = 12.5e-9
-T_BAND = T_FIRST_WRITE + 21.0 * T    # the band write has arrived (53 to 61 ns at 400 MHz)
 PRESET_RUN = 0.4e-6
 
 # dll_core's loads that benches/loop_dcc.cir leaves out, for the start's line
@@ -461,8 +459,6 @@ def body():
     run.sim("loop.cir", {"fref": FREF, "vpre": "%.5f" % v_start, "dx": "%.5f" % dx,
                          "fp0": "%.5f" % rest["fp"], "fn0": "%.5f" % rest["fn"],
                          "xa0": "%.5f" % rest["xa"],
-                         "ten": "%.6g" % (T_BAND if MODE == "step" else 1.0),
-                         "tspan": "%.6g" % (T / 2 + residual),
                          "tstop": "%.6g" % tstop, "tmax": "%.4g" % (T / 100)},
             tag="loop", extra=ref + cfg_sources(writes, vdd))
     t_sim = time.time() - t_start - t_prep
