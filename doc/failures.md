@@ -132,3 +132,4 @@ as a crash) are on the logic's page.
 | The planted filter fault was not caught in CI of commit 4f80a5f: the model bench in the fault's copy had not finished | the model bench now measures the corrector on transistors (about 4.5 minutes a corner alone) and ran beside 20 other fault runs, past its 5-minute time-out | the model bench's time-out is 10 minutes |
 | Calibrated step run not settled at the step on the new corrector at tt, ss and ff (CI 41fbf10; again in the loop bench at 48a756a with the detector's nodes held: drift 7.7, 18.5 and 27.8 ps) | the start was solved on a line deck without the doubler on tails 1 and 3 and the interpolator, so the core deck's fixture loop moved vctrl 20 to 37 mV before release; tap 0's high time follows vctrl by about 1 ps/mV, so the corrector started 21 to 34 ps from its rest and rang for about 300 ns. The old start also took the corrector's rest at a second vctrl after the lock point's search, leaving a lock error of -26 to -35 ps | loop_dcc.cir carries the doubler and the interpolator as dll_core does, and the start's vctrl and the corrector's rest are solved together on it |
 | Model bench at ss in CI 41fbf10 fed DCC_TAU_NS of about 25 us to the model ("0.0001 a period, rest +14445 ps") | the corrector's free run covered 40 periods (100 ns) of a second-order response that takes about 300 ns at ss, and fit_relaxation returned its lower bound without an error | a 128-period free run, fitted with a detector lag and an integrator; the fit fails at a bound or on a run shorter than two of its time constants |
+| Step run at ss still unsettled with the start solved on the core's loads (loop bench at 50a5373: drift 13.35 ps, tap 0 high +62 ps 50 ns after release) | the core deck's fixture loop, kept from the start without those loads, raised vctrl 14 mV and settled the span 25 ps off its aim, and at that vctrl the corrector's rest lies elsewhere | fixture loop removed: vctrl held at the solved start until release |

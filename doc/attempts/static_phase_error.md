@@ -42,3 +42,32 @@ ns). The start deck lacked the doubler on tails 1 and 3 and the
 interpolator, and the start took the corrector's rest at a second vctrl
 after the lock point's search, which left a lock error of -26 to -35 ps at
 the rest it used (doc/failures.md).
+
+## 2. The start solved with the core's loads
+
+Loop bench at commit 50a5373, model parameters from the model bench at
+edfbecd. The start deck (loop_dcc.cir) carries the doubler on tails 1 and
+3 and the interpolator, and the start's vctrl and the corrector's rest are
+solved together (lock error -0.21 ps, corrector current -0.86 nA at ss).
+Only ss completed; tt and ff were stopped once ss showed the cause below.
+
+| Figure | ss |
+|---|---|
+| band, trim | 1, 14 |
+| locked, drift ps | 0, 13.35 |
+| spe_ps (signed) | +57.00 |
+| spe_pretrim_ps | 30.06 |
+| tap0_duty_ps, pfd_offset_ps, d2s_skew_ps | +17.12, +38.18, +1.70 |
+| prep_s / sim_s / run_s | 293 / 900 / 1193 |
+
+With vctrl held at the solved start (0.8908 V, before the fixture loop
+acted) the core's span was -4.6 ps and tap 0's high time -1.5 ps, so the
+start deck with the core's loads agrees with the core within about 3 ps.
+The fixture loop, which trims vctrl from the band's arrival to release so
+that tap 4 rises T/2 plus the residual after tap 0, then raised vctrl by
+14 mV and settled the span at +22 ps, not at its aim of -2 ps. At the new
+vctrl the corrector's rest lies elsewhere (its detector reads a level
+difference of tap 0's two sides that moves with vctrl, review R16), so
+after release it drove its integrator 9.7 mV down in 25 ns and tap 0's
+high time to +62 ps, and the run rang until the end. The fixture loop was
+removed: vctrl is held at the solved start until release.
