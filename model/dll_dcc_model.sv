@@ -8,6 +8,13 @@ module dll_dcc_model (
   import dll_fit::*;
   import dll_model_pkg::*;
 
+`ifdef DLL_FIT_DCC_LAG
+  localparam real LAG_NS = DCC_LAG_NS;
+`else
+  // a fit written before the detector's lag was measured: no lag
+  localparam real LAG_NS = 0.0;
+`endif
+
   real correction_ps, detected_ps;
   real rise_ps, fall_ps, period_ps;
   logic seen;
@@ -29,7 +36,8 @@ module dll_dcc_model (
     if (seen) begin
       period_ps     = $realtime - rise_ps;
       duty_error_ps = (fall_ps - rise_ps) - period_ps / 2.0 - DCC_RESIDUAL_PS;
-      detected_ps   = detected_ps + (duty_error_ps - detected_ps) * period_ps / (DCC_LAG_NS * 1.0e3);
+      detected_ps   = (LAG_NS > 0.0) ? detected_ps + (duty_error_ps - detected_ps) * period_ps / (LAG_NS * 1.0e3)
+                                     : duty_error_ps;
       if (!hold)
         correction_ps = clip(correction_ps - detected_ps * period_ps / (DCC_TAU_NS * 1.0e3),
                              -DCC_RANGE_PS, DCC_RANGE_PS);
