@@ -120,20 +120,28 @@ this run is a row). The bench keeps 0.4 us; loop_runtime stays pending.
 
 ## Calibrated step run
 
-The loop bench (`signoff sim signoff/dll.toml loop --corner C`) now runs the
-model's calibration and a step of the reference's phase. The model, fitted
-in the bench's own run, calibrates from reset at 400 MHz and gives the band
-and trim. The transistor deck starts in that band at trim 16, vctrl held by
-a fixture at the lock point solved on `loop_dcc.cir` (the line with the
-core's tap loads) and the corrector's integrating node held at its rest
-point, both until the logic releases the detector's reset (113 ns). Until
-then a behavioural fixture loop trims vctrl so that tap 4 rises T/2 plus
-the corrector's residual after tap 0. After 12 cycles the pre-trim window
-runs to the arrival of the calibrated trim, written through the register
-port (173 ns); 16 cycles later come the 32 cycles of spe_ps and the lock
-criterion, then a 100 ps step and 40 pulses compared with the model.
-`make loop` keeps the run from a preset vctrl with a +100 ps phase error
-(LOOP_MODE=preset).
+The loop bench (`signoff sim signoff/dll.toml loop --corner C`) runs the
+model's calibration and a step of the reference's phase. The model, with
+the corner's parameters from model/fits/C.svh (written by `make model`;
+the bench refuses a file whose netlist digest differs from blocks/ and
+levels/ as they are), calibrates from reset at 400 MHz and gives the band
+and trim. The start is solved on `loop_dcc.cir` with dll_core's loads
+(converters, dummies, multiplexer, interpolator, and the doubler on tails
+1 and 3): vctrl and the corrector's rest together, by Broyden steps on
+the lock error and the corrector's current. The transistor deck starts in
+that band at trim 16 with vctrl and the corrector's integrator, output,
+averaging filters and mirror gate held at that start until the logic
+releases the detector's reset (113 ns). After 12 cycles the pre-trim
+window runs to the arrival of the calibrated trim, written through the
+register port (173 ns); 16 cycles later come the 32 cycles of spe_ps and
+the lock criterion, then a 100 ps step and 40 pulses compared with the
+model. `make loop` keeps the run from a preset vctrl with a +100 ps phase
+error (LOOP_MODE=preset).
+
+The runs on the new corrector are in doc/attempts/static_phase_error.md
+(figures, parts and run times at 48a756a, 50a5373 and bb19049) and
+doc/attempts/model_agreement.md. The rest of this section is the record
+of the runs on the old corrector.
 
 Runs at 400 MHz, one a corner, on the schematic netlists, with other
 helpers' runs on the same 8 cores. Run B: the working tree between commits

@@ -91,3 +91,59 @@ gain is wrong by a factor of two meets 20 %, so that measure does not say
 whether the model agrees on the settling. With the figure over the peak the
 row is missed at every corner in runs A to C and stands on the pending
 list.
+
+## 4. The corrector as a lag and an integrator, on the new corrector
+
+The new corrector's free run is second order: at tt, from -80 ps it
+overshoots to +24 ps about 36 periods later. A single time constant fitted
+it with 11 ps rms (and ended at its bound at ss in CI 41fbf10), so the
+model's corrector now has a detector lag and an integrator, both fitted to
+a 128-period free run at the point where the model's 400 MHz calibration
+ends (doc/notes/model.md). Model bench at edfbecd: lag 30.1 / 61.9 /
+22.6 ns and integrator 43.1 / 97.2 / 26.1 ns at tt / ss / ff.
+
+Loop bench at bb19049 (vctrl and the corrector held at the solved start,
+static_phase_error attempt 3), compared with that model:
+
+| Corner | model_error_pct | model_error_step_pct | transistor peak, ps | model peak, ps | decay a period, transistors / model |
+|---|---|---|---|---|---|
+| tt | 164.70 | 10.44 | 6.34 | 12.03 | fit at its bound (flat) / 0.103 |
+| ss | 99.74 | 50.36 | 50.50 | 6.41 | no fit / 0.057 |
+| ff | FF_ERR | FF_STEP | FF_PK | FF_MPK | FF_DEC |
+
+The transistor runs were not locked before the step (drift 8.28 and 6.67
+ps), so at ss the trajectory is the corrector's ringing after release, not
+the step's response. At tt the step itself is clear (transistor run's
+waveform, cycle by cycle):
+- In the period after the step vctrl rises 4.2 mV and the span 10.1 ps,
+  against 12.0 ps in the model: the loop's response to the 100 ps error
+  agrees within 20 %.
+- After that the span stays 4.6 to 4.8 ps above its value before the step
+  for the next 40 periods, with tap 0's high time within 0.5 ps of its own,
+  while vctrl falls by about 0.03 mV a period: the loop takes out about
+  1.5 % of a 5 ps error a period, against 10 to 14 % in the model.
+- The corrector barely answers the step's one long pulse (x moves 0.1 mV).
+
+The parts of the span at tt (the bench's own split, cycle by cycle) show
+where: after the step the detector's input error fb - ref sits at +4.0 to
++5.1 ps for 36 periods (-0.6 ps before the step), while converter A's
+delay less B's stays within 0.1 to 0.5 ps and tap 0's high time within
+2.3 ps of its value before the step. The detector sees a steady 4 to 5 ps
+error, and vctrl moves about 0.03 mV a period on it, where the model's
+linear detector and pump would move it 0.15 mV.
+
+The pump alone is linear there. A scratch run of model_charge.cir at tt
+(vctrl 0.9775 V, trim 15, pulses shaped as the detector's, the model
+bench's netlist of edfbecd) gave a charge per cycle of 0.93 and 1.40 times
+I x e at +5 and -5 ps, 1.03 and 1.30 at +-10 ps, 1.07 and 1.24 at +-20 ps
+and 1.08 and 1.12 at +-100 ps. The gain that is missing for small errors
+therefore lies in dll_pfd and its drive of the pump's switches, which the
+model bench measures only at zero error (reset width, skew, arming) and
+the pfd bench only at its fixed 1.10 V.
+
+So the transistor loop's gain for errors of a few ps is about a fifth of
+the model's, while its response to the 100 ps step agrees within 20 %. The
+next step is to measure the charge per cycle with dll_pfd driving the pump
+at errors of 2 to 100 ps at the lock point, carry that curve in the
+model's detector, and compare again on a run that is settled before the
+step. Until then model_agreement stays pending.

@@ -71,3 +71,33 @@ difference of tap 0's two sides that moves with vctrl, review R16), so
 after release it drove its integrator 9.7 mV down in 25 ns and tap 0's
 high time to +62 ps, and the run rang until the end. The fixture loop was
 removed: vctrl is held at the solved start until release.
+
+## 3. vctrl held at the solved start, no fixture loop
+
+Loop bench at commit bb19049, model parameters from the model bench at
+edfbecd. vctrl and the corrector's nodes are held at the start solved on
+loop_dcc.cir with the core's loads until release.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, trim | 2, 15 | 1, 14 | FF_BAND |
+| locked, drift ps | 0, 8.28 | 0, 6.67 | FF_LOCK |
+| spe_ps (signed) | -1.51 | +53.07 | FF_SPE |
+| spe_pretrim_ps | 23.66 | 14.09 | FF_PRE |
+| tap0_duty_ps, pfd_offset_ps, d2s_skew_ps | -9.69, +8.29, -0.11 | +22.29, +28.80, +1.98 | FF_PARTS |
+| span and tap 0 high less T/2 just before release, ps | -1.1, +4.1 | -2.6 (at release), +2.9 | FF_REL |
+| prep_s / sim_s / run_s | 310 / 962 / 1272 | 250 / 800 / 1051 | FF_TIME |
+
+Before release the core now sits where the start deck put it: at tt the
+span is -1.1 ps and tap 0's high time +4.1 ps against +0.2 ps on the start
+deck. The corrector still leaves its rest on release. Its integrator moves
+the wrong way for the duty it sees, 3.5 mV down in 20 ns at tt and 9 mV at
+ss, so tap 0's high time rises to +30 ps (tt) and +56 ps (ss) and then
+rings back over 300 ns. The release of the detector's reset moves tap 0's
+high time by 2.6 ps within one period at tt. The corrector's rest in the
+core therefore differs from its rest on the start deck, where its free run
+from a held state shows no such kick (model bench runs at edfbecd). Its
+detector reads the levels of tap 0's two sides as duty (review R16), and
+those levels depend on what the core hangs on them. The kick was not
+traced further in this stop. spe_ps at tt (-1.51 ps) meets the row, but
+the run is not locked (drift 8.28 ps), so it is not recorded as met.
