@@ -292,7 +292,26 @@ holds these runs and the small-signal figures (`lock_vctrl`,
 The bench runs each deck once a corner: 16 line runs (8 at each of 300 and
 400 MHz, 9 periods each), 2 for the temperature coefficient, and one each of
 the bias and pump sweep, the detector, the pump's charge and the arbiter;
-then 16 runs of the logic and the model in Icarus (10 lock runs, the 50 us
-hold, a calibration at 400 MHz, three out-of-range cases) and one step run.
-The line runs are about two thirds of the time. The planted fault "filter
-capacitor at a quarter of its area" reruns the bench at every corner.
+then the corrector: two or three held runs of loop_dcc.cir (32 periods) to
+its rest and a free run of 160 periods; then 16 runs of the logic and the
+model in Icarus (10 lock runs, the 50 us hold, a calibration at 400 MHz,
+three out-of-range cases) and one step run. At edfbecd a corner took
+about 330 s with 8 to 14 other simulations on the machine: 2 to 5 s for
+each of the first 25 decks, about 250 s for the corrector and 4.5 to 5 s
+for the model runs. The corrector's rest took six secant runs before
+0a37415 (about 200 s), three now (about 125 s).
+
+The planted fault "filter capacitor at a quarter of its area" reruns the
+bench at every corner, and took 8.3 minutes a corner in CI 41fbf10
+against 4.4 without it. The bench in a copy of dbf415a with the fault
+applied, at tt, beside the runs above (`signoff sim signoff/dll.toml
+model --corner tt`): 436 s, every deck within 1 s of the same deck in the
+run without the fault, the model runs 6.0 s (bw_max_mhz 51.3, every model
+case locked or flagged within its first microseconds). Its extra 100 s
+against the run at edfbecd is the older secant search for the corrector's
+rest. Nothing in the bench waits on a figure that the fault decides: the
+capacitor enters only model_charge.cir (3 s) and the model, whose runs
+stop on lock or on the failure flag. In CI 41fbf10 every fault's runs took
+1.6 to 1.9 times its own bench's (README, run times), so the 8.3 minutes
+there came from the load on the machine while the faults ran, not from
+the bench.
