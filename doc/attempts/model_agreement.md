@@ -103,16 +103,21 @@ ends (doc/notes/model.md). Model bench at edfbecd: lag 30.1 / 61.9 /
 22.6 ns and integrator 43.1 / 97.2 / 26.1 ns at tt / ss / ff.
 
 Loop bench at bb19049 (vctrl and the corrector held at the solved start,
-static_phase_error attempt 3), compared with that model:
+static_phase_error attempt 3). The runs printed model_error_pct against
+the model without the lag: they had loaded model/fit.py before the fitted
+package gained the define that switches the lag on (commit f0d73a1), so
+their model compiled as first order. The same waveforms were
+compared again with the model as committed (scratch script calling the
+bench's own analyse_step and model_agreement):
 
-| Corner | model_error_pct | model_error_step_pct | transistor peak, ps | model peak, ps | decay a period, transistors / model |
-|---|---|---|---|---|---|
-| tt | 164.70 | 10.44 | 6.34 | 12.03 | fit at its bound (flat) / 0.103 |
-| ss | 99.74 | 50.36 | 50.50 | 6.41 | no fit / 0.057 |
-| ff | FF_ERR | FF_STEP | FF_PK | FF_MPK | FF_DEC |
+| Corner | model_error_pct, run's print (no lag) | model_error_pct, with the lag | model_error_step_pct, with the lag | transistor peak, ps | model peak, ps | decay a period, transistors / model |
+|---|---|---|---|---|---|---|
+| tt | 164.70 | 164.70 | 10.44 | 6.34 | 12.03 | fit at its bound (flat) / 0.103 |
+| ss | 99.74 | 99.72 | 50.36 | 50.50 | 6.41 | no fit / 0.057 |
+| ff | 49.55 | 42.22 | 8.57 | 20.29 | 18.30 | 0.029 / 0.167 |
 
-The transistor runs were not locked before the step (drift 8.28 and 6.67
-ps), so at ss the trajectory is the corrector's ringing after release, not
+The transistor runs were not locked before the step (drift 8.28, 6.67 and
+10.32 ps), so at ss the trajectory is the corrector's ringing after release, not
 the step's response. At tt the step itself is clear (transistor run's
 waveform, cycle by cycle):
 - In the period after the step vctrl rises 4.2 mV and the span 10.1 ps,

@@ -80,13 +80,13 @@ loop_dcc.cir with the core's loads until release.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, trim | 2, 15 | 1, 14 | FF_BAND |
-| locked, drift ps | 0, 8.28 | 0, 6.67 | FF_LOCK |
-| spe_ps (signed) | -1.51 | +53.07 | FF_SPE |
-| spe_pretrim_ps | 23.66 | 14.09 | FF_PRE |
-| tap0_duty_ps, pfd_offset_ps, d2s_skew_ps | -9.69, +8.29, -0.11 | +22.29, +28.80, +1.98 | FF_PARTS |
-| span and tap 0 high less T/2 just before release, ps | -1.1, +4.1 | -2.6 (at release), +2.9 | FF_REL |
-| prep_s / sim_s / run_s | 310 / 962 / 1272 | 250 / 800 / 1051 | FF_TIME |
+| band, trim | 2, 15 | 1, 14 | 5, 15 |
+| locked, drift ps | 0, 8.28 | 0, 6.67 | 0, 10.32 |
+| spe_ps (signed) | -1.51 | +53.07 | -1.73 |
+| spe_pretrim_ps | 23.66 | 14.09 | 30.04 |
+| tap0_duty_ps, pfd_offset_ps, d2s_skew_ps | -9.69, +8.29, -0.11 | +22.29, +28.80, +1.98 | +0.60, -2.13, -0.20 |
+| span and tap 0 high less T/2 just before release, ps | -1.1, +4.1 | -2.6 (at release), +2.9 | +0.3, +7.9 |
+| prep_s / sim_s / run_s | 310 / 962 / 1272 | 250 / 800 / 1051 | 338 / 1077 / 1415 |
 
 Before release the core now sits where the start deck put it: at tt the
 span is -1.1 ps and tap 0's high time +4.1 ps against +0.2 ps on the start
@@ -99,5 +99,6 @@ core therefore differs from its rest on the start deck, where its free run
 from a held state shows no such kick (model bench runs at edfbecd). Its
 detector reads the levels of tap 0's two sides as duty (review R16), and
 those levels depend on what the core hangs on them. The kick was not
-traced further in this stop. spe_ps at tt (-1.51 ps) meets the row, but
-the run is not locked (drift 8.28 ps), so it is not recorded as met.
+traced further in this stop. spe_ps at tt (-1.51 ps) and ff (-1.73 ps)
+meets the row, but neither run is locked (drift 8.28 and 10.32 ps), so the
+row is not recorded as met.
