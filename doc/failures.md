@@ -133,3 +133,5 @@ as a crash) are on the logic's page.
 | Calibrated step run not settled at the step on the new corrector at tt, ss and ff (CI 41fbf10; again in the loop bench at 48a756a with the detector's nodes held: drift 7.7, 18.5 and 27.8 ps) | the start was solved on a line deck without the doubler on tails 1 and 3 and the interpolator, so the core deck's fixture loop moved vctrl 20 to 37 mV before release; tap 0's high time follows vctrl by about 1 ps/mV, so the corrector started 21 to 34 ps from its rest and rang for about 300 ns. The old start also took the corrector's rest at a second vctrl after the lock point's search, leaving a lock error of -26 to -35 ps | loop_dcc.cir carries the doubler and the interpolator as dll_core does, and the start's vctrl and the corrector's rest are solved together on it |
 | Model bench at ss in CI 41fbf10 fed DCC_TAU_NS of about 25 us to the model ("0.0001 a period, rest +14445 ps") | the corrector's free run covered 40 periods (100 ns) of a second-order response that takes about 300 ns at ss, and fit_relaxation returned its lower bound without an error | a 128-period free run, fitted with a detector lag and an integrator; the fit fails at a bound or on a run shorter than two of its time constants |
 | Step run at ss still unsettled with the start solved on the core's loads (loop bench at 50a5373: drift 13.35 ps, tap 0 high +62 ps 50 ns after release) | the core deck's fixture loop, kept from the start without those loads, raised vctrl 14 mV and settled the span 25 ps off its aim, and at that vctrl the corrector's rest lies elsewhere | fixture loop removed: vctrl held at the solved start until release |
+| Loop bench ended with "no start in lock with the corrector at rest" at tt and ff (commit dbf415a) | the corrector's held current carries several nA of the detector's ripple against a 2 nA tolerance, and the last Broyden step, which had converged at tt, was not checked | 10 nA, the last step checked, and the best point within twice the tolerances taken |
+| Logic bench failed to compile on the committed fits ("Unable to bind DCC_LAG_NS", scratch copy of commit 50a5373) | the corrector's lag was added to the fitted package, which the fits of commit 4136006 lack | the lag only where the fit defines DLL_FIT_DCC_LAG; the logic bench on those fits: failures 0, out_of_range_flagged 1, coverage 98.9 % (commit f0d73a1) |

@@ -88,7 +88,9 @@ that wrote it, the second the sha256 of the netlists it was fitted on
 (blocks/*.spice and levels/*.spice, names and contents, as the run read
 them). The loop bench refuses a file whose digest differs from the files
 it simulates, so a circuit change needs `make model` before the loop bench
-runs. `model/dll_fit.sv` includes the file named by the macro
+runs. A file written since commit f0d73a1 also defines
+`DLL_FIT_DCC_LAG`, which gives the corrector's model its lag; an older file
+compiles with the corrector as first order. `model/dll_fit.sv` includes the file named by the macro
 `DLL_FIT` (default `"fits/tt.svh"`), so a compile selects the corner with
 `-I model -DDLL_FIT='"fits/ss.svh"'`. The files are compiled in this order:
 `dll_model_pkg.sv`, `dll_fit.sv`, the block files `dll_*_model.sv`,
@@ -247,6 +249,9 @@ simulations on the machine:
 | DCC_LAG_NS, DCC_TAU_NS, DCC_RESIDUAL_PS | 30.1, 43.1, 0.45 | 61.9, 97.2, -2.27 | 22.6, 26.1, 0.33 |
 | FILTER_C, pF | 3.000 | 3.361 | 2.657 |
 | run_s (corrector measurement of it) | 336 (about 260) | 328 (about 250) | 338 (about 250) |
+
+The bench at dbe7e65 at tt gave the same rows (lock_time_us 3.877,
+bw_max_mhz 12.927, trim_margin_codes 15, lol_events 0) in 277 s.
 
 bw_step_mhz now falls 25 % below bw_max_mhz, because the step's one-period
 duty error reaches the corrector, whose correction works against the
