@@ -91,9 +91,10 @@ loop_dcc.cir with the core's loads until release.
 Before release the core now sits where the start deck put it: at tt the
 span is -1.1 ps and tap 0's high time +4.1 ps against +0.2 ps on the start
 deck. The corrector still leaves its rest on release. Its integrator moves
-the wrong way for the duty it sees, 3.5 mV down in 20 ns at tt and 9 mV at
-ss, so tap 0's high time rises to +30 ps (tt) and +56 ps (ss) and then
-rings back over 300 ns. The release of the detector's reset moves tap 0's
+down, the direction that lengthens tap 0's high time on the start deck
+(-5.5 ps/mV at tt), by 3.5 mV in 20 ns at tt, 9 mV at ss and 1.6 mV at
+ff, so the high time rises to +30 ps (tt), +56 ps (ss) and +31 ps (ff)
+and then rings back over 300 ns. The release of the detector's reset moves tap 0's
 high time by 2.6 ps within one period at tt. The corrector's rest in the
 core therefore differs from its rest on the start deck, where its free run
 from a held state shows no such kick (model bench runs at edfbecd). Its
