@@ -140,8 +140,14 @@ error (LOOP_MODE=preset).
 
 The runs on the new corrector are in doc/attempts/static_phase_error.md
 (figures, parts and run times at 48a756a, 50a5373 and bb19049) and
-doc/attempts/model_agreement.md. The rest of this section is the record
-of the runs on the old corrector.
+doc/attempts/model_agreement.md. The preset run of `make loop` at tt
+(`LOOP_MODE=preset signoff sim signoff/dll.toml loop --corner tt`, commit
+dbe7e65, model fits from the model bench at edfbecd in the working tree)
+started 87 ps off lock, was back within T/64 73 ns after release and ended
+locked: spe_pretrim_ps 3.68, drift 0.74 ps over its last 32 cycles, power
+10.03 mW, 1093 s (268 s of it the start's solve). ss and ff were not run
+in that mode. The rest of this section is the record of the runs on the
+old corrector.
 
 Runs at 400 MHz, one a corner, on the schematic netlists, with other
 helpers' runs on the same 8 cores. Run B: the working tree between commits
