@@ -2,7 +2,11 @@
 * fref, 45 % duty, 100 ps 10-90 % edges) -> dll_refrx -> the line
 * (levels/dll_line.spice) in band `band` at a fixed vctrl, every tap loaded
 * as in dll_core (converters, dummy converters, the interpolator's
-* multiplexer at code 0).
+* multiplexer at code 0). A caller that needs the core's line exactly adds
+* the doubler on tails 1 and 3 and the interpolator on ap, an, bp, bn
+* (benches/loop.py, CORE_LOADS) to params.spice with core_loads=1, which
+* hands ib_dbl from its stand-in load to the doubler; they double the run's
+* cost.
 * The corrector's integrating node is driven at xr + dx by a source until
 * trel, and the mean current the corrector sends into it over the last four
 * cycles before trel is printed (ix_na, > 0: the integrator would rise).
@@ -10,12 +14,15 @@
 * corrector runs free; tap 0 goes to dcc_relax.txt from nkeep cycles before
 * trel on. lock_err_ps is tap 4's rising crossing less tap 0's falling one
 * in the last cycle before trel: the phase detector's error (converters
-* aside), zero where the loop locks.
+* aside), zero where the loop locks. fp_v, fn_v, xa_v and o_v are the
+* detector's nodes over the same four cycles (the filters' outputs, the
+* mirror's gate and the amplifier's output), its rest where ix_na is zero.
 * Parameters (params.spice): band, vctrl, fref, dx, ncyc (cycles run),
 * nrel (cycles to trel), nkeep (default 0).
 .include header.spice
 .include cells.spice
 .param nkeep=0
+.param core_loads=0
 .include params.spice
 .include levels/dll_line.spice
 .option method=trap
@@ -27,7 +34,9 @@ Vdd VDD 0 {vdd}
 Vc vctrl 0 {vctrl}
 Xb ib_rep ib_dcc ib_dbl ib_d2sa ib_d2sb ib_d2sc ib_d2sf1 ib_d2sf2 ib_d2sf3 ib_pump
 + vhold vlo vhi VDD 0 vclamp vhm dll_bias
-XlB ib_dbl ib_dbl 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+XlB lb lb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+Vlb lbs 0 {1 - core_loads}
+Slb ib_dbl lb lbs 0 swhold
 XlP ib_pump ib_pump 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 Vb0 b0 0 {vdd*(band - 2*floor(band/2))}
 Vb1 b1 0 {vdd*(floor(band/2) - 2*floor(band/4))}
@@ -82,6 +91,14 @@ let hi = (f1 - r1 - per_c/2)*1e12
 let d4 = v(tap4p)-v(tap4n)
 meas tran r4 when d4=0 rise=1 from=$&r1
 let lk = (r4 - f1)*1e12
+meas tran fpm avg v(xline.xdcc.fp) from=$&tfrom to=$&trel
+meas tran fnm avg v(xline.xdcc.fn) from=$&tfrom to=$&trel
+meas tran xam avg v(xline.xdcc.xa) from=$&tfrom to=$&trel
+meas tran om avg v(xline.xdcc.o) from=$&tfrom to=$&trel
+echo "fp_v = $&fpm"
+echo "fn_v = $&fnm"
+echo "xa_v = $&xam"
+echo "o_v = $&om"
 echo "ix_na = $&ixn"
 echo "tap0_high_ps = $&hi"
 echo "lock_err_ps = $&lk"

@@ -16,7 +16,7 @@ lock_hold.
 | File | Block | Equation or behaviour |
 |---|---|---|
 | dll_reference_model.sv | ref_in | period 1/fref, high for ref_duty of it; phase steps move the edges from the next falling edge on |
-| dll_dcc_model.sv | receiver, cell 0, duty corrector | tap 0 follows ref_in by DCC_DELAY_PS; the falling edge moves by the correction c, and once a period c -= (T / DCC_TAU) (H0 - T/2 - DCC_RESIDUAL), clipped to +-DCC_RANGE, held while hold is set |
+| dll_dcc_model.sv | receiver, cell 0, duty corrector | tap 0 follows ref_in by DCC_DELAY_PS; the falling edge moves by the correction c; once a period the detector's output d follows the error, d += (T / DCC_LAG) (H0 - T/2 - DCC_RESIDUAL - d), and the integrator takes c -= (T / DCC_TAU) d, clipped to +-DCC_RANGE, held while hold is set |
 | dll_line_model.sv | cells 1 to 4 | tap k = tap 0 delayed by k td, td = (d0 + a / (vx - vctrl)) (1 + tc dT), d0, a, vx each linear in the band, fitted at 300 and 400 MHz and interpolated in the period the line sees |
 | dll_d2s_model.sv | converters A, B, C, F1 to F3 | a delay on both edges; A on tap 0 falling, B on tap 4 rising, C on tap 0 rising |
 | dll_pfd_model.sv | phase detector | two flops set by fb and ref, cleared PFD_RESET_PS after both are set; held clear until the second falling fb edge after rst, PFD_ARM_PS later; dn lags up by PFD_SKEW_PS |
@@ -84,7 +84,13 @@ The parameters are in a package `dll_fit`, one file a corner,
 `model/fits/CORNER.svh`, written by `model/fit.py` from the model bench's
 run at that corner; `make model` runs the bench at tt, ss and ff and copies
 each run's file. The first line of each file names the command and commit
-that wrote it. `model/dll_fit.sv` includes the file named by the macro
+that wrote it, the second the sha256 of the netlists it was fitted on
+(blocks/*.spice and levels/*.spice, names and contents, as the run read
+them). The loop bench refuses a file whose digest differs from the files
+it simulates, so a circuit change needs `make model` before the loop bench
+runs. A file written since commit f0d73a1 also defines
+`DLL_FIT_DCC_LAG`, which gives the corrector's model its lag; an older file
+compiles with the corrector as first order. `model/dll_fit.sv` includes the file named by the macro
 `DLL_FIT` (default `"fits/tt.svh"`), so a compile selects the corner with
 `-I model -DDLL_FIT='"fits/ss.svh"'`. The files are compiled in this order:
 `dll_model_pkg.sv`, `dll_fit.sv`, the block files `dll_*_model.sv`,
@@ -104,7 +110,7 @@ result with another bench.
 | model_bbpd.cir | converters A, B, C and dll_bbpd, taps as piecewise-linear sources (tap 4 rising a skew after tap 0 falling), three periods at zero skew, then -4, -1, 0, 1, 4 ps | BBPD_NULL_PS (middle of the step), D2S_DELAY_PS (A), D2S_C_DELAY_PS (C into 45 fF), BBPD_CAPTURE_PS |
 | line_delay.cir | the line at band and vctrl, 9 periods | the line fit at 300 and 400 MHz, eight points each |
 | model_bias.cir, line_delay.cir at the corner's temperature + 20 C | dll_bias's V_hi hot, and the last band-3 point of the fit moved by the change of V_hi | LINE_TC_PER_C, the change of td at a fixed distance below V_hi |
-| loop_dcc.cir | receiver, line with the core's tap loads and dll_bias at the 400 MHz lock point of the lowest band whose lock point is in the window; the corrector's integrating node held at xa + dx | the rest point dx (mean current into the node zero, secant steps), then a free run after a 10 mV kick: DCC_TAU_NS (T over the decay a period of tap 0's high time), DCC_RESIDUAL_PS (the high time less T/2 it settles at) |
+| loop_dcc.cir | receiver, line with the core's tap loads and dll_bias at the lock point of the band where the model's calibration at 400 MHz ends (run on the measured blocks with provisional corrector values, which the band search does not depend on); the corrector's integrating node held at xr + dx | the rest point dx (mean current into the node zero, secant steps) and DCC_RESIDUAL_PS (tap 0's high time less T/2 there), then 128 periods of free run after a 10 mV kick: DCC_LAG_NS and DCC_TAU_NS, T over the lag and the gain a period of the fit below |
 
 The line's points are band 0 at V_lo, mid-window and V_hi; band 7 at V_lo
 and two points up to where its span reaches 0.6 of the period, judged from
@@ -119,6 +125,15 @@ The arbiter's taps start at their crossing level for the operating point,
 so the converters' bias starts near its mean under switching; from a start
 with the taps at their levels, A and B took more than ten periods to agree
 within 1 ps.
+
+The corrector's free run is fitted with the model's own equation, the
+detector's output d and the error e (tap 0's high time less its rest)
+starting equal, d += lag (e - d), then e -= gain d, each period. Its loop
+is second order: at tt the free run from -80 ps overshoots to +24 ps about
+36 periods later, which a single time constant cannot follow (rms residual
+11 ps against 4 ps with the lag; model bench at 4d37e8a). The fit fails
+when the lag or the gain ends at a bound of the fit, or when the free run
+covers fewer than two of the slower time constants.
 
 Not measured by this bench, and given in `model/fit.py` (`FIXED`): the
 sampler's and divider's delays (150 ps each), the receiver and cell 0's
@@ -215,29 +230,32 @@ The lock transient at tt, 300 MHz, from `python3 model/plot_lock.py tt`
 
 ![lock transient at tt](model_lock_tt.png)
 
-### Runs with the corrector measured
+### Runs with the corrector's second-order fit
 
-The model bench with `measure_dcc`, `signoff sim signoff/dll.toml model
---corner C`, at commit 7202d8c (tt, ss) and 08cfea8 (ff, after the
-overlap check's repair), on the current circuits (dll_bias with V_hm and
-the clamp level):
+The model bench at commit edfbecd (`signoff sim signoff/dll.toml model
+--corner C`, run from an exported copy of that commit, so each fit's first
+line says "no commit"), on the current circuits, with 8 to 14 other
+simulations on the machine:
 
 | Row or figure | tt | ss | ff |
 |---|---|---|---|
-| lock_time_us | 3.877 | 3.477 | 4.451 |
-| bw_max_mhz | 12.515 | 7.530 | 18.896 |
+| lock_time_us | 3.877 | 3.491 | 4.451 |
+| bw_max_mhz | 12.927 | 7.870 | 19.069 |
+| bw_step_mhz (information) | 9.691 | 6.085 | 14.438 |
 | trim_margin_codes | 15 | 14 | 15 |
 | lol_events | 0 | 0 | 0 |
-| DCC_TAU_NS, DCC_RESIDUAL_PS | 27.1, 4.42 | 34.0, 9.21 | 19.4, 0.35 |
-| 400 MHz calibration: band, trim, vctrl | 2, 15, 1.001 V | 1, 14, 0.927 V | 5, 15, 1.070 V |
-| run_s | 99 | 89 | 213 |
+| 400 MHz calibration: band, trim, vctrl | 2, 15, 0.999 V | 1, 14, 0.920 V | 5, 15, 1.071 V |
+| corrector's free run: detector lag, integrator gain a period (rms residual) | 0.0830, 0.0580 (3.21 ps) | 0.0404, 0.0257 (1.08 ps) | 0.1107, 0.0958 (2.09 ps) |
+| DCC_LAG_NS, DCC_TAU_NS, DCC_RESIDUAL_PS | 30.1, 43.1, 0.45 | 61.9, 97.2, -2.27 | 22.6, 26.1, 0.33 |
+| FILTER_C, pF | 3.000 | 3.361 | 2.657 |
+| run_s (corrector measurement of it) | 336 (about 260) | 328 (about 250) | 338 (about 250) |
 
-At commit 9f46380 (the corrector's model as on main, the overlap check
-repaired) the bench at tt gave lock_time_us 3.877, bw_max_mhz 12.515,
-trim_margin_codes 15, lol_events 0, three out-of-range cases flagged, in
-215 s with other simulations on the machine; the logic bench
-(`signoff sim signoff/dll.toml logic`) at the same commit: failures 0,
-out_of_range_flagged 1, line_coverage_pct 98.9, 50 s.
+The bench at dbe7e65 at tt gave the same rows (lock_time_us 3.877,
+bw_max_mhz 12.927, trim_margin_codes 15, lol_events 0) in 277 s.
+
+bw_step_mhz now falls 25 % below bw_max_mhz, because the step's one-period
+duty error reaches the corrector, whose correction works against the
+loop's for about a lag's time.
 
 These parameters are not in `model/fits`: the logic bench's cases name the
 bands that the parameters of commit 4136006 give (its relock, margin and
@@ -253,7 +271,9 @@ the files, so it breaks the logic bench until its cases follow.
 |---|---|
 | `measure(run, fref=None)` | the parameters, measured through the simlib.Run `run` at its corner; with fref the line is measured at that reference only (8 line runs instead of 16) and its fit serves every period |
 | `read_svh(path)` | the parameters of a `model/fits` file and its first line |
-| `measure_dcc(run, band, vctrl, fref)` | the corrector's DCC_TAU_NS and DCC_RESIDUAL_PS at that point, and its rest dx |
+| `read_current_svh(path)` | the same, refused unless the file's netlist digest equals `netlist_digest()` of the files now |
+| `netlist_digest()` | sha256 over the names and contents of blocks/*.spice and levels/*.spice |
+| `measure_dcc(run, band, vctrl, fref)` | the corrector's DCC_LAG_NS, DCC_TAU_NS and DCC_RESIDUAL_PS at that point, and its rest dx |
 | `calibrate(params, fref)` | `{"band", "trim", "vctrl", "lock_us"}` of the logic and the model from reset at fref |
 | `phase_step(params, band, trim, fref, step_ps, duration_s)` | arrays, one value a reference period from the step: time (s), the span tap 0 to tap 4 less its mean over the 64 periods before the step (s), and the detector's error at its inputs (s; the feedback edge less the nearer reference edge, positive when the feedback is late) |
 
@@ -266,8 +286,9 @@ phase_step starts dll_afe at the band and trim given and at the vctrl
 where the span is T/2, releases the detector and lets it settle for 2 us,
 then calls `phase_step(step_ps)`. The detector's error reads -step_ps in the
 period of the step; the span moves in the next one, by g x step_ps, and
-then decays by g a period, while the corrector moves the lock point by
-about (T / DCC_TAU) step_ps / 2 with its own time constant. `model/sim.py`
+then decays by g a period, while the corrector, which sees one period of
+tap 0 high for step_ps longer, moves the lock point through its lag and
+integrator. `model/sim.py`
 holds these runs and the small-signal figures (`lock_vctrl`,
 `lock_points`, `loop_gain`, `bandwidth_sweep`, `decay_per_period`).
 
@@ -276,7 +297,26 @@ holds these runs and the small-signal figures (`lock_vctrl`,
 The bench runs each deck once a corner: 16 line runs (8 at each of 300 and
 400 MHz, 9 periods each), 2 for the temperature coefficient, and one each of
 the bias and pump sweep, the detector, the pump's charge and the arbiter;
-then 16 runs of the logic and the model in Icarus (10 lock runs, the 50 us
-hold, a calibration at 400 MHz, three out-of-range cases) and one step run.
-The line runs are about two thirds of the time. The planted fault "filter
-capacitor at a quarter of its area" reruns the bench at every corner.
+then the corrector: two or three held runs of loop_dcc.cir (32 periods) to
+its rest and a free run of 160 periods; then 16 runs of the logic and the
+model in Icarus (10 lock runs, the 50 us hold, a calibration at 400 MHz,
+three out-of-range cases) and one step run. At edfbecd a corner took
+about 330 s with 8 to 14 other simulations on the machine: 2 to 5 s for
+each of the first 25 decks, about 250 s for the corrector and 4.5 to 5 s
+for the model runs. The corrector's rest took six secant runs before
+0a37415 (about 200 s), three now (about 125 s).
+
+The planted fault "filter capacitor at a quarter of its area" reruns the
+bench at every corner, and took 8.3 minutes a corner in CI 41fbf10
+against 4.4 without it. The bench in a copy of dbf415a with the fault
+applied, at tt, beside the runs above (`signoff sim signoff/dll.toml
+model --corner tt`): 436 s, every deck within 1 s of the same deck in the
+run without the fault, the model runs 6.0 s (bw_max_mhz 51.3, every model
+case locked or flagged within its first microseconds). Its extra 100 s
+against the run at edfbecd is the older secant search for the corrector's
+rest. Nothing in the bench waits on a figure that the fault decides: the
+capacitor enters only model_charge.cir (3 s) and the model, whose runs
+stop on lock or on the failure flag. In CI 41fbf10 every fault's runs took
+1.6 to 1.9 times its own bench's (README, run times), so the 8.3 minutes
+there came from the load on the machine while the faults ran, not from
+the bench.
