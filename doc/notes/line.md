@@ -27,21 +27,19 @@ to ss (125 C) (scratch sweep of a six-cell line, tt/ss/ff).
 
 The load is sized for current (about 0.24 mA at Vov 0.40, 0.37 mA at 0.50,
 0.73 mA at 0.70, tt) and the delay is set with capacitance: a fixed MIM of
-59 fF a side plus the devices' own (about 60 fF), then a binary bank of
-3.2 x 3.2 um units (22 fF; 1, 2, 4 units) whose bottom plates an NMOS
-switches to VSS (review R8). Band 0 is fast on purpose: 192.5 ps at V_lo at ss
-against the 312 ps row, so an extracted line (slower than this schematic)
-keeps room; seven units keep band 7 at V_hi at 515.6 ps at ff. The overlap
+88 fF a side plus the devices' own, then a binary bank of 3.95 x 3.95 um
+units (33.6 fF; 1, 2, 4 units) whose bottom plates an NMOS switches to VSS
+(review R8). Band 0 is fast on purpose: 198.0 ps at V_lo at ss against the
+312 ps row, so an extracted line (slower than this schematic) keeps room;
+seven units keep band 7 at V_hi at 485.3 ps at ff (six-finger cell, see
+Mismatch). The overlap
 (85 % or more) leaves the band plan room for the extracted line too.
 
-Pair: W L = 4.8 um2 a device (four W 4 / L 0.3 fingers), sigma dVth 2.2 mV
-from the kit's 3.36 mV um (nfet_01v8). The loads are lvt, whose kit figure is
-10.9 mV um: 5.6 um2 a side gives about 6.5 mV between the sides, about 2.2 to
-2.6 mV referred to the input (load-to-pair gm ratio 0.3 to 0.4, estimate), so
-sigma Vos is about 3.1 to 3.4 mV against R6's 3 mV. **Open**: a mismatch run
-(the doubler bench's 30 samples) is the test; larger loads at the same W/L
-would cut it at the cost of the delay budget. L = 0.3 is twice the minimum
-(flicker).
+Pair: W L = 7.2 um2 a device (six W 4 / L 0.3 fingers), sigma dVth 1.25 mV
+a device from the kit's 3.36 mV um (nfet_01v8). The loads are lvt, whose kit
+figure is 10.9 mV um, at 8.4 um2 a side. The doubler bench's 30 mismatch
+samples are the test of both (Mismatch, below). L = 0.3 is twice the
+minimum (flicker).
 
 Device arrays are written `mult=N m=N`. In this kit's continuous models
 `mult` only scales the mismatch term (the subcircuit does not pass it to the
@@ -429,6 +427,11 @@ is an estimate from the line bench: the loop bench was not run on this
 cell, nor the line bench at the crossings other than the one above. The
 locked runs take band 1 at tt, band 0 at ss, band 4 at ff and band 3 at
 the ff crossing, as on the four-finger cell.
+
+At ss, 1.71 V, -40 C the line bench on the six-finger cell (commit 299be93,
+`signoff sim signoff/dll.toml line --corner ss --at vdd=1.71 --at temp=-40`)
+read fastest 195.23 ps, slowest 580.85 ps, overlap 20.32 %, tap_skew
+4.385 ps and tap0_duty 0.787 ps.
 
 The planted fault (band bit 2 stuck off in cell 2) still applies and is
 caught: on a patched copy of commit e7607b8 the line bench at ff
