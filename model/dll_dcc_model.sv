@@ -8,15 +8,10 @@ module dll_dcc_model (
   import dll_fit::*;
   import dll_model_pkg::*;
 
-`ifdef DLL_FIT_DCC_LAG
   localparam real LAG_NS = DCC_LAG_NS;
-`else
-  // a fit written before the detector's lag was measured: no lag
-  localparam real LAG_NS = 0.0;
-`endif
 
   real correction_ps, detected_ps;
-  real rise_ps, fall_ps, period_ps;
+  real rise_ps, fall_ps, period_ps, last_ps;
   logic seen;
 
   initial begin
@@ -25,6 +20,7 @@ module dll_dcc_model (
     detected_ps   = 0.0;
     duty_error_ps = 0.0;
     seen          = 1'b0;
+    last_ps       = 0.0;
   end
 
   always @(posedge ref_in) tap0 <= #(DCC_DELAY_PS) 1'b1;
@@ -36,9 +32,21 @@ module dll_dcc_model (
     if (seen) begin
       period_ps     = $realtime - rise_ps;
       duty_error_ps = (fall_ps - rise_ps) - period_ps / 2.0 - DCC_RESIDUAL_PS;
-      detected_ps   = (LAG_NS > 0.0) ? detected_ps + (duty_error_ps - detected_ps) * period_ps / (LAG_NS * 1.0e3)
+
+      // a reference outage is one long period: the detector's filters see at
+      // most a whole period's worth of duty, and their lag is a decay, never
+      // an overshoot
+      if (last_ps > 0.0 && period_ps > 2.0 * last_ps)
+        duty_error_ps = clip(duty_error_ps, -last_ps / 2.0, last_ps / 2.0);
+      else
+        last_ps = period_ps;
+      detected_ps   = (LAG_NS > 0.0) ? detected_ps + (duty_error_ps - detected_ps) * clip(period_ps / (LAG_NS * 1.0e3), 0.0, 1.0)
                                      : duty_error_ps;
-      if (!hold)
+      // hold turns the detector's amplifier off and parks its output, so
+      // it restarts from no drive
+      if (hold)
+        detected_ps = 0.0;
+      else
         correction_ps = clip(correction_ps - detected_ps * period_ps / (DCC_TAU_NS * 1.0e3),
                              -DCC_RANGE_PS, DCC_RANGE_PS);
     end

@@ -779,7 +779,6 @@ def write_svh(p, path, origin, digest=None):
     lines = ["// written by model/fit.py from %s" % origin]
     if digest:
         lines.append("// netlists %s: sha256 %s" % (" ".join(NETLISTS), digest))
-    lines.append("`define DLL_FIT_DCC_LAG")
     lines.append("package dll_fit;")
     for k in ORDER:
         lines.append("  localparam real %s = %.6e;" % (k, p[k]))

@@ -144,6 +144,7 @@ as a crash) are on the logic's page.
 | Step run at ss still unsettled with the start solved on the core's loads (loop bench at 50a5373: drift 13.35 ps, tap 0 high +62 ps 50 ns after release) | the core deck's fixture loop, kept from the start without those loads, raised vctrl 14 mV and settled the span 25 ps off its aim, and at that vctrl the corrector's rest lies elsewhere | fixture loop removed: vctrl held at the solved start until release |
 | Loop bench ended with "no start in lock with the corrector at rest" at tt and ff (commit dbf415a) | the corrector's held current carries several nA of the detector's ripple against a 2 nA tolerance, and the last Broyden step, which had converged at tt, was not checked | 10 nA, the last step checked, and the best point within twice the tolerances taken |
 | Logic bench failed to compile on the committed fits ("Unable to bind DCC_LAG_NS", scratch copy of commit 50a5373) | the corrector's lag was added to the fitted package, which the fits of commit 4136006 lack | the lag only where the fit defines DLL_FIT_DCC_LAG; the logic bench on those fits: failures 0, out_of_range_flagged 1, coverage 98.9 % (commit f0d73a1) |
+| Logic bench on the fits of the model bench at commit c0320b6: 12 failed checks, the corrector at +-250 ps when hold fell after a 100-cycle reference outage | the model's detector lag took the outage as one period of several microseconds, a step of about 30 times the error, and kept that state through hold | the lag's step at most the whole error, an outage period's error at most half the last period, the detector's state cleared while hold is set; failures 0 on the same fits |
 
 ## Benches' run time (benches/doubler.py, pi.py, line.py; doc/notes/doubler.md, doc/notes/pi.md)
 

@@ -16,7 +16,7 @@ lock_hold.
 | File | Block | Equation or behaviour |
 |---|---|---|
 | dll_reference_model.sv | ref_in | period 1/fref, high for ref_duty of it; phase steps move the edges from the next falling edge on |
-| dll_dcc_model.sv | receiver, cell 0, duty corrector | tap 0 follows ref_in by DCC_DELAY_PS; the falling edge moves by the correction c; once a period the detector's output d follows the error, d += (T / DCC_LAG) (H0 - T/2 - DCC_RESIDUAL - d), and the integrator takes c -= (T / DCC_TAU) d, clipped to +-DCC_RANGE, held while hold is set |
+| dll_dcc_model.sv | receiver, cell 0, duty corrector | tap 0 follows ref_in by DCC_DELAY_PS; the falling edge moves by the correction c; once a period the detector's output d follows the error, d += (T / DCC_LAG) (H0 - T/2 - DCC_RESIDUAL - d), and the integrator takes c -= (T / DCC_TAU) d, clipped to +-DCC_RANGE; hold freezes c and sets d to 0 (the amplifier off, its output parked); a period over twice the last one (a reference outage) reads at most half the last period of error, and the lag's step is at most the whole error |
 | dll_line_model.sv | cells 1 to 4 | tap k = tap 0 delayed by k td, td = (d0 + a / (vx - vctrl)) (1 + tc dT), d0, a, vx each linear in the band, fitted at 300 and 400 MHz and interpolated in the period the line sees |
 | dll_d2s_model.sv | converters A, B, C, F1 to F3 | a delay on both edges; A on tap 0 falling, B on tap 4 rising, C on tap 0 rising |
 | dll_pfd_model.sv | phase detector | two flops set by fb and ref, cleared PFD_RESET_PS after both are set; held clear until the second falling fb edge after rst, PFD_ARM_PS later; dn lags up by PFD_SKEW_PS |
@@ -88,9 +88,7 @@ that wrote it, the second the sha256 of the netlists it was fitted on
 (blocks/*.spice and levels/*.spice, names and contents, as the run read
 them). The loop bench refuses a file whose digest differs from the files
 it simulates, so a circuit change needs `make model` before the loop bench
-runs. A file written since commit f0d73a1 also defines
-`DLL_FIT_DCC_LAG`, which gives the corrector's model its lag; an older file
-compiles with the corrector as first order. `model/dll_fit.sv` includes the file named by the macro
+runs. `model/dll_fit.sv` includes the file named by the macro
 `DLL_FIT` (default `"fits/tt.svh"`), so a compile selects the corner with
 `-I model -DDLL_FIT='"fits/ss.svh"'`. The files are compiled in this order:
 `dll_model_pkg.sv`, `dll_fit.sv`, the block files `dll_*_model.sv`,
