@@ -633,18 +633,6 @@ def measure_tempco(run, p, temp, point, fref):
 
 # duty-cycle corrector
 
-def high_times(t, d0, period, after):
-    """Tap 0's high time less T/2 for each rising crossing after `after`."""
-    r = simlib.crossings(t, d0, 0.0, True)
-    f = simlib.crossings(t, d0, 0.0, False)
-    out = []
-    for a in r[r > after]:
-        nxt = f[f > a]
-        if len(nxt):
-            out.append(nxt[0] - a - period / 2)
-    return np.array(out)
-
-
 def relaxation(rest, start, lag, gain, periods):
     """Tap 0's high time less T/2 over `periods` periods of the corrector's
     free run from `start`, its detector settled there: the detector's output
@@ -732,7 +720,7 @@ def measure_dcc(run, band, vctrl, fref, log=print, rest=None):
                              "nrel": DCC_HELD, "nkeep": 2}, tag="dcc_relax")
     t, d0 = run.table("dcc_relax.txt")
     period = 1 / fref
-    h = high_times(t, d0, period, DCC_HELD * period)
+    h = simlib.high_times(t, d0, period, DCC_HELD * period)
     lag, gain, rest, rms = fit_relaxation(h)
     log("corrector at band %d, %.4f V: rest x - xr %.4f V, tap 0 high %+.2f ps; free run from "
         "%+.1f ps: detector lag %.4f and integrator %.4f a period, rest %+.2f ps, rms %.2f ps"

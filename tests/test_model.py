@@ -249,14 +249,6 @@ class Corrector(unittest.TestCase):
         with self.assertRaises(fit.FitError):
             fit.held_rest(run, 2, 0.97, 400e6)
 
-    def test_high_times(self):
-        period = 2.5e-9
-        t = np.linspace(0, 10 * period, 20001)
-        d0 = np.where((t % period) < 0.52 * period, 0.3, -0.3)
-        h = fit.high_times(t, d0, period, 0.5 * period)
-        self.assertEqual(len(h), 9)
-        self.assertTrue(np.allclose(h, 0.02 * period, atol=2e-12))
-
 
 class Worst(unittest.TestCase):
     def test_least_margin(self):
