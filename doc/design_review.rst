@@ -174,8 +174,10 @@ run time or a figure printed but not judged.
        prints the taps' high times.
      - Fixed for the nominal design: tail 1's fundamental about 1 mV (from
        31 to 35 mV), adjacent_period 5.66 ps at ss with no mismatch (doubler
-       bench, commit a0be3e4). Open under mismatch: 11 to 88 ps over three
-       samples at ss (pending adjacent_period)
+       bench, commit a0be3e4). Open under mismatch: 4.21 to 34.59 ps over
+       the 30 samples at ss with the six-finger cell, two over 30 (doubler
+       bench, commit 4a5e052; pending adjacent_period, three attempts in
+       doc/attempts/adjacent_period.md)
    * - R15
      - The PFD and arbiter compared tap 0 rising with tap 4 falling, so the
        static phase error held tap 4's duty error (12 to 17 ps), which the
@@ -186,12 +188,14 @@ run time or a figure printed but not judged.
        equals tap 0's high time. The benches' own loops use the same edges.
      - Row static_phase_error at every corner, with its parts printed (tap
        0 duty, converter skew, PFD and pump offset, arbiter null).
-     - Fix in dll_core and the line, pi and loop benches' own loops. Open:
-       static_phase_error 5.13 ps (tt) and 0.45 ps (ff) but 25.74 ps at ss,
-       where the calibrated step run had not settled (loop bench at commit
-       f527706, before the line's new corrector; pending
-       static_phase_error). The pi bench's loop is not yet on these edges
-       (pending pi_runtime)
+     - Fix in dll_core and the line and loop benches' own loops. Open: the
+       calibrated step run is not settled before the step at any corner
+       (the corrector moves on release), spe 1.51 ps (tt), 53.07 ps (ss),
+       1.73 ps (ff) from unlocked runs (loop bench at commit bb19049;
+       pending static_phase_error, attempts in
+       doc/attempts/static_phase_error.md). The pi bench's loop is not on
+       these edges (pending pi_runtime: each try moved pi_inl by 0.1 LSB or
+       more)
    * - R16
      - Under mismatch at ss the corrector left tap 0 12 to 65 ps off T/2.
        The detector's mirror (lvt, W/L 4/1.5 at about 2 uA a side)
@@ -201,10 +205,12 @@ run time or a figure printed but not judged.
        kit's mismatch figures.
      - Mismatch run of the corrector. Row adjacent_period over 30 samples
        at ss.
-     - Open: detector sized from the kit's figures (32 um2 pair, 16 um2
-       mirror), estimated 8 ps rms at 400 MHz from the restoring cell's
-       level mismatch, which the averaging detector reads as duty (pending
-       review_R16)
+     - Detector sized from the kit's figures (32 um2 pair, 16 um2 mirror).
+       Tap 0's high time less T/2 over 30 fixed seeds at ss: 3.85 ps rms,
+       worst -9.93 ps (scratch deck of the receiver and line, commit
+       b6b24fb's blocks; doc/notes/line.md). A crossing detector read 18 to
+       180 ps rms on ideal taps and was not kept. Open: the test row,
+       adjacent_period, still fails (pending review_R16)
    * - R17
      - With the reference held high for 50 ns or more the corrector ran to
        full scale, and at the ss lock point the line passed no edge to tap
@@ -217,10 +223,13 @@ run time or a figure printed but not judged.
      - Logic bench reference-loss cases on the model with the freeze. Line
        bench at both ends of the corrector's range.
      - Freeze built (hold opens the integrator's switch and turns the
-       detector off, wired from the logic's hold through dll_line). Open:
-       the range is not yet bounded so that the line passes edges at either
-       end, and an outage shorter than the watchdog's response still moves
-       the corrector (pending review_R17_range, review_R17_short_outage)
+       detector off, wired from the logic's hold through dll_line). The
+       logic bench's outage cases (16 and 100 cfg_clk cycles, held high and
+       low) pass on the model. Open: a range bounded in volts (commit
+       c13baa7) left tap 0 22.3 ps short at ff, 1.71 V, 125 C and was
+       withdrawn, so the ends still pass no edge; after an outage shorter
+       than the watchdog's response lock reads 1 while the corrector is off
+       its rest (pending review_R17_range, review_R17_short_outage)
    * - R18
      - At ss, 1.71 V, -40 C the line bench ended with an error, the pump's
        up current stopped 40 mV above V_hi (inside the samplers' offset)
@@ -247,8 +256,10 @@ run time or a figure printed but not judged.
        loop``.
      - Each bench's time and the sum from the final CI run (README,
        Results).
-     - Open: the doubler's samples and the loop's step run are the
-       largest costs (pending ci_two_cores, loop_runtime, pi_runtime); the
+     - Open: the loop's step run (17.5 to 23.6 minutes a corner), the
+       doubler's samples (about 90 s each), the pi bench (about 4 minutes a
+       run) and the faults are the largest costs (pending ci_two_cores,
+       loop_runtime, doubler_runtime, pi_runtime, line_runtime); the
        figures of the final CI run are in the README
 
 Planned faults
