@@ -133,15 +133,18 @@ interpolator stepper) with its Icarus bench closed around the model and a
 reset test; the real-number model (`model/`, `make model`), fitted at each
 corner by the model bench; the benches line, pfd, bbpd, pump, sampler,
 doubler, pi, model, loop and logic; eight planted faults. The loop bench
+reads the corner's fitted parameters from `model/fits` (written by `make
+model`, and refused when the netlists they were fitted on have changed),
 takes the band and trim from the model's calibration, starts the
-transistor deck in lock, writes the trim through the register port and
-compares a phase step with the model.
+transistor deck in lock with the duty corrector at its rest, writes the
+trim through the register port and compares a phase step with the model.
 
 Not built yet, and listed on `signoff/pending`: the supply and budget
-benches, the logic's OpenROAD flow, the layout of dll_cell and dll_doubler,
-and four planted faults of the analog benches. Rows built but not met
-(adjacent_period under mismatch, static_phase_error at ss, locks at tt and
-ss in the step run, model_agreement) are on the same list with their
+benches, the logic's OpenROAD flow and the layout of dll_cell and
+dll_doubler. Four planted faults of the analog benches are left out of CI,
+with their reasons in the review table (doc/design_review.rst). Rows built
+but not met (adjacent_period under mismatch, static_phase_error at ss,
+locks in the step run, model_agreement) are on the same list with their
 figures and runs.
 
 ## Repository
