@@ -52,43 +52,43 @@ The table below is written by `doc/results.py` from the run it names: the
 rows of the locked limits (`signoff/dll.limits.toml`), each with its limit
 and the figure at each corner on the schematic netlists (no block is drawn
 yet); a second value at ss or ff is the crossing row's (1.71 V and -40 C or
-125 C). "CI 41fbf10" is `.ci/run` (so `make test` and `signoff run` of
-every configuration) on a clean clone of commit 41fbf10, 2026-12-22 from
-17:59 on 8 cores. A row on `signoff/pending` is not met or not built yet;
+125 C). "CI 985ede5" is `.ci/run` (so `make test` and `signoff run` of
+every configuration) on a clean clone of commit 985ede5, 2026-12-22 from
+22:38 on 8 cores (2004 s, 188 minutes of user CPU time). A row on `signoff/pending` is not met or not built yet;
 the reason is there. The crossings are recorded in `doc/crossings.md`.
 
 <!-- results: begin -->
 <!-- written by doc/results.py; do not edit by hand -->
 | Row | Limit | tt | ss | ff | Met | Pending | Run |
 |---|---|---|---|---|---|---|---|
-| line_fastest | <= 312 ps | 164.68 | 200.47, 197.75 | 125.43, 153.37 | yes |  | CI 41fbf10 |
-| line_slowest | >= 417 ps | 662.33 | 805.06, 587.52 | 485.11, 510.04 | yes |  | CI 41fbf10 |
-| band_overlap | >= 10 % | 80.4 | 80.73, 20.43 | 79.71, 78.44 | yes |  | CI 41fbf10 |
-| tap_skew | <= 10 ps | 3.533 | 3.888, 5.058 | 5.393, 2.782 | yes |  | CI 41fbf10 |
-| tap0_duty | <= 5 ps | 1.918 | 1.901, 0.398 | 1.115, 1.61 | yes |  | CI 41fbf10 |
-| pfd_start | >= 1  | 1 | 1 | 1 | yes |  | CI 41fbf10 |
-| bb_null | <= 8 ps | 1.5 | 2.5 | 0.5 | yes |  | CI 41fbf10 |
-| locks_typical | >= 1  | 0 | - | - | no | yes | CI 41fbf10 |
-| locks | >= 1  | 0 | 0 | 0 | no | yes | CI 41fbf10 |
-| static_phase_error | <= 20 ps | 3.75183 | 45.5979 | 2.12705 | no | yes | CI 41fbf10 |
-| static_phase_error_pretrim | printed (stretch) | 42.4011 | 41.3314 | 42.98 | - |  | CI 41fbf10 |
-| adjacent_period | <= 30 ps | - | 30 values, worst 45.145 | - | no | yes | CI 41fbf10 |
+| line_fastest | <= 312 ps | 162.9 | 197.97, 195.23 | 124.61, 152.05 | yes |  | CI 985ede5 |
+| line_slowest | >= 417 ps | 659.98 | 799.86, 580.85 | 485.3, 509.88 | yes |  | CI 985ede5 |
+| band_overlap | >= 10 % | 80.22 | 80.61, 20.32 | 79.41, 78.03 | yes |  | CI 985ede5 |
+| tap_skew | <= 10 ps | 3.328 | 2.56, 4.385 | 4.781, 1.858 | yes |  | CI 985ede5 |
+| tap0_duty | <= 5 ps | 1.549 | 1.968, 0.787 | 1.506, 1.607 | yes |  | CI 985ede5 |
+| pfd_start | >= 1  | 1 | 1 | 1 | yes |  | CI 985ede5 |
+| bb_null | <= 8 ps | 1.5 | 2.5 | 0.5 | yes |  | CI 985ede5 |
+| locks_typical | >= 1  | 0 | - | - | no | yes | CI 985ede5 |
+| locks | >= 1  | 0 | 0 | 0 | no | yes | CI 985ede5 |
+| static_phase_error | <= 20 ps | 0.223853 | 55.0912 | 0.4789 | no | yes | CI 985ede5 |
+| static_phase_error_pretrim | printed (stretch) | 22.4239 | 15.5107 | 25.9514 | - |  | CI 985ede5 |
+| adjacent_period | <= 30 ps | - | 30 values, worst 34.255 | - | no | yes | CI 985ede5 |
 | supply_jitter | <= 10 ps | - |  | - |  | yes |  |
 | supply_jitter_stretch | <= 5 ps (stretch) | - |  | - |  |  |  |
 | random_jitter | <= 4 ps | - |  | - |  | yes |  |
 | random_jitter_stretch | <= 2.5 ps (stretch) | - |  | - |  |  |  |
-| pi_inl | <= 1 LSB | 0.351, 0.303 | 0.259, 0.451 | 0.513, 0.426 | yes |  | CI 41fbf10 |
-| pi_dnl | <= 0.5 LSB (stretch) | 0.168, 0.161 | 0.141, 0.356 | 0.265, 0.19 | yes |  | CI 41fbf10 |
-| lock_time | <= 10 us | 3.8907 | 3.7841 | 4.4506 | yes |  | CI 41fbf10 |
-| loop_bandwidth | <= 20 MHz | 12.927 | 7.87 | 19.069 | yes |  | CI 41fbf10 |
-| trim_headroom | >= 2  | 15 | 14 | 15 | yes |  | CI 41fbf10 |
-| lock_hold | <= 0  | 0 | 0 | 0 | yes |  | CI 41fbf10 |
-| model_agreement | <= 20 % | 140.99 | 100.97 | 51.12 | no | yes | CI 41fbf10 |
-| power | <= 15 mW | 10.1121 | - | - | yes |  | CI 41fbf10 |
-| pump_trim_monotonic | >= 1  | 1 | 1, 1 | 1, 1 | yes |  | CI 41fbf10 |
-| logic_failures | <= 0  | 0 | - | - | yes |  | CI 41fbf10 |
-| logic_out_of_range | >= 1  | 1 | - | - | yes |  | CI 41fbf10 |
-| logic_coverage | >= 90 % | 98.9 | - | - | yes |  | CI 41fbf10 |
+| pi_inl | <= 1 LSB | 0.265, 0.421 | 0.289, 0.537 | 0.569, 0.382 | yes |  | CI 985ede5 |
+| pi_dnl | <= 0.5 LSB (stretch) | 0.105, 0.272 | 0.182, 0.424 | 0.342, 0.168 | yes |  | CI 985ede5 |
+| lock_time | <= 10 us | 3.8774 | 3.5174 | 4.4506 | yes |  | CI 985ede5 |
+| loop_bandwidth | <= 20 MHz | 13.037 | 7.977 | 19.106 | yes |  | CI 985ede5 |
+| trim_headroom | >= 2  | 15 | 14 | 15 | yes |  | CI 985ede5 |
+| lock_hold | <= 0  | 0 | 0 | 0 | yes |  | CI 985ede5 |
+| model_agreement | <= 20 % | 139.4 | 99.72 | 39.56 | no | yes | CI 985ede5 |
+| power | <= 15 mW | 12.0465 | - | - | yes |  | CI 985ede5 |
+| pump_trim_monotonic | >= 1  | 1 | 1, 1 | 1, 1 | yes |  | CI 985ede5 |
+| logic_failures | <= 0  | 0 | - | - | yes |  | CI 985ede5 |
+| logic_out_of_range | >= 1  | 1 | - | - | yes |  | CI 985ede5 |
+| logic_coverage | >= 90 % | 99.4 | - | - | yes |  | CI 985ede5 |
 | logic_setup | >= 0 ns |  | - | - |  | yes |  |
 | logic_hold | >= 0 ns |  | - | - |  | yes |  |
 | logic_drc | <= 0  |  | - | - |  | yes |  |
@@ -103,24 +103,24 @@ a loaded machine they overstate one idle core's time).
 <!-- written by doc/results.py; do not edit by hand -->
 | Bench or fault | Runs | Minutes |
 |---|---|---|
-| bbpd | 3 | 1.5 |
-| doubler | 30 | 77.9 |
-| line | 5 | 18.5 |
-| logic | 1 | 0.8 |
-| loop | 3 | 91.5 |
+| bbpd | 3 | 1.4 |
+| doubler | 30 | 43.6 |
+| line | 5 | 15.8 |
+| logic | 1 | 1.2 |
+| loop | 3 | 51.2 |
 | model | 3 | 13.3 |
 | pfd | 3 | 3.1 |
-| pi | 6 | 26.6 |
-| pump | 5 | 1.8 |
-| fault: PFD arming removed | 3 | 5.9 |
-| fault: band bit 2 stuck off in cell 2 | 3 | 18.3 |
-| fault: false-lock detector disabled | 1 | 1.2 |
-| fault: filter capacitor at a quarter of its area | 3 | 24.9 |
-| fault: loss of lock on equal decisions | 1 | 1.2 |
-| fault: out-of-range flag never raised | 1 | 1.6 |
-| fault: trim bits reversed | 3 | 2.7 |
-| fault: watchdog sampling a toggle from clk ctl with cfg clk | 1 | 1.2 |
-| all (CI 41fbf10) | 75 | 292.1 |
+| pi | 6 | 26.1 |
+| pump | 5 | 1.9 |
+| fault: PFD arming removed | 3 | 5.5 |
+| fault: band bit 2 stuck off in cell 2 | 3 | 16.2 |
+| fault: false-lock detector disabled | 1 | 1.4 |
+| fault: filter capacitor at a quarter of its area | 3 | 20.8 |
+| fault: loss of lock on equal decisions | 1 | 1.4 |
+| fault: out-of-range flag never raised | 1 | 1.4 |
+| fault: trim bits reversed | 3 | 2.5 |
+| fault: watchdog sampling a toggle from clk ctl with cfg clk | 1 | 1.6 |
+| all (CI 985ede5) | 75 | 208.4 |
 <!-- run times: end -->
 
 ## What is built and what is not
