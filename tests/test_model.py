@@ -275,7 +275,8 @@ class Package(unittest.TestCase):
         with tempfile.TemporaryDirectory() as d:
             path = os.path.join(d, "fit.svh")
             fit.write_svh(p, path, "a test")
-            text = open(path).read()
+            with open(path) as f:
+                text = f.read()
             self.assertTrue(text.startswith("// written by model/fit.py from a test"))
             self.assertIn("localparam real FILTER_C = 1.000000e+00;", text)
             del p["FILTER_C"]
