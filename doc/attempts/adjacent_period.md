@@ -85,6 +85,10 @@ sample 12 from 45.15 to 33.41 ps, by 1.3 to 1.35, a little more than the
 1.22 of the sigma, since the nominal part and the corrector's residual do
 not scale. Tap 0's duty spreads over -7.85 to +5.27 ps at 400 MHz.
 
+The same cell in CI 985ede5, on the doubler bench after its speed-up
+(25 ps steps, the 300 MHz run started from the sample's own corrector
+state): 4.016 to 34.255 ps, two over 30, sample 20 the worst.
+
 The budget at these sizes is 21.0 ps rms at 400 MHz and 25.9 ps at
 300 MHz, and the median of the 30 figures lies near the 17.5 ps that a
 normal spread of 25.9 ps rms gives. A further step of this kind costs
