@@ -314,45 +314,6 @@ def high_times(t, d0, period, after=0.0):
     return np.array(out)
 
 
-def dcc_rest(run, band, vctrl, fref, guesses=(-0.04, -0.06), tol=2e-9, iters=4,
-             ncyc=32):
-    """The duty-cycle corrector's settled state at (band, vctrl): the offset
-    dx of its integrating node from its reference xr at which the
-    mean current into that node is zero (benches/loop_dcc.cir), by secant
-    steps. Returns (dx, tap 0's high time less T/2 there, current in A)."""
-    def current(dx):
-        v = run.sim("loop_dcc.cir", {"band": band, "vctrl": "%.5f" % vctrl,
-                                     "fref": fref, "dx": "%.5f" % dx,
-                                     "ncyc": ncyc, "nrel": ncyc},
-                    tag="dcc_b%d_%.4f" % (band, dx))
-        for key in ("ix_na", "tap0_high_ps"):
-            if key not in v:
-                raise SimError("loop_dcc.cir printed no %s" % key)
-        return v["ix_na"] * 1e-9, v["tap0_high_ps"] * 1e-12
-
-    pts = [(dx,) + current(dx) for dx in guesses]   # (dx, current, tap 0 high)
-    if abs(pts[1][1] - pts[0][1]) < tol:
-        raise SimError("the corrector's current does not change with its state "
-                       "(%.2f and %.2f nA)" % (pts[0][1] * 1e9, pts[1][1] * 1e9))
-    for _ in range(iters):
-        (x1, i1, _), (x2, i2, _) = pts[-2], pts[-1]
-        best = min(pts, key=lambda p: abs(p[1]))
-        if abs(best[1]) < tol:
-            return best[0], best[2], best[1]
-        if i1 == i2:
-            raise SimError("the corrector's current does not change with its "
-                           "state between %.4f and %.4f V" % (x1, x2))
-        x = x2 - i2 * (x2 - x1) / (i2 - i1)
-        if abs(x - x2) > 0.05:
-            x = x2 + 0.05 * np.sign(x - x2)
-        pts.append((x,) + current(x))
-    best = min(pts, key=lambda p: abs(p[1]))
-    if abs(best[1]) > 10 * tol:
-        raise SimError("the corrector's rest point was not found: %s" % ", ".join(
-            "%.4f V: %.1f nA" % (p[0], p[1] * 1e9) for p in pts))
-    return best[0], best[2], best[1]
-
-
 def subckt_nodes(path, name):
     """Internal nodes of subcircuit `name` in the netlist at `path` (ports
     and ground left out), lower case."""

@@ -8,8 +8,6 @@ module dll_dcc_model (
   import dll_fit::*;
   import dll_model_pkg::*;
 
-  localparam real LAG_NS = DCC_LAG_NS;
-
   real correction_ps, detected_ps;
   real rise_ps, fall_ps, period_ps, last_ps;
   logic seen;
@@ -40,8 +38,7 @@ module dll_dcc_model (
         duty_error_ps = clip(duty_error_ps, -last_ps / 2.0, last_ps / 2.0);
       else
         last_ps = period_ps;
-      detected_ps   = (LAG_NS > 0.0) ? detected_ps + (duty_error_ps - detected_ps) * clip(period_ps / (LAG_NS * 1.0e3), 0.0, 1.0)
-                                     : duty_error_ps;
+      detected_ps   = detected_ps + (duty_error_ps - detected_ps) * clip(period_ps / (DCC_LAG_NS * 1.0e3), 0.0, 1.0);
       // hold turns the detector's amplifier off and parks its output, so
       // it restarts from no drive
       if (hold)

@@ -708,13 +708,12 @@ def held_rest(run, band, vctrl, fref, states=DCC_STATES, near=0.005, steps=3):
         "%.4f V: %+.2f nA" % (p[0], p[1] * 1e9) for p in pts))
 
 
-def measure_dcc(run, band, vctrl, fref, log=print, rest=None):
+def measure_dcc(run, band, vctrl, fref, log=print):
     """The corrector's loop at (band, vctrl): its rest point, the residual
     it leaves on tap 0's high time there, and its detector's lag and
     integrator's time constant from a free run after its integrating node
-    is held DCC_KICK_V off its rest. rest: (dx, residual) already found at
-    this point."""
-    dx, residual = rest if rest else held_rest(run, band, vctrl, fref)
+    is held DCC_KICK_V off its rest."""
+    dx, residual = held_rest(run, band, vctrl, fref)
     run.sim("loop_dcc.cir", {"band": band, "vctrl": "%.5f" % vctrl, "fref": fref,
                              "dx": "%.5f" % (dx + DCC_KICK_V), "ncyc": DCC_HELD + DCC_FREE,
                              "nrel": DCC_HELD, "nkeep": 2}, tag="dcc_relax")

@@ -126,38 +126,5 @@ class Emit(unittest.TestCase):
                 simlib.emit("x", bad)
 
 
-
-class FakeRun:
-    """Stands in for a Run: the corrector's current falls with dx through
-    zero at `rest`, with a slope of `gain` A/V."""
-
-    def __init__(self, rest, gain=-10e-6, printed=("ix_na", "tap0_high_ps")):
-        self.rest, self.gain, self.printed, self.calls = rest, gain, printed, 0
-
-    def sim(self, deck, params, tag=None):
-        self.calls += 1
-        dx = float(params["dx"])
-        ix = self.gain * (dx - self.rest)
-        vals = {"ix_na": ix * 1e9, "tap0_high_ps": -3.2 * (dx - self.rest) * 1e3 + 4.0}
-        return {k: v for k, v in vals.items() if k in self.printed}
-
-
-class DccRest(unittest.TestCase):
-    def test_known_rest(self):
-        for rest in (-0.032, -0.071):
-            dx, high, ix = simlib.dcc_rest(FakeRun(rest), 0, 1.0, 400e6)
-            self.assertAlmostEqual(dx, rest, delta=1e-4)
-            self.assertAlmostEqual(high, 4e-12, delta=0.5e-12)
-            self.assertLess(abs(ix), 2e-9)
-
-    def test_flat_current_fails(self):
-        with self.assertRaises(simlib.SimError):
-            simlib.dcc_rest(FakeRun(-0.05, gain=0.0), 0, 1.0, 400e6)
-
-    def test_missing_figure_fails(self):
-        with self.assertRaises(simlib.SimError):
-            simlib.dcc_rest(FakeRun(-0.05, printed=("ix_na",)), 0, 1.0, 400e6)
-
-
 if __name__ == "__main__":
     unittest.main()
