@@ -11,7 +11,7 @@
 Vdd VDD 0 {vdd}
 Vdbl VDDD 0 {vdd}
 Vc vctrl 0 {vctrl}
-Xb ib_rep ib_dcc ib_dbl o4 o5 o6 o7 o8 o9 o10 vhold vlo vhi VDD 0 vclamp vhm dll_bias
+Xb ib_rep ib_dcc ib_dbl o4 o5 o6 o7 o8 o9 o10 vhold vlo vhi VDD 0 vclamp vhm vfix ib_fix dll_bias
 Vb0 b0 0 {vdd*(band - 2*floor(band/2))}
 Vb1 b1 0 {vdd*(floor(band/2) - 2*floor(band/4))}
 Vb2 b2 0 {vdd*floor(band/4)}
@@ -33,7 +33,7 @@ Vsinit sinit 0 pwl(0 1 {thold} 1 {thold+0.01n} 0)
 Sinit xline.xdcc.x xinit sinit 0 dbl_swinit
 .model dbl_swinit sw vt=0.5 vh=0.1 ron=100 roff=1e16
 
-Xline rxp rxn vctrl b0 b1 b2 0 ib_rep ib_dcc tap0p tap0n tap1p tap1n tap2p tap2n
+Xline rxp rxn vctrl vfix b0 b1 b2 0 ib_rep ib_fix ib_dcc tap0p tap0n tap1p tap1n tap2p tap2n
 + tap3p tap3n tap4p tap4n tail1 tail3 vbp vbn VDD 0 dll_line
 Xdbl tail1 tail3 ib_dbl clk2x VDDD 0 dll_doubler
 Xbuf clk2x 0 0 VDD VDD bufo sky130_fd_sc_hd__clkbuf_8

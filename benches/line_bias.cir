@@ -6,7 +6,7 @@
 .include cells.spice
 .include params.spice
 Vdd VDD 0 {vdd}
-Xb o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 vhold vlo vhi VDD 0 vclamp vhm dll_bias
+Xb o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 vhold vlo vhi VDD 0 vclamp vhm vfix ib_fix dll_bias
 XD1 o1 o1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 XD2 o2 o2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 XD3 o3 o3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
@@ -18,6 +18,7 @@ XD8 o8 o8 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 XD9 o9 o9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 Vm o10 m10 0
 XD10 m10 m10 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+XD11 ib_fix ib_fix 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 .control
 op
 let vlo_v = v(vlo)

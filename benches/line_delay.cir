@@ -24,7 +24,7 @@
 .csparam ncyc_c={ncyc}
 Vdd VDD 0 {vdd}
 Vc vctrl 0 {vctrl}
-Xb ib_rep ib_dcc o3 o4 o5 o6 o7 o8 o9 o10 vhold vlo vhi VDD 0 vclamp vhm dll_bias
+Xb ib_rep ib_dcc o3 o4 o5 o6 o7 o8 o9 o10 vhold vlo vhi VDD 0 vclamp vhm vfix ib_fix dll_bias
 Vb0 b0 0 {vdd*(band - 2*floor(band/2))}
 Vb1 b1 0 {vdd*(floor(band/2) - 2*floor(band/4))}
 Vb2 b2 0 {vdd*floor(band/4)}
@@ -40,7 +40,7 @@ Bin inn 0 V = time < 0.1n ? {vdd/2} : {vdd} - v(clk)
 Vsinit sinit 0 pwl(0 1 0.1n 1 0.11n 0)
 Sinit xline.xdcc.x xline.xdcc.xa sinit 0 swinit
 .model swinit sw vt=0.5 vh=0.1 ron=1k roff=1e16
-Xline inp inn vctrl b0 b1 b2 0 ib_rep ib_dcc tap0p tap0n tap1p tap1n tap2p tap2n
+Xline inp inn vctrl vfix b0 b1 b2 0 ib_rep ib_fix ib_dcc tap0p tap0n tap1p tap1n tap2p tap2n
 + tap3p tap3n tap4p tap4n tail1 tail3 vbp vbn VDD 0 dll_line
 .control
 let stp = per_c/100

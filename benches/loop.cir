@@ -23,12 +23,13 @@
 
 Vdd VDD 0 {vdd}
 Vddl VDDL 0 {vdd}
+Vpor por 0 0
 
 * ref_in sits at vdd/2 for the operating point, so the line and the
 * corrector start balanced, then follows the reference
 Bref ref_in 0 V = time < 0.1n ? {vdd/2} : v(clk)
 
-Xcore ref_in clk2x clk1x clk_ctl hold pfd_rst b0 b1 b2 t0 t1 t2 t3 t4
+Xcore ref_in clk2x clk1x clk_ctl hold pfd_rst por b0 b1 b2 t0 t1 t2 t3 t4
 + sela0 sela1 sela2 sela3 selb0 selb1 selb2 selb3 w0 w1 w2 w3 w4 w5 w6 w7
 + late win_hi win_lo win_hm fl1 fl2 fl3 vctrl VDD 0 dll_core
 

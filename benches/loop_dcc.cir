@@ -33,7 +33,7 @@
 Vdd VDD 0 {vdd}
 Vc vctrl 0 {vctrl}
 Xb ib_rep ib_dcc ib_dbl ib_d2sa ib_d2sb ib_d2sc ib_d2sf1 ib_d2sf2 ib_d2sf3 ib_pump
-+ vhold vlo vhi VDD 0 vclamp vhm dll_bias
++ vhold vlo vhi VDD 0 vclamp vhm vfix ib_fix dll_bias
 XlB lb lb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 Vlb lbs 0 {1 - core_loads}
 Slb ib_dbl lb lbs 0 swhold
@@ -44,7 +44,7 @@ Vb2 b2 0 {vdd*floor(band/4)}
 Vclk clk 0 pulse(0 {vdd} 0.2n 125p 125p {0.45/fref - 125p} {1/fref})
 Bref ref_in 0 V = time < 0.1n ? {vdd/2} : v(clk)
 Xrx ref_in rxp rxn VDD 0 dll_refrx
-Xline rxp rxn vctrl b0 b1 b2 0 ib_rep ib_dcc tap0p tap0n tap1p tap1n tap2p tap2n
+Xline rxp rxn vctrl vfix b0 b1 b2 0 ib_rep ib_fix ib_dcc tap0p tap0n tap1p tap1n tap2p tap2n
 + tap3p tap3n tap4p tap4n tail1 tail3 vbp vbn VDD 0 dll_line
 XdA tap0n tap0p refc ib_d2sa VDD 0 dll_d2s
 XdB tap4p tap4n fbc ib_d2sb VDD 0 dll_d2s

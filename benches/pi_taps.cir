@@ -24,11 +24,10 @@ Vref ref_in 0 pulse(0 {vdd} 0.2n 125p 125p {0.45/fref - 125p} {1/fref})
 Vb0 b0 0 {vdd*(band - 2*floor(band/2))}
 Vb1 b1 0 {vdd*(floor(band/2) - 2*floor(band/4))}
 Vb2 b2 0 {vdd*floor(band/4)}
-Irep VDD ib_rep 10u
-Idcc VDD ib_dcc 10u
+Xb ib_rep ib_dcc o3 o4 o5 o6 o7 o8 o9 o10 vhold vlo vhi VDD 0 vclamp vhm vfix ib_fix dll_bias
 
 Xrx ref_in rxp rxn VDD 0 dll_refrx
-Xline rxp rxn vctrl b0 b1 b2 0 ib_rep ib_dcc tap0p tap0n tap1p tap1n tap2p tap2n
+Xline rxp rxn vctrl vfix b0 b1 b2 0 ib_rep ib_fix ib_dcc tap0p tap0n tap1p tap1n tap2p tap2n
 + tap3p tap3n tap4p tap4n tail1 tail3 vbp vbn VDD 0 dll_line
 Xloop tap0p tap0n tap4p tap4n vctrl en pi_loop thalf={0.5/fref} vc0={vc0}
 

@@ -1,6 +1,6 @@
 * dll_bias
 .subckt dll_bias ib_rep ib_dcc ib_dbl ib_d2sa ib_d2sb ib_d2sc ib_d2sf1 ib_d2sf2
-+ ib_d2sf3 ib_pump vhold vlo vhi VDD VSS vclamp vhm
++ ib_d2sf3 ib_pump vhold vlo vhi VDD VSS vclamp vhm vfix ib_fix
 * reference: beta multiplier in weak inversion
 XP1 pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=1 $ long: output resistance of every mirror output; Vsg about 1.35 V at 10 uA
 XP2 ng pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=1 $ mirror into XN1
@@ -22,6 +22,7 @@ XO7 ib_d2sf1 pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=1 $ converter F1
 XO8 ib_d2sf2 pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=1 $ converter F2
 XO9 ib_d2sf3 pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=1 $ converter F3
 XO10 ib_pump pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=1 $ pump
+XO11 ib_fix pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=1 $ cell 0's replica
 * load replica: window thresholds, clamp and drift margin
 XTH vhi vhi VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 mult=1 $ half a load finger (W 2): its width effect follows the load's
 XTL vlo vlo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 mult=1 $ narrow, to save current
@@ -29,6 +30,10 @@ XTD vhold vhold VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 mult=1 $ as XT
 XMH vhi ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=4 m=4 $ 1 x the reference: vhi at Vov about 0.40
 XML vlo ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=6 m=6 $ 1.5 x the reference: vlo at Vov about 0.70
 XMD vhold ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=8 m=8 $ 2 x the reference: vhold at Vov about 0.80
+* cell 0's fixed bias, with no path from vctrl. It has no cold boost: in
+* the cold cell 0 slows, which the corrector's range needs there
+XTF vfix vfix VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 mult=1 $ as XTL
+XMF vfix ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=4 m=4 $ 1 x the reference into XTL's width: Vov about 0.57, between V_hi's and V_lo's
 XTC vclamp vclamp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 mult=4 m=4 $ four fingers as XTH at 0.62 of its current density: Vov about 0.8 x V_hi's
 XTM vhm vhm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 mult=2 m=2 $ two fingers as XTH at 1.5 x its current density: Vov about 1.2 x V_hi's
 XMC vclamp ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=10 m=10 $ 2.5 x the reference
@@ -47,6 +52,7 @@ XCL vlo VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mf=1 $ as XCH
 XCD vhold VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mf=1 $ as XCH
 XCC vclamp VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mf=1 $ as XCH
 XCM vhm VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mf=1 $ as XCH
+XCF vfix VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mf=1 $ as XCH; also takes the kickback of cell 0's replica
 
 * estimated wire loads, removed once the block is drawn
 Cw_ib1 ib_rep VSS 10f    $ about 50 um of route to the replica
@@ -62,4 +68,6 @@ Cw_ib10 ib_pump VSS 20f  $ about 100 um to the pump
 Cw_vhi vhi VSS 20f       $ about 100 um to the samplers
 Cw_vlo vlo VSS 20f       $ about 100 um to the samplers
 Cw_vhold vhold VSS 20f   $ about 100 um to the pump
+Cw_vfix vfix VSS 20f     $ about 100 um to cell 0's replica
+Cw_ib11 ib_fix VSS 10f   $ about 50 um of route to cell 0's replica
 .ends dll_bias

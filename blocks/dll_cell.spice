@@ -12,10 +12,10 @@ XM1 outn inp tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 mult=6 m=6 $ 1.8 mV sigm
 XM2 outp inn tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 mult=6 m=6 $ as XM1
 XMT tail vbn VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.3 mult=6 m=6 $ tail: 1.4 mA (ff, V_lo) at Vdsat under 0.3 V, tail node >= 0.4 V at the crossing
 * offset network, shorted where ofp and ofn are tied to vbp
-XRPn ofp VDD vbp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 mult=1 $ long: about 120 kohm with XRPp at tt, sets the DCC's gain
-XRPp ofp VSS vbp VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 mult=1 $ lvt PMOS half: conducts where the NMOS weakens (vbp high)
-XRNn ofn VDD vbp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 mult=1 $ as XRPn
-XRNp ofn VSS vbp VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 mult=1 $ as XRPp
+XRPn ofp VDD vbp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 mult=1 $ about 60 kohm with XRPp at tt: low enough that cell 0's edges, through its load gates, hardly move ofp as the reference stops and starts
+XRPp ofp VSS vbp VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 mult=1 $ lvt PMOS half: conducts where the NMOS weakens (vbp high)
+XRNn ofn VDD vbp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 mult=1 $ as XRPn
+XRNp ofn VSS vbp VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 mult=1 $ as XRPp
 * fixed load
 XCPf outp VSS sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 mf=1 $ 88 fF (2 fF/um2, 6.65 um edges with the kit's 0.15 um bias), 1.5x with the devices
 XCNf outn VSS sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 mf=1 $ as XCPf

@@ -3,16 +3,16 @@
 * gates (tap 4: the line's load cell) and two input stages of the
 * interpolator's multiplexer (tap 4: two stages never selected)
 
-.subckt dll_core ref_in clk2x clk1x clk_ctl hold pfd_rst b0 b1 b2
+.subckt dll_core ref_in clk2x clk1x clk_ctl hold pfd_rst por b0 b1 b2
 + t0 t1 t2 t3 t4 sela0 sela1 sela2 sela3 selb0 selb1 selb2 selb3
 + w0 w1 w2 w3 w4 w5 w6 w7 late win_hi win_lo win_hm fl1 fl2 fl3 vctrl VDD VSS
 
 Xbias ib_rep ib_dcc ib_dbl ib_d2sa ib_d2sb ib_d2sc ib_d2sf1 ib_d2sf2
-+ ib_d2sf3 ib_pump vhold vlo vhi VDD VSS vclamp vhm dll_bias
++ ib_d2sf3 ib_pump vhold vlo vhi VDD VSS vclamp vhm vfix ib_fix dll_bias
 
 Xrx ref_in rxp rxn VDD VSS dll_refrx
 
-Xline rxp rxn vctrl b0 b1 b2 hold ib_rep ib_dcc tap0p tap0n tap1p tap1n
+Xline rxp rxn vctrl vfix b0 b1 b2 por ib_rep ib_fix ib_dcc tap0p tap0n tap1p tap1n
 + tap2p tap2n tap3p tap3n tap4p tap4n tail1 tail3 vbp vbn VDD VSS dll_line
 
 * converters A and B compare tap 0 falling with tap 4 rising, so the loop

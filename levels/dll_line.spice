@@ -1,10 +1,15 @@
 * dll_line
-.subckt dll_line inp inn vctrl b0 b1 b2 hold ib_rep ib_dcc tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n tail1 tail3 vbp vbn VDD VSS
-* cell 0 takes the corrector's offset currents; r0 and r1 restore equal levels
-Xc0 inp inn c0p c0n tail0 vbp vbn b0 b1 b2 ofp0 ofn0 VDD VSS dll_cell
-Xr0 c0p c0n r0p r0n tailr0 vbp vbn b0 b1 b2 vbp vbp VDD VSS dll_cell
+.subckt dll_line inp inn vctrl vfix b0 b1 b2 por ib_rep ib_fix ib_dcc tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n tail1 tail3 vbp vbn VDD VSS
+* cell 0 takes the corrector's offset currents; r0 and r1 restore equal
+* levels. Cell 0 and r0 sit in band 4 on a replica of their own at vfix, so
+* tap 0's corrected duty follows neither vctrl nor the band, and the
+* corrector's range in ps is the same in every band; r1 gives tap 0 the
+* other taps' levels.
+Xc0 inp inn c0p c0n tail0 vbpf vbnf VSS VSS VDD ofp0 ofn0 VDD VSS dll_cell
+Xr0 c0p c0n r0p r0n tailr0 vbpf vbnf VSS VSS VDD vbpf vbpf VDD VSS dll_cell
 Xr1 r0p r0n tap0p tap0n tailr1 vbp vbn b0 b1 b2 vbp vbp VDD VSS dll_cell
-Xdcc tap0p tap0n ofp0 ofn0 hold ib_dcc VDD VSS dll_dcc
+Xdcc tap0p tap0n inp inn ofp0 ofn0 por ib_dcc VDD VSS dll_dcc
+Xrepf vfix vbpf vbnf ib_fix VDD VSS dll_replica
 Xc1 tap0p tap0n tap1p tap1n tail1 vbp vbn b0 b1 b2 vbp vbp VDD VSS dll_cell
 Xc2 tap1p tap1n tap2p tap2n tail2 vbp vbn b0 b1 b2 vbp vbp VDD VSS dll_cell
 Xd2 tail2 VDD VSS dll_dummy
