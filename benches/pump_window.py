@@ -1,5 +1,4 @@
-"""The corner's window, clamp and pump bias from dll_bias, shared by the pump
-and pfd benches, so that every vctrl point they use lies in the window."""
+"""dll_bias's window, clamp and pump bias at the corner, for the block benches."""
 import simlib
 
 # three sigma of the window samplers' offset, V, the worst over the corners

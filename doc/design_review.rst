@@ -1,14 +1,15 @@
 Design review
 =============
 
-The plan was reviewed three times before and during the design: the first
-review of the plan (R1 to R8), a second review of the plan (R9 to R13,
-cases worked through the plan and the specification, nothing simulated),
-and a review of the first closed loop on transistors (R14 to R19, with
-recorded runs). Each finding below has its failing case, its severity, the
-fix in the design, the test or run that covers it, and its status. A
-finding whose test is not built or not yet passing is also on
-``signoff/pending``.
+The design was reviewed four times: the first review of the plan (R1 to
+R8), a second review of the plan (R9 to R13, cases worked through the plan
+and the specification, nothing simulated), a review of the first closed
+loop on transistors (R14 to R19, with recorded runs), and a review of the
+calibrated loop at commit ef1c6e8 (R20 to R25, from its recorded runs,
+short decks cut from the benches and cases worked through the change).
+Each finding below has its failing case, its severity, the fix in the
+design, the test or run that covers it, and its status. A finding whose
+test is not built or not yet passing is also on ``signoff/pending``.
 
 Severity is one of three grades. High means the IP would fail to lock, lock
 wrongly or miss a row at some corner. Medium means a row is at risk at a
@@ -150,7 +151,7 @@ run time or a figure printed but not judged.
      - Row lock_hold (model bench, 50 us at 400 MHz with drift, offset
        drift and sampler noise). Logic bench case of the step-up
        threshold.
-     - Met at tt, ss and ff (doc/attempts/lock_hold.md)
+     - Met at tt, ss and ff ("lock_hold: attempts")
    * - R13
      - A reference too fast for band 0 makes the armed PFD head for a span
        of 3T/2, and the search walks up through the bands without end.
@@ -168,8 +169,8 @@ run time or a figure printed but not judged.
        at every corner with no mismatch.
      - High
      - Correction ahead of cell 0's differential output, so every tap keeps
-       equal levels (doc/notes/line.md). The doubler stays on tails 1 and
-       3.
+       equal levels ("Delay line: design notes"). The doubler stays on
+       tails 1 and 3.
      - Rows adjacent_period (30 samples at ss), tap0_duty. The line bench
        prints the taps' high times.
      - Fixed for the nominal design: tail 1's fundamental about 1 mV (from
@@ -177,7 +178,7 @@ run time or a figure printed but not judged.
        bench, commit a0be3e4). Open under mismatch: 4.21 to 34.59 ps over
        the 30 samples at ss with the six-finger cell, two over 30 (doubler
        bench, commit 4a5e052; pending adjacent_period, three attempts in
-       doc/attempts/adjacent_period.md)
+       "adjacent_period: attempts")
    * - R15
      - The PFD and arbiter compared tap 0 rising with tap 4 falling, so the
        static phase error held tap 4's duty error (12 to 17 ps), which the
@@ -193,7 +194,7 @@ run time or a figure printed but not judged.
        (the corrector moves on release), spe 1.51 ps (tt), 53.07 ps (ss),
        1.73 ps (ff) from unlocked runs (loop bench at commit bb19049;
        pending static_phase_error, attempts in
-       doc/attempts/static_phase_error.md). The pi bench's loop is not on
+       "static_phase_error: attempts"). The pi bench's loop is not on
        these edges (pending pi_runtime: each try moved pi_inl by 0.1 LSB or
        more)
    * - R16
@@ -208,8 +209,8 @@ run time or a figure printed but not judged.
      - Detector sized from the kit's figures (32 um2 pair, 16 um2 mirror).
        Tap 0's high time less T/2 over 30 fixed seeds at ss: 3.85 ps rms,
        worst -9.93 ps (scratch deck of the receiver and line, commit
-       b6b24fb's blocks; doc/notes/line.md). A crossing detector read 18 to
-       180 ps rms on ideal taps and was not kept. Open: the test row,
+       b6b24fb's blocks; "Delay line: design notes"). A crossing detector
+       read 18 to 180 ps rms on ideal taps and was not kept. Open: the test row,
        adjacent_period, still fails (pending review_R16)
    * - R17
      - With the reference held high for 50 ns or more the corrector ran to
@@ -217,19 +218,13 @@ run time or a figure printed but not judged.
        4. When the reference returned, lock read 1 while the span was wrong
        for 0.1 to 0.2 us.
      - High
-     - The corrector is frozen while hold is set or the reference is lost,
-       and its range is limited so the line passes edges at either end at
-       every corner and band.
-     - Logic bench reference-loss cases on the model with the freeze. Line
-       bench at both ends of the corrector's range.
-     - Freeze built (hold opens the integrator's switch and turns the
-       detector off, wired from the logic's hold through dll_line). The
-       logic bench's outage cases (16 and 100 cfg_clk cycles, held high and
-       low) pass on the model. Open: a range bounded in volts (commit
-       c13baa7) left tap 0 22.3 ps short at ff, 1.71 V, 125 C and was
-       withdrawn, so the ends still pass no edge; after an outage shorter
-       than the watchdog's response lock reads 1 while the corrector is off
-       its rest (pending review_R17_range, review_R17_short_outage)
+     - A missing-edge timer on the receiver's outputs (rxp, rxn) freezes
+       the integrator 2.4 (ff) to 4.7 ns (ss) after the last reference edge
+       and releases it about 30 ns after edges return. Hold no longer
+       freezes it (R24). The range passes tap 0's edges at both ends, so the
+       corrector recovers from an end.
+     - Outage row of the corrector's bench (R20).
+     - Built; outage row pending
    * - R18
      - At ss, 1.71 V, -40 C the line bench ended with an error, the pump's
        up current stopped 40 mV above V_hi (inside the samplers' offset)
@@ -240,11 +235,12 @@ run time or a figure printed but not judged.
        the samplers' offset. The corrector's range and gain hold at the
        fast, hot, low-supply crossing. Benches take their vctrl points from
        the corner's window.
-     - Each block's shortest bench at the crossings (doc/crossings.md).
-       Rows of the project's configuration: pump_trim_monotonic_cold and
-       _hot_low, pump_clamp, pump_clamp_cold and _hot_low.
-     - Mended and recorded (doc/crossings.md), the cases kept as rows.
-       Open: the slow bands at the cold crossing (pending
+     - Each block's shortest bench at the crossings ("Crossings of the
+       ranges"). Rows of the project's configuration:
+       pump_trim_monotonic_cold and _hot_low, pump_clamp, pump_clamp_cold
+       and _hot_low.
+     - Mended and recorded ("Crossings of the ranges"), the cases kept as
+       rows. Open: the slow bands at the cold crossing (pending
        line_replica_headroom_cold), passives against transistors through
        signoff (pending passives_crossing)
    * - R19
@@ -261,6 +257,116 @@ run time or a figure printed but not judged.
        run) and the faults are the largest costs (pending ci_two_cores,
        loop_runtime, doubler_runtime, pi_runtime, line_runtime); the
        figures of the final CI run are in the README
+   * - R20
+     - While hold was asserted the detector's tail was off and its mirror
+       gate floated to about VDD - 0.1 V. On release the mirror pulled it
+       down 0.55 V and dragged the integrator 15 mV with it, so tap 0's high
+       time peaked at T/2 + 77.6 ps (tt) and T/2 + 61.3 ps (ss) and was still
+       7 to 15 ps high 150 to 250 ns later (scratch decks cut from
+       loop_dcc.cir at commit ef1c6e8). The loop follows tap 0, so the span took the same
+       excursion at every release, and the loop deck's holding switches hid
+       it.
+     - High
+     - The detector amplifier is never switched. The integrator is frozen
+       only by the missing-edge timer (R17), and while frozen the
+       amplifier's output o is parked on a dummy node of its own (xd), not
+       on stage 2's reference xr. Benches start the corrector by .ic with
+       no holding switch.
+     - Release and outage rows of the corrector's bench. Each holds the
+       largest excursion of tap 0's high time over the 300 ns after the
+       event (the loop's hold released after 120 ns, the reference dropped
+       for 100 ns) at 5 ps or less at tt, ss and ff.
+     - Built; figures pending the corrector's bench. At commit 9470023 the
+       loop, line_delay, line_lock, doubler and pi_lock decks still hold
+       the corrector's nodes with ideal switches
+   * - R21
+     - The trim's step, the reset pulse times the up LSB over the down
+       current, is 5.1 ps at tt, 7.5 ps at ss and 3.5 ps at ff (model/fits
+       at commit ef1c6e8) against the 3 ps booked. In LOCKED the trim moves
+       after 32 equal decisions with no dead band, so a residual below a
+       step gives a square wave of one step every 32 clk_ctl cycles (7.5 ps
+       pk-pk near 1.5 MHz at ss), which breaks the loop's 2 ps drift
+       criterion whenever it falls in the window.
+     - High
+     - A step of 2.3 to 3.0 ps at tt, ss, ff and both crossings, with the up
+       LSB derived from a replica of the reset delay. Tracking with a dead
+       band, so a static residual smaller than a step leaves the code
+       still while a drift of a step or more is followed.
+     - Trim-step row of the pfd bench (2.3 to 3.0 ps at tt, ss and ff, run
+       once at both crossings). The model bench's 50 us locked run counts
+       the trim's changes after the first microsecond (none with no drift).
+       Logic bench cases of a half-step residual and a steady drift.
+     - Open
+   * - R22
+     - Converters A and B feed both the PFD and the arbiter, so the trim
+       cannot see their skew, and tap 0's duty is held by the corrector,
+       not by the trim. Their sigmas, 4.2 to 6.1 ps (A less B, 30 samples)
+       and 3.84 ps (tap 0, 30 seeds at ss), reach 21.6 ps at three sigma at
+       ss, over the whole 20 ps row, where the budget booked them as 5 and
+       3 ps.
+     - Medium
+     - The budget is kept at three sigma: a whole step for the trim's
+       residual (3 ps), the arbiter's null (4 ps) and converter skew and
+       tap 0's duty at 2.5 ps rms each, 17.6 ps in all. Converters A and B
+       and the corrector's detector are sized to fit.
+     - A three-sigma row of the doubler bench on tap 0's high time less T/2
+       plus converter A's delay less B's (30 samples at ss, 13 ps or less).
+     - Open (pending d2s_ab_mismatch, review_R16)
+   * - R23
+     - Cell 0 ran on vctrl, so at a fixed corrector state tap 0's high time,
+       the loop's own target, followed vctrl by 1.0 ps/mV against the
+       span's 2.5 ps/mV (``make loop`` at tt, commit ef1c6e8). The two
+       integrators shared one target, and after release the span error
+       went +85, +3.8, -8.6 and +12.5 ps at 112 to 372 ns. The calibrated
+       step run read locked 0 at tt, ss and ff, and model_agreement was 40
+       to 139 % (CI 985ede5).
+     - High
+     - Cell 0 and r0 sit in band 4 on a replica of their own (Xrepf), whose
+       control input is a fixed bias vfix from dll_bias, so tap 0's
+       corrected duty follows neither vctrl nor the band. At tt, band 2,
+       400 MHz, with the corrector settled, tap 0's high time moved about
+       0.6 ps over 60 mV of vctrl against the span's 171 ps (scratch deck of
+       dll_refrx, dll_line and dll_bias, commit 9470023).
+     - Row tap0_vctrl_slope of the line bench: tap 0's slope against vctrl
+       over the span's, at the 300 and 400 MHz lock points, at most 0.1 at
+       tt, ss and ff. The loop bench's locked rows (locks, locks_typical).
+     - Built; row figures pending
+   * - R24
+     - The integrator x sits on 3 pF to VDD and was isolated by hold from
+       reset, so it came up near VDD. With x at 1.66 V (ss, 400 MHz, band 0,
+       scratch deck at commit ef1c6e8) tap 0 was high for T/2 - 257 ps, and
+       the loop would acquire to that target while the corrector slewed
+       back for about 0.75 us. A search ending in FAIL kept hold asserted
+       and froze x again.
+     - High
+     - A power-on input por connects x to its reference xr, the middle of
+       the range. The corrector integrates through HOLD and FAIL and is
+       frozen only by the missing-edge timer (R17).
+     - The model from reset with the corrector at either end of its range,
+       at tt, ss and ff (model bench). A line deck started with x at VDD,
+       run once and recorded.
+     - Built; runs pending
+   * - R25
+     - The loop's time constants at V_lo are 68, 108 and 42 ns at tt, ss and
+       ff (model/fits at commit ef1c6e8), so a corrector ten times slower
+       needs 1.08 to 1.5 us at ss. At ss, 300 MHz, with the 45 % reference,
+       the shortest sequence flags lock at 3.15 us with tap 0 still 12 to
+       25 ps off, settling within 1 ps only at 5.8 to 8.0 us, so the trim
+       is decided on a moving target.
+     - High
+     - With R23's coupling gone the two loops are decoupled one way. The
+       corrector moves the loop's target, but vctrl no longer moves the
+       corrector's, so the corrector's speed is set for its own damping.
+       From mid-range it settles within 1 ps of its rest in about 150 ns
+       (tt), 250 ns (ss), 170 ns (ff) and 400 ns (ss, 1.71 V, -40 C), and
+       more slowly at ff, 1.71 V, 125 C with a 55 % reference at 300 MHz,
+       where its time constant is about 400 ns and its range is nearly
+       used (scratch decks of dll_refrx, dll_line and dll_bias at a fixed
+       vctrl, at 400 MHz with a 45 % reference where no other is named,
+       commit 9470023).
+     - lock_time (model bench), counted to tap 0's duty and the span being
+       inside their rows.
+     - Built; figures pending
 
 Planned faults
 --------------

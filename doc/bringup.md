@@ -7,8 +7,8 @@ co-simulated logic in manual mode, started with
 `LOOP_BEHAV=<blocks left behavioural> signoff sim signoff/dll.toml loop --corner tt`
 (the variable is read only by the bench, for bring-up; CI never sets it).
 SPE is span - T/2 over the last 32 cycles; "start" is the phase error the
-run began with (the bench aims at +100 ps); times are wall-clock on this
-machine with other simulations running beside it.
+run began with (the bench aims at +100 ps); times are wall-clock with
+other simulations running beside it.
 
 | Step | Transistors | Behavioural | Locked | SPE ps | start ps | settle ns | vctrl V | Run |
 |---|---|---|---|---|---|---|---|---|
@@ -30,10 +30,10 @@ machine with other simulations running beside it.
    as after a long run. The corrector's own start from a rail is a
    start-up matter for the lock-time model.
 2. Step 2a ran past signoff's 40-minute limit for the bench: the whole deck
-   costs about 75 ms a time point at an intrinsic mean step of 11 ps (scratch
-   profile, 15 ns, `rusage`: 5.4 iterations a point, the device load 75 %
-   of the time; trtol, tmax and the number of source breakpoints did not
-   change the count of points). KLU (`.option klu`) took a 15 ns run from
+   costs about 75 ms a time point at an intrinsic mean step of 11 ps (a
+   15 ns profile of the deck, `rusage`: 5.4 iterations a point, the device
+   load 75 % of the time; trtol, tmax and the number of source breakpoints
+   did not change the count of points). KLU (`.option klu`) took a 15 ns run from
    88 to 115 s down to 67 s; the run after release went from 1.2 to 0.4 us
    (the loop settles in about 25 ns) and the logic's start from 250 to
    140 ns (register writes at 200 MHz, one after another).
@@ -87,7 +87,7 @@ commit 42d3c67:
 
 "settle" is the last time the phase error left T/64; the error keeps a slow
 tail after it. The phase error every 8 cycles of the ss run (span less T/2,
-and tap 0's high time less T/2, from the run's `loop.dat`, scratch script):
+and tap 0's high time less T/2, read from the run's `loop.dat`):
 
 | t ns | 141 | 181 | 221 | 261 | 301 | 341 | 401 | 461 | 521 |
 |---|---|---|---|---|---|---|---|---|---|
@@ -99,10 +99,10 @@ After the first 40 ns (time constant about 45 ns) the error settles with a
 tail of about 90 to 100 ns, with vctrl still moving by 10 mV and tap 0's
 duty by 8 ps from 260 to 520 ns: the duty-cycle corrector re-settles after
 the step moves the line's delay, and the lock point (tap 4's falling edge on
-tap 0's rising edge) follows tap 0's high time. Three attempts to shorten the
-run, each the loop bench in a scratch copy of the project with one change,
-`signoff sim signoff/dll.toml loop --corner C` (2026-12-21 and 22; the
-drift criterion is 2 ps over the last 32 cycles):
+tap 0's rising edge) follows tap 0's high time. Three attempts to shorten
+the run, each the loop bench as committed then with one change that was
+not committed, `signoff sim signoff/dll.toml loop --corner C` (2026-12-21
+and 22; the drift criterion is 2 ps over the last 32 cycles):
 
 | Attempt | Change | tt | ss | ff |
 |---|---|---|---|---|
@@ -138,11 +138,11 @@ the lock criterion, then a 100 ps step and 40 pulses compared with the
 model. `make loop` keeps the run from a preset vctrl with a +100 ps phase
 error (LOOP_MODE=preset).
 
-The runs on the new corrector are in doc/attempts/static_phase_error.md
+The runs on the new corrector are in "static_phase_error: attempts"
 (figures, parts and run times at 48a756a, 50a5373 and bb19049) and
-doc/attempts/model_agreement.md. The preset run of `make loop` at tt
+"model_agreement: attempts". The preset run of `make loop` at tt
 (`LOOP_MODE=preset signoff sim signoff/dll.toml loop --corner tt`, commit
-dbe7e65, model fits from the model bench at edfbecd in the working tree)
+dbe7e65, model/fits written by the model bench at edfbecd, not committed)
 started 87 ps off lock, was back within T/64 73 ns after release and ended
 locked: spe_pretrim_ps 3.68, drift 0.74 ps over its last 32 cycles, power
 10.03 mW, 1093 s (268 s of it the start's solve). ss and ff were not run
@@ -150,10 +150,10 @@ in that mode. The rest of this section is the record of the runs on the
 old corrector.
 
 Runs at 400 MHz, one a corner, on the schematic netlists, with other
-helpers' runs on the same 8 cores. Run B: the working tree between commits
-5cdc440 and 5176c98 (start on the loaded line deck, no fixture loop). Run C:
-commit f527706 (the fixture loop), model parameters from the model bench at
-7202d8c (tt, ss) and 08cfea8 (ff).
+simulations on the same 8 cores. Run B: a state between commits 5cdc440
+and 5176c98 that was not committed (start on the loaded line deck, no
+fixture loop). Run C: commit f527706 (the fixture loop), model parameters
+from the model bench at 7202d8c (tt, ss) and 08cfea8 (ff).
 
 | Figure | tt, B | tt, C | ss, B | ss, C | ff, B | ff, C |
 |---|---|---|---|---|---|---|
@@ -188,8 +188,9 @@ loop of run C aims at T/2 plus the residual that `loop_dcc.cir` gives with
 the corrector held (8.97 ps at ss), while the corrector run free settles at
 +0.3 ps there; it brought vctrl 22 mV above the start and tap 0 to T/2 +
 27 ps at release, which made ss worse. The redesign of the duty correction
-ahead of cell 0 (another branch, review R14) removes the dependence on
-vctrl; the step run is to be repeated on it.
+ahead of cell 0 (review R14) was expected to remove the dependence on
+vctrl. It did not (review R23), and cell 0 left vctrl only at commit
+9470023, on which the step run is to be repeated.
 
 Run times exceed the 15 minutes asked at every corner in run C (1223, 937
 and 1296 s, with four to six other simulations on the machine); run B,

@@ -72,3 +72,12 @@ high R and C) cannot be set through signoff (pending passives_crossing);
 the pump, pfd, bbpd and sampler benches were run outside it (PFD, charge
 pump, filter and bias: Crossings). The loop bench is not run at the
 crossings (over 15 minutes a corner). The logic bench has no corners.
+
+The line, doubler and pi figures above were taken before commit 9470023,
+which put cell 0 on a fixed bias and gave the duty corrector a missing-edge
+timer and a power-on switch. Those benches have not been run at the
+crossings since. The new corrector was run at both crossings in scratch decks
+of dll_refrx, dll_line and dll_bias at a fixed vctrl. From mid-range it
+settles within 1 ps of its rest in about 400 ns at ss, 1.71 V, -40 C
+(400 MHz, 45 % reference). At ff, 1.71 V, 125 C with a 55 % reference at
+300 MHz its time constant is about 400 ns and its range is nearly used.

@@ -1,8 +1,8 @@
 # Design failures: what failed, its cause, its fix
 
-One line a failure. Runs are on this machine, 2026-12-21; "scratch" marks a
-run outside the signoff benches. Each block's notes (doc/notes/*.md) give
-the figures and the runs in full.
+One line a failure, each with its run (commit, bench and corner) where one
+was recorded. "scratch" marks a deck run outside the signoff benches. Each
+block's design notes give the figures and the runs in full.
 
 ## Kit and simulator
 
@@ -11,11 +11,11 @@ the figures and the runs in full.
 | Replica, pump and converter currents 2 to 10 x low (scratch) | in this kit's device subcircuits `mult=` only scales mismatch; it does not multiply the device | `mult=N m=N` on every multiple device (checked: an nfet with mult=4 alone passed 85 uA, with m=4 341 uA) |
 | MIM banks smaller than meant | `mf=` on cap_mim_m3_1 is ignored as a multiplier | separate instances (or `m=`) |
 | Behavioural loop's PFD answered 1 ns late (bring-up) | XSPICE d_dff's output delays default to 1 ns (rise_delay, fall_delay are not clk_delay) | every XSPICE model with 10 ps delays |
-| Loop deck simulated twice (found by the logic's helper) | a `.tran` line beside `run` in `.control` under `ngspice -b` | the analysis only in `.control` |
+| Loop deck simulated twice | a `.tran` line beside `run` in `.control` under `ngspice -b` | the analysis only in `.control` |
 | Loop run far over its 20-minute cost (a partly behavioural step timed out at 40 minutes) | about 1,150 BSIM4 devices at an intrinsic 11 ps mean step (steps are set by the edges, not by tmax or trtol: scratch runs with trtol 7 and 20 and with tmax 25 and 2.5 ps gave 1,350 points in 15 ns) | KLU (`.option klu`: 67 s against 88 to 115 s for 15 ns, scratch), a shorter start (register writes at 200 MHz) and run; still over: pending |
 | Missing d_cosim library ran on with the logic's outputs at 0 | ngspice prints "cannot open shared library" and goes on | the bench runner treats that message as a failed run; the loop bench checks that hold and pfd_rst fell |
 
-## Delay line (dll_cell, dll_replica, dll_dcc, dll_bias; doc/notes/line.md)
+## Delay line (dll_cell, dll_replica, dll_dcc, dll_bias; "Delay line: design notes")
 
 | What failed | Cause | Fix |
 |---|---|---|
@@ -42,8 +42,14 @@ the figures and the runs in full.
 | adjacent_period 3.36 to 45.15 ps over the 30 samples at ss, 7 over 30 (CI 41fbf10) | the lvt loads of cells 1 and 2 (13 mV a finger) make duty errors of taps 1 and 2 that tail 3 follows; cell 2's biased loads carry two thirds of the variance (the doubler's design notes, "Mismatch budget of the 2x clock") | six fingers a device and 1.5x capacitors (commit 7815d44): 4.205 to 34.592 ps over the 30, samples 12 and 20 still over ("adjacent_period: attempts") |
 | Cell with W 4, L 0.7 loads (four times the area at the same current): low level 81 mV under vctrl, 30 % slower (scratch, ss, 400 MHz) | an lvt pfet's threshold rises from 0.20 V at L 0.35 to 0.33 V at L 0.7, and dll_replica is built from L 0.35 fingers | loads kept at L 0.35; longer loads need dll_replica and dll_bias to follow |
 | High-pass at the doubler's inputs (1.2 kohm from each coupled gate to vcm, commit 1302e5b): 2.99 to 33.76 ps over 12 samples at ss, two over 30 | it weakened cell 2's share 1.5 to 1.7 times but raised cell 1's and the nominal part (scratch sensitivities) | removed (commit 2c683a0; "adjacent_period: attempts", attempt 3) |
+| Every hold release kicked tap 0's high time to T/2 + 77.6 ps (tt) and + 61.3 ps (ss), still + 7 to + 15 ps 150 to 250 ns later (review R20; scratch decks cut from loop_dcc.cir, commit ef1c6e8) | hold turned the detector's tail off, so its mirror gate floated to about VDD - 0.1 V, and on release the mirror pulled it down 0.55 V and dragged o and x 15 mV with it | the detector amplifier is never switched; the integrator is frozen only by a missing-edge timer on the receiver's outputs, with o parked on a dummy node of its own (xd) |
+| The loop rang after release and the calibrated step run read locked 0 at tt, ss and ff (review R23; `make loop` at tt on commit ef1c6e8, span error +85, +3.8, -8.6, +12.5 ps at 112 to 372 ns) | cell 0 ran on vctrl, so at a fixed corrector state tap 0's high time, the loop's target, followed vctrl by 1.0 ps/mV against the span's 2.5 ps/mV | cell 0 and r0 in band 4 on a replica of their own at dll_bias's fixed vfix: about 0.6 ps over 60 mV of vctrl against the span's 171 ps (scratch deck, tt, band 2, commit 9470023) |
+| At power-up the integrator came up near VDD, and with x at 1.66 V tap 0 was high for T/2 - 257 ps (review R24; scratch deck, ss, band 0, commit ef1c6e8) | x, on 3 pF to VDD, was isolated by hold from reset and moved only by leakage, and a search ending in FAIL kept it frozen | a power-on input por connects x to its reference xr (mid-range); the integrator runs through HOLD and FAIL |
+| Cell 0 on a fixed bias at a fixed overdrive in band 7: 20 ps per mV of x at ss, 1.71 V, -40 C, and a range that lost tap 0's edges at both ends (scratch, while building commit 9470023) | cell 0 is slow in the cold at a fixed overdrive | band 4, no cold boost on vfix, and stage 2 in strong inversion |
+| Stage 2's reference moved by 6 to 7 mV as the reference stopped and restarted (scratch, while building commit 9470023) | the missing-edge timer's current sinks hung on the corrector's shared bias line, and their drain edges coupled into its gate line | the timer's own bias line (tn) |
+| The amplifier's output, parked on a 1 uA diode, railed at 1.7 V during an outage, and the integrator took a 2 mV step when it resumed (scratch, while building commit 9470023) | the filters, still on a stopped tap 0, drove the amplifier to one side, and its 2 uA outweighed the 1 uA park | the filters' inputs tied together while frozen, and the park node at 3 uA |
 
-## Converters, arbiter, samplers (doc/notes/conv.md)
+## Converters, arbiter, samplers ("Converters, bang-bang detector and samplers")
 
 | What failed | Cause | Fix |
 |---|---|---|
@@ -55,7 +61,7 @@ the figures and the runs in full.
 | bbpd bench voided its run: the finest sweep found late = 1 below the fine sweep's bracket | the converters' delays settle over about eight cycles from the operating point and depend on the previous cycle's skew (6 ps after a 30 ps jump), so separate sweeps that jump in skew disagree by a ps or more | ten settling cycles, then one sweep a tap condition rising in 1 ps steps |
 | bbpd bench took 6 to 9 minutes a corner | ten breakpoints an edge on four sources (520 time points a cycle) and converter C with its clock load in the deck | four points an edge, converter C out of the bench: 45 to 57 s |
 
-## PFD, pump (doc/notes/pfdpump.md)
+## PFD, pump ("PFD, charge pump, filter and bias")
 
 | What failed | Cause | Fix |
 |---|---|---|
@@ -76,15 +82,15 @@ the figures and the runs in full.
 | pfd bench at 4.5 to 5 minutes a corner | one ngspice process a start, with its netlist and kit models parsed 21 times, and 9.7 ps steps | one session for every transient, the sources altered between them, 39.7 ps largest steps for the starts and 14.7 ps for the sequences |
 | The three sequences merged into one transient, vctrl stepped between them: Q(0) off by up to 2.4 fC after three settling cycles (tt) | the buffer and the switch nodes settle over more than 7.5 ns after a step of vctrl | kept as three transients of one session |
 
-## Logic (doc/notes/logic.md, section "Design failures met")
+## Logic ("Logic", section "Design failures met")
 
 | What failed | Cause | Fix |
 |---|---|---|
 | A calibration beyond the trim's reach never ended (logic bench on the model, offsets of twice the reach) | a result outside codes 2 to 29 was a loss of lock, so the sequencer re-acquired and repeated the same calibration | such a calibration ends in FAIL |
-| The loop model's false-lock samplers never read 1 under Icarus (found by the logic's helper; the model's file has since changed) | Icarus 13 does not update a real input port driven by a conditional expression that names a wildcard-imported package parameter (`.inp(c ? SUPPLY_V : 0.0)`); `dll_fit::SUPPLY_V`, or an `assign` to a real variable, works | the model assigns the samplers' inputs to real variables first |
+| The loop model's false-lock samplers never read 1 under Icarus (the model's file has since changed) | Icarus 13 does not update a real input port driven by a conditional expression that names a wildcard-imported package parameter (`.inp(c ? SUPPLY_V : 0.0)`); `dll_fit::SUPPLY_V`, or an `assign` to a real variable, works | the model assigns the samplers' inputs to real variables first |
 | The d_cosim demo deck ran past 5 minutes instead of 7 s | the RTL's assertions compiled into the d_cosim library (not isolated further: a negedge flop alone, an `$isunknown` alone and an assertion alone each ran in 6 to 10 s) | `make cosim` defines SYNTHESIS, which leaves the assertions out; the Verilator and Icarus benches check them |
 | The reset test counted every check as an unknown output | Icarus 13 returns 1 from `$isunknown` of a function call whose value is known | the outputs are copied to a variable first |
-| The model from reset at ff and 300 MHz ended in FAIL in band 7 with the drift-margin threshold 85 mV inside V_hi (found by the model's helper) | the search stepped up at win_hm in every band, so band 7, which has no band above, failed at V_hm although its lock point (1.109 V) lay below V_hi | band 7 keeps win_hi in the search as LOCKED does (review R12); logic bench case "band 7 between the margin and V_hi" |
+| The model from reset at ff and 300 MHz ended in FAIL in band 7 with the drift-margin threshold 85 mV inside V_hi | the search stepped up at win_hm in every band, so band 7, which has no band above, failed at V_hm although its lock point (1.109 V) lay below V_hi | band 7 keeps win_hi in the search as LOCKED does (review R12); logic bench case "band 7 between the margin and V_hi" |
 | A harmonic reference made by a span at V_hold above T (2.5 GHz) ended as "too fast" | 24 cycles of ACQUIRE at a 600 MHz clk_ctl are 40 ns, too short for the loop to reach 3T/2 | the harmonic case starts locked and moves the reference to three times its frequency |
 | Logic bench on fresh fits at ss: the harmonic ended in FAIL with no false-lock rejection | the loop had locked near V_hm from band 0, and at three times the frequency tap 0's high time (45 % reference duty, corrector not yet followed) moved the span's lock point above V_hm, so the search left the band on the window | the harmonic case locks mid-window and checks that the band holds the moved span inside the window |
 | Logic bench on fresh fits: the manual case saw hold high on entering manual mode | the search at 400 MHz was still stepping bands (HOLD between bands) when manual mode was entered | the case first locks in the band where the search ends |
@@ -95,7 +101,7 @@ case 1; d_cosim's output bits above 30, which ngspice's Verilator shim reads
 wrongly; the bench that ended by `$fatal` so that signoff saw a caught fault
 as a crash) are on the logic's page.
 
-## Loop (this page's own runs; doc/bringup.md)
+## Loop (this page's own runs; "Loop bring-up at tt, 400 MHz")
 
 | What failed | Cause | Fix |
 |---|---|---|
@@ -104,14 +110,14 @@ as a crash) are on the logic's page.
 | The loop bench stopped with an error after a good run (steps 2b, 3) | its check that the PFD's reset had fallen came at 110 ns; the reset fell at 123 ns | release and check at 140 ns |
 | The loop started 258 ps early instead of 100 ps late until the logic's write landed | the band bits come from the logic, band 0 until the manual write crosses to clk_ctl | none needed: the step is taken from the PFD's release, when the band is set (start +111 ps) |
 | adjacent_period 120 to 127 ps against 30 (doubler bench, nominal, every corner) | cell 0's duty correction leaves tap 0's sides at unequal low levels, so tail1 carries a 27 to 37 mV fundamental; the 2x period alternates | two restoring cells after the corrected cell keep tap 0's levels equal: 6.14 ps at ss without mismatch (commit 760d7d5); under mismatch see the rows of the delay line above |
-| Loop bench shortened to 0.2 us after release: not locked by the drift criterion (tt 2.1 to 4.3 ps, ss 5.7 to 5.9 ps against 2 ps; three attempts, doc/bringup.md, "Corners") | the phase error settles with a tail of about 90 to 100 ns after its first 40 ns; starting the corrector settled (and holding it there until release) did not remove it | the run stays at 0.4 us (ss 29 min, ff 40 min with other runs beside it); pending loop_runtime |
+| Loop bench shortened to 0.2 us after release: not locked by the drift criterion (tt 2.1 to 4.3 ps, ss 5.7 to 5.9 ps against 2 ps; three attempts, "Loop bring-up at tt, 400 MHz", section "Corners") | the phase error settles with a tail of about 90 to 100 ns after its first 40 ns; starting the corrector settled (and holding it there until release) did not remove it | the run stays at 0.4 us (ss 29 min, ff 40 min with other runs beside it); pending loop_runtime |
 | Doubler bench, mismatch sample 21 at ss (CI b4c681c): bench error, no figure | the bench's ideal loop accepts a band only with vctrl below a fraction of the window (0.986 V); this sample's bands 0 to 3 settled above it, bands 5 to 7 at the clamp | open: the bench is to pick the band by the logic's rule (first band below V_hi) when the doubler is rewired; the row is pending |
 | Doubler bench at about 245 s a mismatch sample at ss, 2 hours for the 30 | the line's start-up kicked the free integrator from -28 to -14 mV within 30 ns (sample 1, 400 MHz, scratch) and its loop took 600 ns to come back; four or five delay runs a frequency for vctrl | integrator held through the start-up (at DX0 at 400 MHz, at the sample's own rest at 300 MHz), vctrl from the corner's nominal solution and slope, KLU solver: 149 s a sample with three at once (still open, signoff/pending) |
 | Settling at a coarse step (125 ps) to save time: the integrator's rest 0.9 mV off (sample 1, 400 MHz: -30.2 against -29.3 mV at T2x/100, scratch), about 13 ps of duty | the detector averages tap 0, whose simulated duty moves with the step | settling at the bench's own step |
 | Doubler bench with 200 ns of free settling after the hold: sample 3 read 10.577 ps against 8.707 ps from 600 ns, with tap 0 moving under 2 ps over the window | this sample rests 6.6 mV from DX0, and the loop's slow tail (the detector mirror's doublet) left tap 0 about 1 ps high, which the 2x period's alternation follows at about 1.2 ps a ps | SETTLE_NS 400 |
-| Interpolator bench: the ideal loop's rest point moved with the time step (doc/notes/pi.md, failure 8) | a sharp-edged window around T/2: the charge a cycle depended on where the steps fell | smooth window; vctrl held in the sweep at the lock run's value less the span error over the span's slope (pi_inl met at every corner, CI b4c681c) |
+| Interpolator bench: the ideal loop's rest point moved with the time step ("Phase interpolator: design notes, runs and failures", failure 8) | a sharp-edged window around T/2: the charge a cycle depended on where the steps fell | smooth window; vctrl held in the sweep at the lock run's value less the span error over the span's slope (pi_inl met at every corner, CI b4c681c) |
 
-## Model (doc/notes/model.md)
+## Model ("Loop model")
 
 | What failed | Cause | Fix |
 |---|---|---|
@@ -125,14 +131,14 @@ as a crash) are on the logic's page.
 | The detector-and-pump deck cost 39 s a corner | three copies of the detector and pump, each about 240 devices of the kit's models, over seven periods | the detector is measured alone (its reset, skew, arming and edge) and the pumps are driven by pulses of its shape (9 s together) |
 | The model bench ended with an error at ff, 1.71 V, 125 C ("the clamp does not switch inside the sweep") | the pump's DC sweep stopped at a fixed 1.30 V and the clamp sits at 1.32 V there | the sweep runs to 1.55 V (model/fit.py, PUMP_SWEEP) |
 
-## Calibrated loop run and model (benches/loop.py, model/; doc/attempts/model_agreement.md)
+## Calibrated loop run and model (benches/loop.py, model/; "model_agreement: attempts")
 
 | What failed | Cause | Fix |
 |---|---|---|
 | Loop run started at the top of the window (band 0 at tt, 10 mV below V_hi): detector and pump offset 23 to 37 ps, SPE after trim 22.7 ps (tt), 36.7 ps (ss), 22.9 ps (ff), loop bench at 73268aa | calibrated with model/fits of commit 4136006, fitted before dll_bias had the drift-margin threshold, so the model's search kept the band nearest V_hi | the loop bench fits the model in its own run |
 | Loop deck voided after a complete simulation | its title line held the word "error", which the bench runner reads as ngspice's error message | title reworded |
 | Transistor start 50 to 65 ps off lock at the vctrl solved on line_delay.cir (loop bench at 73268aa) | that deck has none of the core's tap loads | start solved on loop_dcc.cir with the converters, dummies and multiplexer on the taps; still 16 to 35 ps off (doubler and interpolator loads), so a start-up fixture loop trims it in the core deck |
-| Start-up fixture loop on tap 0's falling edge moved vctrl 33 mV and left tap 0 high for T/2 + 30 ps at ss (loop bench, working tree after 5176c98) | with the corrector held, tap 0's fall follows vctrl (0.53 ps/mV), so that loop chased its own reference | the fixture sets the rising span to T/2 plus the corrector's residual |
+| Start-up fixture loop on tap 0's falling edge moved vctrl 33 mV and left tap 0 high for T/2 + 30 ps at ss (loop bench at ss, a state after commit 5176c98 that was not committed) | with the corrector held, tap 0's fall follows vctrl (0.53 ps/mV), so that loop chased its own reference | the fixture sets the rising span to T/2 plus the corrector's residual |
 | Model bench at ff ended with "up and dn overlap 370 ps" in the harmonic out-of-range case once the corrector's measured time constant (19 ns) was used | the bench's overlap check measured from an old both-set time when pfd_rst cleared a flop that was set alone | the overlap is judged once for each both-set event |
 | Logic bench ran past its 6 minutes, then failed its reset test, with a limit on tap 0's high time in dll_dcc_model (added against the ff overlap above) | with the reference held high the limit gave a negative delay; once repaired, it read the outage as a period after a reference loss, so tap 0 stayed high and the relock failed | limit removed: the overlap check's repair alone clears the ff case (scratch run of that case, 0 assertions) |
 | Logic bench: 10 failed checks at tt with model/fits from the model bench at 7202d8c | its relock, margin and R17 cases name the bands and corrector values of the 4136006 parameters | the cases take bands, lock points and the corrector's rest from the fits they are compiled with (logic's page, Bench) |
@@ -143,10 +149,10 @@ as a crash) are on the logic's page.
 | Model bench at ss in CI 41fbf10 fed DCC_TAU_NS of about 25 us to the model ("0.0001 a period, rest +14445 ps") | the corrector's free run covered 40 periods (100 ns) of a second-order response that takes about 300 ns at ss, and fit_relaxation returned its lower bound without an error | a 128-period free run, fitted with a detector lag and an integrator; the fit fails at a bound or on a run shorter than two of its time constants |
 | Step run at ss still unsettled with the start solved on the core's loads (loop bench at 50a5373: drift 13.35 ps, tap 0 high +62 ps 50 ns after release) | the core deck's fixture loop, kept from the start without those loads, raised vctrl 14 mV and settled the span 25 ps off its aim, and at that vctrl the corrector's rest lies elsewhere | fixture loop removed: vctrl held at the solved start until release |
 | Loop bench ended with "no start in lock with the corrector at rest" at tt and ff (commit dbf415a) | the corrector's held current carries several nA of the detector's ripple against a 2 nA tolerance, and the last Broyden step, which had converged at tt, was not checked | 10 nA, the last step checked, and the best point within twice the tolerances taken |
-| Logic bench failed to compile on the committed fits ("Unable to bind DCC_LAG_NS", scratch copy of commit 50a5373) | the corrector's lag was added to the fitted package, which the fits of commit 4136006 lack | the lag only where the fit defines DLL_FIT_DCC_LAG; the logic bench on those fits: failures 0, out_of_range_flagged 1, coverage 98.9 % (commit f0d73a1) |
+| Logic bench failed to compile on the committed fits ("Unable to bind DCC_LAG_NS", logic bench at commit 50a5373) | the corrector's lag was added to the fitted package, which the fits of commit 4136006 lack | the lag only where the fit defines DLL_FIT_DCC_LAG; the logic bench on those fits: failures 0, out_of_range_flagged 1, coverage 98.9 % (commit f0d73a1) |
 | Logic bench on the fits of the model bench at commit c0320b6: 12 failed checks, the corrector at +-250 ps when hold fell after a 100-cycle reference outage | the model's detector lag took the outage as one period of several microseconds, a step of about 30 times the error, and kept that state through hold | the lag's step at most the whole error, an outage period's error at most half the last period, the detector's state cleared while hold is set; failures 0 on the same fits |
 
-## Benches' run time (benches/doubler.py, pi.py, line.py; doc/notes/doubler.md, doc/notes/pi.md)
+## Benches' run time (benches/doubler.py, pi.py, line.py; the doubler's and the interpolator's design notes)
 
 | What failed | Cause | Fix |
 |---|---|---|

@@ -45,7 +45,7 @@ source; where a port list here differs from it, the reason is given.
   after `rst` falls the PFD arms on the second falling feedback edge, so the
   first pair it compares is the nearest pair of edges: out of hold the line
   is at minimum delay and the feedback early, so there the first edge
-  compared is a feedback edge (review R1; doc/notes/pfdpump.md).
+  compared is a feedback edge (review R1; "PFD, charge pump, filter and bias").
 - Bang-bang detector: `late` = 1 when the feedback edge (inverted tap 4,
   after converter B) comes after the reference edge (tap 0, after converter
   A): the span is too long.
@@ -53,7 +53,8 @@ source; where a port list here differs from it, the reason is given.
   code 16 matches up to down, code 0 is -32 %, code 31 is +30 %. More up
   current moves the lock point so that feedback comes later.
 - `hold` = 1: the pump's hold switch ties vctrl to `vhold` (below V_lo,
-  minimum delay), and the logic holds the PFD in reset.
+  minimum delay), and the logic holds the PFD in reset. hold does not
+  reach the duty corrector, which integrates through HOLD and FAIL.
 - Window samplers: `win_hi` = 1 when vctrl is above V_hi, `win_lo` = 1 when
   vctrl is below V_lo.
 
@@ -65,7 +66,7 @@ source; where a port list here differs from it, the reason is given.
 | dll_cell | inp inn outp outn tail vbp vbn b0 b1 b2 ofp ofn VDD VSS |
 | dll_dummy | tail VDD VSS |
 | dll_replica | vctrl vbp vbn ibias VDD VSS |
-| dll_dcc | tap0p tap0n ofp ofn hold ibias VDD VSS (hold = 1 freezes the integrator and turns the detector's amplifier off, review R17) |
+| dll_dcc | tap0p tap0n rxp rxn ofp ofn por ibias VDD VSS |
 | dll_doubler | tail1 tail3 ibias clk2x VDD VSS |
 | dll_d2s | inp inn out ibias VDD VSS |
 | dll_pfd | ref fb rst up upb dn dnb VDD VSS |
@@ -74,11 +75,32 @@ source; where a port list here differs from it, the reason is given.
 | dll_filter | vctrl VDD |
 | dll_pimux | p0p p0n p1p p1n ... p7p p7n t4p t4n sela0 sela1 sela2 sela3 selb0 selb1 selb2 selb3 ap an bp bn vbn vbp VDD VSS (t4p t4n: tap 4's equal load, never selected; vbn vbp: the line's bias, so the stages track the cells) |
 | dll_pi | ap an bp bn w0 ... w7 vbn vbp clk1x VDD VSS |
-| dll_bias | ib_rep ib_dcc ib_dbl ib_d2sa ib_d2sb ib_d2sc ib_d2sf1 ib_d2sf2 ib_d2sf3 ib_pump vhold vlo vhi VDD VSS vclamp vhm (vclamp: the pump's clamp; vhm: the drift-margin threshold, review R12) |
+| dll_bias | ib_rep ib_dcc ib_dbl ib_d2sa ib_d2sb ib_d2sc ib_d2sf1 ib_d2sf2 ib_d2sf3 ib_pump vhold vlo vhi VDD VSS vclamp vhm vfix ib_fix (vclamp: the pump's clamp; vhm: the drift-margin threshold, review R12) |
 | dll_div4 | clk clk_ctl VDD VSS |
 | dll_sampler | clk inp inn q VDD VSS |
 
-The level dll_line has the ports inp inn vctrl b0 b1 b2 hold ib_rep ib_dcc tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n tail1 tail3 vbp vbn VDD VSS. Its hold is the logic's hold, which freezes the duty corrector. Between cell 0 (the corrected cell) and cell 1 it has two restoring cells, so tap 0 is the output of the second restoring cell (doc/notes/line.md).
+The levels dll_line and dll_core have these ports.
+
+| Level | Ports (in this order) |
+|---|---|
+| dll_line | inp inn vctrl vfix b0 b1 b2 por ib_rep ib_fix ib_dcc tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n tail1 tail3 vbp vbn VDD VSS |
+| dll_core | ref_in clk2x clk1x clk_ctl hold pfd_rst por b0 b1 b2 t0 t1 t2 t3 t4 sela0 sela1 sela2 sela3 selb0 selb1 selb2 selb3 w0 w1 w2 w3 w4 w5 w6 w7 late win_hi win_lo win_hm fl1 fl2 fl3 vctrl VDD VSS |
+
+The ports that the duty corrector's redesign added (review R17, R23, R24)
+are these.
+
+| Port | Meaning |
+|---|---|
+| vfix | fixed control voltage of cell 0's replica, from dll_bias, with no path from vctrl |
+| ib_fix | bias current of cell 0's replica, from dll_bias |
+| por | power-on reset, high at power-on, which connects the corrector's integrator to its reference, the middle of its range |
+| rxp, rxn | the receiver's outputs (dll_line's inp and inn), whose edges the corrector's missing-edge timer watches |
+
+Between cell 0 (the corrected cell) and cell 1, dll_line has two restoring
+cells, so tap 0 is the output of the second, which runs on vbp and vbn in
+the selected band and gives tap 0 the other taps' levels. Cell 0 and the
+first restoring cell sit in band 4 on a replica of their own at vfix, so
+tap 0's corrected duty follows neither vctrl nor the band.
 
 `dll_bias` names each of its current outputs by the block it feeds (the
 architecture lists them as "ibias outputs").

@@ -4,7 +4,7 @@ The row asks that the largest difference of adjacent 2x periods
 (doubler.adj_period_ps, the worse of 400 and 300 MHz) stay at or under
 30 ps on every one of 30 fixed-seed mismatch samples at ss. Every run
 below is `signoff sim signoff/dll.toml doubler --corner ss --samples 30
--j 2` on the commit named, on this machine with other runs beside it.
+-j 2` on the commit named, with other runs beside it.
 A sample's draws follow the order of the devices in the deck, so a sample
 of one attempt and the same seed of another draw alike only where the
 devices ahead of them are unchanged.
@@ -103,8 +103,8 @@ beside the 2 fref that makes the edges, so a high-pass ahead of stage A
 should weaken it. A 1.2 kohm poly resistor (res_high_po, W 0.69, L 1.04)
 from each coupled gate to vcm made, with the 100 fF coupling capacitor, a
 high-pass near 1.2 GHz; vcm got 100 fF to VDD, and the dummy the same
-resistor to VDD so that tails 2 and 4 stay loaded as tails 1 and 3. In a
-scratch copy of the bench's deck (sensitivities as in the budget, ss,
+resistor to VDD so that tails 2 and 4 stay loaded as tails 1 and 3. In
+the bench's deck run outside signoff (sensitivities as in the budget, ss,
 resistor 1 kohm) cell 2's biased loads moved the figure 1.5 times less at
 400 MHz and 1.7 times less at 300 MHz, cell 3's pair 1.1 and 1.3 times
 less, but cell 1's biased loads 1.24 times more at 400 MHz, and the

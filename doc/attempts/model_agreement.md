@@ -17,9 +17,10 @@ Run A is the loop bench at commit 73268aa (`signoff sim signoff/dll.toml
 loop --corner C`), calibrated with the model parameters of that time
 (model/fits at commit 4136006, before the pump merge), so the model picked
 a band whose lock point lay at the top of the window. Run B is the bench
-from the working tree between commits 5cdc440 and 5176c98 (the start solved
-on the line with the core's tap loads, no start-up fixture loop), with
-model parameters from the model bench at 7202d8c (tt, ss) and 08cfea8 (ff).
+in a state between commits 5cdc440 and 5176c98 that was not committed (the
+start solved on the line with the core's tap loads, no start-up fixture
+loop), with model parameters from the model bench at 7202d8c (tt, ss) and
+08cfea8 (ff).
 
 | Run | Corner | band, trim | model_error_pct | model_error_peak_pct | transistor peak, ps | model peak, ps | decay a period, transistors / model |
 |---|---|---|---|---|---|---|---|
@@ -33,8 +34,8 @@ model parameters from the model bench at 7202d8c (tt, ss) and 08cfea8 (ff).
 ## 1. The corrector as fixed values
 
 The model's corrector had a time constant of 100 ns and no residual, fixed
-in model/fit.py. With these, on run B's transistor trajectories (a scratch
-copy of the model, the same band and trim): 8.66 % (tt), 14.29 % (ss),
+in model/fit.py. With these, on run B's transistor trajectories (the model
+run outside the bench, the same band and trim): 8.66 % (tt), 14.29 % (ss),
 5.84 % (ff).
 
 ## 2. The corrector's time constant and residual measured
@@ -52,8 +53,8 @@ not set the disagreement.
 Cell 0 runs on vctrl, so tap 0's falling edge moves with vctrl before the
 corrector answers: with the corrector held, tap 0's high time rises by
 0.58 ps/mV (tt), 0.53 ps/mV (ss) and 0.62 ps/mV (ff) (run B's start runs of
-loop_dcc.cir). A scratch copy of the model with that term in
-dll_dcc_model (the falling edge moved by k (vctrl - V_REF)): 8.68 % (tt),
+loop_dcc.cir). The model with that term added to dll_dcc_model, not
+committed (the falling edge moved by k (vctrl - V_REF)), gave 8.68 % (tt),
 14.17 % (ss), 5.87 % (ff). The term takes about a quarter off the loop's
 gain at the detector and slows the model's decay slightly, far less than
 the difference.
@@ -74,12 +75,12 @@ the difference.
   over the 32 cycles before it), so its trajectory carries a tail of about
   -0.3 ps a pulse that is not the step's.
 
-Run C (commit f527706, a start-up fixture loop in the core deck; doc/bringup.md,
-Calibrated step run) gave 7.69 % (tt), 17.89 % (ss) and 5.78 % (ff), and over
-the transistor run's own peak 121.2, 99.3 and 43.4 %. model_error_pct meets
-20 % at every corner in runs A, B and C, and the model still overstates the
-loop's gain at the step by about two: that stands on the pending list
-(model_loop_gain).
+Run C (commit f527706, a start-up fixture loop in the core deck; "Loop
+bring-up at tt, 400 MHz", section "Calibrated step run") gave 7.69 % (tt),
+17.89 % (ss) and 5.78 % (ff), and over the transistor run's own peak
+121.2, 99.3 and 43.4 %. model_error_pct meets 20 % at every corner in
+runs A, B and C, and the model still overstates the loop's gain at the step
+by about two: that stands on the pending list (model_loop_gain).
 
 ## The figure
 
@@ -99,7 +100,7 @@ overshoots to +24 ps about 36 periods later. A single time constant fitted
 it with 11 ps rms (and ended at its bound at ss in CI 41fbf10), so the
 model's corrector now has a detector lag and an integrator, both fitted to
 a 128-period free run at the point where the model's 400 MHz calibration
-ends (doc/notes/model.md). Model bench at edfbecd: lag 30.1 / 61.9 /
+ends ("Loop model"). Model bench at edfbecd: lag 30.1 / 61.9 /
 22.6 ns and integrator 43.1 / 97.2 / 26.1 ns at tt / ss / ff.
 
 Loop bench at bb19049 (vctrl and the corrector held at the solved start,
@@ -107,8 +108,8 @@ static_phase_error attempt 3). The runs printed model_error_pct against
 the model without the lag: they had loaded model/fit.py before the fitted
 package gained the define that switches the lag on (commit f0d73a1), so
 their model compiled as first order. The same waveforms were
-compared again with the model as committed (scratch script calling the
-bench's own analyse_step and model_agreement):
+compared again with the model as committed (the bench's own analyse_step
+and model_agreement, called on the saved waveforms):
 
 | Corner | model_error_pct, run's print (no lag) | model_error_pct, with the lag | model_error_step_pct, with the lag | transistor peak, ps | model peak, ps | decay a period, transistors / model |
 |---|---|---|---|---|---|---|

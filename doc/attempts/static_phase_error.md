@@ -11,7 +11,7 @@ detector's fb - ref (pfd_offset_ps) and converter A's delay less B's
 (locked 0) is not a static error, so each attempt gives the drift too.
 
 Every run below is `signoff sim signoff/dll.toml loop --corner C` on the
-schematic netlists, with other helpers' simulations on the same 8 cores.
+schematic netlists, with other simulations on the same 8 cores.
 
 ## 1. The corrector's detector held at its rest with its integrator
 
@@ -41,7 +41,7 @@ whole run (at ss its high time went +34, +97, -29 ps at 114, 194 and 354
 ns). The start deck lacked the doubler on tails 1 and 3 and the
 interpolator, and the start took the corrector's rest at a second vctrl
 after the lock point's search, which left a lock error of -26 to -35 ps at
-the rest it used (doc/failures.md).
+the rest it used ("Design failures", section "Calibrated loop run and model").
 
 ## 2. The start solved with the core's loads
 
