@@ -74,8 +74,8 @@ XPA da da VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=3 m=3
 XPB db db VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=3 m=3
 XOA ofp da VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=3 m=3 $ x high: current into ofp
 XOB ofn db VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=3 m=3 $ x low: current into ofn
-XCP ofp VDD sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mf=1 $ 100 fF: holds ofp against cell 0's edges through its load gates, as the reference stops and starts
-XCN ofn VDD sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mf=1 $ as XCP
+XCP ofp VDD sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=1 $ 300 fF: holds ofp against cell 0's edges through its load gates as the reference stops and starts (18 ns with the network, under the loop's 100 ns)
+XCN ofn VDD sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=1 $ as XCP
 
 * --- estimated wire loads (removed once the block is drawn) ---
 Cw_tap0p tap0p VSS 2f  $ about 10 um: placed beside the restoring cell
