@@ -31,8 +31,11 @@ check-args:
 	@python3 -c "import sys; f=float('$(FREF)'); sys.exit(0 if 300e6 <= f <= 400e6 else 1)" 2>/dev/null || \
 	  { echo "make: FREF '$(FREF)' is outside the reference range, 300e6 to 400e6 (300 to 400 MHz)" >&2; exit 2; }
 
+# the run's rows are judged by signoff; the exit status says whether the loop locked
 loop: check-args requirements cosim
-	LOOP_MODE=preset LOOP_FREF=$(FREF) signoff sim $(CONFIG) loop --corner $(CORNER)
+	@rm -rf build/loop-$(CORNER)
+	-LOOP_FREF=$(FREF) signoff sim $(CONFIG) loop --corner $(CORNER) --out build/loop-$(CORNER)
+	@python3 benches/loop_report.py build/loop-$(CORNER)
 
 blocks: check-args requirements
 	@set -e; for b in $(BLOCK_BENCHES); do \

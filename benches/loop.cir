@@ -1,17 +1,10 @@
-* loop bench: the whole DLL on transistors (levels/dll_core.spice) with the
-* logic co-simulated through d_cosim (benches/behav/cosim_ctrl.spice).
-* benches/loop.py writes params.spice: the parameters below, the reference
-* (Vclk, a PWL: 45 % duty, 100 ps 10-90 % edges, with the phase step) and
-* the host's register writes (cfg_we, cfg_a*, cfg_d*).
-*   fref      reference frequency (Hz)
-*   vpre      vctrl held by the fixture until the logic releases pfd_rst
-*   dx        the corrector's integrating node, held at its rest point
-*             (xr + dx) over the same time
-*   fp0, fn0, xa0  the corrector's filter outputs and mirror gate at that
-*             rest point, held with it; its output o is held at x
-*   tstop     simulated time; tmax largest step
-* Outputs clk2x and clk1x each drive one sky130_fd_sc_hd__clkbuf_8 and
-* 50 fF, on their own supply VDDL, so that dll_core's power is Vdd's alone.
+* loop bench: dll_core on transistors with the logic in d_cosim
+* (benches/behav/cosim_ctrl.spice); benches/loop.py writes params.spice with
+* the parameters (fref, vstart, tstop, tmax), the reference Vclk (a PWL at
+* 45 % duty, 100 ps 10-90 % edges, with the phase step), the host's register
+* writes, and .ic lines that start the corrector at rest. clk2x and clk1x
+* each drive one sky130_fd_sc_hd__clkbuf_8 and 50 fF on their own supply
+* VDDL, so that dll_core's power is Vdd's alone.
 .include header.spice
 .include cells.spice
 .include kitcells.spice
@@ -49,28 +42,8 @@ Cl2 l2 0 50f
 Xl1 clk1x 0 0 VDDL VDDL l1 sky130_fd_sc_hd__clkbuf_8
 Cl1 l1 0 50f
 
-* bench fixture: until the logic releases the detector's reset, vctrl is
-* tied to vpre and the corrector's integrating node held at its rest point,
-* so the loop starts in lock with the corrector settled. The logic's outputs
-* are 0 until its first input edge, so the first nanosecond is held too.
-Bfix fixc 0 V = time < 1n ? {vdd} : v(pfd_rst)
-Sfix vctrl vfix fixc 0 swfix
-Vfix vfix 0 {vpre}
-Bxh xh 0 V = v(xcore.xline.xdcc.xr) + {dx}
-Sxh xcore.xline.xdcc.x xh fixc 0 swfix
-
-* the detector's filters, mirror and output held at the same rest, since
-* the logic turns the amplifier on shortly before release, within its
-* mirror's pole, and its settling would kick the integrator
-Vfph fph 0 {fp0}
-Sfph xcore.xline.xdcc.fp fph fixc 0 swfix
-Vfnh fnh 0 {fn0}
-Sfnh xcore.xline.xdcc.fn fnh fixc 0 swfix
-Vxah xah 0 {xa0}
-Sxah xcore.xline.xdcc.xa xah fixc 0 swfix
-Soh xcore.xline.xdcc.o xh fixc 0 swfix
-.model swfix sw(vt={vdd/2} vh=0.1 ron=10 roff=1e12)
-.ic v(xcore.rxp)={vdd/2} v(xcore.rxn)={vdd/2}
+* vctrl starts where the logic's hold takes it
+.ic v(xcore.rxp)={vdd/2} v(xcore.rxn)={vdd/2} v(vctrl)={vstart}
 
 .csparam tstop_c={tstop}
 .csparam tmax_c={tmax}

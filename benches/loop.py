@@ -1,48 +1,4 @@
-"""Bench `loop`: the whole DLL on transistors, closed, with the logic
-co-simulated through d_cosim (Verilator) in manual mode, at one corner.
-
-The model, with the corner's parameters from model/fits/CORNER.svh (written
-by `make model` from the model bench, refused when the netlists it was
-fitted on have changed), calibrates from reset at the bench's reference
-and gives the band and the trim code its calibration ends on. The
-transistor deck (benches/loop.cir) then starts in lock in that band: vctrl
-at the lock point solved on the line with the core's tap loads
-(benches/loop_dcc.cir) and the duty-cycle corrector at its rest there (its
-integrator, output, filters and mirror), both held until the logic
-releases the detector's reset. It runs at trim
-16, the host writes the calibrated trim through the register port, and
-once the trimmed lock has settled the reference's phase steps by STEP_PS
-(every edge from the falling edge of one pulse on).
-
-Figures:
-  locked           1 when the 32 cycles before the step keep the span within
-                   T/64 of T/2 with drift (mean of the last 16 less the
-                   first 16) under 2 ps and vctrl inside V_lo..V_hi, and the
-                   last 8 cycles of the run are back within T/64
-  spe_ps           static phase error at the calibrated trim: magnitude of
-                   the mean of span - T/2 over the 32 cycles before the step
-  spe_pretrim_ps   the same at trim 16, over the cycles before the trim lands
-  power_mw         mean supply power of dll_core over the 32 cycles
-  model_error_pct  the largest difference between the transistor run's span
-                   errors and the model's on the same step, cycle by cycle
-                   over RESP_CYCLES pulses from the stepped one, each less its
-                   own mean before the step, over the transistor run's own
-                   peak span error, in percent
-The span's response to a reference phase step is only the loop's gain times
-the step, so a difference taken over the step size would pass a model whose
-gain is wrong by a factor of two; model_error_step_pct prints it for the
-record.
-The parts of spe_ps, which add up to it (span - T/2 = tap 0's high time
-- T/2 + fb - ref at the detector + converter A's delay - B's): tap0_duty_ps,
-pfd_offset_ps (fbc - refc), d2s_skew_ps (A - B), with late_fraction (the
-arbiter's decisions, 0.5 at its null), each also at trim 16.
-
-LOOP_MODE=preset (`make loop`) keeps the run from a preset band, trim 16 and
-a vctrl with a +100 ps phase error instead: locked, spe_pretrim_ps, power_mw
-and settle_ns over PRESET_RUN after release. LOOP_FREF sets the reference
-(Hz, default 400e6). LOOP_BEHAV (bring-up only) names leaf blocks to replace
-by their stand-ins in benches/behav/beh_blocks.spice.
-"""
+"""Bench `loop`: the whole DLL on transistors, closed, with the logic in d_cosim."""
 import os
 import subprocess
 import sys
@@ -50,8 +6,7 @@ import time
 
 import numpy as np
 
-from simlib import (ROOT, Run, SimError, corner, crossings, emit, main,
-                    replace_subckts)
+from simlib import ROOT, Run, SimError, corner, crossings, emit, main
 
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import fit  # noqa: E402
@@ -59,31 +14,25 @@ import sim  # noqa: E402
 
 FREF = float(os.environ.get("LOOP_FREF", "400e6"))
 T = 1.0 / FREF
-MODE = os.environ.get("LOOP_MODE", "step")
 STEP_PS = 100.0
 TRIM_MID = 16
 N_LAST = 32
 
-# cycles of the step run, counted from the release of the detector's reset
-SETTLE_CYCLES = 12       # before the pre-trim window
-TRIM_CYCLES = 16         # from the trim's arrival to the window before the step
-RESP_CYCLES = 40         # spans compared with the model from the stepped pulse
+# cycles of the run, counted from the release of the detector's reset; the
+# loop acquires from V_hold, where the logic's hold has taken vctrl
+ACQUIRE_CYCLES = 48      # before the window at trim 16 (35 were needed at tt)
+PRETRIM_CYCLES = 8       # the window at trim 16
+TRIM_CYCLES = 32         # from the trim's arrival to the window before the step
+RESP_CYCLES = 32         # spans compared with the model from the stepped pulse
+PP_CYCLES = 64           # span's peak-to-peak before the step
+RELEASE_WATCH = 300e-9   # tap 0's high time watched after the release
 
-# the logic's timing at 100 MHz clk_ctl (scratch cosim deck, four phases of
+# the logic's timing at 100 MHz clk_ctl (cosim deck, four phases of
 # clk_ctl): pfd_rst falls 113 to 121 ns, a trim write lands 36 to 43 ns after
 # its cfg_clk edge; scaled with the reference period
 T_RELEASE_MAX = 17.5e-9 + 42.0 * T
 T_WRITE = 18.0 * T
 T_FIRST_WRITE = 12.5e-9
-PRESET_RUN = 0.4e-6
-
-# dll_core's loads that benches/loop_dcc.cir leaves out, for the start's line
-CORE_LOADS = """.param core_loads=1
-Xdbl tail1 tail3 ib_dbl clk2x VDD 0 dll_doubler
-Cl2 clk2x 0 60f
-Xpi ap an bp bn 0 0 0 0 0 0 0 0 vbn vbp clk1x VDD 0 dll_pi
-Cl1 clk1x 0 60f
-"""
 _trapezoid = getattr(np, "trapezoid", None) or np.trapz
 
 
@@ -93,64 +42,6 @@ def bias_levels(run):
         if k not in v:
             raise SimError("loop_bias.cir printed no %s" % k)
     return v["vhold"], v["vlo"], v["vhi"]
-
-
-def start_point(run, band, v0, lock_slope, vlo, vhi, guesses=(-0.04, -0.06), tol_err=1.5e-12,
-                tol_current=10e-9, iters=6):
-    """vctrl where tap 4 rises as tap 0 falls, with the line loaded as in the
-    core, and the corrector's rest there: both found together by Broyden
-    steps on (the lock error, the corrector's current) against (vctrl,
-    x - xr), from the model's lock point v0 and the slope of its span
-    against vctrl. The held current carries a few nA of the detector's
-    ripple, so after the last step the best point within twice the
-    tolerances is taken. Returns vctrl and the corrector's state there
-    (rest_state)."""
-    def done(st, loose=1.0):
-        return abs(st["lock_err"]) < loose * tol_err and abs(st["current"]) < loose * tol_current
-
-    pts = [(v0, dx, rest_state(run, band, v0, dx)) for dx in guesses]
-    (_, xa, sa), (_, xb, sb) = pts
-    if abs(sb["current"] - sa["current"]) < tol_current:
-        raise SimError("the corrector's current does not change with its state "
-                       "(%.2f and %.2f nA)" % (sa["current"] * 1e9, sb["current"] * 1e9))
-    jac = np.array([[lock_slope, (sb["lock_err"] - sa["lock_err"]) / (xb - xa)],
-                    [0.0, (sb["current"] - sa["current"]) / (xb - xa)]])
-    v, dx, st = min(pts, key=lambda p: abs(p[2]["current"]))
-    for _ in range(iters):
-        if done(st):
-            return v, st
-        f = np.array([st["lock_err"], st["current"]])
-        step = np.clip(-np.linalg.solve(jac, f), -0.05, 0.05)
-        v_new, dx_new = v + step[0], dx + step[1]
-        if not vlo - 0.1 < v_new < vhi + 0.1:
-            raise SimError("the lock point left the window: %.4f V" % v_new)
-        new = rest_state(run, band, v_new, dx_new)
-        pts.append((v_new, dx_new, new))
-        df = np.array([new["lock_err"], new["current"]]) - f
-        jac = jac + np.outer(df - jac @ step, step) / (step @ step)
-        v, dx, st = v_new, dx_new, new
-    v, dx, st = min(pts, key=lambda p: max(abs(p[2]["lock_err"]) / tol_err, abs(p[2]["current"]) / tol_current))
-    if done(st, loose=2.0):
-        return v, st
-    raise SimError("no start in lock with the corrector at rest: %s" % ", ".join(
-        "%.4f V, x - xr %.4f V: %+.2f ps, %+.2f nA" % (v, dx, st["lock_err"] * 1e12, st["current"] * 1e9)
-        for v, dx, st in pts))
-
-
-def rest_state(run, band, v, dx):
-    """The corrector held at dx on the loaded line at vctrl v: its current
-    (A), tap 0's high time less T/2 (s), the lock error (s) and the
-    detector's nodes (V) that the core deck holds until release."""
-    vals = run.sim("loop_dcc.cir", {"band": band, "vctrl": "%.5f" % v, "fref": FREF,
-                                    "dx": "%.5f" % dx, "ncyc": 32, "nrel": 32},
-                   tag="rest_b%d_%.4f_%.4f" % (band, v, dx), extra=CORE_LOADS)
-    keys = ("ix_na", "tap0_high_ps", "lock_err_ps", "fp_v", "fn_v", "xa_v")
-    missing = [k for k in keys if k not in vals]
-    if missing:
-        raise SimError("loop_dcc.cir printed no %s" % ", ".join(missing))
-    return dict(dx=dx, current=vals["ix_na"] * 1e-9, residual=vals["tap0_high_ps"] * 1e-12,
-                lock_err=vals["lock_err_ps"] * 1e-12, fp=vals["fp_v"], fn=vals["fn_v"],
-                xa=vals["xa_v"])
 
 
 def on_grid(t):
@@ -309,16 +200,20 @@ def analyse_step(w, vdd, vlo, vhi, trim, step_rise):
 
     r0, span = spans(t, w["tap0"], w["tap4"])
     err = span - T / 2
-    pre = (r0 >= t_rel + SETTLE_CYCLES * T) & (r0 + T / 2 < t_trim)
-    if trim != TRIM_MID and pre.sum() < 6:
-        raise SimError("only %d cycles at trim 16 before the trim arrived" % pre.sum())
     k0 = int(np.argmax(r0 > step_rise))
-    if not r0[k0] > step_rise or k0 < N_LAST:
+    if not r0[k0] > step_rise or k0 < PP_CYCLES:
         raise SimError("the stepped pulse's span was not found")
     win = np.arange(k0 - N_LAST, k0)
-    if r0[win[0]] < t_trim + TRIM_CYCLES * T - T / 2:
+    if trim != TRIM_MID and r0[k0 - PP_CYCLES] < t_trim:
         raise SimError("the trim arrived at %.1f ns, too late to settle before the step"
                        % (t_trim * 1e9))
+    if trim == TRIM_MID:
+        pre = np.zeros(len(r0), dtype=bool)
+        pre[win] = True
+    else:
+        pre = (r0 >= t_rel + ACQUIRE_CYCLES * T) & (r0 + T / 2 < t_trim)
+        if pre.sum() < PRETRIM_CYCLES // 2:
+            raise SimError("only %d cycles at trim 16 before the trim arrived" % pre.sum())
     resp = err[k0:k0 + RESP_CYCLES]
     if len(resp) < RESP_CYCLES:
         raise SimError("only %d spans after the step" % len(resp))
@@ -330,34 +225,37 @@ def analyse_step(w, vdd, vlo, vhi, trim, step_rise):
     back = np.all(np.abs(err[-8:]) <= T / 64)
     locked = (np.all(np.abs(last) <= T / 64) and drift < 2e-12
               and vlo <= vmean <= vhi and back)
-    if trim == TRIM_MID:
-        pre = np.zeros_like(pre)
-        pre[win] = True
+    out = np.where((r0 > t_rel) & (r0 < t_trim) & (np.abs(err) > T / 64))[0]
+    acquired = (r0[out[-1] + 1] - t_rel) if len(out) else 0.0
+    release, held = release_excursion(t, w["tap0"], t_rel, r0[win])
     return dict(t_rel=t_rel, t_trim=t_trim, locked=int(locked), drift=drift,
                 spe=last.mean(), pretrim=err[pre].mean(), n_pre=int(pre.sum()),
                 vctrl=vmean, power=power(t, w["ivdd"], vdd, t_a, t_b),
-                resp=resp - last.mean(), base=last.mean(),
+                resp=resp - last.mean(), base=last.mean(), acquired=acquired,
+                release=release, held=held,
+                span_pp=np.ptp(err[k0 - PP_CYCLES:k0]),
                 parts=parts(t, w, r0[win], vdd), parts_pre=parts(t, w, r0[pre], vdd))
 
 
-def analyse_preset(w, vdd, vlo, vhi):
-    t = w["t"]
-    t_rel = release_time(w, vdd)
-    r0, span = spans(t, w["tap0"], w["tap4"])
-    keep = r0 > t_rel
-    r0, err = r0[keep], span[keep] - T / 2
-    if len(err) < N_LAST + 8:
-        raise SimError("only %d reference cycles after release" % len(err))
-    last = err[-N_LAST:]
-    drift = abs(last[N_LAST // 2:].mean() - last[:N_LAST // 2].mean())
-    sel = t >= r0[-N_LAST]
-    vmean = float(np.mean(w["vctrl"][sel]))
-    out = np.where(np.abs(err) > T / 64)[0]
-    settle = (r0[out[-1]] - t_rel) if len(out) else 0.0
-    locked = (np.all(np.abs(last) <= T / 64) and drift < 2e-12 and vlo <= vmean <= vhi)
-    return dict(locked=int(locked), spe=last.mean(), drift=drift, vctrl=vmean,
-                power=power(t, w["ivdd"], vdd, r0[-N_LAST], t[-1]), settle=settle,
-                first=err[0], parts=parts(t, w, r0[-N_LAST:], vdd))
+def release_excursion(t, tap0, t_rel, settled):
+    """Largest excursion of tap 0's high time from its mean over the cycles
+    that start at `settled` (before the step), over RELEASE_WATCH after the
+    release t_rel, with its sign; and the mean over the cycles before the
+    release."""
+    from simlib import high_times
+    r = crossings(t, tap0, 0.0)
+    h = high_times(t, tap0, T)
+    starts = r[:len(h)]
+    sel = np.isin(starts, settled)
+    if not sel.any():
+        raise SimError("none of the settled cycles is among tap 0's cycles")
+    final = np.mean(h[sel])
+    after = h[(starts > t_rel) & (starts < t_rel + RELEASE_WATCH)]
+    before = h[starts < t_rel]
+    if len(after) < 0.8 * RELEASE_WATCH / T or not len(before):
+        raise SimError("%d cycles of tap 0 after the release, %d before" % (len(after), len(before)))
+    dev = after - final
+    return dev[np.argmax(np.abs(dev))], np.mean(before) - final
 
 
 def model_agreement(resp, model_resp):
@@ -372,21 +270,6 @@ def decay(err):
         return sim.decay_per_period(err)
     except sim.ModelError:
         return float("nan")
-
-
-def netlist_for_bringup():
-    behav = [b for b in os.environ.get("LOOP_BEHAV", "").split(",") if b]
-    if not behav:
-        return None
-    sub = os.path.join(os.environ["SIGNOFF_DIR"], "cells_bringup.spice")
-    with open(os.environ["SIGNOFF_NETLIST"]) as f:
-        text = f.read()
-    with open(os.path.join(ROOT, "benches", "behav", "beh_blocks.spice")) as f:
-        beh = f.read()
-    with open(sub, "w") as f:
-        f.write(replace_subckts(text, beh, behav))
-    print("bring-up: behavioural %s" % ", ".join(behav), flush=True)
-    return sub
 
 
 def build_cosim():
@@ -412,107 +295,86 @@ def fitted_model(name, run):
 def body():
     t_start = time.time()
     name, vdd, temp = corner()
-    run = Run("loop", netlist=netlist_for_bringup())
+    run = Run("loop")
     run.kit_cells(["sky130_fd_sc_hd__clkbuf_8"])
 
     # the model's calibration at this reference
     params, origin, model = fitted_model(name, run)
     cal = sim.calibrate(params, FREF, model=model, **sim.CALIBRATION)
-    band = cal["band"]
-    trim = cal["trim"] if MODE == "step" else TRIM_MID
+    band, trim = cal["band"], cal["trim"]
     print("# model calibration at %.0f MHz: band %d, trim %d, vctrl %.4f V, lock %.3f us"
-          % (FREF / 1e6, band, cal["trim"], cal["vctrl"], cal["lock_us"]), flush=True)
-
-    # the transistor start: the line's lock point with the core's tap loads,
-    # the corrector's rest there
+          % (FREF / 1e6, band, trim, cal["vctrl"], cal["lock_us"]), flush=True)
     vhold, vlo, vhi = bias_levels(run)
     v_model = sim.lock_vctrl(params, band, FREF)
     if v_model is None:
         raise SimError("the model's line has no lock point in band %d" % band)
-    dv = 1e-4
-    slope = 4 * (sim.cell_delay(params, band, v_model + dv, T) - sim.cell_delay(params, band, v_model - dv, T)) / (2 * dv)
-    v_lock, rest = start_point(run, band, v_model, slope, vlo, vhi)
-    dx, residual = rest["dx"], rest["residual"]
-    print("# start: vctrl %.4f V (the model's line %.4f V), tap 4 rise less tap 0 fall %+.2f ps; "
-          "corrector x - xr %.4f V, %+.2f nA, tap 0 high %+.2f ps, fp %.4f V, fn %.4f V, xa %.4f V"
-          % (v_lock, v_model, rest["lock_err"] * 1e12, dx, rest["current"] * 1e9,
-             residual * 1e12, rest["fp"], rest["fn"], rest["xa"]), flush=True)
-    v_start = v_lock
-    if MODE == "preset":
-        v_start = v_lock + STEP_PS * 1e-12 / slope
+    rest = fit.corrector_rest(run, band, v_model, FREF, log=lambda text: print("# " + text, flush=True))
+    ic = "".join(".ic v(xcore.%s)=%.6g\n" % (node, v) for node, v in sorted(rest["start"].items()))
+    print("# corrector at rest on the line at %.4f V: x - xr %.4f V, tap 0 high %+.2f ps, %d periods"
+          % (v_model, rest["dx"], rest["residual"] * 1e12, rest["periods"]), flush=True)
     t_prep = time.time() - t_start
 
+    # the corrector starts at rest and the logic's hold takes vctrl to
+    # V_hold; the loop acquires from there at trim 16, the host writes the
+    # calibrated trim, and once that has settled the reference's phase steps
     writes = [(T_FIRST_WRITE, 3, band), (T_FIRST_WRITE + 5e-9, 1, 0b010)]
-    step_pulse = None
-    if MODE == "step":
-        t_write = on_grid(T_RELEASE_MAX + SETTLE_CYCLES * T + 10 * T - T_WRITE)
-        if trim != TRIM_MID:
-            writes.append((t_write, 4, trim))
-        t_step = t_write + T_WRITE + 2 * T + (TRIM_CYCLES + N_LAST) * T
-        step_pulse = int(np.ceil((t_step - 1e-9) / T))
-        tstop = 1e-9 + (step_pulse + RESP_CYCLES + 1) * T
-    else:
-        tstop = T_RELEASE_MAX + PRESET_RUN
+    t_write = on_grid(T_RELEASE_MAX + (ACQUIRE_CYCLES + PRETRIM_CYCLES) * T - T_WRITE)
+    if trim != TRIM_MID:
+        writes.append((t_write, 4, trim))
+    t_step = t_write + T_WRITE + 2 * T + (TRIM_CYCLES + N_LAST) * T
+    step_pulse = int(np.ceil((t_step - 1e-9) / T))
+    tstop = 1e-9 + (step_pulse + RESP_CYCLES + 1) * T
     ref, step_rise = reference(vdd, tstop, step_pulse, STEP_PS * 1e-12)
 
     build_cosim()
-    run.sim("loop.cir", {"fref": FREF, "vpre": "%.5f" % v_start, "dx": "%.5f" % dx,
-                         "fp0": "%.5f" % rest["fp"], "fn0": "%.5f" % rest["fn"],
-                         "xa0": "%.5f" % rest["xa"],
+    run.sim("loop.cir", {"fref": FREF, "vstart": "%.5f" % vhold,
                          "tstop": "%.6g" % tstop, "tmax": "%.4g" % (T / 100)},
-            tag="loop", extra=ref + cfg_sources(writes, vdd))
+            tag="loop", extra=ref + cfg_sources(writes, vdd) + ic)
     t_sim = time.time() - t_start - t_prep
     w = read_waves(run)
     for line in trajectory(w, release_time(w, vdd)):
         print("# " + line, flush=True)
 
-    if MODE == "preset":
-        r = analyse_preset(w, vdd, vlo, vhi)
-        emit("locked", r["locked"], "%d")
-        emit("spe_pretrim_ps", abs(r["spe"]) * 1e12)
-        emit("power_mw", r["power"] * 1e3)
-        emit("step_start_ps", r["first"] * 1e12, "%.1f")
-        emit("settle_ns", r["settle"] * 1e9, "%.1f")
-    else:
-        r = analyse_step(w, vdd, vlo, vhi, trim, step_rise)
-        model_resp = sim.step_spans(params, band, trim, FREF, STEP_PS, RESP_CYCLES, model=model)
-        err_pct, err_peak_pct = model_agreement(r["resp"], model_resp)
-        print("# span error after the step, ps (transistors / model):", flush=True)
-        for k in range(0, RESP_CYCLES, 4):
-            print("#   %2d  %s" % (k, "  ".join("%6.2f / %6.2f" % (r["resp"][j] * 1e12, model_resp[j] * 1e12)
-                                              for j in range(k, min(k + 4, RESP_CYCLES)))), flush=True)
-        emit("locked", r["locked"], "%d")
-        emit("spe_ps", abs(r["spe"]) * 1e12)
-        emit("spe_pretrim_ps", abs(r["pretrim"]) * 1e12)
-        emit("power_mw", r["power"] * 1e3)
-        emit("model_error_pct", err_peak_pct, "%.2f")
-        emit("model_error_step_pct", err_pct, "%.2f")
-        emit("model_dcc_tau_ns", params["DCC_TAU_NS"], "%.1f")
-        emit("model_dcc_residual_ps", params["DCC_RESIDUAL_PS"], "%.2f")
-        emit("trim", trim, "%d")
-        emit("spe_signed_ps", r["spe"] * 1e12, "%.2f")
-        emit("spe_pretrim_signed_ps", r["pretrim"] * 1e12, "%.2f")
-        emit("pretrim_cycles", r["n_pre"], "%d")
-        for tag, pr in (("", r["parts"]), ("_pretrim", r["parts_pre"])):
-            emit("tap0_duty%s_ps" % tag, pr["duty"] * 1e12, "%.2f")
-            emit("pfd_offset%s_ps" % tag, pr["offset"] * 1e12, "%.2f")
-            emit("d2s_skew%s_ps" % tag, pr["skew"] * 1e12, "%.2f")
-            emit("late_fraction%s" % tag, pr["late"], "%.3f")
-        emit("step_peak_ps", np.abs(r["resp"]).max() * 1e12, "%.2f")
-        emit("model_step_peak_ps", np.abs(model_resp).max() * 1e12, "%.2f")
-        for key, err in (("decay_per_period", r["resp"]), ("model_decay_per_period", model_resp)):
-            g = decay(err)
-            if np.isfinite(g):
-                emit(key, g, "%.4f")
-        emit("release_ns", r["t_rel"] * 1e9, "%.1f")
-        emit("trim_arrival_ns", r["t_trim"] * 1e9, "%.1f")
+    r = analyse_step(w, vdd, vlo, vhi, trim, step_rise)
+    model_resp = sim.step_spans(params, band, trim, FREF, STEP_PS, RESP_CYCLES, model=model)
+    err_pct, err_peak_pct = model_agreement(r["resp"], model_resp)
+    print("# span error after the step, ps (transistors / model):", flush=True)
+    for k in range(0, RESP_CYCLES, 4):
+        print("#   %2d  %s" % (k, "  ".join("%6.2f / %6.2f" % (r["resp"][j] * 1e12, model_resp[j] * 1e12)
+                                          for j in range(k, min(k + 4, RESP_CYCLES)))), flush=True)
+    emit("locked", r["locked"], "%d")
+    emit("spe_ps", abs(r["spe"]) * 1e12)
+    emit("spe_pretrim_ps", abs(r["pretrim"]) * 1e12)
+    emit("power_mw", r["power"] * 1e3)
+    emit("model_error_pct", err_peak_pct, "%.2f")
+    emit("model_error_step_pct", err_pct, "%.2f")
+    emit("span_pp_ps", r["span_pp"] * 1e12, "%.2f")
+    emit("release_ps", abs(r["release"]) * 1e12, "%.2f")
+    emit("release_signed_ps", r["release"] * 1e12, "%.2f")
+    emit("tap0_in_hold_ps", r["held"] * 1e12, "%.2f")
+    emit("drift_ps", r["drift"] * 1e12, "%.2f")
+    emit("trim", trim, "%d")
+    emit("spe_signed_ps", r["spe"] * 1e12, "%.2f")
+    emit("spe_pretrim_signed_ps", r["pretrim"] * 1e12, "%.2f")
+    emit("pretrim_cycles", r["n_pre"], "%d")
+    for tag, pr in (("", r["parts"]), ("_pretrim", r["parts_pre"])):
+        emit("tap0_duty%s_ps" % tag, pr["duty"] * 1e12, "%.2f")
+        emit("pfd_offset%s_ps" % tag, pr["offset"] * 1e12, "%.2f")
+        emit("d2s_skew%s_ps" % tag, pr["skew"] * 1e12, "%.2f")
+        emit("late_fraction%s" % tag, pr["late"], "%.3f")
+    emit("step_peak_ps", np.abs(r["resp"]).max() * 1e12, "%.2f")
+    emit("model_step_peak_ps", np.abs(model_resp).max() * 1e12, "%.2f")
+    for key, err in (("decay_per_period", r["resp"]), ("model_decay_per_period", model_resp)):
+        g = decay(err)
+        if np.isfinite(g):
+            emit(key, g, "%.4f")
+    emit("release_ns", r["t_rel"] * 1e9, "%.1f")
+    emit("acquire_ns", r["acquired"] * 1e9, "%.1f")
+    emit("trim_arrival_ns", r["t_trim"] * 1e9, "%.1f")
     emit("band", band, "%d")
-    emit("vctrl_lock_v", v_lock, "%.4f")
     emit("vctrl_end_v", r["vctrl"], "%.4f")
     emit("vlo_v", vlo, "%.4f")
     emit("vhi_v", vhi, "%.4f")
-    emit("dcc_rest_v", dx, "%.4f")
-    emit("drift_ps", r["drift"] * 1e12, "%.2f")
     emit("prep_s", t_prep, "%.0f")
     emit("sim_s", t_sim, "%.0f")
     emit("run_s", time.time() - t_start, "%.0f")

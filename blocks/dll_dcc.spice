@@ -4,7 +4,7 @@
 XB0 ibias ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=10 m=10 $ ibias diode, 1 uA a finger
 XAT sa ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=1 $ detector tail, 1 uA, never switched: sets the loop gain with XCX, and the integrator's slew before the timer freezes it on a missing edge
 XRS xr ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=1 $ 1 uA: xr sits where xa sits at balance
-XDS xd ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=3 m=3 $ 3 uA, more than the amplifier's 2: a parked o stays within about 40 mV of xr
+XDS xd ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=3 m=3 $ 3 uA, more than the amplifier's 1: a parked o stays within about 40 mV of xr
 XB2 s2 ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=36 m=36 $ stage 2 tail, 36 uA: +-18 uA into cell 0's 60 kohm offset network
 XBP ofp ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=18 m=18 $ 18 uA out of ofp
 XBN ofn ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=18 m=18 $ 18 uA out of ofn

@@ -7,6 +7,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import loop  # noqa: E402
+import loop_report  # noqa: E402
 from simlib import SimError  # noqa: E402
 
 T = loop.T
@@ -70,6 +71,31 @@ class Agreement(unittest.TestCase):
         self.assertEqual(loop.model_agreement(tr, tr)[0], 0.0)
 
 
+class Release(unittest.TestCase):
+    def test_known_excursion(self):
+        t = np.linspace(0, 200 * T, 2000001)
+        rise = 0.3e-9 + T * np.arange(200)
+        high = np.full(200, T / 2 + 1e-12)
+        high[100:110] += np.linspace(6e-12, 0, 10)
+        high[50:60] -= 4e-12
+        tap0 = np.full_like(t, -0.3)
+        for a, h in zip(rise, high):
+            tap0[(t >= a) & (t < a + h)] = 0.3
+        saved = loop.RELEASE_WATCH
+        loop.RELEASE_WATCH = 60 * T
+        try:
+            r = loop.crossings(t, tap0, 0.0)
+            exc, held = loop.release_excursion(t, tap0, rise[99] + T / 2, r[160:192])
+            self.assertAlmostEqual(exc, 6e-12, delta=0.3e-12)
+            self.assertAlmostEqual(held, -4e-12 * 10 / 99, delta=0.3e-12)
+            with self.assertRaises(SimError):
+                loop.release_excursion(t, tap0, rise[190], r[160:192])
+            with self.assertRaises(SimError):
+                loop.release_excursion(t, tap0, rise[99], rise[160:192] + 1e-15)
+        finally:
+            loop.RELEASE_WATCH = saved
+
+
 class Reference(unittest.TestCase):
     def levels(self, text):
         body = " ".join(l.lstrip("+ ") for l in text.splitlines()).split("pwl(")[1].rstrip(")")
@@ -113,41 +139,23 @@ class Trim(unittest.TestCase):
         self.assertAlmostEqual(loop.on_grid(132.5e-9), 132.5e-9, delta=1e-15)
 
 
-class StartPoint(unittest.TestCase):
-    def line(self, v_rest, dx_rest, coupling=0.3e-9):
-        """A loaded line and corrector, linear near their rest: the lock error
-        rises 2.6 ps/mV with vctrl, the corrector's current 50 nA/mV with
-        its state, and each couples into the other."""
-        calls = []
+class Report(unittest.TestCase):
+    def folder(self, text):
+        import tempfile
+        d = tempfile.mkdtemp()
+        os.makedirs(os.path.join(d, "spec", "loop", "tt"))
+        if text is not None:
+            with open(os.path.join(d, "spec", "loop", "tt", "command.log"), "w") as f:
+                f.write(text)
+        return d
 
-        def state(run, band, v, dx):
-            calls.append((v, dx))
-            return dict(dx=dx, current=50e-6 * (dx - dx_rest) + 5e-6 * (v - v_rest),
-                        lock_err=2.6e-9 * (v - v_rest) + coupling * (dx - dx_rest),
-                        residual=0.0, fp=1.0, fn=1.0, xa=1.0)
-        return state, calls
+    def test_locked_and_not(self):
+        self.assertEqual(loop_report.report(self.folder("# a line\nlocked = 1\nspe_ps = 3.2\n")), 0)
+        self.assertEqual(loop_report.report(self.folder("locked = 0\nspe_ps = 3.2\n")), 1)
 
-    def test_finds_both(self):
-        for v_rest, dx_rest in ((0.95, -0.025), (1.02, -0.045)):
-            state, calls = self.line(v_rest, dx_rest)
-            saved = loop.rest_state
-            loop.rest_state = state
-            try:
-                v, st = loop.start_point(None, 2, 0.97, 2.3e-9, 0.8, 1.1)
-            finally:
-                loop.rest_state = saved
-            self.assertAlmostEqual(v, v_rest, delta=0.6e-3)
-            self.assertAlmostEqual(st["dx"], dx_rest, delta=5e-3)
-            self.assertLessEqual(len(calls), 6)
-
-    def test_corrector_without_gain_fails(self):
-        saved = loop.rest_state
-        loop.rest_state = lambda run, band, v, dx: dict(dx=dx, current=1e-9, lock_err=0.0)
-        try:
-            with self.assertRaises(SimError):
-                loop.start_point(None, 2, 0.97, 2.3e-9, 0.8, 1.1)
-        finally:
-            loop.rest_state = saved
+    def test_no_figures_fails(self):
+        self.assertEqual(loop_report.report(self.folder("bench failed: ngspice\n")), 2)
+        self.assertEqual(loop_report.report(self.folder(None)), 2)
 
 
 if __name__ == "__main__":

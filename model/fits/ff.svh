@@ -1,24 +1,24 @@
-// written by model/fit.py from signoff sim signoff/dll.toml model --corner ff at commit 2d615ce
-// netlists blocks/*.spice levels/*.spice: sha256 bb33d3cd9b235b82f8cd85788a7bc8c0146ac08f4af535581f3eaa6284b123a0
+// written by model/fit.py from signoff sim signoff/dll.toml model --corner ff at commit 478f476
+// netlists blocks/*.spice levels/*.spice: sha256 9544589ebf7b40f7eb4bdb8f8f5bc561351ed04d3a8632c7ac32d8dc5e0acdda
 package dll_fit;
   localparam real SUPPLY_V = 1.890000e+00;
   localparam real BIAS_V_LO = 8.781920e-01;
   localparam real BIAS_V_HI = 1.169090e+00;
   localparam real BIAS_V_HM = 1.084050e+00;
   localparam real BIAS_V_HOLD = 7.832670e-01;
-  localparam real LINE_D0_300 = -4.814656e+01;
-  localparam real LINE_D0B_300 = -5.571575e+00;
-  localparam real LINE_A_300 = 1.044189e+02;
-  localparam real LINE_AB_300 = 1.711585e+01;
-  localparam real LINE_VX_300 = 1.526684e+00;
-  localparam real LINE_VXB_300 = 4.166708e-03;
-  localparam real LINE_D0_400 = -2.267395e+01;
-  localparam real LINE_D0B_400 = -3.809221e+00;
-  localparam real LINE_A_400 = 8.251929e+01;
-  localparam real LINE_AB_400 = 1.581465e+01;
-  localparam real LINE_VX_400 = 1.481630e+00;
-  localparam real LINE_VXB_400 = 9.147044e-03;
-  localparam real LINE_TC_PER_C = 1.115579e-03;
+  localparam real LINE_D0_300 = -3.962024e+01;
+  localparam real LINE_D0B_300 = -5.160076e+00;
+  localparam real LINE_A_300 = 9.546391e+01;
+  localparam real LINE_AB_300 = 1.536772e+01;
+  localparam real LINE_VX_300 = 1.500800e+00;
+  localparam real LINE_VXB_300 = 1.667559e-03;
+  localparam real LINE_D0_400 = -1.624728e+01;
+  localparam real LINE_D0B_400 = -4.128727e+00;
+  localparam real LINE_A_400 = 7.596033e+01;
+  localparam real LINE_AB_400 = 1.432685e+01;
+  localparam real LINE_VX_400 = 1.456487e+00;
+  localparam real LINE_VXB_400 = 4.597250e-03;
+  localparam real LINE_TC_PER_C = 1.166638e-03;
   localparam real PUMP_V_REF = 1.023641e+00;
   localparam real PUMP_IDN = 1.332845e-04;
   localparam real PUMP_IDN_SLOPE = 4.557953e-02;
@@ -40,9 +40,9 @@ package dll_fit;
   localparam real D2S_C_DELAY_PS = 2.154018e+02;
   localparam real BBPD_NULL_PS = 5.000000e-01;
   localparam real BBPD_CAPTURE_PS = 3.360877e+02;
-  localparam real DCC_TAU_NS = 2.690889e+01;
-  localparam real DCC_LAG_NS = 2.285326e+01;
-  localparam real DCC_RESIDUAL_PS = 7.364574e-01;
+  localparam real DCC_TAU_NS = 9.970980e+01;
+  localparam real DCC_LAG_NS = 3.866155e+01;
+  localparam real DCC_RESIDUAL_PS = -3.065211e+00;
   localparam real SAMPLER_CQ_PS = 1.500000e+02;
   localparam real DIV4_DELAY_PS = 1.500000e+02;
   localparam real DCC_DELAY_PS = 2.500000e+02;
