@@ -16,6 +16,8 @@ import sim  # noqa: E402
 LOCK_FREF = 300e6
 HOLD_FREF = 400e6
 LOCK_TMAX_US = 20.0
+AFTER_US = 2.0
+CLEAN_US = 1.0
 HOLD_US = 50.0
 BW_FREFS = np.linspace(300e6, 400e6, 11)
 STEP_PS = 100.0
@@ -25,6 +27,10 @@ BBPD_SIGMA_PS = 1.0
 SAMPLER_SIGMA_V = 1.0e-3
 HOLD_TEMP_C = 20.0
 HOLD_OFFSET_PS = 10.0
+
+# limits of rows tap0_duty and static_phase_error, which lock time waits for
+DUTY_LIMIT_PS = 5.0
+SPAN_LIMIT_PS = 20.0
 
 
 def info(text):
@@ -63,32 +69,42 @@ def least_margin(trims):
     return min(trims, key=lambda x: margin(x[0]))
 
 
-def slowest(locks):
-    """The (lock time, label) that took longest."""
-    if not locks:
-        raise ValueError("no lock times")
-    return max(locks, key=lambda x: x[0])
+def settled_time(r):
+    """Time from release to lock (us): the lock flag, and tap 0's duty and
+    the span inside their limits from then on, whichever is later. None
+    when either was outside its limit within CLEAN_US of the run's end."""
+    out = max(r["duty_out_us"], r["span_out_us"])
+    if out > r["t_us"] - CLEAN_US:
+        return None
+    return max(r["lock_us"], out)
 
 
 def lock_time(model, p):
-    """Worst lock time at 300 MHz over the start conditions, and the trim
-    codes the calibrations end on."""
+    """Worst lock time at 300 MHz over the start conditions (settled_time),
+    its start, tap 0's duty at the start of the last trim search and at the
+    lock flag there, and the trim codes the calibrations end on."""
     locks, trims = [], []
     for k, start in enumerate(start_conditions(p)):
-        r = model.case(fref=LOCK_FREF, tmax_us=LOCK_TMAX_US, seed=k + 1, bb_sigma=BBPD_SIGMA_PS,
-                       win_sigma=SAMPLER_SIGMA_V, **start)
+        r = model.case(fref=LOCK_FREF, tmax_us=LOCK_TMAX_US, after_us=AFTER_US, seed=k + 1,
+                       bb_sigma=BBPD_SIGMA_PS, win_sigma=SAMPLER_SIGMA_V, duty_limit_ps=DUTY_LIMIT_PS,
+                       span_limit_ps=SPAN_LIMIT_PS, **start)
         label = "div %d, detector flops %s, corrector %+.0f ps, vctrl %.3f V" % (
             start["div"], format(start["pfd"], "04b"), start["dcc_ps"], start["vstart"])
-        if r["locked"] != 1:
-            info("300 MHz, %s: no lock in %.0f us (fail %d, band %d)" % (
-                label, LOCK_TMAX_US, r["fail"], r["band"]))
-            return LOCK_TMAX_US, label, trims
-        info("300 MHz, %s: lock %.3f us, band %d, trim %d, vctrl %.4f V" % (
-            label, r["lock_us"], r["band"], r["trim"], r["vctrl"]))
+        t = settled_time(r) if r["locked"] == 1 else None
+        if t is None:
+            info("300 MHz, %s: not settled in lock in %.0f us (lock %d at %.3f us, fail %d, band %d; "
+                 "tap 0 duty out until %.3f us, span until %.3f us)" % (
+                     label, LOCK_TMAX_US, r["locked"], r["lock_us"], r["fail"], r["band"],
+                     r["duty_out_us"], r["span_out_us"]))
+            return LOCK_TMAX_US, label, None, trims
+        info("300 MHz, %s: lock flag %.3f us, settled %.3f us, band %d, trim %d, vctrl %.4f V; "
+             "tap 0 duty %+.2f ps at the trim search's start, %+.2f ps at the lock flag" % (
+                 label, r["lock_us"], t, r["band"], r["trim"], r["vctrl"], r["duty_trim_ps"],
+                 r["duty_lock_ps"]))
         trims.append((r["trim"], "300 MHz, " + label))
-        locks.append((r["lock_us"], label))
-    worst = slowest(locks)
-    return worst[0], worst[1], trims
+        locks.append((t, label, r))
+    worst = max(locks, key=lambda x: x[0])
+    return worst[0], worst[1], worst[2], trims
 
 
 def lock_hold(model, p):
@@ -152,7 +168,7 @@ def body():
         info("lock points at %.0f MHz: %s" % (fref / 1e6, ", ".join(
             "band %d %.4f V" % bv for bv in pts) or "none"))
 
-    lock_us, worst, trims = lock_time(model, p)
+    lock_us, worst, worst_run, trims = lock_time(model, p)
 
     hold = lock_hold(model, p)
     info("400 MHz hold: lock %.3f us, band %d, trim %d at the end, vctrl %.4f V, lol %d" % (
@@ -189,10 +205,17 @@ def body():
 
     worst_trim = least_margin(trims)
     info("worst lock time: %s" % worst)
+    if worst_run is not None:
+        info("there: tap 0 high time less T/2 %+.3f ps at the trim search's start, %+.3f ps at the "
+             "lock flag (rest %+.3f ps)" % (worst_run["duty_trim_ps"], worst_run["duty_lock_ps"],
+                                            p["DCC_RESIDUAL_PS"]))
     info("least trim margin: code %d (%s)" % worst_trim)
     info("model bench at %s: measurements %.1f s, model %.1f s" % (
         corner, t_measure, time.time() - start - t_measure))
     simlib.emit("lock_time_us", lock_us, "%.4f")
+    if worst_run is not None:
+        simlib.emit("dcc_at_trim_ps", worst_run["duty_trim_ps"], "%.3f")
+        simlib.emit("dcc_at_lock_ps", worst_run["duty_lock_ps"], "%.3f")
     simlib.emit("bw_max_mhz", bw / 1e6, "%.3f")
     if g_step is not None:
         simlib.emit("bw_step_mhz", sim.bandwidth(g_step, bw_fref) / 1e6, "%.3f")

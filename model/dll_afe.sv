@@ -60,7 +60,7 @@ module dll_afe (
   dll_reference_model u_ref (.fref_hz(fref_hz), .on(ref_on), .lost_level(ref_lost_level),
                              .duty(ref_duty), .phase_ps(phase_ps), .ref_in(ref_in));
 
-  dll_dcc_model u_dcc (.ref_in(ref_in), .hold(hold), .tap0(tap0), .duty_error_ps(duty_error_ps));
+  dll_dcc_model u_dcc (.ref_in(ref_in), .tap0(tap0), .duty_error_ps(duty_error_ps));
 
   dll_line_model u_line (.tap0(tap0), .vctrl(vctrl), .band(band), .temp_c(temp_now_c),
                          .tap1(tap1), .tap2(tap2), .tap3(tap3), .tap4(tap4), .td_ps(td_ps));

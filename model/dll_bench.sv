@@ -24,7 +24,8 @@ module dll_bench;
   always #(CFG_PERIOD_PS / 2.0) cfg_clk = !cfg_clk;
 
   // case
-  real fref = 300.0e6, tmax_us = 12.0, hold_us = 0.0, vstart = -1.0, dcc_ps = 0.0;
+  real fref = 300.0e6, tmax_us = 12.0, hold_us = 0.0, after_us = 0.0, vstart = -1.0, dcc_ps = 0.0;
+  real duty_limit_ps = 5.0, span_limit_ps = 20.0;
   real offset = 0.0, offset_drift = 0.0, temp_drift = 0.0, bb_sigma = 0.0, win_sigma = 0.0;
   int  div_count = 0, pfd_flops = 0, seed = 1, stop_on_fail = 1;
   string trace_file;
@@ -86,6 +87,31 @@ module dll_bench;
              u_afe.vctrl);
   end
 
+  // tap 0's high time and the span tap 0 to tap 4, each less T/2, every
+  // period; the last time either was outside its limit
+  real rise0_ps = -1.0, fall0_ps = -1.0, duty_ps = 0.0, span_err_ps = 0.0;
+  real duty_out_ps = 0.0, span_out_ps = 0.0, duty_trim_ps = 0.0, duty_lock_ps = 0.0;
+  always @(negedge u_afe.tap0) fall0_ps = $realtime;
+  always @(posedge u_afe.tap0) begin
+    if (rise0_ps >= 0.0 && fall0_ps > rise0_ps) begin
+      duty_ps = (fall0_ps - rise0_ps) - 0.5 * ($realtime - rise0_ps);
+      if (duty_ps > duty_limit_ps || duty_ps < -duty_limit_ps) duty_out_ps = $realtime;
+    end
+    rise0_ps = $realtime;
+  end
+  always @(posedge u_afe.tap4) if (rise0_ps >= 0.0) begin
+    span_err_ps = $realtime - rise0_ps - 0.5e12 / u_afe.fref_hz;
+    if (span_err_ps > span_limit_ps || span_err_ps < -span_limit_ps) span_out_ps = $realtime;
+  end
+
+  // tap 0's duty where the last trim search starts and at the lock flag
+  logic trimming = 1'b0;
+  always @(posedge clk_ctl) begin
+    if (u_ctrl.u_seq.state_q == 3'd3 && !trimming) duty_trim_ps = duty_ps;
+    trimming = (u_ctrl.u_seq.state_q == 3'd3);
+  end
+  always @(posedge lock) if (rst_n && lock_ps < 0.0) duty_lock_ps = duty_ps;
+
   // trace, one line a reference cycle
   integer fd;
   always @(posedge u_afe.tap0) if (trace)
@@ -96,6 +122,9 @@ module dll_bench;
     void'($value$plusargs("fref=%f", fref));
     void'($value$plusargs("tmax_us=%f", tmax_us));
     void'($value$plusargs("hold_us=%f", hold_us));
+    void'($value$plusargs("after_us=%f", after_us));
+    void'($value$plusargs("duty_limit_ps=%f", duty_limit_ps));
+    void'($value$plusargs("span_limit_ps=%f", span_limit_ps));
     void'($value$plusargs("vstart=%f", vstart));
     void'($value$plusargs("dcc_ps=%f", dcc_ps));
     void'($value$plusargs("div=%d", div_count));
@@ -133,15 +162,19 @@ module dll_bench;
           u_afe.offset_drift_ps_per_us = offset_drift;
           u_afe.temp_drift_c_per_us    = temp_drift;
           #(hold_us * 1.0e6);
+        end else if (lock_ps >= 0.0) begin
+          #(after_us * 1.0e6);
         end
       end
       #(tmax_us * 1.0e6);
     join_any
 
-    $display("model: end t_us=%0.4f locked=%0d lock_us=%0.4f fail=%0d band=%0d trim=%0d vctrl=%0.5f lol_events=%0d lock_events=%0d held_us=%0.3f asserts=%0d",
+    $display("model: end t_us=%0.4f locked=%0d lock_us=%0.4f fail=%0d band=%0d trim=%0d vctrl=%0.5f lol_events=%0d lock_events=%0d held_us=%0.3f asserts=%0d duty_out_us=%0.4f span_out_us=%0.4f duty_trim_ps=%0.3f duty_lock_ps=%0.3f duty_ps=%0.3f span_ps=%0.3f",
              ($realtime - release_ps) * 1e-6, lock, lock_ps < 0.0 ? -1.0 : (lock_ps - release_ps) * 1e-6,
              fail, band, trim, u_afe.vctrl, lol_events, lock_events,
-             holding ? ($realtime - hold_start_ps) * 1e-6 : 0.0, assert_failures);
+             holding ? ($realtime - hold_start_ps) * 1e-6 : 0.0, assert_failures,
+             (duty_out_ps - release_ps) * 1e-6, (span_out_ps - release_ps) * 1e-6, duty_trim_ps,
+             duty_lock_ps, duty_ps, span_err_ps);
     if (trace) $fclose(fd);
     $finish;
   end

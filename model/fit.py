@@ -28,21 +28,39 @@ FILTER_I = 1e-6
 TEMP_STEP = 20.0
 
 # parameters that no bench here measures: sampler and divider delays, the
-# corrector's range, and the receiver's delay
+# corrector's range, its missing-edge timer and release, and the receiver's
+# delay
 FIXED = {
     "SAMPLER_CQ_PS": 150.0,
     "DIV4_DELAY_PS": 150.0,
     "DCC_DELAY_PS": 250.0,
     "DCC_RANGE_PS": 250.0,
+    "DCC_TIMER_NS": 3.5,
+    "DCC_RELEASE_NS": 30.0,
 }
 DCC_FREF = 400e6
 PROVISIONAL_DCC = {"DCC_TAU_NS": 50.0, "DCC_LAG_NS": 25.0, "DCC_RESIDUAL_PS": 0.0}
-DCC_KICK_V = 0.01
-DCC_HELD = 32
-DCC_FREE = 128
+DCC_START_V = -0.05
+DCC_APPROACH = 96
+DCC_CHECK = 64
+DCC_TRIES = 3
+DCC_RELEASE_MARGIN_NS = 20.0
+DCC_FLAT_PS = 1.0
+DCC_RELEASE = "r"
+DCC_GATES = ("go", "gob")
+DCC_KICK_V = 0.005
+DCC_FREE = 96
 DCC_SPAN_TAUS = 2.0
-DCC_STATES = (-0.02, -0.04)
 NETLISTS = ("blocks/*.spice", "levels/*.spice")
+
+# dll_core's tap loads that benches/loop_dcc.cir leaves out: the doubler on
+# tails 1 and 3, the interpolator on the multiplexer's outputs
+CORE_LOADS = """.param core_loads=1
+Xdbl tail1 tail3 ib_dbl clk2x VDD 0 dll_doubler
+Cl2 clk2x 0 60f
+Xpi ap an bp bn 0 0 0 0 0 0 0 0 vbn vbp clk1x VDD 0 dll_pi
+Cl1 clk1x 0 60f
+"""
 
 
 class FitError(simlib.SimError):
@@ -633,15 +651,15 @@ def measure_tempco(run, p, temp, point, fref):
 
 # duty-cycle corrector
 
-def relaxation(rest, start, lag, gain, periods):
+def relaxation(rest, start, lag, gain, periods, detected=None):
     """Tap 0's high time less T/2 over `periods` periods of the corrector's
-    free run from `start`, its detector settled there: the detector's output
-    d follows the error with `lag` a period and the integrator takes `gain`
-    of d out each period,
+    free run from `start`: the detector's output d follows the error with
+    `lag` a period and the integrator takes `gain` of d out each period,
       d(n+1) = d(n) + lag (e(n) - d(n)),  e(n+1) = e(n) - gain d(n+1),
-    with e the high time less its rest."""
+    with e the high time less its rest, and d(0) = detected less the rest
+    (by default the start, a detector settled there)."""
     e = start - rest
-    d = e
+    d = e if detected is None else detected - rest
     out = np.empty(periods)
     for n in range(periods):
         out[n] = rest + e
@@ -651,81 +669,208 @@ def relaxation(rest, start, lag, gain, periods):
 
 
 def fit_relaxation(h, periods_skip=1):
-    """Detector lag and integrator gain a period (relaxation) and the rest
-    value, fitted to the corrector's free run h after a kick. Fails when
-    either ends at a bound of the fit or the run covers fewer than
-    DCC_SPAN_TAUS of the slower time constant."""
-    h = np.asarray(h, dtype=float)[periods_skip:] * 1e12
+    """Detector lag and integrator gain a period (relaxation), the rest
+    value and the detector's start, fitted to a free run h of the corrector
+    (any quantity linear in its error: tap 0's high time in s, or its
+    integrator's voltage). Returns lag, gain, rest and the rms residual, in
+    h's unit. Fails when the lag or the gain ends at a bound of the fit or
+    the run covers fewer than DCC_SPAN_TAUS of the slower time constant."""
+    h = np.asarray(h, dtype=float)[periods_skip:]
     if len(h) < 8:
         raise FitError("the corrector's free run holds %d periods" % len(h))
+    scale = np.max(np.abs(h - h[-1]))
+    if not scale > 0:
+        raise FitError("the corrector's free run does not move")
+    y = (h - h[-1]) / scale
 
     def resid(x):
-        return relaxation(x[0], x[1], x[2], x[3], len(h)) - h
+        return relaxation(x[0], x[1], x[3], x[4], len(y), detected=x[2]) - y
 
-    lo, hi = [-np.inf, -np.inf, 1e-3, 1e-4], [np.inf, np.inf, 1.0, 0.9]
-    sol = least_squares(resid, [h[-1], h[0], 0.2, 0.05], bounds=(lo, hi))
+    lo, hi = [-np.inf, -np.inf, -np.inf, 1e-3, 1e-4], [np.inf, np.inf, np.inf, 1.0, 0.9]
+    sol = least_squares(resid, [0.0, y[0], y[0], 0.2, 0.05], bounds=(lo, hi))
     if not sol.success:
         raise FitError("the corrector's relaxation fit did not converge")
-    rest, _, lag, gain = sol.x
-    for k, name in ((2, "lag"), (3, "gain")):
+    rest, _, _, lag, gain = sol.x
+    rest = h[-1] + rest * scale
+    for k, name in ((3, "lag"), (4, "gain")):
         if sol.active_mask[k] != 0 or not lo[k] * 1.01 < sol.x[k] < hi[k] * 0.99:
             raise FitError("the corrector's relaxation fit ended at a bound: %s %.4g a period "
-                           "(lag %.4g, gain %.4g, rest %+.1f ps), from %+.1f to %+.1f ps over %d periods"
-                           % (name, sol.x[k], lag, gain, rest, h[0], h[-1], len(h)))
+                           "(lag %.4g, gain %.4g), from %.4g to %.4g over %d periods"
+                           % (name, sol.x[k], lag, gain, h[0], h[-1], len(h)))
     if len(h) * min(lag, gain) < DCC_SPAN_TAUS:
         raise FitError("the corrector's free run covers %.2f time constants (lag %.4f, gain %.4f a "
                        "period over %d periods), %.1f needed"
                        % (len(h) * min(lag, gain), lag, gain, len(h), DCC_SPAN_TAUS))
-    return float(lag), float(gain), float(rest) * 1e-12, float(np.sqrt(np.mean(sol.fun ** 2))) * 1e-12
+    return float(lag), float(gain), float(rest), float(np.sqrt(np.mean(sol.fun ** 2))) * scale
 
 
-def held_rest(run, band, vctrl, fref, states=DCC_STATES, near=0.005, steps=3):
-    """The corrector's rest x - xr and tap 0's high time less T/2 there, by
-    secant steps to zero current between held states, ended once a step
-    lands within `near` of the last state. The free run that follows is
-    kicked from this estimate, so it needs no closer solution."""
-    def held(dx):
-        v = run.sim("loop_dcc.cir", {"band": band, "vctrl": "%.5f" % vctrl, "fref": fref,
-                                     "dx": "%.5f" % dx, "ncyc": DCC_HELD, "nrel": DCC_HELD},
-                    tag="dcc_held_%.4f" % dx)
-        for key in ("ix_na", "tap0_high_ps"):
-            if key not in v:
-                raise FitError("loop_dcc.cir printed no %s" % key)
-        return dx, v["ix_na"] * 1e-9, v["tap0_high_ps"] * 1e-12
+def dcc_cycles(t, d0, d4, x, period):
+    """One row a period from tap 0's rising crossings: tap 0's high time
+    less T/2, the lock error (tap 4's rising crossing less tap 0's falling
+    one) and x - xr at the rising crossing. The first and the last cycle
+    may be incomplete and are then left out; any other such cycle fails."""
+    rise = simlib.crossings(t, d0, 0.0, True)
+    fall = simlib.crossings(t, d0, 0.0, False)
+    rise4 = simlib.crossings(t, d4, 0.0, True)
+    rows = []
+    for k, r in enumerate(rise):
+        f = fall[(fall > r) & (fall < r + period)]
+        r4 = rise4[np.abs(rise4 - f[0]) < period / 4] if len(f) else []
+        if len(f) and len(r4) == 1:
+            rows.append((f[0] - r - period / 2, r4[0] - f[0], np.interp(r, t, x)))
+        elif 0 < k < len(rise) - 1:
+            raise FitError("the cycle from %.4g s has no tap 0 fall or no single tap 4 rise" % r)
+    if len(rows) < 2:
+        raise FitError("tap 0 and tap 4 have %d whole cycles" % len(rows))
+    h, lock, xs = np.array(rows).T
+    return h, lock, xs
 
-    pts = [held(dx) for dx in states]
-    for _ in range(steps):
-        (x1, i1, h1), (x2, i2, h2) = pts[-2:]
-        if abs(i2 - i1) < 2e-9:
-            raise FitError("the corrector's current does not change with its state "
-                           "(%.2f and %.2f nA)" % (i1 * 1e9, i2 * 1e9))
-        w = -i1 / (i2 - i1)
-        x, h = x1 + w * (x2 - x1), h1 + w * (h2 - h1)
-        if abs(x - x2) < near:
-            return x, h
-        pts.append(held(x))
-    raise FitError("the corrector's rest was not found: %s" % ", ".join(
-        "%.4f V: %+.2f nA" % (p[0], p[1] * 1e9) for p in pts))
+
+def dcc_nodes(run):
+    """The internal nodes of dll_dcc."""
+    nodes = simlib.subckt_nodes(os.path.join(run.dir, "cells.spice"), "dll_dcc")
+    for n in ("x", "xr"):
+        if n not in nodes:
+            raise FitError("dll_dcc has no node %s" % n)
+    return nodes
+
+
+def dcc_run(run, band, vctrl, fref, ic, periods, core_loads, tag):
+    """loop_dcc.cir for `periods` periods, started by .ic of `ic` (node:
+    volts) with ref_in low, as at the end of a run, or its operating point
+    when periods is 0. Returns the state of the corrector's nodes at the end
+    and, for a run, its cycles (dcc_cycles)."""
+    prefix = "xline.xdcc."
+    extra = simlib.state_lines(prefix[:-1], dcc_nodes(run))
+    extra += "".join(".ic v(%s)=%.9g\n" % kv for kv in sorted(ic.items()))
+    if core_loads:
+        extra += CORE_LOADS
+    run.sim("loop_dcc.cir", {"band": band, "vctrl": "%.5f" % vctrl, "fref": fref, "ncyc": periods},
+            tag=tag, extra=extra)
+    state = simlib.read_state(run, tag)
+    missing = [n for n in dcc_nodes(run) if prefix + n not in state]
+    if missing:
+        raise FitError("%s echoed no state of %s" % (tag, ", ".join(missing)))
+    if not periods:
+        return state, None
+    os.replace(os.path.join(run.dir, "dcc.txt"), os.path.join(run.dir, tag + ".txt"))
+    t, d0, d4, x = run.table(tag + ".txt")
+    return state, dcc_cycles(t, d0, d4, x, 1 / fref)
+
+
+def held_start(state, shift=0.0):
+    """.ic values that start the corrector from `state` (node: volts, as
+    echoed) with its release restarted: the release node at 0 and the
+    switches' gates left to the operating point, so the integrator waits
+    about 30 ns while the line starts up from its operating point, as after
+    a reference outage. x is moved by `shift` (V)."""
+    prefix = "xline.xdcc."
+    ic = {k: v for k, v in state.items() if k[len(prefix):] not in DCC_GATES}
+    ic[prefix + DCC_RELEASE] = 0.0
+    ic[prefix + "x"] = state[prefix + "x"] + shift
+    return ic
+
+
+def release_periods(fref):
+    """Periods from a held start to the corrector's release, with margin."""
+    return int(np.ceil((FIXED["DCC_RELEASE_NS"] + DCC_RELEASE_MARGIN_NS) * 1e-9 * fref))
+
+
+def block_means(h, block=8):
+    """Means of h over whole blocks of `block` periods, the last block
+    ending at h's end."""
+    h = np.asarray(h, dtype=float)
+    n = len(h) // block
+    return h[len(h) - n * block:].reshape(n, block).mean(axis=1)
+
+
+def settled(h, tol, block=8, blocks=3):
+    """True when the means of h over its last `blocks` blocks of `block`
+    periods lie within tol of each other, so the ripple of single periods
+    does not count."""
+    m = block_means(h, block)
+    return len(m) >= blocks and m[-blocks:].max() - m[-blocks:].min() <= tol
+
+
+def approach(run, band, vctrl, fref, core_loads, tag):
+    """A free run of DCC_APPROACH periods with the integrator started
+    DCC_START_V from xr (xr from the operating point). Returns its end
+    state, its cycles and the rest x - xr that its trajectory tends to
+    (fit_relaxation)."""
+    op, _ = dcc_run(run, band, vctrl, fref, {}, 0, core_loads, tag + "_op")
+    ic = {"xline.xdcc.x": op["xline.xdcc.xr"] + DCC_START_V, "xline.xdcc." + DCC_RELEASE: 0.0}
+    state, cycles = dcc_run(run, band, vctrl, fref, ic, DCC_APPROACH, core_loads, tag + "_a")
+    _, _, x_rest, _ = fit_relaxation(cycles[2], release_periods(fref))
+    return state, cycles, x_rest
+
+
+def corrector_rest(run, band, vctrl, fref, core_loads=False, near=None, log=print):
+    """The corrector at rest on the line (benches/loop_dcc.cir) in `band` at
+    `vctrl` and fref, with the converters, dummies and multiplexer on the
+    taps, and with core_loads the doubler and the interpolator as well
+    (CORE_LOADS), dll_line's por low. Returns a dict:
+      state     volts of every internal node of dll_dcc at rest, named
+                xline.xdcc.NODE
+      start     the same for .ic lines at the start of a deck, with the
+                release restarted (held_start), so that the line's start-up
+                from its operating point does not move the integrator
+      dx        x - xr at rest (V), at tap 0's rising crossings
+      residual  tap 0's high time less T/2 at rest (s)
+      lock_err  tap 4's rising crossing less tap 0's falling one (s)
+      periods   reference periods simulated
+    The rest is approached from approach(), or from `near`, a result of
+    this function at a nearby point, which saves that run. Runs of
+    DCC_CHECK periods then follow from the last one's end (held_start),
+    x moved to the rest the last trajectory tends to, until tap 0's high
+    time is settled() within DCC_FLAT_PS, DCC_TRIES at most."""
+    tag = "dcc_b%d_%.4f_%s" % (band, vctrl, "core" if core_loads else "line")
+    if near is None:
+        state, (_, _, xs), x_rest = approach(run, band, vctrl, fref, core_loads, tag)
+        periods = DCC_APPROACH
+    else:
+        state, xs, x_rest, periods = near["state"], [near["dx"]], near["dx"], 0
+    skip = release_periods(fref) + 2
+    trail = []
+    for attempt in range(DCC_TRIES):
+        state, (h, lock, xs_new) = dcc_run(run, band, vctrl, fref, held_start(state, x_rest - xs[-1]),
+                                           DCC_CHECK, core_loads, tag + "_b%d" % attempt)
+        periods += DCC_CHECK
+        h, lock, xs = h[skip:], lock[skip:], xs_new[skip:]
+        m = block_means(h)
+        trail.append("x - xr %.4f V: tap 0 %s ps over blocks of 8 periods" % (
+            x_rest, " ".join("%+.2f" % v for v in m * 1e12)))
+        log("corrector at band %d, %.4f V: %s" % (band, vctrl, trail[-1]))
+        if settled(h, DCC_FLAT_PS * 1e-12):
+            return {"state": state, "start": held_start(state), "dx": float(np.mean(xs[-16:])),
+                    "residual": float(np.mean(h[-16:])), "lock_err": float(np.mean(lock[-16:])),
+                    "periods": periods}
+        try:
+            _, _, x_rest, _ = fit_relaxation(xs, 0)
+        except FitError:
+            x_rest = xs[-1]
+    raise FitError("the corrector did not come to rest at band %d, %.4f V, %.0f MHz: %s"
+                   % (band, vctrl, fref / 1e6, "; ".join(trail)))
 
 
 def measure_dcc(run, band, vctrl, fref, log=print):
-    """The corrector's loop at (band, vctrl): its rest point, the residual
-    it leaves on tap 0's high time there, and its detector's lag and
-    integrator's time constant from a free run after its integrating node
-    is held DCC_KICK_V off its rest."""
-    dx, residual = held_rest(run, band, vctrl, fref)
-    run.sim("loop_dcc.cir", {"band": band, "vctrl": "%.5f" % vctrl, "fref": fref,
-                             "dx": "%.5f" % (dx + DCC_KICK_V), "ncyc": DCC_HELD + DCC_FREE,
-                             "nrel": DCC_HELD, "nkeep": 2}, tag="dcc_relax")
-    t, d0 = run.table("dcc_relax.txt")
+    """The corrector's loop at (band, vctrl): its rest, the residual it
+    leaves on tap 0's high time there, and its detector's lag and
+    integrator's time constant, from a free run started DCC_KICK_V off the
+    rest that approach() finds."""
+    state, (_, _, xs), x_rest = approach(run, band, vctrl, fref, False, "dcc")
+    skip = release_periods(fref)
+    _, (h, lock, xs) = dcc_run(run, band, vctrl, fref, held_start(state, x_rest + DCC_KICK_V - xs[-1]),
+                               DCC_FREE + skip, False, "dcc_kick")
+    lag, gain, rest, rms = fit_relaxation(h, skip)
+    _, _, x_fit, _ = fit_relaxation(xs, skip)
     period = 1 / fref
-    h = simlib.high_times(t, d0, period, DCC_HELD * period)
-    lag, gain, rest, rms = fit_relaxation(h)
-    log("corrector at band %d, %.4f V: rest x - xr %.4f V, tap 0 high %+.2f ps; free run from "
-        "%+.1f ps: detector lag %.4f and integrator %.4f a period, rest %+.2f ps, rms %.2f ps"
-        % (band, vctrl, dx, residual * 1e12, h[0] * 1e12, lag, gain, rest * 1e12, rms * 1e12))
+    log("corrector at band %d, %.4f V: rest x - xr %.4f V (approach %.4f V), tap 0 high %+.2f ps; "
+        "free run from %+.1f ps: detector lag %.4f and integrator %.4f a period, rms %.2f ps; "
+        "lock error %+.2f ps at the end"
+        % (band, vctrl, x_fit, x_rest, rest * 1e12, h[skip] * 1e12, lag, gain, rms * 1e12,
+           np.mean(lock[-16:]) * 1e12))
     return {"DCC_TAU_NS": period / gain * 1e9, "DCC_LAG_NS": period / lag * 1e9,
-            "DCC_RESIDUAL_PS": residual * 1e12}, dx
+            "DCC_RESIDUAL_PS": rest * 1e12}, x_fit
 
 
 # the package

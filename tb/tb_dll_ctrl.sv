@@ -158,20 +158,23 @@ module tb_dll_ctrl;
     lol_p   = lol;
   end
 
-  // the duty corrector holds while hold is set (review R17)
-  real dcc_p = 0.0;
+  // the duty corrector stays in its range, and holds from a gap of the
+  // reference until its release after the edges return (review R17)
+  real dcc_p = 0.0, ref_edge_ps = 0.0, ref_back_ps = 0.0;
+  always @(afe.ref_in) begin
+    if ($realtime - ref_edge_ps > dll_fit::DCC_TIMER_NS * 1.0e3) ref_back_ps = $realtime;
+    ref_edge_ps = $realtime;
+  end
   always @(posedge afe.tap0) begin
     #1.0;
-    if (hold) check(afe.u_dcc.correction_ps == dcc_p,
-                    $sformatf("R17: corrector moved %0.2f ps while hold was set",
-                              afe.u_dcc.correction_ps - dcc_p));
+    if ($realtime - ref_back_ps < dll_fit::DCC_RELEASE_NS * 1.0e3)
+      check(afe.u_dcc.correction_ps == dcc_p,
+            $sformatf("R17: corrector moved %0.2f ps before its release after a reference gap",
+                      afe.u_dcc.correction_ps - dcc_p));
     check(distance(afe.u_dcc.correction_ps, 0.0) <= dll_fit::DCC_RANGE_PS,
           $sformatf("corrector at %0.2f ps, beyond its range", afe.u_dcc.correction_ps));
     dcc_p = afe.u_dcc.correction_ps;
   end
-
-  real dcc_at_hold = 0.0;
-  always @(posedge hold) dcc_at_hold = afe.u_dcc.correction_ps;
 
   // the model's line: span tap 0 to tap 4 in band b at vctrl v, and the
   // half period that the loop would lock to there
@@ -891,7 +894,7 @@ module tb_dll_ctrl;
   task automatic case_watchdog();
     real ratios[4] = '{2.0, 4.0, 1.0 / 2.3, 1.0 / 4.0};
     int waited, lost;
-    real dcc0;
+    real dcc0, dcc_back;
     logic [7:0] d;
     foreach (ratios[i]) begin
       set_ref(400.0e6);
@@ -916,10 +919,11 @@ module tb_dll_ctrl;
       check(d[3] && d[2] && !d[0], $sformatf("cfg/ctl %.2f: status in outage %b", ratios[i], d));
       repeat (140) @(posedge cfg_clk);
       afe.ref_on = 1'b1;
-      for (int k = 0; k < 3000 && hold; k++) @(negedge clk_ctl);
-      check(!hold && distance(afe.u_dcc.correction_ps, dcc_at_hold) < 0.01 && distance(dcc_at_hold, dcc0) < 1.0,
-            $sformatf("cfg/ctl %.2f: R17: corrector %0.3f ps before the outage, %0.3f ps when hold rose, %0.3f ps when it fell",
-                      ratios[i], dcc0, dcc_at_hold, afe.u_dcc.correction_ps));
+      #(dll_fit::DCC_RELEASE_NS * 1.0e3 - 1.0);
+      dcc_back = afe.u_dcc.correction_ps;
+      check(distance(dcc_back, dcc0) < 0.01,
+            $sformatf("cfg/ctl %.2f: R17: corrector %0.3f ps before the outage, %0.3f ps at its release",
+                      ratios[i], dcc0, dcc_back));
       wait_lock(3000, waited);
       check(waited >= 0, $sformatf("cfg/ctl %.2f: relock after outage", ratios[i]));
       check(!dut.ref_lost && lol, $sformatf("cfg/ctl %.2f: after outage ref_lost %b lol %b",
@@ -944,13 +948,12 @@ module tb_dll_ctrl;
 
   // review R17: the reference held high and held low, for less than the
   // watchdog's response (16 cfg_clk cycles) and for more (100), from lock
-  // with the corrector at its rest. A short outage is not seen, so the
-  // corrector runs free; a long one holds it. Each must end locked with the
-  // corrector inside its range and on its way back to rest.
+  // with the corrector at its rest. The corrector's missing-edge timer
+  // freezes it through either, so lock never reads 1 with the corrector off
+  // its rest; a long outage is also seen by the watchdog and searched again.
   task automatic outage(input logic level, input int n);
-    int waited, seen_lost, wrong, dropped, cycles, window;
-    real c0, c_back, c_free, t_ret, t_lock;
-    bit settle;
+    int waited, seen_lost, wrong, dropped;
+    real c0, c_far, t_ret, t_lock;
     string what;
     what = $sformatf("outage held %s for %0d cfg_clk cycles", level ? "high" : "low", n);
     ctl_cycles(200);
@@ -965,54 +968,31 @@ module tb_dll_ctrl;
     afe.ref_on = 1'b1;
     t_ret = $realtime;
 
-    // relock, and lock read while the corrector is off its rest
-    wrong  = 0;
-    c_back = c0;
-    c_free = 1.0e9;
-    t_lock = -1.0;
-    for (int k = 0; k < 3000 && t_lock < 0.0; k++) begin
+    // relock, then 2000 cycles locked; the corrector's largest offset from
+    // its rest over both
+    wrong   = 0;
+    dropped = 0;
+    c_far   = c0;
+    t_lock  = -1.0;
+    for (int k = 0; k < 3000 + 2000; k++) begin
       @(negedge clk_ctl);
       if (dut.ref_lost) seen_lost = 1;
-      if (!hold && c_free > 1.0e8) c_free = afe.u_dcc.correction_ps;
-      if (distance(afe.u_dcc.correction_ps, c0) > distance(c_back, c0)) c_back = afe.u_dcc.correction_ps;
+      if (distance(afe.u_dcc.correction_ps, c0) > distance(c_far, c0)) c_far = afe.u_dcc.correction_ps;
       if (lock && distance(afe.u_dcc.correction_ps, c0) > 10.0) wrong++;
-      if (lock) t_lock = $realtime;
+      if (t_lock >= 0.0 && (!lock || hold)) dropped++;
+      if (lock && t_lock < 0.0) t_lock = $realtime;
+      if (t_lock < 0.0 && k == 3000 - 1) break;
+      if (t_lock >= 0.0 && $realtime - t_lock >= 2000.0 * t_ctl) break;
     end
     check(t_lock >= 0.0, {what, ": no relock"});
     check(seen_lost == (n >= 32), $sformatf("%s: ref_lost %0d", what, seen_lost));
-    if (n >= 32)
-      check(distance(dcc_at_hold, c0) < 1.0 && distance(c_free, dcc_at_hold) < 0.01,
-            $sformatf("%s: corrector %0.3f ps before, %0.3f ps when hold rose, %0.3f ps when it fell",
-                      what, c0, dcc_at_hold, c_free));
-
-    // locked until the corrector is back at rest, or 2000 cycles; at rest
-    // is required when that is 8 of its time constants
-    window = 2000;
-    settle = 8.0 * dll_fit::DCC_TAU_NS * 1.0e3 < window * t_ctl;
-    cycles  = -1;
-    dropped = 0;
-    for (int k = 0; k < window && cycles < 0; k++) begin
-      @(negedge clk_ctl);
-      if (distance(afe.u_dcc.correction_ps, c0) > distance(c_back, c0)) c_back = afe.u_dcc.correction_ps;
-      if (lock && distance(afe.u_dcc.correction_ps, c0) > 10.0) wrong++;
-      if (!lock || hold) dropped++;
-      if (distance(afe.u_dcc.correction_ps, c0) < 2.0) cycles = k;
-    end
-    if (!lock) wait_lock(3000, waited);
-    check(lock && !hold, $sformatf("%s: not locked at the end, %0d cycles out of lock after the relock",
-                                   what, dropped));
-    check(distance(afe.u_dcc.correction_ps, c0) < 2.0 ||
-          (!settle && distance(afe.u_dcc.correction_ps, c0) < distance(c_back, c0)),
-          $sformatf("%s: corrector %0.2f ps, %0.2f ps at most, rest %0.2f ps", what,
-                    afe.u_dcc.correction_ps, c_back, c0));
-    if (cycles >= 0)
-      $display("info %s: %s: ref_lost %0d, relock %0.2f us after the return, corrector %0.2f ps at rest, %0.2f ps at most, back at rest %0.2f us after the return; lock read 1 for %0.0f ns with the corrector over 10 ps off, %0d cycles out of lock after the relock",
-               corner, what, seen_lost, (t_lock - t_ret) * 1.0e-6, c0, c_back,
-               ($realtime - t_ret) * 1.0e-6, wrong * t_ctl * 1.0e-3, dropped);
-    else
-      $display("info %s: %s: ref_lost %0d, relock %0.2f us after the return, corrector %0.2f ps at rest, %0.2f ps at most, %0.2f ps %0.2f us after the return (time constant %0.0f ns); lock read 1 for %0.0f ns with the corrector over 10 ps off, %0d cycles out of lock after the relock",
-               corner, what, seen_lost, (t_lock - t_ret) * 1.0e-6, c0, c_back, afe.u_dcc.correction_ps,
-               ($realtime - t_ret) * 1.0e-6, dll_fit::DCC_TAU_NS, wrong * t_ctl * 1.0e-3, dropped);
+    check(lock && !hold && dropped == 0,
+          $sformatf("%s: %0d cycles out of lock after the relock", what, dropped));
+    check(distance(c_far, c0) < 1.0 && wrong == 0,
+          $sformatf("%s: R17: corrector %0.2f ps from its rest at most, lock read 1 for %0d cycles over 10 ps off",
+                    what, c_far - c0, wrong));
+    $display("info %s: %s: ref_lost %0d, relock %0.2f us after the return, corrector at rest %0.2f ps, largest offset from it %0.3f ps",
+             corner, what, seen_lost, (t_lock - t_ret) * 1.0e-6, c0, c_far - c0);
   endtask
 
   task automatic case_outage();

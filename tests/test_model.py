@@ -213,6 +213,19 @@ class Corrector(unittest.TestCase):
         with self.assertRaises(fit.FitError):
             fit.fit_relaxation(h[:6])
 
+    def test_relaxation_from_a_detector_at_rest(self):
+        # a kick by .ic of x: the detector starts at the rest, not at the kick
+        h = fit.relaxation(-1e-12, 20e-12, 0.1, 0.05, 100, detected=-1e-12)
+        self.assertAlmostEqual(h[1] - h[0], -0.05 * 0.1 * 21e-12, delta=1e-18)
+        lag, gain, rest, rms = fit.fit_relaxation(h, 0)
+        self.assertAlmostEqual(lag, 0.1, delta=1e-4)
+        self.assertAlmostEqual(gain, 0.05, delta=1e-4)
+        self.assertAlmostEqual(rest, -1e-12, delta=1e-15)
+        # the same in volts of the integrator, 4 ps a mV
+        lag, gain, rest, _ = fit.fit_relaxation(-0.037 + (h + 1e-12) / 4e-9, 0)
+        self.assertAlmostEqual(gain, 0.05, delta=1e-4)
+        self.assertAlmostEqual(rest, -0.037, delta=1e-6)
+
     def test_relaxation_rings(self):
         h = fit.relaxation(0.0, -80.0, 0.08, 0.06, 100)
         self.assertGreater(h.max(), 5.0)
@@ -222,32 +235,116 @@ class Corrector(unittest.TestCase):
         # a ramp with no curvature: the gain runs to its lower bound
         with self.assertRaises(fit.FitError):
             fit.fit_relaxation(np.linspace(-60e-12, -50e-12, 41))
+        with self.assertRaises(fit.FitError):
+            fit.fit_relaxation(np.full(40, 3e-12))
 
     def test_relaxation_window_too_short(self):
         h = fit.relaxation(0.0, -30e-12, 0.3, 0.01, 60)
         with self.assertRaises(fit.FitError):
             fit.fit_relaxation(np.concatenate(([0.0], h)))
 
-    def test_held_rest(self):
-        class Held:
-            def __init__(self, rest, calls):
-                self.rest, self.calls = rest, calls
+    def waves(self, highs, locks, period=2.5e-9, step=5e-12):
+        """Differential tap 0 and tap 4 with given high times less T/2 and
+        lock errors, 100 ps ramps, and x - xr falling 1 mV a period."""
+        t = np.arange(0.0, (len(highs) + 1.2) * period, step)
+        d0 = np.full_like(t, -0.5)
+        d4 = np.full_like(t, -0.5)
+        for k, (h, e) in enumerate(zip(highs, locks)):
+            r = 0.3e-9 + k * period
+            f = r + period / 2 + h
+            d0 += np.clip((t - r) / 100e-12 + 0.5, 0, 1) - np.clip((t - f) / 100e-12 + 0.5, 0, 1)
+            d4 += np.clip((t - f - e) / 100e-12 + 0.5, 0, 1) - np.clip((t - f - e - period / 2) / 100e-12 + 0.5, 0, 1)
+        return t, d0, d4, -0.03 - t / period * 1e-3
 
-            def sim(self, deck, params, tag=None):
-                dx = float(params["dx"])
-                self.calls.append(dx)
-                return {"ix_na": 400.0 * (dx - self.rest), "tap0_high_ps": 1.5 + 8000.0 * (dx - self.rest)}
+    def test_dcc_cycles(self):
+        highs = [3e-12, -2e-12, 7.5e-12, 0.0, 1e-12]
+        locks = [10e-12, -4e-12, 0.0, 2e-12, 5e-12]
+        h, lock, xs = fit.dcc_cycles(*self.waves(highs, locks), 2.5e-9)
+        np.testing.assert_allclose(h, highs, atol=0.05e-12)
+        np.testing.assert_allclose(lock, locks, atol=0.05e-12)
+        np.testing.assert_allclose(np.diff(xs), -1e-3, atol=1e-6)
 
-        for rest in (-0.021, -0.037, -0.062):
-            calls = []
-            x, h = fit.held_rest(Held(rest, calls), 2, 0.97, 400e6)
-            self.assertAlmostEqual(x, rest, delta=1e-5)
-            self.assertAlmostEqual(h, 1.5e-12, delta=0.01e-12)
-            self.assertLessEqual(len(calls), 3)
-        run = Held(-0.03, [])
-        run.sim = lambda deck, params, tag=None: {"ix_na": 1.0, "tap0_high_ps": 0.0}
+    def test_dcc_cycles_missing_edge_fails(self):
+        t, d0, d4, x = self.waves([0.0] * 6, [0.0] * 6)
+        d4[(t > 3 * 2.5e-9) & (t < 4 * 2.5e-9)] = -0.5
         with self.assertRaises(fit.FitError):
-            fit.held_rest(run, 2, 0.97, 400e6)
+            fit.dcc_cycles(t, d0, d4, x, 2.5e-9)
+        with self.assertRaises(fit.FitError):
+            fit.dcc_cycles(t, np.full_like(t, -0.5), d4, x, 2.5e-9)
+
+    def test_held_start(self):
+        state = {"xline.xdcc.x": 1.10, "xline.xdcc.xr": 1.14, "xline.xdcc.r": 1.8,
+                 "xline.xdcc.go": 1.8, "xline.xdcc.gob": 0.0, "xline.xdcc.fp": 1.41}
+        ic = fit.held_start(state, -0.002)
+        self.assertEqual(ic["xline.xdcc.r"], 0.0)
+        self.assertNotIn("xline.xdcc.go", ic)
+        self.assertNotIn("xline.xdcc.gob", ic)
+        self.assertAlmostEqual(ic["xline.xdcc.x"], 1.098)
+        self.assertEqual(ic["xline.xdcc.fp"], 1.41)
+        self.assertEqual(state["xline.xdcc.r"], 1.8)
+
+    def test_settled(self):
+        ripple = 1e-12 * np.tile([0.9, -0.9], 20)
+        self.assertTrue(fit.settled(ripple, 1e-12))
+        self.assertFalse(fit.settled(ripple + np.linspace(0, 3e-12, 40), 1e-12))
+        self.assertFalse(fit.settled(ripple[:20], 1e-12))
+        np.testing.assert_allclose(fit.block_means(np.arange(20.0), 8), [7.5, 15.5])
+
+
+class FakeCorrector:
+    """loop_dcc.cir's corrector as the relaxation it is fitted with: tap 0's
+    high time is `residual` + k (x - x_rest), x frozen until the release."""
+
+    def __init__(self, x_rest=-0.0372, residual=-0.8e-12, k=-4e-9, lag=0.1, gain=0.045):
+        self.x_rest, self.residual, self.k, self.lag, self.gain = x_rest, residual, k, lag, gain
+        self.runs = []
+
+    def __call__(self, run, band, vctrl, fref, ic, periods, core_loads, tag):
+        xr = 1.14
+        if not periods:
+            return {"xline.xdcc.xr": xr, "xline.xdcc.x": 0.9, "xline.xdcc.r": 0.0}, None
+        self.runs.append((tag, periods, core_loads))
+        held = fit.release_periods(fref) - 4
+        e0 = self.k * (ic["xline.xdcc.x"] - xr - self.x_rest)
+        free = fit.relaxation(self.residual, self.residual + e0, self.lag, self.gain, periods - held,
+                              detected=self.residual)
+        h = np.concatenate((np.full(held, self.residual + e0), free))
+        xs = self.x_rest + (h - self.residual) / self.k
+        state = {"xline.xdcc.xr": xr, "xline.xdcc.x": xr + xs[-1], "xline.xdcc.r": 1.8,
+                 "xline.xdcc.go": 1.8, "xline.xdcc.gob": 0.0}
+        return state, (h, np.full(periods, 5e-12), xs)
+
+
+class CorrectorRuns(unittest.TestCase):
+    def setUp(self):
+        self.real = fit.dcc_run
+        self.addCleanup(setattr, fit, "dcc_run", self.real)
+
+    def test_measure_dcc(self):
+        fake = fit.dcc_run = FakeCorrector()
+        p, x_rest = fit.measure_dcc(None, 2, 1.0, 400e6, log=lambda s: None)
+        self.assertAlmostEqual(p["DCC_TAU_NS"], 2.5 / 0.045, delta=0.05)
+        self.assertAlmostEqual(p["DCC_LAG_NS"], 2.5 / 0.1, delta=0.05)
+        self.assertAlmostEqual(p["DCC_RESIDUAL_PS"], -0.8, delta=0.01)
+        self.assertAlmostEqual(x_rest, -0.0372, delta=1e-5)
+        self.assertEqual([r[0] for r in fake.runs], ["dcc_a", "dcc_kick"])
+
+    def test_corrector_rest(self):
+        fake = fit.dcc_run = FakeCorrector()
+        r = fit.corrector_rest(None, 2, 1.0, 400e6, core_loads=True, log=lambda s: None)
+        self.assertAlmostEqual(r["dx"], -0.0372, delta=2e-4)
+        self.assertAlmostEqual(r["residual"], -0.8e-12, delta=0.5e-12)
+        self.assertAlmostEqual(r["lock_err"], 5e-12)
+        self.assertEqual(r["start"]["xline.xdcc.r"], 0.0)
+        self.assertEqual(r["periods"], sum(n for _, n, _ in fake.runs))
+        self.assertTrue(all(loads for _, _, loads in fake.runs))
+        again = fit.corrector_rest(None, 2, 1.01, 400e6, core_loads=True, near=r, log=lambda s: None)
+        self.assertEqual(again["periods"], fit.DCC_CHECK)
+
+    def test_corrector_never_at_rest_fails(self):
+        fit.dcc_run = FakeCorrector(lag=0.02, gain=0.004)
+        with self.assertRaises(fit.FitError):
+            fit.corrector_rest(None, 2, 1.0, 400e6, log=lambda s: None)
 
 
 class Worst(unittest.TestCase):
@@ -261,12 +358,13 @@ class Worst(unittest.TestCase):
         self.assertEqual(bench.margin(1), 1)
         self.assertEqual(bench.margin(30), 1)
 
-    def test_slowest(self):
-        a = [(3.41, "a"), (3.46, "b"), (3.44, "c")]
-        self.assertEqual(bench.slowest(a), (3.46, "b"))
-        self.assertEqual(bench.slowest(a[::-1]), (3.46, "b"))
-        with self.assertRaises(ValueError):
-            bench.slowest([])
+    def test_settled_time(self):
+        r = {"t_us": 6.0, "lock_us": 3.9, "duty_out_us": 0.1, "span_out_us": 2.6}
+        self.assertAlmostEqual(bench.settled_time(r), 3.9)
+        r["duty_out_us"] = 4.2
+        self.assertAlmostEqual(bench.settled_time(r), 4.2)
+        r["span_out_us"] = 5.5
+        self.assertIsNone(bench.settled_time(r))
 
 
 class Package(unittest.TestCase):
