@@ -45,7 +45,7 @@ DCC_APPROACH = 80
 DCC_CHECK = 64
 DCC_TRIES = 3
 DCC_RELEASE_MARGIN_NS = 20.0
-DCC_FLAT_PS = 1.0
+DCC_FLAT_V = 0.2e-3
 DCC_RELEASE = "r"
 DCC_GATES = ("go", "gob")
 DCC_KICK_V = 0.005
@@ -668,13 +668,13 @@ def relaxation(rest, start, lag, gain, periods, detected=None):
     return out
 
 
-def fit_relaxation(h, periods_skip=1):
+def fit_relaxation(h, periods_skip=1, spans=DCC_SPAN_TAUS):
     """Detector lag and integrator gain a period (relaxation), the rest
     value and the detector's start, fitted to a free run h of the corrector
     (any quantity linear in its error: tap 0's high time in s, or its
     integrator's voltage). Returns lag, gain, rest and the rms residual, in
     h's unit. Fails when the lag or the gain ends at a bound of the fit or
-    the run covers fewer than DCC_SPAN_TAUS of the slower time constant."""
+    the run covers fewer than `spans` of the slower time constant."""
     h = np.asarray(h, dtype=float)[periods_skip:]
     if len(h) < 8:
         raise FitError("the corrector's free run holds %d periods" % len(h))
@@ -697,10 +697,10 @@ def fit_relaxation(h, periods_skip=1):
             raise FitError("the corrector's relaxation fit ended at a bound: %s %.4g a period "
                            "(lag %.4g, gain %.4g), from %.4g to %.4g over %d periods"
                            % (name, sol.x[k], lag, gain, h[0], h[-1], len(h)))
-    if len(h) * min(lag, gain) < DCC_SPAN_TAUS:
+    if len(h) * min(lag, gain) < spans:
         raise FitError("the corrector's free run covers %.2f time constants (lag %.4f, gain %.4f a "
                        "period over %d periods), %.1f needed"
-                       % (len(h) * min(lag, gain), lag, gain, len(h), DCC_SPAN_TAUS))
+                       % (len(h) * min(lag, gain), lag, gain, len(h), spans))
     return float(lag), float(gain), float(rest), float(np.sqrt(np.mean(sol.fun ** 2))) * scale
 
 
@@ -792,16 +792,24 @@ def settled(h, tol, block=8, blocks=3):
     return len(m) >= blocks and m[-blocks:].max() - m[-blocks:].min() <= tol
 
 
+def rest_of(xs):
+    """The value a free run xs of the corrector tends to: the rest of its
+    relaxation fit, over any span of time constants, or its last value
+    where the fit ends at a bound (a run that slews or barely moves)."""
+    try:
+        return fit_relaxation(xs, 0, spans=0.0)[2]
+    except FitError:
+        return float(xs[-1])
+
+
 def approach(run, band, vctrl, fref, core_loads, tag):
     """A free run of DCC_APPROACH periods with the integrator started
     DCC_START_V from xr (xr from the operating point). Returns its end
-    state, its cycles and the rest x - xr that its trajectory tends to
-    (fit_relaxation)."""
+    state, its cycles and the rest x - xr that it tends to (rest_of)."""
     op, _ = dcc_run(run, band, vctrl, fref, {}, 0, core_loads, tag + "_op")
     ic = {"xline.xdcc.x": op["xline.xdcc.xr"] + DCC_START_V, "xline.xdcc." + DCC_RELEASE: 0.0}
     state, cycles = dcc_run(run, band, vctrl, fref, ic, DCC_APPROACH, core_loads, tag + "_a")
-    _, _, x_rest, _ = fit_relaxation(cycles[2], release_periods(fref))
-    return state, cycles, x_rest
+    return state, cycles, rest_of(cycles[2][release_periods(fref):])
 
 
 def corrector_rest(run, band, vctrl, fref, core_loads=False, near=None, log=print):
@@ -820,9 +828,10 @@ def corrector_rest(run, band, vctrl, fref, core_loads=False, near=None, log=prin
       periods   reference periods simulated
     The rest is approached from approach(), or from `near`, a result of
     this function at a nearby point, which saves that run. Runs of
-    DCC_CHECK periods then follow from the last one's end (held_start),
-    x moved to the rest the last trajectory tends to, until tap 0's high
-    time is settled() within DCC_FLAT_PS, DCC_TRIES at most."""
+    DCC_CHECK periods then follow, each from the last one's end
+    (held_start) with x moved to the rest the last one tends to (rest_of),
+    until x - xr is settled() within DCC_FLAT_V, DCC_TRIES at most. The
+    residual and the lock error are means over the last 16 periods."""
     tag = "dcc_b%d_%.4f_%s" % (band, vctrl, "core" if core_loads else "line")
     if near is None:
         state, (_, _, xs), x_rest = approach(run, band, vctrl, fref, core_loads, tag)
@@ -836,18 +845,15 @@ def corrector_rest(run, band, vctrl, fref, core_loads=False, near=None, log=prin
                                            DCC_CHECK, core_loads, tag + "_b%d" % attempt)
         periods += DCC_CHECK
         h, lock, xs = h[skip:], lock[skip:], xs_new[skip:]
-        m = block_means(h)
-        trail.append("x - xr %.4f V: tap 0 %s ps over blocks of 8 periods" % (
-            x_rest, " ".join("%+.2f" % v for v in m * 1e12)))
+        trail.append("from x - xr %.4f V: %s mV, tap 0 %s ps over blocks of 8 periods" % (
+            x_rest, " ".join("%.3f" % v for v in block_means(xs) * 1e3),
+            " ".join("%+.2f" % v for v in block_means(h) * 1e12)))
         log("corrector at band %d, %.4f V: %s" % (band, vctrl, trail[-1]))
-        if settled(h, DCC_FLAT_PS * 1e-12):
+        if settled(xs, DCC_FLAT_V):
             return {"state": state, "start": held_start(state), "dx": float(np.mean(xs[-16:])),
                     "residual": float(np.mean(h[-16:])), "lock_err": float(np.mean(lock[-16:])),
                     "periods": periods}
-        try:
-            _, _, x_rest, _ = fit_relaxation(xs, 0)
-        except FitError:
-            x_rest = xs[-1]
+        x_rest = rest_of(xs)
     raise FitError("the corrector did not come to rest at band %d, %.4f V, %.0f MHz: %s"
                    % (band, vctrl, fref / 1e6, "; ".join(trail)))
 

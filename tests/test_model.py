@@ -295,8 +295,9 @@ class FakeCorrector:
     """loop_dcc.cir's corrector as the relaxation it is fitted with: tap 0's
     high time is `residual` + k (x - x_rest), x frozen until the release."""
 
-    def __init__(self, x_rest=-0.0372, residual=-0.8e-12, k=-4e-9, lag=0.1, gain=0.045):
+    def __init__(self, x_rest=-0.0372, residual=-0.8e-12, k=-4e-9, lag=0.1, gain=0.045, wobble=0.0):
         self.x_rest, self.residual, self.k, self.lag, self.gain = x_rest, residual, k, lag, gain
+        self.wobble = wobble
         self.runs = []
 
     def __call__(self, run, band, vctrl, fref, ic, periods, core_loads, tag):
@@ -309,7 +310,8 @@ class FakeCorrector:
         free = fit.relaxation(self.residual, self.residual + e0, self.lag, self.gain, periods - held,
                               detected=self.residual)
         h = np.concatenate((np.full(held, self.residual + e0), free))
-        xs = self.x_rest + (h - self.residual) / self.k
+        xs = self.x_rest + (h - self.residual) / self.k + self.wobble * np.sin(np.arange(periods) / 5.0)
+        h = self.residual + self.k * (xs - self.x_rest)
         state = {"xline.xdcc.xr": xr, "xline.xdcc.x": xr + xs[-1], "xline.xdcc.r": 1.8,
                  "xline.xdcc.go": 1.8, "xline.xdcc.gob": 0.0}
         return state, (h, np.full(periods, 5e-12), xs)
@@ -342,9 +344,17 @@ class CorrectorRuns(unittest.TestCase):
         self.assertEqual(again["periods"], fit.DCC_CHECK)
 
     def test_corrector_never_at_rest_fails(self):
-        fit.dcc_run = FakeCorrector(lag=0.02, gain=0.004)
+        # a limit cycle of 1 mV never settles
+        fake = fit.dcc_run = FakeCorrector(wobble=1e-3)
         with self.assertRaises(fit.FitError):
             fit.corrector_rest(None, 2, 1.0, 400e6, log=lambda s: None)
+        self.assertEqual(len(fake.runs), 1 + fit.DCC_TRIES)
+
+    def test_rest_of(self):
+        xs = fit.relaxation(-0.0372, -0.05, 0.1, 0.045, 60)
+        self.assertAlmostEqual(fit.rest_of(xs), -0.0372, delta=1e-6)
+        # a slewing run: no fit, its last value
+        self.assertEqual(fit.rest_of(np.linspace(-0.05, -0.06, 30)), -0.06)
 
 
 class Worst(unittest.TestCase):

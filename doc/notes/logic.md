@@ -33,7 +33,7 @@ the register port.
 | fl[2:0] | in | false-lock samplers of taps 3, 2, 1 at tap 0's rising edge |
 | cfg_clk, cfg_we, cfg_addr[2:0], cfg_wdata[7:0] | in | register port, written at the rising edge of cfg_clk |
 | cfg_rdata[7:0] | out | register read, combinational from cfg_addr |
-| hold | out | 1 ties vctrl to V_hold and freezes the duty-cycle corrector |
+| hold | out | 1 ties vctrl to V_hold through the pump |
 | pfd_rst | out | 1 holds the PFD reset and disarmed |
 | band[2:0], trim[4:0] | out | delay band (0 fastest), pump up-current trim (16 matched) |
 | sela[3:0], selb[3:0], w[7:0] | out | interpolator selects (one-hot) and weight (thermometer) |
@@ -141,21 +141,20 @@ a return is missing for TIMEOUT = 32 cfg_clk cycles. A round trip takes 2 to
 f(clk_ctl): 32 serves a cfg_clk up to 9 times clk_ctl.
 
 ref_lost forces hold and pfd_rst, clears lock, sets lol and resets the
-sequencer to its start HOLD. hold freezes the duty-cycle corrector (review
-R17), so the corrector keeps its value through the outage and through the
-first edges of the returning reference, which would otherwise read as one
-very long period. When the return comes back, ref_lost falls, the sequencer
-leaves reset and searches again; lol stays set.
+sequencer to its start HOLD. When the reference comes back, ref_lost
+falls, the sequencer leaves reset and searches again; lol stays set.
 
+The duty-cycle corrector does not depend on the logic for an outage.
+dll_dcc freezes its integrator once the receiver's outputs make no edge
+for 2.4 to 4.7 ns and releases it about 30 ns after the edges return, so
+it keeps its value through any outage, long or short, and through the
+first edges of the returning reference, which would otherwise read as
+one very long period. hold does not reach it, and it integrates through
+HOLD and FAIL whenever the reference is present (review R17, R20, R24).
 An outage shorter than the watchdog's detection time (TIMEOUT cfg_clk
-cycles, 1.28 us at a 40 ns cfg_clk) is not seen by the logic, and the
-corrector is then not frozen by hold. clk_ctl stops with the reference, so
-no logic in its domain can see the outage sooner. On the model the
-corrector reads the outage as one long period and runs to an end of its
-range, and the loop follows tap 0's wrong high time with lock at 1 until the
-corrector has returned (the outage case under Bench). The corrector's
-limited range, and a freeze of its own on a missing reference, must cover
-such outages.
+cycles, 1.28 us at a 40 ns cfg_clk) is not seen by the logic, since
+clk_ctl stops with the reference; lock stays at 1 through it, with the
+corrector at its rest.
 
 ## Interpolator stepper
 
@@ -245,9 +244,9 @@ band. `make model` can then rewrite model/fits and the bench follows.
 | loss of lock | the reference moved so that the band's lock point lies above V_hi: lock lost, relock in the band where the search ends, lol sticky, status; restart clears lol; moved below V_lo: relock in a lower band, where the search ends |
 | window crossed midway | in FALSE-LOCK and in TRIM: back to ACQUIRE, then lock |
 | drift margin | the lock point between V_hm and V_hi: the search steps up to the band where it ends; locked, the reference moved so that vctrl lies between V_hm and V_hi keeps lock (R12). While the model's V_hm equals V_hi, its win_hm sampler offset of -30 mV stands in for the margin, and an info line says so |
-| reference lost | cfg_clk at 2, 4, 1/2.3 and 1/4 clk_ctl periods: no ref_lost over 3000 running cycles; the reference held high for 200 cfg_clk cycles: ref_lost, lock 0, lol, hold, pfd_rst, status; the corrector within 1 ps of its value before the outage when hold rises and within 0.01 ps of that when hold falls (R17); relock with lol kept; a 40-cycle outage held low: relock (R7, R9, R11) |
-| outage | from lock at 400 MHz with the corrector set to its rest ((0.5 - duty) T + DCC_RESIDUAL_PS), the reference held high, then low, for 16 cfg_clk cycles (shorter than the watchdog's response) and for 100: ref_lost only for the long ones; relock within 3000 cycles of the return; for the long ones the corrector held (as in the case above); then up to 2000 cycles: locked at the end, and the corrector back within 2 ps of its rest, or, where 8 time constants (DCC_TAU_NS) exceed those 2000 cycles, closer to its rest than its largest excursion. Info lines give the excursion, the times and how long lock read 1 with the corrector over 10 ps off its rest (R17) |
-| corrector frozen and in range | at every tap 0 edge with hold set, the model's corrector has not moved (R17); at every tap 0 edge, it lies within DCC_RANGE_PS, through every case |
+| reference lost | cfg_clk at 2, 4, 1/2.3 and 1/4 clk_ctl periods: no ref_lost over 3000 running cycles; the reference held high for 200 cfg_clk cycles: ref_lost, lock 0, lol, hold, pfd_rst, status; the corrector within 0.01 ps of its value before the outage until its release, DCC_RELEASE_NS after the reference returns (R17); relock with lol kept; a 40-cycle outage held low: relock (R7, R9, R11) |
+| outage | from lock at 400 MHz with the corrector set to its rest ((0.5 - duty) T + DCC_RESIDUAL_PS), the reference held high, then low, for 16 cfg_clk cycles (shorter than the watchdog's response) and for 100: ref_lost only for the long ones; relock within 3000 cycles of the return, then 2000 cycles locked; over both, the corrector within 1 ps of its rest and lock never read with it over 10 ps off (R17). Info lines give the corrector's largest offset from its rest and the relock time |
+| corrector frozen and in range | at every tap 0 edge within DCC_RELEASE_NS of the first reference edge after a gap of more than DCC_TIMER_NS, the model's corrector has not moved (R17); at every tap 0 edge, it lies within DCC_RANGE_PS, through every case |
 | cosim map | dll_ctrl_cosim against dll_ctrl bit for bit every cycle, paused from a difference of win_hm and win_hi to the next reset |
 
 The corner group (`+group=corner`, every corner) runs lock at 400 and 300

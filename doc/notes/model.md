@@ -16,7 +16,7 @@ lock_hold.
 | File | Block | Equation or behaviour |
 |---|---|---|
 | dll_reference_model.sv | ref_in | period 1/fref, high for ref_duty of it; phase steps move the edges from the next falling edge on |
-| dll_dcc_model.sv | receiver, cell 0, duty corrector | tap 0 follows ref_in by DCC_DELAY_PS; the falling edge moves by the correction c; once a period the detector's output d follows the error, d += (T / DCC_LAG) (H0 - T/2 - DCC_RESIDUAL - d), and the integrator takes c -= (T / DCC_TAU) d, clipped to +-DCC_RANGE; hold freezes c and sets d to 0 (the amplifier off, its output parked); a period over twice the last one (a reference outage) reads at most half the last period of error, and the lag's step is at most the whole error |
+| dll_dcc_model.sv | receiver, cell 0, duty corrector | tap 0 follows ref_in by DCC_DELAY_PS; the falling edge moves by the correction c; once a period the detector's output d follows the error, d += (T / DCC_LAG) (H0 - T/2 - DCC_RESIDUAL - d), and the integrator takes c -= (T / DCC_TAU) d, clipped to +-DCC_RANGE; a reference that makes no edge for DCC_TIMER_NS freezes c, a period with such a gap sets d to 0 (the filters' inputs tied), and c moves again DCC_RELEASE_NS after the edge that ends the gap; at power-on c is 0, the middle of the range |
 | dll_line_model.sv | cells 1 to 4 | tap k = tap 0 delayed by k td, td = (d0 + a / (vx - vctrl)) (1 + tc dT), d0, a, vx each linear in the band, fitted at 300 and 400 MHz and interpolated in the period the line sees |
 | dll_d2s_model.sv | converters A, B, C, F1 to F3 | a delay on both edges; A on tap 0 falling, B on tap 4 rising, C on tap 0 rising |
 | dll_pfd_model.sv | phase detector | two flops set by fb and ref, cleared PFD_RESET_PS after both are set; held clear until the second falling fb edge after rst, PFD_ARM_PS later; dn lags up by PFD_SKEW_PS |
@@ -36,7 +36,7 @@ process that keeps state is edge-triggered.
 
 | Port | Direction | Meaning |
 |---|---|---|
-| hold | in | 1 ties vctrl to V_hold through the pump's hold switch, and freezes the duty-cycle corrector |
+| hold | in | 1 ties vctrl to V_hold through the pump's hold switch; the duty-cycle corrector does not see it |
 | pfd_rst | in | 1 holds the phase detector reset and disarmed |
 | band[2:0] | in | delay band, 0 the fastest |
 | trim[4:0] | in | pump up-current trim, 16 matched |
@@ -108,7 +108,7 @@ result with another bench.
 | model_bbpd.cir | converters A, B, C and dll_bbpd, taps as piecewise-linear sources (tap 4 rising a skew after tap 0 falling), three periods at zero skew, then -4, -1, 0, 1, 4 ps | BBPD_NULL_PS (middle of the step), D2S_DELAY_PS (A), D2S_C_DELAY_PS (C into 45 fF), BBPD_CAPTURE_PS |
 | line_delay.cir | the line at band and vctrl, 9 periods | the line fit at 300 and 400 MHz, eight points each |
 | model_bias.cir, line_delay.cir at the corner's temperature + 20 C | dll_bias's V_hi hot, and the last band-3 point of the fit moved by the change of V_hi | LINE_TC_PER_C, the change of td at a fixed distance below V_hi |
-| loop_dcc.cir | receiver, line with the core's tap loads and dll_bias at the lock point of the band where the model's calibration at 400 MHz ends (run on the measured blocks with provisional corrector values, which the band search does not depend on); the corrector's integrating node held at xr + dx | the rest point dx (mean current into the node zero, secant steps) and DCC_RESIDUAL_PS (tap 0's high time less T/2 there), then 128 periods of free run after a 10 mV kick: DCC_LAG_NS and DCC_TAU_NS, T over the lag and the gain a period of the fit below |
+| loop_dcc.cir | receiver, line and dll_bias, the taps loaded by the converters, their dummies and the interpolator's multiplexer, at the lock point of the band where the model's calibration at 400 MHz ends (run on the measured blocks with provisional corrector values, which the band search does not depend on); dll_line's por low; the corrector started by .ic alone | an approach run of 80 periods from x - xr = -50 mV (xr from the deck's operating point) and the rest its trajectory tends to; then a run started 5 mV off that rest: DCC_LAG_NS and DCC_TAU_NS, T over the lag and the gain a period of the fit below, and DCC_RESIDUAL_PS, the rest of tap 0's high time less T/2 in that fit |
 
 The line's points are band 0 at V_lo, mid-window and V_hi; band 7 at V_lo
 and two points up to where its span reaches 0.6 of the period, judged from
@@ -124,25 +124,44 @@ so the converters' bias starts near its mean under switching; from a start
 with the taps at their levels, A and B took more than ten periods to agree
 within 1 ps.
 
-The corrector's free run is fitted with the model's own equation, the
-detector's output d and the error e (tap 0's high time less its rest)
-starting equal, d += lag (e - d), then e -= gain d, each period. Its loop
-is second order: at tt the free run from -80 ps overshoots to +24 ps about
-36 periods later, which a single time constant cannot follow (rms residual
-11 ps against 4 ps with the lag; model bench at 4d37e8a). The fit fails
-when the lag or the gain ends at a bound of the fit, or when the free run
-covers fewer than two of the slower time constants.
+No source or switch holds a node of the corrector after t = 0. A run
+other than the first starts from the node voltages that the last one
+echoed at its end (every internal node of dll_dcc), with ref_in low as at
+that end and the release node r at 0, so the integrator waits about 30 ns
+for its release, as after a reference outage, while the line starts up
+from its operating point. Started with the release running, the line's
+start-up moved x by 1.3 mV (about 5 ps of tap 0) in the first 14 periods,
+and by 9 mV with ref_in balanced at vdd/2 for the operating point
+(loop_dcc.cir on the netlists of commit 9470023, tt, band 2, vctrl
+1.0018 V, 400 MHz). The release itself moves x by about 0.85 mV for one
+period and 0.2 mV after it (the switches' charge, and o parked at xd),
+which the fit below absorbs.
+
+The kicked run is fitted, from 20 ns after the release on, with the
+model's own equation, d += lag (e - d), then e -= gain d, each period,
+where e is tap 0's high time less its rest and the detector's start d(0)
+is a parameter of the fit, since a kick by .ic of x leaves the detector at
+its rest. Its loop is second order: a single time constant cannot follow
+its overshoot. The fit fails when the lag or the gain ends at a bound of
+the fit, or when the run covers fewer than two of the slower time
+constants. The approach run's rest comes from the same fit on x - xr, sampled at
+tap 0's rising crossings, over whatever span of time constants it covers;
+where it ends at a bound (at ff and 300 MHz the approach from -50 mV to
+the rest near -72 mV slews), the run's last value stands for it.
 
 Not measured by this bench, and given in `model/fit.py` (`FIXED`): the
 sampler's and divider's delays (150 ps each), the receiver and cell 0's
-delay (250 ps) and the corrector's range (+-250 ps). These set when
+delay (250 ps), the corrector's range (+-250 ps), its missing-edge timer
+(3.5 ns; dll_dcc trips 2.4 ns at ff to 4.7 ns at ss after the last edge)
+and its release (30 ns after the edges return). The delays set when
 decisions are taken within a period, not the rows' figures.
 
 ## Rows and figures
 
 | Figure | Definition |
 |---|---|
-| lock_time_us | the longest time from the release of rst_n to lock, at 300 MHz, over the start conditions below; a start that does not lock in 20 us gives 20 |
+| lock_time_us | the longest time from the release of rst_n to lock, at 300 MHz, over the start conditions below: the lock flag, and tap 0's high time within 5 ps of T/2 (row tap0_duty) and the span within 20 ps of T/2 (row static_phase_error) every period from then to 2 us after the flag, whichever is later; a start that does not lock in 20 us, or whose tap 0 or span is outside its limit in the last microsecond of the run, gives 20 |
+| dcc_at_trim_ps, dcc_at_lock_ps | information: tap 0's high time less T/2 where the last trim search starts and at the lock flag, in the start with the longest lock time |
 | bw_max_mhz | largest g fref / 2 pi over every band's lock points inside the window at 300, 310 .. 400 MHz, with g = K I S / C, S = 4 dtd/dvctrl at the lock point and I the larger of the down current and the up current at trim 29 (the highest code the logic keeps) |
 | bw_step_mhz | information: the same from the model's own step response at that point (trim 16, a 100 ps step): g from a fit of A (1 - g)^n + B over 16 periods, B taking the corrector's slow move |
 | trim_margin_codes | fewest codes left at either end, min(trim, 31 - trim), over the calibrations of the lock-time runs and a calibration at 400 MHz; a calibration that does not lock counts as 0 |
@@ -151,11 +170,13 @@ decisions are taken within a period, not the rows' figures.
 | run_s | the bench's own run time |
 
 Start conditions of lock_time (the logic starts every search from its
-reset HOLD, with trim 16 and band 0): the divider's four counts, each
-once with the detector's flops all clear and the corrector at -250 ps and
-once with the flops all set and the corrector at +250 ps, vctrl at V_hold;
-once vctrl at 0 V with only up set, and once at the clamp with only dn
-set (ten starts).
+reset HOLD, with trim 16 and band 0; the reference runs from 100 ns before
+rst_n rises): the divider's four counts, each once with the detector's
+flops all clear and the corrector at -250 ps and once with the flops all
+set and the corrector at +250 ps (the ends of its range, review R24),
+vctrl at V_hold; once vctrl at 0 V with only up set, and once at the clamp
+with only dn set, each with the corrector at 0 ps, where dll_dcc's
+power-on switch puts it (ten starts).
 
 Run conditions of the bench: arbiter jitter 1 ps rms and sampler noise
 1 mV rms in every run, each run with its own seed. In the 50 us hold the
@@ -271,9 +292,21 @@ the files, so it breaks the logic bench until its cases follow.
 | `read_svh(path)` | the parameters of a `model/fits` file and its first line |
 | `read_current_svh(path)` | the same, refused unless the file's netlist digest equals `netlist_digest()` of the files now |
 | `netlist_digest()` | sha256 over the names and contents of blocks/*.spice and levels/*.spice |
-| `measure_dcc(run, band, vctrl, fref)` | the corrector's DCC_LAG_NS, DCC_TAU_NS and DCC_RESIDUAL_PS at that point, and its rest dx |
+| `measure_dcc(run, band, vctrl, fref)` | the corrector's DCC_LAG_NS, DCC_TAU_NS and DCC_RESIDUAL_PS at that point, and its rest x - xr |
+| `corrector_rest(run, band, vctrl, fref, core_loads=False, near=None)` | the corrector at rest on loop_dcc.cir at that point, with the doubler and the interpolator on the line when core_loads is true: every internal node of dll_dcc (`state`, named `xline.xdcc.NODE`), the same with the release restarted for a deck's .ic lines (`start`), x - xr, tap 0's high time less T/2 and the lock error (tap 4's rising crossing less tap 0's falling one) there, and the periods it simulated; `near`, an earlier result at a nearby point, saves the approach run |
 | `calibrate(params, fref)` | `{"band", "trim", "vctrl", "lock_us"}` of the logic and the model from reset at fref |
 | `phase_step(params, band, trim, fref, step_ps, duration_s)` | arrays, one value a reference period from the step: time (s), the span tap 0 to tap 4 less its mean over the 64 periods before the step (s), and the detector's error at its inputs (s; the feedback edge less the nearer reference edge, positive when the feedback is late) |
+
+corrector_rest makes the approach run of measure_dcc, then runs of 64
+periods, each from the last one's end with x moved to the rest the last
+trajectory tends to, until the means of x - xr over the last three blocks
+of 8 periods agree within 0.2 mV (1 ps of tap 0 or less at every corner);
+three such runs at most, else it fails. x is judged rather than tap 0,
+whose high time scatters by 1 to 4 ps from period to period once the
+doubler and the interpolator load the line and the integrator runs. The doubler and the interpolator make a period cost about
+twice as much. A deck started from `start` must leave the release
+switches' gates go and gob to its operating point (they are not in it),
+and should start with ref_in low, as loop_dcc.cir does.
 
 `sim.step_spans(params, band, trim, fref, step_ps, periods)` runs the same
 step and returns the span error of each pulse from the stepped one on (the
