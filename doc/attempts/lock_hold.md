@@ -16,11 +16,11 @@ search stops in band 2 or 3 there depends on the samplers' noise, since
 band 2's lock point lies within their noise of V_hi. This is review R12's
 case.
 
-## 2. The pump helper's dll_bias and dll_pump (V_hm = V_hi - 85 mV at ff)
+## 2. A revised dll_bias and dll_pump (V_hm = V_hi - 85 mV at ff)
 
-A copy of this branch with blocks/dll_bias.spice and blocks/dll_pump.spice
-from the pump helper's working tree (not yet merged; their new ports
-vclamp and vhm, and line_delay.cir's dll_bias line given the two ports),
+A copy of this branch with a revision of blocks/dll_bias.spice and
+blocks/dll_pump.spice that was not yet merged (their new ports vclamp and
+vhm, and line_delay.cir's dll_bias line given the two ports),
 `signoff sim signoff/dll.toml model --corner ff`: V_hm 1.0841 V, V_hi
 1.1691 V. The 400 MHz hold locked in band 5 at 1.0799 V and kept lock
 (lol_events 0), but at 300 MHz every start ended in FAIL in band 7:
