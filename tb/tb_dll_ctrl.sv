@@ -991,8 +991,8 @@ module tb_dll_ctrl;
     check(distance(c_far, c0) < 1.0 && wrong == 0,
           $sformatf("%s: R17: corrector %0.2f ps from its rest at most, lock read 1 for %0d cycles over 10 ps off",
                     what, c_far - c0, wrong));
-    $display("info %s: %s: ref_lost %0d, relock %0.2f us after the return, corrector at rest %0.2f ps, largest offset from it %+0.3f ps",
-             corner, what, seen_lost, (t_lock - t_ret) * 1.0e-6, c0, c_far - c0);
+    $display("info %s: %s: ref_lost %0d, relock %0.2f us after the return, corrector at rest %0.2f ps, largest offset from it %0.3f ps",
+             corner, what, seen_lost, (t_lock - t_ret) * 1.0e-6, c0, distance(c_far, c0));
   endtask
 
   task automatic case_outage();
