@@ -264,77 +264,59 @@ return after release. Each phase must end locked.
 
 ## Results
 
-`signoff sim signoff/dll.toml logic` with the bench of commit 44b5eea, run
-twice: on the committed parameters of model/fits (commit 4136006), and in a
-scratch copy whose model/fits were replaced by the files that the model
-bench wrote at commit b6b24fb (`signoff sim signoff/dll.toml model --corner
-C` for tt, ss and ff, each run's spec/model/C/model/fit.svh copied to
-model/fits/C.svh). Those differ from the committed ones in the line's and
-the pump's fits, in V_hm (85 to 89 mV below V_hi instead of equal to it),
-the hold switch's conductance and the corrector (DCC_TAU_NS 71.9, 25,000
-and 23.4 ns at tt, ss and ff against 100; DCC_RESIDUAL_PS -0.88, -2.89 and
-0.54 against 0). The ss time constant is the bound of the model bench's
-relaxation fit (a decay of 1e-4 a period), since its free run there did not
-decay.
+`signoff sim signoff/dll.toml logic` at commit a65e3de, on the model's fits
+of commit 96c9a07 (written by `make model` at 2c35b43, on the decoupled
+corrector: DCC_TAU_NS 50.8, 65.8 and 66.5 ns, DCC_RESIDUAL_PS -1.00, -0.26
+and -1.08 ps at tt, ss and ff).
 
-| Figure | Committed fits | Fits of b6b24fb | Row |
-|---|---|---|---|
-| failures | 0 (874,741 checks) | 0 (807,416 checks) | logic_failures, met |
-| out_of_range_flagged | 1 | 1 | logic_out_of_range, met |
-| line_coverage_pct | 99.4 (350 of 352 lines) | 99.4 | logic_coverage, met |
-| run_s | 71 | 68 | |
-
-The same bench on the fits of commit 7202d8c (model/fits of commit
-5cdc440), which failed 10 checks at tt before the cases took their values
-from the fits: failures 0 (804,820 checks), out_of_range_flagged 1,
-line_coverage_pct 99.4, 74 s.
+| Figure | Value | Row |
+|---|---|---|
+| failures | 0 (988,982 checks) | logic_failures, met |
+| out_of_range_flagged | 1 | logic_out_of_range, met |
+| line_coverage_pct | 99.4 (350 of 352 lines) | logic_coverage, met |
+| run_s | 71 | |
 
 The two lines not run are the `$error` lines of the assertions in dll_ctrl
 and dll_pi_step, which never fire.
 
-| Run (committed fits) | Checks | Time |
+| Run | Checks | Time |
 |---|---|---|
-| Verilator build (two jobs, while the Icarus runs go on) | | about 55 s |
-| whole bench, tt, Verilator | 680,204 | 14 s |
-| corner group, tt / ss / ff, Icarus | 63,899 / 60,807 / 65,166 | 5 / 5 / 5 s |
-| reset test, tt, Icarus | 4,664 | 1 s |
+| whole bench, tt, Verilator | 660,711 | 15 s |
+| corner group, tt / ss / ff, Icarus | 106,162 / 108,007 / 109,004 | 9 / 12 / 10 s |
+| reset test, tt, Icarus | 5,097 | 2 s |
 
-The corner group's figures (Icarus, same runs), committed fits first, then
-the fits of b6b24fb:
+The Verilator build (two jobs) takes most of the rest, while the Icarus
+runs go on. The corner group's figures, same run:
 
 | Case | tt | ss | ff |
 |---|---|---|---|
-| lock from reset at 400 MHz: time, band, trim | 2.19 us, 0, 19 / 2.60 us, 2, 15 | 2.19 us, 0, 18 / 2.19 us, 0, 14 | 2.56 us, 2, 22 / 3.07 us, 5, 15 |
-| lock from reset at 300 MHz | 3.44 us, 2, 19 / 3.88 us, 4, 15 | 4.17 us, 1, 18 / 3.56 us, 2, 14 | 4.07 us, 5, 22 / 4.45 us, 7, 16 |
-| trim at -30 / +30 ps (the trim's reach from them) | 13 / 24, 10 / 21 (87 ps) | 14 / 22, 10 / 18 (120 ps) | 11 / 27, 7 / 23 (60 ps) |
+| lock from reset at 400 MHz: time, band, trim | 2.59 us, 2, 15 | 2.49 us, 1, 14 | 3.07 us, 5, 15 |
+| lock from reset at 300 MHz | 3.88 us, 4, 15 | 3.48 us, 2, 14 | 4.45 us, 7, 16 |
+| trim at -30 / +30 ps (the trim's reach from them) | 10 / 21 (87 ps) | 10 / 18 (120 ps) | 7 / 23 (60 ps) |
 | offset of twice the reach, either sign | FAIL, trim 31 / 0 | FAIL, trim 31 / 0 | FAIL, trim 31 / 0 |
-| too slow: FAIL in band 7 | 162 / 162 MHz | 142 / 140 MHz | 213 / 216 MHz |
-| too fast: FAIL in band 0 | 1138 / 1150 MHz | 918 / 921 MHz | 1520 / 1536 MHz |
-| three times a locked reference: false-lock rejections, then FAIL | 1095 MHz, 8 / 1004 MHz, 4 | 1109 MHz, 1 / 1065 MHz, 1 | 1246 MHz, 4 / 1371 MHz, 4 |
+| too slow: FAIL in band 7 | 163 MHz | 142 MHz | 215 MHz |
+| too fast: FAIL in band 0 | 1156 MHz | 935 MHz | 1536 MHz |
+| three times a locked reference: false-lock rejections, then FAIL | 1010 MHz, 4 | 1078 MHz, 6 | 1368 MHz, 4 |
 
-The outage case, same runs. Every outage ended locked with the corrector
-inside its range. The watchdog saw every 100-cycle outage and none of the
-16-cycle ones, and through each one that it saw the corrector held its
-rest exactly; the loop relocked 2.31 to 3.19 us after the return, by a new
-search.
+The outage case, same run. The model's corrector froze at the first
+missing edge of every outage, 16 or 100 cfg_clk cycles, held high or low,
+and came back to its rest exactly: its largest offset from the rest over
+the outage, the relock and 2000 cycles after it reads 0.000 ps at every
+corner, so lock never read 1 with the corrector off its rest. The
+watchdog saw every 100-cycle outage and none of the 16-cycle ones.
 
-| 16-cycle outage (not seen) | tt | ss | ff |
+| Outage | tt | ss | ff |
 |---|---|---|---|
-| committed fits, held high: corrector's end, back at rest, lock read 1 while over 10 ps off | -250 ps, 0.52 us, 360 ns | the same | the same |
-| committed fits, held low | +246.9 ps, 2.07 us, 60 ns (lock lost for 36 cycles on the way) | +246.9 ps, 0.41 us, 250 ns | +246.9 ps, 2.06 us, 50 ns (37 cycles) |
-| fits of b6b24fb, held high | -250 ps, 0.37 us, 260 ns | -250 ps, at -45.6 ps after 20 us, 16.9 us (lock lost for 314 cycles) | -250 ps, 0.12 us, 90 ns |
-| fits of b6b24fb, held low | +245.6 ps, 0.29 us, 180 ns | +250 ps, at +179.6 ps after 20 us, 20.0 us | +236.7 ps, 0.09 us, 60 ns |
+| 16 cycles, held high or low: lock kept through it | yes | yes | yes |
+| 100 cycles, held high or low: relock after the return, by a new search | 2.71 us | 2.61 us | 3.19 us |
 
-A short outage is not seen by the logic, so lock stays at 1 while the
-model's corrector returns from an end of its range and the span follows tap
-0's wrong high time. With the corrector's fitted time constant at ss that
-lasts about 20 us. This is the part of review R17 that only a freeze of the
-corrector's own can remove (pending review_R17_short_outage).
+The model has no charge step at the release. On transistors the release
+moves x by about 0.85 mV for a period and 0.2 mV after it (about 1 ps of
+tap 0 at tt; loop_dcc.cir on the netlists of commit 9470023, tt, band 2,
+400 MHz); the line bench's outage rows hold that excursion.
 
-The reference-loss case at tt (committed fits): the corrector held its
-125 ps through every outage that the watchdog saw. A 400 ns outage with
-cfg_clk at 2 and 4 clk_ctl periods was not seen, hold was not set, and the
-corrector stood at 243.8 ps when the loop read lock again.
+In the reference-loss case at tt every outage, seen or not, left the
+corrector at its 124.00 ps.
 
 The planted faults and the runs that catch them are on the page of the
 logic's faults.

@@ -19,25 +19,20 @@ it rather than lint.
 
 ## Runs
 
-Each patch applied with `patch -p1` to a copy of the working tree of commit
-44b5eea, then `signoff sim signoff/dll.toml logic` in that copy, once with
-the committed model/fits (commit 4136006) and once with the fits that the
-model bench wrote at commit b6b24fb (the logic's page, Results):
+Each patch applied with `patch -p1` to a checkout of commit a65e3de (the
+model's fits of commit 96c9a07, written by the model bench at 2c35b43 on
+the decoupled corrector), then `signoff sim signoff/dll.toml logic` in
+that checkout:
 
-| Patch | Fits | failures | out_of_range_flagged | line_coverage_pct | run_s | Rows |
-|---|---|---|---|---|---|---|
-| none | committed | 0 | 1 | 99.4 | 71 | all three met |
-| none | b6b24fb | 0 | 1 | 99.4 | 68 | all three met |
-| logic_false_lock_disabled | committed | 21 | 0 | 93.8 | 77 | logic_failures and logic_out_of_range missed |
-| logic_false_lock_disabled | b6b24fb | 21 | 0 | 93.8 | 101 | logic_failures and logic_out_of_range missed |
-| logic_oor_flag_never | committed | 60 | 0 | 99.4 | 70 | logic_failures and logic_out_of_range missed |
-| logic_oor_flag_never | b6b24fb | 60 | 0 | 99.4 | 103 | logic_failures and logic_out_of_range missed |
-| logic_lol_equal_decisions | committed | 48 | 1 | 99.2 | 79 | logic_failures missed |
-| logic_lol_equal_decisions | b6b24fb | 43 | 1 | 99.2 | 82 | logic_failures missed |
-| logic_wd_free_toggle | committed | 154 | 1 | 99.2 | 111 | logic_failures missed |
-| logic_wd_free_toggle | b6b24fb | 155 | 1 | 99.2 | 91 | logic_failures missed |
+| Patch | failures | out_of_range_flagged | line_coverage_pct | run_s | Rows |
+|---|---|---|---|---|---|
+| none | 0 | 1 | 99.4 | 71 | all three met |
+| logic_false_lock_disabled | 21 | 0 | 93.8 | 63 | logic_failures and logic_out_of_range missed |
+| logic_oor_flag_never | 60 | 0 | 99.4 | 84 | logic_failures and logic_out_of_range missed |
+| logic_lol_equal_decisions | 54 | 1 | 99.2 | 75 | logic_failures missed |
+| logic_wd_free_toggle | 139 | 1 | 99.2 | 77 | logic_failures missed |
 
-The cases that caught each fault, on both sets of fits:
+The cases that caught each fault:
 
 - False-lock detector disabled: the harmonic case at every corner (a locked
   loop whose reference moves to three times its frequency stays locked on
@@ -48,12 +43,13 @@ The cases that caught each fault, on both sets of fits:
   fail output, no status fail bit.
 - Loss of lock on equal decisions: every lock case's calibration check
   (lock lost within 512 cycles, the trim walking 5 to 8 codes), the
-  constant-decision case (R3), the drift-margin case, and the outage case
-  (no lock before an outage).
+  constant-decision case (R3), the drift-margin case, the reference-loss
+  case (lock lost while running) and the outage case (lock lost after the
+  relock, and at ss no lock before an outage).
 - Watchdog sampling a toggle: the bench's cfg_clk of 40 ns against a 10 ns
   clk_ctl at 400 MHz aliases the toggle from the start, so ref_lost forces
   hold in the manual, crossing, lock and outage cases, at every corner.
 
-A fault's copy runs more checks than the clean project (up to 2.78 million
-against 0.87 million): the monitors check every cycle, and a case that waits
-for an event that never comes runs to its limit.
+A fault's checkout runs more checks than the clean project (up to 1.69
+million against 0.99 million): the monitors check every cycle, and a case
+that waits for an event that never comes runs to its limit.
