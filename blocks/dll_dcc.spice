@@ -2,7 +2,7 @@
 .subckt dll_dcc tap0p tap0n rxp rxn ofp ofn por ibias VDD VSS
 * bias
 XB0 ibias ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=10 m=10 $ ibias diode, 1 uA a finger
-XAT sa ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=2 m=2 $ detector tail, 2 uA, never switched: sets the loop gain with XCX
+XAT sa ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=1 $ detector tail, 1 uA, never switched: sets the loop gain with XCX, and the integrator's slew before the timer freezes it on a missing edge
 XRS xr ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=1 $ 1 uA: xr sits where xa sits at balance
 XDS xd ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=3 m=3 $ 3 uA, more than the amplifier's 2: a parked o stays within about 40 mV of xr
 XB2 s2 ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=36 m=36 $ stage 2 tail, 36 uA: +-18 uA into cell 0's 60 kohm offset network
@@ -74,8 +74,8 @@ XPA da da VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=3 m=3
 XPB db db VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=3 m=3
 XOA ofp da VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=3 m=3 $ x high: current into ofp
 XOB ofn db VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=3 m=3 $ x low: current into ofn
-XCP ofp VDD sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mf=1 $ 100 fF: holds ofp against cell 0's edges through its load gates, as the reference stops and starts
-XCN ofn VDD sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mf=1 $ as XCP
+XCP ofp VDD sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=1 $ 300 fF: holds ofp against cell 0's edges through its load gates as the reference stops and starts (18 ns with the network, under the loop's 100 ns)
+XCN ofn VDD sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=1 $ as XCP
 
 * --- estimated wire loads (removed once the block is drawn) ---
 Cw_tap0p tap0p VSS 2f  $ about 10 um: placed beside the restoring cell
