@@ -49,7 +49,7 @@ DCC_FLAT_V = 0.2e-3
 DCC_RELEASE = "r"
 DCC_GATES = ("go", "gob")
 DCC_KICK_V = 0.005
-DCC_FREE = 88
+DCC_FREE = 112
 DCC_SPAN_TAUS = 2.0
 NETLISTS = ("blocks/*.spice", "levels/*.spice")
 
