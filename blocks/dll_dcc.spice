@@ -50,6 +50,7 @@ XIS run VSS VSS VDD VDD stop sky130_fd_sc_hd__inv_1
 * slow release: r falls at once on a missing edge and rises over about
 * 30 ns, so the filters have recovered before the integrator runs again
 XRN r stop VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=1 $ discharges r within a nanosecond
+XRR r por VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=1 $ power-on freezes the integrator too: with it running, the amplifier's offset current dragged x and xr together
 XRQ r pr VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 mult=1 $ 1 uA into r
 XKr r VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 mf=1 $ about 37 fF: 30 ns (tt) to 36 ns (ss) to the inverter's threshold
 XIr r VSS VSS VDD VDD gob sky130_fd_sc_hd__inv_1
