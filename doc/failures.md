@@ -48,6 +48,9 @@ block's design notes give the figures and the runs in full.
 | Cell 0 on a fixed bias at a fixed overdrive in band 7: 20 ps per mV of x at ss, 1.71 V, -40 C, and a range that lost tap 0's edges at both ends (scratch, while building commit 9470023) | cell 0 is slow in the cold at a fixed overdrive | band 4, no cold boost on vfix, and stage 2 in strong inversion |
 | Stage 2's reference moved by 6 to 7 mV as the reference stopped and restarted (scratch, while building commit 9470023) | the missing-edge timer's current sinks hung on the corrector's shared bias line, and their drain edges coupled into its gate line | the timer's own bias line (tn) |
 | The amplifier's output, parked on a 1 uA diode, railed at 1.7 V during an outage, and the integrator took a 2 mV step when it resumed (scratch, while building commit 9470023) | the filters, still on a stopped tap 0, drove the amplifier to one side, and its 2 uA outweighed the 1 uA park | the filters' inputs tied together while frozen, and the park node at 3 uA |
+| Tap 0 still 5 to 9 ps off after a 100 ns reference outage at ss, with the corrector's time constant about 45 ns (scratch, while building commit 4be888f) | the amplifier slewed the integrator for the 2.6 to 3.6 ns between the missing edge and the timer's freeze at its full 2 uA | detector tail 1 uA: half the slew, and a time constant of about 100 ns (commit 4be888f) |
+| Cell 0's first edges after an outage moved ofp less ofn by 17 mV, 10 ps of tap 0 decaying over about 10 ns (scratch, ss, while building commit 478f476) | cell 0's outputs couple into ofp and ofn through its load gates, and the network's 100 fF held them loosely | 300 fF on ofp and ofn (commit 478f476) |
+| One doubler mismatch sample at ss (seed 3) started with x and xr both at 1.59 V and ran away (doubler bench while its decks moved to a power-on start) | with por tying x to xr and the integrator's switch closed, the amplifier's offset current flowed into xr's 1 uA diode and dragged both | power-on also discharges the release node, so the integrator is frozen while por is high and for about 30 ns after (commit b25b95a) |
 
 ## Converters, arbiter, samplers ("Converters, bang-bang detector and samplers")
 
