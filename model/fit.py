@@ -41,7 +41,8 @@ FIXED = {
 DCC_FREF = 400e6
 PROVISIONAL_DCC = {"DCC_TAU_NS": 50.0, "DCC_LAG_NS": 25.0, "DCC_RESIDUAL_PS": 0.0}
 DCC_START_V = -0.05
-DCC_APPROACH = 80
+DCC_APPROACH = 56
+DCC_REST_APPROACH = 112
 DCC_CHECK = 64
 DCC_TRIES = 3
 DCC_RELEASE_MARGIN_NS = 20.0
@@ -49,7 +50,7 @@ DCC_FLAT_V = 0.2e-3
 DCC_RELEASE = "r"
 DCC_GATES = ("go", "gob")
 DCC_KICK_V = 0.005
-DCC_FREE = 112
+DCC_FREE = 144
 DCC_SPAN_TAUS = 2.0
 NETLISTS = ("blocks/*.spice", "levels/*.spice")
 
@@ -127,24 +128,25 @@ def band_top(shape, ratio, td_max, window):
     return min(max(v, lo), hi)
 
 
-def measure_line(run, window, frefs, log):
+def measure_line(run, window, frefs, log, start=""):
     """Measures and fits the line at each reference of frefs. Band 0 is
     measured at V_lo, mid-window and V_hi; bands 7 and 3 from V_lo up to
     where their span reaches LINE_SPAN_TOP of the period, judged from
     band 0's shape and band 7's delay at V_lo. A delay that is not valid is
-    measured again halfway to the band's last valid point, twice at most."""
+    measured again halfway to the band's last valid point, twice at most.
+    `start`: lines for each run's params.spice (line_start)."""
     lo, hi = window
     out = {}
     for fref in frefs:
         pts = []
 
         def point(band, v, below):
-            td = _cell_delay(run, band, v, fref)
+            td = _cell_delay(run, band, v, fref, start)
             for _ in range(2):
                 if valid_delay(td, fref, below[1]):
                     break
                 v = (v + below[0]) / 2
-                td = _cell_delay(run, band, v, fref)
+                td = _cell_delay(run, band, v, fref, start)
             if not valid_delay(td, fref, below[1]):
                 raise FitError("band %d: no valid delay near %.3f V at %.0f MHz" % (band, v, fref / 1e6))
             pts.append((band, v, td))
@@ -182,14 +184,28 @@ def valid_delay(td, fref, below=None):
     return td is not None and 4 * td <= LINE_SPAN_MAX / fref and (below is None or td > below)
 
 
-def _cell_delay(run, band, v, fref):
+def _cell_delay(run, band, v, fref, start=""):
+    """Mean cell delay of cells 1 to 4 (s) from line_delay.cir, or None
+    where no edge passes."""
     try:
-        return simlib.cell_delay(run, band, v, fref, ncyc=LINE_CYCLES)
+        vals = run.sim("line_delay.cir", {"band": band, "vctrl": "%.5f" % v, "fref": fref, "ncyc": LINE_CYCLES},
+                       tag="td_b%d_%.4f_%dM" % (band, v, fref / 1e6), may_fail=True, extra=start)
     except simlib.SimError as exc:
         # where no edge passes, the deck's sum of failed measures is an error
         if "RHS" in str(exc):
             return None
         raise
+    return vals["td_ps"] * 1e-12 if vals.get("td_ps", 0) > 0 else None
+
+
+def line_start(run, extra=""):
+    """An .ic line for line_delay.cir that starts the corrector's integrator
+    at its reference xr (from loop_dcc.cir's operating point with `extra`),
+    the middle of its range. Left where that deck's own start puts it, x
+    sat at an end of the range at ss with the corrector of commit 4be888f,
+    and band 7 passed no edge to tap 3 at V_lo and 400 MHz."""
+    op, _ = dcc_run(run, 0, 0.9, LINE_FREFS[0], {}, 0, False, "xr_op", extra=extra)
+    return ".ic v(xline.xdcc.x)=%.6f\n" % op["xline.xdcc.xr"]
 
 
 # instances written from the blocks' port lists, so that a port added at
@@ -607,7 +623,7 @@ def measure(run, fref=None, log=print):
 
     window = (bias["BIAS_V_LO"], bias["BIAS_V_HI"])
     frefs = (fref,) if fref else LINE_FREFS
-    lines = measure_line(run, window, frefs, log)
+    lines = measure_line(run, window, frefs, log, line_start(run))
     for f, tag in zip(LINE_FREFS, ("300", "400")):
         coef = lines[f][0] if f in lines else lines[frefs[0]][0]
         for key, val in coef.items():
@@ -641,9 +657,10 @@ def measure_tempco(run, p, temp, point, fref):
                   extra=bias_instance(run)[0] + ".temp %g\n" % (temp + TEMP_STEP))
     if "vhi" not in hot:
         raise FitError("model_bias.cir printed no vhi")
+    hotter = ".temp %g\n" % (temp + TEMP_STEP)
     vals = run.sim("line_delay.cir", {"band": band, "vctrl": "%.5f" % (v + hot["vhi"] - p["BIAS_V_HI"]),
                                       "fref": fref, "ncyc": LINE_CYCLES},
-                   tag="td_hot", extra=".temp %g\n" % (temp + TEMP_STEP), may_fail=True)
+                   tag="td_hot", extra=hotter + line_start(run, hotter), may_fail=True)
     if "td_ps" not in vals or not valid_delay(vals["td_ps"] * 1e-12, fref):
         raise FitError("line delay for the temperature coefficient not measured")
     return (vals["td_ps"] * 1e-12 / td - 1) / TEMP_STEP
@@ -735,13 +752,14 @@ def dcc_nodes(run):
     return nodes
 
 
-def dcc_run(run, band, vctrl, fref, ic, periods, core_loads, tag):
+def dcc_run(run, band, vctrl, fref, ic, periods, core_loads, tag, extra=""):
     """loop_dcc.cir for `periods` periods, started by .ic of `ic` (node:
     volts) with ref_in low, as at the end of a run, or its operating point
-    when periods is 0. Returns the state of the corrector's nodes at the end
-    and, for a run, its cycles (dcc_cycles)."""
+    when periods is 0; `extra`, more lines for params.spice. Returns the
+    state of the corrector's nodes at the end and, for a run, its cycles
+    (dcc_cycles)."""
     prefix = "xline.xdcc."
-    extra = simlib.state_lines(prefix[:-1], dcc_nodes(run))
+    extra += simlib.state_lines(prefix[:-1], dcc_nodes(run))
     extra += "".join(".ic v(%s)=%.9g\n" % kv for kv in sorted(ic.items()))
     if core_loads:
         extra += CORE_LOADS
@@ -802,13 +820,13 @@ def rest_of(xs):
         return float(xs[-1])
 
 
-def approach(run, band, vctrl, fref, core_loads, tag):
-    """A free run of DCC_APPROACH periods with the integrator started
+def approach(run, band, vctrl, fref, core_loads, tag, periods):
+    """A free run of `periods` periods with the integrator started
     DCC_START_V from xr (xr from the operating point). Returns its end
     state, its cycles and the rest x - xr that it tends to (rest_of)."""
     op, _ = dcc_run(run, band, vctrl, fref, {}, 0, core_loads, tag + "_op")
     ic = {"xline.xdcc.x": op["xline.xdcc.xr"] + DCC_START_V, "xline.xdcc." + DCC_RELEASE: 0.0}
-    state, cycles = dcc_run(run, band, vctrl, fref, ic, DCC_APPROACH, core_loads, tag + "_a")
+    state, cycles = dcc_run(run, band, vctrl, fref, ic, periods, core_loads, tag + "_a")
     return state, cycles, rest_of(cycles[2][release_periods(fref):])
 
 
@@ -826,16 +844,17 @@ def corrector_rest(run, band, vctrl, fref, core_loads=False, near=None, log=prin
       residual  tap 0's high time less T/2 at rest (s)
       lock_err  tap 4's rising crossing less tap 0's falling one (s)
       periods   reference periods simulated
-    The rest is approached from approach(), or from `near`, a result of
-    this function at a nearby point, which saves that run. Runs of
-    DCC_CHECK periods then follow, each from the last one's end
-    (held_start) with x moved to the rest the last one tends to (rest_of),
-    until x - xr is settled() within DCC_FLAT_V, DCC_TRIES at most. The
-    residual and the lock error are means over the last 16 periods."""
+    The rest is approached from approach() over DCC_REST_APPROACH periods,
+    or from `near`, a result of this function at a nearby point, which
+    saves that run. Runs of DCC_CHECK periods then follow, each from the
+    last one's end (held_start) with x moved to the rest the last one tends
+    to (rest_of), until x - xr is settled() within DCC_FLAT_V, DCC_TRIES at
+    most. The residual and the lock error are means over the last 16
+    periods."""
     tag = "dcc_b%d_%.4f_%s" % (band, vctrl, "core" if core_loads else "line")
     if near is None:
-        state, (_, _, xs), x_rest = approach(run, band, vctrl, fref, core_loads, tag)
-        periods = DCC_APPROACH
+        state, (_, _, xs), x_rest = approach(run, band, vctrl, fref, core_loads, tag, DCC_REST_APPROACH)
+        periods = DCC_REST_APPROACH
     else:
         state, xs, x_rest, periods = near["state"], [near["dx"]], near["dx"], 0
     skip = release_periods(fref) + 2
@@ -863,7 +882,7 @@ def measure_dcc(run, band, vctrl, fref, log=print):
     leaves on tap 0's high time there, and its detector's lag and
     integrator's time constant, from a free run started DCC_KICK_V off the
     rest that approach() finds."""
-    state, (_, _, xs), x_rest = approach(run, band, vctrl, fref, False, "dcc")
+    state, (_, _, xs), x_rest = approach(run, band, vctrl, fref, False, "dcc", DCC_APPROACH)
     skip = release_periods(fref)
     _, (h, lock, xs) = dcc_run(run, band, vctrl, fref, held_start(state, x_rest + DCC_KICK_V - xs[-1]),
                                DCC_FREE + skip, False, "dcc_kick")

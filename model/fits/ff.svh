@@ -1,24 +1,24 @@
-// written by model/fit.py from signoff sim signoff/dll.toml model --corner ff at commit 2c35b43
-// netlists blocks/*.spice levels/*.spice: sha256 a0202a07a468c7c980ceff8fb5cc733deb7ebe1e2fb67f632e441139e2c3ecff
+// written by model/fit.py from signoff sim signoff/dll.toml model --corner ff at commit 1f2c8fa
+// netlists blocks/*.spice levels/*.spice: sha256 9390b99736e897ced4fd76be7f0fa6d829643ed417357cd963f1646ee889bb8a
 package dll_fit;
   localparam real SUPPLY_V = 1.890000e+00;
   localparam real BIAS_V_LO = 8.781920e-01;
   localparam real BIAS_V_HI = 1.169090e+00;
   localparam real BIAS_V_HM = 1.084050e+00;
   localparam real BIAS_V_HOLD = 7.832670e-01;
-  localparam real LINE_D0_300 = -4.017989e+01;
-  localparam real LINE_D0B_300 = -4.648637e+00;
-  localparam real LINE_A_300 = 9.684195e+01;
-  localparam real LINE_AB_300 = 1.596582e+01;
-  localparam real LINE_VX_300 = 1.506412e+00;
-  localparam real LINE_VXB_300 = 4.314048e-03;
-  localparam real LINE_D0_400 = -3.560567e+01;
-  localparam real LINE_D0B_400 = -4.365452e+00;
-  localparam real LINE_A_400 = 9.579188e+01;
-  localparam real LINE_AB_400 = 1.643940e+01;
-  localparam real LINE_VX_400 = 1.515029e+00;
-  localparam real LINE_VXB_400 = 7.533980e-03;
-  localparam real LINE_TC_PER_C = 1.138190e-03;
+  localparam real LINE_D0_300 = -3.962024e+01;
+  localparam real LINE_D0B_300 = -5.160076e+00;
+  localparam real LINE_A_300 = 9.546391e+01;
+  localparam real LINE_AB_300 = 1.536772e+01;
+  localparam real LINE_VX_300 = 1.500800e+00;
+  localparam real LINE_VXB_300 = 1.667559e-03;
+  localparam real LINE_D0_400 = -1.624728e+01;
+  localparam real LINE_D0B_400 = -4.128727e+00;
+  localparam real LINE_A_400 = 7.596033e+01;
+  localparam real LINE_AB_400 = 1.432685e+01;
+  localparam real LINE_VX_400 = 1.456487e+00;
+  localparam real LINE_VXB_400 = 4.597250e-03;
+  localparam real LINE_TC_PER_C = 1.166638e-03;
   localparam real PUMP_V_REF = 1.023641e+00;
   localparam real PUMP_IDN = 1.332845e-04;
   localparam real PUMP_IDN_SLOPE = 4.557953e-02;
@@ -40,9 +40,9 @@ package dll_fit;
   localparam real D2S_C_DELAY_PS = 2.154018e+02;
   localparam real BBPD_NULL_PS = 5.000000e-01;
   localparam real BBPD_CAPTURE_PS = 3.360877e+02;
-  localparam real DCC_TAU_NS = 6.649192e+01;
-  localparam real DCC_LAG_NS = 1.116492e+01;
-  localparam real DCC_RESIDUAL_PS = -1.079536e+00;
+  localparam real DCC_TAU_NS = 1.054882e+02;
+  localparam real DCC_LAG_NS = 3.076749e+01;
+  localparam real DCC_RESIDUAL_PS = -2.582233e+00;
   localparam real SAMPLER_CQ_PS = 1.500000e+02;
   localparam real DIV4_DELAY_PS = 1.500000e+02;
   localparam real DCC_DELAY_PS = 2.500000e+02;

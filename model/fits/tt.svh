@@ -1,24 +1,24 @@
-// written by model/fit.py from signoff sim signoff/dll.toml model --corner tt at commit 2c35b43
-// netlists blocks/*.spice levels/*.spice: sha256 a0202a07a468c7c980ceff8fb5cc733deb7ebe1e2fb67f632e441139e2c3ecff
+// written by model/fit.py from signoff sim signoff/dll.toml model --corner tt at commit 1f2c8fa
+// netlists blocks/*.spice levels/*.spice: sha256 9390b99736e897ced4fd76be7f0fa6d829643ed417357cd963f1646ee889bb8a
 package dll_fit;
   localparam real SUPPLY_V = 1.800000e+00;
   localparam real BIAS_V_LO = 7.877910e-01;
   localparam real BIAS_V_HI = 1.106420e+00;
   localparam real BIAS_V_HM = 1.021810e+00;
   localparam real BIAS_V_HOLD = 6.910720e-01;
-  localparam real LINE_D0_300 = -3.320610e+01;
-  localparam real LINE_D0B_300 = -5.138136e+00;
-  localparam real LINE_A_300 = 1.190191e+02;
-  localparam real LINE_AB_300 = 2.346273e+01;
-  localparam real LINE_VX_300 = 1.433486e+00;
-  localparam real LINE_VXB_300 = 9.446357e-03;
-  localparam real LINE_D0_400 = -2.116573e+01;
-  localparam real LINE_D0B_400 = -3.634722e+00;
-  localparam real LINE_A_400 = 1.110344e+02;
-  localparam real LINE_AB_400 = 2.271767e+01;
-  localparam real LINE_VX_400 = 1.430590e+00;
-  localparam real LINE_VXB_400 = 1.478286e-02;
-  localparam real LINE_TC_PER_C = 3.476107e-04;
+  localparam real LINE_D0_300 = -1.489953e+01;
+  localparam real LINE_D0B_300 = -5.158216e+00;
+  localparam real LINE_A_300 = 9.964035e+01;
+  localparam real LINE_AB_300 = 2.069920e+01;
+  localparam real LINE_VX_300 = 1.387084e+00;
+  localparam real LINE_VXB_300 = 5.010860e-03;
+  localparam real LINE_D0_400 = -2.907212e+01;
+  localparam real LINE_D0B_400 = -5.998310e+00;
+  localparam real LINE_A_400 = 1.137724e+02;
+  localparam real LINE_AB_400 = 2.156139e+01;
+  localparam real LINE_VX_400 = 1.416502e+00;
+  localparam real LINE_VXB_400 = 4.104234e-03;
+  localparam real LINE_TC_PER_C = 5.039037e-04;
   localparam real PUMP_V_REF = 9.471055e-01;
   localparam real PUMP_IDN = 1.013370e-04;
   localparam real PUMP_IDN_SLOPE = 4.279388e-02;
@@ -40,9 +40,9 @@ package dll_fit;
   localparam real D2S_C_DELAY_PS = 2.921634e+02;
   localparam real BBPD_NULL_PS = 5.000000e-01;
   localparam real BBPD_CAPTURE_PS = 4.419094e+02;
-  localparam real DCC_TAU_NS = 5.078730e+01;
-  localparam real DCC_LAG_NS = 2.361134e+01;
-  localparam real DCC_RESIDUAL_PS = -9.954007e-01;
+  localparam real DCC_TAU_NS = 9.784198e+01;
+  localparam real DCC_LAG_NS = 3.096263e+01;
+  localparam real DCC_RESIDUAL_PS = -2.274221e+00;
   localparam real SAMPLER_CQ_PS = 1.500000e+02;
   localparam real DIV4_DELAY_PS = 1.500000e+02;
   localparam real DCC_DELAY_PS = 2.500000e+02;
