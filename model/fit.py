@@ -887,7 +887,7 @@ def measure_dcc(run, band, vctrl, fref, log=print):
     _, (h, lock, xs) = dcc_run(run, band, vctrl, fref, held_start(state, x_rest + DCC_KICK_V - xs[-1]),
                                DCC_FREE + skip, False, "dcc_kick")
     lag, gain, rest, rms = fit_relaxation(h, skip)
-    _, _, x_fit, _ = fit_relaxation(xs, skip)
+    x_fit = rest_of(xs[skip:])
     period = 1 / fref
     log("corrector at band %d, %.4f V: rest x - xr %.4f V (approach %.4f V), tap 0 high %+.2f ps; "
         "free run from %+.1f ps: detector lag %.4f and integrator %.4f a period, rms %.2f ps; "
