@@ -1,24 +1,24 @@
-// written by model/fit.py from signoff sim signoff/dll.toml model --corner ss at commit 2c35b43
-// netlists blocks/*.spice levels/*.spice: sha256 a0202a07a468c7c980ceff8fb5cc733deb7ebe1e2fb67f632e441139e2c3ecff
+// written by model/fit.py from signoff sim signoff/dll.toml model --corner ss at commit c75c568
+// netlists blocks/*.spice levels/*.spice: sha256 9390b99736e897ced4fd76be7f0fa6d829643ed417357cd963f1646ee889bb8a
 package dll_fit;
   localparam real SUPPLY_V = 1.710000e+00;
   localparam real BIAS_V_LO = 7.024580e-01;
   localparam real BIAS_V_HI = 1.080770e+00;
   localparam real BIAS_V_HM = 9.917880e-01;
   localparam real BIAS_V_HOLD = 5.972290e-01;
-  localparam real LINE_D0_300 = -1.579039e+01;
-  localparam real LINE_D0B_300 = -2.541348e+00;
-  localparam real LINE_A_300 = 1.473348e+02;
-  localparam real LINE_AB_300 = 3.222019e+01;
-  localparam real LINE_VX_300 = 1.427660e+00;
-  localparam real LINE_VXB_300 = 1.849113e-02;
-  localparam real LINE_D0_400 = -2.466657e+01;
-  localparam real LINE_D0B_400 = -3.892314e+00;
-  localparam real LINE_A_400 = 1.661573e+02;
-  localparam real LINE_AB_400 = 3.517449e+01;
-  localparam real LINE_VX_400 = 1.489059e+00;
-  localparam real LINE_VXB_400 = 2.580227e-02;
-  localparam real LINE_TC_PER_C = -3.299256e-05;
+  localparam real LINE_D0_300 = -1.835954e+01;
+  localparam real LINE_D0B_300 = -2.746444e+00;
+  localparam real LINE_A_300 = 1.516189e+02;
+  localparam real LINE_AB_300 = 3.310093e+01;
+  localparam real LINE_VX_300 = 1.436707e+00;
+  localparam real LINE_VXB_300 = 1.982497e-02;
+  localparam real LINE_D0_400 = -3.102985e+01;
+  localparam real LINE_D0B_400 = -4.576472e+00;
+  localparam real LINE_A_400 = 1.773044e+02;
+  localparam real LINE_AB_400 = 3.789768e+01;
+  localparam real LINE_VX_400 = 1.515078e+00;
+  localparam real LINE_VXB_400 = 3.010662e-02;
+  localparam real LINE_TC_PER_C = -4.086020e-05;
   localparam real PUMP_V_REF = 8.916140e-01;
   localparam real PUMP_IDN = 7.958185e-05;
   localparam real PUMP_IDN_SLOPE = 3.976460e-02;
@@ -40,9 +40,9 @@ package dll_fit;
   localparam real D2S_C_DELAY_PS = 3.832383e+02;
   localparam real BBPD_NULL_PS = 5.000000e-01;
   localparam real BBPD_CAPTURE_PS = 6.184454e+02;
-  localparam real DCC_TAU_NS = 6.583508e+01;
-  localparam real DCC_LAG_NS = 3.004064e+01;
-  localparam real DCC_RESIDUAL_PS = -2.584968e-01;
+  localparam real DCC_TAU_NS = 1.398533e+02;
+  localparam real DCC_LAG_NS = 4.549264e+01;
+  localparam real DCC_RESIDUAL_PS = -1.382461e+00;
   localparam real SAMPLER_CQ_PS = 1.500000e+02;
   localparam real DIV4_DELAY_PS = 1.500000e+02;
   localparam real DCC_DELAY_PS = 2.500000e+02;
