@@ -1,5 +1,5 @@
-// written by model/fit.py from signoff sim signoff/dll.toml model --corner ss at commit c75c568
-// netlists blocks/*.spice levels/*.spice: sha256 9390b99736e897ced4fd76be7f0fa6d829643ed417357cd963f1646ee889bb8a
+// written by model/fit.py from signoff sim signoff/dll.toml model --corner ss at commit 2a8a4d1
+// netlists blocks/*.spice levels/*.spice: sha256 c579bb06ff05202321caccf46278c5f45d419822ed765241ae359365d77e75c0
 package dll_fit;
   localparam real SUPPLY_V = 1.710000e+00;
   localparam real BIAS_V_LO = 7.024580e-01;
@@ -40,9 +40,9 @@ package dll_fit;
   localparam real D2S_C_DELAY_PS = 3.832383e+02;
   localparam real BBPD_NULL_PS = 5.000000e-01;
   localparam real BBPD_CAPTURE_PS = 6.184454e+02;
-  localparam real DCC_TAU_NS = 1.398533e+02;
-  localparam real DCC_LAG_NS = 4.549264e+01;
-  localparam real DCC_RESIDUAL_PS = -1.382461e+00;
+  localparam real DCC_TAU_NS = 1.401567e+02;
+  localparam real DCC_LAG_NS = 4.575898e+01;
+  localparam real DCC_RESIDUAL_PS = -1.325841e+00;
   localparam real SAMPLER_CQ_PS = 1.500000e+02;
   localparam real DIV4_DELAY_PS = 1.500000e+02;
   localparam real DCC_DELAY_PS = 2.500000e+02;

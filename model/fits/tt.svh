@@ -1,5 +1,5 @@
-// written by model/fit.py from signoff sim signoff/dll.toml model --corner tt at commit c75c568
-// netlists blocks/*.spice levels/*.spice: sha256 9390b99736e897ced4fd76be7f0fa6d829643ed417357cd963f1646ee889bb8a
+// written by model/fit.py from signoff sim signoff/dll.toml model --corner tt at commit 2a8a4d1
+// netlists blocks/*.spice levels/*.spice: sha256 c579bb06ff05202321caccf46278c5f45d419822ed765241ae359365d77e75c0
 package dll_fit;
   localparam real SUPPLY_V = 1.800000e+00;
   localparam real BIAS_V_LO = 7.877910e-01;
@@ -40,9 +40,9 @@ package dll_fit;
   localparam real D2S_C_DELAY_PS = 2.921634e+02;
   localparam real BBPD_NULL_PS = 5.000000e-01;
   localparam real BBPD_CAPTURE_PS = 4.419094e+02;
-  localparam real DCC_TAU_NS = 1.035304e+02;
-  localparam real DCC_LAG_NS = 3.259203e+01;
-  localparam real DCC_RESIDUAL_PS = -2.358714e+00;
+  localparam real DCC_TAU_NS = 1.035470e+02;
+  localparam real DCC_LAG_NS = 3.261716e+01;
+  localparam real DCC_RESIDUAL_PS = -2.359699e+00;
   localparam real SAMPLER_CQ_PS = 1.500000e+02;
   localparam real DIV4_DELAY_PS = 1.500000e+02;
   localparam real DCC_DELAY_PS = 2.500000e+02;
