@@ -837,10 +837,15 @@ def corrector_rest(run, band, vctrl, fref, core_loads=False, near=None, log=prin
     (CORE_LOADS), dll_line's por low. Returns a dict:
       state     volts of every internal node of dll_dcc at rest, named
                 xline.xdcc.NODE
-      start     the same for .ic lines at the start of a deck, with the
+      start     .ic values for the start of a deck: the state with the
                 release restarted (held_start), so that the line's start-up
-                from its operating point does not move the integrator
+                from its operating point does not move the integrator, and x
+                moved by the less the restart loses (`loss`), so that it is
+                at rest once released
       dx        x - xr at rest (V), at tap 0's rising crossings
+      loss      what a held start loses of x - xr by its release (V): x is
+                frozen at the phase where the state was echoed, not at its
+                mean, and the release switches inject charge
       residual  tap 0's high time less T/2 at rest (s)
       lock_err  tap 4's rising crossing less tap 0's falling one (s)
       periods   reference periods simulated
@@ -848,31 +853,36 @@ def corrector_rest(run, band, vctrl, fref, core_loads=False, near=None, log=prin
     or from `near`, a result of this function at a nearby point, which
     saves that run. Runs of DCC_CHECK periods then follow, each from the
     last one's end (held_start) with x moved to the rest the last one tends
-    to (rest_of), until x - xr is settled() within DCC_FLAT_V, DCC_TRIES at
-    most. The residual and the lock error are means over the last 16
-    periods."""
+    to and by the loss the last one showed, until x - xr is settled()
+    within DCC_FLAT_V, DCC_TRIES at most. The residual and the lock error
+    are means over the last 16 periods."""
     tag = "dcc_b%d_%.4f_%s" % (band, vctrl, "core" if core_loads else "line")
     if near is None:
         state, (_, _, xs), x_rest = approach(run, band, vctrl, fref, core_loads, tag, DCC_REST_APPROACH)
-        periods = DCC_REST_APPROACH
+        periods, loss = DCC_REST_APPROACH, 0.0
     else:
-        state, xs, x_rest, periods = near["state"], [near["dx"]], near["dx"], 0
+        state, xs, x_rest, periods, loss = near["state"], [near["dx"]], near["dx"], 0, near["loss"]
     skip = release_periods(fref) + 2
     trail = []
     for attempt in range(DCC_TRIES):
-        state, (h, lock, xs_new) = dcc_run(run, band, vctrl, fref, held_start(state, x_rest - xs[-1]),
-                                           DCC_CHECK, core_loads, tag + "_b%d" % attempt)
+        state, (h, lock, xs_new) = dcc_run(run, band, vctrl, fref,
+                                           held_start(state, x_rest - xs[-1] - loss), DCC_CHECK,
+                                           core_loads, tag + "_b%d" % attempt)
         periods += DCC_CHECK
+        loss = xs_new[skip] - x_rest + loss
         h, lock, xs = h[skip:], lock[skip:], xs_new[skip:]
         trail.append("from x - xr %.4f V: %s mV, tap 0 %s ps over blocks of 8 periods" % (
             x_rest, " ".join("%.3f" % v for v in block_means(xs) * 1e3),
             " ".join("%+.2f" % v for v in block_means(h) * 1e12)))
         log("corrector at band %d, %.4f V: %s" % (band, vctrl, trail[-1]))
         if settled(xs, DCC_FLAT_V):
-            return {"state": state, "start": held_start(state), "dx": float(np.mean(xs[-16:])),
-                    "residual": float(np.mean(h[-16:])), "lock_err": float(np.mean(lock[-16:])),
-                    "periods": periods}
+            return {"state": state, "start": held_start(state, -loss), "dx": float(np.mean(xs[-16:])),
+                    "loss": float(loss), "residual": float(np.mean(h[-16:])),
+                    "lock_err": float(np.mean(lock[-16:])), "periods": periods}
+        # a short run that barely curves gives no rest to trust far from it
         x_rest = rest_of(xs)
+        if abs(x_rest - xs[-1]) > 3 * abs(xs[-1] - xs[0]):
+            x_rest = xs[-1]
     raise FitError("the corrector did not come to rest at band %d, %.4f V, %.0f MHz: %s"
                    % (band, vctrl, fref / 1e6, "; ".join(trail)))
 

@@ -317,6 +317,19 @@ class FakeCorrector:
         return state, (h, np.full(periods, 5e-12), xs)
 
 
+class LossyCorrector(FakeCorrector):
+    """FakeCorrector whose held starts lose `loss` of x by the release."""
+
+    def __init__(self, loss):
+        super().__init__()
+        self.loss = loss
+
+    def __call__(self, run, band, vctrl, fref, ic, periods, core_loads, tag):
+        if periods and "xline.xdcc.xr" in ic:
+            ic = dict(ic, **{"xline.xdcc.x": ic["xline.xdcc.x"] + self.loss})
+        return super().__call__(run, band, vctrl, fref, ic, periods, core_loads, tag)
+
+
 class CorrectorRuns(unittest.TestCase):
     def setUp(self):
         self.real = fit.dcc_run
@@ -340,8 +353,20 @@ class CorrectorRuns(unittest.TestCase):
         self.assertEqual(r["start"]["xline.xdcc.r"], 0.0)
         self.assertEqual(r["periods"], sum(n for _, n, _ in fake.runs))
         self.assertTrue(all(loads for _, _, loads in fake.runs))
+        self.assertAlmostEqual(r["loss"], 0.0, delta=1e-5)
         again = fit.corrector_rest(None, 2, 1.01, 400e6, core_loads=True, near=r, log=lambda s: None)
         self.assertEqual(again["periods"], fit.DCC_CHECK)
+
+    def test_corrector_rest_makes_up_a_held_start_loss(self):
+        # every held start loses 0.8 mV of x by its release
+        fake = fit.dcc_run = LossyCorrector(-0.8e-3)
+        r = fit.corrector_rest(None, 2, 1.0, 400e6, log=lambda s: None)
+        self.assertAlmostEqual(r["loss"], -0.8e-3, delta=0.1e-3)
+        self.assertAlmostEqual(r["start"]["xline.xdcc.x"] - r["state"]["xline.xdcc.x"], 0.8e-3, delta=0.1e-3)
+        self.assertAlmostEqual(r["dx"], -0.0372, delta=0.2e-3)
+        again = fit.corrector_rest(None, 2, 1.01, 400e6, near=r, log=lambda s: None)
+        self.assertEqual(again["periods"], fit.DCC_CHECK)
+        self.assertGreater(len(fake.runs), 2)
 
     def test_corrector_never_at_rest_fails(self):
         # a limit cycle of 1 mV never settles

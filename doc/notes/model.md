@@ -106,9 +106,9 @@ result with another bench.
 | model_pfd.cir | dll_pfd loaded by the pump's switch drivers, 400 MHz, rst released between edges, zero error | PFD_RESET_PS (up's width), PFD_SKEW_PS, PFD_ARM_PS (second falling fb edge to the reset's release), the up edge |
 | model_charge.cir | three pumps at trim 16 held at V_lo, mid-window and V_hi, driven by pulses shaped as the detector's (its reset width and edge), errors 0 and +-20 ps; dll_filter charged by 1 uA | K, Q_SHARE at the three levels (quadratic), FILTER_C |
 | model_bbpd.cir | converters A, B, C and dll_bbpd, taps as piecewise-linear sources (tap 4 rising a skew after tap 0 falling), three periods at zero skew, then -4, -1, 0, 1, 4 ps | BBPD_NULL_PS (middle of the step), D2S_DELAY_PS (A), D2S_C_DELAY_PS (C into 45 fF), BBPD_CAPTURE_PS |
-| line_delay.cir | the line at band and vctrl, 9 periods | the line fit at 300 and 400 MHz, eight points each |
+| line_delay.cir | the line at band and vctrl, 9 periods, the corrector's integrator started at its reference xr by .ic (xr from loop_dcc.cir's operating point) | the line fit at 300 and 400 MHz, eight points each |
 | model_bias.cir, line_delay.cir at the corner's temperature + 20 C | dll_bias's V_hi hot, and the last band-3 point of the fit moved by the change of V_hi | LINE_TC_PER_C, the change of td at a fixed distance below V_hi |
-| loop_dcc.cir | receiver, line and dll_bias, the taps loaded by the converters, their dummies and the interpolator's multiplexer, at the lock point of the band where the model's calibration at 400 MHz ends (run on the measured blocks with provisional corrector values, which the band search does not depend on); dll_line's por low; the corrector started by .ic alone | an approach run of 80 periods from x - xr = -50 mV (xr from the deck's operating point) and the rest its trajectory tends to; then a run started 5 mV off that rest: DCC_LAG_NS and DCC_TAU_NS, T over the lag and the gain a period of the fit below, and DCC_RESIDUAL_PS, the rest of tap 0's high time less T/2 in that fit |
+| loop_dcc.cir | receiver, line and dll_bias, the taps loaded by the converters, their dummies and the interpolator's multiplexer, at the lock point of the band where the model's calibration at 400 MHz ends (run on the measured blocks with provisional corrector values, which the band search does not depend on); dll_line's por low; the corrector started by .ic alone | an approach run of 56 periods from x - xr = -50 mV (xr from the deck's operating point) and the rest its trajectory tends to; then a run of 144 periods after its release, started 5 mV off that rest: DCC_LAG_NS and DCC_TAU_NS, T over the lag and the gain a period of the fit below, and DCC_RESIDUAL_PS, the rest of tap 0's high time less T/2 in that fit |
 
 The line's points are band 0 at V_lo, mid-window and V_hi; band 7 at V_lo
 and two points up to where its span reaches 0.6 of the period, judged from
@@ -118,6 +118,15 @@ thirds of its own such range. A delay is kept only when the span is at most
 vctrl; otherwise it is measured again halfway to the band's last good point,
 twice at most. Beyond that the line is not measured, because in the real
 loop it only runs there while vctrl passes through.
+
+line_delay.cir leaves the corrector's integrator where its own start puts
+it, and the rising delays of the slow bands follow tap 0's duty. With the
+corrector of commit 4be888f that start left x at an end of its range at
+ss: at band 7, 0.7025 V, 400 MHz tap 0 was high for T/2 - 440 ps and no
+edge reached tap 3, so the model bench failed there, and at tt band 0's
+delay at V_hi read 340.0 ps against 330.5 ps before. Started at xr, that
+ss point reads 370.0 ps on the netlists of 478f476 and 369.9 ps on those
+of 9470023 (line_delay.cir, 9 periods).
 
 The arbiter's taps start at their crossing level for the operating point,
 so the converters' bias starts near its mean under switching; from a start
@@ -141,13 +150,14 @@ The kicked run is fitted, from 20 ns after the release on, with the
 model's own equation, d += lag (e - d), then e -= gain d, each period,
 where e is tap 0's high time less its rest and the detector's start d(0)
 is a parameter of the fit, since a kick by .ic of x leaves the detector at
-its rest. Its loop is second order: a single time constant cannot follow
-its overshoot. The fit fails when the lag or the gain ends at a bound of
-the fit, or when the run covers fewer than two of the slower time
-constants. The approach run's rest comes from the same fit on x - xr, sampled at
-tap 0's rising crossings, over whatever span of time constants it covers;
-where it ends at a bound (at ff and 300 MHz the approach from -50 mV to
-the rest near -72 mV slews), the run's last value stands for it.
+its rest. The loop is second order (the detector's lag and the
+integrator), so a single time constant does not fit it. The fit fails
+when the lag or the gain ends at a bound of the fit, or when the run covers
+fewer than two of the slower time constants. The approach run's rest
+comes from the same fit on x - xr, sampled at tap 0's rising crossings,
+over whatever span of time constants the run covers; where that fit ends
+at a bound (at ff and 300 MHz the approach from -50 mV to the rest near
+-72 mV slews), the run's last value stands for it.
 
 Not measured by this bench, and given in `model/fit.py` (`FIXED`): the
 sampler's and divider's delays (150 ps each), the receiver and cell 0's
@@ -195,92 +205,64 @@ of 3T/2 (review R13). These references lie outside what the circuits pass
 model, not the blocks.
 
 ## Results
-The tables below are from `make model` (the model bench at tt, ss and ff,
-`signoff sim signoff/dll.toml model --corner C`) at the commit named in the
-first line of each `model/fits/C.svh`, on the schematic netlists, with
-other helpers' runs on the same 8 cores.
+
+`make model` at commit 5dc7a33 (the model bench at tt, ss and ff,
+`signoff sim signoff/dll.toml model --corner C`), on the schematic
+netlists of that commit, with other simulations on the same 8 cores. Its
+files are the committed `model/fits`.
 
 | Row or figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock_time_us | <= 10 | 3.464 | 6.491 | 4.077 |
-| bw_max_mhz | <= 20 | 12.076 | 7.124 | 18.529 |
-| trim_margin_codes | >= 2 | 12 | 13 | 9 |
-| lol_events | 0 | 0 | 0 | 1 (missed, pending) |
-| bw_step_mhz (information) | | 9.983 | 6.115 | 15.363 |
+| lock_time_us | <= 10 | 3.877 | 3.477 | 4.451 |
+| bw_max_mhz | <= 20 | 12.862 | 7.764 | 18.131 |
+| trim_margin_codes | >= 2 | 15 | 14 | 14 |
+| lol_events | 0 | 0 | 0 | 0 |
+| dcc_at_trim_ps, dcc_at_lock_ps (information) | | -2.358, -2.359 | -1.383, -1.383 | -2.830, -2.829 |
+| bw_step_mhz (information) | | 10.081 | 6.118 | 14.374 |
 | oor_failed_flagged of oor_cases (information) | | 3 of 3 | 3 of 3 | 3 of 3 |
-| run_s / cpu_s (information) | | 138.4 / 139.1 | 92.8 / 93.7 | 124.5 / 124.7 |
+| run_s (information) | | RUN_TT | RUN_SS | RUN_FF |
 
 | Information | tt | ss | ff |
 |---|---|---|---|
-| V_lo, V_hi, V_hold (V) | 0.788, 1.106, 0.691 | 0.702, 1.081, 0.597 | 0.878, 1.169, 0.783 |
-| line fit at 300 / 400 MHz, rms (largest) residual, ps | 0.65 (1.26) / 0.46 (0.84) | 0.70 (1.34) / 0.29 (0.52) | 1.08 (1.68) / 0.55 (1.04) |
+| V_lo, V_hi, V_hm, V_hold (V) | 0.788, 1.106, 1.022, 0.691 | 0.702, 1.081, 0.992, 0.597 | 0.878, 1.169, 1.084, 0.783 |
+| line fit at 300 / 400 MHz, rms (largest) residual, ps | 1.13 (2.00) / 0.73 (1.36) | 0.94 (1.78) / 0.32 (0.58) | 1.03 (1.41) / 0.79 (1.32) |
 | bands with a lock point in the window, 300 MHz | 2 to 7 | 1 to 7 | 5 to 7 |
-| bands with a lock point in the window, 400 MHz | 0 to 6 | 0 to 4 | 2 to 7 |
-| 300 MHz lock: band, vctrl | 2, 1.091 V | 1, 1.031 V | 5, 1.157 V |
-| 400 MHz calibration: band, trim, vctrl | 0, 19, 1.096 V | 0, 18, 0.996 V | 2, 22, 1.168 V |
-| largest bandwidth at | 390 MHz, band 0, 1.104 V | 310 MHz, band 0, 1.077 V | 320 MHz, band 4, 1.166 V |
-| step check: decay a period, model / small signal (down current) | 0.1608 / 0.1596 (+0.8 %) | 0.1239 / 0.1177 (+5.3 %) | 0.3016 / 0.3002 (+0.5 %) |
-| measurements / model runs (s) | 128.5 / 9.9 | 83.7 / 9.1 | 111.9 / 12.6 |
+| bands with a lock point in the window, 400 MHz | 0 to 6 | 0 to 4 | 3 to 7 |
+| 300 MHz lock, the slowest start: band, trim, vctrl | 4, 15, 1.018 V | 2, 14, 0.980 V | 7, 16, 1.110 V |
+| 400 MHz calibration: band, trim, vctrl | 2, 15, 1.001 V | 1, 14, 0.928 V | 5, 15, 1.071 V |
+| largest bandwidth at | 390 MHz, band 0, 1.106 V | 310 MHz, band 0, 1.080 V | 360 MHz, band 3, 1.167 V |
+| step check: decay a period, model / small signal (down current) | 0.1624 / 0.1648 (-1.4 %) | 0.1240 / 0.1244 (-0.3 %) | 0.2509 / 0.2532 (-0.9 %) |
+| corrector's point: band, vctrl | 2, 1.0023 V | 1, 0.9270 V | 5, 1.0721 V |
+| corrector's rest x - xr (approach's estimate) | -36.6 mV (-36.8) | -37.0 mV (-29.6) | -52.1 mV (-51.8) |
+| kicked run: from, detector lag and integrator gain a period, rms residual | -17.7 ps, 0.0767, 0.0241, 0.01 ps | -51.7 ps, 0.0550, 0.0179, 0.07 ps | -11.0 ps, 0.1365, 0.0296, 0.17 ps |
+| DCC_LAG_NS, DCC_TAU_NS, DCC_RESIDUAL_PS | 32.6, 103.5, -2.36 | 45.5, 139.9, -1.38 | 18.3, 84.6, -2.83 |
+| lock error at the corrector's point (tap 4 rise less tap 0 fall) | +55.1 ps | +57.1 ps | +51.0 ps |
+| measurements / model runs (s) | MEAS_TT | MEAS_SS | MEAS_FF |
 
-lock_hold at ff: the search accepted band 2 at 400 MHz with vctrl 1.1678 V,
-1 mV below V_hi, since the core has no drift-margin sampler and V_hm is
-V_hi; 5.9 us into the hold the drift took vctrl above V_hi and the logic
-lost lock once, then relocked in band 3 (doc/attempts/lock_hold.md). At
-tt the 400 MHz lock in band 0 is 8 mV below V_hi and held through the
-drift, and the line moves little against V_hi with temperature (its delay
-at a fixed distance below V_hi rises by 0.034 % a degree at tt).
+Every start of lock_time met tap 0's and the span's limits before the lock
+flag, so the lock time is the flag's. In every start the corrector had come
+within 0.01 ps of its rest by the time the last trim search began: it
+integrates from the reference's first edges, through the start HOLD and
+every band step, and its 85 to 140 ns time constant is over long before
+the 57 cycles of clk_ctl (at least 0.76 us at 300 MHz) that precede TRIM.
+The logic therefore starts TRIM with no wait of its own (review R25).
+From either end of the corrector's range (-250 and +250 ps, review R24)
+the model locks at every corner in the same time as from the middle.
 
-The worst lock time at ss (6.49 us, against 3.26 to 4.17 us for the other
-starts) is a start whose band 0 has its lock point 1 mV above V_hi at
-300 MHz once the corrector has settled: vctrl sits within the samplers'
-noise of the threshold, so four decisions in a row above it are rare, and
-the search leaves band 0 only after 3.3 us (through false-lock and trim,
-which end on the window). A lock point within the samplers' noise of V_hm
-costs the same wherever V_hm is placed.
+The lock error at the corrector's point is the loaded line's (converters,
+dummies and multiplexer on its taps) against the line fit's lock point from
+line_delay.cir; the loop bench solves its own start on the line with the
+core's loads.
 
-With the planted fault (filter capacitor at a quarter of its area, a copy
-of this branch, `signoff sim signoff/dll.toml model --corner C`),
-bw_max_mhz is 28.14 at ss (the bench at commit 8e1e430) and 73.90 at ff
-(at 7d58e07), and FILTER_C reads 0.67 pF at
-ff; the other rows read as without the fault.
+The planted fault "filter capacitor at a quarter of its area" read
+bw_max_mhz 28.14 at ss (the bench at commit 8e1e430) and 73.90 at ff (at
+7d58e07), and FILTER_C 0.67 pF at ff; the other rows read as without the
+fault.
 
 The lock transient at tt, 300 MHz, from `python3 model/plot_lock.py tt`
 (the parameters of `model/fits/tt.svh`, seed 1):
 
 ![lock transient at tt](model_lock_tt.png)
-
-### Runs with the corrector's second-order fit
-
-The model bench at commit edfbecd (`signoff sim signoff/dll.toml model
---corner C`, run from an exported copy of that commit, so each fit's first
-line says "no commit"), on the current circuits, with 8 to 14 other
-simulations on the machine:
-
-| Row or figure | tt | ss | ff |
-|---|---|---|---|
-| lock_time_us | 3.877 | 3.491 | 4.451 |
-| bw_max_mhz | 12.927 | 7.870 | 19.069 |
-| bw_step_mhz (information) | 9.691 | 6.085 | 14.438 |
-| trim_margin_codes | 15 | 14 | 15 |
-| lol_events | 0 | 0 | 0 |
-| 400 MHz calibration: band, trim, vctrl | 2, 15, 0.999 V | 1, 14, 0.920 V | 5, 15, 1.071 V |
-| corrector's free run: detector lag, integrator gain a period (rms residual) | 0.0830, 0.0580 (3.21 ps) | 0.0404, 0.0257 (1.08 ps) | 0.1107, 0.0958 (2.09 ps) |
-| DCC_LAG_NS, DCC_TAU_NS, DCC_RESIDUAL_PS | 30.1, 43.1, 0.45 | 61.9, 97.2, -2.27 | 22.6, 26.1, 0.33 |
-| FILTER_C, pF | 3.000 | 3.361 | 2.657 |
-| run_s (corrector measurement of it) | 336 (about 260) | 328 (about 250) | 338 (about 250) |
-
-The bench at dbe7e65 at tt gave the same rows (lock_time_us 3.877,
-bw_max_mhz 12.927, trim_margin_codes 15, lol_events 0) in 277 s.
-
-bw_step_mhz now falls 25 % below bw_max_mhz, because the step's one-period
-duty error reaches the corrector, whose correction works against the
-loop's for about a lag's time.
-
-These parameters are not in `model/fits`: the logic bench's cases name the
-bands that the parameters of commit 4136006 give (its relock, margin and
-R17 cases failed ten checks at tt with the new files, seven with the
-corrector's old values restored; doc/failures.md). `make model` rewrites
-the files, so it breaks the logic bench until its cases follow.
 
 ## Python interface
 
@@ -297,7 +279,7 @@ the files, so it breaks the logic bench until its cases follow.
 | `calibrate(params, fref)` | `{"band", "trim", "vctrl", "lock_us"}` of the logic and the model from reset at fref |
 | `phase_step(params, band, trim, fref, step_ps, duration_s)` | arrays, one value a reference period from the step: time (s), the span tap 0 to tap 4 less its mean over the 64 periods before the step (s), and the detector's error at its inputs (s; the feedback edge less the nearer reference edge, positive when the feedback is late) |
 
-corrector_rest makes the approach run of measure_dcc, then runs of 64
+corrector_rest makes an approach run of 112 periods, then runs of 64
 periods, each from the last one's end with x moved to the rest the last
 trajectory tends to, until the means of x - xr over the last three blocks
 of 8 periods agree within 0.2 mV (1 ps of tap 0 or less at every corner);
@@ -328,20 +310,21 @@ holds these runs and the small-signal figures (`lock_vctrl`,
 The bench runs each deck once a corner: 16 line runs (8 at each of 300 and
 400 MHz, 9 periods each), 2 for the temperature coefficient, and one each of
 the bias and pump sweep, the detector, the pump's charge and the arbiter;
-then the corrector: two or three held runs of loop_dcc.cir (32 periods) to
-its rest and a free run of 160 periods; then 16 runs of the logic and the
-model in Icarus (10 lock runs, the 50 us hold, a calibration at 400 MHz,
-three out-of-range cases) and one step run. At edfbecd a corner took
-about 330 s with 8 to 14 other simulations on the machine: 2 to 5 s for
-each of the first 25 decks, about 250 s for the corrector and 4.5 to 5 s
-for the model runs. The corrector's rest took six secant runs before
-0a37415 (about 200 s), three now (about 125 s).
+then three operating points of loop_dcc.cir (xr for the line runs, at the
+corner's temperature and 20 C hotter, and the corrector's start) and the
+corrector's approach run of 56 periods and kicked run of 164 (144 after
+its release); then 16
+runs of the logic and the model in Icarus (10 lock runs, each 2 us past
+its lock flag, the 50 us hold, a calibration at 400 MHz, three
+out-of-range cases) and one step run. At 5dc7a33 a corner took RUN_RANGE
+with other simulations on the machine, of which the corrector's 220
+periods took DCC_RANGE and the model runs 6 to 8 s.
 
 The planted fault "filter capacitor at a quarter of its area" reruns the
 bench at every corner, and took 8.3 minutes a corner in CI 41fbf10
 against 4.4 without it. The bench in a copy of dbf415a with the fault
-applied, at tt, beside the runs above (`signoff sim signoff/dll.toml
-model --corner tt`): 436 s, every deck within 1 s of the same deck in the
+applied, at tt, beside the bench's own runs at edfbecd (`signoff sim
+signoff/dll.toml model --corner tt`): 436 s, every deck within 1 s of the same deck in the
 run without the fault, the model runs 6.0 s (bw_max_mhz 51.3, every model
 case locked or flagged within its first microseconds). Its extra 100 s
 against the run at edfbecd is the older secant search for the corrector's
