@@ -264,39 +264,39 @@ return after release. Each phase must end locked.
 
 ## Results
 
-`signoff sim signoff/dll.toml logic` at commit a65e3de, on the model's fits
-of commit 96c9a07 (written by `make model` at 2c35b43, on the decoupled
-corrector: DCC_TAU_NS 50.8, 65.8 and 66.5 ns, DCC_RESIDUAL_PS -1.00, -0.26
-and -1.08 ps at tt, ss and ff).
+`signoff sim signoff/dll.toml logic` at commit 639ea22, on the model's fits
+of commit eda6639 (written by `make model` at 2a8a4d1, on the decoupled
+corrector: DCC_TAU_NS 103.5, 140.2 and 83.9 ns, DCC_RESIDUAL_PS -2.36,
+-1.33 and -2.84 ps at tt, ss and ff).
 
 | Figure | Value | Row |
 |---|---|---|
-| failures | 0 (988,982 checks) | logic_failures, met |
+| failures | 0 (987,948 checks) | logic_failures, met |
 | out_of_range_flagged | 1 | logic_out_of_range, met |
 | line_coverage_pct | 99.4 (350 of 352 lines) | logic_coverage, met |
-| run_s | 71 | |
+| run_s | 70 | |
 
 The two lines not run are the `$error` lines of the assertions in dll_ctrl
 and dll_pi_step, which never fire.
 
 | Run | Checks | Time |
 |---|---|---|
-| whole bench, tt, Verilator | 660,711 | 15 s |
-| corner group, tt / ss / ff, Icarus | 106,162 / 108,007 / 109,004 | 9 / 12 / 10 s |
-| reset test, tt, Icarus | 5,097 | 2 s |
+| whole bench, tt, Verilator | 659,765 | 15 s |
+| corner group, tt / ss / ff, Icarus | 106,143 / 107,980 / 108,962 | 11 / 9 / 10 s |
+| reset test, tt, Icarus | 5,097 | 1 s |
 
 The Verilator build (two jobs) takes most of the rest, while the Icarus
 runs go on. The corner group's figures, same run:
 
 | Case | tt | ss | ff |
 |---|---|---|---|
-| lock from reset at 400 MHz: time, band, trim | 2.59 us, 2, 15 | 2.49 us, 1, 14 | 3.07 us, 5, 15 |
+| lock from reset at 400 MHz: time, band, trim | 2.59 us, 2, 15 | 2.48 us, 1, 14 | 3.07 us, 5, 15 |
 | lock from reset at 300 MHz | 3.88 us, 4, 15 | 3.48 us, 2, 14 | 4.45 us, 7, 16 |
 | trim at -30 / +30 ps (the trim's reach from them) | 10 / 21 (87 ps) | 10 / 18 (120 ps) | 7 / 23 (60 ps) |
 | offset of twice the reach, either sign | FAIL, trim 31 / 0 | FAIL, trim 31 / 0 | FAIL, trim 31 / 0 |
-| too slow: FAIL in band 7 | 163 MHz | 142 MHz | 215 MHz |
-| too fast: FAIL in band 0 | 1156 MHz | 935 MHz | 1536 MHz |
-| three times a locked reference: false-lock rejections, then FAIL | 1010 MHz, 4 | 1078 MHz, 6 | 1368 MHz, 4 |
+| too slow: FAIL in band 7 | 164 MHz | 144 MHz | 215 MHz |
+| too fast: FAIL in band 0 | 1148 MHz | 931 MHz | 1528 MHz |
+| three times a locked reference: false-lock rejections, then FAIL | 1013 MHz, 4 | 1083 MHz, 6 | 1366 MHz, 4 |
 
 The outage case, same run. The model's corrector froze at the first
 missing edge of every outage, 16 or 100 cfg_clk cycles, held high or low,
@@ -316,7 +316,7 @@ tap 0 at tt; loop_dcc.cir on the netlists of commit 9470023, tt, band 2,
 400 MHz); the line bench's outage rows hold that excursion.
 
 In the reference-loss case at tt every outage, seen or not, left the
-corrector at its 124.00 ps.
+corrector at its 122.64 ps.
 
 The planted faults and the runs that catch them are on the page of the
 logic's faults.

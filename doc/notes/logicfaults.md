@@ -19,18 +19,18 @@ it rather than lint.
 
 ## Runs
 
-Each patch applied with `patch -p1` to a checkout of commit a65e3de (the
-model's fits of commit 96c9a07, written by the model bench at 2c35b43 on
-the decoupled corrector), then `signoff sim signoff/dll.toml logic` in
-that checkout:
+Each patch applied with `patch -p1` to a checkout of commit 639ea22 (the
+model's fits of commit eda6639, written by `make model` at 2a8a4d1 on the
+decoupled corrector), then `signoff sim signoff/dll.toml logic` in that
+checkout:
 
 | Patch | failures | out_of_range_flagged | line_coverage_pct | run_s | Rows |
 |---|---|---|---|---|---|
-| none | 0 | 1 | 99.4 | 71 | all three met |
-| logic_false_lock_disabled | 21 | 0 | 93.8 | 63 | logic_failures and logic_out_of_range missed |
-| logic_oor_flag_never | 60 | 0 | 99.4 | 84 | logic_failures and logic_out_of_range missed |
-| logic_lol_equal_decisions | 54 | 1 | 99.2 | 75 | logic_failures missed |
-| logic_wd_free_toggle | 139 | 1 | 99.2 | 77 | logic_failures missed |
+| none | 0 | 1 | 99.4 | 70 | all three met |
+| logic_false_lock_disabled | 21 | 0 | 93.8 | 66 | logic_failures and logic_out_of_range missed |
+| logic_oor_flag_never | 60 | 0 | 99.4 | 91 | logic_failures and logic_out_of_range missed |
+| logic_lol_equal_decisions | 55 | 1 | 99.2 | 79 | logic_failures missed |
+| logic_wd_free_toggle | 139 | 1 | 99.2 | 80 | logic_failures missed |
 
 The cases that caught each fault:
 

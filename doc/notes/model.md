@@ -206,7 +206,7 @@ model, not the blocks.
 
 ## Results
 
-`make model` at commit 5dc7a33 (the model bench at tt, ss and ff,
+`make model` at commit 2a8a4d1 (the model bench at tt, ss and ff,
 `signoff sim signoff/dll.toml model --corner C`), on the schematic
 netlists of that commit, with other simulations on the same 8 cores. Its
 files are the committed `model/fits`.
@@ -217,10 +217,10 @@ files are the committed `model/fits`.
 | bw_max_mhz | <= 20 | 12.862 | 7.764 | 18.131 |
 | trim_margin_codes | >= 2 | 15 | 14 | 14 |
 | lol_events | 0 | 0 | 0 | 0 |
-| dcc_at_trim_ps, dcc_at_lock_ps (information) | | -2.358, -2.359 | -1.383, -1.383 | -2.830, -2.829 |
-| bw_step_mhz (information) | | 10.081 | 6.118 | 14.374 |
+| dcc_at_trim_ps, dcc_at_lock_ps (information) | | -2.360, -2.360 | -1.326, -1.326 | -2.840, -2.841 |
+| bw_step_mhz (information) | | 10.081 | 6.120 | 14.370 |
 | oor_failed_flagged of oor_cases (information) | | 3 of 3 | 3 of 3 | 3 of 3 |
-| run_s (information) | | RUN_TT | RUN_SS | RUN_FF |
+| run_s (information) | | 324.5 | 288.7 | 349.7 |
 
 | Information | tt | ss | ff |
 |---|---|---|---|
@@ -228,22 +228,22 @@ files are the committed `model/fits`.
 | line fit at 300 / 400 MHz, rms (largest) residual, ps | 1.13 (2.00) / 0.73 (1.36) | 0.94 (1.78) / 0.32 (0.58) | 1.03 (1.41) / 0.79 (1.32) |
 | bands with a lock point in the window, 300 MHz | 2 to 7 | 1 to 7 | 5 to 7 |
 | bands with a lock point in the window, 400 MHz | 0 to 6 | 0 to 4 | 3 to 7 |
-| 300 MHz lock, the slowest start: band, trim, vctrl | 4, 15, 1.018 V | 2, 14, 0.980 V | 7, 16, 1.110 V |
+| 300 MHz lock, the slowest start: band, trim, vctrl | 4, 15, 1.019 V | 2, 14, 0.981 V | 7, 16, 1.110 V |
 | 400 MHz calibration: band, trim, vctrl | 2, 15, 1.001 V | 1, 14, 0.928 V | 5, 15, 1.071 V |
 | largest bandwidth at | 390 MHz, band 0, 1.106 V | 310 MHz, band 0, 1.080 V | 360 MHz, band 3, 1.167 V |
-| step check: decay a period, model / small signal (down current) | 0.1624 / 0.1648 (-1.4 %) | 0.1240 / 0.1244 (-0.3 %) | 0.2509 / 0.2532 (-0.9 %) |
+| step check: decay a period, model / small signal (down current) | 0.1624 / 0.1648 (-1.4 %) | 0.1240 / 0.1244 (-0.3 %) | 0.2508 / 0.2532 (-0.9 %) |
 | corrector's point: band, vctrl | 2, 1.0023 V | 1, 0.9270 V | 5, 1.0721 V |
-| corrector's rest x - xr (approach's estimate) | -36.6 mV (-36.8) | -37.0 mV (-29.6) | -52.1 mV (-51.8) |
-| kicked run: from, detector lag and integrator gain a period, rms residual | -17.7 ps, 0.0767, 0.0241, 0.01 ps | -51.7 ps, 0.0550, 0.0179, 0.07 ps | -11.0 ps, 0.1365, 0.0296, 0.17 ps |
-| DCC_LAG_NS, DCC_TAU_NS, DCC_RESIDUAL_PS | 32.6, 103.5, -2.36 | 45.5, 139.9, -1.38 | 18.3, 84.6, -2.83 |
-| lock error at the corrector's point (tap 4 rise less tap 0 fall) | +55.1 ps | +57.1 ps | +51.0 ps |
-| measurements / model runs (s) | MEAS_TT | MEAS_SS | MEAS_FF |
+| corrector's rest x - xr (approach's estimate) | -36.6 mV (-36.8) | -37.0 mV (-28.7) | -52.1 mV (-51.5) |
+| kicked run: from, detector lag and integrator gain a period, rms residual | -17.4 ps, 0.0766, 0.0241, 0.00 ps | -55.8 ps, 0.0546, 0.0178, 0.08 ps | -10.6 ps, 0.1357, 0.0298, 0.18 ps |
+| DCC_LAG_NS, DCC_TAU_NS, DCC_RESIDUAL_PS | 32.6, 103.5, -2.36 | 45.8, 140.2, -1.33 | 18.4, 83.9, -2.84 |
+| lock error at the corrector's point (tap 4 rise less tap 0 fall) | +55.1 ps | +57.4 ps | +51.0 ps |
+| measurements / model runs (s) | 314.9 / 9.6 | 282.0 / 6.8 | 342.3 / 7.4 |
 
 Every start of lock_time met tap 0's and the span's limits before the lock
 flag, so the lock time is the flag's. In every start the corrector had come
 within 0.01 ps of its rest by the time the last trim search began: it
 integrates from the reference's first edges, through the start HOLD and
-every band step, and its 85 to 140 ns time constant is over long before
+every band step, and its 84 to 140 ns time constant is over long before
 the 57 cycles of clk_ctl (at least 0.76 us at 300 MHz) that precede TRIM.
 The logic therefore starts TRIM with no wait of its own (review R25).
 From either end of the corrector's range (-250 and +250 ps, review R24)
@@ -275,7 +275,7 @@ The lock transient at tt, 300 MHz, from `python3 model/plot_lock.py tt`
 | `read_current_svh(path)` | the same, refused unless the file's netlist digest equals `netlist_digest()` of the files now |
 | `netlist_digest()` | sha256 over the names and contents of blocks/*.spice and levels/*.spice |
 | `measure_dcc(run, band, vctrl, fref)` | the corrector's DCC_LAG_NS, DCC_TAU_NS and DCC_RESIDUAL_PS at that point, and its rest x - xr |
-| `corrector_rest(run, band, vctrl, fref, core_loads=False, near=None)` | the corrector at rest on loop_dcc.cir at that point, with the doubler and the interpolator on the line when core_loads is true: every internal node of dll_dcc (`state`, named `xline.xdcc.NODE`), the same with the release restarted for a deck's .ic lines (`start`), x - xr, tap 0's high time less T/2 and the lock error (tap 4's rising crossing less tap 0's falling one) there, and the periods it simulated; `near`, an earlier result at a nearby point, saves the approach run |
+| `corrector_rest(run, band, vctrl, fref, core_loads=False, near=None)` | the corrector at rest on loop_dcc.cir at that point, with the doubler and the interpolator on the line when core_loads is true: every internal node of dll_dcc (`state`, named `xline.xdcc.NODE`), the .ic values that start a deck there (`start`: the release restarted and x moved by what the restart loses), x - xr, that loss, tap 0's high time less T/2 and the lock error (tap 4's rising crossing less tap 0's falling one) there, and the periods it simulated; `near`, an earlier result at a nearby point, saves the approach run |
 | `calibrate(params, fref)` | `{"band", "trim", "vctrl", "lock_us"}` of the logic and the model from reset at fref |
 | `phase_step(params, band, trim, fref, step_ps, duration_s)` | arrays, one value a reference period from the step: time (s), the span tap 0 to tap 4 less its mean over the 64 periods before the step (s), and the detector's error at its inputs (s; the feedback edge less the nearer reference edge, positive when the feedback is late) |
 
@@ -285,8 +285,19 @@ trajectory tends to, until the means of x - xr over the last three blocks
 of 8 periods agree within 0.2 mV (1 ps of tap 0 or less at every corner);
 three such runs at most, else it fails. x is judged rather than tap 0,
 whose high time scatters by 1 to 4 ps from period to period once the
-doubler and the interpolator load the line and the integrator runs. The doubler and the interpolator make a period cost about
-twice as much. A deck started from `start` must leave the release
+doubler and the interpolator load the line and the integrator runs. A
+held start loses part of x - xr by its release, since x is frozen at the
+phase where the state was echoed rather than at its mean and the release
+switches inject charge (0.8 mV at ss, band 1, 0.937 V, 400 MHz, the
+netlists of b25b95a); each run measures that loss, the next start makes it
+up, and so does `start`. At that ss point, with no doubler or
+interpolator, the first call took 176 periods (173 s) and a call with
+`near` at vctrl 10 mV higher one run of 64 (55 s); at tt with the doubler
+and the interpolator the first call took 176 periods (202 s, the netlists
+of 478f476). After a held start tap 0's high time still moved by 1 to
+2.5 ps over 100 ns at ss while x stayed within 0.1 mV: the line's own
+start-up from its operating point, which a deck started from `start`
+sees as well. A deck started from `start` must leave the release
 switches' gates go and gob to its operating point (they are not in it),
 and should start with ref_in low, as loop_dcc.cir does.
 
@@ -316,9 +327,9 @@ corrector's approach run of 56 periods and kicked run of 164 (144 after
 its release); then 16
 runs of the logic and the model in Icarus (10 lock runs, each 2 us past
 its lock flag, the 50 us hold, a calibration at 400 MHz, three
-out-of-range cases) and one step run. At 5dc7a33 a corner took RUN_RANGE
-with other simulations on the machine, of which the corrector's 220
-periods took DCC_RANGE and the model runs 6 to 8 s.
+out-of-range cases) and one step run. At 2a8a4d1 a corner took 289 to
+350 s with other simulations on the machine, of which the corrector's
+220 periods took 195 to 231 s and the model runs 7 to 10 s.
 
 The planted fault "filter capacitor at a quarter of its area" reruns the
 bench at every corner, and took 8.3 minutes a corner in CI 41fbf10
