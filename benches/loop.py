@@ -20,7 +20,8 @@ N_LAST = 32
 
 # cycles of the run, counted from the release of the detector's reset; the
 # loop acquires from V_hold, where the logic's hold has taken vctrl
-ACQUIRE_CYCLES = 48      # before the window at trim 16 (35 were needed at tt)
+ACQUIRE_SLEW = 24        # cycles of the acquisition from V_hold at the pump's full current
+ACQUIRE_TAUS = 4         # then time constants of the model's loop, before the window at trim 16
 PRETRIM_CYCLES = 8       # the window at trim 16
 TRIM_CYCLES = 32         # from the trim's arrival to the window before the step
 RESP_CYCLES = 32         # spans compared with the model from the stepped pulse
@@ -187,7 +188,17 @@ def release_time(w, vdd):
     return falls[0]
 
 
-def analyse_step(w, vdd, vlo, vhi, trim, step_rise):
+def acquire_cycles(params, band, v, fref):
+    """Cycles from the release to the window at trim 16: the slew from
+    V_hold, then ACQUIRE_TAUS time constants of the model's loop at the
+    lock point v with the down current."""
+    g = sim.loop_gain(params, band, v, fref, current=fit.down_current(params, v))
+    if not 0 < g < 1:
+        raise SimError("the model's loop takes out %.3g of an error a period" % g)
+    return ACQUIRE_SLEW + int(np.ceil(ACQUIRE_TAUS / g))
+
+
+def analyse_step(w, vdd, vlo, vhi, trim, step_rise, acquire):
     t = w["t"]
     t_rel = release_time(w, vdd)
     code = code_at(t, [w["t%d" % k] for k in range(5)], vdd)
@@ -211,7 +222,7 @@ def analyse_step(w, vdd, vlo, vhi, trim, step_rise):
         pre = np.zeros(len(r0), dtype=bool)
         pre[win] = True
     else:
-        pre = (r0 >= t_rel + ACQUIRE_CYCLES * T) & (r0 + T / 2 < t_trim)
+        pre = (r0 >= t_rel + acquire * T) & (r0 + T / 2 < t_trim)
         if pre.sum() < PRETRIM_CYCLES // 2:
             raise SimError("only %d cycles at trim 16 before the trim arrived" % pre.sum())
     resp = err[k0:k0 + RESP_CYCLES]
@@ -318,7 +329,8 @@ def body():
     # V_hold; the loop acquires from there at trim 16, the host writes the
     # calibrated trim, and once that has settled the reference's phase steps
     writes = [(T_FIRST_WRITE, 3, band), (T_FIRST_WRITE + 5e-9, 1, 0b010)]
-    t_write = on_grid(T_RELEASE_MAX + (ACQUIRE_CYCLES + PRETRIM_CYCLES) * T - T_WRITE)
+    acquire = acquire_cycles(params, band, v_model, FREF)
+    t_write = on_grid(T_RELEASE_MAX + (acquire + PRETRIM_CYCLES) * T - T_WRITE)
     if trim != TRIM_MID:
         writes.append((t_write, 4, trim))
     t_step = t_write + T_WRITE + 2 * T + (TRIM_CYCLES + N_LAST) * T
@@ -335,7 +347,7 @@ def body():
     for line in trajectory(w, release_time(w, vdd)):
         print("# " + line, flush=True)
 
-    r = analyse_step(w, vdd, vlo, vhi, trim, step_rise)
+    r = analyse_step(w, vdd, vlo, vhi, trim, step_rise, acquire)
     model_resp = sim.step_spans(params, band, trim, FREF, STEP_PS, RESP_CYCLES, model=model)
     err_pct, err_peak_pct = model_agreement(r["resp"], model_resp)
     print("# span error after the step, ps (transistors / model):", flush=True)
@@ -370,6 +382,7 @@ def body():
             emit(key, g, "%.4f")
     emit("release_ns", r["t_rel"] * 1e9, "%.1f")
     emit("acquire_ns", r["acquired"] * 1e9, "%.1f")
+    emit("acquire_cycles", acquire, "%d")
     emit("trim_arrival_ns", r["t_trim"] * 1e9, "%.1f")
     emit("band", band, "%d")
     emit("vctrl_end_v", r["vctrl"], "%.4f")

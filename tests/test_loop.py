@@ -96,6 +96,26 @@ class Release(unittest.TestCase):
             loop.RELEASE_WATCH = saved
 
 
+class Acquire(unittest.TestCase):
+    def test_slower_loop_waits_longer(self):
+        import fit
+        import sim
+        p, _ = fit.read_svh(os.path.join(ROOT, "model", "fits", "tt.svh"))
+        v = sim.lock_vctrl(p, 2, 400e6)
+        n = loop.acquire_cycles(p, 2, v, 400e6)
+        g = sim.loop_gain(p, 2, v, 400e6, current=fit.down_current(p, v))
+        self.assertEqual(n, loop.ACQUIRE_SLEW + int(np.ceil(loop.ACQUIRE_TAUS / g)))
+        slow = dict(p, FILTER_C=2 * p["FILTER_C"])
+        self.assertGreater(loop.acquire_cycles(slow, 2, v, 400e6) - loop.ACQUIRE_SLEW,
+                           1.9 * (n - loop.ACQUIRE_SLEW))
+
+    def test_no_gain_fails(self):
+        import fit
+        p, _ = fit.read_svh(os.path.join(ROOT, "model", "fits", "tt.svh"))
+        with self.assertRaises(SimError):
+            loop.acquire_cycles(dict(p, PUMP_K=0.0), 2, 1.0, 400e6)
+
+
 class Reference(unittest.TestCase):
     def levels(self, text):
         body = " ".join(l.lstrip("+ ") for l in text.splitlines()).split("pwl(")[1].rstrip(")")
