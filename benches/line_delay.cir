@@ -1,18 +1,4 @@
-* line bench, delay deck: the line (levels/dll_line.spice, with its
-* duty-cycle corrector and replica) and dll_bias's currents, vctrl forced by
-* an ideal source. Inputs: ideal complementary CMOS at fref, 50 % duty,
-* 100 ps 10-90 % edges (125 ps 0-100 %), the shape of dll_refrx's outputs.
-* Parameters (params.spice): band (0..7), vctrl (V), fref (Hz), ncyc
-* (optional, default 14; cycles simulated; 14: seven to settle, four measured, three for the
-* edges to reach tap 4).
-* Prints td_ps: the mean cell delay of cells 1 to 4. For each of the four
-* rising differential crossings of tap 0 that follow (ncyc - 7) T, (ncyc - 6) T,
-* (ncyc - 5) T and (ncyc - 4) T, the time to the next rising
-* crossing of tap 1, from there to tap 2's, tap 3's and tap 4's, summed
-* (the span tap 0 to tap 4) and divided by 4; the mean of the four.
-* Also idd_ma, the mean supply current of line and bias over the last four
-* cycles. Waveforms go to line_delay.txt.
-* Steps: 100 a cycle of fref (trap).
+* line bench, delay deck
 .include header.spice
 .include cells.spice
 * default run length; params.spice may set ncyc again (the later .param wins)
@@ -28,20 +14,20 @@ Xb ib_rep ib_dcc o3 o4 o5 o6 o7 o8 o9 o10 vhold vlo vhi VDD 0 vclamp vhm vfix ib
 Vb0 b0 0 {vdd*(band - 2*floor(band/2))}
 Vb1 b1 0 {vdd*(floor(band/2) - 2*floor(band/4))}
 Vb2 b2 0 {vdd*floor(band/4)}
+* complementary CMOS inputs, at vdd/2 for the operating point
 Vclk clk 0 pulse(0 {vdd} 0.2n 125p 125p {0.5/fref-125p} {1/fref})
-* inputs at vdd/2 for the operating point, so the corrector's integrator
-* starts balanced (a lopsided start leaves it at a rail), then clk
-Bip inp 0 V = time < 0.1n ? {vdd/2} : v(clk)
-Bin inn 0 V = time < 0.1n ? {vdd/2} : {vdd} - v(clk)
-* bench fixture: for the operating point and the first 0.1 ns an ideal
-* switch ties the corrector's integrating node to its reference, so the
-* corrector starts balanced, as after a long run (its integrator is a
-* high-impedance node that the operating point would leave anywhere)
-Vsinit sinit 0 pwl(0 1 0.1n 1 0.11n 0)
-Sinit xline.xdcc.x xline.xdcc.xa sinit 0 swinit
-.model swinit sw vt=0.5 vh=0.1 ron=1k roff=1e16
-Xline inp inn vctrl vfix b0 b1 b2 0 ib_rep ib_fix ib_dcc tap0p tap0n tap1p tap1n tap2p tap2n
+Vclkn clkn 0 pulse({vdd} 0 0.2n 125p 125p {0.5/fref-125p} {1/fref})
+Vinip inp clk pwl(0 {vdd/2} 0.1n {vdd/2} 0.11n 0)
+Vinin inn clkn pwl(0 {-vdd/2} 0.1n {-vdd/2} 0.11n 0)
+
+* power-on held high: the corrector's integrator stays at its reference, the
+* middle of its range, so every run starts alike (the figure is rising to
+* rising and needs no correction)
+Vpor por 0 {vdd}
+
+Xline inp inn vctrl vfix b0 b1 b2 por ib_rep ib_fix ib_dcc tap0p tap0n tap1p tap1n tap2p tap2n
 + tap3p tap3n tap4p tap4n tail1 tail3 vbp vbn VDD 0 dll_line
+
 .control
 let stp = per_c/100
 let tst = per_c*ncyc_c
@@ -51,6 +37,7 @@ let d1 = v(tap1p)-v(tap1n)
 let d2 = v(tap2p)-v(tap2n)
 let d3 = v(tap3p)-v(tap3n)
 let d4 = v(tap4p)-v(tap4n)
+* td: the mean of four spans tap 0 to tap 4 from cycle ncyc - 7 on, over 4
 let tsum = 0
 let k = 0
 while k < 4
@@ -64,6 +51,7 @@ while k < 4
   let k = k + 1
 end
 let td = tsum/16*1e12
+* supply current of line and bias over the last four cycles
 let tfrom = per_c*(ncyc_c-4)
 meas tran iavg avg i(Vdd) from=$&tfrom to=$&tst
 let idd = -iavg*1e3

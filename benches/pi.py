@@ -1,70 +1,15 @@
-"""Bench `pi`: the phase interpolator's linearity over its 64 codes, on the
-line held at T/2, at one corner and one reference frequency.
-
-signoff runs it once for each fref of the row pi_inl (SIGNOFF_FREF, Hz).
-
-1. dll_bias's window thresholds V_lo and V_hi at this corner
-   (benches/pi_bias.cir).
-2. The band the logic's search settles in: it starts at band 0 (fastest)
-   and moves up while vctrl would have to rise above V_hi, so it is the
-   lowest band whose cell delay at V_hi reaches T/8. The vctrl of lock in it
-   (td = T/8) by secant steps on 1/td (benches/line_delay.cir, the line
-   bench's delay deck).
-3. Lock run (benches/pi_lock.cir): ref_in through dll_refrx, the line in
-   that band with its behavioural loop from that vctrl, dll_pimux on the
-   taps at code 0 (benches/pi_taps.cir), for LOCK_NS (a whole number of
-   cycles). The corrector's integrator is held at its rest (simlib.DCC_REST)
-   for HOLD_NS and settles with vctrl held until EN_NS; then the loop trims
-   the span. In its last eight cycles the loop is off and a 2 mV step of
-   vctrl gives the span's error, its slope against vctrl and tap 0's high
-   time. Its last point, every node, is saved.
-4. Sweep run (benches/pi.cir): the same circuit with dll_pi driving one
-   clkbuf_8 and 50 fF, started from the lock run's last point (.ic on
-   every node; dll_pi from its operating point), with the loop off and
-   vctrl held by a source where the span is T/2 (the lock run's vctrl less
-   its span error over the slope). After N_PRE cycles the code steps 0, 1, ..., 63 and 0
-   again, N_CYC cycles a code. Weights change at a slot's start; a side's
-   select changes one cycle later, when its weight is already zero (review
-   R8, the logic's order). The phase of a code is the time of the last
-   clk1x rising edge of its slot less the last rising differential
-   crossing of tap 0 before it; the spread of the edges in the last
-   N_CYC - N_SET cycles of the slot shows how far the code had settled.
-   The line must hold T/2 over the sweep: a mean span (tap 0 to tap 4,
-   rising crossings) more than T/64 from T/2, or vctrl outside V_lo..V_hi,
-   voids the run.
-
-Figures:
-  inl_lsb   largest |phase error| over the 64 codes, LSB = T/64; phase error =
-            phase - code x T/64, wrapped into +-T/2 and with its mean removed
-  dnl_lsb   largest |step - T/64| over the 64 steps (63 to 0 included), LSB
-and, printed for the record: band, vctrl_v (mean over the sweep, where the
-source holds it), span_err_ps (mean span less T/2 over the sweep), vbn_pp_mv and vbp_pp_mv (the bias lines' ripple),
-tap_phase0_ps .. tap_phase7_ps (the eight phases at the taps: rising
-differential crossings of taps 0..3 and their falling ones, less k T/8
-from tap 0's rising crossing, mean over the sweep, their mean removed) and
-tap_inl_lsb (the largest of them in LSB: the line's share of the INL),
-drift_lsb (code 0 at the end less code 0 at the start), spread_lsb (largest
-spread of a code's measured edges), delay0_ps (tap 0 to clk1x at code 0),
-i_pi_ma (mean
-supply current of dll_pimux and dll_pi), lsb_ps, lock_vctrl_v and
-lock_span_err_ps and lock_tap0_duty_ps (the lock run's vctrl, span error
-and tap 0's high time less T/2 before its vctrl step),
-span_slope_ps_per_mv (the span's slope against vctrl), ic_nodes (nodes carried into the sweep), lock_s,
-sweep_s, run_s (seconds).
-The phase errors per code go to pi_codes.csv in the run folder.
-"""
+"""Interpolator bench: dll_pimux and dll_pi on the line held at T/2, one reference."""
 import os
 import time
 
 import numpy as np
 
-from simlib import (DCC_REST, Run, SimError, cell_delay, corner, crossings,
-                    emit, high_times, main, solve_vctrl)
+from simlib import (Run, SimError, cell_delay, corner, corrector_rest,
+                    crossings, emit, high_times, ic_lines, main, read_raw,
+                    solve_vctrl)
 
-LOCK_NS = 1200    # lock run, ns
-HOLD_NS = 50      # the corrector's integrator held at simlib.DCC_REST until here
-EN_NS = 700       # the loop is held off (vctrl at the start value) until here,
-                  # while the corrector settles; held, vctrl stays near lock
+REST_NS = 320     # the corrector's first free run from power-on (line deck)
+LOCK_NS = 400     # lock run from the corrector's rest, ns
 LOCK_STEPS = 64   # largest time step of the lock run: T / LOCK_STEPS (trap)
 N_PRE = 3         # sweep run: reference cycles before the first code
 N_CYC = 3         # reference cycles a code
@@ -172,32 +117,6 @@ def lock_vctrl(run, f, band, vlo, vhi, tlo, thi):
     else:
         pts.append((vhi, thi))
     return solve_vctrl(lambda v: cell_delay(run, band, v, f), target, pts)[0]
-
-
-def read_raw(run, raw):
-    """Every vector of an ASCII raw file, as arrays by name."""
-    path = os.path.join(run.dir, raw)
-    if not os.path.exists(path):
-        raise SimError("%s was not written" % path)
-    with open(path) as f:
-        lines = f.read().splitlines()
-    try:
-        nvar = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
-        npts = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
-        iv = lines.index("Variables:")
-        ival = lines.index("Values:")
-    except (StopIteration, ValueError):
-        raise SimError("%s is not an ASCII raw file" % path) from None
-    names = []
-    for l in lines[iv + 1:iv + 1 + nvar]:
-        parts = l.split()
-        names.append((parts[1], parts[2]))
-    vals = [l.split()[-1] for l in lines[ival + 1:] if l.strip()]
-    if npts < 2 or len(vals) != npts * nvar:
-        raise SimError("%s: %d values for %d points of %d variables" % (
-            path, len(vals), npts, nvar))
-    data = np.array(vals, dtype=float).reshape(npts, nvar)
-    return {name: (kind, data[:, i]) for i, (name, kind) in enumerate(names)}
 
 
 def restore(run, vecs, raw):
@@ -326,7 +245,7 @@ def analyse(run, codes, t0, T, vdd, vlo, vhi):
 
 def body():
     t_start = time.time()
-    name, vdd, temp = corner()
+    vdd = corner()[1]
     f = fref()
     T = 1 / f
     run = Run("pi_%d" % round(f / 1e6))
@@ -334,15 +253,21 @@ def body():
     vlo, vhi = bias(run)
     band, tlo, thi = choose_band(run, f, vlo, vhi)
     vc0 = lock_vctrl(run, f, band, vlo, vhi, tlo, thi)
+
+    # the corrector's rest from power-on at vc0, then the lock run from it;
+    # the loop waits a cycle, until its delay line holds tap 0
+    t_rest = time.time()
+    state, notes = corrector_rest(run, f, band, vc0, first_ns=REST_NS)
+    for line in notes:
+        print("corrector's free run " + line, flush=True)
+    t_rest = time.time() - t_rest
     n_lock = int(np.ceil(LOCK_NS * 1e-9 / T))
     t_lock = time.time()
     v = run.sim("pi_lock.cir", {"fref": f, "band": band, "vc0": "%.5f" % vc0,
-                                "dx0": "%.6f" % DCC_REST[f],
-                                "thold": "%.6g" % (HOLD_NS * 1e-9),
                                 "tstop": "%.6g" % (n_lock * T),
-                                "ten": "%.6g" % (EN_NS * 1e-9),
+                                "ten": "%.6g" % T,
                                 "tmax": "%.4g" % (T / LOCK_STEPS)},
-                tag="lock")
+                tag="lock", extra=ic_lines(state))
     if "vctrl_end" not in v:
         raise SimError("pi_lock.cir printed no vctrl_end")
     vecs = read_raw(run, "pi_lock.raw")
@@ -389,6 +314,7 @@ def body():
     emit("lock_tap0_duty_ps", h1 * 1e12, "%.2f")
     emit("span_slope_ps_per_mv", sslope * 1e9, "%.3f")
     emit("ic_nodes", nodes, "%d")
+    emit("rest_s", t_rest, "%.0f")
     emit("lock_s", t_lock, "%.0f")
     emit("sweep_s", t_sim, "%.0f")
     emit("run_s", time.time() - t_start, "%.0f")

@@ -1,21 +1,4 @@
-"""Runs the project's plain ngspice decks inside a signoff command bench.
-
-A bench script is started by `signoff` with SIGNOFF_HEADER (the corner's
-models, temperature and `vdd` parameter), SIGNOFF_NETLIST (the leaf blocks
-listed in the bench's `cell`) and SIGNOFF_DIR (the run's folder) set.  Each
-deck under benches/ is a plain ngspice deck that includes, by these fixed
-names, files that `Run` lays out in its own sub-folder of SIGNOFF_DIR:
-
-    .include header.spice      the corner (a link to SIGNOFF_HEADER)
-    .include cells.spice       the leaf blocks (a link to SIGNOFF_NETLIST)
-    .include params.spice      the run's .param lines, written by Run.sim
-    .include levels/dll_line.spice   the levels above the leaves
-    .include benches/behav/X.spice   bench-only behavioural models
-
-Figures are printed as `name = number` lines on standard output, which is
-what signoff reads.  Anything that goes wrong raises SimError, and the
-script exits non-zero: a check that cannot run never passes.
-"""
+"""Runs the project's plain ngspice decks inside a signoff command bench."""
 import os
 import re
 import subprocess
@@ -41,13 +24,6 @@ _FATAL = re.compile(
 _MEAS = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)")
 
 
-# the corrector's integrating node less its reference xr when settled, V,
-# by reference frequency: doubler bench at ss without mismatch (x_settled,
-# commit 760d7d5). It only starts the corrector in the doubler and pi decks,
-# so a stale value costs settling time, not a figure.
-DCC_REST = {400e6: -0.028, 300e6: -0.030}
-
-
 class SimError(RuntimeError):
     pass
 
@@ -68,7 +44,11 @@ def seed():
 
 
 class Run:
-    """One sub-folder of SIGNOFF_DIR in which decks are simulated."""
+    """One sub-folder of SIGNOFF_DIR in which decks are simulated. A deck
+    includes by fixed names what Run lays out there: header.spice (the
+    corner, SIGNOFF_HEADER), cells.spice (the leaf blocks, SIGNOFF_NETLIST),
+    params.spice (written by Run.sim), and the folders levels/ and benches/.
+    A failed simulation raises SimError, so the bench exits non-zero."""
 
     def __init__(self, name, netlist=None):
         """netlist: a file to use as cells.spice in place of SIGNOFF_NETLIST
@@ -342,21 +322,217 @@ def subckt_nodes(path, name):
     return sorted(nodes - ports - {"0", "gnd"})
 
 
-def state_lines(instance, nodes):
-    """Control lines for a deck's params: the deck echoes `state NODE VALUE`
-    for each node of `instance` (a hierarchical name) at its last point."""
-    return ".control\nset keep = ( %s )\n.endc\n" % " ".join(
-        "%s.%s" % (instance, n) for n in nodes)
+def read_raw(run, raw):
+    """Every vector of an ASCII raw file in the run folder, as (kind,
+    values) by name."""
+    path = os.path.join(run.dir, raw)
+    if not os.path.exists(path):
+        raise SimError("%s was not written" % path)
+    with open(path) as f:
+        lines = f.read().splitlines()
+    try:
+        nvar = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        npts = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+        iv = lines.index("Variables:")
+        ival = lines.index("Values:")
+    except (StopIteration, ValueError):
+        raise SimError("%s is not an ASCII raw file" % path) from None
+    names = []
+    for l in lines[iv + 1:iv + 1 + nvar]:
+        parts = l.split()
+        if len(parts) < 3:
+            raise SimError("%s: a variable line reads %r" % (path, l))
+        names.append((parts[1], parts[2]))
+    vals = [l.split()[-1] for l in lines[ival + 1:] if l.strip()]
+    if npts < 1 or len(vals) != npts * nvar:
+        raise SimError("%s: %d values for %d points of %d variables" % (
+            path, len(vals), npts, nvar))
+    try:
+        data = np.array(vals, dtype=float).reshape(npts, nvar)
+    except ValueError:
+        raise SimError("%s holds a value that is not a number" % path) from None
+    return {name: (kind, data[:, i]) for i, (name, kind) in enumerate(names)}
 
 
-def read_state(run, tag):
-    """Node voltages a deck echoed as `state NODE VALUE` into its log."""
+# nets that a deck drives itself or that differ between decks: never
+# carried from one run into another
+STATE_SKIP = ("xloop.", "en", "vloop", "vctrl", "vdd", "vddd", "vddp", "vddl",
+              "b0", "b1", "b2", "clk", "ref_in", "refs", "por", "pors")
+
+
+def raw_state(run, raw, t_end=None):
+    """Every node voltage at the last point of an ASCII raw file (node:
+    voltage), less STATE_SKIP and the simulator's internal nodes. With
+    t_end, that point must lie at t_end."""
+    vecs = read_raw(run, raw)
+    if t_end is not None:
+        # the deck's control section passes times to tran at six digits
+        if "time" not in vecs or abs(vecs["time"][1][-1] - t_end) > 1e-11:
+            raise SimError("%s does not end at %.4g s" % (raw, t_end))
     out = {}
-    with open(os.path.join(run.dir, tag + ".log")) as f:
-        for line in f:
-            m = re.match(r"^state\s+(\S+)\s+([-+0-9.eE]+)\s*$", line)
-            if m:
-                out[m.group(1)] = float(m.group(2))
-    if not out:
-        raise SimError("%s echoed no node state" % tag)
+    for name, (kind, v) in vecs.items():
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        node = node.lower()
+        if (kind != "voltage" or "#" in node or node in ("time", "0")
+                or node in STATE_SKIP or node.startswith("xloop.")):
+            continue
+        out[node] = float(v[-1])
+    if len(out) < 10:
+        raise SimError("%s holds only %d node voltages" % (raw, len(out)))
     return out
+
+
+def cycle_means(t, v, period, t_from):
+    """Means of v over each whole period from t_from to the end of t, by
+    the trapezoid rule with v interpolated at the period's ends."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    n = int(np.floor((t[-1] - t_from) / period + 1e-6))
+    out = []
+    for k in range(n):
+        a = t_from + k * period
+        b = a + period
+        inside = (t > a) & (t < b)
+        if inside.sum() < 1:
+            raise SimError("no samples in the cycle from %.3f ns" % (a * 1e9))
+        tm = np.r_[a, t[inside], b]
+        vm = np.r_[np.interp(a, t, v), v[inside], np.interp(b, t, v)]
+        out.append(np.sum((vm[1:] + vm[:-1]) / 2 * np.diff(tm)) / period)
+    return np.array(out)
+
+
+def relaxed(t, x, period, t_from, reach=2.0):
+    """The value that x relaxes to, and the slowest time constant of the
+    fit (None where none is used), from x's cycle means after t_from. A
+    second-order recurrence m(k+1) = a1 m(k) + a2 m(k-1) + b is fitted to
+    them (the corrector's integrator behind its detector's lag, which rings
+    at some corners), and its fixed point b / (1 - a1 - a2) is the rest.
+    Where that fit is not stable a first-order one, m(k+1) = a m(k) + b, is
+    used, and where neither is, the last mean. The rest is taken no further
+    from the last mean than `reach` times the means' range."""
+    m = cycle_means(t, x, period, t_from)
+    if len(m) < 8:
+        raise SimError("%d cycles to fit the corrector's relaxation, 8 needed"
+                       % len(m))
+    span = m.max() - m.min()
+    rest, root = float(m[-1]), None
+    a = np.c_[m[1:-1], m[:-2], np.ones(len(m) - 2)]
+    (a1, a2, b), *_ = np.linalg.lstsq(a, m[2:], rcond=None)
+    roots = np.abs(np.roots([1.0, -a1, -a2]))
+    if roots.max() < 1 and abs(1 - a1 - a2) > 1e-9:
+        rest, root = b / (1 - a1 - a2), roots.max()
+    else:
+        a1, b = np.polyfit(m[:-1], m[1:], 1)
+        if 0 < a1 < 1:
+            rest, root = b / (1 - a1), a1
+    rest = float(np.clip(rest, m[-1] - reach * span, m[-1] + reach * span))
+    tau = None if root is None or root <= 0 else -period / np.log(root)
+    return rest, tau
+
+
+def step_windows(t, d0, d4, period, start, cycles, skip):
+    """Tap 0's high time less T/2 and the span tap 0 to tap 4 (rising
+    differential crossings) in three windows of `cycles` from `start`, the
+    first `skip` of each window left out. Each is the median over its
+    window's cycles: at a step of T/100 one edge in a few tens lands up to
+    6 ps off (at T/300 none does), and the median keeps it out."""
+    r0 = crossings(t, d0, 0.0, rising=True)
+    f0 = crossings(t, d0, 0.0, rising=False)
+    r4 = crossings(t, d4, 0.0, rising=True)
+    out = []
+    for w in range(3):
+        a = start + (w * cycles + skip) * period
+        b = start + (w + 1) * cycles * period
+        high, span = [], []
+        for x in r0[(r0 >= a) & (r0 < b - period / 2)]:
+            fall = f0[f0 > x]
+            rise4 = r4[r4 > x]
+            if len(fall) and len(rise4):
+                high.append(fall[0] - x - period / 2)
+                span.append(rise4[0] - x)
+        if len(high) < cycles - skip - 1:
+            raise SimError("window %d from %.1f ns holds %d cycles of tap 0 and "
+                           "tap 4, %d expected" % (w + 1, a * 1e9, len(high),
+                                                  cycles - skip - 1))
+        out.append((np.median(high), np.median(span)))
+    return out
+
+
+def step_slopes(windows, dv):
+    """Slopes of tap 0's high time and of the span against vctrl (s/V) from
+    the three windows of step_windows at vctrl v1, v1 + dv, v1: the middle
+    window less the mean of the outer two, which cancels a linear drift."""
+    (h1, s1), (h2, s2), (h3, s3) = windows
+    return (h2 - (h1 + h3) / 2) / dv, (s2 - (s1 + s3) / 2) / dv
+
+
+def shifted_state(state, instance, x_new):
+    """A corrector's state (node: voltage) with its integrator x moved to
+    x_new, and the amplifier's output o with it (the running integrator's
+    switch joins them)."""
+    x = "%s.x" % instance
+    o = "%s.o" % instance
+    if x not in state or o not in state:
+        raise SimError("the state holds no %s or %s" % (x, o))
+    out = dict(state)
+    shift = x_new - state[x]
+    out[x] += shift
+    out[o] += shift
+    return out
+
+
+def ic_lines(state):
+    """.ic lines for a state (node: voltage)."""
+    return "".join(".ic v(%s)=%.9g\n" % (n, v) for n, v in sorted(state.items()))
+
+
+DCC = "xline.xdcc"
+
+
+def corrector_rest(run, fref, band, vctrl, state=None, first_ns=320,
+                   more_ns=160, near=0.2e-3, runs=3, duty=0.45, step=None,
+                   tag="rest"):
+    """The line's duty corrector run free in benches/line_lock.cir (loop off,
+    vctrl fixed), from power-on or from `state` (every node), until the rest
+    fitted to the second half of a run (see relaxed) lies within `near` of
+    its last cycle's x, at most `runs` runs. Each further run, more_ns long,
+    starts where the one before ended, with x moved to the rest fitted
+    there. `step` is the largest time step (T/100 without it): the rest
+    moves with it, so it should be the step of the deck that the state
+    starts. Returns the last state with x at the fitted rest, and a line
+    for each run."""
+    period = 1 / fref
+    notes = []
+    for k in range(runs):
+        n = int(round((first_ns if k == 0 else more_ns) * 1e-9 / period))
+        params = dict(fref=fref, duty=duty, band=band, vc0="%.5f" % vctrl,
+                      loop=0, tstop="%.10g" % (n * period),
+                      tkeep="%.10g" % ((n - n // 2) * period),
+                      steps="%.6g" % (period / step if step else 100))
+        if state is None:
+            params.update(por=1, tpor="2n")
+            extra = ".ic v(rxp)={vdd/2} v(rxn)={vdd/2}\n"
+        else:
+            params.update(mid=0)
+            extra = ic_lines(state)
+        name = "%s_%dM_%d" % (tag, fref / 1e6, k + 1)
+        run.sim("line_lock.cir", params, tag=name, extra=extra)
+        last = raw_state(run, "line_state.raw", n * period)
+        cols = run.table("line_lock.txt")
+        t, dx = cols[0], cols[17] - cols[18]
+        rest, tau = relaxed(t, dx, period, t[0])
+        end = cycle_means(t, dx, period, t[-1] - period)[-1]
+        notes.append("%s: %d ns from %s, x - xr %.2f mV at the end, rest %.2f "
+                     "mV%s" % (name, n * period * 1e9,
+                               "power-on" if state is None else "the last state",
+                               end * 1e3, rest * 1e3,
+                               " (time constant %.0f ns)" % (tau * 1e9) if tau else ""))
+        # x at the run's end is a point of its ripple, so it moves by the
+        # rest less the last cycle's mean
+        state = shifted_state(last, DCC, last[DCC + ".x"] + rest - end)
+        if abs(rest - end) <= near:
+            return state, notes
+    if runs > 1:
+        notes.append("the fitted rest still lay more than %.2f mV from the "
+                     "last run's end after %d runs" % (near * 1e3, runs))
+    return state, notes
