@@ -93,7 +93,7 @@ def locked(run, fref, band, vc0, state):
     tag = "lock_%dM" % (fref / 1e6)
     t0 = time.time()
     v = run.sim("line_lock.cir",
-                dict(fref=fref, duty=DUTY, band=band, vc0="%.5f" % vc0, mid=0,
+                dict(fref=fref, duty=DUTY, band=band, vc0="%.5f" % vc0,
                      ton="%.6g" % (1.1 * per), toff="%.10g" % t_off, dv=STEP_V,
                      tstep="%.10g" % (t_off + STEP_CYCLES * per),
                      tback="%.10g" % (t_off + 2 * STEP_CYCLES * per),

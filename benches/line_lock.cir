@@ -1,7 +1,7 @@
 * line bench, locked deck
 .include header.spice
 .include cells.spice
-.param mid=1 por=0 tpor=2n loop=1 ton=1p toff=1 dv=0 tstep=2 tback=3 steps=100
+.param por=0 tpor=2n loop=1 ton=1p toff=1 dv=0 tstep=2 tback=3 steps=100
 .include params.spice
 .include levels/dll_line.spice
 .include benches/behav/line_loop.spice
@@ -16,15 +16,15 @@ Vb0 b0 0 {vdd*(band - 2*floor(band/2))}
 Vb1 b1 0 {vdd*(floor(band/2) - 2*floor(band/4))}
 Vb2 b2 0 {vdd*floor(band/4)}
 
-* reference through a 50 ohm source, at vdd/2 for the operating point
-* (mid=1) so that a line started from nothing starts balanced
-Vclk clk 0 pulse(0 {vdd} 0.2n 125p 125p {duty/fref-125p} {1/fref})
-Vini refs clk pwl(0 {mid*vdd/2} 0.1n {mid*vdd/2} 0.11n 0)
+* reference through a 50 ohm source, low for the operating point
+Vclk refs 0 pulse(0 {vdd} 0.2n 125p 125p {duty/fref-125p} {1/fref})
 Rref refs ref_in 50
 Xrx ref_in rxp rxn VDD 0 dll_refrx
 
-* power-on, high until tpor when por=1, starts the corrector at mid-range.
-* Its driver has 1 kohm: an ideal source straight on the gates stopped a
+* power-on, high until tpor when por=1. With the reference low at the
+* operating point the corrector's timer holds its integrator frozen, so x
+* starts at xr, and the integrator runs about 30 ns after the first edges.
+* The driver has 1 kohm: an ideal source straight on the gates stopped a
 * run with "timestep too small" at 125 C.
 Vpor pors 0 pwl(0 {vdd*por} {tpor} {vdd*por} {tpor+0.1n} 0)
 Rpor pors por 1k

@@ -357,7 +357,7 @@ def read_raw(run, raw):
 # nets that a deck drives itself or that differ between decks: never
 # carried from one run into another
 STATE_SKIP = ("xloop.", "en", "vloop", "vctrl", "vdd", "vddd", "vddp", "vddl",
-              "b0", "b1", "b2", "clk", "ref_in", "refs", "por", "pors")
+              "b0", "b1", "b2", "ref_in", "refs", "por", "pors")
 
 
 def raw_state(run, raw, t_end=None):
@@ -511,9 +511,8 @@ def corrector_rest(run, fref, band, vctrl, state=None, first_ns=320,
                       steps="%.6g" % (period / step if step else 100))
         if state is None:
             params.update(por=1, tpor="2n")
-            extra = ".ic v(rxp)={vdd/2} v(rxn)={vdd/2}\n"
+            extra = ""
         else:
-            params.update(mid=0)
             extra = ic_lines(state)
         name = "%s_%dM_%d" % (tag, fref / 1e6, k + 1)
         run.sim("line_lock.cir", params, tag=name, extra=extra)
