@@ -20,7 +20,7 @@ STEP_PS = 25.0
 REST_NS = {400e6: 320, 300e6: 360}
 REST_RUNS = {400e6: 2, 300e6: 1}
 REST_NEAR = 0.1e-3  # V of x: no second run where the first's fitted rest lies this close
-SETTLE_NS = {400e6: 100.0, 300e6: 150.0}
+SETTLE_NS = {400e6: 150.0, 300e6: 150.0}
 SETTLED_PS = 0.2   # largest move of tap 0's duty over the measured window
 # window samplers' offset, as in the line bench
 SAMPLER_OFFSET_LO = 0.043
@@ -78,7 +78,9 @@ def adjacent(run, fref, vdd, band, vctrl, state):
     move over the window and the corrector's last state."""
     t2 = 0.5 / fref
     settle = SETTLE_NS[fref]
-    tstop = settle + (NPER + 3) * t2 * 1e9
+    # whole reference cycles, so that a run from this one's end starts the
+    # reference in phase
+    tstop = settle + np.ceil((NPER + 3) / 2) * 2 * t2 * 1e9
     tag = "dbl_%dM" % (fref / 1e6)
     run.sim("doubler.cir", dict(fref=fref, duty=DUTY, band=band,
                                 vctrl="%.5f" % vctrl, tstop="%.10gn" % tstop,
