@@ -322,6 +322,27 @@ def subckt_nodes(path, name):
     return sorted(nodes - ports - {"0", "gnd"})
 
 
+def state_lines(instance, nodes):
+    """Control lines for a deck's params: the deck echoes `state NODE VALUE`
+    for each node of `instance` (a hierarchical name) at its last point."""
+    return ".control\nset keep = ( %s )\n.endc\n" % " ".join(
+        "%s.%s" % (instance, n) for n in nodes)
+
+
+def read_state(run, tag):
+    """Node voltages a deck echoed as `state NODE VALUE` into its log."""
+    out = {}
+    with open(os.path.join(run.dir, tag + ".log")) as f:
+        for line in f:
+            m = re.match(r"^state\s+(\S+)\s+([-+0-9.eE]+)\s*$", line)
+            if m:
+                out[m.group(1)] = float(m.group(2))
+    if not out:
+        raise SimError("%s echoed no node state" % tag)
+    return out
+
+
+
 def read_raw(run, raw):
     """Every vector of an ASCII raw file in the run folder, as (kind,
     values) by name."""
