@@ -216,7 +216,7 @@ def lock_figures(cols, t_off):
 def rest(run, fref, band, vc0):
     t0 = time.time()
     state, notes = simlib.corrector_rest(run, fref, band, vc0, first_ns=REST_NS,
-                                         runs=1, duty=DUTY)
+                                         runs=3, duty=DUTY)
     for line in notes:
         info("corrector's free run " + line)
     info("%.0f MHz rest: %.0f s" % (fref / 1e6, time.time() - t0))
