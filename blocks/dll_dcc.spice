@@ -3,11 +3,11 @@
 * bias
 XB0 ibias ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=10 m=10 $ ibias diode, 1 uA a finger
 XAT sa ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=1 $ detector tail, 1 uA, never switched: sets the loop gain with XCX, and the integrator's slew before the timer freezes it on a missing edge
-XRS xr ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=1 $ 1 uA: xr sits where xa sits at balance
+XRS xr ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=1 $ 1 uA into XRD, twice XM1's width: xr sits where xa sits at balance
 XDS xd ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=3 m=3 $ 3 uA, more than the amplifier's 1: a parked o stays within about 40 mV of xr
-XB2 s2 ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=36 m=36 $ stage 2 tail, 36 uA: +-18 uA into cell 0's 60 kohm offset network
-XBP ofp ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=18 m=18 $ 18 uA out of ofp
-XBN ofn ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=18 m=18 $ 18 uA out of ofn
+XB2 s2 ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=72 m=72 $ stage 2 tail, 72 uA: +-36 uA into cell 0's 60 kohm offset network
+XBP ofp ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=36 m=36 $ 36 uA out of ofp
+XBN ofn ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=36 m=36 $ 36 uA out of ofn
 
 * averaging filters; while the reference is missing their inputs leave
 * tap 0 and are tied together, so fp and fn meet and the amplifier does
@@ -26,8 +26,8 @@ XA1 xa fp sa VSS sky130_fd_pr__nfet_01v8 w=8 l=2 mult=2 m=2 $ 32 um2: 0.84 mV si
 XA2 o fn sa VSS sky130_fd_pr__nfet_01v8 w=8 l=2 mult=2 m=2 $ as XA1
 XM1 xa xa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 mult=2 m=2 $ 16 um2: a 25 ns pole at 1 uA; about 4 % mirror error, 2 mV at the input
 XM2 o xa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 mult=2 m=2 $ as XM1
-XRD xr xr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 mult=2 m=2 $ replica of XM1 for stage 2's reference
-XDD xd xd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 mult=6 m=6 $ three XRD at three times its current: o parks at xr's level, not on xr itself
+XRD xr xr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 mult=4 m=4 $ replica of XM1 at XM1's current density, for stage 2's reference: at half of it xr sat 25 mV under xa, and o's level left a 1 mV offset
+XDD xd xd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 mult=12 m=12 $ three XRD at three times its current: o parks at xr's level, not on xr itself
 
 * missing-edge timer: ta and tb are charged while rxp or rxn is high and
 * fall at 5 uA each once it stays low. Its sinks hang on a line of their
@@ -61,7 +61,7 @@ XSn o go x VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=1 $ wide: a few kohm at m
 XSp o gob x VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 mult=1 $ as XSn (the lvt PMOS is 0.35 um at least)
 XKn o gob xd VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=1 $ parks o at xd while frozen, so it does not rail
 XKp o go xd VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=1 $ PMOS half of the park switch
-XCX x VDD sky130_fd_pr__cap_mim_m3_1 w=39 l=39 mf=1 $ 3 pF: the loop rang in the cold with 1.5 pF
+XCX x VDD sky130_fd_pr__cap_mim_m3_1 w=48 l=48 mf=1 $ 4.6 pF: with stage 2 at 36 uA the loop rang at tt with 3 pF, and in the cold with 1.5 pF at 18 uA
 
 * power-on: x to its reference, the middle of the range
 XPI por VSS VSS VDD VDD porb sky130_fd_sc_hd__inv_1
@@ -69,12 +69,12 @@ XPn x por xr VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=1 $ a few tens of ns wi
 XPp x porb xr VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=1 $ PMOS half
 
 * stage 2: x against xr to currents into ofp and ofn
-XE1 da x s2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 mult=1 $ strong inversion at 18 uA (Vov about 0.25 V): its gain is even over the range and follows temperature little
-XE2 db xr s2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 mult=1 $ as XE1
-XPA da da VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=3 m=3
-XPB db db VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=3 m=3
-XOA ofp da VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=3 m=3 $ x high: current into ofp
-XOB ofn db VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=3 m=3 $ x low: current into ofn
+XE1 da x s2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=1 $ strong inversion at 36 uA (Vov about 0.25 V): its gain is even over the range and follows temperature little; twice the gain of 18 uA halves x's excursion and the detector's offset from o's level
+XE2 db xr s2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=1 $ as XE1
+XPA da da VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=6 m=6
+XPB db db VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=6 m=6
+XOA ofp da VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=6 m=6 $ x high: current into ofp
+XOB ofn db VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=6 m=6 $ x low: current into ofn
 XCP ofp VDD sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=1 $ 300 fF: holds ofp against cell 0's edges through its load gates as the reference stops and starts (18 ns with the network, under the loop's 100 ns)
 XCN ofn VDD sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=1 $ as XCP
 
