@@ -1,24 +1,24 @@
-// written by model/fit.py from signoff sim signoff/dll.toml model --corner ff at commit 2a8a4d1
-// netlists blocks/*.spice levels/*.spice: sha256 c579bb06ff05202321caccf46278c5f45d419822ed765241ae359365d77e75c0
+// written by model/fit.py from signoff sim signoff/dll.toml model --corner ff at commit 868239a
+// netlists blocks/*.spice levels/*.spice: sha256 199417addd8818740cb3df9ff02474fa798cc0e236cad3a132db8a088823d58e
 package dll_fit;
   localparam real SUPPLY_V = 1.890000e+00;
   localparam real BIAS_V_LO = 8.781920e-01;
   localparam real BIAS_V_HI = 1.169090e+00;
   localparam real BIAS_V_HM = 1.084050e+00;
   localparam real BIAS_V_HOLD = 7.832670e-01;
-  localparam real LINE_D0_300 = -4.049331e+01;
-  localparam real LINE_D0B_300 = -4.762441e+00;
-  localparam real LINE_A_300 = 9.751700e+01;
-  localparam real LINE_AB_300 = 1.607627e+01;
-  localparam real LINE_VX_300 = 1.508192e+00;
-  localparam real LINE_VXB_300 = 4.382542e-03;
-  localparam real LINE_D0_400 = -3.640960e+01;
-  localparam real LINE_D0B_400 = -4.502127e+00;
-  localparam real LINE_A_400 = 9.707672e+01;
-  localparam real LINE_AB_400 = 1.665195e+01;
-  localparam real LINE_VX_400 = 1.518739e+00;
-  localparam real LINE_VXB_400 = 7.776331e-03;
-  localparam real LINE_TC_PER_C = 1.117559e-03;
+  localparam real LINE_D0_300 = -4.675296e+01;
+  localparam real LINE_D0B_300 = -4.378743e+00;
+  localparam real LINE_A_300 = 1.018952e+02;
+  localparam real LINE_AB_300 = 1.590888e+01;
+  localparam real LINE_VX_300 = 1.512042e+00;
+  localparam real LINE_VXB_300 = 4.395047e-03;
+  localparam real LINE_D0_400 = -3.504326e+01;
+  localparam real LINE_D0B_400 = -3.747244e+00;
+  localparam real LINE_A_400 = 9.480164e+01;
+  localparam real LINE_AB_400 = 1.631738e+01;
+  localparam real LINE_VX_400 = 1.506733e+00;
+  localparam real LINE_VXB_400 = 9.207821e-03;
+  localparam real LINE_TC_PER_C = 1.106781e-03;
   localparam real PUMP_V_REF = 1.023641e+00;
   localparam real PUMP_IDN = 1.332845e-04;
   localparam real PUMP_IDN_SLOPE = 4.557953e-02;
@@ -40,9 +40,9 @@ package dll_fit;
   localparam real D2S_C_DELAY_PS = 2.154018e+02;
   localparam real BBPD_NULL_PS = 5.000000e-01;
   localparam real BBPD_CAPTURE_PS = 3.360877e+02;
-  localparam real DCC_TAU_NS = 8.392936e+01;
-  localparam real DCC_LAG_NS = 1.842182e+01;
-  localparam real DCC_RESIDUAL_PS = -2.840275e+00;
+  localparam real DCC_TAU_NS = 9.621786e+01;
+  localparam real DCC_LAG_NS = 8.110643e+00;
+  localparam real DCC_RESIDUAL_PS = -4.532888e-01;
   localparam real SAMPLER_CQ_PS = 1.500000e+02;
   localparam real DIV4_DELAY_PS = 1.500000e+02;
   localparam real DCC_DELAY_PS = 2.500000e+02;

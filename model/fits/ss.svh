@@ -1,24 +1,24 @@
-// written by model/fit.py from signoff sim signoff/dll.toml model --corner ss at commit 2a8a4d1
-// netlists blocks/*.spice levels/*.spice: sha256 c579bb06ff05202321caccf46278c5f45d419822ed765241ae359365d77e75c0
+// written by model/fit.py from signoff sim signoff/dll.toml model --corner ss at commit 868239a
+// netlists blocks/*.spice levels/*.spice: sha256 199417addd8818740cb3df9ff02474fa798cc0e236cad3a132db8a088823d58e
 package dll_fit;
   localparam real SUPPLY_V = 1.710000e+00;
   localparam real BIAS_V_LO = 7.024580e-01;
   localparam real BIAS_V_HI = 1.080770e+00;
   localparam real BIAS_V_HM = 9.917880e-01;
   localparam real BIAS_V_HOLD = 5.972290e-01;
-  localparam real LINE_D0_300 = -1.835954e+01;
-  localparam real LINE_D0B_300 = -2.746444e+00;
-  localparam real LINE_A_300 = 1.516189e+02;
-  localparam real LINE_AB_300 = 3.310093e+01;
-  localparam real LINE_VX_300 = 1.436707e+00;
-  localparam real LINE_VXB_300 = 1.982497e-02;
-  localparam real LINE_D0_400 = -3.102985e+01;
-  localparam real LINE_D0B_400 = -4.576472e+00;
-  localparam real LINE_A_400 = 1.773044e+02;
-  localparam real LINE_AB_400 = 3.789768e+01;
-  localparam real LINE_VX_400 = 1.515078e+00;
-  localparam real LINE_VXB_400 = 3.010662e-02;
-  localparam real LINE_TC_PER_C = -4.086020e-05;
+  localparam real LINE_D0_300 = -4.427012e+01;
+  localparam real LINE_D0B_300 = -2.921192e+00;
+  localparam real LINE_A_300 = 1.812612e+02;
+  localparam real LINE_AB_300 = 3.612453e+01;
+  localparam real LINE_VX_300 = 1.481575e+00;
+  localparam real LINE_VXB_300 = 2.166048e-02;
+  localparam real LINE_D0_400 = -5.590780e+01;
+  localparam real LINE_D0B_400 = -4.198879e+00;
+  localparam real LINE_A_400 = 2.129030e+02;
+  localparam real LINE_AB_400 = 4.268776e+01;
+  localparam real LINE_VX_400 = 1.575809e+00;
+  localparam real LINE_VXB_400 = 3.659324e-02;
+  localparam real LINE_TC_PER_C = -3.609186e-05;
   localparam real PUMP_V_REF = 8.916140e-01;
   localparam real PUMP_IDN = 7.958185e-05;
   localparam real PUMP_IDN_SLOPE = 3.976460e-02;
@@ -40,9 +40,9 @@ package dll_fit;
   localparam real D2S_C_DELAY_PS = 3.832383e+02;
   localparam real BBPD_NULL_PS = 5.000000e-01;
   localparam real BBPD_CAPTURE_PS = 6.184454e+02;
-  localparam real DCC_TAU_NS = 1.401567e+02;
-  localparam real DCC_LAG_NS = 4.575898e+01;
-  localparam real DCC_RESIDUAL_PS = -1.325841e+00;
+  localparam real DCC_TAU_NS = 9.809299e+01;
+  localparam real DCC_LAG_NS = 4.868885e+01;
+  localparam real DCC_RESIDUAL_PS = 6.484576e-01;
   localparam real SAMPLER_CQ_PS = 1.500000e+02;
   localparam real DIV4_DELAY_PS = 1.500000e+02;
   localparam real DCC_DELAY_PS = 2.500000e+02;

@@ -1,24 +1,24 @@
-// written by model/fit.py from signoff sim signoff/dll.toml model --corner tt at commit 2a8a4d1
-// netlists blocks/*.spice levels/*.spice: sha256 c579bb06ff05202321caccf46278c5f45d419822ed765241ae359365d77e75c0
+// written by model/fit.py from signoff sim signoff/dll.toml model --corner tt at commit 868239a
+// netlists blocks/*.spice levels/*.spice: sha256 199417addd8818740cb3df9ff02474fa798cc0e236cad3a132db8a088823d58e
 package dll_fit;
   localparam real SUPPLY_V = 1.800000e+00;
   localparam real BIAS_V_LO = 7.877910e-01;
   localparam real BIAS_V_HI = 1.106420e+00;
   localparam real BIAS_V_HM = 1.021810e+00;
   localparam real BIAS_V_HOLD = 6.910720e-01;
-  localparam real LINE_D0_300 = -3.421872e+01;
-  localparam real LINE_D0B_300 = -5.381103e+00;
-  localparam real LINE_A_300 = 1.209517e+02;
-  localparam real LINE_AB_300 = 2.384998e+01;
-  localparam real LINE_VX_300 = 1.438138e+00;
-  localparam real LINE_VXB_300 = 9.817939e-03;
-  localparam real LINE_D0_400 = -2.093803e+01;
-  localparam real LINE_D0B_400 = -3.759025e+00;
-  localparam real LINE_A_400 = 1.120887e+02;
-  localparam real LINE_AB_400 = 2.317934e+01;
-  localparam real LINE_VX_400 = 1.435059e+00;
-  localparam real LINE_VXB_400 = 1.595788e-02;
-  localparam real LINE_TC_PER_C = 3.290735e-04;
+  localparam real LINE_D0_300 = -3.577425e+01;
+  localparam real LINE_D0B_300 = -4.771425e+00;
+  localparam real LINE_A_300 = 1.213811e+02;
+  localparam real LINE_AB_300 = 2.369567e+01;
+  localparam real LINE_VX_300 = 1.433660e+00;
+  localparam real LINE_VXB_300 = 1.078147e-02;
+  localparam real LINE_D0_400 = -5.306460e+01;
+  localparam real LINE_D0B_400 = -3.931944e+00;
+  localparam real LINE_A_400 = 1.465708e+02;
+  localparam real LINE_AB_400 = 2.636253e+01;
+  localparam real LINE_VX_400 = 1.499575e+00;
+  localparam real LINE_VXB_400 = 1.811046e-02;
+  localparam real LINE_TC_PER_C = 3.338601e-04;
   localparam real PUMP_V_REF = 9.471055e-01;
   localparam real PUMP_IDN = 1.013370e-04;
   localparam real PUMP_IDN_SLOPE = 4.279388e-02;
@@ -40,9 +40,9 @@ package dll_fit;
   localparam real D2S_C_DELAY_PS = 2.921634e+02;
   localparam real BBPD_NULL_PS = 5.000000e-01;
   localparam real BBPD_CAPTURE_PS = 4.419094e+02;
-  localparam real DCC_TAU_NS = 1.035470e+02;
-  localparam real DCC_LAG_NS = 3.261716e+01;
-  localparam real DCC_RESIDUAL_PS = -2.359699e+00;
+  localparam real DCC_TAU_NS = 7.267112e+01;
+  localparam real DCC_LAG_NS = 3.578504e+01;
+  localparam real DCC_RESIDUAL_PS = -3.237978e-01;
   localparam real SAMPLER_CQ_PS = 1.500000e+02;
   localparam real DIV4_DELAY_PS = 1.500000e+02;
   localparam real DCC_DELAY_PS = 2.500000e+02;

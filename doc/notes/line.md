@@ -278,7 +278,7 @@ Fixture details:
 
 ## Runs
 
-Command, from the worktree: `signoff sim signoff/dll.toml line --corner C`
+Command: `signoff sim signoff/dll.toml line --corner C`
 (C = tt, ss, ff), files as in commit a0be3e4, 2026-12-22. Bench time is
 line.py's own (printed), with about eight other simulations sharing the
 machine's 8 cores; on commit 5577041 under a heavier load the same bench
@@ -313,7 +313,7 @@ temp=125`):
 | tt, 1.71 V, 125 C | a0be3e4 | 175.70 | 649.32 | 79.39 | 3.267 | 1.965 | 216 s |
 
 Runs of the present blocks (those of commit b6b24fb, unchanged at fee65f4),
-2026-12-22, same commands with `-j 1`; tt and ss on b6b24fb's worktree, tt
+2026-12-22, same commands with `-j 1`; tt and ss on the files of b6b24fb, tt
 and the hot crossing on fee65f4:
 
 | corner | commit | fastest_ps | slowest_ps | overlap_pct | tap_skew_ps | tap0_duty_ps |

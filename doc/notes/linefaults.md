@@ -5,8 +5,8 @@ off (line) and dummy on cell 2 removed (line tap_skew). Each was applied to a
 copy of the project (`rsync -a --exclude build`, then `patch -p1`) and the
 line bench run there, one corner a run, two runs at a time:
 `signoff sim signoff/dll.toml line --corner C`. Every run here was made on
-2026-12-21 (machine clock). The copies were taken at 21:22 from HEAD baaf774
-with the working tree of that time (line bench with the samplers' offsets,
+2026-12-21 (machine clock). The copies were taken at 21:22 from commit baaf774
+with the uncommitted files of that time (line bench with the samplers' offsets,
 43 mV at V_lo and 27 mV at V_hi); the clean copy of the same time is the
 reference.
 
@@ -51,7 +51,7 @@ slowest_ps falls (450.82 ps at ff) but stays over 417 ps.
 The same bit stuck off in every cell (b2 tied to VSS on all six cells) was
 tried first:
 - On the bench before the samplers' offsets (10 mV window narrowing; copies
-  of 20:45, commit 73f9792 with that time's working tree) it met every row
+  of 20:45, commit 73f9792 with that time's uncommitted files) it met every row
   at tt and ss (slowest 504.84 and 633.76 ps) and missed line_slowest at
   ff: 362.3 ps against 515.56 ps clean.
 - On the current bench (43 / 27 mV) bands 4 to 7 repeat bands 0 to 3; at ff

@@ -190,8 +190,8 @@ runs: phases 4 to 7, the falling crossings, sit 4 to 14 ps off; failure 7b).
 
 The bench takes its cell delays and the solved vctrl from
 `simlib.cell_delay` and `simlib.solve_vctrl`, which the loop bench uses too.
-A shorter run was tried, `signoff sim signoff/dll.toml pi --corner C` from
-the working tree of commit 7202d8c: the behavioural loop put tap 4's rising
+A shorter run was tried, `signoff sim signoff/dll.toml pi --corner C` on
+the files of commit 7202d8c with uncommitted bench changes: the behavioural loop put tap 4's rising
 crossing on tap 0's falling one (the edges of review R15, no delay line),
 dll_bias biased the line, and the lock run lasted 200 ns, with the
 corrector's integrating node held at its rest point (`simlib.dcc_rest`) for
