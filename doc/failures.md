@@ -51,6 +51,9 @@ block's design notes give the figures and the runs in full.
 | Tap 0 still 5 to 9 ps off after a 100 ns reference outage at ss, with the corrector's time constant about 45 ns (scratch, while building commit 4be888f) | the amplifier slewed the integrator for the 2.6 to 3.6 ns between the missing edge and the timer's freeze at its full 2 uA | detector tail 1 uA: half the slew, and a time constant of about 100 ns (commit 4be888f) |
 | Cell 0's first edges after an outage moved ofp less ofn by 17 mV, 10 ps of tap 0 decaying over about 10 ns (scratch, ss, while building commit 478f476) | cell 0's outputs couple into ofp and ofn through its load gates, and the network's 100 fF held them loosely | 300 fF on ofp and ofn (commit 478f476) |
 | One doubler mismatch sample at ss (seed 3) started with x and xr both at 1.59 V and ran away (doubler bench while its decks moved to a power-on start) | with por tying x to xr and the integrator's switch closed, the amplifier's offset current flowed into xr's 1 uA diode and dragged both | power-on also discharges the release node, so the integrator is frozen while por is high and for about 30 ns after (commit b25b95a) |
+| tap_skew 13.34 ps at ff against 10, 8.6 ps at tt (line bench, commit b25b95a) | with cell 0 and r0 moved to their own replica, the cells left on vbp and vbn (r1 and cells 1 to 5) no longer cancelled their pull on the bias at twice the clock, and vbn's ripple moved the cells' delays by their phase | r1 and the tap-4 load cell on vbpq and vbnq, a 12 kohm copy of vbp and vbn, so that cells 1 to 4, a quarter period apart at twice the clock, are left: 3.75, 4.88 and 2.34 ps at tt, ss and ff (line bench, commit 868239a) |
+| tap0_duty 13.29 ps at ff, 1.71 V, 125 C and a timestep failure at ss, -40 C (CI of commit c876715); 6.58 ps at ff, 1.71 V, 125 C once the bench let the corrector settle (commit bdd29d3's line) | the corrector's time constant there is about 500 ns, so one 320 ns free run from power-on left it far from rest; at rest it still stood 5.2 ps off (2 us free run, extrapolated), since xr sat 25 mV under the level of the amplifier's diode, and x's distance from it (88 mV) left a systematic offset of about 1.9 mV through the amplifier's output conductance | xr's replica at the amplifier's current density, stage 2 at twice the gain, the integrator at 4.6 pF; the line bench runs up to three free runs for the rest: tap0_duty 0.13 (tt), 0.27 (ss), 0.79 (ff), 0.35 ps at ff, 1.71 V, 125 C and 0.30 ps at ss, -40 C (line bench, commit 868239a) |
+| Model bench at ss with the corrector at twice the gain: "the cycle from 61.5 ns has no tap 0 fall or no single tap 4 rise" (commit 868239a) | the corrector's approach started x 50 mV from xr, about 400 ps of tap 0 at the new gain, and its fitted rest landed far from the true one | the start and the kick in x halved (25 and 2.5 mV) |
 
 ## Converters, arbiter, samplers ("Converters, bang-bang detector and samplers")
 
