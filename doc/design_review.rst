@@ -224,7 +224,9 @@ run time or a figure printed but not judged.
        freezes it (R24). The range passes tap 0's edges at both ends, so the
        corrector recovers from an end.
      - Outage row of the corrector's bench (R20).
-     - Built; outage row pending
+     - Built; the outage row reads 7.52, 9.14 and 2.98 ps at tt, ss and ff
+       (dcc bench, commit 8cea16b) and stays pending (dll:spec:dcc_outage);
+       the range ends are pending review_R17_range
    * - R18
      - At ss, 1.71 V, -40 C the line bench ended with an error, the pump's
        up current stopped 40 mV above V_hi (inside the samplers' offset)
@@ -276,9 +278,10 @@ run time or a figure printed but not judged.
        largest excursion of tap 0's high time over the 300 ns after the
        event (the loop's hold released after 120 ns, the reference dropped
        for 100 ns) at 5 ps or less at tt, ss and ff.
-     - Built; figures pending the corrector's bench. At commit 9470023 the
-       loop, line_delay, line_lock, doubler and pi_lock decks still hold
-       the corrector's nodes with ideal switches
+     - Built. The release row (loop bench, dcc_release) reads 2.27, 2.42
+       and 4.80 ps at tt, ss and ff (``make loop``, commit 8cea16b); the
+       outage row is pending (R17). No deck holds a node of the IP with an
+       ideal switch
    * - R21
      - The trim's step, the reset pulse times the up LSB over the down
        current, is 5.1 ps at tt, 7.5 ps at ss and 3.5 ps at ff (model/fits
@@ -330,7 +333,9 @@ run time or a figure printed but not judged.
      - Row tap0_vctrl_slope of the line bench: tap 0's slope against vctrl
        over the span's, at the 300 and 400 MHz lock points, at most 0.1 at
        tt, ss and ff. The loop bench's locked rows (locks, locks_typical).
-     - Built; row figures pending
+     - Met: tap0_vctrl_slope 0.0024, 0.0047 and 0.0184 at tt, ss and ff
+       (line bench, commit 868239a); locked 1 at tt, ss and ff with drift
+       0.29, 0.08 and 0.16 ps (``make loop``, commit 8cea16b)
    * - R24
      - The integrator x sits on 3 pF to VDD and was isolated by hold from
        reset, so it came up near VDD. With x at 1.66 V (ss, 400 MHz, band 0,
@@ -366,7 +371,10 @@ run time or a figure printed but not judged.
        commit 9470023).
      - lock_time (model bench), counted to tap 0's duty and the span being
        inside their rows.
-     - Built; figures pending
+     - Met: lock_time 3.88, 3.48 and 4.45 us at tt, ss and ff (model bench,
+       commit 8cea16b). The corrector's fitted time constant is 96, 98 and
+       73 ns there (4.6 pF and stage 2 at twice the gain since commit
+       868239a)
 
 Planned faults
 --------------

@@ -55,7 +55,7 @@ yet); a second value at ss or ff is the crossing row's (1.71 V and -40 C or
 125 C). "CI 985ede5" is `.ci/run` (so `make test` and `signoff run` of
 every configuration) on a clean clone of commit 985ede5, 2026-12-22 from
 22:38 on 8 cores (2004 s, 188 minutes of user CPU time). A row on `signoff/pending` is not met or not built yet;
-the reason is there. The crossings are recorded in `doc/crossings.md`.
+the reason is there. The crossings are recorded in "Crossings of the ranges".
 
 <!-- results: begin -->
 <!-- written by doc/results.py; do not edit by hand -->
@@ -132,20 +132,35 @@ drift-margin threshold, false lock, trim, lock and loss of lock,
 interpolator stepper) with its Icarus bench closed around the model and a
 reset test; the real-number model (`model/`, `make model`), fitted at each
 corner by the model bench; the benches line, pfd, bbpd, pump, sampler,
-doubler, pi, model, loop and logic; eight planted faults. The loop bench
+doubler, pi, dcc, model, loop and logic; eight planted faults. The duty
+corrector of tap 0 (dll_dcc) acts on cell 0, which sits with r0 in band 4
+on a replica of its own at dll_bias's fixed vfix, so tap 0's duty follows
+neither vctrl nor the band. The corrector is never switched off. A
+missing-edge timer on the receiver's outputs freezes its integrator within
+a few nanoseconds of a missing reference edge, and the power-on input por
+sets the integrator to the middle of its range. No bench holds a node of
+the IP with an ideal switch; a start state is given by .ic. The loop bench
 reads the corner's fitted parameters from `model/fits` (written by `make
 model`, and refused when the netlists they were fitted on have changed),
 takes the band and trim from the model's calibration, starts the
-transistor deck in lock with the duty corrector at its rest, writes the
-trim through the register port and compares a phase step with the model.
+transistor deck at V_hold with the corrector at its rest, writes the trim
+through the register port and compares a phase step with the model.
+
+`make loop CORNER=C FREF=400e6` at commit 8cea16b (three corners at once on
+8 cores shared with other runs):
+
+| Corner | Locked | Static phase error (ps) | Before the trim (ps) | Drift (ps) | Release (ps) | Power (mW) | Run (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | 2.84 | 4.95 | 0.29 | 2.27 | 13.40 | 1080 |
+| ss | 1 | 9.80 | 14.30 | 0.08 | 2.42 | 11.29 | 1015 |
+| ff | 1 | 1.18 | 1.22 | 0.16 | 4.80 | 17.76 | 1163 |
 
 Not built yet, and listed on `signoff/pending`: the supply and budget
 benches, the logic's OpenROAD flow and the layout of dll_cell and
 dll_doubler. Four planted faults of the analog benches are left out of CI,
-with their reasons in the review table (doc/design_review.rst). Rows built
-but not met (adjacent_period under mismatch, static_phase_error at ss,
-locks in the step run, model_agreement) are on the same list with their
-figures and runs.
+with their reasons in the design review table. Rows built but not met
+(adjacent_period under mismatch, dcc_outage, model_agreement) are on the
+same list with their figures and runs.
 
 ## Repository
 

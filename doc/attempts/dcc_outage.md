@@ -66,3 +66,24 @@ The row is met at ff and missed by 0.03 ps at tt and 1.7 ps at ss. A timer
 that scaled with the reference period, or a detector whose output current
 is limited below its tail current, would cut the slew; a slower corrector
 would too, at the cost of the doubler bench's settling time.
+
+## 4. Stage 2 at twice the gain, the integrator at 4.6 pF
+
+The static offset that the corrector left at ff, 1.71 V, 125 C (about
+5.2 ps, tap0_duty_hot_low) was cut by putting xr at the amplifier's diode
+level and doubling stage 2's gain, with the integrator raised from 3 to
+4.6 pF to keep the loop from ringing at tt (commit 868239a). The slew per
+nanosecond before the freeze falls by the capacitor's ratio, but each
+millivolt of x now moves tap 0 about twice as far, so the excursion grew.
+The corrector bench at commit 8cea16b:
+
+| corner | outage_ps |
+|---|---|
+| tt | 7.52 |
+| ss | 9.14 |
+| ff | 2.98 |
+
+The row stays pending. The choice kept the gate tap0_duty at every
+crossing (0.35 ps at ff, 1.71 V, 125 C) over this row. Cutting the slew
+itself (a timer that scales with the period, or an amplifier output
+limited below its tail current) is the remaining way.

@@ -153,3 +153,18 @@ next step is to measure the charge per cycle with dll_pfd driving the pump
 at errors of 2 to 100 ps at the lock point, carry that curve in the
 model's detector, and compare again on a run that is settled before the
 step. Until then model_agreement stays pending.
+
+## 5. Locked runs with the decoupled corrector
+
+With cell 0 on a bias of its own, the corrector never switched and the
+loop bench free of holding switches, `make loop` locked at tt, ss and ff
+(commit 8cea16b; drift before the step 0.29, 0.08 and 0.16 ps). The runs
+are settled before the step, so the comparison is no longer spoiled by an
+unsettled start. model_error_pct read 134.49 % (tt), 132.66 % (ss) and
+82.6 % (ff), while the part over the step's first response
+(model_error_step_pct) read 14.43, 25.28 and 13.12 %. The model agrees on
+the step and disagrees on its tail, the slow removal of the last few ps
+that attempt 4 traced to the small-error gain of dll_pfd's drive of the
+pump. The charge per cycle against the error, measured with dll_pfd
+driving the pump at the lock point, is not yet in the model, so the row
+stays pending.

@@ -103,3 +103,12 @@ those levels depend on what the core hangs on them. The kick was not
 traced further in this stop. spe_ps at tt (-1.51 ps) and ff (-1.73 ps)
 meets the row, but neither run is locked (drift 8.28 and 10.32 ps), so the
 row is not recorded as met.
+
+## 4. The corrector decoupled from vctrl
+
+Cell 0 and r0 moved to a replica of their own at a fixed bias, the
+detector stayed biased at all times and the integrator froze only on a
+missing reference edge, and benches started the corrector by .ic. The
+calibrated step run (`make loop`, commit 8cea16b) then locked at every
+corner and read static_phase_error 2.84 ps (tt), 9.80 ps (ss) and 1.18 ps
+(ff) against 20, with 4.95, 14.30 and 1.22 ps at trim 16. The row is met.
