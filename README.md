@@ -52,43 +52,46 @@ The table below is written by `doc/results.py` from the run it names: the
 rows of the locked limits (`signoff/dll.limits.toml`), each with its limit
 and the figure at each corner on the schematic netlists (no block is drawn
 yet); a second value at ss or ff is the crossing row's (1.71 V and -40 C or
-125 C). "CI 985ede5" is `.ci/run` (so `make test` and `signoff run` of
-every configuration) on a clean clone of commit 985ede5, 2026-12-22 from
-22:38 on 8 cores (2004 s, 188 minutes of user CPU time). A row on `signoff/pending` is not met or not built yet;
+125 C). "CI 8a10f26" is `.ci/run` (so `make test` and `signoff run` of
+every configuration) on a clean clone of commit 8a10f26, 2026-12-23 from
+12:41 on 8 cores shared with another run (about 42 minutes). It ended
+SIGNOFF FAIL on one planted fault that the line bench no longer catches
+(pending dll:faults:band_bit_2_stuck_off_in_cell_2); every failing row
+there is on the pending list. A row on `signoff/pending` is not met or not built yet;
 the reason is there. The crossings are recorded in "Crossings of the ranges".
 
 <!-- results: begin -->
 <!-- written by doc/results.py; do not edit by hand -->
 | Row | Limit | tt | ss | ff | Met | Pending | Run |
 |---|---|---|---|---|---|---|---|
-| line_fastest | <= 312 ps | 162.9 | 197.97, 195.23 | 124.61, 152.05 | yes |  | CI 985ede5 |
-| line_slowest | >= 417 ps | 659.98 | 799.86, 580.85 | 485.3, 509.88 | yes |  | CI 985ede5 |
-| band_overlap | >= 10 % | 80.22 | 80.61, 20.32 | 79.41, 78.03 | yes |  | CI 985ede5 |
-| tap_skew | <= 10 ps | 3.328 | 2.56, 4.385 | 4.781, 1.858 | yes |  | CI 985ede5 |
-| tap0_duty | <= 5 ps | 1.549 | 1.968, 0.787 | 1.506, 1.607 | yes |  | CI 985ede5 |
-| pfd_start | >= 1  | 1 | 1 | 1 | yes |  | CI 985ede5 |
-| bb_null | <= 8 ps | 1.5 | 2.5 | 0.5 | yes |  | CI 985ede5 |
-| locks_typical | >= 1  | 0 | - | - | no | yes | CI 985ede5 |
-| locks | >= 1  | 0 | 0 | 0 | no | yes | CI 985ede5 |
-| static_phase_error | <= 20 ps | 0.223853 | 55.0912 | 0.4789 | no | yes | CI 985ede5 |
-| static_phase_error_pretrim | printed (stretch) | 22.4239 | 15.5107 | 25.9514 | - |  | CI 985ede5 |
-| adjacent_period | <= 30 ps | - | 30 values, worst 34.255 | - | no | yes | CI 985ede5 |
+| line_fastest | <= 312 ps | 165.7 | 200.07, 196.9 | 126.61, 154.91 | yes |  | CI 8a10f26 |
+| line_slowest | >= 417 ps | 664.84 | 791.2, 581.47 | 484.52, 511.69 | yes |  | CI 8a10f26 |
+| band_overlap | >= 10 % | 80.78 | 81.52, 22.86 | 80.45, 78.91 | yes |  | CI 8a10f26 |
+| tap_skew | <= 10 ps | 3.75 | 4.882, 1.178 | 2.335, 4.524 | yes |  | CI 8a10f26 |
+| tap0_duty | <= 5 ps | 0.13 | 0.266, 0.3 | 0.793, 0.345 | yes |  | CI 8a10f26 |
+| pfd_start | >= 1  | 1 | 1 | 1 | yes |  | CI 8a10f26 |
+| bb_null | <= 8 ps | 1.5 | 2.5 | 0.5 | yes |  | CI 8a10f26 |
+| locks_typical | >= 1  | 1 | - | - | yes |  | CI 8a10f26 |
+| locks | >= 1  | 1 | 1 | 1 | yes |  | CI 8a10f26 |
+| static_phase_error | <= 20 ps | 2.8352 | 9.79919 | 1.18037 | yes |  | CI 8a10f26 |
+| static_phase_error_pretrim | printed (stretch) | 4.94979 | 14.3015 | 1.21684 | - |  | CI 8a10f26 |
+| adjacent_period | <= 30 ps | - | 26 values, worst 39.838 | - | no | yes | CI 8a10f26 |
 | supply_jitter | <= 10 ps | - |  | - |  | yes |  |
 | supply_jitter_stretch | <= 5 ps (stretch) | - |  | - |  |  |  |
 | random_jitter | <= 4 ps | - |  | - |  | yes |  |
 | random_jitter_stretch | <= 2.5 ps (stretch) | - |  | - |  |  |  |
-| pi_inl | <= 1 LSB | 0.265, 0.421 | 0.289, 0.537 | 0.569, 0.382 | yes |  | CI 985ede5 |
-| pi_dnl | <= 0.5 LSB (stretch) | 0.105, 0.272 | 0.182, 0.424 | 0.342, 0.168 | yes |  | CI 985ede5 |
-| lock_time | <= 10 us | 3.8774 | 3.5174 | 4.4506 | yes |  | CI 985ede5 |
-| loop_bandwidth | <= 20 MHz | 13.037 | 7.977 | 19.106 | yes |  | CI 985ede5 |
-| trim_headroom | >= 2  | 15 | 14 | 15 | yes |  | CI 985ede5 |
-| lock_hold | <= 0  | 0 | 0 | 0 | yes |  | CI 985ede5 |
-| model_agreement | <= 20 % | 139.4 | 99.72 | 39.56 | no | yes | CI 985ede5 |
-| power | <= 15 mW | 12.0465 | - | - | yes |  | CI 985ede5 |
-| pump_trim_monotonic | >= 1  | 1 | 1, 1 | 1, 1 | yes |  | CI 985ede5 |
-| logic_failures | <= 0  | 0 | - | - | yes |  | CI 985ede5 |
-| logic_out_of_range | >= 1  | 1 | - | - | yes |  | CI 985ede5 |
-| logic_coverage | >= 90 % | 99.4 | - | - | yes |  | CI 985ede5 |
+| pi_inl | <= 1 LSB | 0.127, 0.141 | 0.129, 0.301 | 0.343, 0.254 | yes |  | CI 8a10f26 |
+| pi_dnl | <= 0.5 LSB (stretch) | 0.118, 0.122 | 0.099, 0.239 | 0.27, 0.145 | yes |  | CI 8a10f26 |
+| lock_time | <= 10 us | 3.8774 | 3.4774 | 4.4506 | yes |  | CI 8a10f26 |
+| loop_bandwidth | <= 20 MHz | 12.303 | 7.308 | 18.359 | yes |  | CI 8a10f26 |
+| trim_headroom | >= 2  | 15 | 14 | 14 | yes |  | CI 8a10f26 |
+| lock_hold | <= 0  | 0 | 0 | 0 | yes |  | CI 8a10f26 |
+| model_agreement | <= 20 % | 134.49 | 132.66 | 82.6 | no | yes | CI 8a10f26 |
+| power | <= 15 mW | 13.3964 | - | - | yes |  | CI 8a10f26 |
+| pump_trim_monotonic | >= 1  | 1 | 1, 1 | 1, 1 | yes |  | CI 8a10f26 |
+| logic_failures | <= 0  | 0 | - | - | yes |  | CI 8a10f26 |
+| logic_out_of_range | >= 1  | 1 | - | - | yes |  | CI 8a10f26 |
+| logic_coverage | >= 90 % | 99.4 | - | - | yes |  | CI 8a10f26 |
 | logic_setup | >= 0 ns |  | - | - |  | yes |  |
 | logic_hold | >= 0 ns |  | - | - |  | yes |  |
 | logic_drc | <= 0  |  | - | - |  | yes |  |
@@ -103,24 +106,25 @@ a loaded machine they overstate one idle core's time).
 <!-- written by doc/results.py; do not edit by hand -->
 | Bench or fault | Runs | Minutes |
 |---|---|---|
-| bbpd | 3 | 1.4 |
-| doubler | 30 | 43.6 |
-| line | 5 | 15.8 |
-| logic | 1 | 1.2 |
-| loop | 3 | 51.2 |
-| model | 3 | 13.3 |
-| pfd | 3 | 3.1 |
-| pi | 6 | 26.1 |
+| bbpd | 3 | 1.1 |
+| dcc | 3 | 6.3 |
+| doubler | 30 | 97.7 |
+| line | 5 | 19.8 |
+| logic | 1 | 0.9 |
+| loop | 3 | 58.4 |
+| model | 3 | 11.8 |
+| pfd | 3 | 2.3 |
+| pi | 6 | 27.5 |
 | pump | 5 | 1.9 |
-| fault: PFD arming removed | 3 | 5.5 |
-| fault: band bit 2 stuck off in cell 2 | 3 | 16.2 |
-| fault: false-lock detector disabled | 1 | 1.4 |
-| fault: filter capacitor at a quarter of its area | 3 | 20.8 |
-| fault: loss of lock on equal decisions | 1 | 1.4 |
-| fault: out-of-range flag never raised | 1 | 1.4 |
-| fault: trim bits reversed | 3 | 2.5 |
-| fault: watchdog sampling a toggle from clk ctl with cfg clk | 1 | 1.6 |
-| all (CI 985ede5) | 75 | 208.4 |
+| fault: PFD arming removed | 3 | 4.7 |
+| fault: band bit 2 stuck off in cell 2 | 3 | 11.2 |
+| fault: false-lock detector disabled | 1 | 1.3 |
+| fault: filter capacitor at a quarter of its area | 3 | 10.0 |
+| fault: loss of lock on equal decisions | 1 | 1.2 |
+| fault: out-of-range flag never raised | 1 | 1.6 |
+| fault: trim bits reversed | 3 | 2.2 |
+| fault: watchdog sampling a toggle from clk ctl with cfg clk | 1 | 1.3 |
+| all (CI 8a10f26) | 78 | 261.2 |
 <!-- run times: end -->
 
 ## What is built and what is not
