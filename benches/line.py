@@ -53,12 +53,18 @@ def lock_band(fref, lo, hi, v_lo, v_hi):
     thresholds. The band is the lowest whose window holds T/8 in its lower
     LOCK_FRAC: the band search leaves a band when vctrl crosses V_hi, and
     near V_hi the delay at 300 or 400 MHz is shorter than the settled
-    200 MHz figure."""
+    200 MHz figure. Where none does, the lowest band that holds T/8 in its
+    whole window: there the loop locks near V_hi or the search fails."""
     target = 0.125e12 / fref
     band = next((k for k in range(8)
                  if lo[k] <= target <= lo[k] + LOCK_FRAC * (hi[k] - lo[k])), None)
     if band is None:
-        raise simlib.SimError("no band holds T/8 = %.1f ps" % target)
+        band = next((k for k in range(8) if lo[k] <= target <= hi[k]), None)
+        if band is None:
+            raise simlib.SimError("no band holds T/8 = %.1f ps" % target)
+        info("%.0f MHz: no band holds T/8 = %.1f ps in the lower %.0f %% of its "
+             "window; band %d holds it in its upper part" % (
+                 fref / 1e6, target, 100 * LOCK_FRAC, band))
     frac = (target - lo[band]) / (hi[band] - lo[band])
     return band, v_lo + frac * (v_hi - v_lo)
 
