@@ -38,6 +38,20 @@ commit with the patch applied (`git archive`, `git apply`),
 band 4 (clean, same commit: 5.409 ps), so spec:tap_skew fails at ff. tt and
 ss were not rerun with the fault; their locked bands (1 and 0) leave b2 off.
 
+## The fault on the filtered bias (commit dc73cde)
+
+With r1 and the tap-4 load cell on the filtered copy of vbp and vbn (commit
+bdd29d3) the CI run of commit 8a10f26 ended the faulty line bench at ff with
+"no band holds T/8 = 416.7 ps" at 300 MHz, after the 400 MHz figures: cell
+2 without its bank leaves band 7 holding a 300 MHz cell delay only in the
+upper quarter of its window, where the bench did not look. The bench now
+takes, where no band holds T/8 in its lower three quarters, the lowest band
+that holds it in its whole window, as the band search ends. Run on a copy of
+commit dc73cde with the patch applied, `signoff sim signoff/dll.toml line
+--corner ff`: band 5 at 400 MHz, tap_skew_ps 40.598 ps (clean, commit
+868239a: 2.34 ps), band 7 at 300 MHz; the hot, low-supply crossing reads
+4.482 ps in band 3, where b2 is off. spec:tap_skew fails at ff.
+
 ## Band bit 2 stuck off: tests/faults/line_band_bit2_stuck_off.patch
 
 The patch ties cell 2's b2 input to VSS in levels/dll_line.spice. In bands 4
