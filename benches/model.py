@@ -126,6 +126,19 @@ def lock_hold(model, p):
     return r
 
 
+def still_hold(model):
+    """Trim changes after the first microsecond of HOLD_US locked at 400 MHz
+    with no drift, or None when the run did not lock or did not hold."""
+    r = model.case(fref=HOLD_FREF, tmax_us=LOCK_TMAX_US + HOLD_US + 1, hold_us=HOLD_US, seed=102,
+                   bb_sigma=BBPD_SIGMA_PS, win_sigma=SAMPLER_SIGMA_V, stop_on_fail=1)
+    if r["lock_us"] < 0 or abs(r["held_us"] - HOLD_US) > 0.01:
+        info("400 MHz still: no lock, or the hold ended after %.3f us: no trim count" % r["held_us"])
+        return None
+    info("400 MHz still: lock %.3f us, band %d, trim %d at the end, lol %d, trim changes after 1 us %d" % (
+        r["lock_us"], r["band"], r["trim"], r["lol_events"], r["trim_changes"]))
+    return r["trim_changes"]
+
+
 def out_of_range(model, p):
     """Too fast for band 0 at V_lo, too slow for band 7 at V_hi, and a
     reference at which band 0's shortest span lies between T and 3T/2 (the
@@ -171,8 +184,10 @@ def body():
     lock_us, worst, worst_run, trims = lock_time(model, p)
 
     hold = lock_hold(model, p)
-    info("400 MHz hold: lock %.3f us, band %d, trim %d at the end, vctrl %.4f V, lol %d" % (
-        hold["lock_us"], hold["band"], hold["trim"], hold["vctrl"], hold["lol_events"]))
+    info("400 MHz hold: lock %.3f us, band %d, trim %d at the end, vctrl %.4f V, lol %d, "
+         "trim changes after 1 us %d" % (hold["lock_us"], hold["band"], hold["trim"], hold["vctrl"],
+                                         hold["lol_events"], hold["trim_changes"]))
+    still = still_hold(model)
     cal400 = model.case(fref=HOLD_FREF, tmax_us=LOCK_TMAX_US, seed=11, bb_sigma=BBPD_SIGMA_PS,
                         win_sigma=SAMPLER_SIGMA_V)
     if cal400["locked"] == 1:
@@ -221,6 +236,10 @@ def body():
         simlib.emit("bw_step_mhz", sim.bandwidth(g_step, bw_fref) / 1e6, "%.3f")
     simlib.emit("trim_margin_codes", margin(worst_trim[0]), "%d")
     simlib.emit("lol_events", hold["lol_events"], "%d")
+    if still is not None:
+        simlib.emit("trim_changes_still", still, "%d")
+    if hold["lock_us"] >= 0 and abs(hold["held_us"] - HOLD_US) <= 0.01:
+        simlib.emit("trim_changes_drift", hold["trim_changes"], "%d")
     simlib.emit("oor_cases", cases, "%d")
     simlib.emit("oor_failed_flagged", flagged, "%d")
     used = [resource.getrusage(w) for w in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]

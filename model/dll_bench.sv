@@ -87,6 +87,10 @@ module dll_bench;
              u_afe.vctrl);
   end
 
+  // trim changes in the hold after its first microsecond
+  int trim_changes = 0;
+  always @(trim) if (holding && $realtime - hold_start_ps >= 1.0e6) trim_changes++;
+
   // tap 0's high time and the span tap 0 to tap 4, each less T/2, every
   // period; the last time either was outside its limit
   real rise0_ps = -1.0, fall0_ps = -1.0, duty_ps = 0.0, span_err_ps = 0.0;
@@ -169,12 +173,12 @@ module dll_bench;
       #(tmax_us * 1.0e6);
     join_any
 
-    $display("model: end t_us=%0.4f locked=%0d lock_us=%0.4f fail=%0d band=%0d trim=%0d vctrl=%0.5f lol_events=%0d lock_events=%0d held_us=%0.3f asserts=%0d duty_out_us=%0.4f span_out_us=%0.4f duty_trim_ps=%0.3f duty_lock_ps=%0.3f duty_ps=%0.3f span_ps=%0.3f",
+    $display("model: end t_us=%0.4f locked=%0d lock_us=%0.4f fail=%0d band=%0d trim=%0d vctrl=%0.5f lol_events=%0d lock_events=%0d held_us=%0.3f asserts=%0d duty_out_us=%0.4f span_out_us=%0.4f duty_trim_ps=%0.3f duty_lock_ps=%0.3f duty_ps=%0.3f span_ps=%0.3f trim_changes=%0d",
              ($realtime - release_ps) * 1e-6, lock, lock_ps < 0.0 ? -1.0 : (lock_ps - release_ps) * 1e-6,
              fail, band, trim, u_afe.vctrl, lol_events, lock_events,
              holding ? ($realtime - hold_start_ps) * 1e-6 : 0.0, assert_failures,
              (duty_out_ps - release_ps) * 1e-6, (span_out_ps - release_ps) * 1e-6, duty_trim_ps,
-             duty_lock_ps, duty_ps, span_err_ps);
+             duty_lock_ps, duty_ps, span_err_ps, trim_changes);
     if (trace) $fclose(fd);
     $finish;
   end

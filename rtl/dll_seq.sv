@@ -36,6 +36,7 @@ module dll_seq #(
   localparam logic [4:0] TRIM_LO    = 5'd2;
   localparam logic [4:0] TRIM_HI    = 5'd29;
   localparam logic [5:0] TRACK_N    = 6'd32;  // equal decisions a tracking step
+  localparam logic [7:0] REVERSE_N  = 8'd255; // runs against the last move that reverse it
   localparam logic [4:0] LK_BAD     = 5'd8;   // broken patterns of 16: loss of lock
 
   typedef enum logic [2:0] {S_HOLD, S_ACQ, S_FLCK, S_TRIM, S_LOCK, S_FAIL} state_t;
@@ -52,6 +53,8 @@ module dll_seq #(
   logic [2:0] bit_q, bit_n;        // trim bit on trial
   logic [5:0] run_q, run_n;        // equal decisions in a row
   logic       last_q, last_n;
+  logic       down_q, down_n;      // the last trim move was down
+  logic [7:0] rev_q, rev_n;        // runs against that move since it
   logic [2:0] band_n;
   logic [4:0] trim_n;
   logic       lock_n, fail_n, lol_n, hold_n;
@@ -99,6 +102,8 @@ module dll_seq #(
     bit_n       = bit_q;
     run_n       = run_q;
     last_n      = last_q;
+    down_n      = down_q;
+    rev_n       = rev_q;
     band_n      = band;
     trim_n      = trim;
     lock_n      = 1'b0;
@@ -249,6 +254,8 @@ module dll_seq #(
                 state_n = S_LOCK;
                 lock_n  = 1'b1;
                 run_n   = '0;
+                down_n  = 1'b1;
+                rev_n   = '0;
               end else begin
                 // offset beyond the trim's reach: the search ends here
                 state_n = S_FAIL;
@@ -274,10 +281,23 @@ module dll_seq #(
             run_n  = 6'd1;
             last_n = late;
           end
+          // a run along the last move steps at once, and a run against it is
+          // only counted, so that the residual under a step that calibration
+          // leaves on the side that is not late cannot dither the code
           if (run_n == TRACK_N) begin
             run_n = '0;
-            if (late && trim > TRIM_LO)       trim_n = trim - 5'd1;
-            else if (!late && trim < TRIM_HI) trim_n = trim + 5'd1;
+            rev_n = '0;
+            if (late != down_q) begin
+              rev_n = rev_q + 8'd1;
+              if (rev_n == REVERSE_N) begin
+                rev_n  = '0;
+                down_n = late;
+              end
+            end
+            if (rev_n == '0) begin
+              if (late && trim > TRIM_LO)       trim_n = trim - 5'd1;
+              else if (!late && trim < TRIM_HI) trim_n = trim + 5'd1;
+            end
           end
 
           // false-lock pattern in blocks of 16
@@ -318,6 +338,8 @@ module dll_seq #(
       bit_q       <= '0;
       run_q       <= '0;
       last_q      <= 1'b0;
+      down_q      <= 1'b1;
+      rev_q       <= '0;
       manual_q    <= 1'b0;
       arm_q       <= 2'd2;
       hold        <= 1'b1;
@@ -340,6 +362,8 @@ module dll_seq #(
       bit_q       <= bit_n;
       run_q       <= run_n;
       last_q      <= last_n;
+      down_q      <= down_n;
+      rev_q       <= rev_n;
       manual_q    <= manual;
       hold        <= hold_n;
       band        <= band_n;

@@ -45,6 +45,7 @@ module tb_dll_ctrl;
   real f_mid = 350.0e6;
   int  b_mid = 0;
   int  trim_lock = 16;
+  real sigma = 1.0;         // arbiter noise, ps rms
   real reach_ps = 120.0;
   real off_beyond = 150.0;
 
@@ -545,25 +546,59 @@ module tb_dll_ctrl;
     cfg_write(3'd1, 8'b000);
   endtask
 
+  // the arbiter's input without its noise, feedback after reference less
+  // its null (late when positive)
+  real skew_sum = 0.0;
+  int  skew_n   = 0;
+  always @(posedge afe.u_bbpd.both) begin
+    #1.0;
+    skew_sum += afe.u_bbpd.fb_ps - afe.u_bbpd.ref_ps - dll_fit::BBPD_NULL_PS;
+    skew_n++;
+  end
+
+  // the trim step (ps) from code t at vctrl v by the model's pump: the up
+  // pulse that balances the down pulse of one reset time, at t and t + 1
+  function automatic real up_current(input int t, input real v);
+    return dll_fit::PUMP_K * (dll_fit::PUMP_IUP0 + t * dll_fit::PUMP_IUP_LSB) *
+           (1.0 + dll_fit::PUMP_IUP_SLOPE * (v - dll_fit::PUMP_V_REF));
+  endfunction
+
+  function automatic real trim_step(input int t, input real v);
+    real i_dn;
+    i_dn = dll_fit::PUMP_K * dll_fit::PUMP_IDN * (1.0 + dll_fit::PUMP_IDN_SLOPE * (v - dll_fit::PUMP_V_REF));
+    return dll_fit::PFD_RESET_PS * i_dn * (1.0 / up_current(t, v) - 1.0 / up_current(t + 1, v));
+  endfunction
+
   // the calibrated trim nulls the arbiter: over 512 cycles after lock the
-  // trim stays within 2 codes of its calibrated value, and the last 256
-  // decisions hold both values
+  // trim stays within 2 codes of its calibrated value, and the arbiter's
+  // noiseless input over the last 256 lies within a step on the side that
+  // is not late. The estimated step is taken 1.2 times, and the arbiter's
+  // noise is allowed either way.
   task automatic check_calibration(input string name);
-    int t0, tmin, tmax, n_late;
+    int t0, tmin, tmax;
+    real s, step;
     t0 = trim;
     tmin = t0;
     tmax = t0;
-    n_late = 0;
-    for (int i = 0; i < 512; i++) begin
+    for (int i = 0; i < 256; i++) begin
       @(negedge clk_ctl);
       if (trim < tmin) tmin = trim;
       if (trim > tmax) tmax = trim;
-      if (i >= 256) n_late += late;
     end
+    skew_sum = 0.0;
+    skew_n   = 0;
+    for (int i = 0; i < 256; i++) begin
+      @(negedge clk_ctl);
+      if (trim < tmin) tmin = trim;
+      if (trim > tmax) tmax = trim;
+    end
+    s = (skew_n > 0) ? skew_sum / skew_n : 1.0e9;
+    step = trim_step(t0, afe.vctrl);
     check(lock && !lol, {name, ": lock kept after calibration"});
     check(tmin >= t0 - 2 && tmax <= t0 + 2,
           $sformatf("%s: trim %0d tracked to %0d..%0d after calibration", name, t0, tmin, tmax));
-    check(n_late > 0 && n_late < 256, $sformatf("%s: %0d of 256 decisions late after lock", name, n_late));
+    check(s > -1.2 * step - sigma && s < sigma,
+          $sformatf("%s: arbiter input %0.2f ps after lock, step %0.2f ps", name, s, step));
   endtask
 
   // lock from reset at f; window, lock time, status and calibration
@@ -1008,9 +1043,139 @@ module tb_dll_ctrl;
     afe.ref_lost_level = 1'b1;
   endtask
 
+  // review R21: in LOCKED a residual of half a step leaves the trim still,
+  // and a steady drift either way is followed. A move against the last one
+  // waits REVERSE_DECISIONS decisions at the least (255 runs of 32).
+  localparam int REVERSE_DECISIONS = 255 * 32;
+
+  task automatic skew_mean(input int n, output real s);
+    skew_sum = 0.0;
+    skew_n   = 0;
+    ctl_cycles(n);
+    s = (skew_n > 0) ? skew_sum / skew_n : 1.0e9;
+  endtask
+
+  // the mean skew with band b and trim t held in manual mode
+  task automatic skew_at(input int b, input int t, output real s);
+    cfg_write(3'd3, 8'(b));
+    cfg_write(3'd4, 8'(t));
+    cfg_write(3'd1, 8'b010);
+    ctl_cycles(300);
+    check(!hold && band == 3'(b) && trim == 5'(t),
+          $sformatf("tracking: manual band %0d trim %0d, hold %b", band, trim, hold));
+    skew_mean(256, s);
+  endtask
+
+  // trim moves over n cycles, the offset moved by rate_ps a cycle
+  int last_down_cycle, first_up_cycle, moves;
+
+  task automatic tracking_run(input int n, input real rate_ps, input int start, output int out);
+    logic [4:0] trim_p;
+    out = 0;
+    trim_p = trim;
+    for (int i = 0; i < n; i++) begin
+      @(negedge clk_ctl);
+      afe.offset_ps += rate_ps;
+      if (!lock || lol) out++;
+      if (trim != trim_p) begin
+        moves++;
+        if (trim < trim_p) last_down_cycle = start + i;
+        else if (first_up_cycle < 0) first_up_cycle = start + i;
+      end
+      trim_p = trim;
+    end
+  endtask
+
+  task automatic case_tracking();
+    int waited, b, c, t_mid, out, o;
+    real s0, s1, step, gain, off, s, target;
+    set_ref(f_mid);
+    afe.offset_ps = 0.0;
+    auto_start(3'(b_mid));
+    wait_lock(3000, waited);
+    check(waited >= 0, "tracking: lock");
+    b = band;
+    c = trim;
+
+    // the step at code c, and the skew's answer to the offset, in manual mode
+    skew_at(b, c, s0);
+    skew_at(b, c + 1, s1);
+    step = s1 - s0;
+    check(step > 0.5, $sformatf("tracking: trim step %0.2f ps from code %0d", step, c));
+    if (step < 0.5) step = 0.5;
+    afe.offset_ps = step;
+    skew_at(b, c, s);
+    gain = (s - s0) / step;
+    check(distance(gain, 0.0) > 0.5, $sformatf("tracking: skew moves %0.2f ps a ps of offset", gain));
+    if (distance(gain, 0.0) < 0.5) gain = -1.0;
+
+    // half a step on the not-late side at code c, and c + 1 half a step late
+    target = -0.5 * step;
+    off = (target - s0) / gain;
+    afe.offset_ps = off;
+    skew_at(b, c, s);
+    off = off + (target - s) / gain;
+    afe.offset_ps = off;
+    skew_at(b, c, s);
+    check(distance(s, target) < 0.1 * step,
+          $sformatf("tracking: skew %0.2f ps at code %0d, want %0.2f", s, c, target));
+
+    // a new search with that offset, then 5000 cycles locked with no trim move
+    cfg_write(3'd3, 8'(b));
+    cfg_write(3'd1, 8'b000);
+    ctl_cycles(20);
+    wait_lock(3000, waited);
+    check(waited >= 0 && band == 3'(b), $sformatf("tracking: relock in band %0d, want %0d", band, b));
+    check(trim == 5'(c), $sformatf("tracking: calibration ends on code %0d, want %0d", trim, c));
+    t_mid = trim;
+    ctl_cycles(100);
+    moves = 0;
+    last_down_cycle = 0;
+    first_up_cycle = -1;
+    tracking_run(5000, 0.0, 0, out);
+    skew_mean(64, s);
+    check(moves == 0 && out == 0,
+          $sformatf("tracking: residual %0.2f ps (step %0.2f ps): %0d trim moves in 5000 cycles, %0d out of lock",
+                    s, step, moves, out));
+    $display("info %s: tracking: step %0.2f ps (pump estimate %0.2f ps), offset %0.2f ps, residual %0.2f ps at code %0d: %0d trim moves in 5000 cycles",
+             corner, step, trim_step(t_mid, afe.vctrl), off, s, t_mid, moves);
+
+    // three steps of drift towards late over 3000 cycles: followed down
+    // at once, the way of the calibration's last move
+    moves = 0;
+    tracking_run(3000, 3.0 * step / gain / 3000.0, 0, o);
+    out = o;
+    tracking_run(500, 0.0, 3000, o);
+    out += o;
+    skew_mean(256, s);
+    check(trim <= 5'(t_mid - 2) && trim >= 5'(t_mid - 4) && distance(s, 0.0) < step && out == 0,
+          $sformatf("tracking: 3 steps of drift late: trim %0d from %0d, residual %0.2f ps, %0d out of lock",
+                    trim, t_mid, s, out));
+    $display("info %s: tracking: 3 steps of drift late in 3000 cycles: trim %0d to %0d in %0d moves, residual %0.2f ps",
+             corner, t_mid, trim, moves, s);
+    t_mid = trim;
+
+    // six steps towards early over 6000 cycles, then 4000 still: the first
+    // move against the last one waits REVERSE_DECISIONS, then follows
+    moves = 0;
+    first_up_cycle = -1;
+    tracking_run(6000, -6.0 * step / gain / 6000.0, 3756, o);
+    out = o;
+    tracking_run(4000, 0.0, 9756, o);
+    out += o;
+    skew_mean(256, s);
+    check(trim >= 5'(t_mid + 5) && trim <= 5'(t_mid + 7) && distance(s, 0.0) < step && out == 0,
+          $sformatf("tracking: 6 steps of drift early: trim %0d from %0d, residual %0.2f ps, %0d out of lock",
+                    trim, t_mid, s, out));
+    check(first_up_cycle - last_down_cycle >= REVERSE_DECISIONS,
+          $sformatf("tracking: a move up %0d cycles after the last move down", first_up_cycle - last_down_cycle));
+    $display("info %s: tracking: 6 steps of drift early in 6000 cycles: trim %0d to %0d in %0d moves, the first %0d cycles after the last move down, residual %0.2f ps",
+             corner, t_mid, trim, moves, first_up_cycle - last_down_cycle, s);
+    afe.offset_ps = 0.0;
+  endtask
+
   // the cases
   string group = "all";
-  real   sigma = 1.0;
 
   initial begin
     void'($value$plusargs("group=%s", group));
@@ -1036,6 +1201,7 @@ module tb_dll_ctrl;
       case_margin();
       case_watchdog();
       case_outage();
+      case_tracking();
     end else begin
       do_reset();
       mon_on = 1'b1;
@@ -1043,6 +1209,7 @@ module tb_dll_ctrl;
       case_calibration();
       case_out_of_range();
       case_outage();
+      case_tracking();
     end
     $display("out_of_range_flagged = %0d", out_of_range_ok);
     $display("checks = %0d", checks);
