@@ -101,6 +101,7 @@ block's design notes give the figures and the runs in full.
 | Logic bench on fresh fits at ss: the harmonic ended in FAIL with no false-lock rejection | the loop had locked near V_hm from band 0, and at three times the frequency tap 0's high time (45 % reference duty, corrector not yet followed) moved the span's lock point above V_hm, so the search left the band on the window | the harmonic case locks mid-window and checks that the band holds the moved span inside the window |
 | Logic bench on fresh fits: the manual case saw hold high on entering manual mode | the search at 400 MHz was still stepping bands (HOLD between bands) when manual mode was entered | the case first locks in the band where the search ends |
 | Verilator wrote a 772 MB C++ file for the logic bench and its build ran past the 6 minutes | the bench's lock-point functions had loops of constant count, which Verilator unrolled and inlined inside each other | loops bounded by a tolerance or a variable (5.1 MB) |
+| The trim moved by a step every 32 decisions in LOCKED with no drift (model at ss: 135 moves in 50 us at 400 MHz; 21 at ff) (review R21) | the calibration leaves a residual under a step on the side that is not late, and every run of 32 equal decisions stepped, so the code stepped up, met the late side and stepped back | direction hysteresis: a run against the last move is only counted, and the 255th reverses it (Trim tracking); model 0 moves at tt, ss and ff, planted fault logic_tracking_no_hysteresis |
 
 Earlier failures (the watchdog that aliased a live clock, second review
 case 1; d_cosim's output bits above 30, which ngspice's Verilator shim reads

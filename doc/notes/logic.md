@@ -90,7 +90,7 @@ One decision a clk_ctl cycle from each sampler.
 | ACQUIRE | hold 0 | cycles 0 to 3 grace; from cycle 4, win_hm 4 in a row: band + 1, HOLD; at cycle 24, win_lo 4 in a row: band - 1, HOLD; else FALSE-LOCK |
 | FALSE-LOCK | hold 0 | 8 cycles settling, then 8 decisions: 6 or more reading the T/2 pattern: TRIM; else HOLD and retry the band once; a second failure: band + 1 |
 | TRIM | hold 0 | 5 trials MSB first from 16, each 16 cycles of settling and 16 arbiter decisions; more than 8 late clears the bit; a result in 2 to 29: LOCKED, else FAIL |
-| LOCKED | lock 1 | 32 equal decisions in a row move the trim by one code (late: down), held inside 2 to 29; loss of lock on the window crossed 4 decisions in a row (win_hi or win_lo) or the pattern broken in 8 of a block of 16 |
+| LOCKED | lock 1 | a run of 32 equal decisions moves the trim by one code (late: down) when it agrees with the last move, and the 255th run against the last move reverses it; held inside 2 to 29; loss of lock on the window crossed 4 decisions in a row (win_hi or win_lo) or the pattern broken in 8 of a block of 16 |
 | FAIL | hold 1, fail 1 | restart or manual mode only |
 
 FAIL replaces a move up from band 7, a move down from band 0, and a move
@@ -103,7 +103,7 @@ same band with a new two-way search, without HOLD.
 Equal arbiter decisions never drop lock (review R3). The trim's tracking
 steps stop at codes 2 and 29 instead. A tracking step out of that range
 would otherwise be the only way for the trim to leave it, and a constant
-decision would walk it out in about 450 cycles.
+decision would walk it out.
 
 A calibration whose result lies outside codes 2 to 29 means an offset
 beyond the trim's reach. The search ends there in FAIL, with the result
@@ -129,6 +129,41 @@ Lock time from the states: start HOLD 16 cycles, each band left 8 to 25
 cycles of ACQUIRE and 8 of HOLD, then ACQUIRE 25, FALSE-LOCK 16 and TRIM
 160 in the last band. Seven band moves at the longest give 448 cycles,
 5.97 us at 75 MHz; a false-lock retry adds 49 cycles.
+
+## Trim tracking
+
+The arbiter gives the sign of the residual only, and its 1 ps of noise is
+small against a trim step (3.6, 5.1 and 7.5 ps at ff, tt and ss on the
+model's fits). The calibration ends on the highest code that is not late,
+so the residual at lock lies anywhere from zero to a step on the side that
+is not late, and the decisions lean that way by design. A rule that steps
+after every run of 32 equal decisions then steps up, meets a residual on
+the late side, and steps back 32 decisions later: a square wave of one step
+with a period of 64 clk_ctl cycles (review R21). A residual under a step cannot be
+told from a larger one of the same sign, so no rule on the decisions alone
+can both hold such a residual still and follow a drift at once in both
+directions.
+
+The tracking therefore remembers the direction of its last move (down_q),
+and the calibration counts as a move down, since the code above the result
+read late. A run of TRACK_N = 32 equal decisions that agrees with the last
+move steps the trim at once. A run against it is only counted (rev_q), and
+the REVERSE_N = 255th such run since the last move steps the trim against
+it and turns the direction. Every move clears the count, and a run that
+agrees clears it too. So:
+
+- a drift towards late after lock, or any drift after a first move its way,
+  is followed at one code every 32 decisions;
+- the first move against the last one waits 8160 decisions at the least
+  (81.6 us at 400 MHz, 108.8 us at 300 MHz), then the drift is followed at
+  the full rate;
+- a static residual under a step leaves the code still for at least 8160
+  decisions. One that completes runs against the last move all the time
+  gives a move and a move back 8160 decisions apart, a square wave of one
+  step at 4.6 to 6.1 kHz, far below the 1 MHz lower edge of the random
+  jitter row, where the old rule's 1.2 to 1.6 MHz lay.
+
+The tracking adds 9 flip-flops (down_q and the 8-bit rev_q).
 
 ## Watchdog
 
@@ -235,7 +270,7 @@ band. `make model` can then rewrite model/fits and the bench follows.
 | restart, manual | HOLD of 16 cycles on restart and on leaving manual mode; manual band, trim, hold; pfd_rst exactly 2 cycles after hold falls, on entering manual mode (from lock in the band where the search at 400 MHz ends, so that no band move holds the line) and on a restart in it; readback; addresses 5 to 7; the restart bit clears |
 | interpolator | 0 to 5 one LSB a cycle; from every code, steps of 1, 8, 31 and 32 codes both ways; 100 targets changed while moving; every cycle: selects one-hot, w a thermometer, the code exists and moves at most one LSB, a select switches only on a side with no weight and never with w (R8) |
 | crossings | writes at cfg_clk periods 40, 20, 5, 13.7, 7.3 and 31.1 ns (clk_ctl 10 ns), 4 phases each, back to back |
-| lock | from reset at 400 and 300 MHz: lock within 10 us, vctrl inside the window, status, and a calibration that nulls the arbiter (the trim stays within 2 codes over 512 cycles and the last 256 decisions hold both values) |
+| lock | from reset at 400 and 300 MHz: lock within 10 us, vctrl inside the window, status, and a calibration that nulls the arbiter (the trim stays within 2 codes over 512 cycles, and the arbiter's noiseless input over the last 256 lies between 1.2 estimated steps on the side that is not late and 1 ps late; the step is estimated from the model's pump as the reset time times I_dn (1/I_up(t) - 1/I_up(t + 1))) |
 | two-way search | started one band above a reference below that band's V_lo: down one band and lock (R4) |
 | calibration | offsets of -30 and +30 ps lock with the arbiter nulled; twice the trim's reach estimated from those two codes, either sign, ends in FAIL from TRIM with the trim at an end, status fail |
 | out of range | too slow (T/2 above band 7 at V_hi), too fast (T/2 below band 0 at V_lo): FAIL in band 7 and band 0; a loop locked mid-window whose reference moves to three times its frequency holds a span near 3T/2, is rejected by the false-lock samplers and ends in FAIL; the band must hold that span between V_lo and V_hm with tap 0's high time as the corrector leaves it at the change; no lock on the way; status; restart after FAIL locks |
@@ -246,11 +281,13 @@ band. `make model` can then rewrite model/fits and the bench follows.
 | drift margin | the lock point between V_hm and V_hi: the search steps up to the band where it ends; locked, the reference moved so that vctrl lies between V_hm and V_hi keeps lock (R12). While the model's V_hm equals V_hi, its win_hm sampler offset of -30 mV stands in for the margin, and an info line says so |
 | reference lost | cfg_clk at 2, 4, 1/2.3 and 1/4 clk_ctl periods: no ref_lost over 3000 running cycles; the reference held high for 200 cfg_clk cycles: ref_lost, lock 0, lol, hold, pfd_rst, status; the corrector within 0.01 ps of its value before the outage until its release, DCC_RELEASE_NS after the reference returns (R17); relock with lol kept; a 40-cycle outage held low: relock (R7, R9, R11) |
 | outage | from lock at 400 MHz with the corrector set to its rest ((0.5 - duty) T + DCC_RESIDUAL_PS), the reference held high, then low, for 16 cfg_clk cycles (shorter than the watchdog's response) and for 100: ref_lost only for the long ones; relock within 3000 cycles of the return, then 2000 cycles locked; over both, the corrector within 1 ps of its rest and lock never read with it over 10 ps off (R17). Info lines give the corrector's largest offset from its rest and the relock time |
+| tracking | locked mid-window; in manual mode the step (skew at the locked code and the next) and the skew's answer to the offset are measured, and the offset is set so that the locked code lies half a step on the side that is not late (within 0.1 step); a new search must end on that code, and then 5000 cycles give no trim move. Three steps of offset drift towards late over 3000 cycles and 500 still: the trim moves down 2 to 4 codes, the residual ends within a step. Six steps towards early over 6000 cycles and 4000 still: the trim moves up 5 to 7 codes, the residual ends within a step, and the first move up comes at least 8160 cycles after the last move down (R21) |
 | corrector frozen and in range | at every tap 0 edge within DCC_RELEASE_NS of the first reference edge after a gap of more than DCC_TIMER_NS, the model's corrector has not moved (R17); at every tap 0 edge, it lies within DCC_RANGE_PS, through every case |
 | cosim map | dll_ctrl_cosim against dll_ctrl bit for bit every cycle, paused from a difference of win_hm and win_hi to the next reset |
 
 The corner group (`+group=corner`, every corner) runs lock at 400 and 300
-MHz, the calibration case, the out-of-range cases and the outage case.
+MHz, the calibration case, the out-of-range cases, the outage case and the
+tracking case.
 
 The reset test drives rst_n unknown, then asserts it 1 ns in with the
 model's reference running, and checks at every edge of either clock, 1 ps
@@ -264,25 +301,24 @@ return after release. Each phase must end locked.
 
 ## Results
 
-`signoff sim signoff/dll.toml logic` at commit 639ea22, on the model's fits
-of commit eda6639 (written by `make model` at 2a8a4d1, on the decoupled
-corrector: DCC_TAU_NS 103.5, 140.2 and 83.9 ns, DCC_RESIDUAL_PS -2.36,
--1.33 and -2.84 ps at tt, ss and ff).
+`signoff sim signoff/dll.toml logic` at commit c5571de, on the model's fits
+of commit 8cea16b (written by the model bench at 868239a), with other
+simulations on the same 8 cores.
 
 | Figure | Value | Row |
 |---|---|---|
-| failures | 0 (987,948 checks) | logic_failures, met |
+| failures | 0 (1,641,850 checks) | logic_failures, met |
 | out_of_range_flagged | 1 | logic_out_of_range, met |
-| line_coverage_pct | 99.4 (350 of 352 lines) | logic_coverage, met |
-| run_s | 70 | |
+| line_coverage_pct | 99.5 (365 of 367 lines) | logic_coverage, met |
+| run_s | 105 | |
 
 The two lines not run are the `$error` lines of the assertions in dll_ctrl
 and dll_pi_step, which never fire.
 
 | Run | Checks | Time |
 |---|---|---|
-| whole bench, tt, Verilator | 659,765 | 15 s |
-| corner group, tt / ss / ff, Icarus | 106,143 / 107,980 / 108,962 | 11 / 9 / 10 s |
+| whole bench, tt, Verilator | 816,273 | 22 s |
+| corner group, tt / ss / ff, Icarus | 286,769 / 266,649 / 267,061 | 34 / 27 / 21 s |
 | reset test, tt, Icarus | 5,097 | 1 s |
 
 The Verilator build (two jobs) takes most of the rest, while the Icarus
@@ -290,13 +326,18 @@ runs go on. The corner group's figures, same run:
 
 | Case | tt | ss | ff |
 |---|---|---|---|
-| lock from reset at 400 MHz: time, band, trim | 2.59 us, 2, 15 | 2.48 us, 1, 14 | 3.07 us, 5, 15 |
+| lock from reset at 400 MHz: time, band, trim | 2.59 us, 2, 15 | 2.49 us, 1, 14 | 3.07 us, 5, 15 |
 | lock from reset at 300 MHz | 3.88 us, 4, 15 | 3.48 us, 2, 14 | 4.45 us, 7, 16 |
 | trim at -30 / +30 ps (the trim's reach from them) | 10 / 21 (87 ps) | 10 / 18 (120 ps) | 7 / 23 (60 ps) |
 | offset of twice the reach, either sign | FAIL, trim 31 / 0 | FAIL, trim 31 / 0 | FAIL, trim 31 / 0 |
-| too slow: FAIL in band 7 | 164 MHz | 144 MHz | 215 MHz |
-| too fast: FAIL in band 0 | 1148 MHz | 931 MHz | 1528 MHz |
-| three times a locked reference: false-lock rejections, then FAIL | 1013 MHz, 4 | 1083 MHz, 6 | 1366 MHz, 4 |
+| too slow: FAIL in band 7 | 165 MHz | 147 MHz | 215 MHz |
+| too fast: FAIL in band 0 | 1152 MHz | 931 MHz | 1525 MHz |
+| three times a locked reference: false-lock rejections, then FAIL | 1016 MHz, 4 | 1086 MHz, 8 | 1367 MHz, 4 |
+| tracking: trim step measured (pump estimate) | 5.14 ps (4.96) | 7.54 ps (7.52) | 3.59 ps (3.61) |
+| tracking: residual at lock, code, trim moves in 5000 cycles | -2.57 ps, 15, 0 | -3.77 ps, 14, 0 | -1.80 ps, 14, 0 |
+| tracking: 3 steps of drift late: codes, moves, residual after | 15 to 12, 3, -3.73 ps | 14 to 11, 3, -5.55 ps | 14 to 11, 3, -2.72 ps |
+| tracking: 6 steps of drift early: codes, moves, residual after | 12 to 19, 7, 2.60 ps | 11 to 18, 7, 3.67 ps | 11 to 18, 7, 1.54 ps |
+| tracking: first move up after the last move down | 8162 cycles | 8162 cycles | 8171 cycles |
 
 The outage case, same run. The model's corrector froze at the first
 missing edge of every outage, 16 or 100 cfg_clk cycles, held high or low,
@@ -316,14 +357,15 @@ tap 0 at tt; loop_dcc.cir on the netlists of commit 9470023, tt, band 2,
 400 MHz); the line bench's outage rows hold that excursion.
 
 In the reference-loss case at tt every outage, seen or not, left the
-corrector at its 122.64 ps.
+corrector at its 124.68 ps.
 
 The planted faults and the runs that catch them are on the page of the
 logic's faults.
 
 Synthesis check (Yosys with read_slang, `synth -flatten -top dll_ctrl`,
-`check -assert`, at commit 4136006): 0 problems, no latches, 194
-flip-flops, 948 generic cells. The flow on the kit's cells is not run here.
+`check -assert`, at commit c5571de): 0 problems, no latches, 203
+flip-flops, 1015 generic cells (194 and 948 before the tracking's
+hysteresis). The flow on the kit's cells is not run here.
 
 ## Co-simulation
 
@@ -358,3 +400,4 @@ and lower.
 | The reset test counted every check as an unknown output | Icarus 13 returns 1 from `$isunknown` of a function call whose value is known | the outputs are copied to a variable first |
 | Assertions fired at time 0 in Icarus | a reset held from a declaration makes no edge, so state is unknown until the first clock | an assertion is skipped while its signals are unknown; the reset test asserts rst_n from unknown |
 | The logic bench exited 1 on failed checks, so signoff saw a caught fault as a crash | the bench ended by `$fatal` and the script exited 1 | the bench ends by `$finish` with its figures; the script exits 0 when the bench ran |
+| The trim moved by a step every 32 decisions in LOCKED with no drift (model at ss: 135 moves in 50 us at 400 MHz; 21 at ff) (review R21) | the calibration leaves a residual under a step on the side that is not late, and every run of 32 equal decisions stepped, so the code stepped up, met the late side and stepped back | direction hysteresis: a run against the last move is only counted, and the 255th reverses it (Trim tracking); model 0 moves at tt, ss and ff, planted fault logic_tracking_no_hysteresis |

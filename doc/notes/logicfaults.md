@@ -1,9 +1,9 @@
 # Planted faults of the logic
 
-Four faults guard the logic: the architecture's planned faults of the logic
+Five faults guard the logic: the architecture's planned faults of the logic
 (false-lock detector disabled, out-of-range flag never raised, loss of lock
-on equal decisions) and the watchdog that the second review's case 1 (R9)
-rejected. Each is a patch under `tests/faults/` for `patch -p1` from the
+on equal decisions), the watchdog that the second review's case 1 (R9)
+rejected, and the trim tracking without hysteresis that review R21 found. Each is a patch under `tests/faults/` for `patch -p1` from the
 project's root, entered as a [[fault]] of signoff/dll.toml. Each patch's
 first lines, before its first `---`, say that it is a deliberate test bug
 and what it breaks. No patch is a switch in the product, and each keeps
@@ -16,6 +16,7 @@ it rather than lint.
 | logic_oor_flag_never.patch | every `fail_n = 1` in dll_seq made 0: the sequencer still stops in FAIL, but fail and the status fail bit never read 1 | logic_out_of_range (and logic_failures) |
 | logic_lol_equal_decisions.patch | in LOCKED, 32 equal decisions in a row (TRACK_N) also raise a loss of lock, R3's failing case | logic_failures |
 | logic_wd_free_toggle.patch | dll_watchdog replaced by the plan's kind: cfg_clk samples a clk_ctl toggle through two flops, ref_lost after 32 cfg_clk cycles with no change | logic_failures |
+| logic_tracking_no_hysteresis.patch | in LOCKED every run of 32 equal decisions steps the trim, also against the last move, as before R21 | logic_failures |
 
 ## Runs
 
@@ -49,6 +50,26 @@ The cases that caught each fault:
 - Watchdog sampling a toggle: the bench's cfg_clk of 40 ns against a 10 ns
   clk_ctl at 400 MHz aliases the toggle from the start, so ref_lost forces
   hold in the manual, crossing, lock and outage cases, at every corner.
+
+The same five at commit c5571de (the tracking's hysteresis, the model's fits
+of commit 8cea16b), each patch applied with `patch -p1` to an export of that
+commit and `python3 tb/run.py` run in it (the command of bench `logic`, not
+through signoff):
+
+| Patch | failures | out_of_range_flagged | line_coverage_pct | run_s |
+|---|---|---|---|---|
+| none (`signoff sim signoff/dll.toml logic`) | 0 | 1 | 99.5 | 105 |
+| logic_false_lock_disabled | 21 | 0 | 94.0 | 111 |
+| logic_oor_flag_never | 60 | 0 | 99.5 | 155 |
+| logic_lol_equal_decisions | 78 | 1 | 98.6 | 86 |
+| logic_wd_free_toggle | 139 | 1 | 99.5 | 94 |
+| logic_tracking_no_hysteresis | 10 | 1 | 98.4 | 87 |
+
+Tracking without hysteresis: the tracking case at every corner (133 to 137
+moves in the 5000 cycles with half a step of residual at tt and ss, 76 at
+ff, and moves up before the reversal window), and at ff the calibration
+check of two lock cases, where the dither held the arbiter's input 1.1 ps
+late on average.
 
 A fault's checkout runs more checks than the clean project (up to 1.69
 million against 0.99 million): the monitors check every cycle, and a case

@@ -176,6 +176,8 @@ decisions are taken within a period, not the rows' figures.
 | bw_step_mhz | information: the same from the model's own step response at that point (trim 16, a 100 ps step): g from a fit of A (1 - g)^n + B over 16 periods, B taking the corrector's slow move |
 | trim_margin_codes | fewest codes left at either end, min(trim, 31 - trim), over the calibrations of the lock-time runs and a calibration at 400 MHz; a calibration that does not lock counts as 0 |
 | lol_events | losses of lock (lock falling) over 50 us locked at 400 MHz; no lock at all counts as one |
+| trim_changes_still | trim changes after the first microsecond of a second 50 us locked at 400 MHz with no drift (row trim_still, review R21); not printed when that run does not lock or does not hold |
+| trim_changes_drift | information: the same in the 50 us hold of lol_events, with its drift |
 | oor_cases, oor_failed_flagged | information: the out-of-range cases run and those that end in FAIL with lock 0 |
 | run_s | the bench's own run time |
 
@@ -194,7 +196,11 @@ line drifts by 20 C in the direction that raises the lock point towards
 V_hi (cooling, since td rises with temperature at a fixed distance below
 V_hi), and the offset between detector and arbiter drifts by 10 ps, so the
 trim must track. Both rates are far above a chip's: they show the margin,
-not a use case.
+not a use case. The offset's drift moves the residual to the side that is
+not late, against the calibration's last move, so the logic's first trim
+move waits 8160 decisions, 81.6 us at 400 MHz, longer than the hold
+(logic's page, Trim tracking). A second hold of 50 us with no drift, on
+its own seed, counts the trim's changes for row trim_still.
 
 Out-of-range cases, each to 40 us: too fast (1.25 times the reference at
 which band 0's span at V_lo is T/2), too slow (0.8 times the one at which
