@@ -163,7 +163,12 @@ agrees clears it too. So:
   step at 4.6 to 6.1 kHz, far below the 1 MHz lower edge of the random
   jitter row, where the old rule's 1.2 to 1.6 MHz lay.
 
-The tracking adds 9 flip-flops (down_q and the 8-bit rev_q).
+The tracking adds 9 flip-flops (down_q and the 8-bit rev_q). The model
+bench's 50 us holds at 400 MHz read no trim change after the first
+microsecond at tt, ss and ff, with no drift (row trim_still) and with the
+drift of lock_hold, whose offset moves against the last move (model bench
+at commit 52fa202; the rule before R21 gave 0, 135 and 21 changes with no
+drift).
 
 ## Watchdog
 

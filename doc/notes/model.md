@@ -270,6 +270,22 @@ The lock transient at tt, 300 MHz, from `python3 model/plot_lock.py tt`
 
 ![lock transient at tt](model_lock_tt.png)
 
+The trim's tracking (review R21), `signoff sim signoff/dll.toml model
+--corner C` at commit 52fa202 (the logic of c5571de), each fitted afresh
+on the schematic netlists, which are those of the committed fits:
+
+| Row or figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| trim_changes_still | 0 | 0 | 0 | 0 |
+| trim_changes_drift (information) | | 0 | 0 | 0 |
+| lol_events | 0 | 0 | 0 | 0 |
+
+With the rule before R21 (every run of 32 equal decisions a step) the same
+two holds, run from the committed fits, read 0, 135 and 21 changes with no
+drift and 50, 78 and 21 with drift at tt, ss and ff. With the offset's
+drift reversed (towards late) the present logic follows it at once: 2, 1
+and 2 changes (scratch runs of the hold from the committed fits).
+
 ## Python interface
 
 `model/fit.py` is what another bench imports (with `model/` on its path):
