@@ -5,8 +5,7 @@ Blocks `blocks/dll_pimux.spice` (tap-pair multiplexer) and
 `benches/pi.py` with its decks `benches/pi_bias.cir`, `benches/pi_lock.cir`,
 `benches/pi.cir`, `benches/pi_taps.cir` and the behavioural loop
 `benches/behav/pi_loop.spice`. Every figure below names the run that made it;
-all runs on this machine, 2026-12-21. Scratch decks lived in `/tmp/h_pi/`
-(not kept).
+all runs made on 2026-12-21. Decks run outside the benches are not kept.
 
 ## Chain
 
@@ -96,7 +95,7 @@ times. The per-code errors go to `pi_codes.csv` in the run folder.
 ## Figures
 
 Runs of `signoff sim signoff/dll.toml pi --corner C` (C = tt, ss, ff, one
-run folder each under /tmp/runs/pi_C, not kept), 2026-12-21 from 23:07, on
+run folder each, not kept), 2026-12-21 from 23:07, on
 commit 42d3c67 with the bench as now committed (failure 8's fix), eight
 simulations sharing the machine:
 
