@@ -64,6 +64,8 @@ block's design notes give the figures and the runs in full.
 | Converter inputs loaded 4.3 fF against 3.2 fF | Miller effect of the fold node on one side only | the same source and cascode on both sides |
 | NMOS-input StrongARM did not evaluate at 0.45 V common mode | no headroom | PMOS lvt input pair |
 | Sampler offset 25 mV sigma at 0.5 V | minimum latch devices dominate at low gain | narrower clocked tail, wider latch: 14.3 mV |
+| Converters' sources at four times the gate area (W and L doubled): A-B sigma 14.7 ps fast, 12.9 ps slow at ss, mean delay 480 ps against 330 ps (scratch mismatch, 30 seeds, commit dc73cde's blocks) | the sources' drain capacitance on the fold node x and on z slows the current-limited part of the delay, which the remaining mismatch scales | not taken; the sizing stays as it was (pending d2s_ab_mismatch) |
+| The same with the pair, the transimpedance stage and the first output inverter doubled or quadrupled in width: 17.4 ps, mean delay 632 ps | the transimpedance stage's current is capped by its footer, so four times its gate and its load on t slows t's crossing of the next threshold | not taken |
 | bbpd bench voided its run: the finest sweep found late = 1 below the fine sweep's bracket | the converters' delays settle over about eight cycles from the operating point and depend on the previous cycle's skew (6 ps after a 30 ps jump), so separate sweeps that jump in skew disagree by a ps or more | ten settling cycles, then one sweep a tap condition rising in 1 ps steps |
 | bbpd bench took 6 to 9 minutes a corner | ten breakpoints an edge on four sources (520 time points a cycle) and converter C with its clock load in the deck | four points an edge, converter C out of the bench: 45 to 57 s |
 

@@ -57,6 +57,18 @@ over tap low levels 0.45 to 1.10 V, 6.1 ps at ss, 5.5 ps at ff. By group
 dominates. This is the budget's 5 ps at one sigma, and stays open
 (d2s_ab_mismatch on the pending list).
 
+At commit dc73cde the bbpd bench at ss over 30 samples (`signoff sim
+signoff/dll.toml bbpd --corner ss --samples 30`) reads a sigma of the A - B
+delay of 6.45 ps with fast taps and 7.27 ps with slow ones, against 2.5 ps
+asked. By group (8 samples each, the other devices' mismatch switched off
+in a scratch copy) the input pair gives 1.44 / 2.21 ps, the NMOS sources
+3.40 / 3.79 ps, the PMOS sources 2.95 / 3.40 ps, the transimpedance stage
+3.29 / 3.28 ps and the output inverters 1.30 / 1.42 ps. Larger sources and
+a wider transimpedance stage made it worse, since they slowed the
+current-limited ramp of z and t that the mismatch scales (14.7 and 17.4 ps,
+scratch, 30 seeds). The runs are in "d2s_ab_mismatch and review_R16:
+attempts".
+
 Current: 0.16 mA at tt, 0.15 mA at ss, 0.18 mA at ff per biased converter
 (scratch runs, commit ea1ad80).
 

@@ -166,8 +166,16 @@ commit b6b24fb, 45 % reference at 400 MHz, 900 ns, the mean over the last
 | transmission gates, 3 pF (present; commit b6b24fb) | 1 to 30 | +1.80 | -0.26 | 3.84 | 3.85 | -9.93 | 0.04 |
 | 36 kohm poly, 0.75 pF (withdrawn; commit c13baa7) | 1 to 24 | -0.92 (1200 ns) | -1.88 | 5.30 | 5.63 | -13.73 | 0.61 |
 
-The present detector meets 5 ps rms at ss over 30 seeds; its worst
-sample reads -9.93 ps. The range bounded in volts cost it accuracy, for the
+The detector of commit b6b24fb met 5 ps rms at ss over 30 seeds; its
+worst sample read -9.93 ps.
+
+On the corrector of commit dc73cde (stage 2 at 36 uA, 4.6 pF integrator,
+the six-finger cell) the same measure reads 7.62 ps sigma, 9.28 ps rms and
+a worst sample of +24.21 ps over seeds 1 to 30 at ss (scratch deck of
+benches/line_lock.cir with the loop off at vctrl 0.989 V, each sample's
+rest fitted to its last 200 ns, see "d2s_ab_mismatch and review_R16:
+attempts"). Some samples had not settled within the runs, so the figure
+carries a few ps of fitting error. The range bounded in volts cost it accuracy, for the
 reason given under Range and freeze.
 
 A crossing detector was tried first and dropped: two comparators with
@@ -359,10 +367,10 @@ window.
 
 ## Open
 
-- The detector's error under mismatch (review R16): 3.84 ps sigma and
-  3.85 ps rms of tap 0's high time over 30 seeds at ss, worst -9.93 ps
-  (Detector under mismatch); the 30-sample adjacent_period run (doubler
-  bench) carries what is left.
+- The detector's error under mismatch (review R16): 7.62 ps sigma and
+  9.28 ps rms of tap 0's high time over 30 seeds at ss on commit dc73cde,
+  worst +24.21 ps (Detector under mismatch), against 2.5 ps sigma asked;
+  the 30-sample adjacent_period run (doubler bench) carries what is left.
 - The corrector's range (review R17): at either end of +-6 uA the line
   passes no edge at ss. A range bounded in volts by a poly network passed
   edges at both ends but could not correct the ff, 1.71 V, 125 C crossing
