@@ -509,6 +509,131 @@ def measure_charge(run, bias, pump, ib, t_reset, edge, vclamp):
             "PUMP_QS2": qfit[0], "FILTER_C": FILTER_I / slope}
 
 
+# the detector's charge against its error at the lock point
+
+DETECTOR_ERRS = (2e-12, 5e-12, 10e-12, 20e-12, 50e-12, 100e-12)
+DETECTOR_WARM = 4
+DETECTOR_HOLD = 3
+DETECTOR_MAXSTEP = "9.7p"
+
+
+def detector_errors():
+    """The error of each compared period (s, > 0: fb early): DETECTOR_WARM
+    at zero, then for each of DETECTOR_ERRS DETECTOR_HOLD periods with fb
+    that much early and as many with it late, then DETECTOR_HOLD at zero.
+    The loop's tail holds one small error for many periods, so each error
+    is held, and only the last DETECTOR_HOLD - 1 periods of a hold count."""
+    errs = [0.0] * DETECTOR_WARM
+    for e in DETECTOR_ERRS:
+        errs += [e] * DETECTOR_HOLD + [-e] * DETECTOR_HOLD
+    return errs + [0.0] * DETECTOR_HOLD
+
+
+def detector_sources(vdd, errs):
+    """ref, fb and rst for model_detector.cir: rst released between edges,
+    the detector armed by the second falling fb edge, then one compared
+    period for each of errs from period PFD_FIRST on. Returns the sources,
+    the start of each compared period (a quarter period before its ref
+    edge) and the stop time."""
+    T = 1 / PFD_FREF
+    n = PFD_FIRST + len(errs) + 1
+    ref = [PFD_T0 + k * T for k in range(n)]
+    lead = [0.0] * PFD_FIRST + list(errs) + [0.0]
+    fb = [r - e for r, e in zip(ref, lead)]
+    ramp = PFD_EDGE / 0.8
+    rst = [(0.0, vdd), (PFD_RELEASE - ramp / 2, vdd), (PFD_RELEASE + ramp / 2, 0.0)]
+    text = _pwl("vref", "ref", _clock(ref, T, vdd, PFD_EDGE))
+    text += _pwl("vfb", "fb", _clock(fb, T, vdd, PFD_EDGE))
+    text += _pwl("vrst", "rst", rst)
+    starts = [ref[PFD_FIRST + k] - T / 4 for k in range(len(errs))]
+    return text, starts, PFD_T0 + (n - 0.5) * T
+
+
+def held_charges(errs, q):
+    """Mean charge of each distinct error over the periods that count:
+    every period of a hold but its first. Returns the errors in ascending
+    order and their charges."""
+    errs = np.asarray(errs, dtype=float)
+    q = np.asarray(q, dtype=float)
+    if len(errs) != len(q):
+        raise FitError("one charge per period is needed")
+    first = np.concatenate(([True], np.abs(np.diff(errs)) > 1e-15))
+    keep = ~first
+    levels = np.unique(np.round(errs[keep] * 1e15)) * 1e-15
+    qm = np.array([q[keep & (np.abs(errs - e) < 1e-16)].mean() for e in levels])
+    return levels, qm
+
+
+def fit_detector(errs, q, i_up, i_dn, k):
+    """The detector's loss (s) at each error of DETECTOR_ERRS, up side and
+    down side, from the charges q (C) of its compared periods at errors
+    errs: a lead of e gives the charge of e less the loss,
+      Q(+e) - Q(0) = K Iup (e - L_up(e)),  Q(0) - Q(-e) = K Idn (e - L_dn(e)),
+    with Iup and Idn the DC currents at the trim code and vctrl of the run.
+    Fails when the charge does not rise with the error."""
+    levels, qm = held_charges(errs, q)
+    want = np.concatenate((-np.array(DETECTOR_ERRS[::-1]), [0.0], DETECTOR_ERRS))
+    if len(levels) != len(want) or np.any(np.abs(levels - want) > 1e-16):
+        raise FitError("detector run: errors %s ps, %s ps expected"
+                       % (np.round(levels * 1e12, 1).tolist(), np.round(want * 1e12, 1).tolist()))
+    if np.any(np.diff(qm) <= 0):
+        raise FitError("detector run: the charge does not rise with the error: %s fC"
+                       % np.round(qm * 1e15, 3).tolist())
+    q0 = qm[len(DETECTOR_ERRS)]
+    up = [e - (qm[len(DETECTOR_ERRS) + 1 + j] - q0) / (k * i_up) for j, e in enumerate(DETECTOR_ERRS)]
+    dn = [e - (q0 - qm[len(DETECTOR_ERRS) - 1 - j]) / (k * i_dn) for j, e in enumerate(DETECTOR_ERRS)]
+    return np.array(up), np.array(dn), levels, qm
+
+
+def measure_detector(run, p, ib, vclamp, trim, vctrl, log=print):
+    """The charge a period of dll_pfd driving dll_pump into dll_filter,
+    the trim at `trim` and the filter started at `vctrl` (the lock point),
+    at the errors of detector_errors(); returns PFD_LOSS_UP and PFD_LOSS_DN
+    (fit_detector) in ps."""
+    errs = detector_errors()
+    src, starts, tstop = detector_sources(run.vdd, errs)
+    text = instance(run, "XP", "dll_pfd", {"rst": "rst"})
+    nodes = {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "hold": "lo", "vhold": "vhh",
+             "ibias": "ibias", "vctrl": "vctrl"}
+    nodes.update({"t%d" % b: "hi" if (trim >> b) & 1 else "lo" for b in range(5)})
+    text += instance(run, "XQ", "dll_pump", nodes)
+    text += src + ".ic v(vctrl)=%.5f v(vf)=%.5f\n" % (vctrl, vctrl)
+    text += ".tran 1p %.6e 0 %s\n" % (tstop, DETECTOR_MAXSTEP)
+    params = {"ib": "%.6e" % ib, "vhold": "%.5f" % p["BIAS_V_HOLD"],
+              "vclamp": "%.5f" % (vclamp if vclamp is not None else run.vdd)}
+    run.sim("model_detector.cir", params, tag="model_detector", extra=text)
+    t, i, v, up, dn = run.table("model_detector.dat")
+    q = cycle_charges(t, i, starts, 1 / PFD_FREF)
+    loss_up, loss_dn, levels, qm = fit_detector(errs, q, up_current(p, trim, vctrl), down_current(p, vctrl),
+                                                p["PUMP_K"])
+    log("detector at trim %d, %.4f V: error %s ps, charge %s fC; loss up %s ps, down %s ps" % (
+        trim, vctrl, " ".join("%+.0f" % x for x in levels * 1e12), " ".join("%+.3f" % x for x in qm * 1e15),
+        " ".join("%+.2f" % x for x in loss_up * 1e12), " ".join("%+.2f" % x for x in loss_dn * 1e12)))
+    return detector_curve(loss_up, loss_dn)
+
+
+def detector_curve(loss_up, loss_dn):
+    """The package's keys of the detector's curve: the errors of
+    DETECTOR_ERRS and the losses (s) at each, in ps."""
+    out = {}
+    for j, e in enumerate(DETECTOR_ERRS):
+        out["PFD_CURVE_E%d_PS" % (j + 1)] = e * 1e12
+        out["PFD_LOSS_UP%d_PS" % (j + 1)] = loss_up[j] * 1e12
+        out["PFD_LOSS_DN%d_PS" % (j + 1)] = loss_dn[j] * 1e12
+    return out
+
+
+def detector_loss(p, e, up_side):
+    """The loss (s) of a lead e (s, >= 0) on one side, as dll_pfd_model
+    takes it: linear between zero at no lead and the measured points, and
+    held at the last point beyond it."""
+    side = "UP" if up_side else "DN"
+    n = len(DETECTOR_ERRS)
+    x = [0.0] + [p["PFD_CURVE_E%d_PS" % (j + 1)] for j in range(n)]
+    y = [0.0] + [p["PFD_LOSS_%s%d_PS" % (side, j + 1)] for j in range(n)]
+    return float(np.interp(e * 1e12, x, y)) * 1e-12
+
+
 BBPD_FREF = 400e6
 BBPD_WARM = 3
 BBPD_SKEWS = (-4e-12, -1e-12, 0.0, 1e-12, 4e-12)
@@ -637,12 +762,14 @@ def measure(run, fref=None, log=print):
     f_dcc = fref or DCC_FREF
     provisional = dict(p, **PROVISIONAL_DCC)
     provisional.update(FIXED)
+    provisional.update(detector_curve(np.zeros(len(DETECTOR_ERRS)), np.zeros(len(DETECTOR_ERRS))))
     cal = sim.calibrate(provisional, f_dcc, model=sim.Model(provisional, workdir=os.path.join(run.dir, "sv_dcc"),
                                                              origin="the corrector's operating point"),
                         **sim.CALIBRATION)
     v = sim.lock_vctrl(p, cal["band"], f_dcc)
     if v is None:
         raise FitError("band %d has no lock point at %.0f MHz" % (cal["band"], f_dcc / 1e6))
+    p.update(measure_detector(run, p, ib, ports["vclamp"], cal["trim"], v, log))
     p.update(measure_dcc(run, cal["band"], v, f_dcc, log)[0])
     p.update(FIXED)
     return p
@@ -918,7 +1045,9 @@ ORDER = ["SUPPLY_V", "BIAS_V_LO", "BIAS_V_HI", "BIAS_V_HM", "BIAS_V_HOLD",
          "PUMP_IUP_SLOPE", "PUMP_K", "PUMP_QS0", "PUMP_QS1", "PUMP_QS2", "PUMP_V_CLAMP",
          "PUMP_G_HOLD", "FILTER_C", "PFD_RESET_PS", "PFD_SKEW_PS", "PFD_ARM_PS", "PFD_EDGE_PS",
          "D2S_DELAY_PS", "D2S_C_DELAY_PS", "BBPD_NULL_PS", "BBPD_CAPTURE_PS",
-         "DCC_TAU_NS", "DCC_LAG_NS", "DCC_RESIDUAL_PS"] + list(FIXED)
+         "DCC_TAU_NS", "DCC_LAG_NS", "DCC_RESIDUAL_PS"] + \
+        ["PFD_%s%d_PS" % (kind, j + 1) for kind in ("CURVE_E", "LOSS_UP", "LOSS_DN")
+         for j in range(len(DETECTOR_ERRS))] + list(FIXED)
 
 
 def netlist_digest(root=ROOT):

@@ -145,6 +145,65 @@ class Detector(unittest.TestCase):
         lead = np.array(dn_rise) - np.array(up_rise)
         np.testing.assert_allclose(lead, [0.0, fit.PFD_ERR, -fit.PFD_ERR], atol=1e-15)
 
+    def test_detector_errors_hold_each_error_both_ways(self):
+        errs = fit.detector_errors()
+        self.assertEqual(errs[:fit.DETECTOR_WARM], [0.0] * fit.DETECTOR_WARM)
+        self.assertEqual(errs[-fit.DETECTOR_HOLD:], [0.0] * fit.DETECTOR_HOLD)
+        for e in fit.DETECTOR_ERRS:
+            self.assertEqual(errs.count(e), fit.DETECTOR_HOLD)
+            self.assertEqual(errs.count(-e), fit.DETECTOR_HOLD)
+
+    def test_detector_sources_lead_fb_by_the_error(self):
+        errs = [0.0, 5e-12, -5e-12]
+        text, starts, tstop = fit.detector_sources(1.8, errs)
+
+        def rises(name):
+            pts = [float(x) for x in text.split("v%s %s 0 PWL(" % (name, name))[1].split(")")[0].split()]
+            t, v = np.array(pts[0::2]), np.array(pts[1::2])
+            return fit.simlib.crossings(t, v, 0.9, True)
+        ref, fb = rises("ref"), rises("fb")
+        T = 1 / fit.PFD_FREF
+        for k, e in enumerate(errs):
+            s = starts[k]
+            r = ref[(ref > s) & (ref < s + T)]
+            f = fb[(fb > s - 0.2e-9) & (fb < s + T - 0.2e-9)]
+            self.assertEqual(len(r), 1)
+            self.assertAlmostEqual(r[0] - f[0], e, delta=1e-15)
+        self.assertGreater(tstop, starts[-1] + T)
+
+    def test_held_charges_leave_out_each_hold_s_first_period(self):
+        errs = [0.0, 0.0, 2e-12, 2e-12, 2e-12, -2e-12, -2e-12, -2e-12]
+        q = [9.0, 1.0, 9.0, 3.0, 5.0, 9.0, -1.0, -3.0]
+        levels, qm = fit.held_charges(errs, q)
+        np.testing.assert_allclose(levels, [-2e-12, 0.0, 2e-12])
+        np.testing.assert_allclose(qm, [-2.0, 1.0, 4.0])
+
+    def test_fit_detector_and_loss(self):
+        k, i_up, i_dn, q0 = 1.1, 100e-6, 105e-6, 0.4e-15
+        lu = np.array([0.5, 1.0, 1.2, 2.0, 6.0, 17.0]) * 1e-12
+        ld = np.array([-0.5, -0.2, 0.1, 1.0, 6.0, 18.0]) * 1e-12
+        errs = fit.detector_errors()
+        table = {0.0: q0}
+        for j, e in enumerate(fit.DETECTOR_ERRS):
+            table[e] = q0 + k * i_up * (e - lu[j])
+            table[-e] = q0 - k * i_dn * (e - ld[j])
+        q = [table[e] for e in errs]
+        up, dn, levels, qm = fit.fit_detector(errs, q, i_up, i_dn, k)
+        np.testing.assert_allclose(up, lu, atol=1e-18)
+        np.testing.assert_allclose(dn, ld, atol=1e-18)
+        p = fit.detector_curve(up, dn)
+        self.assertAlmostEqual(fit.detector_loss(p, 0.0, True), 0.0)
+        self.assertAlmostEqual(fit.detector_loss(p, 1e-12, True), 0.25e-12, delta=1e-18)
+        self.assertAlmostEqual(fit.detector_loss(p, 75e-12, False), 12e-12, delta=1e-18)
+        self.assertAlmostEqual(fit.detector_loss(p, 400e-12, True), 17e-12, delta=1e-18)
+        flat = list(q)
+        flat[errs.index(fit.DETECTOR_ERRS[0]) + 1] = q0 - 1e-15
+        flat[errs.index(fit.DETECTOR_ERRS[0]) + 2] = q0 - 1e-15
+        with self.assertRaises(fit.FitError):
+            fit.fit_detector(errs, flat, i_up, i_dn, k)
+        with self.assertRaises(fit.FitError):
+            fit.fit_detector(errs[:-6], q[:-6], i_up, i_dn, k)
+
     def test_bbpd_null(self):
         s = [-4e-12, -1e-12, 0.0, 1e-12, 4e-12]
         self.assertAlmostEqual(fit.bbpd_null(s, [0, 0, 0, 1, 1]), 0.5e-12, delta=1e-18)

@@ -1,4 +1,4 @@
-// written by model/fit.py from signoff sim signoff/dll.toml model --corner ss at commit 868239a
+// written by model/fit.py from signoff sim signoff/dll.toml model --corner ss at commit dc73cde
 // netlists blocks/*.spice levels/*.spice: sha256 199417addd8818740cb3df9ff02474fa798cc0e236cad3a132db8a088823d58e
 package dll_fit;
   localparam real SUPPLY_V = 1.710000e+00;
@@ -43,6 +43,24 @@ package dll_fit;
   localparam real DCC_TAU_NS = 9.809299e+01;
   localparam real DCC_LAG_NS = 4.868885e+01;
   localparam real DCC_RESIDUAL_PS = 6.484576e-01;
+  localparam real PFD_CURVE_E1_PS = 2.000000e+00;
+  localparam real PFD_CURVE_E2_PS = 5.000000e+00;
+  localparam real PFD_CURVE_E3_PS = 1.000000e+01;
+  localparam real PFD_CURVE_E4_PS = 2.000000e+01;
+  localparam real PFD_CURVE_E5_PS = 5.000000e+01;
+  localparam real PFD_CURVE_E6_PS = 1.000000e+02;
+  localparam real PFD_LOSS_UP1_PS = 1.554528e+00;
+  localparam real PFD_LOSS_UP2_PS = 1.683424e+00;
+  localparam real PFD_LOSS_UP3_PS = 2.022427e+00;
+  localparam real PFD_LOSS_UP4_PS = 2.823322e+00;
+  localparam real PFD_LOSS_UP5_PS = 5.914098e+00;
+  localparam real PFD_LOSS_UP6_PS = 1.442191e+01;
+  localparam real PFD_LOSS_DN1_PS = -1.348140e+00;
+  localparam real PFD_LOSS_DN2_PS = -1.200361e+00;
+  localparam real PFD_LOSS_DN3_PS = -7.005029e-01;
+  localparam real PFD_LOSS_DN4_PS = 2.390887e-01;
+  localparam real PFD_LOSS_DN5_PS = 3.819618e+00;
+  localparam real PFD_LOSS_DN6_PS = 1.349015e+01;
   localparam real SAMPLER_CQ_PS = 1.500000e+02;
   localparam real DIV4_DELAY_PS = 1.500000e+02;
   localparam real DCC_DELAY_PS = 2.500000e+02;

@@ -1,0 +1,23 @@
+* model bench: dll_pfd driving dll_pump into dll_filter at the lock point
+.include header.spice
+.include cells.spice
+* params.spice holds the instances of dll_pfd and dll_pump, the clocks and the start of vctrl
+.include params.spice
+
+vdd VDD 0 {vdd}
+vlo_t lo 0 0
+vhi_t hi 0 {vdd}
+vhh vhh 0 {vhold}
+vcl vclamp 0 {vclamp}
+ib VDD ibias {ib}
+
+* the filter's charge is read from vm
+vm vctrl vf 0
+XF vf VDD dll_filter
+
+.option method=trap
+.control
+run
+wrdata model_detector.dat i(vm) v(vctrl) v(up) v(dn)
+.endc
+.end

@@ -168,3 +168,72 @@ that attempt 4 traced to the small-error gain of dll_pfd's drive of the
 pump. The charge per cycle against the error, measured with dll_pfd
 driving the pump at the lock point, is not yet in the model, so the row
 stays pending.
+
+## 6. The detector's charge against its error, carried in the model
+
+model/fit.py now measures the charge a period of dll_pfd driving dll_pump
+into dll_filter (benches/model_detector.cir, `measure_detector`) at the
+trim code and lock point where the model's calibration at 400 MHz ends,
+the filter started there by .ic and each error held for three periods.
+The run on the netlists of dc73cde, 400 MHz, gave (charge into the
+filter, fC, the first period of each hold left out):
+
+| Error, ps (fb early) | -100 | -50 | -20 | -10 | -5 | -2 | 0 | +2 | +5 | +10 | +20 | +50 | +100 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, trim 15, 1.0021 V | -9.307 | -4.796 | -1.836 | -0.765 | -0.217 | +0.098 | +0.405 | +0.553 | +0.867 | +1.422 | +2.509 | +5.559 | +10.150 |
+| ss, trim 14, 0.9264 V | -7.114 | -3.504 | -1.140 | -0.329 | +0.074 | +0.329 | +0.629 | +0.668 | +0.921 | +1.332 | +2.144 | +4.517 | +8.176 |
+| ff, trim 15, 1.0712 V | -12.548 | -6.693 | -2.665 | -1.242 | -0.552 | -0.081 | +0.269 | +0.492 | +0.973 | +1.719 | +3.142 | +7.256 | +13.258 |
+
+There is no dead zone at any corner. Around the zero of the charge (about
+-3.5 ps at tt, -6 ps at ss, -1.5 ps at ff) the gain is 0.89 (tt), 0.90
+(ss) and 0.93 (ff) of the model's K I. For large errors it falls: at
++-100 ps the charge is short of K I e by 14 to 18 ps of error at every
+corner, because the extra charge of the switches' break-before-make gap
+comes once a pulse and not in proportion to its width, while PUMP_K
+scales the whole pulse. The model now carries the curve as a loss L(e)
+of the leading flop's pulse (doc/notes/model.md, dll_pfd_model.sv),
+with L(0) = 0, so the model's offset and its calibration are unchanged
+(tt: band 2, trim 15 with and without the curve).
+
+The loop bench at tt on dc73cde (`make loop CORNER=tt`, the model without
+the curve) reproduced attempt 5: model_error_pct 134.49 %,
+model_error_step_pct 14.43 %, transistor peak 10.73 ps, model peak
+11.52 ps, decay a period 0.060 against 0.103. The model bench at tt with
+the curve (`signoff sim signoff/dll.toml model --corner tt`, same
+netlists) refitted model/fits/tt.svh, with every other parameter equal,
+and met its rows (lock_time_us 3.8774, bw_max_mhz 12.303,
+trim_margin_codes 15, lol_events 0). The loop bench was not run again:
+the curve leaves the calibration at band 2 and trim 15, so the transistor
+run would be the same, and the new model was compared with that run's
+printed trajectory instead. model_error_pct reads 116.9 % (model peak
+9.62 ps, decay 0.093 a period).
+
+The figure is set by the second span after the step, not by the tail:
+
+| Span from the stepped pulse | 0 | 1 | 2 | 3 | 8 | 16 | 31 |
+|---|---|---|---|---|---|---|---|
+| transistors, ps | -4.92 | -2.92 | 10.23 | 10.73 | 6.98 | 2.83 | -1.13 |
+| model with the curve, ps | 0.00 | 9.62 | 8.53 | 7.55 | 3.87 | 0.69 | -0.70 |
+
+The comparison is aligned: in the transistor run the detector sees
+-120 ps at the stepped pulse (466.1 ns) and vctrl rises 4.41 mV there
+(13.2 fC), and the charge of the periods after it matches the curve
+above (-1.13 fC at +14 ps fb late, against -1.10 fC from the curve about
+the loop's own lock error). The start, window and trim code of the two
+runs are the same. But the line on transistors does not answer the new
+vctrl in the next pulse: span 1 starts about 0.6 ns after vctrl has
+moved and is still 2.9 ps short, and the full answer (10.2 ps for
+4.5 mV) comes only in span 2. The model's line reads vctrl at tap 0's
+edge and answers in span 1. The delay lies in the line's bias, the
+replica's loop from vctrl to vbn (dll_replica, with vbn's load of every
+cell's tail), which the model does not have; a feedthrough of the vctrl
+step to vbn through the input pair's gate capacitance would also explain
+why span 1 is shorter than before the step. The stepped pulse's own span
+(-4.9 ps, attempt 4) is a second difference of the same size as the row's
+limit. From span 2 on, the model with the curve differs by at most 31 %
+of the transistor peak (22 % without it, because its larger gain had
+partly made up for the lag).
+
+Left to do: measure the line's answer to a step of vctrl (the replica's
+lag, and the span of the stepped pulse) and carry it in dll_line_model,
+then refit at ss and ff and run the loop bench at the three corners.

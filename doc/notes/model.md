@@ -19,7 +19,7 @@ lock_hold.
 | dll_dcc_model.sv | receiver, cell 0, duty corrector | tap 0 follows ref_in by DCC_DELAY_PS; the falling edge moves by the correction c; once a period the detector's output d follows the error, d += (T / DCC_LAG) (H0 - T/2 - DCC_RESIDUAL - d), and the integrator takes c -= (T / DCC_TAU) d, clipped to +-DCC_RANGE; a reference that makes no edge for DCC_TIMER_NS freezes c, a period with such a gap sets d to 0 (the filters' inputs tied), and c moves again DCC_RELEASE_NS after the edge that ends the gap; at power-on c is 0, the middle of the range |
 | dll_line_model.sv | cells 1 to 4 | tap k = tap 0 delayed by k td, td = (d0 + a / (vx - vctrl)) (1 + tc dT), d0, a, vx each linear in the band, fitted at 300 and 400 MHz and interpolated in the period the line sees |
 | dll_d2s_model.sv | converters A, B, C, F1 to F3 | a delay on both edges; A on tap 0 falling, B on tap 4 rising, C on tap 0 rising |
-| dll_pfd_model.sv | phase detector | two flops set by fb and ref, cleared PFD_RESET_PS after both are set; held clear until the second falling fb edge after rst, PFD_ARM_PS later; dn lags up by PFD_SKEW_PS |
+| dll_pfd_model.sv | phase detector | two flops set by fb and ref, cleared PFD_RESET_PS after both are set; held clear until the second falling fb edge after rst, PFD_ARM_PS later; dn lags up by PFD_SKEW_PS; the leading flop clears early by the loss L(e) of the input's lead e (flops' lead less PFD_SKEW_PS), so a lead of e carries the charge of e - L(e); L is linear between 0 at no lead and the points PFD_CURVE_Ek_PS, PFD_LOSS_UPk_PS and PFD_LOSS_DNk_PS, and held beyond the last |
 | dll_bbpd_model.sv | arbiter | late = (t_fb - t_ref - BBPD_NULL + sigma N(0,1) > 0), captured when both inputs are high |
 | dll_pump_model.sv | pump | Iup = K (IUP0 + trim IUP_LSB)(1 + IUP_SLOPE (v - V_REF)), Idn = K IDN (1 + IDN_SLOPE (v - V_REF)) while up or dn is set; Q_SHARE(v), a quadratic, at the end of each pump cycle; up current steered away above V_CLAMP; hold through G_HOLD to V_hold |
 | dll_filter_model.sv | filter | C dv/dt = i_up - i_dn - g_hold (v - v_hold), solved exactly between events |
@@ -105,6 +105,7 @@ result with another bench.
 | model_pump.cir | dll_bias with a pump on its pump output (operating point), then four pumps fed with that current, swept over vctrl 0.45 to 1.30 V: down on; up and down on at codes 0 and 31; hold on | V_LO, V_HI, V_HOLD, IDN, IUP0, IUP_LSB, both slopes, V_CLAMP (the comparator's switching point, 50 mV steps), G_HOLD |
 | model_pfd.cir | dll_pfd loaded by the pump's switch drivers, 400 MHz, rst released between edges, zero error | PFD_RESET_PS (up's width), PFD_SKEW_PS, PFD_ARM_PS (second falling fb edge to the reset's release), the up edge |
 | model_charge.cir | three pumps at trim 16 held at V_lo, mid-window and V_hi, driven by pulses shaped as the detector's (its reset width and edge), errors 0 and +-20 ps; dll_filter charged by 1 uA | K, Q_SHARE at the three levels (quadratic), FILTER_C |
+| model_detector.cir | dll_pfd driving dll_pump into dll_filter at the trim code and lock point where the model's calibration at 400 MHz ends (the filter started there by .ic), 400 MHz; four periods at zero error, then 2, 5, 10, 20, 50 and 100 ps, each held three periods with fb early and three with it late, the first period of each hold left out | the loss L(e) = e - (Q(e) - Q(0)) / (K I) at each error, I the DC up current at the trim code or the down current at that vctrl (PFD_LOSS_UPk_PS, PFD_LOSS_DNk_PS) |
 | model_bbpd.cir | converters A, B, C and dll_bbpd, taps as piecewise-linear sources (tap 4 rising a skew after tap 0 falling), three periods at zero skew, then -4, -1, 0, 1, 4 ps | BBPD_NULL_PS (middle of the step), D2S_DELAY_PS (A), D2S_C_DELAY_PS (C into 45 fF), BBPD_CAPTURE_PS |
 | line_delay.cir | the line at band and vctrl, 9 periods, the corrector's integrator started at its reference xr by .ic (xr from loop_dcc.cir's operating point) | the line fit at 300 and 400 MHz, eight points each |
 | model_bias.cir, line_delay.cir at the corner's temperature + 20 C | dll_bias's V_hi hot, and the last band-3 point of the fit moved by the change of V_hi | LINE_TC_PER_C, the change of td at a fixed distance below V_hi |
@@ -340,7 +341,8 @@ run without the fault, the model runs 6.0 s (bw_max_mhz 51.3, every model
 case locked or flagged within its first microseconds). Its extra 100 s
 against the run at edfbecd is the older secant search for the corrector's
 rest. Nothing in the bench waits on a figure that the fault decides: the
-capacitor enters only model_charge.cir (3 s) and the model, whose runs
+capacitor enters only model_charge.cir (3 s), model_detector.cir (which
+reads the charge through the filter, not its voltage) and the model, whose runs
 stop on lock or on the failure flag. In CI 41fbf10 every fault's runs took
 1.6 to 1.9 times its own bench's (README, run times), so the 8.3 minutes
 there came from the load on the machine while the faults ran, not from
