@@ -1,4 +1,4 @@
-// written by model/fit.py from signoff sim signoff/dll.toml model --corner ff at commit 868239a
+// written by model/fit.py from signoff sim signoff/dll.toml model --corner ff at commit 056256e
 // netlists blocks/*.spice levels/*.spice: sha256 199417addd8818740cb3df9ff02474fa798cc0e236cad3a132db8a088823d58e
 package dll_fit;
   localparam real SUPPLY_V = 1.890000e+00;
@@ -43,6 +43,24 @@ package dll_fit;
   localparam real DCC_TAU_NS = 9.621786e+01;
   localparam real DCC_LAG_NS = 8.110643e+00;
   localparam real DCC_RESIDUAL_PS = -4.532888e-01;
+  localparam real PFD_CURVE_E1_PS = 2.000000e+00;
+  localparam real PFD_CURVE_E2_PS = 5.000000e+00;
+  localparam real PFD_CURVE_E3_PS = 1.000000e+01;
+  localparam real PFD_CURVE_E4_PS = 2.000000e+01;
+  localparam real PFD_CURVE_E5_PS = 5.000000e+01;
+  localparam real PFD_CURVE_E6_PS = 1.000000e+02;
+  localparam real PFD_LOSS_UP1_PS = 5.357275e-01;
+  localparam real PFD_LOSS_UP2_PS = 3.826746e-01;
+  localparam real PFD_LOSS_UP3_PS = 4.938735e-01;
+  localparam real PFD_LOSS_UP4_PS = 1.162625e+00;
+  localparam real PFD_LOSS_UP5_PS = 4.191607e+00;
+  localparam real PFD_LOSS_UP6_PS = 1.483559e+01;
+  localparam real PFD_LOSS_DN1_PS = -2.652644e-01;
+  localparam real PFD_LOSS_DN2_PS = -3.230865e-01;
+  localparam real PFD_LOSS_DN3_PS = 2.052229e-01;
+  localparam real PFD_LOSS_DN4_PS = 9.829491e-01;
+  localparam real PFD_LOSS_DN5_PS = 4.870018e+00;
+  localparam real PFD_LOSS_DN6_PS = 1.691804e+01;
   localparam real SAMPLER_CQ_PS = 1.500000e+02;
   localparam real DIV4_DELAY_PS = 1.500000e+02;
   localparam real DCC_DELAY_PS = 2.500000e+02;
