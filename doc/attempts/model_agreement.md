@@ -202,7 +202,10 @@ model_error_step_pct 14.43 %, transistor peak 10.73 ps, model peak
 the curve (`signoff sim signoff/dll.toml model --corner tt`, same
 netlists) refitted model/fits/tt.svh, with every other parameter equal,
 and met its rows (lock_time_us 3.8774, bw_max_mhz 12.303,
-trim_margin_codes 15, lol_events 0). The loop bench was not run again:
+trim_margin_codes 15, lol_events 0). At ss and ff the model bench refitted
+ss.svh and ff.svh the same way (lock_time_us 3.4774 and 4.4506,
+bw_max_mhz 7.308 and 18.359, lol_events 0); the loop bench was not run
+there. The loop bench was not run again:
 the curve leaves the calibration at band 2 and trim 15, so the transistor
 run would be the same, and the new model was compared with that run's
 printed trajectory instead. model_error_pct reads 116.9 % (model peak
