@@ -89,9 +89,9 @@ def adjacent(run, fref, vdd, band, vctrl, state):
             tag=tag, extra=simlib.ic_lines(state))
     last = simlib.raw_state(run, "dbl_state.raw", tstop * 1e-9)
     cols = run.table("doubler.txt")
-    if len(cols) != 8:
-        raise simlib.SimError("doubler.txt has %d columns, not 8" % len(cols))
-    t, clk, d0, d4, tail1, tail3, xoff, idbl = cols
+    if len(cols) != 10:
+        raise simlib.SimError("doubler.txt has %d columns, not 10" % len(cols))
+    t, clk, d0, d4, tail1, tail3, xoff, idbl, refc, fbc = cols
     r = simlib.crossings(t, clk, vdd / 2, rising=True)
     r = r[r > settle * 1e-9]
     if len(r) < NPER + 1:
@@ -108,6 +108,14 @@ def adjacent(run, fref, vdd, band, vctrl, state):
         raise simlib.SimError("tap 0 has %d cycles in the measured window"
                               % len(high))
     move = (high[-16:].mean() - high[:16].mean()) * 1e12
+
+    # converter A from tap 0 falling, B from tap 4 rising, as the PFD sees them
+    delay_a = simlib.edge_delays(t, d0, refc, vdd / 2, False, 1 / fref, settle * 1e-9)
+    delay_b = simlib.edge_delays(t, d4, fbc, vdd / 2, True, 1 / fref, settle * 1e-9)
+    if min(len(delay_a), len(delay_b)) < 2 * 16:
+        raise simlib.SimError("converters A and B have %d and %d edges in the "
+                              "measured window" % (len(delay_a), len(delay_b)))
+    spe = high.mean() + delay_a.mean() - delay_b.mean()
     m = t > settle * 1e-9
     info("%.0f MHz: band %d, vctrl %.4f V, clk2x periods %.2f to %.2f ps, "
          "adjacent difference %.3f ps; tap 0 high time - T/2 %.2f ps (moved "
@@ -116,16 +124,19 @@ def adjacent(run, fref, vdd, band, vctrl, state):
              fref / 1e6, band, vctrl, per.min() * 1e12, per.max() * 1e12,
              adj * 1e12, high.mean() * 1e12, move, xoff[m].mean() * 1e3,
              tail1[m].mean(), tail3[m].mean(), -idbl[m].mean() * 1e3))
-    return adj, move, last
+    info("%.0f MHz: converter A %.2f ps, B %.2f ps; tap 0 high time - T/2 + A - B "
+         "%.2f ps" % (fref / 1e6, delay_a.mean() * 1e12, delay_b.mean() * 1e12,
+                      spe * 1e12))
+    return adj, spe, move, last
 
 
 def settled(run, fref, vdd, band, vctrl, state):
     """adjacent() until tap 0 has settled: a run that has not starts once
     more from its own last state, so a poor start costs a run, not a figure."""
     for attempt in range(2):
-        adj, move, last = adjacent(run, fref, vdd, band, vctrl, state)
+        adj, spe, move, last = adjacent(run, fref, vdd, band, vctrl, state)
         if abs(move) <= SETTLED_PS:
-            return adj, last
+            return adj, spe, last
         info("%.0f MHz: tap 0's duty moved %.2f ps over the window; run again "
              "from the corrector's last state" % (fref / 1e6, move))
         state = last
@@ -154,6 +165,7 @@ def body():
     v_lo = b["vlo"] + SAMPLER_OFFSET_LO
     v_hi = b["vhi"] - SAMPLER_OFFSET_HI
     worst = []
+    untrimmed = []
     shift = 0.0
     state = None
     for fref in (400e6, 300e6):
@@ -181,11 +193,15 @@ def body():
         info("%.0f MHz: rest found in %.0f s" % (fref / 1e6, time.time() - t0))
 
         t0 = time.time()
-        adj, state = settled(run, fref, vdd, band, vctrl, state)
+        adj, spe, state = settled(run, fref, vdd, band, vctrl, state)
+        untrimmed.append(spe)
         worst.append(adj)
         info("%.0f MHz: doubler run %.0f s" % (fref / 1e6, time.time() - t0))
     info("corner %s, seed %s, run time %.0f s" % (corner, seed, time.time() - t_start))
     simlib.emit("adj_period_ps", max(worst) * 1e12, "%.3f")
+    # signed, so that the row's statistic sees its mean: the frequency with
+    # the larger magnitude
+    simlib.emit("spe_untrimmed_ps", max(untrimmed, key=abs) * 1e12, "%.3f")
 
 
 if __name__ == "__main__":

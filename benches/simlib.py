@@ -294,6 +294,26 @@ def high_times(t, d0, period, after=0.0):
     return np.array(out)
 
 
+def edge_delays(t, d, out, level, rising, period, after=0.0):
+    """Delay from each differential crossing of d through zero (rising or
+    falling) after `after` to the next rising crossing of out through
+    `level`, for crossings whose output edge lies within the run. A delay
+    of a period or more means a lost edge and fails."""
+    src = crossings(t, d, 0.0, rising=rising)
+    dst = crossings(t, out, level, rising=True)
+    delays = []
+    for a in src[src > after]:
+        nxt = dst[dst > a]
+        if not len(nxt):
+            break
+        delays.append(nxt[0] - a)
+    delays = np.array(delays)
+    if len(delays) and delays.max() >= period:
+        raise SimError("an output edge came %.0f ps after its input crossing, "
+                       "over a period" % (delays.max() * 1e12))
+    return delays
+
+
 def subckt_nodes(path, name):
     """Internal nodes of subcircuit `name` in the netlist at `path` (ports
     and ground left out), lower case."""

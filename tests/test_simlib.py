@@ -243,6 +243,34 @@ class ShiftedState(unittest.TestCase):
                          ".ic v(a.o)=0.5\n.ic v(a.x)=1.25\n")
 
 
+class EdgeDelays(unittest.TestCase):
+    period = 2.5e-9
+
+    def waves(self, delay):
+        t = np.linspace(0, 10 * self.period, 20001)
+        d = np.sin(2 * np.pi * t / self.period)
+        # output high while the input was falling, delay later
+        out = np.where(np.sin(2 * np.pi * (t - delay) / self.period) < 0, 1.8, 0.0)
+        return t, d, out
+
+    def test_known_delay_from_falling_crossings(self):
+        t, d, out = self.waves(300e-12)
+        delays = simlib.edge_delays(t, d, out, 0.9, False, self.period, 1e-9)
+        self.assertEqual(len(delays), 10)
+        self.assertTrue(np.allclose(delays, 300e-12, atol=2e-12))
+
+    def test_rising_crossings_give_the_other_half(self):
+        t, d, out = self.waves(300e-12)
+        delays = simlib.edge_delays(t, d, out, 0.9, True, self.period, 1e-9)
+        self.assertTrue(np.allclose(delays, 300e-12 + self.period / 2, atol=2e-12))
+
+    def test_lost_edges_fail(self):
+        t, d, out = self.waves(300e-12)
+        out[(t > 4e-9) & (t < 9e-9)] = 0.0
+        with self.assertRaises(simlib.SimError):
+            simlib.edge_delays(t, d, out, 0.9, False, self.period)
+
+
 class RawState(unittest.TestCase):
     RAW = """Title: * test
 Date: today
