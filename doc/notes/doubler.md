@@ -486,3 +486,62 @@ in band 3 (the bench's limit 0.986 V, at WINDOW_FRAC of the window) and at
 the clamp in bands 5 to 7. The logic would have kept band 1 (1.057 V, below
 V_hi 1.079 V). The bench's band choice is to follow the logic's rule when
 the doubler is rewired.
+
+## Converters A and B in the doubler deck
+
+The deck carries converters A and B as the core wires them (A on tap0n and
+tap0p, so its output rises at tap 0's falling differential crossing; B on
+tap4p and tap4n, rising at tap 4's rising crossing), biased from dll_bias's
+ib_d2sa and ib_d2sb. Each output drives 8 fF, an estimate of the PFD
+flip-flop's clock pin and the arbiter's input, so neither block is
+simulated. Each delay is taken from the tap's crossing to the output's
+rising crossing of VDD/2 and averaged over the window. The bench prints
+spe_untrimmed_ps, tap 0's high time less T/2 plus A's delay less B's, at
+the frequency where it is larger in magnitude, with its sign (row
+spe_untrimmed, three sigma about the mean over 30 samples, within 13 ps).
+
+| sample | run | frequency | tap 0 high - T/2 | A | B | spe_untrimmed |
+|---|---|---|---|---|---|---|
+| 8 | reference | 400 MHz | -9.60 ps | 358.75 ps | 354.24 ps | -5.10 ps |
+| 8 | reference | 300 MHz | -12.91 ps | 358.60 ps | 354.44 ps | -8.76 ps |
+| 8 | bench | 300 MHz | -13.39 ps | 358.55 ps | 354.56 ps | -9.41 ps |
+| 17 | reference | 400 MHz | 8.61 ps | | | -5.35 ps |
+| 17 | reference | 300 MHz | 10.31 ps | 329.45 ps | 346.74 ps | -6.98 ps |
+
+The bench is that of commit dc73cde with the converters; the reference runs
+the same deck free for 1200 ns at 400 MHz from the operating point and
+1500 ns at 300 MHz from there, then two windows (both read within 0.1 ps
+of each other). Both were run outside signoff with its sample headers, ss.
+
+## The corrector's settling in the doubler deck
+
+Free runs of 1200 and 1500 ns (samples 8 and 17) give the corrector's
+dynamics at ss. At 400 MHz x - xr settles as a complex pair with an
+envelope time constant of 95 to 115 ns. At 300 MHz the poles are real, at
+about 50 ns and 180 ns (sample 8) or 290 to 410 ns (sample 17). Tap 0's
+duty moves about 12 ps for each mV of x - xr, so the figure is within
+0.5 ps only with x within about 0.04 mV of its rest. The rests were
+-22.43 and -27.73 mV at 400 MHz and -27.90 and -37.14 mV at 300 MHz.
+
+The switched capacitors' bottom plates that are off (nodes bn and bp of
+every cell) float on the off switch's junction and still drift by about
+60 mV between 0.7 and 1.5 us of run. That drift, not the corrector, left
+sample 8's 400 MHz figure 1.8 ps above its reference (14.149 against
+12.388 ps) in a bench whose corrector was within 0.01 mV of its rest after
+250 ns.
+
+| sample | bench of dc73cde with converters | reference | bench run time |
+|---|---|---|---|
+| 8 | 13.220 ps (400 MHz 13.220, 300 MHz 10.917) | 12.388 ps (400 MHz), 10.044 ps (300 MHz) | 253 s |
+| 17 | error: the corrector had not settled at 400 MHz (-0.27 ps over the second window) | 22.673 ps (400 MHz), 27.852 ps (300 MHz) | 128 s to the error |
+
+A shorter bench was measured and not taken. It ran the corrector free in
+the doubler deck itself (250 ns at 400 MHz from the operating point,
+200 ns at 300 MHz), fitted x's per-cycle samples with a second-order
+recurrence, moved the corrector's nodes to the fitted rest and refitted a
+window that moved with the free run's modes. Sample 8 took 118 s and read
+14.149 ps and -5.92 ps against 12.388 and -8.76 ps. Its 300 MHz rest lay
+0.22 mV off, and sample 17 stopped at its first operating point
+("out of range for ^" in a resistor's body model). Neither the run length
+nor the figures meet the aim, which stays in signoff/pending
+(doubler_runtime).
