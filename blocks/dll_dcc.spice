@@ -71,14 +71,14 @@ XPp x porb xr VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=1 $ PMOS half
 * stage 2: x against xr to currents into ofp and ofn
 XE1 da x s2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=1 $ strong inversion at 36 uA (Vov about 0.25 V): its gain is even over the range and follows temperature little; twice the gain of 18 uA halves x's excursion and the detector's offset from o's level
 XE2 db xr s2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=1 $ as XE1
-XPA da da VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=6 m=6
-XPB db db VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=6 m=6
+XPA da da VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=6 m=6 $ 36 uA a side at balance at a 0.94 V source-gate drop (tt, this device alone); long for its match with XOA, whose error is an offset current into cell 0
+XPB db db VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=6 m=6 $ as XPA
 XOA ofp da VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=6 m=6 $ x high: current into ofp
 XOB ofn db VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=6 m=6 $ x low: current into ofn
 XCP ofp VDD sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=1 $ 300 fF: holds ofp against cell 0's edges through its load gates as the reference stops and starts (18 ns with the network, under the loop's 100 ns)
 XCN ofn VDD sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=1 $ as XCP
 
-* --- estimated wire loads (removed once the block is drawn) ---
+* estimated wire loads, removed once the block is drawn
 Cw_tap0p tap0p VSS 2f  $ about 10 um: placed beside the restoring cell
 Cw_tap0n tap0n VSS 2f  $ about 10 um: placed beside the restoring cell
 Cw_rxp rxp VSS 4f      $ about 20 um of route from the receiver
