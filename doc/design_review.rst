@@ -210,8 +210,11 @@ run time or a figure printed but not judged.
        Tap 0's high time less T/2 over 30 fixed seeds at ss: 3.85 ps rms,
        worst -9.93 ps (scratch deck of the receiver and line, commit
        b6b24fb's blocks; "Delay line: design notes"). A crossing detector
-       read 18 to 180 ps rms on ideal taps and was not kept. Open: the test row,
-       adjacent_period, still fails (pending review_R16)
+       read 18 to 180 ps rms on ideal taps and was not kept. Open: on the
+       corrector of commit 868239a the same measure reads sigma 7.62 ps,
+       worst +24.21 ps (30 seeds at ss, blocks of commit dc73cde, scratch
+       line deck), and the test row, adjacent_period, still fails (pending
+       review_R16)
    * - R17
      - With the reference held high for 50 ns or more the corrector ran to
        full scale, and at the ss lock point the line passed no edge to tap
@@ -221,12 +224,17 @@ run time or a figure printed but not judged.
      - A missing-edge timer on the receiver's outputs (rxp, rxn) freezes
        the integrator 2.4 (ff) to 4.7 ns (ss) after the last reference edge
        and releases it about 30 ns after edges return. Hold no longer
-       freezes it (R24). The range passes tap 0's edges at both ends, so the
-       corrector recovers from an end.
+       freezes it (R24). At an end of its range the line passes no edge
+       to tap 4, but the detector still sees the sign of tap 0's error, so
+       the integrator returns by itself.
      - Outage row of the corrector's bench (R20).
      - Built; the outage row reads 7.52, 9.14 and 2.98 ps at tt, ss and ff
        (dcc bench, commit 8cea16b) and stays pending (dll:spec:dcc_outage);
-       the range ends are pending review_R17_range
+       at ss, band 0, 400 MHz, lines started with x at VDD and at 0 V
+       passed tap 4's edges again 2.55 and 3.65 us after the start
+       (line_lock.cir on the blocks of commit 868239a, run outside the
+       benches); a range that passes edges at both ends is pending
+       review_R17_range
    * - R18
      - At ss, 1.71 V, -40 C the line bench ended with an error, the pump's
        up current stopped 40 mV above V_hi (inside the samplers' offset)
@@ -299,7 +307,12 @@ run time or a figure printed but not judged.
        once at both crossings). The model bench's 50 us locked run counts
        the trim's changes after the first microsecond (none with no drift).
        Logic bench cases of a half-step residual and a steady drift.
-     - Open
+     - Tracking built (commit c5571de): a run of 32 equal decisions along
+       the last trim move steps at once, a move against it waits 255 runs
+       (81.6 us at 400 MHz). trim_still reads 0 at tt, ss and ff (model
+       bench, commit 52fa202; the earlier rule gave 0, 135 and 21 changes),
+       and the logic bench's half-step and drift cases pass. The step is
+       open (pending review_R21)
    * - R22
      - Converters A and B feed both the PFD and the arbiter, so the trim
        cannot see their skew, and tap 0's duty is held by the corrector,
@@ -314,7 +327,11 @@ run time or a figure printed but not judged.
        and the corrector's detector are sized to fit.
      - A three-sigma row of the doubler bench on tap 0's high time less T/2
        plus converter A's delay less B's (30 samples at ss, 13 ps or less).
-     - Open (pending d2s_ab_mismatch, review_R16)
+     - Row spe_untrimmed built in the doubler bench (commit aae067e), not
+       yet run over 30 samples. Converters A less B at ss over 30 samples
+       read sigma 6.45 and 7.27 ps (bbpd bench, fast and slow taps, commit
+       dc73cde); two larger sizings were slower and worse. Open (pending
+       spe_untrimmed, d2s_ab_mismatch, review_R16)
    * - R23
      - Cell 0 ran on vctrl, so at a fixed corrector state tap 0's high time,
        the loop's own target, followed vctrl by 1.0 ps/mV against the
@@ -350,7 +367,10 @@ run time or a figure printed but not judged.
      - The model from reset with the corrector at either end of its range,
        at tt, ss and ff (model bench). A line deck started with x at VDD,
        run once and recorded.
-     - Built; runs pending
+     - Built. The model bench starts from reset with its corrector at
+       either end of the model's +-250 ps; the transistor corrector's
+       range is wider (R17's runs), so the range is pending
+       review_R17_range
    * - R25
      - The loop's time constants at V_lo are 68, 108 and 42 ns at tt, ss and
        ff (model/fits at commit ef1c6e8), so a corrector ten times slower

@@ -1,5 +1,5 @@
-// written by model/fit.py from signoff sim signoff/dll.toml model --corner ss at commit dc73cde
-// netlists blocks/*.spice levels/*.spice: sha256 199417addd8818740cb3df9ff02474fa798cc0e236cad3a132db8a088823d58e
+// written by model/fit.py from signoff sim signoff/dll.toml model --corner ss at commit ac57411
+// netlists blocks/*.spice levels/*.spice: sha256 d14fc482069d3046040ba589fcb9b3622ad91b57e638dc5a75bb9aee7a5e5593
 package dll_fit;
   localparam real SUPPLY_V = 1.710000e+00;
   localparam real BIAS_V_LO = 7.024580e-01;

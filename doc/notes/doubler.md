@@ -1,13 +1,12 @@
-# Reference receiver, divider, doubler and dummy (helper "doubler")
+# Reference receiver, divider, doubler and dummy
 
 Blocks: `blocks/dll_refrx.spice`, `blocks/dll_div4.spice`,
 `blocks/dll_doubler.spice`, `blocks/dll_dummy.spice`. Bench:
 `benches/doubler.py` with `benches/doubler.cir` (signoff bench `doubler`,
 row `adjacent_period`).
 
-Scratch runs were plain ngspice decks in /tmp/h_doubler with the corner
-headers `/tmp/dllhdr/{tt,ss,ff}.spice` (the kit files that signoff's header
-includes), one thread a run, trap integration. Mismatch in scratch: the kit's
+Scratch runs were plain ngspice decks, not kept, with corner headers that
+include the kit files of signoff's header, one thread a run, trap integration. Mismatch in scratch: the kit's
 `MC_MM_SWITCH=1` and `.option seed=N` placed *before* the corner header
 (ngspice uses the first `.option seed` it reads; with the seed after the
 header every sample drew the same numbers). All runs are of 2026-12-21
@@ -329,8 +328,8 @@ own mismatch, which gives tails 1 and 3 unequal dips.
 
 The bench as committed, run outside signoff on a scratch copy of the line
 level with the doubler on tails 2 and 4 (dummies on 1 and 3), ss, with the
-sample header signoff writes (`MC_MM_SWITCH=1`, `.option seed=N`); script
-/tmp/h_doubler/altmc.sh, 2026-12-21, about 8 min a sample (nominal, 2 and
+sample header signoff writes (`MC_MM_SWITCH=1`, `.option seed=N`),
+2026-12-21, about 8 min a sample (nominal, 2 and
 4 ran before the loop's 5 ns start delay and tighter clamp were added; they
 locked at the same point, residual under 1.3 ps):
 
