@@ -1,4 +1,4 @@
-* model bench: dll_pfd driving dll_pump into dll_filter at the lock point
+* model bench: dll_pfd driving dll_pump at the lock point
 .include header.spice
 .include cells.spice
 * params.spice holds the instances of dll_pfd and dll_pump, the clocks and the start of vctrl
@@ -11,9 +11,10 @@ vhh vhh 0 {vhold}
 vcl vclamp 0 {vclamp}
 ib VDD ibias {ib}
 
-* the filter's charge is read from vm
+* the charge is read from vm, vctrl held at the lock point: with the
+* filter there its own size moved the curve
+vc vf 0 {vstart}
 vm vctrl vf 0
-XF vf VDD dll_filter
 
 .option method=trap
 .control

@@ -586,8 +586,8 @@ def fit_detector(errs, q, i_up, i_dn, k):
 
 
 def measure_detector(run, p, ib, vclamp, trim, vctrl, log=print):
-    """The charge a period of dll_pfd driving dll_pump into dll_filter,
-    the trim at `trim` and the filter started at `vctrl` (the lock point),
+    """The charge a period of dll_pfd driving dll_pump, the trim at `trim`
+    and vctrl held at `vctrl` (the lock point),
     at the errors of detector_errors(); returns PFD_LOSS_UP and PFD_LOSS_DN
     (fit_detector) in ps."""
     errs = detector_errors()
@@ -597,9 +597,8 @@ def measure_detector(run, p, ib, vclamp, trim, vctrl, log=print):
              "ibias": "ibias", "vctrl": "vctrl"}
     nodes.update({"t%d" % b: "hi" if (trim >> b) & 1 else "lo" for b in range(5)})
     text += instance(run, "XQ", "dll_pump", nodes)
-    text += src + ".ic v(vctrl)=%.5f v(vf)=%.5f\n" % (vctrl, vctrl)
-    text += ".tran 1p %.6e 0 %s\n" % (tstop, DETECTOR_MAXSTEP)
-    params = {"ib": "%.6e" % ib, "vhold": "%.5f" % p["BIAS_V_HOLD"],
+    text += src + ".tran 1p %.6e 0 %s\n" % (tstop, DETECTOR_MAXSTEP)
+    params = {"ib": "%.6e" % ib, "vhold": "%.5f" % p["BIAS_V_HOLD"], "vstart": "%.5f" % vctrl,
               "vclamp": "%.5f" % (vclamp if vclamp is not None else run.vdd)}
     run.sim("model_detector.cir", params, tag="model_detector", extra=text)
     t, i, v, up, dn = run.table("model_detector.dat")
