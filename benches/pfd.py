@@ -25,6 +25,13 @@ PAIR_TOL = 40e-12
 # (|err| and the ramps), where ngspice cut its step to 6e-24 s and stopped
 MAXSTEP_START = "49.7p"
 MAXSTEP_SEQ = "14.7p"
+# the trim's step and reach (review R21): charges per cycle at zero error at
+# these codes, mid-window; the step is taken about mid-scale (15, 16, 17) and
+# the reach 13 codes either side of it
+CODE_MID = 16
+REACH = 13
+STEP_CODES = (CODE_MID - REACH, CODE_MID - 1, CODE_MID, CODE_MID + 1, CODE_MID + REACH)
+CODE_CYCLES = 3         # judged cycles of each code job
 
 
 def clock_points(rises, vdd, tstop):
@@ -44,9 +51,14 @@ def clock_points(rises, vdd, tstop):
     return pts
 
 
-def job(tag, vc, ref_rises, fb_rises, trel, tstop, maxstep):
+def job(tag, vc, ref_rises, fb_rises, trel, tstop, maxstep, code=CODE_MID):
     return dict(tag=tag, vc=vc, ref=list(ref_rises), fb=list(fb_rises), trel=trel,
-                tstop=tstop, maxstep=maxstep)
+                tstop=tstop, maxstep=maxstep, code=code)
+
+
+def code_levels(code, vdd):
+    """Levels of the trim inputs t0..t4 for a code."""
+    return [vdd * ((code >> k) & 1) for k in range(5)]
 
 
 def simulate(run, w, jobs, vdd):
@@ -57,6 +69,7 @@ def simulate(run, w, jobs, vdd):
         return " ".join("%.6e %.4f" % p for p in pts)
     ctl = [".control"]
     for j in jobs:
+        ctl += ["alter vt%d %.4f" % (k, x) for k, x in enumerate(code_levels(j["code"], vdd))]
         ctl += ["alter vvc %.4f" % j["vc"],
                 "alter @vref[pwl] = [ %s ]" % vec(clock_points(j["ref"], vdd, j["tstop"])),
                 "alter @vfb[pwl] = [ %s ]" % vec(clock_points(j["fb"], vdd, j["tstop"])),
@@ -188,6 +201,68 @@ def sequence_charges(j, result):
     return j["errs"], qc, float(np.mean(widths))
 
 
+def code_job(code, vc):
+    """Once armed, CODE_CYCLES cycles at zero error with the trim at code."""
+    n = SEQ_WARM + CODE_CYCLES + 1
+    j = job("code_%02d" % code, vc, [T0 + k * T for k in range(n + 2)],
+            [T0 + k * T for k in range(n + 2)], T0 + 0.1 * T, T0 + (n - 0.4) * T,
+            MAXSTEP_SEQ, code=code)
+    j.update(judged=list(range(SEQ_WARM + 1, SEQ_WARM + 1 + CODE_CYCLES)))
+    return j
+
+
+def code_charge(j, result):
+    """Mean charge per cycle of a code job's judged cycles."""
+    t, q, _ = result
+    qc = cycle_charge(t, q, [j["ref"][k] for k in j["judged"]])
+    if np.any(~np.isfinite(qc)):
+        raise simlib.SimError("%s: cycle charges missing" % j["tag"])
+    return float(np.mean(qc))
+
+
+def trim_figures(q_by_code, idn, mid=CODE_MID, reach=REACH):
+    """The trim's step and reach in time, from the charge per cycle at zero
+    error at each code (C) and the down current (A): the step is the mean
+    change of the charge for one code about mid-scale (mid - 1 to mid + 1,
+    halved) over Idn; the reach is the change from mid over `reach` codes,
+    the smaller of the two directions, over Idn. Returns step, the two single
+    steps (mid - 1 to mid, mid to mid + 1), the reach and the reach down and
+    up (s)."""
+    need = (mid - reach, mid - 1, mid, mid + 1, mid + reach)
+    missing = [c for c in need if c not in q_by_code or not np.isfinite(q_by_code[c])]
+    if missing:
+        raise simlib.SimError("no charge at code %s" % ", ".join(map(str, missing)))
+    if not idn > 0:
+        raise simlib.SimError("down current %r" % idn)
+    q = q_by_code
+    s_lo = (q[mid] - q[mid - 1]) / idn
+    s_hi = (q[mid + 1] - q[mid]) / idn
+    r_dn = (q[mid] - q[mid - reach]) / idn
+    r_up = (q[mid + reach] - q[mid]) / idn
+    if not (s_lo > 0 and s_hi > 0 and r_dn > 0 and r_up > 0):
+        raise simlib.SimError("charge does not rise with the code: steps %.3g, %.3g s, reach %.3g, %.3g s"
+                              % (s_lo, s_hi, r_dn, r_up))
+    return 0.5 * (s_lo + s_hi), s_lo, s_hi, min(r_dn, r_up), r_dn, r_up
+
+
+def down_current(run, w, vcs):
+    """Idn at each point: dll_pump with dn held on less the idle pump
+    (leakage), same bias as the transients, at trim 16."""
+    ctl = [".control"]
+    for k, vc in enumerate(vcs):
+        ctl += ["alter vvc %.4f" % vc, "op", "let idn%d = i(vmd) - i(vmi)" % k,
+                'echo "idn%d = $&idn%d"' % (k, k)]
+    ctl += [".endc"]
+    p = {"ib": "%.4fu" % w["ib_ua"], "vhold": "%.4f" % w["vhold"], "vclamp": "%.4f" % w["vclamp"]}
+    vals = run.sim("pfd_idn.cir", p, tag="pfd_idn", extra="\n".join(ctl) + "\n")
+    out = []
+    for k in range(len(vcs)):
+        if "idn%d" % k not in vals:
+            raise simlib.SimError("pfd_idn.cir printed no idn%d" % k)
+        out.append(vals["idn%d" % k])
+    return out
+
+
 def charge_figures(errs, qc):
     """From per-cycle charges Q(err): whether Q rises through every distinct
     error (repeats averaged), the small- and large-error gains (A) and the
@@ -227,7 +302,8 @@ def body():
     starts = [start_job(ph, err, vmid) for err in (ERR, -ERR)
               for ph in PHASES + [0.75 - err / (2 * T)]]
     seqs = [sequence_job(label, vc) for label, vc in (("lo", vlo), ("mid", vmid), ("hi", vhi))]
-    results = simulate(run, w, starts + seqs, vdd)
+    codes = [code_job(c, vmid) for c in STEP_CODES]
+    results = simulate(run, w, starts + seqs + codes, vdd)
 
     oks, firsts = [], []
     for j in starts:
@@ -265,6 +341,19 @@ def body():
     simlib.emit("offset_ps", offsets["mid"] * 1e12, "%.1f")
     simlib.emit("offset_hi_ps", offsets["hi"] * 1e12, "%.1f")
     simlib.emit("offset_max_ps", max(abs(x) for x in offsets.values()) * 1e12, "%.1f")
+
+    # the trim's step and reach at mid-window
+    idn = down_current(run, w, [vmid])[0]
+    q_by_code = {j["code"]: code_charge(j, results[j["tag"]]) for j in codes}
+    step, s_lo, s_hi, reach, r_dn, r_up = trim_figures(q_by_code, idn)
+    print("# trim at vc %.3f, zero error: Idn %.2f uA; Q(fC) %s; steps %d->%d %.3f ps, "
+          "%d->%d %.3f ps; reach down %.2f ps, up %.2f ps" % (
+              vmid, idn * 1e6, ", ".join("%d: %.3f" % (c, q_by_code[c] * 1e15) for c in STEP_CODES),
+              CODE_MID - 1, CODE_MID, s_lo * 1e12, CODE_MID, CODE_MID + 1, s_hi * 1e12,
+              r_dn * 1e12, r_up * 1e12), flush=True)
+    simlib.emit("idn_ua", idn * 1e6, "%.2f")
+    simlib.emit("trim_step_ps", step * 1e12, "%.3f")
+    simlib.emit("trim_reach_ps", reach * 1e12, "%.2f")
     simlib.emit("run_s", time.time() - t_start, "%.0f")
 
 

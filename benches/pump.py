@@ -12,7 +12,7 @@ import pump_window  # noqa: E402
 CODES = 32
 POINTS = 16             # dc points from V_lo - offset to V_hi + offset
 CLAMP_SPAN = 0.06       # fine clamp sweep, either side of vclamp
-TRIM_TOL = 0.005        # settled: within a quarter LSB of Idn
+TRIM_TOL = 0.25         # settled: within a quarter of the mean LSB at mid-window
 
 
 def bits(code, prefix="c"):
@@ -168,19 +168,20 @@ def body():
     # settle to its dc value is reported, not an error, so that a broken trim
     # still shows in trim_monotonic
     worst, agree = 0.0, 1
+    tol = TRIM_TOL * (iup[31][mid] - iup[0][mid]) / 31
     for a, b in ((15, 16), (16, 15)):
         t, i, t0 = trim_step(run, a, b, v[mid])
         dc_val = iup[b][mid] - idn[mid]
         try:
-            ts, final = settle_time(t, i, t0, TRIM_TOL * idn[mid])
+            ts, final = settle_time(t, i, t0, tol)
         except simlib.SimError:
             print("# trim step %d->%d: not settled in %.0f ns" % (a, b, (t[-1] - t0) * 1e9), flush=True)
             agree = 0
             continue
-        if abs(final - dc_val) > 2 * TRIM_TOL * idn[mid]:
+        if abs(final - dc_val) > 2 * tol:
             agree = 0
         print("# trim step %d->%d: %.1f ns to within %.2f uA of %.2f uA (dc %.2f uA)" % (
-            a, b, ts * 1e9, TRIM_TOL * idn[mid] * 1e6, final * 1e6, dc_val * 1e6), flush=True)
+            a, b, ts * 1e9, tol * 1e6, final * 1e6, dc_val * 1e6), flush=True)
         worst = max(worst, ts)
     simlib.emit("trim_step_ok", agree, "%d")
     if agree:

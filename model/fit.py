@@ -454,6 +454,33 @@ def measure_pfd(run):
 
 CHARGE_SEQ = (0.0, PFD_ERR, -PFD_ERR)
 CHARGE_T0 = 1.0e-9
+# the trim's charge per code is measured between codes 16 - TRIM_DELTA and
+# 16 + TRIM_DELTA at mid-window
+TRIM_DELTA = 8
+
+
+def trim_charge_lsb(q_lo, q_hi, delta, k, t_reset):
+    """The up LSB that gives the model the trim's measured charge per code:
+    q_lo, q_hi are the charges per period (C) at zero error at codes
+    16 - delta and 16 + delta. The model's pulse carries K x Iup for t_reset,
+    so its charge per code is K x LSB x t_reset. In dll_pump the added
+    current of a code reaches vctrl only while the up switch conducts, which
+    is shorter than t_reset (about 0.8 of it at tt), so the DC LSB would
+    overstate the step."""
+    if not (delta > 0 and k > 0 and t_reset > 0):
+        raise FitError("trim charge: delta %r, K %r, t_reset %r" % (delta, k, t_reset))
+    dq = (q_hi - q_lo) / (2 * delta)
+    if not dq > 0:
+        raise FitError("trim charge: the charge per period falls with the code (%.3g C per code)" % dq)
+    return dq / (k * t_reset)
+
+
+def recentre_trim(pump, lsb):
+    """PUMP_IUP0 and PUMP_IUP_LSB with the LSB replaced by lsb and the up
+    current at code 16 kept: Iup(16) is the DC current that the pulse gain
+    and shared charge were fitted against."""
+    i16 = pump["PUMP_IUP0"] + 16 * pump["PUMP_IUP_LSB"]
+    return {"PUMP_IUP0": i16 - 16 * lsb, "PUMP_IUP_LSB": lsb}
 
 
 def charge_sources(vdd, t_reset, edge):
@@ -488,9 +515,11 @@ def measure_charge(run, bias, pump, ib, t_reset, edge, vclamp):
               "vclamp": "%.5f" % (vclamp if vclamp is not None else run.vdd)}
     pumps = "".join(pump_instance(run, "XQ%d" % k, "up", "dn", 16, False, "vhh", "ib%d" % k, "vx%d" % k)
                     for k in (1, 2, 3))
+    pumps += "".join(pump_instance(run, "XQ%d" % k, "up", "dn", 16 + d, False, "vhh", "ib%d" % k, "vx%d" % k)
+                     for k, d in ((4, -TRIM_DELTA), (5, TRIM_DELTA)))
     run.sim("model_charge.cir", params, tag="model_charge",
             extra=pumps + src + ".tran 1p %.6e 0 10p\n" % tstop)
-    t, i1, i2, i3, vf = run.table("model_charge.dat")
+    t, i1, i2, i3, i4, i5, vf = run.table("model_charge.dat")
     T = 1 / PFD_FREF
     ks, qs = [], []
     for v, i in zip(levels, (i1, i2, i3)):
@@ -505,8 +534,15 @@ def measure_charge(run, bias, pump, ib, t_reset, edge, vclamp):
     slope = np.polyfit(t[m], vf[m], 1)[0]
     if not slope > 0:
         raise FitError("filter voltage does not rise under a charging current")
-    return {"PUMP_K": float(np.mean(ks)), "PUMP_QS0": qfit[2], "PUMP_QS1": qfit[1],
-            "PUMP_QS2": qfit[0], "FILTER_C": FILTER_I / slope}
+    out = {"PUMP_K": float(np.mean(ks)), "PUMP_QS0": qfit[2], "PUMP_QS1": qfit[1],
+           "PUMP_QS2": qfit[0], "FILTER_C": FILTER_I / slope}
+    # the trim's charge per code at zero error, mid-window (codes 16 -+ TRIM_DELTA)
+    zero = np.abs(np.array(CHARGE_SEQ)) < 1e-15
+    q_lo = -cycle_charges(t, i4, starts, T)[zero].mean()
+    q_hi = -cycle_charges(t, i5, starts, T)[zero].mean()
+    lsb = trim_charge_lsb(q_lo, q_hi, TRIM_DELTA, out["PUMP_K"], t_reset)
+    out.update(recentre_trim(pump, lsb))
+    return out
 
 
 BBPD_FREF = 400e6

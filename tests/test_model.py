@@ -107,6 +107,28 @@ class PumpFit(unittest.TestCase):
             fit.fit_pump(v[:-3], i_dn, i0, i31, ih, over, 0.69, 0.95, 1.8)
 
 
+class TrimCharge(unittest.TestCase):
+    def test_known_lsb(self):
+        k, t_reset, lsb = 1.15, 259e-12, 0.95e-6
+        q16 = -0.3e-15
+        q_lo, q_hi = q16 - 8 * k * lsb * t_reset, q16 + 8 * k * lsb * t_reset
+        self.assertAlmostEqual(fit.trim_charge_lsb(q_lo, q_hi, 8, k, t_reset), lsb, delta=1e-12)
+
+    def test_falling_charge_or_bad_arguments_fail(self):
+        with self.assertRaises(fit.FitError):
+            fit.trim_charge_lsb(1e-15, -1e-15, 8, 1.15, 259e-12)
+        with self.assertRaises(fit.FitError):
+            fit.trim_charge_lsb(-1e-15, 1e-15, 8, 0.0, 259e-12)
+
+    def test_recentre_keeps_code_16(self):
+        pump = {"PUMP_IUP0": 80.8e-6, "PUMP_IUP_LSB": 1.30e-6, "PUMP_IUP_SLOPE": 0.0, "PUMP_V_REF": 0.95}
+        new = fit.recentre_trim(pump, 0.95e-6)
+        self.assertAlmostEqual(new["PUMP_IUP_LSB"], 0.95e-6, delta=1e-15)
+        p = dict(pump, **new)
+        self.assertAlmostEqual(fit.up_current(p, 16, 0.95), fit.up_current(pump, 16, 0.95), delta=1e-15)
+        self.assertAlmostEqual(fit.up_current(p, 17, 0.95) - fit.up_current(p, 16, 0.95), 0.95e-6, delta=1e-15)
+
+
 class Detector(unittest.TestCase):
     def test_cycle_charges(self):
         t = np.linspace(0, 10e-9, 10001)

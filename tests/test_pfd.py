@@ -112,6 +112,68 @@ class CycleCharge(unittest.TestCase):
         self.assertTrue(np.isnan(pfd.cycle_charge(t, np.zeros(101), [9.5e-9])[0]))
 
 
+class TrimFigures(unittest.TestCase):
+    def charges(self, lsb_q=0.27e-15, q16=0.5e-15):
+        return {c: q16 + (c - 16) * lsb_q for c in pfd.STEP_CODES}
+
+    def test_known_step_and_reach(self):
+        step, s_lo, s_hi, reach, r_dn, r_up = pfd.trim_figures(self.charges(), 100e-6)
+        self.assertAlmostEqual(step, 2.7e-12, delta=1e-16)
+        self.assertAlmostEqual(s_lo, 2.7e-12, delta=1e-16)
+        self.assertAlmostEqual(s_hi, 2.7e-12, delta=1e-16)
+        self.assertAlmostEqual(reach, 13 * 2.7e-12, delta=1e-15)
+
+    def test_step_is_the_mean_about_mid_scale_and_reach_the_shorter_side(self):
+        q = self.charges()
+        q[15] -= 0.05e-15            # a larger carry into code 16
+        q[29] -= 0.2e-15             # the upper side reaches less
+        step, s_lo, s_hi, reach, r_dn, r_up = pfd.trim_figures(q, 100e-6)
+        self.assertAlmostEqual(s_lo, 3.2e-12, delta=1e-16)
+        self.assertAlmostEqual(s_hi, 2.7e-12, delta=1e-16)
+        self.assertAlmostEqual(step, 2.95e-12, delta=1e-16)
+        self.assertAlmostEqual(reach, r_up, delta=1e-18)
+        self.assertAlmostEqual(r_up, 13 * 2.7e-12 - 2e-12, delta=1e-15)
+
+    def test_missing_code_fails(self):
+        q = self.charges()
+        del q[29]
+        with self.assertRaises(simlib.SimError):
+            pfd.trim_figures(q, 100e-6)
+        q = self.charges()
+        q[17] = np.nan
+        with self.assertRaises(simlib.SimError):
+            pfd.trim_figures(q, 100e-6)
+
+    def test_falling_charge_or_no_current_fails(self):
+        with self.assertRaises(simlib.SimError):
+            pfd.trim_figures(self.charges(lsb_q=-0.27e-15), 100e-6)
+        with self.assertRaises(simlib.SimError):
+            pfd.trim_figures(self.charges(), 0.0)
+
+
+class CodeJobs(unittest.TestCase):
+    def test_code_levels(self):
+        self.assertEqual(pfd.code_levels(16, 1.8), [0, 0, 0, 0, 1.8])
+        self.assertEqual(pfd.code_levels(5, 1.8), [1.8, 0, 1.8, 0, 0])
+
+    def test_code_job_is_at_zero_error_after_arming(self):
+        j = pfd.code_job(17, 0.9)
+        self.assertEqual(j["code"], 17)
+        self.assertEqual(j["ref"], j["fb"])
+        self.assertEqual(len(j["judged"]), pfd.CODE_CYCLES)
+        for k in j["judged"]:
+            self.assertGreater(j["ref"][k] - pfd.T / 2, j["trel"] + pfd.SEQ_WARM * pfd.T - pfd.T)
+            self.assertLess(j["ref"][k] + pfd.T / 2, j["tstop"])
+
+    def test_code_charge_is_the_mean_of_the_judged_cycles(self):
+        j = pfd.code_job(16, 0.9)
+        t = np.linspace(0, j["tstop"], 20001)
+        q = np.zeros_like(t)
+        for n, k in enumerate(j["judged"]):
+            q += (1 + n) * 1e-15 * (t > j["ref"][k])
+        self.assertAlmostEqual(pfd.code_charge(j, (t, q, None)), 2e-15, delta=1e-19)
+
+
 class ClockPoints(unittest.TestCase):
     def test_rising_edges_centred(self):
         pts = np.array(pfd.clock_points([1e-9, 3.5e-9], 1.8, 6e-9))
