@@ -15,7 +15,7 @@ XMPB pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 mult=10 m=10 $ PMOS diode: 10
 * current follows Idn / t_reset: a chain of the reset path's own minimum NMOS
 * with gates on VDD (XTS1..XTS16). The base and the groups are separate
 * mirrors, so code 16 still sits near Idn whatever the LSB.
-XTS1 pt VDD ts1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ tracking chain: 16 kit-size NMOS in series, 14 uA at tt; over the reference it follows 1 / t_reset, so the step is 2.60 to 2.88 ps over the corners and crossings (pfd bench; doc/notes/pfdpump.md)
+XTS1 pt VDD ts1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ tracking chain: 16 kit-size NMOS in series, 14 uA at tt; over the reference it follows 1 / t_reset, so the step is 2.61 to 2.85 ps over the corners and crossings (pfd bench, commit 90bdc0f; doc/notes/pfdpump.md)
 XTS2 ts1 VDD ts2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ as XTS1: the stack's body effect lowers the upper devices' overdrive, which gives the process and supply slope of Idn / t_reset
 XTS3 ts2 VDD ts3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ as XTS1
 XTS4 ts3 VDD ts4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ as XTS1

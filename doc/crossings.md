@@ -15,9 +15,10 @@ The block pages hold the full tables.
 | line | tap0_duty_ps (limit 5) | 0.108 | 1.610 | commit a0be3e4 | tap0_duty_cold, tap0_duty_hot_low |
 | line | tap_skew_ps (limit 10) | 5.302 | 2.783 | commit a0be3e4 | |
 | line | line_fastest_ps, line_slowest_ps, band_overlap_pct | 197.75, 887.49, 81.56 | 153.37, 510.79, 78.52 | commit a0be3e4 | |
-| pump | trim_monotonic, clamp_margin_mv | 1, 96.7 | 1, 90.2 | commit e6f94ee | pump_trim_monotonic_cold, _hot_low, pump_clamp_cold, _hot_low |
-| pfd | start_ok, deadzone_ok | 1, 1 | 1, 1 | commits e6f94ee (cold), b56cae5 (hot) | |
-| pfd | offset at V_lo / mid / V_hi, ps (budget 30) | -21.3 / 3.2 / 22.6 | -17.9 / -24.8 / -26.9 | commits e6f94ee (cold), b56cae5 (hot) | |
+| pump | trim_monotonic, clamp_margin_mv | 1, 96.7 | 1, 90.2 | commit 90bdc0f | pump_trim_monotonic_cold, _hot_low, pump_clamp_cold, _hot_low |
+| pfd | start_ok, deadzone_ok | 1, 1 | 1, 1 | commit 90bdc0f | |
+| pfd | offset at V_lo / mid / V_hi, ps (budget 30) | 3.4 / 19.9 / 32.0 | -21.6 / -27.4 / -26.3 | commit 90bdc0f (before it: -21.3 / 3.2 / 22.6 at e6f94ee, -17.9 / -24.8 / -26.9 at b56cae5) | |
+| pfd | trim_step_ps (row trim_step at tt, ss, ff: 2.3 to 3.0), trim_reach_ps (13 codes) | 2.850, 36.69 | 2.606, 33.77 | commit 90bdc0f | |
 | bbpd | null_ps (limit 8) | 1.5 | 2.5 | commit b56cae5 | |
 | sampler | hm_margin_mv (drift margin, nominal) | 49.9 | 96.1 | commit e6f94ee | |
 | model | lock_time_us, bw_max_mhz, trim_margin_codes, lol_events | 4.05, 16.7, 11, 0 | 4.67, 7.8, 14, 0 | commit e6f94ee | |

@@ -104,7 +104,7 @@ result with another bench.
 |---|---|---|
 | model_pump.cir | dll_bias with a pump on its pump output (operating point), then four pumps fed with that current, swept over vctrl 0.45 to 1.30 V: down on; up and down on at codes 0 and 31; hold on | V_LO, V_HI, V_HOLD, IDN, IUP0, IUP_LSB, both slopes, V_CLAMP (the comparator's switching point, 50 mV steps), G_HOLD |
 | model_pfd.cir | dll_pfd loaded by the pump's switch drivers, 400 MHz, rst released between edges, zero error | PFD_RESET_PS (up's width), PFD_SKEW_PS, PFD_ARM_PS (second falling fb edge to the reset's release), the up edge |
-| model_charge.cir | three pumps at trim 16 held at V_lo, mid-window and V_hi, driven by pulses shaped as the detector's (its reset width and edge), errors 0 and +-20 ps; dll_filter charged by 1 uA | K, Q_SHARE at the three levels (quadratic), FILTER_C |
+| model_charge.cir | three pumps at trim 16 held at V_lo, mid-window and V_hi, and two at trim 8 and 24 at mid-window, driven by pulses shaped as the detector's (its reset width and edge), errors 0 and +-20 ps; dll_filter charged by 1 uA | K, Q_SHARE at the three levels (quadratic), FILTER_C; IUP_LSB again, as the trim's charge per code at zero error over K x PFD_RESET, with IUP0 moved so that the up current at code 16 stays model_pump.cir's (the added current of a code reaches vctrl only while the up switch conducts, about 0.8 of the reset pulse at tt, so the DC LSB overstated the trim's step: 3.83 ps against 2.81 ps at tt, scratch run of fit.py's pump, pfd and charge measurements at commit 90bdc0f) |
 | model_bbpd.cir | converters A, B, C and dll_bbpd, taps as piecewise-linear sources (tap 4 rising a skew after tap 0 falling), three periods at zero skew, then -4, -1, 0, 1, 4 ps | BBPD_NULL_PS (middle of the step), D2S_DELAY_PS (A), D2S_C_DELAY_PS (C into 45 fF), BBPD_CAPTURE_PS |
 | line_delay.cir | the line at band and vctrl, 9 periods, the corrector's integrator started at its reference xr by .ic (xr from loop_dcc.cir's operating point) | the line fit at 300 and 400 MHz, eight points each |
 | model_bias.cir, line_delay.cir at the corner's temperature + 20 C | dll_bias's V_hi hot, and the last band-3 point of the fit moved by the change of V_hi | LINE_TC_PER_C, the change of td at a fixed distance below V_hi |

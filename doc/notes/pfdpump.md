@@ -8,8 +8,9 @@ single a21oi gate. The reset path (the gate and the flop's own reset to Q)
 is the delay that lets both outputs reach the rails before they clear, so
 no delay cell is added: the overlap of up and dn at zero phase error (the
 reset pulse t_reset) is 184 ps at ff, 258 ps at tt and 335 to 373 ps at ss.
-The trim's step is 2 % of t_reset, so the pulse is kept as short as the kit
-flops allow while it stays above 150 ps at ff.
+The pulse is kept as short as the kit flops allow while it stays above 150
+ps at ff (dead zone). Its spread over the corners is what the trim's LSB
+tracks (dll_pump, below, and "The trim's step").
 
 Outputs: Q and Q_N of each flop through a clkinv_1 and a clkinv_2, two
 stages on every path, into the pump's drivers.
@@ -33,29 +34,46 @@ converters A and B see equal loads.
 ## dll_pump
 
 Current steering: a 100 uA NMOS down source (ten w16/l4 on the 10 uA diode)
-and an up source of 36 + code PMOS units of 2 uA (w2/l1 on pb). Each
-source's drain (nu, nd) is switched between vctrl and vbuf by low-threshold
-transmission gates (n w4, p w8, l 0.35); vbuf is a copy of vctrl held by a
-unity-gain buffer, so a source's drain stays at about the same voltage in
-both states.
+and an up source of a base plus five binary groups of LSB units (below).
+Each source's drain (nu, nd) is switched between vctrl and vbuf by
+low-threshold transmission gates (n w4, p w8, l 0.35); vbuf is a copy of
+vctrl held by a unity-gain buffer, so a source's drain stays at about the
+same voltage in both states.
 
 Drivers: one gate each, the same for up and dn (NOR2 and NAND2 x4), so up
 and down pulses reach their switches through identical paths. The up NOR
 and NAND also take the clamp's `over`.
 
-Trim: 36 units always on nu and binary groups of 1, 2, 4, 8 and 16 units,
-each always conducting, steered by t0..t4 to nu or to vbuf through
-transmission gates scaled with the group's current. Steering the drains and
-not the gates leaves pb undisturbed when the code changes (switching the
+Trim (review R21; "The trim's step", below): binary groups of 1, 2, 4, 8 and
+16 LSB units (lvt PMOS w2/l2), each always conducting, steered by t0..t4 to
+nu or to vbuf through transmission gates. Steering the drains and not the
+gates leaves the bias undisturbed when the code changes (switching the
 groups' gates put 0.3 pC into pb and the up current fell by 70 % for 20 ns).
-Code 16 runs about 2 % above Idn at mid-window: one unit more than a DC match
-needs, which centres the PFD and pump offset over the corners and crossings
-(below).
+The units mirror pt, the diode (11 units) of a chain of sixteen of the reset
+path's minimum NMOS (w 0.42, l 0.15) in series with their gates on VDD
+(14 uA at tt). That current over the pump's reference follows Idn / t_reset,
+so the step, LSB x (the up switch's conduction, about 0.8 t_reset) / Idn,
+stays at 2.6 to 2.9 ps while t_reset spreads 2.1 times: the LSB is 0.87 % of
+Idn at ss, 1.28 % at tt and 1.60 % at ff. Each group has a dummy: units of
+the same size with their gates on VDD (no current) behind the same
+transmission gates, steered the other way, so that the code moves no
+capacitance onto nu. The gates are small (minimum for groups 0 to 2, n w1
+and p w2 for group 4), since their channels on nu are charge that nu's
+swing takes from every pulse.
+
+Base: 34 units (std PMOS w2/l1) on nu, mirrored from pbb (8 units), which
+carries 2.47 references less 4 LSB units (XMPTB from pt). The base thus
+falls by 17 LSB as the groups' 16 rise, and code 16 stays at Idn (0.998 to
+1.010 Idn over the corners and crossings) whatever the LSB, with a
+residual of one LSB. XMNBB's 2.47 references (w 7.9 where 8 would give 2.5)
+put code 16 between the PFD and pump offsets of ss, -40 C and ff, 1.71 V,
+125 C (Crossings).
 
 Buffer: two five-transistor OTAs, one NMOS-input and one PMOS-input (LVT
 pairs, 50 uA tails), with their output currents summed on vbuf and a 1 pF MIM
-from vbuf to VDD as the dominant pole. vbuf's idle load is about zero at
-every code: 134 uA of up units in, Idn and a 30 uA sink out.
+from vbuf to VDD as the dominant pole. vbuf's idle load is small at every
+code: the base and the 31 LSB units in (121 uA at tt), Idn and a 20 uA
+sink out (-5 uA at ss to +2 uA at ff).
 
 Clamp: a differential pair (LVT NMOS, w4/l1, 20 uA tail, LVT PMOS mirror)
 compares vctrl with vclamp from dll_bias; above vclamp `over` steers the up
@@ -272,6 +290,11 @@ pair (the planted fault "PFD arming removed": three of 18 failed at tt).
 Sequences: once armed, the error steps cycle by cycle through 0, 0, +-2,
 +-5, +-10, +-20, +-50 ps at V_lo, mid-window and V_hi of the corner.
 
+Trim (review R21): once armed, three cycles at zero error at mid-window at
+each of the codes 3, 15, 16, 17 and 29, in the same session; Idn from an
+operating point of the pump with dn held on, less the idle pump
+(pfd_idn.cir, the same bias).
+
 | Figure | Meaning |
 |---|---|
 | start_ok | 1 when all 18 starts pass (row pfd_start) |
@@ -281,6 +304,9 @@ Sequences: once armed, the error steps cycle by cycle through 0, 0, +-2,
 | deadzone_ok | 1 when Q rises through every step at all three points and the small-error gain is within 50 % of the large-error gain |
 | offset_lo_ps, offset_ps, offset_hi_ps | -Q(0) / gain at V_lo, mid-window and V_hi: the feedback lead the PFD and pump settle to at trim 16 (positive: feedback early) |
 | offset_max_ps | the largest magnitude of the three |
+| idn_ua | Idn at mid-window, trim 16 |
+| trim_step_ps | the change of the charge per cycle for one code at zero error, mid-window, over Idn: the mean of 15 to 16 and 16 to 17 (row trim_step, 2.3 to 3.0 ps at tt, ss and ff); the two single steps are in the log |
+| trim_reach_ps | the change of the charge per cycle over 13 codes from 16 (to 3 and to 29) over Idn, the smaller of the two: what the trim can take out of a pre-trim offset (30 ps) |
 | run_s | the bench's run time |
 
 ### pump
@@ -311,15 +337,16 @@ the code stepped 15 to 16 and back with up and dn held on at mid-window.
 | clamp_ok | 1 when clamp_margin_mv exceeds three sigma of the V_hi sampler's offset (rows pump_clamp and the crossing rows) |
 | clamp_peak_mv, clamp_hold_mv | overshoot above clamp_v with up held on at code 31, and the movement over the last 5 ns |
 | hold_ns, hold_error_mv | time for vctrl to settle within 5 mV after hold is set, and where it settles against V_hold |
-| trim_step_ok, trim_settle_ns | 1 when both 15/16 steps settle to the dc value within half an LSB, and then the longer time for Iup - Idn to come within a quarter LSB |
+| trim_step_ok, trim_settle_ns | 1 when both 15/16 steps settle to the dc value within half an LSB, and then the longer time for Iup - Idn to come within a quarter LSB (the mean LSB at mid-window; it was 0.5 % of Idn while the LSB was 2 %) |
 | supply_ua | the pump's supply current at code 16, mid-window, idle |
 
 ## Figures
 
-pfd runs at commit b56cae5, `signoff sim signoff/dll.toml BENCH --corner C`, the
-crossings with `--corner ss --at temp=-40` and `--corner ff --at vdd=1.71
---at temp=125`. run_s is the bench's own time on one core of this machine
-(8 cores shared with other runs, load average 4 to 6).
+Runs at commit 90bdc0f (the tracking LSB), `signoff sim signoff/dll.toml
+BENCH --corner C`, the crossings with `--corner ss --at temp=-40` and
+`--corner ff --at vdd=1.71 --at temp=125`. run_s is the bench's own time on
+one core of this machine, two benches at once (8 cores shared with other
+runs, load average 9 to 12).
 
 pfd bench:
 
@@ -328,54 +355,158 @@ pfd bench:
 | start_ok (row pfd_start) | 1 | 1 | 1 | 1 | 1 |
 | starts failed / fb first / ref first | 0 / 10 / 8 | 0 / 10 / 8 | 0 / 10 / 8 | 0 / 10 / 8 | 0 / 10 / 8 |
 | reset_pulse_ps | 258.0 | 373.8 | 184.6 | 334.9 | 241.2 |
-| pd_gain_small_ua / pd_gain_ua | 143.4 / 129.9 | 105.6 / 103.0 | 144.7 / 162.1 | 137.3 / 139.4 | 115.6 / 107.4 |
+| pd_gain_small_ua / pd_gain_ua | 141.7 / 128.3 | 103.9 / 101.6 | 144.2 / 160.7 | 132.5 / 131.6 | 115.2 / 107.1 |
 | deadzone_ok | 1 | 1 | 1 | 1 | 1 |
-| offset at V_lo / mid / V_hi (ps) | -4.4 / -3.0 / -11.4 | -22.0 / -12.3 / -21.9 | 1.5 / 0.1 / -7.4 | -21.2 / 21.1 / 28.0 | -17.9 / -24.8 / -26.9 |
-| run_s | 106 | 123 | 126 | 102 | 88 |
+| offset at V_lo / mid / V_hi (ps) | -3.7 / -0.9 / -7.0 | 0.6 / 11.2 / 8.1 | -7.6 / -8.2 / -16.1 | 3.4 / 19.9 / 32.0 | -21.6 / -27.4 / -26.3 |
+| idn_ua | 101.36 | 79.62 | 133.31 | 96.57 | 93.46 |
+| trim_step_ps (row trim_step) | 2.841 | 2.705 | 2.706 | 2.850 | 2.606 |
+| single steps 15 to 16 / 16 to 17 (ps) | 2.951 / 2.730 | 2.792 / 2.618 | 2.813 / 2.600 | 2.726 / 2.973 | 2.582 / 2.629 |
+| trim_reach_ps (down / up) | 35.63 (35.76 / 35.63) | 34.16 (34.30 / 34.16) | 33.91 (34.00 / 33.91) | 36.69 (36.86 / 36.69) | 33.77 (34.00 / 33.77) |
+| run_s | 101 | 91 | 100 | 90 | 86 |
 
-With the cold boost the window at ss, -40 C moved down (V_hi 0.722 V), and
-the pfd bench there at commit e6f94ee (56 s) gave start_ok 1, deadzone_ok 1,
-reset_pulse_ps 334.9, pd_gain_small_ua 137.3 and pd_gain_ua 137.0, and
-offsets of -21.3 / 3.2 / 22.6 ps at V_lo / mid-window / V_hi. At tt the same
-commit gave the figures of the table (50 s).
+The row trim_step is met at tt, ss and ff, and the crossings read 2.850 and
+2.606 ps: 2.61 to 2.85 ps in all, a spread of 1.09 against the 1.3 allowed.
+13 codes reach 33.8 to 36.7 ps. Before (dll_pump of commit dc73cde, its DC
+LSB 2 % of Idn, the same pfd bench): 3.483 ps at tt, 5.142 at ss, 2.568 at
+ff, 5.174 at ss, -40 C (trim_reach_ps 42.4, 63.5, 30.5 and 44.2).
 
 The PD gain is 1.0 to 1.25 x the pump current rather than 1.0: the gates
 break before they make, the source's drain moves in the gap and drains into
 vctrl after it, so a pulse of 200 to 400 ps carries a little more than
 Icp x width. No charge is lost. The model takes the measured Q(err).
 
-pump bench, commit e6f94ee (dll_bias with the cold boost):
+pump bench:
 
 | | tt | ss | ff | ss, -40 C | ff, 1.71 V, 125 C |
 |---|---|---|---|---|---|
-| trim_monotonic | 1 | 1 | 1 | 1 | 1 |
+| trim_monotonic (rows) | 1 | 1 | 1 | 1 | 1 |
 | V_lo, V_hi (V) | 0.788, 1.106 | 0.703, 1.081 | 0.878, 1.169 | 0.567, 0.722 | 0.891, 1.228 |
 | V_hm, V_hold (V) | 1.022, 0.691 | 0.992, 0.597 | 1.084, 0.783 | 0.672, 0.480 | 1.132, 0.785 |
-| idn_ua / iup16_ua | 101.4 / 103.3 | 79.6 / 81.8 | 133.3 / 134.9 | 96.6 / 99.1 | 93.4 / 94.8 |
-| match_pct | 3.5 | 4.6 | 2.7 | 3.7 | 3.3 |
-| span_lo_pct / span_hi_pct | -29.4 / +31.1 | -28.8 / +32.2 | -29.9 / +30.2 | -28.9 / +32.1 | -29.7 / +30.6 |
-| lsb_pct (min .. max) | 1.95 (1.92 .. 1.99) | 1.97 (1.93 .. 2.01) | 1.94 (1.91 .. 1.97) | 1.97 (1.94 .. 1.99) | 1.94 (1.90 .. 1.98) |
-| buf_offset_mv | 8.6 | 14.3 | 9.0 | 17.2 | 12.7 |
-| clamp_v (V) | 1.188 | 1.165 | 1.252 | 0.819 | 1.318 |
-| clamp_margin_mv (clamp_ok) | 81.5 (1) | 84.4 (1) | 83.2 (1) | 96.7 (1) | 90.2 (1) |
-| clamp_peak_mv / clamp_hold_mv | 86.7 / 0.61 | 79.0 / 0.53 | 93.9 / 0.24 | 71.4 / 0.46 | 86.9 / 0.92 |
-| hold_ns / hold_error_mv | 55.4 / 10.3 | 95.8 / 16.1 | 33.3 / 7.0 | 77.8 / 19.1 | 57.2 / 9.3 |
-| trim_settle_ns | 1.3 | 1.1 | 0.5 | 1.7 | 20.6 |
-| supply_ua | 262 | 209 | 341 | 225 | 245 |
-| run_s | 29 | 29 | 31 | 28 | 21 |
+| idn_ua / iup16_ua | 101.38 / 101.60 | 79.64 / 80.43 | 133.34 / 133.03 | 96.58 / 96.98 | 93.47 / 93.86 |
+| match_pct | 1.94 | 2.92 | 1.76 | 1.59 | 2.39 |
+| span_lo_pct / span_hi_pct | -20.26 / +19.37 | -13.00 / +14.09 | -25.91 / +23.80 | -15.44 / +15.27 | -20.95 / +20.37 |
+| lsb_pct (min .. max) | 1.278 (1.232 .. 1.315) | 0.874 (0.840 .. 0.902) | 1.603 (1.541 .. 1.647) | 0.990 (0.948 .. 1.014) | 1.333 (1.165 .. 1.380) |
+| buf_offset_mv | 11.2 | 25.1 | 12.3 | 11.0 | 14.8 |
+| clamp_v (V) | 1.1879 | 1.1652 | 1.2523 | 0.8190 | 1.3183 |
+| clamp_margin_mv (clamp_ok, rows) | 81.5 (1) | 84.4 (1) | 83.2 (1) | 96.7 (1) | 90.2 (1) |
+| clamp_peak_mv / clamp_hold_mv | 82.1 / 0.55 | 71.6 / 0.48 | 92.0 / 0.09 | 66.4 / 0.37 | 81.6 / 0.81 |
+| hold_ns / hold_error_mv | 57.8 / 8.5 | 96.9 / -0.2 | 34.1 / 14.6 | 91.3 / -1.5 | 56.8 / 11.3 |
+| trim_step_ok / trim_settle_ns | 1 / 2.3 | 1 / 0.8 | 1 / 0.4 | 1 / 0.7 | 1 / 0.9 |
+| supply_ua | 290 | 226 | 385 | 244 | 272 |
+| run_s | 53 | 49 | 50 | 56 | 52 |
+
+The same runs at tt, 1.8 V, -40 C and tt, 1.71 V, 125 C (the crossing rows
+at tt) gave trim_monotonic 1, clamp_margin_mv 83.0 and 87.5 and lsb_pct
+1.306 and 1.119.
 
 The pump's current follows dll_bias's reference (7.9 to 13.2 uA), which the
-loop bandwidth's bound allows for. lsb_max_pct is 2.01 % at ss against the
-2 % that the architecture asks, and the span reaches -28.8 % at ss: with a
-2 % step and code 16 near Idn, code 31 is only 15 steps above it, so a
-+-30 % span holds only when the step is exactly 2 %. Neither is a row; the
-model takes the trim's reach from its own measurement.
+loop bandwidth's bound allows for. The LSB is no longer 2 % of Idn: it is
+what keeps the step in time (2.3 to 3.0 ps), 0.87 to 1.60 % of Idn, and
+the span in % (-13 to +14 % at ss, -26 to +24 % at ff) follows it; what the
+trim must reach is a time, trim_reach_ps of the pfd bench. The smallest
+single LSB is 1.165 % at ff, 1.71 V, 125 C at the window's top, where the
+16-unit group's switch leaves its units the least headroom (lsb_pct 1.333
+at mid-window). The supply current rose by 28 uA at tt (the chain's 14 uA
+and pbb's 21 uA, less 10 uA of XMNV).
 
 hold_ns is the time from the clamp to V_hold. The logic holds for 8 clk_ctl
 cycles between bands (80 ns at 400 MHz): at ss vctrl is then within about
-30 mV of V_hold and 70 mV below V_lo. After a code step at ff, 1.71 V,
-125 C, the up current settles in 20.6 ns against 0.5 to 2.4 ns elsewhere;
-the trim changes once every 32 clk_ctl cycles at most.
+30 mV of V_hold and 70 mV below V_lo. The trim changes once every 32
+clk_ctl cycles at most; the code step settles within 2.3 ns (0.5 to 20.6 ns
+before, the 20.6 at ff, 1.71 V, 125 C).
+
+Before (pump bench at commit e6f94ee, LSB 2 % of Idn): idn_ua / iup16_ua
+101.4 / 103.3 at tt, lsb_pct 1.94 to 1.97, span -28.8 to -29.9 % and +30.2
+to +32.2 %, buf_offset_mv 8.6 to 17.2, supply_ua 209 to 341; clamp,
+hold and trim_monotonic as now.
+
+Planted faults, at commit 90bdc0f with each patch applied in a copy:
+"trim bits reversed" gave trim_monotonic 0 at tt, tt -40 C and tt 1.71 V
+125 C (pump bench; lsb_min_pct -37.97), so pump_trim_monotonic and its
+crossing rows fail; "PFD arming removed" gave start_ok 0, three of 18
+starts failed (pfd bench at tt), so pfd_start fails.
+
+## The trim's step (review R21)
+
+The review took the step as t_reset x LSB / Idn, from model/fits: 5.1 ps
+at tt, 7.5 ps at ss, 3.5 ps at ff against the 3 ps booked. The pfd bench now
+measures it as the change of the charge per cycle for one code at zero
+error: with the DC LSB at 2 % of Idn it read 3.48 ps at tt, 5.14 at ss,
+2.57 at ff and 5.17 at ss, -40 C (above). 13 codes from mid-scale must reach
+the 30 ps pre-trim offset, so the step may spread only 1.3 times (2.3 to
+3.0 ps), while t_reset spreads 2.1 times (184.6 ps at ff to 373.8 ps at
+ss) and must stay at 150 ps or more at ff.
+
+What the LSB must track. With the step LSB x t / Idn at a fixed t, the LSB
+must follow Idn / t_reset. Idn follows dll_bias's reference, itself 1.67
+times from ss to ff, so the LSB must spread 3.4 times (0.57 uA at ss,
+1.92 uA at ff for 2.65 ps at t = t_reset), not 2.1. A scratch deck (dll_pfd
+and dll_pump at zero error, 27 points: tt, ss, ff at -40, 25, 125 C and
+1.71, 1.8, 1.89 V) gave t_reset and Idn; its supply slope is strong
+(t_reset 271.6 to 224.9 ps and Idn 105.4 to 122.6 uA from 1.71 to 1.89 V at
+tt, -40 C), so the LSB must rise about as VDD^3. Scratch operating points
+of candidate currents, as the step's spread over the five signoff points
+(and over the 27):
+
+| Current for the LSB | spread over tt, ss, ff and the crossings | over the 27 points |
+|---|---|---|
+| a share of Idn (the old design) | 2.04 | 2.04 |
+| one NMOS w1/l0.15, gate on VDD (its on-current) | 1.63 | 1.64 |
+| the same, lvt | 1.66 | 1.67 |
+| one PMOS lvt, gate on 0 | 1.79 | 1.79 |
+| NMOS with its gate 0.5 V below VDD | 1.24 | 1.52 |
+| NMOS l 1 or 2 (long channel) at VDD | 1.70 to 1.97 | 1.77 to 2.07 |
+| two kit NMOS in series at VDD | 1.44 | 1.47 |
+| 4, 8, 16 kit NMOS (w 0.42, l 0.15) in series at VDD | 1.15, 1.12, 1.11 | 1.17, 1.14, 1.13 |
+| 16 in series under an lvt PMOS diode (the design) | 1.11 | 1.13 |
+
+A single device's on-current follows 1 / t_reset roughly but not Idn as
+well; a long chain of the reset path's own minimum NMOS does both: its upper
+devices run with their sources raised (the body effect lowers their
+overdrive), which gives the chain the process and supply slope of
+Idn / t_reset while it keeps the on-current's temperature slope. No current
+here is a true ratio of time: there is no time reference on the chip but
+the reference clock, whose period spans 300 to 400 MHz, and a poly
+resistor times a MIM capacitor moves +28 % and -25 % at the corners (the
+signoff corners put high R and C with ss).
+
+What the step measures. The first build (no dummies, the groups' switches
+of the old sizes; pfd bench on the working tree) read 1.52 ps at tt and
+1.16 ps at ss for an LSB that gives t_reset x LSB / Idn
+= 2.8 ps, and 15 to 16 read twice 16 to 17. nu swings 60 to 130 mV between
+its two states at tt (nu sits above vctrl while the up switch is only
+partly on through a pulse of 258 ps), so every capacitance that a code puts
+on nu (its group's drains and the channels of its switch) takes charge from
+the pulse and returns it to vbuf: about 0.1 fC for the 1-unit group against
+the 0.25 fC of its current. An ideal 1 uA moved from vbuf to nu reaches
+vctrl for 212 ps a cycle at tt (scratch), the time the up switch conducts.
+The dummies (each group's units and switches, no current, steered the
+other way) keep the capacitance on nu the same at every code, and the
+charge per code became even (0.222 fC at tt, 0.263 at the carry 15 to 16,
+scratch); the smaller switches cut the charge that the constant capacitance
+takes from every pulse (Q(0) -3.2 fC at tt with the old switch sizes,
+-1.2 fC with a quarter of them). The step then tracks: 2.19 ps at tt and
+2.12 ps at ss with a 13-unit diode, and 11 units set it at 2.6 to 2.9 ps.
+
+Skewed corners (not signoff corners; the pfd bench run outside signoff with
+the kit's fs and sf models, 1.8 V, 25 C, commit 90bdc0f): trim_step_ps
+2.179 at fs and 3.605 at sf (reach 27.85 and 46.87 ps). The chain is NMOS
+only and t_reset depends on the PMOS too; a chain with a PMOS share (lvt
+PMOS in series, summed into pt) fitted the skewed corners within 1.27 but
+the signoff corners only within 1.26 (scratch operating points), so it was
+not taken.
+
+Not simulated: mismatch. The chain (16 devices in series) and the pt
+mirror set the LSB's scale, not its monotonicity; the groups are lvt w2/l2
+units as the old w2/l1 units, at 0.7 to 2.1 uA each.
+
+The model. model/fit.py fitted PUMP_IUP_LSB as the DC LSB, and the model's
+trim moves the charge by K x LSB x t_reset per code, 3.83 ps at tt against
+the 2.84 ps of the pfd bench. It now takes the LSB from the trim's charge
+per code (model_charge.cir, codes 8 and 24 at mid-window, zero error) over
+K x t_reset, and moves PUMP_IUP0 so that code 16 keeps the DC current: a
+scratch run of fit.py's pump, pfd and charge measurements at tt (commit
+90bdc0f) gave the model a step of 2.81 ps (make model not run).
 
 ## Crossings
 
@@ -411,15 +542,36 @@ Found at commit 655f6ca and mended:
 | pfd, ss, -40 C | dead-zone check failed at its fixed 1.10 V, above that crossing's clamp | the sequences run at V_lo, mid-window and V_hi of the corner |
 | pump, ff, 1.71 V, 125 C | clamp at VDD - 0.36 V, 120 mV above V_hi | clamp from the replica: 90 mV above V_hi; rows pump_trim_monotonic_hot_low and pump_clamp_hot_low |
 
-PFD and pump offset at trim 16 (pfd bench, commit b56cae5; the passives
-cases with the bench run outside signoff as described above):
+PFD and pump offset at trim 16 (pfd bench, commit 90bdc0f), with the trim's
+reach over 13 codes and the codes the offset takes:
+
+| | tt | ss | ff | ss, -40 C | ff, 1.71 V, 125 C |
+|---|---|---|---|---|---|
+| offset at V_lo / mid / V_hi (ps) | -3.7 / -0.9 / -7.0 | 0.6 / 11.2 / 8.1 | -7.6 / -8.2 / -16.1 | 3.4 / 19.9 / 32.0 | -21.6 / -27.4 / -26.3 |
+| trim_reach_ps, codes for the largest offset | 35.6, 2.5 | 34.2, 4.1 | 33.9, 5.9 | 36.7, 11.2 | 33.8, 10.5 |
+
+At ss, 1.71 V, -40 C (review R21: 45.7 ps at 0.80 V at commit 655f6ca,
+which would have needed 15 codes of 3 ps) the offset is 32.0 ps at V_hi,
+2 ps over the 30 ps budget, and takes 11.2 of the 13 codes; at ff, 1.71 V,
+125 C -27.4 ps takes 10.5. XMNBB's share puts code 16 between the two: with
+w 8 (2.5 references) they read 26.5 and -33.2 ps (pfd bench on the
+working tree before commit 90bdc0f). The two extremes lie 59.4 ps apart
+against 49.5 before (commits e6f94ee and b56cae5, table below): the dummies keep the groups' full
+capacitance on nu at every code, which the up switch's swing turns into
+charge, more so where the switch is weak (slow, cold, V_hi). Narrower units
+(w1/l1 for the groups, dummies and pt, scratch at both crossings) gave 30.1
+and -27.6 ps at the cost of a quarter of the units' area, and were not
+taken. The passives cases below were not run again.
+
+Before (pfd bench, commit b56cae5; the passives cases with the bench run
+outside signoff as described above):
 
 | | tt | ss | ff | ss, -40 C | ff, 1.71 V, 125 C | ss, low R and C | ff, high R and C |
 |---|---|---|---|---|---|---|---|
 | offset at V_lo / mid / V_hi (ps) | -4.4 / -3.0 / -11.4 | -22.0 / -12.3 / -21.9 | 1.5 / 0.1 / -7.4 | -21.2 / 21.1 / 28.0 | -17.9 / -24.8 / -26.9 | -21.9 / -12.0 / -21.4 | 1.3 / -0.1 / -7.4 |
 
-Every point is inside the pre-trim budget of 30 ps, with about 2 ps to
-spare at ss, -40 C (V_hi) and at ff, 1.71 V, 125 C (V_hi). The spread
+Then every point was inside the pre-trim budget of 30 ps, with about 2 ps
+to spare at ss, -40 C (V_hi) and at ff, 1.71 V, 125 C (V_hi). The spread
 comes from the switches: at ss, -40 C both halves of the up gate are weak
 near V_hi (nu sits 0.15 to 0.19 V above vctrl) and the reset pulse
 (335 ps) is not much longer than the drivers' edges, so the up charge of a
