@@ -1,4 +1,4 @@
-"""pfd bench: dll_pfd and dll_pump on an ideal integrator, starts from reset and charge sequences."""
+"""pfd bench: dll_pfd and dll_pump on an ideal integrator, starts from reset, charge sequences and the trim's step and reach."""
 import os
 import sys
 import time
