@@ -1,4 +1,4 @@
-// written by model/fit.py from signoff sim signoff/dll.toml model --corner ff at commit ac57411
+// written by model/fit.py from signoff sim signoff/dll.toml model --corner ff at commit ef000d8
 // netlists blocks/*.spice levels/*.spice: sha256 d14fc482069d3046040ba589fcb9b3622ad91b57e638dc5a75bb9aee7a5e5593
 package dll_fit;
   localparam real SUPPLY_V = 1.890000e+00;
@@ -49,18 +49,18 @@ package dll_fit;
   localparam real PFD_CURVE_E4_PS = 2.000000e+01;
   localparam real PFD_CURVE_E5_PS = 5.000000e+01;
   localparam real PFD_CURVE_E6_PS = 1.000000e+02;
-  localparam real PFD_LOSS_UP1_PS = 5.357275e-01;
-  localparam real PFD_LOSS_UP2_PS = 3.826746e-01;
-  localparam real PFD_LOSS_UP3_PS = 4.938735e-01;
-  localparam real PFD_LOSS_UP4_PS = 1.162625e+00;
-  localparam real PFD_LOSS_UP5_PS = 4.191607e+00;
-  localparam real PFD_LOSS_UP6_PS = 1.483559e+01;
-  localparam real PFD_LOSS_DN1_PS = -2.652644e-01;
-  localparam real PFD_LOSS_DN2_PS = -3.230865e-01;
-  localparam real PFD_LOSS_DN3_PS = 2.052229e-01;
-  localparam real PFD_LOSS_DN4_PS = 9.829491e-01;
-  localparam real PFD_LOSS_DN5_PS = 4.870018e+00;
-  localparam real PFD_LOSS_DN6_PS = 1.691804e+01;
+  localparam real PFD_LOSS_UP1_PS = -3.570797e-02;
+  localparam real PFD_LOSS_UP2_PS = -4.795452e-01;
+  localparam real PFD_LOSS_UP3_PS = -8.404917e-01;
+  localparam real PFD_LOSS_UP4_PS = -1.158264e+00;
+  localparam real PFD_LOSS_UP5_PS = -1.439768e+00;
+  localparam real PFD_LOSS_UP6_PS = 3.953462e+00;
+  localparam real PFD_LOSS_DN1_PS = -1.043254e-01;
+  localparam real PFD_LOSS_DN2_PS = -5.196108e-01;
+  localparam real PFD_LOSS_DN3_PS = -5.208475e-01;
+  localparam real PFD_LOSS_DN4_PS = -8.051471e-01;
+  localparam real PFD_LOSS_DN5_PS = -1.538566e-03;
+  localparam real PFD_LOSS_DN6_PS = 7.360650e+00;
   localparam real SAMPLER_CQ_PS = 1.500000e+02;
   localparam real DIV4_DELAY_PS = 1.500000e+02;
   localparam real DCC_DELAY_PS = 2.500000e+02;

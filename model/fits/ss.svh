@@ -1,4 +1,4 @@
-// written by model/fit.py from signoff sim signoff/dll.toml model --corner ss at commit ac57411
+// written by model/fit.py from signoff sim signoff/dll.toml model --corner ss at commit ef000d8
 // netlists blocks/*.spice levels/*.spice: sha256 d14fc482069d3046040ba589fcb9b3622ad91b57e638dc5a75bb9aee7a5e5593
 package dll_fit;
   localparam real SUPPLY_V = 1.710000e+00;
@@ -49,18 +49,18 @@ package dll_fit;
   localparam real PFD_CURVE_E4_PS = 2.000000e+01;
   localparam real PFD_CURVE_E5_PS = 5.000000e+01;
   localparam real PFD_CURVE_E6_PS = 1.000000e+02;
-  localparam real PFD_LOSS_UP1_PS = 1.554528e+00;
-  localparam real PFD_LOSS_UP2_PS = 1.683424e+00;
-  localparam real PFD_LOSS_UP3_PS = 2.022427e+00;
-  localparam real PFD_LOSS_UP4_PS = 2.823322e+00;
-  localparam real PFD_LOSS_UP5_PS = 5.914098e+00;
-  localparam real PFD_LOSS_UP6_PS = 1.442191e+01;
-  localparam real PFD_LOSS_DN1_PS = -1.348140e+00;
-  localparam real PFD_LOSS_DN2_PS = -1.200361e+00;
-  localparam real PFD_LOSS_DN3_PS = -7.005029e-01;
-  localparam real PFD_LOSS_DN4_PS = 2.390887e-01;
-  localparam real PFD_LOSS_DN5_PS = 3.819618e+00;
-  localparam real PFD_LOSS_DN6_PS = 1.349015e+01;
+  localparam real PFD_LOSS_UP1_PS = 7.997822e-01;
+  localparam real PFD_LOSS_UP2_PS = 6.306002e-01;
+  localparam real PFD_LOSS_UP3_PS = 4.991391e-01;
+  localparam real PFD_LOSS_UP4_PS = 3.132403e-01;
+  localparam real PFD_LOSS_UP5_PS = 2.800555e-01;
+  localparam real PFD_LOSS_UP6_PS = 3.835398e+00;
+  localparam real PFD_LOSS_DN1_PS = -1.008227e+00;
+  localparam real PFD_LOSS_DN2_PS = -1.175061e+00;
+  localparam real PFD_LOSS_DN3_PS = -1.200017e+00;
+  localparam real PFD_LOSS_DN4_PS = -1.244926e+00;
+  localparam real PFD_LOSS_DN5_PS = -4.533356e-01;
+  localparam real PFD_LOSS_DN6_PS = 4.812484e+00;
   localparam real SAMPLER_CQ_PS = 1.500000e+02;
   localparam real DIV4_DELAY_PS = 1.500000e+02;
   localparam real DCC_DELAY_PS = 2.500000e+02;

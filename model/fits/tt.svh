@@ -1,4 +1,4 @@
-// written by model/fit.py from signoff sim signoff/dll.toml model --corner tt at commit ac57411
+// written by model/fit.py from signoff sim signoff/dll.toml model --corner tt at commit ef000d8
 // netlists blocks/*.spice levels/*.spice: sha256 d14fc482069d3046040ba589fcb9b3622ad91b57e638dc5a75bb9aee7a5e5593
 package dll_fit;
   localparam real SUPPLY_V = 1.800000e+00;
@@ -49,18 +49,18 @@ package dll_fit;
   localparam real PFD_CURVE_E4_PS = 2.000000e+01;
   localparam real PFD_CURVE_E5_PS = 5.000000e+01;
   localparam real PFD_CURVE_E6_PS = 1.000000e+02;
-  localparam real PFD_LOSS_UP1_PS = 7.446797e-01;
-  localparam real PFD_LOSS_UP2_PS = 1.076399e+00;
-  localparam real PFD_LOSS_UP3_PS = 1.358494e+00;
-  localparam real PFD_LOSS_UP4_PS = 2.130176e+00;
-  localparam real PFD_LOSS_UP5_PS = 6.224424e+00;
-  localparam real PFD_LOSS_UP6_PS = 1.722848e+01;
-  localparam real PFD_LOSS_DN1_PS = -5.963953e-01;
-  localparam real PFD_LOSS_DN2_PS = -2.611440e-01;
-  localparam real PFD_LOSS_DN3_PS = 1.083155e-01;
-  localparam real PFD_LOSS_DN4_PS = 1.053685e+00;
-  localparam real PFD_LOSS_DN5_PS = 6.040030e+00;
-  localparam real PFD_LOSS_DN6_PS = 1.790833e+01;
+  localparam real PFD_LOSS_UP1_PS = 7.394940e-02;
+  localparam real PFD_LOSS_UP2_PS = 1.698997e-01;
+  localparam real PFD_LOSS_UP3_PS = -3.695316e-02;
+  localparam real PFD_LOSS_UP4_PS = -2.454883e-01;
+  localparam real PFD_LOSS_UP5_PS = 7.502908e-01;
+  localparam real PFD_LOSS_UP6_PS = 6.806069e+00;
+  localparam real PFD_LOSS_DN1_PS = -3.590671e-01;
+  localparam real PFD_LOSS_DN2_PS = -3.441626e-01;
+  localparam real PFD_LOSS_DN3_PS = -5.176887e-01;
+  localparam real PFD_LOSS_DN4_PS = -6.041151e-01;
+  localparam real PFD_LOSS_DN5_PS = 1.540142e+00;
+  localparam real PFD_LOSS_DN6_PS = 8.862782e+00;
   localparam real SAMPLER_CQ_PS = 1.500000e+02;
   localparam real DIV4_DELAY_PS = 1.500000e+02;
   localparam real DCC_DELAY_PS = 2.500000e+02;
