@@ -52,11 +52,16 @@ The table below is written by `doc/results.py` from the run it names: the
 rows of the locked limits (`signoff/dll.limits.toml`), each with its limit
 and the figure at each corner on the schematic netlists (no block is drawn
 yet); a second value at ss or ff is the crossing row's (1.71 V and -40 C or
-125 C). "CI 8a10f26" is `.ci/run` (so `make test` and `signoff run` of
-every configuration) on a clean clone of commit 8a10f26, 2026-12-23 from
-12:41 on 8 cores shared with another run (about 42 minutes). It ended
-SIGNOFF FAIL on one planted fault that the line bench no longer catches
-(pending dll:faults:band_bit_2_stuck_off_in_cell_2); every failing row
+125 C). "CI 577312b" is `.ci/run` (so `make test` and `signoff run` of
+every configuration) on a clean clone of commit 577312b with an empty HOME,
+2026-12-23 from 17:51 on 8 cores shared with other simulations (59 minutes
+of wall time, 345 minutes of user CPU). It ended SIGNOFF FAIL on one planted
+fault: the detector's curve, then measured on dll_filter, stopped the model
+bench under the quarter-area filter, so loop_bandwidth gave no value. Commit
+43a52dc measures the curve with vctrl held; the model bench then reads 48.8
+MHz at tt and 28.9 MHz at ss with the fault (12.3 and 7.3 MHz without it),
+and `signoff run signoff/dll.toml --only faults` on a clean clone of commit
+ca25dcd is recorded below ("Faults after the CI run"). Every failing row
 there is on the pending list. A row on `signoff/pending` is not met or not built yet;
 the reason is there. The crossings are recorded in "Crossings of the ranges".
 
@@ -64,34 +69,34 @@ the reason is there. The crossings are recorded in "Crossings of the ranges".
 <!-- written by doc/results.py; do not edit by hand -->
 | Row | Limit | tt | ss | ff | Met | Pending | Run |
 |---|---|---|---|---|---|---|---|
-| line_fastest | <= 312 ps | 165.7 | 200.07, 196.9 | 126.61, 154.91 | yes |  | CI 8a10f26 |
-| line_slowest | >= 417 ps | 664.84 | 791.2, 581.47 | 484.52, 511.69 | yes |  | CI 8a10f26 |
-| band_overlap | >= 10 % | 80.78 | 81.52, 22.86 | 80.45, 78.91 | yes |  | CI 8a10f26 |
-| tap_skew | <= 10 ps | 3.75 | 4.882, 1.178 | 2.335, 4.524 | yes |  | CI 8a10f26 |
-| tap0_duty | <= 5 ps | 0.13 | 0.266, 0.3 | 0.793, 0.345 | yes |  | CI 8a10f26 |
-| pfd_start | >= 1  | 1 | 1 | 1 | yes |  | CI 8a10f26 |
-| bb_null | <= 8 ps | 1.5 | 2.5 | 0.5 | yes |  | CI 8a10f26 |
-| locks_typical | >= 1  | 1 | - | - | yes |  | CI 8a10f26 |
-| locks | >= 1  | 1 | 1 | 1 | yes |  | CI 8a10f26 |
-| static_phase_error | <= 20 ps | 2.8352 | 9.79919 | 1.18037 | yes |  | CI 8a10f26 |
-| static_phase_error_pretrim | printed (stretch) | 4.94979 | 14.3015 | 1.21684 | - |  | CI 8a10f26 |
-| adjacent_period | <= 30 ps | - | 26 values, worst 39.838 | - | no | yes | CI 8a10f26 |
+| line_fastest | <= 312 ps | 165.7 | 200.07, 196.9 | 126.61, 154.91 | yes |  | CI 577312b |
+| line_slowest | >= 417 ps | 664.84 | 791.2, 581.47 | 484.52, 511.69 | yes |  | CI 577312b |
+| band_overlap | >= 10 % | 80.78 | 81.52, 22.86 | 80.45, 78.91 | yes |  | CI 577312b |
+| tap_skew | <= 10 ps | 3.75 | 4.882, 1.178 | 2.335, 4.524 | yes |  | CI 577312b |
+| tap0_duty | <= 5 ps | 0.13 | 0.266, 0.3 | 0.793, 0.345 | yes |  | CI 577312b |
+| pfd_start | >= 1  | 1 | 1 | 1 | yes |  | CI 577312b |
+| bb_null | <= 8 ps | 1.5 | 2.5 | 0.5 | yes |  | CI 577312b |
+| locks_typical | >= 1  | 1 | - | - | yes |  | CI 577312b |
+| locks | >= 1  | 1 | 1 | 1 | yes |  | CI 577312b |
+| static_phase_error | <= 20 ps | 2.8352 | 9.79919 | 1.18037 | yes |  | CI 577312b |
+| static_phase_error_pretrim | printed (stretch) | 4.94979 | 14.3015 | 1.21684 | - |  | CI 577312b |
+| adjacent_period | <= 30 ps | - | 27 values, worst 41.049 | - | no | yes | CI 577312b |
 | supply_jitter | <= 10 ps | - |  | - |  | yes |  |
 | supply_jitter_stretch | <= 5 ps (stretch) | - |  | - |  |  |  |
 | random_jitter | <= 4 ps | - |  | - |  | yes |  |
 | random_jitter_stretch | <= 2.5 ps (stretch) | - |  | - |  |  |  |
-| pi_inl | <= 1 LSB | 0.127, 0.141 | 0.129, 0.301 | 0.343, 0.254 | yes |  | CI 8a10f26 |
-| pi_dnl | <= 0.5 LSB (stretch) | 0.118, 0.122 | 0.099, 0.239 | 0.27, 0.145 | yes |  | CI 8a10f26 |
-| lock_time | <= 10 us | 3.8774 | 3.4774 | 4.4506 | yes |  | CI 8a10f26 |
-| loop_bandwidth | <= 20 MHz | 12.303 | 7.308 | 18.359 | yes |  | CI 8a10f26 |
-| trim_headroom | >= 2  | 15 | 14 | 14 | yes |  | CI 8a10f26 |
-| lock_hold | <= 0  | 0 | 0 | 0 | yes |  | CI 8a10f26 |
-| model_agreement | <= 20 % | 134.49 | 132.66 | 82.6 | no | yes | CI 8a10f26 |
-| power | <= 15 mW | 13.3964 | - | - | yes |  | CI 8a10f26 |
-| pump_trim_monotonic | >= 1  | 1 | 1, 1 | 1, 1 | yes |  | CI 8a10f26 |
-| logic_failures | <= 0  | 0 | - | - | yes |  | CI 8a10f26 |
-| logic_out_of_range | >= 1  | 1 | - | - | yes |  | CI 8a10f26 |
-| logic_coverage | >= 90 % | 99.4 | - | - | yes |  | CI 8a10f26 |
+| pi_inl | <= 1 LSB | 0.127, 0.141 | 0.129, 0.301 | 0.343, 0.254 | yes |  | CI 577312b |
+| pi_dnl | <= 0.5 LSB (stretch) | 0.118, 0.122 | 0.099, 0.239 | 0.27, 0.145 | yes |  | CI 577312b |
+| lock_time | <= 10 us | 3.8774 | 3.4774 | 4.4506 | yes |  | CI 577312b |
+| loop_bandwidth | <= 20 MHz | 12.303 | 7.308 | 18.359 | yes |  | CI 577312b |
+| trim_headroom | >= 2  | 15 | 14 | 15 | yes |  | CI 577312b |
+| lock_hold | <= 0  | 0 | 0 | 0 | yes |  | CI 577312b |
+| model_agreement | <= 20 % | 116.82 | 128.76 | 66.47 | no | yes | CI 577312b |
+| power | <= 15 mW | 13.3964 | - | - | yes |  | CI 577312b |
+| pump_trim_monotonic | >= 1  | 1 | 1, 1 | 1, 1 | yes |  | CI 577312b |
+| logic_failures | <= 0  | 0 | - | - | yes |  | CI 577312b |
+| logic_out_of_range | >= 1  | 1 | - | - | yes |  | CI 577312b |
+| logic_coverage | >= 90 % | 99.5 | - | - | yes |  | CI 577312b |
 | logic_setup | >= 0 ns |  | - | - |  | yes |  |
 | logic_hold | >= 0 ns |  | - | - |  | yes |  |
 | logic_drc | <= 0  |  | - | - |  | yes |  |
@@ -100,31 +105,35 @@ the reason is there. The crossings are recorded in "Crossings of the ranges".
 
 Run times of the same run: each bench's and each planted fault's runs,
 summed as wall time from the run's command script to its last file (so on
-a loaded machine they overstate one idle core's time).
+a loaded machine they overstate one idle core's time). Five other jobs
+shared the machine for most of this run, so these minutes stand well above
+those of the run of commit 8a10f26 (261 minutes); both are over the 180
+minutes that CI may take (pending ci_two_cores).
 
 <!-- run times: begin -->
 <!-- written by doc/results.py; do not edit by hand -->
 | Bench or fault | Runs | Minutes |
 |---|---|---|
-| bbpd | 3 | 1.1 |
-| dcc | 3 | 6.3 |
-| doubler | 30 | 97.7 |
-| line | 5 | 19.8 |
-| logic | 1 | 0.9 |
-| loop | 3 | 58.4 |
-| model | 3 | 11.8 |
-| pfd | 3 | 2.3 |
-| pi | 6 | 27.5 |
-| pump | 5 | 1.9 |
-| fault: PFD arming removed | 3 | 4.7 |
-| fault: band bit 2 stuck off in cell 2 | 3 | 11.2 |
-| fault: false-lock detector disabled | 1 | 1.3 |
-| fault: filter capacitor at a quarter of its area | 3 | 10.0 |
-| fault: loss of lock on equal decisions | 1 | 1.2 |
-| fault: out-of-range flag never raised | 1 | 1.6 |
-| fault: trim bits reversed | 3 | 2.2 |
-| fault: watchdog sampling a toggle from clk ctl with cfg clk | 1 | 1.3 |
-| all (CI 8a10f26) | 78 | 261.2 |
+| bbpd | 3 | 1.7 |
+| dcc | 3 | 8.6 |
+| doubler | 30 | 139.5 |
+| line | 5 | 29.8 |
+| logic | 1 | 2.8 |
+| loop | 3 | 93.7 |
+| model | 3 | 24.9 |
+| pfd | 3 | 3.5 |
+| pi | 6 | 43.8 |
+| pump | 5 | 4.4 |
+| fault: PFD arming removed | 3 | 6.2 |
+| fault: band bit 2 stuck off in cell 2 | 3 | 23.0 |
+| fault: false-lock detector disabled | 1 | 2.5 |
+| fault: filter capacitor at a quarter of its area | 3 | 10.7 |
+| fault: loss of lock on equal decisions | 1 | 2.3 |
+| fault: out-of-range flag never raised | 1 | 2.9 |
+| fault: trim bits reversed | 3 | 1.7 |
+| fault: trim tracking without hysteresis | 1 | 2.4 |
+| fault: watchdog sampling a toggle from clk ctl with cfg clk | 1 | 2.5 |
+| all (CI 577312b) | 79 | 407.0 |
 <!-- run times: end -->
 
 ## What is built and what is not
@@ -136,7 +145,12 @@ drift-margin threshold, false lock, trim, lock and loss of lock,
 interpolator stepper) with its Icarus bench closed around the model and a
 reset test; the real-number model (`model/`, `make model`), fitted at each
 corner by the model bench; the benches line, pfd, bbpd, pump, sampler,
-doubler, pi, dcc, model, loop and logic; eight planted faults. The duty
+doubler, pi, dcc, model, loop and logic; nine planted faults. In LOCKED
+the trim follows the arbiter with direction hysteresis: 32 equal decisions
+along its last move step it, and a move back waits 255 such runs, so a
+residual under a step leaves the code still (row trim_still). The model's
+detector carries the charge curve that the model bench measures on dll_pfd
+and dll_pump. The duty
 corrector of tap 0 (dll_dcc) acts on cell 0, which sits with r0 in band 4
 on a replica of its own at dll_bias's fixed vfix, so tap 0's duty follows
 neither vctrl nor the band. The corrector is never switched off. A
@@ -161,7 +175,10 @@ through the register port and compares a phase step with the model.
 
 Not built yet, and listed on `signoff/pending`: the supply and budget
 benches, the logic's OpenROAD flow and the layout of dll_cell and
-dll_doubler. Four planted faults of the analog benches are left out of CI,
+dll_doubler. A pump whose trim LSB follows the reset pulse (a step of
+2.61 to 2.85 ps at tt, ss, ff and both crossings on the pfd bench) is
+recorded in the history as commit d85821a and not yet taken, since its
+model fit and loop runs are still to be made. Four planted faults of the analog benches are left out of CI,
 with their reasons in the design review table. Rows built but not met
 (adjacent_period under mismatch, dcc_outage, model_agreement) are on the
 same list with their figures and runs.

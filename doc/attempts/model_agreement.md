@@ -240,3 +240,14 @@ partly made up for the lag).
 Left to do: measure the line's answer to a step of vctrl (the replica's
 lag, and the span of the stepped pulse) and carry it in dll_line_model,
 then refit at ss and ff and run the loop bench at the three corners.
+
+The curve above was measured into dll_filter, whose voltage moved during
+each held error. Under the planted quarter-area filter that movement made
+the charge fall between two errors and stopped the model bench (CI run of
+commit 577312b), so from commit 43a52dc the deck holds vctrl at the lock
+point. The losses at 100 ps then fall from 17.2 to 6.8 ps (up) and to 8.9
+ps (down) at tt (model bench at 43a52dc), most of the earlier shortfall at
+large errors having been the filter's movement, not the detector's. With those fits `make loop CORNER=tt` (commit
+ca25dcd) read locked 1, static phase error 2.84 ps as before, and
+model_error_pct 127.43 % (model step peak 10.76 ps against 10.73 ps on
+transistors, decay 0.104 against 0.060 a period).
