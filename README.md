@@ -136,6 +136,20 @@ minutes that CI may take (pending ci_two_cores).
 | all (CI 577312b) | 79 | 407.0 |
 <!-- run times: end -->
 
+### Faults after the CI run
+
+`signoff run signoff/dll.toml --only faults` on a clean clone of commit
+ca25dcd, started at 19:07, read these figures before the stop (the planted
+trim-bits fault and the clean loop run of the check were still running, so
+its verdict is not recorded here):
+
+| Fault | Row | tt | ss | ff |
+|---|---|---|---|---|
+| filter capacitor at a quarter of its area | loop_bandwidth, at most 20 MHz | 48.835 | 28.868 | 73.228 |
+| band bit 2 stuck off in cell 2 | tap_skew, at most 10 ps | 3.765 | 4.882 | 40.598 |
+| PFD arming removed | pfd_start, at least 1 | 0 | 0 | 0 |
+| trim tracking without hysteresis | logic_failures, at most 0 | 10 | - | - |
+
 ## What is built and what is not
 
 Built: every analog leaf block as transistors on the kit's 1.8 V devices,
