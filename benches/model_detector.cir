@@ -1,7 +1,7 @@
 * model bench: dll_pfd driving dll_pump at the lock point
 .include header.spice
 .include cells.spice
-* params.spice holds the instances of dll_pfd and dll_pump, the clocks and the start of vctrl
+* params.spice holds the instances of dll_pfd and dll_pump, the clocks and vctrl's level
 .include params.spice
 
 vdd VDD 0 {vdd}

@@ -349,17 +349,20 @@ def _clock(rises, period, vdd, edge, start_high=False):
     return pts
 
 
-def pfd_sources(vdd, n_compared):
-    """ref, fb and rst for the detector deck: rst released between edges,
-    the detector arms on the second falling fb edge, then n_compared
-    periods at zero error from period PFD_FIRST on."""
+def pfd_sources(vdd, leads):
+    """ref, fb and rst for the detector decks: rst released between edges,
+    the detector arms on the second falling fb edge, then one compared
+    period for each of leads (s, > 0: fb early) from period PFD_FIRST on.
+    Returns the sources, the stop time and the ref edges."""
     T = 1 / PFD_FREF
-    n = PFD_FIRST + n_compared + 1
+    n = PFD_FIRST + len(leads) + 1
     ref = [PFD_T0 + k * T for k in range(n)]
+    lead = [0.0] * PFD_FIRST + list(leads) + [0.0]
+    fb = [r - e for r, e in zip(ref, lead)]
     ramp = PFD_EDGE / 0.8
     rst = [(0.0, vdd), (PFD_RELEASE - ramp / 2, vdd), (PFD_RELEASE + ramp / 2, 0.0)]
     text = _pwl("vref", "ref", _clock(ref, T, vdd, PFD_EDGE))
-    text += _pwl("vfb", "fb", _clock(ref, T, vdd, PFD_EDGE))
+    text += _pwl("vfb", "fb", _clock(fb, T, vdd, PFD_EDGE))
     text += _pwl("vrst", "rst", rst)
     return text, PFD_T0 + (n - 0.5) * T, ref
 
@@ -426,7 +429,7 @@ def measure_pfd(run):
     """Reset pulse, up-to-dn skew and arming delay of dll_pfd at zero error."""
     vdd = run.vdd
     T = 1 / PFD_FREF
-    src, tstop, ref = pfd_sources(vdd, 2)
+    src, tstop, ref = pfd_sources(vdd, (0.0, 0.0))
     run.sim("model_pfd.cir", {}, tag="model_pfd", extra=src + ".tran 1p %.6e 0 10p\n" % tstop)
     t, vref, vfb, up, dn, rb = run.table("model_pfd.dat")
     up_r, up_f = edges(t, up, vdd / 2)
@@ -530,23 +533,11 @@ def detector_errors():
 
 
 def detector_sources(vdd, errs):
-    """ref, fb and rst for model_detector.cir: rst released between edges,
-    the detector armed by the second falling fb edge, then one compared
-    period for each of errs from period PFD_FIRST on. Returns the sources,
-    the start of each compared period (a quarter period before its ref
-    edge) and the stop time."""
-    T = 1 / PFD_FREF
-    n = PFD_FIRST + len(errs) + 1
-    ref = [PFD_T0 + k * T for k in range(n)]
-    lead = [0.0] * PFD_FIRST + list(errs) + [0.0]
-    fb = [r - e for r, e in zip(ref, lead)]
-    ramp = PFD_EDGE / 0.8
-    rst = [(0.0, vdd), (PFD_RELEASE - ramp / 2, vdd), (PFD_RELEASE + ramp / 2, 0.0)]
-    text = _pwl("vref", "ref", _clock(ref, T, vdd, PFD_EDGE))
-    text += _pwl("vfb", "fb", _clock(fb, T, vdd, PFD_EDGE))
-    text += _pwl("vrst", "rst", rst)
-    starts = [ref[PFD_FIRST + k] - T / 4 for k in range(len(errs))]
-    return text, starts, PFD_T0 + (n - 0.5) * T
+    """pfd_sources with one compared period for each of errs, and the start
+    of each compared period (a quarter period before its ref edge)."""
+    text, tstop, ref = pfd_sources(vdd, errs)
+    starts = [ref[PFD_FIRST + k] - 0.25 / PFD_FREF for k in range(len(errs))]
+    return text, starts, tstop
 
 
 def held_charges(errs, q):
