@@ -65,7 +65,7 @@ XCX x VDD sky130_fd_pr__cap_mim_m3_1 w=48 l=48 mf=1 $ 4.6 pF: with stage 2 at 36
 
 * power-on: x to its reference, the middle of the range
 XPI por VSS VSS VDD VDD porb sky130_fd_sc_hd__inv_1
-XPn x por xr VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=1 $ a few tens of ns with XCX, against a power-on reset of microseconds
+XPn x por xr VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=1 $ a supply ramp lifts x to VDD through XCX, and XRS's 1 uA brings it back within 0.2 mV in 20 us at ss, -40 C: por's least width
 XPp x porb xr VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=1 $ PMOS half
 
 * stage 2: x against xr to currents into ofp and ofn

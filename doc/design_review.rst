@@ -7,7 +7,7 @@ and the specification, nothing simulated), a review of the first closed
 loop on transistors (R14 to R19, with recorded runs), and a review of the
 calibrated loop at commit ef1c6e8 (R20 to R25, from its recorded runs,
 short decks cut from the benches and cases worked through the change).
-Each finding below has its failing case, its severity, the fix in the
+R26 came from a power-up run after those reviews. Each finding below has its failing case, its severity, the fix in the
 design, the test or run that covers it, and its status. A finding whose
 test is not built or not yet passing is also on ``signoff/pending``.
 
@@ -395,12 +395,19 @@ run time or a figure printed but not judged.
        commit 8cea16b). The corrector's fitted time constant is 96, 98 and
        73 ns there (4.6 pF and stage 2 at twice the gain since commit
        868239a)
+   * - R26
+     - A por of 50 ns after a supply ramp left x 0.76 V high, and the
+       clocks stopped (ss, -40 C).
+     - High
+     - por held 20 us past 1.71 V, rst_n low until it falls.
+     - Rows startup_edges (startup bench).
+     - Met at tt, ss, ff and ss, -40 C.
 
 Planned faults
 --------------
 
 Four of the architecture's planned faults are left out of CI. Each is
-listed here with its reason; the eight built faults are in the project's
+listed here with its reason; the nine built faults are in the project's
 sign-off configuration, each with the row that catches it.
 
 .. list-table::

@@ -159,7 +159,7 @@ drift-margin threshold, false lock, trim, lock and loss of lock,
 interpolator stepper) with its Icarus bench closed around the model and a
 reset test; the real-number model (`model/`, `make model`), fitted at each
 corner by the model bench; the benches line, pfd, bbpd, pump, sampler,
-doubler, pi, dcc, model, loop and logic; nine planted faults. In LOCKED
+doubler, pi, dcc, startup, model, loop and logic; nine planted faults. In LOCKED
 the trim follows the arbiter with direction hysteresis: 32 equal decisions
 along its last move step it, and a move back waits 255 such runs, so a
 residual under a step leaves the code still (row trim_still). The model's
@@ -170,7 +170,11 @@ on a replica of its own at dll_bias's fixed vfix, so tap 0's duty follows
 neither vctrl nor the band. The corrector is never switched off. A
 missing-edge timer on the receiver's outputs freezes its integrator within
 a few nanoseconds of a missing reference edge, and the power-on input por
-sets the integrator to the middle of its range. No bench holds a node of
+ties the integrator to the middle of its range. por must stay high for at
+least 20 us after VDD has reached 1.71 V, and rst_n must stay low until por
+has fallen. A supply ramp lifts the integrator to VDD through its
+capacitor, and the tie brings it back at 1 uA, within 0.2 mV in 20 us at
+ss, 1.71 V, -40 C (startup bench). No bench holds a node of
 the IP with an ideal switch; a start state is given by .ic. The loop bench
 reads the corner's fitted parameters from `model/fits` (written by `make
 model`, and refused when the netlists they were fitted on have changed),

@@ -93,7 +93,7 @@ are these.
 |---|---|
 | vfix | fixed control voltage of cell 0's replica, from dll_bias, with no path from vctrl |
 | ib_fix | bias current of cell 0's replica, from dll_bias |
-| por | power-on reset, high at power-on, which connects the corrector's integrator to its reference, the middle of its range |
+| por | power-on reset, high at power-on, which connects the corrector's integrator to its reference, the middle of its range. por must stay high for at least 20 us after VDD has reached 1.71 V, and rst_n must stay low until por has fallen |
 | rxp, rxn | the receiver's outputs (dll_line's inp and inn), whose edges the corrector's missing-edge timer watches |
 
 Between cell 0 (the corrected cell) and cell 1, dll_line has two restoring
