@@ -1,5 +1,5 @@
-// written by model/fit.py from signoff sim signoff/dll.toml model --corner tt at commit ef000d8
-// netlists blocks/*.spice levels/*.spice: sha256 d14fc482069d3046040ba589fcb9b3622ad91b57e638dc5a75bb9aee7a5e5593
+// written by model/fit.py from signoff sim signoff/dll.toml model --corner tt at commit 99b200c
+// netlists blocks/*.spice levels/*.spice: sha256 7ab59e4e4e9bef4d6222de25c174c6573e20ad7f69230d555ec2f4c6d35a3933
 package dll_fit;
   localparam real SUPPLY_V = 1.800000e+00;
   localparam real BIAS_V_LO = 7.877910e-01;
