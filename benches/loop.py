@@ -21,8 +21,9 @@ N_LAST = 32
 # cycles of the run, counted from the release of the detector's reset; the
 # loop acquires from V_hold, where the logic's hold has taken vctrl
 ACQUIRE_SLEW = 24        # cycles of the acquisition from V_hold at the pump's full current
-ACQUIRE_TAUS = 4         # then time constants of the model's loop, before the window at trim 16
-PRETRIM_CYCLES = 8       # the window at trim 16
+ACQUIRE_TAUS = 8         # then time constants of the model's loop, before the window at trim 16
+PRETRIM_CYCLES = N_LAST  # the window at trim 16, held to the lock's drift test
+DRIFT_MAX = 2e-12        # a window's halves differ by less than this when the span has settled
 TRIM_CYCLES = 32         # from the trim's arrival to the window before the step
 RESP_CYCLES = 32         # spans compared with the model from the stepped pulse
 PP_CYCLES = 64           # span's peak-to-peak before the step
@@ -198,6 +199,21 @@ def acquire_cycles(params, band, v, fref):
     return ACQUIRE_SLEW + int(np.ceil(ACQUIRE_TAUS / g))
 
 
+def half_drift(err):
+    """Difference of the means of a window's second and first halves."""
+    n = len(err) // 2
+    return abs(np.mean(err[n:]) - np.mean(err[:n]))
+
+
+def pretrim_window(r0, err, t_rel, t_trim):
+    """Indices of the last PRETRIM_CYCLES spans after the release that end
+    before the trim arrives, and their drift."""
+    pre = np.where((r0 > t_rel) & (r0 + T / 2 < t_trim))[0][-PRETRIM_CYCLES:]
+    if len(pre) < PRETRIM_CYCLES:
+        raise SimError("only %d cycles at trim 16 before the trim arrived" % len(pre))
+    return pre, half_drift(err[pre])
+
+
 def analyse_step(w, vdd, vlo, vhi, trim, step_rise, acquire):
     t = w["t"]
     t_rel = release_time(w, vdd)
@@ -218,29 +234,24 @@ def analyse_step(w, vdd, vlo, vhi, trim, step_rise, acquire):
     if trim != TRIM_MID and r0[k0 - PP_CYCLES] < t_trim:
         raise SimError("the trim arrived at %.1f ns, too late to settle before the step"
                        % (t_trim * 1e9))
-    if trim == TRIM_MID:
-        pre = np.zeros(len(r0), dtype=bool)
-        pre[win] = True
-    else:
-        pre = (r0 >= t_rel + acquire * T) & (r0 + T / 2 < t_trim)
-        if pre.sum() < PRETRIM_CYCLES // 2:
-            raise SimError("only %d cycles at trim 16 before the trim arrived" % pre.sum())
+    pre, pre_drift = pretrim_window(r0, err, t_rel, t_trim) if trim != TRIM_MID else \
+        (win, half_drift(err[win]))
     resp = err[k0:k0 + RESP_CYCLES]
     if len(resp) < RESP_CYCLES:
         raise SimError("only %d spans after the step" % len(resp))
     last = err[win]
-    drift = abs(last[N_LAST // 2:].mean() - last[:N_LAST // 2].mean())
+    drift = half_drift(last)
     t_a, t_b = r0[win[0]], r0[k0]
     sel = (t >= t_a) & (t < t_b)
     vmean = float(np.mean(w["vctrl"][sel]))
     back = np.all(np.abs(err[-8:]) <= T / 64)
-    locked = (np.all(np.abs(last) <= T / 64) and drift < 2e-12
+    locked = (np.all(np.abs(last) <= T / 64) and drift < DRIFT_MAX
               and vlo <= vmean <= vhi and back)
     out = np.where((r0 > t_rel) & (r0 < t_trim) & (np.abs(err) > T / 64))[0]
     acquired = (r0[out[-1] + 1] - t_rel) if len(out) else 0.0
     release, held = release_excursion(t, w["tap0"], t_rel, r0[win])
     return dict(t_rel=t_rel, t_trim=t_trim, locked=int(locked), drift=drift,
-                spe=last.mean(), pretrim=err[pre].mean(), n_pre=int(pre.sum()),
+                spe=last.mean(), pretrim=err[pre].mean(), n_pre=len(pre), pre_drift=pre_drift,
                 vctrl=vmean, power=power(t, w["ivdd"], vdd, t_a, t_b),
                 resp=resp - last.mean(), base=last.mean(), acquired=acquired,
                 release=release, held=held,
@@ -369,6 +380,8 @@ def body():
     emit("spe_signed_ps", r["spe"] * 1e12, "%.2f")
     emit("spe_pretrim_signed_ps", r["pretrim"] * 1e12, "%.2f")
     emit("pretrim_cycles", r["n_pre"], "%d")
+    emit("pretrim_drift_ps", r["pre_drift"] * 1e12, "%.2f")
+    emit("pretrim_settled", int(r["pre_drift"] < DRIFT_MAX), "%d")
     for tag, pr in (("", r["parts"]), ("_pretrim", r["parts_pre"])):
         emit("tap0_duty%s_ps" % tag, pr["duty"] * 1e12, "%.2f")
         emit("pfd_offset%s_ps" % tag, pr["offset"] * 1e12, "%.2f")

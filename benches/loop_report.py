@@ -7,6 +7,7 @@ import sys
 SHOWN = [("locked", "locked (1 when the last 32 cycles keep the span within T/64 of T/2)"),
          ("spe_ps", "static phase error at the calibrated trim, ps"),
          ("spe_pretrim_ps", "static phase error at trim 16, ps"),
+         ("pretrim_drift_ps", "drift over the 32 cycles at trim 16, ps"),
          ("drift_ps", "drift over the 32 cycles before the step, ps"),
          ("span_pp_ps", "span's peak-to-peak over the 64 cycles before the step, ps"),
          ("acquire_ns", "acquisition from V_hold after release, ns"),

@@ -116,6 +116,30 @@ class Acquire(unittest.TestCase):
             loop.acquire_cycles(dict(p, PUMP_K=0.0), 2, 1.0, 400e6)
 
 
+class Pretrim(unittest.TestCase):
+    def test_last_window_before_the_trim(self):
+        r0 = 1e-9 + np.arange(300) * T
+        err = 30e-12 - 60e-12 * np.exp(-np.arange(300) / 20.0)
+        t_trim = r0[200] + 0.3 * T
+        pre, drift = loop.pretrim_window(r0, err, r0[10] - 0.1e-9, t_trim)
+        self.assertEqual(list(pre), list(range(200 - loop.PRETRIM_CYCLES, 200)))
+        want = abs(err[184:200].mean() - err[168:184].mean())
+        self.assertAlmostEqual(drift, want, delta=1e-18)
+        early, drift_early = loop.pretrim_window(r0, err, r0[10] - 0.1e-9, r0[60] + 0.7 * T)
+        self.assertGreater(drift_early, loop.DRIFT_MAX)
+        self.assertLess(drift, loop.DRIFT_MAX)
+
+    def test_drift_sign_free(self):
+        rising = np.r_[np.zeros(16), np.full(16, 3e-12)]
+        self.assertAlmostEqual(loop.half_drift(rising), 3e-12, delta=1e-20)
+        self.assertAlmostEqual(loop.half_drift(rising[::-1]), 3e-12, delta=1e-20)
+
+    def test_short_window_fails(self):
+        r0 = 1e-9 + np.arange(100) * T
+        with self.assertRaises(SimError):
+            loop.pretrim_window(r0, np.zeros(100), r0[50], r0[70])
+
+
 class Reference(unittest.TestCase):
     def levels(self, text):
         body = " ".join(l.lstrip("+ ") for l in text.splitlines()).split("pwl(")[1].rstrip(")")
