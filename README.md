@@ -182,14 +182,18 @@ takes the band and trim from the model's calibration, starts the
 transistor deck at V_hold with the corrector at its rest, writes the trim
 through the register port and compares a phase step with the model.
 
-`make loop CORNER=C FREF=400e6` at commit 8cea16b (three corners at once on
-8 cores shared with other runs):
+`make loop CORNER=C FREF=400e6` at commit 24d3d7c (three corners at once on
+8 cores). The figure before the trim is the mean of span less T/2 over the
+32 spans at trim 16 before the calibrated trim arrives, after eight of the
+model's loop time constants, and its drift is the difference of the means
+of that window's two halves. The bench prints pretrim_settled, which is 1
+when that drift is under the lock's 2 ps (1 at each corner here).
 
-| Corner | Locked | Static phase error (ps) | Before the trim (ps) | Drift (ps) | Release (ps) | Power (mW) | Run (s) |
-|---|---|---|---|---|---|---|---|
-| tt | 1 | 2.84 | 4.95 | 0.29 | 2.27 | 13.40 | 1080 |
-| ss | 1 | 9.80 | 14.30 | 0.08 | 2.42 | 11.29 | 1015 |
-| ff | 1 | 1.18 | 1.22 | 0.16 | 4.80 | 17.76 | 1163 |
+| Corner | Locked | Static phase error (ps) | Before the trim (ps) | Its drift (ps) | Drift (ps) | Release (ps) | Power (mW) | Run (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 2.48 | 6.16 | 0.32 | 0.02 | 2.18 | 13.40 | 1764 |
+| ss | 1 | 10.15 | 19.58 | 0.19 | 0.69 | 2.45 | 11.29 | 1800 |
+| ff | 1 | 1.09 | 1.28 | 0.10 | 0.02 | 4.80 | 17.76 | 1813 |
 
 Not built yet, and listed on `signoff/pending`: the supply and budget
 benches, the logic's OpenROAD flow and the layout of dll_cell and
