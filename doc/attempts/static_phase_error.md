@@ -112,3 +112,5 @@ missing reference edge, and benches started the corrector by .ic. The
 calibrated step run (`make loop`, commit 8cea16b) then locked at every
 corner and read static_phase_error 2.84 ps (tt), 9.80 ps (ss) and 1.18 ps
 (ff) against 20, with 4.95, 14.30 and 1.22 ps at trim 16. The row is met.
+The figures at trim 16 of that run were read before the transistor loop
+had settled; the current ones are in the README.
