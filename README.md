@@ -52,16 +52,11 @@ The table below is written by `doc/results.py` from the run it names: the
 rows of the locked limits (`signoff/dll.limits.toml`), each with its limit
 and the figure at each corner on the schematic netlists (no block is drawn
 yet); a second value at ss or ff is the crossing row's (1.71 V and -40 C or
-125 C). "CI 577312b" is `.ci/run` (so `make test` and `signoff run` of
-every configuration) on a clean clone of commit 577312b with an empty HOME,
-2026-12-23 from 17:51 on 8 cores shared with other simulations (59 minutes
-of wall time, 345 minutes of user CPU). It ended SIGNOFF FAIL on one planted
-fault: the detector's curve, then measured on dll_filter, stopped the model
-bench under the quarter-area filter, so loop_bandwidth gave no value. Commit
-43a52dc measures the curve with vctrl held; the model bench then reads 48.8
-MHz at tt and 28.9 MHz at ss with the fault (12.3 and 7.3 MHz without it),
-and `signoff run signoff/dll.toml --only faults` on a clean clone of commit
-ca25dcd is recorded below ("Faults after the CI run"). Every failing row
+125 C). "CI 6936dfa" is `.ci/run` (so `make test` and `signoff run` of
+every configuration) on a clean clone of commit 6936dfa with an empty HOME,
+2026-12-24 from 06:54 on 8 cores with no other job (56 minutes of wall
+time, 348 minutes of user CPU). It ended SIGNOFF OPEN for dll, dll_cell and
+dll_doubler, with all nine planted faults caught, and every failing row
 there is on the pending list. A row on `signoff/pending` is not met or not built yet;
 the reason is there. The crossings are recorded in "Crossings of the ranges".
 
@@ -69,34 +64,34 @@ the reason is there. The crossings are recorded in "Crossings of the ranges".
 <!-- written by doc/results.py; do not edit by hand -->
 | Row | Limit | tt | ss | ff | Met | Pending | Run |
 |---|---|---|---|---|---|---|---|
-| line_fastest | <= 312 ps | 165.7 | 200.07, 196.9 | 126.61, 154.91 | yes |  | CI 577312b |
-| line_slowest | >= 417 ps | 664.84 | 791.2, 581.47 | 484.52, 511.69 | yes |  | CI 577312b |
-| band_overlap | >= 10 % | 80.78 | 81.52, 22.86 | 80.45, 78.91 | yes |  | CI 577312b |
-| tap_skew | <= 10 ps | 3.75 | 4.882, 1.178 | 2.335, 4.524 | yes |  | CI 577312b |
-| tap0_duty | <= 5 ps | 0.13 | 0.266, 0.3 | 0.793, 0.345 | yes |  | CI 577312b |
-| pfd_start | >= 1  | 1 | 1 | 1 | yes |  | CI 577312b |
-| bb_null | <= 8 ps | 1.5 | 2.5 | 0.5 | yes |  | CI 577312b |
-| locks_typical | >= 1  | 1 | - | - | yes |  | CI 577312b |
-| locks | >= 1  | 1 | 1 | 1 | yes |  | CI 577312b |
-| static_phase_error | <= 20 ps | 2.8352 | 9.79919 | 1.18037 | yes |  | CI 577312b |
-| static_phase_error_pretrim | printed (stretch) | 4.94979 | 14.3015 | 1.21684 | - |  | CI 577312b |
-| adjacent_period | <= 30 ps | - | 27 values, worst 41.049 | - | no | yes | CI 577312b |
+| line_fastest | <= 312 ps | 165.7 | 200.07, 196.9 | 126.61, 154.91 | yes |  | CI 6936dfa |
+| line_slowest | >= 417 ps | 664.84 | 791.2, 581.47 | 484.52, 511.69 | yes |  | CI 6936dfa |
+| band_overlap | >= 10 % | 80.78 | 81.52, 22.86 | 80.45, 78.91 | yes |  | CI 6936dfa |
+| tap_skew | <= 10 ps | 3.75 | 4.882, 1.178 | 2.335, 4.524 | yes |  | CI 6936dfa |
+| tap0_duty | <= 5 ps | 0.13 | 0.266, 0.3 | 0.793, 0.345 | yes |  | CI 6936dfa |
+| pfd_start | >= 1  | 1 | 1 | 1 | yes |  | CI 6936dfa |
+| bb_null | <= 8 ps | 1.5 | 2.5 | 0.5 | yes |  | CI 6936dfa |
+| locks_typical | >= 1  | 1 | - | - | yes |  | CI 6936dfa |
+| locks | >= 1  | 1 | 1 | 1 | yes |  | CI 6936dfa |
+| static_phase_error | <= 20 ps | 2.47788 | 10.1519 | 1.08852 | yes |  | CI 6936dfa |
+| static_phase_error_pretrim | printed (stretch) | 6.15803 | 19.5782 | 1.27994 | - |  | CI 6936dfa |
+| adjacent_period | <= 30 ps | - | 27 values, worst 41.049 | - | no | yes | CI 6936dfa |
 | supply_jitter | <= 10 ps | - |  | - |  | yes |  |
 | supply_jitter_stretch | <= 5 ps (stretch) | - |  | - |  |  |  |
 | random_jitter | <= 4 ps | - |  | - |  | yes |  |
 | random_jitter_stretch | <= 2.5 ps (stretch) | - |  | - |  |  |  |
-| pi_inl | <= 1 LSB | 0.127, 0.141 | 0.129, 0.301 | 0.343, 0.254 | yes |  | CI 577312b |
-| pi_dnl | <= 0.5 LSB (stretch) | 0.118, 0.122 | 0.099, 0.239 | 0.27, 0.145 | yes |  | CI 577312b |
-| lock_time | <= 10 us | 3.8774 | 3.4774 | 4.4506 | yes |  | CI 577312b |
-| loop_bandwidth | <= 20 MHz | 12.303 | 7.308 | 18.359 | yes |  | CI 577312b |
-| trim_headroom | >= 2  | 15 | 14 | 15 | yes |  | CI 577312b |
-| lock_hold | <= 0  | 0 | 0 | 0 | yes |  | CI 577312b |
-| model_agreement | <= 20 % | 116.82 | 128.76 | 66.47 | no | yes | CI 577312b |
-| power | <= 15 mW | 13.3964 | - | - | yes |  | CI 577312b |
-| pump_trim_monotonic | >= 1  | 1 | 1, 1 | 1, 1 | yes |  | CI 577312b |
-| logic_failures | <= 0  | 0 | - | - | yes |  | CI 577312b |
-| logic_out_of_range | >= 1  | 1 | - | - | yes |  | CI 577312b |
-| logic_coverage | >= 90 % | 99.5 | - | - | yes |  | CI 577312b |
+| pi_inl | <= 1 LSB | 0.127, 0.141 | 0.129, 0.301 | 0.343, 0.254 | yes |  | CI 6936dfa |
+| pi_dnl | <= 0.5 LSB (stretch) | 0.118, 0.122 | 0.099, 0.239 | 0.27, 0.145 | yes |  | CI 6936dfa |
+| lock_time | <= 10 us | 3.8774 | 3.4774 | 4.4506 | yes |  | CI 6936dfa |
+| loop_bandwidth | <= 20 MHz | 12.303 | 7.308 | 18.359 | yes |  | CI 6936dfa |
+| trim_headroom | >= 2  | 15 | 14 | 15 | yes |  | CI 6936dfa |
+| lock_hold | <= 0  | 0 | 0 | 0 | yes |  | CI 6936dfa |
+| model_agreement | <= 20 % | 122.62 | 131.14 | 78.28 | no | yes | CI 6936dfa |
+| power | <= 15 mW | 13.3996 | - | - | yes |  | CI 6936dfa |
+| pump_trim_monotonic | >= 1  | 1 | 1, 1 | 1, 1 | yes |  | CI 6936dfa |
+| logic_failures | <= 0  | 0 | - | - | yes |  | CI 6936dfa |
+| logic_out_of_range | >= 1  | 1 | - | - | yes |  | CI 6936dfa |
+| logic_coverage | >= 90 % | 99.5 | - | - | yes |  | CI 6936dfa |
 | logic_setup | >= 0 ns |  | - | - |  | yes |  |
 | logic_hold | >= 0 ns |  | - | - |  | yes |  |
 | logic_drc | <= 0  |  | - | - |  | yes |  |
@@ -105,49 +100,48 @@ the reason is there. The crossings are recorded in "Crossings of the ranges".
 
 Run times of the same run: each bench's and each planted fault's runs,
 summed as wall time from the run's command script to its last file (so on
-a loaded machine they overstate one idle core's time). Five other jobs
-shared the machine for most of this run, so these minutes stand well above
-those of the run of commit 8a10f26 (261 minutes); both are over the 180
-minutes that CI may take (pending ci_two_cores).
+a loaded machine they overstate one idle core's time). The sum is over the
+180 minutes that CI may take (pending ci_two_cores).
 
 <!-- run times: begin -->
 <!-- written by doc/results.py; do not edit by hand -->
 | Bench or fault | Runs | Minutes |
 |---|---|---|
-| bbpd | 3 | 1.7 |
-| dcc | 3 | 8.6 |
-| doubler | 30 | 139.5 |
-| line | 5 | 29.8 |
-| logic | 1 | 2.8 |
-| loop | 3 | 93.7 |
-| model | 3 | 24.9 |
-| pfd | 3 | 3.5 |
-| pi | 6 | 43.8 |
-| pump | 5 | 4.4 |
-| fault: PFD arming removed | 3 | 6.2 |
-| fault: band bit 2 stuck off in cell 2 | 3 | 23.0 |
-| fault: false-lock detector disabled | 1 | 2.5 |
-| fault: filter capacitor at a quarter of its area | 3 | 10.7 |
-| fault: loss of lock on equal decisions | 1 | 2.3 |
-| fault: out-of-range flag never raised | 1 | 2.9 |
+| bbpd | 3 | 1.4 |
+| dcc | 3 | 6.9 |
+| doubler | 30 | 117.3 |
+| line | 5 | 22.9 |
+| logic | 1 | 1.7 |
+| loop | 3 | 90.6 |
+| model | 3 | 16.1 |
+| pfd | 3 | 2.9 |
+| pi | 6 | 32.2 |
+| pump | 5 | 2.0 |
+| startup | 4 | 15.5 |
+| fault: PFD arming removed | 3 | 5.5 |
+| fault: band bit 2 stuck off in cell 2 | 3 | 22.7 |
+| fault: false-lock detector disabled | 1 | 2.3 |
+| fault: filter capacitor at a quarter of its area | 3 | 24.0 |
+| fault: loss of lock on equal decisions | 1 | 2.0 |
+| fault: out-of-range flag never raised | 1 | 2.6 |
 | fault: trim bits reversed | 3 | 1.7 |
-| fault: trim tracking without hysteresis | 1 | 2.4 |
-| fault: watchdog sampling a toggle from clk ctl with cfg clk | 1 | 2.5 |
-| all (CI 577312b) | 79 | 407.0 |
+| fault: trim tracking without hysteresis | 1 | 2.0 |
+| fault: watchdog sampling a toggle from clk ctl with cfg clk | 1 | 2.2 |
+| all (CI 6936dfa) | 83 | 374.5 |
 <!-- run times: end -->
 
-### Faults after the CI run
-
-`signoff run signoff/dll.toml --only faults` on a clean clone of commit
-ca25dcd, started at 19:07, read these figures before the stop (the planted
-trim-bits fault and the clean loop run of the check were still running, so
-its verdict is not recorded here):
+### Planted faults in the same run
 
 | Fault | Row | tt | ss | ff |
 |---|---|---|---|---|
 | filter capacitor at a quarter of its area | loop_bandwidth, at most 20 MHz | 48.835 | 28.868 | 73.228 |
 | band bit 2 stuck off in cell 2 | tap_skew, at most 10 ps | 3.765 | 4.882 | 40.598 |
 | PFD arming removed | pfd_start, at least 1 | 0 | 0 | 0 |
+| trim bits reversed | pump_trim_monotonic, at least 1 | 0 | 0 | 0 |
+| false-lock detector disabled | logic_failures, at most 0 | 21 | - | - |
+| out-of-range flag never raised | logic_out_of_range, at least 1 | 0 | - | - |
+| loss of lock on equal decisions | logic_failures, at most 0 | 79 | - | - |
+| watchdog sampling a toggle from clk_ctl with cfg_clk | logic_failures, at most 0 | 139 | - | - |
 | trim tracking without hysteresis | logic_failures, at most 0 | 10 | - | - |
 
 ## What is built and what is not
