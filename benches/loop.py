@@ -214,7 +214,7 @@ def pretrim_window(r0, err, t_rel, t_trim):
     return pre, half_drift(err[pre])
 
 
-def analyse_step(w, vdd, vlo, vhi, trim, step_rise, acquire):
+def analyse_step(w, vdd, vlo, vhi, trim, step_rise):
     t = w["t"]
     t_rel = release_time(w, vdd)
     code = code_at(t, [w["t%d" % k] for k in range(5)], vdd)
@@ -234,8 +234,10 @@ def analyse_step(w, vdd, vlo, vhi, trim, step_rise, acquire):
     if trim != TRIM_MID and r0[k0 - PP_CYCLES] < t_trim:
         raise SimError("the trim arrived at %.1f ns, too late to settle before the step"
                        % (t_trim * 1e9))
-    pre, pre_drift = pretrim_window(r0, err, t_rel, t_trim) if trim != TRIM_MID else \
-        (win, half_drift(err[win]))
+    if trim == TRIM_MID:
+        pre, pre_drift = win, half_drift(err[win])
+    else:
+        pre, pre_drift = pretrim_window(r0, err, t_rel, t_trim)
     resp = err[k0:k0 + RESP_CYCLES]
     if len(resp) < RESP_CYCLES:
         raise SimError("only %d spans after the step" % len(resp))
@@ -358,7 +360,7 @@ def body():
     for line in trajectory(w, release_time(w, vdd)):
         print("# " + line, flush=True)
 
-    r = analyse_step(w, vdd, vlo, vhi, trim, step_rise, acquire)
+    r = analyse_step(w, vdd, vlo, vhi, trim, step_rise)
     model_resp = sim.step_spans(params, band, trim, FREF, STEP_PS, RESP_CYCLES, model=model)
     err_pct, err_peak_pct = model_agreement(r["resp"], model_resp)
     print("# span error after the step, ps (transistors / model):", flush=True)

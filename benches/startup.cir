@@ -17,6 +17,7 @@
 Vdd VDD 0 {vdd}
 Vddl VDDL 0 {vdd}
 Vddr VDDR 0 {vdd}
+* por's driver has 1 kohm, as in the line bench's lock deck
 Vpor pors 0 pwl(0 {vdd} {trel} {vdd} {trel+0.1n} 0)
 Rpor pors por 1k
 

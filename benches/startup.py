@@ -66,9 +66,9 @@ def supply_part(run, name, points, vdd):
     run.sim("startup_supply.cir", {"tstop": "%.6g" % tstop}, tag="supply_" + name, extra=src)
     cols = run.table("supply.dat")
     os.replace(os.path.join(run.dir, "supply.dat"), os.path.join(run.dir, "supply_%s.dat" % name))
-    if len(cols) != 4:
-        raise simlib.SimError("supply.dat holds %d columns, 4 expected" % len(cols))
-    t, v, x, xr = cols
+    if len(cols) != 3:
+        raise simlib.SimError("supply.dat holds %d columns, 3 expected" % len(cols))
+    t, v, x = cols
     if t[-1] < tstop - 1e-11 or abs(v[-1] - vdd) > 1e-3:
         raise simlib.SimError("%s: the supply run ended at %.4g s, %.3f V" % (name, t[-1], v[-1]))
     return x[-1], x[0]
@@ -76,7 +76,8 @@ def supply_part(run, name, points, vdd):
 
 def core_part(run, name, x0):
     """The second part: each clock's share of its expected edges after por
-    falls, and x - xr at the start."""
+    falls, x - xr at the start, and tap 0's high time less T/2 over the
+    last 16 cycles."""
     trel = T_LEAD
     tstop = trel + WATCH_FROM + WATCH + 2 * max(p for _, _, p, _ in CLOCKS)
     run.sim("startup.cir", {"fref": FREF, "trel": "%.6g" % trel, "tstop": "%.6g" % tstop,

@@ -26,6 +26,6 @@ Xdcc c0p c0n rxp rxn ofp0 ofn0 por ib_dcc VDD 0 dll_dcc
 
 .control
 tran 1n $&tstop_c 0 20n
-wrdata supply.dat v(VDD) v(xdcc.x) v(xdcc.xr)
+wrdata supply.dat v(VDD) v(xdcc.x)
 .endc
 .end

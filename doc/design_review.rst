@@ -396,12 +396,12 @@ run time or a figure printed but not judged.
        73 ns there (4.6 pF and stage 2 at twice the gain since commit
        868239a)
    * - R26
-     - A por of 50 ns after a supply ramp left x 0.76 V high, and the
-       clocks stopped (ss, -40 C).
+     - por of 50 ns after a supply ramp: x 0.76 V high, no clock edges
+       (ss, -40 C, scratch).
      - High
-     - por held 20 us past 1.71 V, rst_n low until it falls.
-     - Rows startup_edges (startup bench).
-     - Met at tt, ss, ff and ss, -40 C.
+     - por held 20 us past 1.71 V, rst_n low until por falls.
+     - startup_edges rows.
+     - Met (CI 6936dfa).
 
 Planned faults
 --------------

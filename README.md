@@ -168,7 +168,7 @@ ties the integrator to the middle of its range. por must stay high for at
 least 20 us after VDD has reached 1.71 V, and rst_n must stay low until por
 has fallen. A supply ramp lifts the integrator to VDD through its
 capacitor, and the tie brings it back at 1 uA, within 0.2 mV in 20 us at
-ss, 1.71 V, -40 C (startup bench). No bench holds a node of
+ss, 1.71 V, -40 C (startup bench, CI 6936dfa). No bench holds a node of
 the IP with an ideal switch; a start state is given by .ic. The loop bench
 reads the corner's fitted parameters from `model/fits` (written by `make
 model`, and refused when the netlists they were fitted on have changed),

@@ -54,7 +54,7 @@ block's design notes give the figures and the runs in full.
 | tap_skew 13.34 ps at ff against 10, 8.6 ps at tt (line bench, commit b25b95a) | with cell 0 and r0 moved to their own replica, the cells left on vbp and vbn (r1 and cells 1 to 5) no longer cancelled their pull on the bias at twice the clock, and vbn's ripple moved the cells' delays by their phase | r1 and the tap-4 load cell on vbpq and vbnq, a 12 kohm copy of vbp and vbn, so that cells 1 to 4, a quarter period apart at twice the clock, are left: 3.75, 4.88 and 2.34 ps at tt, ss and ff (line bench, commit 868239a) |
 | tap0_duty 13.29 ps at ff, 1.71 V, 125 C and a timestep failure at ss, -40 C (CI of commit c876715); 6.58 ps at ff, 1.71 V, 125 C once the bench let the corrector settle (commit bdd29d3's line) | the corrector's time constant there is about 500 ns, so one 320 ns free run from power-on left it far from rest; at rest it still stood 5.2 ps off (2 us free run, extrapolated), since xr sat 25 mV under the level of the amplifier's diode, and x's distance from it (88 mV) left a systematic offset of about 1.9 mV through the amplifier's output conductance | xr's replica at the amplifier's current density, stage 2 at twice the gain, the integrator at 4.6 pF; the line bench runs up to three free runs for the rest: tap0_duty 0.13 (tt), 0.27 (ss), 0.79 (ff), 0.35 ps at ff, 1.71 V, 125 C and 0.30 ps at ss, -40 C (line bench, commit 868239a) |
 | Model bench at ss with the corrector at twice the gain: "the cycle from 61.5 ns has no tap 0 fall or no single tap 4 rise" (commit 868239a) | the corrector's approach started x 50 mV from xr, about 400 ps of tap 0 at the new gain, and its fitted rest landed far from the true one | the start and the kick in x halved (25 and 2.5 mV) |
-| The four clocks made none of their expected edges after a power-up with por released 50 ns after a 10 ns supply ramp (ss, 1.71 V, -40 C; startup bench with a 50 ns por in a scratch copy, edge share 0 for tap 4, clk_ctl, clk2x and clk1x) | XCX runs from x to VDD, so the ramp lifts x with the supply, and the tie to xr brings it back only at XRS's 1 uA: x was still 0.76 V above its operating point at the release, and within 0.2 mV of it only after about 20 us | por's least width stated as 20 us after VDD reaches 1.71 V, with rst_n low until por falls (README, the port table of the interfaces page); rows startup_edges and startup_extra_edges hold it at tt, ss, ff and ss, -40 C |
+| The four clocks made none of their expected edges after a power-up with por released 50 ns after a 10 ns supply ramp (ss, 1.71 V, -40 C; startup bench with a 50 ns por in a scratch copy, edge share 0 for tap 4, clk_ctl, clk2x and clk1x) | XCX runs from x to VDD, so the ramp lifts x with the supply, and the tie to xr brings it back only at XRS's 1 uA: x was still 0.76 V above its operating point at the release, and within 0.2 mV of it only after about 20 us | por's least width stated as 20 us after VDD reaches 1.71 V, with rst_n low until por falls (README, the port table of the interfaces page); rows startup_edges and startup_extra_edges hold it at tt, ss, ff and ss, -40 C (CI 6936dfa) |
 
 ## Converters, arbiter, samplers ("Converters, bang-bang detector and samplers")
 
